@@ -56,12 +56,18 @@ def run(deck, folder, name, tstop=None):
     if raw_path.exists():
         raw_path.unlink()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name],
-                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", "-r", raw_path.name, deck_path.name],
+                                    cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed or not on PATH") from None
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    for marker in ("Error:", "error:", "Fatal", "aborted", "Timestep too small"):
+
+    # ngspice drops a malformed instance line and every .meas under -r with a warning and exit 0
+    for marker in ("Error:", "error:", "Error on line", "ERROR", "Fatal", "fatal", "aborted",
+                   "interrupted", "Timestep too small", "ignored!", "No .measure possible"):
         for line in text.splitlines():
             if marker in line and "Error: no such vector" not in line:
                 raise SimulationError(f"ngspice reported '{line.strip()}' on {deck_path}; see {log_path}")
@@ -78,64 +84,128 @@ def run(deck, folder, name, tstop=None):
     return plots
 
 
+class Plot(dict):
+    """The named arrays of one analysis, with ngspice's plot name, e.g. 'Transient Analysis'."""
+
+    def __init__(self, name, arrays):
+        super().__init__(arrays)
+        self.name = name
+
+
+def _line(path, data, position):
+    end = data.find(b"\n", position)
+    if end < 0:
+        raise SimulationError(f"{path}: the raw file is cut short in a header")
+    return data[position:end].decode("latin-1").rstrip("\r"), end + 1
+
+
+def _header(path, data, position):
+    if not data.startswith(b"Title:", position):
+        raise SimulationError(f"{path}: garbled raw file, no plot title at byte {position}")
+    _, position = _line(path, data, position)
+    header = {}
+    names = []
+    while True:
+        line, position = _line(path, data, position)
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            break
+        if line.startswith("Variables:"):
+            count = _header_number(path, header, "no. variables")
+            for index in range(count):
+                text, position = _line(path, data, position)
+                fields = text.split()
+                if len(fields) < 3 or fields[0] != str(index):
+                    raise SimulationError(f"{path}: garbled variable line '{text.strip()}'")
+                names.append(fields[1].lower())
+            continue
+        if ":" not in line:
+            raise SimulationError(f"{path}: garbled raw file header line '{line}'")
+        key, value = line.split(":", 1)
+        header[key.strip().lower()] = value.strip()
+    if not names:
+        raise SimulationError(f"{path}: a plot has no variables")
+    return header, names, line.startswith("Binary:"), position
+
+
+def _header_number(path, header, key):
+    try:
+        return int(header[key])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: the raw file header has no valid '{key}'") from None
+
+
+def _ascii_values(path, data, position, points, count, complex_values):
+    needed = points * (count + 1)
+    tokens = []
+    while len(tokens) < needed:
+        if position >= len(data):
+            raise SimulationError(f"{path}: the raw file is cut short")
+        end = data.find(b"\n", position)
+        if end < 0:
+            end = len(data)
+        tokens += data[position:end].decode("latin-1").split()
+        position = end + 1
+    if len(tokens) != needed:
+        raise SimulationError(f"{path}: garbled values, {len(tokens) - needed} tokens too many")
+    rows = np.array(tokens, dtype=object).reshape(points, count + 1)
+    if list(rows[:, 0]) != [str(index) for index in range(points)]:
+        raise SimulationError(f"{path}: garbled values, the point numbers are out of sequence")
+    try:
+        if complex_values:
+            values = np.array([[complex(*map(float, value.split(","))) for value in row]
+                               for row in rows[:, 1:]])
+        else:
+            values = rows[:, 1:].astype(float)
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"{path}: garbled value in the raw file: {error}") from None
+    return values, position
+
+
 def read_raw(path):
-    """Read an ngspice raw file, binary or ASCII, as a list of plots of named arrays."""
-    data = Path(path).read_bytes()
+    """Read an ngspice raw file, binary or ASCII, as a list of plots of named arrays.
+
+    ngspice writes the plots in its own order (an AC plot ahead of a transient
+    one, whatever the deck order), so find a plot by its name or its variables.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing raw file: {path}")
+    data = path.read_bytes()
     plots = []
     position = 0
     while position < len(data):
-        header = {}
-        names = []
-        while True:
-            end = data.index(b"\n", position)
-            line = data[position:end].decode("latin-1")
-            position = end + 1
-            if line.startswith("Variables:"):
-                count = int(header["no. variables"])
-                for _ in range(count):
-                    end = data.index(b"\n", position)
-                    fields = data[position:end].decode("latin-1").split()
-                    position = end + 1
-                    names.append(fields[1].lower())
-                continue
-            if line.startswith("Binary:") or line.startswith("Values:"):
-                binary = line.startswith("Binary:")
-                break
-            if ":" in line:
-                key, value = line.split(":", 1)
-                header[key.strip().lower()] = value.strip()
-        if not names:
-            raise SimulationError(f"{path}: a plot has no variables")
-        points = int(header["no. points"])
-        complex_values = "complex" in header.get("flags", "").lower()
-        width = 2 if complex_values else 1
+        header, names, binary, position = _header(path, data, position)
+        name = header.get("plotname", "")
+        points = _header_number(path, header, "no. points")
+        flags = header.get("flags", "").lower().split()
+        if not flags or not set(flags) <= {"real", "complex", "padded"}:
+            raise SimulationError(f"{path}: unsupported raw file flags '{header.get('flags', '')}'")
+        complex_values = "complex" in flags
+
+        # ngspice writes the point count when a run ends, so a run cut off leaves 0 here
+        if points < 1:
+            raise SimulationError(f"{path}: the plot '{name}' holds no points; the run was cut off")
+
         if binary:
+            width = 2 if complex_values else 1
             size = points * len(names) * width * 8
-            values = np.frombuffer(data[position:position + size], dtype="<f8")
-            if values.size != points * len(names) * width:
+            if position + size > len(data):
                 raise SimulationError(f"{path}: the raw file is cut short")
+            values = np.frombuffer(data[position:position + size], dtype="<f8")
             position += size
             values = values.reshape(points, len(names) * width)
             if complex_values:
                 values = values[:, 0::2] + 1j * values[:, 1::2]
         else:
-            rows = []
-            tokens = []
-            while len(tokens) < points * (len(names) + 1):
-                end = data.find(b"\n", position)
-                if end < 0:
-                    end = len(data)
-                tokens += data[position:end].decode("latin-1").split()
-                position = end + 1
-                if position >= len(data) and len(tokens) < points * (len(names) + 1):
-                    raise SimulationError(f"{path}: the raw file is cut short")
-            for index in range(points):
-                row = tokens[index * (len(names) + 1) + 1:(index + 1) * (len(names) + 1)]
-                rows.append([complex(*map(float, value.split(","))) if "," in value else float(value)
-                             for value in row])
-            values = np.array(rows)
-        plots.append({name: values[:, column].real if not complex_values else values[:, column]
-                      for column, name in enumerate(names)})
+            values, position = _ascii_values(path, data, position, points, len(names), complex_values)
+
+        # the imaginary part of an AC frequency vector is left uninitialised by ngspice
+        arrays = {}
+        for column, variable in enumerate(names):
+            array = values[:, column]
+            arrays[variable] = array.real.copy() if not complex_values or variable == "frequency" else array.copy()
+        plots.append(Plot(name, arrays))
+
         while position < len(data) and data[position:position + 1] in (b"\n", b"\r"):
             position += 1
     if not plots:
