@@ -238,6 +238,9 @@ def spur_harmonics_dbc(edges, f_ref, cycles, harmonics=4):
         raise ValueError(f"harmonic {harmonics} of {f_ref:.6g} Hz is beyond half the edge rate "
                          f"and would alias")
     window = edges[edges >= start]
+    spacing = np.diff(window) / output_period
+    if spacing.size and (spacing.min() < 0.5 or spacing.max() > 1.5):
+        raise ValueError("the edge train misses or repeats an edge; the spur fit needs every output edge")
     unknowns = 2 + 2 * harmonics
     if window.size < 2 * unknowns:
         raise ValueError(f"only {window.size} edges in {cycles} reference periods; "

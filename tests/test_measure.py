@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from talring import measure
+from talring import measure, spice
 
 
 def square(period=200e-12, duty=0.3, cycles=20, step=1e-12, edge=15e-12, delay=50e-12):
@@ -294,6 +294,10 @@ def test_spur_rejects_bad_input():
         measure.spur_dbc(edges[::-1], 250e6, 10)
     with pytest.raises(ValueError):
         measure.spur_dbc(None, 250e6, 10)
+    with pytest.raises(ValueError, match="misses"):
+        measure.spur_dbc(np.delete(edges, 300), 250e6, 10)
+    with pytest.raises(ValueError, match="misses"):
+        measure.spur_dbc(np.insert(edges, 300, edges[300] - 20e-12), 250e6, 10)
     with pytest.raises(ValueError, match="alias"):
         measure.spur_harmonics_dbc(edges, 250e6, 10, harmonics=12)
 
@@ -357,3 +361,28 @@ def test_settle_time_fails_when_it_never_settles():
         measure.settle_time([0.0, 1.0, 2.0], [0.0, 0.5, 0.8], 1.0, 0.1)
     with pytest.raises(ValueError):
         measure.settle_time([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 1.0, -0.1)
+
+
+# on ngspice output
+
+def test_measurements_on_an_ngspice_rc_run(tmp_path):
+    deck = """rc clock
+v1 in 0 pulse(0 0.7 0.1n 15p 15p 1.985n 4n)
+r1 in out 1k
+c1 out 0 100f
+.option method=trap
+.tran 5p 40.1n
+.end
+"""
+    tran = spice.run(deck, tmp_path, "rc", tstop=40.1e-9)[0]
+    t, source, out, current = tran["time"], tran["v(in)"], tran["v(out)"], tran["i(v1)"]
+    assert np.ptp(np.diff(t)) > 1e-12
+    assert measure.frequency(t, out, 0.35) == pytest.approx(250e6, rel=1e-4)
+    assert measure.duty_cycle(t, out, 0.35) == pytest.approx(0.5, abs=1e-3)
+
+    # r1 dissipates c v^2 (tau/tr) (1 - (tau/tr) (1 - exp(-tr/tau))) on each 15 ps ramp
+    ramp = 15e-12 / 100e-12
+    loss = (1 - (1 - np.exp(-ramp)) / ramp) / ramp
+    power = measure.average_power(t, current, source, 0.1e-9, 40.1e-9)
+    assert power == pytest.approx(2 * loss * 100e-15 * 0.49 * 250e6, rel=0.01)
+    assert measure.average_power(t, current, 0.7, 0.1e-9, 40.1e-9) == pytest.approx(0.0, abs=1e-8)
