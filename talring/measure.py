@@ -101,6 +101,7 @@ def crossings(t, v, level, edge="rise"):
 def frequency(t, v, level, t_from=None, t_to=None):
     """Mean frequency in Hz from the rising crossings inside the window."""
     t, v = _waveform(t, v)
+    level = _scalar("level", level)
     start, stop = _window(t, t_from, t_to)
     rising = crossings(t, v, level, "rise")
     rising = rising[(rising >= start) & (rising <= stop)]
@@ -113,6 +114,7 @@ def frequency(t, v, level, t_from=None, t_to=None):
 def duty_cycle(t, v, level, t_from=None, t_to=None):
     """Mean high fraction over the whole periods, rising edge to rising edge, inside the window."""
     t, v = _waveform(t, v)
+    level = _scalar("level", level)
     start, stop = _window(t, t_from, t_to)
     rising = crossings(t, v, level, "rise")
     falling = crossings(t, v, level, "fall")

@@ -99,6 +99,13 @@ def test_frequency_rejects_a_window_outside_the_data():
         measure.frequency(t, v, 0.35, t_from=2e-9, t_to=1e-9)
 
 
+def test_frequency_takes_a_level_given_as_text():
+    t, v = square(period=200e-12)
+    assert measure.frequency(t, v, "0.35") == pytest.approx(5e9, rel=1e-9)
+    with pytest.raises(ValueError, match="level"):
+        measure.frequency(t, v, "half")
+
+
 def test_frequency_of_a_flat_line_fails():
     with pytest.raises(ValueError):
         measure.frequency(np.linspace(0, 1e-9, 100), np.full(100, 0.7), 0.35)
