@@ -202,7 +202,11 @@ def lock_time(ref_edges, div_edges, tolerance, hold=10):
 
 
 def count_edges(edges, t_from, t_to):
-    """Number of edges in [t_from, t_to)."""
+    """Number of edges in [t_from, t_to).
+
+    An empty edge list raises, as it more often means a failed run than a
+    stopped clock.
+    """
     edges = _edges("edges", edges)
     start = _scalar("t_from", t_from)
     stop = _scalar("t_to", t_to)
@@ -248,14 +252,13 @@ def spur_harmonics_dbc(edges, f_ref, cycles, harmonics=4):
         raise ValueError(f"only {window.size} edges in {cycles} reference periods; "
                          f"{harmonics} harmonics need at least {2 * unknowns}")
 
+    elapsed = window - window[0]
     index = np.arange(window.size, dtype=float)
-    angle = 2 * np.pi * f_ref * (window - window[0])
+    angle = 2 * np.pi * f_ref * elapsed
     columns = [np.ones_like(index), index]
     for harmonic in range(1, harmonics + 1):
         columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
-    basis = np.column_stack(columns)
-    reference = window[0]
-    solution, *_ = np.linalg.lstsq(basis, window - reference, rcond=None)
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), elapsed, rcond=None)
 
     period = solution[1]
     if period <= 0:
@@ -323,7 +326,7 @@ def settle_time(t, v, final, tolerance, t_from=None):
                          f"outside the tolerance of {tolerance:.6g}")
     outside = np.flatnonzero(error > tolerance)
     if outside.size == 0:
-        return start
+        return float(start)
     last = outside[-1]
     entered = t[last] + (error[last] - tolerance) * (t[last + 1] - t[last]) / (error[last] - error[last + 1])
     return max(float(entered), start)
