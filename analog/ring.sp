@@ -1,0 +1,17 @@
+* ring
+.subckt ring coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 pbias pfine inj outp outn vring vdd vss
+
+xsource pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 vring vdd vss ring_source
+xstage1 p3 n3 outp outn inj vss vring vss ring_stage
+xstage2 outp outn p2 n2 vss vss vring vss ring_stage
+xstage3 p2 n2 p3 n3 vss vss vring vss ring_stage
+
+* wire loads between instances
+Cw_vring vring vss {1f*wirescale}
+Cw_outp outp vss {1f*wirescale}
+Cw_outn outn vss {1f*wirescale}
+Cw_p2 p2 vss {1f*wirescale}
+Cw_n2 n2 vss {1f*wirescale}
+Cw_p3 p3 vss {1f*wirescale}
+Cw_n3 n3 vss {1f*wirescale}
+.ends
