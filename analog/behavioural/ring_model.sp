@@ -1,13 +1,13 @@
 * ring_model
 .subckt ring_model coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0
 + pbias pfine inj outp outn vring vdd vss
-+ lsb=10u offset=8 gain=0.42 fbase=3.2e9 swing=0.45 pull=60e9
++ lsb=40u offset=8 gain=0.605 fbase=2.55e9 swing=0.39 pull=60e9 vsense=0.39
 
 * fine current from a replica of the fine mirror leg
-Nsense1 sensed pfine mid vdd pmos_lvt nfin=4 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Nsense2 mid pfine vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsense1 mid pfine vdd vdd pmos_lvt nfin=4 m=10 delvtrand={mismatch*0.020/sqrt(4*10)*agauss(0,1,1)}
+Nsense2 sensed pfine mid vdd pmos_lvt nfin=4 m=10 delvtrand={mismatch*0.020/sqrt(4*10)*agauss(0,1,1)}
 Vsense sensed hold 0
-Vhold hold vss {vdd/2}
+Vhold hold vss {vsense}
 Cw_mid mid vss {0.15f*wirescale}
 
 * band, fine current in lsb and the signed trim

@@ -1,0 +1,354 @@
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from talring import measure, pll  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+
+REF_PERIOD = 4e-9
+RATIO = 20
+TARGET = RATIO / REF_PERIOD
+PUMP_TRIM = 3
+REF_STEP = 100e-12
+EDGE = 15e-12
+MAX_STEP = 4e-12
+SETTLE_TAUS = 5
+LAST_CYCLES = 10
+COUNT_CYCLES = 8
+BANDS = 32
+
+START = 3e-9
+WINDOW = 1e-9
+SETTLE_TOLERANCE = 0.005
+FIRST_BANDS = (8, 16, 24)
+VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
+PRE_RUN = 8e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_value(name):
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if not text:
+        raise BenchError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def static_bits(names, value):
+    """Control bits from the bench supply through 1 kohm, most significant first."""
+    width = len(names)
+    return [f"R{name} {name} {'vb' if (value >> (width - 1 - index)) & 1 else '0'} 1k"
+            for index, name in enumerate(names)]
+
+
+def prologue(title, header, netlist, top):
+    lines = [f"* {title}",
+             ".param mismatch=0",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'analog' / 'ring.sp'}"]
+    if top:
+        lines.append(f".include {ROOT / 'analog' / 'talring.sp'}")
+    lines += [".option method=trap minbreak=1e-15",
+              "",
+              "* the ip alone on vdd, bench drivers on vb",
+              "Vdd vdd 0 {vdd}",
+              "Vbench vb 0 {vdd}",
+              "",
+              "* reference current as the soc sinks it",
+              "Iiref iref 0 20u",
+              "Riref iref 0 1meg",
+              "Ciref iref 0 50f"]
+    return lines
+
+
+def ring_deck(header, netlist, vdd, band, level):
+    """Bias, preset (for vmid), vtoi and ring A with its buffer, at one band and vctrl level.
+
+    Each setting is its own run from its operating point, because a coarse code
+    stepped inside one transient collapsed the time step at the code edge.
+    """
+    lines = prologue(f"loop bench, ring A band {band} vctrl {level:.2f} vdd", header, netlist, top=False)
+    lines += ["",
+              "* vmid from the preset, released",
+              "Rp1 p1 0 1k",
+              "Rp0 p0 0 1k",
+              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "Xlpf vctrl vc1 0 lpf",
+              f"Vvctrl vctrl 0 {level * vdd:.6f}",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+              "",
+              "* band"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
+    lines += ["",
+              "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine 0 outp outn vring vdd 0 ring",
+              "Xbuffer outp outn clk vdd 0 buffer",
+              "",
+              "* wires as in the top, divider input equivalent on clk",
+              "Cw_pbias pbias 0 {1f*wirescale}",
+              "Cw_nbias nbias 0 {1f*wirescale}",
+              "Cw_pfine pfine 0 {1f*wirescale}",
+              "Cw_vmid vmid 0 {1f*wirescale}",
+              "Cw_outp outp 0 {1f*wirescale}",
+              "Cw_outn outn 0 {1f*wirescale}",
+              "Cclk clk 0 2f",
+              "",
+              "* start from an unbalanced state",
+              f".ic v(outp)=0 v(outn)={vdd / 2:.4g}",
+              ".save v(outp) v(outn)",
+              f".tran {MAX_STEP / 4:.3g} {START + WINDOW:.9g} 0 {MAX_STEP:.3g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(header, netlist, vdd, band, level, folder):
+    name = f"ring_{band}_{round(level * 100)}"
+    label = f"ring A band {band} at vctrl {level:.2f} vdd"
+    tran = run(ring_deck(header, netlist, vdd, band, level), folder / name, name, START + WINDOW)[-1]
+    t = tran["time"]
+    vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
+    try:
+        f = measure.frequency(t, vdiff, 0.0, START, START + WINDOW)
+    except ValueError as error:
+        raise BenchError(f"{label}: no oscillation ({error})") from None
+    rising = measure.crossings(t, vdiff, 0.0, "rise")
+    periods = np.diff(rising[rising >= START])
+    drift = abs(periods[-1] - periods[0]) / np.mean(periods)
+    if drift > SETTLE_TOLERANCE:
+        raise BenchError(f"{label}: not settled, the period moves {drift * 100:.2f} % across the window")
+    return f
+
+
+def ring_frequencies(settings, header, netlist, vdd, folder):
+    """Frequencies of (band, level) settings, two runs at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ring_frequency, header, netlist, vdd, band, level, folder)
+                for band, level in settings]
+        return [job.result() for job in jobs]
+
+
+def choose_band(header, netlist, vdd, folder):
+    """Band whose ring A frequency at vctrl = 0.50 vdd is nearest the target.
+
+    Frequency rises with the band, so the search stops once the nearest band's
+    neighbour toward the target has been measured as well.
+    """
+    measured = {}
+    todo = list(FIRST_BANDS)
+    while todo:
+        measured.update(zip(todo, ring_frequencies([(band, 0.5) for band in todo], header, netlist, vdd, folder)))
+        known = sorted(measured)
+        frequencies = [measured[band] for band in known]
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError("ring A frequency does not rise with the band: " + ", ".join(
+                f"band {band} {measured[band] / 1e9:.3f} GHz" for band in known))
+        best = min(known, key=lambda band: abs(measured[band] - TARGET))
+        toward = best + (1 if measured[best] < TARGET else -1)
+        guess = int(round(np.interp(TARGET, frequencies, known)))
+        todo = sorted({band for band in (guess, toward) if 0 <= band < BANDS and band not in measured})
+    return best, measured
+
+
+def fine_sweep(band, at_mid, header, netlist, vdd, folder):
+    """Ring A frequency at each vctrl level in the chosen band."""
+    others = [level for level in VCTRL_LEVELS if level != 0.5]
+    found = dict(zip(others, ring_frequencies([(band, level) for level in others], header, netlist, vdd, folder)))
+    found[0.5] = at_mid
+    return np.array(VCTRL_LEVELS) * vdd, np.array([found[level] for level in VCTRL_LEVELS])
+
+
+def lock_point(vctrl, frequencies):
+    """vctrl at the target and the gain there in Hz/V, both from a quadratic fit."""
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"ring A frequency does not rise with vctrl: {frequencies / 1e9} GHz")
+    if not frequencies[0] <= TARGET <= frequencies[-1]:
+        raise BenchError(f"{TARGET / 1e9:.3f} GHz lies outside the measured "
+                         f"{frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz of the band")
+    fit = np.polyfit(vctrl, frequencies, 2)
+    guess = float(np.interp(TARGET, frequencies, vctrl))
+    roots = np.roots(fit - np.array([0, 0, TARGET]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise BenchError("the quadratic fit of ring A frequency never reaches the target")
+    lock = float(roots[np.argmin(np.abs(roots - guess))])
+    return lock, float(np.polyval(np.polyder(fit), lock))
+
+
+def reference_edges(first, count):
+    return first + REF_PERIOD * np.arange(count)
+
+
+def reference_input(edges):
+    """Input of the bench inverter: each falling edge gives a rising reference edge."""
+    points = [(0.0, 1.0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 1.0), (edge + EDGE / 2, 0.0),
+                   (edge + REF_PERIOD / 2 - EDGE / 2, 0.0), (edge + REF_PERIOD / 2 + EDGE / 2, 1.0)]
+    return points
+
+
+def top_deck(header, netlist, vdd, band, lock, ref_edges, stop):
+    lines = prologue("loop bench, closed loop", header, netlist, top=True)
+    lines += ["",
+              "* reference through a bench inverter"]
+    if len(ref_edges):
+        lines.append(f"Vrefin refin 0 {pwl([(t, level * vdd) for t, level in reference_input(ref_edges)])}")
+    else:
+        lines.append("Vrefin refin 0 {vdd}")
+    lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "",
+              "* controls"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
+    lines += static_bits(["trim2", "trim1", "trim0"], PUMP_TRIM)
+    lines += static_bits([f"trim_b{bit}" for bit in range(5, -1, -1)], 0)
+    lines += static_bits([f"ratio{bit}" for bit in range(4, -1, -1)], RATIO)
+    lines += static_bits(["preset1", "preset0"], 0)
+    lines += static_bits(["inj_en"], 1)
+    lines += ["",
+              "Xtop vdd 0 iref ref clkout div late coarse4 coarse3 coarse2 coarse1 coarse0",
+              "+ trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0",
+              "+ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en talring",
+              "",
+              "* loads: output pin, controller inputs",
+              "Cclkout clkout 0 5f",
+              "Cdiv div 0 1f",
+              "Clate late 0 1f",
+              "",
+              "* filter at the predicted lock voltage, both rings started unbalanced",
+              f".ic v(xtop.vctrl)={lock:.6f} v(xtop.vc1)={lock:.6f}",
+              f"+ v(xtop.outpa)=0 v(xtop.outna)={vdd / 2:.4g} v(xtop.outpb)=0 v(xtop.outnb)={vdd / 2:.4g}",
+              ".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.inj) i(vdd)",
+              f".tran {MAX_STEP / 4:.3g} {stop:.9g} 0 {MAX_STEP:.3g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def signal(plot, name, label):
+    try:
+        return plot[name]
+    except KeyError:
+        raise BenchError(f"{label}: the results hold no {name}") from None
+
+
+def first_divider_edge(header, netlist, vdd, band, lock, folder):
+    """Divider edge timing from the preset start, with the reference held low."""
+    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN)
+    tran = run(deck, folder / "start", "start", PRE_RUN)[-1]
+    edges = measure.crossings(tran["time"], signal(tran, "v(div)", "start run"), vdd / 2, "rise")
+    if edges.size == 0:
+        raise BenchError(f"the divider gave no rising edge in the first {PRE_RUN * 1e9:.0f} ns")
+    if edges[0] + REF_STEP < 2 * EDGE:
+        raise BenchError(f"the first divider edge at {edges[0] * 1e12:.1f} ps leaves no room "
+                         f"for a reference edge {REF_STEP * 1e12:.0f} ps after it")
+    return float(edges[0])
+
+
+def closed_loop(header, netlist, vdd, band, lock, first_div, tau, folder):
+    settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
+    ref_edges = reference_edges(first_div + REF_STEP, settle_cycles + LAST_CYCLES)
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop)
+    tran = run(deck, folder / "loop", "loop", stop)[-1]
+    return tran, stop
+
+
+def figures(tran, vdd):
+    t = tran["time"]
+    label = "closed loop"
+    ref = measure.crossings(t, signal(tran, "v(ref)", label), vdd / 2, "rise")
+    div = measure.crossings(t, signal(tran, "v(div)", label), vdd / 2, "rise")
+    clock = measure.crossings(t, signal(tran, "v(clkout)", label), vdd / 2, "rise")
+    if ref.size < LAST_CYCLES:
+        raise BenchError(f"only {ref.size} reference edges at the detector")
+    lock_error = measure.lock_error(ref, div, LAST_CYCLES)
+    spur = measure.spur_dbc(clock, 1 / REF_PERIOD, LAST_CYCLES)
+
+    power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t[-1] - LAST_CYCLES * REF_PERIOD, t[-1])
+
+    # a count window that ends between two output edges cannot gain or lose one by jitter
+    if clock.size < 2:
+        raise BenchError("clkout has fewer than two rising edges")
+    end = (clock[-1] + clock[-2]) / 2
+    count = measure.count_edges(clock, end - COUNT_CYCLES * REF_PERIOD, end)
+
+    return {"lock_error_ps": lock_error * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
+            "count_b": count, "count_expected": COUNT_CYCLES * RATIO}, ref, div
+
+
+def save_lock(path, tran, ref, div, lock):
+    """vctrl and the detector error of every reference edge, for the lock plot.
+
+    A run that slipped a cycle early on has edges without a partner; those are
+    left out of the plot rather than failing a bench whose last cycles locked.
+    """
+    period = np.median(np.diff(ref))
+    nearest = div[np.clip(np.searchsorted(div, ref), 1, div.size - 1) - 1]
+    later = div[np.clip(np.searchsorted(div, ref), 0, div.size - 1)]
+    errors = np.where(np.abs(later - ref) < np.abs(nearest - ref), later - ref, nearest - ref)
+    paired = np.abs(errors) <= period / 2
+    np.savez(path, time=tran["time"], vctrl=tran["v(xtop.vctrl)"], ref_edges=ref[paired],
+             errors=errors[paired], lock_vctrl=lock)
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def main():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or is not a folder; run the bench through signoff")
+    vdd = corner_value("VDD")
+    rscale = corner_value("RSCALE")
+    cscale = corner_value("CSCALE")
+
+    band, at_mid = choose_band(header, netlist, vdd, folder)
+    vctrl, fine_frequencies = fine_sweep(band, at_mid[band], header, netlist, vdd, folder)
+    lock, kv = lock_point(vctrl, fine_frequencies)
+    print(f"ring A band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz"
+                                             for v, f in zip(vctrl, fine_frequencies)), file=sys.stderr)
+
+    loop = pll.analyse(kv, pll.pump_current(PUMP_TRIM), pll.FILTER_R * rscale,
+                       pll.FILTER_C1 * cscale, pll.FILTER_C2 * cscale, RATIO)
+    print(f"linear loop: fc {loop.crossover_hz / 1e6:.2f} MHz, margin {loop.phase_margin_deg:.1f} deg, "
+          f"slowest {loop.tau_slow_s * 1e9:.1f} ns", file=sys.stderr)
+
+    first_div = first_divider_edge(header, netlist, vdd, band, lock, folder)
+    tran, stop = closed_loop(header, netlist, vdd, band, lock, first_div, loop.tau_slow_s, folder)
+    results, ref, div = figures(tran, vdd)
+    save_lock(folder / "loop_lock.npz", tran, ref, div, lock)
+
+    results.update({"lock_band": band, "lock_vctrl_v": lock, "kv_ghz_per_v": kv / 1e9,
+                    "tau_slow_ns": loop.tau_slow_s * 1e9, "run_ns": stop * 1e9, "cpu_s": cpu_seconds()})
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,148 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+VDD = 0.7
+
+
+def test_lock_point_on_a_line():
+    vctrl = np.array([0.28, 0.315, 0.35, 0.385, 0.42])
+    frequencies = 4.9e9 + 1.1e9 * (vctrl - 0.28)
+    lock, kv = loop.lock_point(vctrl, frequencies)
+    assert lock == pytest.approx(0.28 + 0.1 / 1.1, abs=1e-6)
+    assert kv == pytest.approx(1.1e9, rel=1e-6)
+
+
+def test_lock_point_gain_is_local():
+    vctrl = np.array([0.28, 0.315, 0.35, 0.385, 0.42])
+    frequencies = 4.8e9 + 2e9 * (vctrl - 0.28) + 5e9 * (vctrl - 0.28) ** 2
+    lock, kv = loop.lock_point(vctrl, frequencies)
+    assert 4.8e9 + 2e9 * (lock - 0.28) + 5e9 * (lock - 0.28) ** 2 == pytest.approx(5e9, rel=2e-4)
+    assert kv == pytest.approx(2e9 + 10e9 * (lock - 0.28), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies", [
+    [5.1e9, 5.05e9, 5.0e9, 4.95e9, 4.9e9],
+    [4.9e9, 4.95e9, 4.95e9, 5.05e9, 5.1e9],
+    [5.01e9, 5.02e9, 5.03e9, 5.04e9, 5.05e9],
+    [4.91e9, 4.92e9, 4.93e9, 4.94e9, 4.95e9]])
+def test_lock_point_rejects_a_band_that_cannot_lock(frequencies):
+    with pytest.raises(loop.BenchError):
+        loop.lock_point(np.array([0.28, 0.315, 0.35, 0.385, 0.42]), np.array(frequencies))
+
+
+def test_control_bits_most_significant_first():
+    lines = loop.static_bits(["ratio4", "ratio3", "ratio2", "ratio1", "ratio0"], 20)
+    assert lines == ["Rratio4 ratio4 vb 1k", "Rratio3 ratio3 0 1k", "Rratio2 ratio2 vb 1k",
+                     "Rratio1 ratio1 0 1k", "Rratio0 ratio0 0 1k"]
+
+
+def test_reference_input_falls_at_each_edge():
+    edges = loop.reference_edges(1.1e-9, 3)
+    assert edges == pytest.approx([1.1e-9, 5.1e-9, 9.1e-9])
+    points = np.array(loop.reference_input(edges))
+    falling = [(t0 + t1) / 2 for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]) if v0 > v1]
+    rising = [(t0 + t1) / 2 for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]) if v1 > v0]
+    assert falling == pytest.approx(edges)
+    assert rising == pytest.approx(edges + 2e-9)
+    assert np.all(np.diff(points[:, 0]) > 0)
+
+
+def square(t, edges, width):
+    high = np.zeros_like(t)
+    for edge in edges:
+        high[(t >= edge) & (t < edge + width)] = VDD
+    return high
+
+
+def record(div_offset, output_period=200e-12, cycles=24):
+    t = np.arange(0, cycles * 4e-9, 1e-12)
+    ref_edges = 1e-9 + 4e-9 * np.arange(cycles - 1)
+    div_edges = ref_edges + div_offset
+    clock_edges = np.arange(0.3e-9, t[-1], output_period)
+    return {"time": t,
+            "v(ref)": square(t, ref_edges, 2e-9),
+            "v(div)": square(t, div_edges, 2e-9),
+            "v(clkout)": square(t, clock_edges, output_period / 2),
+            "i(vdd)": np.full_like(t, -4e-3)}
+
+
+def test_figures_of_a_locked_record():
+    results, ref, div = loop.figures(record(7e-12), VDD)
+    assert results["lock_error_ps"] == pytest.approx(7, abs=1.5)
+    assert results["count_b"] == 160
+    assert results["count_expected"] == 160
+    assert results["power_mw"] == pytest.approx(2.8, rel=1e-6)
+    assert results["spur_dbc"] < -60
+
+
+def test_figures_sign_of_the_error_does_not_matter():
+    late, _, _ = loop.figures(record(12e-12), VDD)
+    early, _, _ = loop.figures(record(-12e-12), VDD)
+    assert late["lock_error_ps"] == pytest.approx(early["lock_error_ps"], abs=1.5)
+    assert late["lock_error_ps"] == pytest.approx(12, abs=1.5)
+
+
+def test_figures_count_a_fast_output():
+    results, _, _ = loop.figures(record(0.0, output_period=4e-9 / 21), VDD)
+    assert results["count_b"] == 168
+
+
+@pytest.mark.parametrize("missing", ["v(ref)", "v(div)", "v(clkout)", "i(vdd)"])
+def test_figures_fail_on_a_missing_signal(missing):
+    tran = record(0.0)
+    del tran[missing]
+    with pytest.raises(loop.BenchError, match="no"):
+        loop.figures(tran, VDD)
+
+
+def test_figures_fail_without_a_divider():
+    tran = record(0.0)
+    tran["v(div)"] = np.zeros_like(tran["time"])
+    with pytest.raises(ValueError):
+        loop.figures(tran, VDD)
+
+
+def test_saved_lock_errors_skip_unpaired_edges(tmp_path):
+    ref = 1e-9 + 4e-9 * np.arange(6)
+    div = np.concatenate([[ref[0] + 30e-12], ref[3:] - 5e-12])
+    tran = {"time": np.array([0.0, 1e-9]), "v(xtop.vctrl)": np.array([0.3, 0.31])}
+    loop.save_lock(tmp_path / "lock.npz", tran, ref, div, 0.3)
+    with np.load(tmp_path / "lock.npz") as saved:
+        assert saved["ref_edges"] == pytest.approx(ref[[0, 3, 4, 5]])
+        assert saved["errors"] == pytest.approx([30e-12, -5e-12, -5e-12, -5e-12])
+
+
+fit_spec = importlib.util.spec_from_file_location("fit_ring_model", ROOT / "benches" / "fit_ring_model.py")
+fit = importlib.util.module_from_spec(fit_spec)
+fit_spec.loader.exec_module(fit)
+
+
+def test_ring_fit_passes_through_each_fine_setting():
+    band = np.arange(32)[:, None]
+    x = np.array([0.0, 1.25, 2.5])[None, :]
+    f = 3.0 + 0.1 * band + (0.12 - 0.001 * band) * x - 0.004 * x ** 2
+    a, b, c = fit.coefficients(f)
+    assert a == pytest.approx(3.0 + 0.1 * np.arange(32))
+    assert b == pytest.approx(0.12 - 0.001 * np.arange(32))
+    assert c == pytest.approx(np.full(32, -0.004))
+
+
+def test_ring_fit_line_evaluates_by_band():
+    a, b, c = np.arange(32.0), np.ones(32), np.zeros(32)
+    line = fit.frequency_line(a, b, c)
+    assert line.startswith("Bfreq freq vss V=1e9*(pwl(v(code),0,0,1,1,2,2,")
+    assert line.count("pwl(") == 3
+
+
+@pytest.mark.parametrize("grid", [np.ones((31, 3)), np.ones((32, 2)), np.full((32, 3), np.nan)])
+def test_ring_fit_rejects_a_bad_grid(grid):
+    with pytest.raises(ValueError):
+        fit.coefficients(grid)
