@@ -1,0 +1,145 @@
+from pathlib import Path
+
+import numpy as np
+
+FINE_LSB = (0.0, 1.25, 2.5)
+BANDS = 32
+COLUMNS = ("ring", "fine_lsb", "band", "f_ghz", "vring_v", "iring_ua")
+
+
+def _grid(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.shape != (BANDS, len(FINE_LSB)):
+        raise ValueError(f"{name} must be {BANDS} bands by {len(FINE_LSB)} fine settings, "
+                         f"not of shape {array.shape}")
+    bad = np.argwhere(~np.isfinite(array))
+    if bad.size:
+        band, fine = bad[0]
+        raise ValueError(f"{name} has no finite value at band {band}, fine {FINE_LSB[fine]} LSB")
+    return array
+
+
+def _rings(name, tables):
+    if not tables:
+        raise ValueError(f"{name} holds no ring")
+    return {ring: _grid(f"{name}[{ring}]", table) for ring, table in tables.items()}
+
+
+def lowest_frequency(frequencies):
+    """Band 0 at no fine current, the higher over the rings."""
+    return max(grid[0, 0] for grid in _rings("frequencies", frequencies).values())
+
+
+def highest_frequency(frequencies):
+    """Band 31 at full fine current, the lower over the rings."""
+    return min(grid[-1, -1] for grid in _rings("frequencies", frequencies).values())
+
+
+def least_overlap_pct(frequencies):
+    """Least overlap of adjacent bands as a share of the lower band's width, over the rings."""
+    worst = np.inf
+    for ring, grid in _rings("frequencies", frequencies).items():
+        width = grid[:-1, -1] - grid[:-1, 0]
+        if np.any(width <= 0):
+            band = int(np.flatnonzero(width <= 0)[0])
+            raise ValueError(f"ring {ring} band {band} does not rise with fine current")
+        overlap = (grid[:-1, -1] - grid[1:, 0]) / width * 100
+        worst = min(worst, float(np.min(overlap)))
+    return worst
+
+
+def least_fine_span_lsb(currents):
+    """Least fine span over the bands, in local coarse steps of the ring current.
+
+    The coarse step at a band is the slope of the current at no fine current
+    over the neighbouring bands, so the span is taken at the same vring as
+    the step that it is compared with.
+    """
+    worst = np.inf
+    for ring, grid in _rings("currents", currents).items():
+        lsb = np.gradient(grid[:, 0])
+        if np.any(lsb <= 0):
+            band = int(np.flatnonzero(lsb <= 0)[0])
+            raise ValueError(f"ring {ring} current does not rise with the band at band {band}")
+        span = (grid[:, -1] - grid[:, 0]) / lsb
+        worst = min(worst, float(np.min(span)))
+    return worst
+
+
+def vring_at(frequencies, vrings, target_ghz, fine=1):
+    """vring where the ring runs at target_ghz at one fine setting, the highest over the rings."""
+    frequencies = _rings("frequencies", frequencies)
+    vrings = _rings("vrings", vrings)
+    if set(frequencies) != set(vrings):
+        raise ValueError("frequencies and vrings hold different rings")
+    highest = -np.inf
+    for ring, grid in frequencies.items():
+        f = grid[:, fine]
+        if np.any(np.diff(f) <= 0):
+            raise ValueError(f"ring {ring} frequency does not rise with the band at fine "
+                             f"{FINE_LSB[fine]} LSB")
+        if not f[0] <= target_ghz <= f[-1]:
+            raise ValueError(f"ring {ring} does not reach {target_ghz} GHz at fine "
+                             f"{FINE_LSB[fine]} LSB ({f[0]:.3f} to {f[-1]:.3f} GHz)")
+        highest = max(highest, float(np.interp(target_ghz, f, vrings[ring][:, fine])))
+    return highest
+
+
+def nearest_band(frequency_grid, target_ghz, fine=1):
+    grid = _grid("frequencies", frequency_grid)
+    return int(np.argmin(np.abs(grid[:, fine] - target_ghz)))
+
+
+def write_table(path, tables):
+    """Write rows of ring, fine, band, frequency, vring and current as plain columns."""
+    lines = ["  ".join(f"{name:>9}" for name in COLUMNS)]
+    for ring in sorted(tables):
+        table = tables[ring]
+        f = _grid("f_ghz", table["f_ghz"])
+        v = _grid("vring_v", table["vring_v"])
+        i = _grid("iring_ua", table["iring_ua"])
+        for fine, fine_lsb in enumerate(FINE_LSB):
+            for band in range(BANDS):
+                lines.append(f"{ring:>9}  {fine_lsb:9.2f}  {band:9d}  {f[band, fine]:9.4f}  "
+                             f"{v[band, fine]:9.4f}  {i[band, fine]:9.1f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Read a table written by write_table into {ring: {column: band x fine grid}}."""
+    text = Path(path).read_text()
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise ValueError(f"{path}: the header must be {' '.join(COLUMNS)}")
+    tables = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, not {len(COLUMNS)}")
+        ring = fields[0]
+        try:
+            fine_lsb = float(fields[1])
+            band = int(fields[2])
+            values = [float(field) for field in fields[3:]]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable row '{line.strip()}'") from None
+        if fine_lsb not in FINE_LSB or not 0 <= band < BANDS:
+            raise ValueError(f"{path}:{number}: fine {fine_lsb} or band {band} is out of the table")
+        table = tables.setdefault(ring, {name: np.full((BANDS, len(FINE_LSB)), np.nan)
+                                         for name in COLUMNS[3:]})
+        fine = FINE_LSB.index(fine_lsb)
+        for name, value in zip(COLUMNS[3:], values):
+            if not np.isnan(table[name][band, fine]):
+                raise ValueError(f"{path}:{number}: ring {ring} band {band} fine {fine_lsb} repeats")
+            table[name][band, fine] = value
+    if not tables:
+        raise ValueError(f"{path}: the table has no rows")
+    for ring, table in tables.items():
+        for name, grid in table.items():
+            _grid(f"{path} ring {ring} {name}", grid)
+    return tables
