@@ -1,35 +1,36 @@
 * ring_source
 .subckt ring_source pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 vring vdd vss
 
-* offset, 8 lsb of two units each
-Nof1 xof pbias vdd vdd pmos_lvt nfin=4 m=16 delvtrand={mismatch*0.020/sqrt(4*16)*agauss(0,1,1)}
-Nof2 vring pbias xof vdd pmos_lvt nfin=4 m=16 delvtrand={mismatch*0.020/sqrt(4*16)*agauss(0,1,1)}
+* lsb of 2.5 units (nfin=10 at the unit density), offset 8 lsb
+Nof1 xof pbias vdd vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
+Nof2 vring pbias xof vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
 
 * coarse legs, gates switched between pbias and vdd so that no switch sits in the current path
-Nck0 gc0 coarse0 pbias vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+* 8-fin pass devices turn a leg on as fast as the pull-ups turn one off, so a band step settles in 0.5 ns
+Nck0 gc0 coarse0 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nco0 gc0 coarse0 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc01 xc0 gc0 vdd vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
-Nc02 vring gc0 xc0 vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
-Nck1 gc1 coarse1 pbias vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc01 xc0 gc0 vdd vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
+Nc02 vring gc0 xc0 vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
+Nck1 gc1 coarse1 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nco1 gc1 coarse1 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc11 xc1 gc1 vdd vdd pmos_lvt nfin=4 m=4 delvtrand={mismatch*0.020/sqrt(4*4)*agauss(0,1,1)}
-Nc12 vring gc1 xc1 vdd pmos_lvt nfin=4 m=4 delvtrand={mismatch*0.020/sqrt(4*4)*agauss(0,1,1)}
-Nck2 gc2 coarse2 pbias vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc11 xc1 gc1 vdd vdd pmos_lvt nfin=10 m=2 delvtrand={mismatch*0.020/sqrt(10*2)*agauss(0,1,1)}
+Nc12 vring gc1 xc1 vdd pmos_lvt nfin=10 m=2 delvtrand={mismatch*0.020/sqrt(10*2)*agauss(0,1,1)}
+Nck2 gc2 coarse2 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nco2 gc2 coarse2 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc21 xc2 gc2 vdd vdd pmos_lvt nfin=4 m=8 delvtrand={mismatch*0.020/sqrt(4*8)*agauss(0,1,1)}
-Nc22 vring gc2 xc2 vdd pmos_lvt nfin=4 m=8 delvtrand={mismatch*0.020/sqrt(4*8)*agauss(0,1,1)}
-Nck3 gc3 coarse3 pbias vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc21 xc2 gc2 vdd vdd pmos_lvt nfin=10 m=4 delvtrand={mismatch*0.020/sqrt(10*4)*agauss(0,1,1)}
+Nc22 vring gc2 xc2 vdd pmos_lvt nfin=10 m=4 delvtrand={mismatch*0.020/sqrt(10*4)*agauss(0,1,1)}
+Nck3 gc3 coarse3 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nco3 gc3 coarse3 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc31 xc3 gc3 vdd vdd pmos_lvt nfin=4 m=16 delvtrand={mismatch*0.020/sqrt(4*16)*agauss(0,1,1)}
-Nc32 vring gc3 xc3 vdd pmos_lvt nfin=4 m=16 delvtrand={mismatch*0.020/sqrt(4*16)*agauss(0,1,1)}
-Nck4 gc4 coarse4 pbias vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc31 xc3 gc3 vdd vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
+Nc32 vring gc3 xc3 vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
+Nck4 gc4 coarse4 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nco4 gc4 coarse4 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc41 xc4 gc4 vdd vdd pmos_lvt nfin=4 m=32 delvtrand={mismatch*0.020/sqrt(4*32)*agauss(0,1,1)}
-Nc42 vring gc4 xc4 vdd pmos_lvt nfin=4 m=32 delvtrand={mismatch*0.020/sqrt(4*32)*agauss(0,1,1)}
+Nc41 xc4 gc4 vdd vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)*agauss(0,1,1)}
+Nc42 vring gc4 xc4 vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)*agauss(0,1,1)}
 
-* fine leg, 1:1 with the pfine diode
-Nf1 xf pfine vdd vdd pmos_lvt nfin=4 m=10 delvtrand={mismatch*0.020/sqrt(4*10)*agauss(0,1,1)}
-Nf2 vring pfine xf vdd pmos_lvt nfin=4 m=10 delvtrand={mismatch*0.020/sqrt(4*10)*agauss(0,1,1)}
+* fine leg, 1:1 with the pfine diode at half the unit density
+Nf1 xf pfine vdd vdd pmos_lvt nfin=10 m=5 delvtrand={mismatch*0.020/sqrt(10*5)*agauss(0,1,1)}
+Nf2 vring pfine xf vdd pmos_lvt nfin=10 m=5 delvtrand={mismatch*0.020/sqrt(10*5)*agauss(0,1,1)}
 
 * trim step 5 uA / 11, zero current at code 000000
 Ntr1 xtr pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}

@@ -15,12 +15,12 @@ from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
 
 START = 3e-9
 FINE_SETTLE = 2e-9
-SETTLE = 0.5e-9
+SETTLE = 0.8e-9
 PERIODS = 3.5
 TAIL = 50e-12
 EDGE = 15e-12
 MAX_STEP = 4e-12
-SETTLE_TOLERANCE = 0.01
+SETTLE_TOLERANCE = 0.003
 KV_STEP = 0.05
 
 
@@ -81,7 +81,7 @@ def deck(ring, rows, vctrl_levels, header, netlist, vdd, stop):
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT / 'analog' / 'ring.sp'}",
-             ".option method=trap",
+             ".option method=trap minbreak=1e-15",
              "",
              "* supplies, the ring on its own for its current",
              "vsupply vdd 0 {vdd}",
