@@ -1,0 +1,138 @@
+* pulsegen
+.subckt pulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd vss
+
+* reference buffer
+Nrb_p rb ref vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nrb_n rb ref vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nrd_p rd rb vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nrd_n rd rb vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+
+* enable latch, open while ref is low so that en only moves between pulses
+Nel_p1 el_p inj_en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nel_p2 enb ref el_p vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nel_n2 enb rb el_n vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nel_n1 el_n inj_en vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nen_p en enb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nen_n en enb vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nek_p1 ek_p en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nek_p2 enb rb ek_p vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nek_n2 enb ref ek_n vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nek_n1 ek_n en vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+
+* coarse gate select, as in ring_source
+Ngs0_n gc0 coarse0 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs0_p gc0 coarse0 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs1_n gc1 coarse1 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs1_p gc1 coarse1 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs2_n gc2 coarse2 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs2_p gc2 coarse2 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs3_n gc3 coarse3 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs3_p gc3 coarse3 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs4_n gc4 coarse4 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Ngs4_p gc4 coarse4 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+
+* replica current, legs of four in series at a tenth of the ring_source fins
+* the legs run continuously into a local diode, because a switched mirror would kick pbias every pulse
+Nof1 xof1 pbias vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nof2 xof2 pbias xof1 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nof3 xof3 pbias xof2 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nof4 nrep pbias xof3 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc01 xc01 gc0 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nc02 xc02 gc0 xc01 vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nc03 xc03 gc0 xc02 vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nc04 nrep gc0 xc03 vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nc11 xc11 gc1 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc12 xc12 gc1 xc11 vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc13 xc13 gc1 xc12 vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc14 nrep gc1 xc13 vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc21 xc21 gc2 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc22 xc22 gc2 xc21 vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc23 xc23 gc2 xc22 vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc24 nrep gc2 xc23 vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc31 xc31 gc3 vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc32 xc32 gc3 xc31 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc33 xc33 gc3 xc32 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc34 nrep gc3 xc33 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc41 xc41 gc4 vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nc42 xc42 gc4 xc41 vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nc43 xc43 gc4 xc42 vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nc44 nrep gc4 xc43 vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nf1 xf1 pfine vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nf2 xf2 pfine xf1 vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nf3 xf3 pfine xf2 vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nf4 nrep pfine xf3 vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nrep nrep nrep vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+
+* starved stage, twice the replica current into the timing node
+Npre s rd vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsw s rd m1 vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nmir m1 nrep vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+* timing capacitor sets the width near 0.4 of the ring period
+Ncap vss s vss vss nmos_lvt nfin=8 m=18 delvtrand={mismatch*0.020/sqrt(8*18)*agauss(0,1,1)}
+
+* fixed delay, a fifth of the width at band 0, flattens the width to period ratio over the bands
+Nsb_p sb s vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nsb_n sb s vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nss_p ss sb vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nss_n ss sb vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nt1_p t1 ss vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nt1_n t1 ss vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nt2_p t2 t1 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nt2_n t2 t1 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+
+* pulse gate and driver, edges under 15 ps into the injection gate
+Nna_p1 pn rd vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
+Nna_p2 pn t2 vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
+Nna_p3 pn en vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
+Nna_n1 pn rd na1 vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
+Nna_n2 na1 t2 na2 vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
+Nna_n3 na2 en vss vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
+Ndr_p inj pn vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Ndr_n inj pn vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+
+* wire loads
+Cw_rb rb vss {0.15f*wirescale}
+Cw_rd rd vss {0.15f*wirescale}
+Cw_el_p el_p vss {0.15f*wirescale}
+Cw_enb enb vss {0.15f*wirescale}
+Cw_el_n el_n vss {0.15f*wirescale}
+Cw_en en vss {0.15f*wirescale}
+Cw_ek_p ek_p vss {0.15f*wirescale}
+Cw_ek_n ek_n vss {0.15f*wirescale}
+Cw_gc0 gc0 vss {0.15f*wirescale}
+Cw_gc1 gc1 vss {0.15f*wirescale}
+Cw_gc2 gc2 vss {0.15f*wirescale}
+Cw_gc3 gc3 vss {0.15f*wirescale}
+Cw_gc4 gc4 vss {0.15f*wirescale}
+Cw_xof1 xof1 vss {0.15f*wirescale}
+Cw_xof2 xof2 vss {0.15f*wirescale}
+Cw_xof3 xof3 vss {0.15f*wirescale}
+Cw_nrep nrep vss {0.15f*wirescale}
+Cw_xc01 xc01 vss {0.15f*wirescale}
+Cw_xc02 xc02 vss {0.15f*wirescale}
+Cw_xc03 xc03 vss {0.15f*wirescale}
+Cw_xc11 xc11 vss {0.15f*wirescale}
+Cw_xc12 xc12 vss {0.15f*wirescale}
+Cw_xc13 xc13 vss {0.15f*wirescale}
+Cw_xc21 xc21 vss {0.15f*wirescale}
+Cw_xc22 xc22 vss {0.15f*wirescale}
+Cw_xc23 xc23 vss {0.15f*wirescale}
+Cw_xc31 xc31 vss {0.15f*wirescale}
+Cw_xc32 xc32 vss {0.15f*wirescale}
+Cw_xc33 xc33 vss {0.15f*wirescale}
+Cw_xc41 xc41 vss {0.15f*wirescale}
+Cw_xc42 xc42 vss {0.15f*wirescale}
+Cw_xc43 xc43 vss {0.15f*wirescale}
+Cw_xf1 xf1 vss {0.15f*wirescale}
+Cw_xf2 xf2 vss {0.15f*wirescale}
+Cw_xf3 xf3 vss {0.15f*wirescale}
+Cw_s s vss {0.15f*wirescale}
+Cw_m1 m1 vss {0.15f*wirescale}
+Cw_sb sb vss {0.15f*wirescale}
+Cw_ss ss vss {0.15f*wirescale}
+Cw_t1 t1 vss {0.15f*wirescale}
+Cw_t2 t2 vss {0.15f*wirescale}
+Cw_pn pn vss {0.15f*wirescale}
+Cw_na1 na1 vss {0.15f*wirescale}
+Cw_na2 na2 vss {0.15f*wirescale}
+.ends

@@ -1,0 +1,36 @@
+* track
+.subckt track inj outp late vdd vss
+
+* sense amplifier, clocked by inj alone and precharged by its own pmos inputs while inj is low
+* the 3:2 input ratio against a device held at vss puts the threshold near 0.18 V, mid ring swing
+Nina sa outp vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
+Ninb sb vss vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nlpa sa sb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nlpb sb sa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+* latch pulls the loser below the nand threshold against a full-on input
+Nlna sa sb tail vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nlnb sb sa tail vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Ntail tail inj vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+
+* nand latch, qa low after a high sample
+Nqa_p1 qa sb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nqa_p2 qa qb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nqa_n2 qa sb qa_x vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nqa_n1 qa_x qb vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nqb_p1 qb sa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nqb_p2 qb qa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nqb_n2 qb sa qb_x vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nqb_n1 qb_x qa vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+
+* output
+Nout_p late qa vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nout_n late qa vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+
+Cw_sa sa vss {0.15f*wirescale}
+Cw_sb sb vss {0.15f*wirescale}
+Cw_tail tail vss {0.15f*wirescale}
+Cw_qa qa vss {0.15f*wirescale}
+Cw_qb qb vss {0.15f*wirescale}
+Cw_qa_x qa_x vss {0.15f*wirescale}
+Cw_qb_x qb_x vss {0.15f*wirescale}
+.ends
