@@ -43,12 +43,12 @@ Nsd1 vctrl dn ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*a
 Nsd2 dump dnb ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
 * replica leg, 5 uA, with on switches in place of the steering pair
-Nrp1 rp pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nrp2 rq pbias rp vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nrp3 r vss rq vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ 3 fins match the steering drop at trim 3
-Nrn3 r vdd rm vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nrn1 rm ng rn vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nrn2 rn ng vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nrp1 rp pbias vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nrp2 rq pbias rp vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nrp3 r vss rq vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)} $ 3 fins a source fin match the steering drop at trim 3
+Nrn3 r vdd rm vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nrn1 rm ng rn vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nrn2 rn ng vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * replica amplifier, drives ng until the replica node sits at vctrl
 * so the down legs match the up legs at the same drain voltage
@@ -60,6 +60,7 @@ Nam2 ng am vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agaus
 Nac vss ng vss vss nmos_lvt nfin=64 m=8 delvtrand={mismatch*0.020/sqrt(64*8)*agauss(0,1,1)} $ 30 fF dominant pole, the replica node is the second one
 
 * dump follower
+Ndc vss dump vss vss nmos_lvt nfin=64 m=32 delvtrand={mismatch*0.020/sqrt(64*32)*agauss(0,1,1)} $ 120 fF holds dump while the pulses steer one leg away
 Nf1 fa vctrl vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nf2 fa fa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nf3 dump fa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}

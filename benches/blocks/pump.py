@@ -1,0 +1,289 @@
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+from run_block import CORNERS, BenchError, corner_header, deck  # noqa: E402
+from talring import measure, pump  # noqa: E402
+from talring.spice import SimulationError, run  # noqa: E402
+
+RUNS = Path(os.environ.get("TALRING_RUNS", "/tmp/talring-blocks"))
+
+PERIOD = 4e-9
+FIRST = 1e-9
+LEAD = 35e-12
+STEP = 5e-12
+CYCLES = 15
+HELD = 2
+
+RANGE = (0.25, 0.75)
+MATCH_LIMIT = 0.05
+TRIMS = (0, 3, 7)
+
+CODES = ((10e-9, 210e-9, 0.60), (210e-9, 410e-9, 0.40), (410e-9, 610e-9, 0.50))
+RELEASE = 610e-9
+PRESET_STOP = 800e-9
+SETTLE_TOLERANCE = 1e-3
+SETTLE_LIMIT = 100e-9
+
+
+def simulate(name, corner, tag, params, tstop=None, mismatch=0, seed=1):
+    """One run of a block deck in its own folder, with the CPU seconds that ngspice took."""
+    folder = RUNS / name / corner / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.sp"
+    header.write_text(corner_header(corner, {**params, **({"tstop": tstop} if tstop else {})},
+                                    mismatch, seed))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    plots = run(deck(name, header), folder, name, tstop)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return plots[-1], cpu
+
+
+def figure(name, value, note=""):
+    print(f"{name} = {value:.4g}" + (f" ({note})" if note else ""))
+
+
+def pin_loads(corner, pins):
+    """Capacitance of each named pin at both logic levels, from the pins deck."""
+    loads = {pin: [] for pin in pins}
+    cpu = 0.0
+    for level in (0, 1):
+        ac, seconds = simulate("pins", corner, f"level{level}", {"level": level})
+        cpu += seconds
+        frequency = float(np.real(ac["frequency"][0]))
+        for pin, source in pins.items():
+            current = ac.get(f"i({source})")
+            if current is None:
+                raise BenchError(f"the pins deck has no current for {source}")
+            loads[pin].append(pump.capacitance(frequency, -np.asarray(current)[0]))
+    return {pin: max(values) for pin, values in loads.items()}, cpu
+
+
+# pfd with the pump as its load
+
+def pfd_bench(corner):
+    vdd = CORNERS[corner]["vdd"]
+    hold_on = FIRST + (CYCLES - 0.5) * PERIOD
+    stop = hold_on + HELD * PERIOD
+    params = {"first": FIRST, "lead": LEAD, "step": STEP, "holdon": hold_on}
+    tran, cpu = simulate("pfd", corner, "sweep", params, stop)
+    t = tran["time"]
+
+    ref = measure.crossings(t, tran["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(t, tran["v(div)"], vdd / 2, "rise")
+    up = pump.pulses(t, tran["v(up)"], vdd / 2)
+    dn = pump.pulses(t, tran["v(dn)"], vdd / 2)
+    swept = ref[(ref > FIRST + 0.5 * PERIOD) & (ref < hold_on)]
+    if swept.size != CYCLES - 1:
+        raise BenchError(f"{swept.size} reference edges in the sweep, not {CYCLES - 1}")
+    rows = pump.detector_cycles(swept, div, up, dn, PERIOD)
+    charges = pump.charge_per_cycle(t, tran["i(vctrl)"], swept, PERIOD)
+    widths = pump.transfer(rows[:, 0], rows[:, 1] - rows[:, 2])
+    charge = pump.transfer(rows[:, 0], charges)
+
+    held = ref[ref > hold_on]
+    late = np.concatenate([up[up[:, 0] > hold_on, 0], dn[dn[:, 0] > hold_on, 0]])
+
+    print(f"pfd at {corner}: pfd into the pump at trim 3, vctrl held at 0.50 vdd")
+    print(f"{'offset ps':>10} {'up ps':>7} {'dn ps':>7} {'reset ps':>9} {'charge fC':>10}")
+    for row, q in zip(rows, charges):
+        print(f"{row[0] * 1e12:10.1f} {row[1] * 1e12:7.1f} {row[2] * 1e12:7.1f} "
+              f"{row[3] * 1e12:9.1f} {q * 1e15:10.3f}")
+    window = (swept[0] - PERIOD / 2, swept[-1] + PERIOD / 2)
+    figure("pfd.reset_min_ps", rows[:, 3].min() * 1e12)
+    figure("pfd.reset_max_ps", rows[:, 3].max() * 1e12)
+    figure("pfd.width_gain", widths["slope"], "up minus dn width over offset")
+    figure("pump.charge_gain_ua", charge["slope"] * 1e6, "charge a cycle over offset")
+    figure("pump.zero_offset_ps", charge["zero"] * 1e12, "offset of zero net charge")
+    figure("pump.linearity_pct", charge["linearity"] * 100,
+           f"largest residual over {abs(rows[:, 0]).max() * 1e12:.0f} ps of offset")
+    figure("pump.monotonic", int(charge["monotonic"]))
+    figure("pfd.held_pulses", late.size, f"up or dn pulses over {held.size} reference edges in hold")
+    figure("pfd.supply_ua", measure.average_power(t, tran["i(vdut)"], 1.0, *window) * 1e6,
+           "250 MHz")
+    figure("cp.supply_ua", measure.average_power(t, tran["i(vpump)"], 1.0, *window) * 1e6,
+           "pumping at trim 3")
+
+    loads, pin_cpu = pin_loads(corner, {"ref": "vref", "div": "vdiv", "hold": "vhold"})
+    for pin, value in loads.items():
+        figure(f"pfd.{pin}_ff", value * 1e15, "larger of the two logic levels")
+    print(f"ngspice cpu {cpu:.0f} s for the sweep, {pin_cpu:.0f} s for the pin loads")
+    good = (rows[:, 3].min() >= 25e-12 and rows[:, 3].max() <= 50e-12
+            and charge["monotonic"] and late.size == 0)
+    return good
+
+
+# cp currents against vctrl
+
+def pump_currents(dc, vdd):
+    v = np.asarray(dc["v(vctrl)"])
+    rows = {}
+    for trim in TRIMS:
+        up = -np.asarray(dc[f"i(vup{trim})"])
+        dn = np.asarray(dc[f"i(vdn{trim})"])
+        low, high = pump.mismatch(v, up, dn, RANGE[0] * vdd, RANGE[1] * vdd)
+        rows[trim] = {"v": v, "up": up, "dn": dn, "low": low, "high": high}
+    return rows
+
+
+def cp_bench(corner, seeds):
+    vdd = CORNERS[corner]["vdd"]
+    dc, cpu = simulate("cp", corner, "nominal", {})
+    rows = pump_currents(dc, vdd)
+    v = rows[TRIMS[0]]["v"]
+
+    print(f"cp at {corner}: up and down currents in uA against vctrl")
+    print(f"{'vctrl/vdd':>9} " + " ".join(f"{'up' + str(k):>7} {'dn' + str(k):>7}" for k in TRIMS))
+    for fraction in np.arange(0.20, 0.801, 0.05):
+        index = np.argmin(np.abs(v - fraction * vdd))
+        if abs(v[index] - fraction * vdd) > 0.003:
+            continue
+        print(f"{v[index] / vdd:9.3f} " + " ".join(
+            f"{rows[k]['up'][index] * 1e6:7.2f} {rows[k]['dn'][index] * 1e6:7.2f}" for k in TRIMS))
+
+    inside = (v >= RANGE[0] * vdd) & (v <= RANGE[1] * vdd)
+    worst = 0.0
+    for trim in TRIMS:
+        row = rows[trim]
+        mid_up = np.interp(0.5 * vdd, v, row["up"])
+        mid_dn = np.interp(0.5 * vdd, v, row["dn"])
+        both = np.concatenate([row["up"][inside], row["dn"][inside]])
+        figure(f"cp.trim{trim}_mid_ua", (mid_up + mid_dn) / 2 * 1e6,
+               f"target {5 * (4 + trim)} uA, up {mid_up * 1e6:.2f} and down {mid_dn * 1e6:.2f} at 0.50 vdd")
+        figure(f"cp.trim{trim}_min_ua", both.min() * 1e6, "over 0.25 to 0.75 vdd")
+        figure(f"cp.trim{trim}_max_ua", both.max() * 1e6)
+        figure(f"cp.trim{trim}_mismatch_pct", max(-row["low"], row["high"]) * 100,
+               f"(up - dn) / mean spans {row['low'] * 100:.2f} to {row['high'] * 100:.2f} %")
+        worst = max(worst, -row["low"], row["high"])
+    figure("cp.mismatch_max_pct", worst * 100, "trims 0, 3, 7 over 0.25 to 0.75 vdd")
+    idle = -np.interp(0.5 * vdd, v, np.asarray(dc["i(vidle)"]))
+    figure("cp.idle_supply_ua", idle * 1e6, "trim 3, up and dn low, the same when pumping")
+
+    seeded = []
+    for seed in range(1, seeds + 1):
+        result, seconds = simulate("cp", corner, f"seed{seed}", {}, mismatch=1, seed=seed)
+        cpu += seconds
+        seeded.append(max(max(-r["low"], r["high"]) for r in pump_currents(result, vdd).values()))
+    if seeded:
+        seeded = np.array(seeded)
+        figure("cp.mismatch_seeded_max_pct", seeded.max() * 100,
+               f"worst of {seeds} seeds, trims 0, 3, 7 over 0.25 to 0.75 vdd")
+        figure("cp.mismatch_seeded_mean_pct", seeded.mean() * 100)
+        figure("cp.seeds_over_limit", int(np.count_nonzero(seeded > MATCH_LIMIT)),
+               f"of {seeds} above {MATCH_LIMIT * 100:.0f} %")
+
+    loads, pin_cpu = pin_loads(corner, {"up": "vup", "upb": "vupb", "dn": "vdn", "dnb": "vdnb",
+                                        "trim2": "vtrim2"})
+    for pin, value in loads.items():
+        figure(f"cp.{pin}_ff", value * 1e15, "larger of the two logic levels")
+    print(f"ngspice cpu {cpu:.0f} s for {1 + seeds} sweeps, {pin_cpu:.0f} s for the pin loads")
+    return worst <= MATCH_LIMIT
+
+
+# lpf elements from its admittance
+
+def lpf_bench(corner):
+    ac, cpu = simulate("lpf", corner, "ac", {})
+    frequency = np.real(np.asarray(ac["frequency"]))
+    admittance = -np.asarray(ac["i(vdrive)"])
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    r, c1, c2 = pump.filter_elements(frequency[low], admittance[low], frequency[high], admittance[high])
+    print(f"lpf at {corner}: elements from the admittance at {frequency[low]:.3g} and "
+          f"{frequency[high]:.3g} Hz")
+    figure("lpf.r_kohm", r / 1e3)
+    figure("lpf.c1_pf", c1 * 1e12)
+    figure("lpf.c2_pf", c2 * 1e12)
+    figure("lpf.zero_mhz", 1 / (2 * np.pi * r * c1) / 1e6)
+    figure("lpf.pole_mhz", (c1 + c2) / (2 * np.pi * r * c1 * c2) / 1e6)
+    print(f"ngspice cpu {cpu:.1f} s")
+    return True
+
+
+# preset ladder, switches and hold
+
+def preset_bench(corner):
+    vdd = CORNERS[corner]["vdd"]
+    tran, cpu = simulate("preset", corner, "codes", {}, PRESET_STOP)
+    t = tran["time"]
+    good = True
+
+    print(f"preset at {corner}: codes 11, 01, 10 from vctrl and vc1 at 0 V, then released")
+    print(f"{'tap/vdd':>8} {'vctrl/vdd':>10} {'vc1/vdd':>8} {'settle ns':>10} {'supply uA':>10}")
+    for start, stop, tap in CODES:
+        finals = {}
+        settle = 0.0
+        for node in ("vctrl", "vc1"):
+            finals[node] = pump.window_mean(t, tran[f"v({node})"], stop - 10e-9, stop)
+            inside = (t >= start) & (t <= stop)
+            settle = max(settle, measure.settle_time(t[inside], tran[f"v({node})"][inside], finals[node],
+                                                     SETTLE_TOLERANCE) - start)
+        current = -pump.window_mean(t, tran["i(vddp)"], stop - 50e-9, stop)
+        print(f"{tap:8.2f} {finals['vctrl'] / vdd:10.4f} {finals['vc1'] / vdd:8.4f} {settle * 1e9:10.1f} "
+              f"{current * 1e6:10.1f}")
+        name = f"preset.tap{round(tap * 100)}"
+        figure(f"{name}_error_pct", (finals["vctrl"] / vdd - tap) * 100, "of vdd, vctrl")
+        figure(f"{name}_settle_ns", settle * 1e9, f"to {SETTLE_TOLERANCE * 1e3:.0f} mV, vctrl and vc1")
+        figure(f"{name}_supply_ua", current * 1e6)
+        good &= settle <= SETTLE_LIMIT
+
+    # hold against the code bits at the preset pins
+    p1_rise = measure.crossings(t, tran["v(preset1)"], vdd / 2, "rise")
+    p1_fall = measure.crossings(t, tran["v(preset1)"], vdd / 2, "fall")
+    hold_rise = measure.crossings(t, tran["v(hold)"], vdd / 2, "rise")
+    hold_fall = measure.crossings(t, tran["v(hold)"], vdd / 2, "fall")
+    if hold_rise.size != 1 or hold_fall.size != 1:
+        raise BenchError(f"hold rose {hold_rise.size} and fell {hold_fall.size} times, not once each")
+    figure("preset.hold_rise_ps", (hold_rise[0] - p1_rise[0]) * 1e12, "from code 11")
+    figure("preset.hold_fall_ps", (hold_fall[0] - p1_fall[-1]) * 1e12, "from code 00")
+
+    final = pump.window_mean(t, tran["v(vctrl)"], CODES[-1][1] - 10e-9, CODES[-1][1])
+    after = pump.window_mean(t, tran["v(vctrl)"], RELEASE + 80e-9, RELEASE + 90e-9)
+    end = pump.window_mean(t, tran["v(vctrl)"], PRESET_STOP - 10e-9, PRESET_STOP)
+    released = -pump.window_mean(t, tran["i(vddp)"], PRESET_STOP - 100e-9, PRESET_STOP)
+    figure("preset.release_step_mv", (after - final) * 1e3, "vctrl, from the 0.50 tap")
+    figure("preset.release_drift_mv", (end - after) * 1e3, "vctrl over the last 100 ns")
+    figure("preset.released_supply_ua", released * 1e6, "ladder off, vmid divider on")
+
+    loads, pin_cpu = pin_loads(corner, {"preset1": "vp1", "preset0": "vp0"})
+    for pin, value in loads.items():
+        figure(f"preset.{pin}_ff", value * 1e15, "larger of the two logic levels")
+    print(f"ngspice cpu {cpu:.0f} s for the codes, {pin_cpu:.0f} s for the pin loads")
+    return good
+
+
+BLOCKS = ("pfd", "cp", "lpf", "preset")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a pump-path block bench at one corner.")
+    parser.add_argument("block", choices=BLOCKS)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--seeds", type=int, default=16, help="mismatch seeds of the cp bench")
+    args = parser.parse_args(argv)
+    try:
+        if args.block == "pfd":
+            passed = pfd_bench(args.corner)
+        elif args.block == "cp":
+            passed = cp_bench(args.corner, args.seeds)
+        elif args.block == "lpf":
+            passed = lpf_bench(args.corner)
+        else:
+            passed = preset_bench(args.corner)
+    except (SimulationError, BenchError, ValueError) as error:
+        print(f"{args.block} at {args.corner}: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
