@@ -5,14 +5,19 @@
 * ratio bit k is set and cells k to 3 are all high, so the period is 16 + ratio[3:0].
 * ratio4 low holds cell 3 high, which leaves 8 + ratio[2:0] for 14 and 15.
 
+* in each nmos stack a ratio bit sits next to the dynamic node and the input that
+* moves while the clock is high sits next to vss. a stack node cut off by a low
+* ratio bit otherwise keeps its charge and shares it into the node late in a long
+* clock phase, which glitched p0 at 3.2 GHz.
+
 * cell 0 toggle flop, 2 fins a device: every ratio to 9 GHz at ss
 Np0a_pq p0u1 p0 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_pe p0u2 div p0u1 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_pr p0u2 ratio0 p0u1 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_pc p0a clk p0u2 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_nq p0a p0 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Np0a_ne p0a div p0d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Np0a_nr p0d1 ratio0 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Np0a_ne p0d1 div vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Np0a_nr p0a ratio0 p0d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0b_p p0b clk vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0b_n p0b p0a p0bs vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0b_c p0bs clk vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -58,10 +63,10 @@ Ne1a_p1 e1u p2 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agaus
 Ne1a_p2 e1u p1 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne1a_p3 e1u ratio1 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne1a_pc e1a p0 e1u vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne1a_n0 e1a p3 e1d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne1a_n1 e1d1 p2 e1d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne1a_n2 e1d2 p1 e1d3 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne1a_n3 e1d3 ratio1 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne1a_n0 e1a ratio1 e1d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne1a_n1 e1d1 p3 e1d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne1a_n2 e1d2 p2 e1d3 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne1a_n3 e1d3 p1 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne1b_p e1b p0 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne1b_n e1b e1a e1bs vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne1b_c e1bs p0 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -87,9 +92,9 @@ Ne2a_p0 e2u p3 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agaus
 Ne2a_p1 e2u p2 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne2a_p2 e2u ratio2 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne2a_pc e2a p1 e2u vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne2a_n0 e2a p3 e2d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne2a_n1 e2d1 p2 e2d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne2a_n2 e2d2 ratio2 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne2a_n0 e2a ratio2 e2d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne2a_n1 e2d1 p3 e2d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne2a_n2 e2d2 p2 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne2b_p e2b p1 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne2b_n e2b e2a e2bs vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne2b_c e2bs p1 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -104,8 +109,8 @@ Np3a_pq p3u1 p3 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agau
 Np3a_pr p3u1 ratio4 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np3a_pe p3u2 e3 p3u1 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np3a_pc p3a p2 p3u2 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Np3a_nq p3a p3 p3d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Np3a_nr p3d1 ratio4 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Np3a_nq p3d1 p3 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Np3a_nr p3a ratio4 p3d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np3a_ne p3a e3 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np3b_p p3b p2 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np3b_n p3b p3a p3bs vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -117,9 +122,9 @@ Ne3a_p0 e3u p3 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agaus
 Ne3a_p1 e3u ratio4 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne3a_p2 e3u ratio3 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne3a_pc e3a p2 e3u vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne3a_n0 e3a p3 e3d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne3a_n1 e3d1 ratio4 e3d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Ne3a_n2 e3d2 ratio3 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne3a_n0 e3a ratio4 e3d1 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne3a_n1 e3d1 ratio3 e3d2 vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Ne3a_n2 e3d2 p3 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne3b_p e3b p2 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne3b_n e3b e3a e3bs vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Ne3b_c e3bs p2 vss vss nmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}

@@ -1,0 +1,96 @@
+import numpy as np
+
+
+def _array(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} has a value that is not finite")
+    return array
+
+
+def _edges(name, values):
+    edges = _array(name, values)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} are not strictly increasing")
+    return edges
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _waveform(t, values, name):
+    t = _array("t", t)
+    values = _array(name, values)
+    if t.size != values.size or t.size < 2:
+        raise ValueError(f"t has {t.size} points and {name} {values.size}; two or more each, alike, are needed")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not monotonic")
+    return t, values
+
+
+def delays_after(clock_edges, edges):
+    """Time from the latest clock edge before each edge to that edge, in seconds.
+
+    An edge with no clock edge before it has no delay and is left out.
+    """
+    clock_edges = _edges("clock_edges", clock_edges)
+    edges = _edges("edges", edges)
+    index = np.searchsorted(clock_edges, edges, "left") - 1
+    kept = index >= 0
+    return edges[kept] - clock_edges[index[kept]]
+
+
+def cycles_between(edges, period):
+    """Spacing of consecutive edges in whole clock periods.
+
+    A spacing more than a quarter period away from a whole number is an error,
+    because a divider output moves in whole clock cycles.
+    """
+    edges = _edges("edges", edges)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges give no spacing; at least 2 are needed")
+    spacing = np.diff(edges) / period
+    cycles = np.round(spacing)
+    off = np.flatnonzero(np.abs(spacing - cycles) > 0.25)
+    if off.size:
+        raise ValueError(f"edge {off[0] + 1} is {spacing[off[0]]:.3f} periods after the one before, "
+                         f"not a whole number")
+    return cycles.astype(int)
+
+
+def charge_per_edge(t, i, edges, half_width):
+    """Mean charge of a current over a window of half_width either side of each edge, in coulombs.
+
+    Only edges whose whole window lies inside the record count.
+    """
+    t, i = _waveform(t, i, "i")
+    edges = _edges("edges", edges)
+    half_width = _scalar("half_width", half_width)
+    if half_width <= 0:
+        raise ValueError(f"half_width must be positive, not {half_width}")
+    charges = []
+    for edge in edges:
+        if edge - half_width < t[0] or edge + half_width > t[-1]:
+            continue
+        grid = np.linspace(edge - half_width, edge + half_width, 401)
+        charges.append(np.trapezoid(np.interp(grid, t, i), grid))
+    if not charges:
+        raise ValueError("no edge has its whole window inside the record")
+    return float(np.mean(charges))
