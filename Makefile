@@ -1,0 +1,40 @@
+CORNER ?= tt
+BLOCK ?= ring
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+CONFIG = signoff/talring.toml
+SIMDIR = build/signoff/talring.sim
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: test pytest signoff pending bench loop model budget wires2x datasheet plots clean
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "signoff/pending, the open items:"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+# the ring goes through signoff, which hands it the corner and the cells
+bench:
+ifeq ($(BLOCK),ring)
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+	@cat $(SIMDIR).ring/spec/ring/$(CORNER)/ring_table.txt
+else
+	$(PYTHON) benches/blocks/run_block.py $(BLOCK) $(CORNER)
+endif
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model budget wires2x datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
