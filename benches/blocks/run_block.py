@@ -154,23 +154,23 @@ def divider_bench(corner, jobs):
 
 # buffer
 
-BUFFER_BANDS = {"tt": 16, "ss": 22, "ff": 13}
+BUFFER_FREQUENCY = 5e9
+BUFFER_FIRST_BAND = 16
 BUFFER_SETTLE = 2.5e-9
 BUFFER_WINDOW = 2.5e-9
 BUFFER_VRING = (0.35, 0.45, 0.55)
 BUFFER_STANDIN_PERIODS = 12
 
 
-def buffer_ring_run(corner, seed, mismatch, cdiv):
-    band = BUFFER_BANDS[corner]
+def buffer_ring_run(corner, band, seed, mismatch, cdiv):
     params = {f"c{bit}": (band >> bit) & 1 for bit in range(5)}
     params["cdiv"] = cdiv
     stop = BUFFER_SETTLE + BUFFER_WINDOW
-    tran, wall = simulate("buffer", corner, f"seed{seed}" if mismatch else "nominal", params, stop,
-                          mismatch, seed)
+    tag = f"band{band}_seed{seed}" if mismatch else f"band{band}_nominal"
+    tran, wall = simulate("buffer", corner, tag, params, stop, mismatch, seed)
     t = tran["time"]
     vdd = CORNERS[corner]["vdd"]
-    row = {"seed": seed, "wall": wall}
+    row = {"seed": seed, "band": band, "wall": wall}
     for ring, out in (("a", "clka"), ("b", "clkout")):
         diff = tran[f"v(outp{ring})"] - tran[f"v(outn{ring})"]
         row[f"f_{ring}"] = measure.frequency(t, diff, 0.0, BUFFER_SETTLE, stop)
@@ -180,6 +180,23 @@ def buffer_ring_run(corner, seed, mismatch, cdiv):
         row[f"vring_{ring}"] = np.trapezoid(tran[f"v(vring{ring})"][inside], t[inside]) / BUFFER_WINDOW
         row[f"i_{ring}"] = -np.trapezoid(tran[f"i(vbuf{ring})"][inside], t[inside]) / BUFFER_WINDOW
     return row
+
+
+def buffer_band(corner, cdiv):
+    """The band that puts ring B nearest 5 GHz at vctrl 0.50 vdd, from at most three runs."""
+    tried = {}
+    band = BUFFER_FIRST_BAND
+    for _ in range(3):
+        tried[band] = buffer_ring_run(corner, band, 0, 0, cdiv)
+
+        # ring frequency grows about as the 0.6 power of its current
+        ratio = BUFFER_FREQUENCY / tried[band]["f_b"]
+        guess = int(np.clip(round((8 + band) * ratio ** (1 / 0.6) - 8), 0, 31))
+        if guess in tried:
+            break
+        band = guess
+    best = min(tried, key=lambda b: abs(tried[b]["f_b"] - BUFFER_FREQUENCY))
+    return best, tried
 
 
 def buffer_standin_run(corner, vring):
@@ -211,10 +228,13 @@ def buffer_bench(corner, jobs, seeds):
               f"{row['current'] * 1e6:10.1f}")
 
     cdiv = divider_power(corner)[1]
-    runs = [(0, 0)] + [(seed, 1) for seed in range(1, seeds + 1)]
-    rows = parallel(lambda item: buffer_ring_run(corner, item[0], item[1], cdiv), runs, jobs)
-    nominal, seeded = rows[0], rows[1:]
-    print(f"buffer at {corner} on both rings, band {BUFFER_BANDS[corner]}, vctrl 0.50 vdd; ring A "
+    band, tried = buffer_band(corner, cdiv)
+    nominal = tried[band]
+    runs = [(seed, 1) for seed in range(1, seeds + 1)]
+    seeded = parallel(lambda item: buffer_ring_run(corner, band, item[0], item[1], cdiv), runs, jobs)
+    rows = [nominal] + seeded
+    print(f"buffer at {corner} on both rings, band {band} (ring B nearest 5 GHz of bands "
+          f"{', '.join(str(b) for b in sorted(tried))}), vctrl 0.50 vdd; ring A "
           f"into {cdiv * 1e15:.2f} fF of divider clock pin, ring B into 5 fF")
     print(f"{'seed':>5} {'ring':>4} {'f GHz':>6} {'vring V':>8} {'ring duty %':>12} {'duty %':>7} "
           f"{'supply uA':>10}")
@@ -233,8 +253,9 @@ def buffer_bench(corner, jobs, seeds):
           f"{nominal['duty_a'] * 100:.2f} (ring A)")
     print(f"buffer.supply_ua = {nominal['i_b'] * 1e6:.1f} (ring B, 5 fF)")
     print(f"buffer.input_ff = {max(row['cin'] for row in standin) * 1e15:.2f} (inp, largest over vring)")
-    print(f"ngspice wall time {sum(row['wall'] for row in rows + standin):.0f} s over "
-          f"{len(rows) + len(standin)} runs, plus the divider pin run")
+    searched = list(tried.values())
+    print(f"ngspice wall time {sum(row['wall'] for row in seeded + searched + standin):.0f} s over "
+          f"{len(seeded) + len(searched) + len(standin)} runs, plus the divider pin run")
     return True
 
 
