@@ -22,12 +22,14 @@ Nbp2 pbp pbias vdd vdd pmos_lvt nfin=4 delvtrand=0
 vsref sref 0 pulse({vdd} 0 {first} 15p 15p {2n-15p} 4n)
 vsdiv sdiv 0 pulse({vdd} 0 {first+lead} 15p 15p {2n-15p} {4n-step})
 vshold shold 0 pwl(0 0 0.5n 0 0.515n {vdd} {holdon} {vdd} {holdon+15p} 0)
-Nref_p ref sref vdd vdd pmos_lvt nfin=3 delvtrand=0
-Nref_n ref sref 0 0 nmos_lvt nfin=3 delvtrand=0
-Ndiv_p div sdiv vdd vdd pmos_lvt nfin=3 delvtrand=0
-Ndiv_n div sdiv 0 0 nmos_lvt nfin=3 delvtrand=0
+Nref_p refd sref vdd vdd pmos_lvt nfin=3 delvtrand=0
+Nref_n refd sref 0 0 nmos_lvt nfin=3 delvtrand=0
+Ndiv_p divd sdiv vdd vdd pmos_lvt nfin=3 delvtrand=0
+Ndiv_n divd sdiv 0 0 nmos_lvt nfin=3 delvtrand=0
 Nhold_p hold shold vdd vdd pmos_lvt nfin=4 delvtrand=0
 Nhold_n hold shold 0 0 nmos_lvt nfin=4 delvtrand=0
+vmref refd ref 0
+vmdiv divd div 0
 
 xpfd ref div hold up upb dn dnb vddd 0 pfd
 
@@ -36,8 +38,8 @@ xcp up upb dn dnb 0 hi hi nbias pbias vctrl vddc 0 cp
 vctrl vctrl 0 {0.5*vdd}
 
 * wires between blocks
-Cw_ref ref 0 {1f*wirescale}
-Cw_div div 0 {1f*wirescale}
+Cw_ref refd 0 {1f*wirescale}
+Cw_div divd 0 {1f*wirescale}
 Cw_hold hold 0 {1f*wirescale}
 Cw_up up 0 {1f*wirescale}
 Cw_upb upb 0 {1f*wirescale}

@@ -7,9 +7,10 @@
 vsupply vdd 0 {vdd}
 
 * each input is held at level times vdd with a 1 V small signal on top
-vref ref 0 dc {level*vdd} ac 1
-vdiv div 0 dc {level*vdd} ac 1
-vhold hold 0 dc {level*vdd} ac 1
+* hold stays high, because the flops have no operating point with hold low and both clocks static
+vref ref 0 0
+vdiv div 0 0
+vhold hold 0 dc {vdd} ac 1
 xpfd ref div hold up upb dn dnb vdd 0 pfd
 
 ibn vdd nbias 20u
@@ -19,9 +20,9 @@ ibp pbias 0 20u
 Nbp1 pbias pbias pbp vdd pmos_lvt nfin=4 delvtrand=0
 Nbp2 pbp pbias vdd vdd pmos_lvt nfin=4 delvtrand=0
 vup cup 0 dc {level*vdd} ac 1
-vupb cupb 0 dc {(1-level)*vdd} ac 1
+vupb cupb 0 dc {(1-level)*vdd} ac 1 180
 vdn cdn 0 dc {level*vdd} ac 1
-vdnb cdnb 0 dc {(1-level)*vdd} ac 1
+vdnb cdnb 0 dc {(1-level)*vdd} ac 1 180
 vtrim2 ct2 0 dc {level*vdd} ac 1
 vctrl cvctrl 0 {0.5*vdd}
 xcp cup cupb cdn cdnb ct2 0 0 nbias pbias cvctrl vdd 0 cp

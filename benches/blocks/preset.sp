@@ -2,6 +2,7 @@
 .include corner.sp
 .include analog/preset.sp
 .include analog/lpf.sp
+.option method=trap
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -16,6 +17,12 @@ Nd0p preset0 c0 vdd vdd pmos_lvt nfin=3
 Nd0n preset0 c0 0 0 nmos_lvt nfin=3
 
 xpreset preset1 preset0 vctrl vc1 vmid hold vddp 0 preset
+
+* wires between blocks
+Cw_preset1 preset1 0 {1f*wirescale}
+Cw_preset0 preset0 0 {1f*wirescale}
+Cw_hold hold 0 {1f*wirescale}
+Cw_vmid vmid 0 {1f*wirescale}
 xlpf vctrl vc1 0 lpf
 
 * hold drives the two nor gates of the pfd reset
@@ -26,5 +33,5 @@ Nln holdb hold 0 0 nmos_lvt nfin=3
 Cvmid vmid 0 0.5f
 
 .ic v(vctrl)=0 v(vc1)=0
-.tran 10p 800n 0 100p
+.tran 10p 800n 0 10p
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 from run_block import CORNERS, BenchError, corner_header, deck  # noqa: E402
-from talring import measure, pump  # noqa: E402
+from talring import clocking, measure, pump  # noqa: E402
 from talring.spice import SimulationError, run  # noqa: E402
 
 RUNS = Path(os.environ.get("TALRING_RUNS", "/tmp/talring-blocks"))
@@ -33,6 +33,10 @@ RELEASE = 610e-9
 PRESET_STOP = 800e-9
 SETTLE_TOLERANCE = 1e-3
 SETTLE_LIMIT = 100e-9
+THEVENIN_LIMIT = 1e3
+
+# pins driven in antiphase in the pins deck, as the pfd drives them
+INVERTED = {"vupb", "vdnb"}
 
 
 def simulate(name, corner, tag, params, tstop=None, mismatch=0, seed=1):
@@ -65,7 +69,8 @@ def pin_loads(corner, pins):
             current = ac.get(f"i({source})")
             if current is None:
                 raise BenchError(f"the pins deck has no current for {source}")
-            loads[pin].append(pump.capacitance(frequency, -np.asarray(current)[0]))
+            drive = -1 if source in INVERTED else 1
+            loads[pin].append(pump.capacitance(frequency, -np.asarray(current)[0] / drive))
     return {pin: max(values) for pin, values in loads.items()}, cpu
 
 
@@ -111,12 +116,16 @@ def pfd_bench(corner):
     figure("pfd.held_pulses", late.size, f"up or dn pulses over {held.size} reference edges in hold")
     figure("pfd.supply_ua", measure.average_power(t, tran["i(vdut)"], 1.0, *window) * 1e6,
            "250 MHz")
+    figure("pfd.rest_ua", measure.average_power(t, tran["i(vdut)"], 1.0, 0.2e-9, 0.45e-9) * 1e6,
+           "hold high, clocks static")
     figure("cp.supply_ua", measure.average_power(t, tran["i(vpump)"], 1.0, *window) * 1e6,
            "pumping at trim 3")
 
-    loads, pin_cpu = pin_loads(corner, {"ref": "vref", "div": "vdiv", "hold": "vhold"})
-    for pin, value in loads.items():
-        figure(f"pfd.{pin}_ff", value * 1e15, "larger of the two logic levels")
+    for pin, edges in (("ref", swept), ("div", div[(div > window[0]) & (div < window[1])])):
+        taken = clocking.charge_per_edge(t, tran[f"i(vm{pin})"], edges, 0.2e-9)
+        figure(f"pfd.{pin}_ff", taken / vdd * 1e15, "charge a rising edge over vdd")
+    loads, pin_cpu = pin_loads(corner, {"hold": "vhold"})
+    figure("pfd.hold_ff", loads["hold"] * 1e15, "small signal, hold high")
     print(f"ngspice cpu {cpu:.0f} s for the sweep, {pin_cpu:.0f} s for the pin loads")
     good = (rows[:, 3].min() >= 25e-12 and rows[:, 3].max() <= 50e-12
             and charge["monotonic"] and late.size == 0)
@@ -253,6 +262,20 @@ def preset_bench(corner):
     figure("preset.release_step_mv", (after - final) * 1e3, "vctrl, from the 0.50 tap")
     figure("preset.release_drift_mv", (end - after) * 1e3, "vctrl over the last 100 ns")
     figure("preset.released_supply_ua", released * 1e6, "ladder off, vmid divider on")
+
+    worst = 0.0
+    for code, (_, _, tap) in zip((3, 1, 2), CODES):
+        ac, seconds = simulate("preset_r", corner, f"code{code}", {"b1": code >> 1, "b0": code & 1,
+                                                                  "tap": tap})
+        cpu += seconds
+        for node, source in (("vctrl", "vctrla"), ("vc1", "vc1b")):
+            conductance = float(np.real(-np.asarray(ac[f"i({source})"])[0]))
+            if conductance <= 0:
+                raise BenchError(f"the preset does not drive {node} at code {code:02b}")
+            figure(f"preset.tap{round(tap * 100)}_{node}_ohm", 1 / conductance,
+                   "source resistance, the other node open")
+            worst = max(worst, 1 / conductance)
+    good &= worst <= THEVENIN_LIMIT
 
     loads, pin_cpu = pin_loads(corner, {"preset1": "vp1", "preset0": "vp0"})
     for pin, value in loads.items():
