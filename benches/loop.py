@@ -58,10 +58,11 @@ def static_bits(names, value):
             for index, name in enumerate(names)]
 
 
-def prologue(title, header, netlist, top):
+def prologue(title, header, netlist, top, ahead=()):
     lines = [f"* {title}",
              ".param mismatch=0",
              f".include {header}",
+             *ahead,
              f".include {netlist}",
              f".include {ROOT / 'analog' / 'ring.sp'}"]
     if top:
@@ -205,8 +206,47 @@ def reference_input(edges):
     return points
 
 
-def top_deck(header, netlist, vdd, band, lock, ref_edges, stop):
-    lines = prologue("loop bench, closed loop", header, netlist, top=True)
+def divider_state(header, netlist, vdd, folder):
+    """Internal node voltages of the divider alone, clocked from power-up and stopped with clk low."""
+    periods = 25
+    stop = periods * 200e-12 + 40e-12
+    lines = ["* loop bench, divider state",
+             ".param mismatch=0",
+             f".include {header}",
+             f".include {netlist}",
+             ".option method=trap",
+             "Vdd vdd 0 {vdd}",
+             "Vbench vb 0 {vdd}",
+             f"Vclk clk 0 pulse(0 {{vdd}} 50p {EDGE:.3g} {EDGE:.3g} {100e-12 - EDGE:.3g} 200p)"]
+    lines += static_bits([f"ratio{bit}" for bit in range(4, -1, -1)], RATIO)
+    lines += ["Xdivider clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd 0 divider",
+              "Cdiv div 0 1f",
+              f".tran {MAX_STEP / 4:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic",
+              ".end"]
+    tran = run("\n".join(lines) + "\n", folder / "divider_state", "divider_state", stop)[-1]
+    state = {name[len("v(xdivider."):-1]: float(values[-1]) for name, values in tran.items()
+             if name.startswith("v(xdivider.")}
+    if not state:
+        raise BenchError("the divider state run saved no internal node of the divider")
+    return state
+
+
+STAND_IN = """* stand-in for the divider in the start run alone, defined ahead of the cells so that it is the one kept
+.subckt divider clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss
+Rdiv div vss 10k
+.ends"""
+
+
+def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divider=None):
+    """The closed loop, or with start=None the run that finds its starting node voltages.
+
+    The TSPC divider has no operating point (ngspice fails every stepping
+    method with it in the top, with or without its clocked state as .ic), so
+    the operating point is found with a stand-in divider, and the loop runs
+    with uic from those node voltages and the divider's own clocked state.
+    """
+    title = "loop bench, closed loop" if start else "loop bench, start"
+    lines = prologue(title, header, netlist, top=True, ahead=() if start else (STAND_IN,))
     lines += ["",
               "* reference through a bench inverter"]
     if len(ref_edges):
@@ -232,14 +272,40 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop):
               "Cclkout clkout 0 5f",
               "Cdiv div 0 1f",
               "Clate late 0 1f",
-              "",
-              "* filter at the predicted lock voltage, both rings started unbalanced",
-              f".ic v(xtop.vctrl)={lock:.6f} v(xtop.vc1)={lock:.6f}",
-              f"+ v(xtop.outpa)=0 v(xtop.outna)={vdd / 2:.4g} v(xtop.outpb)=0 v(xtop.outnb)={vdd / 2:.4g}",
-              ".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.inj) i(vdd)",
-              f".tran {MAX_STEP / 4:.3g} {stop:.9g} 0 {MAX_STEP:.3g}",
+              ""]
+    held = {"xtop.vctrl": lock, "xtop.vc1": lock}
+    if start is None:
+        lines += ["* a node left with only capacitors and gates stops the operating point without this",
+                  ".option rshunt=1e12",
+                  "",
+                  "* filter at the predicted lock voltage, both rings unbalanced",
+                  f".ic v(xtop.vctrl)={lock:.6f} v(xtop.vc1)={lock:.6f}",
+                  f"+ v(xtop.outpa)=0 v(xtop.outna)={vdd / 2:.4g} v(xtop.outpb)=0 v(xtop.outnb)={vdd / 2:.4g}",
+                  ".tran 1e-13 1e-13",
+                  ".end"]
+        return "\n".join(lines) + "\n"
+
+    voltages = {node: value for node, value in start.items() if not node.startswith("xtop.xdivider.")}
+    voltages.update({f"xtop.xdivider.{node}": value for node, value in divider.items()})
+    voltages.update(held)
+    lines += ["* start run voltages, the filter at the predicted lock voltage, the divider clocked to its state"]
+    lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
+    lines += [".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.inj) v(xtop.clka) i(vdd)",
+              f".tran {MAX_STEP / 4:.3g} {stop:.9g} 0 {MAX_STEP:.3g} uic",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def start_voltages(header, netlist, vdd, band, lock, folder):
+    """Node voltages at the transient operating point, with the stand-in divider."""
+    tran = run(top_deck(header, netlist, vdd, band, lock, [], 1e-13), folder / "start", "start", 1e-13)[-1]
+    voltages = {name[2:-1]: float(values[0]) for name, values in tran.items()
+                if name.startswith("v(") and "#" not in name}
+    if "xtop.clka" not in voltages:
+        raise BenchError("the start run saved no voltage of the top's own nets")
+    if voltages["xtop.clka"] > vdd / 2:
+        raise BenchError("ring A's buffer output starts high, but the divider state is taken with clk low")
+    return voltages
 
 
 def signal(plot, name, label):
@@ -249,10 +315,10 @@ def signal(plot, name, label):
         raise BenchError(f"{label}: the results hold no {name}") from None
 
 
-def first_divider_edge(header, netlist, vdd, band, lock, folder):
+def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder):
     """Divider edge timing from the preset start, with the reference held low."""
-    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN)
-    tran = run(deck, folder / "start", "start", PRE_RUN)[-1]
+    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN, start, divider)
+    tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
     edges = measure.crossings(tran["time"], signal(tran, "v(div)", "start run"), vdd / 2, "rise")
     if edges.size == 0:
         raise BenchError(f"the divider gave no rising edge in the first {PRE_RUN * 1e9:.0f} ns")
@@ -262,11 +328,11 @@ def first_divider_edge(header, netlist, vdd, band, lock, folder):
     return float(edges[0])
 
 
-def closed_loop(header, netlist, vdd, band, lock, first_div, tau, folder):
+def closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, tau, folder):
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
     ref_edges = reference_edges(first_div + REF_STEP, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop)
+    deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
     return tran, stop
 
@@ -335,8 +401,10 @@ def main():
     print(f"linear loop: fc {loop.crossover_hz / 1e6:.2f} MHz, margin {loop.phase_margin_deg:.1f} deg, "
           f"slowest {loop.tau_slow_s * 1e9:.1f} ns", file=sys.stderr)
 
-    first_div = first_divider_edge(header, netlist, vdd, band, lock, folder)
-    tran, stop = closed_loop(header, netlist, vdd, band, lock, first_div, loop.tau_slow_s, folder)
+    divider = divider_state(header, netlist, vdd, folder)
+    start = start_voltages(header, netlist, vdd, band, lock, folder)
+    first_div = first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder)
+    tran, stop = closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, loop.tau_slow_s, folder)
     results, ref, div = figures(tran, vdd)
     save_lock(folder / "loop_lock.npz", tran, ref, div, lock)
 

@@ -51,8 +51,8 @@ Cw_nbias nbias 0 {1f*wirescale}
 RING = {
     False: """
 * fine current, {tail} A across the pair, and the ring model
-Nfine1 fine_mid pfine vdd vdd pmos_lvt nfin=4 m=10 delvtrand=0
-Nfine2 pfine pfine fine_mid vdd pmos_lvt nfin=4 m=10 delvtrand=0
+Nfine1 fine_mid pfine vdd vdd pmos_lvt nfin=10 m=5 delvtrand=0
+Nfine2 pfine pfine fine_mid vdd pmos_lvt nfin=10 m=5 delvtrand=0
 Bfine pfine 0 I={tail}*0.5*(1+tanh((v(vctrl)-{{vdd/2}})/{spread}))
 Xring {coarse} 0 0 0 0 0 0 0 pfine 0 outp outn vring vdd 0 ring_model
 """,
@@ -141,7 +141,7 @@ def deck(groups, header, netlist, vdd, band, ratio, vstart, first_edge, tstop, s
                        ref_pwl=reference_pwl(first_edge, tstop, vdd), controls="\n".join(controls))
     if netlist:
         text += BIAS
-    text += RING["ring" in groups].format(tail=100e-6, spread=0.13, coarse=" ".join(coarse))
+    text += RING["ring" in groups].format(tail=125e-6, spread=0.11, coarse=" ".join(coarse))
     text += BUFFER["buffer" in groups].format(vdd=vdd)
     text += DIVIDER["divider" in groups].format(ratio=" ".join(ratio_bits))
     text += PUMP["pump" in groups].format(icp=pll.pump_current(3))
@@ -153,7 +153,7 @@ def main():
     parser = argparse.ArgumentParser(description="replica loop at tt with behavioural and transistor blocks")
     parser.add_argument("--transistor", default="", help="comma-separated groups: " + ", ".join(GROUPS))
     parser.add_argument("--folder", default="/tmp/loop/behavioural")
-    parser.add_argument("--band", type=int, default=15)
+    parser.add_argument("--band", type=int, default=10)
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--vstart", type=float, default=0.35)
     parser.add_argument("--first-edge", type=float, default=1.1e-9)
