@@ -1,0 +1,51 @@
+* pulsegen gating bench
+.include corner.sp
+.include analog/bias.sp
+.include analog/vtoi.sp
+.include analog/pulsegen.sp
+.include analog/track.sp
+.option method=trap
+
+vsupply vdd 0 {vdd}
+
+* bias from 20 uA through 1 Mohm and 50 fF, fine current at mid range
+iref irefs 0 20u
+Rref iref irefs 1meg
+Cref iref 0 50f
+xbias iref pbias nbias vdd 0 bias
+vctrl vctrl 0 {0.5*vdd}
+vmid vmid 0 {0.5*vdd}
+xvtoi vctrl vmid pfine pbias vdd 0 vtoi
+
+* band 16
+vhi hi 0 {vdd}
+
+* ref through a kit inverter, so the source is inverted; it stops low from 27 to 41 ns
+* and high from 45 to 55 ns
+vsref sref 0 pwl(0 {vdd} 1n {vdd} 1.015n 0 3n 0 3.015n {vdd} 5n {vdd} 5.015n 0 7n 0 7.015n {vdd} 9n {vdd} 9.015n 0 11n 0 11.015n {vdd} 13n {vdd} 13.015n 0 15n 0 15.015n {vdd} 17n {vdd} 17.015n 0 19n 0 19.015n {vdd} 21n {vdd} 21.015n 0 23n 0 23.015n {vdd} 25n {vdd} 25.015n 0 27n 0 27.015n {vdd} 41n {vdd} 41.015n 0 43n 0 43.015n {vdd} 45n {vdd} 45.015n 0 55n 0 55.015n {vdd} 57n {vdd} 57.015n 0 59n 0 59.015n {vdd} 61n {vdd} 61.015n 0 63n 0 63.015n {vdd} 65n {vdd} 65.015n 0 67n 0 67.015n {vdd})
+Nref_p ref sref vdd vdd pmos_lvt nfin=4 delvtrand=0
+Nref_n ref sref 0 0 nmos_lvt nfin=4 delvtrand=0
+
+* inj_en through a kit inverter: after, before and between reference edges, and while the
+* reference is stopped
+vsen sen 0 pwl(0 {vdd} 5.03n {vdd} 5.045n 0 13.03n 0 13.045n {vdd} 20.9n {vdd} 20.915n 0 24.9n 0 24.915n {vdd} 29n {vdd} 29.015n 0 33n 0 33.015n {vdd} 42n {vdd} 42.015n 0 47n 0 47.015n {vdd} 60.98n {vdd} 60.995n 0 64.98n 0 64.995n {vdd})
+Nen_p inj_en sen vdd vdd pmos_lvt nfin=2 delvtrand=0
+Nen_n inj_en sen 0 0 nmos_lvt nfin=2 delvtrand=0
+
+xpg ref inj_en pbias pfine hi 0 0 0 0 inj vdd 0 pulsegen
+
+* injection gate of ring B, its node held high through the source resistance of a stage
+Ngate outp inj 0 0 nmos_lvt nfin=16 m=4 delvtrand=0
+vrail rail 0 0.37
+Rstage rail outp 2k
+xtrack inj outp late vdd 0 track
+
+* wires between blocks
+Cw_ref ref 0 {1f*wirescale}
+Cw_inj_en inj_en 0 {1f*wirescale}
+Cw_inj inj 0 {1f*wirescale}
+Cw_outp outp 0 {1f*wirescale}
+Cw_late late 0 {1f*wirescale}
+
+.tran 1p {tstop} 0 1p
+.end
