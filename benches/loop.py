@@ -66,7 +66,9 @@ def prologue(title, header, netlist, top, ahead=()):
              f".include {netlist}",
              f".include {ROOT / 'analog' / 'ring.sp'}"]
     if top:
-        lines.append(f".include {ROOT / 'analog' / 'talring.sp'}")
+        lines += [f".include {ROOT / 'analog' / 'talring.sp'}",
+                  "* the default sparse solver loses the top's operating point where klu finds it",
+                  ".option klu"]
     lines += [".option method=trap minbreak=1e-15",
               "",
               "* the ip alone on vdd, bench drivers on vb",

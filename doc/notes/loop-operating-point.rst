@@ -12,10 +12,16 @@ points at a node that only capacitors and gates reach at DC. The singular
 matrix warnings named internal nodes of the pump devices (``xcp.nac``,
 ``xcp.ndc``).
 
+A later set of cells failed again under signoff with the stand-in and
+``rshunt``, with singular matrix warnings on the pump's MOS capacitor
+(``xcp.ndc``). The same deck converged at once with ``.option klu``, so every
+deck of the top now uses the KLU solver. KLU alone did not rescue the real
+divider.
+
 The bench now starts the loop in three steps. The divider is clocked alone
 from power-up with ``uic`` and stopped with clk low, which gives its internal
 node voltages. The top is solved at its operating point with a 10 kohm
 stand-in for the divider, defined ahead of the cells so that ngspice keeps it,
-and with ``rshunt=1e12``. The pre-run and the closed loop then run the real
+with ``rshunt=1e12`` and KLU. The pre-run and the closed loop then run the real
 divider with ``uic`` from both sets of voltages. The stand-in appears in that
 one operating point run alone.
