@@ -28,7 +28,7 @@ Np2a px2 pbias pw2 vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*a
 Np2b ps pbias px2 vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * trim inverters
-Nti0p trimb0 trim0 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nti0p trimb0 trim0 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)} $ static, so unit size
 Nti0n trimb0 trim0 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nti1p trimb1 trim1 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nti1n trimb1 trim1 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -42,7 +42,7 @@ Nsu2 dump up ps vdd pmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*ag
 Nsd1 vctrl dn ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nsd2 dump dnb ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* replica leg, 5 uA, with on switches in place of the steering pair
+* replica leg, one 20 uA unit a side, with on switches in place of the steering pair
 Nrp1 rp pbias vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrp2 rq pbias rp vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrp3 r vss rq vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)} $ 3 fins a source fin match the steering drop at trim 3
@@ -53,7 +53,7 @@ Nrn2 rn ng vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agaus
 * replica amplifier, drives ng until the replica node sits at vctrl
 * so the down legs match the up legs at the same drain voltage
 Nat at nbias vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)} $ 10 uA tail
-Nas ng vctrl at vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nas ng vctrl at vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)} $ two fins keep the pair offset near 10 mV at one sigma
 Nar am r at vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nam1 am am vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)} $ wide load puts am near ng and cuts the offset
 Nam2 ng am vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
@@ -61,9 +61,9 @@ Nac vss ng vss vss nmos_lvt nfin=64 m=8 delvtrand={mismatch*0.020/sqrt(64*8)*aga
 
 * dump follower
 Ndc vss dump vss vss nmos_lvt nfin=64 m=32 delvtrand={mismatch*0.020/sqrt(64*32)*agauss(0,1,1)} $ 120 fF holds dump while the pulses steer one leg away
-Nf1 fa vctrl vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nf2 fa fa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nf3 dump fa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nf1 fa vctrl vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)} $ unit, the follower only carries the residual of the legs
+Nf2 fa fa vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)} $ wide mirror lifts fa near dump, which cuts the follower offset
+Nf3 dump fa vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nf4 dump dump vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
 * wire loads

@@ -33,9 +33,9 @@ vmdiv divd div 0
 
 xpfd ref div hold up upb dn dnb vddd 0 pfd
 
-* pump at trim 3 into vctrl held at mid supply
+* pump at trim 3 into vctrl held at vfraction of the supply
 xcp up upb dn dnb 0 hi hi nbias pbias vctrl vddc 0 cp
-vctrl vctrl 0 {0.5*vdd}
+vctrl vctrl 0 {vfraction*vdd}
 
 * wires between blocks
 Cw_ref refd 0 {1f*wirescale}

@@ -28,6 +28,7 @@ xlpf vctrl vc1 0 lpf
 * hold drives the two nor gates of the pfd reset
 Nlp holdb hold vdd vdd pmos_lvt nfin=3
 Nln holdb hold 0 0 nmos_lvt nfin=3
+Cw_holdb holdb 0 {0.15f*wirescale}
 
 * vmid drives the vtoi reference gate
 Cvmid vmid 0 0.5f

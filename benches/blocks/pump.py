@@ -76,12 +76,12 @@ def pin_loads(corner, pins):
 
 # pfd with the pump as its load
 
-def pfd_bench(corner):
+def pfd_bench(corner, fraction):
     vdd = CORNERS[corner]["vdd"]
     hold_on = FIRST + (CYCLES - 0.5) * PERIOD
     stop = hold_on + HELD * PERIOD
-    params = {"first": FIRST, "lead": LEAD, "step": STEP, "holdon": hold_on}
-    tran, cpu = simulate("pfd", corner, "sweep", params, stop)
+    params = {"first": FIRST, "lead": LEAD, "step": STEP, "holdon": hold_on, "vfraction": fraction}
+    tran, cpu = simulate("pfd", corner, f"sweep{fraction:g}", params, stop)
     t = tran["time"]
 
     ref = measure.crossings(t, tran["v(ref)"], vdd / 2, "rise")
@@ -99,7 +99,7 @@ def pfd_bench(corner):
     held = ref[ref > hold_on]
     late = np.concatenate([up[up[:, 0] > hold_on, 0], dn[dn[:, 0] > hold_on, 0]])
 
-    print(f"pfd at {corner}: pfd into the pump at trim 3, vctrl held at 0.50 vdd")
+    print(f"pfd at {corner}: pfd into the pump at trim 3, vctrl held at {fraction:.2f} vdd")
     print(f"{'offset ps':>10} {'up ps':>7} {'dn ps':>7} {'reset ps':>9} {'charge fC':>10}")
     for row, q in zip(rows, charges):
         print(f"{row[0] * 1e12:10.1f} {row[1] * 1e12:7.1f} {row[2] * 1e12:7.1f} "
@@ -214,7 +214,7 @@ def lpf_bench(corner):
     figure("lpf.c2_pf", c2 * 1e12)
     figure("lpf.zero_mhz", 1 / (2 * np.pi * r * c1) / 1e6)
     figure("lpf.pole_mhz", (c1 + c2) / (2 * np.pi * r * c1 * c2) / 1e6)
-    print(f"ngspice cpu {cpu:.1f} s")
+    print(f"ngspice cpu {cpu:.2f} s")
     return True
 
 
@@ -292,10 +292,11 @@ def main(argv=None):
     parser.add_argument("block", choices=BLOCKS)
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--seeds", type=int, default=16, help="mismatch seeds of the cp bench")
+    parser.add_argument("--vctrl", type=float, default=0.5, help="vctrl of the pfd bench as a fraction of vdd")
     args = parser.parse_args(argv)
     try:
         if args.block == "pfd":
-            passed = pfd_bench(args.corner)
+            passed = pfd_bench(args.corner, args.vctrl)
         elif args.block == "cp":
             passed = cp_bench(args.corner, args.seeds)
         elif args.block == "lpf":
