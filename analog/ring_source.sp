@@ -46,11 +46,15 @@ Ntl3 xt3 ntrim vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*a
 Nts3 tsum trim3 xt3 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Ntl4 xt4 ntrim vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nts4 tsum trim4 xt4 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Ntp tsum tsum vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nto vring tsum vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+* stacked mirror into vring, so its drain sees about the diode's own vds
+Ntp1 xtp tsum vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Ntp2 tsum tsum xtp vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nto1 xto tsum vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nto2 vring tsum xto vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* sign bit sinks 32 steps from vring
-Ntn xtn ntrim vss vss nmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*agauss(0,1,1)}
+* sign bit sinks 32 steps from vring, drawn with 34 fins so that the step from 111111 to 000000
+* stays positive for vring of 0.33 to 0.43 V at every corner
+Ntn xtn ntrim vss vss nmos_lvt nfin=34 m=1 delvtrand={mismatch*0.020/sqrt(34*1)*agauss(0,1,1)}
 Ntns vring trim5 xtn vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 
 * wire loads
@@ -74,5 +78,7 @@ Cw_xt4 xt4 vss {0.15f*wirescale}
 Cw_xtr xtr vss {0.15f*wirescale}
 Cw_ntrim ntrim vss {0.15f*wirescale}
 Cw_tsum tsum vss {0.15f*wirescale}
+Cw_xtp xtp vss {0.15f*wirescale}
+Cw_xto xto vss {0.15f*wirescale}
 Cw_xtn xtn vss {0.15f*wirescale}
 .ends
