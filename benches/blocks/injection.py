@@ -78,8 +78,8 @@ def band_run(corner, band):
     free = (t >= FREE[0]) & (t <= FREE[1])
     frequency = measure.frequency(t, outp, (outp[free].max() + outp[free].min()) / 2, *FREE)
     found = [p for p in pulses.pulses(t, tran["v(inj)"], vdd) if p["start"] > ENABLE]
-    if len(found) != 2:
-        raise BenchError(f"band {band} at {corner}: {len(found)} pulses after inj_en, not 2")
+    if len(found) != 3:
+        raise BenchError(f"band {band} at {corner}: {len(found)} pulses after inj_en, not 3")
     last = found[-1]
     rising = measure.crossings(t, tran["v(ref)"], vdd / 2, "rise")
     edge = rising[rising < PULSED[0] + 0.5e-9][-1]
@@ -106,12 +106,23 @@ def nearest_band(low, high):
 def width_runs(corner, jobs):
     ends = parallel(lambda band: band_run(corner, band), (0, 31), jobs)
     guess = nearest_band(*ends)
-    middle = parallel(lambda band: band_run(corner, band), (guess, guess + 1), jobs)
-    if TARGET < min(row["frequency"] for row in middle) or TARGET > max(row["frequency"] for row in middle):
-        raise BenchError(f"bands {guess} and {guess + 1} at {corner} do not straddle "
-                         f"{TARGET / 1e9:g} GHz, so the nearest band is not known")
-    near = min(middle, key=lambda row: abs(row["frequency"] - TARGET))
-    return [ends[0], near, ends[1]], sum(row["cpu"] for row in ends + middle)
+    rows = parallel(lambda band: band_run(corner, band), (guess, guess + 1), jobs)
+
+    # walk one band at a time until two neighbours straddle the target
+    while True:
+        done = {row["band"]: row for row in rows}
+        low = max((row for row in rows if row["frequency"] <= TARGET), key=lambda row: row["band"],
+                  default=None)
+        high = min((row for row in rows if row["frequency"] > TARGET), key=lambda row: row["band"],
+                   default=None)
+        if low and high and high["band"] == low["band"] + 1:
+            break
+        step = min(done) - 1 if low is None else max(done) + 1
+        if not 0 <= step <= 31 or len(rows) > 6:
+            raise BenchError(f"no two neighbouring bands straddle {TARGET / 1e9:g} GHz at {corner}")
+        rows.append(band_run(corner, step))
+    near = min((low, high), key=lambda row: abs(row["frequency"] - TARGET))
+    return [ends[0], near, ends[1]], sum(row["cpu"] for row in ends + rows)
 
 
 # gating by inj_en
@@ -238,7 +249,18 @@ def track_bench(corner, jobs):
     return failures == 0
 
 
-BLOCKS = {"pulsegen": pulsegen_bench, "track": track_bench}
+def guarded(bench):
+    """The bench, with its expected failures printed and returned as a fail."""
+    def run_guarded(corner, jobs):
+        try:
+            return bench(corner, jobs)
+        except (SimulationError, BenchError, ValueError) as error:
+            print(f"{bench.__name__} at {corner}: {error}", file=sys.stderr)
+            return False
+    return run_guarded
+
+
+BLOCKS = {"pulsegen": guarded(pulsegen_bench), "track": guarded(track_bench)}
 
 
 def main(argv=None):
@@ -247,12 +269,7 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    try:
-        passed = BLOCKS[args.block](args.corner, args.jobs)
-    except (SimulationError, BenchError, ValueError) as error:
-        print(f"{args.block} at {args.corner}: {error}", file=sys.stderr)
-        return 1
-    return 0 if passed else 1
+    return 0 if BLOCKS[args.block](args.corner, args.jobs) else 1
 
 
 if __name__ == "__main__":

@@ -263,8 +263,12 @@ BLOCKS = {"divider": divider_bench, "buffer": buffer_bench}
 
 
 def main(argv=None):
+    # the injection benches import this module, so they are looked up only here
+    from injection import BLOCKS as injection_blocks
+    blocks = {**BLOCKS, **injection_blocks}
+
     parser = argparse.ArgumentParser(description="Run a block bench at one corner.")
-    parser.add_argument("block", choices=sorted(BLOCKS))
+    parser.add_argument("block", choices=sorted(blocks))
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--seeds", type=int, default=64, help="mismatch seeds of the buffer bench")
@@ -273,7 +277,7 @@ def main(argv=None):
         if args.block == "buffer":
             passed = buffer_bench(args.corner, args.jobs, args.seeds)
         else:
-            passed = BLOCKS[args.block](args.corner, args.jobs)
+            passed = blocks[args.block](args.corner, args.jobs)
     except (SimulationError, BenchError, ValueError) as error:
         print(f"{args.block} at {args.corner}: {error}", file=sys.stderr)
         return 1
