@@ -21,6 +21,10 @@ CORNERS = {
     "tt": {"model": "7nm_TT.pm", "vdd": 0.700, "temp": 25, "rscale": 1.0, "cscale": 1.0},
     "ss": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 100, "rscale": 1.2, "cscale": 1.2},
     "ff": {"model": "7nm_FF.pm", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
+
+    # crossings run once outside ci
+    "ss_cold": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 0, "rscale": 1.2, "cscale": 1.2},
+    "ff_hot": {"model": "7nm_FF.pm", "vdd": 0.665, "temp": 100, "rscale": 0.8, "cscale": 0.8},
 }
 
 
