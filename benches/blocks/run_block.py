@@ -89,11 +89,11 @@ def ratio_bits(ratio):
     return {f"r{bit}": (ratio >> bit) & 1 for bit in range(5)}
 
 
-def divider_run(corner, fclk, ratio):
+def divider_run(corner, fclk, ratio, prefix=""):
     period = 1 / fclk
     start = DIVIDER_SETTLE * ratio * period + 0.5 * period
     stop = start + DIVIDER_WINDOW * ratio * period
-    tag = f"n{ratio}_{fclk / 1e9:g}ghz"
+    tag = f"{prefix}n{ratio}_{fclk / 1e9:g}ghz"
     tran, wall = simulate("divider", corner, tag, {"fclk": fclk, **ratio_bits(ratio)}, stop + 20e-12)
     vdd = CORNERS[corner]["vdd"]
     t = tran["time"]
@@ -111,9 +111,9 @@ def divider_run(corner, fclk, ratio):
             "tran": tran, "window": (start, stop), "wall": wall}
 
 
-def divider_power(corner):
+def divider_power(corner, prefix=""):
     """Supply current at 5 GHz and ratio 20, and the charge the clock pin takes."""
-    result = divider_run(corner, 5e9, 20)
+    result = divider_run(corner, 5e9, 20, prefix)
     tran = result["tran"]
     t = tran["time"]
     start, stop = result["window"]
@@ -231,7 +231,7 @@ def buffer_bench(corner, jobs, seeds):
         print(f"{row['vring']:8.2f} {row['duty'] * 100:7.2f} {row['cin'] * 1e15:9.2f} "
               f"{row['current'] * 1e6:10.1f}")
 
-    cdiv = divider_power(corner)[1]
+    cdiv = divider_power(corner, "buffer_load_")[1]
     band, tried = buffer_band(corner, cdiv)
     nominal = tried[band]
     runs = [(seed, 1) for seed in range(1, seeds + 1)]
