@@ -128,8 +128,8 @@ def divider_power(corner, prefix=""):
     return current, charge / vdd, result
 
 
-def divider_bench(corner, jobs):
-    runs = [(corner, fclk, ratio) for fclk in DIVIDER_CLOCKS for ratio in DIVIDER_RATIOS]
+def divider_bench(corner, jobs, ratios=DIVIDER_RATIOS):
+    runs = [(corner, fclk, ratio) for fclk in DIVIDER_CLOCKS for ratio in ratios]
     results = parallel(lambda item: divider_run(*item), runs, jobs)
     current, cin, nominal = divider_power(corner)
     failures = 0
@@ -276,10 +276,16 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--seeds", type=int, default=64, help="mismatch seeds of the buffer bench")
+    parser.add_argument("--ratios", type=int, nargs="+", default=list(DIVIDER_RATIOS),
+                        help="ratios of the divider bench")
     args = parser.parse_args(argv)
+    if any(ratio not in DIVIDER_RATIOS for ratio in args.ratios):
+        parser.error(f"ratios must lie in {DIVIDER_RATIOS.start} to {DIVIDER_RATIOS.stop - 1}")
     try:
         if args.block == "buffer":
             passed = buffer_bench(args.corner, args.jobs, args.seeds)
+        elif args.block == "divider":
+            passed = divider_bench(args.corner, args.jobs, args.ratios)
         else:
             passed = blocks[args.block](args.corner, args.jobs)
     except (SimulationError, BenchError, ValueError) as error:
