@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import bands  # noqa: E402
-from talring.measure import crossings, frequency  # noqa: E402
+from talring.measure import frequency  # noqa: E402
 from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
 
 START = 3e-9
@@ -161,16 +161,12 @@ def measure(plots, rows, label):
             f[band, fine] = frequency(t, vdiff, 0.0, settled, end) / 1e9
         except ValueError as error:
             raise BenchError(f"{where}: no oscillation ({error})") from None
-        rising = crossings(t, vdiff, 0.0, "rise")
-        rising = rising[(rising >= settled) & (rising <= end)]
-        periods = np.diff(rising)
-        drift = abs(periods[-1] - periods[0]) / np.mean(periods)
+        drift = bands.period_drift(t, vdiff, 0.0, settled, end)
         if drift > SETTLE_TOLERANCE:
             raise BenchError(f"{where}: not settled, the period moves {drift * 100:.2f} % "
                              f"across the window")
-        inside = (t >= settled) & (t <= end)
-        v[band, fine] = np.trapezoid(vring[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-        i[band, fine] = np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]) * 1e6
+        v[band, fine] = bands.window_mean(t, vring, settled, end)
+        i[band, fine] = bands.window_mean(t, current, settled, end) * 1e6
     return {"f_ghz": f, "vring_v": v, "iring_ua": i}
 
 

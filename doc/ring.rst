@@ -85,7 +85,8 @@ Bias
 The iref pin is a one-unit pMOS diode. A pMOS mirror of two units feeds the
 nbias diode (two nMOS units), and an nMOS mirror of two units feeds the pbias
 diode (two pMOS units). The doubled diodes halve the impedance of the lines,
-which recover from a coarse step of both rings within 0.5 ns. Each mirror leg
+so pbias recovers within 0.5 ns from the step from band 23 to 24 of one
+ring at ss. Each mirror leg
 runs at a lower vds than its diode, so a unit leg held at its own line's
 voltage carries less than the 20 uA unit.
 
@@ -306,5 +307,5 @@ outn low against the pulled-down outp, and the other side of the ring then
 restores outp's timing. At N = 20 this gives corrections of up to about
 2.5 % of frequency for a fast ring B and under 0.1 % for a slow one. The
 locked point sits near a phase of 0.4 to 0.5, where the track flop samples
-outp at its falling edge. A 128-fin switch and latches of half and double
-the size behaved the same way at band 16.
+outp at its falling edge. A 128-fin switch, and latches of a quarter, half and twice the size,
+behaved the same way at band 16 (5.2 to 5.9 GHz).

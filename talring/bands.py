@@ -2,6 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
+from talring.measure import crossings, frequency
+
 FINE_LSB = (0.0, 1.25, 2.5)
 BANDS = 32
 COLUMNS = ("ring", "fine_lsb", "band", "f_ghz", "vring_v", "iring_ua")
@@ -143,3 +145,34 @@ def read_table(path):
         for name, grid in table.items():
             _grid(f"{path} ring {ring} {name}", grid)
     return tables
+
+
+def _inside(t, values, t_from, t_to):
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.shape != values.shape or t.ndim != 1:
+        raise ValueError("t and the waveform must be one-dimensional and of equal length")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ValueError(f"the window {t_from:.6g} s to {t_to:.6g} s lies outside the data "
+                         f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("the window holds fewer than two points")
+    if not np.all(np.isfinite(values[inside])):
+        raise ValueError("the waveform is not finite inside the window")
+    return t[inside], values[inside]
+
+
+def window_mean(t, values, t_from, t_to):
+    """Time-weighted mean of a waveform over the samples inside the window."""
+    t, values = _inside(t, values, t_from, t_to)
+    return float(np.trapezoid(values, t) / (t[-1] - t[0]))
+
+
+def period_drift(t, values, level, t_from, t_to):
+    """Change from the first to the last whole period inside the window, as a share of the mean."""
+    frequency(t, values, level, t_from, t_to)
+    rising = crossings(t, values, level, "rise")
+    rising = rising[(rising >= t_from) & (rising <= t_to)]
+    periods = np.diff(rising)
+    return float(abs(periods[-1] - periods[0]) / np.mean(periods))

@@ -101,3 +101,39 @@ def test_target_out_of_range_fails(tables):
         bands.vring_at({"A": tables["A"]["f_ghz"]}, {"A": tables["A"]["vring_v"]}, 7.0)
     with pytest.raises(ValueError, match="different rings"):
         bands.vring_at({"A": tables["A"]["f_ghz"]}, {"B": tables["B"]["vring_v"]}, 5.0)
+
+
+def square(period, stop, step=1e-13, chirp=0.0):
+    """A 0/1 square wave whose period grows by chirp (a share) over the record."""
+    t = np.arange(0, stop, step)
+    phase = np.cumsum(np.full(t.size, step) / (period * (1 + chirp * t / stop)))
+    return t, (np.floor(phase * 2) % 2 == 0).astype(float) * 2 - 1
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 1e-9, 1001)
+    assert bands.window_mean(t, 2 * t / 1e-9, 0.0, 1e-9) == pytest.approx(1.0)
+    assert bands.window_mean(t, 2 * t / 1e-9, 0.5e-9, 1e-9) == pytest.approx(1.5)
+
+
+def test_window_mean_refuses_bad_windows():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="outside"):
+        bands.window_mean(t, t, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError, match="fewer than two"):
+        bands.window_mean(t, t, 0.51e-9, 0.55e-9)
+    with pytest.raises(ValueError, match="equal length"):
+        bands.window_mean(t, t[:-1], 0.0, 1e-9)
+
+
+def test_period_drift_known_answers():
+    t, v = square(200e-12, 2.1e-9)
+    assert bands.period_drift(t, v, 0.0, 0.0, 2e-9) < 1e-3
+    t, v = square(200e-12, 2.1e-9, chirp=0.05)
+    assert 0.03 < bands.period_drift(t, v, 0.0, 0.0, 2e-9) < 0.05
+
+
+def test_period_drift_needs_an_oscillation():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(ValueError, match="rising crossings"):
+        bands.period_drift(t, np.zeros_like(t), 0.5, 0.0, 1e-9)
