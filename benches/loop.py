@@ -68,7 +68,9 @@ def prologue(title, header, netlist, top, ahead=()):
     if top:
         lines += [f".include {ROOT / 'analog' / 'talring.sp'}",
                   "* the default sparse solver loses the top's operating point where klu finds it",
-                  ".option klu"]
+                  ".option klu",
+                  "* lightly damped trapezoidal steps, since pure ones collapsed at an inj edge at 4 ps",
+                  ".option xmu=0.4"]
     lines += [".option method=trap minbreak=1e-15",
               "",
               "* the ip alone on vdd, bench drivers on vb",
