@@ -1,0 +1,199 @@
+Divider and output buffer
+=========================
+
+Divider
+-------
+
+The divider is a chain of four true single-phase 2/3 cells. Cell 0 runs from
+``clk`` and each later cell from the output ``p`` of the cell before it. Each
+cell has a toggle flop and a swallow flop. The swallow flop of cell k goes high
+for one of its clock cycles when ``p`` of cells k to 3 are all high, and when
+ratio bit k is set it holds the toggle flop low for that cycle, so cell k
+divides by three once each output period. The period is then
+16 + ratio[3:0] clock cycles. A low ratio4 holds cell 3 high, which leaves
+8 + ratio[2:0] for ratios 14 and 15, so the ratio bits are used as they come
+from the register.
+
+The swallow flop of cell 0 fires once a period at every ratio, and its output
+inverter drives ``div``. The rising edge of ``div`` is therefore one flop and
+one inverter after a rising edge of ``clk``, the same at every ratio, and
+``div`` stays high for one clock cycle.
+
+In every nMOS stack the ratio bit sits next to the dynamic node and the input
+that moves while the clock is high sits next to vss. The reverse order let a
+stack node that a low ratio bit cut off share its charge into a low dynamic
+node late in a long clock phase.
+
+The flops hold dynamic nodes with the clock at either level, so the divider
+has no DC operating point of its own. Decks that hold it start the transient
+with ``uic`` or set ``.option rshunt=1e10``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fins
+     - Reason
+   * - every flop and gate of the four cells
+     - 2
+     - every ratio divides correctly at 9 GHz at ss, 1.3 times the 7 GHz target
+   * - ``div`` inverter
+     - 3
+     - drives the detector input and 1 fF of wire
+
+The divider has 112 device instances.
+
+Buffer
+------
+
+The ring outputs swing from vss to vring, about 0.35 to 0.4 V at 5 GHz, so the
+buffer input pair is pMOS, with its tail device turned fully on from vss
+because no bias line reaches the buffer. Each device of the pair is split
+between two nMOS current mirrors. Mirror A gives ``oa`` in phase with ``inp``
+and mirror B gives ``ob`` in phase with ``inn``, and the two have alike rising
+and falling edges. A restoring inverter follows each mirror, the two inverter
+outputs are tied by a cross-coupled pair of half their size, and the driver
+takes ``ya``. The output duty cycle thus follows the crossing of ``inp`` and
+``inn`` rather than any one threshold, over vring of 0.35 to 0.55 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fins
+     - Reason
+   * - tail
+     - 8
+     - 80 to 190 uA over the corners
+   * - pair, four halves
+     - 8 each
+     - input offset against an input load near that of an 8-fin inverter
+   * - mirrors, each device a stack of two
+     - 4 each
+     - the stack halves the mirror share of the duty spread
+   * - restoring inverters
+     - 4
+     - fast edges into the driver, which cuts the driver share of the spread
+   * - cross-coupled pair
+     - 2
+     - half the restoring inverters, so it never holds a state
+   * - driver
+     - 8
+     - equal rise and fall into 5 fF and 1 fF of wire
+
+The buffer has 23 device instances.
+
+Benches
+-------
+
+``make bench BLOCK=divider CORNER=ss`` and ``make bench BLOCK=buffer
+CORNER=ss`` run ``benches/blocks/run_block.py`` on the decks in
+``benches/blocks/``. The corners are those of the sign-off configuration, with
+all wire loads at 1x.
+
+The divider bench drives ``clk`` from a pulse source with 15 ps edges through
+a 4-fin and an 8-fin kit inverter, with 1 fF of wire, and loads ``div`` with
+1 fF and the 3-fin input of the detector. For every ratio at 7 GHz and at
+3.2 GHz it counts the rising edges of ``div`` over four output periods after
+two periods of settling, and checks that every spacing is exactly the ratio in
+clock cycles. A run at 5 GHz and ratio 20 gives the supply current and the
+charge that ``clk`` takes on a rising edge.
+
+The buffer bench first feeds the buffer from trapezoids of 0 to vring with
+35 ps edges behind 100 ohm, at 5 GHz and vring of 0.35, 0.45 and 0.55 V, which
+gives the duty cycle over the vring range and the input capacitance (charge
+into ``inp`` over a rising edge, over vring). It then runs both rings with
+their buffers at vctrl of 0.50 vdd, in the band that puts ring B nearest
+5 GHz. Ring B's buffer drives 5 fF and 1 fF of wire, and ring A's drives the
+divider clock pin as a capacitor of the charge measured by the divider bench.
+One nominal run is followed by 64 runs with ``mismatch=1`` and seeds 1 to 64,
+which vary every device of the rings and the buffers. The duty cycle is taken
+at vdd/2 over 2.5 ns after 2.5 ns of settling.
+
+Results
+-------
+
+All figures are from schematic simulation with wire loads.
+
+.. list-table:: Divider
+   :header-rows: 1
+
+   * - Corner
+     - Ratios 14 to 24 at 7 GHz
+     - Ratios 14 to 24 at 3.2 GHz
+     - clk to div
+     - Supply at 5 GHz
+     - clk input
+   * - tt
+     - all exact
+     - all exact
+     - 14.5 ps
+     - 17.2 uA
+     - 1.71 fF
+   * - ss
+     - all exact
+     - all exact
+     - 19.3 ps
+     - 15.7 uA
+     - 1.62 fF
+   * - ff
+     - all exact
+     - all exact
+     - 11.8 ps
+     - 20.0 uA
+     - 1.83 fF
+
+The clock to ``div`` delay moves by less than 0.05 ps from ratio to ratio at a
+corner.
+
+.. list-table:: Buffer on stand-in edges at 5 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Duty at vring 0.35 V
+     - 0.45 V
+     - 0.55 V
+     - Input capacitance
+   * - tt
+     - 50.00 %
+     - 49.74 %
+     - 49.80 %
+     - 1.16 fF
+   * - ss
+     - 49.66 %
+     - 49.42 %
+     - 49.50 %
+     - 0.99 fF
+   * - ff
+     - 50.23 %
+     - 49.93 %
+     - 49.88 %
+     - 1.40 fF
+
+.. list-table:: Buffer on the rings
+   :header-rows: 1
+
+   * - Corner
+     - Ring B frequency
+     - Nominal duty, ring A and B
+     - Duty over 64 seeds
+     - Sigma
+     - Supply, ring B
+   * - ss
+     - 5.05 GHz (band 16)
+     - 50.31 %, 49.69 %
+     - 48.39 to 51.77 %
+     - 0.61 %
+     - 93.5 uA
+   * - ff
+     - 5.07 GHz (band 9)
+     - 50.56 %, 50.47 %
+     - 49.36 to 51.59 %
+     - 0.48 %
+     - 185.4 uA
+
+Not run
+-------
+
+The benches were not run with doubled wire loads or at the crossings of the
+corners, and neither block has been simulated inside the closed loop.
