@@ -81,14 +81,14 @@ Nt2_p t2 t1 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agau
 Nt2_n t2 t1 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
 * pulse gate and driver, edges under 15 ps into the injection gate
-Nna_p1 pn rd vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nna_p2 pn t2 vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nna_p3 pn en vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nna_n1 pn rd na1 vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
-Nna_n2 na1 t2 na2 vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
-Nna_n3 na2 en vss vss nmos_lvt nfin=9 m=1 delvtrand={mismatch*0.020/sqrt(9*1)*agauss(0,1,1)}
-Ndr_p inj pn vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Ndr_n inj pn vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nna_p1 pn rd vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nna_p2 pn t2 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nna_p3 pn en vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nna_n1 pn rd na1 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nna_n2 na1 t2 na2 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nna_n3 na2 en vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Ndr_p inj pn vdd vdd pmos_lvt nfin=24 m=1 delvtrand={mismatch*0.020/sqrt(24*1)*agauss(0,1,1)}
+Ndr_n inj pn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
 * wire loads
 Cw_rb rb vss {0.15f*wirescale}

@@ -122,7 +122,7 @@ def width_runs(corner, jobs):
             raise BenchError(f"no two neighbouring bands straddle {TARGET / 1e9:g} GHz at {corner}")
         rows.append(band_run(corner, step))
     near = min((low, high), key=lambda row: abs(row["frequency"] - TARGET))
-    return [ends[0], near, ends[1]], sum(row["cpu"] for row in ends + rows)
+    return [ends[0], near, ends[1]], sum(row["cpu"] for row in ends + rows), len(ends + rows)
 
 
 # gating by inj_en
@@ -147,7 +147,7 @@ def gate_run(corner):
 
 def pulsegen_bench(corner, jobs):
     vdd = CORNERS[corner]["vdd"]
-    rows, cpu = width_runs(corner, jobs)
+    rows, cpu, runs = width_runs(corner, jobs)
     failures = 0
     print(f"pulsegen at {corner}: pulse at ring B's injection gate, vctrl 0.50 vdd, "
           f"ring period from the free-running ring before inj_en")
@@ -191,7 +191,7 @@ def pulsegen_bench(corner, jobs):
     failures += len(runts) + len(stray)
     figure("pulsegen.runts", len(runts) + len(stray), "excursions that are not whole pulses at an edge")
     figure("pulsegen.failures", failures)
-    print(f"ngspice CPU {cpu + gate_cpu:.0f} s over 5 runs")
+    print(f"ngspice CPU {cpu + gate_cpu:.0f} s over {runs + 1} runs")
     return failures == 0
 
 
