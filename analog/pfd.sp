@@ -3,7 +3,7 @@
 
 * reference flop
 Nrf1 rfs rst vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ series reset pmos keeps reset off the precharge
-Nrf2 rfa ref rfs vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ three fins throughout, so the wire loads weigh little against the devices
+Nrf2 rfa ref rfs vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ three fins in the flops and more in the reset, so the wire loads weigh little
 Nrf3 rfa rst vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
 Nrf4 rfb rfa vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
 Nrf5 rfb ref rfn vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
@@ -26,18 +26,18 @@ Ndv9 dnb dn vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agau
 Ndv10 dnb dn vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
 
 * reset, held by hold
-Nr1 both up vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ the nand, inverter and nor set the 28 to 48 ps reset pulse
-Nr2 both dn vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr3 both up rs vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr4 rs dn vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr5 rd1 both vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr6 rd1 both vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr11 rn hold vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr12 rstb rd1 rn vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr13 rstb rd1 vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr14 rstb hold vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
-Nr15 rst rstb vdd vdd pmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)} $ drives four flop gates
-Nr16 rst rstb vss vss nmos_lvt nfin=3 m=1 delvtrand={mismatch*0.020/sqrt(3*1)*agauss(0,1,1)}
+Nr1 both up vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)} $ the nand, inverter and nor set the 27 to 47 ps reset pulse
+Nr2 both dn vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr3 both up rs vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr4 rs dn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr5 rd1 both vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr6 rd1 both vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr11 rn hold vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr12 rstb rd1 rn vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr13 rstb rd1 vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr14 rstb hold vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nr15 rst rstb vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)} $ drives four flop gates
+Nr16 rst rstb vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 
 * wire loads
 Cw_rfs rfs vss {0.15f*wirescale}

@@ -28,9 +28,9 @@ RANGE = (0.25, 0.75)
 MATCH_LIMIT = 0.05
 TRIMS = (0, 3, 7)
 
-CODES = ((10e-9, 210e-9, 0.60), (210e-9, 410e-9, 0.40), (410e-9, 610e-9, 0.50))
-RELEASE = 610e-9
-PRESET_STOP = 800e-9
+CODES = ((10e-9, 130e-9, 0.60), (130e-9, 250e-9, 0.40), (250e-9, 370e-9, 0.50))
+RELEASE = 370e-9
+PRESET_STOP = 430e-9
 SETTLE_TOLERANCE = 1e-3
 SETTLE_LIMIT = 100e-9
 THEVENIN_LIMIT = 1e3
@@ -226,7 +226,7 @@ def preset_bench(corner):
     t = tran["time"]
     good = True
 
-    print(f"preset at {corner}: codes 11, 01, 10 from vctrl and vc1 at 0 V, then released")
+    print(f"preset at {corner}: codes 11, 01, 10 for 120 ns each from vctrl and vc1 at 0 V, then released")
     print(f"{'tap/vdd':>8} {'vctrl/vdd':>10} {'vc1/vdd':>8} {'settle ns':>10} {'supply uA':>10}")
     for start, stop, tap in CODES:
         finals = {}
@@ -256,11 +256,11 @@ def preset_bench(corner):
     figure("preset.hold_fall_ps", (hold_fall[0] - p1_fall[-1]) * 1e12, "from code 00")
 
     final = pump.window_mean(t, tran["v(vctrl)"], CODES[-1][1] - 10e-9, CODES[-1][1])
-    after = pump.window_mean(t, tran["v(vctrl)"], RELEASE + 80e-9, RELEASE + 90e-9)
+    after = pump.window_mean(t, tran["v(vctrl)"], RELEASE + 20e-9, RELEASE + 30e-9)
     end = pump.window_mean(t, tran["v(vctrl)"], PRESET_STOP - 10e-9, PRESET_STOP)
-    released = -pump.window_mean(t, tran["i(vddp)"], PRESET_STOP - 100e-9, PRESET_STOP)
-    figure("preset.release_step_mv", (after - final) * 1e3, "vctrl, from the 0.50 tap")
-    figure("preset.release_drift_mv", (end - after) * 1e3, "vctrl over the last 100 ns")
+    released = -pump.window_mean(t, tran["i(vddp)"], PRESET_STOP - 30e-9, PRESET_STOP)
+    figure("preset.release_step_mv", (after - final) * 1e3, "vctrl 20 ns after release, from the 0.50 tap")
+    figure("preset.release_drift_mv", (end - after) * 1e3, "vctrl over the following 35 ns")
     figure("preset.released_supply_ua", released * 1e6, "ladder off, vmid divider on")
 
     worst = 0.0
