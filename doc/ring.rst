@@ -266,9 +266,88 @@ by 2.1 between ss and ff and sits above the 1.1 GHz/V of the plan at tt.
 The pump trim, which is chosen from the measured fine gain, takes up the
 spread.
 
+The same bench was run once at the crossings, outside sign-off, with a header
+written by hand in the same form.
+
+.. list-table:: Ring bench at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C, 0.665 V
+     - ff, 100 C, 0.665 V
+   * - fmin_ghz
+     - 2.703
+     - 2.841
+   * - band 0 at mid fine current (GHz)
+     - 2.944
+     - 3.125
+   * - band 31 at mid fine current (GHz)
+     - 7.166
+     - 7.242
+   * - fmax_ghz
+     - 7.293
+     - 7.373
+   * - overlap_pct
+     - 57.66
+     - 60.26
+   * - fine_span_lsb
+     - 2.440
+     - 2.620
+   * - vring_5g_v
+     - 0.393
+     - 0.330
+   * - kv_ghz_per_v
+     - 1.56
+     - 1.36
+
 .. image:: img/tuning_tt.png
 .. image:: img/tuning_ss.png
 .. image:: img/tuning_ff.png
+
+Mismatch
+--------
+
+Seeded runs of one free-running ring near 5 GHz at mid fine current, with the
+threshold offsets of the ring on (``mismatch`` = 1) and bias and vtoi kept
+nominal because both rings share them, give the spread below. Each corner
+used seeds 1 to 16 and 5 ns transients, with the frequency taken from 2 to
+5 ns. The difference between two rings is the single-ring sigma times the
+square root of two.
+
+.. list-table:: Free-running frequency spread, 16 seeds
+   :header-rows: 1
+
+   * - Corner, band
+     - Devices with offsets
+     - sigma(f)/f, one ring
+     - sigma(df/f), two rings
+   * - tt, 10
+     - all of ring
+     - 0.45 %
+     - 0.63 %
+   * - tt, 10
+     - ring_stage only
+     - 0.22 %
+     - 0.31 %
+   * - tt, 10
+     - ring_source only
+     - 0.46 %
+     - 0.65 %
+   * - ss, 15
+     - all of ring
+     - 0.35 %
+     - 0.49 %
+   * - ff, 8
+     - all of ring
+     - 0.60 %
+     - 0.85 %
+
+Both shares miss the 0.25 % budget for the pair, the sources by the most. The
+sources run at the unit density of 5 uA a fin, where gm/I is near 8 /V, so
+their spread depends only on the total ring current and not on how the legs
+are split. Reaching the budget at about 1 mA needs sources at a lower density
+with deeper degeneration (longer stacks on their own gate line), and larger
+or longer stage devices. That change is not made in this revision.
 
 Injection
 ---------
