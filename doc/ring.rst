@@ -30,8 +30,9 @@ load. Every net between the instances of ``ring`` carries 1 fF x wirescale.
      - Reason
    * - inverters
      - two-device stacks, 256 fins a device
-     - stage mismatch within the budget, and about 1 mA a ring at 5 GHz,
-       which the stack's extra gate load sets at vring near 0.37 V
+     - about 1 mA a ring at 5 GHz, which the stack's extra gate load sets
+       at vring near 0.37 V, and area for matching (still short of the
+       budget, see Mismatch)
    * - latch
      - 128 fins a device
      - holds the two sides in antiphase without slowing the stage
@@ -139,10 +140,11 @@ Interface
      - gate of the 64-fin injection nMOS, 1.9 fC from 0 to 0.70 V at tt
        (2.7 fF), plus the 1 fF wire
    * - pbias (ring_source)
-     - offset gates of 80 fins, coarse gates of up to 310 fins when on,
-       and the 2-fin trim reference
+     - the offset stack (two devices of 80 fins), each coarse stack that is
+       on (two devices of 10 fins per LSB) and the trim reference (two
+       devices of 1 fin)
    * - pfine (ring_source)
-     - fine-leg gates of 50 fins, a stack of two
+     - the fine stack, two devices of 50 fins
    * - vctrl, vmid (vtoi)
      - gate of a 128-fin nMOS each, no DC current
    * - coarse, trim
