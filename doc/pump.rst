@@ -1,0 +1,447 @@
+Pump path
+=========
+
+The pump path turns the phase error between the reference and the divider
+into charge on the loop filter. The pfd is a pair of TSPC flops with a delayed
+reset, the cp steers fixed currents either into vctrl or into a dump node
+held at vctrl, the lpf is the ideal R, C1 and C2 of the replica loop, and the
+preset forces vctrl and vc1 onto a ladder tap while the detector is held in
+reset. Ports follow the netlist conventions.
+
+Phase-frequency detector
+------------------------
+
+Each flop precharges its first node while its clock is low and pulls its
+output node low on the rising edge, so up (or dn) rises one inverter after
+the edge. A series reset pMOS keeps the reset from fighting the precharge.
+The reset is a nand of up and dn, one inverter, and a nor with hold, followed
+by the reset driver. The pulse it leaves on both outputs covers the switching
+of the pump, so there is no dead zone. The flops have three fins a device and the
+reset gates four or five, so that the 0.15 fF wire loads weigh little against
+the device capacitance, and the chain length sets the pulse between 27 and
+47 ps over the corners and the vctrl range. upb and dnb are one inverter
+behind up and dn.
+
+While hold is high the reset stays on, both flops are cleared, and up and dn
+stay low whatever the clocks do. The flops are dynamic, so a deck that starts
+with hold low and both clocks static has no operating point (ngspice fails the
+operating point at ff). Decks start with hold high, or set the flop nodes.
+
+Charge pump
+-----------
+
+The up legs are unit stacks on pbias: a 20 uA base leg and trim legs of 5, 10
+and 20 uA, each behind a pMOS switch with four fins a source fin. The down
+legs have the same structure on a gate ng, which a replica loop sets. A
+replica up leg on pbias and a replica down leg on ng, each a 20 uA unit with
+on-switches sized like the steering pair, meet at a replica node. An nMOS pair
+with a 10 uA tail compares that node with vctrl and drives ng, so the down
+legs carry what the up legs deliver at the same drain voltage. Plain mirrors
+on pbias and nbias differ by up to 28 % at the ends of the vctrl range
+(the note Up and down currents of plain mirrors), which this loop removes. ng carries 30 fF of
+gate, which is the dominant pole of the replica loop, and the loop settles
+within 5 ns after a step of vctrl across its range.
+
+Current steering keeps every leg running. The up pair has 32-fin switches
+and the down pair 16-fin switches, because the up legs have the least
+headroom at the top of vctrl. The idle current goes to the dump node, which
+a current-mirror follower holds near vctrl and a 120 fF nMOS capacitor holds
+during the pulses, when one side is steered away from it. With the pump idle
+the dump node sits within 20 mV below and 13 mV above vctrl over 0.25 to
+0.75 vdd at every corner.
+
+Loop filter
+-----------
+
+R1 (16 kohm), C1 (9.5 pF) and C2 (0.43 pF) are ideal and scale with rscale
+and cscale. The zero and pole sit at 1.05 MHz and 24.2 MHz at tt.
+
+Preset
+------
+
+The ladder has two units of conductance from vdd and two to vss, which gives
+0.50 vdd, and a third unit on one side gives 0.60 or 0.40 vdd. The unit is
+2 kohm x rscale, so the ladder itself is 500 ohm at the 0.50 tap. Each rail
+switch is a stacked pair whose middle node is pulled to the far rail when the
+switch is off, so a released ladder floats between the off pass gates and
+leaks nothing into vctrl or vc1. Pass gates of 64 fins each way connect the
+tap to vctrl and vc1. The pass gates are driven first, and the rail switches
+follow two inverters later, so a release opens the pass gates before the
+ladder leaves balance. hold has its own inverter from the decoded code.
+vmid comes from two 1 Mohm x rscale resistors and is always on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - preset[1:0]
+     - rail units up, down
+     - tap
+   * - 00
+     - none
+     - released, hold low
+   * - 01
+     - 2, 3
+     - 0.40 vdd
+   * - 10
+     - 2, 2
+     - 0.50 vdd
+   * - 11
+     - 3, 2
+     - 0.60 vdd
+
+Instances
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Ideal elements
+   * - pfd
+     - 32
+     - none
+   * - cp
+     - 49
+     - none
+   * - lpf
+     - 0
+     - R1, C1, C2
+   * - preset
+     - 40
+     - 6 resistors
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Load, drive or level
+   * - ref, div
+     - pfd
+     - 0.20 to 0.26 fF, full CMOS swing, rising edges count
+   * - hold
+     - pfd
+     - 0.33 to 0.43 fF, high clears both flops
+   * - up, upb
+     - cp
+     - 1.5 to 2.2 fF each, from the pfd's 3-fin inverters
+   * - dn, dnb
+     - cp
+     - 0.65 to 1.0 fF each
+   * - trim2 to trim0
+     - cp
+     - up to 1.5 fF (trim2), static
+   * - pbias
+     - cp
+     - 30 fins of pMOS gate, no current
+   * - nbias
+     - cp
+     - 2 fins of nMOS gate (the amplifier tail), no current
+   * - vctrl
+     - cp
+     - matched pump over 0.25 to 0.75 vdd
+   * - preset1, preset0
+     - preset
+     - 0.31 to 0.52 fF
+   * - vctrl, vc1
+     - preset
+     - 815 ohm or less with a tap applied, under 0.1 nA of leakage when released
+   * - vmid
+     - preset
+     - 0.50 vdd from 500 kohm x rscale, to be loaded by gates only
+   * - hold
+     - preset
+     - 2-fin inverter, 12 to 29 ps after the code
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply at rest, uA
+     - Supply in use, uA
+   * - pfd
+     - 0.002 to 0.07, hold high
+     - 2.5 to 3.2 at 250 MHz
+   * - cp
+     - 66 to 85 at trim 3
+     - the same, since the legs never stop
+   * - preset
+     - 0.49 to 2.07 released, of which the vmid divider takes 0.28 to 0.46
+       (3.66 at ff, 0.665 V and 100 C)
+     - 265 to 531 with a tap applied
+
+Measured figures
+----------------
+
+Every figure below comes from the schematic with the 0.15 fF wire loads and
+1 fF on the nets between blocks, at the three corners of the sign-off
+configuration. Each is printed by
+``python3 benches/blocks/pump.py BLOCK CORNER``, which runs the decks under
+``benches/blocks/`` in folders under ``/tmp/talring-blocks``. The bias lines
+come from one unit stack each, fed with an ideal 20 uA as in the bias block.
+
+Detector and pump (``pfd.sp``: the pfd drives the pump at trim 3 into vctrl
+held at 0.50 vdd, ref and div come from kit inverters with 15 ps source edges,
+and the divider edge walks from 35 ps late to 35 ps early in 5 ps steps, then
+hold is raised for two cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - reset pulse, ps
+     - 33.1 to 34.6
+     - 43.7 to 45.8
+     - 26.9 to 28.1
+   * - up minus dn width over offset
+     - 1.017
+     - 1.023
+     - 1.013
+   * - charge over offset, uA
+     - 33.9
+     - 32.6
+     - 34.2
+   * - offset of zero charge, ps
+     - -1.8
+     - -5.0
+     - 0.0
+   * - largest residual of the line, %
+     - 1.4
+     - 2.0
+     - 0.9
+   * - charge monotonic in offset
+     - yes
+     - yes
+     - yes
+   * - pulses while hold is high
+     - 0
+     - 0
+     - 0
+   * - pfd supply at 250 MHz, uA
+     - 2.77
+     - 2.53
+     - 3.19
+   * - pfd supply with hold high and clocks static, uA
+     - 0.005
+     - 0.07
+     - 0.002
+   * - ref and div input, charge of an edge over vdd, fF
+     - 0.23
+     - 0.20
+     - 0.26
+   * - hold input, small signal with hold high, fF
+     - 0.36
+     - 0.33
+     - 0.43
+
+The same deck with vctrl held at 0.25 and 0.75 vdd at ss gives a reset pulse
+of 44.7 to 47.1 ps and 43.4 to 46.5 ps, a charge gain of 33.3 and 22.3 uA,
+and a monotonic transfer within 1.7 % of a line in both. At ff and 0.75 vdd
+the pulse is 26.7 to 27.5 ps and the gain 28.7 uA. At 0.75 vdd the offset of
+zero charge moves to 8.5 ps at ss and 16.7 ps at ff, because the dump node
+sits below vctrl there.
+
+Pump currents (``cp.sp``: DC sweep of vctrl, one pump sourcing and one
+sinking at each trim, up and down taken over 0.25 to 0.75 vdd; the seeded rows
+repeat the sweep with mismatch on for seeds 1 to 16):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - trim 0 at 0.50 vdd, uA
+     - 19.4
+     - 18.7
+     - 19.7
+   * - trim 3 at 0.50 vdd, uA
+     - 32.8
+     - 31.5
+     - 33.5
+   * - trim 7 at 0.50 vdd, uA
+     - 50.7
+     - 48.3
+     - 51.8
+   * - trim 3 over the range, uA
+     - 28.2 to 34.0
+     - 23.9 to 33.2
+     - 30.0 to 34.5
+   * - up against down, worst of trims 0, 3, 7, %
+     - 0.86
+     - 2.70
+     - 0.89
+   * - the same, worst of 16 seeds, %
+     - 27.9
+     - 33.4
+     - 29.5
+   * - the same, mean of 16 seeds, %
+     - 17.1
+     - 18.3
+     - 17.8
+   * - supply at trim 3, uA
+     - 74.0
+     - 66.2
+     - 85.2
+   * - up, upb, dn, dnb input, fF
+     - 1.76, 1.69, 0.80, 0.80
+     - 1.53, 1.46, 0.65, 0.65
+     - 2.16, 2.07, 1.02, 1.01
+   * - trim input, fF
+     - 1.20
+     - 0.99
+     - 1.49
+
+Preset (``preset.sp``: codes 11, 01 and 10 for 120 ns each from vctrl and vc1
+at 0 V with the lpf attached, then released, with a kit inverter standing in
+for the pfd's hold input; ``preset_r.sp`` gives the source resistance at each
+output with the other one open):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tap 0.60 vdd, error of vctrl, % of vdd
+     - 0.02
+     - -0.09
+     - 0.08
+   * - tap 0.40 vdd, error of vctrl, % of vdd
+     - 0.01
+     - -0.10
+     - 0.07
+   * - tap 0.50 vdd, error of vctrl, % of vdd
+     - 0.01
+     - -0.10
+     - 0.08
+   * - settling to 1 mV, vctrl and vc1, worst code, ns
+     - 32.9
+     - 49.3
+     - 20.6
+   * - source resistance, worst tap, ohm
+     - 648
+     - 815
+     - 503
+   * - supply with a tap applied, uA
+     - 337 to 404
+     - 265 to 317
+     - 442 to 531
+   * - supply when released, uA
+     - 0.49
+     - 2.07
+     - 0.53
+   * - step of vctrl at release, mV
+     - -0.04
+     - 0.02
+     - -0.07
+   * - drift of vctrl from 20 to 55 ns after release, mV
+     - 0.003
+     - -0.012
+     - -0.001
+   * - hold after the code, rise and fall, ps
+     - 16, 21
+     - 21, 29
+     - 12, 17
+   * - preset1, preset0 input, fF
+     - 0.43, 0.36
+     - 0.37, 0.31
+     - 0.52, 0.44
+
+Filter (``lpf.sp``: admittance at vctrl at 1 kHz and 10 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - R1, kohm
+     - 16.0
+     - 19.2
+     - 12.8
+   * - C1, pF
+     - 9.5
+     - 11.4
+     - 7.6
+   * - C2, pF
+     - 0.43
+     - 0.52
+     - 0.34
+   * - zero, MHz
+     - 1.05
+     - 0.73
+     - 1.64
+   * - pole, MHz
+     - 24.2
+     - 16.8
+     - 37.8
+
+Limits and open items
+---------------------
+
+The systematic difference of up and down currents is within the 5 % target
+at every corner, but the seeded runs are not: the unit stacks of the legs and
+of the replica differ by up to 33 % on the worst of 16 seeds. A difference
+between up and down shifts ring A's lock phase by that fraction of the reset
+pulse (about 6 ps for the mean seed) and leaves a small ripple on vctrl once a
+reference cycle. Ring B takes its phase from the injection, so the output
+phase does not follow. Meeting 5 % under mismatch would need legs of several
+hundred fins of gate area each, which the one-length kit only gives as long
+stacks.
+
+The pump current runs 2 to 12 % under 5 uA x (4 + trim) at 0.50 vdd, because
+the up legs see less source-drain voltage than the bias unit, and at trim 3
+it falls to 76 % of its mid value at 0.75 vdd at ss. The GAIN step sets the
+trim from the measured loop gain, so the shortfall is taken up there, but the
+fall near the top of the range lowers the loop gain there.
+
+Crossings
+---------
+
+The same benches ran once outside the sign-off corners, as the corners
+ss_cold_rc (ss at 0.665 V and 0 C with R and C at 0.8) and ff_hot_rc (ff at
+0.665 V and 100 C with R and C at 1.2) of ``benches/blocks/pump.py``. The cp
+rows come from the sweep without seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0 C
+     - ff, 100 C, 0.665 V
+   * - reset pulse at 0.50 vdd, ps
+     - 40.2 to 41.9
+     - 32.3 to 33.7
+   * - charge over offset, uA
+     - 33.4
+     - 33.8
+   * - up against down, worst of trims 0, 3, 7, %
+     - 3.6
+     - 2.7
+   * - trim 3 at 0.50 vdd, uA
+     - 32.0
+     - 33.0
+   * - preset settling, worst code, ns
+     - 25.7
+     - 43.5
+   * - preset source resistance, worst tap, ohm
+     - 619
+     - 732
+   * - preset supply when released, uA
+     - 0.45
+     - 3.66
+
+An operating point of the released preset at ff, 0.735 V and 100 C put under
+0.1 nA into vctrl or vc1. The closed loop with these blocks and the doubled
+wire loads were not run.
