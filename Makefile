@@ -26,6 +26,8 @@ bench:
 ifeq ($(BLOCK),ring)
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 	@cat $(SIMDIR).ring/spec/ring/$(CORNER)/ring_table.txt
+else ifneq ($(filter $(BLOCK),pfd cp lpf preset),)
+	$(PYTHON) benches/blocks/pump.py $(BLOCK) $(CORNER)
 else
 	$(PYTHON) benches/blocks/run_block.py $(BLOCK) $(CORNER)
 endif
