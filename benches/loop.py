@@ -20,6 +20,7 @@ PUMP_TRIM = 3
 REF_STEP = 100e-12
 EDGE = 15e-12
 MAX_STEP = 4e-12
+TOP_STEP = 2e-12
 SETTLE_TAUS = 5
 LAST_CYCLES = 10
 COUNT_CYCLES = 8
@@ -68,9 +69,7 @@ def prologue(title, header, netlist, top, ahead=()):
     if top:
         lines += [f".include {ROOT / 'analog' / 'talring.sp'}",
                   "* the default sparse solver loses the top's operating point where klu finds it",
-                  ".option klu",
-                  "* lightly damped trapezoidal steps, since pure ones collapsed at an inj edge at 4 ps",
-                  ".option xmu=0.4"]
+                  ".option klu"]
     lines += [".option method=trap minbreak=1e-15",
               "",
               "* the ip alone on vdd, bench drivers on vb",
@@ -294,8 +293,9 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
     voltages.update(held)
     lines += ["* start run voltages, the filter at the predicted lock voltage, the divider clocked to its state"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
+    # a 4 ps step let the solver stall at inj edges, after 10.8 ns in one run and 78.8 ns in another
     lines += [".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.inj) v(xtop.clka) i(vdd)",
-              f".tran {MAX_STEP / 4:.3g} {stop:.9g} 0 {MAX_STEP:.3g} uic",
+              f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g} uic",
               ".end"]
     return "\n".join(lines) + "\n"
 
