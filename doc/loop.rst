@@ -1,0 +1,175 @@
+Closed loop
+===========
+
+The ``loop`` bench runs the replica loop of ``talring`` on transistors at one
+corner, every leaf block from the sign-off cell netlist. It measures ring A to
+predict where the loop will settle, starts the whole top there with a 100 ps
+reference step, and runs for five of the linear loop's slowest time constants
+followed by ten reference cycles. The figures are taken from those last ten
+cycles.
+
+Procedure
+---------
+
+Ring A is measured first with its bias, the released preset (for vmid), vtoi
+and its buffer, in runs of 4 ns from the operating point, the frequency taken
+over the last 1 ns. Bands 8, 16 and 24 are run at vctrl of 0.50 vdd, then the
+bands around the target until the band nearest 5 GHz and its neighbour toward
+5 GHz are known. That band is run at vctrl of 0.40, 0.45, 0.55 and 0.60 vdd.
+A quadratic through the five points gives the lock voltage where it crosses
+5 GHz and the gain Kv there.
+
+``talring.pll`` turns Kv into the linear loop at trim 3 (Icp of 35 uA), ratio
+20 and the filter scaled by the corner's rscale and cscale. It gives the
+crossover, the phase margin and the closed-loop poles, whose slowest time
+constant sets the length of the run.
+
+The top then runs with coarse at the chosen band, pump trim 3, ``trim_b`` at
+mid-scale (000000), preset 00 (released, so hold is low), ratio 20 and inj_en
+high. vctrl and vc1 start at the predicted lock voltage. The divider has no
+operating point of its own, so the start takes three runs (see the note on the
+closed-loop operating point): the divider alone clocked from power-up, the
+top's operating point with a stand-in for the divider, and a pre-run of 8 ns
+from those voltages with the reference held low. The first rising divider edge
+of the pre-run places the first rising reference edge 100 ps later, and the
+closed loop repeats the pre-run with the reference running from there. Every
+top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps stalled at
+inj edges (see the note on the injection edge). The ring A runs take 4 ps.
+
+.. list-table:: Bench drivers and loads
+   :header-rows: 1
+
+   * - Port
+     - Drive or load
+   * - ref
+     - bench inverter (nfin=3) from a PWL with 15 ps edges
+   * - iref
+     - 20 uA sunk, with 1 Mohm and 50 fF
+   * - control bits
+     - 1 kohm to the bench supply or to ground
+   * - clkout
+     - 5 fF
+   * - div, late
+     - 1 fF each
+   * - vdd
+     - the IP alone, bench drivers on their own supply
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - lock_error_ps
+     - largest time between ref and div at the detector inputs over the last 10 reference cycles
+   * - spur_dbc
+     - reference spur from the clkout rising edges of the last 10 reference cycles
+   * - power_mw
+     - average power of the vdd supply over the last 10 reference cycles
+   * - count_b, count_expected
+     - clkout rising edges in the last 8 reference periods, and 8 N
+   * - lock_band, lock_vctrl_v, kv_ghz_per_v
+     - chosen band, predicted lock voltage and Kv from the ring A runs
+   * - tau_slow_ns, run_ns
+     - slowest closed-loop time constant and the closed-loop run length
+   * - cpu_s
+     - CPU seconds of the whole bench, ngspice included
+
+``step_error_pct`` is not printed, because the real-number model it compares
+with does not exist yet. ``benches/plot_lock.py`` draws vctrl and the detector
+error of each reference edge from ``loop_lock.npz`` in the run folder.
+
+Results
+-------
+
+Every run below is at tt. The ring A runs chose band 10 in each, with the
+lock voltage at 0.3586 V and Kv of 1.71 GHz/V. The linear loop then has a
+crossover of 7.06 MHz, 65.3 degrees of margin and a slowest time constant of
+127.2 ns, so the closed loop lasts 681 ns. The band search and the vctrl runs
+took 10 runs of 4 ns and 102 CPU seconds of ngspice.
+
+.. list-table:: Closed-loop runs at tt
+   :header-rows: 1
+
+   * - Run
+     - Outcome
+     - CPU
+   * - check run of 81 ns (20 reference cycles), 4 ps step
+     - detector error from -109 ps to +7.9 ps at 71 ns, then falling; over
+       its last 10 cycles lock error 7.9 ps, count_b 159 of 160, spur
+       -22.4 dBc, power 1.73 mW
+     - 12 min for the closed loop
+   * - full run, 4 ps step
+     - stopped at 78.8 ns with a time step collapse at an inj edge
+     - 14 min for the bench
+   * - full run, 4 ps step, xmu of 0.4
+     - stopped at 10.8 ns the same way
+     - 5 min for the bench
+   * - full run, 2 ps step
+     - not completed when this was written
+     -
+
+.. figure:: img/lock_tt.png
+
+   vctrl and the detector error at each reference edge in the 81 ns check run.
+
+The check run used the cells as committed when it was made, and the full runs
+the work tree's cells through signoff. In the check run, the replica loop
+settled as the linear loop predicts, but ring B did not hold lock. Its
+rising edges drifted later against each inj pulse by 3 to 5 ps a reference
+cycle and slipped a whole cycle twice in 80 ns, so ring B ran about 0.4 %
+slow with ``trim_b`` at mid-scale, and the tracking flop read late on most
+edges. The injection pulses were 81 ps wide and reached 0.71 V. Without
+pulses the ring bench gives ring A and ring B within 0.01 % of each other at
+band 10. The loop bench does not yet preset ``trim_b`` from a measurement of
+ring B with pulses on.
+
+Behavioural loop
+----------------
+
+``analog/behavioural`` holds a ring model and a divider model with the ports of
+``ring`` and ``divider``. The ring model is a quadrature oscillator whose
+frequency is a quadratic in the fine current for each band, fitted by
+``benches/fit_ring_model.py`` to the ring bench's table at tt. It senses the
+fine current with a replica of the ring's fine leg, pulls its phase toward low
+outp while inj is high, and runs 0.05 % faster for each step of its signed
+trim. The divider model counts with one XSPICE ``d_fdiv`` for each ratio from
+14 to 24, selected by the ratio code, and other ratios give no output. Like
+the transistor divider at tt, its output is high for one clk period and rises
+17.9 ps and falls 23.2 ps after a rising clk edge, as measured in the 81 ns
+check run of the whole top.
+
+``benches/loop_behavioural.py`` closes the loop at tt with a behavioural
+detector and pump and any of four groups on transistors (ring, buffer,
+divider, pump). The two-run form, a behavioural settling run followed by ten
+cycles on transistors, is not built yet.
+
+The loop was closed on behavioural blocks first and then with transistor
+groups swapped in, each run 600 ns long at tt with a 2 ps maximum step, the
+lock error taken over the last 10 reference cycles. The ring group ran on the
+ring cut before its LSB was raised to 2.5 units, at band 15, with a behavioural
+buffer. The divider and buffer groups were not run in this deck, because the
+transistor divider needs the start sequence of the ``loop`` bench.
+
+.. list-table:: Behavioural loop with transistor groups (tt)
+   :header-rows: 1
+
+   * - Transistor groups
+     - Band
+     - Lock error (ps)
+     - Final vctrl (V)
+     - CPU (s)
+   * - none
+     - 10
+     - 2.38
+     - 0.342
+     - 88
+   * - ring (bias, vtoi, ring A)
+     - 15
+     - 1.50
+     - 0.313
+     - 1238
+   * - pump (bias, pfd, cp)
+     - 10
+     - 3.88
+     - 0.342
+     - 998
