@@ -10,7 +10,7 @@
 * ratio bit otherwise keeps its charge and shares it into the node late in a long
 * clock phase, which glitched p0 at 3.2 GHz.
 
-* cell 0 toggle flop, 2 fins a device: every ratio to 9 GHz at ss
+* cell 0 toggle flop, 2 fins a device: ratios 15 and 23 still divide at 9 GHz at ss
 Np0a_pq p0u1 p0 vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_pe p0u2 div p0u1 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Np0a_pr p0u2 ratio0 p0u1 vdd pmos_lvt nfin=2 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}

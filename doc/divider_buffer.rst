@@ -36,7 +36,7 @@ with ``uic`` or set ``.option rshunt=1e10``.
      - Reason
    * - every flop and gate of the four cells
      - 2
-     - every ratio divides correctly at 9 GHz at ss, 1.3 times the 7 GHz target
+     - ratios 15 and 23 still divide correctly at 9 GHz at ss, 1.3 times the 7 GHz target
    * - ``div`` inverter
      - 3
      - drives the detector input and 1 fF of wire
@@ -64,7 +64,7 @@ takes ``ya``. The output duty cycle thus follows the crossing of ``inp`` and
      - Reason
    * - tail
      - 8
-     - 80 to 190 uA over the corners
+     - 75 to 190 uA over the corners and crossings
    * - pair, four halves
      - 8 each
      - input offset against an input load near that of an 8-fin inverter
@@ -89,7 +89,8 @@ Benches
 ``make bench BLOCK=divider CORNER=ss`` and ``make bench BLOCK=buffer
 CORNER=ss`` run ``benches/blocks/run_block.py`` on the decks in
 ``benches/blocks/``. The corners are those of the sign-off configuration, with
-all wire loads at 1x.
+all wire loads at 1x, and ``ss_cold`` and ``ff_hot`` give the crossings.
+``--ratios`` limits the divider ratios and ``--seeds`` the buffer seeds.
 
 The divider bench drives ``clk`` from a pulse source with 15 ps edges through
 a 4-fin and an 8-fin kit inverter, with 1 fF of wire, and loads ``div`` with
@@ -179,6 +180,12 @@ corner.
      - Duty over 64 seeds
      - Sigma
      - Supply, ring B
+   * - tt
+     - 4.98 GHz (band 10)
+     - 50.37 %, 50.13 %
+     - 49.05 to 51.82 %
+     - 0.53 %
+     - 127.6 uA
    * - ss
      - 5.05 GHz (band 16)
      - 50.31 %, 49.69 %
@@ -192,8 +199,34 @@ corner.
      - 0.48 %
      - 185.4 uA
 
+Crossings
+---------
+
+The divider bench ran once at the crossings, for ratios 14, 15, 20, 23 and 24
+at 7 GHz and 3.2 GHz, and the buffer bench ran its stand-in and nominal ring
+runs there without seeds. Every divider ratio counted exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - clk to div
+     - Divider supply
+     - Buffer duty on stand-in edges
+     - Buffer duty on the rings, A and B
+   * - ss, 0.665 V, 0 C
+     - 17.6 ps
+     - 14.5 uA
+     - 49.69 to 49.82 %
+     - 50.26 %, 49.84 %
+   * - ff, 0.665 V, 100 C
+     - 14.0 ps
+     - 18.7 uA
+     - 49.86 to 50.16 %
+     - 50.62 %, 50.42 %
+
 Not run
 -------
 
-The benches were not run with doubled wire loads or at the crossings of the
-corners, and neither block has been simulated inside the closed loop.
+No bench has been run with doubled wire loads, the buffer seeds were not run
+at the crossings, and neither block has been simulated inside the closed loop.
