@@ -224,8 +224,8 @@ threshold about 4 ps before its mid point. Every other sample beyond 10 ps is
 right at every corner.
 
 The ratio of width to period spans 0.36 to 0.48 over the corners and bands,
-so its margin is 0.06 at the low end and 0.02 at the high end. A timing
-capacitor of 16 instead of 18 units would centre it.
+so its margin is 0.06 at the low end and 0.02 at the high end. A slightly
+smaller timing capacitor would centre it, which has not been run.
 
 Not run
 -------
