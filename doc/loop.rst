@@ -105,15 +105,19 @@ took 10 runs of 4 ns and 102 CPU seconds of ngspice.
      - stopped at 10.8 ns the same way
      - 5 min for the bench
    * - full run, 2 ps step
-     - not completed when this was written
-     -
+     - past 110 ns and running when this was written; the detector error
+       went from -109 ps to a peak of +4.2 ps at 99 ns and was falling, and
+       ring B slipped a cycle every 13 reference cycles
+     - about 0.23 CPU minutes a nanosecond
 
 .. figure:: img/lock_tt.png
 
    vctrl and the detector error at each reference edge in the 81 ns check run.
 
 The check run used the cells as committed when it was made, and the full runs
-the work tree's cells through signoff. In the check run, the replica loop
+the work tree's cells through signoff. The step size moves the settling
+itself: at 30.8 ns the detector error was -12.9 ps with the 4 ps step and
+-18.3 ps with 2 ps, and the overshoot was 7.9 ps against 4.2 ps. In the check run, the replica loop
 settled as the linear loop predicts, but ring B did not hold lock. Its
 rising edges drifted later against each inj pulse by 3 to 5 ps a reference
 cycle and slipped a whole cycle twice in 80 ns, so ring B ran about 0.4 %
