@@ -7,7 +7,7 @@ SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff pending bench loop model budget wires2x datasheet plots clean
+.PHONY: test pytest signoff pending bench loop loop-full model budget wires2x datasheet plots clean
 
 test: pytest signoff pending
 
@@ -34,6 +34,10 @@ endif
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor deck through the settling time, outside CI (over two CPU hours at tt)
+loop-full:
+	TALRING_LOOP=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full
 
 model budget wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -32,6 +32,9 @@ SETTLE_TOLERANCE = 0.005
 FIRST_BANDS = (8, 16, 24)
 VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
 PRE_RUN = 8e-9
+SETTLE_STEP = 10e-12
+TEST_STEP = 10e-12
+FIT_MARGIN = 0.1
 
 
 class BenchError(RuntimeError):
@@ -240,7 +243,7 @@ Rdiv div vss 10k
 .ends"""
 
 
-def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divider=None):
+def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divider=None, vc1=None):
     """The closed loop, or with start=None the run that finds its starting node voltages.
 
     The TSPC divider has no operating point (ngspice fails every stepping
@@ -276,7 +279,7 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
               "Cdiv div 0 1f",
               "Clate late 0 1f",
               ""]
-    held = {"xtop.vctrl": lock, "xtop.vc1": lock}
+    held = {"xtop.vctrl": lock, "xtop.vc1": lock if vc1 is None else vc1}
     if start is None:
         lines += ["* a node left with only capacitors and gates stops the operating point without this",
                   ".option rshunt=1e12",
@@ -294,7 +297,7 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
     lines += ["* start run voltages, the filter at the predicted lock voltage, the divider clocked to its state"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
     # a 4 ps step let the solver stall at inj edges, after 10.8 ns in one run and 78.8 ns in another
-    lines += [".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.inj) v(xtop.clka) i(vdd)",
+    lines += [".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) v(xtop.clka) i(vdd)",
               f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g} uic",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -319,9 +322,9 @@ def signal(plot, name, label):
         raise BenchError(f"{label}: the results hold no {name}") from None
 
 
-def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder):
+def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder, vc1=None):
     """Divider edge timing from the preset start, with the reference held low."""
-    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN, start, divider)
+    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN, start, divider, vc1)
     tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
     edges = measure.crossings(tran["time"], signal(tran, "v(div)", "start run"), vdd / 2, "rise")
     if edges.size == 0:
@@ -339,6 +342,112 @@ def closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, tau
     deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
     return tran, stop
+
+
+def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
+    """The settling run: ring A and its divider as the phase-domain model fitted
+    at this corner, every other block of the replica loop on transistors."""
+    lines = prologue("loop bench, settling run", header, netlist, top=False,
+                     ahead=(f".include {ROOT / 'analog' / 'behavioural' / 'replica_model.sp'}",))
+    lines += ["",
+              "* released preset for vmid and the filter",
+              "Rp1 p1 0 1k",
+              "Rp0 p0 0 1k",
+              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "Xlpf vctrl vc1 0 lpf",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+              "",
+              "Xpfd ref div hold up upb dn dnb vdd 0 pfd",
+              "Xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl vdd 0 cp"]
+    lines += static_bits(["trim2", "trim1", "trim0"], PUMP_TRIM)
+    lines += ["",
+              "* reference through a bench inverter"]
+    if len(ref_edges):
+        lines.append(f"Vrefin refin 0 {pwl([(t, level * vdd) for t, level in reference_input(ref_edges)])}")
+    else:
+        lines.append("Vrefin refin 0 {vdd}")
+    c2, c1, c0 = fit
+    lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "",
+              "* ring A and divider model, then the divider's output inverters",
+              f"Xosc vctrl divraw vdd 0 replica_model c0={c0:.9g} c1={c1:.9g} c2={c2:.9g}",
+              f"+ vlow={span[0] - FIT_MARGIN:.6f} vhigh={span[1] + FIT_MARGIN:.6f} ratio={RATIO}",
+              "Ndp1 divb divraw vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndn1 divb divraw 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndp2 div divb vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndn2 div divb 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "",
+              "* wires as in the top"]
+    for net in ("ref", "div", "divb", "vctrl", "vc1", "vmid", "pbias", "nbias", "pfine",
+                "up", "upb", "dn", "dnb", "hold"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
+    lines += ["",
+              "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
+              f".ic v(vctrl)={lock:.6f} v(vc1)={lock:.6f} v(xosc.x)=-1 v(xosc.y)=0",
+              "* a node left with only capacitors and gates stops the operating point without this",
+              ".option klu rshunt=1e12",
+              ".save v(ref) v(div) v(vctrl) v(vc1)",
+              f".tran {SETTLE_STEP / 10:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
+    """Settling run from the predicted lock voltage with the 100 ps reference step."""
+    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, [], PRE_RUN),
+               folder / "settle_edges", "settle_edges", PRE_RUN)[-1]
+    edges = measure.crossings(tran["time"], signal(tran, "v(div)", "settling pre-run"), vdd / 2, "rise")
+    edges = edges[edges > 2 * EDGE]
+    if edges.size == 0:
+        raise BenchError("the settling run's divider model gave no rising edge")
+    settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
+    ref_edges = reference_edges(float(edges[0]) + REF_STEP, settle_cycles + LAST_CYCLES)
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop),
+               folder / "settle", "settle", stop)[-1]
+    t = tran["time"]
+    ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
+    div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
+    error = measure.lock_error(ref, div, LAST_CYCLES)
+    offset = float(np.mean(measure.detector_errors(ref[-LAST_CYCLES:], div)))
+    last = t >= t[-1] - REF_PERIOD
+    vctrl = float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))
+    vc1 = float(np.mean(signal(tran, "v(vc1)", "settling run")[last]))
+    return {"error": error, "offset": offset, "vctrl": vctrl, "vc1": vc1, "stop": stop,
+            "tran": tran, "ref": ref, "div": div}
+
+
+def transistor_run(header, netlist, vdd, band, settled, start, divider, folder):
+    """Ten reference cycles of the whole top on transistors, started in lock.
+
+    The filter starts where the settling run ended, and the reference a further
+    TEST_STEP ahead of the settled detector offset, so the run shows the sign of
+    the pump's correction as well as ring B's count.
+    """
+    first_div = first_divider_edge(header, netlist, vdd, band, settled["vctrl"], start, divider,
+                                   folder, settled["vc1"])
+    first_ref = first_div - settled["offset"] - TEST_STEP
+    if first_ref < 2 * EDGE:
+        raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room for the reference")
+    ref_edges = reference_edges(first_ref, LAST_CYCLES + 1)
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    deck = top_deck(header, netlist, vdd, band, settled["vctrl"], ref_edges, stop, start, divider,
+                    settled["vc1"])
+    tran = run(deck, folder / "loop", "loop", stop)[-1]
+    results, ref, div = figures(tran, vdd)
+    errors = measure.detector_errors(ref, div)
+    t = tran["time"]
+    vc1 = signal(tran, "v(xtop.vc1)", "transistor run")
+    moved = float(np.interp(t[-1], t, vc1) - np.interp(ref[0], t, vc1))
+    sign = 0
+    if abs(moved) > 1e-5 and abs(errors[0]) > 1e-12:
+        sign = 1 if np.sign(moved) == np.sign(errors[0]) else -1
+    results["transistor_error_ps"] = results.pop("lock_error_ps")
+    results.update({"correction_sign": sign, "vc1_step_mv": moved * 1e3,
+                    "start_error_ps": float(errors[0]) * 1e12})
+    return results, tran, ref, div
 
 
 def figures(tran, vdd):
@@ -407,10 +516,25 @@ def main():
 
     divider = divider_state(header, netlist, vdd, folder)
     start = start_voltages(header, netlist, vdd, band, lock, folder)
-    first_div = first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder)
-    tran, stop = closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, loop.tau_slow_s, folder)
-    results, ref, div = figures(tran, vdd)
-    save_lock(folder / "loop_lock.npz", tran, ref, div, lock)
+    if os.environ.get("TALRING_LOOP") == "full":
+        first_div = first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder)
+        tran, stop = closed_loop(header, netlist, vdd, band, lock, start, divider, first_div,
+                                 loop.tau_slow_s, folder)
+        results, ref, div = figures(tran, vdd)
+        save_lock(folder / "loop_lock.npz", tran, ref, div, lock)
+    else:
+        span = (float(vctrl[0]), float(vctrl[-1]))
+        settled = settling_run(header, netlist, vdd, np.polyfit(vctrl, fine_frequencies, 2), span, lock,
+                               loop.tau_slow_s, folder)
+        print(f"settling run: lock error {settled['error'] * 1e12:.2f} ps, offset "
+              f"{settled['offset'] * 1e12:.2f} ps, vctrl {settled['vctrl']:.4f} V", file=sys.stderr)
+        results, tran, ref, div = transistor_run(header, netlist, vdd, band, settled, start, divider, folder)
+        results["lock_error_ps"] = settled["error"] * 1e12
+        results["settled_vctrl_v"] = settled["vctrl"]
+        stop = settled["stop"]
+        np.savez(folder / "loop_lock.npz", time=settled["tran"]["time"], vctrl=settled["tran"]["v(vctrl)"],
+                 ref_edges=settled["ref"], errors=measure.detector_errors(settled["ref"], settled["div"]),
+                 lock_vctrl=lock)
 
     results.update({"lock_band": band, "lock_vctrl_v": lock, "kv_ghz_per_v": kv / 1e9,
                     "tau_slow_ns": loop.tau_slow_s * 1e9, "run_ns": stop * 1e9, "cpu_s": cpu_seconds()})
