@@ -32,7 +32,7 @@ SETTLE_TOLERANCE = 0.005
 FIRST_BANDS = (8, 16, 24)
 VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
 PRE_RUN = 8e-9
-SETTLE_STEP = 10e-12
+SETTLE_STEP = 2e-12
 TEST_STEP = 10e-12
 FIT_MARGIN = 0.1
 
@@ -345,19 +345,15 @@ def closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, tau
 
 
 def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
-    """The settling run: ring A and its divider as the phase-domain model fitted
-    at this corner, every other block of the replica loop on transistors."""
+    """The settling run: ring A with vtoi and its divider as the phase-domain
+    model fitted at this corner, the detector, pump and bias on transistors."""
     lines = prologue("loop bench, settling run", header, netlist, top=False,
                      ahead=(f".include {ROOT / 'analog' / 'behavioural' / 'replica_model.sp'}",))
     lines += ["",
-              "* released preset for vmid and the filter",
-              "Rp1 p1 0 1k",
-              "Rp0 p0 0 1k",
-              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "* detector, pump and filter; the preset is released, so hold is tied low",
               "Xlpf vctrl vc1 0 lpf",
               "Xbias iref pbias nbias vdd 0 bias",
-              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
-              "",
+              "Rhold hold 0 1k",
               "Xpfd ref div hold up upb dn dnb vdd 0 pfd",
               "Xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl vdd 0 cp"]
     lines += static_bits(["trim2", "trim1", "trim0"], PUMP_TRIM)
@@ -380,8 +376,7 @@ def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
               "Ndn2 div divb 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "",
               "* wires as in the top"]
-    for net in ("ref", "div", "divb", "vctrl", "vc1", "vmid", "pbias", "nbias", "pfine",
-                "up", "upb", "dn", "dnb", "hold"):
+    for net in ("ref", "div", "divb", "vctrl", "vc1", "pbias", "nbias", "up", "upb", "dn", "dnb", "hold"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
@@ -389,7 +384,8 @@ def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
               "* a node left with only capacitors and gates stops the operating point without this",
               ".option klu rshunt=1e12",
               ".save v(ref) v(div) v(vctrl) v(vc1)",
-              f".tran {SETTLE_STEP / 10:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
+              # the pump's switching stalled a 10 ps step at the first divider edge, as in the block benches
+              f".tran {SETTLE_STEP / 4:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
