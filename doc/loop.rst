@@ -1,12 +1,17 @@
 Closed loop
 ===========
 
-The ``loop`` bench runs the replica loop of ``talring`` on transistors at one
-corner, every leaf block from the sign-off cell netlist. It measures ring A to
-predict where the loop will settle, starts the whole top there with a 100 ps
-reference step, and runs for five of the linear loop's slowest time constants
-followed by ten reference cycles. The figures are taken from those last ten
-cycles.
+The ``loop`` bench runs the replica loop of ``talring`` at one corner, every
+leaf block from the sign-off cell netlist. It measures ring A to predict where
+the loop will settle, and then runs the loop in two runs, because the whole top
+on transistors needs about 148 CPU minutes a corner (see the note on the loop's
+CPU time). The settling run starts at the predicted lock voltage with a 100 ps
+reference step and lasts five of the linear loop's slowest time constants
+followed by ten reference cycles. It keeps bias, detector, pump and filter on
+transistors and replaces ring A, vtoi and the divider with
+``analog/behavioural/replica_model.sp``, whose frequency against vctrl is the
+quadratic fit of the same bench's ring A runs at that corner. The transistor
+run is then ten reference cycles of the whole top, started in lock.
 
 Procedure
 ---------
@@ -24,17 +29,28 @@ A quadratic through the five points gives the lock voltage where it crosses
 crossover, the phase margin and the closed-loop poles, whose slowest time
 constant sets the length of the run.
 
-The top then runs with coarse at the chosen band, pump trim 3, ``trim_b`` at
-mid-scale (000000), preset 00 (released, so hold is low), ratio 20 and inj_en
-high. vctrl and vc1 start at the predicted lock voltage. The divider has no
+The settling run places its first rising reference edge 100 ps after the
+model's first rising divider edge, found by a pre-run with the reference held
+low. Its lock error is the largest detector error of its last ten reference
+cycles, and its last cycle gives the settled vctrl, vc1 and detector offset.
+
+The transistor run then runs the whole top with coarse at the chosen band,
+pump trim 3, ``trim_b`` at mid-scale (000000), preset 00 (released, so hold is
+low), ratio 20 and inj_en high. vctrl and vc1 start where the settling run
+ended, and the first reference edge comes 10 ps ahead of the settled detector
+offset, so the run also shows the sign of the pump's correction (vc1 must move
+the way the error asks). The divider has no
 operating point of its own, so the start takes three runs (see the note on the
 closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for the divider, and a pre-run of 8 ns
 from those voltages with the reference held low. The first rising divider edge
 of the pre-run places the first rising reference edge 100 ps later, and the
-closed loop repeats the pre-run with the reference running from there. Every
-top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps stalled at
-inj edges (see the note on the injection edge). The ring A runs take 4 ps.
+transistor run repeats the pre-run with eleven reference edges from there.
+Every top deck and the settling run use ``.option klu`` and a 2 ps maximum
+step, since 4 ps stalled at inj edges (see the note on the injection edge) and
+10 ps at the pump's first switching. The ring A runs take 4 ps.
+``make loop-full CORNER=tt`` runs the whole top through the settling time in
+one run instead, outside CI.
 
 .. list-table:: Bench drivers and loads
    :header-rows: 1
@@ -60,17 +76,23 @@ inj edges (see the note on the injection edge). The ring A runs take 4 ps.
    * - Figure
      - Meaning
    * - lock_error_ps
-     - largest time between ref and div at the detector inputs over the last 10 reference cycles
+     - settling run: largest time between ref and div at the detector inputs over the last 10 reference cycles
+   * - settled_vctrl_v
+     - settling run: vctrl over its last reference cycle
+   * - transistor_error_ps, start_error_ps
+     - transistor run: largest detector error over its 10 cycles, and the error at its first edge
+   * - correction_sign, vc1_step_mv
+     - transistor run: 1 when vc1 moves with the sign of the first detector error (div late raises vc1), -1 against it, 0 when either is too small to tell
    * - spur_dbc
-     - reference spur from the clkout rising edges of the last 10 reference cycles
+     - transistor run: reference spur from the clkout rising edges of its last 10 reference cycles
    * - power_mw
-     - average power of the vdd supply over the last 10 reference cycles
+     - transistor run: average power of the vdd supply over its last 10 reference cycles
    * - count_b, count_expected
-     - clkout rising edges in the last 8 reference periods, and 8 N
+     - transistor run: clkout rising edges in its last 8 reference periods, and 8 N
    * - lock_band, lock_vctrl_v, kv_ghz_per_v
      - chosen band, predicted lock voltage and Kv from the ring A runs
    * - tau_slow_ns, run_ns
-     - slowest closed-loop time constant and the closed-loop run length
+     - slowest closed-loop time constant and the settling run's length
    * - cpu_s
      - CPU seconds of the whole bench, ngspice included
 
@@ -81,7 +103,9 @@ error of each reference edge from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-Every run below is at tt. The ring A runs chose band 10 in each, with the
+The runs of the two-run form at each corner are in the README's results,
+from the CI run that made them. The runs below were made at tt while the
+bench was built, before it moved to the two-run form. The ring A runs chose band 10 in each, with the
 lock voltage at 0.3586 V and Kv of 1.71 GHz/V. The linear loop then has a
 crossover of 7.06 MHz, 65.3 degrees of margin and a slowest time constant of
 127.2 ns, so the closed loop lasts 681 ns. The band search and the vctrl runs
@@ -105,10 +129,11 @@ took 10 runs of 4 ns and 102 CPU seconds of ngspice.
      - stopped at 10.8 ns the same way
      - 5 min for the bench
    * - full run, 2 ps step
-     - past 110 ns and running when this was written; the detector error
-       went from -109 ps to a peak of +4.2 ps at 99 ns and was falling, and
-       ring B slipped a cycle every 13 reference cycles
-     - about 0.23 CPU minutes a nanosecond
+     - stopped by hand at about 160 ns, unfinished; the detector error went
+       from -109 ps to a peak of +4.2 ps at 99 ns and was 1.8 ps at 155 ns
+       and falling, and ring B slipped a cycle every 13 reference cycles
+     - about 0.23 CPU minutes a nanosecond, so about 148 CPU minutes for
+       the 681 ns run
 
 .. figure:: img/lock_tt.png
 
