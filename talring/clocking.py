@@ -1,5 +1,7 @@
 import numpy as np
 
+from talring.measure import _scalar, _waveform
+
 
 def _array(name, values):
     if values is None:
@@ -20,26 +22,6 @@ def _edges(name, values):
     if np.any(np.diff(edges) <= 0):
         raise ValueError(f"{name} are not strictly increasing")
     return edges
-
-
-def _scalar(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not np.isfinite(number):
-        raise ValueError(f"{name} is not finite: {value!r}")
-    return number
-
-
-def _waveform(t, values, name):
-    t = _array("t", t)
-    values = _array(name, values)
-    if t.size != values.size or t.size < 2:
-        raise ValueError(f"t has {t.size} points and {name} {values.size}; two or more each, alike, are needed")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("t is not monotonic")
-    return t, values
 
 
 def delays_after(clock_edges, edges):
