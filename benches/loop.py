@@ -282,7 +282,7 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
     held = {"xtop.vctrl": lock, "xtop.vc1": lock if vc1 is None else vc1}
     if start is None:
         lines += ["* a node left with only capacitors and gates stops the operating point without this",
-                  ".option rshunt=1e12",
+                  ".option rshunt=1e9",
                   "",
                   "* filter at the predicted lock voltage, both rings unbalanced",
                   f".ic v(xtop.vctrl)={lock:.6f} v(xtop.vc1)={lock:.6f}",
@@ -382,7 +382,7 @@ def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
               "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
               f".ic v(vctrl)={lock:.6f} v(vc1)={lock:.6f} v(xosc.x)=-1 v(xosc.y)=0",
               "* a node left with only capacitors and gates stops the operating point without this",
-              ".option klu rshunt=1e12",
+              ".option klu rshunt=1e10",
               ".save v(ref) v(div) v(vctrl) v(vc1)",
               # the pump's switching stalled a 10 ps step at the first divider edge, as in the block benches
               f".tran {SETTLE_STEP / 4:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
