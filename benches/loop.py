@@ -491,6 +491,9 @@ def cpu_seconds():
 
 
 def main():
+    full = os.environ.get("TALRING_LOOP") == "full"
+    print("whole transistor deck through the settling time" if full
+          else "two-run form: settling run, then ten cycles on transistors", file=sys.stderr)
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
@@ -512,7 +515,7 @@ def main():
 
     divider = divider_state(header, netlist, vdd, folder)
     start = start_voltages(header, netlist, vdd, band, lock, folder)
-    if os.environ.get("TALRING_LOOP") == "full":
+    if full:
         first_div = first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder)
         tran, stop = closed_loop(header, netlist, vdd, band, lock, start, divider, first_div,
                                  loop.tau_slow_s, folder)
