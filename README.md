@@ -20,7 +20,35 @@ The lock controller and the real-number model are not built yet. The closed loop
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no analog block is drawn on this kit) at the corners of the sign-off run named in the last column. tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. A row marked pending is listed with its reason in `signoff/pending`.
+
+| Row | Limit | tt / ss / ff | Status | Source | Run |
+|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.5 | 2.865 / 2.562 / 2.962 | met | transistors | ring bench, CI |
+| range_high (GHz) | ≥ 6.0 | 7.738 / 6.498 / 8.255 | met | transistors | ring bench, CI |
+| band_overlap (%) | ≥ 20 | 59.66 / 57.79 / 61.53 | met | transistors | ring bench, CI |
+| band_overlap_wires2x (%), stretch | ≥ 20 | 59.65 / 57.73 / 61.54 | met | transistors, wires doubled | ring bench, CI |
+| injection_range (%) | ≥ 2.0 | not measured | pending | | injection bench not built |
+| injection_vs_mismatch | ≥ 2.0 | not measured | pending | | injection bench not built |
+| injection_range_n14, _n24 (%), stretch | ≥ 2.0 | not measured | open | | injection bench not built |
+| ref_spur_mismatch (dBc), stretch | ≤ -35 | not measured | open | | injection bench not built |
+| loop_bandwidth (MHz) | 3 to 8 | LOOP_FC (linear loop, pump trim 3) | pending | model not built | loop bench, CI |
+| phase_margin (deg) | ≥ 55 | LOOP_PM (linear loop) | pending | model not built | loop bench, CI |
+| bandwidth and margin over ratios, stretch | | not measured | open | | model not built |
+| lock_time (µs) | ≤ 200 | not measured | pending | | model and controller not built |
+| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | not measured | pending | | jitter bench not built |
+| lock_typical (ps), at tt | ≤ 20 | LOOP_LOCK_TT | LOOP_LOCK_TT_STATUS | transistors with ring A and divider as fitted model | loop bench settling run, CI |
+| lock_corners (ps) | ≤ 20 | LOOP_LOCK_ALL | LOOP_LOCK_ALL_STATUS | transistors with ring A and divider as fitted model | loop bench settling run, CI |
+| ref_spur (dBc) | ≤ -35 | LOOP_SPUR | pending | transistors | loop bench transistor run, CI |
+| power (mW), at tt | ≤ 12 | LOOP_POWER | met | transistors | loop bench transistor run, CI |
+| model_agreement (%) | ≤ 20 | not measured | pending | | model not built |
+| duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.39 to 51.82 over 64 seeds | pending | transistors | buffer block bench, outside sign-off |
+| logic_bench, reset_unknowns | 0 | not measured | pending | | controller not built |
+| setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
+
+The loop bench runs the two-run form of the specification, because the whole top on transistors needs about 148 CPU minutes a corner (`doc/notes/loop-cpu-time.rst`). Its settling run starts at the lock voltage predicted from ring A and a 100 ps reference step and lasts five of the loop's slowest time constants, with ring A and the divider replaced by a model fitted to the same run's ring A at that corner. Its transistor run is ten reference cycles of the whole top started in lock. In the transistor run LOOP_TRANSISTOR.
+
+At 0 and 100 °C on the tt process a fixed code moves ring A by -5.5 %, more than the fine control's half range, so calibration at one end of the temperature range does not hold at the other (`doc/notes/ring-temperature-drift.rst`).
 
 ## Running
 
@@ -31,7 +59,7 @@ make loop CORNER=tt     # the closed loop on transistors at the typical corner
 make test               # unit tests, the whole sign-off run, then the open items
 ```
 
-`make bench BLOCK=ring CORNER=ss` prints frequency against coarse code and fine current for both rings at a corner. `make bench BLOCK=NAME CORNER=tt|ss|ff` runs the block bench of pfd, cp, preset, divider, buffer, pulsegen or track. `.ci/run` checks the tools, installs the Python packages into `build/venv` and calls `make test`.
+`make bench BLOCK=ring CORNER=ss` prints frequency against coarse code and fine current for both rings at a corner. `make loop-full CORNER=tt` runs the whole top on transistors through the settling time in one run, which takes over two CPU hours and is not part of CI. `make bench BLOCK=NAME CORNER=tt|ss|ff` runs the block bench of pfd, cp, preset, divider, buffer, pulsegen or track. `.ci/run` checks the tools, installs the Python packages into `build/venv` and calls `make test`.
 
 ## Dependencies
 
