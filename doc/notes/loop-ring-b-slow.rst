@@ -1,0 +1,30 @@
+Ring B out of injection lock at mid-scale trim
+==============================================
+
+Case
+----
+
+In the closed loop at tt with ``trim_b`` at mid-scale (000000), ring B lags
+each injection pulse by 3 to 5 ps more every reference cycle and slips a whole
+cycle about every 13 reference cycles, so the spur is about -22 dBc (81 ns
+check run of the whole top, 4 ps step). Without pulses the ring bench gives
+ring A and ring B within 0.01 % of each other at band 10.
+
+Cause
+-----
+
+Two effects add. The pulse draws charge from ring B's supply node that ring A
+never loses, so ring B runs about 0.4 % slow with pulses on. The single nMOS
+on outp of the first stage corrects only a ring that is fast: a pulse that
+holds outp low through its rising edge retards ring B by up to half a period,
+but a pulse that pulls outp down early is undone by the stage latch and
+advances the ring by 0.016 period at most (single pulses at 24 phases, tt,
+doc/ring.rst). A slow ring B is therefore not pulled in at all.
+
+Status
+------
+
+Open. The trim_b preset must put ring B on the fast side of ring A with
+pulses on, by more than its mismatch, and the tracking loop must aim at that
+side rather than at balance. The loop bench still presets mid-scale, and the
+item is listed in signoff/pending under ref_spur and trim_b_preset.
