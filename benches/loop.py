@@ -35,6 +35,7 @@ PRE_RUN = 8e-9
 SETTLE_STEP = 2e-12
 TEST_STEP = 10e-12
 FIT_MARGIN = 0.1
+PROBE_EDGE = PRE_RUN - 2e-9
 
 
 class BenchError(RuntimeError):
@@ -322,22 +323,37 @@ def signal(plot, name, label):
         raise BenchError(f"{label}: the results hold no {name}") from None
 
 
-def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder, vc1=None):
-    """Divider edge timing from the preset start, with the reference held low."""
-    deck = top_deck(header, netlist, vdd, band, lock, [], PRE_RUN, start, divider, vc1)
-    tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
-    edges = measure.crossings(tran["time"], signal(tran, "v(div)", "start run"), vdd / 2, "rise")
+def probe_edges(tran, vdd, label):
+    """First rising divider edge of a pre-run, and the bench inverter's delay
+    from the reference source to the ref pin, taken on the one late reference
+    edge at PROBE_EDGE."""
+    edges = measure.crossings(tran["time"], signal(tran, "v(div)", label), vdd / 2, "rise")
+    edges = edges[(edges > 2 * EDGE) & (edges < PROBE_EDGE)]
     if edges.size == 0:
-        raise BenchError(f"the divider gave no rising edge in the first {PRE_RUN * 1e9:.0f} ns")
-    if edges[0] + REF_STEP < 2 * EDGE:
-        raise BenchError(f"the first divider edge at {edges[0] * 1e12:.1f} ps leaves no room "
+        raise BenchError(f"{label}: no rising divider edge before {PROBE_EDGE * 1e9:.0f} ns")
+    ref = measure.crossings(tran["time"], signal(tran, "v(ref)", label), vdd / 2, "rise")
+    ref = ref[ref > PROBE_EDGE - EDGE]
+    if ref.size == 0 or not 0 < ref[0] - PROBE_EDGE < 100e-12:
+        raise BenchError(f"{label}: the reference edge at {PROBE_EDGE * 1e9:.0f} ns did not reach the ref pin")
+    return float(edges[0]), float(ref[0] - PROBE_EDGE)
+
+
+def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder, vc1=None):
+    """Divider edge timing from the preset start, and the reference inverter's
+    delay, from a pre-run whose one reference edge comes after that divider edge."""
+    deck = top_deck(header, netlist, vdd, band, lock, [PROBE_EDGE], PRE_RUN, start, divider, vc1)
+    tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
+    first_div, delay = probe_edges(tran, vdd, "start run")
+    if first_div + REF_STEP - delay < 2 * EDGE:
+        raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room "
                          f"for a reference edge {REF_STEP * 1e12:.0f} ps after it")
-    return float(edges[0])
+    return first_div, delay
 
 
 def closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, tau, folder):
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
-    ref_edges = reference_edges(first_div + REF_STEP, settle_cycles + LAST_CYCLES)
+    first_div, delay = first_div
+    ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
     deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
@@ -392,14 +408,11 @@ def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
 
 def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
     """Settling run from the predicted lock voltage with the 100 ps reference step."""
-    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, [], PRE_RUN),
+    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, [PROBE_EDGE], PRE_RUN),
                folder / "settle_edges", "settle_edges", PRE_RUN)[-1]
-    edges = measure.crossings(tran["time"], signal(tran, "v(div)", "settling pre-run"), vdd / 2, "rise")
-    edges = edges[edges > 2 * EDGE]
-    if edges.size == 0:
-        raise BenchError("the settling run's divider model gave no rising edge")
+    first_div, delay = probe_edges(tran, vdd, "settling pre-run")
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
-    ref_edges = reference_edges(float(edges[0]) + REF_STEP, settle_cycles + LAST_CYCLES)
+    ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
     tran = run(settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop),
                folder / "settle", "settle", stop)[-1]
@@ -407,11 +420,12 @@ def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
     ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
     error = measure.lock_error(ref, div, LAST_CYCLES)
+    step = -float(measure.detector_errors(ref[:1], div)[0])
     offset = float(np.mean(measure.detector_errors(ref[-LAST_CYCLES:], div)))
     last = t >= t[-1] - REF_PERIOD
     vctrl = float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))
     vc1 = float(np.mean(signal(tran, "v(vc1)", "settling run")[last]))
-    return {"error": error, "offset": offset, "vctrl": vctrl, "vc1": vc1, "stop": stop,
+    return {"error": error, "step": step, "offset": offset, "vctrl": vctrl, "vc1": vc1, "stop": stop,
             "tran": tran, "ref": ref, "div": div}
 
 
@@ -422,9 +436,9 @@ def transistor_run(header, netlist, vdd, band, settled, start, divider, folder):
     TEST_STEP ahead of the settled detector offset, so the run shows the sign of
     the pump's correction as well as ring B's count.
     """
-    first_div = first_divider_edge(header, netlist, vdd, band, settled["vctrl"], start, divider,
-                                   folder, settled["vc1"])
-    first_ref = first_div - settled["offset"] - TEST_STEP
+    first_div, delay = first_divider_edge(header, netlist, vdd, band, settled["vctrl"], start, divider,
+                                          folder, settled["vc1"])
+    first_ref = first_div - settled["offset"] - TEST_STEP - delay
     if first_ref < 2 * EDGE:
         raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room for the reference")
     ref_edges = reference_edges(first_ref, LAST_CYCLES + 1)
@@ -529,6 +543,7 @@ def main():
               f"{settled['offset'] * 1e12:.2f} ps, vctrl {settled['vctrl']:.4f} V", file=sys.stderr)
         results, tran, ref, div = transistor_run(header, netlist, vdd, band, settled, start, divider, folder)
         results["lock_error_ps"] = settled["error"] * 1e12
+        results["ref_step_ps"] = settled["step"] * 1e12
         results["settled_vctrl_v"] = settled["vctrl"]
         stop = settled["stop"]
         np.savez(folder / "loop_lock.npz", time=settled["tran"]["time"], vctrl=settled["tran"]["v(vctrl)"],

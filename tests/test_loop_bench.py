@@ -146,3 +146,31 @@ def test_ring_fit_line_evaluates_by_band():
 def test_ring_fit_rejects_a_bad_grid(grid):
     with pytest.raises(ValueError):
         fit.coefficients(grid)
+
+
+def _probe_record(div_edge, ref_edge, vdd=0.7):
+    t = np.linspace(0, loop.PRE_RUN, 8001)
+    div = np.where((t >= div_edge) & (t < div_edge + 200e-12), vdd, 0.0)
+    ref = np.where(t >= ref_edge, vdd, 0.0)
+    return {"time": t, "v(div)": div, "v(ref)": ref}
+
+
+def test_probe_edges_gives_divider_edge_and_inverter_delay():
+    first_div, delay = loop.probe_edges(_probe_record(1.2e-9, loop.PROBE_EDGE + 9e-12), 0.7, "probe")
+    assert first_div == pytest.approx(1.2e-9, abs=1.5e-12)
+    assert delay == pytest.approx(9e-12, abs=1.5e-12)
+
+
+def test_probe_edges_ignores_divider_edges_after_the_probe():
+    with pytest.raises(loop.BenchError, match="no rising divider edge"):
+        loop.probe_edges(_probe_record(loop.PROBE_EDGE + 0.5e-9, loop.PROBE_EDGE + 9e-12), 0.7, "probe")
+
+
+def test_probe_edges_fails_without_the_reference_edge():
+    record = _probe_record(1.2e-9, loop.PROBE_EDGE + 9e-12)
+    record["v(ref)"] = np.zeros_like(record["time"])
+    with pytest.raises(loop.BenchError, match="did not reach"):
+        loop.probe_edges(record, 0.7, "probe")
+    del record["v(ref)"]
+    with pytest.raises(loop.BenchError):
+        loop.probe_edges(record, 0.7, "probe")
