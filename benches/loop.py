@@ -429,6 +429,26 @@ def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
             "tran": tran, "ref": ref, "div": div}
 
 
+def pump_response(t, vc1, ref, div):
+    """Charge-pump gain seen on vc1: the slope of each reference cycle's vc1
+    step against that cycle's detector error (div - ref), in volts a second.
+
+    Each step is taken between the instants just before two reference edges,
+    so it holds the whole charge of the pulse at the first. A positive slope
+    is a correction of the right sign: a late divider raises vc1.
+    """
+    errors = measure.detector_errors(ref, div)
+    if ref.size < 3:
+        raise BenchError(f"only {ref.size} reference edges to judge the pump's correction")
+    before = ref - 2 * EDGE
+    samples = np.interp(before, t, vc1)
+    steps = np.diff(samples)
+    spread = float(np.ptp(errors[:-1]))
+    if spread < 2e-12:
+        return 0.0, spread
+    return float(np.polyfit(errors[:-1], steps, 1)[0]), spread
+
+
 def transistor_run(header, netlist, vdd, band, settled, start, divider, folder):
     """Ten reference cycles of the whole top on transistors, started in lock.
 
@@ -448,15 +468,10 @@ def transistor_run(header, netlist, vdd, band, settled, start, divider, folder):
     tran = run(deck, folder / "loop", "loop", stop)[-1]
     results, ref, div = figures(tran, vdd)
     errors = measure.detector_errors(ref, div)
-    t = tran["time"]
-    vc1 = signal(tran, "v(xtop.vc1)", "transistor run")
-    moved = float(np.interp(t[-1], t, vc1) - np.interp(ref[0], t, vc1))
-    sign = 0
-    if abs(moved) > 1e-5 and abs(errors[0]) > 1e-12:
-        sign = 1 if np.sign(moved) == np.sign(errors[0]) else -1
+    slope, spread = pump_response(tran["time"], signal(tran, "v(xtop.vc1)", "transistor run"), ref, div)
     results["transistor_error_ps"] = results.pop("lock_error_ps")
-    results.update({"correction_sign": sign, "vc1_step_mv": moved * 1e3,
-                    "start_error_ps": float(errors[0]) * 1e12})
+    results.update({"correction_sign": int(np.sign(slope)), "vc1_mv_per_ps": slope * 1e-9,
+                    "error_spread_ps": spread * 1e12, "start_error_ps": float(errors[0]) * 1e12})
     return results, tran, ref, div
 
 

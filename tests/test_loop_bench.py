@@ -174,3 +174,33 @@ def test_probe_edges_fails_without_the_reference_edge():
     del record["v(ref)"]
     with pytest.raises(loop.BenchError):
         loop.probe_edges(record, 0.7, "probe")
+
+
+def _pump_record(errors, gain):
+    period = 4e-9
+    ref = 1e-9 + period * np.arange(len(errors))
+    div = ref + np.array(errors)
+    t = np.linspace(0, ref[-1] + period / 2, 20001)
+    vc1 = np.full_like(t, 0.35)
+    for edge, error in zip(ref, errors):
+        vc1 = vc1 + np.where(t >= edge + 100e-12, gain * error, 0.0)
+    return t, vc1, ref, div
+
+
+def test_pump_response_slope_and_sign():
+    errors = [20e-12, -5e-12, 12e-12, 3e-12, -8e-12]
+    slope, spread = loop.pump_response(*_pump_record(errors, 2e6))
+    assert slope == pytest.approx(2e6, rel=1e-3)
+    assert spread == pytest.approx(25e-12, rel=1e-6)
+    slope, _ = loop.pump_response(*_pump_record(errors, -2e6))
+    assert slope == pytest.approx(-2e6, rel=1e-3)
+
+
+def test_pump_response_undecided_on_a_flat_error():
+    slope, spread = loop.pump_response(*_pump_record([1e-12, 1.5e-12, 1e-12, 1.2e-12], 2e6))
+    assert slope == 0.0 and spread < 2e-12
+
+
+def test_pump_response_needs_three_edges():
+    with pytest.raises(loop.BenchError):
+        loop.pump_response(*_pump_record([5e-12, -5e-12], 2e6))
