@@ -32,21 +32,23 @@ Figures are from the schematic (no analog block is drawn on this kit) at the cor
 | injection_vs_mismatch | ≥ 2.0 | not measured | pending | | injection bench not built |
 | injection_range_n14, _n24 (%), stretch | ≥ 2.0 | not measured | open | | injection bench not built |
 | ref_spur_mismatch (dBc), stretch | ≤ -35 | not measured | open | | injection bench not built |
-| loop_bandwidth (MHz) | 3 to 8 | LOOP_FC (linear loop, pump trim 3) | pending | model not built | loop bench, CI |
-| phase_margin (deg) | ≥ 55 | LOOP_PM (linear loop) | pending | model not built | loop bench, CI |
+| loop_bandwidth (MHz) | 3 to 8 | 7.06 / 5.20 / 7.22 (linear loop, pump trim 3) | pending | model not built | loop bench, CI |
+| phase_margin (deg) | ≥ 55 | 65.3 / 64.8 / 66.4 (linear loop) | pending | model not built | loop bench, CI |
 | bandwidth and margin over ratios, stretch | | not measured | open | | model not built |
 | lock_time (µs) | ≤ 200 | not measured | pending | | model and controller not built |
 | jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | not measured | pending | | jitter bench not built |
-| lock_typical (ps), at tt | ≤ 20 | LOOP_LOCK_TT | LOOP_LOCK_TT_STATUS | transistors with ring A and divider as fitted model | loop bench settling run, CI |
-| lock_corners (ps) | ≤ 20 | LOOP_LOCK_ALL | LOOP_LOCK_ALL_STATUS | transistors with ring A and divider as fitted model | loop bench settling run, CI |
-| ref_spur (dBc) | ≤ -35 | LOOP_SPUR | pending | transistors | loop bench transistor run, CI |
-| power (mW), at tt | ≤ 12 | LOOP_POWER | met | transistors | loop bench transistor run, CI |
+| lock_typical (ps), at tt | ≤ 20 | 0.26 | met | transistors with ring A and divider as fitted model | loop bench settling run, CI |
+| lock_corners (ps) | ≤ 20 | 0.26 / 2.88 / 0.68 | met | transistors with ring A and divider as fitted model | loop bench settling run, CI |
+| ref_spur (dBc) | ≤ -35 | -21.4 / -35.0 / -20.3 | pending | transistors | loop bench transistor run, CI |
+| power (mW), at tt | ≤ 12 | 1.73 (ss 1.68, ff 1.91) | met | transistors | loop bench transistor run, CI |
 | model_agreement (%) | ≤ 20 | not measured | pending | | model not built |
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.39 to 51.82 over 64 seeds | pending | transistors | buffer block bench, outside sign-off |
 | logic_bench, reset_unknowns | 0 | not measured | pending | | controller not built |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
 
-The loop bench runs the two-run form of the specification, because the whole top on transistors needs about 148 CPU minutes a corner (`doc/notes/loop-cpu-time.rst`). Its settling run starts at the lock voltage predicted from ring A and a 100 ps reference step and lasts five of the loop's slowest time constants, with ring A and the divider replaced by a model fitted to the same run's ring A at that corner. Its transistor run is ten reference cycles of the whole top started in lock. In the transistor run LOOP_TRANSISTOR.
+The loop bench runs the two-run form of the specification, because the whole top on transistors needs about 148 CPU minutes a corner (`doc/notes/loop-cpu-time.rst`). Its settling run starts at the lock voltage predicted from ring A and a 100 ps reference step and lasts five of the loop's slowest time constants, with ring A and the divider replaced by a model fitted to the same run's ring A at that corner. Its transistor run is ten reference cycles of the whole top started in lock. In the transistor runs ring B counted exactly 160 edges in the last 8 reference periods at every corner, and each cycle's vc1 step followed the sign of its detector error (the pump corrects the right way). Their largest detector error, 34.6 / 11.2 / 35.3 ps, is a jump of about 30 ps at the second reference edge, right after the start from stored node voltages, which the loop then pulls back to -2.8 ps at tt within nine cycles.
+
+The loop figures come from the CI run on a clean clone at commit ff0d45d, in which the loop bench took 29.5, 34.8 and 22.9 CPU minutes at tt, ss and ff and each ring bench run about 8 CPU minutes. Later commits place the reference against the bench inverter's delay, so the settling run's step is 100 ps at the detector rather than about 91 ps, and judge the pump's correction by the slope of each cycle's vc1 step against its detector error.
 
 At 0 and 100 °C on the tt process a fixed code moves ring A by -5.5 %, more than the fine control's half range, so calibration at one end of the temperature range does not hold at the other (`doc/notes/ring-temperature-drift.rst`).
 
