@@ -46,7 +46,7 @@ Figures are from the schematic (no analog block is drawn on this kit) at the cor
 | logic_bench, reset_unknowns | 0 | not measured | pending | | controller not built |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
 
-The loop bench runs the two-run form of the specification, because the whole top on transistors needs about 148 CPU minutes a corner (`doc/notes/loop-cpu-time.rst`). Its settling run starts at the lock voltage predicted from ring A and a 100 ps reference step and lasts five of the loop's slowest time constants, with ring A and the divider replaced by a model fitted to the same run's ring A at that corner. Its transistor run is ten reference cycles of the whole top started in lock. In the transistor runs ring B counted exactly 160 edges in the last 8 reference periods at every corner, and each cycle's vc1 step followed the sign of its detector error (the pump corrects the right way). Their largest detector error, 34.6 / 11.2 / 35.3 ps, is a jump of about 30 ps at the second reference edge, right after the start from stored node voltages, which the loop then pulls back to -2.8 ps at tt within nine cycles.
+The loop bench runs the two-run form of the specification, because the whole top on transistors needs about 148 CPU minutes a corner (`doc/notes/loop-cpu-time.rst`). Its settling run starts at the lock voltage predicted from ring A and a 100 ps reference step and lasts five of the loop's slowest time constants, with ring A and the divider replaced by a model fitted to the same run's ring A at that corner. Its transistor run is ten reference cycles of the whole top started in lock. In the transistor runs ring B counted exactly 160 edges in the last 8 reference periods at every corner, and the vc1 step of each cycle rose with that cycle's detector error at every corner, which is a correction of the right sign. Their largest detector error, 34.6 / 11.2 / 35.3 ps, is a jump of about 30 ps at the second reference edge, right after the start from stored node voltages, which the loop then pulls back to -2.8 ps at tt within nine cycles.
 
 The loop figures come from the CI run on a clean clone at commit ff0d45d, in which the loop bench took 29.5, 34.8 and 22.9 CPU minutes at tt, ss and ff and each ring bench run about 8 CPU minutes. Later commits place the reference against the bench inverter's delay, so the settling run's step is 100 ps at the detector rather than about 91 ps, and judge the pump's correction by the slope of each cycle's vc1 step against its detector error.
 
