@@ -103,9 +103,67 @@ error of each reference edge from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The runs of the two-run form at each corner are in the README's results,
-from the CI run that made them. The runs below were made at tt while the
-bench was built, before it moved to the two-run form. The ring A runs chose band 10 in each, with the
+.. list-table:: Two-run form, CI run on a clean clone at commit ff0d45d
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, predicted lock vctrl (V)
+     - 10, 0.3586
+     - 16, 0.2855
+     - 9, 0.3330
+   * - Kv (GHz/V)
+     - 1.71
+     - 1.05
+     - 2.10
+   * - linear loop: crossover (MHz), margin (deg), slowest time constant (ns)
+     - 7.06, 65.3, 127.2
+     - 5.20, 64.8, 185.9
+     - 7.22, 66.4, 67.2
+   * - settling run length (ns)
+     - 679
+     - 971
+     - 375
+   * - lock_error_ps, settling run
+     - 0.26
+     - 2.88
+     - 0.68
+   * - count_b of 160, transistor run
+     - 160
+     - 160
+     - 160
+   * - spur_dbc, transistor run
+     - -21.4
+     - -35.0
+     - -20.3
+   * - power_mw, transistor run
+     - 1.73
+     - 1.68
+     - 1.91
+   * - largest detector error of the transistor run (ps)
+     - 34.6
+     - 11.2
+     - 35.3
+   * - CPU of the bench (min)
+     - 29.5
+     - 34.8
+     - 22.9
+
+In that run the reference edges were placed against the bench inverter's
+input, so the step that the detector saw was about 91 ps, and the transistor
+run started about 0.5 ps (tt) from the settled offset instead of 10 ps. The
+bench now measures the inverter's delay on one late reference edge of each
+pre-run and places the edges at the ref pin. In every transistor run the
+detector error jumps by about 30 ps at the second reference edge, just after
+the start from stored node voltages, and then falls back (to -2.8 ps at tt
+within nine cycles). The slope of each cycle's vc1 step against its detector
+error, taken afterwards from the same runs' results, is positive at every
+corner, so the pump corrects with the right sign.
+
+The runs below were made at tt while the bench was built, before it moved to
+the two-run form. The ring A runs chose band 10 in each, with the
 lock voltage at 0.3586 V and Kv of 1.71 GHz/V. The linear loop then has a
 crossover of 7.06 MHz, 65.3 degrees of margin and a slowest time constant of
 127.2 ns, so the closed loop lasts 681 ns. The band search and the vctrl runs
