@@ -420,7 +420,7 @@ def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
     ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
     error = measure.lock_error(ref, div, LAST_CYCLES)
-    step = -float(measure.detector_errors(ref[:1], div)[0])
+    step = -float(measure.detector_errors(ref, div)[0])
     offset = float(np.mean(measure.detector_errors(ref[-LAST_CYCLES:], div)))
     last = t >= t[-1] - REF_PERIOD
     vctrl = float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))
