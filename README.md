@@ -57,7 +57,7 @@ At 0 and 100 °C on the tt process a fixed code moves ring A by -5.5 %, more tha
 Two commands do all the set-up and run the design:
 
 ```
-make loop CORNER=tt     # the closed loop on transistors at the typical corner
+make loop CORNER=tt     # the closed-loop bench (two-run form) at the typical corner
 make test               # unit tests, the whole sign-off run, then the open items
 ```
 
