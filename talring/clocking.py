@@ -1,20 +1,7 @@
 import numpy as np
 
 from talring.measure import _scalar, _waveform
-
-
-def _array(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} has a value that is not finite")
-    return array
+from talring.measure import _vector as _array
 
 
 def _edges(name, values):
