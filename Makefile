@@ -7,9 +7,9 @@ SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff pending bench loop loop-full model budget wires2x datasheet plots clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model budget wires2x datasheet plots clean
 
-test: pytest signoff pending
+test: pytest signoff pending cpu
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +20,10 @@ signoff:
 pending:
 	@echo "signoff/pending, the open items:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+# each bench's cpu_s from the last sign-off run
+cpu:
+	$(PYTHON) -m talring.cpu_report build/signoff/talring/spec
 
 # the ring goes through signoff, which hands it the corner and the cells
 bench:
