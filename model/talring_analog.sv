@@ -1,0 +1,506 @@
+`timescale 1ps/1fs
+
+module talring_analog #(
+  parameter PARAMS = "model/params/tt.txt"
+) (
+  input  logic       refclk,
+  input  logic [4:0] coarse,
+  input  logic [2:0] trim,
+  input  logic [5:0] trim_b,
+  input  logic [1:0] preset,
+  input  logic [4:0] ratio,
+  input  logic       inj_en,
+  output logic       div,
+  output logic       divb,
+  output logic       late,
+  input  real        temp_c,
+  input  real        offset_pct,
+  input  real        offset_b_pct
+);
+  // fixed delays of the blocks, ps
+  localparam real TRACK_PS     = 50.0;
+  localparam real DIVIDER_PS   = 30.0;
+
+  // preset ladder through 1 kohm onto C1, and the pump's output compliance
+  localparam real PRESET_TAU_S = 10.0e-9;
+  localparam real COMPLIANCE_V = 0.05;
+  localparam real SUBSTEP_S    = 100.0e-12;
+  localparam real PHASE_TOL    = 1.0e-6;
+
+  // a reference gap longer than this many periods counts as lost
+  localparam real LOST_PERIODS   = 4.0;
+  localparam int  RETURN_EDGES   = 64;
+
+  // fitted parameters
+  real vdd, temp_fit, fref, tc_per_c, ringb_ratio, inj_shift, trimb_step;
+  real icp_unit, r_ohm, c1_f, c2_f, pfine_pole_hz;
+  real fa_lo [0:31];
+  real fa_mid [0:31];
+  real fa_hi [0:31];
+  real kv [0:31];
+  real lock_range [0:31];
+  real beta [0:31];
+
+  // state at t_state, s, V and ring cycles
+  real t_state;
+  real vctrl, vc1, vlag;
+  real pos_a, pos_b;
+  logic up, dn;
+
+  // conditions of the present interval
+  real  f_offset, f_gain, f_lo, f_hi, lin_lo, lin_hi;
+  real  c_alpha, c_alpha1, c_slope, c_gamma, c_gamma1, c_tau, c_lag_gain, c_lag, c_vl0;
+  bit   c_pumping;
+  int   band, ratio_n;
+  real  scale_a, scale_b;
+  real  tau_lag;
+  logic held;
+  logic pulses_on;
+
+  // next divider edges, s
+  real t_edge_a, t_edge_b;
+  real t_last_ref;
+  int  returning;
+
+  // observed by the testbench
+  real     freq_a, freq_b, eps_b, fine_position;
+  real     theta_b;
+  logic    pinned;
+  real     t_pinned;
+  integer  pulses;
+  integer  edges_a, edges_b, ref_edges;
+  integer  assertion_failures;
+  integer  detector_during_preset;
+  integer  pulses_after_loss;
+  integer  rail_violations;
+
+  integer  external_events = 0;
+  integer  external_seen;
+  bit      ref_rise = 1'b0;
+
+  function automatic real clamp(input real x, input real lo, input real hi);
+    return x < lo ? lo : (x > hi ? hi : x);
+  endfunction
+
+  // parameter file
+  task automatic fail_params(input string path, input string message);
+    $display("MODEL PARAMS ERROR %s: %s", path, message);
+    $fatal(1, "talring_analog: bad parameter file %s: %s", path, message);
+  endtask
+
+  task automatic load_params(input string path);
+    integer fd, fields, index;
+    string  line, name, extra, tail;
+    real    value;
+    bit     seen_scalar [0:11];
+    string  scalar_names [0:11];
+    bit     seen_band [0:4][0:31];
+    int     kind;
+
+    scalar_names = '{"vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step", "icp_unit", "r_ohm", "c1_f", "c2_f", "pfine_pole_hz"};
+    for (int i = 0; i < 12; i++) seen_scalar[i] = 0;
+    for (int j = 0; j < 5; j++)
+      for (int k = 0; k < 32; k++) seen_band[j][k] = 0;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) fail_params(path, "cannot open");
+    while ($fgets(line, fd)) begin
+      fields = $sscanf(line, "%s %f %s", name, value, extra);
+      if (fields <= 0) continue;
+      if (name.substr(0, 0) == "#") continue;
+      if (fields != 2) fail_params(path, {"not a name and a number: ", line});
+      index = -1;
+      kind = -1;
+      for (int i = 0; i < 12; i++)
+        if (name == scalar_names[i]) index = i;
+      if (index < 0) begin
+        if (name.len() == 8 && name.substr(0, 5) == "fa_lo_") kind = 0;
+        else if (name.len() == 9 && name.substr(0, 6) == "fa_mid_") kind = 1;
+        else if (name.len() == 8 && name.substr(0, 5) == "fa_hi_") kind = 2;
+        else if (name.len() == 5 && name.substr(0, 2) == "kv_") kind = 3;
+        else if (name.len() == 13 && name.substr(0, 10) == "lock_range_") kind = 4;
+        else fail_params(path, {"unknown name ", name});
+        tail = name.substr(name.len() - 2, name.len() - 1);
+        index = tail.atoi();
+        if (index > 31 || $sformatf("%02d", index) != tail) fail_params(path, {"bad band in ", name});
+      end
+      if (kind < 0) begin
+        if (seen_scalar[index]) fail_params(path, {"twice: ", name});
+        seen_scalar[index] = 1;
+        case (index)
+          0:  vdd = value;
+          1:  temp_fit = value;
+          2:  fref = value;
+          3:  tc_per_c = value;
+          4:  ringb_ratio = value;
+          5:  inj_shift = value;
+          6:  trimb_step = value;
+          7:  icp_unit = value;
+          8:  r_ohm = value;
+          9:  c1_f = value;
+          10: c2_f = value;
+          default: pfine_pole_hz = value;
+        endcase
+      end else begin
+        if (seen_band[kind][index]) fail_params(path, {"twice: ", name});
+        seen_band[kind][index] = 1;
+        case (kind)
+          0: fa_lo[index] = value;
+          1: fa_mid[index] = value;
+          2: fa_hi[index] = value;
+          3: kv[index] = value;
+          default: lock_range[index] = value;
+        endcase
+      end
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < 12; i++)
+      if (!seen_scalar[i]) fail_params(path, {"missing ", scalar_names[i]});
+    for (int j = 0; j < 5; j++)
+      for (int k = 0; k < 32; k++)
+        if (!seen_band[j][k]) fail_params(path, $sformatf("missing band %0d of table %0d", k, j));
+    if (vdd <= 0.0 || fref <= 0.0 || r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 ||
+        icp_unit <= 0.0 || pfine_pole_hz <= 0.0)
+      fail_params(path, "a value that must be positive is not");
+    for (int k = 0; k < 32; k++) begin
+      if (!(fa_lo[k] > 0.0 && fa_lo[k] < fa_mid[k] && fa_mid[k] < fa_hi[k] && kv[k] > 0.0))
+        fail_params(path, $sformatf("band %0d is not ordered lo < mid < hi with kv > 0", k));
+      // lock range at the band's own ratio, as a share of a full phase reset
+      beta[k] = clamp(2.0 * $floor(fa_mid[k] / fref + 0.5) * lock_range[k], 0.0, 1.0);
+    end
+  endtask
+
+  // ring A frequency against the lagged fine control, before scale_a
+  function automatic real band_freq(input real v);
+    return clamp(f_offset + f_gain * v, f_lo, f_hi);
+  endfunction
+
+  // Coefficients of one interval, in which every mode gives
+  // vctrl(t) = alpha + slope t + gamma exp(-t/tau), and vc1 likewise.
+  // The pump current is held at its value at the start.
+  task automatic prepare_from(input real v, input real v1, input real vl);
+    real current, total, d0, d_end;
+    if (held) begin
+      c_tau    = PRESET_TAU_S;
+      c_alpha  = vdd * (preset == 2'b01 ? 0.40 : (preset == 2'b10 ? 0.50 : 0.60));
+      c_alpha1 = c_alpha;
+      c_slope  = 0.0;
+      c_gamma  = v - c_alpha;
+      c_gamma1 = v1 - c_alpha;
+      c_pumping = 1'b0;
+    end else begin
+      current = 0.0;
+      if (up && !dn) current = icp_unit * (4.0 + trim) * clamp((vdd - v) / COMPLIANCE_V, 0.0, 1.0);
+      if (dn && !up) current = -icp_unit * (4.0 + trim) * clamp(v / COMPLIANCE_V, 0.0, 1.0);
+      total    = c1_f + c2_f;
+      c_tau    = r_ohm * c1_f * c2_f / total;
+      d0       = v - v1;
+      d_end    = current * r_ohm * c1_f / total;
+      c_alpha  = (c1_f * v1 + c2_f * v + c1_f * d_end) / total;
+      c_alpha1 = c_alpha - d_end;
+      c_slope  = current / total;
+      c_gamma  = c1_f * (d0 - d_end) / total;
+      c_gamma1 = c_gamma - (d0 - d_end);
+      c_pumping = up != dn;
+    end
+    c_lag_gain = c_tau / (c_tau - tau_lag);
+    c_lag      = vl - c_alpha + c_slope * tau_lag - c_gamma * c_lag_gain;
+    c_vl0      = vl;
+  endtask
+
+  task automatic prepare();
+    prepare_from(vctrl, vc1, vlag);
+  endtask
+
+  task automatic closed_form(input real dt, output real v, output real v1, output real vl,
+                             output real phase, output bit linear);
+    real e_tau, e_lag, integral;
+    e_tau = $exp(-dt / c_tau);
+    e_lag = $exp(-dt / tau_lag);
+    v  = c_alpha + c_slope * dt + c_gamma * e_tau;
+    v1 = c_alpha1 + c_slope * dt + c_gamma1 * e_tau;
+    vl = c_alpha + c_slope * (dt - tau_lag) + c_gamma * c_lag_gain * e_tau + c_lag * e_lag;
+    linear = c_vl0 >= lin_lo && c_vl0 <= lin_hi && vl >= lin_lo && vl <= lin_hi;
+    if (linear) begin
+      integral = c_alpha * dt + c_slope * (0.5 * dt * dt - tau_lag * dt)
+               + c_gamma * c_lag_gain * c_tau * (1.0 - e_tau) + c_lag * tau_lag * (1.0 - e_lag);
+      phase = scale_a * (f_offset * dt + f_gain * integral);
+    end else begin
+      // Simpson on the clamped frequency; the caller keeps such steps short
+      phase = scale_a * dt / 6.0 *
+              (band_freq(c_vl0) + band_freq(vl) + 4.0 * band_freq(0.5 * (c_vl0 + vl)));
+    end
+  endtask
+
+  // the state dt after t_state, without committing it
+  task automatic evolve(input real dt, output real v, output real v1, output real vl,
+                        output real phase);
+    real left, h, step_phase;
+    bit  linear;
+
+    closed_form(dt, v, v1, vl, phase, linear);
+    if (linear && (!c_pumping || (v > COMPLIANCE_V && v < vdd - COMPLIANCE_V &&
+                                  vctrl > COMPLIANCE_V && vctrl < vdd - COMPLIANCE_V)))
+      return;
+
+    // near a rail or a frequency limit: short steps, each exact for its start
+    v = vctrl;
+    v1 = vc1;
+    vl = vlag;
+    phase = 0.0;
+    left = dt;
+    while (left > 0.0) begin
+      h = left < SUBSTEP_S ? left : SUBSTEP_S;
+      prepare_from(v, v1, vl);
+      closed_form(h, v, v1, vl, step_phase, linear);
+      phase = phase + step_phase;
+      v = clamp(v, 0.0, vdd);
+      left = left - h;
+    end
+    prepare();
+  endtask
+
+  task automatic advance(input real t);
+    real v, v1, vl, phase;
+    if (t <= t_state) return;
+    evolve(t - t_state, v, v1, vl, phase);
+    vctrl = v;
+    vc1 = v1;
+    vlag = vl;
+    pos_a = pos_a + phase;
+    pos_b = pos_b + phase * scale_b;
+    t_state = t;
+    prepare();
+
+    if (vctrl < -1.0e-6 || vctrl > vdd + 1.0e-6 || vc1 < -1.0e-6 || vc1 > vdd + 1.0e-6) begin
+      rail_violations++;
+      assertion_failures++;
+      $error("ASSERTION vctrl %.4f or vc1 %.4f outside the rails at %.3f ns", vctrl, vc1, t * 1e9);
+    end
+  endtask
+
+  // next edge of ring A's divider, to a small fraction of a femtosecond
+  task automatic plan_a();
+    real turns, dt, v, v1, vl, phase;
+    turns = ratio_n - pos_a;
+    if (turns <= 0.0) begin
+      t_edge_a = t_state;
+      return;
+    end
+    dt = turns / (scale_a * band_freq(vlag));
+    for (int i = 0; i < 30; i++) begin
+      evolve(dt, v, v1, vl, phase);
+      if (phase - turns < PHASE_TOL && turns - phase < PHASE_TOL) break;
+      dt = dt + (turns - phase) / (scale_a * band_freq(vl));
+      if (dt < 1.0e-15) dt = 1.0e-15;
+    end
+    t_edge_a = t_state + dt;
+  endtask
+
+  // ring B's divider only feeds a counter, so its edge is extrapolated; the phase
+  // left over at the edge stays in pos_b and no edge is lost
+  task automatic plan_b();
+    real turns;
+    turns = ratio_n - pos_b;
+    t_edge_b = turns <= 0.0 ? t_state : t_state + turns / (scale_a * scale_b * band_freq(vlag));
+  endtask
+
+  task automatic update_conditions();
+    real trim_signed;
+    band      = $isunknown(coarse) ? 0 : int'(coarse);
+    ratio_n   = $isunknown(ratio) ? 20 : int'(ratio);
+    if (ratio_n < 2) ratio_n = 2;
+    held      = $isunknown(preset) ? 1'b1 : preset != 2'b00;
+    pulses_on = inj_en === 1'b1;
+    scale_a   = (1.0 + tc_per_c * (temp_c - temp_fit)) * (1.0 + offset_pct / 100.0);
+    trim_signed = $isunknown(trim_b) ? 0.0 : real'($signed(trim_b));
+    scale_b   = ringb_ratio * (1.0 + trimb_step * trim_signed) *
+                (1.0 + (pulses_on ? inj_shift : 0.0)) * (1.0 + offset_b_pct / 100.0);
+    f_gain    = kv[band];
+    f_offset  = fa_mid[band] - kv[band] * 0.5 * vdd;
+    f_lo      = fa_lo[band];
+    f_hi      = fa_hi[band];
+    lin_lo    = 0.5 * vdd - (fa_mid[band] - fa_lo[band]) / kv[band];
+    lin_hi    = 0.5 * vdd + (fa_hi[band] - fa_mid[band]) / kv[band];
+    if (held) begin
+      up = 1'b0;
+      dn = 1'b0;
+    end
+  endtask
+
+  task automatic observe();
+    freq_a = scale_a * band_freq(vlag);
+    freq_b = freq_a * scale_b;
+    eps_b  = freq_b / (ratio_n * fref) - 1.0;
+    fine_position = clamp((vlag - lin_lo) / (lin_hi - lin_lo), 0.0, 1.0);
+    if ((vlag < lin_lo || vlag > lin_hi) && !held) begin
+      if (!pinned) t_pinned = t_state;
+      pinned = 1'b1;
+    end else begin
+      pinned = 1'b0;
+    end
+  endtask
+
+  // external events wake the event loop through a count, which a level wait never misses
+  always @(posedge refclk) begin
+    ref_rise = 1'b1;
+    external_events = external_events + 1;
+  end
+
+  always @(coarse or trim or trim_b or preset or ratio or inj_en or temp_c or offset_pct or offset_b_pct)
+    external_events = external_events + 1;
+
+  // independent checks of the detector hold
+  always @(posedge up or posedge dn)
+    if (preset !== 2'b00) begin
+      detector_during_preset++;
+      assertion_failures++;
+      $error("ASSERTION detector active with preset %b at %.3f ns", preset, $realtime / 1000.0);
+    end
+
+  always @(preset)
+    if (preset !== 2'b00) begin
+      #1;
+      if (up || dn) begin
+        detector_during_preset++;
+        assertion_failures++;
+        $error("ASSERTION detector not held 1 ps after preset %b at %.3f ns", preset, $realtime / 1000.0);
+      end
+    end
+
+  real t_now;
+  real t_next;
+  real wait_ps;
+  bit  ref_edge;
+  bit  replan;
+  real offset_b;
+
+  initial begin
+    string path;
+    path = PARAMS;
+    void'($value$plusargs("params=%s", path));
+    load_params(path);
+
+    tau_lag = 1.0 / (6.283185307179586 * pfine_pole_hz);
+    t_state = 0.0;
+    vctrl = 0.0;
+    vc1 = 0.0;
+    vlag = 0.0;
+    pos_a = 0.0;
+    pos_b = 0.5;
+    up = 1'b0;
+    dn = 1'b0;
+    div = 1'b0;
+    divb = 1'b0;
+    late = 1'b0;
+    t_last_ref = -1.0;
+    returning = 0;
+    pinned = 1'b0;
+    t_pinned = -1.0;
+    theta_b = 0.0;
+    pulses = 0;
+    edges_a = 0;
+    edges_b = 0;
+    ref_edges = 0;
+    assertion_failures = 0;
+    detector_during_preset = 0;
+    pulses_after_loss = 0;
+    rail_violations = 0;
+    external_seen = external_events;
+    update_conditions();
+    prepare();
+    plan_a();
+    plan_b();
+    observe();
+
+    forever begin
+      t_next = t_edge_a < t_edge_b ? t_edge_a : t_edge_b;
+      wait_ps = t_next * 1.0e12 - $realtime;
+      if (external_events == external_seen && wait_ps > 0.0) begin
+        fork
+          #(wait_ps < 0.001 ? 0.001 : wait_ps);
+          wait (external_events != external_seen);
+        join_any
+        disable fork;
+      end
+      t_now = $realtime * 1.0e-12;
+      advance(t_now);
+      replan = 1'b0;
+
+      if (external_events != external_seen) begin
+        external_seen = external_events;
+        ref_edge = ref_rise;
+        ref_rise = 1'b0;
+
+        // the pulse generator and the track flop act on the controller's outputs
+        // from before this edge
+        if (ref_edge) begin
+          ref_edges++;
+          if (t_last_ref >= 0.0 && t_now - t_last_ref > LOST_PERIODS / fref)
+            returning = RETURN_EDGES;
+          else if (returning > 0)
+            returning--;
+          t_last_ref = t_now;
+
+          if (pulses_on) begin
+            pulses++;
+            if (returning > 0) begin
+              pulses_after_loss++;
+              assertion_failures++;
+              $error("ASSERTION injection pulse %0d edges after a lost reference at %.3f ns",
+                     RETURN_EDGES - returning, t_now * 1e9);
+            end
+            offset_b = (pos_b - 0.5) - $floor(pos_b);
+            theta_b = offset_b;
+            late <= #(TRACK_PS) (offset_b < 0.0);
+            pos_b = pos_b - beta[band] * offset_b;
+          end
+
+          if (!held) begin
+            up = 1'b1;
+            if (dn) begin
+              up = 1'b0;
+              dn = 1'b0;
+            end
+          end
+          observe();
+        end
+
+        update_conditions();
+        replan = 1'b1;
+      end
+
+      // ring A's divider; up and down together carry no net current, so the
+      // detector's reset is taken at once
+      if (pos_a >= ratio_n - 1.0e-5 || t_edge_a <= t_now + 1.0e-15) begin
+        pos_a = pos_a - ratio_n;
+        edges_a++;
+        div <= #(DIVIDER_PS) 1'b1;
+        div <= #(DIVIDER_PS + 0.5e12 * ratio_n / (scale_a * band_freq(vlag))) 1'b0;
+        if (!held) begin
+          dn = 1'b1;
+          if (up) begin
+            up = 1'b0;
+            dn = 1'b0;
+          end
+        end
+        replan = 1'b1;
+      end
+
+      // ring B's divider
+      if (pos_b >= ratio_n - 1.0e-5 || t_edge_b <= t_now + 1.0e-15) begin
+        pos_b = pos_b - ratio_n;
+        edges_b++;
+        divb <= #(DIVIDER_PS) 1'b1;
+        divb <= #(DIVIDER_PS + 0.5e12 * ratio_n / (scale_a * scale_b * band_freq(vlag))) 1'b0;
+      end
+
+      if (replan) begin
+        prepare();
+        plan_a();
+      end
+      plan_b();
+    end
+  end
+endmodule
