@@ -65,6 +65,7 @@ module talring_analog #(
   // observed by the testbench
   real     freq_a, freq_b, eps_b, fine_position;
   real     theta_b;
+  real     detector_error;
   logic    pinned;
   real     t_pinned;
   integer  pulses;
@@ -399,6 +400,7 @@ module talring_analog #(
     pinned = 1'b0;
     t_pinned = -1.0;
     theta_b = 0.0;
+    detector_error = 0.0;
     pulses = 0;
     edges_a = 0;
     edges_b = 0;
@@ -476,6 +478,10 @@ module talring_analog #(
       if (pos_a >= ratio_n - 1.0e-5 || t_edge_a <= t_now + 1.0e-15) begin
         pos_a = pos_a - ratio_n;
         edges_a++;
+        if (t_last_ref >= 0.0) begin
+          detector_error = t_now - t_last_ref;
+          if (detector_error > 0.5 / fref) detector_error = detector_error - 1.0 / fref;
+        end
         div <= #(DIVIDER_PS) 1'b1;
         div <= #(DIVIDER_PS + 0.5e12 * ratio_n / (scale_a * band_freq(vlag))) 1'b0;
         if (!held) begin

@@ -1,0 +1,468 @@
+`timescale 1ps/1fs
+
+module tb_logic;
+  localparam real WINDOW_US = 0.512;
+  localparam real LOCK_LIMIT_US = 200.0;
+
+  logic       rst_n;
+  logic       ref_run;
+  logic       reg_write;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
+  wire  [7:0] reg_rdata;
+  wire  [4:0] status;
+  real        temp_c;
+  real        offset_pct;
+  real        offset_b_pct;
+
+  talring_system dut (
+    .rst_n(rst_n), .ref_run(ref_run), .reg_write(reg_write), .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .status(status),
+    .temp_c(temp_c), .offset_pct(offset_pct), .offset_b_pct(offset_b_pct)
+  );
+
+  string  case_name;
+  integer failures = 0;
+  integer checks = 0;
+  integer ratio_n = 20;
+  bit     trace = 0;
+  real    t_release_us;
+
+  // monitors over the whole run
+  integer fallbacks = 0;
+  integer inj_en_rises = 0;
+  integer inj_rises = 0;
+  integer calfail_rises = 0;
+  real    fine_min = 1.0;
+  real    fine_max = 0.0;
+  bit     watch_fine = 0;
+
+  localparam int ADDR_RATIO = 0, ADDR_BAND = 1, ADDR_INJ = 2, ADDR_TRIM = 3, ADDR_TRIM_B = 4;
+
+  function automatic string word(input bit condition, input string yes, input string no);
+    if (condition) return yes;
+    return no;
+  endfunction
+
+  function automatic real now_us();
+    return $realtime / 1.0e6;
+  endfunction
+
+  function automatic string state_name();
+    return dut.u_ctrl.u_calib.state.name();
+  endfunction
+
+  task automatic check(input bit ok, input string name, input string detail);
+    checks++;
+    if (ok) begin
+      $display("CHECK PASS %s %s: %s", case_name, name, detail);
+    end else begin
+      failures++;
+      $display("CHECK FAIL %s %s: %s", case_name, name, detail);
+    end
+  endtask
+
+  task automatic reg_wr(input int addr, input int data);
+    @(negedge dut.refclk);
+    reg_write = 1'b1;
+    reg_addr = addr[2:0];
+    reg_wdata = data[7:0];
+    @(negedge dut.refclk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic wait_us(input real us);
+    #(us * 1.0e6);
+  endtask
+
+  task automatic wait_inj(input real limit_us, output real t_us);
+    real t_end;
+    t_end = now_us() + limit_us;
+    t_us = -1.0;
+    while (now_us() < t_end) begin
+      if (status[2] === 1'b1) begin
+        t_us = now_us();
+        return;
+      end
+      #(10000);
+    end
+  endtask
+
+  task automatic wait_calfail(input real limit_us, output real t_us);
+    real t_end;
+    t_end = now_us() + limit_us;
+    t_us = -1.0;
+    while (now_us() < t_end) begin
+      if (status[3] === 1'b1) begin
+        t_us = now_us();
+        return;
+      end
+      #(10000);
+    end
+  endtask
+
+  // monitors
+  always @(dut.u_ctrl.u_calib.state) begin
+    if (dut.u_ctrl.u_calib.state.name() == "COARSE" && rst_n === 1'b1 && $realtime > 0)
+      fallbacks++;
+  end
+  always @(posedge dut.inj_en) inj_en_rises++;
+  always @(posedge status[2]) inj_rises++;
+  always @(posedge status[3]) calfail_rises++;
+
+  always @(posedge dut.refclk)
+    if (watch_fine) begin
+      if (dut.u_analog.fine_position < fine_min) fine_min = dut.u_analog.fine_position;
+      if (dut.u_analog.fine_position > fine_max) fine_max = dut.u_analog.fine_position;
+    end
+
+  always @(dut.u_ctrl.u_calib.state or dut.coarse or dut.trim or dut.trim_b or dut.preset or status)
+    if (trace && rst_n === 1'b1)
+      $display("STEP t_us=%.3f state=%s band=%0d trim=%0d trim_b=%0d preset=%b status=%b vctrl=%.4f",
+               now_us() - t_release_us, state_name(), dut.coarse, dut.trim, $signed(dut.trim_b),
+               dut.preset, status, dut.u_analog.vctrl);
+
+  // the open-loop count difference between the presets, for GAIN
+  function automatic real expected_gain_counts(input int band);
+    real f_low, f_high, f_mid, kv, vdd, scale;
+    vdd = dut.u_analog.vdd;
+    kv = dut.u_analog.kv[band];
+    f_mid = dut.u_analog.fa_mid[band];
+    f_low = f_mid + kv * (0.40 * vdd - 0.5 * vdd);
+    f_high = f_mid + kv * (0.60 * vdd - 0.5 * vdd);
+    if (f_low < dut.u_analog.fa_lo[band]) f_low = dut.u_analog.fa_lo[band];
+    if (f_high > dut.u_analog.fa_hi[band]) f_high = dut.u_analog.fa_hi[band];
+    scale = dut.u_analog.scale_a;
+    return 8.0 * 128.0 * scale * (f_high - f_low) / (ratio_n * dut.u_analog.fref);
+  endfunction
+
+  function automatic int trim_for(input real counts);
+    int code;
+    if (counts <= 0.0) return 7;
+    code = int'($floor(450.0 / counts + 0.5)) - 4;
+    return code < 0 ? 0 : (code > 7 ? 7 : code);
+  endfunction
+
+  // checks of a locked part
+  task automatic check_locked(input string label);
+    real error_a, eps_b, detector_ps;
+    error_a = dut.u_analog.freq_a / (ratio_n * dut.u_analog.fref) - 1.0;
+    eps_b = dut.u_analog.eps_b;
+    detector_ps = dut.u_analog.detector_error * 1.0e12;
+    check(status[2:1] === 2'b11 && state_name() == "LOCKED", {label, "_locked"},
+          $sformatf("state %s status %b", state_name(), status));
+    check(error_a < 1.0e-4 && error_a > -1.0e-4, {label, "_ring_a"},
+          $sformatf("ring A %.4f %% from N x fref", error_a * 100.0));
+    check(detector_ps < 5.0 && detector_ps > -5.0, {label, "_detector"},
+          $sformatf("detector error %.3f ps", detector_ps));
+    check(eps_b < 1.0e-3 && eps_b > -1.0e-3, {label, "_ring_b"},
+          $sformatf("ring B free-running error %.4f %% with trim_b %0d", eps_b * 100.0, $signed(dut.trim_b)));
+    check(dut.u_analog.fine_position > 0.1 && dut.u_analog.fine_position < 0.9, {label, "_fine"},
+          $sformatf("fine control at %.3f of its span, band %0d", dut.u_analog.fine_position, dut.coarse));
+  endtask
+
+  task automatic check_model(input string label);
+    check(dut.u_analog.assertion_failures == 0, {label, "_assertions"},
+          $sformatf("%0d model assertions (detector during preset %0d, pulses after loss %0d, rails %0d)",
+                    dut.u_analog.assertion_failures, dut.u_analog.detector_during_preset,
+                    dut.u_analog.pulses_after_loss, dut.u_analog.rail_violations));
+  endtask
+
+  task automatic start(input real offset, input real offset_b, input real temperature);
+    offset_pct = offset;
+    offset_b_pct = offset_b;
+    temp_c = temperature;
+    #20000;
+    rst_n = 1'b1;
+    t_release_us = now_us();
+    // the register port is out of reset from the third reference cycle
+    repeat (3) @(posedge dut.refclk);
+    if (ratio_n != 20) reg_wr(ADDR_RATIO, ratio_n);
+  endtask
+
+  // cold start to injection lock, then 20 windows held
+  task automatic case_cold(input real offset);
+    real t_lock, gain, expected;
+    int  trim_expected;
+    start(offset, 0.0, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock_time",
+          $sformatf("INJ %s at N = %0d, offset %.3f %%", word(t_lock > 0.0, "reached", "not reached"),
+                    ratio_n, offset));
+    if (t_lock < 0.0) return;
+    $display("LOCK_TIME %s %.3f", case_name, t_lock - t_release_us);
+
+    expected = expected_gain_counts(dut.coarse);
+    gain = real'(dut.u_ctrl.u_calib.sum_high) - real'(dut.u_ctrl.u_calib.sum_low);
+    trim_expected = trim_for(expected);
+    check(gain > 0.9 * expected - 4.0 && gain < 1.1 * expected + 4.0, "gain_counts",
+          $sformatf("GAIN counted %.0f against %.1f open loop", gain, expected));
+    check(int'(dut.trim) >= trim_expected - 1 && int'(dut.trim) <= trim_expected + 1, "pump_trim",
+          $sformatf("trim %0d against %0d from the open-loop counts", dut.trim, trim_expected));
+    $display("INFO %s band %0d trim %0d trim_b %0d gain_counts %.0f", case_name, dut.coarse,
+             dut.trim, $signed(dut.trim_b), gain);
+
+    fallbacks = 0;
+    wait_us(20 * WINDOW_US);
+    check(fallbacks == 0 && inj_rises == 1, "held",
+          $sformatf("%0d fallbacks and %0d INJ rises in 20 windows after lock", fallbacks, inj_rises));
+    check_locked("final");
+    check(calfail_rises == 0, "no_calfail", $sformatf("%0d CALFAIL", calfail_rises));
+  endtask
+
+  // DR6: a ratio write from 20 to 21 with the old band 0.27 % short of 21 x fref
+  task automatic case_ratio_write();
+    real t_lock, offset, top;
+    int  band, best;
+    real best_gap;
+
+    // the band nearest 5 GHz at mid, shifted so that its top ends 0.27 % short at N = 21
+    best = 0;
+    best_gap = 1.0e30;
+    for (int k = 0; k < 32; k++)
+      if ((dut.u_analog.fa_mid[k] - 20.0 * dut.u_analog.fref) ** 2 < best_gap) begin
+        best_gap = (dut.u_analog.fa_mid[k] - 20.0 * dut.u_analog.fref) ** 2;
+        best = k;
+      end
+    offset = 100.0 * (21.0 * dut.u_analog.fref * (1.0 - 0.0027) / dut.u_analog.fa_hi[best] - 1.0);
+    start(offset, 0.0, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock_20", $sformatf("INJ at N = 20 %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    wait_us(4 * WINDOW_US);
+    band = dut.coarse;
+    top = dut.u_analog.scale_a * dut.u_analog.fa_hi[band];
+    check(top < 21.0 * dut.u_analog.fref, "premise",
+          $sformatf("band %0d tops out %.3f %% from 21 x fref", band, 100.0 * (top / (21.0 * dut.u_analog.fref) - 1.0)));
+
+    fallbacks = 0;
+    ratio_n = 21;
+    reg_wr(ADDR_RATIO, 21);
+    wait_us(0.1);
+    check(status[2:1] === 2'b00 && dut.inj_en === 1'b0 && state_name() != "LOCKED", "restart",
+          $sformatf("state %s status %b inj_en %b just after the write", state_name(), status, dut.inj_en));
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock_21", $sformatf("INJ at N = 21 %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    wait_us(10 * WINDOW_US);
+    check(dut.coarse != band, "band_moved", $sformatf("band %0d at N = 21, %0d at N = 20", dut.coarse, band));
+    check_locked("final_21");
+  endtask
+
+  // DR6: a slow drift past the fine range is flagged within 20 windows
+  task automatic case_drift();
+    real t_lock, t_flag, t_pin;
+    start(0.0, 0.0, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    t_flag = -1.0;
+    // 0.05 % a window downward until the controller lets go
+    while (status[1] === 1'b1 && offset_pct > -20.0) begin
+      offset_pct = offset_pct - 0.01;
+      #(102400);
+    end
+    t_flag = now_us();
+    t_pin = dut.u_analog.t_pinned * 1.0e6;
+    check(t_pin > 0.0, "pinned", $sformatf("fine control at its end from %.3f us", t_pin));
+    check(t_flag - t_pin < 20.0 * WINDOW_US && t_flag > t_pin, "flagged",
+          $sformatf("LOCKF fell %.2f windows after the fine control reached its end", (t_flag - t_pin) / WINDOW_US));
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "relock", $sformatf("INJ again %s at offset %.2f %%", word(t_lock > 0.0, "reached", "not reached"), offset_pct));
+  endtask
+
+  // DR5: band 0 at 3.54 GHz at mid fine current, N = 14
+  task automatic case_band0();
+    real offset;
+    offset = 100.0 * (3.54e9 / dut.u_analog.fa_mid[0] - 1.0);
+    case_cold(offset);
+    check(dut.coarse == 5'd0, "band_0", $sformatf("band %0d", dut.coarse));
+  endtask
+
+  // DR11: reference stopped for 5 us in LOCKED
+  task automatic case_refstop();
+    real t_lock, t_last, t_drop, t_lockf, div_period, pulses_before;
+    start(0.0, 0.0, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    wait_us(4 * WINDOW_US);
+
+    div_period = 1.0e6 * ratio_n / dut.u_analog.freq_a;
+    @(negedge dut.refclk);
+    ref_run = 1'b0;
+    @(posedge dut.refclk);
+    t_last = now_us();
+    fork
+      begin
+        wait (dut.inj_en === 1'b0);
+        t_drop = now_us();
+      end
+      begin
+        wait (status[1] === 1'b0);
+        t_lockf = now_us();
+      end
+    join
+    check((t_drop - t_last) < 10.0 * div_period, "inj_en_falls",
+          $sformatf("inj_en fell %.1f divider cycles after the last reference edge", (t_drop - t_last) / div_period));
+    check((t_lockf - t_last) < 10.0 * div_period, "lockf_falls",
+          $sformatf("LOCKF fell %.1f divider cycles after the last reference edge", (t_lockf - t_last) / div_period));
+    wait_us(5.0 - (now_us() - t_last));
+    check(status[4] === 1'b1 && dut.inj_en === 1'b0, "reflost",
+          $sformatf("status %b inj_en %b with the reference stopped", status, dut.inj_en));
+
+    pulses_before = dut.u_analog.pulses;
+    ref_run = 1'b1;
+    repeat (64) @(posedge dut.refclk);
+    #1000;
+    check(dut.u_analog.pulses == pulses_before, "no_pulse_on_return",
+          $sformatf("%0d pulses on the first 64 returning edges", dut.u_analog.pulses - pulses_before));
+    check(state_name() != "LOCKED" && state_name() != "TRACK", "restarted",
+          $sformatf("state %s after the return", state_name()));
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "relock", $sformatf("INJ again %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
+  endtask
+
+  // R2 and DR18: injection cleared for 100 windows in LOCKED, then set again
+  task automatic case_inj_toggle();
+    real t_lock, t_back;
+    logic [5:0] code_held, code_good;
+    start(0.0, 0.0, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s at N = %0d", word(t_lock > 0.0, "reached", "not reached"), ratio_n));
+    if (t_lock < 0.0) return;
+    wait_us(4 * WINDOW_US);
+
+    fallbacks = 0;
+    reg_wr(ADDR_INJ, 0);
+    wait_us(0.1);
+    code_held = dut.trim_b;
+    code_good = dut.u_ctrl.u_calib.good_code;
+    check(dut.inj_en === 1'b0 && status[2] === 1'b0 && status[1] === 1'b1, "cleared",
+          $sformatf("inj_en %b status %b after the clear", dut.inj_en, status));
+    wait_us(100 * WINDOW_US);
+    check(fallbacks == 0 && state_name() == "LOCKED" && status[1] === 1'b1, "no_fallback",
+          $sformatf("%0d fallbacks in 100 windows, state %s, status %b", fallbacks, state_name(), status));
+    check(dut.trim_b === code_held, "frozen",
+          $sformatf("trim_b %0d after 100 windows, %0d at the clear", $signed(dut.trim_b), $signed(code_held)));
+
+    reg_wr(ADDR_INJ, 1);
+    #8000;
+    check(dut.trim_b === code_good && state_name() == "TRACK", "restart_track",
+          $sformatf("state %s trim_b %0d, last code that held INJ %0d", state_name(), $signed(dut.trim_b), $signed(code_good)));
+    wait_inj(40 * WINDOW_US, t_back);
+    check(t_back > 0.0, "inj_again", $sformatf("INJ %s within 40 windows of the set", word(t_back > 0.0, "back", "not back")));
+    wait_us(10 * WINDOW_US);
+    check_locked("final");
+  endtask
+
+  // R2: ring B beyond its trim and lock range; its samples balance, its count never reads 128
+  task automatic case_ring_b_off();
+    real t_lock;
+    start(0.0, -(50.0 / ratio_n) - 1.8, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock < 0.0 && inj_rises == 0, "no_inj",
+          $sformatf("INJ %s with ring B %.2f %% off", word(t_lock > 0.0, "raised", "never raised"), offset_b_pct));
+    check(status[1] === 1'b1 && status[3] === 1'b0, "ring_a_held",
+          $sformatf("status %b, state %s", status, state_name()));
+    check(dut.u_ctrl.u_calib.result_b != 10'd128, "count_b",
+          $sformatf("ring B counted %0d in the last window", dut.u_ctrl.u_calib.result_b));
+  endtask
+
+  // a ring that no band can reach: CALFAIL and never INJ
+  task automatic case_calfail(input real offset);
+    real t_fail;
+    start(offset, 0.0, dut.u_analog.temp_fit);
+    wait_calfail(LOCK_LIMIT_US, t_fail);
+    check(t_fail > 0.0, "calfail", $sformatf("CALFAIL %s, state %s band %0d", word(t_fail > 0.0, "raised", "not raised"),
+          state_name(), dut.coarse));
+    wait_us(20 * WINDOW_US);
+    check(inj_rises == 0 && inj_en_rises == 0 && status[2] === 1'b0, "no_inj",
+          $sformatf("%0d INJ and %0d inj_en rises", inj_rises, inj_en_rises));
+    check(status[3] === 1'b1 && state_name() == "FAILED", "stays_failed",
+          $sformatf("state %s status %b 20 windows later", state_name(), status));
+
+    // a ratio write restarts calibration, which fails again
+    reg_wr(ADDR_RATIO, ratio_n);
+    wait_us(0.1);
+    check(status[3] === 1'b0, "cleared_by_write", $sformatf("status %b after the write", status));
+    wait_calfail(LOCK_LIMIT_US, t_fail);
+    check(t_fail > 0.0 && inj_rises == 0 && inj_en_rises == 0, "fails_again",
+          $sformatf("CALFAIL %s, %0d INJ and %0d inj_en rises", word(t_fail > 0.0, "again", "not again"), inj_rises, inj_en_rises));
+  endtask
+
+  // R1: calibrated at one end of the temperature range, ramped to the other and back
+  task automatic case_temperature(input real from_c, input real to_c);
+    real t_lock, step;
+    start(0.0, 0.0, from_c);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s at %.0f C", word(t_lock > 0.0, "reached", "not reached"), from_c));
+    if (t_lock < 0.0) return;
+    wait_us(2 * WINDOW_US);
+    fallbacks = 0;
+    fine_min = 1.0;
+    fine_max = 0.0;
+    watch_fine = 1;
+
+    // 100 C in 40 us each way, in steps of 0.25 C
+    step = (to_c > from_c) ? 0.25 : -0.25;
+    repeat (400) begin
+      temp_c = temp_c + step;
+      #(100000);
+    end
+    wait_us(4 * WINDOW_US);
+    check(status[2:1] === 2'b11 && fallbacks == 0, "held_at_far_end",
+          $sformatf("status %b, %0d fallbacks at %.0f C", status, fallbacks, temp_c));
+    repeat (400) begin
+      temp_c = temp_c - step;
+      #(100000);
+    end
+    wait_us(4 * WINDOW_US);
+    watch_fine = 0;
+    check(status[2:1] === 2'b11 && fallbacks == 0 && inj_rises == 1, "held_back",
+          $sformatf("status %b, %0d fallbacks, %0d INJ rises back at %.0f C", status, fallbacks, inj_rises, temp_c));
+    check(fine_min > 0.1 && fine_max < 0.9, "fine_span",
+          $sformatf("fine control between %.3f and %.3f of its span", fine_min, fine_max));
+    check_locked("final");
+  endtask
+
+  initial begin
+    real offset;
+    rst_n = 1'bx;
+    ref_run = 1'b1;
+    reg_write = 1'b0;
+    reg_addr = '0;
+    reg_wdata = '0;
+    temp_c = 25.0;
+    offset_pct = 0.0;
+    offset_b_pct = 0.0;
+    #1;
+    rst_n = 1'b0;
+
+    if (!$value$plusargs("case=%s", case_name)) case_name = "cold";
+    void'($value$plusargs("ratio=%d", ratio_n));
+    trace = $test$plusargs("trace");
+    offset = 0.0;
+    void'($value$plusargs("offset=%f", offset));
+    $display("CASE START %s ratio %0d offset %.3f", case_name, ratio_n, offset);
+
+    if (case_name == "cold") case_cold(offset);
+    else if (case_name == "ratio_write") case_ratio_write();
+    else if (case_name == "drift") case_drift();
+    else if (case_name == "band0") case_band0();
+    else if (case_name == "refstop") case_refstop();
+    else if (case_name == "inj_toggle") case_inj_toggle();
+    else if (case_name == "ring_b_off") case_ring_b_off();
+    else if (case_name == "calfail") case_calfail(offset);
+    else if (case_name == "temp_up") case_temperature(0.0, 100.0);
+    else if (case_name == "temp_down") case_temperature(100.0, 0.0);
+    else check(0, "case", {"unknown case ", case_name});
+
+    check_model("model");
+    $display("CASE END %s checks=%0d failures=%0d t_us=%.3f", case_name, checks, failures, now_us());
+    $finish;
+  end
+endmodule
