@@ -289,10 +289,10 @@ module tb_logic;
     wait_us(4 * WINDOW_US);
 
     div_period = 1.0e6 * ratio_n / dut.u_analog.freq_a;
-    @(negedge dut.refclk);
-    ref_run = 1'b0;
+    // the source finishes the cycle under way, so this is the last rising edge
     @(posedge dut.refclk);
     t_last = now_us();
+    ref_run = 1'b0;
     fork
       begin
         wait (dut.inj_en === 1'b0);
@@ -428,6 +428,13 @@ module tb_logic;
           $sformatf("fine control between %.3f and %.3f of its span", fine_min, fine_max));
     check_locked("final");
   endtask
+
+  // a case that hangs ends here without its last line, which the bench counts as broken
+  initial begin
+    #(2.0e9);
+    $display("CASE TIMEOUT at %.3f us", now_us());
+    $finish;
+  end
 
   initial begin
     real offset;
