@@ -136,6 +136,28 @@ module tb_logic;
     return 8.0 * 128.0 * scale * (f_high - f_low) / (ratio_n * dut.u_analog.fref);
   endfunction
 
+  // ring A's count at 0.50 vdd in a band, as COARSE sees it
+  function automatic real coarse_count(input int band);
+    return 128.0 * dut.u_analog.scale_a * dut.u_analog.fa_mid[band] / (ratio_n * dut.u_analog.fref);
+  endfunction
+
+  // DR7: the kept band is the nearer of its neighbours to 128, within the one count of a window
+  task automatic check_band_choice();
+    int  band;
+    real here, below, above, error;
+    band = dut.coarse;
+    here = coarse_count(band) - 128.0;
+    below = band > 0 ? coarse_count(band - 1) - 128.0 : 1.0e9;
+    above = band < 31 ? coarse_count(band + 1) - 128.0 : -1.0e9;
+    error = here < 0.0 ? -here : here;
+    check(dut.u_ctrl.u_calib.retried == 1'b0 &&
+          (band == 0 && here > 0.0 || band == 31 && here < 0.0 ||
+           (error <= (below < 0.0 ? -below : below) + 1.0 && error <= (above < 0.0 ? -above : above) + 1.0)),
+          "band_choice",
+          $sformatf("band %0d at %.2f counts from 128, band below %.2f, band above %.2f", band, here,
+                    band > 0 ? below : 0.0, band < 31 ? above : 0.0));
+  endtask
+
   function automatic int trim_for(input real counts);
     int code;
     if (counts <= 0.0) return 7;
@@ -192,6 +214,7 @@ module tb_logic;
     if (t_lock < 0.0) return;
     $display("LOCK_TIME %s %.3f", case_name, t_lock - t_release_us);
 
+    check_band_choice();
     expected = expected_gain_counts(dut.coarse);
     gain = real'(dut.u_ctrl.u_calib.sum_high) - real'(dut.u_ctrl.u_calib.sum_low);
     trim_expected = trim_for(expected);

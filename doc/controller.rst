@@ -1,0 +1,352 @@
+Lock controller
+===============
+
+The lock controller (``logic/talring_ctrl.sv``) runs on the 250 MHz reference
+clock. It chooses the coarse band of both rings, sets the pump trim from the
+measured fine gain, closes the replica loop, enables injection and tracks
+ring B's trim, then watches both rings for as long as the part runs. All of
+its decisions come from counts of the two divider outputs over windows of 128
+reference cycles, in which a locked ring gives exactly 128.
+
+The design is plain synchronous SystemVerilog (``always_ff`` and
+``always_comb``, named states in an enum), one module a file. It passes
+``yosys -p "read_slang logic/*.sv; synth -top talring_ctrl"`` with about 1770
+generic cells and 300 flip-flops, none of them a latch.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``talring_ctrl``
+     - top level, output muxes for the overrides and the asynchronous clear of inj_en
+   * - ``talring_calib``
+     - window timing and the calibration state machine
+   * - ``talring_count``
+     - window gate into a divider's clock domain, its edge counter and the count's return
+   * - ``talring_watchdog``
+     - lost-reference detector clocked by ring A's divider
+   * - ``talring_track``
+     - ring B trim from the track samples
+   * - ``talring_regs``
+     - register block
+   * - ``talring_sync``, ``talring_reset_sync``
+     - two-flop synchroniser and reset synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - reference clock, 250 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released through a two-flop synchroniser in each clock domain
+   * - div, divb
+     - input
+     - ring A and ring B divider outputs, asynchronous to clk, each the clock of its own counter
+   * - late
+     - input
+     - track sample, high when ring B is slow, synchronised by two flops
+   * - reg_write, reg_addr[2:0], reg_wdata[7:0]
+     - input
+     - register write port, synchronous to clk
+   * - reg_rdata[7:0]
+     - output
+     - register read data, combinational from reg_addr
+   * - coarse[4:0]
+     - output
+     - band of both rings
+   * - trim[2:0]
+     - output
+     - pump trim, Icp = unit x (4 + trim)
+   * - trim_b[5:0]
+     - output
+     - ring B trim, two's complement, + is faster
+   * - preset[1:0]
+     - output
+     - 00 released, 01 0.40 vdd, 10 0.50 vdd, 11 0.60 vdd; the detector is held while not 00
+   * - ratio[4:0]
+     - output
+     - divide ratio of both dividers
+   * - inj_en
+     - output
+     - enables the injection pulses and the track sample clock
+   * - status[4:0]
+     - output
+     - {reflost, calfail, inj, lockf, lockc}
+
+Every output is 0 or 1 from the moment rst_n falls, with or without clocks.
+After reset the outputs are band 16, pump trim 3, trim_b 0, preset 0.50 vdd,
+ratio 20, inj_en low and status 0. The register port takes writes from the
+third reference cycle after rst_n rises, because the reset synchroniser holds
+the registers until then.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Use
+   * - 0
+     - RATIO
+     - [4:0] ratio
+     - 20
+     - divide ratio; every write restarts calibration from COARSE and clears CALFAIL and REFLOST
+   * - 1
+     - BAND
+     - [7] force, [4:0] band
+     - 0
+     - with force set, COARSE keeps this band and FINE does not retry; every write restarts calibration
+   * - 2
+     - INJ
+     - [0] enable
+     - 1
+     - injection enable; clear freezes trim_b, set restarts TRACK from the last code that held INJ
+   * - 3
+     - TRIM
+     - [7] force, [2:0] code
+     - 3
+     - with force set, the pump trim is this code instead of the one from GAIN
+   * - 4
+     - TRIM_B
+     - [7] force, [5:0] code
+     - 0
+     - with force set, trim_b is this code, tracking stops and INJ needs only ring B's count
+   * - 5
+     - STATUS
+     - [4:0] read only
+     - 0
+     - {reflost, calfail, inj, lockf, lockc}, as on the status port
+   * - 6
+     - CODES
+     - [7:5] trim, [4:0] coarse, read only
+     - 0x70
+     - codes in use
+   * - 7
+     - CODE_B
+     - [5:0] trim_b, read only
+     - 0
+     - ring B trim in use
+
+Counting
+--------
+
+A free-running phase counter marks the end of each 128-cycle window, and at
+each end the controller toggles a window gate. The gate crosses into each
+divider's clock domain through two flops. There an edge counter counts every
+divider edge, and at the edge where the synchronised gate changes it copies its
+count to a holding register and starts again from one. Every divider edge
+therefore falls in exactly one window, and the sum of consecutive counts is the
+number of edges between the first and the last window end to within one, which
+is what the running lock sum relies on. The flop that detects the change goes
+back through two flops into the reference domain as the acknowledgement. The
+holding register changed on the same divider edge, so it is stable when the
+acknowledgement matches the gate, and it is read then. A divider that gives
+no acknowledgement within 64 reference cycles reads as a count of zero.
+
+A change of band, preset or release is followed by 32 reference cycles of
+settling (128 ns, longer than the preset's 100 ns), after which the window is
+restarted at once. The short window that this closes is dropped, so the first
+count after a change covers 128 cycles at the new setting.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Action
+     - Ends when
+   * - COARSE
+     - preset 0.50 vdd
+     - starts at band 16 (or the forced band) and steps the band by one each window toward 128 counts
+     - the count reaches or crosses 128; the band of the last two whose count is nearer 128 is kept (the later one on a tie), LOCKC; an end band whose count is still on one side is kept too
+   * - GAIN_LOW
+     - preset 0.40 vdd
+     - sums 8 window counts
+     - 8 windows
+   * - GAIN_HIGH
+     - preset 0.60 vdd
+     - sums 8 window counts, then sets the pump trim from the difference D
+     - 8 windows
+   * - FINE
+     - preset 0.50 vdd for the settling time, then 00
+     - the loop runs; counts the windows of exactly 128 in a row
+     - two in a row give LOCKF and TRACK; after 16 windows the neighbouring band toward the target is tried once, then FAILED
+   * - TRACK
+     - inj_en from the INJ register
+     - steps trim_b from the track samples; sums (count - 128) of ring A
+     - samples balanced and ring B's count exactly 128 over a window with pulses throughout: INJ, LOCKED
+   * - LOCKED
+     - inj_en from the INJ register
+     - tracking and the running sum go on, and the code is kept as the last that held INJ
+     - see fallback
+   * - FAILED
+     - preset 0.50 vdd, inj_en low
+     - CALFAIL
+     - a write to RATIO or BAND, or reset
+   * - NOREF
+     - preset 0.50 vdd, inj_en low
+     - REFLOST, waits for the watchdog's release
+     - release, then COARSE
+
+The pump trim is round(450 / D) - 4, held to 0 to 7, with halves rounded up.
+D is the count at 0.60 vdd minus the count at 0.40 vdd summed over 8 windows,
+which is proportional to Kv / N, so one table serves every ratio. The constant
+450 keeps Icp R Kv / (2 pi N) near 5 MHz for the 2.5 uA pump unit, 16 kohm and
+the ladder at 0.7 V.
+
+.. list-table:: Pump trim against D
+   :header-rows: 1
+
+   * - D
+     - 42 or less
+     - 43 to 47
+     - 48 to 52
+     - 53 to 60
+     - 61 to 69
+     - 70 to 81
+     - 82 to 100
+     - over 100
+   * - trim
+     - 7
+     - 6
+     - 5
+     - 4
+     - 3
+     - 2
+     - 1
+     - 0
+
+The retry after a FINE timeout takes the band above when the summed error of
+the FINE windows is negative (ring A too slow) and the band below otherwise.
+An end band with no neighbour in that direction, or a forced band, goes
+straight to FAILED.
+
+Tracking and injection
+----------------------
+
+The tracker counts the late samples over blocks of 64 reference cycles while
+inj_en is high, after the first three cycles of pulses. 40 or more late steps
+trim_b up by one LSB, 24 or fewer step it down, and anything between is
+balanced. A step that reverses the previous one also counts as balanced,
+because a noiseless ring B dithers between the two codes around balance and
+never gives a mixed block. trim_b stops at +31 and -32.
+
+A window with pulses throughout in which ring B's count is not 128 means ring
+B slipped, and its samples then balance although ring B is not locked. In
+TRACK such a window steps trim_b one LSB toward 128 instead. INJ is raised
+when the latest block was balanced and ring B counted exactly 128 over a
+window with pulses throughout. Ring B's count is tested only over such
+windows, because a trimmed ring B without pulses runs fast and would read 129.
+
+Clearing the INJ register clears inj_en and INJ at the next reference edge and
+freezes trim_b, and LOCKED goes on watching ring A alone. Setting it again
+loads the last code that held INJ and returns to TRACK.
+
+Fallback
+--------
+
+From LOCKF on, the controller keeps a running sum of (count - 128) over ring
+A's windows. TRACK and LOCKED fall back to COARSE when the sum leaves -2 to
++2, which a frequency error of 0.09 % does in about 17 windows. LOCKED also
+falls back when ring B's count over a window with pulses throughout is not
+128. A fallback clears LOCKC, LOCKF, INJ and inj_en and starts again from band
+16.
+
+Lost reference
+--------------
+
+The watchdog cannot run on the reference, which is what it watches. A
+two-bit Gray count of reference cycles is synchronised into ring A's divider
+domain, and when six divider edges in a row see no change it raises lost. Up
+to 2.3 divider edges fit in a reference cycle at the fastest band and ratio
+14, so a running reference never looks quiet that long. lost clears inj_en
+and the LOCKF and INJ status bits at once through gates, whatever the
+reference clock does, and raises REFLOST. The flop also goes through two flops
+into the reference domain. When the reference returns, the calibration
+machine sees it there, moves to NOREF and clears its own inj_en before the
+watchdog may release lost, because the release also waits for that
+synchronised copy to come back into the divider domain. The returning edges
+therefore never see inj_en high, and calibration restarts from COARSE once
+lost falls. A part in FAILED stays there. REFLOST stays set until the next
+LOCKF or a write to RATIO or BAND.
+
+Timing
+------
+
+.. list-table:: Durations in reference cycles (4 ns)
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - settling after a band or preset change
+     - 32, plus up to 64 while a count is returned
+   * - one COARSE step
+     - 128 + 32 + about 8 for the count's return
+   * - GAIN
+     - 2 x (32 + 8 x 128)
+   * - FINE
+     - 32, then two to sixteen windows
+   * - TRACK
+     - 64 a trim step, 64 a block after the start
+
+With the test parameter files of tests/cases/logic_params, cold start to INJ took 13.4 to
+24.1 us over ratios 14, 20 and 24 at the three corners (logic bench, this
+branch, model).
+
+Synchronisers
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Scheme
+   * - window gate (clk)
+     - div and divb domains
+     - two flops
+   * - gate_last (div, divb)
+     - clk
+     - two flops, the acknowledgement that qualifies the held count
+   * - held count (div, divb)
+     - clk
+     - qualified by the acknowledgement
+   * - Gray count of reference cycles (clk)
+     - div domain
+     - two flops a bit, one bit changes a cycle
+   * - lost (div)
+     - clk
+     - two flops; the output gates are asynchronous by design
+   * - lost_sync (clk)
+     - div
+     - two flops, the release handshake
+   * - late (track flop)
+     - clk
+     - two flops
+   * - rst_n
+     - clk, div, divb
+     - reset synchronisers, asserted at once and released on the second edge
+
+A divider edge that falls within the synchroniser's aperture of a reference
+edge can move a window boundary by one count. Ring A's running sum absorbs
+it, because the next window gains what this one lost. Ring B's test of exactly
+128 in each window does not, so a ring B whose divided edge sits at the
+reference edge can read 127 and 129 in two windows and leave LOCKED. The model
+puts ring B's divided edge a fixed, arbitrary time after the reference edge
+and does not show this.

@@ -1,0 +1,187 @@
+Real-number model
+=================
+
+``model/talring_analog.sv`` is a phase-domain model of the analog top in
+SystemVerilog with real-valued state. It has the controller-facing ports of
+``talring`` and reads one corner's fitted parameters from a text file.
+``model/talring_system.sv`` joins it to the unchanged controller RTL and to a
+reference source that can be stopped. The model does its work at reference
+edges and divider edges, never at ring edges, so a 40 us cold start takes
+about 2 to 3 s in Icarus Verilog 13.
+
+Ports
+-----
+
+.. list-table:: talring_analog
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - refclk
+     - input
+     - the reference (``ref`` of the analog top, renamed because ``ref`` is a SystemVerilog keyword)
+   * - coarse[4:0], trim[2:0], trim_b[5:0], preset[1:0], ratio[4:0], inj_en
+     - input
+     - controller outputs
+   * - div, divb, late
+     - output
+     - ring A and ring B divider outputs, track sample
+   * - temp_c
+     - input, real
+     - temperature, deg C
+   * - offset_pct
+     - input, real
+     - frequency offset of both rings, %
+   * - offset_b_pct
+     - input, real
+     - ring B's own extra offset, %
+
+.. list-table:: talring_system
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - rst_n, reg_write, reg_addr, reg_wdata, reg_rdata, status
+     - as on the controller
+     -
+   * - ref_run
+     - input
+     - the reference runs while high; it stops low after the cycle under way and restarts with a rising edge
+   * - temp_c, offset_pct, offset_b_pct
+     - input, real
+     - passed to the model
+
+The parameter file is named by the parameter ``PARAMS`` (default
+``model/params/tt.txt``) or by the plusarg ``+params=PATH``. Its format is
+that of the model bench: one ``name value`` pair a line, ``#`` lines ignored.
+A missing or repeated name, an unknown name, a line that is not a name and one
+number, or a band whose ``fa_lo``, ``fa_mid``, ``fa_hi`` are not increasing
+with a positive ``kv`` stops the simulation with ``$fatal``.
+
+Equations
+---------
+
+Ring A in band K runs at
+
+    f_A = s_A clamp(fa_mid_K + kv_K (v_f - vdd/2), fa_lo_K, fa_hi_K)
+
+    s_A = (1 + tc_per_c (T - temp_c)) (1 + offset_pct / 100)
+
+where T is the temperature input and v_f is vctrl through the vtoi pole,
+dv_f/dt = 2 pi pfine_pole_hz (vctrl - v_f). Its divider rises when ring A has
+turned N times since the last rise, and div reaches the controller 30 ps
+later with a duty of one half.
+
+The filter has C2 (c2_f) from vctrl to ground and R (r_ohm) in series with C1
+(c1_f):
+
+    C2 dvctrl/dt = I - (vctrl - vc1) / R,  C1 dvc1/dt = (vctrl - vc1) / R
+
+with I = icp_unit (4 + trim) while up alone is set, its negative while dn
+alone is set, and zero otherwise. The pump's current falls linearly to zero
+over the last 50 mV before either rail, its output compliance. While a preset
+is applied, vctrl and vc1 both approach the tap (0.40, 0.50 or 0.60 vdd) with
+a time constant of 10 ns, the ladder's 1 kohm on C1.
+
+Between two events the pump current is constant, so vctrl has the form
+a + b t + c exp(-t/tau), v_f follows in closed form, and so does the phase of
+ring A while v_f stays inside the band's linear range. The next edge of div
+is found by Newton's method to 1e-6 of a ring cycle. Where vctrl comes within
+50 mV of a rail or v_f leaves the linear range, the interval is taken in steps
+of 100 ps, each exact for its own start, with Simpson's rule on the clamped
+frequency.
+
+The phase detector sets up at each rising reference edge and dn at each rise
+of ring A's divider. When both are set they are cleared at once, because the
+pair carries no net current during the reset delay. While preset is not 00
+both are held clear, and setting a preset clears them.
+
+Ring B runs at f_B = s_B f_A with
+
+    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [inj_en]) (1 + offset_b_pct / 100)
+
+and trim_b taken as two's complement. theta, ring B's phase against the
+injection pulse in ring B cycles, lies in -0.5 to 0.5. Between pulses it grows
+by N eps a reference period, where eps = f_B / (N fref) - 1. At each rising
+reference edge with inj_en high, the track sample late becomes (theta < 0),
+50 ps later, and the pulse moves theta to (1 - beta_K) theta, with
+
+    beta_K = min(1, 2 N_K lock_range_K),  N_K = round(fa_mid_K / fref)
+
+so ring B stays locked while |eps| < beta_K / (2N), which is lock_range_K at
+the band's own ratio N_K. Outside that range theta runs round and ring B
+slips cycles. A ring B more than half a cycle a period off is pulled to the
+next whole cycle and runs at (N + 1) or (N - 1) times the reference. Either
+shows in its divided count. The pulse generator and track flop act on inj_en
+as it was just before the reference edge, and with inj_en low late keeps its
+last value. Ring B's divider rises every N cycles of ring B. Its edge time is
+extrapolated from the frequency at the last event, and the phase left over at
+the edge is kept, so no edge is lost or counted twice.
+
+Quantities for benches
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - vctrl, vc1, vlag
+     - filter node voltages and v_f, V
+   * - freq_a, freq_b
+     - ring frequencies at the last reference edge, Hz
+   * - eps_b
+     - ring B's free-running error against N fref
+   * - fine_position
+     - v_f within the band's linear range, 0 to 1
+   * - detector_error
+     - time of ring A's divider edge less that of the last reference edge, s
+   * - pinned, t_pinned
+     - v_f outside the linear range with the loop closed, and the time that began, s
+   * - pulses, edges_a, edges_b, ref_edges
+     - event counts
+   * - assertion_failures
+     - total of the assertions below
+
+Assertions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Assertion
+     - Checked
+   * - The detector is idle while a preset is on (DR9)
+     - at every rise of up or dn, and 1 ps after every change of preset to a value other than 00
+   * - vctrl and vc1 stay within 0 and vdd
+     - after every step of the state
+   * - No injection pulse after a lost reference (DR11)
+     - a reference gap of more than four periods forbids pulses for the next 64 reference edges
+
+Each failure prints an ``ASSERTION`` line through ``$error`` and counts in
+``assertion_failures``, which the logic bench checks in every case.
+
+Limits of the model
+-------------------
+
+The model has no noise, no pump mismatch and no detector dead zone, so the
+detector error settles to zero and the track samples of a locked ring B never
+mix. It does not model locking of ring B at N +/- 1/2, which the injection
+bench judges on transistors; a ring B outside its lock range slips instead.
+Temperature acts on both rings through one coefficient, so ring B's trim does
+not drift against ring A. The divided edges of ring B are placed a fixed time
+after the reference edges and never within a synchroniser's aperture.
+
+Test parameters
+---------------
+
+Until the model bench writes ``model/params``, the logic bench runs on
+``tests/cases/logic_params``. These are test inputs, not fits. Their bands
+follow f = A I^p in the ring current I, with A and p set by the first loop's
+band 0 and band 31 at mid fine current (ring bench, schematic) and with the
+plan's 3.5 LSB fine span, Kv scaled from the first loop's Kv at 5 GHz by the
+wider span, tc_per_c of -1.5e-4 per deg C (the residual drift of the plan),
+a lock range of 2.2 % at N = 20 in every band, and pulses that slow ring B by
+0.3 %.
