@@ -34,6 +34,20 @@ def parse_steps(text):
     return rows
 
 
+def shown_rows(rows):
+    """The last row of each instant, and once LOCKED only the rows where more than trim_b moves."""
+    kept = []
+    for row in rows:
+        if kept and kept[-1]["t_us"] == row["t_us"]:
+            kept[-1] = row
+            continue
+        if kept and kept[-1]["state"] == "LOCKED" and row["state"] == "LOCKED" and all(
+                kept[-1][key] == row[key] for key in ("band", "trim", "preset", "status")):
+            continue
+        kept.append(row)
+    return kept
+
+
 def main():
     parser = argparse.ArgumentParser(description="replay cold start and calibration in the model")
     parser.add_argument("--params", default=str(ROOT / "model" / "params"))
@@ -64,7 +78,7 @@ def main():
             print(f"corner {corner}, N = {arguments.ratio}, {path}")
             print(f"{'t (us)':>9}  {'state':<10} {'band':>4} {'trim':>4} {'trim_b':>6}  {'preset':<9} "
                   f"{'status':<6} {'vctrl (V)':>9}")
-            for row in rows:
+            for row in shown_rows(rows):
                 print(f"{row['t_us']:9.3f}  {row['state']:<10} {row['band']:4d} {row['trim']:4d} "
                       f"{row['trim_b']:6d}  {PRESETS[row['preset']]:<9} {row['status']:<6} {row['vctrl']:9.4f}")
             failed = [f"{name}: {detail}" for passed, name, detail in checks if not passed]

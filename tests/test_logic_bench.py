@@ -83,3 +83,12 @@ def test_replay_trace_garbled_fails():
         replay.parse_steps((CASES / "replay_trace_garbled.txt").read_text())
     with pytest.raises(replay.logic_bench.BenchError, match="no step"):
         replay.parse_steps("CASE START cold\n")
+
+
+def test_replay_rows_drop_repeats_and_locked_dither():
+    rows = replay.parse_steps((CASES / "replay_trace.txt").read_text())
+    same_instant = dict(rows[1], status="00000")
+    dither = dict(rows[2], t_us=17.7, trim_b=6)
+    shown = replay.shown_rows([rows[0], same_instant, rows[1], rows[2], dither])
+    assert [row["state"] for row in shown] == ["COARSE", "GAIN_LOW", "LOCKED"]
+    assert shown[1]["status"] == "00001"

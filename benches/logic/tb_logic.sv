@@ -116,11 +116,14 @@ module tb_logic;
       if (dut.u_analog.fine_position > fine_max) fine_max = dut.u_analog.fine_position;
     end
 
+  task automatic print_step();
+    $display("STEP t_us=%.3f state=%s band=%0d trim=%0d trim_b=%0d preset=%b status=%b vctrl=%.4f",
+             now_us() - t_release_us, state_name(), dut.coarse, dut.trim, $signed(dut.trim_b),
+             dut.preset, status, dut.u_analog.vctrl);
+  endtask
+
   always @(dut.u_ctrl.u_calib.state or dut.coarse or dut.trim or dut.trim_b or dut.preset or status)
-    if (trace && rst_n === 1'b1)
-      $display("STEP t_us=%.3f state=%s band=%0d trim=%0d trim_b=%0d preset=%b status=%b vctrl=%.4f",
-               now_us() - t_release_us, state_name(), dut.coarse, dut.trim, $signed(dut.trim_b),
-               dut.preset, status, dut.u_analog.vctrl);
+    if (trace && rst_n === 1'b1) print_step();
 
   // the open-loop count difference between the presets, for GAIN
   function automatic real expected_gain_counts(input int band);
@@ -197,6 +200,7 @@ module tb_logic;
     #20000;
     rst_n = 1'b1;
     t_release_us = now_us();
+    if (trace) print_step();
     // the register port is out of reset from the third reference cycle
     repeat (3) @(posedge dut.refclk);
     if (ratio_n != 20) reg_wr(ADDR_RATIO, ratio_n);
