@@ -36,6 +36,7 @@ def cases():
         listed.append((f"band_sweep_down_ss_{step}", "cold", "ss", 20, 10.0 + 0.3 * step))
     for step in range(9):
         listed.append((f"band_sweep_up_ss_{step}", "cold", "ss", 20, -10.0 + 0.3 * step))
+    listed.append(("fine_retry_below", "fine_retry", "tt", 20, 0.0))
     listed.append(("band0_3g54_ff_n14", "band0", "ff", 14, 0.0))
     listed.append(("band0_3g54_tt_n14", "band0", "tt", 14, 0.0))
     listed.append(("reference_stop", "refstop", "tt", 20, 0.0))

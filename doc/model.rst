@@ -53,6 +53,10 @@ Ports
      - input, real
      - passed to the model
 
+A bench steps the reference phase by setting the real ``ref_step_ps`` inside
+``talring_system``. The next rising reference edge comes that much later, and
+the variable is then cleared, so a positive value is a reference that lags.
+
 The parameter file is named by the parameter ``PARAMS`` (default
 ``model/params/tt.txt``) or by the plusarg ``+params=PATH``. Its format is
 that of the model bench: one ``name value`` pair a line, ``#`` lines ignored.

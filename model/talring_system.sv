@@ -25,12 +25,20 @@ module talring_system #(
   logic [4:0] ratio;
   logic       inj_en;
 
+  // A bench steps the reference phase by setting ref_step_ps: the next rising
+  // edge comes that much later, and the value is then cleared.
+  real ref_step_ps = 0.0;
+
   // reference source; it stops low and restarts with a rising edge
   initial begin
     refclk = 1'b0;
     #1000;
     forever begin
       if (ref_run === 1'b1) begin
+        if (ref_step_ps > 0.0) begin
+          #(ref_step_ps);
+          ref_step_ps = 0.0;
+        end
         refclk = 1'b1;
         #(0.5e12 / u_analog.fref);
         refclk = 1'b0;

@@ -298,6 +298,27 @@ module tb_logic;
     check(t_lock > 0.0, "relock", $sformatf("INJ again %s at offset %.2f %%", word(t_lock > 0.0, "reached", "not reached"), offset_pct));
   endtask
 
+  // DR7: the kept band moved out of reach after COARSE, so FINE times out and retries
+  // the band below once
+  task automatic case_fine_retry();
+    real t_lock, t_end;
+    int  band;
+    start(0.0, 0.0, dut.u_analog.temp_fit);
+    t_end = now_us() + LOCK_LIMIT_US;
+    while (status[0] !== 1'b1 && now_us() < t_end) #(10000);
+    band = dut.coarse;
+    offset_pct = 100.0 * (1.005 * ratio_n * dut.u_analog.fref / dut.u_analog.fa_lo[band] - 1.0);
+    check(status[0] === 1'b1 && band > 0, "lockc", $sformatf("LOCKC at band %0d, offset now %.3f %%", band, offset_pct));
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    check(dut.u_ctrl.u_calib.retried === 1'b1 && dut.coarse == band - 1, "retried_below",
+          $sformatf("band %0d after the retry from band %0d", dut.coarse, band));
+    check(calfail_rises == 0, "no_calfail", $sformatf("%0d CALFAIL", calfail_rises));
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
+  endtask
+
   // DR5: band 0 at 3.54 GHz at mid fine current, N = 14
   task automatic case_band0();
     real offset;
@@ -487,6 +508,7 @@ module tb_logic;
     else if (case_name == "ratio_write") case_ratio_write();
     else if (case_name == "drift") case_drift();
     else if (case_name == "band0") case_band0();
+    else if (case_name == "fine_retry") case_fine_retry();
     else if (case_name == "refstop") case_refstop();
     else if (case_name == "inj_toggle") case_inj_toggle();
     else if (case_name == "ring_b_off") case_ring_b_off();
