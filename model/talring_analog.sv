@@ -95,10 +95,12 @@ module talring_analog #(
     real    value;
     bit     seen_scalar [0:11];
     string  scalar_names [0:11];
+    string  table_names [0:4];
     bit     seen_band [0:4][0:31];
     int     kind;
 
     scalar_names = '{"vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step", "icp_unit", "r_ohm", "c1_f", "c2_f", "pfine_pole_hz"};
+    table_names = '{"fa_lo", "fa_mid", "fa_hi", "kv", "lock_range"};
     for (int i = 0; i < 12; i++) seen_scalar[i] = 0;
     for (int j = 0; j < 5; j++)
       for (int k = 0; k < 32; k++) seen_band[j][k] = 0;
@@ -160,7 +162,8 @@ module talring_analog #(
       if (!seen_scalar[i]) fail_params(path, {"missing ", scalar_names[i]});
     for (int j = 0; j < 5; j++)
       for (int k = 0; k < 32; k++)
-        if (!seen_band[j][k]) fail_params(path, $sformatf("missing band %0d of table %0d", k, j));
+        if (!seen_band[j][k])
+          fail_params(path, $sformatf("missing %s_%02d", table_names[j], k));
     if (vdd <= 0.0 || fref <= 0.0 || r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 ||
         icp_unit <= 0.0 || pfine_pole_hz <= 0.0)
       fail_params(path, "a value that must be positive is not");
@@ -223,7 +226,11 @@ module talring_analog #(
     v1 = c_alpha1 + c_slope * dt + c_gamma1 * e_tau;
     vl = c_alpha + c_slope * (dt - tau_lag) + c_gamma * c_lag_gain * e_tau + c_lag * e_lag;
     linear = c_vl0 >= lin_lo && c_vl0 <= lin_hi && vl >= lin_lo && vl <= lin_hi;
-    if (linear) begin
+    if ((c_vl0 > lin_hi && vl > lin_hi) || (c_vl0 < lin_lo && vl < lin_lo)) begin
+      // held at one end of the band for the whole step
+      linear = 1;
+      phase = scale_a * band_freq(vl) * dt;
+    end else if (linear) begin
       integral = c_alpha * dt + c_slope * (0.5 * dt * dt - tau_lag * dt)
                + c_gamma * c_lag_gain * c_tau * (1.0 - e_tau) + c_lag * tau_lag * (1.0 - e_lag);
       phase = scale_a * (f_offset * dt + f_gain * integral);
@@ -242,7 +249,8 @@ module talring_analog #(
 
     closed_form(dt, v, v1, vl, phase, linear);
     if (linear && (!c_pumping || (v > COMPLIANCE_V && v < vdd - COMPLIANCE_V &&
-                                  vctrl > COMPLIANCE_V && vctrl < vdd - COMPLIANCE_V)))
+                                  vctrl > COMPLIANCE_V && vctrl < vdd - COMPLIANCE_V) ||
+                   (c_slope == 0.0 && (v >= vdd - COMPLIANCE_V || v <= COMPLIANCE_V))))
       return;
 
     // near a rail or a frequency limit: short steps, each exact for its start

@@ -1,0 +1,20 @@
+`timescale 1ps/1fs
+
+module tb_params;
+  logic refclk = 1'b0;
+  logic div, divb, late;
+
+  talring_analog u_analog (
+    .refclk(refclk), .coarse(5'd10), .trim(3'd3), .trim_b(6'd0), .preset(2'b10), .ratio(5'd20),
+    .inj_en(1'b0), .div(div), .divb(divb), .late(late),
+    .temp_c(25.0), .offset_pct(0.0), .offset_b_pct(0.0)
+  );
+
+  initial begin
+    #10;
+    $display("PARAMS vdd=%g fref_hz=%g fa_mid_10=%g kv_31=%g lock_range_00=%g r_ohm=%g pfine_pole_hz=%g",
+             u_analog.vdd, u_analog.fref, u_analog.fa_mid[10], u_analog.kv[31], u_analog.lock_range[0],
+             u_analog.r_ohm, u_analog.pfine_pole_hz);
+    $finish;
+  end
+endmodule
