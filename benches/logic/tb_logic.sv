@@ -144,21 +144,47 @@ module tb_logic;
     return 128.0 * dut.u_analog.scale_a * dut.u_analog.fa_mid[band] / (ratio_n * dut.u_analog.fref);
   endfunction
 
-  // DR7: the kept band is the nearer of its neighbours to 128, within the one count of a window
+  // a window count reads the true count rounded either way, so every such
+  // reading is tried
+  // DR7: whether COARSE's rule can keep this band for some reading of each count
+  function automatic bit choice_possible(input int chosen, input bit up);
+    int  step, band;
+    bit  reachable, possible, crossed, back;
+    real reading_here, reading_prior;
+    possible = 0;
+    if ((up ? $ceil(coarse_count(16)) : $floor(coarse_count(16))) == 128.0 && chosen == 16) possible = 1;
+    reachable = up ? $floor(coarse_count(16)) < 128.0 : $ceil(coarse_count(16)) > 128.0;
+    step = up ? 1 : -1;
+    band = 16 + step;
+    while (reachable && band >= 0 && band <= 31) begin
+      // the search stops on this band when a reading is on the other side
+      for (int here = 0; here < 4; here++) begin
+        reading_here = here[0] ? $ceil(coarse_count(band)) : $floor(coarse_count(band));
+        reading_prior = here[1] ? $ceil(coarse_count(band - step)) : $floor(coarse_count(band - step));
+        crossed = up ? reading_here >= 128.0 && reading_prior < 128.0
+                     : reading_here <= 128.0 && reading_prior > 128.0;
+        back = (reading_prior > 128.0 ? reading_prior - 128.0 : 128.0 - reading_prior) <
+               (reading_here > 128.0 ? reading_here - 128.0 : 128.0 - reading_here);
+        if (crossed && chosen == (back ? band - step : band)) possible = 1;
+      end
+
+      // it goes on only while a reading is still on the first side
+      reachable = up ? $floor(coarse_count(band)) < 128.0 : $ceil(coarse_count(band)) > 128.0;
+      if (reachable && (band == 0 || band == 31) && chosen == band) possible = 1;
+      band = band + step;
+    end
+    return possible;
+  endfunction
+
   task automatic check_band_choice();
     int  band;
-    real here, below, above, error;
+    bit  up;
     band = dut.coarse;
-    here = coarse_count(band) - 128.0;
-    below = band > 0 ? coarse_count(band - 1) - 128.0 : 1.0e9;
-    above = band < 31 ? coarse_count(band + 1) - 128.0 : -1.0e9;
-    error = here < 0.0 ? -here : here;
-    check(dut.u_ctrl.u_calib.retried == 1'b0 &&
-          (band == 0 && here > 0.0 || band == 31 && here < 0.0 ||
-           (error <= (below < 0.0 ? -below : below) + 1.0 && error <= (above < 0.0 ? -above : above) + 1.0)),
+    up = dut.u_ctrl.u_calib.up;
+    check(dut.u_ctrl.u_calib.retried == 1'b0 && (choice_possible(band, 1'b0) || choice_possible(band, 1'b1)),
           "band_choice",
-          $sformatf("band %0d at %.2f counts from 128, band below %.2f, band above %.2f", band, here,
-                    band > 0 ? below : 0.0, band < 31 ? above : 0.0));
+          $sformatf("band %0d at %.2f counts, band below %.2f, band above %.2f", band, coarse_count(band),
+                    band > 0 ? coarse_count(band - 1) : 0.0, band < 31 ? coarse_count(band + 1) : 0.0));
   endtask
 
   function automatic int trim_for(input real counts);
