@@ -175,8 +175,10 @@ detector error settles to zero and the track samples of a locked ring B never
 mix. It does not model locking of ring B at N +/- 1/2, which the injection
 bench judges on transistors; a ring B outside its lock range slips instead.
 Temperature acts on both rings through one coefficient, so ring B's trim does
-not drift against ring A. The divided edges of ring B are placed a fixed time
-after the reference edges and never within a synchroniser's aperture.
+not drift against ring A. Ring B's divided edge keeps a fixed place after the
+reference edge while injected, and the simulation has no synchroniser
+aperture, so the controller's count of ring B never reads one off as silicon
+can (see the controller's synchronisers).
 
 Test parameters
 ---------------

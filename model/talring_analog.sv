@@ -59,6 +59,7 @@ module talring_analog #(
 
   // next divider edges, s
   real t_edge_a, t_edge_b;
+  bit  edge_a_due;
   real t_last_ref;
   int  returning;
 
@@ -291,13 +292,26 @@ module talring_analog #(
 
   // next edge of ring A's divider, to a small fraction of a femtosecond
   task automatic plan_a();
-    real turns, dt, v, v1, vl, phase;
+    real turns, dt, v, v1, vl, phase, horizon;
     turns = ratio_n - pos_a;
+    edge_a_due = 1'b1;
     if (turns <= 0.0) begin
       t_edge_a = t_state;
       return;
     end
     dt = turns / (scale_a * band_freq(vlag));
+
+    // with the pump on, look no further than the next reference edge, which may stop it
+    horizon = t_last_ref + 1.0 / fref + 50.0e-12 - t_state;
+    if (c_pumping && t_last_ref >= 0.0 && horizon > 0.0 && dt > horizon) begin
+      evolve(horizon, v, v1, vl, phase);
+      if (phase < turns) begin
+        t_edge_a = t_state + horizon;
+        edge_a_due = 1'b0;
+        return;
+      end
+    end
+
     for (int i = 0; i < 30; i++) begin
       evolve(dt, v, v1, vl, phase);
       if (phase - turns < PHASE_TOL && turns - phase < PHASE_TOL) break;
@@ -483,7 +497,7 @@ module talring_analog #(
 
       // ring A's divider; up and down together carry no net current, so the
       // detector's reset is taken at once
-      if (pos_a >= ratio_n - 1.0e-5 || t_edge_a <= t_now + 1.0e-15) begin
+      if (pos_a >= ratio_n - 1.0e-5 || (edge_a_due && t_edge_a <= t_now + 1.0e-15)) begin
         pos_a = pos_a - ratio_n;
         edges_a++;
         if (t_last_ref >= 0.0) begin
@@ -510,7 +524,7 @@ module talring_analog #(
         divb <= #(DIVIDER_PS + 0.5e12 * ratio_n / (scale_a * scale_b * band_freq(vlag))) 1'b0;
       end
 
-      if (replan) begin
+      if (replan || (!edge_a_due && t_edge_a <= t_now + 1.0e-15)) begin
         prepare();
         plan_a();
       end
