@@ -350,3 +350,91 @@ it, because the next window gains what this one lost. Ring B's test of exactly
 reference edge can read 127 and 129 in two windows and leave LOCKED. The model
 puts ring B's divided edge a fixed, arbitrary time after the reference edge
 and does not show this.
+
+Verification
+------------
+
+The ``logic`` bench (``benches/logic.py``) compiles the controller, the model
+and ``benches/logic/tb_logic.sv`` with Icarus Verilog and runs each case as its
+own simulation, with the corner's parameter file from ``model/params`` (or the
+folder given by ``--params``). Every case ends with the model's assertion
+count, so a detector that moves during a preset, a control voltage outside the
+rails or a pulse after a lost reference fails whichever case it happens in. A
+compile error, a missing parameter file, a simulation that stops early or a
+log whose counts do not add up makes the bench exit with an error. It prints
+``failures`` and ``reset_unknowns``.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Runs
+     - Checks
+   * - cold start (DR9)
+     - N = 14, 20 and 24 at tt, ss and ff
+     - INJ within 200 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(450 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B within 0.1 %, fine control within 10 to 90 % of its span
+   * - ratio write (DR6)
+     - 20 to 21 at tt, the band chosen at 20 shifted to end 0.27 % short of 21 fref
+     - the premise, the restart at once, INJ again at 21 in another band
+   * - drift (DR6)
+     - tt, both rings drifting down 0.05 % a window after INJ
+     - LOCKF falls within 20 windows of the fine control reaching its end, then INJ again
+   * - band sweep (DR7)
+     - ss, nine offsets over one band (2.4 %) searching down from band 16, nine searching up
+     - as cold start
+   * - FINE retry (DR7)
+     - tt, both rings moved up after LOCKC until the kept band cannot come down to 5 GHz
+     - one retry from the band below, INJ, no CALFAIL
+   * - band 0 at 3.54 GHz (DR5)
+     - N = 14 at ff and tt, band 0 at 3.54 GHz at mid fine current
+     - as cold start, and band 0 kept
+   * - reference stop (DR11)
+     - tt, N = 20, reference stopped for 5 us in LOCKED
+     - inj_en and LOCKF fall within 10 divider cycles, REFLOST, no pulse on the first 64 returning edges, COARSE again, INJ again
+   * - injection toggle (R2, DR18)
+     - tt, N = 24, INJ register cleared for 100 windows in LOCKED, then set
+     - no fallback, trim_b frozen, TRACK restarts from the last code that held INJ, INJ again within 40 windows
+   * - ring B beyond its trim (R2)
+     - tt, N = 24, ring B 3.9 % slow, past trim and lock range
+     - INJ never raised although its samples balance, LOCKF held, no CALFAIL
+   * - no band reaches (calibration fails)
+     - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 20 % fast
+     - CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en
+   * - temperature (R1)
+     - tt, ss and ff, calibrated at 0 C and ramped to 100 C and back, and the reverse, 100 C in 40 us each way
+     - INJ and LOCKF held, no fallback, fine control within 10 to 90 % of its span throughout
+
+The reset test (``benches/logic/tb_reset.sv``) holds talring_ctrl alone in
+reset with every input unknown and no clock, then with the clocks running,
+releases it, reads every register, stops the reference with the divider
+running and resets again. It counts every output bit that is not 0 or 1 at
+each of these points.
+
+All of the cases above passed on this branch with the test parameter files of
+``tests/cases/logic_params``, which are not fitted to the ring bench (see the
+model's document): failures = 0 and reset_unknowns = 0, in 3.4 CPU minutes (87 s on three jobs). No
+run was made with ``model/params``, which the model bench writes.
+
+.. list-table:: Cold start to INJ (us), logic bench, this branch, model with the test parameters
+   :header-rows: 1
+
+   * - Corner
+     - N = 14
+     - N = 20
+     - N = 24
+   * - tt
+     - 23.4
+     - 17.4
+     - 14.8
+   * - ss
+     - 21.4
+     - 13.4
+     - 20.8
+   * - ff
+     - 24.1
+     - 18.8
+     - 14.1
+
+``python3 benches/replay.py`` prints each step of cold start and calibration
+at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,
+status and vctrl) and the lock time, from ``model/params`` or ``--params``.
