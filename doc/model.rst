@@ -53,7 +53,9 @@ Ports
      - input, real
      - passed to the model
 
-A bench steps the reference phase by setting the real ``ref_step_ps`` inside
+The filter and the fine control start at 0 V, a cold start, or at the
+voltage given by the plusarg ``+vctrl0=V``, which a bench uses to start the
+loop near its lock point. A bench steps the reference phase by setting the real ``ref_step_ps`` inside
 ``talring_system``. The next rising reference edge comes that much later, and
 the variable is then cleared, so a positive value is a reference that lags.
 

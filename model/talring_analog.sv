@@ -406,10 +406,13 @@ module talring_analog #(
     load_params(path);
 
     tau_lag = 1.0 / (6.283185307179586 * pfine_pole_hz);
+    if (tau_lag == PRESET_TAU_S || tau_lag == r_ohm * c1_f * c2_f / (c1_f + c2_f))
+      tau_lag = 1.001 * tau_lag;
     t_state = 0.0;
     vctrl = 0.0;
-    vc1 = 0.0;
-    vlag = 0.0;
+    void'($value$plusargs("vctrl0=%f", vctrl));
+    vc1 = vctrl;
+    vlag = vctrl;
     pos_a = 0.0;
     pos_b = 0.5;
     up = 1'b0;
