@@ -249,7 +249,10 @@ never gives a mixed block. trim_b stops at +31 and -32.
 
 A window with pulses throughout in which ring B's count is not 128 means ring
 B slipped, and its samples then balance although ring B is not locked. In
-TRACK such a window steps trim_b one LSB toward 128 instead. INJ is raised
+TRACK such a window steps trim_b one LSB toward 128 instead, and the samples
+are set aside until a window reads 128 again. A ring B that has slipped to
+N - 1 times the reference, for example, samples as slightly fast and would
+otherwise be trimmed the wrong way. INJ is raised
 when the latest block was balanced and ring B counted exactly 128 over a
 window with pulses throughout. Ring B's count is tested only over such
 windows, because a trimmed ring B without pulses runs fast and would read 129.

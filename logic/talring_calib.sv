@@ -23,6 +23,7 @@ module talring_calib (
   output logic       inj_en,
   output logic       track_enable,
   output logic       track_load,
+  output logic       track_trusted,
   output logic [5:0] track_start,
   output logic       nudge_up,
   output logic       nudge_down,
@@ -172,6 +173,7 @@ module talring_calib (
       preset          <= PRESET_MID;
       inj_en          <= 1'b0;
       track_load      <= 1'b0;
+      track_trusted   <= 1'b1;
       track_start     <= '0;
       nudge_up        <= 1'b0;
       nudge_down      <= 1'b0;
@@ -303,6 +305,7 @@ module talring_calib (
                 inj_en      <= inj_enable;
                 track_load  <= 1'b1;
                 track_start <= good_code;
+                track_trusted <= 1'b1;
                 reflost     <= 1'b0;
               end else if (windows == FINE_WINDOWS) begin
                 // the lock point is outside this band's fine range
@@ -330,10 +333,11 @@ module talring_calib (
           TRACK, LOCKED: begin
             if (inj_enable && !inj_enable_last) begin
               // injection set again: track from the last code that held INJ
-              state       <= TRACK;
-              inj_en      <= 1'b1;
-              track_load  <= 1'b1;
-              track_start <= good_code;
+              state         <= TRACK;
+              inj_en        <= 1'b1;
+              track_load    <= 1'b1;
+              track_start   <= good_code;
+              track_trusted <= 1'b1;
             end else if (!inj_enable) begin
               inj_en <= 1'b0;
               inj    <= 1'b0;
@@ -355,6 +359,7 @@ module talring_calib (
                 armed  <= 1'b0;
                 settle <= SETTLE;
               end else if (inj_active && pulsed_window && inj_enable) begin
+                track_trusted <= result_b == TARGET;
                 if (result_b == TARGET) begin
                   if (state == LOCKED || balanced || trim_b_force) begin
                     state     <= LOCKED;

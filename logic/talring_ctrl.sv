@@ -45,6 +45,7 @@ module talring_ctrl (
   logic       inj_en_calibrated;
   logic       track_enable;
   logic       track_load;
+  logic       track_trusted;
   logic [5:0] track_start;
   logic       nudge_up;
   logic       nudge_down;
@@ -91,13 +92,14 @@ module talring_ctrl (
     .count_a(count_a), .count_b(count_b), .balanced(balanced), .trim_b(trim_b),
     .close(close), .restart(restart),
     .coarse(coarse), .trim(trim_calibrated), .preset(preset), .inj_en(inj_en_calibrated),
-    .track_enable(track_enable), .track_load(track_load), .track_start(track_start),
+    .track_enable(track_enable), .track_load(track_load), .track_trusted(track_trusted),
+    .track_start(track_start),
     .nudge_up(nudge_up), .nudge_down(nudge_down), .status(status)
   );
 
   talring_track u_track (
     .clk(clk), .rst_n(clk_rst_n), .late(late),
-    .enable(track_enable), .load(track_load), .start_code(track_start),
+    .enable(track_enable), .trusted(track_trusted), .load(track_load), .start_code(track_start),
     .nudge_up(nudge_up), .nudge_down(nudge_down),
     .code(trim_b_tracked), .balanced(balanced)
   );

@@ -3,6 +3,7 @@ module talring_track (
   input  logic       rst_n,
   input  logic       late,
   input  logic       enable,
+  input  logic       trusted,
   input  logic       load,
   input  logic [5:0] start_code,
   input  logic       nudge_up,
@@ -59,6 +60,10 @@ module talring_track (
       samples   <= '0;
       late_sum  <= '0;
       last_step <= STEP_NONE;
+    end else if (!trusted) begin
+      // ring B slipped in the last window, so its samples alias
+      samples  <= '0;
+      late_sum <= '0;
     end else if (samples == 6'd63) begin
       samples  <= '0;
       late_sum <= '0;

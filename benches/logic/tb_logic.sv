@@ -444,6 +444,8 @@ module tb_logic;
           $sformatf("status %b, state %s", status, state_name()));
     check(dut.u_ctrl.u_calib.result_b != 10'd128, "count_b",
           $sformatf("ring B counted %0d in the last window", dut.u_ctrl.u_calib.result_b));
+    check($signed(dut.trim_b) == 31, "trim_b_toward_count",
+          $sformatf("trim_b %0d, walked by ring B's low count", $signed(dut.trim_b)));
   endtask
 
   // a ring that no band can reach: CALFAIL and never INJ
