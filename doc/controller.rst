@@ -10,7 +10,7 @@ reference cycles, in which a locked ring gives exactly 128.
 
 The design is plain synchronous SystemVerilog (``always_ff`` and
 ``always_comb``, named states in an enum), one module a file. It passes
-``yosys -p "read_slang logic/*.sv; synth -top talring_ctrl"`` with about 1770
+``yosys -p "read_slang logic/*.sv; synth -top talring_ctrl"`` with about 1780
 generic cells and 300 flip-flops, none of them a latch.
 
 .. list-table:: Modules
@@ -415,7 +415,7 @@ each of these points.
 
 All of the cases above passed on this branch with the test parameter files of
 ``tests/cases/logic_params``, which are not fitted to the ring bench (see the
-model's document): failures = 0 and reset_unknowns = 0, in 3.4 CPU minutes (87 s on three jobs). No
+model's document): failures = 0 and reset_unknowns = 0, in 3.2 CPU minutes (102 s on three jobs). No
 run was made with ``model/params``, which the model bench writes.
 
 .. list-table:: Cold start to INJ (us), logic bench, this branch, model with the test parameters
