@@ -43,7 +43,11 @@ loop:
 loop-full:
 	TALRING_LOOP=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-full
 
-model budget wires2x datasheet:
+# cold start and calibration in the real-number model at every corner
+model:
+	$(PYTHON) benches/replay.py
+
+budget wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
