@@ -111,6 +111,29 @@ def transfer(offsets, charges):
             "monotonic": bool(np.all(steps > 0))}
 
 
+def pulse_currents(charges, short, long):
+    """Up and down currents from the charge of three cycles of simultaneous pulses.
+
+    The cycles carry both pulses short, both pulses long, and a long up pulse
+    with a short down pulse. Differences between cycles cancel the charge that
+    the switch edges give or take, and the equal pulses leave the down legs
+    undisturbed, which a lone down pulse would not.
+    """
+    charges = _vector("charges", charges)
+    if charges.size != 3:
+        raise ValueError(f"three cycle charges are needed, not {charges.size}")
+    short = _scalar("short", short)
+    long = _scalar("long", long)
+    if not 0 <= short < long:
+        raise ValueError(f"the pulse widths must satisfy 0 <= short < long, not {short}, {long}")
+    both_short, both_long, up_long = charges
+    up = (up_long - both_short) / (long - short)
+    difference = (both_long - both_short) / (long - short)
+    if up <= 0:
+        raise ValueError("a longer up pulse must add charge")
+    return float(up), float(up - difference)
+
+
 def mismatch(v, i_up, i_dn, v_from, v_to):
     """Lowest and highest (up - down) over their mean, over points with v_from <= v <= v_to."""
     v = _vector("v", v)

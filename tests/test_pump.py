@@ -181,3 +181,32 @@ def test_capacitance():
     assert pump.capacitance(1e8, 2j * np.pi * 1e8 * 1.5e-15) == pytest.approx(1.5e-15)
     with pytest.raises(ValueError):
         pump.capacitance(0, 1j)
+
+
+def charges_of(up, down, edge_charge, short=50e-12, long=250e-12):
+    return [(up - down) * short + edge_charge,
+            (up - down) * long + edge_charge,
+            up * long - down * short + edge_charge]
+
+
+def test_pulse_currents_recovered_without_edge_charge():
+    up, down = pump.pulse_currents(charges_of(17.5e-6, 16.0e-6, 0.03e-15), 50e-12, 250e-12)
+    assert up == pytest.approx(17.5e-6, rel=1e-9)
+    assert down == pytest.approx(16.0e-6, rel=1e-9)
+
+
+def test_pulse_currents_keep_the_sign_of_the_difference():
+    up, down = pump.pulse_currents(charges_of(16.0e-6, 17.5e-6, -0.05e-15), 50e-12, 250e-12)
+    assert up == pytest.approx(16.0e-6, rel=1e-9)
+    assert down == pytest.approx(17.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, short, long", [
+    ([1e-15, 2e-15], 50e-12, 250e-12),
+    ([1e-15, 2e-15, float("nan")], 50e-12, 250e-12),
+    (charges_of(17.5e-6, 16.0e-6, 0.0), 250e-12, 50e-12),
+    (charges_of(-17.5e-6, -16.0e-6, 0.0), 50e-12, 250e-12),
+])
+def test_pulse_currents_reject_bad_input(charges, short, long):
+    with pytest.raises(ValueError):
+        pump.pulse_currents(charges, short, long)

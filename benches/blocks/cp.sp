@@ -1,10 +1,12 @@
 * cp bench
 .include corner.sp
 .include analog/cp.sp
+.option method=trap minbreak=1e-15
 
 vsupply vdd 0 {vdd}
-vhi hi 0 {vdd}
+vpump vddc 0 {vdd}
 
+* bias lines, one unit of each from 20 uA as in the bias block
 ibn vdd nbias 20u
 Nbn1 nbias nbias nbn 0 nmos_lvt nfin=4 delvtrand=0
 Nbn2 nbn nbias 0 0 nmos_lvt nfin=4 delvtrand=0
@@ -12,24 +14,41 @@ ibp pbias 0 20u
 Nbp1 pbias pbias pbp vdd pmos_lvt nfin=4 delvtrand=0
 Nbp2 pbp pbias vdd vdd pmos_lvt nfin=4 delvtrand=0
 
-* one pump up and one down at trims 0, 3 and 7, each into its own ammeter on the swept vctrl
-vsweep vctrl 0 {0.5*vdd}
-vup0 vctrl u0 0
-vdn0 vctrl d0 0
-vup3 vctrl u3 0
-vdn3 vctrl d3 0
-vup7 vctrl u7 0
-vdn7 vctrl d7 0
-xup0 hi 0 0 hi 0 0 0 nbias pbias u0 vdd 0 cp
-xdn0 0 hi hi 0 0 0 0 nbias pbias d0 vdd 0 cp
-xup3 hi 0 0 hi 0 hi hi nbias pbias u3 vdd 0 cp
-xdn3 0 hi hi 0 0 hi hi nbias pbias d3 vdd 0 cp
-xup7 hi 0 0 hi hi hi hi nbias pbias u7 vdd 0 cp
-xdn7 0 hi hi 0 hi hi hi nbias pbias d7 vdd 0 cp
+* trim held from the register, vctrl held at its level
+vt2 trim2 0 {t2*vdd}
+vt1 trim1 0 {t1*vdd}
+vt0 trim0 0 {t0*vdd}
+vctrl vctrl 0 {level*vdd}
 
-* an idle pump at trim 3 on its own supply
-vidle vddi 0 {vdd}
-xidle 0 hi 0 hi 0 hi hi nbias pbias vctrl vddi 0 cp
+* after one quiet period, up and down pulses that start together: both of wshort,
+* then both of wlong, then up of wlong with down of wshort. they reach the pins
+* through kit inverters, as the pfd drives them, so the sources are inverted.
+.param a={period+lead} b={2*period+lead} c={3*period+lead}
+vsup sup 0 pwl(0 {vdd} {a} {vdd} {a+15p} 0 {a+wshort} 0 {a+wshort+15p} {vdd}
++ {b} {vdd} {b+15p} 0 {b+wlong} 0 {b+wlong+15p} {vdd} {c} {vdd} {c+15p} 0 {c+wlong} 0 {c+wlong+15p} {vdd})
+vsupb supb 0 pwl(0 0 {a} 0 {a+15p} {vdd} {a+wshort} {vdd} {a+wshort+15p} 0
++ {b} 0 {b+15p} {vdd} {b+wlong} {vdd} {b+wlong+15p} 0 {c} 0 {c+15p} {vdd} {c+wlong} {vdd} {c+wlong+15p} 0)
+vsdn sdn 0 pwl(0 {vdd} {a} {vdd} {a+15p} 0 {a+wshort} 0 {a+wshort+15p} {vdd}
++ {b} {vdd} {b+15p} 0 {b+wlong} 0 {b+wlong+15p} {vdd} {c} {vdd} {c+15p} 0 {c+wshort} 0 {c+wshort+15p} {vdd})
+vsdnb sdnb 0 pwl(0 0 {a} 0 {a+15p} {vdd} {a+wshort} {vdd} {a+wshort+15p} 0
++ {b} 0 {b+15p} {vdd} {b+wlong} {vdd} {b+wlong+15p} 0 {c} 0 {c+15p} {vdd} {c+wshort} {vdd} {c+wshort+15p} 0)
+Nup_p up sup vdd vdd pmos_lvt nfin=3 delvtrand=0
+Nup_n up sup 0 0 nmos_lvt nfin=3 delvtrand=0
+Nupb_p upb supb vdd vdd pmos_lvt nfin=3 delvtrand=0
+Nupb_n upb supb 0 0 nmos_lvt nfin=3 delvtrand=0
+Ndn_p dn sdn vdd vdd pmos_lvt nfin=3 delvtrand=0
+Ndn_n dn sdn 0 0 nmos_lvt nfin=3 delvtrand=0
+Ndnb_p dnb sdnb vdd vdd pmos_lvt nfin=3 delvtrand=0
+Ndnb_n dnb sdnb 0 0 nmos_lvt nfin=3 delvtrand=0
 
-.dc vsweep 0.15 0.6 0.005
+xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl vddc 0 cp
+
+* wires between blocks
+Cw_up up 0 {1f*wirescale}
+Cw_upb upb 0 {1f*wirescale}
+Cw_dn dn 0 {1f*wirescale}
+Cw_dnb dnb 0 {1f*wirescale}
+
+.save v(up) v(dn) v(vctrl) i(vctrl) i(vpump) v(xcp.dump) v(xcp.ng)
+.tran 1p {4*period} 0 10p
 .end

@@ -2,6 +2,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -139,70 +140,109 @@ def pfd_bench(corner, fraction):
     return good
 
 
-# cp currents against vctrl
+# cp currents against vctrl, from pulses
 
-def pump_currents(dc, vdd):
-    v = np.asarray(dc["v(vctrl)"])
-    rows = {}
-    for trim in TRIMS:
-        up = -np.asarray(dc[f"i(vup{trim})"])
-        dn = np.asarray(dc[f"i(vdn{trim})"])
-        low, high = pump.mismatch(v, up, dn, RANGE[0] * vdd, RANGE[1] * vdd)
-        rows[trim] = {"v": v, "up": up, "dn": dn, "low": low, "high": high}
-    return rows
+LEVELS = (0.25, 0.375, 0.5, 0.625, 0.75)
+SEED_LEVELS = (0.25, 0.75)
+SEED_TRIM = 3
+UNIT = 2.5e-6
+PULSE = {"lead": 1e-9, "period": 4e-9, "wshort": 50e-12, "wlong": 250e-12}
 
 
-def cp_bench(corner, seeds):
+def cp_run(corner, trim, level, mismatch=0, seed=1, tag=None):
+    """Up and down current, dump offset and idle supply of one pump at one trim and vctrl."""
+    bits = {f"t{bit}": (trim >> bit) & 1 for bit in range(3)}
+    period = PULSE["period"]
+    tag = tag or f"trim{trim}_v{level:g}" + (f"_seed{seed}" if mismatch else "")
+    tran, _ = simulate("cp", corner, tag, {**PULSE, **bits, "level": level}, 4 * period, mismatch, seed)
+    t = tran["time"]
+    edges = PULSE["lead"] + period * np.arange(1, 4)
+    charges = pump.charge_per_cycle(t, tran["i(vctrl)"], edges, period)
+    up, down = pump.pulse_currents(charges, PULSE["wshort"], PULSE["wlong"])
+    quiet = (0.2 * period, PULSE["lead"] + 0.5 * period)
+    offset = pump.window_mean(t, tran["v(xcp.dump)"] - tran["v(vctrl)"], *quiet)
+    supply = -pump.window_mean(t, tran["i(vpump)"], *quiet)
+    return {"trim": trim, "level": level, "seed": seed, "up": up, "down": down,
+            "offset": offset, "supply": supply, "charges": charges}
+
+
+def cp_runs(items, jobs):
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(lambda item: cp_run(*item), items))
+
+
+def cp_bench(corner, seeds, jobs):
     vdd = CORNERS[corner]["vdd"]
-    dc, cpu = simulate("cp", corner, "nominal", {})
-    rows = pump_currents(dc, vdd)
-    v = rows[TRIMS[0]]["v"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    nominal = cp_runs([(corner, trim, level) for trim in TRIMS for level in LEVELS], jobs)
 
-    print(f"cp at {corner}: up and down currents in uA against vctrl")
-    print(f"{'vctrl/vdd':>9} " + " ".join(f"{'up' + str(k):>7} {'dn' + str(k):>7}" for k in TRIMS))
-    for fraction in np.arange(0.20, 0.801, 0.05):
-        index = np.argmin(np.abs(v - fraction * vdd))
-        if abs(v[index] - fraction * vdd) > 0.003:
-            continue
-        print(f"{v[index] / vdd:9.3f} " + " ".join(
-            f"{rows[k]['up'][index] * 1e6:7.2f} {rows[k]['dn'][index] * 1e6:7.2f}" for k in TRIMS))
+    print(f"cp at {corner}: up and down currents in uA against vctrl, from pulses of "
+          f"{PULSE['wshort'] * 1e12:.0f} and {PULSE['wlong'] * 1e12:.0f} ps")
+    print(f"{'vctrl/vdd':>9} " + " ".join(f"{'up' + str(k):>7} {'dn' + str(k):>7}" for k in TRIMS)
+          + f" {'dump-vctrl mV':>14}")
+    for level in LEVELS:
+        rows = [row for row in nominal if row["level"] == level]
+        print(f"{level:9.3f} " + " ".join(f"{row['up'] * 1e6:7.2f} {row['down'] * 1e6:7.2f}" for row in rows)
+              + f" {max(abs(row['offset']) for row in rows) * 1e3:14.2f}")
 
-    inside = (v >= RANGE[0] * vdd) & (v <= RANGE[1] * vdd)
     worst = 0.0
     for trim in TRIMS:
-        row = rows[trim]
-        mid_up = np.interp(0.5 * vdd, v, row["up"])
-        mid_dn = np.interp(0.5 * vdd, v, row["dn"])
-        both = np.concatenate([row["up"][inside], row["dn"][inside]])
-        figure(f"cp.trim{trim}_mid_ua", (mid_up + mid_dn) / 2 * 1e6,
-               f"target {5 * (4 + trim)} uA, up {mid_up * 1e6:.2f} and down {mid_dn * 1e6:.2f} at 0.50 vdd")
-        figure(f"cp.trim{trim}_min_ua", both.min() * 1e6, "over 0.25 to 0.75 vdd")
-        figure(f"cp.trim{trim}_max_ua", both.max() * 1e6)
-        figure(f"cp.trim{trim}_mismatch_pct", max(-row["low"], row["high"]) * 100,
-               f"(up - dn) / mean spans {row['low'] * 100:.2f} to {row['high'] * 100:.2f} %")
-        worst = max(worst, -row["low"], row["high"])
+        rows = [row for row in nominal if row["trim"] == trim]
+        v = np.array([row["level"] * vdd for row in rows])
+        up = np.array([row["up"] for row in rows])
+        down = np.array([row["down"] for row in rows])
+        low, high = pump.mismatch(v, up, down, RANGE[0] * vdd, RANGE[1] * vdd)
+        mid = rows[LEVELS.index(0.5)]
+        figure(f"cp.trim{trim}_mid_ua", (mid["up"] + mid["down"]) / 2 * 1e6,
+               f"target {UNIT * (4 + trim) * 1e6:.1f} uA, up {mid['up'] * 1e6:.2f} and down "
+               f"{mid['down'] * 1e6:.2f} at 0.50 vdd")
+        figure(f"cp.trim{trim}_min_ua", min(up.min(), down.min()) * 1e6, "over 0.25 to 0.75 vdd")
+        figure(f"cp.trim{trim}_max_ua", max(up.max(), down.max()) * 1e6)
+        figure(f"cp.trim{trim}_mismatch_pct", max(-low, high) * 100,
+               f"(up - dn) / mean spans {low * 100:.2f} to {high * 100:.2f} %")
+        worst = max(worst, -low, high)
     figure("cp.mismatch_max_pct", worst * 100, "trims 0, 3, 7 over 0.25 to 0.75 vdd")
-    idle = -np.interp(0.5 * vdd, v, np.asarray(dc["i(vidle)"]))
-    figure("cp.idle_supply_ua", idle * 1e6, "trim 3, up and dn low, the same when pumping")
+    figure("cp.dump_offset_max_mv", max(abs(row["offset"]) for row in nominal) * 1e3,
+           "dump against vctrl with the pump idle")
+    idle = [row for row in nominal if row["trim"] == 3 and row["level"] == 0.5][0]
+    figure("cp.idle_supply_ua", idle["supply"] * 1e6, "trim 3, the same when pumping")
 
-    seeded = []
-    for seed in range(1, seeds + 1):
-        result, seconds = simulate("cp", corner, f"seed{seed}", {}, mismatch=1, seed=seed)
-        cpu += seconds
-        seeded.append(max(max(-r["low"], r["high"]) for r in pump_currents(result, vdd).values()))
-    if seeded:
-        seeded = np.array(seeded)
-        figure("cp.mismatch_seeded_max_pct", seeded.max() * 100,
-               f"worst of {seeds} seeds, trims 0, 3, 7 over 0.25 to 0.75 vdd")
-        figure("cp.mismatch_seeded_mean_pct", seeded.mean() * 100)
-        figure("cp.seeds_over_limit", int(np.count_nonzero(seeded > MATCH_LIMIT)),
+    if seeds:
+        items = [(corner, SEED_TRIM, level, 1, seed) for seed in range(1, seeds + 1) for level in SEED_LEVELS]
+        items.append((corner, SEED_TRIM, SEED_LEVELS[-1], 1, 1, "repeat_seed1"))
+        seeded = cp_runs(items, jobs)
+        again = seeded.pop()
+        first = [row for row in seeded if row["seed"] == 1 and row["level"] == SEED_LEVELS[-1]][0]
+        if not np.array_equal(first["charges"], again["charges"]):
+            raise BenchError("seed 1 gave different charges on a second run, so the seeds do not repeat")
+        per_seed = []
+        for seed in range(1, seeds + 1):
+            rows = [row for row in seeded if row["seed"] == seed]
+            per_seed.append(max(abs(row["up"] - row["down"]) / ((row["up"] + row["down"]) / 2) for row in rows))
+        per_seed = np.array(per_seed)
+        print(f"seeded runs at trim {SEED_TRIM}, vctrl at {' and '.join(f'{x:.2f}' for x in SEED_LEVELS)} vdd")
+        print(f"{'seed':>5} {'worst %':>8} {'dump-vctrl mV':>14}")
+        for seed, value in zip(range(1, seeds + 1), per_seed):
+            offsets = [row["offset"] for row in seeded if row["seed"] == seed]
+            print(f"{seed:5d} {value * 100:8.2f} {max(offsets, key=abs) * 1e3:14.2f}")
+        figure("cp.mismatch_seeded_max_pct", per_seed.max() * 100,
+               f"worst of {seeds} seeds, trim {SEED_TRIM} at the ends of 0.25 to 0.75 vdd")
+        figure("cp.mismatch_seeded_mean_pct", per_seed.mean() * 100)
+        figure("cp.mismatch_seeded_sigma_pct", np.sqrt(np.mean([
+            ((row["up"] - row["down"]) / ((row["up"] + row["down"]) / 2)) ** 2 for row in seeded])) * 100,
+            "rms of (up - dn) / mean over every seeded run")
+        figure("cp.seeds_over_limit", int(np.count_nonzero(per_seed > MATCH_LIMIT)),
                f"of {seeds} above {MATCH_LIMIT * 100:.0f} %")
+        figure("cp.seed_repeat", 1, "seed 1 ran twice with identical charges")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     loads, pin_cpu = pin_loads(corner, {"up": "vup", "upb": "vupb", "dn": "vdn", "dnb": "vdnb",
                                         "trim2": "vtrim2"})
     for pin, value in loads.items():
         figure(f"cp.{pin}_ff", value * 1e15, "larger of the two logic levels")
-    print(f"ngspice cpu {cpu:.0f} s for {1 + seeds} sweeps, {pin_cpu:.0f} s for the pin loads")
+    runs = len(nominal) + (2 * seeds + 1 if seeds else 0)
+    print(f"ngspice cpu {cpu:.0f} s for {runs} pulse runs, {pin_cpu:.0f} s for the pin loads")
     return worst <= MATCH_LIMIT
 
 
@@ -298,14 +338,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a pump-path block bench at one corner.")
     parser.add_argument("block", choices=BLOCKS)
     parser.add_argument("corner", choices=sorted(CORNERS))
-    parser.add_argument("--seeds", type=int, default=16, help="mismatch seeds of the cp bench")
+    parser.add_argument("--seeds", type=int, default=64, help="mismatch seeds of the cp bench")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in the cp bench")
     parser.add_argument("--vctrl", type=float, default=0.5, help="vctrl of the pfd bench as a fraction of vdd")
     args = parser.parse_args(argv)
     try:
         if args.block == "pfd":
             passed = pfd_bench(args.corner, args.vctrl)
         elif args.block == "cp":
-            passed = cp_bench(args.corner, args.seeds)
+            passed = cp_bench(args.corner, args.seeds, args.jobs)
         elif args.block == "lpf":
             passed = lpf_bench(args.corner)
         else:
