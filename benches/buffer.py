@@ -1,0 +1,261 @@
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from talring import measure  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+
+TARGET = 5e9
+FIRST_BAND = 16
+SEARCH_RUNS = 3
+NOMINAL_STOP = 1.55e-9
+SEEDED_STOP = 1.55e-9
+SETTLE = 1.05e-9
+RETRY_STOP = 2.2e-9
+RETRY_SETTLE = 1.7e-9
+SPREAD_LIMIT = 0.3
+FREQUENCY_FROM = 0.85e-9
+MAX_STEP = 3e-12
+RATIO = 20
+DECKS = 8
+GROUP = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+SHARED = {"vdd", "vctrl", "inj"} | {f"coarse{bit}" for bit in range(5)} | {f"ratio{bit}" for bit in range(5)}
+
+STAND_IN = """* stand-in for the divider in the operating point run alone, defined ahead of the cells so that it is the one kept
+.subckt divider clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss
+Rdiv div vss 10k
+.ends"""
+
+
+def corner_value(name):
+    text = os.environ.get(f"SIGNOFF_{name}")
+    if text is None:
+        raise BenchError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
+
+
+def instance(k):
+    """Lines of one sample: bias, vtoi, both rings with their buffers, dividers and loads."""
+    s = f"_{k}"
+    coarse = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
+    ratio = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
+    return [f"* sample {k}",
+            f"iiref{s} iref{s} 0 20u",
+            f"riref{s} iref{s} 0 1meg",
+            f"ciref{s} iref{s} 0 50f",
+            f"xbias{s} iref{s} pbias{s} nbias{s} vdd 0 bias",
+            f"rmid1{s} vdd vmid{s} {{1meg*rscale}}",
+            f"rmid2{s} vmid{s} 0 {{1meg*rscale}}",
+            f"xvtoi{s} vctrl vmid{s} pfine{s} pbias{s} vdd 0 vtoi",
+            f"xringa{s} {coarse} 0 0 0 0 0 0 pbias{s} pfine{s} inj outpa{s} outna{s} vringa{s} vdd 0 ring",
+            f"xringb{s} {coarse} 0 0 0 0 0 0 pbias{s} pfine{s} inj outpb{s} outnb{s} vringb{s} vdd 0 ring",
+            f"xbuffera{s} outpa{s} outna{s} clka{s} vdd 0 buffer",
+            f"xbufferb{s} outpb{s} outnb{s} clkout{s} vdd 0 buffer",
+            f"xdividera{s} clka{s} {ratio} div{s} vdd 0 divider",
+            f"xdividerb{s} clkout{s} {ratio} divb{s} vdd 0 divider",
+            f"xtrack{s} 0 outpb{s} late{s} vdd 0 track",
+            f"cload{s} clkout{s} 0 5f",
+            f"cdiv{s} div{s} 0 0.25f",
+            f"cdivb{s} divb{s} 0 0.25f",
+            f"clate{s} late{s} 0 0.25f"] + [
+            f"Cw_{net}{s} {net}{s} 0 {{1f*wirescale}}"
+            for net in ("pbias", "nbias", "pfine", "outpa", "outna", "outpb", "outnb", "clka", "clkout",
+                        "div", "divb", "late", "vmid")] + [""]
+
+
+def deck(header, netlist, band, samples, seed, mismatch, stop, start=None):
+    """Samples of both rings with their buffers and loads, from start (node voltages of sample 0,
+    given to every sample) with uic and the dividers from zero, or else the operating point run
+    with a stand-in divider."""
+    lines = [f"* buffer bench, band {band}, {samples} samples",
+             f".option seed={seed}",
+             f".include {header}",
+             f".param mismatch={mismatch}"]
+    if start is None:
+        lines.append(STAND_IN)
+    lines += [f".include {netlist}",
+              f".include {ROOT / 'analog' / 'ring.sp'}",
+              ".option method=trap",
+              "",
+              "vsupply vdd 0 {vdd}",
+              "vvctrl vctrl 0 {0.5*vdd}",
+              "",
+              "* band, ratio and the held pulse, static register levels"]
+    for name, level in ([(f"coarse{bit}", (band >> bit) & 1) for bit in range(5)]
+                        + [(f"ratio{bit}", (RATIO >> bit) & 1) for bit in range(5)] + [("inj", 0)]):
+        lines.append(f"v{name} {name} 0 {{{level}*vdd}}")
+    lines.append("")
+    for k in range(samples):
+        lines += instance(k)
+    if start is None:
+        lines += ["* a node left with only capacitors and gates stops the operating point without this",
+                  ".option rshunt=1e9",
+                  "* both rings unbalanced",
+                  ".ic v(outpa_0)=0 v(outna_0)={0.5*vdd} v(outpb_0)=0 v(outnb_0)={0.5*vdd}",
+                  ".save all",
+                  ".tran 1e-13 1e-13"]
+    else:
+        lines.append("* every sample starts from the nominal operating point with both rings unbalanced")
+        for k in range(samples):
+            lines += [f".ic v({rename(node, k)})={value:.5f}" for node, value in sorted(start.items())]
+        lines += [".save " + " ".join(
+                      f"v(outpa_{k}) v(outna_{k}) v(outpb_{k}) v(outnb_{k}) v(clka_{k}) v(clkout_{k})"
+                      for k in range(samples)),
+                  f".tran {MAX_STEP / 3:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def rename(node, k):
+    return re.sub(r"_0(?=\.|$)", f"_{k}", node, count=1)
+
+
+def node_voltages(plot):
+    """Voltages of sample 0's own nodes at the operating point, the stand-in divider's left out."""
+    voltages = {}
+    for name, values in plot.items():
+        if not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in SHARED or not re.search(r"_0(\.|$)", node):
+            continue
+        if node.startswith(("xdividera_0.", "xdividerb_0.")):
+            continue
+        voltages[node] = float(values[0])
+    for node in ("pbias_0", "vringa_0", "vringb_0", "outpa_0", "outpb_0"):
+        if node not in voltages:
+            raise BenchError(f"the run saved no voltage for {node}")
+    return voltages
+
+
+def sample_figures(tran, k, vdd, settle, stop):
+    """Frequency and duty of both rings of sample k, and how far the duty of single periods spreads."""
+    t = tran["time"]
+    row = {"spread": 0.0}
+    for ring, out in (("a", "clka"), ("b", "clkout")):
+        diff = tran[f"v(outp{ring}_{k})"] - tran[f"v(outn{ring}_{k})"]
+        row[f"f_{ring}"] = measure.frequency(t, diff, 0.0, FREQUENCY_FROM, stop)
+        row[f"duty_{ring}"] = measure.duty_cycle(t, tran[f"v({out}_{k})"], vdd / 2, settle, stop)
+        rising = measure.crossings(t, tran[f"v({out}_{k})"], vdd / 2, "rise")
+        falling = measure.crossings(t, tran[f"v({out}_{k})"], vdd / 2, "fall")
+        rising = rising[(rising >= settle) & (rising <= stop)]
+        single = []
+        for first, second in zip(rising[:-1], rising[1:]):
+            fall = falling[(falling > first) & (falling < second)]
+            if fall.size != 1:
+                raise ValueError(f"{fall.size} falling edges of {out}_{k} in the period from {first:.6g} s")
+            single.append((fall[0] - first) / (second - first))
+        row["spread"] = max(row["spread"], 100 * float(np.ptp(single)) if len(single) > 1 else np.inf)
+    return row
+
+
+def nominal(header, netlist, vdd, band, folder):
+    """One sample without mismatch at a band: its frequencies and duty cycles, and the node voltages
+    that every run at this band starts from."""
+    text = deck(header, netlist, band, 1, 1, 0, 1e-13)
+    start = node_voltages(run(text, folder / f"op_band{band}", "op", 1e-13)[-1])
+
+    start.update({"outpa_0": 0.0, "outna_0": vdd / 2, "outpb_0": 0.0, "outnb_0": vdd / 2})
+
+    text = deck(header, netlist, band, 1, 1, 0, NOMINAL_STOP, start)
+    tran = run(text, folder / f"nominal_band{band}", "nominal", NOMINAL_STOP)[-1]
+    row = sample_figures(tran, 0, vdd, SETTLE, NOMINAL_STOP)
+    row["start"] = start
+    return row
+
+
+def choose_band(header, netlist, vdd, folder):
+    """The band that puts ring B nearest 5 GHz at vctrl = 0.50 vdd, from at most three runs."""
+    tried = {}
+    band = FIRST_BAND
+    for _ in range(SEARCH_RUNS):
+        tried[band] = nominal(header, netlist, vdd, band, folder)
+
+        # ring frequency grows about as the 0.6 power of its current
+        ratio = TARGET / tried[band]["f_b"]
+        guess = int(np.clip(round((8 + band) * ratio ** (1 / 0.6) - 8), 0, 31))
+        if guess in tried:
+            break
+        band = guess
+    best = min(tried, key=lambda b: abs(tried[b]["f_b"] - TARGET))
+    return best, tried
+
+
+def seeded(header, netlist, vdd, band, start, seed, folder):
+    """A deck of GROUP samples, run again for longer if a ring started late and its duty still moves."""
+    for stop, settle in ((SEEDED_STOP, SETTLE), (RETRY_STOP, RETRY_SETTLE)):
+        text = deck(header, netlist, band, GROUP, seed, 1, stop, start)
+        tran = run(text, folder / f"seed{seed}_{stop * 1e12:.0f}ps", "seeded", stop)[-1]
+        try:
+            rows = [{"sample": (seed - 1) * GROUP + k, "seed": seed, "instance": k, "stop": stop,
+                     **sample_figures(tran, k, vdd, settle, stop)} for k in range(GROUP)]
+        except ValueError:
+            rows = None
+        if rows and max(row["spread"] for row in rows) <= SPREAD_LIMIT:
+            return rows
+    raise BenchError(f"seed {seed}: a duty cycle had not settled by {RETRY_STOP * 1e9:.1f} ns")
+
+
+def main():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = corner_value("VDD")
+
+    band, tried = choose_band(header, netlist, vdd, folder)
+    rows = []
+    for seed in range(1, DECKS + 1):
+        rows += seeded(header, netlist, vdd, band, tried[band]["start"], seed, folder)
+
+    print(f"band search at vctrl 0.50 vdd, nominal devices, duty after {SETTLE * 1e9:.1f} ns")
+    print(f"{'band':>5} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} {'duty B %':>9}")
+    for b, row in sorted(tried.items()):
+        print(f"{b:5d} {row['f_a'] / 1e9:11.3f} {row['f_b'] / 1e9:11.3f} {row['duty_a'] * 100:9.2f} "
+              f"{row['duty_b'] * 100:9.2f}")
+    print(f"band {band}: {DECKS} decks of {GROUP} samples, seeds 1 to {DECKS}, each instance with its own "
+          f"offsets, duty at vdd/2 from {SETTLE * 1e9:.2f} to {SEEDED_STOP * 1e9:.2f} ns")
+    print(f"a deck whose duty of single periods spreads over {SPREAD_LIMIT:.2f} % runs again to "
+          f"{RETRY_STOP * 1e9:.1f} ns, measured from {RETRY_SETTLE * 1e9:.1f} ns")
+    print(f"{'sample':>6} {'seed':>4} {'inst':>4} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} "
+          f"{'duty B %':>9} {'spread %':>9} {'stop ns':>8}")
+    for row in rows:
+        print(f"{row['sample']:6d} {row['seed']:4d} {row['instance']:4d} {row['f_a'] / 1e9:11.3f} "
+              f"{row['f_b'] / 1e9:11.3f} {row['duty_a'] * 100:9.2f} {row['duty_b'] * 100:9.2f} "
+              f"{row['spread']:9.2f} {row['stop'] * 1e9:8.2f}")
+
+    duties = np.array([[row["duty_a"], row["duty_b"]] for row in rows]) * 100
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {"duty_min_pct": duties.min(),
+               "duty_max_pct": duties.max(),
+               "duty_sigma_pct": duties.std(),
+               "duty_nominal_a_pct": tried[band]["duty_a"] * 100,
+               "duty_nominal_b_pct": tried[band]["duty_b"] * 100,
+               "ring_b_ghz": tried[band]["f_b"] / 1e9,
+               "band": band,
+               "cpu_s": usage.ru_utime + usage.ru_stime}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, BenchError, ValueError) as error:
+        print(f"buffer bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

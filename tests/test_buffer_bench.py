@@ -1,0 +1,83 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("buffer_bench", ROOT / "benches" / "buffer.py")
+buffer = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(buffer)
+
+VDD = 0.7
+
+
+def clock(t, frequency, duty, phase=0.0):
+    return np.where(((t * frequency + phase) % 1.0) < duty, VDD, 0.0)
+
+
+def test_rename_moves_sample_zero_only():
+    assert buffer.rename("pbias_0", 5) == "pbias_5"
+    assert buffer.rename("xringa_0.xsource.xof", 12) == "xringa_12.xsource.xof"
+    assert buffer.rename("xbias_0.x_0a", 3) == "xbias_3.x_0a"
+
+
+def test_node_voltages_keep_own_nodes():
+    plot = {"time": np.array([0.0]), "v(pbias_0)": np.array([0.26]), "v(vringa_0)": np.array([0.38]),
+            "v(vringb_0)": np.array([0.38]), "v(outpa_0)": np.array([0.0]), "v(outpb_0)": np.array([0.0]),
+            "v(xringa_0.xsource.xof)": np.array([0.6]), "v(xdividera_0.p0)": np.array([0.7]),
+            "v(n.xbias_0.nri1#di)": np.array([0.1]), "v(coarse0)": np.array([0.7]), "v(vdd)": np.array([0.7]),
+            "i(vsupply)": np.array([-1e-3])}
+    voltages = buffer.node_voltages(plot)
+    assert voltages["pbias_0"] == pytest.approx(0.26)
+    assert voltages["xringa_0.xsource.xof"] == pytest.approx(0.6)
+    for left_out in ("xdividera_0.p0", "n.xbias_0.nri1#di", "coarse0", "vdd"):
+        assert left_out not in voltages
+
+
+def test_node_voltages_reject_a_run_without_the_rings():
+    with pytest.raises(buffer.BenchError):
+        buffer.node_voltages({"time": np.array([0.0]), "v(pbias_0)": np.array([0.26])})
+
+
+def test_sample_figures_tell_the_rings_apart():
+    t = np.linspace(0, 1.6e-9, 160001)
+    tran = {"time": t,
+            "v(outpa_0)": clock(t, 5e9, 0.5), "v(outna_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(outpb_0)": clock(t, 4.8e9, 0.5), "v(outnb_0)": clock(t, 4.8e9, 0.5, 0.5),
+            "v(clka_0)": clock(t, 5e9, 0.46), "v(clkout_0)": clock(t, 4.8e9, 0.53)}
+    row = buffer.sample_figures(tran, 0, VDD, 1.05e-9, 1.6e-9)
+    assert row["f_a"] == pytest.approx(5e9, rel=1e-3)
+    assert row["f_b"] == pytest.approx(4.8e9, rel=1e-3)
+    assert row["duty_a"] == pytest.approx(0.46, abs=1e-3)
+    assert row["duty_b"] == pytest.approx(0.53, abs=1e-3)
+
+
+def test_sample_figures_fail_on_a_stopped_clock():
+    t = np.linspace(0, 1.6e-9, 16001)
+    flat = np.zeros_like(t)
+    tran = {"time": t, "v(outpa_0)": clock(t, 5e9, 0.5), "v(outna_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(outpb_0)": clock(t, 5e9, 0.5), "v(outnb_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(clka_0)": flat, "v(clkout_0)": clock(t, 5e9, 0.5)}
+    with pytest.raises(ValueError):
+        buffer.sample_figures(tran, 0, VDD, 1.05e-9, 1.6e-9)
+
+
+def test_sample_figures_report_a_duty_still_moving():
+    t = np.linspace(0, 1.7e-9, 170001)
+    steady = clock(t, 5e9, 0.5)
+    moving = np.where(t < 1.4e-9, clock(t, 5e9, 0.53), clock(t, 5e9, 0.5))
+    tran = {"time": t, "v(outpa_0)": steady, "v(outna_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(outpb_0)": steady, "v(outnb_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(clka_0)": steady, "v(clkout_0)": moving}
+    assert buffer.sample_figures(tran, 0, VDD, 1.05e-9, 1.7e-9)["spread"] == pytest.approx(3.0, abs=0.05)
+    tran["v(clkout_0)"] = steady
+    assert buffer.sample_figures(tran, 0, VDD, 1.05e-9, 1.7e-9)["spread"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_sample_figures_mark_a_single_period_as_unsettled():
+    t = np.linspace(0, 1.7e-9, 170001)
+    tran = {"time": t, "v(outpa_0)": clock(t, 5e9, 0.5), "v(outna_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(outpb_0)": clock(t, 5e9, 0.5), "v(outnb_0)": clock(t, 5e9, 0.5, 0.5),
+            "v(clka_0)": clock(t, 5e9, 0.5), "v(clkout_0)": clock(t, 5e9, 0.5)}
+    assert buffer.sample_figures(tran, 0, VDD, 1.35e-9, 1.65e-9)["spread"] == np.inf
