@@ -43,10 +43,10 @@ Nti2n trimb2 trim2 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*
 
 * steering
 * the up switches are twice the down ones because the up legs have the least headroom at the top of vctrl
-Nsu1 vctrl upb ps vdd pmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*agauss(0,1,1)}
-Nsu2 dump up ps vdd pmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*agauss(0,1,1)}
-Nsd1 vctrl dn ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nsd2 dump dnb ns vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nsu1 vctrl upb ps vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nsu2 dump up ps vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nsd1 vctrl dn ns vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nsd2 dump dnb ns vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 
 * balance loop
 * between pulses the up and down legs both feed dump, so the amplifier that holds

@@ -16,11 +16,11 @@ from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
 TARGET = 5e9
 FIRST_BAND = 16
 SEARCH_RUNS = 3
-NOMINAL_STOP = 1.55e-9
-SEEDED_STOP = 1.55e-9
+NOMINAL_STOP = 1.7e-9
+SEEDED_STOP = 1.7e-9
 SETTLE = 1.05e-9
-RETRY_STOP = 2.2e-9
-RETRY_SETTLE = 1.7e-9
+RETRY_STOP = 2.3e-9
+RETRY_SETTLE = 1.6e-9
 SPREAD_LIMIT = 0.3
 FREQUENCY_FROM = 0.85e-9
 MAX_STEP = 3e-12

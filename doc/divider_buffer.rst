@@ -111,6 +111,25 @@ One nominal run is followed by 64 runs with ``mismatch=1`` and seeds 1 to 64,
 which vary every device of the rings and the buffers. The duty cycle is taken
 at vdd/2 over 2.5 ns after 2.5 ns of settling.
 
+The sign-off bench ``buffer`` (``benches/buffer.py``, run by ``signoff sim
+signoff/talring.toml buffer --corner CORNER``) holds each buffer on its real
+loads. A sample is the bias block, vtoi, ring A and ring B, each ring with
+its own buffer. Ring A's buffer drives a divider at ratio 20, ring B's drives
+5 fF on clkout and a second divider, the same subcircuit, and the track flop
+sits on ring B's outp. Every net between blocks carries 1 fF of wire, vctrl
+is held at 0.50 vdd, vmid comes from two 1 Mohm resistors scaled by rscale,
+and the band, ratio and pulse inputs are static levels. The band that puts
+ring B nearest 5 GHz is searched with nominal devices, as in the block bench.
+The 64 samples run as 8 decks of 8 with ngspice seeds 1 to 8, and every
+instance draws its own offset on every device, 20 mV over the square root of
+its fins. The deck gives its own seed ahead of the corner header, because
+ngspice keeps the first seed option (note Two seed options in one deck).
+Every sample starts from the nominal operating point with the dividers from
+zero, and the duty cycle at vdd/2 is taken from 1.05 to 1.7 ns (note
+Starting the buffer bench samples). The bench prints duty_min_pct and
+duty_max_pct over both buffers of every sample, and cpu_s, the CPU time of
+its ngspice runs.
+
 Results
 -------
 

@@ -30,25 +30,39 @@ operating point at ff). Decks start with hold high, or set the flop nodes.
 Charge pump
 -----------
 
-The up legs are unit stacks on pbias: a 20 uA base leg and trim legs of 5, 10
-and 20 uA, each behind a pMOS switch with four fins a source fin. The down
-legs have the same structure on a gate ng, which a replica loop sets. A
-replica up leg on pbias and a replica down leg on ng, each a 20 uA unit with
-on-switches sized like the steering pair, meet at a replica node. An nMOS pair
-with a 10 uA tail compares that node with vctrl and drives ng, so the down
-legs carry what the up legs deliver at the same drain voltage. Plain mirrors
-on pbias and nbias differ by up to 28 % at the ends of the vctrl range
-(the note Up and down currents of plain mirrors), which this loop removes. ng carries 30 fF of
-gate, which is the dominant pole of the replica loop, and the loop settles
-within 5 ns after a step of vctrl across its range.
+The pump unit is 2.5 uA, and Icp is 2.5 uA x (4 + trim), 10 to 27.5 uA.
+The up legs hang on pbias as a base of four units and trim legs of one, two
+and four units. A fin in a two-high stack carries 5 uA, as a fin of the bias
+unit does, so the base and the two larger trim legs are two-high stacks of
+one or two fins, and the single unit is a four-high stack of one fin. Each
+trim leg has a pMOS switch of four fins a unit at its source. The down legs
+are the same stacks in nMOS on a gate ng, with nMOS trim switches.
 
-Current steering keeps every leg running. The up pair has 32-fin switches
-and the down pair 16-fin switches, because the up legs have the least
-headroom at the top of vctrl. The idle current goes to the dump node, which
-a current-mirror follower holds near vctrl and a 120 fF nMOS capacitor holds
-during the pulses, when one side is steered away from it. With the pump idle
-the dump node sits within 20 mV below and 13 mV above vctrl over 0.25 to
-0.75 vdd at every corner.
+Current steering keeps every leg running. The up pair has 16-fin switches
+and the down pair 8-fin switches, because the up legs have the least
+headroom at the top of vctrl. Switches of 32 and 16 fins, as in the first
+pump at twice the current, gave the charge of twice the edge against the
+current, and the pfd bench put the offset of zero charge at 5.3 ps at tt
+against -2.4 ps with the present ones.
+
+Between pulses both sides are steered to the dump node, so the idle up and
+down currents meet there. An amplifier compares dump with vctrl and drives
+ng, and dump carries 4 pF, so any difference between the idle currents walks
+dump away from vctrl and the amplifier moves the down legs until the two are
+equal. The down legs therefore carry what the same up legs deliver, at the
+same drain voltage, and no replica leg or mirror ratio enters the matching.
+The pair has 512 fins a side, its drains sit on like pMOS diodes, and the
+mirrors that turn its two currents into the current at ng are four-high
+stacks, so the residual offset of dump against vctrl is a few millivolts.
+ng carries 4 pF in series with 22 kohm, both scaled by the corner, which
+with the 2.5 uA tail puts the loop's crossover near 6 MHz and its zero
+below it. A step of vctrl across the whole range settles within about
+200 ns.
+
+During a pulse that steers only one side, dump moves by the charge of that
+pulse over 4 pF, under 2 mV for 250 ps at trim 7, and the loop is too slow
+to follow within the pulse. When both pulses are on together, as in lock,
+dump sees neither leg and does not move.
 
 Loop filter
 -----------
@@ -102,8 +116,8 @@ Instances
      - 32
      - none
    * - cp
-     - 49
-     - none
+     - 66
+     - Cdump, Cc, Rz
    * - lpf
      - 0
      - R1, C1, C2
@@ -128,19 +142,19 @@ Interface
      - 0.33 to 0.43 fF, high clears both flops
    * - up, upb
      - cp
-     - 1.5 to 2.2 fF each, from the pfd's 3-fin inverters
+     - 0.73 to 1.06 fF each, from the pfd's 3-fin inverters
    * - dn, dnb
      - cp
-     - 0.65 to 1.0 fF each
+     - 0.30 to 0.53 fF each
    * - trim2 to trim0
      - cp
      - up to 1.5 fF (trim2), static
    * - pbias
      - cp
-     - 30 fins of pMOS gate, no current
+     - 14 fins of pMOS gate, no current
    * - nbias
      - cp
-     - 2 fins of nMOS gate (the amplifier tail), no current
+     - 4 fins of nMOS gate (the four-high amplifier tail), no current
    * - vctrl
      - cp
      - matched pump over 0.25 to 0.75 vdd
@@ -167,7 +181,7 @@ Interface
      - 0.002 to 0.07, hold high
      - 2.5 to 3.2 at 250 MHz
    * - cp
-     - 66 to 85 at trim 3
+     - 21.2 to 21.9 at trim 3
      - the same, since the legs never stop
    * - preset
      - 0.49 to 2.07 released, of which the vmid divider takes 0.28 to 0.46
@@ -248,9 +262,19 @@ the pulse is 26.7 to 27.5 ps and the gain 28.7 uA. At 0.75 vdd the offset of
 zero charge moves to 8.5 ps at ss and 16.7 ps at ff, because the dump node
 sits below vctrl there.
 
-Pump currents (``cp.sp``: DC sweep of vctrl, one pump sourcing and one
-sinking at each trim, up and down taken over 0.25 to 0.75 vdd; the seeded rows
-repeat the sweep with mismatch on for seeds 1 to 16):
+Pump currents (``cp.sp``, run by ``python3 benches/blocks/pump.py cp CORNER``
+on this branch). One pump at a time, with vctrl held at 0.25, 0.375, 0.50,
+0.625 and 0.75 vdd and the trim at 0, 3 and 7, starts from its operating
+point and takes three cycles of pulses that start together on up and dn,
+through kit inverters with 15 ps source edges: both 50 ps, both 250 ps, and
+up 250 ps with dn 50 ps. The charge into vctrl over each 4 ns cycle gives
+the up current from the third cycle less the first, and the difference of
+up and down from the second less the first, so the charge of the switch
+edges cancels. The seeded rows repeat trim 3 at 0.25 and 0.75 vdd, where
+every seed is worst, with mismatch on and ngspice seeds 1 to 64. Seed 1 is
+run twice and gives the same charges to the last digit. Mismatch is 20 mV
+over the square root of the fins on every device of the pump. The bias lines
+come from ideal 20 uA into one bias unit each.
 
 .. list-table::
    :header-rows: 1
@@ -259,46 +283,67 @@ repeat the sweep with mismatch on for seeds 1 to 16):
      - tt
      - ss
      - ff
-   * - trim 0 at 0.50 vdd, uA
-     - 19.4
-     - 18.7
-     - 19.7
-   * - trim 3 at 0.50 vdd, uA
-     - 32.8
-     - 31.5
-     - 33.5
-   * - trim 7 at 0.50 vdd, uA
-     - 50.7
-     - 48.3
-     - 51.8
+   * - trim 0 at 0.50 vdd, uA (target 10.0)
+     - 9.69
+     - 9.45
+     - 9.81
+   * - trim 3 at 0.50 vdd, uA (target 17.5)
+     - 16.61
+     - 16.07
+     - 16.83
+   * - trim 7 at 0.50 vdd, uA (target 27.5)
+     - 25.82
+     - 24.68
+     - 26.26
    * - trim 3 over the range, uA
-     - 28.2 to 34.0
-     - 23.9 to 33.2
-     - 30.0 to 34.5
+     - 14.08 to 17.03
+     - 11.86 to 16.86
+     - 15.01 to 17.27
    * - up against down, worst of trims 0, 3, 7, %
-     - 0.86
-     - 2.70
-     - 0.89
-   * - the same, worst of 16 seeds, %
-     - 27.9
-     - 33.4
-     - 29.5
-   * - the same, mean of 16 seeds, %
-     - 17.1
-     - 18.3
-     - 17.8
+     - 0.91
+     - 1.94
+     - 2.30
+   * - dump against vctrl, pump idle, largest, mV
+     - 2.71
+     - 4.54
+     - 2.29
+   * - up against down, worst of 64 seeds, %
+     - 1.71
+     - 4.12
+     - 2.23
+   * - the same, mean of 64 seeds, %
+     - 0.50
+     - 1.63
+     - 1.29
+   * - seeds above 5 %
+     - 0 of 64
+     - 0 of 64
+     - 0 of 64
    * - supply at trim 3, uA
-     - 74.0
-     - 66.2
-     - 85.2
+     - 21.6
+     - 21.2
+     - 21.9
    * - up, upb, dn, dnb input, fF
-     - 1.76, 1.69, 0.80, 0.80
-     - 1.53, 1.46, 0.65, 0.65
-     - 2.16, 2.07, 1.02, 1.01
+     - 0.87, 0.84, 0.36, 0.41
+     - 0.76, 0.73, 0.30, 0.33
+     - 1.06, 1.04, 0.53, 0.52
    * - trim input, fF
-     - 1.20
-     - 0.99
+     - 1.19
+     - 0.98
      - 1.49
+   * - ngspice CPU of the pulse runs, s
+     - 456
+     - 485
+     - 481
+
+The unit is 2.5 uA by its ratio to the bias unit. At 0.50 vdd the pump
+delivers 2 to 10 % less than 2.5 uA x (4 + trim), because the legs see less
+source-drain voltage than the bias diode, and at trim 3 it falls to 74 % of
+its mid value at 0.75 vdd at ss, where the up legs run out of headroom.
+With the fine gain of ring A 1.4 times the measured 1.71 / 1.05 / 2.10
+GHz/V of the 2.5 LSB span, trim 3 and N = 20 give an estimated bandwidth
+Icp R Kv / (2 pi N) of 5.1, 3.6 and 5.0 MHz at tt, ss and ff (arithmetic on
+the figures above, not a loop run).
 
 Preset (``preset.sp``: codes 11, 01 and 10 for 120 ns each from vctrl and vc1
 at 0 V with the lpf attached, then released, with a kit inverter standing in
@@ -390,21 +435,21 @@ Filter (``lpf.sp``: admittance at vctrl at 1 kHz and 10 GHz):
 Limits and open items
 ---------------------
 
-The systematic difference of up and down currents is within the 5 % target
-at every corner, but the seeded runs are not: the unit stacks of the legs and
-of the replica differ by up to 33 % on the worst of 16 seeds. A difference
-between up and down shifts ring A's lock phase by that fraction of the reset
-pulse (about 6 ps for the mean seed) and leaves a small ripple on vctrl once a
-reference cycle. Ring B takes its phase from the injection, so the output
-phase does not follow. Meeting 5 % under mismatch would need legs of several
-hundred fins of gate area each, which the one-length kit only gives as long
-stacks.
+Up and down match within 2.3 % on nominal devices and within 4.1 % on the
+worst of 64 seeds at every corner, against 5 %. What remains is the offset
+of the balance amplifier, which puts dump a few millivolts off vctrl, times
+the output conductance of the legs, which is largest at the ends of the
+vctrl range. The difference between up and down shifts ring A's lock phase
+by that fraction of the reset pulse, under 2 ps on the worst seed. Ring B
+takes its phase from the injection, so the output phase does not follow.
 
-The pump current runs 2 to 12 % under 5 uA x (4 + trim) at 0.50 vdd, because
-the up legs see less source-drain voltage than the bias unit, and at trim 3
-it falls to 76 % of its mid value at 0.75 vdd at ss. The GAIN step sets the
-trim from the measured loop gain, so the shortfall is taken up there, but the
-fall near the top of the range lowers the loop gain there.
+The balance loop settles in about 200 ns after a step of vctrl across the
+range, against 5 ns for the replica loop of the first pump, and a preset
+step of 0.2 vdd takes about half of that. Until it settles the down current
+differs from the up current by the error of dump. The GAIN and FINE steps
+of calibration last microseconds, and the detector is held while a preset
+is applied, so neither sees it. The closed loop has not been run with this
+pump.
 
 Crossings
 ---------

@@ -246,6 +246,30 @@ def cp_bench(corner, seeds, jobs):
     return worst <= MATCH_LIMIT
 
 
+# cp balance loop after steps of vctrl
+
+STEPS = ((10e-9, 400e-9, 0.25), (400e-9, 800e-9, 0.75), (800e-9, 1200e-9, 0.50))
+STEP_TOLERANCE = 2e-3
+
+
+def cp_step_bench(corner):
+    tran, cpu = simulate("cp_step", corner, "steps", {}, STEPS[-1][1])
+    t = tran["time"]
+    offset = tran["v(xcp.dump)"] - tran["v(vctrl)"]
+    print(f"cp step at {corner}: idle pump at trim 3, vctrl stepped, dump against vctrl")
+    worst = 0.0
+    for start, stop, level in STEPS:
+        inside = (t >= start) & (t <= stop)
+        final = pump.window_mean(t, offset, stop - 20e-9, stop)
+        settle = measure.settle_time(t[inside], offset[inside], final, STEP_TOLERANCE) - start
+        figure(f"cp.step{round(level * 100)}_settle_ns", settle * 1e9,
+               f"dump within {STEP_TOLERANCE * 1e3:.0f} mV of its final offset after the step to {level:.2f} vdd")
+        figure(f"cp.step{round(level * 100)}_offset_mv", final * 1e3, "final dump offset")
+        worst = max(worst, settle)
+    print(f"ngspice cpu {cpu:.0f} s")
+    return worst < STEPS[0][1] - STEPS[0][0]
+
+
 # lpf elements from its admittance
 
 def lpf_bench(corner):
@@ -331,7 +355,7 @@ def preset_bench(corner):
     return good
 
 
-BLOCKS = ("pfd", "cp", "lpf", "preset")
+BLOCKS = ("pfd", "cp", "cp_step", "lpf", "preset")
 
 
 def main(argv=None):
@@ -347,6 +371,8 @@ def main(argv=None):
             passed = pfd_bench(args.corner, args.vctrl)
         elif args.block == "cp":
             passed = cp_bench(args.corner, args.seeds, args.jobs)
+        elif args.block == "cp_step":
+            passed = cp_step_bench(args.corner)
         elif args.block == "lpf":
             passed = lpf_bench(args.corner)
         else:

@@ -23,6 +23,9 @@ near 80 ps.
 The bench now finds the operating point of one nominal sample with a
 stand-in divider, as the loop bench does, and starts every sample from those
 node voltages with both rings unbalanced and the dividers from zero, with a
-3 ps maximum step. The duty cycle of the first period after the start is
-near 75 %, and the next two differ from the settled value by 0.8 % and
-0.15 %, so the duty is taken from 0.65 ns on.
+3 ps maximum step. Each ring then takes about 500 ps over its first period,
+the next two periods differ from the settled duty cycle by up to 1 % and
+0.3 %, and the fourth is within 0.05 %. The duty is taken from 1.05 ns to
+1.7 ns, at least two whole periods, and a deck in which the duty of single
+periods in that window still spreads by more than 0.3 % runs again to
+2.3 ns and is taken from 1.6 ns.
