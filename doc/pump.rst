@@ -56,8 +56,8 @@ mirrors that turn its two currents into the current at ng are four-high
 stacks, so the residual offset of dump against vctrl is a few millivolts.
 ng carries 4 pF in series with 22 kohm, both scaled by the corner, which
 with the 2.5 uA tail puts the loop's crossover near 6 MHz and its zero
-below it. A step of vctrl across the whole range settles within about
-200 ns.
+below it. After a step of vctrl the dump offset is back within 2 mV of its
+final value in 190 to 570 ns (table below).
 
 During a pulse that steers only one side, dump moves by the charge of that
 pulse over 4 pF, under 2 mV for 250 ps at trim 7, and the loop is too slow
@@ -197,6 +197,9 @@ configuration. Each is printed by
 ``python3 benches/blocks/pump.py BLOCK CORNER``, which runs the decks under
 ``benches/blocks/`` in folders under ``/tmp/talring-blocks``. The bias lines
 come from one unit stack each, fed with an ideal 20 uA as in the bias block.
+The detector, pump and step figures come from this branch's pump. The
+preset and filter figures come from earlier runs of the same benches, and
+neither block has changed since.
 
 Detector and pump (``pfd.sp``: the pfd drives the pump at trim 3 into vctrl
 held at 0.50 vdd, ref and div come from kit inverters with 15 ps source edges,
@@ -211,25 +214,25 @@ hold is raised for two cycles):
      - ss
      - ff
    * - reset pulse, ps
-     - 33.1 to 34.6
-     - 43.7 to 45.8
-     - 26.9 to 28.1
+     - 32.5 to 33.9
+     - 42.9 to 45.0
+     - 26.5 to 27.5
    * - up minus dn width over offset
-     - 1.017
-     - 1.023
-     - 1.013
+     - 1.008
+     - 1.012
+     - 1.007
    * - charge over offset, uA
-     - 33.9
-     - 32.6
-     - 34.2
+     - 16.9
+     - 16.6
+     - 17.1
    * - offset of zero charge, ps
-     - -1.8
-     - -5.0
-     - 0.0
+     - -2.4
+     - -5.1
+     - -0.7
    * - largest residual of the line, %
-     - 1.4
-     - 2.0
-     - 0.9
+     - 0.5
+     - 1.1
+     - 0.4
    * - charge monotonic in offset
      - yes
      - yes
@@ -239,9 +242,9 @@ hold is raised for two cycles):
      - 0
      - 0
    * - pfd supply at 250 MHz, uA
-     - 2.77
-     - 2.53
-     - 3.19
+     - 2.54
+     - 2.33
+     - 2.93
    * - pfd supply with hold high and clocks static, uA
      - 0.005
      - 0.07
@@ -255,12 +258,8 @@ hold is raised for two cycles):
      - 0.33
      - 0.43
 
-The same deck with vctrl held at 0.25 and 0.75 vdd at ss gives a reset pulse
-of 44.7 to 47.1 ps and 43.4 to 46.5 ps, a charge gain of 33.3 and 22.3 uA,
-and a monotonic transfer within 1.7 % of a line in both. At ff and 0.75 vdd
-the pulse is 26.7 to 27.5 ps and the gain 28.7 uA. At 0.75 vdd the offset of
-zero charge moves to 8.5 ps at ss and 16.7 ps at ff, because the dump node
-sits below vctrl there.
+The same deck with vctrl held at 0.25 and 0.75 vdd ran with the first pump
+and has not been run again with this one.
 
 Pump currents (``cp.sp``, run by ``python3 benches/blocks/pump.py cp CORNER``
 on this branch). One pump at a time, with vctrl held at 0.25, 0.375, 0.50,
@@ -344,6 +343,34 @@ With the fine gain of ring A 1.4 times the measured 1.71 / 1.05 / 2.10
 GHz/V of the 2.5 LSB span, trim 3 and N = 20 give an estimated bandwidth
 Icp R Kv / (2 pi N) of 5.1, 3.6 and 5.0 MHz at tt, ss and ff (arithmetic on
 the figures above, not a loop run).
+
+Balance loop (``cp_step.sp``, ``python3 benches/blocks/pump.py cp_step
+CORNER``: the idle pump at trim 3 with vctrl stepped from 0.50 to 0.25 vdd,
+then to 0.75 and back to 0.50 vdd, 1 us apart with 0.1 ns edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dump within 2 mV of its final offset after the step to 0.25 vdd, ns
+     - 338
+     - 414
+     - 216
+   * - the same after the step to 0.75 vdd, ns
+     - 429
+     - 566
+     - 290
+   * - the same after the step to 0.50 vdd, ns
+     - 272
+     - 356
+     - 193
+   * - final offsets at 0.25, 0.75, 0.50 vdd, mV
+     - 2.7, 2.3, 2.5
+     - 4.4, 3.6, 3.8
+     - 2.3, 2.0, 2.1
 
 Preset (``preset.sp``: codes 11, 01 and 10 for 120 ns each from vctrl and vc1
 at 0 V with the lpf attached, then released, with a kit inverter standing in
@@ -443,10 +470,9 @@ vctrl range. The difference between up and down shifts ring A's lock phase
 by that fraction of the reset pulse, under 2 ps on the worst seed. Ring B
 takes its phase from the injection, so the output phase does not follow.
 
-The balance loop settles in about 200 ns after a step of vctrl across the
-range, against 5 ns for the replica loop of the first pump, and a preset
-step of 0.2 vdd takes about half of that. Until it settles the down current
-differs from the up current by the error of dump. The GAIN and FINE steps
+The balance loop takes up to 570 ns to settle after a step of vctrl,
+against 5 ns for the replica loop of the first pump. Until it settles the
+down current differs from the up current by the error of dump. The GAIN and FINE steps
 of calibration last microseconds, and the detector is held while a preset
 is applied, so neither sees it. The closed loop has not been run with this
 pump.
@@ -457,7 +483,8 @@ Crossings
 The same benches ran once outside the sign-off corners, as the corners
 ss_cold_rc (ss at 0.665 V and 0 C with R and C at 0.8) and ff_hot_rc (ff at
 0.665 V and 100 C with R and C at 1.2) of ``benches/blocks/pump.py``. The cp
-rows come from the sweep without seeds.
+rows come from the pulse runs without seeds, with this branch's pump, and the
+preset rows from earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -466,17 +493,23 @@ rows come from the sweep without seeds.
      - ss, 0 C
      - ff, 100 C, 0.665 V
    * - reset pulse at 0.50 vdd, ps
-     - 40.2 to 41.9
-     - 32.3 to 33.7
+     - 39.4 to 41.1
+     - 31.7 to 33.1
    * - charge over offset, uA
-     - 33.4
-     - 33.8
+     - 16.8
+     - 17.0
+   * - offset of zero charge, ps
+     - -4.6
+     - -1.1
    * - up against down, worst of trims 0, 3, 7, %
-     - 3.6
-     - 2.7
+     - 0.8
+     - 1.3
+   * - dump against vctrl, pump idle, largest, mV
+     - 2.5
+     - 5.1
    * - trim 3 at 0.50 vdd, uA
-     - 32.0
-     - 33.0
+     - 16.3
+     - 16.7
    * - preset settling, worst code, ns
      - 25.7
      - 43.5

@@ -248,7 +248,7 @@ def cp_bench(corner, seeds, jobs):
 
 # cp balance loop after steps of vctrl
 
-STEPS = ((10e-9, 400e-9, 0.25), (400e-9, 800e-9, 0.75), (800e-9, 1200e-9, 0.50))
+STEPS = ((10e-9, 1e-6, 0.25), (1e-6, 2e-6, 0.75), (2e-6, 3e-6, 0.50))
 STEP_TOLERANCE = 2e-3
 
 
