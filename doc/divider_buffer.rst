@@ -133,7 +133,9 @@ its ngspice runs.
 Results
 -------
 
-All figures are from schematic simulation with wire loads.
+All figures are from schematic simulation with wire loads. The divider table
+and the first two buffer tables come from the block benches, and the last
+table from the sign-off bench on this branch.
 
 .. list-table:: Divider
    :header-rows: 1
@@ -218,6 +220,47 @@ corner.
      - 0.48 %
      - 185.4 uA
 
+.. list-table:: Buffer on its loads, sign-off bench buffer on this branch
+   :header-rows: 1
+
+   * - Corner
+     - Band, ring B nominal
+     - Nominal duty, ring A and B
+     - Duty over 64 samples, both rings
+     - Sigma
+     - Ring B over the samples
+     - ngspice CPU
+   * - tt
+     - 11, 4.95 GHz
+     - 50.47 %, 50.08 %
+     - 48.61 to 51.92 %
+     - 0.58 %
+     - 4.31 to 5.53 GHz
+     - 1025 s
+   * - ss
+     - 17, 5.00 GHz
+     - 50.54 %, 49.66 %
+     - 48.01 to 52.26 %
+     - 0.78 %
+     - 4.56 to 5.30 GHz
+     - 856 s
+   * - ff
+     - 10, 5.02 GHz
+     - 50.64 %, 50.39 %
+     - 48.96 to 52.03 %
+     - 0.54 %
+     - 4.21 to 5.78 GHz
+     - 1056 s
+
+Every sample's duty settled: the duty of single periods in the window spread
+by at most 0.26 %, and no deck ran again. The buffer meets 47 to 53 % at
+every corner without change. The ring frequencies spread by about 12 %
+because each sample carries its own bias block and vtoi, so a sample's
+buffer sees its own ring anywhere from 4.2 to 5.8 GHz at the fixed band.
+The bench takes 14 to 18 CPU minutes a corner, against about 3 planned.
+Each sample holds 482 devices, of which the two dividers are 224, and the
+run to 1.7 ns at a 3 ps step takes 13 to 16 CPU seconds a sample.
+
 Crossings
 ---------
 
@@ -249,3 +292,5 @@ Not run
 
 No bench has been run with doubled wire loads, the buffer seeds were not run
 at the crossings, and neither block has been simulated inside the closed loop.
+The sign-off buffer bench holds vctrl at 0.50 vdd, so it does not cover the
+fine range, and its rings run with ring B's pulses held off.
