@@ -41,9 +41,9 @@ are the same stacks in nMOS on a gate ng, with nMOS trim switches.
 Current steering keeps every leg running. The up pair has 16-fin switches
 and the down pair 8-fin switches, because the up legs have the least
 headroom at the top of vctrl. Switches of 32 and 16 fins, as in the first
-pump at twice the current, gave the charge of twice the edge against the
-current, and the pfd bench put the offset of zero charge at 5.3 ps at tt
-against -2.4 ps with the present ones.
+pump at twice the current, gave twice the edge charge for each microampere,
+and the pfd bench put the offset of zero charge at 5.3 ps at tt, against
+-2.4 ps with the present ones.
 
 Between pulses both sides are steered to the dump node, so the idle up and
 down currents meet there. An amplifier compares dump with vctrl and drives
@@ -472,10 +472,14 @@ takes its phase from the injection, so the output phase does not follow.
 
 The balance loop takes up to 570 ns to settle after a step of vctrl,
 against 5 ns for the replica loop of the first pump. Until it settles the
-down current differs from the up current by the error of dump. The GAIN and FINE steps
-of calibration last microseconds, and the detector is held while a preset
-is applied, so neither sees it. The closed loop has not been run with this
-pump.
+down current differs from the up current by the error of dump. The GAIN and
+FINE steps of calibration last microseconds, and the detector is held while
+a preset is applied, so neither sees it.
+
+With the pfd, the net charge is zero at a divider offset of -5.1 to -0.7 ps
+over the corners, from the one-inverter skew between up and upb and between
+dn and dnb. The pfd bench with vctrl at 0.25 and 0.75 vdd, the closed loop
+and the doubled wire loads have not been run with this pump.
 
 Crossings
 ---------
