@@ -27,8 +27,8 @@ The third had two-high mirrors of 256 fins. It gave 11 mV of dump offset at
 ss on nominal devices, from the drain voltage difference between each
 mirror's diode and output. With two-high mirrors of 32 fins and a pair of 128
 fins a side, one seed in 16 gave 5.4 % from 20 mV of offset. The mirrors are now four-high stacks of 128 fins and
-the pair has 512 fins a side, which leaves 4.4 mV at ss on nominal devices
-and 3.8 % on the worst of 64 seeds.
+the pair has 512 fins a side, which leaves 4.5 mV at ss on nominal devices
+and 4.1 % on the worst of 64 seeds, with the steering switches halved since.
 
 Two faults of the bench came up on the way. A capacitor across the ideal
 vctrl source made the trapezoidal rule ring in the source current and stop

@@ -49,4 +49,4 @@ The replica legs were removed instead. The idle up and down currents now
 meet at the dump node, whose voltage the amplifier holds at vctrl through
 ng, so the down legs are set against the up legs themselves and the leg
 offsets drop out (note Balance loop of the pump). The same pump gives at
-most 3.8 % on 64 seeds at every corner.
+most 4.1 % on 64 seeds at every corner.
