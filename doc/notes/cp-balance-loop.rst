@@ -28,7 +28,8 @@ ss on nominal devices, from the drain voltage difference between each
 mirror's diode and output. With two-high mirrors of 32 fins and a pair of 128
 fins a side, one seed in 16 gave 5.4 % from 20 mV of offset. The mirrors are now four-high stacks of 128 fins and
 the pair has 512 fins a side, which leaves 4.5 mV at ss on nominal devices
-and 4.1 % on the worst of 64 seeds, with the steering switches halved since.
+and, with the steering switches halved since, 4.1 % on the worst of 64
+seeds.
 
 Two faults of the bench came up on the way. A capacitor across the ideal
 vctrl source made the trapezoidal rule ring in the source current and stop
