@@ -111,10 +111,31 @@ One nominal run is followed by 64 runs with ``mismatch=1`` and seeds 1 to 64,
 which vary every device of the rings and the buffers. The duty cycle is taken
 at vdd/2 over 2.5 ns after 2.5 ns of settling.
 
+The sign-off bench ``buffer`` (``benches/buffer.py``, run by ``signoff sim
+signoff/talring.toml buffer --corner CORNER``) holds each buffer on its real
+loads. A sample is the bias block, vtoi, ring A and ring B, each ring with
+its own buffer. Ring A's buffer drives a divider at ratio 20, ring B's drives
+5 fF on clkout and a second divider, the same subcircuit, and the track flop
+sits on ring B's outp. Every net between blocks carries 1 fF of wire, vctrl
+is held at 0.50 vdd, vmid comes from two 1 Mohm resistors scaled by rscale,
+and the band, ratio and pulse inputs are static levels. The band that puts
+ring B nearest 5 GHz is searched with nominal devices, as in the block bench.
+The 64 samples run as 8 decks of 8 with ngspice seeds 1 to 8, and every
+instance draws its own offset on every device, 20 mV over the square root of
+its fins. The deck gives its own seed ahead of the corner header, because
+ngspice keeps the first seed option (note Two seed options in one deck).
+Every sample starts from the nominal operating point with the dividers from
+zero, and the duty cycle at vdd/2 is taken from 1.05 to 1.7 ns (note
+Starting the buffer bench samples). The bench prints duty_min_pct and
+duty_max_pct over both buffers of every sample, and cpu_s, the CPU time of
+its ngspice runs.
+
 Results
 -------
 
-All figures are from schematic simulation with wire loads.
+All figures are from schematic simulation with wire loads. The divider table
+and the first two buffer tables come from the block benches, and the last
+table from the sign-off bench on this branch.
 
 .. list-table:: Divider
    :header-rows: 1
@@ -199,6 +220,47 @@ corner.
      - 0.48 %
      - 185.4 uA
 
+.. list-table:: Buffer on its loads, sign-off bench buffer on this branch
+   :header-rows: 1
+
+   * - Corner
+     - Band, ring B nominal
+     - Nominal duty, ring A and B
+     - Duty over 64 samples, both rings
+     - Sigma
+     - Ring B over the samples
+     - ngspice CPU
+   * - tt
+     - 11, 4.95 GHz
+     - 50.47 %, 50.08 %
+     - 48.61 to 51.92 %
+     - 0.58 %
+     - 4.31 to 5.53 GHz
+     - 1025 s
+   * - ss
+     - 17, 5.00 GHz
+     - 50.54 %, 49.66 %
+     - 48.01 to 52.26 %
+     - 0.78 %
+     - 4.56 to 5.30 GHz
+     - 856 s
+   * - ff
+     - 10, 5.02 GHz
+     - 50.64 %, 50.39 %
+     - 48.96 to 52.03 %
+     - 0.54 %
+     - 4.21 to 5.78 GHz
+     - 1056 s
+
+Every sample's duty settled: the duty of single periods in the window spread
+by at most 0.26 %, and no deck ran again. The buffer meets 47 to 53 % at
+every corner without change. The ring frequencies spread by about 12 %
+because each sample carries its own bias block and vtoi, so a sample's
+buffer sees its own ring anywhere from 4.2 to 5.8 GHz at the fixed band.
+The bench takes 14 to 18 CPU minutes a corner, against about 3 planned.
+Each sample holds 482 devices, of which the two dividers are 224, and the
+run to 1.7 ns at a 3 ps step takes 13 to 16 CPU seconds a sample.
+
 Crossings
 ---------
 
@@ -230,3 +292,5 @@ Not run
 
 No bench has been run with doubled wire loads, the buffer seeds were not run
 at the crossings, and neither block has been simulated inside the closed loop.
+The sign-off buffer bench holds vctrl at 0.50 vdd, so it does not cover the
+fine range, and its rings run with ring B's pulses held off.
