@@ -1,5 +1,5 @@
 * talring
-.subckt talring vdd vss iref ref clkout div late coarse4 coarse3 coarse2 coarse1 coarse0
+.subckt talring vdd vss iref ref clkout div divb late coarse4 coarse3 coarse2 coarse1 coarse0
 + trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en
 
@@ -21,6 +21,7 @@ Xdivider clka ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss divider
 Xringb coarse4 coarse3 coarse2 coarse1 coarse0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + pbias pfine inj outpb outnb vringb vdd vss ring
 Xbufferb outpb outnb clkout vdd vss buffer
+Xdividerb clkout ratio4 ratio3 ratio2 ratio1 ratio0 divb vdd vss divider
 Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd vss pulsegen
 Xtrack inj outpb late vdd vss track
 
@@ -34,6 +35,8 @@ Cw_vmid vmid vss {1f*wirescale}
 Cw_hold hold vss {1f*wirescale}
 Cw_ref ref vss {1f*wirescale}
 Cw_div div vss {1f*wirescale}
+Cw_divb divb vss {1f*wirescale}
+Cw_clkout clkout vss {1f*wirescale}
 Cw_up up vss {1f*wirescale}
 Cw_upb upb vss {1f*wirescale}
 Cw_dn dn vss {1f*wirescale}

@@ -87,112 +87,16 @@ def prologue(title, header, netlist, top, ahead=()):
     return lines
 
 
-def ring_deck(header, netlist, vdd, band, level):
-    """Bias, preset (for vmid), vtoi and ring A with its buffer, at one band and vctrl level.
-
-    Each setting is its own run from its operating point, because a coarse code
-    stepped inside one transient collapsed the time step at the code edge.
-    """
-    lines = prologue(f"loop bench, ring A band {band} vctrl {level:.2f} vdd", header, netlist, top=False)
-    lines += ["",
-              "* vmid from the preset, released",
-              "Rp1 p1 0 1k",
-              "Rp0 p0 0 1k",
-              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
-              "Xlpf vctrl vc1 0 lpf",
-              f"Vvctrl vctrl 0 {level * vdd:.6f}",
-              "Xbias iref pbias nbias vdd 0 bias",
-              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
-              "",
-              "* band"]
-    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
-    lines += ["",
-              "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine 0 outp outn vring vdd 0 ring",
-              "Xbuffer outp outn clk vdd 0 buffer",
-              "",
-              "* wires as in the top, divider input equivalent on clk",
-              "Cw_pbias pbias 0 {1f*wirescale}",
-              "Cw_nbias nbias 0 {1f*wirescale}",
-              "Cw_pfine pfine 0 {1f*wirescale}",
-              "Cw_vmid vmid 0 {1f*wirescale}",
-              "Cw_outp outp 0 {1f*wirescale}",
-              "Cw_outn outn 0 {1f*wirescale}",
-              "Cclk clk 0 2f",
-              "",
-              "* start from an unbalanced state",
-              f".ic v(outp)=0 v(outn)={vdd / 2:.4g}",
-              ".save v(outp) v(outn)",
-              f".tran {MAX_STEP / 4:.3g} {START + WINDOW:.9g} 0 {MAX_STEP:.3g}",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_frequency(header, netlist, vdd, band, level, folder):
-    name = f"ring_{band}_{round(level * 100)}"
-    label = f"ring A band {band} at vctrl {level:.2f} vdd"
-    tran = run(ring_deck(header, netlist, vdd, band, level), folder / name, name, START + WINDOW)[-1]
-    t = tran["time"]
-    vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
-    try:
-        f = measure.frequency(t, vdiff, 0.0, START, START + WINDOW)
-    except ValueError as error:
-        raise BenchError(f"{label}: no oscillation ({error})") from None
-    rising = measure.crossings(t, vdiff, 0.0, "rise")
-    periods = np.diff(rising[rising >= START])
-    drift = abs(periods[-1] - periods[0]) / np.mean(periods)
-    if drift > SETTLE_TOLERANCE:
-        raise BenchError(f"{label}: not settled, the period moves {drift * 100:.2f} % across the window")
-    return f
-
-
-def ring_frequencies(settings, header, netlist, vdd, folder):
-    """Frequencies of (band, level) settings, two runs at a time."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(ring_frequency, header, netlist, vdd, band, level, folder)
-                for band, level in settings]
-        return [job.result() for job in jobs]
-
-
-def choose_band(header, netlist, vdd, folder):
-    """Band whose ring A frequency at vctrl = 0.50 vdd is nearest the target.
-
-    Frequency rises with the band, so the search stops once the nearest band's
-    neighbour toward the target has been measured as well.
-    """
-    measured = {}
-    todo = list(FIRST_BANDS)
-    while todo:
-        measured.update(zip(todo, ring_frequencies([(band, 0.5) for band in todo], header, netlist, vdd, folder)))
-        known = sorted(measured)
-        frequencies = [measured[band] for band in known]
-        if np.any(np.diff(frequencies) <= 0):
-            raise BenchError("ring A frequency does not rise with the band: " + ", ".join(
-                f"band {band} {measured[band] / 1e9:.3f} GHz" for band in known))
-        best = min(known, key=lambda band: abs(measured[band] - TARGET))
-        toward = best + (1 if measured[best] < TARGET else -1)
-        guess = int(round(np.interp(TARGET, frequencies, known)))
-        todo = sorted({band for band in (guess, toward) if 0 <= band < BANDS and band not in measured})
-    return best, measured
-
-
-def fine_sweep(band, at_mid, header, netlist, vdd, folder):
-    """Ring A frequency at each vctrl level in the chosen band."""
-    others = [level for level in VCTRL_LEVELS if level != 0.5]
-    found = dict(zip(others, ring_frequencies([(band, level) for level in others], header, netlist, vdd, folder)))
-    found[0.5] = at_mid
-    return np.array(VCTRL_LEVELS) * vdd, np.array([found[level] for level in VCTRL_LEVELS])
-
-
-def lock_point(vctrl, frequencies):
+def lock_point(vctrl, frequencies, target=TARGET):
     """vctrl at the target and the gain there in Hz/V, both from a quadratic fit."""
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError(f"ring A frequency does not rise with vctrl: {frequencies / 1e9} GHz")
-    if not frequencies[0] <= TARGET <= frequencies[-1]:
-        raise BenchError(f"{TARGET / 1e9:.3f} GHz lies outside the measured "
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the measured "
                          f"{frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz of the band")
     fit = np.polyfit(vctrl, frequencies, 2)
-    guess = float(np.interp(TARGET, frequencies, vctrl))
-    roots = np.roots(fit - np.array([0, 0, TARGET]))
+    guess = float(np.interp(target, frequencies, vctrl))
+    roots = np.roots(fit - np.array([0, 0, target]))
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
         raise BenchError("the quadratic fit of ring A frequency never reaches the target")
@@ -244,15 +148,26 @@ Rdiv div vss 10k
 .ends"""
 
 
-def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divider=None, vc1=None):
-    """The closed loop, or with start=None the run that finds its starting node voltages.
+class Setting:
+    """What the transistor runs take from the model bench: band, pump trim, ring B trim and lock voltage."""
+
+    def __init__(self, band, trim, trim_b, lock, ratio=RATIO):
+        self.band = band
+        self.trim = trim
+        self.trim_b = trim_b
+        self.lock = lock
+        self.ratio = ratio
+
+
+def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider=None):
+    """The whole top, or with start=None the run that finds its starting node voltages.
 
     The TSPC divider has no operating point (ngspice fails every stepping
     method with it in the top, with or without its clocked state as .ic), so
     the operating point is found with a stand-in divider, and the loop runs
-    with uic from those node voltages and the divider's own clocked state.
+    with uic from those node voltages and the dividers' own clocked state.
     """
-    title = "loop bench, closed loop" if start else "loop bench, start"
+    title = "loop bench, whole top" if start else "loop bench, start"
     lines = prologue(title, header, netlist, top=True, ahead=() if start else (STAND_IN,))
     lines += ["",
               "* reference through a bench inverter"]
@@ -264,23 +179,24 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
               "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "",
               "* controls"]
-    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
-    lines += static_bits(["trim2", "trim1", "trim0"], PUMP_TRIM)
-    lines += static_bits([f"trim_b{bit}" for bit in range(5, -1, -1)], 0)
-    lines += static_bits([f"ratio{bit}" for bit in range(4, -1, -1)], RATIO)
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], setting.band)
+    lines += static_bits(["trim2", "trim1", "trim0"], setting.trim)
+    lines += static_bits([f"trim_b{bit}" for bit in range(5, -1, -1)], setting.trim_b & 0x3F)
+    lines += static_bits([f"ratio{bit}" for bit in range(4, -1, -1)], setting.ratio)
     lines += static_bits(["preset1", "preset0"], 0)
     lines += static_bits(["inj_en"], 1)
     lines += ["",
-              "Xtop vdd 0 iref ref clkout div late coarse4 coarse3 coarse2 coarse1 coarse0",
+              "Xtop vdd 0 iref ref clkout div divb late coarse4 coarse3 coarse2 coarse1 coarse0",
               "+ trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0",
               "+ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en talring",
               "",
               "* loads: output pin, controller inputs",
               "Cclkout clkout 0 5f",
               "Cdiv div 0 1f",
+              "Cdivb divb 0 1f",
               "Clate late 0 1f",
               ""]
-    held = {"xtop.vctrl": lock, "xtop.vc1": lock if vc1 is None else vc1}
+    lock = setting.lock
     if start is None:
         lines += ["* a node left with only capacitors and gates stops the operating point without this",
                   ".option rshunt=1e9",
@@ -292,27 +208,31 @@ def top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start=None, divi
                   ".end"]
         return "\n".join(lines) + "\n"
 
-    voltages = {node: value for node, value in start.items() if not node.startswith("xtop.xdivider.")}
-    voltages.update({f"xtop.xdivider.{node}": value for node, value in divider.items()})
-    voltages.update(held)
-    lines += ["* start run voltages, the filter at the predicted lock voltage, the divider clocked to its state"]
+    voltages = {node: value for node, value in start.items()
+                if not node.startswith(("xtop.xdivider.", "xtop.xdividerb."))}
+    for instance in ("xdivider", "xdividerb"):
+        voltages.update({f"xtop.{instance}.{node}": value for node, value in divider.items()})
+    voltages.update({"xtop.vctrl": lock, "xtop.vc1": lock})
+    lines += ["* start run voltages, the filter at the predicted lock voltage, the dividers clocked to their state"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
     # a 4 ps step let the solver stall at inj edges, after 10.8 ns in one run and 78.8 ns in another
-    lines += [".save v(ref) v(div) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) v(xtop.clka) i(vdd)",
+    lines += [".save v(ref) v(div) v(divb) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) "
+              "v(xtop.clka) i(vdd)",
               f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g} uic",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_voltages(header, netlist, vdd, band, lock, folder):
+def start_voltages(header, netlist, vdd, setting, folder):
     """Node voltages at the transient operating point, with the stand-in divider."""
-    tran = run(top_deck(header, netlist, vdd, band, lock, [], 1e-13), folder / "start", "start", 1e-13)[-1]
+    tran = run(top_deck(header, netlist, vdd, setting, [], 1e-13), folder / "start", "start", 1e-13)[-1]
     voltages = {name[2:-1]: float(values[0]) for name, values in tran.items()
                 if name.startswith("v(") and "#" not in name}
-    if "xtop.clka" not in voltages:
-        raise BenchError("the start run saved no voltage of the top's own nets")
-    if voltages["xtop.clka"] > vdd / 2:
-        raise BenchError("ring A's buffer output starts high, but the divider state is taken with clk low")
+    for node in ("xtop.clka", "clkout"):
+        if node not in voltages:
+            raise BenchError(f"the start run saved no voltage of {node}")
+        if voltages[node] > vdd / 2:
+            raise BenchError(f"{node} starts high, but the divider state is taken with clk low")
     return voltages
 
 
@@ -338,95 +258,102 @@ def probe_edges(tran, vdd, label):
     return float(edges[0]), float(ref[0] - PROBE_EDGE)
 
 
-def first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder, vc1=None):
-    """Divider edge timing from the preset start, and the reference inverter's
+def first_divider_edge(header, netlist, vdd, setting, start, divider, folder):
+    """Divider edge timing from the start, and the reference inverter's
     delay, from a pre-run whose one reference edge comes after that divider edge."""
-    deck = top_deck(header, netlist, vdd, band, lock, [PROBE_EDGE], PRE_RUN, start, divider, vc1)
+    deck = top_deck(header, netlist, vdd, setting, [PROBE_EDGE], PRE_RUN, start, divider)
     tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
     first_div, delay = probe_edges(tran, vdd, "start run")
-    if first_div + REF_STEP - delay < 2 * EDGE:
-        raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room "
-                         f"for a reference edge {REF_STEP * 1e12:.0f} ps after it")
+    if first_div - TEST_STEP - delay < 2 * EDGE:
+        raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room for the reference")
     return first_div, delay
 
 
-def closed_loop(header, netlist, vdd, band, lock, start, divider, first_div, tau, folder):
+def closed_loop(header, netlist, vdd, setting, start, divider, first_div, tau, folder):
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
     first_div, delay = first_div
     ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    deck = top_deck(header, netlist, vdd, band, lock, ref_edges, stop, start, divider)
+    deck = top_deck(header, netlist, vdd, setting, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
     return tran, stop
 
 
-def settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop):
-    """The settling run: ring A with vtoi and its divider as the phase-domain
-    model fitted at this corner, the detector, pump and bias on transistors."""
+def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop):
+    """The settling run: bias, vtoi, preset, detector, pump and filter on
+    transistors, ring A and its divider as the phase-domain model fitted at
+    this corner, which senses pfine."""
     lines = prologue("loop bench, settling run", header, netlist, top=False,
                      ahead=(f".include {ROOT / 'analog' / 'behavioural' / 'replica_model.sp'}",))
     lines += ["",
-              "* detector, pump and filter; the preset is released, so hold is tied low",
-              "Xlpf vctrl vc1 0 lpf",
+              "* replica loop blocks, the preset released",
               "Xbias iref pbias nbias vdd 0 bias",
-              "Rhold hold 0 1k",
+              "Xpreset preset1 preset0 vctrl vc1 vmid hold vdd 0 preset",
               "Xpfd ref div hold up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl vdd 0 cp"]
-    lines += static_bits(["trim2", "trim1", "trim0"], PUMP_TRIM)
+              "Xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl vdd 0 cp",
+              "Xlpf vctrl vc1 0 lpf",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi"]
+    lines += static_bits(["preset1", "preset0"], 0)
+    lines += static_bits(["trim2", "trim1", "trim0"], setting.trim)
     lines += ["",
+              "* both rings' current sources load pfine, on the running supply node of the lock band"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], setting.band)
+    lines += [f"Vvring vring 0 {model['vring']:.6f}",
+              "Xsourcea pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
+              "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
+              "",
               "* reference through a bench inverter"]
     if len(ref_edges):
         lines.append(f"Vrefin refin 0 {pwl([(t, level * vdd) for t, level in reference_input(ref_edges)])}")
     else:
         lines.append("Vrefin refin 0 {vdd}")
-    c2, c1, c0 = fit
+    c2, c1, c0 = model["fit"]
+    low, high = model["span"]
     lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
               "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "",
-              "* ring A and divider model, then the divider's output inverters",
-              f"Xosc vctrl divraw vdd 0 replica_model c0={c0:.9g} c1={c1:.9g} c2={c2:.9g}",
-              f"+ vlow={span[0] - FIT_MARGIN:.6f} vhigh={span[1] + FIT_MARGIN:.6f} ratio={RATIO}",
-              "Ndp1 divb divraw vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
-              "Ndn1 divb divraw 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
-              "Ndp2 div divb vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
-              "Ndn2 div divb 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "* ring A and divider model on pfine, then the divider's output inverters",
+              f"Xosc pfine divraw vdd 0 replica_model c0={c0:.9g} c1={c1:.9g} c2={c2:.9g}",
+              f"+ vlow={low:.6f} vhigh={high:.6f} ratio={setting.ratio}",
+              "Ndp1 divn divraw vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndn1 divn divraw 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndp2 div divn vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Ndn2 div divn 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "",
               "* wires as in the top"]
-    for net in ("ref", "div", "divb", "vctrl", "vc1", "pbias", "nbias", "up", "upb", "dn", "dnb", "hold"):
+    for net in ("ref", "div", "divn", "vctrl", "vc1", "vmid", "pfine", "pbias", "nbias", "up", "upb", "dn", "dnb",
+                "hold"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
-              f".ic v(vctrl)={lock:.6f} v(vc1)={lock:.6f} v(xosc.x)=-1 v(xosc.y)=0",
+              f".ic v(vctrl)={setting.lock:.6f} v(vc1)={setting.lock:.6f} v(xosc.x)=-1 v(xosc.y)=0",
               "* a node left with only capacitors and gates stops the operating point without this",
               ".option klu rshunt=1e10",
-              ".save v(ref) v(div) v(vctrl) v(vc1)",
+              ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
               # the pump's switching stalled a 10 ps step at the first divider edge, as in the block benches
               f".tran {SETTLE_STEP / 4:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-def settling_run(header, netlist, vdd, fit, span, lock, tau, folder):
+def settling_run(header, netlist, vdd, model, setting, tau, folder):
     """Settling run from the predicted lock voltage with the 100 ps reference step."""
-    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, [PROBE_EDGE], PRE_RUN),
+    tran = run(settle_deck(header, netlist, vdd, model, setting, [PROBE_EDGE], PRE_RUN),
                folder / "settle_edges", "settle_edges", PRE_RUN)[-1]
     first_div, delay = probe_edges(tran, vdd, "settling pre-run")
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
     ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    tran = run(settle_deck(header, netlist, vdd, fit, span, lock, ref_edges, stop),
+    tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop),
                folder / "settle", "settle", stop)[-1]
     t = tran["time"]
     ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
-    error = measure.lock_error(ref, div, LAST_CYCLES)
-    step = -float(measure.detector_errors(ref, div)[0])
-    offset = float(np.mean(measure.detector_errors(ref[-LAST_CYCLES:], div)))
+    errors = measure.detector_errors(ref, div)
     last = t >= t[-1] - REF_PERIOD
-    vctrl = float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))
-    vc1 = float(np.mean(signal(tran, "v(vc1)", "settling run")[last]))
-    return {"error": error, "step": step, "offset": offset, "vctrl": vctrl, "vc1": vc1, "stop": stop,
-            "tran": tran, "ref": ref, "div": div}
+    return {"error": measure.lock_error(ref, div, LAST_CYCLES), "step": -float(errors[0]), "errors": errors,
+            "offset": float(np.mean(errors[-LAST_CYCLES:])), "stop": stop, "tran": tran, "ref": ref, "div": div,
+            "vctrl": float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))}
 
 
 def pump_response(t, vc1, ref, div):
@@ -449,35 +376,32 @@ def pump_response(t, vc1, ref, div):
     return float(np.polyfit(errors[:-1], steps, 1)[0]), spread
 
 
-def transistor_run(header, netlist, vdd, band, settled, start, divider, folder):
+def transistor_run(header, netlist, vdd, setting, folder):
     """Ten reference cycles of the whole top on transistors, started in lock.
 
-    The filter starts where the settling run ended, and the reference a further
-    TEST_STEP ahead of the settled detector offset, so the run shows the sign of
-    the pump's correction as well as ring B's count.
+    The filter starts at the predicted lock voltage and the reference TEST_STEP
+    ahead of the divider, so the run shows the sign of the pump's correction
+    as well as ring B's count.
     """
-    first_div, delay = first_divider_edge(header, netlist, vdd, band, settled["vctrl"], start, divider,
-                                          folder, settled["vc1"])
-    first_ref = first_div - settled["offset"] - TEST_STEP - delay
-    if first_ref < 2 * EDGE:
-        raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room for the reference")
-    ref_edges = reference_edges(first_ref, LAST_CYCLES + 1)
+    divider = divider_state(header, netlist, vdd, folder)
+    start = start_voltages(header, netlist, vdd, setting, folder)
+    first_div, delay = first_divider_edge(header, netlist, vdd, setting, start, divider, folder)
+    ref_edges = reference_edges(first_div - TEST_STEP - delay, LAST_CYCLES + 1)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    deck = top_deck(header, netlist, vdd, band, settled["vctrl"], ref_edges, stop, start, divider,
-                    settled["vc1"])
+    deck = top_deck(header, netlist, vdd, setting, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
-    results, ref, div = figures(tran, vdd)
+    results, ref, div = figures(tran, vdd, setting.ratio)
     errors = measure.detector_errors(ref, div)
     slope, spread = pump_response(tran["time"], signal(tran, "v(xtop.vc1)", "transistor run"), ref, div)
     results["transistor_error_ps"] = results.pop("lock_error_ps")
     results.update({"correction_sign": int(np.sign(slope)), "vc1_mv_per_ps": slope * 1e-9,
                     "error_spread_ps": spread * 1e12, "start_error_ps": float(errors[0]) * 1e12})
-    return results, tran, ref, div
+    return results
 
 
-def figures(tran, vdd):
+def figures(tran, vdd, ratio=RATIO):
     t = tran["time"]
-    label = "closed loop"
+    label = "whole top"
     ref = measure.crossings(t, signal(tran, "v(ref)", label), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", label), vdd / 2, "rise")
     clock = measure.crossings(t, signal(tran, "v(clkout)", label), vdd / 2, "rise")
@@ -495,10 +419,10 @@ def figures(tran, vdd):
     count = measure.count_edges(clock, end - COUNT_CYCLES * REF_PERIOD, end)
 
     return {"lock_error_ps": lock_error * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
-            "count_b": count, "count_expected": COUNT_CYCLES * RATIO}, ref, div
+            "count_b": count, "transistor_count": count - COUNT_CYCLES * ratio}, ref, div
 
 
-def save_lock(path, tran, ref, div, lock):
+def save_lock(path, time, vctrl, ref, div, lock):
     """vctrl and the detector error of every reference edge, for the lock plot.
 
     A run that slipped a cycle early on has edges without a partner; those are
@@ -509,71 +433,23 @@ def save_lock(path, tran, ref, div, lock):
     later = div[np.clip(np.searchsorted(div, ref), 0, div.size - 1)]
     errors = np.where(np.abs(later - ref) < np.abs(nearest - ref), later - ref, nearest - ref)
     paired = np.abs(errors) <= period / 2
-    np.savez(path, time=tran["time"], vctrl=tran["v(xtop.vctrl)"], ref_edges=ref[paired],
-             errors=errors[paired], lock_vctrl=lock)
+    np.savez(path, time=time, vctrl=vctrl, ref_edges=ref[paired], errors=errors[paired], lock_vctrl=lock)
+
+
+def step_error(settled_errors, model_errors, step=REF_STEP):
+    """Largest gap between two detector error sequences after the same step, as a percentage of the step.
+
+    Both start at the reference edge of the step; the shorter sets the length.
+    """
+    a = measure._vector("settled_errors", settled_errors)
+    b = measure._vector("model_errors", model_errors)
+    count = min(a.size, b.size)
+    if count < LAST_CYCLES:
+        raise BenchError(f"only {count} detector errors to compare")
+    return float(np.max(np.abs(a[:count] - b[:count]))) / step * 100
 
 
 def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime
                for usage in (resource.getrusage(resource.RUSAGE_SELF),
                              resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
-def main():
-    full = os.environ.get("TALRING_LOOP") == "full"
-    print("whole transistor deck through the settling time" if full
-          else "two-run form: settling run, then ten cycles on transistors", file=sys.stderr)
-    header, netlist = signoff_inputs()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise BenchError("SIGNOFF_DIR is not set or is not a folder; run the bench through signoff")
-    vdd = corner_value("VDD")
-    rscale = corner_value("RSCALE")
-    cscale = corner_value("CSCALE")
-
-    band, at_mid = choose_band(header, netlist, vdd, folder)
-    vctrl, fine_frequencies = fine_sweep(band, at_mid[band], header, netlist, vdd, folder)
-    lock, kv = lock_point(vctrl, fine_frequencies)
-    print(f"ring A band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz"
-                                             for v, f in zip(vctrl, fine_frequencies)), file=sys.stderr)
-
-    loop = pll.analyse(kv, pll.pump_current(PUMP_TRIM), pll.FILTER_R * rscale,
-                       pll.FILTER_C1 * cscale, pll.FILTER_C2 * cscale, RATIO)
-    print(f"linear loop: fc {loop.crossover_hz / 1e6:.2f} MHz, margin {loop.phase_margin_deg:.1f} deg, "
-          f"slowest {loop.tau_slow_s * 1e9:.1f} ns", file=sys.stderr)
-
-    divider = divider_state(header, netlist, vdd, folder)
-    start = start_voltages(header, netlist, vdd, band, lock, folder)
-    if full:
-        first_div = first_divider_edge(header, netlist, vdd, band, lock, start, divider, folder)
-        tran, stop = closed_loop(header, netlist, vdd, band, lock, start, divider, first_div,
-                                 loop.tau_slow_s, folder)
-        results, ref, div = figures(tran, vdd)
-        save_lock(folder / "loop_lock.npz", tran, ref, div, lock)
-    else:
-        span = (float(vctrl[0]), float(vctrl[-1]))
-        settled = settling_run(header, netlist, vdd, np.polyfit(vctrl, fine_frequencies, 2), span, lock,
-                               loop.tau_slow_s, folder)
-        print(f"settling run: lock error {settled['error'] * 1e12:.2f} ps, offset "
-              f"{settled['offset'] * 1e12:.2f} ps, vctrl {settled['vctrl']:.4f} V", file=sys.stderr)
-        results, tran, ref, div = transistor_run(header, netlist, vdd, band, settled, start, divider, folder)
-        results["lock_error_ps"] = settled["error"] * 1e12
-        results["ref_step_ps"] = settled["step"] * 1e12
-        results["settled_vctrl_v"] = settled["vctrl"]
-        stop = settled["stop"]
-        np.savez(folder / "loop_lock.npz", time=settled["tran"]["time"], vctrl=settled["tran"]["v(vctrl)"],
-                 ref_edges=settled["ref"], errors=measure.detector_errors(settled["ref"], settled["div"]),
-                 lock_vctrl=lock)
-
-    results.update({"lock_band": band, "lock_vctrl_v": lock, "kv_ghz_per_v": kv / 1e9,
-                    "tau_slow_ns": loop.tau_slow_s * 1e9, "run_ns": stop * 1e9, "cpu_s": cpu_seconds()})
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, BenchError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -78,7 +78,7 @@ def test_figures_of_a_locked_record():
     results, ref, div = loop.figures(record(7e-12), VDD)
     assert results["lock_error_ps"] == pytest.approx(7, abs=1.5)
     assert results["count_b"] == 160
-    assert results["count_expected"] == 160
+    assert results["transistor_count"] == 0
     assert results["power_mw"] == pytest.approx(2.8, rel=1e-6)
     assert results["spur_dbc"] < -60
 
@@ -93,6 +93,13 @@ def test_figures_sign_of_the_error_does_not_matter():
 def test_figures_count_a_fast_output():
     results, _, _ = loop.figures(record(0.0, output_period=4e-9 / 21), VDD)
     assert results["count_b"] == 168
+    assert results["transistor_count"] == 8
+
+
+def test_figures_count_a_slow_output_at_its_own_ratio():
+    results, _, _ = loop.figures(record(0.0, output_period=4e-9 / 13.5), VDD, 14)
+    assert results["count_b"] == 108
+    assert results["transistor_count"] == -4
 
 
 @pytest.mark.parametrize("missing", ["v(ref)", "v(div)", "v(clkout)", "i(vdd)"])
@@ -113,8 +120,7 @@ def test_figures_fail_without_a_divider():
 def test_saved_lock_errors_skip_unpaired_edges(tmp_path):
     ref = 1e-9 + 4e-9 * np.arange(6)
     div = np.concatenate([[ref[0] + 30e-12], ref[3:] - 5e-12])
-    tran = {"time": np.array([0.0, 1e-9]), "v(xtop.vctrl)": np.array([0.3, 0.31])}
-    loop.save_lock(tmp_path / "lock.npz", tran, ref, div, 0.3)
+    loop.save_lock(tmp_path / "lock.npz", np.array([0.0, 1e-9]), np.array([0.3, 0.31]), ref, div, 0.3)
     with np.load(tmp_path / "lock.npz") as saved:
         assert saved["ref_edges"] == pytest.approx(ref[[0, 3, 4, 5]])
         assert saved["errors"] == pytest.approx([30e-12, -5e-12, -5e-12, -5e-12])
@@ -204,3 +210,26 @@ def test_pump_response_undecided_on_a_flat_error():
 def test_pump_response_needs_three_edges():
     with pytest.raises(loop.BenchError):
         loop.pump_response(*_pump_record([5e-12, -5e-12], 2e6))
+
+
+def test_step_error_is_a_share_of_the_step():
+    settled = 100e-12 * np.exp(-np.arange(30) / 5.0)
+    modelled = settled.copy()
+    modelled[4] += 12e-12
+    assert loop.step_error(settled, modelled) == pytest.approx(12.0)
+    assert loop.step_error(modelled, settled) == pytest.approx(12.0)
+    assert loop.step_error(settled, modelled, 50e-12) == pytest.approx(24.0)
+
+
+def test_step_error_compares_the_common_length():
+    settled = np.zeros(30)
+    modelled = np.concatenate([np.zeros(20), np.full(5, 1e-9)])
+    assert loop.step_error(settled[:20], modelled) == 0.0
+    assert loop.step_error(settled, modelled) == pytest.approx(1000.0)
+
+
+def test_step_error_needs_enough_cycles():
+    with pytest.raises(loop.BenchError):
+        loop.step_error(np.zeros(5), np.zeros(30))
+    with pytest.raises(ValueError):
+        loop.step_error(np.zeros(30), [0.0] * 10 + [float("nan")] * 20)

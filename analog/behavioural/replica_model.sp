@@ -1,8 +1,8 @@
 * replica_model
-.subckt replica_model vctrl div vdd vss c0=5e9 c1=0 c2=0 vlow=0 vhigh=0.7 ratio=20
+.subckt replica_model sense div vdd vss c0=5e9 c1=0 c2=0 vlow=0 vhigh=0.7 ratio=20
 
-* ring A frequency against vctrl, the fit of the corner's own ring A runs
-Bfreq freq vss V={c0}+{c1}*min(max(v(vctrl),{vlow}),{vhigh})+{c2}*pow(min(max(v(vctrl),{vlow}),{vhigh}),2)
+* ring A frequency against the sensed pfine, the fit of the corner's own ring A runs
+Bfreq freq vss V={c0}+{c1}*min(max(v(sense),{vlow}),{vhigh})+{c2}*pow(min(max(v(sense),{vlow}),{vhigh}),2)
 
 * divided phase as a quadrature oscillator, one volt a phasor
 Bx vss x I=1p*(-2*pi*v(freq)/{ratio}*v(y)+1e8*(1-v(x)*v(x)-v(y)*v(y))*v(x))

@@ -1,0 +1,635 @@
+import math
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+import loop  # noqa: E402
+from loop import BenchError, corner_value, signal, static_bits  # noqa: E402
+from talring import measure, params, pll, system  # noqa: E402
+from talring.system import ModelError  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+
+FREF = 250e6
+RATIOS = (14, 20, 24)
+NOMINAL = 20
+LAW_BANDS = (0, 8, 16, 24, 31)
+LAW_LEVELS = (0.0, 0.5, 1.0)
+FINE_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
+TEMPERATURES = (0.0, 100.0)
+TRIM_PROBE = 8
+PUMP_TRIMS = (0, 3, 7)
+WORKERS = 2
+
+INJ_FIRST = 3e-9
+INJ_PULSES = 3
+INJ_STEP = 2e-12
+
+COMMAND = "python3 benches/model.py params CORNER"
+
+
+class Settings:
+    def __init__(self, header, netlist, folder, vdd, temp, rscale, cscale):
+        self.header = header
+        self.netlist = netlist
+        self.folder = folder
+        self.vdd = vdd
+        self.temp = temp
+        self.rscale = rscale
+        self.cscale = cscale
+
+
+def corner_settings():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or is not a folder; run the bench through signoff")
+    return Settings(header, netlist, folder, corner_value("VDD"), corner_value("TEMP"),
+                    corner_value("RSCALE"), corner_value("CSCALE"))
+
+
+def side_by_side(jobs):
+    """Run (function, arguments) pairs, at most WORKERS ngspice runs at once."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+# ring runs
+
+def ring_deck(s, band, level, temp=None, trim=0):
+    """Bias, released preset (for vmid), vtoi and one ring with its buffer, from the operating point."""
+    title = f"model bench, ring band {band} vctrl {level:.2f} vdd trim {trim}"
+    lines = loop.prologue(title, s.header, s.netlist, top=False)
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += ["",
+              "* vmid from the preset, released",
+              "Rp1 p1 0 1k",
+              "Rp0 p0 0 1k",
+              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "Xlpf vctrl vc1 0 lpf",
+              f"Vvctrl vctrl 0 {level * s.vdd:.6f}",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+              "",
+              "* band and trim"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
+    lines += static_bits([f"trim{bit}" for bit in range(5, -1, -1)], trim & 0x3F)
+    lines += ["",
+              "Xring coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0",
+              "+ pbias pfine 0 outp outn vring vdd 0 ring",
+              "Xbuffer outp outn clk vdd 0 buffer",
+              "",
+              "* wires as in the top, divider input equivalent on clk",
+              "Cw_pbias pbias 0 {1f*wirescale}",
+              "Cw_nbias nbias 0 {1f*wirescale}",
+              "Cw_pfine pfine 0 {1f*wirescale}",
+              "Cw_vmid vmid 0 {1f*wirescale}",
+              "Cw_outp outp 0 {1f*wirescale}",
+              "Cw_outn outn 0 {1f*wirescale}",
+              "Cclk clk 0 2f",
+              "",
+              "* start from an unbalanced state",
+              f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
+              ".save v(outp) v(outn) v(pfine) v(vring)",
+              f".tran {loop.MAX_STEP / 4:.3g} {loop.START + loop.WINDOW:.9g} 0 {loop.MAX_STEP:.3g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_run(s, band, level, temp=None, trim=0):
+    """Frequency, mean v(pfine) and mean v(vring) of one ring setting."""
+    name = f"ring_{band}_{round(level * 100)}" + (f"_t{temp:g}" if temp is not None else "") + (
+        f"_trim{trim}" if trim else "")
+    label = f"ring band {band} at vctrl {level:.2f} vdd" + (f", {temp:g} C" if temp is not None else "") + (
+        f", trim {trim}" if trim else "")
+    stop = loop.START + loop.WINDOW
+    tran = run(ring_deck(s, band, level, temp, trim), s.folder / name, name, stop)[-1]
+    return ring_figures(tran, label)
+
+
+def ring_figures(tran, label):
+    t = tran["time"]
+    vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
+    try:
+        f = measure.frequency(t, vdiff, 0.0, loop.START, loop.START + loop.WINDOW)
+    except ValueError as error:
+        raise BenchError(f"{label}: no oscillation ({error})") from None
+    rising = measure.crossings(t, vdiff, 0.0, "rise")
+    periods = np.diff(rising[rising >= loop.START])
+    drift = abs(periods[-1] - periods[0]) / np.mean(periods)
+    if drift > loop.SETTLE_TOLERANCE:
+        raise BenchError(f"{label}: not settled, the period moves {drift * 100:.2f} % across the window")
+    window = t >= loop.START
+    return {"f": f, "pfine": float(np.mean(signal(tran, "v(pfine)", label)[window])),
+            "vring": float(np.mean(signal(tran, "v(vring)", label)[window]))}
+
+
+# pump
+
+def pump_deck(s):
+    lines = loop.prologue("model bench, pump unit", s.header, s.netlist, top=False)
+    lines += ["",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "* each pump held up or down into its own ammeter at 0.50 vdd",
+              "Vvctrl vctrl 0 {0.5*vdd}"]
+    for trim in PUMP_TRIMS:
+        bits = [(trim >> bit) & 1 for bit in (2, 1, 0)]
+        code = " ".join("vb" if bit else "0" for bit in bits)
+        lines += [f"Vup{trim} vctrl u{trim} 0",
+                  f"Vdn{trim} vctrl d{trim} 0",
+                  f"Xup{trim} vb 0 0 vb {code} nbias pbias u{trim} vdd 0 cp",
+                  f"Xdn{trim} 0 vb vb 0 {code} nbias pbias d{trim} vdd 0 cp"]
+    lines += ["Cw_pbias pbias 0 {1f*wirescale}",
+              "Cw_nbias nbias 0 {1f*wirescale}",
+              ".op",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_unit(s):
+    """Least-squares unit of Icp = unit x (4 + trim) over the mean of the up and down currents."""
+    op = run(pump_deck(s), s.folder / "pump", "pump")[-1]
+    currents = []
+    for trim in PUMP_TRIMS:
+        up = -float(signal(op, f"i(vup{trim})", "pump run")[0])
+        down = float(signal(op, f"i(vdn{trim})", "pump run")[0])
+        currents.append((up, down))
+    return fit_pump_unit(PUMP_TRIMS, currents)
+
+
+def fit_pump_unit(trims, currents):
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (len(trims), 2) or np.any(~np.isfinite(currents)):
+        raise BenchError(f"pump currents garbled: {currents}")
+    if np.any(currents <= 0):
+        raise BenchError(f"a pump leg drives the wrong way or not at all: {currents * 1e6} uA")
+    legs = 4 + np.asarray(trims, dtype=float)
+    mean = currents.mean(axis=1)
+    unit = float(np.sum(mean * legs) / np.sum(legs ** 2))
+    residual = float(np.max(np.abs(mean - unit * legs) / (unit * legs)))
+    return unit, residual, currents
+
+
+# vtoi output pole
+
+def pole_deck(s, band, vring):
+    lines = loop.prologue("model bench, vtoi output pole", s.header, s.netlist, top=False)
+    lines += ["",
+              "Rp1 p1 0 1k",
+              "Rp0 p0 0 1k",
+              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "Xlpf vctrl vc1 0 lpf",
+              "Vvctrl vctrl 0 dc {0.5*vdd} ac 1",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+              "",
+              "* both rings' current sources on their running supply node, and the pulse generator"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
+    lines += [f"Vvring vring 0 {vring:.6f}",
+              "Xsourcea pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
+              "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
+              "Rref ref 0 1k",
+              "Rinj_en inj_en 0 1k",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
+              "Cinj inj 0 1f",
+              "Cw_pbias pbias 0 {1f*wirescale}",
+              "Cw_pfine pfine 0 {3f*wirescale}",
+              "Cw_vmid vmid 0 {1f*wirescale}",
+              ".ac dec 20 1meg 100g",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pole_frequency(f, response):
+    """Frequency at which |response| falls 3 dB below its low-frequency value."""
+    f = np.asarray(f, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if f.size < 3 or magnitude.size != f.size or np.any(~np.isfinite(magnitude)):
+        raise BenchError("the vtoi response is garbled")
+    if magnitude[0] <= 0:
+        raise BenchError("vctrl does not reach pfine")
+    below = np.flatnonzero(magnitude < magnitude[0] / math.sqrt(2))
+    if below.size == 0:
+        raise BenchError(f"pfine does not fall 3 dB below {f[-1]:.3g} Hz")
+    k = below[0]
+    x = np.log([f[k - 1], f[k]])
+    y = magnitude[k - 1:k + 1] - magnitude[0] / math.sqrt(2)
+    return float(math.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def pfine_pole(s, band, vring):
+    ac = run(pole_deck(s, band, vring), s.folder / "pole", "pole")[-1]
+    return pole_frequency(np.real(signal(ac, "frequency", "pole run")), signal(ac, "v(pfine)", "pole run"))
+
+
+# ring B with pulses
+
+def injection_deck(s, band, level, stop):
+    lines = loop.prologue("model bench, ring B with pulses", s.header, s.netlist, top=False)
+    lines += ["",
+              "Rp1 p1 0 1k",
+              "Rp0 p0 0 1k",
+              "Xpreset p1 p0 vctrl vc1 vmid hold vdd 0 preset",
+              "Xlpf vctrl vc1 0 lpf",
+              f"Vvctrl vctrl 0 {level:.6f}",
+              "Xbias iref pbias nbias vdd 0 bias",
+              "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+              "",
+              "* reference through a bench inverter, first pulse once the ring has settled"]
+    edges = loop.reference_edges(INJ_FIRST, INJ_PULSES)
+    lines.append(f"Vrefin refin 0 {loop.pwl([(t, v * s.vdd) for t, v in loop.reference_input(edges)])}")
+    lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
+              "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
+              "Rinj_en inj_en vb 1k"]
+    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
+    lines += ["",
+              "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring",
+              "Xbuffer outp outn clk vdd 0 buffer",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
+              "Xtrack inj outp late vdd 0 track",
+              "Clate late 0 1f",
+              "Cclk clk 0 2f"]
+    for net in ("pbias", "nbias", "pfine", "vmid", "outp", "outn", "inj", "ref"):
+        lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
+    lines += ["",
+              f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
+              ".save v(outp) v(outn) v(ref)",
+              f".tran {INJ_STEP / 4:.3g} {stop:.9g} 0 {INJ_STEP:.3g}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_shift(t, vdiff, ref_edges, ratio):
+    """Ring B's free-running frequency before the pulses, and its fractional change under them.
+
+    The free-running period is taken over the last nanosecond before the first
+    pulse, and the pulsed one over the ring's rising edges from the second to
+    the last before each later pulse, so the period that a pulse restarts is
+    left out; ratio - 2 periods are taken a pulse.
+    """
+    t, vdiff = np.asarray(t, dtype=float), np.asarray(vdiff, dtype=float)
+    rising = measure.crossings(t, vdiff, 0.0, "rise")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 3:
+        raise BenchError("fewer than two pulses reached the ring")
+    free = rising[(rising > ref_edges[0] - 1e-9) & (rising < ref_edges[0])]
+    if free.size < 3:
+        raise BenchError("the ring gave fewer than three edges before the first pulse")
+    free_period = float(np.mean(np.diff(free)))
+    pulsed = []
+    for start, end in zip(ref_edges[1:-1], ref_edges[2:]):
+        inside = rising[(rising > start) & (rising < end)]
+        if abs(inside.size - ratio) > 1:
+            raise BenchError(f"the ring gave {inside.size} edges between pulses, not {ratio}")
+        pulsed.append(np.diff(inside[1:ratio - 1]))
+    pulsed_period = float(np.mean(np.concatenate(pulsed)))
+    return 1 / free_period, free_period / pulsed_period - 1
+
+
+def injection_shift(s, band, level_v):
+    stop = INJ_FIRST + INJ_PULSES * loop.REF_PERIOD
+    name = "injection"
+    tran = run(injection_deck(s, band, level_v, stop), s.folder / name, name, stop)[-1]
+    t = tran["time"]
+    vdiff = signal(tran, "v(outp)", "ring B with pulses") - signal(tran, "v(outn)", "ring B with pulses")
+    ref = measure.crossings(t, signal(tran, "v(ref)", "ring B with pulses"), s.vdd / 2, "rise")
+    if ref.size != INJ_PULSES:
+        raise BenchError(f"{ref.size} reference edges reached the pulse generator, not {INJ_PULSES}")
+    return pulse_shift(t, vdiff, np.append(ref, stop), NOMINAL)
+
+
+# loop filter from the cell netlist
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def element_value(text, scales):
+    """Value of '16k', '{16k*rscale}' or '{9.5p*cscale}' with the given scale parameters."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    value = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip().lower()
+        if factor in scales:
+            value *= scales[factor]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def filter_elements(netlist_text, scales):
+    """R, C1 and C2 of the lpf subcircuit: R between vctrl and vc1, C1 on vc1, C2 on vctrl."""
+    match = re.search(r"(?ims)^\.subckt\s+lpf\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", netlist_text)
+    if not match:
+        raise BenchError("the cell netlist holds no lpf subcircuit")
+    vctrl, vc1, vss = (node.lower() for node in match.groups()[:3])
+    found = {}
+    for line in match.group(4).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*$":
+            continue
+        if fields[0][0].lower() not in "rc" or len(fields) != 4:
+            raise BenchError(f"unexpected line in lpf: {line.strip()!r}")
+        nodes = {fields[1].lower(), fields[2].lower()}
+        kind = fields[0][0].lower()
+        key = {("r", frozenset((vctrl, vc1))): "r", ("c", frozenset((vc1, vss))): "c1",
+               ("c", frozenset((vctrl, vss))): "c2"}.get((kind, frozenset(nodes)))
+        if key is None or key in found:
+            raise BenchError(f"lpf element {fields[0]} is not the one series R, C1 or C2")
+        found[key] = element_value(fields[3], scales)
+    if set(found) != {"r", "c1", "c2"}:
+        raise BenchError(f"lpf lacks {sorted({'r', 'c1', 'c2'} - set(found))}")
+    return found["r"], found["c1"], found["c2"]
+
+
+# fit
+
+def quadratic_at(levels, frequencies):
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"ring A frequency does not rise with vctrl: {np.asarray(frequencies) / 1e9} GHz")
+    return np.polyfit(levels, frequencies, 2)
+
+
+def band_table(measured, vdd, fine_band, fine_fit):
+    """fa_lo, fa_mid, fa_hi and kv for every band.
+
+    Measured bands keep their measured frequencies, and the others take a law
+    f = a (band + b)^p fitted to the measured bands at each vctrl level. kv is
+    measured at the fine band, from the quadratic's slope at 0.50 vdd, and
+    scales with each band's span from vctrl 0 to vdd elsewhere.
+    """
+    bands = [band for band in LAW_BANDS if all((band, level) in measured for level in LAW_LEVELS)]
+    table = {}
+    residual = 0.0
+    for level, key in zip(LAW_LEVELS, params.LEVELS):
+        values = [measured[(band, level)] for band in bands]
+        coefficients = params.power_law(bands, values)
+        residual = max(residual, float(np.max(np.abs(params.law(coefficients, bands) / values - 1))))
+        column = params.law(coefficients, np.arange(params.BANDS))
+        for (band, at), value in measured.items():
+            if at == level:
+                column[band] = value
+        if np.any(np.diff(column) <= 0):
+            raise BenchError(f"the law across bands does not rise at vctrl {level:.2f} vdd")
+        table[key] = column
+    span = table["hi"] - table["lo"]
+    kv_fine = float(np.polyval(np.polyder(fine_fit), vdd / 2))
+    table["kv"] = kv_fine * span / span[fine_band]
+    return table, residual, kv_fine
+
+
+def nearest_band(mid, target):
+    return int(np.argmin(np.abs(np.asarray(mid) - target)))
+
+
+def measure_blocks(s, log):
+    """Every block run of the model bench, then the parameters of the corner's file."""
+    scales = {"rscale": s.rscale, "cscale": s.cscale, "wirescale": corner_value("WIRESCALE")}
+    r, c1, c2 = filter_elements(s.netlist.read_text(errors="replace"), scales)
+
+    jobs = [(ring_run, (s, band, level)) for band in LAW_BANDS for level in LAW_LEVELS]
+    jobs.append((pump_unit, (s,)))
+    results = side_by_side(jobs)
+    rings = {(band, level): result for (_, (_, band, level)), result in zip(jobs[:-1], results[:-1])}
+    unit, pump_residual, currents = results[-1]
+    log(f"pump unit {unit * 1e6:.3f} uA, largest departure from unit x (4 + trim) {pump_residual * 100:.2f} %")
+
+    # the band whose mid frequency is nearest 5 GHz, by the law
+    mids = [rings[(band, 0.5)]["f"] for band in LAW_BANDS]
+    law_mid = params.law(params.power_law(LAW_BANDS, mids), np.arange(params.BANDS))
+    for band, f in zip(LAW_BANDS, mids):
+        law_mid[band] = f
+    fine_band = nearest_band(law_mid, NOMINAL * FREF)
+
+    fine_levels = [level for level in FINE_LEVELS if (fine_band, level) not in rings]
+    temps = [temp for temp in TEMPERATURES if abs(temp - s.temp) > 0.01]
+    jobs = [(ring_run, (s, fine_band, level)) for level in fine_levels]
+    jobs += [(ring_run, (s, fine_band, 0.5, temp)) for temp in temps]
+    jobs += [(ring_run, (s, fine_band, 0.5, None, trim)) for trim in (TRIM_PROBE, -TRIM_PROBE)]
+    results = side_by_side(jobs)
+    rings.update({(fine_band, level): result for level, result in zip(fine_levels, results)})
+    at_temp = {temp: result["f"] for temp, result in zip(temps, results[len(fine_levels):])}
+    for temp in TEMPERATURES:
+        at_temp.setdefault(temp, rings[(fine_band, 0.5)]["f"])
+    trim_up, trim_down = (result["f"] for result in results[-2:])
+    measured = {key: result["f"] for key, result in rings.items() if key[1] in LAW_LEVELS}
+
+    levels = np.array(FINE_LEVELS) * s.vdd
+    fine_f = np.array([rings[(fine_band, level)]["f"] for level in FINE_LEVELS])
+    fine_pfine = np.array([rings[(fine_band, level)]["pfine"] for level in FINE_LEVELS])
+    fine_vring = rings[(fine_band, 0.5)]["vring"]
+    fine_fit = quadratic_at(levels, fine_f)
+    table, law_residual, kv_fine = band_table(measured, s.vdd, fine_band, fine_fit)
+    log(f"law across bands: largest residual at a measured band {law_residual * 100:.2f} %")
+    log(f"band {fine_band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fine_f)))
+
+    f_mid = rings[(fine_band, 0.5)]["f"]
+    tc = (at_temp[100.0] - at_temp[0.0]) / (100.0 * f_mid)
+    trim_step = (trim_up - trim_down) / (2 * TRIM_PROBE * f_mid)
+    lock, kv_lock = loop.lock_point(levels, fine_f, NOMINAL * FREF)
+
+    pole, (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, rings[(fine_band, 0.5)]["vring"])),
+                                          (injection_shift, (s, fine_band, lock))])
+    ringb_ratio = free_b / float(np.polyval(fine_fit, lock))
+    log(f"ring B with its track load runs {(ringb_ratio - 1) * 100:+.3f} % from ring A, "
+        f"{shift * 100:+.4f} % more between pulses")
+
+    values = {"vdd": s.vdd, "temp_c": s.temp, "fref_hz": FREF, "tc_per_c": tc, "ringb_ratio": ringb_ratio,
+              "inj_shift": shift, "trimb_step": trim_step, "icp_unit": unit, "r_ohm": r, "c1_f": c1,
+              "c2_f": c2, "pfine_pole_hz": pole}
+    for band in range(params.BANDS):
+        for key in params.LEVELS:
+            values[f"fa_{key}_{band:02d}"] = table[key][band]
+        values[f"kv_{band:02d}"] = table["kv"][band]
+        values[f"lock_range_{band:02d}"] = 1 / (2 * params.lock_ratio(table["mid"][band], FREF))
+    block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
+             "fine_fit": fine_fit, "fine_vring": fine_vring, "lock": lock, "kv_lock": kv_lock, "kv_mid": kv_fine,
+             "law_residual": law_residual, "pump_residual": pump_residual, "currents": currents}
+    return values, block
+
+
+# bandwidth after the controller's trim
+
+def kv_at_lock(values, block, band, ratio):
+    """Ring A gain at the lock point of a ratio in a band.
+
+    In the fine band the measured quadratic gives it directly. Elsewhere the
+    band's kv, which the law scales from the fine band, is bent by the same
+    quadratic's slope at the band's lock voltage against its slope at 0.50 vdd.
+    """
+    vdd = values["vdd"]
+    kv = values[f"kv_{band:02d}"]
+    lock = vdd / 2 + (ratio * values["fref_hz"] - values[f"fa_mid_{band:02d}"]) / kv
+    lock = min(max(lock, float(block["levels"][0])), float(block["levels"][-1]))
+    slope = np.polyder(block["fine_fit"])
+    return kv * float(np.polyval(slope, lock)) / float(np.polyval(slope, vdd / 2))
+
+
+def loop_after_trim(values, block, band, trim, ratio):
+    kv = kv_at_lock(values, block, band, ratio)
+    if band == block["fine_band"] and ratio == NOMINAL:
+        kv = block["kv_lock"]
+    icp = values["icp_unit"] * (4 + trim)
+    return pll.analyse(kv, icp, values["r_ohm"], values["c1_f"], values["c2_f"], ratio), kv
+
+
+def run_model(s, values, block, log):
+    path = s.folder / "params.txt"
+    params.write(path, values, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    outcomes = {}
+    for ratio in RATIOS:
+        outcomes[ratio] = system.cold_start(path, ratio, s.folder / f"system_n{ratio}")
+        o = outcomes[ratio]
+        log(f"model N = {ratio}: band {o.band}, pump trim {o.trim}, trim_b {o.trim_b}, "
+            f"inj at {o.inj_us:.2f} us")
+    loops = {}
+    for ratio in RATIOS:
+        o = outcomes[ratio]
+        loops[ratio], kv = loop_after_trim(values, block, o.band, o.trim, ratio)
+        log(f"N = {ratio}: Kv {kv / 1e9:.3f} GHz/V, fc {loops[ratio].crossover_hz / 1e6:.2f} MHz, "
+            f"margin {loops[ratio].phase_margin_deg:.1f} deg")
+    figures = {"bandwidth_mhz": loops[NOMINAL].crossover_hz / 1e6,
+               "phase_margin_deg": loops[NOMINAL].phase_margin_deg,
+               "bandwidth_min_mhz": min(item.crossover_hz for item in loops.values()) / 1e6,
+               "bandwidth_max_mhz": max(item.crossover_hz for item in loops.values()) / 1e6,
+               "phase_margin_min_deg": min(item.phase_margin_deg for item in loops.values()),
+               "lock_time_us": max(o.inj_us for o in outcomes.values())}
+    return figures, outcomes, loops
+
+
+# transistor runs of the loop bench
+
+def sense_fit(pfine, frequencies):
+    """Quadratic of ring A frequency against v(pfine), and the clamp span of the
+    replica model, the measured pfine range widened by half of itself each way."""
+    pfine = np.asarray(pfine, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    order = np.argsort(pfine)
+    if np.any(np.diff(pfine[order]) <= 0) or np.any(np.diff(frequencies[order]) >= 0):
+        raise BenchError("ring A frequency does not fall as pfine rises over the fine runs")
+    span = float(np.ptp(pfine))
+    return np.polyfit(pfine, frequencies, 2), (float(pfine.min() - span / 2), float(pfine.max() + span / 2))
+
+
+def lock_band_runs(s, band, block):
+    """The fine runs of the band that the model's controller chose at N = 20."""
+    if band == block["fine_band"]:
+        return block["levels"], block["fine_f"], block["fine_pfine"], block["fine_vring"]
+    results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
+    return (np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]),
+            np.array([r["pfine"] for r in results]), results[FINE_LEVELS.index(0.5)]["vring"])
+
+
+def transistor_loop(s, values, block, outcome, linear, log):
+    levels, fine_f, fine_pfine, vring = lock_band_runs(s, outcome.band, block)
+    lock, kv = loop.lock_point(levels, fine_f, NOMINAL * FREF)
+    fit, span = sense_fit(fine_pfine, fine_f)
+    setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
+    log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b}, "
+        f"lock vctrl {lock:.4f} V, slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")
+    replica = {"fit": fit, "span": span, "vring": vring}
+
+    if os.environ.get("TALRING_LOOP") == "full":
+        start = loop.start_voltages(s.header, s.netlist, s.vdd, setting, s.folder)
+        divider = loop.divider_state(s.header, s.netlist, s.vdd, s.folder)
+        first = loop.first_divider_edge(s.header, s.netlist, s.vdd, setting, start, divider, s.folder)
+        tran, stop = loop.closed_loop(s.header, s.netlist, s.vdd, setting, start, divider, first,
+                                      linear.tau_slow_s, s.folder)
+        results, ref, div = loop.figures(tran, s.vdd, NOMINAL)
+        results["run_ns"] = stop * 1e9
+        return results
+
+    settled, results = side_by_side([
+        (loop.settling_run, (s.header, s.netlist, s.vdd, replica, setting, linear.tau_slow_s, s.folder)),
+        (loop.transistor_run, (s.header, s.netlist, s.vdd, setting, s.folder))])
+    log(f"settling run: lock error {settled['error'] * 1e12:.2f} ps, offset {settled['offset'] * 1e12:.2f} ps, "
+        f"vctrl {settled['vctrl']:.4f} V")
+    tran = settled["tran"]
+    loop.save_lock(s.folder / "loop_lock.npz", tran["time"], tran["v(vctrl)"], settled["ref"], settled["div"], lock)
+
+    model_errors = system.step_response(s.folder / "params.txt", setting, settled["step"], settled["errors"].size,
+                                        s.folder / "system_step")
+    results.update({"lock_error_ps": settled["error"] * 1e12, "ref_step_ps": settled["step"] * 1e12,
+                    "step_error_pct": loop.step_error(settled["errors"], model_errors, settled["step"]),
+                    "settled_vctrl_v": settled["vctrl"], "lock_band": setting.band, "lock_vctrl_v": lock,
+                    "lock_trim": setting.trim, "lock_trim_b": setting.trim_b, "kv_ghz_per_v": kv / 1e9,
+                    "tau_slow_ns": linear.tau_slow_s * 1e9, "run_ns": settled["stop"] * 1e9})
+    return results
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def model_bench():
+    s = corner_settings()
+    values, block = measure_blocks(s, log)
+    figures, outcomes, loops = run_model(s, values, block, log)
+    figures.update({"kv_ghz_per_v": block["kv_lock"] / 1e9, "fine_band": block["fine_band"],
+                    "trim_n20": outcomes[NOMINAL].trim, "trim_b_n20": outcomes[NOMINAL].trim_b,
+                    "cpu_s": loop.cpu_seconds()})
+    print_figures(figures)
+
+
+def loop_bench():
+    s = corner_settings()
+    values, block = measure_blocks(s, log)
+    figures, outcomes, loops = run_model(s, values, block, log)
+    figures.update(transistor_loop(s, values, block, outcomes[NOMINAL], loops[NOMINAL], log))
+    figures["cpu_s"] = loop.cpu_seconds()
+    print_figures(figures)
+
+
+def params_only(corner):
+    """The model bench's measurement and fit at one corner, copied to model/params."""
+    s = corner_settings()
+    values, _ = measure_blocks(s, log)
+    target = ROOT / "model" / "params" / f"{corner}.txt"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    path = s.folder / "params.txt"
+    params.write(path, values, COMMAND.replace("CORNER", corner))
+    shutil.copyfile(path, target)
+    log(f"wrote {target}")
+
+
+def main(arguments):
+    if arguments[:1] == ["model"] and len(arguments) == 1:
+        model_bench()
+    elif arguments[:1] == ["loop"] and len(arguments) == 1:
+        loop_bench()
+    elif arguments[:1] == ["params"] and len(arguments) == 2:
+        params_only(arguments[1])
+    else:
+        raise BenchError("usage: model.py model | loop | params CORNER")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (SimulationError, BenchError, ModelError, ValueError) as error:
+        print(f"{' '.join(sys.argv[1:2]) or 'model'} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

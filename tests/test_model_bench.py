@@ -1,0 +1,151 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model)
+
+LPF = """* lpf
+.subckt lpf vctrl vc1 vss
+R1 vctrl vc1 {16k*rscale}
+C1 vc1 vss {9.5p*cscale}
+C2 vctrl vss {0.43p*cscale}
+.ends lpf
+"""
+
+
+def test_filter_from_the_netlist_is_scaled():
+    r, c1, c2 = model.filter_elements("* cells\n" + LPF, {"rscale": 1.2, "cscale": 0.8})
+    assert r == pytest.approx(19.2e3)
+    assert c1 == pytest.approx(7.6e-12)
+    assert c2 == pytest.approx(0.344e-12)
+
+
+def test_filter_capacitors_are_told_apart_by_their_nodes():
+    swapped = LPF.replace("C1 vc1 vss {9.5p*cscale}", "C1 vctrl vss {0.43p*cscale}").replace(
+        "C2 vctrl vss {0.43p*cscale}", "C2 vc1 vss {9.5p*cscale}")
+    _, c1, c2 = model.filter_elements(swapped, {"rscale": 1, "cscale": 1})
+    assert (c1, c2) == (pytest.approx(9.5e-12), pytest.approx(0.43e-12))
+
+
+@pytest.mark.parametrize("text", ["* no filter here\n", LPF.replace("C2 vctrl vss {0.43p*cscale}\n", ""),
+                                  LPF.replace("{16k*rscale}", "{16k*xscale}")])
+def test_filter_missing_or_garbled_fails(text):
+    with pytest.raises((model.BenchError, ValueError)):
+        model.filter_elements(text, {"rscale": 1, "cscale": 1})
+
+
+def test_spice_numbers():
+    assert model.spice_number("16k") == 16e3
+    assert model.spice_number("1meg") == 1e6
+    assert model.spice_number("0.43p") == pytest.approx(0.43e-12)
+    assert model.spice_number("2.5e-6") == pytest.approx(2.5e-6)
+    with pytest.raises(ValueError):
+        model.spice_number("k16")
+
+
+def test_pump_unit_fit():
+    currents = [(2.5e-6 * (4 + trim), 2.5e-6 * (4 + trim) * 1.02) for trim in (0, 3, 7)]
+    unit, residual, _ = model.fit_pump_unit((0, 3, 7), currents)
+    assert unit == pytest.approx(2.525e-6, rel=1e-3)
+    assert residual < 1e-3
+
+
+@pytest.mark.parametrize("currents", [[(1e-5, 1e-5), (1.75e-5, -1.75e-5), (2.75e-5, 2.75e-5)],
+                                      [(1e-5, 1e-5), (1.75e-5, 1.75e-5)],
+                                      [(1e-5, 1e-5), (float("nan"), 1e-5), (2.75e-5, 2.75e-5)]])
+def test_pump_unit_rejects_a_wrong_or_missing_leg(currents):
+    with pytest.raises(model.BenchError):
+        model.fit_pump_unit((0, 3, 7), currents)
+
+
+def test_pole_of_a_first_order_response():
+    f = np.logspace(6, 11, 101)
+    response = 0.3 / (1 + 1j * f / 620e6)
+    assert model.pole_frequency(f, response) == pytest.approx(620e6, rel=0.02)
+
+
+def test_pole_beyond_the_sweep_fails():
+    f = np.logspace(6, 9, 61)
+    with pytest.raises(model.BenchError, match="3 dB"):
+        model.pole_frequency(f, 0.3 / (1 + 1j * f / 10e9))
+
+
+def ring_record(period_free, period_pulsed, pulses, ratio=20, restart=3e-12):
+    """Ring edges at period_free before the first pulse, and period_pulsed after, with the
+    first period after each pulse stretched by restart."""
+    edges = list(np.arange(0.1e-9, pulses[0], period_free))
+    for start, end in zip(pulses, list(pulses[1:]) + [pulses[-1] + 4e-9]):
+        t = start + 10e-12 + restart
+        while t < end:
+            edges.append(t)
+            t += period_pulsed
+    edges = np.array(edges)
+    times = np.sort(np.concatenate([edges, edges + period_pulsed / 2]))
+    t = np.linspace(0, pulses[-1] + 4e-9, 400001)
+    level = np.searchsorted(times, t) % 2
+    return t, np.where(level == 1, 0.2, -0.2), np.array(list(pulses) + [pulses[-1] + 4e-9])
+
+
+def test_pulse_shift_sign_and_size():
+    t, v, ref = ring_record(200e-12, 200e-12 / (1 - 0.004), [3e-9, 7e-9, 11e-9])
+    free, shift = model.pulse_shift(t, v, ref, 20)
+    assert free == pytest.approx(5e9, rel=1e-3)
+    assert shift == pytest.approx(-0.004, abs=3e-4)
+    t, v, ref = ring_record(200e-12, 200e-12 / (1 + 0.004), [3e-9, 7e-9, 11e-9])
+    _, shift = model.pulse_shift(t, v, ref, 20)
+    assert shift == pytest.approx(0.004, abs=3e-4)
+
+
+def test_pulse_shift_leaves_out_the_restarted_period():
+    t, v, ref = ring_record(200e-12, 200e-12, [3e-9, 7e-9, 11e-9], restart=40e-12)
+    _, shift = model.pulse_shift(t, v, ref, 20)
+    assert abs(shift) < 3e-4
+
+
+def test_pulse_shift_needs_pulses():
+    t, v, ref = ring_record(200e-12, 200e-12, [3e-9, 7e-9, 11e-9])
+    with pytest.raises(model.BenchError):
+        model.pulse_shift(t, v, ref[:2], 20)
+
+
+def test_sense_fit_and_span():
+    pfine = np.array([0.42, 0.41, 0.40, 0.39, 0.38])
+    f = 5e9 - 6e9 * (pfine - 0.40) + 2e9 * (pfine - 0.40) ** 2
+    fit, span = model.sense_fit(pfine, f)
+    assert np.polyval(fit, 0.395) == pytest.approx(5e9 + 0.03e9 + 2e9 * 25e-6, rel=1e-9)
+    assert span == pytest.approx((0.36, 0.44))
+
+
+def test_sense_fit_rejects_a_rising_frequency():
+    with pytest.raises(model.BenchError):
+        model.sense_fit([0.38, 0.39, 0.40], [4.9e9, 5.0e9, 5.1e9])
+
+
+def test_nearest_band():
+    assert model.nearest_band([4.7e9, 4.9e9, 5.04e9, 5.2e9], 5e9) == 2
+    assert model.nearest_band([5.2e9, 5.04e9, 4.9e9], 5e9) == 1
+
+
+def test_band_table_keeps_measured_points_and_scales_kv():
+    bands = model.LAW_BANDS
+    measured = {}
+    for band in bands:
+        for level, fine in zip(model.LAW_LEVELS, (0.0, 1.75, 3.5)):
+            measured[(band, level)] = 0.9e9 * (band + 8 + fine) ** 0.55
+    measured[(10, 0.5)] = 0.9e9 * (10 + 8 + 1.75) ** 0.55 * 1.001
+    fine_fit = np.array([0.0, 2e9, 4e9])
+    table, residual, kv = model.band_table(measured, 0.7, 10, fine_fit)
+    assert residual < 1e-3
+    assert table["mid"][10] == pytest.approx(measured[(10, 0.5)])
+    assert table["mid"][16] == pytest.approx(measured[(16, 0.5)])
+    assert kv == pytest.approx(2e9)
+    span = table["hi"] - table["lo"]
+    assert table["kv"][10] == pytest.approx(2e9)
+    assert table["kv"][31] / table["kv"][0] == pytest.approx(span[31] / span[0])
