@@ -460,7 +460,8 @@ def measure_blocks(s, log):
         for key in params.LEVELS:
             values[f"fa_{key}_{band:02d}"] = table[key][band]
         values[f"kv_{band:02d}"] = table["kv"][band]
-        values[f"lock_range_{band:02d}"] = 1 / (2 * params.lock_ratio(table["mid"][band], FREF))
+        # bounded, not measured: a pulse that fully resets ring B's phase at the band's own ratio
+        values[f"lock_range_{band:02d}"] = 1 / (2 * params.own_ratio(table["mid"][band], FREF))
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
              "fine_fit": fine_fit, "fine_vring": fine_vring, "lock": lock, "kv_lock": kv_lock, "kv_mid": kv_fine,
              "law_residual": law_residual, "pump_residual": pump_residual, "currents": currents}
@@ -497,7 +498,7 @@ def run_model(s, values, block, log):
     params.write(path, values, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
     outcomes = {}
     for ratio in RATIOS:
-        outcomes[ratio] = system.cold_start(path, ratio, s.folder / f"system_n{ratio}")
+        outcomes[ratio] = system.cold_start(path, ratio, s.temp, s.folder / f"system_n{ratio}")
         o = outcomes[ratio]
         log(f"model N = {ratio}: band {o.band}, pump trim {o.trim}, trim_b {o.trim_b}, "
             f"inj at {o.inj_us:.2f} us")
@@ -566,13 +567,15 @@ def transistor_loop(s, values, block, outcome, linear, log):
     tran = settled["tran"]
     loop.save_lock(s.folder / "loop_lock.npz", tran["time"], tran["v(vctrl)"], settled["ref"], settled["div"], lock)
 
-    model_errors = system.step_response(s.folder / "params.txt", setting, settled["step"], settled["errors"].size,
-                                        s.folder / "system_step")
+    model_ref, model_div = system.step_response(s.folder / "params.txt", values, setting, settled["step"],
+                                                settled["errors"].size, s.temp, s.folder / "system_step")
+    model_errors = measure.detector_errors(model_ref, model_div)
     results.update({"lock_error_ps": settled["error"] * 1e12, "ref_step_ps": settled["step"] * 1e12,
                     "step_error_pct": loop.step_error(settled["errors"], model_errors, settled["step"]),
                     "settled_vctrl_v": settled["vctrl"], "lock_band": setting.band, "lock_vctrl_v": lock,
                     "lock_trim": setting.trim, "lock_trim_b": setting.trim_b, "kv_ghz_per_v": kv / 1e9,
-                    "tau_slow_ns": linear.tau_slow_s * 1e9, "run_ns": settled["stop"] * 1e9})
+                    "tau_slow_ns": linear.tau_slow_s * 1e9, "run_ns": settled["stop"] * 1e9,
+                    "model_lock_vctrl_v": system.model_lock(values, setting.band, NOMINAL)})
     return results
 
 

@@ -100,6 +100,6 @@ def law(coefficients, band):
     return a * (np.asarray(band, dtype=float) + b) ** p
 
 
-def lock_ratio(frequency, fref):
-    """The ratio of 14 to 24 whose output is nearest a band's frequency."""
-    return int(min(max(round(frequency / fref), 14), 24))
+def own_ratio(frequency, fref):
+    """The whole ratio nearest a band's frequency, which a band outside 14 to 24 never serves."""
+    return max(1, int(round(frequency / fref)))

@@ -149,3 +149,12 @@ def test_band_table_keeps_measured_points_and_scales_kv():
     span = table["hi"] - table["lo"]
     assert table["kv"][10] == pytest.approx(2e9)
     assert table["kv"][31] / table["kv"][0] == pytest.approx(span[31] / span[0])
+
+
+def test_kv_at_lock_bends_with_the_fine_curve():
+    values = {"vdd": 0.7, "fref_hz": 250e6, "kv_05": 1.0e9, "fa_mid_05": 4.9e9}
+    block = {"levels": np.array([0.28, 0.42]), "fine_fit": np.array([2e9, 0.0, 0.0])}
+    kv = model.kv_at_lock(values, block, 5, 20)
+    lock = 0.35 + 0.1e9 / 1.0e9
+    lock = min(lock, 0.42)
+    assert kv == pytest.approx(1.0e9 * lock / 0.35)

@@ -89,7 +89,8 @@ def test_power_law_rejects_bad_bands(bands, frequencies):
         params.power_law(bands, frequencies)
 
 
-def test_lock_ratio_clips_to_the_divider():
-    assert params.lock_ratio(5.01e9, 250e6) == 20
-    assert params.lock_ratio(3.0e9, 250e6) == 14
-    assert params.lock_ratio(6.4e9, 250e6) == 24
+def test_own_ratio_is_the_nearest_whole_ratio():
+    assert params.own_ratio(5.01e9, 250e6) == 20
+    assert params.own_ratio(3.0e9, 250e6) == 12
+    assert params.own_ratio(6.4e9, 250e6) == 26
+    assert params.own_ratio(5.2e9, 250e6) == 21
