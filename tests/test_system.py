@@ -1,6 +1,6 @@
 import pytest
 
-from talring import system
+from talring import measure, params, system
 
 
 def test_printed_values_by_name():
@@ -32,3 +32,37 @@ def test_model_lock_on_the_linear_law():
     assert system.model_lock(params, 7, 19) == pytest.approx(0.35 - 0.075)
     with pytest.raises(system.ModelError):
         system.model_lock(params, 7, 21)
+
+
+def sample_params():
+    values = {"vdd": 0.7, "temp_c": 25, "fref_hz": 250e6, "tc_per_c": -5e-4, "ringb_ratio": 1.0,
+              "inj_shift": 0.0, "trimb_step": 5e-4, "icp_unit": 5e-6, "r_ohm": 16e3, "c1_f": 9.5e-12,
+              "c2_f": 0.43e-12, "pfine_pole_hz": 6e8}
+    for band in range(32):
+        mid = 3.2e9 + 0.1e9 * band
+        values.update({f"fa_lo_{band:02d}": mid - 0.2e9, f"fa_mid_{band:02d}": mid, f"fa_hi_{band:02d}": mid + 0.2e9,
+                       f"kv_{band:02d}": 1.5e9, f"lock_range_{band:02d}": 0.025})
+    return values
+
+
+class Setting:
+    band, trim, trim_b, ratio = 18, 3, 0, 20
+
+
+@pytest.mark.parametrize("step", [100e-12, -60e-12])
+def test_step_response_starts_at_the_step_and_settles(tmp_path, step):
+    params_path = tmp_path / "p.txt"
+    params.write(params_path, sample_params(), "test")
+    ref, ring = system.step_response(params_path, sample_params(), Setting, step, 60, 25, tmp_path / "run")
+    errors = measure.detector_errors(ref, ring)
+    assert errors[0] == pytest.approx(-step, abs=0.5e-12)
+    assert abs(errors[-1]) < 0.05 * abs(step)
+    # the loop first pulls the divider toward the reference
+    assert abs(errors[1]) < abs(errors[0])
+
+
+def test_step_response_with_a_broken_parameter_file_fails(tmp_path):
+    params_path = tmp_path / "p.txt"
+    params_path.write_text("vdd 0.7\n")
+    with pytest.raises(system.ModelError):
+        system.step_response(params_path, sample_params(), Setting, 100e-12, 30, 25, tmp_path / "run")
