@@ -31,11 +31,14 @@ WINDOW = 1e-9
 SETTLE_TOLERANCE = 0.005
 FIRST_BANDS = (8, 16, 24)
 VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
-PRE_RUN = 8e-9
-SETTLE_STEP = 2e-12
+PRE_RUN = 5.2e-9
+SETTLE_STEP = 5e-12
+SAFE_STEP = 2e-12
+QUIET = 0.7e-9
+WARM_CYCLES = 2
 TEST_STEP = 10e-12
 FIT_MARGIN = 0.1
-PROBE_EDGE = PRE_RUN - 2e-9
+PROBE_EDGE = PRE_RUN - 0.6e-9
 
 
 class BenchError(RuntimeError):
@@ -279,10 +282,14 @@ def closed_loop(header, netlist, vdd, setting, start, divider, first_div, tau, f
     return tran, stop
 
 
-def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop):
+def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, step=SAFE_STEP, state=None):
     """The settling run: bias, vtoi, preset, detector, pump and filter on
     transistors, ring A and its divider as the phase-domain model fitted at
-    this corner, which senses pfine."""
+    this corner, which senses pfine and carries ring A's load on it.
+
+    With state=None it is the pre-run, which saves every node; otherwise state
+    holds the node voltages that start the detector and pump resolved.
+    """
     lines = prologue("loop bench, settling run", header, netlist, top=False,
                      ahead=(f".include {ROOT / 'analog' / 'behavioural' / 'replica_model.sp'}",))
     lines += ["",
@@ -296,12 +303,6 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop):
     lines += static_bits(["preset1", "preset0"], 0)
     lines += static_bits(["trim2", "trim1", "trim0"], setting.trim)
     lines += ["",
-              "* both rings' current sources load pfine, on the running supply node of the lock band"]
-    lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], setting.band)
-    lines += [f"Vvring vring 0 {model['vring']:.6f}",
-              "Xsourcea pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
-              "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
-              "",
               "* reference through a bench inverter"]
     if len(ref_edges):
         lines.append(f"Vrefin refin 0 {pwl([(t, level * vdd) for t, level in reference_input(ref_edges)])}")
@@ -314,7 +315,7 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop):
               "",
               "* ring A and divider model on pfine, then the divider's output inverters",
               f"Xosc pfine divraw vdd 0 replica_model c0={c0:.9g} c1={c1:.9g} c2={c2:.9g}",
-              f"+ vlow={low:.6f} vhigh={high:.6f} ratio={setting.ratio}",
+              f"+ vlow={low:.6f} vhigh={high:.6f} ratio={setting.ratio} cload={model['load']:.6g}",
               "Ndp1 divn divraw vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
               "Ndn1 divn divraw 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "Ndp2 div divn vdd vdd pmos_lvt nfin=3 m=1 delvtrand=0",
@@ -326,26 +327,58 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
-              f".ic v(vctrl)={setting.lock:.6f} v(vc1)={setting.lock:.6f} v(xosc.x)=-1 v(xosc.y)=0",
-              "* a node left with only capacitors and gates stops the operating point without this",
+              f".ic v(vctrl)={setting.lock:.6f} v(vc1)={setting.lock:.6f} v(xosc.x)=-1 v(xosc.y)=0"]
+    if state:
+        # the detector's TSPC nodes leave a metastable operating point at once, and
+        # a step above 2 ps over that stalls the run, so they start resolved
+        lines += ["* detector, pump and bias as the pre-run left them before its first divider edge"]
+        lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
+    lines += ["* a node left with only capacitors and gates stops the operating point without this",
               ".option klu rshunt=1e10",
-              ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
-              # the pump's switching stalled a 10 ps step at the first divider edge, as in the block benches
-              f".tran {SETTLE_STEP / 4:.3g} {stop:.9g} 0 {SETTLE_STEP:.3g}",
+              ".save all" if state is None else ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
+              f".tran {step / 4:.3g} {stop:.9g} 0 {step:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
+def resolved_state(tran, vdd, first_div, label):
+    """Node voltages at QUIET, before the first divider edge, of every node but
+    the model's own, the divider output and the nodes that the deck sets."""
+    if first_div <= QUIET:
+        raise BenchError(f"{label}: the first divider edge at {first_div * 1e12:.1f} ps comes before "
+                         f"{QUIET * 1e12:.0f} ps")
+    t = tran["time"]
+    skipped = ("v(xosc.", "v(vctrl)", "v(vc1)", "v(ref", "v(div", "v(vdd)", "v(vb)")
+    return {name[2:-1]: float(np.interp(QUIET, t, values)) for name, values in tran.items()
+            if name.startswith("v(") and "#" not in name and not name.startswith(skipped)}
+
+
 def settling_run(header, netlist, vdd, model, setting, tau, folder):
-    """Settling run from the predicted lock voltage with the 100 ps reference step."""
+    """Settling run from the predicted lock voltage with the 100 ps reference step.
+
+    A pre-run at the 2 ps step gives the first divider edge, the reference
+    inverter's delay and the resolved detector state. The run itself takes a
+    5 ps step, and only if ngspice stalls with it is it made again at 2 ps.
+    """
     tran = run(settle_deck(header, netlist, vdd, model, setting, [PROBE_EDGE], PRE_RUN),
                folder / "settle_edges", "settle_edges", PRE_RUN)[-1]
     first_div, delay = probe_edges(tran, vdd, "settling pre-run")
+    state = resolved_state(tran, vdd, first_div, "settling pre-run")
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
     ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop),
-               folder / "settle", "settle", stop)[-1]
+    try:
+        tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, SETTLE_STEP, state),
+                   folder / "settle", "settle", stop)[-1]
+        step = SETTLE_STEP
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"settling run stalled at the {SETTLE_STEP * 1e12:.0f} ps step, made again at "
+              f"{SAFE_STEP * 1e12:.0f} ps: {error}", file=sys.stderr)
+        tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, SAFE_STEP, state),
+                   folder / "settle_safe", "settle", stop)[-1]
+        step = SAFE_STEP
     t = tran["time"]
     ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
@@ -353,7 +386,7 @@ def settling_run(header, netlist, vdd, model, setting, tau, folder):
     last = t >= t[-1] - REF_PERIOD
     return {"error": measure.lock_error(ref, div, LAST_CYCLES), "step": -float(errors[0]), "errors": errors,
             "offset": float(np.mean(errors[-LAST_CYCLES:])), "stop": stop, "tran": tran, "ref": ref, "div": div,
-            "vctrl": float(np.mean(signal(tran, "v(vctrl)", "settling run")[last]))}
+            "vctrl": float(np.mean(signal(tran, "v(vctrl)", "settling run")[last])), "max_step": step}
 
 
 def pump_response(t, vc1, ref, div):
@@ -377,7 +410,9 @@ def pump_response(t, vc1, ref, div):
 
 
 def transistor_run(header, netlist, vdd, setting, folder):
-    """Ten reference cycles of the whole top on transistors, started in lock.
+    """Ten reference cycles of the whole top on transistors, started in lock,
+    after WARM_CYCLES in which both rings' supply nodes settle from the stored
+    start; the figures come from the last ten.
 
     The filter starts at the predicted lock voltage and the reference TEST_STEP
     ahead of the divider, so the run shows the sign of the pump's correction
@@ -386,12 +421,13 @@ def transistor_run(header, netlist, vdd, setting, folder):
     divider = divider_state(header, netlist, vdd, folder)
     start = start_voltages(header, netlist, vdd, setting, folder)
     first_div, delay = first_divider_edge(header, netlist, vdd, setting, start, divider, folder)
-    ref_edges = reference_edges(first_div - TEST_STEP - delay, LAST_CYCLES + 1)
+    ref_edges = reference_edges(first_div - TEST_STEP - delay, WARM_CYCLES + LAST_CYCLES + 1)
     stop = ref_edges[-1] + REF_PERIOD / 2
     deck = top_deck(header, netlist, vdd, setting, ref_edges, stop, start, divider)
     tran = run(deck, folder / "loop", "loop", stop)[-1]
     results, ref, div = figures(tran, vdd, setting.ratio)
     errors = measure.detector_errors(ref, div)
+    results["warm_error_ps"] = float(np.max(np.abs(errors[:WARM_CYCLES + 1]))) * 1e12
     slope, spread = pump_response(tran["time"], signal(tran, "v(xtop.vc1)", "transistor run"), ref, div)
     results["transistor_error_ps"] = results.pop("lock_error_ps")
     results.update({"correction_sign": int(np.sign(slope)), "vc1_mv_per_ps": slope * 1e-9,

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,7 +33,6 @@ INJ_FIRST = 3e-9
 INJ_PULSES = 3
 INJ_STEP = 2e-12
 
-COMMAND = "python3 benches/model.py params CORNER"
 
 
 class Settings:
@@ -183,7 +181,7 @@ def fit_pump_unit(trims, currents):
 
 # vtoi output pole
 
-def pole_deck(s, band, vring):
+def pole_deck(s, band, vring, pfine):
     lines = loop.prologue("model bench, vtoi output pole", s.header, s.netlist, top=False)
     lines += ["",
               "Rp1 p1 0 1k",
@@ -206,6 +204,12 @@ def pole_deck(s, band, vring):
               "Cw_pbias pbias 0 {1f*wirescale}",
               "Cw_pfine pfine 0 {3f*wirescale}",
               "Cw_vmid vmid 0 {1f*wirescale}",
+              "",
+              "* ring A's current source alone on a driven pfine, for its load in the settling run",
+              "Iiref2 iref2 0 20u",
+              "Xbias2 iref2 pbias2 nbias2 vdd 0 bias",
+              f"Vpfine2 pfine2 0 dc {pfine:.6f} ac 1",
+              "Xsource2 pbias2 pfine2 coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
               ".ac dec 20 1meg 100g",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -228,9 +232,24 @@ def pole_frequency(f, response):
     return float(math.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
 
 
-def pfine_pole(s, band, vring):
-    ac = run(pole_deck(s, band, vring), s.folder / "pole", "pole")[-1]
-    return pole_frequency(np.real(signal(ac, "frequency", "pole run")), signal(ac, "v(pfine)", "pole run"))
+def pfine_pole(s, band, vring, pfine):
+    """The vtoi output pole, and ring A's own capacitance on pfine at 10 MHz."""
+    ac = run(pole_deck(s, band, vring, pfine), s.folder / "pole", "pole")[-1]
+    f = np.real(signal(ac, "frequency", "pole run"))
+    load = gate_load(f, signal(ac, "i(vpfine2)", "pole run"), 10e6)
+    return pole_frequency(f, signal(ac, "v(pfine)", "pole run")), load
+
+
+def gate_load(f, current, at):
+    """Capacitance that draws an AC current from a 1 V source, at one frequency."""
+    f = np.asarray(f, dtype=float)
+    current = np.asarray(current)
+    if f.size != current.size or not f[0] <= at <= f[-1]:
+        raise BenchError(f"the AC sweep does not reach {at:.3g} Hz")
+    susceptance = np.interp(at, f, np.abs(np.imag(current)))
+    if not np.isfinite(susceptance) or susceptance <= 0:
+        raise BenchError("no capacitive current into pfine")
+    return float(susceptance / (2 * math.pi * at))
 
 
 # ring B with pulses
@@ -447,7 +466,8 @@ def measure_blocks(s, log):
     trim_step = (trim_up - trim_down) / (2 * TRIM_PROBE * f_mid)
     lock, kv_lock = loop.lock_point(levels, fine_f, NOMINAL * FREF)
 
-    pole, (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, rings[(fine_band, 0.5)]["vring"])),
+    mid = rings[(fine_band, 0.5)]
+    (pole, load), (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, mid["vring"], mid["pfine"])),
                                           (injection_shift, (s, fine_band, lock))])
     ringb_ratio = free_b / float(np.polyval(fine_fit, lock))
     log(f"ring B with its track load runs {(ringb_ratio - 1) * 100:+.3f} % from ring A, "
@@ -463,7 +483,7 @@ def measure_blocks(s, log):
         # bounded, not measured: a pulse that fully resets ring B's phase at the band's own ratio
         values[f"lock_range_{band:02d}"] = 1 / (2 * params.own_ratio(table["mid"][band], FREF))
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
-             "fine_fit": fine_fit, "fine_vring": fine_vring, "lock": lock, "kv_lock": kv_lock, "kv_mid": kv_fine,
+             "fine_fit": fine_fit, "fine_vring": fine_vring, "pfine_load": load, "lock": lock, "kv_lock": kv_lock, "kv_mid": kv_fine,
              "law_residual": law_residual, "pump_residual": pump_residual, "currents": currents}
     return values, block
 
@@ -495,7 +515,8 @@ def loop_after_trim(values, block, band, trim, ratio):
 
 def run_model(s, values, block, log):
     path = s.folder / "params.txt"
-    params.write(path, values, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    params.write(path, values, f"make params, the model bench (python3 benches/model.py model) at corner {corner}")
     outcomes = {}
     for ratio in RATIOS:
         outcomes[ratio] = system.cold_start(path, ratio, s.temp, s.folder / f"system_n{ratio}")
@@ -547,7 +568,7 @@ def transistor_loop(s, values, block, outcome, linear, log):
     setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
     log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b}, "
         f"lock vctrl {lock:.4f} V, slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")
-    replica = {"fit": fit, "span": span, "vring": vring}
+    replica = {"fit": fit, "span": span, "load": block["pfine_load"]}
 
     if os.environ.get("TALRING_LOOP") == "full":
         start = loop.start_voltages(s.header, s.netlist, s.vdd, setting, s.folder)
@@ -575,7 +596,8 @@ def transistor_loop(s, values, block, outcome, linear, log):
                     "settled_vctrl_v": settled["vctrl"], "lock_band": setting.band, "lock_vctrl_v": lock,
                     "lock_trim": setting.trim, "lock_trim_b": setting.trim_b, "kv_ghz_per_v": kv / 1e9,
                     "tau_slow_ns": linear.tau_slow_s * 1e9, "run_ns": settled["stop"] * 1e9,
-                    "model_lock_vctrl_v": system.model_lock(values, setting.band, NOMINAL)})
+                    "model_lock_vctrl_v": system.model_lock(values, setting.band, NOMINAL),
+                    "settle_step_ps": settled["max_step"] * 1e12})
     return results
 
 
@@ -607,27 +629,13 @@ def loop_bench():
     print_figures(figures)
 
 
-def params_only(corner):
-    """The model bench's measurement and fit at one corner, copied to model/params."""
-    s = corner_settings()
-    values, _ = measure_blocks(s, log)
-    target = ROOT / "model" / "params" / f"{corner}.txt"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    path = s.folder / "params.txt"
-    params.write(path, values, COMMAND.replace("CORNER", corner))
-    shutil.copyfile(path, target)
-    log(f"wrote {target}")
-
-
 def main(arguments):
     if arguments[:1] == ["model"] and len(arguments) == 1:
         model_bench()
     elif arguments[:1] == ["loop"] and len(arguments) == 1:
         loop_bench()
-    elif arguments[:1] == ["params"] and len(arguments) == 2:
-        params_only(arguments[1])
     else:
-        raise BenchError("usage: model.py model | loop | params CORNER")
+        raise BenchError("usage: model.py model | loop")
 
 
 if __name__ == "__main__":

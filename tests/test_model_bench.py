@@ -158,3 +158,18 @@ def test_kv_at_lock_bends_with_the_fine_curve():
     lock = 0.35 + 0.1e9 / 1.0e9
     lock = min(lock, 0.42)
     assert kv == pytest.approx(1.0e9 * lock / 0.35)
+
+
+def test_gate_load_of_a_capacitor():
+    f = np.logspace(6, 10, 81)
+    current = -1j * 2 * np.pi * f * 40e-15 + 1e-9
+    assert model.gate_load(f, current, 10e6) == pytest.approx(40e-15, rel=1e-3)
+    assert model.gate_load(f, -current, 10e6) == pytest.approx(40e-15, rel=1e-3)
+
+
+def test_gate_load_outside_the_sweep_fails():
+    f = np.logspace(7, 10, 61)
+    with pytest.raises(model.BenchError):
+        model.gate_load(f, 1j * f * 1e-15, 1e6)
+    with pytest.raises(model.BenchError):
+        model.gate_load(np.logspace(6, 10, 81), np.zeros(81), 10e6)

@@ -1,5 +1,8 @@
 * replica_model
-.subckt replica_model sense div vdd vss c0=5e9 c1=0 c2=0 vlow=0 vhigh=0.7 ratio=20
+.subckt replica_model sense div vdd vss c0=5e9 c1=0 c2=0 vlow=0 vhigh=0.7 ratio=20 cload=1f
+
+* ring A's fine leg on pfine
+Cload sense vss {cload}
 
 * ring A frequency against the sensed pfine, the fit of the corner's own ring A runs
 Bfreq freq vss V={c0}+{c1}*min(max(v(sense),{vlow}),{vhigh})+{c2}*pow(min(max(v(sense),{vlow}),{vhigh}),2)

@@ -1,0 +1,116 @@
+Model bench
+===========
+
+The ``model`` bench fits the real-number model of the analog top to the
+transistor blocks at one corner and then runs the lock controller around it.
+``benches/model.py`` makes every block run through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, writes the corner's parameter file ``params.txt`` into
+its run folder, and runs ``model/talring_system.sv`` in Icarus Verilog from
+cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench,
+which goes on to the transistor runs (see the closed-loop document). The two
+benches share no results, so each makes its own block runs.
+
+Block runs
+----------
+
+Every ring run holds bias, the released preset (for vmid), the filter, vtoi and
+one ring with its buffer, with the divider's input load on the buffer output.
+It starts from the operating point with the ring unbalanced and lasts 4 ns,
+and the frequency is taken over the last 1 ns, where the period must not move
+by more than 0.5 %. Two runs go at once.
+
+.. list-table:: Block runs and the parameters they feed
+   :header-rows: 1
+
+   * - Runs
+     - Parameters
+     - How
+   * - ring A at bands 0, 8, 16, 24 and 31, vctrl of 0, 0.50 and 1.0 vdd (15 runs)
+     - fa_lo_K, fa_mid_K, fa_hi_K
+     - measured at those bands, and a law f = a (K + b)^p fitted across them
+       at each vctrl for the others
+   * - ring A at the band whose fa_mid is nearest 5 GHz (the fine band), vctrl
+       of 0.40, 0.45, 0.55 and 0.60 vdd
+     - kv_K
+     - measured at the fine band, the slope at 0.50 vdd of a quadratic through
+       the five points; in every other band scaled by that band's span
+       fa_hi_K - fa_lo_K against the fine band's
+   * - the fine band at 0.50 vdd at 0 and 100 °C (one run fewer where the
+       corner is at either temperature)
+     - tc_per_c
+     - measured, (f(100 °C) - f(0 °C)) / (100 f) at a fixed code and vctrl
+   * - the fine band at 0.50 vdd with the ring trim at +8 and -8
+     - trimb_step
+     - measured, the frequency difference over 16 steps
+   * - ring B with its pulse generator and track flop at the fine band and the
+       predicted lock vctrl, three reference pulses from 3 ns
+     - ringb_ratio, inj_shift
+     - measured. ringb_ratio is ring B's free-running frequency over the last
+       nanosecond before the first pulse, against ring A's quadratic at the
+       same vctrl, so it holds the track flop's load on ring B. inj_shift is
+       the change of ring B's mean period between the later pulses, the
+       period each pulse restarts left out.
+   * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
+       operating point
+     - icp_unit
+     - measured, the least-squares unit of Icp = unit x (4 + trim) over the
+       mean of up and down
+   * - vtoi, preset and bias with both rings' current sources and the pulse
+       generator on pfine, AC from vctrl
+     - pfine_pole_hz
+     - measured, the -3 dB frequency of v(pfine)
+   * - none
+     - r_ohm, c1_f, c2_f
+     - read from the lpf subcircuit of the cell netlist and scaled by the
+       corner's rscale and cscale
+   * - none
+     - lock_range_K
+     - bounded, not measured: 1/(2 N_K) at the band's own ratio N_K, the
+       range of a pulse that fully resets ring B's phase. The injection bench
+       measures the range itself.
+
+The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
+bench about 5 CPU minutes in all at tt, of which the three model runs take
+about 80 seconds.
+
+Model runs
+----------
+
+The parameter file has the format and names that ``model/talring_analog.sv``
+reads, one ``name value`` pair a line. For each of N = 14, 20 and 24,
+``benches/sv/cold_start_tb.sv`` releases reset, writes the ratio register
+and waits for INJ (status bit 2), at most 400 us. The time from the release
+of reset to INJ is the cold-start time. The run then goes on for 16 us while
+the tracking loop steps ``trim_b``, and the mean code over the last 8 us,
+rounded, is the tracked code. The run fails on any assertion of the model,
+on INJ lost by the end, or on CALFAIL or REFLOST.
+
+``talring.pll`` then gives the crossover and phase margin of the linear loop
+with the controller's pump trim (Icp = icp_unit x (4 + trim)), the filter of
+the parameter file and Kv at the lock point. At N = 20 in the fine band that
+is the slope of the measured quadratic where it crosses 5 GHz. At the other
+ratios and bands it is the band's kv_K bent by the same quadratic's slope at
+the band's lock voltage against its slope at 0.50 vdd.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bandwidth_mhz, phase_margin_deg
+     - crossover and phase margin at N = 20 after the controller's trim
+   * - bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg
+     - least and greatest crossover and least margin over N = 14, 20 and 24
+   * - lock_time_us
+     - the longest cold start to INJ over N = 14, 20 and 24
+   * - kv_ghz_per_v, fine_band
+     - Kv at the N = 20 lock point and the fine band
+   * - trim_n20, trim_b_n20
+     - the controller's pump trim and tracked ring B trim at N = 20
+   * - cpu_s
+     - CPU seconds of the whole bench, ngspice and Icarus included
+
+``python3 benches/model.py`` runs only through signoff, which hands it the
+corner. ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter
+files of the model bench at each corner, copied from its run folder, for the
+logic bench. Their first line names the command that made them.
