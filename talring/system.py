@@ -90,6 +90,8 @@ def cold_start(params_path, ratio, temp_c, folder):
     inj_us = one(values, "inj_us", label)
     if inj_us < 0:
         raise ModelError(f"{label}: INJ not reached within {LIMIT_US:g} us")
+    if one(values, "ratio", label) != ratio:
+        raise ModelError(f"{label}: the controller runs at ratio {one(values, 'ratio', label):g}")
     failures = one(values, "assertion_failures", label)
     if failures:
         raise ModelError(f"{label}: {failures:g} assertions of the model failed")

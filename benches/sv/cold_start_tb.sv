@@ -28,11 +28,11 @@ module cold_start_tb;
     if (!$value$plusargs("limit_us=%f", limit_us)) $fatal(1, "cold_start_tb: +limit_us= is missing");
     if (!$value$plusargs("track_us=%f", track_us)) $fatal(1, "cold_start_tb: +track_us= is missing");
 
-    // reset released, then the ratio written as the soc would after power-up
+    // reset released, then the ratio written once the controller's own reset has left
     #20000;
     rst_n = 1'b1;
     t_release = $realtime;
-    @(negedge u_system.refclk);
+    repeat (4) @(negedge u_system.refclk);
     reg_write = 1'b1;
     reg_addr  = 3'd0;
     reg_wdata = 8'(ratio);
@@ -51,6 +51,7 @@ module cold_start_tb;
     end
     t_inj = $realtime;
     $display("inj_us = %.4f", (t_inj - t_release) * 1.0e-6);
+    $display("ratio = %0d", u_system.ratio);
     $display("band = %0d", u_system.coarse);
     $display("trim = %0d", u_system.trim);
     $display("trim_b_at_inj = %0d", $signed(u_system.trim_b));
