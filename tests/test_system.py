@@ -66,3 +66,12 @@ def test_step_response_with_a_broken_parameter_file_fails(tmp_path):
     params_path.write_text("vdd 0.7\n")
     with pytest.raises(system.ModelError):
         system.step_response(params_path, sample_params(), Setting, 100e-12, 30, 25, tmp_path / "run")
+
+
+def test_cold_start_picks_the_band_of_the_ratio(tmp_path):
+    params_path = tmp_path / "p.txt"
+    params.write(params_path, sample_params(), "test")
+    outcome = system.cold_start(params_path, 14, 25, tmp_path / "run")
+    assert outcome.band in (2, 3, 4)
+    assert 0 < outcome.inj_us < system.LIMIT_US
+    assert 0 <= outcome.trim <= 7
