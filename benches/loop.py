@@ -334,7 +334,7 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, step=SAFE
         lines += ["* detector, pump and bias as the pre-run left them before its first divider edge"]
         lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
     lines += ["* a node left with only capacitors and gates stops the operating point without this",
-              ".option klu rshunt=1e10",
+              ".option klu rshunt=1e9",
               ".save all" if state is None else ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
               f".tran {step / 4:.3g} {stop:.9g} 0 {step:.3g}",
               ".end"]

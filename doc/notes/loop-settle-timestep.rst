@@ -29,5 +29,9 @@ before that edge, and the run starts from them as ``.ic`` with a 5 ps step.
 It then ran 60 ns at tt in 60 CPU seconds, a third of the 2 ps cost. The two
 ring current sources that loaded pfine were replaced by ring A's own
 capacitance on pfine inside the model, measured on its current source, which
-takes 86 devices out of the run. If the run still stalls at 5 ps, the bench
-makes it again at 2 ps and says so.
+takes 86 devices out of the run. Without them the operating point of the
+pre-run failed every stepping method, with singular matrix warnings on the
+pump's internal nodes and the released preset's tap, until the node shunt was
+raised from 1e-10 S to 1e-9 S (0.4 nA at vctrl, under 0.1 ps of detector
+offset). If the run still stalls at 5 ps, the bench makes it again at 2 ps
+and says so.
