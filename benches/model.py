@@ -429,7 +429,7 @@ def measure_blocks(s, log):
     jobs.append((pump_unit, (s,)))
     results = side_by_side(jobs)
     rings = {(band, level): result for (_, (_, band, level)), result in zip(jobs[:-1], results[:-1])}
-    unit, pump_residual, currents = results[-1]
+    unit, pump_residual, _ = results[-1]
     log(f"pump unit {unit * 1e6:.3f} uA, largest departure from unit x (4 + trim) {pump_residual * 100:.2f} %")
 
     # the band whose mid frequency is nearest 5 GHz, by the law
@@ -455,9 +455,8 @@ def measure_blocks(s, log):
     levels = np.array(FINE_LEVELS) * s.vdd
     fine_f = np.array([rings[(fine_band, level)]["f"] for level in FINE_LEVELS])
     fine_pfine = np.array([rings[(fine_band, level)]["pfine"] for level in FINE_LEVELS])
-    fine_vring = rings[(fine_band, 0.5)]["vring"]
     fine_fit = quadratic_at(levels, fine_f)
-    table, law_residual, kv_fine = band_table(measured, s.vdd, fine_band, fine_fit)
+    table, law_residual, _ = band_table(measured, s.vdd, fine_band, fine_fit)
     log(f"law across bands: largest residual at a measured band {law_residual * 100:.2f} %")
     log(f"band {fine_band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fine_f)))
 
@@ -468,7 +467,7 @@ def measure_blocks(s, log):
 
     mid = rings[(fine_band, 0.5)]
     (pole, load), (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, mid["vring"], mid["pfine"])),
-                                          (injection_shift, (s, fine_band, lock))])
+                                                  (injection_shift, (s, fine_band, lock))])
     ringb_ratio = free_b / float(np.polyval(fine_fit, lock))
     log(f"ring B with its track load runs {(ringb_ratio - 1) * 100:+.3f} % from ring A, "
         f"{shift * 100:+.4f} % more between pulses")
@@ -483,8 +482,7 @@ def measure_blocks(s, log):
         # bounded, not measured: a pulse that fully resets ring B's phase at the band's own ratio
         values[f"lock_range_{band:02d}"] = 1 / (2 * params.own_ratio(table["mid"][band], FREF))
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
-             "fine_fit": fine_fit, "fine_vring": fine_vring, "pfine_load": load, "lock": lock, "kv_lock": kv_lock, "kv_mid": kv_fine,
-             "law_residual": law_residual, "pump_residual": pump_residual, "currents": currents}
+             "fine_fit": fine_fit, "pfine_load": load, "lock": lock, "kv_lock": kv_lock}
     return values, block
 
 
@@ -555,14 +553,13 @@ def sense_fit(pfine, frequencies):
 def lock_band_runs(s, band, block):
     """The fine runs of the band that the model's controller chose at N = 20."""
     if band == block["fine_band"]:
-        return block["levels"], block["fine_f"], block["fine_pfine"], block["fine_vring"]
+        return block["levels"], block["fine_f"], block["fine_pfine"]
     results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
-    return (np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]),
-            np.array([r["pfine"] for r in results]), results[FINE_LEVELS.index(0.5)]["vring"])
+    return np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]), np.array([r["pfine"] for r in results])
 
 
 def transistor_loop(s, values, block, outcome, linear, log):
-    levels, fine_f, fine_pfine, vring = lock_band_runs(s, outcome.band, block)
+    levels, fine_f, fine_pfine = lock_band_runs(s, outcome.band, block)
     lock, kv = loop.lock_point(levels, fine_f, NOMINAL * FREF)
     fit, span = sense_fit(fine_pfine, fine_f)
     setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
