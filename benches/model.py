@@ -508,7 +508,7 @@ def loop_after_trim(values, block, band, trim, ratio):
     if band == block["fine_band"] and ratio == NOMINAL:
         kv = block["kv_lock"]
     icp = values["icp_unit"] * (4 + trim)
-    return pll.analyse(kv, icp, values["r_ohm"], values["c1_f"], values["c2_f"], ratio), kv
+    return pll.analyse(kv, icp, values["r_ohm"], values["c1_f"], values["c2_f"], ratio, values["pfine_pole_hz"]), kv
 
 
 def run_model(s, values, block, log):

@@ -86,8 +86,8 @@ rounded, is the tracked code. The run fails on any assertion of the model,
 on INJ lost by the end, or on CALFAIL or REFLOST.
 
 ``talring.pll`` then gives the crossover and phase margin of the linear loop
-with the controller's pump trim (Icp = icp_unit x (4 + trim)), the filter of
-the parameter file and Kv at the lock point. At N = 20 in the fine band that
+with the controller's pump trim (Icp = icp_unit x (4 + trim)), the filter and
+the pfine pole of the parameter file, and Kv at the lock point. At N = 20 in the fine band that
 is the slope of the measured quadratic where it crosses 5 GHz. At the other
 ratios and bands it is the band's kv_K bent by the same quadratic's slope at
 the band's lock voltage against its slope at 0.50 vdd.

@@ -54,3 +54,19 @@ def test_bad_input_fails(name, value):
     arguments[name] = value
     with pytest.raises(ValueError):
         pll.analyse(**arguments)
+
+
+def test_fine_pole_takes_its_phase_from_the_margin():
+    plain = pll.analyse(1.1e9, 35e-6)
+    lagged = pll.analyse(1.1e9, 35e-6, fine_pole=100e6)
+    expected = math.degrees(math.atan(lagged.crossover_hz / 100e6))
+    assert plain.phase_margin_deg - lagged.phase_margin_deg == pytest.approx(expected, abs=0.3)
+    assert len(lagged.poles) == 4
+    for pole in lagged.poles:
+        gain = pll.open_loop(pole / (2j * math.pi), 1.1e9, 35e-6, 16e3, 9.5e-12, 0.43e-12, 20, 100e6)
+        assert abs(1 + gain) < 1e-6 * abs(gain)
+
+
+def test_fine_pole_must_be_positive():
+    with pytest.raises(ValueError):
+        pll.analyse(1.1e9, 35e-6, fine_pole=-1e8)
