@@ -1,116 +1,191 @@
-Model bench
-===========
+Real-number model
+=================
 
-The ``model`` bench fits the real-number model of the analog top to the
-transistor blocks at one corner and then runs the lock controller around it.
-``benches/model.py`` makes every block run through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, writes the corner's parameter file ``params.txt`` into
-its run folder, and runs ``model/talring_system.sv`` in Icarus Verilog from
-cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench,
-which goes on to the transistor runs (see the closed-loop document). The two
-benches share no results, so each makes its own block runs.
+``model/talring_analog.sv`` is a phase-domain model of the analog top in
+SystemVerilog with real-valued state. It has the controller-facing ports of
+``talring`` and reads one corner's fitted parameters from a text file.
+``model/talring_system.sv`` joins it to the unchanged controller RTL and to a
+reference source that can be stopped. The model does its work at reference
+edges and divider edges, never at ring edges, so a 40 us cold start takes
+about 2 to 3 s in Icarus Verilog 13.
 
-Block runs
-----------
+Ports
+-----
 
-Every ring run holds bias, the released preset (for vmid), the filter, vtoi and
-one ring with its buffer, with the divider's input load on the buffer output.
-It starts from the operating point with the ring unbalanced and lasts 4 ns,
-and the frequency is taken over the last 1 ns, where the period must not move
-by more than 0.5 %. Two runs go at once.
-
-.. list-table:: Block runs and the parameters they feed
+.. list-table:: talring_analog
    :header-rows: 1
 
-   * - Runs
-     - Parameters
-     - How
-   * - ring A at bands 0, 8, 16, 24 and 31, vctrl of 0, 0.50 and 1.0 vdd (15 runs)
-     - fa_lo_K, fa_mid_K, fa_hi_K
-     - measured at those bands, and a law f = a (K + b)^p fitted across them
-       at each vctrl for the others
-   * - ring A at the band whose fa_mid is nearest 5 GHz (the fine band), vctrl
-       of 0.40, 0.45, 0.55 and 0.60 vdd
-     - kv_K
-     - measured at the fine band, the slope at 0.50 vdd of a quadratic through
-       the five points; in every other band scaled by that band's span
-       fa_hi_K - fa_lo_K against the fine band's
-   * - the fine band at 0.50 vdd at 0 and 100 °C (one run fewer where the
-       corner is at either temperature)
-     - tc_per_c
-     - measured, (f(100 °C) - f(0 °C)) / (100 f) at a fixed code and vctrl
-   * - the fine band at 0.50 vdd with the ring trim at +8 and -8
-     - trimb_step
-     - measured, the frequency difference over 16 steps
-   * - ring B with its pulse generator and track flop at the fine band and the
-       predicted lock vctrl, three reference pulses from 3 ns
-     - ringb_ratio, inj_shift
-     - measured. ringb_ratio is ring B's free-running frequency over the last
-       nanosecond before the first pulse, against ring A's quadratic at the
-       same vctrl, so it holds the track flop's load on ring B. inj_shift is
-       the change of ring B's mean period between the later pulses, the
-       period each pulse restarts left out.
-   * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
-       operating point
-     - icp_unit
-     - measured, the least-squares unit of Icp = unit x (4 + trim) over the
-       mean of up and down
-   * - vtoi, preset and bias with both rings' current sources and the pulse
-       generator on pfine, AC from vctrl
-     - pfine_pole_hz
-     - measured, the -3 dB frequency of v(pfine)
-   * - none
-     - r_ohm, c1_f, c2_f
-     - read from the lpf subcircuit of the cell netlist and scaled by the
-       corner's rscale and cscale
-   * - none
-     - lock_range_K
-     - bounded, not measured: 1/(2 N_K) at the band's own ratio N_K, the
-       range of a pulse that fully resets ring B's phase. The injection bench
-       measures the range itself.
+   * - Port
+     - Direction
+     - Use
+   * - refclk
+     - input
+     - the reference (``ref`` of the analog top, renamed because ``ref`` is a SystemVerilog keyword)
+   * - coarse[4:0], trim[2:0], trim_b[5:0], preset[1:0], ratio[4:0], inj_en
+     - input
+     - controller outputs
+   * - div, divb, late
+     - output
+     - ring A and ring B divider outputs, track sample
+   * - temp_c
+     - input, real
+     - temperature, deg C
+   * - offset_pct
+     - input, real
+     - frequency offset of both rings, %
+   * - offset_b_pct
+     - input, real
+     - ring B's own extra offset, %
 
-The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
-bench about 5 CPU minutes in all at tt, of which the three model runs take
-about 80 seconds.
-
-Model runs
-----------
-
-The parameter file has the format and names that ``model/talring_analog.sv``
-reads, one ``name value`` pair a line. For each of N = 14, 20 and 24,
-``benches/sv/cold_start_tb.sv`` releases reset, writes the ratio register
-and waits for INJ (status bit 2), at most 400 us. The time from the release
-of reset to INJ is the cold-start time. The run then goes on for 16 us while
-the tracking loop steps ``trim_b``, and the mean code over the last 8 us,
-rounded, is the tracked code. The run fails on any assertion of the model,
-on INJ lost by the end, or on CALFAIL or REFLOST.
-
-``talring.pll`` then gives the crossover and phase margin of the linear loop
-with the controller's pump trim (Icp = icp_unit x (4 + trim)), the filter and
-the pfine pole of the parameter file, and Kv at the lock point. At N = 20 in the fine band that
-is the slope of the measured quadratic where it crosses 5 GHz. At the other
-ratios and bands it is the band's kv_K bent by the same quadratic's slope at
-the band's lock voltage against its slope at 0.50 vdd.
-
-.. list-table:: Printed figures
+.. list-table:: talring_system
    :header-rows: 1
 
-   * - Figure
+   * - Port
+     - Direction
+     - Use
+   * - rst_n, reg_write, reg_addr, reg_wdata, reg_rdata, status
+     - as on the controller
+     -
+   * - ref_run
+     - input
+     - the reference runs while high; it stops low after the cycle under way and restarts with a rising edge
+   * - temp_c, offset_pct, offset_b_pct
+     - input, real
+     - passed to the model
+
+A bench steps the reference phase by setting the real ``ref_step_ps`` inside
+``talring_system``. The next rising reference edge comes that much later, and
+the variable is then cleared, so a positive value is a reference that lags.
+
+The parameter file is named by the parameter ``PARAMS`` (default
+``model/params/tt.txt``) or by the plusarg ``+params=PATH``. Its format is
+that of the model bench: one ``name value`` pair a line, ``#`` lines ignored.
+A missing or repeated name, an unknown name, a line that is not a name and one
+number, or a band whose ``fa_lo``, ``fa_mid``, ``fa_hi`` are not increasing
+with a positive ``kv`` stops the simulation with ``$fatal``.
+
+Equations
+---------
+
+Ring A in band K runs at
+
+    f_A = s_A clamp(fa_mid_K + kv_K (v_f - vdd/2), fa_lo_K, fa_hi_K)
+
+    s_A = (1 + tc_per_c (T - temp_c)) (1 + offset_pct / 100)
+
+where T is the temperature input and v_f is vctrl through the vtoi pole,
+dv_f/dt = 2 pi pfine_pole_hz (vctrl - v_f). Its divider rises when ring A has
+turned N times since the last rise, and div reaches the controller 30 ps
+later with a duty of one half.
+
+The filter has C2 (c2_f) from vctrl to ground and R (r_ohm) in series with C1
+(c1_f):
+
+    C2 dvctrl/dt = I - (vctrl - vc1) / R,  C1 dvc1/dt = (vctrl - vc1) / R
+
+with I = icp_unit (4 + trim) while up alone is set, its negative while dn
+alone is set, and zero otherwise. The pump's current falls linearly to zero
+over the last 50 mV before either rail, its output compliance. While a preset
+is applied, vctrl and vc1 both approach the tap (0.40, 0.50 or 0.60 vdd) with
+a time constant of 10 ns, the ladder's 1 kohm on C1.
+
+Between two events the pump current is constant, so vctrl has the form
+a + b t + c exp(-t/tau), v_f follows in closed form, and so does the phase of
+ring A while v_f stays inside the band's linear range. The next edge of div
+is found by Newton's method to 1e-6 of a ring cycle. Where vctrl comes within
+50 mV of a rail or v_f leaves the linear range, the interval is taken in steps
+of 100 ps, each exact for its own start, with Simpson's rule on the clamped
+frequency.
+
+The phase detector sets up at each rising reference edge and dn at each rise
+of ring A's divider. When both are set they are cleared at once, because the
+pair carries no net current during the reset delay. While preset is not 00
+both are held clear, and setting a preset clears them.
+
+Ring B runs at f_B = s_B f_A with
+
+    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [inj_en]) (1 + offset_b_pct / 100)
+
+and trim_b taken as two's complement. theta, ring B's phase against the
+injection pulse in ring B cycles, lies in -0.5 to 0.5. Between pulses it grows
+by N eps a reference period, where eps = f_B / (N fref) - 1. At each rising
+reference edge with inj_en high, the track sample late becomes (theta < 0),
+50 ps later, and the pulse moves theta to (1 - beta_K) theta, with
+
+    beta_K = min(1, 2 N_K lock_range_K),  N_K = round(fa_mid_K / fref)
+
+so ring B stays locked while |eps| < beta_K / (2N), which is lock_range_K at
+the band's own ratio N_K. Outside that range theta runs round and ring B
+slips cycles. A ring B more than half a cycle a period off is pulled to the
+next whole cycle and runs at (N + 1) or (N - 1) times the reference. Either
+shows in its divided count. The pulse generator and track flop act on inj_en
+as it was just before the reference edge, and with inj_en low late keeps its
+last value. Ring B's divider rises every N cycles of ring B. Its edge time is
+extrapolated from the frequency at the last event, and the phase left over at
+the edge is kept, so no edge is lost or counted twice.
+
+Quantities for benches
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
      - Meaning
-   * - bandwidth_mhz, phase_margin_deg
-     - crossover and phase margin at N = 20 after the controller's trim
-   * - bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_min_deg
-     - least and greatest crossover and least margin over N = 14, 20 and 24
-   * - lock_time_us
-     - the longest cold start to INJ over N = 14, 20 and 24
-   * - kv_ghz_per_v, fine_band
-     - Kv at the N = 20 lock point and the fine band
-   * - trim_n20, trim_b_n20
-     - the controller's pump trim and tracked ring B trim at N = 20
-   * - cpu_s
-     - CPU seconds of the whole bench, ngspice and Icarus included
+   * - vctrl, vc1, vlag
+     - filter node voltages and v_f, V
+   * - freq_a, freq_b
+     - ring frequencies at the last reference edge, Hz
+   * - eps_b
+     - ring B's free-running error against N fref
+   * - fine_position
+     - v_f within the band's linear range, 0 to 1
+   * - detector_error
+     - time of ring A's divider edge less that of the last reference edge, s
+   * - pinned, t_pinned
+     - v_f outside the linear range with the loop closed, and the time that began, s
+   * - pulses, edges_a, edges_b, ref_edges
+     - event counts
+   * - assertion_failures
+     - total of the assertions below
 
-``python3 benches/model.py`` runs only through signoff, which hands it the
-corner. ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter
-files of the model bench at each corner, copied from its run folder, for the
-logic bench. Their first line names the command that made them.
+Assertions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Assertion
+     - Checked
+   * - The detector is idle while a preset is on (DR9)
+     - at every rise of up or dn, and 1 ps after every change of preset to a value other than 00
+   * - vctrl and vc1 stay within 0 and vdd
+     - after every step of the state
+   * - No injection pulse after a lost reference (DR11)
+     - a reference gap of more than four periods forbids pulses for the next 64 reference edges
+
+Each failure prints an ``ASSERTION`` line through ``$error`` and counts in
+``assertion_failures``, which the logic bench checks in every case.
+
+Limits of the model
+-------------------
+
+The model has no noise, no pump mismatch and no detector dead zone, so the
+detector error settles to zero and the track samples of a locked ring B never
+mix. It does not model locking of ring B at N +/- 1/2, which the injection
+bench judges on transistors; a ring B outside its lock range slips instead.
+Temperature acts on both rings through one coefficient, so ring B's trim does
+not drift against ring A. The divided edges of ring B are placed a fixed time
+after the reference edges and never within a synchroniser's aperture.
+
+Test parameters
+---------------
+
+Until the model bench writes ``model/params``, the logic bench runs on
+``tests/cases/logic_params``. These are test inputs, not fits. Their bands
+follow f = A I^p in the ring current I, with A and p set by the first loop's
+band 0 and band 31 at mid fine current (ring bench, schematic) and with the
+plan's 3.5 LSB fine span, Kv scaled from the first loop's Kv at 5 GHz by the
+wider span, tc_per_c of -1.5e-4 per deg C (the residual drift of the plan),
+a lock range of 2.2 % at N = 20 in every band, and pulses that slow ring B by
+0.3 %.
