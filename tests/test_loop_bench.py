@@ -233,3 +233,18 @@ def test_step_error_needs_enough_cycles():
         loop.step_error(np.zeros(5), np.zeros(30))
     with pytest.raises(ValueError):
         loop.step_error(np.zeros(30), [0.0] * 10 + [float("nan")] * 20)
+
+
+def test_resolved_state_takes_the_blocks_before_the_first_edge():
+    t = np.linspace(0, 2e-9, 201)
+    tran = {"time": t, "v(xpfd.rst)": np.where(t < 0.3e-9, 0.2, 0.0), "v(up)": np.full_like(t, 0.01),
+            "v(xosc.x)": np.cos(t * 1e9), "v(vctrl)": np.full_like(t, 0.36), "v(div)": np.zeros_like(t),
+            "v(n.xcp.ndc#di)": np.ones_like(t), "v(ref)": np.zeros_like(t), "v(refin)": np.ones_like(t)}
+    state = loop.resolved_state(tran, VDD, 1.1e-9, "test")
+    assert state == {"xpfd.rst": pytest.approx(0.0), "up": pytest.approx(0.01)}
+
+
+def test_resolved_state_fails_on_an_early_divider_edge():
+    t = np.linspace(0, 2e-9, 201)
+    with pytest.raises(loop.BenchError, match="before"):
+        loop.resolved_state({"time": t, "v(up)": np.zeros_like(t)}, VDD, 0.5e-9, "test")
