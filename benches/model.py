@@ -51,6 +51,8 @@ def corner_settings():
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
         raise BenchError("SIGNOFF_DIR is not set or is not a folder; run the bench through signoff")
+    # a parameter file left by an earlier run must never pass for this one's
+    (folder / "params.txt").unlink(missing_ok=True)
     return Settings(header, netlist, folder, corner_value("VDD"), corner_value("TEMP"),
                     corner_value("RSCALE"), corner_value("CSCALE"))
 
