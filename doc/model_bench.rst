@@ -56,9 +56,11 @@ by more than 0.5 %. Two runs go at once.
      - measured, the least-squares unit of Icp = unit x (4 + trim) over the
        mean of up and down
    * - vtoi, preset and bias with both rings' current sources and the pulse
-       generator on pfine, AC from vctrl
-     - pfine_pole_hz
-     - measured, the -3 dB frequency of v(pfine)
+       generator on pfine, AC from vctrl, and beside them ring A's current
+       source alone on a driven pfine
+     - pfine_pole_hz, and ring A's load on pfine for the loop bench
+     - measured, the -3 dB frequency of v(pfine), and the capacitance that
+       draws the AC current at 10 MHz
    * - none
      - r_ohm, c1_f, c2_f
      - read from the lpf subcircuit of the cell netlist and scaled by the
@@ -112,5 +114,7 @@ the band's lock voltage against its slope at 0.50 vdd.
 
 ``python3 benches/model.py`` runs only through signoff, which hands it the
 corner. ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter
-files of the model bench at each corner, copied from its run folder, for the
-logic bench. Their first line names the command that made them.
+files of the model bench at each corner, copied from its run folder by
+``make params``, for the logic bench. Their first line names the command that
+made them. The bench clears any earlier ``params.txt`` from its run folder
+before it starts, so a failed run leaves none to copy.
