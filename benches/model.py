@@ -34,7 +34,6 @@ INJ_PULSES = 3
 INJ_STEP = 2e-12
 
 
-
 class Settings:
     def __init__(self, header, netlist, folder, vdd, temp, rscale, cscale):
         self.header = header
