@@ -131,7 +131,59 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-RESULTS
+The runs below were made through ``signoff sim`` on this branch, with the
+cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
+injection path with one switch). Figures from the settling run come from
+transistors with ring A and its divider as the fitted model; those of the
+transistor run from the whole top on transistors.
+
+.. list-table:: Loop bench, this branch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - model's band, pump trim and ring B trim at N = 20
+     - 10, 5, +3
+   * - lock vctrl, fitted quadratic and model's linear law (V)
+     - 0.3586, 0.3585
+   * - Kv at the lock point (GHz/V), slowest time constant (ns)
+     - 1.707, 130.6
+   * - settling run length (ns), maximum step (ps)
+     - 695, 5
+   * - step at the detector (ps)
+     - 99.0
+   * - lock_error_ps, settling run
+     - 0.21
+   * - step_error_pct, model against settling run
+     - 6.0
+   * - transistor_count (count_b of 160), transistor run
+     - 0 (160)
+   * - correction_sign, transistor run
+     - 1
+   * - spur_dbc, transistor run
+     - -32.5
+   * - power_mw, transistor run
+     - 1.75
+   * - detector error at the first edge, largest over the first three, largest over the last ten (ps)
+     - 10.0, 41.4, 33.6
+   * - CPU of the bench (min)
+     - 25.0
+
+The model's detector error after the step overshoots to 11.8 ps where the
+settling run reaches 7.5 ps, and the largest gap, 6 % of the step, comes
+about twenty cycles after the step. The model's ring follows fa_mid + kv
+(vctrl - vdd/2) with kv taken at 0.50 vdd, while the settling run's ring
+follows the quadratic through the fine runs. In the transistor run the late
+sample was low from the third reference edge on, so ring B ran ahead of the
+pulses with ``trim_b`` at +3, and ring B's divided period was 4.0008 to
+4.0012 ns over the last ten cycles, so it was still pulling in. The spur of
+-32.5 dBc misses the -35 dBc limit.
+
+The bench took 25.0 CPU minutes at tt: about 3.3 for the block runs, 1.3 for
+the three model runs, 7.1 for the settling run and its pre-run, and 13.5 for
+the transistor run with its start runs (12.3 for the thirteen cycles alone).
+The settling run and the transistor runs go side by side, so the wall time
+was about 17 minutes on two cores.
 
 Behavioural loop
 ----------------
