@@ -170,7 +170,7 @@ transistor run from the whole top on transistors.
      - 25.0
 
 The model's detector error after the step overshoots to 11.8 ps where the
-settling run reaches 7.5 ps, and the largest gap, 6 % of the step, comes
+settling run reaches 7.3 ps, and the largest gap, 6 % of the step, comes
 about twenty cycles after the step. The model's ring follows fa_mid + kv
 (vctrl - vdd/2) with kv taken at 0.50 vdd, while the settling run's ring
 follows the quadratic through the fine runs. In the transistor run the late
