@@ -24,7 +24,10 @@ doc/ring.rst). A slow ring B is therefore not pulled in at all.
 Status
 ------
 
-Open. The trim_b preset must put ring B on the fast side of ring A with
-pulses on, by more than its mismatch, and the tracking loop must aim at that
-side rather than at balance. The loop bench still presets mid-scale, and the
-item is listed in signoff/pending under ref_spur and trim_b_preset.
+The loop bench now presets ``trim_b`` at the code that the model's tracking
+loop settles on at the corner, which holds the ring B to ring A ratio
+measured with the track flop's load (see the note on ring B's track load).
+At tt on this branch that is +3, and in the ten-cycle transistor run ring B's
+count was exactly 160 with a spur of -32.5 dBc, still short of -35 dBc with
+the one-sided pull-down. The switch on outn that corrects a slow ring B is
+part of the injection path's next revision.
