@@ -118,3 +118,108 @@ files of the model bench at each corner, copied from its run folder by
 ``make params``, for the logic bench. Their first line names the command that
 made them. The bench clears any earlier ``params.txt`` from its run folder
 before it starts, so a failed run leaves none to copy.
+
+Results
+-------
+
+The runs below were made through ``signoff sim`` on this branch, with the cells
+as they stand here (pump unit near 4.4 uA at tt, fine span of 2.5 LSB, no PTAT
+share in the ring currents, the injection path with one switch). The
+parameters come from the schematic's block runs, and the figures from the
+real-number model with the controller RTL. The committed files in
+``model/params`` come from these runs.
+
+.. list-table:: Fitted parameters, model bench on this branch
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - fine band, Kv at the N = 20 lock point (GHz/V)
+     - 10, 1.71
+     - 16, 1.05
+     - 9, 2.10
+   * - fa_lo_00, fa_hi_31 (GHz)
+     - 2.841, 7.699
+     - 2.541, 6.466
+     - 2.936, 8.214
+   * - largest residual of the law at a measured band (%)
+     - 0.27
+     - 0.34
+     - 0.26
+   * - tc_per_c (% a degree)
+     - -0.053
+     - -0.097
+     - -0.031
+   * - ringb_ratio, less 1 (%)
+     - -0.088
+     - -0.072
+     - -0.249
+   * - inj_shift (%)
+     - +0.0005
+     - -0.0062
+     - +0.0001
+   * - trimb_step (%)
+     - 0.035
+     - 0.025
+     - 0.037
+   * - icp_unit (uA), largest departure from unit x (4 + trim) (%)
+     - 4.39, 3.8
+     - 3.82, 4.6
+     - 4.68, 3.5
+   * - pfine_pole_hz (MHz)
+     - 622
+     - 2314
+     - 322
+
+The vtoi response falls to a plateau rather than on, because the gate
+capacitance feeds vctrl through, so its -3 dB point moves widely with the
+plateau's height. At the loop's crossover its phase lag is under 1.5 degrees at
+every corner.
+
+.. list-table:: Model figures, model bench on this branch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, pump trim, tracked trim_b at N = 14
+     - 2, 1, +3
+     - 4, 4, +3
+     - 1, 0, +7
+   * - band, pump trim, tracked trim_b at N = 20
+     - 10, 5, +3
+     - 16, 7, +3
+     - 9, 3, +7
+   * - band, pump trim, tracked trim_b at N = 24
+     - 17, 7, +3
+     - 26, 7, +3
+     - 15, 6, +7
+   * - bandwidth_mhz, phase_margin_deg (N = 20)
+     - 7.87, 63.7
+     - 6.12, 63.0
+     - 6.80, 65.1
+   * - bandwidth_min_mhz, bandwidth_max_mhz
+     - 6.83, 8.22
+     - 3.90, 8.50
+     - 6.80, 7.22
+   * - phase_margin_min_deg
+     - 63.2
+     - 58.1
+     - 65.1
+   * - lock_time_us, and the cold starts at N = 14, 20, 24
+     - 22.4 (22.4, 16.4, 13.8)
+     - 20.4 (20.4, 13.1, 19.1)
+     - 23.4 (23.4, 18.8, 14.1)
+   * - CPU of the bench (min)
+     - 4.8
+     - 3.8
+     - 4.3
+
+The bandwidth at N = 14 exceeds the 8 MHz stretch limit at tt and ss. The
+controller's trim table is set for the pump unit of 2.5 uA of the pump's next
+revision, so with this branch's unit of 3.8 to 4.7 uA the loop runs wide. The
+tracked ring B trim mostly holds ring B's ratio to ring A (ringb_ratio), the
+track flop's load on ring B.
