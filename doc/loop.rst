@@ -188,8 +188,9 @@ was about 17 minutes on two cores.
 Behavioural loop
 ----------------
 
-``analog/behavioural`` holds a ring model and a divider model with the ports of
-``ring`` and ``divider``. The ring model is a quadrature oscillator whose
+Besides ``replica_model.sp`` of the settling run, ``analog/behavioural`` holds
+a ring model and a divider model with the ports of ``ring`` and ``divider``,
+used by an earlier study of the loop. The ring model is a quadrature oscillator whose
 frequency is a quadratic in the fine current for each band, fitted by
 ``benches/fit_ring_model.py`` to the ring bench's table at tt. It senses the
 fine current with a replica of the ring's fine leg, pulls its phase toward low
@@ -202,8 +203,7 @@ check run of the whole top.
 
 ``benches/loop_behavioural.py`` closes the loop at tt with a behavioural
 detector and pump and any of four groups on transistors (ring, buffer,
-divider, pump). The two-run form, a behavioural settling run followed by ten
-cycles on transistors, is not built yet.
+divider, pump). It is not part of sign-off.
 
 The loop was closed on behavioural blocks first and then with transistor
 groups swapped in, each run 600 ns long at tt with a 2 ps maximum step, the
