@@ -131,8 +131,8 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The runs below were made through ``signoff sim`` on this branch, with the
-cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
+The runs below were made through ``signoff sim`` on this branch (tt at commit
+ab6e185), with the cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
 injection path with one switch). Figures from the settling run come from
 transistors with ring A and its divider as the fitted model; those of the
 transistor run from the whole top on transistors.

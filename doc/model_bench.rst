@@ -122,8 +122,8 @@ before it starts, so a failed run leaves none to copy.
 Results
 -------
 
-The runs below were made through ``signoff sim`` on this branch, with the cells
-as they stand here (pump unit near 4.4 uA at tt, fine span of 2.5 LSB, no PTAT
+The runs below were made through ``signoff sim`` on this branch at commit
+bdf1002, with the cells as they stand here (pump unit near 4.4 uA at tt, fine span of 2.5 LSB, no PTAT
 share in the ring currents, the injection path with one switch). The
 parameters come from the schematic's block runs, and the figures from the
 real-number model with the controller RTL. The committed files in
