@@ -372,7 +372,8 @@ def settling_run(header, netlist, vdd, model, setting, tau, folder):
                    folder / "settle", "settle", stop)[-1]
         step = SETTLE_STEP
     except SimulationError as error:
-        if "Timestep too small" not in str(error):
+        log = folder / "settle" / "settle.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
             raise
         print(f"settling run stalled at the {SETTLE_STEP * 1e12:.0f} ps step, made again at "
               f"{SAFE_STEP * 1e12:.0f} ps: {error}", file=sys.stderr)

@@ -142,32 +142,60 @@ transistor run from the whole top on transistors.
 
    * - Figure
      - tt
+     - ss
+     - ff
    * - model's band, pump trim and ring B trim at N = 20
      - 10, 5, +3
+     - 16, 7, +3
+     - FF_SETTING
    * - lock vctrl, fitted quadratic and model's linear law (V)
      - 0.3586, 0.3585
+     - 0.2855, 0.2845
+     - FF_LOCK
    * - Kv at the lock point (GHz/V), slowest time constant (ns)
      - 1.707, 130.6
+     - 1.053, 192.3
+     - FF_KV
    * - settling run length (ns), maximum step (ps)
      - 695, 5
+     - 1003, 5
+     - FF_RUN
    * - step at the detector (ps)
      - 99.0
+     - 99.6
+     - FF_STEP
    * - lock_error_ps, settling run
      - 0.21
+     - 1.49
+     - FF_LOCKERR
    * - step_error_pct, model against settling run
      - 6.0
+     - 3.5
+     - FF_STEPERR
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
+     - -1 (159)
+     - FF_COUNT
    * - correction_sign, transistor run
      - 1
+     - 1
+     - FF_SIGN
    * - spur_dbc, transistor run
      - -32.5
+     - -20.6
+     - FF_SPUR
    * - power_mw, transistor run
      - 1.75
+     - 1.71
+     - FF_POWER
    * - detector error at the first edge, largest over the first three, largest over the last ten (ps)
      - 10.0, 41.4, 33.6
+     - 9.9, 24.2, 20.3
+     - FF_ERRS
    * - CPU of the bench (min)
      - 25.0
+     - 28.2
+     - FF_CPU
 
 The model's detector error after the step overshoots to 11.8 ps where the
 settling run reaches 7.3 ps, and the largest gap, 6 % of the step, comes
