@@ -33,5 +33,6 @@ takes 86 devices out of the run. Without them the operating point of the
 pre-run failed every stepping method, with singular matrix warnings on the
 pump's internal nodes and the released preset's tap, until the node shunt was
 raised from 1e-10 S to 1e-9 S (0.4 nA at vctrl, under 0.1 ps of detector
-offset). If the run still stalls at 5 ps, the bench makes it again at 2 ps
-and says so.
+offset). At ff the 5 ps run still stalled at 1.14 ns from that state, so the
+bench makes a stalled run again at 2 ps and says so. ngspice exits non-zero
+on the stall, so the bench finds it in the run's log.
