@@ -132,7 +132,8 @@ Results
 -------
 
 The runs below were made through ``signoff sim`` on this branch (tt at commit
-ab6e185), with the cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
+ab6e185, ss at ec9f057 and ff at the commit that added the settling run's
+fallback), with the cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
 injection path with one switch). Figures from the settling run come from
 transistors with ring A and its divider as the fitted model; those of the
 transistor run from the whole top on transistors.
@@ -147,71 +148,84 @@ transistor run from the whole top on transistors.
    * - model's band, pump trim and ring B trim at N = 20
      - 10, 5, +3
      - 16, 7, +3
-     - FF_SETTING
+     - 9, 3, +7
    * - lock vctrl, fitted quadratic and model's linear law (V)
      - 0.3586, 0.3585
      - 0.2855, 0.2845
-     - FF_LOCK
+     - 0.3330, 0.3328
    * - Kv at the lock point (GHz/V), slowest time constant (ns)
      - 1.707, 130.6
      - 1.053, 192.3
-     - FF_KV
+     - 2.103, 63.8
    * - settling run length (ns), maximum step (ps)
      - 695, 5
      - 1003, 5
-     - FF_RUN
+     - 359, 2
    * - step at the detector (ps)
      - 99.0
      - 99.6
-     - FF_STEP
+     - 99.6
    * - lock_error_ps, settling run
      - 0.21
      - 1.49
-     - FF_LOCKERR
+     - 0.3330, 0.3328ERR
    * - step_error_pct, model against settling run
      - 6.0
      - 3.5
-     - FF_STEPERR
+     - 99.6ERR
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - -1 (159)
-     - FF_COUNT
+     - 0 (160)
    * - correction_sign, transistor run
      - 1
      - 1
-     - FF_SIGN
+     - 1
    * - spur_dbc, transistor run
      - -32.5
      - -20.6
-     - FF_SPUR
+     - -28.0
    * - power_mw, transistor run
      - 1.75
      - 1.71
-     - FF_POWER
+     - 1.93
    * - detector error at the first edge, largest over the first three, largest over the last ten (ps)
      - 10.0, 41.4, 33.6
      - 9.9, 24.2, 20.3
-     - FF_ERRS
+     - 10.0, 40.1, 38.2
    * - CPU of the bench (min)
      - 25.0
      - 28.2
-     - FF_CPU
+     - 25.4
 
-The model's detector error after the step overshoots to 11.8 ps where the
-settling run reaches 7.3 ps, and the largest gap, 6 % of the step, comes
+At tt the model's detector error after the step overshoots to 11.8 ps where
+the settling run reaches 7.3 ps, and the largest gap, 6 % of the step, comes
 about twenty cycles after the step. The model's ring follows fa_mid + kv
 (vctrl - vdd/2) with kv taken at 0.50 vdd, while the settling run's ring
-follows the quadratic through the fine runs. In the transistor run the late
-sample was low from the third reference edge on, so ring B ran ahead of the
-pulses with ``trim_b`` at +3, and ring B's divided period was 4.0008 to
-4.0012 ns over the last ten cycles, so it was still pulling in. The spur of
--32.5 dBc misses the -35 dBc limit.
+follows the quadratic through the fine runs. At ff the two part the other way
+and by more: the settling run overshoots to 32.4 ps and the model to 15.8 ps,
+so step_error_pct is 23.1 % against the 20 % limit. The fine runs of band 9 at
+ff rise by S rather than by a parabola (69, 83, 82 and 68 MHz a step of
+0.05 vdd), so the quadratic's slope at 0.50 vdd, 2.09 GHz/V, is 7 % under the
+middle steps' 2.25 GHz/V. That alone does not account for twice the
+overshoot, and the cause is not found yet.
 
-The bench took 25.0 CPU minutes at tt: about 3.3 for the block runs, 1.3 for
-the three model runs, 7.1 for the settling run and its pre-run, and 13.5 for
-the transistor run with its start runs (12.3 for the thirteen cycles alone).
-The settling run and the transistor runs go side by side, so the wall time
-was about 17 minutes on two cores.
+Ring B's count was exact at tt and ff and one short at ss, and the spur
+misses -35 dBc at every corner (see the note on ring B at mid-scale trim). In
+the tt and ff runs the late sample was low from the third reference edge on,
+so ring B ran ahead of the pulses with the preset trim, and its divided period
+was 4.0008 to 4.0012 ns at tt over the last ten cycles, so it was still
+pulling in. The transistor run's largest detector error is the phase that
+ring A lost in the start (see the note on the transistor run's start), which
+the replica loop takes out over its own time constants.
+
+The bench took 25.0, 28.2 and 25.4 CPU minutes at tt, ss and ff, over the
+aim of about 20. At tt that was about 3.3 for the block runs, 1.3 for the
+three model runs, 7.1 for the settling run and its pre-run, and 13.5 for the
+transistor run with its start runs (12.3 for the thirteen cycles alone). The
+settling run and the transistor runs go side by side, so the wall time was
+about 17 minutes on two cores at tt. At ff the settling run stalled at the
+5 ps step and was made again at 2 ps.
 
 Behavioural loop
 ----------------
