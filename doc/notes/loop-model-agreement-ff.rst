@@ -21,6 +21,14 @@ for a small part of the overshoot. The pump unit is measured into a fixed
 than with one pole, and neither has been compared with the settling run's own
 pump charge and pfine yet.
 
+Runs of the model's own step testbench on the ff parameter file show that a
+higher loop gain there lowers the overshoot (kv x 1.5 gives 13.0 ps) and that
+halving R raises it to 32.1 ps but slows the response, so the gap grows to
+47 %. The settling run is both faster and less damped than the model, which
+points at the proportional path: a pump pulse drives vctrl by Icp R, about
+0.4 V at ff, far past vtoi's linear range, which the model's linear law and
+single pfine pole do not clip. This is not tested yet.
+
 Status
 ------
 
