@@ -7,7 +7,7 @@ SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff pending cpu bench loop loop-full model budget wires2x datasheet plots clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model params budget wires2x datasheet plots clean
 
 test: pytest signoff pending cpu
 
@@ -46,6 +46,13 @@ loop-full:
 # cold start and calibration in the real-number model at every corner
 model:
 	$(PYTHON) benches/replay.py
+
+# the model bench's fitted parameters at every corner, committed for the logic bench and the replay
+params:
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner && \
+	  cp $(SIMDIR).model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
 
 budget wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
