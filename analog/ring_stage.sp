@@ -17,9 +17,10 @@ Nlnp outp outn vss vss nmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4)
 Nlpn outn outp vring vring pmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4)*agauss(0,1,1)}
 Nlnn outn outp vss vss nmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4)*agauss(0,1,1)}
 
-* injection switches
-Nip outp injp vss vss nmos_lvt nfin=16 m=4 delvtrand={mismatch*0.020/sqrt(16*4)*agauss(0,1,1)}
-Nin outn injn vss vss nmos_lvt nfin=16 m=4 delvtrand={mismatch*0.020/sqrt(16*4)*agauss(0,1,1)}
+* injection switches, outp to vss and outn up to vring, each sized to overpower its
+* side's inverter and latch within the pulse at ss; the pull-up has only vdd - vring of drive
+Nip outp injp vss vss nmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4)*agauss(0,1,1)}
+Nin outn injn vring vss nmos_lvt nfin=32 m=8 delvtrand={mismatch*0.020/sqrt(32*8)*agauss(0,1,1)}
 
 * wire loads
 Cw_xpp xpp vss {0.15f*wirescale}

@@ -21,8 +21,8 @@ Xdivider clka ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss divider
 Xringb coarse4 coarse3 coarse2 coarse1 coarse0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
 + pbias pfine inj outpb outnb vringb vdd vss ring
 Xbufferb outpb outnb clkout vdd vss buffer
-Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd vss pulsegen
-Xtrack inj outpb late vdd vss track
+Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss pulsegen
+Xtrack smp outpb late vdd vss track
 
 * wires between blocks
 Cw_pbias pbias vss {1f*wirescale}
@@ -44,6 +44,7 @@ Cw_clka clka vss {1f*wirescale}
 Cw_outpb outpb vss {1f*wirescale}
 Cw_outnb outnb vss {1f*wirescale}
 Cw_inj inj vss {1f*wirescale}
+Cw_smp smp vss {1f*wirescale}
 Cw_coarse4 coarse4 vss {1f*wirescale}
 Cw_coarse3 coarse3 vss {1f*wirescale}
 Cw_coarse2 coarse2 vss {1f*wirescale}

@@ -1,7 +1,7 @@
 * track
-.subckt track inj outp late vdd vss
+.subckt track smp outp late vdd vss
 
-* sense amplifier, clocked by inj alone and precharged by its own pmos inputs while inj is low
+* sense amplifier, clocked by smp alone and precharged by its own pmos inputs while smp is low
 * the 7:5 input ratio against a device held at vss puts the threshold at 0.15 to 0.19 V, near mid swing
 Nina sa outp vdd vdd pmos_lvt nfin=7 m=1 delvtrand={mismatch*0.020/sqrt(7*1)*agauss(0,1,1)}
 Ninb sb vss vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
@@ -10,8 +10,8 @@ Nlpb sb sa vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agaus
 * latch pulls the loser below the nand threshold against a full-on input
 Nlna sa sb tail vss nmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
 Nlnb sb sa tail vss nmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
-* a strong tail decides within a few ps of the inj edge
-Ntail tail inj vss vss nmos_lvt nfin=20 m=1 delvtrand={mismatch*0.020/sqrt(20*1)*agauss(0,1,1)}
+* a strong tail decides within a few ps of the smp edge
+Ntail tail smp vss vss nmos_lvt nfin=20 m=1 delvtrand={mismatch*0.020/sqrt(20*1)*agauss(0,1,1)}
 
 * nand latch, qa low after a high sample
 Nqa_p1 qa sb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}

@@ -40,6 +40,13 @@ TRACK_PULSES = 48
 TRACK_SETTLE = 3.5e-9
 REFERENCE_PERIOD = 4e-9
 
+# ring B locked with its own pulse generator and track flop, at the band nearest 5 GHz
+TRACK_BANDS = {"tt": 11, "ss": 16, "ff": 10, "ss_cold": 16, "ff_hot": 10}
+TRACK_RATIO = 20
+TRACK_ERROR = 0.0005
+TRACK_FREE = (0.5e-9, 1.8e-9)
+TRACK_LOCKED = 4
+
 # the slow stand-in rises about 20 ps later than it falls, so its sweep starts later
 TRACK_CASES = {"band 0 swing": {"vring": 0.32, "drivep": 16, "driven": 2, "first": 2.997e-9},
                "band 31 swing": {"vring": 0.43, "drivep": 24, "driven": 4, "first": 2.975e-9}}
@@ -70,7 +77,7 @@ def figure(name, value, note=""):
 
 def band_run(corner, band):
     params = {f"c{bit}": (band >> bit) & 1 for bit in range(5)}
-    params.update(first=FIRST, enable=ENABLE)
+    params.update(first=FIRST, enable=ENABLE, tref=REFERENCE_PERIOD)
     tran, cpu = simulate("pulsegen", corner, f"band{band}", params, RING_STOP)
     vdd = CORNERS[corner]["vdd"]
     t = tran["time"]
@@ -204,7 +211,7 @@ def track_run(corner, name, case):
     vdd = CORNERS[corner]["vdd"]
     t = tran["time"]
     outp = tran["v(outp)"]
-    records = pulses.samples(t, tran["v(inj)"], outp, tran["v(late)"], vdd, case["vring"] / 2,
+    records = pulses.samples(t, tran["v(smp)"], outp, tran["v(late)"], vdd, case["vring"] / 2,
                              TRACK_SETTLE)
     rising = measure.crossings(t, outp, case["vring"] / 2, "rise")
     rising = rising[rising > case["first"]]
@@ -214,11 +221,57 @@ def track_run(corner, name, case):
             "current": current, "cpu": cpu}
 
 
+def ring_params(band, **extra):
+    return {**{f"c{bit}": (band >> bit) & 1 for bit in range(5)}, **extra}
+
+
+def track_locked(corner, error, frequency):
+    """Samples of late on ring B locked with a fractional frequency error, + when ring B is fast."""
+    band = TRACK_BANDS[corner]
+    period = TRACK_RATIO * (1 + error) / frequency
+    stop = FIRST + (TRACK_LOCKED + 0.5) * period
+    tag = f"locked_{'fast' if error > 0 else 'slow'}"
+    tran, cpu = simulate("pulsegen", corner, tag, ring_params(band, first=FIRST, enable=FIRST / 2,
+                                                                tref=period), stop)
+    vdd = CORNERS[corner]["vdd"]
+    t = tran["time"]
+    rising = measure.crossings(t, tran["v(ref)"], vdd / 2, "rise")
+    if rising.size != TRACK_LOCKED + 1:
+        raise BenchError(f"the locked track run has {rising.size} reference edges, not {TRACK_LOCKED + 1}")
+
+    # late is read just before each reference edge after the first two pulses
+    samples = [int(np.interp(edge - 0.1e-9, t, tran["v(late)"]) > vdd / 2) for edge in rising[2:]]
+    return {"error": error, "samples": samples, "cpu": cpu}
+
+
+def track_lock_runs(corner, jobs):
+    band = TRACK_BANDS[corner]
+    tran, cpu = simulate("pulsegen", corner, "free", ring_params(band, first=10e-9, enable=10e-9,
+                                                                  tref=REFERENCE_PERIOD), TRACK_FREE[1])
+    outp = tran["v(outp)"]
+    inside = (tran["time"] >= TRACK_FREE[0])
+    frequency = measure.frequency(tran["time"], outp, (outp[inside].max() + outp[inside].min()) / 2,
+                                  *TRACK_FREE)
+    runs = parallel(lambda error: track_locked(corner, error, frequency), (TRACK_ERROR, -TRACK_ERROR), jobs)
+    return band, frequency, runs, cpu + sum(run["cpu"] for run in runs)
+
+
 def track_bench(corner, jobs):
+    band, frequency, locked, locked_cpu = track_lock_runs(corner, jobs)
+    wrong_sign = 0
+    print(f"track at {corner}: ring B at band {band}, free-running at {frequency / 1e9:.4f} GHz, locked at "
+          f"N = {TRACK_RATIO} with its pulse generator, late read before each reference edge")
+    for run_result in locked:
+        expected = int(run_result["error"] < 0)
+        wrong = sum(sample != expected for sample in run_result["samples"])
+        wrong_sign += wrong
+        print(f"  ring B {run_result['error'] * 100:+.3f} %: late {run_result['samples']}, "
+              f"expected {expected}, {'pass' if wrong == 0 else 'FAIL'}")
+    figure("track.wrong_sign", wrong_sign, f"ring B {TRACK_ERROR * 100:g} % fast and slow")
     results = parallel(lambda item: track_run(corner, *item), TRACK_CASES.items(), jobs)
     failures = 0
     delays = []
-    print(f"track at {corner}: outp edge offset from the rising inj edge, sample and its delay")
+    print(f"track at {corner}: outp edge offset from the rising smp edge, sample and its delay")
     for result in results:
         records = result["records"]
         outside = [r for r in records if abs(r["offset"]) >= SAMPLE_MARGIN]
@@ -240,12 +293,14 @@ def track_bench(corner, jobs):
     wrong_total = sum(1 for result in results for r in result["records"]
                       if abs(r["offset"]) >= SAMPLE_MARGIN and r["sample"] != r["expected"])
     figure("track.wrong_samples", wrong_total, f"offset of {SAMPLE_MARGIN * 1e12:.0f} ps or more")
-    figure("track.clock_to_late_max_ps", worst * 1e12, "rising inj to late at vdd/2")
+    figure("track.clock_to_late_max_ps", worst * 1e12, "rising smp to late at vdd/2")
     figure("track.outp_input_ff", max(result["cin"] for result in results) * 1e15,
            "charge of a rising outp edge over its swing")
     figure("track.supply_ua", max(result["current"] for result in results) * 1e6)
+    failures += wrong_sign
     figure("track.failures", failures)
-    print(f"ngspice CPU {sum(result['cpu'] for result in results):.0f} s over {len(results)} runs")
+    print(f"ngspice CPU {sum(result['cpu'] for result in results) + locked_cpu:.0f} s over "
+          f"{len(results) + 3} runs")
     return failures == 0
 
 

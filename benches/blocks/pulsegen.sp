@@ -28,8 +28,8 @@ vc1 c1 0 {c1*vdd}
 vc0 c0 0 {c0*vdd}
 
 * ref and inj_en through kit inverters, so the sources are inverted; ring B runs free
-* until inj_en rises between reference edges
-vsref sref 0 pulse({vdd} 0 {first} 15p 15p {2n-15p} 4n)
+* until inj_en rises between reference edges, and the reference period is tref
+vsref sref 0 pulse({vdd} 0 {first} 15p 15p {tref/2-15p} {tref})
 Nref_p ref sref vdd vdd pmos_lvt nfin=4 delvtrand=0
 Nref_n ref sref 0 0 nmos_lvt nfin=4 delvtrand=0
 vsen sen 0 pwl(0 {vdd} {enable} {vdd} {enable+15p} 0)
@@ -37,14 +37,15 @@ Nen_p inj_en sen vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nen_n inj_en sen 0 0 nmos_lvt nfin=2 delvtrand=0
 
 vpin ref refpin 0
-xpg refpin inj_en pbias pfine c4 c3 c2 c1 c0 inj vddp 0 pulsegen
+xpg refpin inj_en pbias pfine c4 c3 c2 c1 c0 inj smp vddp 0 pulsegen
 xring c4 c3 c2 c1 c0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring
-xtrack inj outp late vdd 0 track
+xtrack smp outp late vdd 0 track
 
 * wires between blocks
 Cw_ref ref 0 {1f*wirescale}
 Cw_inj_en inj_en 0 {1f*wirescale}
 Cw_inj inj 0 {1f*wirescale}
+Cw_smp smp 0 {1f*wirescale}
 Cw_outp outp 0 {1f*wirescale}
 Cw_outn outn 0 {1f*wirescale}
 Cw_late late 0 {1f*wirescale}

@@ -32,18 +32,20 @@ vsen sen 0 pwl(0 {vdd} 5.03n {vdd} 5.045n 0 13.03n 0 13.045n {vdd} 20.9n {vdd} 2
 Nen_p inj_en sen vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nen_n inj_en sen 0 0 nmos_lvt nfin=2 delvtrand=0
 
-xpg ref inj_en pbias pfine hi 0 0 0 0 inj vdd 0 pulsegen
+xpg ref inj_en pbias pfine hi 0 0 0 0 inj smp vdd 0 pulsegen
 
-* injection gate of ring B, its node held high through the source resistance of a stage
-Ngate outp inj 0 0 nmos_lvt nfin=16 m=4 delvtrand=0
+* injection gates of ring B (four switches, 768 fins), their node held high through the
+* source resistance of a stage
+Ngate outp inj 0 0 nmos_lvt nfin=32 m=24 delvtrand=0
 vrail rail 0 0.37
 Rstage rail outp 2k
-xtrack inj outp late vdd 0 track
+xtrack smp outp late vdd 0 track
 
 * wires between blocks
 Cw_ref ref 0 {1f*wirescale}
 Cw_inj_en inj_en 0 {1f*wirescale}
 Cw_inj inj 0 {1f*wirescale}
+Cw_smp smp 0 {1f*wirescale}
 Cw_outp outp 0 {1f*wirescale}
 Cw_late late 0 {1f*wirescale}
 

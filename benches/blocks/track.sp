@@ -15,17 +15,14 @@ Cnode node 0 8f
 Cw_outp node 0 {1f*wirescale}
 vpin node outp 0
 
-* inj through a kit inverter, its period long by step so that each pulse lands on the
-* other edge of outp, one step later than the last
-vsinj sinj 0 pulse({vdd} 0 {first} 15p 15p 70p {4.1n+step})
-Ninj_p inj sinj vdd vdd pmos_lvt nfin=12 delvtrand=0
-Ninj_n inj sinj 0 0 nmos_lvt nfin=12 delvtrand=0
+* smp through an inverter of the pulse generator's size, its period long by step so that
+* each sample lands on the other edge of outp, one step later than the last
+vssmp ssmp 0 pulse({vdd} 0 {first} 15p 15p 70p {4.1n+step})
+Nsmp_p smp ssmp vdd vdd pmos_lvt nfin=12 delvtrand=0
+Nsmp_n smp ssmp 0 0 nmos_lvt nfin=8 delvtrand=0
+Cw_smp smp 0 {1f*wirescale}
 
-* injection gate of the ring and the wire to it
-Ngate 0 inj 0 0 nmos_lvt nfin=16 m=4 delvtrand=0
-Cw_inj inj 0 {1f*wirescale}
-
-xtrack inj outp late vddt 0 track
+xtrack smp outp late vddt 0 track
 
 * controller input and wire
 Nlate_p lateb late vdd vdd pmos_lvt nfin=2 delvtrand=0

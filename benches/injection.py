@@ -1,0 +1,451 @@
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from talring import injection, measure  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+
+JOBS = 2
+EDGE = 15e-12
+RATIOS = (20, 14, 24)
+REFERENCE = 250e6
+UNIT_OFFSET = 8 + 1.75
+
+FREE_STOP = 1.5e-9
+FREE_WINDOW = (0.5e-9, 1.5e-9)
+FREE_STEP = 2e-12
+
+# single pulses: one at an unknown phase, one at the lock phase, then offsets in rising size,
+# alternating side
+OFFSETS = (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49)
+SPACING = 4
+FIRST_PULSE = 1.0e-9
+PULSE_STEP = 2e-12
+FRACTION = 0.8
+CHECKED = (0.02, 0.45)
+
+# locked runs
+LOCK_PERIODS = 8
+INSIDE = (0.95, 0.85, 0.75)
+LOCK_STEP = 3e-12
+
+# free-running seeds
+SEEDS = 64
+SEED_STOP = 1.4e-9
+SEED_WINDOW = (0.6e-9, 1.4e-9)
+SEED_STEP = 5e-12
+TRIM_CODES = (-8, 0, 8)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pwl(points):
+    """A PWL source with its corners on a 0.1 ps grid."""
+    return "pwl(" + " ".join(f"{round(t * 1e13)}e-13 {v:.6g}" for t, v in points) + ")"
+
+
+def pair_subckt(name="pair", ring_a=True, pulses=True):
+    """Ring B with its bias, vtoi, pulse generator, track flop and buffer, and ring A beside it.
+
+    Every bit input arrives through a kit inverter, so a bench source carries
+    its inverse. Ring A's injection gate is held at vss as in the top. Without
+    pulses the generator is left out and ring B's gate is held at vss too.
+    """
+    bits = " ".join([f"cin{b}" for b in range(4, -1, -1)] + [f"tin{b}" for b in range(5, -1, -1)])
+    coarse = " ".join(f"coarse{b}" for b in range(4, -1, -1))
+    trim = " ".join(f"trim_b{b}" for b in range(5, -1, -1))
+    ports = "outpa outna outpb outnb vringb clka clkout late" if ring_a else "outpb outnb vringb clkout late"
+    lines = [f".subckt {name} vdd ref_in en_in vctrl {bits} {ports}",
+             "",
+             "* reference current as the soc sinks it",
+             "iiref iref 0 20u",
+             "riref iref 0 1meg",
+             "ciref iref 0 50f",
+             "xbias iref pbias nbias vdd 0 bias",
+             "rmid1 vdd vmid 1meg",
+             "rmid2 vmid 0 1meg",
+             "xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
+             "",
+             "* control bits, reference and enable through kit inverters"]
+    for net, source in ([(f"coarse{b}", f"cin{b}") for b in range(5)]
+                        + [(f"trim_b{b}", f"tin{b}") for b in range(6)]
+                        + [("ref", "ref_in"), ("inj_en", "en_in")]):
+        lines += [f"Np_{net} {net} {source} vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0",
+                  f"Nn_{net} {net} {source} 0 0 nmos_lvt nfin=4 m=1 delvtrand=0"]
+    lines += ["", f"xringb {coarse} {trim} pbias pfine {'inj' if pulses else '0'} outpb outnb vringb vdd 0 ring",
+              "xbufb outpb outnb clkout vdd 0 buffer",
+              "Cclkout clkout 0 5f"]
+    if ring_a:
+        lines += [f"xringa {coarse} 0 0 0 0 0 0 pbias pfine 0 outpa outna vringa vdd 0 ring",
+                  "xbufa outpa outna clka vdd 0 buffer",
+                  "Cclka clka 0 1f"]
+    if pulses:
+        lines += [f"xpg ref inj_en pbias pfine {coarse} inj smp vdd 0 pulsegen"]
+    else:
+        lines += ["Vsmp smp 0 0"]
+    lines += ["xtrack smp outpb late vdd 0 track",
+              "",
+              "* the controller input at late",
+              "Nlate_p lateb late vdd vdd pmos_lvt nfin=2 m=1 delvtrand=0",
+              "Nlate_n lateb late 0 0 nmos_lvt nfin=2 m=1 delvtrand=0",
+              "",
+              "* wires between blocks"]
+    nets = (["iref", "pbias", "nbias", "vmid", "vctrl", "pfine", "ref", "inj_en", "smp", "late",
+             "outpb", "outnb", "clkout"]
+            + [f"coarse{b}" for b in range(5)] + [f"trim_b{b}" for b in range(6)])
+    if ring_a:
+        nets += ["outpa", "outna", "clka"]
+    if pulses:
+        nets += ["inj"]
+    lines += [f"Cw_{net} {net} 0 {{1f*wirescale}}" for net in nets]
+    lines += [f".ends {name}"]
+    return lines
+
+
+def deck(header, netlist, title, body, stop, step, mismatch=0, saves=()):
+    lines = [f"* {title}",
+             f".param mismatch={mismatch}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'analog' / 'ring.sp'}",
+             ".option method=trap rshunt=1e9 minbreak=1e-15",
+             ""]
+    for name, ring_a, pulses in (("pair", True, True), ("single", False, True), ("free", True, False)):
+        lines += pair_subckt(name, ring_a, pulses) + [""]
+    lines += ["", "vsupply vdd 0 {vdd}", "vvctrl vctrl 0 {0.5*vdd}", ""]
+    lines += body
+    if saves:
+        lines += [".save " + " ".join(saves)]
+    lines += [f".tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bit_sources(name, band, trim, vdd):
+    """Inverse levels of the coarse and trim_b bits of one pair; trim is two's complement."""
+    code = trim & 0x3f
+    lines = [f"vcin{b}_{name} cin{b}_{name} 0 {(1 - ((band >> b) & 1)) * vdd:.4g}" for b in range(5)]
+    lines += [f"vtin{b}_{name} tin{b}_{name} 0 {(1 - ((code >> b) & 1)) * vdd:.4g}" for b in range(6)]
+    return lines
+
+
+def instance(name, band, trim, vdd, subckt="pair", ring_a=True, ref_in="ref_in", en_in="en_in"):
+    bits = " ".join([f"cin{b}_{name}" for b in range(4, -1, -1)] + [f"tin{b}_{name}" for b in range(5, -1, -1)])
+    ports = ("outpa", "outna", "outpb", "outnb", "vringb", "clka", "clkout", "late") if ring_a else \
+        ("outpb", "outnb", "vringb", "clkout", "late")
+    nets = " ".join(f"{net}_{name}" for net in ports)
+    return bit_sources(name, band, trim, vdd) + [f"x{name} vdd {ref_in} {en_in} vctrl {bits} {nets} {subckt}"]
+
+
+def reference(edges, vdd, high=0.5e-9):
+    """Inverse of a reference that rises at each edge and stays high for high seconds."""
+    points = [(0.0, vdd)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, vdd), (edge + EDGE / 2, 0.0),
+                   (edge + high - EDGE / 2, 0.0), (edge + high + EDGE / 2, vdd)]
+    return pwl(points)
+
+
+def seeded_header(header, folder, seed):
+    """The corner header with its mismatch seed replaced.
+
+    ngspice keeps the first .option seed of a deck and ignores later ones, so
+    the seed is set in a copy of the header rather than after it.
+    """
+    text = Path(header).read_text()
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".option seed=")]
+    if len(found) != 1:
+        raise BenchError(f"the corner header holds {len(found)} seed options, not one")
+    words = lines[found[0]].split()
+    words[1] = f"seed={seed}"
+    lines[found[0]] = " ".join(words)
+    path = Path(folder) / f"header_seed{seed}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def differential(tran, name, ring="b"):
+    try:
+        return tran[f"v(outp{ring}_{name})"] - tran[f"v(outn{ring}_{name})"]
+    except KeyError as missing:
+        raise BenchError(f"the results hold no {missing}") from None
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, vdd):
+        self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
+
+    def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=()):
+        stop = float(f"{stop:.6g}")
+        text = deck(header or self.header, self.netlist, tag, body, stop, step, mismatch, saves)
+        try:
+            return run(text, self.folder / tag, tag, stop)[-1]
+        except SimulationError:
+            log = self.folder / tag / f"{tag}.log"
+            if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+
+        # the time step can collapse at a reference edge; the same deck at a shorter step runs through
+        text = deck(header or self.header, self.netlist, tag, body, stop, 0.8 * step, mismatch, saves)
+        return run(text, self.folder / f"{tag}_retry", tag, stop)[-1]
+
+    # ring B free-running, pulses held off
+
+    def free_run(self, band):
+        body = instance("b", band, 0, self.vdd, "single", False) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0"]
+        tran = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP,
+                             saves=["v(outpb_b)", "v(outnb_b)"])
+        try:
+            return measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
+        except ValueError as error:
+            raise BenchError(f"ring B at band {band} does not oscillate: {error}") from None
+
+    def bands(self):
+        """Ring B's band nearest each ratio's frequency, from two runs and a power law in the current."""
+        low, high = 6, 26
+        with ThreadPoolExecutor(JOBS) as pool:
+            f_low, f_high = pool.map(self.free_run, (low, high))
+        power = np.log(f_high / f_low) / np.log((UNIT_OFFSET + high) / (UNIT_OFFSET + low))
+        chosen = {}
+        for ratio in RATIOS:
+            band = (UNIT_OFFSET + low) * (ratio * REFERENCE / f_low) ** (1 / power) - UNIT_OFFSET
+            chosen[ratio] = int(np.clip(np.round(band), 0, 31))
+        return chosen
+
+    # single pulses
+
+    def transfer(self, ratio, band):
+        f_free = self.free_run(band)
+        period = 1 / f_free
+        planned = np.ravel(np.column_stack([OFFSETS, -np.array(OFFSETS)]))
+        edges = injection.schedule(np.concatenate([[0.0], planned]), period, FIRST_PULSE, SPACING)
+        high = 0.45 * (SPACING - 0.5) * period
+        stop = edges[-1] + (SPACING + 0.5) * period
+        body = instance("b", band, 0, self.vdd, "single", False)
+        body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
+        tran = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
+                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)"])
+        t = tran["time"]
+        rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
+        pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
+        if pulses.size != edges.size:
+            raise BenchError(f"ratio {ratio}: {pulses.size} reference edges reached the pulse "
+                             f"generator, not {edges.size}")
+        inj_rise = measure.crossings(t, tran["v(xb.inj)"], self.vdd / 2, "rise")
+        inj_fall = measure.crossings(t, tran["v(xb.inj)"], self.vdd / 2, "fall")
+        phases, steps = injection.phase_transfer(rising, pulses, period)
+        phases, steps = phases[1:], steps[1:]
+        lock = injection.lock_phase(phases, steps)
+        offsets, fractions = injection.corrections(phases, steps, lock)
+        fast, slow = injection.largest_corrections(offsets, steps)
+        width = float(np.median(inj_fall[:3] - inj_rise[:3])) if inj_fall.size >= 3 else np.nan
+        return {"ratio": ratio, "band": band, "frequency": f_free, "lock": lock, "offsets": offsets,
+                "steps": steps, "fractions": fractions, "fast": fast, "slow": slow,
+                "width": width * f_free}
+
+    # locked runs
+
+    def locked(self, ratio, band, f_free, error, tag, trim=0, saves=()):
+        """Ring B against a reference error times slower than its free-running frequency over the ratio.
+
+        error is ring B's fractional frequency error, + when it is fast.
+        """
+        period = ratio / (f_free / (1 + error))
+        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 2)
+        stop = edges[-1] + 0.25 / f_free
+        body = instance("b", band, trim, self.vdd, "single", False)
+        body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
+        tran = self.simulate(tag, body, stop, LOCK_STEP,
+                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)", *saves])
+        t = tran["time"]
+        rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
+        reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
+        count = injection.count_locked(rising, reference_edges[1:], LOCK_PERIODS)
+        return {"count": count, "rising": rising, "reference": reference_edges, "tran": tran,
+                "f_ref": 1 / period}
+
+    def confirm_side(self, result, side):
+        """The lock range on one side, stepped in from the transfer's edge until the count is exact."""
+        ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
+        sign = 1 if side == "fast" else -1
+        edge = result[side] / ratio
+        runs = []
+        for share in INSIDE:
+            error = sign * share * edge
+            locked = self.locked(ratio, band, f_free, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
+            runs.append((error, locked))
+            if locked["count"] == LOCK_PERIODS * ratio:
+                return abs(error), runs
+        return 0.0, runs
+
+    # free-running seeds and the trim
+
+    def pair_run(self, tag, band, trims, mismatch, header=None):
+        body = [f"vref ref_in 0 {self.vdd}", f"ven en_in 0 {self.vdd}"]
+        names = [f"p{index}" for index in range(len(trims))]
+        for name, trim in zip(names, trims):
+            body += instance(name, band, trim, self.vdd, "pair", True)
+        saves = [f"v({net}_{name})" for name in names for net in ("outpa", "outna", "outpb", "outnb")]
+        tran = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves)
+        rows = []
+        for name in names:
+            try:
+                rows.append([measure.frequency(tran["time"], differential(tran, name, ring), 0.0, *SEED_WINDOW)
+                             for ring in "ab"])
+            except ValueError as error:
+                raise BenchError(f"{tag}: a ring does not oscillate: {error}") from None
+        return rows
+
+    def seed_run(self, band, seed):
+        header = seeded_header(self.header, self.folder / f"seed{seed}", seed)
+        (f_a, f_b), = self.pair_run(f"seed{seed}", band, [0], 1, header)
+        return {"seed": seed, "f_a": f_a, "f_b": f_b, "error": f_b / f_a - 1, "header": header}
+
+    def trim_run(self, band):
+        rows = self.pair_run("trim", band, TRIM_CODES, 0)
+        ratios = np.array([f_b / f_a for f_a, f_b in rows])
+        step = np.polyfit(TRIM_CODES, ratios, 1)[0]
+        return {"ratio": float(ratios[TRIM_CODES.index(0)]), "step": float(step),
+                "codes": TRIM_CODES, "ratios": ratios}
+
+    def spur_run(self, band, seed, trim, f_a, ratio):
+        """The worst seed with pulses on, ring B trimmed, and the reference at ring A over the ratio."""
+        header = self.folder / f"seed{seed}" / f"header_seed{seed}.sp"
+        period = ratio / f_a
+        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 2)
+        stop = edges[-1] + 0.25 / f_a
+        body = instance("p0", band, trim, self.vdd, "pair", True)
+        body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
+        tran = self.simulate(f"spur_seed{seed}", body, stop, LOCK_STEP, 1, header,
+                             ["v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)", "v(xp0.ref)"])
+        t = tran["time"]
+        rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
+        reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
+        count = injection.count_locked(measure.crossings(t, differential(tran, "p0"), 0.0, "rise"),
+                                       reference_edges[1:], LOCK_PERIODS)
+        inside = rising[rising <= reference_edges[-1]]
+        spur = measure.spur_dbc(inside, 1 / period, LOCK_PERIODS)
+        return {"seed": seed, "trim": trim, "spur": spur, "count": count}
+
+
+def pulse_shift(locked, f_free):
+    """Ring B's fractional frequency change between pulses, from a locked run.
+
+    Only the spacing of edges inside one reference period counts, from the
+    first edge after the pulse has let go of the ring.
+    """
+    rising, reference_edges = locked["rising"], locked["reference"]
+    period = 1 / f_free
+    spacings = []
+    for start, stop in zip(reference_edges[1:-1], reference_edges[2:]):
+        inside = rising[(rising > start + 0.6 * period) & (rising < stop)]
+        spacings += list(np.diff(inside))
+    if len(spacings) < 10:
+        raise BenchError("too few edges between pulses to measure the pulses' frequency shift")
+    return period / float(np.mean(spacings)) - 1
+
+
+def transfer_table(result):
+    print(f"single pulses at N = {result['ratio']}, band {result['band']}, ring B free-running at "
+          f"{result['frequency'] / 1e9:.4f} GHz, pulse {result['width']:.3f} of its period, "
+          f"lock phase {result['lock']:.3f} cycle after its rising edge")
+    print(f"{'offset':>8} {'step':>8} {'taken back':>10}")
+    for offset, step, fraction in sorted(zip(result["offsets"], result["steps"], result["fractions"])):
+        print(f"{offset:8.3f} {step:8.3f} {fraction:10.3f}")
+
+
+def checked_fraction(result):
+    offsets, fractions = result["offsets"], result["fractions"]
+    inside = (np.abs(offsets) >= CHECKED[0] - 0.005) & (np.abs(offsets) <= CHECKED[1])
+    sides = [inside & (offsets > 0), inside & (offsets < 0)]
+    if not all(side.any() for side in sides):
+        raise BenchError(f"ratio {result['ratio']}: no offset inside {CHECKED} on one side")
+    return float(fractions[inside].min())
+
+
+def figure(name, value, note=""):
+    print(f"{name} = {value:.4g}" + (f" ({note})" if note else ""))
+
+
+def main():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not vdd_text:
+        raise BenchError("SIGNOFF_VDD is not set")
+    bench = Bench(header, netlist, folder, float(vdd_text))
+
+    bands = bench.bands()
+    with ThreadPoolExecutor(JOBS) as pool:
+        transfers = {ratio: job.result() for ratio, job in
+                     [(ratio, pool.submit(bench.transfer, ratio, bands[ratio])) for ratio in RATIOS]}
+        trim_job = pool.submit(bench.trim_run, bands[20])
+        sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
+                 for ratio in RATIOS for side in ("fast", "slow")}
+        seeds = [pool.submit(bench.seed_run, bands[20], seed) for seed in range(1, SEEDS + 1)]
+        sides = {key: job.result() for key, job in sides.items()}
+        seeds = [job.result() for job in seeds]
+        trim = trim_job.result()
+
+    for ratio in RATIOS:
+        transfer_table(transfers[ratio])
+    print(f"{'N':>3} {'side':>5} {'error %':>8} {'count':>6} {'expected':>8}")
+    for (ratio, side), (_, runs) in sides.items():
+        for error, locked in runs:
+            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS * ratio:8d}")
+
+    f_free = transfers[20]["frequency"]
+    shift = pulse_shift(sides[(20, "fast")][1][0][1], f_free)
+    errors = np.array([row["error"] for row in seeds])
+    worst = max(seeds, key=lambda row: abs(row["error"]))
+    worst_trim = injection.trim_code((1 + worst["error"]) * (1 + shift) - 1, trim["step"])
+    spur = bench.spur_run(bands[20], worst["seed"], worst_trim, worst["f_a"], 20)
+    nominal_trim = injection.trim_code(trim["ratio"] * (1 + shift) - 1, trim["step"])
+
+    print(f"{'seed':>5} {'ring A GHz':>10} {'ring B GHz':>10} {'(fB - fA)/fA %':>15}")
+    for row in seeds:
+        print(f"{row['seed']:5d} {row['f_a'] / 1e9:10.4f} {row['f_b'] / 1e9:10.4f} {row['error'] * 100:15.3f}")
+    print(f"trim_b codes {list(trim['codes'])}: ring B over ring A {np.round(trim['ratios'], 5).tolist()}")
+
+    for ratio in RATIOS:
+        result = transfers[ratio]
+        figure(f"transfer_fraction_n{ratio}", checked_fraction(result),
+               f"least share of the offset taken back, offsets {CHECKED[0]} to {CHECKED[1]}")
+        figure(f"transfer_edge_n{ratio}_pct", min(result["fast"], result["slow"]) / ratio * 100,
+               f"fast {result['fast'] / ratio * 100:.3f} %, slow {result['slow'] / ratio * 100:.3f} %")
+    ranges = {ratio: min(sides[(ratio, "fast")][0], sides[(ratio, "slow")][0]) * 100 for ratio in RATIOS}
+    figure("lock_range_pct", ranges[20], f"band {bands[20]}, count exact on both sides")
+    figure("lock_range_n14_pct", ranges[14], f"band {bands[14]}")
+    figure("lock_range_n24_pct", ranges[24], f"band {bands[24]}")
+    sigma = float(np.std(errors, ddof=1))
+    figure("mismatch_sigma_pct", sigma * 100, f"{SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
+    figure("mismatch_3sigma_pct", 3 * sigma * 100)
+    figure("range_to_mismatch", ranges[20] / (3 * sigma * 100))
+    figure("spur_3sigma_trimmed_dbc", spur["spur"],
+           f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, count {spur['count']}")
+    if spur["count"] != LOCK_PERIODS * 20:
+        raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {LOCK_PERIODS * 20}")
+    figure("inj_shift_pct", shift * 100, "ring B between pulses against free-running, trim 0")
+    figure("trimb_step_pct", trim["step"] * 100, "ring B over ring A per trim_b code")
+    figure("ringb_ratio", trim["ratio"], "ring B over ring A at trim 0, pulses off, no mismatch")
+    figure("trim_b_null", nominal_trim, "trim_b code nearest to nulling ring B with pulses on")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in usage))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, BenchError, ValueError) as error:
+        print(f"injection bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

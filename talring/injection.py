@@ -1,0 +1,158 @@
+import numpy as np
+
+from talring.measure import _count, _edges, _scalar, _vector
+
+
+def _period(period):
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    return period
+
+
+def wrap(cycles):
+    """Phase in cycles folded into [-0.5, 0.5)."""
+    return (np.asarray(cycles, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def _line(edges, period):
+    """Time of the last of a train of edges one period apart, fitted to all of them."""
+    spacing = np.diff(edges) / period
+    if np.any(np.abs(spacing - 1) > 0.25):
+        raise ValueError("the edges around a pulse are not one period apart; an edge is missing or extra")
+    count = np.arange(edges.size) - (edges.size - 1)
+    return float(np.mean(edges - count * period))
+
+
+def phase_transfer(edges, pulses, period, before=2, skip=1.5, after=2):
+    """Ring phase at each pulse and the phase step that the pulse made, both in cycles.
+
+    edges are the ring's rising edges and pulses the times of the pulses, both
+    in s, and period the ring's free-running period. The before edges just
+    ahead of each pulse give the ring's phase at the pulse, the fraction of a
+    cycle since its last rising edge. The after edges, the first of them at
+    least skip periods past the pulse, give the phase after it. The step is
+    positive when the pulse moved the edges earlier (an advance). It is counted
+    edge by edge and not folded, so a pulse that swallows a rising edge shows
+    as a retard of more than the missing part of a cycle, and one that adds an
+    edge as an advance. Every pulse needs its edges clear of the pulses either
+    side.
+    """
+    edges = _edges("edges", edges)
+    pulses = _edges("pulses", pulses)
+    period = _period(period)
+    before = _count("before", before, 2)
+    after = _count("after", after, 2)
+    skip = _scalar("skip", skip)
+    phases, steps = [], []
+    for index, pulse in enumerate(pulses):
+        earlier = pulses[index - 1] if index else -np.inf
+        later = pulses[index + 1] if index + 1 < pulses.size else np.inf
+        ahead = np.flatnonzero((edges < pulse) & (edges > earlier))[-before:]
+        behind = np.flatnonzero((edges > pulse + skip * period) & (edges < later))[:after]
+        if ahead.size < before or behind.size < after:
+            raise ValueError(f"pulse {index} at {pulse:.6g} s has {ahead.size} edges before it and "
+                             f"{behind.size} after it, not {before} and {after}")
+        last = _line(edges[ahead], period)
+        first = _line(edges[behind][::-1], -period)
+        cycles = behind[0] - ahead[-1]
+        phases.append(((pulse - last) / period) % 1.0)
+        steps.append((last + cycles * period - first) / period)
+    return np.array(phases), np.array(steps)
+
+
+def lock_phase(phases, steps):
+    """Ring phase at which a pulse leaves it alone, in cycles.
+
+    It is the zero of the step that falls with the phase, interpolated between
+    the two neighbouring points (in phase order, round the cycle) whose steps
+    change sign from an advance to a retard. Where the step jumps by half a
+    cycle or more between two points it wraps round rather than crosses, and
+    does not count.
+    """
+    phases = _vector("phases", phases)
+    steps = _vector("steps", steps)
+    if phases.size != steps.size:
+        raise ValueError(f"{phases.size} phases but {steps.size} steps")
+    if phases.size < 3:
+        raise ValueError("a lock phase needs at least three pulses")
+    order = np.argsort(phases)
+    phases, steps = phases[order], steps[order]
+    found = []
+    for index in range(phases.size):
+        following = (index + 1) % phases.size
+        first, second = steps[index], steps[following]
+        if first > 0 >= second and first - second < 0.5:
+            gap = (phases[following] - phases[index]) % 1.0
+            found.append((phases[index] + gap * first / (first - second)) % 1.0)
+    if len(found) != 1:
+        raise ValueError(f"the phase transfer crosses zero falling {len(found)} times, not once")
+    return found[0]
+
+
+def corrections(phases, steps, lock):
+    """Offsets from the lock phase (positive when the ring is ahead, that is fast) and the
+    fraction of each offset that the pulse took back."""
+    phases = _vector("phases", phases)
+    steps = _vector("steps", steps)
+    if phases.size != steps.size:
+        raise ValueError(f"{phases.size} phases but {steps.size} steps")
+    lock = _scalar("lock", lock)
+    offsets = wrap(phases - lock)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fractions = np.where(offsets != 0, -steps / offsets, np.nan)
+    return offsets, fractions
+
+
+def largest_corrections(offsets, steps):
+    """The largest retard of a ring that was ahead and the largest advance of one that was behind,
+    in cycles, (fast, slow).
+
+    A side with no offset, or whose pulses all pushed the wrong way, gives 0.
+    """
+    offsets = _vector("offsets", offsets)
+    steps = _vector("steps", steps)
+    if offsets.size != steps.size:
+        raise ValueError(f"{offsets.size} offsets but {steps.size} steps")
+    fast = -steps[offsets > 0]
+    slow = steps[offsets < 0]
+    return (max(float(fast.max()), 0.0) if fast.size else 0.0,
+            max(float(slow.max()), 0.0) if slow.size else 0.0)
+
+
+def schedule(offsets, period, first, periods):
+    """Reference edge times that put each pulse at the given offset from the last one's lock phase.
+
+    A pulse that resets the ring leaves it at the lock phase, so an edge
+    periods + offset ring periods after the one before meets the ring offset
+    cycles from it. The first edge, at first, meets the ring wherever it is.
+    """
+    offsets = _vector("offsets", offsets)
+    period = _period(period)
+    first = _scalar("first", first)
+    periods = _count("periods", periods, 2)
+    if np.any(np.abs(offsets) >= 0.5):
+        raise ValueError("an offset must lie within half a cycle")
+    return first + np.concatenate([[0.0], np.cumsum((periods + offsets) * period)])
+
+
+def count_locked(edges, reference, cycles):
+    """Rising edges of the ring over the last cycles reference periods, from a reference edge."""
+    edges = _edges("edges", edges)
+    reference = _edges("reference", reference)
+    cycles = _count("cycles", cycles, 1)
+    if reference.size < cycles + 1:
+        raise ValueError(f"{reference.size} reference edges, fewer than the {cycles + 1} needed")
+    start, stop = reference[-cycles - 1], reference[-1]
+    if edges[0] > start or edges[-1] < stop - 2 * np.median(np.diff(edges)):
+        raise ValueError("the ring's edges do not cover the counting window")
+    return int(np.searchsorted(edges, stop, "left") - np.searchsorted(edges, start, "left"))
+
+
+def trim_code(error, step, lowest=-32, highest=31):
+    """The trim code nearest to cancelling a fractional frequency error, given the gain a code."""
+    error = _scalar("error", error)
+    step = _scalar("step", step)
+    if step == 0:
+        raise ValueError("the trim step is zero")
+    return int(np.clip(np.round(-error / step), lowest, highest))
