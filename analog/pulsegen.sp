@@ -2,14 +2,10 @@
 .subckt pulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss
 
 * reference buffer
-Nrb_p rb ref vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Nrb_n rb ref vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nrb_p rb ref vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nrb_n rb ref vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nrd_p rd rb vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrd_n rd rb vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-
-* track sample clock, one gate from rb where inj is three, so it leads inj by the nand and driver
-Nsmp_p smp rb vdd vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
-Nsmp_n smp rb vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 
 * enable latch, open while ref is low so that en only moves between pulses
 Nel_p1 el_p inj_en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -94,6 +90,15 @@ Nna_n3 na2 en vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*
 Ndr_p inj pn vdd vdd pmos_lvt nfin=24 m=1 delvtrand={mismatch*0.020/sqrt(24*1)*agauss(0,1,1)}
 Ndr_n inj pn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
+* track sample clock, three light inverters from the nand, so that the flop decides as
+* ring B's edge would cross at lock, a few ps after inj rises into its 768 fins of gate
+Nsk1_p sk1 pn vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nsk1_n sk1 pn vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nsk2_p sk2 sk1 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsk2_n sk2 sk1 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nsmp_p smp sk2 vdd vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nsmp_n smp sk2 vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+
 * wire loads
 Cw_rb rb vss {0.15f*wirescale}
 Cw_rd rd vss {0.15f*wirescale}
@@ -137,6 +142,8 @@ Cw_ss ss vss {0.15f*wirescale}
 Cw_t1 t1 vss {0.15f*wirescale}
 Cw_t2 t2 vss {0.15f*wirescale}
 Cw_pn pn vss {0.15f*wirescale}
+Cw_sk1 sk1 vss {0.15f*wirescale}
+Cw_sk2 sk2 vss {0.15f*wirescale}
 Cw_na1 na1 vss {0.15f*wirescale}
 Cw_na2 na2 vss {0.15f*wirescale}
 .ends

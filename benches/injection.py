@@ -42,6 +42,7 @@ SEED_STOP = 1.4e-9
 SEED_WINDOW = (0.6e-9, 1.4e-9)
 SEED_STEP = 5e-12
 TRIM_CODES = (-8, 0, 8)
+RETRY_STEP = 2e-12
 
 
 class BenchError(RuntimeError):
@@ -195,8 +196,10 @@ class Bench:
             if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
 
-        # the time step can collapse at a reference edge; the same deck at a shorter step runs through
-        text = deck(header or self.header, self.netlist, tag, body, stop, 0.8 * step, mismatch, saves)
+        # the time step can collapse at a reference edge or just after the operating point; the same
+        # deck at a shorter step runs through
+        text = deck(header or self.header, self.netlist, tag, body, stop, min(0.8 * step, RETRY_STEP),
+                    mismatch, saves)
         return run(text, self.folder / f"{tag}_retry", tag, stop)[-1]
 
     # ring B free-running, pulses held off
@@ -234,7 +237,7 @@ class Bench:
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
         tran = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)"])
+                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
@@ -249,9 +252,17 @@ class Bench:
         offsets, fractions = injection.corrections(phases, steps, lock)
         fast, slow = injection.largest_corrections(offsets, steps)
         width = float(np.median(inj_fall[:3] - inj_rise[:3])) if inj_fall.size >= 3 else np.nan
+
+        # ring B's falling crossing at the lock phase, against the sample clock
+        sample = measure.crossings(t, tran["v(xb.smp)"], self.vdd / 2, "rise")
+        if sample.size != pulses.size or inj_rise.size != pulses.size:
+            raise BenchError(f"ratio {ratio}: {sample.size} sample clocks and {inj_rise.size} pulses "
+                             f"for {pulses.size} reference edges")
+        fall = (0.5 - lock) * period
         return {"ratio": ratio, "band": band, "frequency": f_free, "lock": lock, "offsets": offsets,
                 "steps": steps, "fractions": fractions, "fast": fast, "slow": slow,
-                "width": width * f_free}
+                "width": width * f_free, "fall_after_smp": fall - float(np.median(sample - pulses)),
+                "fall_after_inj": fall - float(np.median(inj_rise - pulses))}
 
     # locked runs
 
@@ -423,6 +434,8 @@ def main():
                f"least share of the offset taken back, offsets {CHECKED[0]} to {CHECKED[1]}")
         figure(f"transfer_edge_n{ratio}_pct", min(result["fast"], result["slow"]) / ratio * 100,
                f"fast {result['fast'] / ratio * 100:.3f} %, slow {result['slow'] / ratio * 100:.3f} %")
+        figure(f"lock_fall_after_smp_n{ratio}_ps", result["fall_after_smp"] * 1e12,
+               f"ring B's fall at the lock phase, {result['fall_after_inj'] * 1e12:.1f} ps after inj rises")
     ranges = {ratio: min(sides[(ratio, "fast")][0], sides[(ratio, "slow")][0]) * 100 for ratio in RATIOS}
     figure("lock_range_pct", ranges[20], f"band {bands[20]}, count exact on both sides")
     figure("lock_range_n14_pct", ranges[14], f"band {bands[14]}")

@@ -14,12 +14,15 @@ Cause
 
 The collapse comes at a breakpoint of the reference source, as in the loop
 bench (loop-inj-edge-timestep.rst), and moves with the step and the solver.
+One free-running seed deck at a 5 ps step also stopped 91 ps after its
+operating point, on the iref node, and stopped again at 4 ps.
 
 Fix
 ---
 
 The bench decks take ``minbreak=1e-15`` and ``rshunt=1e9``, put every PWL
 corner on a 0.1 ps grid, and use the default solver. The failed deck then
-ran through the same edge at 2 ps and at 1.6 ps. A deck that still collapses
-is rerun once at 0.8 of its step in its own folder, and a second collapse
-fails the bench.
+ran through the same edge at 2 ps and at 1.6 ps, and the seed deck ran at
+2 ps. A deck that still collapses is rerun once in its own folder at 0.8 of
+its step or 2 ps, whichever is shorter, and a second collapse fails the
+bench.
