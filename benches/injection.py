@@ -34,7 +34,7 @@ CHECKED = (0.02, 0.45)
 # locked runs
 LOCK_PERIODS = 8
 INSIDE = (0.95, 0.85, 0.75)
-LOCK_STEP = 3e-12
+LOCK_STEP = 2e-12
 
 # free-running seeds
 SEEDS = 64
