@@ -186,7 +186,7 @@ class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
 
-    def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=()):
+    def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=(), rings=()):
         stop = float(f"{stop:.6g}")
         text = deck(header or self.header, self.netlist, tag, body, stop, step, mismatch, saves)
         try:
@@ -196,9 +196,12 @@ class Bench:
             if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
                 raise
 
-        # the time step can collapse at a reference edge or just after the operating point; the same
-        # deck at a shorter step runs through
-        text = deck(header or self.header, self.netlist, tag, body, stop, min(0.8 * step, RETRY_STEP),
+        # the time step can collapse at a reference edge, or at the first point when the operating
+        # point of a seeded pair fails; the same deck at a shorter step, with the rings' outputs
+        # started apart, runs through
+        start = [f"v({side}{ring})={level}" for ring in rings for side, level in (("outp", 0), ("outn", 0.3))]
+        retry = body + ([".nodeset " + " ".join(start)] if start else [])
+        text = deck(header or self.header, self.netlist, tag, retry, stop, min(0.8 * step, RETRY_STEP),
                     mismatch, saves)
         return run(text, self.folder / f"{tag}_retry", tag, stop)[-1]
 
@@ -207,7 +210,7 @@ class Bench:
     def free_run(self, band):
         body = instance("b", band, 0, self.vdd, "single", False) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0"]
         tran = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)"])
+                             saves=["v(outpb_b)", "v(outnb_b)"], rings=["b_b"])
         try:
             return measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
         except ValueError as error:
@@ -237,7 +240,8 @@ class Bench:
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
         tran = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"])
+                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
+                             rings=["b_b"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
@@ -277,7 +281,8 @@ class Bench:
         body = instance("b", band, trim, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
         tran = self.simulate(tag, body, stop, LOCK_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)", *saves])
+                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)", *saves],
+                             rings=["b_b"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
@@ -307,7 +312,8 @@ class Bench:
         for name, trim in zip(names, trims):
             body += instance(name, band, trim, self.vdd, "pair", True)
         saves = [f"v({net}_{name})" for name in names for net in ("outpa", "outna", "outpb", "outnb")]
-        tran = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves)
+        tran = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves,
+                             [f"{ring}_{name}" for name in names for ring in "ab"])
         rows = []
         for name in names:
             try:
@@ -338,7 +344,7 @@ class Bench:
         body = instance("p0", band, trim, self.vdd, "pair", True)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
         tran = self.simulate(f"spur_seed{seed}", body, stop, LOCK_STEP, 1, header,
-                             ["v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)", "v(xp0.ref)"])
+                             ["v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)", "v(xp0.ref)"], ["a_p0", "b_p0"])
         t = tran["time"]
         rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
         reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
