@@ -324,8 +324,12 @@ class Bench:
         return rows
 
     def seed_run(self, band, seed):
+        """One seeded pair; a seed whose deck fails is returned with its error, and fails the bench later."""
         header = seeded_header(self.header, self.folder / f"seed{seed}", seed)
-        (f_a, f_b), = self.pair_run(f"seed{seed}", band, [0], 1, header)
+        try:
+            (f_a, f_b), = self.pair_run(f"seed{seed}", band, [0], 1, header)
+        except (SimulationError, BenchError) as error:
+            return {"seed": seed, "failed": str(error)}
         return {"seed": seed, "f_a": f_a, "f_b": f_b, "error": f_b / f_a - 1, "header": header}
 
     def trim_run(self, band):
@@ -421,6 +425,8 @@ def main():
         for error, locked in runs:
             print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS * ratio:8d}")
 
+    failed = [row for row in seeds if "failed" in row]
+    seeds = [row for row in seeds if "failed" not in row]
     f_free = transfers[20]["frequency"]
     shift = pulse_shift(sides[(20, "fast")][1][0][1], f_free)
     errors = np.array([row["error"] for row in seeds])
@@ -447,7 +453,7 @@ def main():
     figure("lock_range_n14_pct", ranges[14], f"band {bands[14]}")
     figure("lock_range_n24_pct", ranges[24], f"band {bands[24]}")
     sigma = float(np.std(errors, ddof=1))
-    figure("mismatch_sigma_pct", sigma * 100, f"{SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
+    figure("mismatch_sigma_pct", sigma * 100, f"{len(seeds)} of {SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
     figure("mismatch_3sigma_pct", 3 * sigma * 100)
     figure("range_to_mismatch", ranges[20] / (3 * sigma * 100))
     figure("spur_3sigma_trimmed_dbc", spur["spur"],
@@ -460,6 +466,11 @@ def main():
     figure("trim_b_null", nominal_trim, "trim_b code nearest to nulling ring B with pulses on")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in usage))
+    if failed:
+        for row in failed:
+            print(f"seed {row['seed']} failed: {row['failed']}", file=sys.stderr)
+        raise BenchError(f"{len(failed)} of {SEEDS} seeds did not run, so the mismatch figures above "
+                         f"cover {len(seeds)} seeds only: {', '.join(str(row['seed']) for row in failed)}")
 
 
 if __name__ == "__main__":
