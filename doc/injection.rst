@@ -745,7 +745,7 @@ samples at ε = 0.
      - 12.5
      - 10.2
 
-.. list-table:: Track bench (this branch, commit 810268f)
+.. list-table:: Track bench (this branch, commit 810268f), 626, 551 and 584 CPU s at tt, ss and ff
    :header-rows: 1
 
    * - Corner
@@ -760,10 +760,24 @@ samples at ε = 0.
      - 0.8 to 2.0 ps
      - -2.6 to 5.8 ps
      - 39.3 ps
+   * - ss
+     - 0, 0, 0
+     - 0, 0, 0 (wrong)
+     - -5.0 to 11.4 ps, one wrong at +11.4 ps
+     - -6.9 to 6.4 ps
+     - 46.8 ps
+   * - ff
+     - 0, 0, 0
+     - 0, 0, 0 (wrong)
+     - -1.8 to 2.7 ps
+     - -1.1 to 4.8 ps
+     - 36.8 ps
 
 
-The flop itself resolves the edge: on the vernier decks every sample 10 ps
-or more from the edge is right. The locked runs fail at tt because the
+The flop itself resolves the edge to about 6 ps at tt and 11.4 ps at ss: on
+the vernier decks one sample at ss, a slow 0.32 V rising edge 11.4 ps after
+smp, was sampled high, against the 10 ps aimed at (track-aperture.rst), and
+every other sample 10 ps or more from the edge is right. The locked runs fail at every corner because the
 sampling instant and ring B's edge at the lock phase are a few ps apart in
 the real deck, where smp and outp come from the pulse generator and ring B
 rather than from stand-ins: a 0.05 % slow ring B still falls before the flop
