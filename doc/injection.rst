@@ -9,9 +9,10 @@ end of the pulse is the same whatever its phase was when the pulse came, so a
 pulse takes back the whole phase error on either side. Ring A carries the
 same switches with their gates at vss, as does ring B's third stage, so both
 rings carry the same load. The pulse generator also gives the track flop its
-sample clock smp, and the track flop samples ring B's outp on smp, at the
-instant where ring B's edge would cross if ring B ran at exactly N times the
-reference. A high sample means ring B came late, so ring B is slow.
+sample clock smp, and the track flop samples ring B's outp on smp, which is
+meant to be the instant where ring B's edge would cross if ring B ran at
+exactly N times the reference. A high sample means ring B came late, so ring
+B is slow. That instant is not yet met closely enough (see Tracking).
 
 Injection switches
 ------------------
