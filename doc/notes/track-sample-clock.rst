@@ -26,6 +26,14 @@ Fix
 smp now comes from the nand through three light inverters. At tt it rises
 4.7 ps before inj at N = 20, and ring B's fall at the lock phase is 1.7 ps
 after smp at N = 20 and 24 and 4.4 ps at N = 14 (injection bench, tt). The
-flop decides about 1.5 ps after smp. The fall moves with the pulse width
-over bands and corners, so the residual skew is taken from the injection and
-track benches at each corner (doc/injection.rst).
+flop decides about 1.5 ps after smp on the vernier decks.
+
+Status
+------
+
+Open. On the track bench, ring B locked 0.05 % slow still reads late low at
+tt, ss and ff, so the real sampling instant falls after ring B's edge at the
+lock phase by more than the 2 ps that 0.05 % moves it. The fall also moves
+with the pulse width, 12.5 ps after smp at ff against 1.7 ps at tt at
+N = 20. The sample must be timed from the same edge that ends the pulse, or
+the pulse end held at half the period within about 2 ps (doc/injection.rst).
