@@ -1,13 +1,18 @@
 * bias
 .subckt bias iref pbias nbias vdd vss
 
-* input diode, one unit
-Nri1 xri iref vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Nri2 iref iref xri vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+* input diode in weak inversion, the reference of the ptat core
+Nri iref iref vdd vdd pmos_lvt nfin=16 m=6 delvtrand={mismatch*0.020/sqrt(16*6)*agauss(0,1,1)}
+
+* fixed share of the nbias diode current, 25 uA
+Nrf nbias iref vdd vdd pmos_lvt nfin=16 m=7 delvtrand={mismatch*0.020/sqrt(16*7)*agauss(0,1,1)}
+
+* ptat share, 16 uA at 25 C: four times the input diode's fins, with the difference of their gate voltages across rpt
+* rising 23 % from 0 to 100 C, so the nbias diode current rises 12 %
+Nrt nbias iref xrt vdd pmos_lvt nfin=16 m=24 delvtrand={mismatch*0.020/sqrt(16*24)*agauss(0,1,1)}
+Rpt vdd xrt {3k*rscale}
 
 * nbias diode, two units to lower the line impedance
-Nrn1 xrn iref vdd vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
-Nrn2 nbias iref xrn vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
 Nbn2 nbias nbias xbn vss nmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
 Nbn1 xbn nbias vss vss nmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
 
@@ -18,8 +23,7 @@ Nbp2 pbias pbias xbp vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)
 Nbp1 xbp pbias vdd vdd pmos_lvt nfin=4 m=2 delvtrand={mismatch*0.020/sqrt(4*2)*agauss(0,1,1)}
 
 * wire loads
-Cw_xri xri vss {0.15f*wirescale}
-Cw_xrn xrn vss {0.15f*wirescale}
+Cw_xrt xrt vss {0.15f*wirescale}
 Cw_xbn xbn vss {0.15f*wirescale}
 Cw_xrp xrp vss {0.15f*wirescale}
 Cw_xbp xbp vss {0.15f*wirescale}

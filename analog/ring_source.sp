@@ -1,9 +1,9 @@
 * ring_source
 .subckt ring_source pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 vring vdd vss
 
-* lsb of 2.5 units (nfin=10 at the unit density), offset 8 lsb
-Nof1 xof pbias vdd vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
-Nof2 vring pbias xof vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
+* lsb of 2.5 units (nfin=10 at the unit density), offset 6.5 lsb
+Nof1 xof pbias vdd vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
+Nof2 vring pbias xof vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
 
 * coarse legs, gates switched between pbias and vdd so that no switch sits in the current path
 * 8-fin pass devices turn a leg on as fast as the pull-ups turn one off, so a band step settles in 0.5 ns
@@ -29,8 +29,8 @@ Nc41 xc4 gc4 vdd vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)
 Nc42 vring gc4 xc4 vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)*agauss(0,1,1)}
 
 * fine leg, 1:1 with the pfine diode at half the unit density
-Nf1 xf pfine vdd vdd pmos_lvt nfin=10 m=5 delvtrand={mismatch*0.020/sqrt(10*5)*agauss(0,1,1)}
-Nf2 vring pfine xf vdd pmos_lvt nfin=10 m=5 delvtrand={mismatch*0.020/sqrt(10*5)*agauss(0,1,1)}
+Nf1 xf pfine vdd vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
+Nf2 vring pfine xf vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
 
 * trim step 5 uA / 11, zero current at code 000000
 Ntr1 xtr pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}

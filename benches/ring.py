@@ -22,6 +22,11 @@ EDGE = 15e-12
 MAX_STEP = 4e-12
 SETTLE_TOLERANCE = 0.003
 KV_STEP = 0.05
+TARGET_GHZ = 5.0
+TEMPERATURES = (0, 100)
+SEARCH = 3
+FINE_STEPS = (0.0, 0.25, 0.5, 0.75, 1.0)
+DRIFT_BANDS = (0, 16, 31)
 
 
 class BenchError(RuntimeError):
@@ -74,15 +79,19 @@ def coarse_inputs(rows, vdd):
     return sources
 
 
-def deck(ring, rows, vctrl_levels, header, netlist, vdd, stop):
+def deck(ring, rows, vctrl_levels, header, netlist, vdd, stop, temp=None):
     name = "a" if ring == "A" else "b"
     lines = [f"* ring bench, ring {ring}",
              ".param mismatch=0",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {ROOT / 'analog' / 'ring.sp'}",
-             ".option method=trap minbreak=1e-15",
-             "",
+             f".include {header}"]
+
+    # ngspice keeps the last .temp line, so this one overrides the corner's
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [f".include {netlist}",
+              f".include {ROOT / 'analog' / 'ring.sp'}",
+              ".option method=trap minbreak=1e-15",
+              "",
              "* supplies, the ring on its own for its current",
              "vsupply vdd 0 {vdd}",
              "vsr vddr 0 {vdd}",
@@ -178,23 +187,98 @@ def sweep(ring, header, netlist, vdd, folder):
     return measure(plots, rows, f"ring {ring}")
 
 
+def ring_a(name, rows, levels, header, netlist, vdd, folder, temp):
+    """One transient of ring A over rows, returning the frequency and ring current of each."""
+    stop = float(f"{rows[-1][4] + TAIL:.6g}")
+    text = deck("A", rows, levels, header, netlist, vdd, stop, temp)
+    plots = run(text, folder / name, name, stop)
+    tran = plots[-1]
+    try:
+        vdiff = tran["v(outp)"] - tran["v(outn)"]
+        current = -tran["i(vsr)"]
+    except KeyError as missing:
+        raise BenchError(f"{name}: the results hold no {missing}") from None
+    results = []
+    for _, band, _, settled, end in rows:
+        try:
+            f = frequency(tran["time"], vdiff, 0.0, settled, end) / 1e9
+        except ValueError as error:
+            raise BenchError(f"{name} band {band}: no oscillation ({error})") from None
+        results.append((f, bands.window_mean(tran["time"], current, settled, end) * 1e6))
+    return results
+
+
 def gain(band, header, netlist, vdd, folder):
     """Ring A frequency at vctrl 0.50 vdd -+ KV_STEP vdd in one band, in GHz/V."""
     low = (0, band, 0.0, START, START + window(band))
     high = (0, band, low[4], low[4] + FINE_SETTLE, low[4] + FINE_SETTLE + window(band))
-    rows = [low, high]
-    stop = float(f"{high[4] + TAIL:.6g}")
     levels = [(0.0, 0.5 - KV_STEP), (high[2], 0.5 + KV_STEP)]
-    text = deck("A", rows, levels, header, netlist, vdd, stop)
-    plots = run(text, folder / "kv", "kv", stop)
-    tran = plots[-1]
-    vdiff = tran["v(outp)"] - tran["v(outn)"]
-    try:
-        f_low = frequency(tran["time"], vdiff, 0.0, low[3], low[4])
-        f_high = frequency(tran["time"], vdiff, 0.0, high[3], high[4])
-    except ValueError as error:
-        raise BenchError(f"ring A band {band} around vctrl = 0.50 vdd: no oscillation ({error})") from None
-    return (f_high - f_low) / 1e9 / (2 * KV_STEP * vdd)
+    (f_low, _), (f_high, _) = ring_a("kv", [low, high], levels, header, netlist, vdd, folder, None)
+    return (f_high - f_low) / (2 * KV_STEP * vdd)
+
+
+def band_search(first, last, temp, header, netlist, vdd, folder):
+    """Ring A at vctrl 0.50 vdd over adjacent bands, stepped up one band at a time."""
+    rows = []
+    time = 0.0
+    for band in range(first, last + 1):
+        settle = START if band == first else SETTLE
+        rows.append((0, band, time, time + settle, time + settle + window(band)))
+        time += settle + window(band)
+    results = ring_a(f"search_{temp}c", rows, [(0.0, 0.5)], header, netlist, vdd, folder, temp)
+    return {band: f for (_, band, _, _, _), (f, _) in zip(rows, results)}
+
+
+def fine_sweep(band, temp, header, netlist, vdd, folder):
+    """Ring A in one band with vctrl stepped up over FINE_STEPS of vdd."""
+    rows = []
+    levels = []
+    time = 0.0
+    for step, level in enumerate(FINE_STEPS):
+        settle = START if step == 0 else FINE_SETTLE
+        rows.append((0, band, time, time + settle, time + settle + window(band)))
+        levels.append((time, level))
+        time += settle + window(band)
+    results = ring_a(f"fine_{temp}c", rows, levels, header, netlist, vdd, folder, temp)
+    return [f for f, _ in results], [current for _, current in results]
+
+
+def fixed_code(band, temp, header, netlist, vdd, folder):
+    """Ring A frequency in one band at vctrl 0.50 vdd, on its own transient."""
+    rows = [(0, band, 0.0, START, START + window(band))]
+    return ring_a(f"band{band}_{temp}c", rows, [(0.0, 0.5)], header, netlist, vdd, folder, temp)[0][0]
+
+
+def temperature_hold(nearest, header, netlist, vdd, folder, pool):
+    """Fine position needed at each end of the temperature range with the band chosen at the other."""
+    first = max(0, nearest - SEARCH)
+    last = min(bands.BANDS - 1, nearest + SEARCH)
+    searches = {temp: pool.submit(band_search, first, last, temp, header, netlist, vdd, folder)
+                for temp in TEMPERATURES}
+    drifts = {(band, temp): pool.submit(fixed_code, band, temp, header, netlist, vdd, folder)
+              for band in DRIFT_BANDS for temp in TEMPERATURES}
+    chosen = {}
+    for temp, job in searches.items():
+        try:
+            chosen[temp] = bands.chosen_band(job.result(), TARGET_GHZ)
+        except ValueError as error:
+            raise BenchError(f"band search at {temp} C: {error}") from None
+    cold, hot = TEMPERATURES
+    sweeps = {(cold, hot): pool.submit(fine_sweep, chosen[cold], hot, header, netlist, vdd, folder),
+              (hot, cold): pool.submit(fine_sweep, chosen[hot], cold, header, netlist, vdd, folder)}
+    figures = {"band_cold": chosen[cold], "band_hot": chosen[hot]}
+    holds = []
+    for (chosen_at, used_at), job in sweeps.items():
+        f, current = job.result()
+        try:
+            holds.append(bands.fine_position_pct(f, current, TARGET_GHZ))
+        except ValueError as error:
+            raise BenchError(f"band {chosen[chosen_at]} at {used_at} C: {error}") from None
+    for band in DRIFT_BANDS:
+        f_cold = drifts[(band, cold)].result()
+        f_hot = drifts[(band, hot)].result()
+        figures[f"drift_b{band}_pct"] = (f_hot / f_cold - 1) * 100
+    return holds, figures
 
 
 def main():
@@ -208,7 +292,11 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {ring: pool.submit(sweep, ring, header, netlist, vdd, folder) for ring in ("A", "B")}
         tables = {ring: job.result() for ring, job in jobs.items()}
-    bands.write_table(folder / "ring_table.txt", tables)
+        bands.write_table(folder / "ring_table.txt", tables)
+        nearest = bands.nearest_band(tables["A"]["f_ghz"], TARGET_GHZ)
+        kv = pool.submit(gain, nearest, header, netlist, vdd, folder)
+        holds, temperature_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
+        kv_ghz_per_v = kv.result()
 
     frequencies = {ring: table["f_ghz"] for ring, table in tables.items()}
     figures = {
@@ -216,15 +304,19 @@ def main():
         "fmax_ghz": bands.highest_frequency(frequencies),
         "overlap_pct": bands.least_overlap_pct(frequencies),
         "fine_span_lsb": bands.least_fine_span_lsb({ring: table["iring_ua"] for ring, table in tables.items()}),
+        "band0_mid_ghz": max(grid[0, 1] for grid in frequencies.values()),
+        "band31_mid_ghz": min(grid[-1, 1] for grid in frequencies.values()),
         "vring_5g_v": bands.vring_at(frequencies, {ring: table["vring_v"] for ring, table in tables.items()}, 5.0),
     }
-    band = bands.nearest_band(frequencies["A"], 5.0)
-    figures["kv_ghz_per_v"] = gain(band, header, netlist, vdd, folder)
+    figures["kv_ghz_per_v"] = kv_ghz_per_v
+    figures.update(temperature_figures)
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["cpu_s"] = sum(u.ru_utime + u.ru_stime for u in usage)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    for value in holds:
+        print(f"temp_hold_pct = {value:.4g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.4g}")
 
 
 if __name__ == "__main__":

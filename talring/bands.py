@@ -4,7 +4,7 @@ import numpy as np
 
 from talring.measure import crossings, frequency
 
-FINE_LSB = (0.0, 1.25, 2.5)
+FINE_LSB = (0.0, 1.75, 3.5)
 BANDS = 32
 COLUMNS = ("ring", "fine_lsb", "band", "f_ghz", "vring_v", "iring_ua")
 
@@ -95,6 +95,57 @@ def vring_at(frequencies, vrings, target_ghz, fine=1):
 def nearest_band(frequency_grid, target_ghz, fine=1):
     grid = _grid("frequencies", frequency_grid)
     return int(np.argmin(np.abs(grid[:, fine] - target_ghz)))
+
+
+def chosen_band(frequencies_ghz, target_ghz):
+    """The band that the coarse search keeps, from {band: frequency at vctrl = 0.50 vdd}.
+
+    Of the two adjacent bands whose frequencies lie either side of the target,
+    the one nearer the target is kept, the lower one on a tie.
+    """
+    if not frequencies_ghz:
+        raise ValueError("no band frequencies")
+    order = sorted(frequencies_ghz)
+    if order != list(range(order[0], order[-1] + 1)):
+        raise ValueError(f"the searched bands are not adjacent: {order}")
+    f = [_finite(f"band {band}", frequencies_ghz[band]) for band in order]
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise ValueError("the frequency does not rise with the band over the searched bands")
+    for (low, f_low), (high, f_high) in zip(zip(order, f), zip(order[1:], f[1:])):
+        if f_low <= target_ghz <= f_high:
+            return low if target_ghz - f_low <= f_high - target_ghz else high
+    raise ValueError(f"{target_ghz} GHz is outside bands {order[0]} to {order[-1]} "
+                     f"({f[0]:.3f} to {f[-1]:.3f} GHz)")
+
+
+def fine_position_pct(f_ghz, current_ua, target_ghz):
+    """Fine current needed for target_ghz, as a share of the fine span, in %.
+
+    f_ghz and current_ua are one band's frequency and ring current at fine
+    settings from least to most. The span is the current from the first to
+    the last setting. A target outside the band is extrapolated from the
+    nearest segment, so it reads below 0 or above 100.
+    """
+    f = np.array([_finite("frequency", value) for value in f_ghz])
+    i = np.array([_finite("current", value) for value in current_ua])
+    if f.size != i.size or f.size < 2:
+        raise ValueError("frequency and current need the same number of fine settings, two or more")
+    if np.any(np.diff(f) <= 0) or np.any(np.diff(i) <= 0):
+        raise ValueError("frequency and current must both rise with the fine setting")
+    segment = int(np.clip(np.searchsorted(f, target_ghz) - 1, 0, f.size - 2))
+    slope = (i[segment + 1] - i[segment]) / (f[segment + 1] - f[segment])
+    needed = i[segment] + slope * (target_ghz - f[segment])
+    return float((needed - i[0]) / (i[-1] - i[0]) * 100)
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
 
 
 def write_table(path, tables):
