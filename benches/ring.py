@@ -19,7 +19,7 @@ SETTLE = 0.8e-9
 PERIODS = 3.5
 TAIL = 50e-12
 EDGE = 15e-12
-MAX_STEP = 4e-12
+MAX_STEP = 3e-12
 SETTLE_TOLERANCE = 0.003
 KV_STEP = 0.05
 TARGET_GHZ = 5.0
@@ -258,9 +258,12 @@ def temperature_hold(nearest, header, netlist, vdd, folder, pool):
     drifts = {(band, temp): pool.submit(fixed_code, band, temp, header, netlist, vdd, folder)
               for band in DRIFT_BANDS for temp in TEMPERATURES}
     chosen = {}
+    lines = ["temp_c  band  vctrl_share  f_ghz  iring_ua"]
     for temp, job in searches.items():
+        found = job.result()
+        lines += [f"{temp:6d}  {band:4d}  {0.5:11.2f}  {f:.4f}  {'':>8}" for band, f in sorted(found.items())]
         try:
-            chosen[temp] = bands.chosen_band(job.result(), TARGET_GHZ)
+            chosen[temp] = bands.chosen_band(found, TARGET_GHZ)
         except ValueError as error:
             raise BenchError(f"band search at {temp} C: {error}") from None
     cold, hot = TEMPERATURES
@@ -270,6 +273,8 @@ def temperature_hold(nearest, header, netlist, vdd, folder, pool):
     holds = []
     for (chosen_at, used_at), job in sweeps.items():
         f, current = job.result()
+        lines += [f"{used_at:6d}  {chosen[chosen_at]:4d}  {level:11.2f}  {value:.4f}  {amps:8.1f}"
+                  for level, value, amps in zip(FINE_STEPS, f, current)]
         try:
             holds.append(bands.fine_position_pct(f, current, TARGET_GHZ))
         except ValueError as error:
@@ -277,7 +282,10 @@ def temperature_hold(nearest, header, netlist, vdd, folder, pool):
     for band in DRIFT_BANDS:
         f_cold = drifts[(band, cold)].result()
         f_hot = drifts[(band, hot)].result()
+        lines += [f"{cold:6d}  {band:4d}  {0.5:11.2f}  {f_cold:.4f}  {'':>8}",
+                  f"{hot:6d}  {band:4d}  {0.5:11.2f}  {f_hot:.4f}  {'':>8}"]
         figures[f"drift_b{band}_pct"] = (f_hot / f_cold - 1) * 100
+    (folder / "temperature_table.txt").write_text("\n".join(lines) + "\n")
     return holds, figures
 
 
