@@ -19,8 +19,8 @@ from talring.spice import SimulationError, run  # noqa: E402
 
 BUILD = ROOT / "build" / "mismatch"
 CELLS = ("bias", "ring_source", "ring_stage", "vtoi")
-START = 2e-9
-PERIODS = 10
+START = 1.2e-9
+PERIODS = 8
 MAX_STEP = 3e-12
 
 # each group is the devices of one cell whose names match the pattern
@@ -33,6 +33,7 @@ GROUPS = {
     "vtoi": ("vtoi", r"N"),
     "bias": ("bias", r"N"),
 }
+SHARED = ("trim", "vtoi", "bias")
 
 
 class StudyError(RuntimeError):
@@ -147,13 +148,16 @@ def main():
                                                  "frequency spread, over fixed seeds")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--seeds", type=int, default=16)
+    parser.add_argument("--seeds-shared", type=int, default=6,
+                        help="seeds of the groups that both rings share or that carry no current at mid-scale "
+                             "(trim, vtoi, bias)")
     parser.add_argument("--groups", default="all," + ",".join(GROUPS),
                         help="comma-separated groups; all gives every device its mismatch")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     groups = arguments.groups.split(",")
     unknown = [group for group in groups if group != "all" and group not in GROUPS]
-    if unknown or arguments.seeds < 2:
+    if unknown or min(arguments.seeds, arguments.seeds_shared) < 2:
         parser.error(f"unknown groups {unknown}" if unknown else "at least two seeds are needed")
 
     band, found = band_near_5g(arguments.corner)
@@ -165,7 +169,8 @@ def main():
                                 ("run", "repeat"))
         if first[0] != again[0]:
             raise StudyError(f"seed 1 gave {first[0]:.6f} % and then {again[0]:.6f} %")
-        runs = [(group, seed) for group in groups for seed in range(1, arguments.seeds + 1)]
+        runs = [(group, seed) for group in groups
+                for seed in range(1, (arguments.seeds_shared if group in SHARED else arguments.seeds) + 1)]
         results = list(pool.map(lambda item: offset_pct(arguments.corner, band, *item), runs))
 
     offsets = {group: [] for group in groups}
@@ -173,11 +178,12 @@ def main():
         offsets[group].append(offset)
     sigmas = {group: float(np.std(values, ddof=1)) for group, values in offsets.items()}
     parts = sum(sigma ** 2 for group, sigma in sigmas.items() if group != "all")
-    print(f"{'group':>8} {'sigma %':>8} {'mean %':>8} {'share %':>8}")
+    print(f"{'group':>8} {'seeds':>6} {'sigma %':>8} {'mean %':>8} {'share %':>8}")
     for group in groups:
         share = f"{sigmas[group] ** 2 / parts * 100:8.1f}" if group != "all" and parts > 0 else f"{'':>8}"
-        print(f"{group:>8} {sigmas[group]:8.3f} {np.mean(offsets[group]):8.3f} {share}")
-    print(f"seeds 1 to {arguments.seeds}, seed 1 repeats exactly ({first[0]:.4f} %)")
+        print(f"{group:>8} {len(offsets[group]):6d} {sigmas[group]:8.3f} {np.mean(offsets[group]):8.3f} {share}")
+    print(f"seeds 1 to {arguments.seeds} (trim, vtoi and bias 1 to {arguments.seeds_shared}), "
+          f"seed 1 repeats exactly ({first[0]:.4f} %)")
     for group in groups:
         print(f"sigma_{group}_pct = {sigmas[group]:.4g}")
 

@@ -6,9 +6,9 @@ node, vring, which ring_source feeds with a current. The ring therefore runs
 at the frequency where its average current equals the source current, and
 vring settles wherever that happens. ring_source sums an offset, a 5-bit
 binary coarse DAC, a fine leg that mirrors pfine and a signed trim. bias
-turns the 20 uA reference into the pbias and nbias gate lines, and vtoi turns
-vctrl into the fine current, which reaches both rings and the pulse
-generator as the pfine gate line.
+turns the 20 uA reference into the pbias and nbias gate lines, with a share
+that rises with temperature, and vtoi turns vctrl into the fine current,
+which reaches both rings and the pulse generator as the pfine gate line.
 
 Ring stage
 ----------
@@ -44,11 +44,12 @@ Ring source
 -----------
 
 The LSB is 2.5 units of pbias, that is a stack of two pMOS of 10 fins at the
-unit density, 50 uA when pbias carries its 20 uA unit. The offset is 8 LSB
-and coarse bit k adds 2^k LSB. A coarse leg is switched at its gates, which an
-8-fin nMOS passes to pbias and a 2-fin pMOS pulls to vdd, so no switch sits in
-the current path and the leg keeps its full headroom. The fine leg is a copy
-of the pfine diode, 2.5 LSB at full fine current.
+unit density, 50 uA when pbias carries its 20 uA unit. The offset is 6.5 LSB,
+a stack of two devices of 65 fins, and coarse bit k adds 2^k LSB. A coarse
+leg is switched at its gates, which an 8-fin nMOS passes to pbias and a 2-fin
+pMOS pulls to vdd, so no switch sits in the current path and the leg keeps
+its full headroom. The fine leg is a copy of the pfine diode, a stack of two
+devices of 70 fins, 3.5 LSB at full fine current.
 
 The trim adds 0.4545 uA a step (5 uA over 11, derived from one 5 uA leg of
 pbias), 0.05 % of the ring current at 5 GHz. Positive steps are switched nMOS
@@ -56,7 +57,7 @@ legs summed into a stacked pMOS mirror into vring, and the sign bit sinks
 32 steps from vring. Code 000000 draws no trim current, so ring A, whose trim
 inputs are tied to vss, carries no trim mismatch. Higher codes run faster.
 
-.. list-table:: Trim current at band 16, DC, vring held at 0.38 V
+.. list-table:: Trim current at band 16, DC, vring held at 0.38 V, first revision (8 LSB offset, 2.5 LSB fine leg, fixed bias)
    :header-rows: 1
 
    * - Corner
@@ -83,50 +84,63 @@ every corner (0.01 uA at ff and 0.33 V, the least).
 Bias
 ----
 
-The iref pin is a one-unit pMOS diode. A pMOS mirror of two units feeds the
-nbias diode (two nMOS units), and an nMOS mirror of two units feeds the pbias
-diode (two pMOS units). The doubled diodes halve the impedance of the lines,
-so pbias recovers within 0.5 ns from the step from band 23 to 24 of one
-ring at ss. Each mirror leg
-runs at a lower vds than its diode, so a unit leg held at its own line's
-voltage carries less than the 20 uA unit.
+The iref pin is a pMOS diode of 96 fins, which runs in weak inversion at
+20 uA. Two legs on its gate feed the nbias diode (two nMOS units): a fixed
+leg of 80 fins, about 18 uA, and a PTAT leg of 384 fins whose source sits on
+rpt, 2.4 kohm x rscale, to vdd. The PTAT leg carries four times the fins of
+the diode, so it settles where the difference of the two gate voltages, a
+few thermal voltages, drops across rpt. It carries about 19 uA at 25 C and
+rises about 22 % from 0 to 100 C, against 5 % for the fixed leg, so the
+nbias unit rises about 12 % over the range. An nMOS stack on nbias would
+feed the pbias diode (two pMOS units) with only pbias, 0.21 V at ss, across
+it, and would lose part of that rise (doc/notes/ring-pbias-mirror-ss.rst).
+A second copy of both legs therefore feeds nloc, an nMOS diode at a quarter
+of the unit density (0.36 V at ss), and a stack of the same density on nloc
+feeds the pbias diode.
 
-.. list-table:: Bias, power-up with vdd ramped in 10 ns, two ring_sources at band 31 and vtoi on the lines
+.. list-table:: Bias, DC, a unit leg of pbias held at 0.30 V, vdd of the corner
    :header-rows: 1
 
-   * - Corner
-     - pbias unit
-     - nbias unit
-     - pbias, nbias and pfine within 1 mV
-   * - tt
-     - 18.8 uA
-     - 19.4 uA
-     - 11 ns
-   * - ss
-     - 16.8 uA
-     - 17.9 uA
-     - 11 ns
-   * - ff
-     - 19.7 uA
-     - 20.0 uA
-     - 11 ns
+   * - Process, vdd
+     - pbias unit at 0 C
+     - pbias unit at 100 C
+     - Rise
+   * - tt, 0.70 V
+     - 18.5 uA
+     - 21.0 uA
+     - 13.3 %
+   * - ss, 0.665 V
+     - 16.3 uA
+     - 18.3 uA
+     - 11.9 %
+   * - ff, 0.735 V
+     - 21.5 uA
+     - 24.4 uA
+     - 13.7 %
+
+rpt follows rscale, so the PTAT leg carries about a sixth less at ss
+(rscale 1.2) and a fifth more at ff (rscale 0.8). The power-up settling of the first bias (11 ns
+at every corner) was not run again on this one.
 
 vtoi
 ----
 
 vtoi is an nMOS pair with vctrl on one gate and vmid on the other. Each side
-has its own tail of 1.25 LSB, and an 8-fin nMOS with its gate on vdd joins
-the two sources as the degeneration. The tails are single 80-fin devices on a
-local line that a 2.5 LSB leg of pbias feeds, so they stay in saturation down
-to about 0.1 V. The vctrl side draws its current from the pfine diode, a
-stack of two pMOS of 50 fins at half the unit density, and the vmid side from
+has its own tail of 1.75 LSB, and an 11-fin nMOS with its gate on vdd joins
+the two sources as the degeneration. The tails are single 112-fin devices on
+a local line that a 3.5 LSB leg of pbias feeds, so they stay in saturation
+down to about 0.1 V. The vctrl side draws its current from the pfine diode, a
+stack of two pMOS of 70 fins at half the unit density, and the vmid side from
 an identical diode, which keeps both drains at the same voltage and the
 middle of the fine range at vctrl = 0.50 vdd. With vctrl at vss the vctrl
 side is off and the fine current is zero. With vctrl at vdd the degeneration
 lifts the vmid side's source far enough to cut that side off, so the fine
-current is the whole tail at every corner. The half density leaves pfine
-0.13 V higher than a unit diode would, which the vctrl side needs to stay
-out of triode at full current.
+current is the whole tail at every corner. Every device of the first 2.5 LSB
+vtoi grew by 7/5, so the voltages at each fine share are those of the first
+revision and the pulse generator's copy of pfine carries 1.4 times its
+former current at full fine current. The half density leaves pfine 0.13 V
+higher than a unit diode would, which the vctrl side needs to stay out of
+triode at full current.
 
 Interface
 ---------
@@ -140,18 +154,18 @@ Interface
      - gate of the 64-fin injection nMOS, 1.9 fC from 0 to 0.70 V at tt
        (2.7 fF), plus the 1 fF wire
    * - pbias (ring_source)
-     - the offset stack (two devices of 80 fins), each coarse stack that is
+     - the offset stack (two devices of 65 fins), each coarse stack that is
        on (two devices of 10 fins per LSB) and the trim reference (two
        devices of 1 fin)
    * - pfine (ring_source)
-     - the fine stack, two devices of 50 fins
+     - the fine stack, two devices of 70 fins
    * - vctrl, vmid (vtoi)
-     - gate of a 128-fin nMOS each, no DC current
+     - gate of a 176-fin nMOS each, no DC current
    * - coarse, trim
      - gates of 8 and 2 fins (coarse), 4 fins (trim0 to trim4) and 8 fins
        (trim5), logic from vss to vdd
 
-bias draws 100 uA and vtoi 250 uA from vdd. ring_source draws the ring
+bias draws about 130 uA and vtoi about 350 uA from vdd. ring_source draws the ring
 current and a 5 uA trim reference.
 
 Measured tuning
