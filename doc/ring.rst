@@ -142,6 +142,79 @@ former current at full fine current. The half density leaves pfine 0.13 V
 higher than a unit diode would, which the vctrl side needs to stay out of
 triode at full current.
 
+Temperature
+-----------
+
+At a fixed code and fixed current the ring slows as it warms, because the
+stage delay rises as the mobility falls. The first revision mirrored every
+current from the fixed 20 uA reference and lost 5.5 % from 0 to 100 C at tt
+(doc/notes/ring-temperature-drift.rst). The PTAT share of bias now raises
+the ring currents about 12 % over the range, and the fine span of 3.5 LSB
+leaves room for the rest.
+
+The share was set from runs of ring A at bands 0, 16 and 31 at vctrl =
+0.50 vdd, at 0 and 100 C, at each process at its own supply. The drift is
+not the same in every band. Band 0 runs at a vring of 0.30 to 0.34 V, near
+the point where the stage current at a fixed gate voltage hardly changes with
+temperature, so the PTAT share makes it faster when warm. Band 31 runs at
+0.42 to 0.46 V, where mobility rules and the sources lose some current to the
+smaller headroom, so it still slows. One share on one bias line can only
+centre the bands near 5 GHz, which calibration uses at N = 20, and it was
+chosen so that a band chosen at either end holds at the other at tt, ss and
+ff (doc/notes/ring-drift-band-spread.rst).
+
+The ring bench checks the requirement directly. At its corner's process and
+supply, with the temperature set after the corner header (ngspice keeps the
+last ``.temp`` line), it steps ring A at 0.50 vdd over the three bands either
+side of the band nearest 5 GHz, at 0 C and at 100 C, and keeps for each
+temperature the band that the coarse search keeps: of the two bands around
+5.0 GHz, the one nearer. It then steps vctrl over 0, 0.25, 0.50, 0.75 and
+1.0 vdd in that band at the other temperature, and interpolates the ring
+current at 5.0 GHz. temp_hold_pct is that current above the current at vctrl
+= vss, as a share of the fine span, printed once for each direction. The
+drift figures come from ring A alone at bands 0, 16 and 31 at 0.50 vdd.
+
+.. list-table:: Temperature runs of the ring bench, this branch (tt and ss through signoff, ff by hand)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band chosen at 0 C
+     - 10
+     - 13
+     - 8
+   * - band chosen at 100 C
+     - 10
+     - 14
+     - 7
+   * - temp_hold_pct, band chosen at 0 C, used at 100 C
+     - 42.39
+     - 66.92
+     - 18.29
+   * - temp_hold_pct, band chosen at 100 C, used at 0 C
+     - 54.34
+     - 21.61
+     - 67.05
+   * - drift_b0_pct, band 0, 0.50 vdd, 0 to 100 C
+     - +6.93
+     - +5.21
+     - +7.91
+   * - drift_b16_pct, band 16, 0.50 vdd, 0 to 100 C
+     - +0.07
+     - -1.74
+     - +0.92
+   * - drift_b31_pct, band 31, 0.50 vdd, 0 to 100 C
+     - -3.08
+     - -5.13
+     - -1.98
+
+In the same band at 0.50 vdd the fine sweep reads about 0.3 % below the band
+search at ss (4.911 against 4.927 GHz in band 13 at 100 C). The cause was
+not found. If the fine sweep is the one in error, each temp_hold_pct sits
+about 3 points low.
+
 Interface
 ---------
 
@@ -165,8 +238,8 @@ Interface
      - gates of 8 and 2 fins (coarse), 4 fins (trim0 to trim4) and 8 fins
        (trim5), logic from vss to vdd
 
-bias draws about 130 uA and vtoi about 350 uA from vdd. ring_source draws the ring
-current and a 5 uA trim reference.
+bias draws about 130 uA and vtoi about 350 uA from vdd. ring_source draws
+the ring current and a 5 uA trim reference.
 
 Measured tuning
 ---------------
@@ -174,19 +247,26 @@ Measured tuning
 The ring bench (``benches/ring.py``) runs bias, vtoi and one ring in each of
 two transients, ring A with its trim tied to vss and inj to vss, ring B with
 inj held low by a kit inverter. The coarse code is driven through kit
-inverters with 15 ps edges and vctrl is stepped from vss to 0.50 vdd to vdd.
-Each output carries a buffer input stand-in of two 8-fin inverters. After each
-band step the bench waits 0.8 ns and counts 3.5 periods, and it fails when the
-period drifts by more than 0.3 % across its window. kv_ghz_per_v comes from a
-third short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45
-and 0.55 vdd.
+inverters with 15 ps edges and vctrl is stepped from vss to 0.50 vdd to vdd,
+the fine settings 0, 1.75 and 3.5 LSB. Each output carries a buffer input
+stand-in of two 8-fin inverters. After each band step the bench waits 0.8 ns
+and counts 3.5 periods, and it fails when the period drifts by more than
+0.3 % across its window. The time step is 3 ps at most
+(doc/notes/ring-bench-top-band-timestep.rst). kv_ghz_per_v comes from a
+short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
+0.55 vdd. band0_mid_ghz and band31_mid_ghz hold the range at the decision
+point, the higher and the lower of the two rings. The temperature runs are
+described under Temperature.
 
-The figures below come from ``benches/ring.py`` run with the sign-off
-corner header (models, temperature, vdd, rscale, cscale, wirescale = 1) and
-the four leaf cells. The tt row was also run through ``signoff sim`` with the
-same result, and there at wirescale = 2 as well (overlap 59.65 %, fmin
-2.811 GHz, fmax 7.618 GHz). Rings A and B give the same table to four digits
-in these nominal runs.
+The tt and ss columns come from ``signoff sim signoff/talring.toml ring
+--corner tt`` and ``--corner ss`` on this branch (schematic). The ff column
+comes from the same script run with a header written by hand in the form that
+signoff writes (FF models, 0 C, 0.735 V, rscale and cscale 0.8). At tt with
+every wire doubled (wirescale = 2, same sign-off run) the overlap is 69.93 %,
+fmin 2.511 GHz, fmax 7.739 GHz, temp_hold_pct 29.3 and 69.1 % and cpu_s
+690. At ss with doubled wires the overlap is 67.62 % and temp_hold_pct 41.0
+and 58.7 %. Rings A and B give the same table to four digits in these
+nominal runs.
 
 .. list-table:: Ring bench, nominal devices
    :header-rows: 1
@@ -196,125 +276,50 @@ in these nominal runs.
      - ss
      - ff
    * - fmin_ghz, band 0 at no fine current
-     - 2.865
-     - 2.562
-     - 2.962
-   * - band 0 at mid fine current (GHz)
-     - 3.141
-     - 2.802
-     - 3.267
-   * - band 31 at mid fine current (GHz)
-     - 7.592
-     - 6.396
-     - 8.084
+     - 2.559
+     - 2.425
+     - 2.739
+   * - band0_mid_ghz, band 0 at mid fine current
+     - 2.983
+     - 2.807
+     - 3.218
+   * - band31_mid_ghz, band 31 at mid fine current
+     - 7.647
+     - 6.643
+     - 8.379
    * - fmax_ghz, band 31 at full fine current
-     - 7.738
-     - 6.498
-     - 8.255
+     - 7.860
+     - 6.785
+     - 8.631
    * - overlap_pct, least over bands and rings
-     - 59.66
-     - 57.79
-     - 61.53
+     - 69.92
+     - 67.61
+     - 71.22
    * - fine_span_lsb, least over bands
-     - 2.576
-     - 2.454
-     - 2.692
-   * - coarse step (uA), over the bands
-     - 41.4 to 45.6
-     - 31.5 to 39.9
-     - 46.2 to 48.8
-   * - band nearest 5 GHz at mid fine current
-     - 10
-     - 15
-     - 8
-   * - ring current at 5 GHz, mid fine (uA)
-     - 874
-     - 963
-     - 865
+     - 3.556
+     - 3.300
+     - 3.724
    * - vring_5g_v
      - 0.367
      - 0.382
      - 0.353
-   * - vring over the table (V)
-     - 0.310 to 0.438
-     - 0.293 to 0.436
-     - 0.308 to 0.423
-   * - stage delay over the table (ps)
-     - 21.5 to 58.2
-     - 25.6 to 65.1
-     - 20.2 to 56.3
    * - kv_ghz_per_v, ring A
-     - 1.65
-     - 0.99
-     - 2.10
+     - 2.286
+     - 1.414
+     - 2.896
    * - cpu_s
-     - 491
-     - 492
-     - 564
+     - 545
+     - 552
+     - 684
 
-The coarse step is the current step measured at the ring's vdd pin. It falls
-toward band 31 at ss, where vring leaves the sources about 0.23 V. The fine
-span is counted in the local coarse step, so both are taken at the same
-vring. It is within -2 % and +8 % of the 2.5 LSB tail.
-
-An AC analysis from vctrl to the current of a ring_source at band 20, with
-vring held at 0.37 V, gives the gain of vtoi at 0.50 vdd and its pole. pfine
-carries two ring_sources and a stand-in for the pulse generator's fine leg.
-
-.. list-table:: vtoi at vctrl = 0.50 vdd
-   :header-rows: 1
-
-   * - Corner
-     - Gain
-     - Pole
-   * - tt
-     - 532 uS
-     - 202 MHz
-   * - ss
-     - 388 uS
-     - 273 MHz
-   * - ff
-     - 642 uS
-     - 171 MHz
-
-Kv follows from this gain and the slope of the ring near 5 GHz, so it spreads
-by 2.1 between ss and ff and sits above the 1.1 GHz/V of the plan at tt.
-The pump trim, which is chosen from the measured fine gain, takes up the
-spread.
-
-The same bench was run once at the crossings, outside sign-off, with a header
-written by hand in the same form.
-
-.. list-table:: Ring bench at the crossings
-   :header-rows: 1
-
-   * - Figure
-     - ss, 0 C, 0.665 V
-     - ff, 100 C, 0.665 V
-   * - fmin_ghz
-     - 2.703
-     - 2.841
-   * - band 0 at mid fine current (GHz)
-     - 2.944
-     - 3.125
-   * - band 31 at mid fine current (GHz)
-     - 7.166
-     - 7.242
-   * - fmax_ghz
-     - 7.293
-     - 7.373
-   * - overlap_pct
-     - 57.66
-     - 60.26
-   * - fine_span_lsb
-     - 2.440
-     - 2.620
-   * - vring_5g_v
-     - 0.393
-     - 0.330
-   * - kv_ghz_per_v
-     - 1.56
-     - 1.36
+The limits at the decision point are band 0 at most 3.44 GHz and band 31 at
+least 6.10 GHz at mid fine current. The fine span is counted in the local
+coarse step of the ring current, so both are taken at the same vring. It is
+within -6 % and +6 % of the 3.5 LSB tail; at ss the sources lose more of the
+fine current than of the coarse step to the smaller headroom. The crossings
+(ss at 0 C, ff at 100 C and 0.665 V) and the vtoi AC gain and pole were not
+run again on this revision. Kv is 1.4 times that of the first revision, and
+the pump unit must fall by as much to keep trim 3 near 5 MHz.
 
 .. image:: img/tuning_tt.png
 .. image:: img/tuning_ss.png
@@ -323,47 +328,128 @@ written by hand in the same form.
 Mismatch
 --------
 
-Seeded runs of one free-running ring near 5 GHz at mid fine current, with the
-threshold offsets of the ring on (``mismatch`` = 1) and bias and vtoi kept
-nominal because both rings share them, give the spread below. Each corner
-used seeds 1 to 16 and 5 ns transients, with the frequency taken from 2 to
-5 ns. The difference between two rings is the single-ring sigma times the
-square root of two.
+The spread that matters is the one between ring A and ring B, which share
+bias, vtoi and the coarse code. ``benches/mismatch_shares.py`` (run outside
+CI) builds both rings on one bias and one vtoi, free-running at vctrl =
+0.50 vdd in the band nearest 5 GHz, with ring B's injection input held low by
+a kit inverter and both trims at 000000. Each run is one seed of ngspice's
+random draw (``.option seed`` in its header, fixed per run), and the figure
+is ring B's frequency over ring A's, less one, from 1.2 ns to 3.2 ns. Seed 1
+is run twice in every study and must repeat to the last digit. To find the
+share of one device group, the study writes edited copies of the four leaf
+cells into its own run folder, with ``mismatch`` removed from every device
+outside the group, so the product netlists are never changed.
 
-.. list-table:: Free-running frequency spread, 16 seeds
+.. list-table:: Shares of the spread between the rings, tt, band 10 (4.98 GHz), this branch, seeds 1 to 16 (trim, vtoi and bias 1 to 6)
    :header-rows: 1
 
-   * - Corner, band
-     - Devices with offsets
-     - sigma(f)/f, one ring
-     - sigma(df/f), two rings
-   * - tt, 10
-     - all of ring
-     - 0.45 %
-     - 0.63 %
-   * - tt, 10
-     - ring_stage only
-     - 0.22 %
-     - 0.31 %
-   * - tt, 10
-     - ring_source only
-     - 0.46 %
-     - 0.65 %
-   * - ss, 15
-     - all of ring
-     - 0.35 %
-     - 0.49 %
-   * - ff, 8
-     - all of ring
-     - 0.60 %
-     - 0.85 %
+   * - Group
+     - Devices
+     - sigma(df/f)
+     - Share of the variance
+   * - stages
+     - every device of ring_stage
+     - 0.204 %
+     - 7.3 %
+   * - offset
+     - Nof1, Nof2
+     - 0.486 %
+     - 41.2 %
+   * - coarse legs
+     - coarse stacks, pass devices and pull-ups
+     - 0.503 %
+     - 44.2 %
+   * - fine leg
+     - Nf1, Nf2
+     - 0.206 %
+     - 7.4 %
+   * - trim
+     - every trim device
+     - 0.000 %
+     - 0.0 %
+   * - vtoi
+     - every device of vtoi
+     - 0.000 %
+     - 0.0 %
+   * - bias
+     - every device of bias
+     - 0.000 %
+     - 0.0 %
+   * - all
+     - every device
+     - 0.755 %
+     -
 
-Both shares miss the 0.25 % budget for the pair, the sources by the most. The
-sources run at the unit density of 5 uA a fin, where gm/I is near 8 /V, so
-their spread depends only on the total ring current and not on how the legs
-are split. Reaching the budget at about 1 mA needs sources at a lower density
-with deeper degeneration (longer stacks on their own gate line), and larger
-or longer stage devices. That change is not made in this revision.
+The trim draws no current at 000000, and bias and vtoi are shared, so those
+three groups move both rings alike. The offset and the coarse legs carry 85 %
+of the variance. They run at the unit density of 5 uA a fin in stacks of
+two, where gm/I is near 8 /V.
+
+A stack of k devices of k/2 times the fins carries the same current as the
+stack of two (within 2 %, DC, tt, ss and ff, 0 and 100 C) with 2/k of its
+threshold spread. Two stacked versions of the sources were tried at tt. Both
+cut the spread, and both failed the ring bench's band settling at ss, so
+neither is in this revision (doc/notes/ring-coarse-stack-settling.rst).
+
+.. list-table:: Trials at tt, 16 seeds, not kept
+   :header-rows: 1
+
+   * - Sources
+     - Band near 5 GHz
+     - sigma, all
+     - offset
+     - coarse legs
+     - Ring bench at ss
+   * - this revision, stacks of two
+     - 10
+     - 0.755 %
+     - 0.486 %
+     - 0.503 %
+     - passes
+   * - offset in a stack of eight, coarse legs in stacks of four, gate-switched
+     - 11
+     - 0.387 %
+     - 0.080 %
+     - 0.251 %
+     - band 1 not settled (0.42 % against 0.3 %)
+   * - offset in a stack of eight, coarse legs in stacks of eight with gates on pbias and 20-fin switches an LSB at the top
+     - 13
+     - 0.361 %
+     - not run
+     - 0.151 %
+     - not run; with 64-fin switches band 0 not settled
+
+.. list-table:: sigma(df/f) between the rings, every device with its mismatch, this branch, seeds 1 to 32
+   :header-rows: 1
+
+   * - Corner
+     - Band (nominal frequency)
+     - sigma(df/f)
+     - Budget
+   * - tt
+     - 10 (4.977 GHz)
+     - 0.826 %
+     - 0.25 %
+   * - ss
+     - 14 (5.050 GHz)
+     - 0.447 %
+     - 0.25 %
+   * - ff
+     - 8 (5.038 GHz)
+     - 0.967 %
+     - 0.25 %
+
+The first revision gave 0.63, 0.49 and 0.85 % (16 seeds, one ring times the
+square root of two). The 6.5 LSB offset and the wider fine leg of this
+revision move the same devices, and the sigma is still three to four times
+the budget. Meeting it needs the sources stacked, which first needs a pbias
+line that recovers within the band step, and then the fine leg and the
+stages, which carry about 0.2 % each at tt. The fine leg shares pfine with
+the pulse generator, and larger stages change the load on the injection
+switches, so neither was changed here. The study was run with
+``python3 benches/mismatch_shares.py --corner CORNER --groups all --seeds 32``
+and, for the shares, ``--corner tt`` with its default groups and seeds. The
+shares at ss and ff and a 64-seed run were not made.
 
 Injection
 ---------
