@@ -174,7 +174,7 @@ current at 5.0 GHz. temp_hold_pct is that current above the current at vctrl
 = vss, as a share of the fine span, printed once for each direction. The
 drift figures come from ring A alone at bands 0, 16 and 31 at 0.50 vdd.
 
-.. list-table:: Temperature runs of the ring bench, this branch (tt and ss through signoff, ff by hand)
+.. list-table:: Temperature runs of the ring bench, signoff sim at each corner, this branch
    :header-rows: 1
 
    * - Figure
@@ -258,15 +258,13 @@ short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
 point, the higher and the lower of the two rings. The temperature runs are
 described under Temperature.
 
-The tt and ss columns come from ``signoff sim signoff/talring.toml ring
---corner tt`` and ``--corner ss`` on this branch (schematic). The ff column
-comes from the same script run with a header written by hand in the form that
-signoff writes (FF models, 0 C, 0.735 V, rscale and cscale 0.8). At tt with
-every wire doubled (wirescale = 2, same sign-off run) the overlap is 69.93 %,
-fmin 2.511 GHz, fmax 7.739 GHz, temp_hold_pct 29.3 and 69.1 % and cpu_s
-690. At ss with doubled wires the overlap is 67.62 % and temp_hold_pct 41.0
-and 58.7 %. Rings A and B give the same table to four digits in these
-nominal runs.
+The figures come from ``signoff sim signoff/talring.toml ring --corner tt``,
+``--corner ss`` and ``--corner ff`` on this branch (schematic). With every
+wire doubled (wirescale = 2, the same sign-off runs) the least overlap is
+69.93 % at tt, 67.62 % at ss and 71.24 % at ff, and temp_hold_pct is 29.3 and
+69.1 % at tt, 41.0 and 58.7 % at ss and 29.1 and 78.3 % at ff. cpu_s was 690,
+539 and 524 in those runs. Rings A and B give the same table to four digits
+in these nominal runs.
 
 .. list-table:: Ring bench, nominal devices
    :header-rows: 1
@@ -310,7 +308,7 @@ nominal runs.
    * - cpu_s
      - 545
      - 552
-     - 684
+     - 559
 
 The limits at the decision point are band 0 at most 3.44 GHz and band 31 at
 least 6.10 GHz at mid fine current. The fine span is counted in the local
