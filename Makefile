@@ -7,7 +7,7 @@ SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff pending cpu bench loop loop-full model params budget wires2x datasheet plots clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots clean
 
 test: pytest signoff pending cpu
 
@@ -53,6 +53,11 @@ params:
 	  signoff sim $(CONFIG) model --corner $$corner && \
 	  cp $(SIMDIR).model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
+
+# each device group's share of the rings' mismatch, outside CI
+SEEDS ?= 16
+mismatch:
+	$(PYTHON) benches/mismatch_shares.py --corner $(CORNER) --seeds $(SEEDS)
 
 budget wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
