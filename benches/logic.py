@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -190,6 +191,8 @@ def main():
         print(f"longest cold start to INJ: {lock_times[worst]:.2f} us in {worst}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {reset_unknowns}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.4g}")
 
 
 if __name__ == "__main__":
