@@ -385,9 +385,14 @@ two, where gm/I is near 8 /V.
 
 A stack of k devices of k/2 times the fins carries the same current as the
 stack of two (within 2 %, DC, tt, ss and ff, 0 and 100 C) with 2/k of its
-threshold spread. Two stacked versions of the sources were tried at tt. Both
-cut the spread, and both failed the ring bench's band settling at ss, so
-neither is in this revision (doc/notes/ring-coarse-stack-settling.rst).
+threshold spread. Three stacked versions of the sources were tried. The
+first two cut the spread at tt and failed the ring bench's band settling at
+ss (doc/notes/ring-coarse-stack-settling.rst). The third holds pbias with a
+pMOS gate capacitor of 48,000 fins in each ring_source and a pbias diode of
+four units in bias. It passes every row of the ring bench at ss and at ss
+with doubled wires, but it was not run through the ring bench at tt and ff
+before the revision closed, and it took 722 CPU seconds at ss against 552, so
+it is not in this revision either (doc/notes/ring-source-gate-charge.rst).
 
 .. list-table:: Trials at tt, 16 seeds, not kept
    :header-rows: 1
@@ -416,6 +421,43 @@ neither is in this revision (doc/notes/ring-coarse-stack-settling.rst).
      - not run
      - 0.151 %
      - not run; with 64-fin switches band 0 not settled
+   * - offset in a stack of eight, coarse legs in stacks of four, gate-switched, 48,000-fin gate capacitor on pbias, pbias diode of four units
+     - 12
+     - 0.315 %
+     - 0.073 %
+     - 0.191 %
+     - passes, also with doubled wires; with a 16,000-fin capacitor band 4 not settled (0.37 %)
+
+.. list-table:: Third trial, every device with its mismatch, stacked sources with the 48,000-fin capacitor, not kept
+   :header-rows: 1
+
+   * - Corner
+     - Band (nominal frequency)
+     - Seeds
+     - sigma(df/f)
+   * - tt
+     - 12 (5.060 GHz)
+     - 1 to 16
+     - 0.315 %
+   * - ss
+     - 15 (5.044 GHz)
+     - 1 to 16
+     - 0.231 %
+   * - ff
+     - 9 (4.936 GHz)
+     - 1 to 32
+     - 0.404 %
+
+The third trial cuts the spread to about two fifths of that of this
+revision at tt (0.755 % over the same 16 seeds) and at ff (0.967 % over the
+same 32 seeds), still above the 0.25 % budget there, and to 0.231 % at ss
+(16 seeds), within it. At tt the offset keeps
+0.073 % and the coarse legs 0.191 %, so about 58 % of the variance now sits
+in the stages and the fine leg, which the trial did not change. The runs were
+``python3 benches/mismatch_shares.py`` with ``--corner tt --seeds 16 --groups
+all,offset,coarse``, ``--corner ff --seeds 32 --groups all`` and ``--corner ss
+--seeds 16 --groups all``. No 64-seed run and no shares at ss and ff were
+made.
 
 .. list-table:: sigma(df/f) between the rings, every device with its mismatch, this branch, seeds 1 to 32
    :header-rows: 1
