@@ -19,8 +19,8 @@ with no fine current, the period moving 0.37 % across its window. Read from
 the same run, 12 windows of ring A moved by more than 0.3 %, each in the
 first or second band after a step that turns bit 2, 3 or 4 on. The worst
 were band 16 by 0.76 % with no fine current, band 15 by 0.73 % on the way
-down at mid fine current and band 8 by 0.68 % at full fine current. Band 16 read lower than band 15
-with no fine current (4.833 against 4.854 GHz).
+down at mid fine current and band 8 by 0.68 % at full fine current. Band 16
+read lower than band 15 with no fine current (4.833 against 4.854 GHz).
 
 Cause
 -----
