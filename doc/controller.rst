@@ -204,24 +204,26 @@ States
      - REFLOST, waits for the watchdog's release
      - release, then COARSE
 
-The pump trim is round(450 / D) - 4, held to 0 to 7, with halves rounded up.
+The pump trim is round(225 / D) - 4, held to 0 to 7, with halves rounded up.
 D is the count at 0.60 vdd minus the count at 0.40 vdd summed over 8 windows,
 which is proportional to Kv / N, so one table serves every ratio. The constant
-450 keeps Icp R Kv / (2 pi N) near 5 MHz for the 2.5 uA pump unit, 16 kohm and
-the ladder at 0.7 V.
+225 keeps Icp R Kv / (2 pi N) near 5 MHz for the 5 uA pump unit, 16 kohm and
+the ladder at 0.7 V. With the 3.5 LSB fine span the trim sits at 0 or 1 at
+every corner, because the pump unit could not yet be lowered to 2.5 uA
+(doc/notes/cp-balance-loop.rst).
 
 .. list-table:: Pump trim against D
    :header-rows: 1
 
    * - D
-     - 42 or less
-     - 43 to 47
-     - 48 to 52
-     - 53 to 60
-     - 61 to 69
-     - 70 to 81
-     - 82 to 100
-     - over 100
+     - 21 or less
+     - 22 to 23
+     - 24 to 26
+     - 27 to 30
+     - 31 to 34
+     - 35 to 40
+     - 41 to 50
+     - over 50
    * - trim
      - 7
      - 6
@@ -375,7 +377,7 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - Checks
    * - cold start (DR9)
      - N = 14, 20 and 24 at tt, ss and ff
-     - INJ within 200 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(450 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B within 0.1 %, fine control within 10 to 90 % of its span
+     - INJ within 200 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(225 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B within 0.1 %, fine control within 10 to 90 % of its span
    * - ratio write (DR6)
      - 20 to 21 at tt, the band chosen at 20 shifted to end 0.27 % short of 21 fref
      - the premise, the restart at once, INJ again at 21 in another band

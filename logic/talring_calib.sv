@@ -84,15 +84,15 @@ module talring_calib (
   logic        inj_active;
 
   function automatic logic [2:0] trim_from_gain(input logic signed [13:0] counts);
-    // round(450 / counts) - 4, held to 0..7; 450 keeps Icp R Kv / (2 pi N) near 5 MHz
-    if (counts <= 14'sd42)       return 3'd7;
-    else if (counts <= 14'sd47)  return 3'd6;
-    else if (counts <= 14'sd52)  return 3'd5;
-    else if (counts <= 14'sd60)  return 3'd4;
-    else if (counts <= 14'sd69)  return 3'd3;
-    else if (counts <= 14'sd81)  return 3'd2;
-    else if (counts <= 14'sd100) return 3'd1;
-    else                         return 3'd0;
+    // round(225 / counts) - 4, held to 0..7; 225 keeps Icp R Kv / (2 pi N) near 5 MHz
+    if (counts <= 14'sd21)      return 3'd7;
+    else if (counts <= 14'sd23) return 3'd6;
+    else if (counts <= 14'sd26) return 3'd5;
+    else if (counts <= 14'sd30) return 3'd4;
+    else if (counts <= 14'sd34) return 3'd3;
+    else if (counts <= 14'sd40) return 3'd2;
+    else if (counts <= 14'sd50) return 3'd1;
+    else                        return 3'd0;
   endfunction
 
   function automatic logic [9:0] distance(input logic [9:0] count);
