@@ -67,8 +67,8 @@ Nrep nrep nrep vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*a
 Npre s rd vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nsw s rd m1 vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nmir m1 nrep vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-* timing capacitor sets the width near 0.4 of the ring period
-Ncap vss s vss vss nmos_lvt nfin=8 m=18 delvtrand={mismatch*0.020/sqrt(8*18)*agauss(0,1,1)}
+* timing capacitor puts the pulse end plus ring B's restart near half its period
+Ncap vss s vss vss nmos_lvt nfin=8 m=14 delvtrand={mismatch*0.020/sqrt(8*14)*agauss(0,1,1)}
 
 * fixed delay, a fifth of the width at band 0, flattens the width to period ratio over the bands
 Nsb_p sb s vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -90,14 +90,11 @@ Nna_n3 na2 en vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*
 Ndr_p inj pn vdd vdd pmos_lvt nfin=24 m=1 delvtrand={mismatch*0.020/sqrt(24*1)*agauss(0,1,1)}
 Ndr_n inj pn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* track sample clock, three light inverters from the nand, so that the flop decides as
-* ring B's edge would cross at lock, a few ps after inj rises into its 768 fins of gate
-Nsk1_p sk1 pn vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nsk1_n sk1 pn vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nsk2_p sk2 sk1 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Nsk2_n sk2 sk1 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nsmp_p smp sk2 vdd vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
-Nsmp_n smp sk2 vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+* track sample clock, one light inverter from the nand beside the heavy driver, so that it
+* leads inj by the driver's extra delay into 768 fins and the flop decides as the switches
+* begin to conduct, where ring B's fall at the lock phase lands
+Nsmp_p smp pn vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nsmp_n smp pn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * wire loads
 Cw_rb rb vss {0.15f*wirescale}
@@ -142,8 +139,6 @@ Cw_ss ss vss {0.15f*wirescale}
 Cw_t1 t1 vss {0.15f*wirescale}
 Cw_t2 t2 vss {0.15f*wirescale}
 Cw_pn pn vss {0.15f*wirescale}
-Cw_sk1 sk1 vss {0.15f*wirescale}
-Cw_sk2 sk2 vss {0.15f*wirescale}
 Cw_na1 na1 vss {0.15f*wirescale}
 Cw_na2 na2 vss {0.15f*wirescale}
 .ends

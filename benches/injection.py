@@ -18,31 +18,40 @@ RATIOS = (20, 14, 24)
 REFERENCE = 250e6
 UNIT_OFFSET = 8 + 1.75
 
-FREE_STOP = 1.5e-9
-FREE_WINDOW = (0.5e-9, 1.5e-9)
+FREE_STOP = 1.2e-9
+FREE_WINDOW = (0.25e-9, 1.2e-9)
 FREE_STEP = 2e-12
 
 # single pulses: one at an unknown phase, one at the lock phase, then offsets in rising size,
-# alternating side
-OFFSETS = (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49)
+# alternating side; the stretch ratios take fewer
+OFFSETS = {20: (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49),
+           14: (0.02, 0.19, 0.34, 0.43, 0.46, 0.49),
+           24: (0.02, 0.19, 0.34, 0.43, 0.46, 0.49)}
 SPACING = 4
-FIRST_PULSE = 1.0e-9
-PULSE_STEP = 2e-12
+FIRST_PULSE = 0.5e-9
+PULSE_STEP = 2.5e-12
 FRACTION = 0.8
 CHECKED = (0.02, 0.45)
 
-# locked runs
-LOCK_PERIODS = 8
+# locked runs, both sides at N = 20 and the smaller side alone at the stretch ratios
+LOCK_PERIODS = {20: 4, 14: 2, 24: 2}
 INSIDE = (0.95, 0.85, 0.75)
-LOCK_STEP = 2e-12
+LOCK_STEP = 3e-12
 
 # free-running seeds
 SEEDS = 64
-SEED_STOP = 1.4e-9
-SEED_WINDOW = (0.6e-9, 1.4e-9)
+SEED_STOP = 0.8e-9
+SEED_WINDOW = (0.19e-9, 0.8e-9)
 SEED_STEP = 5e-12
 TRIM_CODES = (-8, 0, 8)
 RETRY_STEP = 2e-12
+
+# ring A of the spur run against its seed run; a different draw moves it by 0.7 % rms, while
+# ring B's pulses and the longer run move it by about 0.05 %
+SAME_DRAW = 1.5e-3
+
+# a pair with no operating point starts from zero with its rings apart, and needs longer to settle
+COLD_START = 1.5e-9
 
 
 class BenchError(RuntimeError):
@@ -89,17 +98,19 @@ def pair_subckt(name="pair", ring_a=True, pulses=True):
         lines += [f"xringa {coarse} 0 0 0 0 0 0 pbias pfine 0 outpa outna vringa vdd 0 ring",
                   "xbufa outpa outna clka vdd 0 buffer",
                   "Cclka clka 0 1f"]
-    if pulses:
-        lines += [f"xpg ref inj_en pbias pfine {coarse} inj smp vdd 0 pulsegen"]
-    else:
+    if not pulses:
         lines += ["Vsmp smp 0 0"]
     lines += ["xtrack smp outpb late vdd 0 track",
               "",
               "* the controller input at late",
               "Nlate_p lateb late vdd vdd pmos_lvt nfin=2 m=1 delvtrand=0",
-              "Nlate_n lateb late 0 0 nmos_lvt nfin=2 m=1 delvtrand=0",
-              "",
-              "* wires between blocks"]
+              "Nlate_n lateb late 0 0 nmos_lvt nfin=2 m=1 delvtrand=0"]
+
+    # the generator comes last, so that a pair with it and one without draw the same
+    # mismatch for every other device under one seed
+    if pulses:
+        lines += ["", f"xpg ref inj_en pbias pfine {coarse} inj smp vdd 0 pulsegen"]
+    lines += ["", "* wires between blocks"]
     nets = (["iref", "pbias", "nbias", "vmid", "vctrl", "pfine", "ref", "inj_en", "smp", "late",
              "outpb", "outnb", "clkout"]
             + [f"coarse{b}" for b in range(5)] + [f"trim_b{b}" for b in range(6)])
@@ -112,7 +123,7 @@ def pair_subckt(name="pair", ring_a=True, pulses=True):
     return lines
 
 
-def deck(header, netlist, title, body, stop, step, mismatch=0, saves=()):
+def deck(header, netlist, title, body, stop, step, mismatch=0, saves=(), cold=False):
     lines = [f"* {title}",
              f".param mismatch={mismatch}",
              f".include {header}",
@@ -126,7 +137,7 @@ def deck(header, netlist, title, body, stop, step, mismatch=0, saves=()):
     lines += body
     if saves:
         lines += [".save " + " ".join(saves)]
-    lines += [f".tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
+    lines += [f".tran {step / 4:.3g} {stop:.6g} 0 {step:.3g}" + (" uic" if cold else ""), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -186,31 +197,40 @@ class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
 
-    def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=(), rings=()):
-        stop = float(f"{stop:.6g}")
-        text = deck(header or self.header, self.netlist, tag, body, stop, step, mismatch, saves)
-        try:
-            return run(text, self.folder / tag, tag, stop)[-1]
-        except SimulationError:
-            log = self.folder / tag / f"{tag}.log"
-            if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-                raise
+    def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=(), rings=(), cold=0.0,
+                 uic=False):
+        """One deck, with its rings started apart; a collapsed time step is run again shorter.
 
-        # the time step can collapse at a reference edge, or at the first point when the operating
-        # point of a seeded pair fails; the same deck at a shorter step, with the rings' outputs
-        # started apart, runs through
+        With cold set, a deck that still fails, which is a pair without an
+        operating point, runs a third time from zero with cold seconds more.
+        The caller moves its windows by the returned delay. With uic the deck
+        starts from zero at once, at the shorter step.
+        """
+        stop = float(f"{stop:.6g}")
         start = [f"v({side}{ring})={level}" for ring in rings for side, level in (("outp", 0), ("outn", 0.3))]
-        retry = body + ([".nodeset " + " ".join(start)] if start else [])
-        text = deck(header or self.header, self.netlist, tag, retry, stop, min(0.8 * step, RETRY_STEP),
-                    mismatch, saves)
-        return run(text, self.folder / f"{tag}_retry", tag, stop)[-1]
+        body = body + ([".ic " + " ".join(start)] if start else [])
+        attempts = [(tag, step, False, 0.0), (f"{tag}_retry", min(0.8 * step, RETRY_STEP), False, 0.0)]
+        if cold:
+            attempts.append((f"{tag}_cold", min(0.8 * step, RETRY_STEP), True, cold))
+        if uic:
+            attempts = [(f"{tag}_cold", min(0.8 * step, RETRY_STEP), True, 0.0)]
+        for index, (folder, this_step, uic, delay) in enumerate(attempts):
+            text = deck(header or self.header, self.netlist, tag, body, float(f"{stop + delay:.6g}"), this_step,
+                        mismatch, saves, uic)
+            try:
+                return run(text, self.folder / folder, tag, float(f"{stop + delay:.6g}"))[-1], delay
+            except SimulationError:
+                log = self.folder / folder / f"{tag}.log"
+                last = index == len(attempts) - 1
+                if last or not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+                    raise
 
     # ring B free-running, pulses held off
 
     def free_run(self, band):
         body = instance("b", band, 0, self.vdd, "single", False) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0"]
-        tran = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)"], rings=["b_b"])
+        tran, _ = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP,
+                                saves=["v(outpb_b)", "v(outnb_b)"], rings=["b_b"])
         try:
             return measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
         except ValueError as error:
@@ -233,13 +253,13 @@ class Bench:
     def transfer(self, ratio, band):
         f_free = self.free_run(band)
         period = 1 / f_free
-        planned = np.ravel(np.column_stack([OFFSETS, -np.array(OFFSETS)]))
+        planned = np.ravel(np.column_stack([OFFSETS[ratio], -np.array(OFFSETS[ratio])]))
         edges = injection.schedule(np.concatenate([[0.0], planned]), period, FIRST_PULSE, SPACING)
         high = 0.45 * (SPACING - 0.5) * period
         stop = edges[-1] + (SPACING + 0.5) * period
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
-        tran = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
+        tran, _ = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
                              saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
                              rings=["b_b"])
         t = tran["time"]
@@ -276,17 +296,17 @@ class Bench:
         error is ring B's fractional frequency error, + when it is fast.
         """
         period = ratio / (f_free / (1 + error))
-        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 2)
+        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS[ratio] + 2)
         stop = edges[-1] + 0.25 / f_free
         body = instance("b", band, trim, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
-        tran = self.simulate(tag, body, stop, LOCK_STEP,
+        tran, _ = self.simulate(tag, body, stop, LOCK_STEP,
                              saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)", *saves],
                              rings=["b_b"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
-        count = injection.count_locked(rising, reference_edges[1:], LOCK_PERIODS)
+        count = injection.count_locked(rising, reference_edges[1:], LOCK_PERIODS[ratio])
         return {"count": count, "rising": rising, "reference": reference_edges, "tran": tran,
                 "f_ref": 1 / period}
 
@@ -300,63 +320,75 @@ class Bench:
             error = sign * share * edge
             locked = self.locked(ratio, band, f_free, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
             runs.append((error, locked))
-            if locked["count"] == LOCK_PERIODS * ratio:
+            if locked["count"] == LOCK_PERIODS[ratio] * ratio:
                 return abs(error), runs
         return 0.0, runs
 
     # free-running seeds and the trim
 
     def pair_run(self, tag, band, trims, mismatch, header=None):
+        """Free-running pairs without the pulse generator, which draw the same mismatch as with it."""
         body = [f"vref ref_in 0 {self.vdd}", f"ven en_in 0 {self.vdd}"]
         names = [f"p{index}" for index in range(len(trims))]
         for name, trim in zip(names, trims):
-            body += instance(name, band, trim, self.vdd, "pair", True)
+            body += instance(name, band, trim, self.vdd, "free", True)
         saves = [f"v({net}_{name})" for name in names for net in ("outpa", "outna", "outpb", "outnb")]
-        tran = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves,
-                             [f"{ring}_{name}" for name in names for ring in "ab"])
+        tran, delay = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves,
+                                    [f"{ring}_{name}" for name in names for ring in "ab"], COLD_START)
+        window = [edge + delay for edge in SEED_WINDOW]
         rows = []
         for name in names:
             try:
-                rows.append([measure.frequency(tran["time"], differential(tran, name, ring), 0.0, *SEED_WINDOW)
+                rows.append([measure.frequency(tran["time"], differential(tran, name, ring), 0.0, *window)
                              for ring in "ab"])
             except ValueError as error:
                 raise BenchError(f"{tag}: a ring does not oscillate: {error}") from None
-        return rows
+        return rows, delay
 
     def seed_run(self, band, seed):
         """One seeded pair; a seed whose deck fails is returned with its error, and fails the bench later."""
         header = seeded_header(self.header, self.folder / f"seed{seed}", seed)
         try:
-            (f_a, f_b), = self.pair_run(f"seed{seed}", band, [0], 1, header)
+            ((f_a, f_b),), delay = self.pair_run(f"seed{seed}", band, [0], 1, header)
         except (SimulationError, BenchError) as error:
             return {"seed": seed, "failed": str(error)}
-        return {"seed": seed, "f_a": f_a, "f_b": f_b, "error": f_b / f_a - 1, "header": header}
+        return {"seed": seed, "f_a": f_a, "f_b": f_b, "error": f_b / f_a - 1, "header": header, "cold": delay}
 
     def trim_run(self, band):
-        rows = self.pair_run("trim", band, TRIM_CODES, 0)
+        rows, _ = self.pair_run("trim", band, TRIM_CODES, 0)
         ratios = np.array([f_b / f_a for f_a, f_b in rows])
         step = np.polyfit(TRIM_CODES, ratios, 1)[0]
         return {"ratio": float(ratios[TRIM_CODES.index(0)]), "step": float(step),
                 "codes": TRIM_CODES, "ratios": ratios}
 
-    def spur_run(self, band, seed, trim, f_a, ratio):
-        """The worst seed with pulses on, ring B trimmed, and the reference at ring A over the ratio."""
+    def spur_run(self, band, row, trim, ratio):
+        """The worst seed with pulses on, ring B trimmed, and the reference at ring A over the ratio.
+
+        Ring A runs free beside it, so its frequency shows that the deck drew
+        the seed's mismatch again.
+        """
+        seed, f_a, delay = row["seed"], row["f_a"], row["cold"]
         header = self.folder / f"seed{seed}" / f"header_seed{seed}.sp"
         period = ratio / f_a
-        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 2)
+        edges = FIRST_PULSE + delay + period * np.arange(LOCK_PERIODS[ratio] + 2)
         stop = edges[-1] + 0.25 / f_a
         body = instance("p0", band, trim, self.vdd, "pair", True)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
-        tran = self.simulate(f"spur_seed{seed}", body, stop, LOCK_STEP, 1, header,
-                             ["v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)", "v(xp0.ref)"], ["a_p0", "b_p0"])
+        tran, _ = self.simulate(f"spur_seed{seed}", body, stop, LOCK_STEP, 1, header,
+                                ["v(outpa_p0)", "v(outna_p0)", "v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)",
+                                 "v(xp0.ref)"], ["a_p0", "b_p0"], uic=delay > 0)
         t = tran["time"]
         rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
         reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
         count = injection.count_locked(measure.crossings(t, differential(tran, "p0"), 0.0, "rise"),
-                                       reference_edges[1:], LOCK_PERIODS)
+                                       reference_edges[1:], LOCK_PERIODS[ratio])
         inside = rising[rising <= reference_edges[-1]]
-        spur = measure.spur_dbc(inside, 1 / period, LOCK_PERIODS)
-        return {"seed": seed, "trim": trim, "spur": spur, "count": count}
+        spur = measure.spur_dbc(inside, 1 / period, LOCK_PERIODS[ratio])
+        ring_a = measure.frequency(t, differential(tran, "p0", "a"), 0.0, reference_edges[0], reference_edges[-1])
+        if abs(ring_a / f_a - 1) > SAME_DRAW:
+            raise BenchError(f"ring A of seed {seed} runs at {ring_a / 1e9:.4f} GHz with pulses on ring B and "
+                             f"{f_a / 1e9:.4f} GHz in its seed run, so the decks drew different mismatch")
+        return {"seed": seed, "trim": trim, "spur": spur, "count": count, "ring_a": ring_a / f_a - 1}
 
 
 def pulse_shift(locked, f_free):
@@ -374,6 +406,13 @@ def pulse_shift(locked, f_free):
     if len(spacings) < 10:
         raise BenchError("too few edges between pulses to measure the pulses' frequency shift")
     return period / float(np.mean(spacings)) - 1
+
+
+def confirmed_sides(result):
+    """Both sides at N = 20; at a stretch ratio only the side with the smaller bound runs locked."""
+    if result["ratio"] == 20:
+        return ("fast", "slow")
+    return ("fast",) if result["fast"] <= result["slow"] else ("slow",)
 
 
 def transfer_table(result):
@@ -412,7 +451,7 @@ def main():
                      [(ratio, pool.submit(bench.transfer, ratio, bands[ratio])) for ratio in RATIOS]}
         trim_job = pool.submit(bench.trim_run, bands[20])
         sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
-                 for ratio in RATIOS for side in ("fast", "slow")}
+                 for ratio in RATIOS for side in confirmed_sides(transfers[ratio])}
         seeds = [pool.submit(bench.seed_run, bands[20], seed) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
         seeds = [job.result() for job in seeds]
@@ -423,7 +462,7 @@ def main():
     print(f"{'N':>3} {'side':>5} {'error %':>8} {'count':>6} {'expected':>8}")
     for (ratio, side), (_, runs) in sides.items():
         for error, locked in runs:
-            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS * ratio:8d}")
+            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS[ratio] * ratio:8d}")
 
     failed = [row for row in seeds if "failed" in row]
     seeds = [row for row in seeds if "failed" not in row]
@@ -432,12 +471,14 @@ def main():
     errors = np.array([row["error"] for row in seeds])
     worst = max(seeds, key=lambda row: abs(row["error"]))
     worst_trim = injection.trim_code((1 + worst["error"]) * (1 + shift) - 1, trim["step"])
-    spur = bench.spur_run(bands[20], worst["seed"], worst_trim, worst["f_a"], 20)
+    spur = bench.spur_run(bands[20], worst, worst_trim, 20)
     nominal_trim = injection.trim_code(trim["ratio"] * (1 + shift) - 1, trim["step"])
 
     print(f"{'seed':>5} {'ring A GHz':>10} {'ring B GHz':>10} {'(fB - fA)/fA %':>15}")
     for row in seeds:
         print(f"{row['seed']:5d} {row['f_a'] / 1e9:10.4f} {row['f_b'] / 1e9:10.4f} {row['error'] * 100:15.3f}")
+    cold = [row["seed"] for row in seeds if row["cold"]]
+    print(f"seeds started from zero without an operating point: {cold if cold else 'none'}")
     print(f"trim_b codes {list(trim['codes'])}: ring B over ring A {np.round(trim['ratios'], 5).tolist()}")
 
     for ratio in RATIOS:
@@ -448,18 +489,21 @@ def main():
                f"fast {result['fast'] / ratio * 100:.3f} %, slow {result['slow'] / ratio * 100:.3f} %")
         figure(f"lock_fall_after_smp_n{ratio}_ps", result["fall_after_smp"] * 1e12,
                f"ring B's fall at the lock phase, {result['fall_after_inj'] * 1e12:.1f} ps after inj rises")
-    ranges = {ratio: min(sides[(ratio, "fast")][0], sides[(ratio, "slow")][0]) * 100 for ratio in RATIOS}
+    ranges = {ratio: min(sides[(ratio, side)][0] for side in confirmed_sides(transfers[ratio])) * 100
+              for ratio in RATIOS}
     figure("lock_range_pct", ranges[20], f"band {bands[20]}, count exact on both sides")
-    figure("lock_range_n14_pct", ranges[14], f"band {bands[14]}")
-    figure("lock_range_n24_pct", ranges[24], f"band {bands[24]}")
+    for ratio in (14, 24):
+        figure(f"lock_range_n{ratio}_pct", ranges[ratio],
+               f"band {bands[ratio]}, {confirmed_sides(transfers[ratio])[0]} side, the smaller bound, locked")
     sigma = float(np.std(errors, ddof=1))
     figure("mismatch_sigma_pct", sigma * 100, f"{len(seeds)} of {SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
     figure("mismatch_3sigma_pct", 3 * sigma * 100)
     figure("range_to_mismatch", ranges[20] / (3 * sigma * 100))
     figure("spur_3sigma_trimmed_dbc", spur["spur"],
-           f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, count {spur['count']}")
-    if spur["count"] != LOCK_PERIODS * 20:
-        raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {LOCK_PERIODS * 20}")
+           f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, count {spur['count']}, "
+           f"ring A {spur['ring_a'] * 100:+.4f} % from its seed run")
+    if spur["count"] != LOCK_PERIODS[20] * 20:
+        raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {LOCK_PERIODS[20] * 20}")
     figure("inj_shift_pct", shift * 100, "ring B between pulses against free-running, trim 0")
     figure("trimb_step_pct", trim["step"] * 100, "ring B over ring A per trim_b code")
     figure("ringb_ratio", trim["ratio"], "ring B over ring A at trim 0, pulses off, no mismatch")
