@@ -21,10 +21,15 @@ vtoi included, and the failure sits at the bias input, a stack of two 4-fin
 pMOS diodes taking the 20 uA from a 1 MOhm Norton source at 0.665 V and
 100 C, where its headroom is least.
 
-Status
-------
+Fix
+---
 
-Open. The bench now finishes its other runs when a seed fails and then
-fails itself, naming the seeds, so no mismatch figure is reported from fewer
-than 64 seeds. The bias input's headroom at ss under mismatch needs a check
-on its own bench.
+Every deck of the injection bench now starts its ring outputs apart with
+``.ic`` (outp at 0, outn at 0.3 V), which holds them there while the
+operating point is found, and the seeded pairs run without the pulse
+generator, which is held off in them. With both, all 64 seeds at ss found an
+operating point at the first try (injection bench, ss, commit c4ed415),
+seeds 21 and 52 included. A pair that still finds none after the shorter
+step runs once more from zero (uic) with its outputs apart and 1.5 ns
+longer, and the bench names it. The cause at the bias input was not found,
+and its headroom at ss under mismatch has no bench of its own.

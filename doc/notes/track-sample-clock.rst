@@ -28,12 +28,33 @@ smp now comes from the nand through three light inverters. At tt it rises
 after smp at N = 20 and 24 and 4.4 ps at N = 14 (injection bench, tt). The
 flop decides about 1.5 ps after smp on the vernier decks.
 
+Second cause
+------------
+
+Once the switches begin to conduct they pull ring B's outp low whatever its
+phase, so the flop must decide before them. At the pulse width of the
+first cut, W + d was above half the period at tt and ff, and ring B's fall
+at the lock phase came after the switches had taken outp, so a slow ring B
+read low as well.
+
+Second fix
+----------
+
+The shorter pulse (injection-pulse-width.rst) puts ring B's fall at the
+lock phase 8 ps before inj crosses vdd/2 at tt and ss, about where the
+switches begin to conduct, and smp now comes from the nand through one
+8/4-fin inverter beside the driver, so that it leads inj by the driver's
+extra delay into the switch gates, 8.5 ps at tt, 10.7 ps at ss and about
+7 ps at ff. The fall at the lock phase is then 0.8 ps after smp at tt and 3.2 ps
+at ss at N = 20, against the 1.5 ps that the flop takes to decide.
+
 Status
 ------
 
-Open. On the track bench, ring B locked 0.05 % slow still reads late low at
-tt, ss and ff, so the real sampling instant falls after ring B's edge at the
-lock phase by more than the 2 ps that 0.05 % moves it. The fall also moves
-with the pulse width, 12.5 ps after smp at ff against 1.7 ps at tt at
-N = 20. The sample must be timed from the same edge that ends the pulse, or
-the pulse end held at half the period within about 2 ps (doc/injection.rst).
+Open at ff. There the fall at the lock phase lands 3.2 ps after inj rather
+than 8 ps before it, and 10.1 ps after smp, so the flop samples about 9 ps
+late, because the pulse end plus ring B's restart is still above half the
+period at ff. A
+sample clock taken from the timing node itself, ahead of the pulse end by a
+share of the starved delay, would follow the lock phase over the corners,
+and is not built. The track bench results are in doc/injection.rst.
