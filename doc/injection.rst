@@ -12,7 +12,8 @@ rings carry the same load. The pulse generator also gives the track flop its
 sample clock smp, and the track flop samples ring B's outp on smp, which is
 meant to be the instant where ring B's edge would cross if ring B ran at
 exactly N times the reference. A high sample means ring B came late, so ring
-B is slow. That instant is not yet met closely enough (see Tracking).
+B is slow. That instant is met within a few ps at tt and ss, not at ff
+(see Tracking).
 
 Injection switches
 ------------------
@@ -67,10 +68,11 @@ time the switches act, and a fast one gains an edge when its next edge comes
 before them. The count over eight reference periods is exact only inside
 those two points, which lie about 1 - (W + d)/T and (W + d)/T of a cycle from
 the lock phase, where d is the time from the end of the pulse to ring B's
-next rising edge. W + d is below half the period at ss and above it at tt
-and ff, so the slow side ends between 0.34 and 0.48 cycle over the ratios
-and corners, and it sets the lock range below
-(doc/notes/injection-lock-phase.rst).
+next rising edge (doc/notes/injection-lock-phase.rst). The width is set so
+that W + d sits near half the period at the band nearest 5 GHz, which
+balances the two sides at N = 20 (doc/notes/injection-pulse-width.rst).
+The same choice places ring B's falling edge at the lock phase where the
+switches begin to conduct, which is the instant the track flop samples.
 
 Pulse generator
 ---------------
@@ -97,12 +99,14 @@ inverters behind the timing node and the nand add a fixed part of about 40 ps
 at tt. Its share grows toward band 31 and keeps the ratio of width to period
 near 0.4 at every corner and band.
 
-The sample clock smp is taken from the nand output through three light
-inverters (1, 2 and 8-fin nMOS). It rises about 5 ps before inj crosses
-vdd/2 at the band nearest 5 GHz at tt, because inj is slowed by the 768 fins
-of switch gate, and the flop decides about 1.5 ps after smp. Both come from
-the same nand, so smp is gated by the enable exactly as inj is, and the
-track flop samples only while injection is on.
+The sample clock smp is taken from the nand output through one light
+inverter (8-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
+the same nand edge, and smp leads inj at vdd/2 by the driver's extra delay
+into the 768 fins of switch gate, 8.5 ps at tt. That lead is the matched
+delay: inj reaches the switches' threshold, where they begin to pull ring B,
+about as far ahead of its own mid point, and the flop decides about 1.5 ps
+after smp. smp is gated by the enable exactly as inj is, so the track flop
+samples only while injection is on.
 
 inj_en passes through a latch that is open while ref is low. The enable can
 therefore only change while no pulse is running, and a pulse is either whole
@@ -125,8 +129,8 @@ pulse.
      - 8 and 16 fins
      - twice the replica current into the timing node
    * - timing capacitor
-     - nMOS gate, 8 fins by 18
-     - width near 0.4 of the ring period
+     - nMOS gate, 8 fins by 14
+     - pulse end plus ring B's restart near half the period
    * - fixed delay
      - inverters of 2, 2, 1 and 1 fins
      - flattens the ratio over the bands
@@ -134,8 +138,8 @@ pulse.
      - 4 and 12 fins, 24 and 16 fins
      - drives the 768 fins of switch gate
    * - sample clock
-     - inverters of 2/1, 4/2 and 12/8 fins (pMOS/nMOS)
-     - smp near ring B's edge at lock, into the 20-fin flop tail
+     - inverter of 8/4 fins (pMOS/nMOS)
+     - leads inj by the driver's extra delay, into the 20-fin flop tail
 
 Track flop
 ----------
@@ -173,8 +177,10 @@ edge moves against the pulse by only ε T_ref a reference period, 2 ps at
 skew s between the flop's decision and ring B's edge at the lock phase leaves
 ring B off by s / T_ref, 0.025 % a picosecond. Because the lock phase is set
 by the end of the pulse, that edge sits W + d - T/2 after the start of the
-pulse, and it moves with the pulse width over bands and corners while smp
-moves with the start (see the results below).
+pulse. With W + d near half the period it lands where the switches begin to
+conduct, and a slow ring B's outp is still high there, while later the
+switches pull every outp low whatever the ring's phase. The sample must
+therefore come at that instant and not after it (see the results below).
 
 Interface
 ---------
@@ -196,7 +202,7 @@ Interface
    * - pulsegen inj
      - 24 and 16-fin driver, into 768 fins of switch gate in ring B
    * - pulsegen smp
-     - 12 and 8-fin inverter
+     - 8 and 4-fin inverter
    * - track smp
      - 20-fin nMOS gate
    * - track outp
@@ -232,223 +238,238 @@ Bands
    gives the band nearest 3.5, 5.0 and 6.0 GHz for N = 14, 20 and 24.
 
 Single-pulse phase transfer
-   At each of those bands ring B first runs free for 1.5 ns, which gives its
+   At each of those bands ring B first runs free for 1.2 ns, which gives its
    period T. A second deck then sends one pulse at an unknown phase, one at
-   the lock phase and 24 at offsets of ±0.02 to ±0.49 cycle, four periods
-   apart (the reset leaves the ring at the lock phase, so the spacing sets
-   the next offset). The two edges before each pulse give ring B's phase, and
-   the two edges from 1.5 periods after it give the step, counted edge by
-   edge so that a swallowed or added edge shows as a step the wrong way. The
-   lock phase is the falling zero of step against phase, and the share taken
-   back is minus the step over the offset. The largest retard of a ring ahead
-   and the largest advance of a ring behind, over N, bound the error ε on
-   each side.
+   the lock phase and pulses at offsets on both sides, four periods apart
+   (the reset leaves the ring at the lock phase, so the spacing sets the
+   next offset). N = 20 takes 24 offsets, ±0.02 to ±0.49 cycle. The stretch
+   ratios N = 14 and 24 take 12, ±0.02, 0.19, 0.34, 0.43, 0.46 and 0.49. The
+   two edges before each pulse give ring B's phase, and the two edges from
+   1.5 periods after it give the step, counted edge by edge so that a
+   swallowed or added edge shows as a step the wrong way. The lock phase is
+   the falling zero of step against phase, and the share taken back is minus
+   the step over the offset. The largest retard of a ring ahead and the
+   largest advance of a ring behind, over N, bound the error ε on each side.
 
 Locked runs
-   At 0.95 of each side's bound (then 0.85 and 0.75 if the count is wrong),
+   At 0.95 of a side's bound (then 0.85 and 0.75 if the count is wrong),
    ring B runs against a reference at its own free-running frequency over
-   N(1 + ε), for one lead-in and eight reference periods. The side counts
-   only when ring B's rising edges over the eight periods number exactly 8N,
-   and the lock range is the smaller of the two confirmed errors. The locked
-   fast run at N = 20 also gives the pulses' own frequency shift, from the
-   spacing of ring B's edges between pulses against its free-running period.
+   N(1 + ε), for one lead-in period and then four reference periods at
+   N = 20 or two at N = 14 and 24. The side counts only when ring B's rising
+   edges over those periods number exactly N a period. N = 20 runs both
+   sides, and its lock range is the smaller confirmed error. A stretch ratio
+   runs only the side with the smaller transfer bound, and that confirmed
+   error is its figure, since the other side is then run further inside its
+   own bound. The locked fast run at N = 20 also gives the pulses' own
+   frequency shift, from the spacing of ring B's edges between pulses
+   against its free-running period.
 
 Seeds
    64 decks, each one pair of rings at the band nearest 5 GHz with the
    pulses held off, mismatch on, and its own seed 1 to 64 in a copy of the
    corner header (doc/notes/injection-seed.rst). Every device carries
-   delvtrand = 20 mV / sqrt(nfin m) times a seeded normal draw. The figure is
-   3 σ of (fB - fA)/fA.
+   delvtrand = 20 mV / sqrt(nfin m) times a seeded normal draw. The pair is
+   run without its pulse generator, which is held off anyway, for 0.8 ns,
+   and the frequencies are taken from 0.19 ns. The figure is 3 σ of
+   (fB - fA)/fA. A seed whose pair finds no operating point, even at the
+   shorter step, runs once more from zero (uic) with its ring outputs apart
+   and 1.5 ns longer, its windows moved by as much, and the bench names it.
 
 Trim and spur
    A deck without mismatch runs three pairs at trim_b -8, 0 and +8, which
    gives ring B over ring A at mid-scale and the step per code. The seed
-   with the largest |fB - fA| is run again, with the same seed, its trim_b at
-   the code nearest to cancelling its error with the pulses' shift, and the
-   reference at ring A's frequency over 20. The spur is fitted to clkout's
-   rising edges over the last eight reference periods
-   (talring.measure.spur_dbc), and the run must count 160.
+   with the largest |fB - fA| is run again, with the same seed and the pulse
+   generator last in the pair so that every other device draws the same
+   offset, its trim_b at the code nearest to cancelling its error with the
+   pulses' shift, and the reference at ring A's frequency over 20. Ring A
+   runs free beside it, and the bench fails unless it is within 0.15 % of
+   its seed run, against 0.7 % rms for a different draw. The spur is fitted
+   to clkout's rising edges over the last four reference periods
+   (talring.measure.spur_dbc), and the run must count 80.
 
-The decks use a 2 ps step where pulses run (3 ps for the locked runs of the
-tt run below, rerun at 2 ps where they collapsed) and 5 ps for the seeds,
-with minbreak and rshunt set (doc/notes/injection-timestep.rst). The bench
-prints each transfer table, each locked count, each seed, and cpu_s.
+Every deck starts its rings apart with .ic. The decks use a 2.5 ps step for
+the single pulses, 3 ps for the locked and spur runs, 2 ps for the free runs
+and 5 ps for the seeds, with minbreak and rshunt set, and a deck whose step
+collapses is rerun at 2 ps (doc/notes/injection-timestep.rst,
+doc/notes/injection-bench-cost.rst). The bench prints each transfer table,
+each locked count, each seed, and cpu_s.
 
 Results
 -------
 
 All figures are schematic figures with the wire loads of the netlist
-conventions. The tt figures come from the injection bench at commit 2f5b31a
-of this branch (locked runs at 3 ps, rerun at 2 ps where they collapsed).
-The single-pulse tables take the offset from the lock phase, positive when
-ring B is ahead, and the step, positive for an advance, counted edge by
-edge. A row whose step has the same sign as its offset lost or gained a
-rising edge and is not a correction. The bench took 34 CPU minutes at tt and
-36 at ff, three times its budget of 12, most of it in the six locked runs of
-eight reference periods and the 64 seeds.
+conventions, from the injection bench at commit c4ed415 of this branch, one
+run a corner (tt, ss, ff). The single-pulse tables take the offset
+from the lock phase, positive when ring B is ahead, and the step, positive
+for an advance, counted edge by edge. A row whose step has the same sign as
+its offset lost or gained a rising edge and is not a correction. The bench
+took 15.1, 12.7 and 15.3 CPU minutes at tt, ss and ff, on cores shared with
+other runs, against 34 to 36 before (doc/notes/injection-bench-cost.rst).
+The per-offset table at ss was not kept, and its summary rows below come
+from the same run.
 
-.. list-table:: Single pulses at tt, N = 20, band 11 (5.0133 GHz free-running, pulse 0.436 of the period, lock phase 0.305)
+.. list-table:: Single pulses at tt, N = 20, band 12 (5.1374 GHz free-running, pulse 0.391 of the period, lock phase 0.347)
+   :header-rows: 1
+
+   * - offset (cycle)
+     - step (cycle)
+     - share taken back
+   * - -0.472
+     - +0.458
+     - 0.970
+   * - -0.442
+     - +0.426
+     - 0.965
+   * - -0.400
+     - +0.383
+     - 0.957
+   * - -0.348
+     - +0.328
+     - 0.942
+   * - -0.297
+     - +0.274
+     - 0.922
+   * - -0.245
+     - +0.220
+     - 0.899
+   * - -0.191
+     - +0.171
+     - 0.895
+   * - -0.139
+     - +0.125
+     - 0.901
+   * - -0.088
+     - +0.080
+     - 0.905
+   * - -0.048
+     - +0.044
+     - 0.905
+   * - -0.019
+     - +0.018
+     - 0.923
+   * - -0.001
+     - +0.001
+     - 0.948
+   * - +0.020
+     - -0.019
+     - 0.948
+   * - +0.048
+     - -0.046
+     - 0.961
+   * - +0.085
+     - -0.083
+     - 0.973
+   * - +0.131
+     - -0.130
+     - 0.987
+   * - +0.176
+     - -0.177
+     - 1.005
+   * - +0.220
+     - -0.223
+     - 1.017
+   * - +0.265
+     - -0.271
+     - 1.025
+   * - +0.316
+     - -0.325
+     - 1.027
+   * - +0.369
+     - -0.380
+     - 1.028
+   * - +0.412
+     - -0.424
+     - 1.028
+   * - +0.444
+     - -0.456
+     - 1.028
+   * - +0.475
+     - -0.489
+     - 1.028
+   * - +0.497
+     - +0.490
+     - -0.986
+
+.. list-table:: Single pulses at ff, N = 20, band 9 (5.0633 GHz free-running, pulse 0.408 of the period, lock phase 0.343)
    :header-rows: 1
 
    * - offset (cycle)
      - step (cycle)
      - share taken back
    * - -0.470
-     - -0.541
-     - -1.152
+     - +0.460
+     - 0.978
    * - -0.440
-     - +0.429
-     - 0.976
+     - +0.430
+     - 0.977
    * - -0.399
      - +0.389
      - 0.974
-   * - -0.348
-     - +0.337
-     - 0.968
+   * - -0.349
+     - +0.338
+     - 0.969
    * - -0.297
-     - +0.285
+     - +0.286
      - 0.960
-   * - -0.243
-     - +0.231
-     - 0.948
-   * - -0.192
-     - +0.179
-     - 0.932
-   * - -0.141
-     - +0.133
-     - 0.941
-   * - -0.090
-     - +0.087
-     - 0.971
-   * - -0.050
-     - +0.049
-     - 0.974
+   * - -0.245
+     - +0.233
+     - 0.949
+   * - -0.194
+     - +0.181
+     - 0.934
+   * - -0.142
+     - +0.135
+     - 0.952
+   * - -0.091
+     - +0.089
+     - 0.972
+   * - -0.051
+     - +0.050
+     - 0.983
    * - -0.020
      - +0.020
-     - 0.979
-   * - -0.006
-     - +0.006
-     - 0.981
+     - 0.989
+   * - -0.002
+     - +0.002
+     - 0.997
    * - +0.020
-     - -0.019
-     - 0.981
-   * - +0.049
-     - -0.049
-     - 0.988
-   * - +0.088
-     - -0.088
-     - 0.996
+     - -0.020
+     - 0.997
+   * - +0.050
+     - -0.050
+     - 1.005
+   * - +0.089
+     - -0.090
+     - 1.010
    * - +0.137
-     - -0.137
-     - 1.003
-   * - +0.181
-     - -0.182
-     - 1.007
-   * - +0.226
-     - -0.230
-     - 1.016
+     - -0.139
+     - 1.012
+   * - +0.183
+     - -0.186
+     - 1.017
+   * - +0.227
+     - -0.233
+     - 1.023
    * - +0.277
-     - -0.283
-     - 1.022
+     - -0.284
+     - 1.027
    * - +0.328
      - -0.336
-     - 1.024
+     - 1.027
    * - +0.379
      - -0.388
-     - 1.024
-   * - +0.420
-     - -0.429
-     - 1.023
-   * - +0.449
-     - -0.459
-     - 1.022
-   * - +0.479
-     - -0.489
-     - 1.022
-   * - +0.499
-     - -0.510
-     - 1.021
-
-.. list-table:: Single pulses at ff, N = 20, band 10 (5.1128 GHz free-running, pulse 0.470 of the period, lock phase 0.279)
-   :header-rows: 1
-
-   * - offset (cycle)
-     - step (cycle)
-     - share taken back
-   * - -0.500
-     - -0.510
-     - -1.021
-   * - -0.470
-     - -0.540
-     - -1.149
-   * - -0.440
-     - -0.570
-     - -1.294
-   * - -0.400
-     - +0.391
-     - 0.976
-   * - -0.349
-     - +0.341
-     - 0.975
-   * - -0.298
-     - +0.290
-     - 0.972
-   * - -0.247
-     - +0.239
-     - 0.967
-   * - -0.196
-     - +0.188
-     - 0.963
-   * - -0.144
-     - +0.138
-     - 0.955
-   * - -0.092
-     - +0.089
-     - 0.961
-   * - -0.051
-     - +0.052
-     - 1.014
-   * - -0.021
-     - +0.021
-     - 1.018
-   * - -0.005
-     - +0.005
-     - 1.019
-   * - +0.019
-     - -0.020
-     - 1.019
-   * - +0.050
-     - -0.051
-     - 1.019
-   * - +0.090
-     - -0.092
      - 1.025
-   * - +0.136
-     - -0.140
-     - 1.029
-   * - +0.183
-     - -0.188
-     - 1.029
-   * - +0.232
-     - -0.239
-     - 1.027
-   * - +0.281
-     - -0.289
-     - 1.028
-   * - +0.331
-     - -0.341
-     - 1.028
-   * - +0.381
-     - -0.391
-     - 1.026
-   * - +0.420
-     - -0.430
+   * - +0.419
+     - -0.429
      - 1.024
    * - +0.450
      - -0.460
-     - 1.022
+     - 1.023
    * - +0.479
-     - -0.489
+     - -0.490
+     - 1.022
+   * - +0.499
+     - -0.510
      - 1.021
 
 .. list-table:: Phase transfer summary (fast and slow bounds are the largest corrections over N)
@@ -464,61 +485,88 @@ eight reference periods and the 64 seeds.
      - bound fast / slow %
      - fall after smp ps
    * - tt
-     - 14
-     - 2
-     - 3.455
-     - 0.415
-     - 0.357
-     - 0.971
-     - 3.502 / 3.079
+     - 20
+     - 12
+     - 5.1374
+     - 0.391
+     - 0.347
+     - 0.894
+     - 2.443 / 2.290
      - 4.4
    * - tt
-     - 20
-     - 11
-     - 5.013
-     - 0.436
-     - 0.305
-     - 0.932
-     - 2.550 / 2.146
-     - 1.7
+     - 14
+     - 2
+     - 3.3329
+     - 0.347
+     - 0.427
+     - 0.943
+     - 3.288 / 3.501
+     - -3.4
    * - tt
      - 24
      - 19
-     - 6.098
-     - 0.457
-     - 0.262
-     - 0.900
-     - 2.030 / 1.778
-     - 1.7
+     - 6.1121
+     - 0.414
+     - 0.305
+     - 0.877
+     - 2.029 / 1.903
+     - 6.5
+   * - ss
+     - 20
+     - 16
+     - 5.1354
+     - 0.394
+     - 0.313
+     - 0.846
+     - 2.258 / 2.274
+     - 3.2
+   * - ss
+     - 14
+     - 4
+     - 3.4826
+     - 0.340
+     - 0.411
+     - -1.226
+     - 2.992 / 3.265
+     - -7.5
+   * - ss
+     - 24
+     - 25
+     - 6.0077
+     - 0.425
+     - 0.259
+     - 0.837
+     - 1.877 / 1.894
+     - 6.8
+   * - ff
+     - 20
+     - 9
+     - 5.0633
+     - 0.408
+     - 0.343
+     - 0.934
+     - 2.550 / 2.298
+     - 10.1
    * - ff
      - 14
      - 1
-     - 3.380
-     - 0.465
-     - 0.312
-     - -1.541
-     - 3.500 / 2.434
-     - 24.9
-   * - ff
-     - 20
-     - 10
-     - 5.113
-     - 0.470
-     - 0.279
-     - -1.294
-     - 2.446 / 1.953
-     - 12.4
+     - 3.3578
+     - 0.377
+     - 0.402
+     - 0.973
+     - 3.502 / 3.287
+     - 8.5
    * - ff
      - 24
-     - 16
-     - 6.036
-     - 0.480
-     - 0.252
-     - -1.308
-     - 2.036 / 1.617
-     - 10.2
+     - 15
+     - 6.0792
+     - 0.426
+     - 0.308
+     - 0.914
+     - 2.127 / 1.909
+     - 10.7
 
-.. list-table:: Locked runs (eight reference periods after one lead-in)
+.. list-table:: Locked runs (one lead-in period, then four at N = 20 and two at N = 14 and 24)
    :header-rows: 1
 
    * - corner
@@ -526,278 +574,226 @@ eight reference periods and the 64 seeds.
      - side
      - ring B error %
      - count
-     - 8N
+     - expected
    * - tt
+     - 20
+     - fast
+     - +2.321
+     - 80
+     - 80
+   * - tt
+     - 20
+     - slow
+     - -2.175
+     - 80
+     - 80
+   * - tt
+     - 14
+     - fast
+     - +3.123
+     - 28
+     - 28
+   * - tt
+     - 24
+     - slow
+     - -1.808
+     - 48
+     - 48
+   * - ss
+     - 20
+     - fast
+     - +2.145
+     - 80
+     - 80
+   * - ss
+     - 20
+     - slow
+     - -2.161
+     - 80
+     - 80
+   * - ss
+     - 14
+     - fast
+     - +2.842
+     - 28
+     - 28
+   * - ss
+     - 24
+     - fast
+     - +1.783
+     - 48
+     - 48
+   * - ff
      - 20
      - fast
      - +2.422
-     - 160
-     - 160
-   * - tt
-     - 20
-     - slow
-     - -2.039
-     - 160
-     - 160
-   * - tt
-     - 14
-     - fast
-     - +3.327
-     - 112
-     - 112
-   * - tt
-     - 14
-     - slow
-     - -2.925
-     - 112
-     - 112
-   * - tt
-     - 24
-     - fast
-     - +1.928
-     - 192
-     - 192
-   * - tt
-     - 24
-     - slow
-     - -1.689
-     - 192
-     - 192
-   * - ff
-     - 20
-     - fast
-     - +2.324
-     - 160
-     - 160
+     - 80
+     - 80
    * - ff
      - 20
      - slow
-     - -1.855
-     - 160
-     - 160
-   * - ff
-     - 14
-     - fast
-     - +3.325
-     - 112
-     - 112
+     - -2.183
+     - 80
+     - 80
    * - ff
      - 14
      - slow
-     - -2.313
-     - 112
-     - 112
-   * - ff
-     - 24
-     - fast
-     - +1.934
-     - 192
-     - 192
+     - -3.123
+     - 28
+     - 28
    * - ff
      - 24
      - slow
-     - -1.537
-     - 192
-     - 192
+     - -1.814
+     - 48
+     - 48
 
 .. list-table:: Injection bench figures
    :header-rows: 1
 
    * - figure
      - tt
+     - ss
      - ff
    * - lock_range_pct
-     - 2.039
-     - 1.855
+     - 2.175
+     - 2.145
+     - 2.183
    * - lock_range_n14_pct
-     - 2.925
-     - 2.313
+     - 3.123
+     - 2.842
+     - 3.123
    * - lock_range_n24_pct
-     - 1.689
-     - 1.537
+     - 1.808
+     - 1.783
+     - 1.814
+   * - transfer_fraction_n20
+     - 0.8945
+     - 0.8464
+     - 0.9345
    * - mismatch_sigma_pct
-     - 0.6997
-     - 0.8913
+     - 0.7222
+     - 0.5078
+     - 0.9107
    * - mismatch_3sigma_pct
-     - 2.099
-     - 2.674
+     - 2.167
+     - 1.523
+     - 2.732
    * - range_to_mismatch
-     - 0.9714
-     - 0.6937
+     - 1.004
+     - 1.408
+     - 0.799
    * - spur_3sigma_trimmed_dbc
-     - -12.62
-     - -9.603
+     - -20.35
+     - -17.56
+     - -17.54
    * - inj_shift_pct
-     - -0.1422
-     - -0.1542
+     - -0.1488
+     - -0.1464
+     - -0.1526
    * - trimb_step_pct
-     - 0.03508
-     - 0.03422
+     - 0.03353
+     - 0.02614
+     - 0.04023
    * - ringb_ratio
-     - 0.9985
+     - 0.9988
      - 0.999
+     - 0.9986
    * - trim_b_null
      - 8
-     - 8
+     - 9
+     - 7
    * - cpu_s
-     - 2066
-     - 2163
+     - 905.8
+     - 762.8
+     - 917
 
-tt: spur note: seed 60 at -1.880 %, trim_b 31, count 160; mismatch note: 64 seeds, mean -0.141 %
-ff: spur note: seed 60 at -2.488 %, trim_b 31, count 160; mismatch note: 64 of 64 seeds, mean -0.177 %
+tt: spur seed 57 at 1.752 %, trim_b -32, count 80, ring A +0.0532 % from its seed run; 64 of 64 seeds, mean -0.150 %
 
-At tt every single pulse from 0.02 to 0.45 cycle took back at least 0.93 of
-its offset at N = 20 (0.97 at N = 14 and 0.90 at N = 24). The fast side
-reaches 0.49 cycle or more at every ratio. The slow side ends where the pulse
-swallows ring B's rising edge, between 0.44 and 0.47 cycle at N = 20, so the
-smaller bound is 2.15 % and the locked runs at 0.95 of it counted exactly
-160. N = 24 stays below the 2.0 % stretch row for the same reason.
+ss: spur seed 5 at -1.339 %, trim_b 31, count 80, ring A +0.1256 % from its seed run; 64 of 64 seeds, mean -0.067 %
 
-The seeds give σ of 0.70 % between the rings, so 3σ is 2.10 % against a lock
-range of 2.04 %. The trim step is 0.035 % a code, not the 0.05 % aimed at,
-so trim_b spans about -1.1 to +1.1 %. The worst seed (60, ring B 1.88 %
-slow) needs about 57 codes with the pulses' own shift and stops at +31, and
-its trimmed run, although it still counts 160, has a spur of -12.6 dBc.
+ff: spur seed 57 at 2.271 %, trim_b -32, count 80, ring A +0.0448 % from its seed run; 64 of 64 seeds, mean -0.136 %
 
-At ss the injection bench has not completed. Its first run (commit f3d3b69)
-finished the transfer and locked runs and stopped at its 21st seed, whose
-pair has no operating point: the bias input node iref goes to nan, and a
-second run (commit 586c0ce, outputs started apart) stopped the same way at
-seed 52. The figures below were read from the first run's own results before
-its folder was overwritten, and no ss seed figure exists.
+At N = 20 the pulse is now 0.39 to 0.41 of the period, and the smaller
+transfer bound is 2.29 % at tt, 2.26 % at ss and 2.30 % at ff, against
+2.15 % at tt and 1.95 % at ff with the earlier width. Every single pulse
+from 0.02 to 0.45 cycle took back at least 0.85 of its offset at N = 20,
+and both locked runs at 0.95 of the bounds counted 80 edges over four
+periods, so the lock range is 2.18 % at tt, 2.15 % at ss and 2.18 % at ff,
+against the 2.2 % aimed at. W + d is still a little above half the period
+at tt and ff, where the slow side is the shorter, and a little below at
+ss. At N = 14 the pulse is 0.34 to 0.38 of the period. At ss a fast ring B
+there gains an edge from 0.43 cycle ahead, inside the 0.45 cycle of the
+transfer check (the negative least share), while the locked runs hold
+2.8 % or more at every corner. N = 24 stays below the 2.0 % stretch row at
+1.78 to 1.81 %.
 
-.. list-table:: ss, phase transfer and locked runs (commit f3d3b69)
-   :header-rows: 1
-
-   * - N
-     - band
-     - ring B GHz
-     - lock phase
-     - least share, 0.02 to 0.45
-     - bound fast / slow %
-     - locked at 0.95 of each bound
-   * - 20
-     - 17
-     - 5.053
-     - 0.277
-     - 0.89
-     - 2.48 / 2.40
-     - 160 and 160, lock range 2.28 %
-   * - 14
-     - 4
-     - 3.415
-     - 0.359
-     - 0.94
-     - 3.61 / 3.39
-     - 112 and 112, lock range 3.22 %
-   * - 24
-     - 28
-     - 6.048
-     - 0.216
-     - 0.88
-     - 2.08 / 1.83
-     - 192 and 192, lock range 1.74 %
-
-The ff figures come from the injection bench at commit 810268f of this
-branch. The pulse is 0.47 of the period at ff against 0.44 at tt, so the
-lock phase sits earlier and the slow side ends sooner: the pulse swallows
-ring B's edge from 0.43 cycle behind at N = 20, from 0.34 at N = 14 and from
-0.43 at N = 24, inside the 0.45 cycle over which every offset should be
-taken back, and the lock range is 1.86 % at N = 20, below the 2.0 % row.
-The fast side reaches 0.49 cycle at every ratio. σ between the rings is
-0.89 %, and the worst seed (60, ring B 2.49 % slow) again runs out of trim.
-
-The cure is to end the pulse earlier at ff and at the high bands, so that
-the pulse width plus the restart delay sits at half the period: a pulse
-about 0.05 period shorter at ff and tt would put both sides near 0.45 cycle
-at every corner, 2.1 % or more at N = 20. It was not made, because it moves
-the lock phase and with it the sample clock, and neither was rerun.
+The trim step is 0.026 to 0.040 % a code, not the 0.05 % aimed at, so
+trim_b spans less than ±1.3 %, and the worst of the 64 seeds, 1.8 % off at
+tt, 1.3 % at ss and 2.3 % at ff, runs out of trim. Its trimmed spur,
+although the run counts exactly, is -20 dBc at tt and -18 dBc at ss and ff
+against the -35 dBc row. σ between the rings is 0.72 % at tt, 0.51 % at ss
+and 0.91 % at ff, so the lock range is 1.0, 1.4 and 0.8 times 3σ. trim_b_null is the code that nulls ring B with the pulses
+on and no mismatch, for the loop bench's preset. Every seed at every corner
+found an operating point with its rings started apart
+(doc/notes/injection-seed-operating-point.rst). A deck whose step collapsed
+was rerun at 2 ps (one seed and the spur run at ff). Ring A in the spur run
+came within 0.05 % of its seed run at tt and ff and 0.13 % at ss.
 
 Tracking
 --------
 
 The track bench (``make bench BLOCK=track CORNER=<corner>``) runs ring B at
-the band nearest 5 GHz with its own pulse generator and track flop
+the band nearest 5 GHz (12 at tt, 16 at ss and 9 at ff, the bands of the
+injection bench) with its own pulse generator and track flop
 (``benches/blocks/pulsegen.sp``). Ring B first runs free, then it is locked
 at N = 20 against a reference set 0.05 % slow and then 0.05 % fast against
 its measured frequency, and late is read before each of the last three
-reference edges. It then runs the vernier decks of ``benches/blocks/track.sp``,
-which sweep the offset between a stand-in outp edge and smp in 2.5 ps steps
-for the flop's aperture.
+reference edges. It then runs the vernier decks of
+``benches/blocks/track.sp``, which sweep the offset between a stand-in outp
+edge and smp in 1.25 ps steps for the flop's aperture.
 
-The injection bench prints where ring B's outp would fall at the lock phase
-against the rise of smp (lock_fall_after_smp). The flop decides about 1.5 ps
-after smp on the vernier decks, so a fall at that instant would balance the
-samples at ε = 0.
+The injection bench prints where ring B's outp falls at the lock phase
+against the rise of smp (fall after smp in the summary above). The flop
+decides about 1.5 ps after smp, so a fall there balances the samples at
+ε = 0, and a 0.05 % error moves the fall by about 2 ps either way. At
+N = 20 the fall is 4.4 ps after smp at tt, 3.2 ps at ss and
+10.1 ps at ff. smp leads inj by the driver's extra delay, while the
+fall at the lock phase lands 4.2 ps before inj at tt, 8.2 ps before it at
+ss and 3.2 ps after it at ff, where W + d is furthest above half the
+period. The flop therefore decides 2 to 3 ps before that fall at tt and ss
+and about 9 ps before it at ff, which would leave ring B about 0.07 % fast
+at tt and 0.2 % fast at ff once tracking settles (doc/notes/track-sample-clock.rst).
 
-.. list-table:: ring B's fall at the lock phase after smp rises, ps (injection bench)
+.. list-table:: Track bench at tt (this branch, band 12), locked at N = 20
    :header-rows: 1
 
-   * - Corner
-     - N = 14
-     - N = 20
-     - N = 24
-   * - tt
-     - 4.4
-     - 1.7
-     - 1.7
-   * - ff
-     - 24.9
-     - 12.5
-     - 10.2
+   * - ring B error
+     - late, three reference edges
+     - expected
+   * - +0.05 % (fast)
+     - 1, 1, 1
+     - 0 (wrong)
+   * - -0.05 % (slow)
+     - 1, 1, 1
+     - 1
 
-.. list-table:: Track bench (this branch, commit 810268f), 626, 551 and 584 CPU s at tt, ss and ff
-   :header-rows: 1
-
-   * - Corner
-     - late, ring B 0.05 % fast (expect 0)
-     - late, ring B 0.05 % slow (expect 1)
-     - wrong samples within (0.32 V stand-in)
-     - wrong samples within (0.43 V stand-in)
-     - smp to late
-   * - tt
-     - 0, 0, 0
-     - 0, 0, 0 (wrong)
-     - 0.8 to 2.0 ps
-     - -2.6 to 5.8 ps
-     - 39.3 ps
-   * - ss
-     - 0, 0, 0
-     - 0, 0, 0 (wrong)
-     - -5.0 to 11.4 ps, one wrong at +11.4 ps
-     - -6.9 to 6.4 ps
-     - 46.8 ps
-   * - ff
-     - 0, 0, 0
-     - 0, 0, 0 (wrong)
-     - -1.8 to 2.7 ps
-     - -1.1 to 4.8 ps
-     - 36.8 ps
-
-
-The flop itself resolves the edge to about 6 ps at tt and 11.4 ps at ss: on
-the vernier decks one sample at ss, a slow 0.32 V rising edge 11.4 ps after
-smp, was sampled high, against the 10 ps aimed at (track-aperture.rst), and
-every other sample 10 ps or more from the edge is right. The locked runs fail at every corner because the
-sampling instant and ring B's edge at the lock phase are a few ps apart in
-the real deck, where smp and outp come from the pulse generator and ring B
-rather than from stand-ins: a 0.05 % slow ring B still falls before the flop
-decides. The skew needed is within about 2 ps, and it moves with the pulse
-width, by 10 ps or more from tt to ff. The tracking loop would therefore
-settle ring B off by s / T_ref, 0.25 % or more at ff, which the trim_b preset
-of the loop bench does not hide. Timing the sample from the same edge that
-ends the pulse, or the pulse end at half the period within about 2 ps, is
-needed, and neither is built.
+The locked track runs at tt read late high on both sides: the flop now
+decides before ring B's fall at the lock phase, as the 4.4 ps printed by
+the injection bench says, where the earlier sample clock decided after the
+switches had pulled outp low and read low on both sides. The sign is
+therefore still not returned at tt, and the track bench was not run at ss
+and ff with the present design. The flop's aperture on the vernier decks
+was not rerun with the lighter smp inverter, so the 11.4 ps at ss of the
+first cut (doc/notes/track-aperture.rst) still stands.
 
 Figures for the loop bench and the model
 ----------------------------------------
 
 The model takes inj_shift, trimb_step and ringb_ratio from the same bench
 (table above), and the loop bench presets trim_b to the code nearest to
-nulling ring B with the pulses on, which is trim_b_null: +8 (001000) at tt
-and at ff, from ring B at 0.9985 and 0.9990 of ring A at mid-scale, pulses
-shifting it by -0.142 and -0.154 %, and 0.035 and 0.034 % a code. The ss
-code was not measured.
+nulling ring B with the pulses on, which is trim_b_null: +8 (001000) at
+tt, +9 (001001) at ss and +7 (000111) at ff.
 
 Earlier block runs
 ------------------
@@ -856,9 +852,9 @@ Not run
 
 The crossings and the runs with doubled wire loads were not run on the
 injection path. The pulsegen block bench and its gating deck were not rerun
-with the four switches. Mismatch of the pulse generator and the track flop
-is present in the seeded pairs, which run with the pulses off, but the
-flop's offset under mismatch was not measured; the input pair alone gives
-about 12 mV one sigma, which moves its sampling instant by about 3 ps on the
-slowest ring edges. The trimmed spur was run on the single worst seed of the
-64 only.
+with the four switches or the present timing capacitor and sample clock.
+The seeded pairs run without the pulse generator, so its mismatch and the
+flop's are in the trimmed spur run only, and the flop's offset under
+mismatch was not measured; the input pair alone gives about 12 mV one
+sigma, which moves its sampling instant by about 3 ps on the slowest ring
+edges. The trimmed spur was run on the single worst seed of the 64 only.

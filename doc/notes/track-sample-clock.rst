@@ -41,20 +41,24 @@ Second fix
 ----------
 
 The shorter pulse (injection-pulse-width.rst) puts ring B's fall at the
-lock phase 8 ps before inj crosses vdd/2 at tt and ss, about where the
-switches begin to conduct, and smp now comes from the nand through one
-8/4-fin inverter beside the driver, so that it leads inj by the driver's
-extra delay into the switch gates, 8.5 ps at tt, 10.7 ps at ss and about
-7 ps at ff. The fall at the lock phase is then 0.8 ps after smp at tt and 3.2 ps
-at ss at N = 20, against the 1.5 ps that the flop takes to decide.
+lock phase 4.2 ps before inj crosses vdd/2 at tt and 8.2 ps at ss, about
+where the switches begin to conduct, and smp now comes from the nand through
+one 8/4-fin inverter beside the driver, so that it leads inj by the
+driver's extra delay into the switch gates. The fall at the lock phase is
+then 4.4 ps after smp at tt and 3.2 ps at ss at N = 20 (injection bench,
+commit c4ed415), against the 1.5 ps that the flop takes to decide.
 
 Status
 ------
 
-Open at ff. There the fall at the lock phase lands 3.2 ps after inj rather
-than 8 ps before it, and 10.1 ps after smp, so the flop samples about 9 ps
-late, because the pulse end plus ring B's restart is still above half the
-period at ff. A
-sample clock taken from the timing node itself, ahead of the pulse end by a
-share of the starved delay, would follow the lock phase over the corners,
-and is not built. The track bench results are in doc/injection.rst.
+Open. The flop still decides 2 to 3 ps before ring B's fall at the lock
+phase at tt and ss, which is about the 2 ps that a 0.05 % error moves it.
+At ff the fall lands 3.2 ps after inj rather than before it, and 10.1 ps
+after smp, so the flop samples about 9 ps early, because the pulse end plus
+ring B's restart is still above half the period there. A sample clock taken
+from the timing node itself, ahead of the pulse end by a share of the
+starved delay, would follow the lock phase over the corners, and is not
+built. On the track bench at tt (this branch), ring B locked 0.05 % fast
+and 0.05 % slow both read late high, the opposite of the earlier all-low
+result, as the flop now decides before the fall. The results are in
+doc/injection.rst.
