@@ -783,9 +783,12 @@ decides before ring B's fall at the lock phase, as the 4.4 ps printed by
 the injection bench says, where the earlier sample clock decided after the
 switches had pulled outp low and read low on both sides. The sign is
 therefore still not returned at tt, and the track bench was not run at ss
-and ff with the present design. The flop's aperture on the vernier decks
-was not rerun with the lighter smp inverter, so the 11.4 ps at ss of the
-first cut (doc/notes/track-aperture.rst) still stands.
+and ff with the present design. On the vernier decks at tt, with the stand-in
+smp inverter now 8/4 fins, every sample 10 ps or more from the edge was
+right, and the wrong ones lay within 1.3 ps (0.32 V stand-in) and -3.6 to
+4.9 ps (0.43 V stand-in). smp to late was 39.3 ps, and the bench took
+691 CPU s. The aperture at ss was not rerun, so the 11.4 ps of the first
+cut (doc/notes/track-aperture.rst) still stands.
 
 Figures for the loop bench and the model
 ----------------------------------------
