@@ -27,7 +27,8 @@ COUNT_CYCLES = 8
 BANDS = 32
 
 START = 3e-9
-WINDOW = 1e-9
+RING_PERIODS = 6
+RING_FLOOR_HZ = 2.0e9
 SETTLE_TOLERANCE = 0.005
 FIRST_BANDS = (8, 16, 24)
 VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
@@ -43,6 +44,11 @@ PROBE_EDGE = PRE_RUN - 0.6e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+def ring_window(band):
+    """Measuring window of a ring run, RING_PERIODS periods at a floor below the band at every corner."""
+    return RING_PERIODS / (RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6)
 
 
 def corner_value(name):

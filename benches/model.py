@@ -101,7 +101,7 @@ def ring_deck(s, band, level, temp=None, trim=0):
               "* start from an unbalanced state",
               f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
               ".save v(outp) v(outn) v(pfine) v(vring)",
-              f".tran {loop.MAX_STEP / 4:.3g} {loop.START + loop.WINDOW:.9g} 0 {loop.MAX_STEP:.3g}",
+              f".tran {loop.MAX_STEP / 4:.3g} {loop.START + loop.ring_window(band):.9g} 0 {loop.MAX_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -112,16 +112,16 @@ def ring_run(s, band, level, temp=None, trim=0):
         f"_trim{trim}" if trim else "")
     label = f"ring band {band} at vctrl {level:.2f} vdd" + (f", {temp:g} C" if temp is not None else "") + (
         f", trim {trim}" if trim else "")
-    stop = loop.START + loop.WINDOW
+    stop = loop.START + loop.ring_window(band)
     tran = run(ring_deck(s, band, level, temp, trim), s.folder / name, name, stop)[-1]
-    return ring_figures(tran, label)
+    return ring_figures(tran, label, stop)
 
 
-def ring_figures(tran, label):
+def ring_figures(tran, label, stop):
     t = tran["time"]
     vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
     try:
-        f = measure.frequency(t, vdiff, 0.0, loop.START, loop.START + loop.WINDOW)
+        f = measure.frequency(t, vdiff, 0.0, loop.START, stop)
     except ValueError as error:
         raise BenchError(f"{label}: no oscillation ({error})") from None
     rising = measure.crossings(t, vdiff, 0.0, "rise")

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from talring import bands
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -133,7 +135,7 @@ fit_spec.loader.exec_module(fit)
 
 def test_ring_fit_passes_through_each_fine_setting():
     band = np.arange(32)[:, None]
-    x = np.array([0.0, 1.25, 2.5])[None, :]
+    x = np.array(bands.FINE_LSB)[None, :]
     f = 3.0 + 0.1 * band + (0.12 - 0.001 * band) * x - 0.004 * x ** 2
     a, b, c = fit.coefficients(f)
     assert a == pytest.approx(3.0 + 0.1 * np.arange(32))
@@ -248,3 +250,11 @@ def test_resolved_state_fails_on_an_early_divider_edge():
     t = np.linspace(0, 2e-9, 201)
     with pytest.raises(loop.BenchError, match="before"):
         loop.resolved_state({"time": t, "v(up)": np.zeros_like(t)}, VDD, 0.5e-9, "test")
+
+
+def test_ring_window_holds_its_periods_at_the_floor_of_each_band():
+    for band in (0, 8, 31):
+        floor = loop.RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6
+        assert loop.ring_window(band) * floor == pytest.approx(loop.RING_PERIODS)
+    assert loop.ring_window(0) * 2.4e9 >= 5
+    assert loop.ring_window(0) > loop.ring_window(31)
