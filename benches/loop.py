@@ -48,7 +48,7 @@ class BenchError(RuntimeError):
 
 def ring_window(band):
     """Measuring window of a ring run, RING_PERIODS periods at a floor below the band at every corner."""
-    return RING_PERIODS / (RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6)
+    return round(RING_PERIODS / (RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6), 12)
 
 
 def corner_value(name):

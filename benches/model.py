@@ -121,7 +121,7 @@ def ring_figures(tran, label, stop):
     t = tran["time"]
     vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
     try:
-        f = measure.frequency(t, vdiff, 0.0, loop.START, stop)
+        f = measure.frequency(t, vdiff, 0.0, loop.START, min(stop, t[-1]))
     except ValueError as error:
         raise BenchError(f"{label}: no oscillation ({error})") from None
     rising = measure.crossings(t, vdiff, 0.0, "rise")

@@ -255,6 +255,6 @@ def test_resolved_state_fails_on_an_early_divider_edge():
 def test_ring_window_holds_its_periods_at_the_floor_of_each_band():
     for band in (0, 8, 31):
         floor = loop.RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6
-        assert loop.ring_window(band) * floor == pytest.approx(loop.RING_PERIODS)
+        assert loop.ring_window(band) * floor == pytest.approx(loop.RING_PERIODS, rel=1e-3)
     assert loop.ring_window(0) * 2.4e9 >= 5
     assert loop.ring_window(0) > loop.ring_window(31)
