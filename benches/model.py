@@ -200,8 +200,9 @@ def pole_deck(s, band, vring, pfine):
               "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
               "Rref ref 0 1k",
               "Rinj_en inj_en 0 1k",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
               "Cinj inj 0 1f",
+              "Csmp smp 0 1f",
               "Cw_pbias pbias 0 {1f*wirescale}",
               "Cw_pfine pfine 0 {3f*wirescale}",
               "Cw_vmid vmid 0 {1f*wirescale}",
@@ -276,11 +277,11 @@ def injection_deck(s, band, level, stop):
     lines += ["",
               "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring",
               "Xbuffer outp outn clk vdd 0 buffer",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
-              "Xtrack inj outp late vdd 0 track",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
+              "Xtrack smp outp late vdd 0 track",
               "Clate late 0 1f",
               "Cclk clk 0 2f"]
-    for net in ("pbias", "nbias", "pfine", "vmid", "outp", "outn", "inj", "ref"):
+    for net in ("pbias", "nbias", "pfine", "vmid", "outp", "outn", "inj", "smp", "ref"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
