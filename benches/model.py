@@ -157,7 +157,7 @@ def pump_deck(s):
 
 
 def pump_unit(s):
-    """Least-squares unit of Icp = unit x (4 + trim) over the mean of the up and down currents."""
+    """Least-squares unit of Icp = unit x (4 + trim) over the up currents."""
     op = run(pump_deck(s), s.folder / "pump", "pump")[-1]
     currents = []
     for trim in PUMP_TRIMS:
@@ -173,10 +173,12 @@ def fit_pump_unit(trims, currents):
         raise BenchError(f"pump currents garbled: {currents}")
     if np.any(currents <= 0):
         raise BenchError(f"a pump leg drives the wrong way or not at all: {currents * 1e6} uA")
+    # the balance loop sets the down legs to the up legs' current between pulses, so a
+    # pump held down has no steady current of its own and only the up legs are fitted
     legs = 4 + np.asarray(trims, dtype=float)
-    mean = currents.mean(axis=1)
-    unit = float(np.sum(mean * legs) / np.sum(legs ** 2))
-    residual = float(np.max(np.abs(mean - unit * legs) / (unit * legs)))
+    up = currents[:, 0]
+    unit = float(np.sum(up * legs) / np.sum(legs ** 2))
+    residual = float(np.max(np.abs(up - unit * legs) / (unit * legs)))
     return unit, residual, currents
 
 
