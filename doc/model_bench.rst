@@ -15,8 +15,10 @@ Block runs
 
 Every ring run holds bias, the released preset (for vmid), the filter, vtoi and
 one ring with its buffer, with the divider's input load on the buffer output.
-It starts from the operating point with the ring unbalanced and lasts 4 ns,
-and the frequency is taken over the last 1 ns, where the period must not move
+It starts from the operating point with the ring unbalanced, settles for
+3 ns, and then measures six periods at a floor frequency below the band at
+every corner, 2.0 GHz x ((8 + K) / 8)^0.6 in band K. That is 3.0 ns at band
+0 and 1.16 ns at band 31. Over the measured periods the period must not move
 by more than 0.5 %. Two runs go at once.
 
 .. list-table:: Block runs and the parameters they feed
@@ -42,8 +44,9 @@ by more than 0.5 %. Two runs go at once.
    * - the fine band at 0.50 vdd with the ring trim at +8 and -8
      - trimb_step
      - measured, the frequency difference over 16 steps
-   * - ring B with its pulse generator and track flop at the fine band and the
-       predicted lock vctrl, three reference pulses from 3 ns
+   * - ring B with its pulse generator and track flop (clocked by the sample
+       clock smp) at the fine band and the predicted lock vctrl, three
+       reference pulses from 3 ns
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's quadratic at the
@@ -54,7 +57,9 @@ by more than 0.5 %. Two runs go at once.
        operating point
      - icp_unit
      - measured, the least-squares unit of Icp = unit x (4 + trim) over the
-       mean of up and down
+       up currents. The balance loop sets the down legs to the up legs'
+       current between pulses, so a pump held down has no steady current of
+       its own, and its current is only checked for sign.
    * - vtoi, preset and bias with both rings' current sources and the pulse
        generator on pfine, AC from vctrl, and beside them ring A's current
        source alone on a driven pfine
