@@ -213,6 +213,8 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
                   "* filter at the predicted lock voltage, both rings unbalanced",
                   f".ic v(xtop.vctrl)={lock:.6f} v(xtop.vc1)={lock:.6f}",
                   f"+ v(xtop.outpa)=0 v(xtop.outna)={vdd / 2:.4g} v(xtop.outpb)=0 v(xtop.outnb)={vdd / 2:.4g}",
+                  "* detector idle and the pump's dump node at vctrl, see idle_pump",
+                  idle_pump("xtop.", vdd, lock),
                   ".tran 1e-13 1e-13",
                   ".end"]
         return "\n".join(lines) + "\n"
@@ -230,6 +232,18 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
               f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g} uic",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def idle_pump(prefix, vdd, lock):
+    """Operating point with the detector idle and the pump balanced.
+
+    Left free, the detector's operating point has up and dn both near 0.39 V
+    and the pump's dump node 80 mV under vctrl, with the down legs cut off.
+    The pump's balance loop takes hundreds of nanoseconds to recover from
+    that, and meanwhile each dn pulse carries no charge.
+    """
+    return (f".ic v({prefix}up)=0 v({prefix}upb)={vdd:.4g} v({prefix}dn)=0 v({prefix}dnb)={vdd:.4g} "
+            f"v({prefix}xcp.dump)={lock:.6f}")
 
 
 def start_voltages(header, netlist, vdd, setting, folder):
@@ -334,6 +348,9 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, step=SAFE
     lines += ["",
               "* filter at the predicted lock voltage, the divided phase a quarter cycle before a rising div",
               f".ic v(vctrl)={setting.lock:.6f} v(vc1)={setting.lock:.6f} v(xosc.x)=-1 v(xosc.y)=0"]
+    if state is None:
+        lines += ["* detector idle and the pump's dump node at vctrl, see idle_pump",
+                  idle_pump("", vdd, setting.lock)]
     if state:
         # the detector's TSPC nodes leave a metastable operating point at once, and
         # a step above 2 ps over that stalls the run, so they start resolved

@@ -258,3 +258,14 @@ def test_ring_window_holds_its_periods_at_the_floor_of_each_band():
         assert loop.ring_window(band) * floor == pytest.approx(loop.RING_PERIODS, rel=1e-3)
     assert loop.ring_window(0) * 2.4e9 >= 5
     assert loop.ring_window(0) > loop.ring_window(31)
+
+
+def test_pre_runs_start_with_the_detector_idle_and_the_pump_balanced():
+    setting = loop.Setting(11, 3, 1, 0.356)
+    model = {"fit": (0.0, -1e10, 9e9), "span": (0.2, 0.5), "load": 1e-15}
+    pre_run = loop.settle_deck("h.spice", "n.spice", VDD, model, setting, [1e-9], 5.2e-9)
+    assert ".ic v(up)=0 v(upb)=0.7 v(dn)=0 v(dnb)=0.7 v(xcp.dump)=0.356000" in pre_run
+    run = loop.settle_deck("h.spice", "n.spice", VDD, model, setting, [1e-9], 5.2e-9, state={"up": 0.0})
+    assert "xcp.dump" not in run
+    start = loop.top_deck("h.spice", "n.spice", VDD, setting, [], 1e-13)
+    assert "v(xtop.dn)=0 v(xtop.dnb)=0.7 v(xtop.xcp.dump)=0.356000" in start
