@@ -61,6 +61,11 @@ operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
 5.2 ns from those voltages with the reference held low but for one late edge.
+The start run and the settling run's pre-run hold the detector idle and the
+pump's dump node at the lock voltage in their operating point, since the
+balance loop of the pump recovers only over hundreds of nanoseconds from the
+unresolved state that the detector takes otherwise (see the note on the
+balanced pump's start).
 The first rising edge of div in the pre-run places the first rising reference
 edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
 pump's correction. The run lasts thirteen reference cycles. Both rings settle
@@ -131,101 +136,71 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The runs below were made through ``signoff sim`` on this branch (tt at commit
-ab6e185, ss at ec9f057 and ff at the commit that added the settling run's
-fallback), with the cells as they stand here (pump unit near 4.4 uA, fine span of 2.5 LSB, the
-injection path with one switch). Figures from the settling run come from
-transistors with ring A and its divider as the fitted model; those of the
-transistor run from the whole top on transistors.
+The run below was made through ``signoff sim`` at tt on this branch at commit
+75bfe50, with the cells as merged here: ring currents with a PTAT share and a
+3.5 LSB fine span, the pump with its balance loop and a 2.5 uA unit
+(2.32 uA measured), and both-way injection on ring B's first two stages with
+the track flop on the sample clock. Figures from the settling run come from
+transistors with ring A and its divider as the fitted model, those of the
+transistor run from the whole top on transistors. This run was made before
+the start with the detector idle, and its pump started unbalanced (see the
+note on the balanced pump's start), so its settling and spur figures show
+that fault rather than the loop. ss and ff were not run this round.
 
-.. list-table:: Loop bench, this branch
+.. list-table:: Loop bench at tt, commit 75bfe50
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
-     - ff
    * - model's band, pump trim and ring B trim at N = 20
-     - 10, 5, +3
-     - 16, 7, +3
-     - 9, 3, +7
+     - 11, 3, +1
+   * - bandwidth_mhz, phase_margin_deg (model, N = 20)
+     - 4.66, 65.4
    * - lock vctrl, fitted quadratic and model's linear law (V)
-     - 0.3586, 0.3585
-     - 0.2855, 0.2845
-     - 0.3330, 0.3328
+     - 0.3561, 0.3559
    * - Kv at the lock point (GHz/V), slowest time constant (ns)
-     - 1.707, 130.6
-     - 1.053, 192.3
-     - 2.103, 63.8
+     - 2.339, 106.1
    * - settling run length (ns), maximum step (ps)
-     - 695, 5
-     - 1003, 5
-     - 359, 2
+     - 571, 5
    * - step at the detector (ps)
-     - 99.0
-     - 99.6
-     - 99.6
+     - 98.8
    * - lock_error_ps, settling run
-     - 0.21
-     - 1.49
-     - 0.3330, 0.3328ERR
+     - 194.7
    * - step_error_pct, model against settling run
-     - 6.0
-     - 3.5
-     - 99.6ERR
+     - 1913
    * - transistor_count (count_b of 160), transistor run
-     - 0 (160)
-     - -1 (159)
      - 0 (160)
    * - correction_sign, transistor run
      - 1
-     - 1
-     - 1
    * - spur_dbc, transistor run
-     - -32.5
-     - -20.6
-     - -28.0
+     - -28.9
    * - power_mw, transistor run
-     - 1.75
-     - 1.71
-     - 1.93
+     - 1.87
    * - detector error at the first edge, largest over the first three, largest over the last ten (ps)
-     - 10.0, 41.4, 33.6
-     - 9.9, 24.2, 20.3
-     - 10.0, 40.1, 38.2
+     - 10.0, 47.5, 58.1
    * - CPU of the bench (min)
-     - 25.0
-     - 28.2
-     - 25.4
+     - 24.8
 
-At tt the model's detector error after the step overshoots to 11.8 ps where
-the settling run reaches 7.3 ps, and the largest gap, 6 % of the step, comes
-about twenty cycles after the step. The model's ring follows fa_mid + kv
-(vctrl - vdd/2) with kv taken at 0.50 vdd, while the settling run's ring
-follows the quadratic through the fine runs. At ff the two part the other way
-and by more: the settling run overshoots to 32.4 ps and the model to 15.8 ps,
-so step_error_pct is 23.1 % against the 20 % limit. The fine runs of band 9 at
-ff rise by S rather than by a parabola (69, 83, 82 and 68 MHz a step of
-0.05 vdd), so the quadratic's slope at 0.50 vdd, 2.09 GHz/V, is 7 % under the
-middle steps' 2.25 GHz/V. That alone does not account for twice the
-overshoot, and the cause is not found yet.
+In the settling run the divider ran further ahead after the step, to
+1888 ps after about 95 cycles, while vctrl rose by 14 mV. The pump's down
+legs were cut off by the unbalanced start, so each dn pulse carried almost
+no charge. Ring B shares pfine with ring A, so in the transistor run the same
+fault moved ring B's free-running frequency with vctrl, which the spur
+figure holds as well as the trim.
 
-Ring B's count was exact at tt and ff and one short at ss, and the spur
-misses -35 dBc at every corner (see the note on ring B at mid-scale trim). In
-the tt and ff runs the late sample was low from the third reference edge on,
-so ring B ran ahead of the pulses with the preset trim, and its divided period
-was 4.0008 to 4.0012 ns at tt over the last ten cycles, so it was still
-pulling in. The transistor run's largest detector error is the phase that
-ring A lost in the start (see the note on the transistor run's start), which
-the replica loop takes out over its own time constants.
-
-The bench took 25.0, 28.2 and 25.4 CPU minutes at tt, ss and ff, over the
-aim of about 20. At tt that was about 3.3 for the block runs, 1.3 for the
-three model runs, 7.1 for the settling run and its pre-run, and 13.5 for the
-transistor run with its start runs (12.3 for the thirteen cycles alone). The
-settling run and the transistor runs go side by side, so the wall time was
-about 17 minutes on two cores at tt. At ff the settling run stalled at the
-5 ps step and was made again at 2 ps.
+With the idle start (commit 292d8da), the settling run and the
+transistor run at tt were made once more outside ``signoff``, by a script
+that calls the same functions of ``benches/model.py`` and ``benches/loop.py``
+with the tt parameter file of the run above, band 11 at pump trim 3 and
+trim_b +1, and the fine runs of band 11 and the pole run made again. The pump
+now starts balanced, with the dump node at vctrl and ng at 0.166 V, but the
+settling run still does not follow the linear loop. After the 99.2 ps step
+the divider ran further ahead for about 40 cycles, to 386 ps, while vc1 rose
+by 1.7 mV, and then it came back and overshot to +43 ps. The largest error
+over the last ten of its 143 cycles was 10.2 ps, under the 20 ps limit, but
+the model and the run part by far more than 20 % of the step. A dn pulse of
+100 ps and more thus still gives the filter a net up charge on this pump
+(see the note on the balanced pump's start).
 
 Behavioural loop
 ----------------

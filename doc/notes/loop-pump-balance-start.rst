@@ -31,5 +31,17 @@ Fix
 The settling run's pre-run and the top's start run set up and dn low, upb
 and dnb high and the dump node at the lock voltage in the operating point.
 In the same pre-run deck at tt the dump node then starts at vctrl, ng at
-0.166 V, and up and dn stay low until the first divider edge. The loop bench
-has not yet been run through with this start.
+0.166 V, and up and dn stay low until the first divider edge.
+
+Status
+------
+
+Open. The settling run at tt with this start (commit 292d8da, made by a
+script outside signoff with the same functions) still ran the wrong way
+first: the divider went on ahead to 386 ps over about 40 cycles while vc1
+rose by 1.7 mV, then came back and overshot to +43 ps, and held within
+10.2 ps over its last ten cycles. So a dn pulse of 100 ps or more still
+leaves a net up charge on the filter with this pump in the loop, which the
+pump bench's offsets of up to 35 ps into a held vctrl do not reach. The
+pump's charge against offset at 50 to 400 ps, with vctrl on the filter, is
+the next check.
