@@ -200,7 +200,12 @@ by 1.7 mV, and then it came back and overshot to +43 ps. The largest error
 over the last ten of its 143 cycles was 10.2 ps, under the 20 ps limit, but
 the model and the run part by far more than 20 % of the step. A dn pulse of
 100 ps and more thus still gives the filter a net up charge on this pump
-(see the note on the balanced pump's start).
+(see the note on the balanced pump's start). In the same script
+step_error_pct was 402 %. The transistor run of the whole top, started with
+the detector idle and the reference 10 ps ahead, still read a detector error
+spread of 103 ps over its cycles (warm 46.8 ps, last ten 67.2 ps), ring B's
+count exact at 160, correction_sign 1, a spur of -28.0 dBc and 1.87 mW. The
+two runs took 22.9 CPU minutes with the ring and pole runs that fed them.
 
 Behavioural loop
 ----------------
