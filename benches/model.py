@@ -101,7 +101,7 @@ def ring_deck(s, band, level, temp=None, trim=0):
               "* start from an unbalanced state",
               f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
               ".save v(outp) v(outn) v(pfine) v(vring)",
-              f".tran {loop.MAX_STEP / 4:.3g} {loop.START + loop.WINDOW:.9g} 0 {loop.MAX_STEP:.3g}",
+              f".tran {loop.MAX_STEP / 4:.3g} {loop.START + loop.ring_window(band):.9g} 0 {loop.MAX_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -112,16 +112,16 @@ def ring_run(s, band, level, temp=None, trim=0):
         f"_trim{trim}" if trim else "")
     label = f"ring band {band} at vctrl {level:.2f} vdd" + (f", {temp:g} C" if temp is not None else "") + (
         f", trim {trim}" if trim else "")
-    stop = loop.START + loop.WINDOW
+    stop = loop.START + loop.ring_window(band)
     tran = run(ring_deck(s, band, level, temp, trim), s.folder / name, name, stop)[-1]
-    return ring_figures(tran, label)
+    return ring_figures(tran, label, stop)
 
 
-def ring_figures(tran, label):
+def ring_figures(tran, label, stop):
     t = tran["time"]
     vdiff = signal(tran, "v(outp)", label) - signal(tran, "v(outn)", label)
     try:
-        f = measure.frequency(t, vdiff, 0.0, loop.START, loop.START + loop.WINDOW)
+        f = measure.frequency(t, vdiff, 0.0, loop.START, min(stop, t[-1]))
     except ValueError as error:
         raise BenchError(f"{label}: no oscillation ({error})") from None
     rising = measure.crossings(t, vdiff, 0.0, "rise")
@@ -157,7 +157,7 @@ def pump_deck(s):
 
 
 def pump_unit(s):
-    """Least-squares unit of Icp = unit x (4 + trim) over the mean of the up and down currents."""
+    """Least-squares unit of Icp = unit x (4 + trim) over the up currents."""
     op = run(pump_deck(s), s.folder / "pump", "pump")[-1]
     currents = []
     for trim in PUMP_TRIMS:
@@ -173,10 +173,12 @@ def fit_pump_unit(trims, currents):
         raise BenchError(f"pump currents garbled: {currents}")
     if np.any(currents <= 0):
         raise BenchError(f"a pump leg drives the wrong way or not at all: {currents * 1e6} uA")
+    # the balance loop sets the down legs to the up legs' current between pulses, so a
+    # pump held down has no steady current of its own and only the up legs are fitted
     legs = 4 + np.asarray(trims, dtype=float)
-    mean = currents.mean(axis=1)
-    unit = float(np.sum(mean * legs) / np.sum(legs ** 2))
-    residual = float(np.max(np.abs(mean - unit * legs) / (unit * legs)))
+    up = currents[:, 0]
+    unit = float(np.sum(up * legs) / np.sum(legs ** 2))
+    residual = float(np.max(np.abs(up - unit * legs) / (unit * legs)))
     return unit, residual, currents
 
 
@@ -200,8 +202,9 @@ def pole_deck(s, band, vring, pfine):
               "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
               "Rref ref 0 1k",
               "Rinj_en inj_en 0 1k",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
               "Cinj inj 0 1f",
+              "Csmp smp 0 1f",
               "Cw_pbias pbias 0 {1f*wirescale}",
               "Cw_pfine pfine 0 {3f*wirescale}",
               "Cw_vmid vmid 0 {1f*wirescale}",
@@ -276,11 +279,11 @@ def injection_deck(s, band, level, stop):
     lines += ["",
               "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring",
               "Xbuffer outp outn clk vdd 0 buffer",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj vdd 0 pulsegen",
-              "Xtrack inj outp late vdd 0 track",
+              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
+              "Xtrack smp outp late vdd 0 track",
               "Clate late 0 1f",
               "Cclk clk 0 2f"]
-    for net in ("pbias", "nbias", "pfine", "vmid", "outp", "outn", "inj", "ref"):
+    for net in ("pbias", "nbias", "pfine", "vmid", "outp", "outn", "inj", "smp", "ref"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
