@@ -17,12 +17,13 @@ TARGET = 5e9
 FIRST_BAND = 16
 SEARCH_RUNS = 3
 NOMINAL_STOP = 1.7e-9
-SEEDED_STOP = 1.7e-9
-SETTLE = 1.05e-9
-RETRY_STOP = 2.3e-9
-RETRY_SETTLE = 1.6e-9
+NOMINAL_SETTLE = 1.05e-9
+NOMINAL_FREQUENCY_FROM = 0.85e-9
+SEEDED_STOP = 1.05e-9
+SETTLE = 0.45e-9
+RETRY_STOP = 1.6e-9
+RETRY_SETTLE = 0.45e-9
 SPREAD_LIMIT = 0.3
-FREQUENCY_FROM = 0.85e-9
 MAX_STEP = 3e-12
 RATIO = 20
 DECKS = 8
@@ -80,19 +81,21 @@ def instance(k):
                         "div", "divb", "late", "vmid")] + [""]
 
 
-def deck(header, netlist, band, samples, seed, mismatch, stop, start=None):
-    """Samples of both rings with their buffers and loads, from start (node voltages of sample 0,
-    given to every sample) with uic and the dividers from zero, or else the operating point run
+def deck(header, netlist, band, samples, seed, mismatch, stop, start=None, running=None):
+    """Samples of both rings with their buffers and loads. With running (node voltages of sample 0
+    in mid-swing, held on every sample through its operating point) each ring oscillates from the
+    first time point. With start (node voltages of sample 0 at rest) every sample starts with uic,
+    both rings unbalanced and the dividers from zero. With neither it is the operating point run
     with a stand-in divider."""
     lines = [f"* buffer bench, band {band}, {samples} samples",
              f".option seed={seed}",
              f".include {header}",
              f".param mismatch={mismatch}"]
-    if start is None:
+    if start is None and running is None:
         lines.append(STAND_IN)
     lines += [f".include {netlist}",
               f".include {ROOT / 'analog' / 'ring.sp'}",
-              ".option method=trap",
+              ".option method=trap klu",
               "",
               "vsupply vdd 0 {vdd}",
               "vvctrl vctrl 0 {0.5*vdd}",
@@ -104,7 +107,20 @@ def deck(header, netlist, band, samples, seed, mismatch, stop, start=None):
     lines.append("")
     for k in range(samples):
         lines += instance(k)
-    if start is None:
+    if running is not None:
+        # every node is held at the nominal ring's running state through the operating point, so the
+        # rings swing from the first time point; a .nodeset on the bias nodes instead sent the
+        # operating point of eight samples into gmin stepping
+        lines.append("* every sample in the nominal ring's running state")
+        for k in range(samples):
+            lines += [f".ic v({rename(node, k)})={value:.5f}" for node, value in sorted(running.items())]
+        lines += ["* the operating point finds the gates of the held-off injection devices singular without this",
+                  ".option rshunt=1e9"]
+        lines += [".save " + " ".join(
+                      f"v(outpa_{k}) v(outna_{k}) v(outpb_{k}) v(outnb_{k}) v(clka_{k}) v(clkout_{k})"
+                      for k in range(samples)),
+                  f".tran {MAX_STEP / 3:.3g} {stop:.6g} 0 {MAX_STEP:.3g}"]
+    elif start is None:
         lines += ["* a node left with only capacitors and gates stops the operating point without this",
                   ".option rshunt=1e9",
                   "* both rings unbalanced",
@@ -115,9 +131,7 @@ def deck(header, netlist, band, samples, seed, mismatch, stop, start=None):
         lines.append("* every sample starts from the nominal operating point with both rings unbalanced")
         for k in range(samples):
             lines += [f".ic v({rename(node, k)})={value:.5f}" for node, value in sorted(start.items())]
-        lines += [".save " + " ".join(
-                      f"v(outpa_{k}) v(outna_{k}) v(outpb_{k}) v(outnb_{k}) v(clka_{k}) v(clkout_{k})"
-                      for k in range(samples)),
+        lines += [".save all",
                   f".tran {MAX_STEP / 3:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -145,13 +159,39 @@ def node_voltages(plot):
     return voltages
 
 
-def sample_figures(tran, k, vdd, settle, stop):
+def running_state(plot, vdd):
+    """Voltages of sample 0's own nodes at the last point of a running nominal sample where both
+    clocks are at whole levels."""
+    t = plot["time"]
+    for name in ("v(clka_0)", "v(clkout_0)"):
+        if name not in plot:
+            raise BenchError(f"the nominal run saved no {name}")
+    settled = np.flatnonzero((np.abs(plot["v(clka_0)"] - vdd / 2) > 0.45 * vdd)
+                             & (np.abs(plot["v(clkout_0)"] - vdd / 2) > 0.45 * vdd) & (t > t[-1] / 2))
+    if settled.size == 0:
+        raise BenchError("the nominal run has no point with both clocks at a whole level")
+    index = settled[-1]
+    voltages = {}
+    for name, values in plot.items():
+        if not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in SHARED or not re.search(r"_0(\.|$)", node):
+            continue
+        voltages[node] = float(values[index])
+    for node in ("outpa_0", "outnb_0", "clka_0", "xringa_0.p2", "xbuffera_0.ya", "xdividera_0.p0"):
+        if node not in voltages:
+            raise BenchError(f"the nominal run saved no voltage for {node}")
+    return voltages
+
+
+def sample_figures(tran, k, vdd, settle, stop, frequency_from=0.0):
     """Frequency and duty of both rings of sample k, and how far the duty of single periods spreads."""
     t = tran["time"]
     row = {"spread": 0.0}
     for ring, out in (("a", "clka"), ("b", "clkout")):
         diff = tran[f"v(outp{ring}_{k})"] - tran[f"v(outn{ring}_{k})"]
-        row[f"f_{ring}"] = measure.frequency(t, diff, 0.0, FREQUENCY_FROM, stop)
+        row[f"f_{ring}"] = measure.frequency(t, diff, 0.0, frequency_from, stop)
         row[f"duty_{ring}"] = measure.duty_cycle(t, tran[f"v({out}_{k})"], vdd / 2, settle, stop)
         rising = measure.crossings(t, tran[f"v({out}_{k})"], vdd / 2, "rise")
         falling = measure.crossings(t, tran[f"v({out}_{k})"], vdd / 2, "fall")
@@ -176,8 +216,8 @@ def nominal(header, netlist, vdd, band, folder):
 
     text = deck(header, netlist, band, 1, 1, 0, NOMINAL_STOP, start)
     tran = run(text, folder / f"nominal_band{band}", "nominal", NOMINAL_STOP)[-1]
-    row = sample_figures(tran, 0, vdd, SETTLE, NOMINAL_STOP)
-    row["start"] = start
+    row = sample_figures(tran, 0, vdd, NOMINAL_SETTLE, NOMINAL_STOP, NOMINAL_FREQUENCY_FROM)
+    row["running"] = running_state(tran, vdd)
     return row
 
 
@@ -198,10 +238,10 @@ def choose_band(header, netlist, vdd, folder):
     return best, tried
 
 
-def seeded(header, netlist, vdd, band, start, seed, folder):
-    """A deck of GROUP samples, run again for longer if a ring started late and its duty still moves."""
+def seeded(header, netlist, vdd, band, running, seed, folder):
+    """A deck of GROUP samples, run again for longer if a duty still moves."""
     for stop, settle in ((SEEDED_STOP, SETTLE), (RETRY_STOP, RETRY_SETTLE)):
-        text = deck(header, netlist, band, GROUP, seed, 1, stop, start)
+        text = deck(header, netlist, band, GROUP, seed, 1, stop, running=running)
         tran = run(text, folder / f"seed{seed}_{stop * 1e12:.0f}ps", "seeded", stop)[-1]
         try:
             rows = [{"sample": (seed - 1) * GROUP + k, "seed": seed, "instance": k, "stop": stop,
@@ -221,17 +261,18 @@ def main():
     band, tried = choose_band(header, netlist, vdd, folder)
     rows = []
     for seed in range(1, DECKS + 1):
-        rows += seeded(header, netlist, vdd, band, tried[band]["start"], seed, folder)
+        rows += seeded(header, netlist, vdd, band, tried[band]["running"], seed, folder)
 
-    print(f"band search at vctrl 0.50 vdd, nominal devices, duty after {SETTLE * 1e9:.1f} ns")
+    print(f"band search at vctrl 0.50 vdd, nominal devices, duty after {NOMINAL_SETTLE * 1e9:.2f} ns")
     print(f"{'band':>5} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} {'duty B %':>9}")
     for b, row in sorted(tried.items()):
         print(f"{b:5d} {row['f_a'] / 1e9:11.3f} {row['f_b'] / 1e9:11.3f} {row['duty_a'] * 100:9.2f} "
               f"{row['duty_b'] * 100:9.2f}")
     print(f"band {band}: {DECKS} decks of {GROUP} samples, seeds 1 to {DECKS}, each instance with its own "
-          f"offsets, duty at vdd/2 from {SETTLE * 1e9:.2f} to {SEEDED_STOP * 1e9:.2f} ns")
+          f"offsets, started in the nominal running state, duty at vdd/2 from {SETTLE * 1e9:.2f} to "
+          f"{SEEDED_STOP * 1e9:.2f} ns")
     print(f"a deck whose duty of single periods spreads over {SPREAD_LIMIT:.2f} % runs again to "
-          f"{RETRY_STOP * 1e9:.1f} ns, measured from {RETRY_SETTLE * 1e9:.1f} ns")
+          f"{RETRY_STOP * 1e9:.2f} ns, measured from {RETRY_SETTLE * 1e9:.2f} ns")
     print(f"{'sample':>6} {'seed':>4} {'inst':>4} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} "
           f"{'duty B %':>9} {'spread %':>9} {'stop ns':>8}")
     for row in rows:

@@ -81,3 +81,65 @@ def test_sample_figures_mark_a_single_period_as_unsettled():
             "v(outpb_0)": clock(t, 5e9, 0.5), "v(outnb_0)": clock(t, 5e9, 0.5, 0.5),
             "v(clka_0)": clock(t, 5e9, 0.5), "v(clkout_0)": clock(t, 5e9, 0.5)}
     assert buffer.sample_figures(tran, 0, VDD, 1.35e-9, 1.65e-9)["spread"] == np.inf
+
+
+def running_plot():
+    t = np.linspace(0, 1e-9, 11)
+    clka = np.array([0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.35])
+    clkout = np.array([0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.7])
+    return {"time": t, "v(clka_0)": clka, "v(clkout_0)": clkout,
+            "v(outpa_0)": t * 1e9, "v(outnb_0)": 1 - t * 1e9, "v(xringa_0.p2)": t * 2e9,
+            "v(xbuffera_0.ya)": t * 3e9, "v(xdividera_0.p0)": t * 4e9, "v(vringa_0)": t * 5e9,
+            "v(pbias_0)": np.full(11, 0.26), "v(xbias_0.x_0a)": np.full(11, 0.3),
+            "v(xringb_0.xsource.xof)": np.full(11, 0.6), "v(xvtoi_0.n1)": np.full(11, 0.2),
+            "v(n.xbuffera_0.ndrv_p#d)": t, "v(vdd)": np.full(11, 0.7), "v(outpa_1)": t}
+
+
+def test_running_state_takes_the_last_point_with_whole_clock_levels():
+    voltages = buffer.running_state(running_plot(), VDD)
+
+    # the last point has clka at vdd/2, so the one before it is taken
+    assert voltages["outpa_0"] == pytest.approx(0.9)
+    assert voltages["xdividera_0.p0"] == pytest.approx(3.6)
+    assert voltages["vringa_0"] == pytest.approx(4.5)
+    assert voltages["clka_0"] == pytest.approx(0.7)
+
+
+def test_running_state_keeps_own_nodes_only():
+    voltages = buffer.running_state(running_plot(), VDD)
+    assert voltages["pbias_0"] == pytest.approx(0.26)
+    assert voltages["xringb_0.xsource.xof"] == pytest.approx(0.6)
+    for left_out in ("n.xbuffera_0.ndrv_p#d", "vdd", "outpa_1"):
+        assert left_out not in voltages
+
+
+def test_running_state_rejects_clocks_that_never_reach_a_level():
+    plot = running_plot()
+    plot["v(clkout_0)"] = np.full(11, 0.35)
+    with pytest.raises(buffer.BenchError):
+        buffer.running_state(plot, VDD)
+
+
+def test_running_state_rejects_a_run_without_the_divider():
+    plot = running_plot()
+    del plot["v(xdividera_0.p0)"]
+    with pytest.raises(buffer.BenchError):
+        buffer.running_state(plot, VDD)
+    del plot["v(clka_0)"]
+    with pytest.raises(buffer.BenchError):
+        buffer.running_state(plot, VDD)
+
+
+def test_seeded_deck_holds_every_sample_in_the_running_state(tmp_path):
+    running = {"outpa_0": 0.1, "xdividera_0.p0": 0.7, "vringb_0": 0.4, "pbias_0": 0.26,
+               "xringa_0.xsource.gc2": 0.5, "xvtoi_0.n1": 0.2}
+    text = buffer.deck(tmp_path / "h.sp", tmp_path / "n.sp", 14, 3, 5, 1, 0.75e-9, running=running)
+    assert ".ic v(xdividera_2.p0)=0.70000" in text
+    assert ".ic v(outpa_1)=0.10000" in text
+    assert ".ic v(vringb_2)=0.40000" in text
+    assert ".ic v(pbias_1)=0.26000" in text
+    assert ".ic v(xringa_2.xsource.gc2)=0.50000" in text
+    assert ".ic v(xvtoi_0.n1)=0.20000" in text
+    assert "uic" not in text
+    assert "Rdiv" not in text
+    assert ".option seed=5" in text
