@@ -124,11 +124,52 @@ The 64 samples run as 8 decks of 8 with ngspice seeds 1 to 8, and every
 instance draws its own offset on every device, 20 mV over the square root of
 its fins. The deck gives its own seed ahead of the corner header, because
 ngspice keeps the first seed option (note Two seed options in one deck).
-Every sample starts from the nominal operating point with the dividers from
-zero, and the duty cycle at vdd/2 is taken from 1.05 to 1.7 ns (note
-Starting the buffer bench samples). The bench prints duty_min_pct and
-duty_max_pct over both buffers of every sample, and cpu_s, the CPU time of
-its ngspice runs.
+The nominal sample of the chosen band runs from its operating point, with
+the dividers from zero, until both rings have settled, and every node of that
+sample at its last point with both clocks at whole levels becomes the
+running state. Every seeded sample is held at that state through its own
+operating point with ``.ic``, so that its rings, buffers and dividers swing
+from the first time point, and the duty cycle at vdd/2 is taken from 0.45 to
+1.05 ns, two or three whole periods. A deck in which the duty of single
+periods in that window spreads by more than 0.3 % runs again to 1.6 ns.
+The bias nodes start at the nominal values too and settle to each sample's
+own offsets over the first 0.45 ns (note Cost of the buffer bench). The
+decks use the KLU solver. The bench prints duty_min_pct and duty_max_pct
+over both buffers of every sample, and cpu_s, the CPU time of its ngspice
+runs.
+
+The running start was compared with the start from rest on seed 1 at tt on
+this branch, eight samples and 16 clocks, the bench's first deck. Both decks
+ran with the same seeds and KLU, the start from rest to 2.3 ns and the
+running start to 1.25 ns.
+
+.. list-table:: Duty of seed 1 at tt, start from rest against running start
+   :header-rows: 1
+
+   * - Window of the running start
+     - Window of the start from rest
+     - Largest difference
+     - Mean difference, running less other
+   * - 0.45 to 1.05 ns (the bench)
+     - 1.6 to 2.3 ns
+     - 0.107 %
+     - -0.048 %
+   * - 0.45 to 1.05 ns (the bench)
+     - 1.4 to 2.3 ns
+     - 0.094 %
+     - -0.060 %
+   * - 0.45 to 1.05 ns (the bench)
+     - 0.7 to 1.25 ns, running start
+     - 0.034 %
+     - +0.007 %
+
+Fifteen of the 16 clocks agree within 0.1 %, and one is 0.107 % lower. The
+duty of single periods moves by up to 0.2 % from one period to the next, so
+a mean of two periods and one of three or four differ by about half that.
+In most clocks the start from rest still comes down by a few hundredths of a
+percent a period at 2.3 ns, so its figures lean high. The bench's lowest and
+highest duty in this deck, 48.95 % and 50.91 %, are within 0.11 % of those
+of the start from rest, 49.06 % and 50.95 %.
 
 Results
 -------
@@ -229,37 +270,51 @@ corner.
      - Duty over 64 samples, both rings
      - Sigma
      - Ring B over the samples
+     - Largest spread of single periods
      - ngspice CPU
    * - tt
-     - 11, 4.95 GHz
-     - 50.47 %, 50.08 %
-     - 48.61 to 51.92 %
-     - 0.58 %
-     - 4.31 to 5.53 GHz
-     - 1025 s
+     - 14, 4.98 GHz
+     - 50.77 %, 50.36 %
+     - 48.72 to 51.37 %
+     - 0.55 %
+     - 4.62 to 5.84 GHz
+     - 0.15 %
+     - 615 s
    * - ss
-     - 17, 5.00 GHz
-     - 50.54 %, 49.66 %
-     - 48.01 to 52.26 %
-     - 0.78 %
-     - 4.56 to 5.30 GHz
-     - 856 s
+     - 21, 4.93 GHz
+     - 50.76 %, 49.88 %
+     - 48.03 to 51.42 %
+     - 0.79 %
+     - 5.20 to 5.82 GHz
+     - 0.15 %
+     - 657 s
    * - ff
-     - 10, 5.02 GHz
-     - 50.64 %, 50.39 %
-     - 48.96 to 52.03 %
-     - 0.54 %
-     - 4.21 to 5.78 GHz
-     - 1056 s
+     - not finished
+     -
+     -
+     -
+     -
+     -
+     -
 
-Every sample's duty settled: the duty of single periods in the window spread
-by at most 0.26 %, and no deck ran again. The buffer meets 47 to 53 % at
-every corner without change. The ring frequencies spread by about 12 %
-because each sample carries its own bias block and vtoi, so a sample's
-buffer sees its own ring anywhere from 4.2 to 5.8 GHz at the fixed band.
-The bench takes 14 to 18 CPU minutes a corner, against about 3 planned.
-Each sample holds 482 devices, of which the two dividers are 224, and the
-run to 1.7 ns at a 3 ps step takes 13 to 16 CPU seconds a sample.
+No deck ran again at tt or ss. At ff the slowest samples, near 4.5 GHz,
+leave only one whole period between 0.45 and 1.05 ns, so seeds 1, 4 and 5
+ran again to 1.6 ns, and the run at ff had not finished when this table was
+written. The buffer meets 47 to 53 % at tt and ss without change. The ring frequencies spread by about 12 % because
+each sample carries its own bias block and vtoi, so a sample's buffer sees
+its own ring over a wide range at the fixed band. The ring frequency of a
+seeded sample is taken over its whole run, bias settling included, and in
+seed 1 at tt it is within 2 % of the start from rest at 1.6 to 2.3 ns. The
+seeded rings run faster than the nominal one on the whole, at ss every one of
+them. The start from rest shows the same in seed 1 at tt, so the shift
+comes with the mismatch and not with the running start. Its cause has not
+been looked into.
+
+The bench takes 10.2 and 10.9 CPU minutes at tt and ss, against about 3
+planned, down from 14 to 18 minutes with the start from rest. Each sample holds 482
+devices, of which the two dividers are 224, and a deck of eight samples to
+1.05 ns at a 3 ps step takes 64 to 75 CPU seconds at tt. Of the run, 0.45 ns
+goes to the bias nodes settling to each sample's offsets.
 
 Crossings
 ---------
