@@ -238,9 +238,8 @@ def idle_pump(prefix, vdd, lock):
     """Operating point with the detector idle and the pump balanced.
 
     Left free, the detector's operating point has up and dn both near 0.39 V
-    and the pump's dump node 80 mV under vctrl, with the down legs cut off.
-    The pump's balance loop takes hundreds of nanoseconds to recover from
-    that, and meanwhile each dn pulse carries no charge.
+    and the pump's dump node away from vctrl, so the first pulses carry the
+    wrong charge.
     """
     return (f".ic v({prefix}up)=0 v({prefix}upb)={vdd:.4g} v({prefix}dn)=0 v({prefix}dnb)={vdd:.4g} "
             f"v({prefix}xcp.dump)={lock:.6f}")
