@@ -30,39 +30,35 @@ operating point at ff). Decks start with hold high, or set the flop nodes.
 Charge pump
 -----------
 
-The pump unit is 2.5 uA, and Icp is 2.5 uA x (4 + trim), 10 to 27.5 uA.
-The up legs hang on pbias as a base of four units and trim legs of one, two
-and four units. A fin in a two-high stack carries 5 uA, as a fin of the bias
-unit does, so the base and the two larger trim legs are two-high stacks of
-one or two fins, and the single unit is a four-high stack of one fin. Each
-trim leg has a pMOS switch of four fins a unit at its source. The down legs
-are the same stacks in nMOS on a gate ng, with nMOS trim switches.
+The up legs are unit stacks on pbias: a 20 uA base leg and trim legs of 5, 10
+and 20 uA, each behind a pMOS switch with four fins a source fin. The down
+legs have the same structure on a gate ng, which a replica loop sets. A
+replica up leg on pbias and a replica down leg on ng, each a 20 uA unit with
+on-switches sized like the steering pair, meet at a replica node. An nMOS pair
+with a 10 uA tail compares that node with vctrl and drives ng, so the down
+legs carry what the up legs deliver at the same drain voltage. Plain mirrors
+on pbias and nbias differ by up to 28 % at the ends of the vctrl range
+(the note Up and down currents of plain mirrors), which this loop removes. ng carries 30 fF of
+gate, which is the dominant pole of the replica loop, and the loop settles
+within 5 ns after a step of vctrl across its range.
 
-Current steering keeps every leg running. The up pair has 16-fin switches
-and the down pair 8-fin switches, because the up legs have the least
-headroom at the top of vctrl. Switches of 32 and 16 fins, as in the first
-pump at twice the current, gave twice the edge charge for each microampere,
-and the pfd bench put the offset of zero charge at 5.3 ps at tt, against
--2.4 ps with the present ones.
+Current steering keeps every leg running. The up pair has 32-fin switches
+and the down pair 16-fin switches, because the up legs have the least
+headroom at the top of vctrl. The idle current goes to the dump node, which
+a current-mirror follower holds near vctrl and a 120 fF nMOS capacitor holds
+during the pulses, when one side is steered away from it. With the pump idle
+the dump node sits within 20 mV below and 13 mV above vctrl over 0.25 to
+0.75 vdd at every corner.
 
-Between pulses both sides are steered to the dump node, so the idle up and
-down currents meet there. An amplifier compares dump with vctrl and drives
-ng, and dump carries 4 pF, so any difference between the idle currents walks
-dump away from vctrl and the amplifier moves the down legs until the two are
-equal. The down legs therefore carry what the same up legs deliver, at the
-same drain voltage, and no replica leg or mirror ratio enters the matching.
-The pair has 512 fins a side, its drains sit on like pMOS diodes, and the
-mirrors that turn its two currents into the current at ng are four-high
-stacks, so the residual offset of dump against vctrl is a few millivolts.
-ng carries 4 pF in series with 22 kohm, both scaled by the corner, which
-with the 2.5 uA tail puts the loop's crossover near 6 MHz and its zero
-below it. After a step of vctrl the dump offset is back within 2 mV of its
-final value in 190 to 570 ns (table below).
-
-During a pulse that steers only one side, dump moves by the charge of that
-pulse over 4 pF, under 2 mV for 250 ps at trim 7, and the loop is too slow
-to follow within the pulse. When both pulses are on together, as in lock,
-dump sees neither leg and does not move.
+The pump unit is 5 uA, so Icp is 5 uA x (4 + trim), 20 to 55 uA. A pump with
+a 2.5 uA unit and a balance loop in place of the replica legs was designed
+for the wider fine span and met the 5 % up and down matching over 64 seeds at
+every corner in the block benches, but in the closed loop on transistors its
+dn pulses of 100 ps or more left a net up charge on the filter, and the
+settling run drove the wrong way for about 40 reference cycles (settling error
+194.7 ps at tt against 0.26 ps with this pump). It was withdrawn, and its
+design and figures are kept in the note on the pump's balance loop. The
+controller's trim table follows the 5 uA unit (doc/controller.rst).
 
 Loop filter
 -----------
@@ -116,8 +112,8 @@ Instances
      - 32
      - none
    * - cp
-     - 66
-     - Cdump, Cc, Rz
+     - 49
+     - none
    * - lpf
      - 0
      - R1, C1, C2
@@ -197,9 +193,13 @@ configuration. Each is printed by
 ``python3 benches/blocks/pump.py BLOCK CORNER``, which runs the decks under
 ``benches/blocks/`` in folders under ``/tmp/talring-blocks``. The bias lines
 come from one unit stack each, fed with an ideal 20 uA as in the bias block.
-The detector, pump and step figures come from this branch's pump. The
-preset and filter figures come from earlier runs of the same benches, and
-neither block has changed since.
+The detector, pump and step figures were made with the withdrawn 2.5 uA
+balanced pump (commit 1eeb2dd) and are kept for that record. The pump in
+``analog/cp.sp`` is again the replica-leg pump, whose figures are those of
+the first loop (commit 368fe69, recorded in the note on the pump's up and
+down matching): up and down within 2.7 % on nominal devices at every corner,
+and up to 33 % over 16 seeds. The preset and filter figures come from earlier
+runs of the same benches, and neither block has changed since.
 
 Detector and pump (``pfd.sp``: the pfd drives the pump at trim 3 into vctrl
 held at 0.50 vdd, ref and div come from kit inverters with 15 ps source edges,

@@ -36,3 +36,24 @@ vctrl source made the trapezoidal rule ring in the source current and stop
 the run with a time step too small, and pulse breakpoints closer than the
 default minimum break did the same, so the deck has no capacitor there and
 sets minbreak to 1 fs.
+
+Withdrawn in the closed loop
+----------------------------
+
+The fourth form met the 5 % matching over 64 seeds in the block benches, but
+the loop bench at tt (commit 75bfe50) gave a settling error of 194.7 ps and a
+model gap of 1913 % of the step. The settling run's detector error grew to
+386 ps over about 40 reference cycles after the 100 ps step while vc1 rose,
+so the loop drove the wrong way. A dn pulse of 100 ps or more steers the down
+legs away from dump while the up legs keep charging it, and the balance
+amplifier, with its crossover near 6 MHz, moves ng during the pulse train and
+leaves a net up charge. The pulse bench had only tested offsets up to 35 ps
+into a held vctrl, which does not show it. Starting the run with the detector
+idle and dump at vctrl cut the error to 10.2 ps only after that excursion.
+
+The pump was returned to the replica-leg form at its 5 uA unit (the first
+loop's, 0.26 ps settling error at tt), the controller's trim table was
+halved to match, and the 2.5 uA unit and the 5 % seeded matching stay open.
+A balance loop for a later attempt has to hold ng still through pulses of a
+few hundred picoseconds, for example by sampling dump only while both sides
+are steered to it.
