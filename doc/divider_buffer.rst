@@ -289,7 +289,7 @@ corner.
      - 0.15 %
      - 657 s
    * - ff
-     - not finished
+     - 11, failed
      -
      -
      -
@@ -299,8 +299,10 @@ corner.
 
 No deck ran again at tt or ss. At ff the slowest samples, near 4.5 GHz,
 leave only one whole period between 0.45 and 1.05 ns, so seeds 1, 4 and 5
-ran again to 1.6 ns, and the run at ff had not finished when this table was
-written. The buffer meets 47 to 53 % at tt and ss without change. The ring frequencies spread by about 12 % because
+ran again to 1.6 ns. In seed 5 at ff one sample's duty of single periods
+still spread by 0.36 % from 0.45 to 1.6 ns, over the 0.3 % limit, so the
+bench failed at ff and gave no figures there. The buffer meets 47 to 53 %
+at tt and ss without change. The ring frequencies spread by about 12 % because
 each sample carries its own bias block and vtoi, so a sample's buffer sees
 its own ring over a wide range at the fixed band. The ring frequency of a
 seeded sample is taken over its whole run, bias settling included, and in
