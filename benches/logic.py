@@ -44,7 +44,8 @@ def cases():
     listed.append(("injection_toggle_n24", "inj_toggle", "tt", 24, 0.0))
     listed.append(("ring_b_beyond_trim_n24", "ring_b_off", "tt", 24, 0.0))
     listed.append(("calfail_slow_ss_n24", "calfail", "ss", 24, -20.0))
-    listed.append(("calfail_fast_ff_n14", "calfail", "ff", 14, 20.0))
+    # band 0 at no fine current is 2.64 GHz at ff, so only +40 % puts 3.5 GHz below every band
+    listed.append(("calfail_fast_ff_n14", "calfail", "ff", 14, 40.0))
     for corner in CORNERS:
         listed.append((f"temperature_up_{corner}", "temp_up", corner, 20, 0.0))
         listed.append((f"temperature_down_{corner}", "temp_down", corner, 20, 0.0))

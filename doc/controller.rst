@@ -403,8 +403,8 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - tt, N = 24, ring B 3.9 % slow, past trim and lock range
      - INJ never raised although its samples balance, LOCKF held, no CALFAIL
    * - no band reaches (calibration fails)
-     - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 20 % fast
-     - CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en
+     - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 40 % fast (band 0 at no fine current is 2.64 GHz at ff, so 20 % fast still reaches 3.5 GHz)
+     - the target outside every band at the case's offset, CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en
    * - temperature (R1)
      - tt, ss and ff, calibrated at 0 C and ramped to 100 C and back, and the reverse, 100 C in 40 us each way
      - INJ and LOCKF held, no fallback, fine control within 10 to 90 % of its span throughout

@@ -451,7 +451,16 @@ module tb_logic;
   // a ring that no band can reach: CALFAIL and never INJ
   task automatic case_calfail(input real offset);
     real t_fail;
+    real f_target;
     start(offset, 0.0, dut.u_analog.temp_fit);
+
+    // the case stands only if the offset really puts the target outside every band
+    f_target = ratio_n * dut.u_analog.fref;
+    check(f_target < dut.u_analog.scale_a * dut.u_analog.fa_lo[0] ||
+          f_target > dut.u_analog.scale_a * dut.u_analog.fa_hi[31], "unreachable",
+          $sformatf("target %.3f GHz inside %.3f to %.3f GHz", f_target / 1e9,
+                    dut.u_analog.scale_a * dut.u_analog.fa_lo[0] / 1e9,
+                    dut.u_analog.scale_a * dut.u_analog.fa_hi[31] / 1e9));
     wait_calfail(LOCK_LIMIT_US, t_fail);
     check(t_fail > 0.0, "calfail", $sformatf("CALFAIL %s, state %s band %0d", word(t_fail > 0.0, "raised", "not raised"),
           state_name(), dut.coarse));
