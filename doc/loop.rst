@@ -60,12 +60,13 @@ vctrl and vc1 start at the predicted lock voltage. The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
-5.2 ns from those voltages with the reference held low but for one late edge.
-The start run and the settling run's pre-run hold the detector idle and the
+8 ns from those voltages with the reference held low but for one late edge.
+A 5.2 ns pre-run found no divider edge at ff, where the divider's stored
+state can need nearly 20 clock periods before its first output edge. The
+start run and the settling run's pre-run hold the detector idle and the
 pump's dump node at the lock voltage in their operating point, since the
-balance loop of the pump recovers only over hundreds of nanoseconds from the
-unresolved state that the detector takes otherwise (see the note on the
-balanced pump's start).
+detector otherwise takes an unresolved state with up and dn both near 0.39 V
+(see the note on the balanced pump's start).
 The first rising edge of div in the pre-run places the first rising reference
 edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
 pump's correction. The run lasts thirteen reference cycles. Both rings settle
@@ -136,76 +137,74 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The run below was made through ``signoff sim`` at tt on this branch at commit
-75bfe50, with the cells as merged here: ring currents with a PTAT share and a
-3.5 LSB fine span, the pump with its balance loop and a 2.5 uA unit
-(2.32 uA measured), and both-way injection on ring B's first two stages with
-the track flop on the sample clock. Figures from the settling run come from
+The table below comes from the whole ``.ci/run`` on a clean clone at commit
+21fc19e for tt and ss, and from ``signoff sim signoff/talring.toml loop
+--corner ff`` at the commit that restored the 8 ns pre-run for ff, whose run
+in 21fc19e stopped at the pre-run. The cells are the merged design: ring
+currents with a PTAT share and a 3.5 LSB fine span, the replica-leg pump at
+its 5 uA unit, and both-way injection on ring B's first two stages with the
+track flop on the sample clock. Figures from the settling run come from
 transistors with ring A and its divider as the fitted model, those of the
-transistor run from the whole top on transistors. This run was made before
-the start with the detector idle, and its pump started unbalanced (see the
-note on the balanced pump's start), so its settling and spur figures show
-that fault rather than the loop. ss and ff were not run this round.
+transistor run from the whole top on transistors.
 
-.. list-table:: Loop bench at tt, commit 75bfe50
+.. list-table:: Loop bench
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
    * - model's band, pump trim and ring B trim at N = 20
-     - 11, 3, +1
-   * - bandwidth_mhz, phase_margin_deg (model, N = 20)
-     - 4.66, 65.4
-   * - lock vctrl, fitted quadratic and model's linear law (V)
-     - 0.3561, 0.3559
-   * - Kv at the lock point (GHz/V), slowest time constant (ns)
-     - 2.339, 106.1
-   * - settling run length (ns), maximum step (ps)
-     - 571, 5
-   * - step at the detector (ps)
-     - 98.8
+     - 11, 0, +1
+     - 15, 2, +1
+     - 9, 0, +5
    * - lock_error_ps, settling run
-     - 194.7
+     - 5.60
+     - 2.34
+     - 7.93
    * - step_error_pct, model against settling run
-     - 1913
+     - 6.90
+     - 3.79
+     - 28.44
    * - transistor_count (count_b of 160), transistor run
+     - 0 (160)
+     - 0 (160)
      - 0 (160)
    * - correction_sign, transistor run
      - 1
+     - 1
+     - 1
    * - spur_dbc, transistor run
-     - -28.9
+     - -34.38
+     - -37.70
+     - -32.63
    * - power_mw, transistor run
+     - 1.89
      - 1.87
-   * - detector error at the first edge, largest over the first three, largest over the last ten (ps)
-     - 10.0, 47.5, 58.1
+     - 2.11
+   * - detector error at the first edge, largest over the last ten (ps), transistor run
+     - 10.0, 64.8
+     - 9.9, 46.2
+     - 10.0, 33.5
    * - CPU of the bench (min)
-     - 24.8
+     - 23.8
+     - 27.1
+     - 28.8
 
-In the settling run the divider ran further ahead after the step, to
-1888 ps after about 95 cycles, while vctrl rose by 14 mV. The pump's down
-legs were cut off by the unbalanced start, so each dn pulse carried almost
-no charge. Ring B shares pfine with ring A, so in the transistor run the same
-fault moved ring B's free-running frequency with vctrl, which the spur
-figure holds as well as the trim.
+The trim_b preset is the code that the model's tracking loop reaches. The
+model bench's ring B run gives a pulse shift of -0.003 % where the injection
+bench measures -0.149 %, so the model's code (+1 at tt and ss) is about
+seven codes from the one that nulls ring B with pulses on (+8 and +9 in the
+injection bench), and the spur misses -35 dBc at tt by 0.6 dB. The largest
+detector error of the transistor run is dominated by the start from stored
+node voltages and by the pulses' pull on vctrl through ring B's pfine load,
+and is not the settling figure, which the settling run gives.
 
-With the idle start (commit 292d8da), the settling run and the
-transistor run at tt were made once more outside ``signoff``, by a script
-that calls the same functions of ``benches/model.py`` and ``benches/loop.py``
-with the tt parameter file of the run above, band 11 at pump trim 3 and
-trim_b +1, and the fine runs of band 11 and the pole run made again. The pump
-now starts balanced, with the dump node at vctrl and ng at 0.166 V, but the
-settling run still does not follow the linear loop. After the 99.2 ps step
-the divider ran further ahead for about 40 cycles, to 386 ps, while vc1 rose
-by 1.7 mV, and then it came back and overshot to +43 ps. The largest error
-over the last ten of its 143 cycles was 10.2 ps, under the 20 ps limit, but
-the model and the run part by far more than 20 % of the step. A dn pulse of
-100 ps and more thus still gives the filter a net up charge on this pump
-(see the note on the balanced pump's start). In the same script
-step_error_pct was 402 %. The transistor run of the whole top, started with
-the detector idle and the reference 10 ps ahead, still read a detector error
-spread of 103 ps over its cycles (warm 46.8 ps, last ten 67.2 ps), ring B's
-count exact at 160, correction_sign 1, a spur of -28.0 dBc and 1.87 mW. The
-two runs took 22.9 CPU minutes with the ring and pole runs that fed them.
+A pump with a 2.5 uA unit and a balance loop was tried in this loop before
+(commit 75bfe50 at tt). Its settling run drove the wrong way after the step,
+to 194.7 ps of detector error and a 1913 % gap to the model, and with the
+detector idle at the start still to 386 ps before it came back. It was
+withdrawn (see the note on the pump's balance loop).
 
 Behavioural loop
 ----------------
