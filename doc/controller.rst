@@ -311,8 +311,8 @@ Timing
      - 64 a trim step, 64 a block after the start
 
 With the test parameter files of tests/cases/logic_params, cold start to INJ took 13.4 to
-24.1 us over ratios 14, 20 and 24 at the three corners (logic bench, this
-branch, model).
+24.1 us over ratios 14, 20 and 24 at the three corners (logic bench at
+commit 5c58057, model).
 
 Synchronisers
 -------------
@@ -415,12 +415,12 @@ releases it, reads every register, stops the reference with the divider
 running and resets again. It counts every output bit that is not 0 or 1 at
 each of these points.
 
-All of the cases above passed on this branch with the test parameter files of
+All of the cases above passed at commit 5c58057 with the test parameter files of
 ``tests/cases/logic_params``, which are not fitted to the ring bench (see the
 model's document): failures = 0 and reset_unknowns = 0, in 3.2 CPU minutes (102 s on three jobs). No
 run was made with ``model/params``, which the model bench writes.
 
-.. list-table:: Cold start to INJ (us), logic bench, this branch, model with the test parameters
+.. list-table:: Cold start to INJ (us), logic bench, commit 5c58057, model with the test parameters
    :header-rows: 1
 
    * - Corner

@@ -139,7 +139,7 @@ over both buffers of every sample, and cpu_s, the CPU time of its ngspice
 runs.
 
 The running start was compared with the start from rest on seed 1 at tt on
-this branch, eight samples and 16 clocks, the bench's first deck. Both decks
+commit 791f964, eight samples and 16 clocks, the bench's first deck. Both decks
 ran with the same seeds and KLU, the start from rest to 2.3 ns and the
 running start to 1.25 ns.
 
@@ -176,7 +176,7 @@ Results
 
 All figures are from schematic simulation with wire loads. The divider table
 and the first two buffer tables come from the block benches, and the last
-table from the sign-off bench on this branch.
+table from the sign-off bench at commit 791f964.
 
 .. list-table:: Divider
    :header-rows: 1
@@ -261,7 +261,7 @@ corner.
      - 0.48 %
      - 185.4 uA
 
-.. list-table:: Buffer on its loads, sign-off bench buffer on this branch
+.. list-table:: Buffer on its loads, sign-off bench buffer at commit 791f964
    :header-rows: 1
 
    * - Corner

@@ -298,7 +298,7 @@ Results
 -------
 
 All figures are schematic figures with the wire loads of the netlist
-conventions, from the injection bench at commit c4ed415 of this branch, one
+conventions, from the injection bench at commit c4ed415, one
 run a corner (tt, ss, ff). The single-pulse tables take the offset
 from the lock phase, positive when ring B is ahead, and the step, positive
 for an advance, counted edge by edge. A row whose step has the same sign as
@@ -765,7 +765,7 @@ period. The flop therefore decides 2 to 3 ps before that fall at tt and ss
 and about 9 ps before it at ff, which would leave ring B about 0.07 % fast
 at tt and 0.2 % fast at ff once tracking settles (doc/notes/track-sample-clock.rst).
 
-.. list-table:: Track bench at tt (this branch, band 12), locked at N = 20
+.. list-table:: Track bench at tt (commit 6c39f6e, band 12), locked at N = 20
    :header-rows: 1
 
    * - ring B error

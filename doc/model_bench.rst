@@ -127,8 +127,11 @@ before it starts, so a failed run leaves none to copy.
 Results
 -------
 
-The runs below were made by ``make params`` through ``signoff sim`` on this
-branch at commit 2ce0f0f, with the cells as merged here: ring currents with
+The committed parameter files in ``model/params`` come from the same bench
+at commit ee7d4d8, with the replica-leg pump at its 5 uA unit, and the model
+rows of that design are in the README (clean-clone run at 21fc19e). The runs
+below were made by ``make params`` through ``signoff sim`` at commit 2ce0f0f,
+with the cells as merged then: ring currents with
 a PTAT share and a 3.5 LSB fine span, the pump with its balance loop and a
 2.5 uA unit, and both-way injection on ring B's first two stages with the
 track flop on the sample clock. The parameters come from the schematic's

@@ -262,7 +262,7 @@ The same deck with vctrl held at 0.25 and 0.75 vdd ran with the first pump
 and has not been run again with this one.
 
 Pump currents (``cp.sp``, run by ``python3 benches/blocks/pump.py cp CORNER``
-on this branch). One pump at a time, with vctrl held at 0.25, 0.375, 0.50,
+at commit d60c608). One pump at a time, with vctrl held at 0.25, 0.375, 0.50,
 0.625 and 0.75 vdd and the trim at 0, 3 and 7, starts from its operating
 point and takes three cycles of pulses that start together on up and dn,
 through kit inverters with 15 ps source edges: both 50 ps, both 250 ps, and
@@ -487,7 +487,7 @@ Crossings
 The same benches ran once outside the sign-off corners, as the corners
 ss_cold_rc (ss at 0.665 V and 0 C with R and C at 0.8) and ff_hot_rc (ff at
 0.665 V and 100 C with R and C at 1.2) of ``benches/blocks/pump.py``. The cp
-rows come from the pulse runs without seeds, with this branch's pump, and the
+rows come from the pulse runs without seeds, with the pump of commit d60c608, and the
 preset rows from earlier runs.
 
 .. list-table::

@@ -174,7 +174,7 @@ current at 5.0 GHz. temp_hold_pct is that current above the current at vctrl
 = vss, as a share of the fine span, printed once for each direction. The
 drift figures come from ring A alone at bands 0, 16 and 31 at 0.50 vdd.
 
-.. list-table:: Temperature runs of the ring bench, signoff sim at each corner, this branch
+.. list-table:: Temperature runs of the ring bench, signoff sim at each corner, commit 68ce2ff
    :header-rows: 1
 
    * - Figure
@@ -259,7 +259,7 @@ point, the higher and the lower of the two rings. The temperature runs are
 described under Temperature.
 
 The figures come from ``signoff sim signoff/talring.toml ring --corner tt``,
-``--corner ss`` and ``--corner ff`` on this branch (schematic). With every
+``--corner ss`` and ``--corner ff`` at commit 68ce2ff (schematic). With every
 wire doubled (wirescale = 2, the same sign-off runs) the least overlap is
 69.93 % at tt, 67.62 % at ss and 71.24 % at ff, and temp_hold_pct is 29.3 and
 69.1 % at tt, 41.0 and 58.7 % at ss and 29.1 and 78.3 % at ff. cpu_s was 690,
@@ -338,7 +338,7 @@ share of one device group, the study writes edited copies of the four leaf
 cells into its own run folder, with ``mismatch`` removed from every device
 outside the group, so the product netlists are never changed.
 
-.. list-table:: Shares of the spread between the rings, tt, band 10 (4.98 GHz), this branch, seeds 1 to 16 (trim, vtoi and bias 1 to 6)
+.. list-table:: Shares of the spread between the rings, tt, band 10 (4.98 GHz), commit 68ce2ff, seeds 1 to 16 (trim, vtoi and bias 1 to 6)
    :header-rows: 1
 
    * - Group
@@ -459,7 +459,7 @@ all,offset,coarse``, ``--corner ff --seeds 32 --groups all`` and ``--corner ss
 --seeds 16 --groups all``. No 64-seed run and no shares at ss and ff were
 made.
 
-.. list-table:: sigma(df/f) between the rings, every device with its mismatch, this branch, seeds 1 to 32
+.. list-table:: sigma(df/f) between the rings, every device with its mismatch, commit 68ce2ff, seeds 1 to 32
    :header-rows: 1
 
    * - Corner

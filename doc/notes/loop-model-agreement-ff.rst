@@ -32,4 +32,4 @@ single pfine pole do not clip. This is not tested yet.
 Status
 ------
 
-Open. model_agreement is missed at ff on this branch.
+Open. model_agreement is missed at ff at commit 3227379.

@@ -27,7 +27,7 @@ Status
 The loop bench now presets ``trim_b`` at the code that the model's tracking
 loop settles on at the corner, which holds the ring B to ring A ratio
 measured with the track flop's load (see the note on ring B's track load).
-At tt on this branch that is +3, and in the ten-cycle transistor run ring B's
+At tt at commit 3227379 that is +3, and in the ten-cycle transistor run ring B's
 count was exactly 160 with a spur of -32.5 dBc, still short of -35 dBc with
 the one-sided pull-down. At ff (+7) the count was 160 and the spur -28.0 dBc.
 At ss (+3) ring B lost one edge in the last eight reference periods (count

@@ -6,7 +6,7 @@ Case
 
 With the PTAT share in bias, ring A at a fixed code and vctrl = 0.50 vdd
 still moves from 0 to 100 C, and by a different amount in each band. The
-ring bench at each corner's process and supply (this branch, schematic)
+ring bench at each corner's process and supply (commit 68ce2ff, schematic)
 gives:
 
 .. list-table::

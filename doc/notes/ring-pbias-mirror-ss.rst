@@ -18,4 +18,4 @@ The fixed and PTAT legs now have a second copy that feeds a diode at a
 quarter of the unit density (nloc, 0.36 V at ss), and the stack into pbias
 mirrors nloc. The same DC run gives a ring_source current that rises 12.3 %
 at tt, 11.7 % at ss and 13.7 % at ff, and temp_hold_pct at ss is 66.9 and
-21.6 (temperature runs of the ring bench, this branch).
+21.6 (temperature runs of the ring bench, commit 68ce2ff).

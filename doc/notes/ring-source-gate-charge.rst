@@ -14,7 +14,7 @@ each ring_source and a pbias diode of four units in bias were added to hold
 the line.
 
 With a capacitor of 16,000 fins the ring bench at ss (``signoff sim
-signoff/talring.toml ring --corner ss``, this branch) failed at ring A band 4
+signoff/talring.toml ring --corner ss``, commit f42b425) failed at ring A band 4
 with no fine current, the period moving 0.37 % across its window. Read from
 the same run, 12 windows of ring A moved by more than 0.3 %, each in the
 first or second band after a step that turns bit 2, 3 or 4 on. The worst
@@ -52,7 +52,7 @@ capacitance, a local pbias diode in each ring_source that carries a few
 times the 20 uA unit. Its own spread moves every leg of its ring, so it needs
 a stack of the same length as the sources.
 
-.. list-table:: Ring bench with the 48,000-fin capacitor, signoff sim at ss, schematic, this branch with the trial sources
+.. list-table:: Ring bench with the 48,000-fin capacitor, signoff sim at ss, schematic, the trial sources of commit f42b425
    :header-rows: 1
 
    * - Figure

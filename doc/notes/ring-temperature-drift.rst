@@ -54,6 +54,6 @@ bias now adds a PTAT share to the ring currents (doc/ring.rst, Bias and
 Temperature), which rise about 12 % from 0 to 100 C, and the fine span grew
 from 2.5 to 3.5 LSB. The ring bench chooses the band for 5.0 GHz at each end
 of the range and finds the fine current that ring A needs at the other end
-(row temp_hold, 10 to 90 % of the span). On this branch it prints 42.4 and
+(row temp_hold, 10 to 90 % of the span). On commit 68ce2ff it prints 42.4 and
 54.3 % at tt, 66.9 and 21.6 % at ss and 18.3 and 67.1 % at ff. The drift at
 a fixed code still differs by band (doc/notes/ring-drift-band-spread.rst).

@@ -58,7 +58,7 @@ after smp, so the flop samples about 9 ps early, because the pulse end plus
 ring B's restart is still above half the period there. A sample clock taken
 from the timing node itself, ahead of the pulse end by a share of the
 starved delay, would follow the lock phase over the corners, and is not
-built. On the track bench at tt (this branch), ring B locked 0.05 % fast
+built. On the track bench at tt (commit 6c39f6e), ring B locked 0.05 % fast
 and 0.05 % slow both read late high, the opposite of the earlier all-low
 result, as the flop now decides before the fall. The results are in
 doc/injection.rst.
