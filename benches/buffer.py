@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import measure  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+from talring.decks import bias_lines  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
 
 TARGET = 5e9
 FIRST_BAND = 16
@@ -57,14 +58,7 @@ def instance(k):
     s = f"_{k}"
     coarse = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     ratio = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
-    return [f"* sample {k}",
-            f"iiref{s} iref{s} 0 20u",
-            f"riref{s} iref{s} 0 1meg",
-            f"ciref{s} iref{s} 0 50f",
-            f"xbias{s} iref{s} pbias{s} nbias{s} vdd 0 bias",
-            f"rmid1{s} vdd vmid{s} {{1meg*rscale}}",
-            f"rmid2{s} vmid{s} 0 {{1meg*rscale}}",
-            f"xvtoi{s} vctrl vmid{s} pfine{s} pbias{s} vdd 0 vtoi",
+    return [f"* sample {k}"] + bias_lines(s, "{1meg*rscale}") + [
             f"xringa{s} {coarse} 0 0 0 0 0 0 pbias{s} pfine{s} inj outpa{s} outna{s} vringa{s} vdd 0 ring",
             f"xringb{s} {coarse} 0 0 0 0 0 0 pbias{s} pfine{s} inj outpb{s} outnb{s} vringb{s} vdd 0 ring",
             f"xbuffera{s} outpa{s} outna{s} clka{s} vdd 0 buffer",
@@ -141,8 +135,8 @@ def rename(node, k):
     return re.sub(r"_0(?=\.|$)", f"_{k}", node, count=1)
 
 
-def node_voltages(plot):
-    """Voltages of sample 0's own nodes at the operating point, the stand-in divider's left out."""
+def own_voltages(plot, index):
+    """Voltages of sample 0's own nodes at one point of a run."""
     voltages = {}
     for name, values in plot.items():
         if not name.startswith("v(") or "#" in name:
@@ -150,9 +144,14 @@ def node_voltages(plot):
         node = name[2:-1]
         if node in SHARED or not re.search(r"_0(\.|$)", node):
             continue
-        if node.startswith(("xdividera_0.", "xdividerb_0.")):
-            continue
-        voltages[node] = float(values[0])
+        voltages[node] = float(values[index])
+    return voltages
+
+
+def node_voltages(plot):
+    """Voltages of sample 0's own nodes at the operating point, the stand-in divider's left out."""
+    voltages = {node: value for node, value in own_voltages(plot, 0).items()
+                if not node.startswith(("xdividera_0.", "xdividerb_0."))}
     for node in ("pbias_0", "vringa_0", "vringb_0", "outpa_0", "outpb_0"):
         if node not in voltages:
             raise BenchError(f"the run saved no voltage for {node}")
@@ -170,15 +169,7 @@ def running_state(plot, vdd):
                              & (np.abs(plot["v(clkout_0)"] - vdd / 2) > 0.45 * vdd) & (t > t[-1] / 2))
     if settled.size == 0:
         raise BenchError("the nominal run has no point with both clocks at a whole level")
-    index = settled[-1]
-    voltages = {}
-    for name, values in plot.items():
-        if not name.startswith("v(") or "#" in name:
-            continue
-        node = name[2:-1]
-        if node in SHARED or not re.search(r"_0(\.|$)", node):
-            continue
-        voltages[node] = float(values[index])
+    voltages = own_voltages(plot, settled[-1])
     for node in ("outpa_0", "outnb_0", "clka_0", "xringa_0.p2", "xbuffera_0.ya", "xdividera_0.p0"):
         if node not in voltages:
             raise BenchError(f"the nominal run saved no voltage for {node}")
@@ -259,9 +250,10 @@ def main():
     vdd = corner_value("VDD")
 
     band, tried = choose_band(header, netlist, vdd, folder)
-    rows = []
-    for seed in range(1, DECKS + 1):
-        rows += seeded(header, netlist, vdd, band, tried[band]["running"], seed, folder)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        decks = pool.map(lambda seed: seeded(header, netlist, vdd, band, tried[band]["running"], seed, folder),
+                         range(1, DECKS + 1))
+        rows = [row for deck_rows in decks for row in deck_rows]
 
     print(f"band search at vctrl 0.50 vdd, nominal devices, duty after {NOMINAL_SETTLE * 1e9:.2f} ns")
     print(f"{'band':>5} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} {'duty B %':>9}")

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import injection, measure  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+from talring.decks import bias_lines  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
 
-JOBS = 2
 EDGE = 15e-12
 RATIOS = (20, 14, 24)
 REFERENCE = 250e6
@@ -76,16 +76,9 @@ def pair_subckt(name="pair", ring_a=True, pulses=True):
     ports = "outpa outna outpb outnb vringb clka clkout late" if ring_a else "outpb outnb vringb clkout late"
     lines = [f".subckt {name} vdd ref_in en_in vctrl {bits} {ports}",
              "",
-             "* reference current as the soc sinks it",
-             "iiref iref 0 20u",
-             "riref iref 0 1meg",
-             "ciref iref 0 50f",
-             "xbias iref pbias nbias vdd 0 bias",
-             "rmid1 vdd vmid 1meg",
-             "rmid2 vmid 0 1meg",
-             "xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
-             "",
-             "* control bits, reference and enable through kit inverters"]
+             "* reference current as the soc sinks it"]
+    lines += bias_lines()
+    lines += ["", "* control bits, reference and enable through kit inverters"]
     for net, source in ([(f"coarse{b}", f"cin{b}") for b in range(5)]
                         + [(f"trim_b{b}", f"tin{b}") for b in range(6)]
                         + [("ref", "ref_in"), ("inj_en", "en_in")]):
@@ -239,7 +232,7 @@ class Bench:
     def bands(self):
         """Ring B's band nearest each ratio's frequency, from two runs and a power law in the current."""
         low, high = 6, 26
-        with ThreadPoolExecutor(JOBS) as pool:
+        with ThreadPoolExecutor(workers()) as pool:
             f_low, f_high = pool.map(self.free_run, (low, high))
         power = np.log(f_high / f_low) / np.log((UNIT_OFFSET + high) / (UNIT_OFFSET + low))
         chosen = {}
@@ -446,7 +439,7 @@ def main():
     bench = Bench(header, netlist, folder, float(vdd_text))
 
     bands = bench.bands()
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(workers()) as pool:
         transfers = {ratio: job.result() for ratio, job in
                      [(ratio, pool.submit(bench.transfer, ratio, bands[ratio])) for ratio in RATIOS]}
         trim_job = pool.submit(bench.trim_run, bands[20])

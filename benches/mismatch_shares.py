@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import ring as ring_bench  # noqa: E402
 from run_block import CORNERS, corner_header  # noqa: E402
-from talring import bands  # noqa: E402
+from talring.decks import bias_lines  # noqa: E402
 from talring.measure import frequency  # noqa: E402
 from talring.spice import SimulationError, run  # noqa: E402
 
@@ -71,16 +71,9 @@ def pair_deck(header, cells, band, vdd, stop):
              "vsupply vdd 0 {vdd}",
              "vsra vdda 0 {vdd}",
              "vsrb vddb 0 {vdd}",
-             "iiref iref 0 20u",
-             "riref iref 0 1meg",
-             "ciref iref 0 50f",
-             "xbias iref pbias nbias vdd 0 bias",
-             "rmid1 vdd vmid 1meg",
-             "rmid2 vmid 0 1meg",
-             f"vvctrl vctrl 0 {0.5 * vdd:.6g}",
-             "xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
-             "",
-             "* coarse code through kit inverters"]
+             f"vvctrl vctrl 0 {0.5 * vdd:.6g}"]
+    lines += bias_lines()
+    lines += ["", "* coarse code through kit inverters"]
     for bit in range(5):
         level = 0.0 if (band >> bit) & 1 else vdd
         lines += [f"vcin{bit} cin{bit} 0 {level:.6g}",

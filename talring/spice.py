@@ -29,6 +29,20 @@ def write_spiceinit(folder):
         f"osdi {osdi_path()}\n")
 
 
+def workers(default=2):
+    """ngspice runs that one bench keeps going at once, TALRING_WORKERS or the default."""
+    text = os.environ.get("TALRING_WORKERS", "").strip()
+    if not text:
+        return default
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"TALRING_WORKERS must be a whole number, not {text!r}") from None
+    if count < 1:
+        raise SimulationError(f"TALRING_WORKERS must be at least 1, not {count}")
+    return count
+
+
 def signoff_inputs():
     """The corner header and the cell netlist that signoff hands a command bench."""
     header = os.environ.get("SIGNOFF_HEADER")
