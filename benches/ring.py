@@ -10,12 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import bands  # noqa: E402
+from talring.decks import bias_lines  # noqa: E402
 from talring.measure import frequency  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
 
-START = 3e-9
+START = 1e-9
 FINE_SETTLE = 2e-9
-SETTLE = 0.8e-9
+SETTLE = 0.7e-9
 PERIODS = 3.5
 TAIL = 50e-12
 EDGE = 15e-12
@@ -96,19 +97,10 @@ def deck(ring, rows, vctrl_levels, header, netlist, vdd, stop, temp=None):
              "vsupply vdd 0 {vdd}",
              "vsr vddr 0 {vdd}",
              "",
-             "* reference current as the soc sinks it",
-             "iiref iref 0 20u",
-             "riref iref 0 1meg",
-             "ciref iref 0 50f",
-             "xbias iref pbias nbias vdd 0 bias",
-             "",
-             "* vmid divider and vctrl",
-             "rmid1 vdd vmid 1meg",
-             "rmid2 vmid 0 1meg",
-             f"vvctrl vctrl 0 {pwl(steps(vctrl_levels, vdd))}",
-             "xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
-             "",
-             "* coarse code through kit inverters"]
+             "* reference current as the soc sinks it, bias, vmid divider, vctrl and vtoi",
+             f"vvctrl vctrl 0 {pwl(steps(vctrl_levels, vdd))}"]
+    lines += bias_lines()
+    lines += ["", "* coarse code through kit inverters"]
     lines += coarse_inputs(rows, vdd)
     for bit in range(5):
         lines += [f"Ncp{bit} coarse{bit} cin{bit} vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0",
@@ -289,6 +281,18 @@ def temperature_hold(nearest, header, netlist, vdd, folder, pool):
     return holds, figures
 
 
+def wirescale():
+    """The corner's wire-load scale; a run with the wires doubled is held to band overlap alone,
+    so it makes the two band sweeps and no gain or temperature runs."""
+    text = os.environ.get("SIGNOFF_WIRESCALE")
+    if not text:
+        raise BenchError("SIGNOFF_WIRESCALE is not set; run the bench through signoff")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_WIRESCALE is not a number: {text!r}") from None
+
+
 def main():
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -296,15 +300,17 @@ def main():
     if not vdd_text:
         raise BenchError("SIGNOFF_VDD is not set, so the vctrl and coarse levels are unknown")
     vdd = float(vdd_text)
+    wires_doubled = wirescale() != 1.0
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         jobs = {ring: pool.submit(sweep, ring, header, netlist, vdd, folder) for ring in ("A", "B")}
         tables = {ring: job.result() for ring, job in jobs.items()}
         bands.write_table(folder / "ring_table.txt", tables)
-        nearest = bands.nearest_band(tables["A"]["f_ghz"], TARGET_GHZ)
-        kv = pool.submit(gain, nearest, header, netlist, vdd, folder)
-        holds, temperature_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
-        kv_ghz_per_v = kv.result()
+        if not wires_doubled:
+            nearest = bands.nearest_band(tables["A"]["f_ghz"], TARGET_GHZ)
+            kv = pool.submit(gain, nearest, header, netlist, vdd, folder)
+            holds, temperature_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
+            kv_ghz_per_v = kv.result()
 
     frequencies = {ring: table["f_ghz"] for ring, table in tables.items()}
     figures = {
@@ -316,13 +322,15 @@ def main():
         "band31_mid_ghz": min(grid[-1, 1] for grid in frequencies.values()),
         "vring_5g_v": bands.vring_at(frequencies, {ring: table["vring_v"] for ring, table in tables.items()}, 5.0),
     }
-    figures["kv_ghz_per_v"] = kv_ghz_per_v
-    figures.update(temperature_figures)
+    if not wires_doubled:
+        figures["kv_ghz_per_v"] = kv_ghz_per_v
+        figures.update(temperature_figures)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for value in holds:
-        print(f"temp_hold_pct = {value:.4g}")
+    if not wires_doubled:
+        for value in holds:
+            print(f"temp_hold_pct = {value:.4g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.4g}")
 
