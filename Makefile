@@ -1,6 +1,9 @@
 CORNER ?= tt
 BLOCK ?= ring
 JOBS ?= $(shell nproc)
+# ngspice runs that each of the ring, injection and buffer benches keeps going at once
+TALRING_WORKERS ?= 2
+export TALRING_WORKERS
 PYTHON ?= python3
 CONFIG = signoff/talring.toml
 SIMDIR = build/signoff/talring.sim

@@ -249,14 +249,24 @@ two transients, ring A with its trim tied to vss and inj to vss, ring B with
 inj held low by a kit inverter. The coarse code is driven through kit
 inverters with 15 ps edges and vctrl is stepped from vss to 0.50 vdd to vdd,
 the fine settings 0, 1.75 and 3.5 LSB. Each output carries a buffer input
-stand-in of two 8-fin inverters. After each band step the bench waits 0.8 ns
-and counts 3.5 periods, and it fails when the period drifts by more than
-0.3 % across its window. The time step is 3 ps at most
+stand-in of two 8-fin inverters. Every transient starts its ring unbalanced
+and measures from 1 ns. After each band step the bench waits 0.7 ns and
+counts 3.5 periods, after a step of vctrl 2 ns, and it fails when the period
+drifts by more than 0.3 % across its window. The time step is 3 ps at most
 (doc/notes/ring-bench-top-band-timestep.rst). kv_ghz_per_v comes from a
 short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
 0.55 vdd. band0_mid_ghz and band31_mid_ghz hold the range at the decision
 point, the higher and the lower of the two rings. The temperature runs are
-described under Temperature.
+described under Temperature. The run with every wire doubled is held to band
+overlap alone, so it makes the two band sweeps and no gain or temperature
+runs.
+
+The start and the band settle were cut from 3 ns and 0.8 ns after the
+clean-clone run at 21fc19e. Its transients show every ring oscillating
+within 0.01 % of its settled frequency from 0.8 ns, and windows 0.1 ns
+earlier after each band step reading at most 0.06 % lower with a drift of at
+most 0.16 % (ss with doubled wires is the worst). A settle of 0.6 ns would
+have left drifts of up to 0.29 %, too near the bench's 0.3 %.
 
 The figures come from ``signoff sim signoff/talring.toml ring --corner tt``,
 ``--corner ss`` and ``--corner ff`` at commit 68ce2ff (schematic). With every
