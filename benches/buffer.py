@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from talring import measure  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
 TARGET = 5e9
 FIRST_BAND = 16
@@ -41,16 +41,6 @@ STAND_IN = """* stand-in for the divider in the operating point run alone, defin
 .subckt divider clk ratio4 ratio3 ratio2 ratio1 ratio0 div vdd vss
 Rdiv div vss 10k
 .ends"""
-
-
-def corner_value(name):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if text is None:
-        raise BenchError(f"SIGNOFF_{name} is not set; run the bench through signoff")
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
 
 
 def instance(k):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from talring import injection, measure  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
 EDGE = 15e-12
 RATIOS = (20, 14, 24)
@@ -433,10 +433,7 @@ def figure(name, value, note=""):
 def main():
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not vdd_text:
-        raise BenchError("SIGNOFF_VDD is not set")
-    bench = Bench(header, netlist, folder, float(vdd_text))
+    bench = Bench(header, netlist, folder, corner_value("VDD"))
 
     bands = bench.bands()
     with ThreadPoolExecutor(workers()) as pool:

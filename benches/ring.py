@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from talring import bands  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
 from talring.measure import frequency  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs, workers  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
 START = 1e-9
 FINE_SETTLE = 2e-9
@@ -281,26 +281,13 @@ def temperature_hold(nearest, header, netlist, vdd, folder, pool):
     return holds, figures
 
 
-def wirescale():
-    """The corner's wire-load scale; a run with the wires doubled is held to band overlap alone,
-    so it makes the two band sweeps and no gain or temperature runs."""
-    text = os.environ.get("SIGNOFF_WIRESCALE")
-    if not text:
-        raise BenchError("SIGNOFF_WIRESCALE is not set; run the bench through signoff")
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_WIRESCALE is not a number: {text!r}") from None
-
-
 def main():
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not vdd_text:
-        raise BenchError("SIGNOFF_VDD is not set, so the vctrl and coarse levels are unknown")
-    vdd = float(vdd_text)
-    wires_doubled = wirescale() != 1.0
+    vdd = corner_value("VDD")
+
+    # the run with the wires doubled is held to band overlap alone, so it makes the band sweeps only
+    wires_doubled = corner_value("WIRESCALE") != 1.0
 
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         jobs = {ring: pool.submit(sweep, ring, header, netlist, vdd, folder) for ring in ("A", "B")}

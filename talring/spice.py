@@ -43,6 +43,17 @@ def workers(default=2):
     return count
 
 
+def corner_value(name):
+    """A number that signoff hands a command bench as SIGNOFF_<NAME>, such as VDD or WIRESCALE."""
+    text = os.environ.get(f"SIGNOFF_{name}", "").strip()
+    if not text:
+        raise SimulationError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_{name} is not a number: {text!r}") from None
+
+
 def signoff_inputs():
     """The corner header and the cell netlist that signoff hands a command bench."""
     header = os.environ.get("SIGNOFF_HEADER")

@@ -1,18 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-from talring.spice import SimulationError, workers
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def ring_bench():
-    spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from talring.spice import SimulationError, corner_value, workers
 
 
 def test_workers_default_without_the_variable(monkeypatch):
@@ -35,20 +23,18 @@ def test_workers_reject_a_garbled_count(monkeypatch, text):
         workers()
 
 
-def test_ring_bench_reads_the_wire_scale(monkeypatch):
-    ring = ring_bench()
+def test_corner_value_reads_a_number(monkeypatch):
     monkeypatch.setenv("SIGNOFF_WIRESCALE", "2.0")
-    assert ring.wirescale() == 2.0
-    monkeypatch.setenv("SIGNOFF_WIRESCALE", "1")
-    assert ring.wirescale() == 1.0
+    assert corner_value("WIRESCALE") == 2.0
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert corner_value("VDD") == pytest.approx(0.665)
 
 
 @pytest.mark.parametrize("text", [None, "", "double"])
-def test_ring_bench_fails_without_a_wire_scale(monkeypatch, text):
-    ring = ring_bench()
+def test_corner_value_fails_without_a_number(monkeypatch, text):
     if text is None:
         monkeypatch.delenv("SIGNOFF_WIRESCALE", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_WIRESCALE", text)
-    with pytest.raises(ring.BenchError):
-        ring.wirescale()
+    with pytest.raises(SimulationError):
+        corner_value("WIRESCALE")
