@@ -71,5 +71,18 @@ ngspice runs from ``TALRING_WORKERS`` (2 unless set), and the buffer bench
 now runs its eight seeded decks side by side. They run at nice 10, so that
 the loop bench keeps its cores once signoff starts it.
 
-The benches still need about 238 CPU minutes, and the remainder is listed
-in ``signoff/pending`` (ci_cpu).
+The benches still need about 239 CPU minutes, and the remainder is listed
+in ``signoff/pending`` (ci_cpu). The model and loop benches' 25 ring runs a
+corner still start at 3 ns. In the clean-clone run's 140 ring transients of
+those two benches a window from 1 ns reads within 0.01 % of the one from
+3 ns, with the mean v(pfine) within 0.7 mV, and a start of 1 ns would take
+about 5 CPU minutes off the model bench and 6 off the loop bench over the
+three corners. Their block runs are 80 to 84 % of the model bench's ngspice
+time, and in the loop bench at tt and ss the transistor run takes 35 to 39 %
+of it and the settling run 27 to 37 %.
+
+A packing of these CPU minutes onto the cores in signoff's order, the rows'
+order, puts the loop bench at ff last. It gives about 37 minutes on 8 cores
+at equal priority and about 31 with the ring, injection and buffer benches at
+nice 10, and about 119 minutes on 2 cores. With the shorter start in the
+model and loop benches it gives about 29 and 113.

@@ -51,7 +51,21 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 
 The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts from the lock voltage with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock with trim_b at the code that the real-number model's tracking loop reaches at that corner. The model's trim_b is +1 at tt and ss, while the injection bench finds that +8 and +9 null ring B with pulses on, because the model bench's ring B run measures a pulse shift of -0.003 % against the injection bench's -0.149 %, and that is why the spur misses at tt and ff (the model's +5 at ff against +7).
 
-CI's benches took 238 CPU minutes in that run (33 minutes wall on 8 cores): ring 74.3 over its six runs, injection 44.9, buffer 35.0, model 15.3, loop 50.9 at tt and ss, logic 3.5, and 28.8 for the loop at ff in its own run. That is over the 200 CPU minutes that a machine of 2 cores allows, and it is listed.
+CI's benches took 238 CPU minutes in that run (33 minutes wall on 8 cores): ring 74.3 over its six runs, injection 44.9, buffer 35.0, model 15.3, loop 50.9 at tt and ss, logic 3.5, and 28.8 for the loop at ff in its own run. With the loop at ff run to its end a whole run needs about 253 CPU minutes.
+
+The ring bench now measures from 1 ns instead of 3 ns, waits 0.7 ns instead of 0.8 ns after a band step, and with the wires doubled makes only its two band sweeps (doc/notes/ci-cpu-time.rst). That is 0.89 of its simulated time at each corner and 0.73 with the wires doubled. The buffer bench runs its eight seeded decks side by side, and the ring, injection and buffer benches take their number of side-by-side ngspice runs from `TALRING_WORKERS` (2 unless set) and run at nice 10, so that the loop bench keeps its cores. The decks of the injection and buffer benches are unchanged. The table gives the CPU minutes of each bench, from the clean-clone run at 21fc19e and from `signoff sim signoff/talring.toml BENCH --corner tt -j 1` on this branch with `TALRING_WORKERS=1`, which shared the machine with other runs, as the clean-clone run's benches shared it eight at a time. The whole-run figure after the change is the clean-clone run's CPU scaled by simulated time.
+
+| Bench | Clean-clone run, tt | This branch, tt | Whole run, clean clone | Whole run, after |
+|---|---|---|---|---|
+| ring | 12.5, 12.3 with wires doubled | 10.2, 8.3 with wires doubled | 74.3 | about 60 |
+| injection | 15.3 | 13.3 | 44.9 | 44.9 |
+| buffer | 11.8 | 12.2 | 35.0 | 35.0 |
+| model | 5.3 | not run | 15.3 | 15.3 |
+| loop | 23.8 | not run | 79.7 with ff | 79.7 |
+| logic | 3.5 | not run | 3.5 | 3.5 |
+| all | | | 253 | about 239 |
+
+The ring figures at tt moved by at most 0.3 % (kv_ghz_per_v 2.175 to 2.181 GHz/V, overlap_pct 69.93 to 69.90 %, temp_hold_pct 35.71 and 47.76 to 35.69 and 47.84 %, overlap_pct with doubled wires 69.95 % in both), and the injection and buffer benches printed the same figures and tables as in the clean-clone run. The injection bench's 13.3 against 15.3 CPU minutes with the same decks shows how much the eight-way sharing of the clean-clone run raised its figures. About 239 CPU minutes is still over the 200 that a machine of 2 cores allows, and a packing of the runs' CPU minutes onto 8 cores in signoff's order gives about 31 minutes, so it stays listed (doc/notes/ci-cpu-time.rst).
 
 ## Running
 
@@ -72,6 +86,8 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | `make loop-full CORNER=tt` | the whole top on transistors through the settling time in one run, over two CPU hours, outside CI |
 
 `.ci/run` installs Icarus Verilog and Verilator where they are missing, checks the tools and the kit, installs the Python packages into `build/venv` and calls `make test`.
+
+`make test` runs signoff with `-j JOBS`, the number of cores unless set, and each ring, injection and buffer run keeps `TALRING_WORKERS` ngspice runs going at once (2 unless set), at nice 10.
 
 ## Dependencies
 
