@@ -293,11 +293,12 @@ def main():
         jobs = {ring: pool.submit(sweep, ring, header, netlist, vdd, folder) for ring in ("A", "B")}
         tables = {ring: job.result() for ring, job in jobs.items()}
         bands.write_table(folder / "ring_table.txt", tables)
+        holds, temperature_figures = [], {}
         if not wires_doubled:
             nearest = bands.nearest_band(tables["A"]["f_ghz"], TARGET_GHZ)
             kv = pool.submit(gain, nearest, header, netlist, vdd, folder)
-            holds, temperature_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
-            kv_ghz_per_v = kv.result()
+            holds, drift_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
+            temperature_figures = {"kv_ghz_per_v": kv.result(), **drift_figures}
 
     frequencies = {ring: table["f_ghz"] for ring, table in tables.items()}
     figures = {
@@ -309,15 +310,12 @@ def main():
         "band31_mid_ghz": min(grid[-1, 1] for grid in frequencies.values()),
         "vring_5g_v": bands.vring_at(frequencies, {ring: table["vring_v"] for ring, table in tables.items()}, 5.0),
     }
-    if not wires_doubled:
-        figures["kv_ghz_per_v"] = kv_ghz_per_v
-        figures.update(temperature_figures)
+    figures.update(temperature_figures)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    if not wires_doubled:
-        for value in holds:
-            print(f"temp_hold_pct = {value:.4g}")
+    for value in holds:
+        print(f"temp_hold_pct = {value:.4g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.4g}")
 
