@@ -318,6 +318,14 @@ devices, of which the two dividers are 224, and a deck of eight samples to
 1.05 ns at a 3 ps step takes 64 to 75 CPU seconds at tt. Of the run, 0.45 ns
 goes to the bias nodes settling to each sample's offsets.
 
+The eight seeded decks run side by side, as many at once as
+``TALRING_WORKERS`` allows (2 unless set), which changes the wall time and
+not the decks. In the clean-clone run at 21fc19e the bench took 11.8 CPU
+minutes at tt and on this branch 12.2, with the same figures and sample table.
+A 4 ps step took seed 1 at tt from 83 to 70 CPU seconds but moved a duty by
+up to 0.12 points and raised the spread of single periods to 0.29 %, so the
+step stays at 3 ps (doc/notes/ci-cpu-time.rst).
+
 Crossings
 ---------
 
