@@ -53,9 +53,9 @@ the CI run's own transients allow (doc/ring.rst, Measured tuning), and with
 the wires doubled it makes the two band sweeps alone. That is 0.89 of the
 simulated time at each corner and 0.73 in each run with doubled wires,
 about 60 CPU minutes for the six runs against 74.
-On this branch ``signoff sim signoff/talring.toml ring -j 1`` took 10.2
-and 9.2 CPU minutes at tt and ss and 8.3 and 7.5 with doubled wires, and
-every figure moved by at most 0.3 % (README, CI section).
+On this branch ``signoff sim signoff/talring.toml ring -j 1`` took 10.2,
+9.2 and 10.1 CPU minutes at tt, ss and ff and 8.3, 7.5 and 8.0 with doubled
+wires, and every figure moved by at most 0.5 % (README, CI section).
 
 Three other cuts were tried and dropped.
 

@@ -53,11 +53,11 @@ The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, 
 
 CI's benches took 238 CPU minutes in that run (33 minutes wall on 8 cores): ring 74.3 over its six runs, injection 44.9, buffer 35.0, model 15.3, loop 50.9 at tt and ss, logic 3.5, and 28.8 for the loop at ff in its own run. With the loop at ff run to its end a whole run needs about 253 CPU minutes.
 
-The ring bench now measures from 1 ns instead of 3 ns, waits 0.7 ns instead of 0.8 ns after a band step, and with the wires doubled makes only its two band sweeps (doc/notes/ci-cpu-time.rst). That is 0.89 of its simulated time at each corner and 0.73 with the wires doubled. The buffer bench runs its eight seeded decks side by side, and the ring, injection and buffer benches take their number of side-by-side ngspice runs from `TALRING_WORKERS` (2 unless set) and run at nice 10, so that the loop bench keeps its cores. The decks of the injection and buffer benches are unchanged. The table gives the CPU minutes of each bench, from the clean-clone run at 21fc19e and from `signoff sim signoff/talring.toml BENCH --corner tt -j 1` (and `--corner ss` for the ring) on this branch with `TALRING_WORKERS=1`, which shared the machine with other runs, as the clean-clone run's benches shared it eight at a time. The whole-run figure after the change is the clean-clone run's CPU scaled by simulated time.
+The ring bench now measures from 1 ns instead of 3 ns, waits 0.7 ns instead of 0.8 ns after a band step, and with the wires doubled makes only its two band sweeps (doc/notes/ci-cpu-time.rst). That is 0.89 of its simulated time at each corner and 0.73 with the wires doubled. The buffer bench runs its eight seeded decks side by side, and the ring, injection and buffer benches take their number of side-by-side ngspice runs from `TALRING_WORKERS` (2 unless set) and run at nice 10, so that the loop bench keeps its cores. The decks of the injection and buffer benches are unchanged. The table gives the CPU minutes of each bench, from the clean-clone run at 21fc19e and from `signoff sim signoff/talring.toml BENCH --corner tt -j 1` (and `--corner ss` and `--corner ff` for the ring) on this branch with `TALRING_WORKERS=1`, which shared the machine with other runs, as the clean-clone run's benches shared it eight at a time. The whole-run figure after the change is the clean-clone run's CPU scaled by simulated time.
 
 | Bench | Clean-clone run | This branch | Whole run, clean clone | Whole run, after |
 |---|---|---|---|---|
-| ring | tt 12.5, ss 11.7; wires doubled 12.3, 11.8 | tt 10.2, ss 9.2; wires doubled 8.3, 7.5 | 74.3 | about 60 |
+| ring | tt 12.5, ss 11.7, ff 13.0; wires doubled 12.3, 11.8, 12.9 | tt 10.2, ss 9.2, ff 10.1; wires doubled 8.3, 7.5, 8.0 | 74.3 | about 60 |
 | injection | tt 15.3 | tt 13.3 | 44.9 | 44.9 |
 | buffer | tt 11.8 | tt 12.2 | 35.0 | 35.0 |
 | model | tt 5.3 | not run | 15.3 | 15.3 |
@@ -65,7 +65,7 @@ The ring bench now measures from 1 ns instead of 3 ns, waits 0.7 ns instead of 0
 | logic | 3.5 | not run | 3.5 | 3.5 |
 | all | | | 253 | about 239 |
 
-The ring figures moved by at most 0.3 % at tt and ss (kv_ghz_per_v 2.175 to 2.181 GHz/V at tt, overlap_pct 69.93 to 69.90 % at tt and 67.59 % at ss in both, temp_hold_pct 35.71 and 47.76 to 35.69 and 47.84 % at tt and 65.88 and 18.99 to 65.67 and 18.95 % at ss, overlap_pct with doubled wires 69.95 and 67.63 % in both), and the injection and buffer benches printed the same figures and tables as in the clean-clone run. The injection bench's 13.3 against 15.3 CPU minutes with the same decks shows how much the eight-way sharing of the clean-clone run raised its figures. About 239 CPU minutes is still over the 200 that a machine of 2 cores allows, and a packing of the runs' CPU minutes onto 8 cores in signoff's order gives about 31 minutes, so it stays listed (doc/notes/ci-cpu-time.rst).
+The ring figures moved by at most 0.5 % at tt, ss and ff (kv_ghz_per_v 2.175 to 2.181 GHz/V at tt and 2.864 to 2.852 at ff, overlap_pct 69.93 to 69.90 % at tt and 67.59 % at ss in both, temp_hold_pct 35.71 and 47.76 to 35.69 and 47.84 % at tt, 65.88 and 18.99 to 65.67 and 18.95 % at ss and 34.83 and 84.26 to 34.99 and 84.31 % at ff, overlap_pct with doubled wires 69.95, 67.63 and 71.26 % in both), and the injection and buffer benches printed the same figures and tables as in the clean-clone run. The injection bench's 13.3 against 15.3 CPU minutes with the same decks shows how much the eight-way sharing of the clean-clone run raised its figures. About 239 CPU minutes is still over the 200 that a machine of 2 cores allows, and a packing of the runs' CPU minutes onto 8 cores in signoff's order gives about 31 minutes, so it stays listed (doc/notes/ci-cpu-time.rst).
 
 ## Running
 
