@@ -554,6 +554,42 @@ def sense_fit(pfine, frequencies):
     return np.polyfit(pfine, frequencies, 2), (float(pfine.min() - span / 2), float(pfine.max() + span / 2))
 
 
+def replica_lock(levels, pfine, fit, target):
+    """vctrl at which the settling run's ring A runs at the target, and its gain there in Hz/V.
+
+    Ring A follows the quadratic in v(pfine), and v(pfine) follows vtoi's S-shaped
+    curve in vctrl, taken here as a cubic through the fine runs. A quadratic in
+    vctrl straight through the same runs misses the frequency by up to 0.15 %
+    near 0.45 vdd, which would start the run off lock by a few MHz.
+    """
+    levels = np.asarray(levels, dtype=float)
+    pfine = np.asarray(pfine, dtype=float)
+    if levels.size < 4 or pfine.size != levels.size or np.any(~np.isfinite(pfine)):
+        raise BenchError("the fine runs for the replica's lock are missing or garbled")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(pfine) >= 0):
+        raise BenchError("v(pfine) does not fall as vctrl rises over the fine runs")
+    curve = np.polyfit(levels, pfine, 3)
+
+    def frequency(v):
+        return float(np.polyval(fit, np.polyval(curve, v)))
+
+    low, high = float(levels[0]), float(levels[-1])
+    if not frequency(low) < target < frequency(high):
+        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the replica's {frequency(low) / 1e9:.3f} to "
+                         f"{frequency(high) / 1e9:.3f} GHz over the fine runs")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if frequency(middle) < target:
+            low = middle
+        else:
+            high = middle
+    lock = 0.5 * (low + high)
+    gain = float(np.polyval(np.polyder(fit), np.polyval(curve, lock)) * np.polyval(np.polyder(curve), lock))
+    if gain <= 0:
+        raise BenchError("the replica's frequency does not rise with vctrl at its lock point")
+    return lock, gain
+
+
 def lock_band_runs(s, band, block):
     """The fine runs of the band that the model's controller chose at N = 20."""
     if band == block["fine_band"]:
@@ -564,8 +600,8 @@ def lock_band_runs(s, band, block):
 
 def transistor_loop(s, values, block, outcome, linear, log):
     levels, fine_f, fine_pfine = lock_band_runs(s, outcome.band, block)
-    lock, kv = loop.lock_point(levels, fine_f, NOMINAL * FREF)
     fit, span = sense_fit(fine_pfine, fine_f)
+    lock, kv = replica_lock(levels, fine_pfine, fit, NOMINAL * FREF)
     setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
     log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b}, "
         f"lock vctrl {lock:.4f} V, slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")

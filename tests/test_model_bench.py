@@ -175,3 +175,35 @@ def test_gate_load_outside_the_sweep_fails():
         model.gate_load(f, 1j * f * 1e-15, 1e6)
     with pytest.raises(model.BenchError):
         model.gate_load(np.logspace(6, 10, 81), np.zeros(81), 10e6)
+
+
+def test_replica_lock_on_a_straight_vtoi():
+    levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
+    pfine = 0.8 - levels
+    fit = np.array([0.0, -1e10, 1e10])
+    lock, kv = model.replica_lock(levels, pfine, fit, 5e9)
+    assert lock == pytest.approx(0.30, abs=1e-6)
+    assert kv == pytest.approx(1e10, rel=1e-6)
+
+
+def test_replica_lock_follows_the_bend_of_vtoi():
+    levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
+    pfine = 0.5 - (levels - 0.30) - 20 * (levels - 0.30) ** 3
+    fit = np.array([0.0, -1e10, 1e10])
+    # f = 5e9 + 1e10 (dv + 20 dv^3): 5.05 GHz where dv + 20 dv^3 = 0.005
+    lock, kv = model.replica_lock(levels, pfine, fit, 5.05e9)
+    dv = lock - 0.30
+    assert dv + 20 * dv ** 3 == pytest.approx(0.005, abs=1e-7)
+    assert kv == pytest.approx(1e10 * (1 + 60 * dv ** 2), rel=1e-4)
+
+
+@pytest.mark.parametrize("pfine, target", [
+    ([0.54, 0.52, 0.50, 0.48, 0.46], 5.5e9),
+    ([0.46, 0.48, 0.50, 0.52, 0.54], 5.0e9),
+    ([0.54, 0.52, float("nan"), 0.48, 0.46], 5.0e9),
+    ([0.54, 0.52, 0.50, 0.48], 5.0e9),
+])
+def test_replica_lock_rejects_a_band_that_cannot_lock_or_garbled_runs(pfine, target):
+    levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
+    with pytest.raises(model.BenchError):
+        model.replica_lock(levels, np.array(pfine), np.array([0.0, -1e10, 1e10]), target)
