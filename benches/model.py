@@ -392,13 +392,13 @@ def quadratic_at(levels, frequencies):
     return np.polyfit(levels, frequencies, 2)
 
 
-def band_table(measured, vdd, fine_band, fine_fit):
+def band_table(measured, fine_band, kv_fine):
     """fa_lo, fa_mid, fa_hi and kv for every band.
 
     Measured bands keep their measured frequencies, and the others take a law
     f = a (band + b)^p fitted to the measured bands at each vctrl level. kv is
-    measured at the fine band, from the quadratic's slope at 0.50 vdd, and
-    scales with each band's span from vctrl 0 to vdd elsewhere.
+    the fine band's slope at 0.50 vdd, and scales with each band's span from
+    vctrl 0 to vdd elsewhere.
     """
     bands = [band for band in LAW_BANDS if all((band, level) in measured for level in LAW_LEVELS)]
     table = {}
@@ -415,9 +415,8 @@ def band_table(measured, vdd, fine_band, fine_fit):
             raise BenchError(f"the law across bands does not rise at vctrl {level:.2f} vdd")
         table[key] = column
     span = table["hi"] - table["lo"]
-    kv_fine = float(np.polyval(np.polyder(fine_fit), vdd / 2))
     table["kv"] = kv_fine * span / span[fine_band]
-    return table, residual, kv_fine
+    return table, residual
 
 
 def nearest_band(mid, target):
@@ -459,20 +458,23 @@ def measure_blocks(s, log):
     levels = np.array(FINE_LEVELS) * s.vdd
     fine_f = np.array([rings[(fine_band, level)]["f"] for level in FINE_LEVELS])
     fine_pfine = np.array([rings[(fine_band, level)]["pfine"] for level in FINE_LEVELS])
-    fine_fit = quadratic_at(levels, fine_f)
-    table, law_residual, _ = band_table(measured, s.vdd, fine_band, fine_fit)
+    law = fine_law(levels, fine_pfine, fine_f)
+    kv_fine = float(law.deriv()(s.vdd / 2))
+    table, law_residual = band_table(measured, fine_band, kv_fine)
     log(f"law across bands: largest residual at a measured band {law_residual * 100:.2f} %")
     log(f"band {fine_band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fine_f)))
 
     f_mid = rings[(fine_band, 0.5)]["f"]
     tc = (at_temp[100.0] - at_temp[0.0]) / (100.0 * f_mid)
     trim_step = (trim_up - trim_down) / (2 * TRIM_PROBE * f_mid)
-    lock, kv_lock = loop.lock_point(levels, fine_f, NOMINAL * FREF)
+    # ring B runs at the quadratic's lock point, as it always has; the loop's own gain is the law's
+    lock, _ = loop.lock_point(levels, fine_f, NOMINAL * FREF)
+    _, kv_lock = replica_lock(law, levels, NOMINAL * FREF)
 
     mid = rings[(fine_band, 0.5)]
     (pole, load), (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, mid["vring"], mid["pfine"])),
                                                   (injection_shift, (s, fine_band, lock))])
-    ringb_ratio = free_b / float(np.polyval(fine_fit, lock))
+    ringb_ratio = free_b / float(law(lock))
     log(f"ring B with its track load runs {(ringb_ratio - 1) * 100:+.3f} % from ring A, "
         f"{shift * 100:+.4f} % more between pulses")
 
@@ -486,7 +488,7 @@ def measure_blocks(s, log):
         # bounded, not measured: a pulse that fully resets ring B's phase at the band's own ratio
         values[f"lock_range_{band:02d}"] = 1 / (2 * params.own_ratio(table["mid"][band], FREF))
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
-             "fine_fit": fine_fit, "pfine_load": load, "lock": lock, "kv_lock": kv_lock}
+             "fine_law": law, "pfine_load": load, "lock": lock, "kv_lock": kv_lock}
     return values, block
 
 
@@ -495,16 +497,16 @@ def measure_blocks(s, log):
 def kv_at_lock(values, block, band, ratio):
     """Ring A gain at the lock point of a ratio in a band.
 
-    In the fine band the measured quadratic gives it directly. Elsewhere the
-    band's kv, which the law scales from the fine band, is bent by the same
-    quadratic's slope at the band's lock voltage against its slope at 0.50 vdd.
+    In the fine band the measured fine law gives it directly. Elsewhere the
+    band's kv, which the law across bands scales from the fine band, is bent by
+    the fine law's slope at the band's lock voltage against its slope at 0.50 vdd.
     """
     vdd = values["vdd"]
     kv = values[f"kv_{band:02d}"]
     lock = vdd / 2 + (ratio * values["fref_hz"] - values[f"fa_mid_{band:02d}"]) / kv
     lock = min(max(lock, float(block["levels"][0])), float(block["levels"][-1]))
-    slope = np.polyder(block["fine_fit"])
-    return kv * float(np.polyval(slope, lock)) / float(np.polyval(slope, vdd / 2))
+    slope = block["fine_law"].deriv()
+    return kv * float(slope(lock)) / float(slope(vdd / 2))
 
 
 def loop_after_trim(values, block, band, trim, ratio):
@@ -554,40 +556,41 @@ def sense_fit(pfine, frequencies):
     return np.polyfit(pfine, frequencies, 2), (float(pfine.min() - span / 2), float(pfine.max() + span / 2))
 
 
-def replica_lock(levels, pfine, fit, target):
-    """vctrl at which the settling run's ring A runs at the target, and its gain there in Hz/V.
+def fine_law(levels, pfine, frequencies):
+    """Ring A frequency against vctrl over the fine runs, as a polynomial.
 
-    Ring A follows the quadratic in v(pfine), and v(pfine) follows vtoi's S-shaped
-    curve in vctrl, taken here as a cubic through the fine runs. A quadratic in
-    vctrl straight through the same runs misses the frequency by up to 0.15 %
-    near 0.45 vdd, which would start the run off lock by a few MHz.
+    The ring follows a quadratic in v(pfine) to 0.01 %, and v(pfine) follows
+    vtoi's S-shaped curve in vctrl, taken as a cubic through the runs. A
+    quadratic in vctrl straight through the same runs misses the frequency by
+    up to 0.15 % near 0.45 vdd and its slope at 0.50 vdd by 7 % at ff.
     """
     levels = np.asarray(levels, dtype=float)
     pfine = np.asarray(pfine, dtype=float)
     if levels.size < 4 or pfine.size != levels.size or np.any(~np.isfinite(pfine)):
-        raise BenchError("the fine runs for the replica's lock are missing or garbled")
+        raise BenchError("the fine runs for the fine law are missing or garbled")
     if np.any(np.diff(levels) <= 0) or np.any(np.diff(pfine) >= 0):
         raise BenchError("v(pfine) does not fall as vctrl rises over the fine runs")
-    curve = np.polyfit(levels, pfine, 3)
+    sense, _ = sense_fit(pfine, frequencies)
+    law = np.poly1d(sense)(np.poly1d(np.polyfit(levels, pfine, 3)))
+    if np.any(law.deriv()(np.linspace(levels[0], levels[-1], 101)) <= 0):
+        raise BenchError("the fine law does not rise with vctrl over the fine runs")
+    return law
 
-    def frequency(v):
-        return float(np.polyval(fit, np.polyval(curve, v)))
 
+def replica_lock(law, levels, target):
+    """vctrl at which the fine law crosses the target within the fine runs, and its slope there in Hz/V."""
     low, high = float(levels[0]), float(levels[-1])
-    if not frequency(low) < target < frequency(high):
-        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the replica's {frequency(low) / 1e9:.3f} to "
-                         f"{frequency(high) / 1e9:.3f} GHz over the fine runs")
+    if not law(low) < target < law(high):
+        raise BenchError(f"{target / 1e9:.3f} GHz lies outside the {law(low) / 1e9:.3f} to "
+                         f"{law(high) / 1e9:.3f} GHz of the fine runs")
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if frequency(middle) < target:
+        if law(middle) < target:
             low = middle
         else:
             high = middle
     lock = 0.5 * (low + high)
-    gain = float(np.polyval(np.polyder(fit), np.polyval(curve, lock)) * np.polyval(np.polyder(curve), lock))
-    if gain <= 0:
-        raise BenchError("the replica's frequency does not rise with vctrl at its lock point")
-    return lock, gain
+    return lock, float(law.deriv()(lock))
 
 
 def lock_band_runs(s, band, block):
@@ -601,10 +604,15 @@ def lock_band_runs(s, band, block):
 def transistor_loop(s, values, block, outcome, linear, log):
     levels, fine_f, fine_pfine = lock_band_runs(s, outcome.band, block)
     fit, span = sense_fit(fine_pfine, fine_f)
-    lock, kv = replica_lock(levels, fine_pfine, fit, NOMINAL * FREF)
-    setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
+    lock, kv = replica_lock(fine_law(levels, fine_pfine, fine_f), levels, NOMINAL * FREF)
+    settle_setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, lock, NOMINAL)
+    # the whole top keeps the quadratic's start, from which its divider start sequence was made and
+    # checked; from the fine law's at ff the divider gave an extra edge 8 ring cycles after its first
+    top_lock, _ = loop.lock_point(levels, fine_f, NOMINAL * FREF)
+    setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, top_lock, NOMINAL)
     log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b}, "
-        f"lock vctrl {lock:.4f} V, slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")
+        f"lock vctrl {lock:.4f} V (whole top from {top_lock:.4f} V), "
+        f"slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")
     replica = {"fit": fit, "span": span, "load": block["pfine_load"]}
 
     if os.environ.get("TALRING_LOOP") == "full":
@@ -618,7 +626,7 @@ def transistor_loop(s, values, block, outcome, linear, log):
         return results
 
     settled, results = side_by_side([
-        (loop.settling_run, (s.header, s.netlist, s.vdd, replica, setting, linear.tau_slow_s, s.folder)),
+        (loop.settling_run, (s.header, s.netlist, s.vdd, replica, settle_setting, linear.tau_slow_s, s.folder)),
         (loop.transistor_run, (s.header, s.netlist, s.vdd, setting, s.folder))])
     log(f"settling run: lock error {settled['error'] * 1e12:.2f} ps, offset {settled['offset'] * 1e12:.2f} ps, "
         f"vctrl {settled['vctrl']:.4f} V")

@@ -27,8 +27,10 @@ transistors. It carries ring A's own capacitance on pfine, measured on ring
 A's current source at 10 MHz in the model bench's pole run. Its output drives
 pfd through two kit inverters.
 
-vctrl and vc1 start at the lock voltage where the quadratic in vctrl through
-the same runs crosses N times the reference. The band and pump trim are those
+vctrl and vc1 start at the lock voltage where the fine law through the same
+runs (v(pfine) against vctrl as a cubic, into the same quadratic, see the
+model bench document) crosses N times the reference, so that the replica
+starts on frequency. The band and pump trim are those
 of the model's controller at N = 20. A pre-run of 5.2 ns at a 2 ps maximum step
 holds the reference low except for one late edge. It gives the model's first
 rising divider edge, the bench inverter's delay from the reference source to
@@ -124,7 +126,7 @@ instead, outside CI.
      - transistor run: largest detector error over its last 10 cycles, the
        error at its first edge, and the largest over the first three edges
    * - lock_band, lock_trim, lock_trim_b, lock_vctrl_v, model_lock_vctrl_v, kv_ghz_per_v
-     - the model's choices at N = 20, the lock voltage of the fitted quadratic
+     - the model's choices at N = 20, the lock voltage of the fine law
        and of the model's linear law, and Kv at the lock point
    * - tau_slow_ns, run_ns
      - slowest closed-loop time constant after trim, and the settling run's length

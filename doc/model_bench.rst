@@ -34,9 +34,9 @@ by more than 0.5 %. Two runs go at once.
    * - ring A at the band whose fa_mid is nearest 5 GHz (the fine band), vctrl
        of 0.40, 0.45, 0.55 and 0.60 vdd
      - kv_K
-     - measured at the fine band, the slope at 0.50 vdd of a quadratic through
-       the five points; in every other band scaled by that band's span
-       fa_hi_K - fa_lo_K against the fine band's
+     - measured at the fine band, the slope at 0.50 vdd of the fine law
+       through the five points (below); in every other band scaled by that
+       band's span fa_hi_K - fa_lo_K against the fine band's
    * - the fine band at 0.50 vdd at 0 and 100 °C (one run fewer where the
        corner is at either temperature)
      - tc_per_c
@@ -49,7 +49,7 @@ by more than 0.5 %. Two runs go at once.
        reference pulses from 3 ns
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
-       nanosecond before the first pulse, against ring A's quadratic at the
+       nanosecond before the first pulse, against ring A's fine law at the
        same vctrl, so it holds the track flop's load on ring B. inj_shift is
        the change of ring B's mean period between the later pulses, the
        period each pulse restarts left out.
@@ -76,6 +76,13 @@ by more than 0.5 %. Two runs go at once.
        range of a pulse that fully resets ring B's phase. The injection bench
        measures the range itself.
 
+The fine law is ring A's frequency against vctrl over the five fine runs.
+Ring A follows a quadratic in v(pfine) to within 0.01 %, and v(pfine) follows
+vtoi's S-shaped curve in vctrl, which a cubic through the five runs takes. The
+fine law is the quadratic of that cubic. A quadratic in vctrl straight through
+the same runs cannot follow the S. At ff it put kv at 0.50 vdd 7 % under the
+middle steps and missed the frequency by 0.11 % at the N = 20 lock point.
+
 The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
 bench about 5 CPU minutes in all at tt, of which the three model runs take
 about 80 seconds.
@@ -95,8 +102,8 @@ on INJ lost by the end, or on CALFAIL or REFLOST.
 ``talring.pll`` then gives the crossover and phase margin of the linear loop
 with the controller's pump trim (Icp = icp_unit x (4 + trim)), the filter and
 the pfine pole of the parameter file, and Kv at the lock point. At N = 20 in the fine band that
-is the slope of the measured quadratic where it crosses 5 GHz. At the other
-ratios and bands it is the band's kv_K bent by the same quadratic's slope at
+is the slope of the fine law where it crosses 5 GHz. At the other
+ratios and bands it is the band's kv_K bent by the fine law's slope at
 the band's lock voltage against its slope at 0.50 vdd.
 
 .. list-table:: Printed figures

@@ -142,12 +142,10 @@ def test_band_table_keeps_measured_points_and_scales_kv():
         for level, fine in zip(model.LAW_LEVELS, (0.0, 1.75, 3.5)):
             measured[(band, level)] = 0.9e9 * (band + 8 + fine) ** 0.55
     measured[(10, 0.5)] = 0.9e9 * (10 + 8 + 1.75) ** 0.55 * 1.001
-    fine_fit = np.array([0.0, 2e9, 4e9])
-    table, residual, kv = model.band_table(measured, 0.7, 10, fine_fit)
+    table, residual = model.band_table(measured, 10, 2e9)
     assert residual < 1e-3
     assert table["mid"][10] == pytest.approx(measured[(10, 0.5)])
     assert table["mid"][16] == pytest.approx(measured[(16, 0.5)])
-    assert kv == pytest.approx(2e9)
     span = table["hi"] - table["lo"]
     assert table["kv"][10] == pytest.approx(2e9)
     assert table["kv"][31] / table["kv"][0] == pytest.approx(span[31] / span[0])
@@ -155,7 +153,7 @@ def test_band_table_keeps_measured_points_and_scales_kv():
 
 def test_kv_at_lock_bends_with_the_fine_curve():
     values = {"vdd": 0.7, "fref_hz": 250e6, "kv_05": 1.0e9, "fa_mid_05": 4.9e9}
-    block = {"levels": np.array([0.28, 0.42]), "fine_fit": np.array([2e9, 0.0, 0.0])}
+    block = {"levels": np.array([0.28, 0.42]), "fine_law": np.poly1d([1e9, 0.0, 0.0])}
     kv = model.kv_at_lock(values, block, 5, 20)
     lock = 0.35 + 0.1e9 / 1.0e9
     lock = min(lock, 0.42)
@@ -177,33 +175,46 @@ def test_gate_load_outside_the_sweep_fails():
         model.gate_load(np.logspace(6, 10, 81), np.zeros(81), 10e6)
 
 
-def test_replica_lock_on_a_straight_vtoi():
+def test_fine_law_on_a_straight_vtoi():
     levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
     pfine = 0.8 - levels
-    fit = np.array([0.0, -1e10, 1e10])
-    lock, kv = model.replica_lock(levels, pfine, fit, 5e9)
-    assert lock == pytest.approx(0.30, abs=1e-6)
-    assert kv == pytest.approx(1e10, rel=1e-6)
+    law = model.fine_law(levels, pfine, 1e10 - 1e10 * pfine)
+    assert law(0.27) == pytest.approx(2e9 + 1e10 * 0.27)
+    assert law.deriv()(0.33) == pytest.approx(1e10)
+    lock, kv = model.replica_lock(law, levels, 5e9)
+    assert lock == pytest.approx(0.30, abs=1e-9)
+    assert kv == pytest.approx(1e10)
 
 
-def test_replica_lock_follows_the_bend_of_vtoi():
+def test_fine_law_follows_the_bend_of_vtoi():
     levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
-    pfine = 0.5 - (levels - 0.30) - 20 * (levels - 0.30) ** 3
-    fit = np.array([0.0, -1e10, 1e10])
-    # f = 5e9 + 1e10 (dv + 20 dv^3): 5.05 GHz where dv + 20 dv^3 = 0.005
-    lock, kv = model.replica_lock(levels, pfine, fit, 5.05e9)
-    dv = lock - 0.30
-    assert dv + 20 * dv ** 3 == pytest.approx(0.005, abs=1e-7)
-    assert kv == pytest.approx(1e10 * (1 + 60 * dv ** 2), rel=1e-4)
+    dv = levels - 0.30
+    pfine = 0.5 - dv + 40 * dv ** 3
+    f = 5e9 + 1e10 * (0.5 - pfine) + 4e10 * (0.5 - pfine) ** 2
+    law = model.fine_law(levels, pfine, f)
+    assert law(levels) == pytest.approx(f, rel=1e-9)
+    # a quadratic in vctrl through the same five points misses the middle slope
+    assert law.deriv()(0.30) == pytest.approx(1e10, rel=1e-6)
+    assert np.polyval(np.polyder(np.polyfit(levels, f, 2)), 0.30) < 0.97e10
+    lock, kv = model.replica_lock(law, levels, 5.05e9)
+    assert law(lock) == pytest.approx(5.05e9, rel=1e-9)
+    assert kv == pytest.approx(law.deriv()(lock))
 
 
-@pytest.mark.parametrize("pfine, target", [
-    ([0.54, 0.52, 0.50, 0.48, 0.46], 5.5e9),
-    ([0.46, 0.48, 0.50, 0.52, 0.54], 5.0e9),
-    ([0.54, 0.52, float("nan"), 0.48, 0.46], 5.0e9),
-    ([0.54, 0.52, 0.50, 0.48], 5.0e9),
+def test_replica_lock_before_and_after_the_runs_fails():
+    levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
+    law = model.fine_law(levels, 0.8 - levels, 1e10 - 1e10 * (0.8 - levels))
+    for target in (4.5e9, 5.5e9):
+        with pytest.raises(model.BenchError):
+            model.replica_lock(law, levels, target)
+
+
+@pytest.mark.parametrize("pfine", [
+    [0.46, 0.48, 0.50, 0.52, 0.54],
+    [0.54, 0.52, float("nan"), 0.48, 0.46],
+    [0.54, 0.52, 0.50, 0.48],
 ])
-def test_replica_lock_rejects_a_band_that_cannot_lock_or_garbled_runs(pfine, target):
+def test_fine_law_rejects_garbled_runs(pfine):
     levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
     with pytest.raises(model.BenchError):
-        model.replica_lock(levels, np.array(pfine), np.array([0.0, -1e10, 1e10]), target)
+        model.fine_law(levels, np.array(pfine), np.linspace(4.8e9, 5.2e9, 5))
