@@ -139,17 +139,17 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the whole ``.ci/run`` on a clean clone at commit
-21fc19e for tt and ss, and from ``signoff sim signoff/talring.toml loop
---corner ff`` at the commit that restored the 8 ns pre-run for ff, whose run
-in 21fc19e stopped at the pre-run. The cells are the merged design: ring
-currents with a PTAT share and a 3.5 LSB fine span, the replica-leg pump at
-its 5 uA unit, and both-way injection on ring B's first two stages with the
-track flop on the sample clock. Figures from the settling run come from
-transistors with ring A and its divider as the fitted model, those of the
+The table below comes from ``signoff sim signoff/talring.toml loop`` at each
+corner at commit ee202e1, one corner at a time. The cells are the merged
+design: ring currents with a PTAT share and a 3.5 LSB fine span, the
+replica-leg pump at its 5 uA unit, and both-way injection on ring B's first
+two stages with the track flop on the sample clock. The settling run starts at
+the fine law's lock point, and the model's kv and ringb_ratio come from the
+fine law (see the model bench document). Figures from the settling run come
+from transistors with ring A and its divider as the fitted model, those of the
 transistor run from the whole top on transistors.
 
-.. list-table:: Loop bench
+.. list-table:: Loop bench at commit ee202e1
    :header-rows: 1
 
    * - Figure
@@ -157,17 +157,17 @@ transistor run from the whole top on transistors.
      - ss
      - ff
    * - model's band, pump trim and ring B trim at N = 20
-     - 11, 0, +1
-     - 15, 2, +1
-     - 9, 0, +5
+     - 11, 0, +3
+     - 15, 1, +1
+     - 9, 0, +3
    * - lock_error_ps, settling run
      - 5.60
-     - 2.34
-     - 7.93
+     - 1.80
+     - 6.44
    * - step_error_pct, model against settling run
-     - 6.90
-     - 3.79
-     - 28.44
+     - 7.63
+     - 4.62
+     - 5.73
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
@@ -177,30 +177,81 @@ transistor run from the whole top on transistors.
      - 1
      - 1
    * - spur_dbc, transistor run
-     - -34.38
-     - -37.70
-     - -32.63
+     - -29.64
+     - -39.06
+     - -42.91
    * - power_mw, transistor run
-     - 1.89
-     - 1.87
+     - 1.90
+     - 1.86
      - 2.11
    * - detector error at the first edge, largest over the last ten (ps), transistor run
-     - 10.0, 64.8
-     - 9.9, 46.2
-     - 10.0, 33.5
+     - 10.0, 64.9
+     - 9.9, 47.4
+     - 10.0, 33.3
    * - CPU of the bench (min)
-     - 23.8
-     - 27.1
-     - 28.8
+     - 26.2
+     - 27.7
+     - 28.2
 
-The trim_b preset is the code that the model's tracking loop reaches. The
-model bench's ring B run gives a pulse shift of -0.003 % where the injection
-bench measures -0.149 %, so the model's code (+1 at tt and ss) is about
-seven codes from the one that nulls ring B with pulses on (+8 and +9 in the
-injection bench), and the spur misses -35 dBc at tt by 0.6 dB. The largest
-detector error of the transistor run is dominated by the start from stored
-node voltages and by the pulses' pull on vctrl through ring B's pfine load,
-and is not the settling figure, which the settling run gives.
+The trim_b preset is the code that the model's tracking loop reaches. With
+ring A's frequency under ring B taken from the fine law, ringb_ratio less 1
+moved from -0.222 % to -0.120 % at ff and by about -0.02 % at tt, and the
+model's code from +1 to +3 at tt and from +5 to +3 at ff (+1 at ss as before).
+The spur of the ten-cycle transistor run moved with it, from -34.38 to
+-29.64 dBc at tt, from -37.70 to -39.06 dBc at ss (where the pump trim went
+from 2 to 1) and from -32.63 to -42.91 dBc at ff. The model bench's ring B
+run still gives a pulse shift of -0.003 % where the injection bench measures
+-0.149 %, so the model's code is not the one that nulls ring B with pulses on (+8 and +9 in the injection
+bench). The largest detector error of the transistor run is dominated by the
+start from stored node voltages and by the pulses' pull on vctrl through ring
+B's pfine load, and is not the settling figure, which the settling run gives.
+
+Agreement of the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 8151df6 the model missed the settling run at ff by 28.44 % of the
+step. The settling run then started 1.6 mV under its own lock point, from
+a quadratic in vctrl through the five fine runs that cannot follow vtoi's S,
+so its ring A ran 5.4 MHz slow when the step came. The model's kv, the same
+quadratic's slope at 0.50 vdd, was 8 % under the fine runs' (see the note on
+the model and the settling run at ff). Each attempt below is a loop bench run
+with the change named.
+
+.. list-table:: Attempts on step_error_pct (%)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Commit
+     - tt
+     - ss
+     - ff
+   * - 1
+     - none, the model and bench as they were
+     - 8151df6
+     - 6.90 (clean-clone run at 21fc19e)
+     - 3.79 (clean-clone run at 21fc19e)
+     - 28.44 (29.7 CPU min)
+   * - 2
+     - settling run started at the fine law's lock point
+     - 3c120cd
+     - not run
+     - not run
+     - 9.20, the bench's comparison made on its settling run after the bench
+       stopped in the transistor run, which started from the same voltage and
+       whose divider gave an extra edge (26.9 CPU min)
+   * - 3
+     - as 2, with the model's kv, the loop gain at lock and ringb_ratio from the
+       fine law, and the whole top started at the quadratic's lock point again
+     - ee202e1
+     - 7.63
+     - 4.62
+     - 5.73
+
+At ff what is left is mostly the pump's net charge at zero error, about
+-0.1 fC a cycle, which holds the settling run 5 to 6 ps late in lock, where
+the model settles to zero. The settling run's mean error over its last ten
+cycles is +5.60 ps at tt and -1.79 ps at ss.
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,

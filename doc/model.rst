@@ -174,8 +174,15 @@ Limits of the model
 
 The model has no noise, no pump mismatch and no detector dead zone, so the
 detector error settles to zero and the track samples of a locked ring B never
-mix. It does not model locking of ring B at N +/- 1/2, which the injection
-bench judges on transistors; a ring B outside its lock range slips instead.
+mix. On transistors the pump leaves a net charge of about -0.1 fC each
+reference cycle at zero error, which holds the loop bench's settling run 5 to
+6 ps late in lock at ff, and that offset is most of what parts the model from
+the settling run after a step (see the note on the model and the settling run
+at ff). The fine law is a line, the tangent at 0.50 vdd of the measured curve
+in the fine band, so away from 0.50 vdd the model's gain departs from the
+ring's by the bend of vtoi's S, under 1 % at the N = 20 lock point at ff.
+It does not model locking of ring B at N +/- 1/2, which the injection bench
+judges on transistors; a ring B outside its lock range slips instead.
 Temperature acts on both rings through one coefficient, so ring B's trim does
 not drift against ring A. Ring B's divided edge keeps a fixed place after the
 reference edge while injected, and the simulation has no synchroniser

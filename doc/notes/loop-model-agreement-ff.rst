@@ -4,32 +4,87 @@ Model and settling run part at ff
 Case
 ----
 
-At ff the loop bench's settling run (band 9, pump trim 3, 2 ps step) and the
-real-number model, started the same way with a 99.6 ps reference step, part
-by 23.1 % of the step at the tenth reference edge, against the 20 % limit.
-The settling run's detector error overshoots to 32.4 ps and the model's to
-15.8 ps. At tt and ss the gap was 6.0 % and 3.5 %.
+At ff the loop bench's settling run (band 9, pump trim 0, 100 ps reference
+step) and the real-number model, started the same way, parted by 28.44 % of
+the step against the 20 % limit (loop bench at ff, commit 8151df6, the same
+cells as the clean-clone run at 4f8ba42). The settling run's detector error
+fell faster than the model's after the step and overshot to 36.9 ps against
+the model's 17.1 ps. At tt and ss the gap was 6.90 % and 3.79 %.
 
 Cause
 -----
 
-Not found yet. The fine runs of band 9 at ff rise by S rather than by a
-parabola, so the model's kv (the quadratic's slope at 0.50 vdd, 2.09 GHz/V)
-is 7 % under the slope of the middle steps (2.25 GHz/V), but that accounts
-for a small part of the overshoot. The pump unit is measured into a fixed
-0.50 vdd, and the vtoi output at ff falls to a plateau near 100 MHz rather
-than with one pole, and neither has been compared with the settling run's own
-pump charge and pfine yet.
+The settling run did not start in lock. Its ring A follows a quadratic in
+v(pfine), which fits the five fine runs of band 9 to 0.14 MHz, and vtoi gives
+v(pfine) against vctrl as an S. The start voltage came from a second
+quadratic, straight in vctrl through the same five runs, whose residuals reach
+7 MHz because it cannot follow the S. At the start voltage of 0.3448 V the
+run's v(pfine) was 0.4319 V, where its ring ran at 4.9946 GHz, 5.4 MHz
+(0.11 %) under 20 times the reference, and the run settled at 0.3463 V. The
+step therefore came with a frequency step that added 4.3 ps a reference cycle
+to the detector error, which the model, started at its own lock point, did not
+have. Started 1.8 mV under its lock point, the model came within 8.5 % of the
+same settling run.
 
-Runs of the model's own step testbench on the ff parameter file show that a
-higher loop gain there lowers the overshoot (kv x 1.5 gives 13.0 ps) and that
-halving R raises it to 32.1 ps but slows the response, so the gap grows to
-47 %. The settling run is both faster and less damped than the model, which
-points at the proportional path: a pump pulse drives vctrl by Icp R, about
-0.4 V at ff, far past vtoi's linear range, which the model's linear law and
-single pfine pole do not clip. This is not tested yet.
+The same S put the model's kv, the slope at 0.50 vdd of the quadratic in
+vctrl, 8 % under the slope of the fine runs at 0.50 vdd (2.98 against
+3.24 GHz/V), so the model's loop was slower than the circuit's.
+
+Three other causes were looked at and are small. A pump pulse after the
+100 ps step moves vctrl by 5 to 6 mV within the cycle (its charge on C2), not
+by Icp R, so vtoi stays in its linear range. vtoi's response to vctrl falls
+from 0.585 V/V at low frequency to a plateau of 0.39 V/V above 100 MHz (AC run
+of the model bench), but a linear response keeps the area of each kick of
+vctrl and so the phase that ring A gains from it, and it adds about a
+nanosecond of delay. The pump's charge a cycle, taken from C1 and C2 between
+pulses, is 18.4 to 19.6 uA times the detector error against the model's
+20.6 uA, with a net charge of about -0.1 fC a cycle at zero error, which holds
+the settling run about 5 to 6 ps late in lock. The model has no pump offset,
+and that offset is most of the gap that is left.
+
+Fix
+---
+
+The loop bench now starts the settling run where the fine law crosses N times
+the reference. The fine law is the ring's pfine quadratic of a cubic through
+the five runs' v(pfine) against vctrl, and it also gives the model's kv at
+0.50 vdd, the loop gain at lock for the bandwidth figures and ring A's
+frequency under ring B in ringb_ratio. The whole top's transistor run keeps
+the quadratic's start, because from the fine law's start at ff its divider
+gave an extra edge eight ring cycles after its first and the run slipped.
+
+.. list-table:: Attempts, step_error_pct of the loop bench (model against the settling run)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Commit
+     - tt
+     - ss
+     - ff
+   * - 1
+     - the model and bench as they were
+     - 8151df6
+     - 6.90 (clean-clone run at 21fc19e)
+     - 3.79 (clean-clone run at 21fc19e)
+     - 28.44
+   * - 2
+     - settling run started at the fine law's lock point
+     - 3c120cd
+     - not run
+     - not run
+     - 9.20 (compared after the bench stopped in the transistor run)
+   * - 3
+     - kv, the gain at lock and ringb_ratio from the fine law
+     - ee202e1
+     - 7.63
+     - 4.62
+     - 5.73
 
 Status
 ------
 
-Open. model_agreement is missed at ff at commit 3227379.
+Closed. model_agreement is met at every corner at commit ee202e1 (loop bench
+at tt, ss and ff, 26.2, 27.7 and 28.2 CPU minutes). The model's pump still has
+no offset, which is now the largest part of the gap at ff (see the closed-loop
+document).
