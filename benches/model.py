@@ -562,7 +562,7 @@ def fine_law(levels, pfine, frequencies):
     The ring follows a quadratic in v(pfine) to 0.01 %, and v(pfine) follows
     vtoi's S-shaped curve in vctrl, taken as a cubic through the runs. A
     quadratic in vctrl straight through the same runs misses the frequency by
-    up to 0.15 % near 0.45 vdd and its slope at 0.50 vdd by 7 % at ff.
+    up to 0.15 % near 0.45 vdd and its slope at 0.50 vdd by 8 % at ff.
     """
     levels = np.asarray(levels, dtype=float)
     pfine = np.asarray(pfine, dtype=float)

@@ -58,7 +58,11 @@ Transistor run
 The transistor run holds the whole top with coarse at the model's band, the
 model's pump trim, ``trim_b`` at the code that the model's tracking loop
 settles on, preset 00 (released, so hold is low), ratio 20 and inj_en high.
-vctrl and vc1 start at the predicted lock voltage. The dividers have no
+vctrl and vc1 start at the lock voltage of a quadratic in vctrl through the
+fine runs, a little off the fine law's, which is the start that the divider's
+start sequence below was made with. From the fine law's lock point at ff the
+divider gave an extra edge eight ring cycles after its first and the loop
+fell out of lock (loop bench at commit 3c120cd). The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of

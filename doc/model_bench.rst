@@ -80,8 +80,9 @@ The fine law is ring A's frequency against vctrl over the five fine runs.
 Ring A follows a quadratic in v(pfine) to within 0.01 %, and v(pfine) follows
 vtoi's S-shaped curve in vctrl, which a cubic through the five runs takes. The
 fine law is the quadratic of that cubic. A quadratic in vctrl straight through
-the same runs cannot follow the S. At ff it put kv at 0.50 vdd 7 % under the
-middle steps and missed the frequency by 0.11 % at the N = 20 lock point.
+the same runs cannot follow the S. At ff (loop bench at commit 8151df6) it
+put kv at 0.50 vdd 8 % under the fine law's slope, 2.98 against 3.24 GHz/V,
+and the frequency 0.11 % off at its own N = 20 lock point.
 
 The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
 bench about 5 CPU minutes in all at tt, of which the three model runs take
@@ -134,18 +135,16 @@ before it starts, so a failed run leaves none to copy.
 Results
 -------
 
-The committed parameter files in ``model/params`` come from the same bench
-at commit ee7d4d8, with the replica-leg pump at its 5 uA unit, and the model
-rows of that design are in the README (clean-clone run at 21fc19e). The runs
-below were made by ``make params`` through ``signoff sim`` at commit 2ce0f0f,
-with the cells as merged then: ring currents with
-a PTAT share and a 3.5 LSB fine span, the pump with its balance loop and a
-2.5 uA unit, and both-way injection on ring B's first two stages with the
-track flop on the sample clock. The parameters come from the schematic's
-block runs, and the figures from the real-number model with the controller
-RTL. The committed files in ``model/params`` come from these runs.
+The committed parameter files in ``model/params`` come from ``make params``
+through ``signoff sim`` on this branch, with the code of commit ee202e1, and
+the loop bench at tt, ss and ff at that commit fitted the same parameters to
+the last digit. The cells are the merged design: ring currents with a PTAT
+share and a 3.5 LSB fine span, the replica-leg pump at its 5 uA unit, and
+both-way injection on ring B's first two stages with the track flop on the
+sample clock. The parameters come from the schematic's block runs, and the
+figures from the real-number model with the controller RTL.
 
-.. list-table:: Fitted parameters, model bench at commit 2ce0f0f
+.. list-table:: Fitted parameters, model bench at commit ee202e1
    :header-rows: 1
 
    * - Parameter
@@ -153,47 +152,43 @@ RTL. The committed files in ``model/params`` come from these runs.
      - ss
      - ff
    * - fine band, Kv at the N = 20 lock point (GHz/V)
-     - 11, 2.34
-     - 15, 1.47
-     - 9, 3.00
+     - 11, 2.48
+     - 15, 1.52
+     - 9, 3.21
    * - fa_lo_00, fa_mid_00, fa_hi_31 (GHz)
      - 2.468, 2.880, 7.648
      - 2.343, 2.715, 6.606
      - 2.640, 3.105, 8.403
    * - largest residual of the law at a measured band (%)
      - 0.35
-     - not kept
+     - 0.47
      - 0.32
    * - tc_per_c (% a degree)
      - +0.0175
      - -0.0124
      - +0.0326
    * - ringb_ratio, less 1 (%)
-     - -0.063
-     - -0.049
-     - -0.223
+     - -0.087
+     - -0.035
+     - -0.120
    * - inj_shift (%)
-     - -0.0039
-     - -0.0073
+     - -0.0034
+     - -0.0059
      - -0.0027
    * - trimb_step (%)
      - 0.036
      - 0.027
      - 0.040
    * - icp_unit (uA), largest departure from unit x (4 + trim) (%)
-     - 2.32, 2.6
-     - 2.19, not kept
-     - 2.61, 2.4
+     - 4.57, 4.1
+     - 4.29, 5.5
+     - 5.14, 3.8
    * - pfine_pole_hz (MHz)
      - 260
      - 2550
      - 208
 
-Each corner's run folder is cleared by the next, so the ss lines that the
-bench logs but does not print (the law's residual, the pump's departure and
-the bands at N = 14 and 24) were not kept.
-
-.. list-table:: Model figures, model bench at commit 2ce0f0f
+.. list-table:: Model figures, model bench at commit ee202e1
    :header-rows: 1
 
    * - Figure
@@ -201,40 +196,45 @@ the bands at N = 14 and 24) were not kept.
      - ss
      - ff
    * - band, pump trim, tracked trim_b at N = 14
-     - 3, 0, +1
-     - not kept
-     - 1, 0, +5
+     - 3, 0, +3
+     - 4, 0, +1
+     - 1, 0, +3
    * - band, pump trim, tracked trim_b at N = 20
-     - 11, 3, +1
-     - 15, 7, +3
-     - 9, 1, +5
+     - 11, 0, +3
+     - 15, 1, +1
+     - 9, 0, +3
    * - band, pump trim, tracked trim_b at N = 24
-     - 18, 6, +1
-     - not kept
-     - 15, 3, +5
+     - 18, 1, +3
+     - 25, 5, +1
+     - 15, 0, +3
    * - bandwidth_mhz, phase_margin_deg (N = 20)
-     - 4.66, 65.4
-     - 5.02, 65.0
-     - 4.08, 60.9
+     - 5.49, 65.2
+     - 4.65, 65.5
+     - 6.54, 64.3
    * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 4.63, 4.98
-     - 3.20, 5.55
-     - 4.08, 5.89
+     - 4.77, 9.62
+     - 4.65, 7.24
+     - 4.78, 11.28
    * - phase_margin_min_deg
-     - 65.4
-     - 64.1
-     - 60.9
+     - 60.0
+     - 60.8
+     - 62.0
    * - lock_time_us
-     - 21.2
-     - 20.4
-     - 22.9
+     - 21.8
+     - 20.6
+     - 22.4
    * - CPU of the bench (min)
-     - 6.3
-     - 5.0
-     - 5.2
+     - 4.8
+     - 4.8
+     - 5.4
 
-Every model row is met at every corner. The longer ring windows raised the
-bench from about 4.3 to 5 to 6.3 CPU minutes. At ss the controller chose the
-largest pump trim, 7, at N = 20, so the ss bandwidth rests on the top of
-the trim table. At ff ring B runs 0.22 % slow of ring A with its track load,
-and the tracking loop settles at trim_b +5.
+Every model row is met at every corner but the stretch row on the highest
+bandwidth over the three ratios, which N = 14 takes to 9.62 MHz at tt and
+11.28 MHz at ff against 8 MHz, because the pump trim cannot go under 0 there.
+Against the files committed before (at commit 8151df6), kv of the fine band
+is 6.6, 3.5 and 8.7 % higher at tt, ss and ff (the fine law's slope at 0.50
+vdd in place of the quadratic's), and ringb_ratio moved by -0.024, +0.014 and
++0.102 %. The N = 20 bandwidth rose from 5.20 to 5.49 MHz at tt and from 6.14
+to 6.54 MHz at ff, and fell from 5.34 to 4.65 MHz at ss, where the controller
+now chooses pump trim 1 in place of 2. The tracked trim_b moved from +1 to +3
+at tt and from +5 to +3 at ff.

@@ -51,7 +51,8 @@ the five runs' v(pfine) against vctrl, and it also gives the model's kv at
 0.50 vdd, the loop gain at lock for the bandwidth figures and ring A's
 frequency under ring B in ringb_ratio. The whole top's transistor run keeps
 the quadratic's start, because from the fine law's start at ff its divider
-gave an extra edge eight ring cycles after its first and the run slipped.
+gave an extra edge eight ring cycles after its first and the loop fell out
+of lock.
 
 .. list-table:: Attempts, step_error_pct of the loop bench (model against the settling run)
    :header-rows: 1
