@@ -6,8 +6,8 @@ Case
 
 At ff the loop bench's settling run (band 9, pump trim 0, 100 ps reference
 step) and the real-number model, started the same way, parted by 28.44 % of
-the step against the 20 % limit (loop bench at ff, commit 8151df6, the same
-cells as the clean-clone run at 4f8ba42). The settling run's detector error
+the step against the 20 % limit (loop bench at ff, commit 8151df6, with the
+cells of commit 4f8ba42). The settling run's detector error
 fell faster than the model's after the step and overshot to 36.9 ps against
 the model's 17.1 ps. At tt and ss the gap was 6.90 % and 3.79 %.
 
@@ -23,8 +23,8 @@ run's v(pfine) was 0.4319 V, where its ring ran at 4.9946 GHz, 5.4 MHz
 (0.11 %) under 20 times the reference, and the run settled at 0.3463 V. The
 step therefore came with a frequency step that added 4.3 ps a reference cycle
 to the detector error, which the model, started at its own lock point, did not
-have. Started 1.8 mV under its lock point, the model came within 8.5 % of the
-same settling run.
+have. Started 1.8 mV under its lock point in its step testbench, on the same
+parameter file, the model came within 8.5 % of the same settling run.
 
 The same S put the model's kv, the slope at 0.50 vdd of the quadratic in
 vctrl, 8 % under the slope of the fine runs at 0.50 vdd (2.98 against
