@@ -622,7 +622,17 @@ def transistor_loop(s, values, block, outcome, linear, log):
         tran, stop = loop.closed_loop(s.header, s.netlist, s.vdd, setting, start, divider, first,
                                       linear.tau_slow_s, s.folder)
         results, ref, div = loop.figures(tran, s.vdd, NOMINAL)
-        results["run_ns"] = stop * 1e9
+
+        # the settling run and the model against the whole top after its own step
+        top_errors = measure.detector_errors(ref, div)
+        top_step = -float(top_errors[0])
+        settled = loop.settling_run(s.header, s.netlist, s.vdd, replica, settle_setting, linear.tau_slow_s, s.folder)
+        model_ref, model_div = system.step_response(s.folder / "params.txt", values, setting, top_step,
+                                                    top_errors.size, s.temp, s.folder / "system_step")
+        model_errors = measure.detector_errors(model_ref, model_div)
+        results.update({"step_error_pct": loop.step_error(top_errors, model_errors, top_step),
+                        "settle_error_pct": loop.step_error(top_errors, settled["errors"], top_step),
+                        "ref_step_ps": top_step * 1e12, "run_ns": stop * 1e9})
         return results
 
     settled, results = side_by_side([
