@@ -391,21 +391,17 @@ class Bench:
         return {"seed": seed, "trim": trim, "spur": spur, "count": count, "ring_a": ring_a / f_a - 1}
 
 
-def pulse_shift(locked, f_free):
+def pulse_shift(locked, f_free, ratio):
     """Ring B's fractional frequency change between pulses, from a locked run.
 
-    Only the spacing of edges inside one reference period counts, from the
-    first edge after the pulse has let go of the ring.
+    The first pulse meets the ring at an unknown phase, so the count starts at
+    the second. injection.between_pulses leaves out each restart, which the
+    lock phase already holds.
     """
-    rising, reference_edges = locked["rising"], locked["reference"]
-    period = 1 / f_free
-    spacings = []
-    for start, stop in zip(reference_edges[1:-1], reference_edges[2:]):
-        inside = rising[(rising > start + 0.6 * period) & (rising < stop)]
-        spacings += list(np.diff(inside))
-    if len(spacings) < 10:
-        raise BenchError("too few edges between pulses to measure the pulses' frequency shift")
-    return period / float(np.mean(spacings)) - 1
+    try:
+        return injection.between_pulses(locked["rising"], locked["reference"][1:], 1 / f_free, ratio)
+    except ValueError as error:
+        raise BenchError(f"pulses' frequency shift: {error}") from None
 
 
 def confirmed_sides(result):
@@ -467,7 +463,7 @@ def main():
     failed = [row for row in seeds if "failed" in row]
     seeds = [row for row in seeds if "failed" not in row]
     f_free = transfers[20]["frequency"]
-    shift = pulse_shift(sides[(20, "fast")][1][0][1], f_free)
+    shift = pulse_shift(sides[(20, "fast")][1][0][1], f_free, 20)
     errors = np.array([row["error"] for row in seeds])
     worst = max(seeds, key=lambda row: abs(row["error"]))
     worst_trim = injection.trim_code((1 + worst["error"]) * (1 + shift) - 1, trim["step"])

@@ -14,7 +14,7 @@ sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
 from loop import BenchError, corner_value, signal, static_bits  # noqa: E402
-from talring import measure, params, pll, system  # noqa: E402
+from talring import injection, measure, params, pll, system  # noqa: E402
 from talring.system import ModelError  # noqa: E402
 from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
 
@@ -297,27 +297,24 @@ def pulse_shift(t, vdiff, ref_edges, ratio):
     """Ring B's free-running frequency before the pulses, and its fractional change under them.
 
     The free-running period is taken over the last nanosecond before the first
-    pulse, and the pulsed one over the ring's rising edges from the second to
-    the last before each later pulse, so the period that a pulse restarts is
-    left out; ratio - 2 periods are taken a pulse.
+    pulse. The pulsed one comes from the edges between each two pulses that
+    injection.between_pulses counts, so that the restart after each pulse
+    stays out.
     """
     t, vdiff = np.asarray(t, dtype=float), np.asarray(vdiff, dtype=float)
     rising = measure.crossings(t, vdiff, 0.0, "rise")
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < 3:
+    if ref_edges.size < 2:
         raise BenchError("fewer than two pulses reached the ring")
     free = rising[(rising > ref_edges[0] - 1e-9) & (rising < ref_edges[0])]
     if free.size < 3:
         raise BenchError("the ring gave fewer than three edges before the first pulse")
     free_period = float(np.mean(np.diff(free)))
-    pulsed = []
-    for start, end in zip(ref_edges[1:-1], ref_edges[2:]):
-        inside = rising[(rising > start) & (rising < end)]
-        if abs(inside.size - ratio) > 1:
-            raise BenchError(f"the ring gave {inside.size} edges between pulses, not {ratio}")
-        pulsed.append(np.diff(inside[1:ratio - 1]))
-    pulsed_period = float(np.mean(np.concatenate(pulsed)))
-    return 1 / free_period, free_period / pulsed_period - 1
+    try:
+        shift = injection.between_pulses(rising, ref_edges, free_period, ratio)
+    except ValueError as error:
+        raise BenchError(f"ring B with pulses: {error}") from None
+    return 1 / free_period, shift
 
 
 def injection_shift(s, band, level_v):
@@ -329,7 +326,7 @@ def injection_shift(s, band, level_v):
     ref = measure.crossings(t, signal(tran, "v(ref)", "ring B with pulses"), s.vdd / 2, "rise")
     if ref.size != INJ_PULSES:
         raise BenchError(f"{ref.size} reference edges reached the pulse generator, not {INJ_PULSES}")
-    return pulse_shift(t, vdiff, np.append(ref, stop), NOMINAL)
+    return pulse_shift(t, vdiff, ref, NOMINAL)
 
 
 # loop filter from the cell netlist

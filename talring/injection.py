@@ -149,6 +149,38 @@ def count_locked(edges, reference, cycles):
     return int(np.searchsorted(edges, stop, "left") - np.searchsorted(edges, start, "left"))
 
 
+def between_pulses(edges, pulses, period, ratio, skip=1.5):
+    """Fractional frequency change of a pulsed ring between its pulses, against its free-running period.
+
+    edges are the ring's rising edges and pulses the reference edges, both in
+    s, and period the ring's free-running period. Between each two pulses the
+    ring must give exactly ratio rising edges. The spacing counts from the
+    first edge at least skip periods after a pulse to the last edge before the
+    next, as the lines of phase_transfer do: the restart from the forced state
+    is part of a pulse's phase step, taken back at the lock phase, and not a
+    change of the ring's frequency. Negative means slower.
+    """
+    edges = _edges("edges", edges)
+    pulses = _edges("pulses", pulses)
+    period = _period(period)
+    ratio = _count("ratio", ratio, 3)
+    skip = _scalar("skip", skip)
+    if pulses.size < 2:
+        raise ValueError("a frequency between pulses needs at least two pulses")
+    spacings = []
+    for start, stop in zip(pulses[:-1], pulses[1:]):
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size != ratio:
+            raise ValueError(f"the ring gave {inside.size} rising edges between the pulses at "
+                             f"{start:.6g} s and {stop:.6g} s, not {ratio}")
+        counted = inside[inside > start + skip * period]
+        if counted.size < ratio // 2:
+            raise ValueError(f"only {counted.size} edges lie more than {skip} periods after the pulse at "
+                             f"{start:.6g} s")
+        spacings.append(np.diff(counted))
+    return period / float(np.mean(np.concatenate(spacings))) - 1
+
+
 def trim_code(error, step, lowest=-32, highest=31):
     """The trim code nearest to cancelling a fractional frequency error, given the gain a code."""
     error = _scalar("error", error)

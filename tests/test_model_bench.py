@@ -96,11 +96,11 @@ def ring_record(period_free, period_pulsed, pulses, ratio=20, restart=3e-12):
 
 
 def test_pulse_shift_sign_and_size():
-    t, v, ref = ring_record(200e-12, 200e-12 / (1 - 0.004), [3e-9, 7e-9, 11e-9])
+    t, v, ref = ring_record(200e-12, 200e-12 / (1 - 0.004), [3e-9, 7e-9, 11e-9], restart=20e-12)
     free, shift = model.pulse_shift(t, v, ref, 20)
     assert free == pytest.approx(5e9, rel=1e-3)
     assert shift == pytest.approx(-0.004, abs=3e-4)
-    t, v, ref = ring_record(200e-12, 200e-12 / (1 + 0.004), [3e-9, 7e-9, 11e-9])
+    t, v, ref = ring_record(200e-12, 200e-12 / (1 + 0.004), [3e-9, 7e-9, 11e-9], restart=20e-12)
     _, shift = model.pulse_shift(t, v, ref, 20)
     assert shift == pytest.approx(0.004, abs=3e-4)
 
@@ -114,7 +114,7 @@ def test_pulse_shift_leaves_out_the_restarted_period():
 def test_pulse_shift_needs_pulses():
     t, v, ref = ring_record(200e-12, 200e-12, [3e-9, 7e-9, 11e-9])
     with pytest.raises(model.BenchError):
-        model.pulse_shift(t, v, ref[:2], 20)
+        model.pulse_shift(t, v, ref[:1], 20)
 
 
 def test_sense_fit_and_span():
