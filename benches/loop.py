@@ -171,10 +171,12 @@ class Setting:
 def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider=None):
     """The whole top, or with start=None the run that finds its starting node voltages.
 
-    The TSPC divider has no operating point (ngspice fails every stepping
-    method with it in the top, with or without its clocked state as .ic), so
-    the operating point is found with a stand-in divider, and the loop runs
-    with uic from those node voltages and the dividers' own clocked state.
+    The TSPC divider has no operating point of its own (ngspice fails every
+    stepping method with it in the top and only its clocked state as .ic), so
+    the operating point is found with a stand-in divider. The loop then holds
+    every node at those voltages and the dividers at their own clocked state
+    through its operating point, which starts each device's internal nodes
+    where its terminals are.
     """
     title = "loop bench, whole top" if start else "loop bench, start"
     lines = prologue(title, header, netlist, top=True, ahead=() if start else (STAND_IN,))
@@ -227,9 +229,11 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
     lines += ["* start run voltages, the filter at the predicted lock voltage, the dividers clocked to their state"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
     # a 4 ps step let the solver stall at inj edges, after 10.8 ns in one run and 78.8 ns in another
+    # uic would start the devices' internal nodes at zero, which threw vring to 0.04 V and vmid above
+    # vdd, and both rings then ran slow for about 10 ns
     lines += [".save v(ref) v(div) v(divb) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) "
               "v(xtop.clka) i(vdd)",
-              f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g} uic",
+              f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
