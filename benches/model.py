@@ -30,7 +30,7 @@ PUMP_TRIMS = (0, 3, 7)
 WORKERS = 2
 
 INJ_FIRST = 3e-9
-INJ_PULSES = 3
+INJ_PULSES = 4
 INJ_STEP = 2e-12
 
 
@@ -297,21 +297,22 @@ def pulse_shift(t, vdiff, ref_edges, ratio):
     """Ring B's free-running frequency before the pulses, and its fractional change under them.
 
     The free-running period is taken over the last nanosecond before the first
-    pulse. The pulsed one comes from the edges between each two pulses that
-    injection.between_pulses counts, so that the restart after each pulse
-    stays out.
+    pulse. The pulsed one comes from the edges between each two pulses from
+    the second on that injection.between_pulses counts, so that the restart
+    after each pulse stays out. The first pulse meets the ring at any phase,
+    and an edge that falls between it and the switches' action would count.
     """
     t, vdiff = np.asarray(t, dtype=float), np.asarray(vdiff, dtype=float)
     rising = measure.crossings(t, vdiff, 0.0, "rise")
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < 2:
-        raise BenchError("fewer than two pulses reached the ring")
+    if ref_edges.size < 3:
+        raise BenchError("fewer than three pulses reached the ring")
     free = rising[(rising > ref_edges[0] - 1e-9) & (rising < ref_edges[0])]
     if free.size < 3:
         raise BenchError("the ring gave fewer than three edges before the first pulse")
     free_period = float(np.mean(np.diff(free)))
     try:
-        shift = injection.between_pulses(rising, ref_edges, free_period, ratio)
+        shift = injection.between_pulses(rising, ref_edges[1:], free_period, ratio)
     except ValueError as error:
         raise BenchError(f"ring B with pulses: {error}") from None
     return 1 / free_period, shift

@@ -114,7 +114,7 @@ def test_pulse_shift_leaves_out_the_restarted_period():
 def test_pulse_shift_needs_pulses():
     t, v, ref = ring_record(200e-12, 200e-12, [3e-9, 7e-9, 11e-9])
     with pytest.raises(model.BenchError):
-        model.pulse_shift(t, v, ref[:1], 20)
+        model.pulse_shift(t, v, ref[:2], 20)
 
 
 def test_sense_fit_and_span():
