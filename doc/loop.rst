@@ -60,7 +60,11 @@ vctrl and vc1 start at the predicted lock voltage. The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
-8 ns from those voltages with the reference held low but for one late edge.
+8 ns with the reference held low but for one late edge. The pre-run and the
+run itself hold every node at those voltages, and the dividers at their own
+clocked state, through their operating point, rather than starting with
+``uic``, which left each device's internal nodes at zero (see the note on the
+start's internal nodes).
 A 5.2 ns pre-run found no divider edge at ff, where the divider's stored
 state can need nearly 20 clock periods before its first output edge. The
 start run and the settling run's pre-run hold the detector idle and the
@@ -69,10 +73,8 @@ detector otherwise takes an unresolved state with up and dn both near 0.39 V
 (see the note on the balanced pump's start).
 The first rising edge of div in the pre-run places the first rising reference
 edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
-pump's correction. The run lasts thirteen reference cycles. Both rings settle
-from the stored start in the first two (see the note on the transistor run's
-start), and every figure comes from the last ten, or the last eight for the
-count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
+pump's correction. The run lasts thirteen reference cycles, and every figure
+comes from the last ten, or the last eight for the count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
 stalled at inj edges (see the note on the injection edge).
 ``TALRING_LOOP=full`` runs the whole top through the settling time in one run
 instead, outside CI.
@@ -137,15 +139,15 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the whole ``.ci/run`` on a clean clone at commit
-21fc19e for tt and ss, and from ``signoff sim signoff/talring.toml loop
---corner ff`` at the commit that restored the 8 ns pre-run for ff, whose run
-in 21fc19e stopped at the pre-run. The cells are the merged design: ring
-currents with a PTAT share and a 3.5 LSB fine span, the replica-leg pump at
-its 5 uA unit, and both-way injection on ring B's first two stages with the
-track flop on the sample clock. Figures from the settling run come from
-transistors with ring A and its divider as the fitted model, those of the
-transistor run from the whole top on transistors.
+The table below comes from ``signoff sim signoff/talring.toml loop --corner
+<corner>`` on this branch with the bench code of commit 5f7a4c0, one run a
+corner on cores shared with other runs. The cells are the
+merged design: ring currents with a PTAT share and a 3.5 LSB fine span, the
+replica-leg pump at its 5 uA unit, and both-way injection on ring B's first
+two stages with the track flop on the sample clock. Figures from the
+settling run come from transistors with ring A and its divider as the
+fitted model, those of the transistor run from the whole top on
+transistors.
 
 .. list-table:: Loop bench
    :header-rows: 1
@@ -158,6 +160,10 @@ transistor run from the whole top on transistors.
      - 11, 0, +1
      - 15, 2, +1
      - 9, 0, +5
+   * - inj_shift of the model bench (%)
+     - -0.0033
+     - -0.0055
+     - -0.0026
    * - lock_error_ps, settling run
      - 5.60
      - 2.34
@@ -175,30 +181,69 @@ transistor run from the whole top on transistors.
      - 1
      - 1
    * - spur_dbc, transistor run
-     - -34.38
-     - -37.70
-     - -32.63
+     - -39.16
+     - -41.75
+     - -37.92
    * - power_mw, transistor run
      - 1.89
-     - 1.87
+     - 1.86
      - 2.11
    * - detector error at the first edge, largest over the last ten (ps), transistor run
-     - 10.0, 64.8
-     - 9.9, 46.2
-     - 10.0, 33.5
+     - 10.0, 6.4
+     - 9.9, 6.3
+     - 10.0, 20.7
    * - CPU of the bench (min)
-     - 23.8
-     - 27.1
-     - 28.8
+     - 26.4
+     - 28.9
+     - 28.1
 
-The trim_b preset is the code that the model's tracking loop reaches. The
-model bench's ring B run gives a pulse shift of -0.003 % where the injection
-bench measures -0.149 %, so the model's code (+1 at tt and ss) is about
-seven codes from the one that nulls ring B with pulses on (+8 and +9 in the
-injection bench), and the spur misses -35 dBc at tt by 0.6 dB. The largest
-detector error of the transistor run is dominated by the start from stored
-node voltages and by the pulses' pull on vctrl through ring B's pfine load,
-and is not the settling figure, which the settling run gives.
+The trim_b preset is the code that the model's tracking loop reaches. With
+the transistor run started from its stored voltages through the operating
+point, ring A's detector error runs from the 10 ps of the first edge through
+zero to about -6 ps over the run, and ring B between pulses stays within
+0.07 % of the reference over the ten cycles at tt, so the spur comes from the
+preset code and the pulse itself. At ff the predicted lock voltage leaves
+ring A 0.1 % slow at the start, so the detector error grows to 20.7 ps
+before the replica loop turns it, and ring B between pulses runs up to
+0.08 % fast with the model's +5. The largest detector error of the
+transistor run is therefore the start being taken out, and is not the
+settling figure, which the settling run gives.
+
+Reference spur attempts
+-----------------------
+
+The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took four
+recorded attempts. All are schematic figures from the loop bench's
+transistor run, or its forerunner.
+
+1. The first closed loop on transistors, before both-way injection, with
+   trim_b at mid-scale and one switch on ring B's outp. Ring B ran about
+   0.4 % slow with pulses on and slipped a cycle every 13 reference
+   periods, so the spur was about -21 dBc at tt (81 ns check run of the
+   whole top, see the note on ring B out of injection lock).
+2. Both-way injection on ring B's first two stages, and trim_b preset at the
+   code that the model's tracking loop reaches (clean-clone CI run at commit
+   21fc19e for tt and ss, commit 9107ad4 for ff). The spur was -34.38 dBc at
+   tt, -37.70 at ss and -32.63 at ff, with trim_b +1, +1 and +5, and the
+   largest detector error over the last ten cycles 64.8, 46.2 and 33.5 ps.
+   The injection bench's pulse shift of -0.149 % suggested that the model's
+   code was seven codes low.
+3. The two benches' pulse shifts were made one measure (commit 641e210,
+   see the note on the pulse shift read with ring B's restart). The
+   injection bench had counted ring B's restart after each pulse, which the
+   lock phase already holds, and the model bench's figure was the right
+   one: on ring B alone at tt with an exact reference, trim_b +1 gave
+   -41.0 dBc and +6 gave -30.9 dBc. The loop bench's code did not change,
+   and no loop run was made at this step alone.
+4. The transistor run's start (commit 02e4159, and 5f7a4c0 for the model
+   bench's four pulses). The whole-top runs had started with ``uic``, which
+   left every device's internal nodes at zero, so vring, vmid and pbias
+   started far off and both rings ran 1.3 to 1.5 % slow in the first cycle.
+   The replica loop was still taking that phase back over the ten measured
+   cycles, with ring B between pulses up to 0.16 % fast, and that, not the
+   trim, set the spur (see the note on the start's internal nodes). Holding
+   the stored voltages through the operating point gave -39.16 dBc at tt,
+   -41.75 at ss and -37.92 at ff, with the same trim_b presets.
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,

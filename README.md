@@ -19,7 +19,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 21fc19e, except the loop figures at ff, which come from `signoff sim signoff/talring.toml loop --corner ff` at the commit that restored the loop bench's 8 ns pre-run (the ff run of 21fc19e found no divider edge in its 5.2 ns pre-run). A row marked pending is listed with its reason in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 21fc19e, except the loop figures at ff, which come from `signoff sim signoff/talring.toml loop --corner ff` at the commit that restored the loop bench's 8 ns pre-run (the ff run of 21fc19e found no divider edge in its 5.2 ns pre-run), and the loop bench's figures (lock, spur, count, power and model agreement), which come from its runs at tt, ss and ff with the bench code of commit 5f7a4c0. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -41,15 +41,15 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | not measured | pending | | jitter bench not built |
 | lock_typical (ps), at tt | ≤ 20 | 5.60 | met | schematic, ring A and divider as fitted model | loop, settling run |
 | lock_corners (ps) | ≤ 20 | 5.60 / 2.34 / 7.93 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| ref_spur (dBc) | ≤ -35 | -34.38 / -37.70 / -32.63 | pending | schematic | loop, transistor run |
+| ref_spur (dBc) | ≤ -35 | -39.16 / -41.75 / -37.92 | met | schematic | loop, transistor run |
 | transistor_count, project row | 0 | 0 / 0 / 0 | met | schematic | loop, transistor run |
-| power (mW), at tt | ≤ 12 | 1.89 (ss 1.87, ff 2.11) | met | schematic | loop, transistor run |
+| power (mW), at tt | ≤ 12 | 1.89 (ss 1.86, ff 2.11) | met | schematic | loop, transistor run |
 | model_agreement (%) | ≤ 20 | 6.90 / 3.79 / 28.44 | pending | model against schematic | loop |
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.69 to 51.35 / 48.03 to 51.43 / 49.15 to 51.62 | met | schematic, 64 seeds | buffer |
 | logic_bench, reset_unknowns | 0 | 0 failures in 43 cases, 0 unknowns | met | controller RTL around the model | logic |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
 
-The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts from the lock voltage with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock with trim_b at the code that the real-number model's tracking loop reaches at that corner. The model's trim_b is +1 at tt and ss, while the injection bench finds that +8 and +9 null ring B with pulses on, because the model bench's ring B run measures a pulse shift of -0.003 % against the injection bench's -0.149 %, and that is why the spur misses at tt and ff (the model's +5 at ff against +7).
+The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts from the lock voltage with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock with trim_b at the code that the real-number model's tracking loop reaches at that corner. The model's trim_b is +1 at tt and ss and +5 at ff. Both whole-top runs hold the stored node voltages through their operating point, since a start with uic left every device's internal nodes at zero and both rings slow for about 10 ns (doc/notes/loop-start-internal-nodes.rst).
 
 CI's benches took 238 CPU minutes in that run (33 minutes wall on 8 cores): ring 74.3 over its six runs, injection 44.9, buffer 35.0, model 15.3, loop 50.9 at tt and ss, logic 3.5, and 28.8 for the loop at ff in its own run. That is over the 200 CPU minutes that a machine of 2 cores allows, and it is listed.
 
