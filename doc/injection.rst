@@ -262,7 +262,8 @@ Locked runs
    error is its figure, since the other side is then run further inside its
    own bound. The locked fast run at N = 20 also gives the pulses' own
    frequency shift, from the spacing of ring B's edges between pulses
-   against its free-running period.
+   against its free-running period, counted from the second pulse and from
+   1.5 periods after each pulse, so that ring B's restart stays out.
 
 Seeds
    64 decks, each one pair of rings at the band nearest 5 GHz with the
@@ -793,10 +794,13 @@ cut (doc/notes/track-aperture.rst) still stands.
 Figures for the loop bench and the model
 ----------------------------------------
 
-The model takes inj_shift, trimb_step and ringb_ratio from the same bench
-(table above), and the loop bench presets trim_b to the code nearest to
-nulling ring B with the pulses on, which is trim_b_null: +8 (001000) at
-tt, +9 (001001) at ss and +7 (000111) at ff.
+The model takes inj_shift, trimb_step and ringb_ratio from its own block
+runs, and the loop bench presets trim_b at the code that the model's
+tracking loop reaches. The inj_shift_pct and trim_b_null of the table
+above counted ring B's restart after each pulse as a slower ring, so they
+read -0.15 % and +7 to +9 where the restart belongs to the pulse's phase
+step (see the note on the pulse shift read with ring B's restart). The
+bench now counts from 1.5 periods after each pulse, as the model bench does.
 
 Earlier block runs
 ------------------

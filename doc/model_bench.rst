@@ -45,14 +45,16 @@ by more than 0.5 %. Two runs go at once.
      - trimb_step
      - measured, the frequency difference over 16 steps
    * - ring B with its pulse generator and track flop (clocked by the sample
-       clock smp) at the fine band and the predicted lock vctrl, three
+       clock smp) at the fine band and the predicted lock vctrl, four
        reference pulses from 3 ns
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's quadratic at the
        same vctrl, so it holds the track flop's load on ring B. inj_shift is
-       the change of ring B's mean period between the later pulses, the
-       period each pulse restarts left out.
+       the change of ring B's mean period between the last three pulses,
+       counted from 1.5 periods after each pulse as the injection bench's
+       phase transfer does, so the period that each pulse restarts is left
+       out (see the note on the pulse shift read with ring B's restart).
    * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
        operating point
      - icp_unit
@@ -181,6 +183,12 @@ RTL. The committed files in ``model/params`` come from these runs.
      - 260
      - 2550
      - 208
+
+With four pulses and the shift counted from 1.5 periods after each pulse,
+the loop bench's own block runs on this branch (bench code of commit
+5f7a4c0) gave inj_shift of -0.0033, -0.0055 and -0.0026 % at tt, ss and ff,
+and the same trim_b at N = 20 as the table below. The committed parameter
+files were not regenerated.
 
 Each corner's run folder is cleared by the next, so the ss lines that the
 bench logs but does not print (the law's residual, the pump's departure and
