@@ -93,7 +93,8 @@ Ndr_n inj pn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*a
 * track sample clock, one light inverter from the nand beside the heavy driver, so that it
 * leads inj by the driver's extra delay into 768 fins and the flop decides as the switches
 * begin to conduct, where ring B's fall at the lock phase lands
-Nsmp_p smp pn vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+* a 5-fin pull-up puts the decision between the falls of ring B 0.05 % fast and slow at tt and ss
+Nsmp_p smp pn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nsmp_n smp pn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * wire loads
