@@ -18,7 +18,7 @@ vpin node outp 0
 * smp through an inverter of the pulse generator's size, its period long by step so that
 * each sample lands on the other edge of outp, one step later than the last
 vssmp ssmp 0 pulse({vdd} 0 {first} 15p 15p 70p {4.1n+step})
-Nsmp_p smp ssmp vdd vdd pmos_lvt nfin=8 delvtrand=0
+Nsmp_p smp ssmp vdd vdd pmos_lvt nfin=5 delvtrand=0
 Nsmp_n smp ssmp 0 0 nmos_lvt nfin=4 delvtrand=0
 Cw_smp smp 0 {1f*wirescale}
 
