@@ -45,7 +45,8 @@ TRACK_BANDS = {"tt": 12, "ss": 16, "ff": 9, "ss_cold": 16, "ff_hot": 9}
 TRACK_RATIO = 20
 TRACK_ERROR = 0.0005
 TRACK_FREE = (0.5e-9, 1.8e-9)
-TRACK_LOCKED = 4
+TRACK_LOCKED = 6
+TRACK_SAMPLES = 3
 
 # the slow stand-in rises about 20 ps later than it falls, so its sweep starts later
 TRACK_CASES = {"band 0 swing": {"vring": 0.32, "drivep": 16, "driven": 2, "first": 2.997e-9},
@@ -239,8 +240,10 @@ def track_locked(corner, error, frequency):
     if rising.size != TRACK_LOCKED + 1:
         raise BenchError(f"the locked track run has {rising.size} reference edges, not {TRACK_LOCKED + 1}")
 
-    # late is read just before each reference edge after the first two pulses
-    samples = [int(np.interp(edge - 0.1e-9, t, tran["v(late)"]) > vdd / 2) for edge in rising[2:]]
+    # the first pulse meets ring B at any phase and each takes back 0.85 to 0.95 of the offset,
+    # so the second still carries about the 2 ps that 0.05 % gives; late is read at the last three
+    samples = [int(np.interp(edge - 0.1e-9, t, tran["v(late)"]) > vdd / 2)
+               for edge in rising[-TRACK_SAMPLES:]]
     return {"error": error, "samples": samples, "cpu": cpu}
 
 
