@@ -100,12 +100,12 @@ at tt. Its share grows toward band 31 and keeps the ratio of width to period
 near 0.4 at every corner and band.
 
 The sample clock smp is taken from the nand output through one light
-inverter (8-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
+inverter (5-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
 the same nand edge, and smp leads inj at vdd/2 by the driver's extra delay
-into the 768 fins of switch gate, 8.5 ps at tt. That lead is the matched
-delay: inj reaches the switches' threshold, where they begin to pull ring B,
-about as far ahead of its own mid point, and the flop decides about 1.5 ps
-after smp. smp is gated by the enable exactly as inj is, so the track flop
+into the 768 fins of switch gate less the light inverter's own, about 6 ps
+at tt and 8 ps at ss. The flop then decides between ring B's falls at the
+lock phase with ring B 0.05 % fast and 0.05 % slow at tt and ss (see
+Tracking). smp is gated by the enable exactly as inj is, so the track flop
 samples only while injection is on.
 
 inj_en passes through a latch that is open while ref is low. The enable can
@@ -138,8 +138,9 @@ pulse.
      - 4 and 12 fins, 24 and 16 fins
      - drives the 768 fins of switch gate
    * - sample clock
-     - inverter of 8/4 fins (pMOS/nMOS)
-     - leads inj by the driver's extra delay, into the 20-fin flop tail
+     - inverter of 5/4 fins (pMOS/nMOS)
+     - leads inj by the driver's extra delay less its own, into the 20-fin
+       flop tail
 
 Track flop
 ----------
@@ -202,7 +203,7 @@ Interface
    * - pulsegen inj
      - 24 and 16-fin driver, into 768 fins of switch gate in ring B
    * - pulsegen smp
-     - 8 and 4-fin inverter
+     - 5 and 4-fin inverter
    * - track smp
      - 20-fin nMOS gate
    * - track outp
@@ -755,41 +756,70 @@ reference edges. It then runs the vernier decks of
 edge and smp in 1.25 ps steps for the flop's aperture.
 
 The injection bench prints where ring B's outp falls at the lock phase
-against the rise of smp (fall after smp in the summary above). The flop
-decides about 1.5 ps after smp, so a fall there balances the samples at
-ε = 0, and a 0.05 % error moves the fall by about 2 ps either way. At
-N = 20 the fall is 4.4 ps after smp at tt, 3.2 ps at ss and
-10.1 ps at ff. smp leads inj by the driver's extra delay, while the
-fall at the lock phase lands 4.2 ps before inj at tt, 8.2 ps before it at
-ss and 3.2 ps after it at ff, where W + d is furthest above half the
-period. The flop therefore decides 2 to 3 ps before that fall at tt and ss
-and about 9 ps before it at ff, which would leave ring B about 0.07 % fast
-at tt and 0.2 % fast at ff once tracking settles (doc/notes/track-sample-clock.rst).
+against the rise of smp (fall after smp in the summary above), from ring
+B's phase in the single-pulse runs. The track bench's locked runs give the
+falls themselves. With the 8-fin pull-up of the earlier sample clock, ring
+B's outp crossed mid-swing 0.2 ps before smp rose when ring B ran 0.05 %
+fast and 3.7 ps after it when slow at tt, 0.3 and 4.4 ps after it at ss,
+and 4.5 and 6.4 ps after it at ff, and every sample read high. The flop
+decides within about half a picosecond of smp, so the decision came before
+both falls. The 5-fin pull-up puts smp about 2 ps later at tt and 3 ps
+later at ss, between the falls. At ff the two falls are only 1.9 ps apart,
+since they land within 3 ps of inj's mid point, where the switches
+already pull outp low, and the decision would have to come about 5.5 ps
+after smp there (doc/notes/track-sample-clock.rst).
 
-.. list-table:: Track bench at tt (commit 6c39f6e, band 12), locked at N = 20
+.. list-table:: Track bench, locked at N = 20, late at the last three of six reference periods (``make bench BLOCK=track``, this branch at commit bcc1322)
    :header-rows: 1
 
    * - ring B error
-     - late, three reference edges
+     - tt, band 12
+     - ss, band 16
+     - ff, band 9
      - expected
    * - +0.05 % (fast)
-     - 1, 1, 1
-     - 0 (wrong)
+     - TTFAST
+     - 0, 0, 0
+     - 1, 1, 1 (wrong)
+     - 0
    * - -0.05 % (slow)
+     - TTSLOW
+     - 1, 1, 1
      - 1, 1, 1
      - 1
 
-The locked track runs at tt read late high on both sides: the flop now
-decides before ring B's fall at the lock phase, as the 4.4 ps printed by
-the injection bench says, where the earlier sample clock decided after the
-switches had pulled outp low and read low on both sides. The sign is
-therefore still not returned at tt, and the track bench was not run at ss
-and ff with the present design. On the vernier decks at tt, with the stand-in
-smp inverter now 8/4 fins, every sample 10 ps or more from the edge was
-right, and the wrong ones lay within 1.3 ps (0.32 V stand-in) and -3.6 to
-4.9 ps (0.43 V stand-in). smp to late was 39.3 ps, and the bench took
-691 CPU s. The aperture at ss was not rerun, so the 11.4 ps of the first
-cut (doc/notes/track-aperture.rst) still stands.
+A first tt run with the same sample clock read the samples at the third
+to fifth of four periods and gave 1, 0, 0 fast and 1, 1, 1 slow: the first
+read sample still carried part of the first pulse's offset. ff
+returns no sign for a fast ring B, so the tracking loop would leave it fast
+there, and ff is open.
+
+.. list-table:: Track flop vernier decks (this branch, 5/4-fin stand-in)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong samples 10 ps or more from the edge
+     - 0
+     - 1 (10.7 ps, 0.32 V stand-in)
+     - 0
+   * - span of the wrong samples, 0.32 V and 0.43 V stand-ins (ps)
+     - 0.7 to 2.0, -2.7 to 5.7
+     - -3.2 to 10.7, -7.7 to 8.1
+     - -4.0 to 3.0, -0.9 to 2.5
+   * - smp to late, largest (ps)
+     - 37.9
+     - 48.2
+     - 34.0
+   * - ngspice CPU of the bench (s)
+     - 814
+     - 902
+     - 829
+
+The aperture at ss still has one sample wrong beyond 10 ps, at 10.7 ps
+against 11.4 ps with the first cut (doc/notes/track-aperture.rst).
 
 Figures for the loop bench and the model
 ----------------------------------------

@@ -48,17 +48,40 @@ driver's extra delay into the switch gates. The fall at the lock phase is
 then 4.4 ps after smp at tt and 3.2 ps at ss at N = 20 (injection bench,
 commit c4ed415), against the 1.5 ps that the flop takes to decide.
 
+Third cause
+-----------
+
+On the track bench at tt (band 12) and ss (band 16), ring B's outp at the
+lock phase crossed mid-swing 0.2 ps before the rise of smp with ring B
+0.05 % fast and 3.7 ps after it with ring B 0.05 % slow at tt, and 0.3 and
+4.4 ps after it at ss, and the flop read late high on both sides at both
+corners. The flop decides within about half a picosecond of smp crossing
+vdd/2, not 1.5 ps after it, so it decided before both falls. With the
+smp pull-up cut to 4 fins, smp rose 3.5 ps later at tt and 4.9 ps later
+at ss, and both sides read low.
+
+Third fix
+---------
+
+The smp inverter's pull-up is now 5 fins, which puts the decision between
+the two falls at tt and ss. The track bench reads late at the last three
+of six locked reference periods. The first pulse meets ring B at any
+phase, and each pulse takes back 0.85 to 0.95 of the offset, so the second
+pulse still carries about 2 ps of the first one's offset, which is the
+whole signal of a 0.05 % error, and it read wrong at tt.
+
 Status
 ------
 
-Open. The flop still decides 2 to 3 ps before ring B's fall at the lock
-phase at tt and ss, which is about the 2 ps that a 0.05 % error moves it.
-At ff the fall lands 3.2 ps after inj rather than before it, and 10.1 ps
-after smp, so the flop samples about 9 ps early, because the pulse end plus
-ring B's restart is still above half the period there. A sample clock taken
-from the timing node itself, ahead of the pulse end by a share of the
-starved delay, would follow the lock phase over the corners, and is not
-built. On the track bench at tt (commit 6c39f6e), ring B locked 0.05 % fast
-and 0.05 % slow both read late high, the opposite of the earlier all-low
-result, as the flop now decides before the fall. The results are in
-doc/injection.rst.
+Open at ff. On the track bench at ff (band 9) with the 8-fin pull-up,
+ring B's outp crossed mid-swing 4.5 ps after smp with ring B 0.05 % fast
+and 6.4 ps after it slow, only 1.9 ps apart against 3.9 to 4.1 ps at tt
+and ss, since the fall at the lock phase lands within 3 ps of inj's mid
+point there and the switches already pull outp. The decision would have to
+come about 5.5 ps after smp at ff and about 1.5 to 2.5 ps after it at tt
+and ss, and a fixed inverter delay is shorter, not longer, at ff. A pulse
+whose end plus ring B's restart sits as far below half the period at ff
+as at tt, so that the lock-phase fall lands before the switches act at
+every corner, is the fix, and is not built. A sample clock taken from the
+timing node cannot come earlier than the start of the starved ramp, which
+is where the decision already is.
