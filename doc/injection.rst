@@ -736,11 +736,24 @@ tt, 1.3 % at ss and 2.3 % at ff, runs out of trim. Its trimmed spur,
 although the run counts exactly, is -20 dBc at tt and -18 dBc at ss and ff
 against the -35 dBc row. σ between the rings is 0.72 % at tt, 0.51 % at ss
 and 0.91 % at ff, so the lock range is 1.0, 1.4 and 0.8 times 3σ. trim_b_null is the code that nulls ring B with the pulses
-on and no mismatch, for the loop bench's preset. Every seed at every corner
+on and no mismatch. It is not the loop bench's preset, which comes from the
+model's tracking loop. Every seed at every corner
 found an operating point with its rings started apart
 (doc/notes/injection-seed-operating-point.rst). A deck whose step collapsed
 was rerun at 2 ps (one seed and the spur run at ff). Ring A in the spur run
 came within 0.05 % of its seed run at tt and ff and 0.13 % at ss.
+
+The bench was run again at tt on this branch (commit 16e70df), with the
+pulse shift counted from 1.5 periods after each pulse and the sample
+clock's 5-fin pull-up. It took 11.7 CPU minutes. The lock range, the
+transfer figures and the seeds came out as in the table above (lock_range_pct
+2.175, range_to_mismatch 1.004, spur_3sigma_trimmed_dbc -20.37). inj_shift_pct
+is now -0.0129 where it was -0.1488, and trim_b_null +4 where it was +8.
+lock_fall_after_smp is 2.0 ps at N = 20, -5.8 ps at N = 14 and 4.1 ps at
+N = 24, against 4.4, -3.4 and 6.5 ps with the 8-fin pull-up. The pair
+decks of this bench give ring B over ring A at mid-scale of 0.9988, where
+the model bench reads 0.9994 against ring A's fitted quadratic, which with
+the shift explains the +4 against the model's +1. ss and ff were not rerun.
 
 Tracking
 --------

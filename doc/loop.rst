@@ -141,7 +141,9 @@ Results
 
 The table below comes from ``signoff sim signoff/talring.toml loop --corner
 <corner>`` on this branch with the bench code of commit 5f7a4c0, one run a
-corner on cores shared with other runs. The cells are the
+corner on cores shared with other runs. The track sample clock's pull-up
+went from 8 to 5 fins after these runs (commit 8298bfd). It drives only the
+track flop's tail, and the loop bench was not rerun with it. The cells are the
 merged design: ring currents with a PTAT share and a 3.5 LSB fine span, the
 replica-leg pump at its 5 uA unit, and both-way injection on ring B's first
 two stages with the track flop on the sample clock. Figures from the
