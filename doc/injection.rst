@@ -791,12 +791,12 @@ after smp there (doc/notes/track-sample-clock.rst).
      - ff, band 9
      - expected
    * - +0.05 % (fast)
-     - TTFAST
+     - 0, 0, 0
      - 0, 0, 0
      - 1, 1, 1 (wrong)
      - 0
    * - -0.05 % (slow)
-     - TTSLOW
+     - 1, 1, 1
      - 1, 1, 1
      - 1, 1, 1
      - 1

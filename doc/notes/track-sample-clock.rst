@@ -56,9 +56,9 @@ lock phase crossed mid-swing 0.2 ps before the rise of smp with ring B
 0.05 % fast and 3.7 ps after it with ring B 0.05 % slow at tt, and 0.3 and
 4.4 ps after it at ss, and the flop read late high on both sides at both
 corners. The flop decides within about half a picosecond of smp crossing
-vdd/2, not 1.5 ps after it, so it decided before both falls. With the
-smp pull-up cut to 4 fins, smp rose 3.5 ps later at tt and 4.9 ps later
-at ss, and both sides read low.
+vdd/2, not 1.5 ps after it, so it decided before both falls. In a trial
+with the smp pull-up cut to 4 fins, smp rose 3.5 ps later at tt and 4.9 ps
+later at ss, and both sides read low.
 
 Third fix
 ---------
@@ -73,7 +73,10 @@ whole signal of a 0.05 % error, and it read wrong at tt.
 Status
 ------
 
-Open at ff. On the track bench at ff (band 9) with the 8-fin pull-up,
+Met at tt and ss, open at ff. On the track bench at commit bcc1322, ring B
+0.05 % fast read late 0, 0, 0 and 0.05 % slow read 1, 1, 1 at tt (band 12)
+and ss (band 16), and at ff (band 9) both read 1, 1, 1. With the 8-fin
+pull-up at ff,
 ring B's outp crossed mid-swing 4.5 ps after smp with ring B 0.05 % fast
 and 6.4 ps after it slow, only 1.9 ps apart against 3.9 to 4.1 ps at tt
 and ss, since the fall at the lock phase lands within 3 ps of inj's mid
