@@ -235,8 +235,9 @@ transistor run, or its forerunner.
    injection bench had counted ring B's restart after each pulse, which the
    lock phase already holds, and the model bench's figure was the right
    one: on ring B alone at tt with an exact reference, trim_b +1 gave
-   -41.0 dBc and +6 gave -30.9 dBc. The loop bench's code did not change,
-   and no loop run was made at this step alone.
+   -41.0 dBc and +6 gave -30.9 dBc. The trim_b preset did not change, and
+   no loop run was made at this step alone. A rerun of attempt 2 on this
+   branch (commit 8151df6, tt) gave -34.38 dBc again.
 4. The transistor run's start (commit 02e4159, and 5f7a4c0 for the model
    bench's four pulses). The whole-top runs had started with ``uic``, which
    left every device's internal nodes at zero, so vring, vmid and pbias
