@@ -827,7 +827,7 @@ there, and ff is open.
      - 48.2
      - 34.0
    * - ngspice CPU of the bench (s)
-     - 814
+     - 839
      - 902
      - 829
 
