@@ -100,12 +100,12 @@ at tt. Its share grows toward band 31 and keeps the ratio of width to period
 near 0.4 at every corner and band.
 
 The sample clock smp is taken from the nand output through one light
-inverter (8-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
+inverter (5-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
 the same nand edge, and smp leads inj at vdd/2 by the driver's extra delay
-into the 768 fins of switch gate, 8.5 ps at tt. That lead is the matched
-delay: inj reaches the switches' threshold, where they begin to pull ring B,
-about as far ahead of its own mid point, and the flop decides about 1.5 ps
-after smp. smp is gated by the enable exactly as inj is, so the track flop
+into the 768 fins of switch gate less the light inverter's own, about 6 ps
+at tt and 8 ps at ss. The flop then decides between ring B's falls at the
+lock phase with ring B 0.05 % fast and 0.05 % slow at tt and ss (see
+Tracking). smp is gated by the enable exactly as inj is, so the track flop
 samples only while injection is on.
 
 inj_en passes through a latch that is open while ref is low. The enable can
@@ -138,8 +138,9 @@ pulse.
      - 4 and 12 fins, 24 and 16 fins
      - drives the 768 fins of switch gate
    * - sample clock
-     - inverter of 8/4 fins (pMOS/nMOS)
-     - leads inj by the driver's extra delay, into the 20-fin flop tail
+     - inverter of 5/4 fins (pMOS/nMOS)
+     - leads inj by the driver's extra delay less its own, into the 20-fin
+       flop tail
 
 Track flop
 ----------
@@ -202,7 +203,7 @@ Interface
    * - pulsegen inj
      - 24 and 16-fin driver, into 768 fins of switch gate in ring B
    * - pulsegen smp
-     - 8 and 4-fin inverter
+     - 5 and 4-fin inverter
    * - track smp
      - 20-fin nMOS gate
    * - track outp
@@ -262,7 +263,8 @@ Locked runs
    error is its figure, since the other side is then run further inside its
    own bound. The locked fast run at N = 20 also gives the pulses' own
    frequency shift, from the spacing of ring B's edges between pulses
-   against its free-running period.
+   against its free-running period, counted from the second pulse and from
+   1.5 periods after each pulse, so that ring B's restart stays out.
 
 Seeds
    64 decks, each one pair of rings at the band nearest 5 GHz with the
@@ -734,11 +736,24 @@ tt, 1.3 % at ss and 2.3 % at ff, runs out of trim. Its trimmed spur,
 although the run counts exactly, is -20 dBc at tt and -18 dBc at ss and ff
 against the -35 dBc row. σ between the rings is 0.72 % at tt, 0.51 % at ss
 and 0.91 % at ff, so the lock range is 1.0, 1.4 and 0.8 times 3σ. trim_b_null is the code that nulls ring B with the pulses
-on and no mismatch, for the loop bench's preset. Every seed at every corner
+on and no mismatch. It is not the loop bench's preset, which comes from the
+model's tracking loop. Every seed at every corner
 found an operating point with its rings started apart
 (doc/notes/injection-seed-operating-point.rst). A deck whose step collapsed
 was rerun at 2 ps (one seed and the spur run at ff). Ring A in the spur run
 came within 0.05 % of its seed run at tt and ff and 0.13 % at ss.
+
+The bench was run again at tt on this branch (commit 16e70df), with the
+pulse shift counted from 1.5 periods after each pulse and the sample
+clock's 5-fin pull-up. It took 11.7 CPU minutes. The lock range, the
+transfer figures and the seeds came out as in the table above (lock_range_pct
+2.175, range_to_mismatch 1.004, spur_3sigma_trimmed_dbc -20.37). inj_shift_pct
+is now -0.0129 where it was -0.1488, and trim_b_null +4 where it was +8.
+lock_fall_after_smp is 2.0 ps at N = 20, -5.8 ps at N = 14 and 4.1 ps at
+N = 24, against 4.4, -3.4 and 6.5 ps with the 8-fin pull-up. The pair
+decks of this bench give ring B over ring A at mid-scale of 0.9988, where
+the model bench reads 0.9994 against ring A's fitted quadratic, which with
+the shift explains the +4 against the model's +1. ss and ff were not rerun.
 
 Tracking
 --------
@@ -754,49 +769,81 @@ reference edges. It then runs the vernier decks of
 edge and smp in 1.25 ps steps for the flop's aperture.
 
 The injection bench prints where ring B's outp falls at the lock phase
-against the rise of smp (fall after smp in the summary above). The flop
-decides about 1.5 ps after smp, so a fall there balances the samples at
-ε = 0, and a 0.05 % error moves the fall by about 2 ps either way. At
-N = 20 the fall is 4.4 ps after smp at tt, 3.2 ps at ss and
-10.1 ps at ff. smp leads inj by the driver's extra delay, while the
-fall at the lock phase lands 4.2 ps before inj at tt, 8.2 ps before it at
-ss and 3.2 ps after it at ff, where W + d is furthest above half the
-period. The flop therefore decides 2 to 3 ps before that fall at tt and ss
-and about 9 ps before it at ff, which would leave ring B about 0.07 % fast
-at tt and 0.2 % fast at ff once tracking settles (doc/notes/track-sample-clock.rst).
+against the rise of smp (fall after smp in the summary above), from ring
+B's phase in the single-pulse runs. The track bench's locked runs give the
+falls themselves. With the 8-fin pull-up of the earlier sample clock, ring
+B's outp crossed mid-swing 0.2 ps before smp rose when ring B ran 0.05 %
+fast and 3.7 ps after it when slow at tt, 0.3 and 4.4 ps after it at ss,
+and 4.5 and 6.4 ps after it at ff, and every sample read high. The flop
+decides within about half a picosecond of smp, so the decision came before
+both falls. The 5-fin pull-up puts smp about 2 ps later at tt and 3 ps
+later at ss, between the falls. At ff the two falls are only 1.9 ps apart,
+since they land within 3 ps of inj's mid point, where the switches
+already pull outp low, and the decision would have to come about 5.5 ps
+after smp there (doc/notes/track-sample-clock.rst).
 
-.. list-table:: Track bench at tt (commit 6c39f6e, band 12), locked at N = 20
+.. list-table:: Track bench, locked at N = 20, late at the last three of six reference periods (``make bench BLOCK=track``, this branch at commit bcc1322)
    :header-rows: 1
 
    * - ring B error
-     - late, three reference edges
+     - tt, band 12
+     - ss, band 16
+     - ff, band 9
      - expected
    * - +0.05 % (fast)
-     - 1, 1, 1
-     - 0 (wrong)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 1, 1, 1 (wrong)
+     - 0
    * - -0.05 % (slow)
+     - 1, 1, 1
+     - 1, 1, 1
      - 1, 1, 1
      - 1
 
-The locked track runs at tt read late high on both sides: the flop now
-decides before ring B's fall at the lock phase, as the 4.4 ps printed by
-the injection bench says, where the earlier sample clock decided after the
-switches had pulled outp low and read low on both sides. The sign is
-therefore still not returned at tt, and the track bench was not run at ss
-and ff with the present design. On the vernier decks at tt, with the stand-in
-smp inverter now 8/4 fins, every sample 10 ps or more from the edge was
-right, and the wrong ones lay within 1.3 ps (0.32 V stand-in) and -3.6 to
-4.9 ps (0.43 V stand-in). smp to late was 39.3 ps, and the bench took
-691 CPU s. The aperture at ss was not rerun, so the 11.4 ps of the first
-cut (doc/notes/track-aperture.rst) still stands.
+A first tt run with the same sample clock read the samples at the third
+to fifth of four periods and gave 1, 0, 0 fast and 1, 1, 1 slow: the first
+read sample still carried part of the first pulse's offset. ff
+returns no sign for a fast ring B, so the tracking loop would leave it fast
+there, and ff is open.
+
+.. list-table:: Track flop vernier decks (this branch, 5/4-fin stand-in)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong samples 10 ps or more from the edge
+     - 0
+     - 1 (10.7 ps, 0.32 V stand-in)
+     - 0
+   * - span of the wrong samples, 0.32 V and 0.43 V stand-ins (ps)
+     - 0.7 to 2.0, -2.7 to 5.7
+     - -3.2 to 10.7, -7.7 to 8.1
+     - -4.0 to 3.0, -0.9 to 2.5
+   * - smp to late, largest (ps)
+     - 37.9
+     - 48.2
+     - 34.0
+   * - ngspice CPU of the bench (s)
+     - 839
+     - 902
+     - 829
+
+The aperture at ss still has one sample wrong beyond 10 ps, at 10.7 ps
+against 11.4 ps with the first cut (doc/notes/track-aperture.rst).
 
 Figures for the loop bench and the model
 ----------------------------------------
 
-The model takes inj_shift, trimb_step and ringb_ratio from the same bench
-(table above), and the loop bench presets trim_b to the code nearest to
-nulling ring B with the pulses on, which is trim_b_null: +8 (001000) at
-tt, +9 (001001) at ss and +7 (000111) at ff.
+The model takes inj_shift, trimb_step and ringb_ratio from its own block
+runs, and the loop bench presets trim_b at the code that the model's
+tracking loop reaches. The inj_shift_pct and trim_b_null of the table
+above counted ring B's restart after each pulse as a slower ring, so they
+read -0.15 % and +7 to +9 where the restart belongs to the pulse's phase
+step (see the note on the pulse shift read with ring B's restart). The
+bench now counts from 1.5 periods after each pulse, as the model bench does.
 
 Earlier block runs
 ------------------

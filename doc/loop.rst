@@ -66,7 +66,11 @@ fell out of lock (loop bench at commit 3c120cd). The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
-8 ns from those voltages with the reference held low but for one late edge.
+8 ns with the reference held low but for one late edge. The pre-run and the
+run itself hold every node at those voltages, and the dividers at their own
+clocked state, through their operating point, rather than starting with
+``uic``, which left each device's internal nodes at zero (see the note on the
+start's internal nodes).
 A 5.2 ns pre-run found no divider edge at ff, where the divider's stored
 state can need nearly 20 clock periods before its first output edge. The
 start run and the settling run's pre-run hold the detector idle and the
@@ -75,10 +79,8 @@ detector otherwise takes an unresolved state with up and dn both near 0.39 V
 (see the note on the balanced pump's start).
 The first rising edge of div in the pre-run places the first rising reference
 edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
-pump's correction. The run lasts thirteen reference cycles. Both rings settle
-from the stored start in the first two (see the note on the transistor run's
-start), and every figure comes from the last ten, or the last eight for the
-count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
+pump's correction. The run lasts thirteen reference cycles, and every figure
+comes from the last ten, or the last eight for the count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
 stalled at inj edges (see the note on the injection edge).
 ``TALRING_LOOP=full`` runs the whole top through the settling time in one run
 instead, outside CI.
@@ -256,6 +258,43 @@ At ff what is left is mostly the pump's net charge at zero error, about
 -0.1 fC a cycle, which holds the settling run 5 to 6 ps late in lock, where
 the model settles to zero. The settling run's mean error over its last ten
 cycles is +5.60 ps at tt and -1.79 ps at ss.
+
+Reference spur attempts
+-----------------------
+
+The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took four
+recorded attempts. All are schematic figures from the loop bench's
+transistor run, or its forerunner.
+
+1. The first closed loop on transistors, before both-way injection, with
+   trim_b at mid-scale and one switch on ring B's outp. Ring B ran about
+   0.4 % slow with pulses on and slipped a cycle every 13 reference
+   periods, so the spur was about -21 dBc at tt (81 ns check run of the
+   whole top, see the note on ring B out of injection lock).
+2. Both-way injection on ring B's first two stages, and trim_b preset at the
+   code that the model's tracking loop reaches (clean-clone CI run at commit
+   21fc19e for tt and ss, commit 9107ad4 for ff). The spur was -34.38 dBc at
+   tt, -37.70 at ss and -32.63 at ff, with trim_b +1, +1 and +5, and the
+   largest detector error over the last ten cycles 64.8, 46.2 and 33.5 ps.
+   The injection bench's pulse shift of -0.149 % suggested that the model's
+   code was seven codes low.
+3. The two benches' pulse shifts were made one measure (commit 641e210,
+   see the note on the pulse shift read with ring B's restart). The
+   injection bench had counted ring B's restart after each pulse, which the
+   lock phase already holds, and the model bench's figure was the right
+   one: on ring B alone at tt with an exact reference, trim_b +1 gave
+   -41.0 dBc and +6 gave -30.9 dBc. The trim_b preset did not change, and
+   no loop run was made at this step alone. A rerun of attempt 2 on this
+   branch (commit 8151df6, tt) gave -34.38 dBc again.
+4. The transistor run's start (commit 02e4159, and 5f7a4c0 for the model
+   bench's four pulses). The whole-top runs had started with ``uic``, which
+   left every device's internal nodes at zero, so vring, vmid and pbias
+   started far off and both rings ran 1.3 to 1.5 % slow in the first cycle.
+   The replica loop was still taking that phase back over the ten measured
+   cycles, with ring B between pulses up to 0.16 % fast, and that, not the
+   trim, set the spur (see the note on the start's internal nodes). Holding
+   the stored voltages through the operating point gave -39.16 dBc at tt,
+   -41.75 at ss and -37.92 at ff, with the same trim_b presets.
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,

@@ -45,14 +45,16 @@ by more than 0.5 %. Two runs go at once.
      - trimb_step
      - measured, the frequency difference over 16 steps
    * - ring B with its pulse generator and track flop (clocked by the sample
-       clock smp) at the fine band and the predicted lock vctrl, three
+       clock smp) at the fine band and the predicted lock vctrl, four
        reference pulses from 3 ns
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's fine law at the
        same vctrl, so it holds the track flop's load on ring B. inj_shift is
-       the change of ring B's mean period between the later pulses, the
-       period each pulse restarts left out.
+       the change of ring B's mean period between the last three pulses,
+       counted from 1.5 periods after each pulse as the injection bench's
+       phase transfer does, so the period that each pulse restarts is left
+       out (see the note on the pulse shift read with ring B's restart).
    * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
        operating point
      - icp_unit
