@@ -259,6 +259,72 @@ At ff what is left is mostly the pump's net charge at zero error, about
 the model settles to zero. The settling run's mean error over its last ten
 cycles is +5.60 ps at tt and -1.79 ps at ss.
 
+The whole top through the settling time
+---------------------------------------
+
+``make loop-full CORNER=tt`` runs the loop bench with ``TALRING_LOOP=full``
+from signoff/loop_full.toml, whose patience lifts the bench's time-out. The
+whole top on transistors takes the same 100 ps reference step as the settling
+run and runs for five of the loop's slowest time constants and ten more
+reference cycles. From the present bench code on, that mode also makes the
+settling run and the model's step response and prints how far each parts
+from the whole top (step_error_pct for the model, settle_error_pct for the
+settling run, each as a share of the step). Those two lines came after the
+run below and have not run yet.
+
+The one run to the end was made at commit 8151df6 at tt, before the start
+through the operating point (see the note on the start's internal nodes).
+It took 141 CPU minutes for 613 ns. Its figures over the last ten cycles
+were lock_error_ps 3.73, spur_dbc -36.61, count_b 160 and power_mw 1.89,
+with band 11, pump trim 0 and trim_b +1. Its detector errors were compared
+with those of the settling run and the model from the loop bench at tt at
+the same commit, with the bench's own comparison (loop.step_error).
+
+.. list-table:: Detector error after the step, tt, commit 8151df6 (ps)
+   :header-rows: 1
+
+   * - Reference edge
+     - 0
+     - 1
+     - 2
+     - 3
+     - 5
+     - 8
+     - 11
+   * - whole top
+     - -100.0
+     - -40.5
+     - -23.9
+     - -16.4
+     - -8.2
+     - -3.4
+     - -1.7
+   * - settling run
+     - -99.5
+     - -95.0
+     - -86.4
+     - -75.8
+     - -53.6
+     - -25.6
+     - -7.1
+   * - model
+     - -100.0
+     - -94.7
+     - -85.9
+     - -75.6
+     - -54.4
+     - -28.0
+     - -9.9
+
+The whole top took back 60 ps in its first reference period, about 1.5 % of
+ring A's frequency for 4 ns, which is the slow start that ``uic`` gave both
+rings and not the loop. The largest gap is therefore 62.6 % of the step for
+the settling run and 62.1 % for the model, at the third edge. From the tenth
+edge on, after the start has passed, the gap is 13.9 % for the settling run
+and 13.1 % for the model, and the whole top settles 3.7 ps late where the
+settling run settles 5.6 ps late. A run from the present start is needed for
+the comparison that the settling run stands for, and is listed.
+
 Reference spur attempts
 -----------------------
 
