@@ -1,36 +1,88 @@
 * ring_source
 .subckt ring_source pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 vring vdd vss
 
-* lsb of 2.5 units (nfin=10 at the unit density), offset 6.5 lsb
-Nof1 xof pbias vdd vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
-Nof2 vring pbias xof vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
+* lsb of 2.5 units, offset 6.5 lsb
+* every source is a stack of eight at four times the fins of the former stack of two: the same current
+* at the same pbias with a quarter of the threshold spread, for the matching between the rings
+Nof1 xof1 pbias vdd vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof2 xof2 pbias xof1 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof3 xof3 pbias xof2 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof4 xof4 pbias xof3 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof5 xof5 pbias xof4 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof6 xof6 pbias xof5 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof7 xof7 pbias xof6 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
+Nof8 vring pbias xof7 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
 
-* coarse legs, gates switched between pbias and vdd so that no switch sits in the current path
-* 8-fin pass devices turn a leg on as fast as the pull-ups turn one off, so a band step settles in 0.5 ns
-Nck0 gc0 coarse0 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
-Nco0 gc0 coarse0 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc01 xc0 gc0 vdd vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
-Nc02 vring gc0 xc0 vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
-Nck1 gc1 coarse1 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
-Nco1 gc1 coarse1 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc11 xc1 gc1 vdd vdd pmos_lvt nfin=10 m=2 delvtrand={mismatch*0.020/sqrt(10*2)*agauss(0,1,1)}
-Nc12 vring gc1 xc1 vdd pmos_lvt nfin=10 m=2 delvtrand={mismatch*0.020/sqrt(10*2)*agauss(0,1,1)}
-Nck2 gc2 coarse2 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
-Nco2 gc2 coarse2 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc21 xc2 gc2 vdd vdd pmos_lvt nfin=10 m=4 delvtrand={mismatch*0.020/sqrt(10*4)*agauss(0,1,1)}
-Nc22 vring gc2 xc2 vdd pmos_lvt nfin=10 m=4 delvtrand={mismatch*0.020/sqrt(10*4)*agauss(0,1,1)}
-Nck3 gc3 coarse3 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
-Nco3 gc3 coarse3 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc31 xc3 gc3 vdd vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
-Nc32 vring gc3 xc3 vdd pmos_lvt nfin=10 m=8 delvtrand={mismatch*0.020/sqrt(10*8)*agauss(0,1,1)}
-Nck4 gc4 coarse4 pbias vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
-Nco4 gc4 coarse4 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nc41 xc4 gc4 vdd vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)*agauss(0,1,1)}
-Nc42 vring gc4 xc4 vdd pmos_lvt nfin=10 m=16 delvtrand={mismatch*0.020/sqrt(10*16)*agauss(0,1,1)}
+* coarse legs, gates held on pbias, the current steered to vring or to vss
+* switching the gates of stacks this large would kick pbias on every band step
+* the dump device at 12 fins an lsb holds dk near vring, so a leg that turns on barely moves its stack
+Nc0s1 xc01 pbias vdd vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s2 xc02 pbias xc01 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s3 xc03 pbias xc02 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s4 xc04 pbias xc03 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s5 xc05 pbias xc04 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s6 xc06 pbias xc05 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s7 xc07 pbias xc06 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0s8 dk0 pbias xc07 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
+Nc0on vring sn0 dk0 vdd pmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*agauss(0,1,1)}
+Nc0off vss coarse0 dk0 vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nc0ip sn0 coarse0 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc0in sn0 coarse0 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc1s1 xc11 pbias vdd vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s2 xc12 pbias xc11 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s3 xc13 pbias xc12 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s4 xc14 pbias xc13 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s5 xc15 pbias xc14 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s6 xc16 pbias xc15 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s7 xc17 pbias xc16 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1s8 dk1 pbias xc17 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
+Nc1on vring sn1 dk1 vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Nc1off vss coarse1 dk1 vdd pmos_lvt nfin=12 m=2 delvtrand={mismatch*0.020/sqrt(12*2)*agauss(0,1,1)}
+Nc1ip sn1 coarse1 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc1in sn1 coarse1 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nc2s1 xc21 pbias vdd vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s2 xc22 pbias xc21 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s3 xc23 pbias xc22 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s4 xc24 pbias xc23 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s5 xc25 pbias xc24 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s6 xc26 pbias xc25 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s7 xc27 pbias xc26 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2s8 dk2 pbias xc27 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
+Nc2on vring sn2 dk2 vdd pmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4)*agauss(0,1,1)}
+Nc2off vss coarse2 dk2 vdd pmos_lvt nfin=12 m=4 delvtrand={mismatch*0.020/sqrt(12*4)*agauss(0,1,1)}
+Nc2ip sn2 coarse2 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc2in sn2 coarse2 vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nc3s1 xc31 pbias vdd vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s2 xc32 pbias xc31 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s3 xc33 pbias xc32 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s4 xc34 pbias xc33 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s5 xc35 pbias xc34 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s6 xc36 pbias xc35 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s7 xc37 pbias xc36 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3s8 dk3 pbias xc37 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
+Nc3on vring sn3 dk3 vdd pmos_lvt nfin=32 m=8 delvtrand={mismatch*0.020/sqrt(32*8)*agauss(0,1,1)}
+Nc3off vss coarse3 dk3 vdd pmos_lvt nfin=12 m=8 delvtrand={mismatch*0.020/sqrt(12*8)*agauss(0,1,1)}
+Nc3ip sn3 coarse3 vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc3in sn3 coarse3 vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nc4s1 xc41 pbias vdd vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s2 xc42 pbias xc41 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s3 xc43 pbias xc42 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s4 xc44 pbias xc43 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s5 xc45 pbias xc44 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s6 xc46 pbias xc45 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s7 xc47 pbias xc46 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4s8 dk4 pbias xc47 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
+Nc4on vring sn4 dk4 vdd pmos_lvt nfin=32 m=16 delvtrand={mismatch*0.020/sqrt(32*16)*agauss(0,1,1)}
+Nc4off vss coarse4 dk4 vdd pmos_lvt nfin=12 m=16 delvtrand={mismatch*0.020/sqrt(12*16)*agauss(0,1,1)}
+Nc4ip sn4 coarse4 vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nc4in sn4 coarse4 vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* fine leg, 1:1 with the pfine diode at half the unit density
-Nf1 xf pfine vdd vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
-Nf2 vring pfine xf vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
+* fine leg, 1:1 with the pfine diode at half the unit density, in a stack of four: a stack of eight
+* carries too little at the bottom of the fine range, where its threshold barely falls with vds
+Nf1 xf1 pfine vdd vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
+Nf2 xf2 pfine xf1 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
+Nf3 xf3 pfine xf2 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
+Nf4 vring pfine xf3 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
 
 * trim step 5 uA / 11, zero current at code 000000
 Ntr1 xtr pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -58,27 +110,70 @@ Ntn xtn ntrim vss vss nmos_lvt nfin=34 m=1 delvtrand={mismatch*0.020/sqrt(34*1)*
 Ntns vring trim5 xtn vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 
 * wire loads
-Cw_xof xof vss {0.15f*wirescale}
-Cw_gc0 gc0 vss {0.15f*wirescale}
-Cw_xc0 xc0 vss {0.15f*wirescale}
-Cw_gc1 gc1 vss {0.15f*wirescale}
-Cw_xc1 xc1 vss {0.15f*wirescale}
-Cw_gc2 gc2 vss {0.15f*wirescale}
-Cw_xc2 xc2 vss {0.15f*wirescale}
-Cw_gc3 gc3 vss {0.15f*wirescale}
-Cw_xc3 xc3 vss {0.15f*wirescale}
-Cw_gc4 gc4 vss {0.15f*wirescale}
-Cw_xc4 xc4 vss {0.15f*wirescale}
-Cw_xf xf vss {0.15f*wirescale}
-Cw_xt0 xt0 vss {0.15f*wirescale}
-Cw_xt1 xt1 vss {0.15f*wirescale}
-Cw_xt2 xt2 vss {0.15f*wirescale}
-Cw_xt3 xt3 vss {0.15f*wirescale}
-Cw_xt4 xt4 vss {0.15f*wirescale}
+Cw_xof1 xof1 vss {0.15f*wirescale}
+Cw_xof2 xof2 vss {0.15f*wirescale}
+Cw_xof3 xof3 vss {0.15f*wirescale}
+Cw_xof4 xof4 vss {0.15f*wirescale}
+Cw_xof5 xof5 vss {0.15f*wirescale}
+Cw_xof6 xof6 vss {0.15f*wirescale}
+Cw_xof7 xof7 vss {0.15f*wirescale}
+Cw_xc01 xc01 vss {0.15f*wirescale}
+Cw_xc02 xc02 vss {0.15f*wirescale}
+Cw_xc03 xc03 vss {0.15f*wirescale}
+Cw_xc04 xc04 vss {0.15f*wirescale}
+Cw_xc05 xc05 vss {0.15f*wirescale}
+Cw_xc06 xc06 vss {0.15f*wirescale}
+Cw_xc07 xc07 vss {0.15f*wirescale}
+Cw_dk0 dk0 vss {0.15f*wirescale}
+Cw_sn0 sn0 vss {0.15f*wirescale}
+Cw_xc11 xc11 vss {0.15f*wirescale}
+Cw_xc12 xc12 vss {0.15f*wirescale}
+Cw_xc13 xc13 vss {0.15f*wirescale}
+Cw_xc14 xc14 vss {0.15f*wirescale}
+Cw_xc15 xc15 vss {0.15f*wirescale}
+Cw_xc16 xc16 vss {0.15f*wirescale}
+Cw_xc17 xc17 vss {0.15f*wirescale}
+Cw_dk1 dk1 vss {0.15f*wirescale}
+Cw_sn1 sn1 vss {0.15f*wirescale}
+Cw_xc21 xc21 vss {0.15f*wirescale}
+Cw_xc22 xc22 vss {0.15f*wirescale}
+Cw_xc23 xc23 vss {0.15f*wirescale}
+Cw_xc24 xc24 vss {0.15f*wirescale}
+Cw_xc25 xc25 vss {0.15f*wirescale}
+Cw_xc26 xc26 vss {0.15f*wirescale}
+Cw_xc27 xc27 vss {0.15f*wirescale}
+Cw_dk2 dk2 vss {0.15f*wirescale}
+Cw_sn2 sn2 vss {0.15f*wirescale}
+Cw_xc31 xc31 vss {0.15f*wirescale}
+Cw_xc32 xc32 vss {0.15f*wirescale}
+Cw_xc33 xc33 vss {0.15f*wirescale}
+Cw_xc34 xc34 vss {0.15f*wirescale}
+Cw_xc35 xc35 vss {0.15f*wirescale}
+Cw_xc36 xc36 vss {0.15f*wirescale}
+Cw_xc37 xc37 vss {0.15f*wirescale}
+Cw_dk3 dk3 vss {0.15f*wirescale}
+Cw_sn3 sn3 vss {0.15f*wirescale}
+Cw_xc41 xc41 vss {0.15f*wirescale}
+Cw_xc42 xc42 vss {0.15f*wirescale}
+Cw_xc43 xc43 vss {0.15f*wirescale}
+Cw_xc44 xc44 vss {0.15f*wirescale}
+Cw_xc45 xc45 vss {0.15f*wirescale}
+Cw_xc46 xc46 vss {0.15f*wirescale}
+Cw_xc47 xc47 vss {0.15f*wirescale}
+Cw_dk4 dk4 vss {0.15f*wirescale}
+Cw_sn4 sn4 vss {0.15f*wirescale}
+Cw_xf1 xf1 vss {0.15f*wirescale}
+Cw_xf2 xf2 vss {0.15f*wirescale}
+Cw_xf3 xf3 vss {0.15f*wirescale}
 Cw_xtr xtr vss {0.15f*wirescale}
 Cw_ntrim ntrim vss {0.15f*wirescale}
 Cw_tsum tsum vss {0.15f*wirescale}
 Cw_xtp xtp vss {0.15f*wirescale}
 Cw_xto xto vss {0.15f*wirescale}
 Cw_xtn xtn vss {0.15f*wirescale}
+Cw_xt0 xt0 vss {0.15f*wirescale}
+Cw_xt1 xt1 vss {0.15f*wirescale}
+Cw_xt2 xt2 vss {0.15f*wirescale}
+Cw_xt3 xt3 vss {0.15f*wirescale}
+Cw_xt4 xt4 vss {0.15f*wirescale}
 .ends

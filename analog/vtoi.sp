@@ -23,6 +23,10 @@ Nfd2 pfine pfine xfd vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*
 Nmd1 xmd dmid vdd vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
 Nmd2 dmid dmid xmd vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
 
+* vmid comes from a 1 meg divider, and a full vctrl step couples about 70 mV into it through the pair;
+* the capacitor holds vmid, so the fine current does not creep for microseconds after a step
+Cmid vmid vss {0.5p*cscale}
+
 * wire loads
 Cw_xrt xrt vss {0.15f*wirescale}
 Cw_ntail ntail vss {0.15f*wirescale}

@@ -306,12 +306,13 @@ def main():
         holds, temperature_figures = temperature_hold(nearest, header, netlist, vdd, folder, pool)
         kv_ghz_per_v = kv.result()
 
+    # the fine span is counted in frequency, as a coarse leg that is off still draws its current into vss
     frequencies = {ring: table["f_ghz"] for ring, table in tables.items()}
     figures = {
         "fmin_ghz": bands.lowest_frequency(frequencies),
         "fmax_ghz": bands.highest_frequency(frequencies),
         "overlap_pct": bands.least_overlap_pct(frequencies),
-        "fine_span_lsb": bands.least_fine_span_lsb({ring: table["iring_ua"] for ring, table in tables.items()}),
+        "fine_span_lsb": bands.least_fine_span_lsb(frequencies),
         "band0_mid_ghz": max(grid[0, 1] for grid in frequencies.values()),
         "band31_mid_ghz": min(grid[-1, 1] for grid in frequencies.values()),
         "vring_5g_v": bands.vring_at(frequencies, {ring: table["vring_v"] for ring, table in tables.items()}, 5.0),

@@ -55,19 +55,19 @@ def least_overlap_pct(frequencies):
     return worst
 
 
-def least_fine_span_lsb(currents):
-    """Least fine span over the bands, in local coarse steps of the ring current.
+def least_fine_span_lsb(grids):
+    """Least fine span over the bands, in local coarse steps of a grid that rises with the band.
 
-    The coarse step at a band is the slope of the current at no fine current
-    over the neighbouring bands, so the span is taken at the same vring as
-    the step that it is compared with.
+    The grids are ring frequency or ring current. The coarse step at a band is
+    the slope at no fine current over the neighbouring bands, so the span is
+    taken at the same vring as the step that it is compared with.
     """
     worst = np.inf
-    for ring, grid in _rings("currents", currents).items():
+    for ring, grid in _rings("grids", grids).items():
         lsb = np.gradient(grid[:, 0])
         if np.any(lsb <= 0):
             band = int(np.flatnonzero(lsb <= 0)[0])
-            raise ValueError(f"ring {ring} current does not rise with the band at band {band}")
+            raise ValueError(f"ring {ring} does not rise with the band at band {band}")
         span = (grid[:, -1] - grid[:, 0]) / lsb
         worst = min(worst, float(np.min(span)))
     return worst
