@@ -5,6 +5,7 @@ import numpy as np
 from talring.measure import crossings, frequency
 
 FINE_LSB = (0.0, 1.75, 3.5)
+DEAD_ZONE = 5e-4
 BANDS = 32
 COLUMNS = ("ring", "fine_lsb", "band", "f_ghz", "vring_v", "iring_ua")
 
@@ -124,12 +125,21 @@ def fine_position_pct(f_ghz, current_ua, target_ghz):
     f_ghz and current_ua are one band's frequency and ring current at fine
     settings from least to most. The span is the current from the first to
     the last setting. A target outside the band is extrapolated from the
-    nearest segment, so it reads below 0 or above 100.
+    nearest segment, so it reads below 0 or above 100. Settings after the
+    first whose frequency stays within DEAD_ZONE of it are left out.
     """
     f = np.array([_finite("frequency", value) for value in f_ghz])
     i = np.array([_finite("current", value) for value in current_ua])
     if f.size != i.size or f.size < 2:
         raise ValueError("frequency and current need the same number of fine settings, two or more")
+
+    # vtoi passes no fine current below about a quarter of vdd at ss and 0 C, so the settings
+    # there hold the first frequency within the settling of the window; they are left out
+    flat = 1
+    while flat < f.size - 1 and abs(f[flat] / f[0] - 1) <= DEAD_ZONE:
+        flat += 1
+    f = np.concatenate([f[:1], f[flat:]])
+    i = np.concatenate([i[:1], i[flat:]])
     if np.any(np.diff(f) <= 0) or np.any(np.diff(i) <= 0):
         raise ValueError("frequency and current must both rise with the fine setting")
     segment = int(np.clip(np.searchsorted(f, target_ghz) - 1, 0, f.size - 2))
