@@ -77,12 +77,15 @@ Nc4off vss coarse4 dk4 vdd pmos_lvt nfin=12 m=16 delvtrand={mismatch*0.020/sqrt(
 Nc4ip sn4 coarse4 vdd vdd pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nc4in sn4 coarse4 vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* fine leg, 1:1 with the pfine diode at half the unit density, in a stack of four: a stack of eight
-* carries too little at the bottom of the fine range, where its threshold barely falls with vds
-Nf1 xf1 pfine vdd vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
-Nf2 xf2 pfine xf1 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
-Nf3 xf3 pfine xf2 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
-Nf4 vring pfine xf3 vdd pmos_lvt nfin=20 m=7 delvtrand={mismatch*0.020/sqrt(20*7)*agauss(0,1,1)}
+* fine leg, 1:1 with the pfine diode at half the unit density
+Nf1 xf1 pfine vdd vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf2 xf2 pfine xf1 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf3 xf3 pfine xf2 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf4 xf4 pfine xf3 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf5 xf5 pfine xf4 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf6 xf6 pfine xf5 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf7 xf7 pfine xf6 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
+Nf8 vring pfine xf7 vdd pmos_lvt nfin=40 m=7 delvtrand={mismatch*0.020/sqrt(40*7)*agauss(0,1,1)}
 
 * trim step 5 uA / 11, zero current at code 000000
 Ntr1 xtr pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -165,6 +168,10 @@ Cw_sn4 sn4 vss {0.15f*wirescale}
 Cw_xf1 xf1 vss {0.15f*wirescale}
 Cw_xf2 xf2 vss {0.15f*wirescale}
 Cw_xf3 xf3 vss {0.15f*wirescale}
+Cw_xf4 xf4 vss {0.15f*wirescale}
+Cw_xf5 xf5 vss {0.15f*wirescale}
+Cw_xf6 xf6 vss {0.15f*wirescale}
+Cw_xf7 xf7 vss {0.15f*wirescale}
 Cw_xtr xtr vss {0.15f*wirescale}
 Cw_ntrim ntrim vss {0.15f*wirescale}
 Cw_tsum tsum vss {0.15f*wirescale}
