@@ -2,8 +2,8 @@
 .subckt ring_source pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 trim5 trim4 trim3 trim2 trim1 trim0 vring vdd vss
 
 * lsb of 2.5 units, offset 6.5 lsb
-* every source is a stack of eight at four times the fins of the former stack of two: the same current
-* at the same pbias with a quarter of the threshold spread, for the matching between the rings
+* a stack of eight at four times the fins of a stack of two carries the same current with a quarter
+* of its threshold spread, which the matching between the rings needs
 Nof1 xof1 pbias vdd vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
 Nof2 xof2 pbias xof1 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
 Nof3 xof3 pbias xof2 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
@@ -13,9 +13,9 @@ Nof6 xof6 pbias xof5 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*
 Nof7 xof7 pbias xof6 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
 Nof8 vring pbias xof7 vdd pmos_lvt nfin=52 m=5 delvtrand={mismatch*0.020/sqrt(52*5)*agauss(0,1,1)}
 
-* coarse legs, gates held on pbias, the current steered to vring or to vss
-* switching the gates of stacks this large would kick pbias on every band step
-* the dump device at 12 fins an lsb holds dk near vring, so a leg that turns on barely moves its stack
+* coarse legs, always on, steered to vring or to vss
+* switched gates on stacks this large would kick pbias at every band step; the dump device at
+* 12 fins an lsb holds an idle dk near vring, so a leg that turns on barely moves its stack
 Nc0s1 xc01 pbias vdd vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
 Nc0s2 xc02 pbias xc01 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
 Nc0s3 xc03 pbias xc02 vdd pmos_lvt nfin=40 m=1 delvtrand={mismatch*0.020/sqrt(40*1)*agauss(0,1,1)}
@@ -28,6 +28,7 @@ Nc0on vring sn0 dk0 vdd pmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1
 Nc0off vss coarse0 dk0 vdd pmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
 Nc0ip sn0 coarse0 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nc0in sn0 coarse0 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+
 Nc1s1 xc11 pbias vdd vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
 Nc1s2 xc12 pbias xc11 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
 Nc1s3 xc13 pbias xc12 vdd pmos_lvt nfin=40 m=2 delvtrand={mismatch*0.020/sqrt(40*2)*agauss(0,1,1)}
@@ -40,6 +41,7 @@ Nc1on vring sn1 dk1 vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2
 Nc1off vss coarse1 dk1 vdd pmos_lvt nfin=12 m=2 delvtrand={mismatch*0.020/sqrt(12*2)*agauss(0,1,1)}
 Nc1ip sn1 coarse1 vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nc1in sn1 coarse1 vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+
 Nc2s1 xc21 pbias vdd vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
 Nc2s2 xc22 pbias xc21 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
 Nc2s3 xc23 pbias xc22 vdd pmos_lvt nfin=40 m=4 delvtrand={mismatch*0.020/sqrt(40*4)*agauss(0,1,1)}
@@ -52,6 +54,7 @@ Nc2on vring sn2 dk2 vdd pmos_lvt nfin=32 m=4 delvtrand={mismatch*0.020/sqrt(32*4
 Nc2off vss coarse2 dk2 vdd pmos_lvt nfin=12 m=4 delvtrand={mismatch*0.020/sqrt(12*4)*agauss(0,1,1)}
 Nc2ip sn2 coarse2 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nc2in sn2 coarse2 vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+
 Nc3s1 xc31 pbias vdd vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
 Nc3s2 xc32 pbias xc31 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
 Nc3s3 xc33 pbias xc32 vdd pmos_lvt nfin=40 m=8 delvtrand={mismatch*0.020/sqrt(40*8)*agauss(0,1,1)}
@@ -64,6 +67,7 @@ Nc3on vring sn3 dk3 vdd pmos_lvt nfin=32 m=8 delvtrand={mismatch*0.020/sqrt(32*8
 Nc3off vss coarse3 dk3 vdd pmos_lvt nfin=12 m=8 delvtrand={mismatch*0.020/sqrt(12*8)*agauss(0,1,1)}
 Nc3ip sn3 coarse3 vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nc3in sn3 coarse3 vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+
 Nc4s1 xc41 pbias vdd vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
 Nc4s2 xc42 pbias xc41 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}
 Nc4s3 xc43 pbias xc42 vdd pmos_lvt nfin=40 m=16 delvtrand={mismatch*0.020/sqrt(40*16)*agauss(0,1,1)}

@@ -34,8 +34,10 @@ load. Every net between the instances of ``ring`` carries 1 fF x wirescale.
        at vring near 0.37 V, and area for matching (still short of the
        budget, see Mismatch)
    * - latch
-     - 128 fins a device
-     - holds the two sides in antiphase without slowing the stage
+     - two-device stacks, 64 fins a device
+     - holds the two sides in antiphase at a quarter of the strength of
+       single 128-fin devices with the same gate load, which quarters its
+       share of the spread between the rings (see Mismatch)
    * - injection switches
      - 64 fins
      - holds outp low against the stage for the whole pulse
@@ -43,13 +45,31 @@ load. Every net between the instances of ``ring`` carries 1 fF x wirescale.
 Ring source
 -----------
 
-The LSB is 2.5 units of pbias, that is a stack of two pMOS of 10 fins at the
-unit density, 50 uA when pbias carries its 20 uA unit. The offset is 6.5 LSB,
-a stack of two devices of 65 fins, and coarse bit k adds 2^k LSB. A coarse
-leg is switched at its gates, which an 8-fin nMOS passes to pbias and a 2-fin
-pMOS pulls to vdd, so no switch sits in the current path and the leg keeps
-its full headroom. The fine leg is a copy of the pfine diode, a stack of two
-devices of 70 fins, 3.5 LSB at full fine current.
+The LSB is 2.5 units of pbias, 50 uA when pbias carries its 20 uA unit.
+Every source is a stack of eight pMOS devices with four times the fins of
+each device of the stack of two that the first revisions used. It carries the
+same current at the same pbias (within 2 %) with a quarter of the threshold
+spread. The offset is 6.5 LSB, eight devices of 260 fins, and coarse bit k
+is eight devices of 40 x 2^k fins.
+
+The gates of all the stacks stay on pbias, and each coarse leg steers its
+current at the top of its stack. A pMOS of 32 fins an LSB, driven from the
+bit by a local inverter, passes the current to vring when the bit is high.
+A pMOS of 12 fins an LSB with its gate on the bit takes it to vss when the
+bit is low. The gate-source voltage of that dump device holds the top of an
+idle stack at about 0.34 V, near vring, so a band step moves neither the
+gate charge nor the drain of any stack much, and pbias stays put
+(doc/notes/ring-source-top-switch.rst). The pass device drops about 25 mV
+and takes 0.3 % of a leg's current at tt and 2 % at ss near the top of the
+vring range. Each ring_source therefore draws its offset, all 31 LSB of its
+coarse legs and its fine current at every code, about 1.7 mA at ss, and the
+code decides only how much of it reaches vring.
+
+The fine leg is a copy of the pfine diode in a stack of eight devices of 280
+fins, 3.5 LSB at full fine current. Its gate load barely moves the pole of
+pfine, 151 MHz with the stacks of two and 146 MHz with the stacks of eight
+(AC run of bias, vtoi, pulsegen and two ring_sources with vring held at
+0.37 V, tt, outside CI).
 
 The trim adds 0.4545 uA a step (5 uA over 11, derived from one 5 uA leg of
 pbias), 0.05 % of the ring current at 5 GHz. Positive steps are switched nMOS
@@ -140,7 +160,10 @@ vtoi grew by 7/5, so the voltages at each fine share are those of the first
 revision and the pulse generator's copy of pfine carries 1.4 times its
 former current at full fine current. The half density leaves pfine 0.13 V
 higher than a unit diode would, which the vctrl side needs to stay out of
-triode at full current.
+triode at full current. vmid comes from a divider of two 1 Mohm resistors and
+is held by 0.5 pF x cscale inside vtoi, as a full step of vctrl would
+otherwise kick it by about 70 mV and the fine current would creep for
+nanoseconds after it (doc/notes/ring-vmid-step.rst).
 
 Temperature
 -----------
@@ -171,7 +194,10 @@ temperature the band that the coarse search keeps: of the two bands around
 5.0 GHz, the one nearer. It then steps vctrl over 0, 0.25, 0.50, 0.75 and
 1.0 vdd in that band at the other temperature, and interpolates the ring
 current at 5.0 GHz. temp_hold_pct is that current above the current at vctrl
-= vss, as a share of the fine span, printed once for each direction. The
+= vss, as a share of the fine span, printed once for each direction. At
+ss and 0 C, a quarter of vdd is below the threshold of the vtoi pair, and a
+setting whose frequency stays within 0.05 % of the one at vss is left out of
+the interpolation (doc/notes/ring-temp-hold-dead-zone.rst). The
 drift figures come from ring A alone at bands 0, 16 and 31 at 0.50 vdd.
 
 .. list-table:: Temperature runs of the ring bench, signoff sim at each corner, commit 68ce2ff
@@ -227,19 +253,23 @@ Interface
      - gate of the 64-fin injection nMOS, 1.9 fC from 0 to 0.70 V at tt
        (2.7 fF), plus the 1 fF wire
    * - pbias (ring_source)
-     - the offset stack (two devices of 65 fins), each coarse stack that is
-       on (two devices of 10 fins per LSB) and the trim reference (two
-       devices of 1 fin)
+     - the offset stack (eight devices of 260 fins), every coarse stack
+       (eight devices of 40 fins per LSB) whatever the code, and the trim
+       reference (two devices of 1 fin)
    * - pfine (ring_source)
-     - the fine stack, two devices of 70 fins
-   * - vctrl, vmid (vtoi)
-     - gate of a 176-fin nMOS each, no DC current
+     - the fine stack, eight devices of 280 fins
+   * - vctrl (vtoi)
+     - gate of a 176-fin nMOS, no DC current
+   * - vmid (vtoi)
+     - gate of a 176-fin nMOS and 0.5 pF x cscale to vss, no DC current
    * - coarse, trim
-     - gates of 8 and 2 fins (coarse), 4 fins (trim0 to trim4) and 8 fins
-       (trim5), logic from vss to vdd
+     - coarse bit k drives an inverter of 2, 2, 4, 8 or 16 fins a side and
+       the dump gate of 12 x 2^k fins; trim drives gates of 4 fins (trim0 to
+       trim4) and 8 fins (trim5); logic from vss to vdd
 
 bias draws about 130 uA and vtoi about 350 uA from vdd. ring_source draws
-the ring current and a 5 uA trim reference.
+its whole source current at every code, whether it reaches vring or vss,
+and a 5 uA trim reference.
 
 Measured tuning
 ---------------
@@ -327,7 +357,95 @@ Mismatch
 --------
 
 The spread that matters is the one between ring A and ring B, which share
-bias, vtoi and the coarse code. ``benches/mismatch_shares.py`` (run outside
+bias, vtoi and the coarse code. The injection bench draws it over 64 seeds
+at each corner, and the lock range must stay at least twice its 3 sigma
+(injection_vs_mismatch). Three attempts have been recorded. The first two
+are described under Earlier sources below, the third is the present design.
+
+.. list-table:: Recorded attempts at injection_vs_mismatch
+   :header-rows: 1
+
+   * - Attempt
+     - Sources
+     - Result
+   * - 1
+     - stacks of two, gates switched between pbias and vdd (commit 4f8ba42)
+     - range_to_mismatch 1.004 / 1.408 / 0.799 at tt / ss / ff, sigma
+       0.72 / 0.51 / 0.91 % (injection bench, 64 seeds)
+   * - 2
+     - offset in a stack of eight, coarse legs in stacks of four with
+       switched gates, 48,000-fin capacitor on pbias
+     - sigma 0.32 / 0.23 / 0.40 % (16 to 32 seeds), ring bench passed at
+       ss only, not kept (doc/notes/ring-source-gate-charge.rst)
+   * - 3
+     - every source in a stack of eight, gates always on pbias, coarse
+       current steered to vring or vss, latch at a quarter strength, vmid
+       capacitor
+     - see Stacked and steered sources
+
+Stacked and steered sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third attempt attacks every group that the shares of the stacks of two
+named. The offset, the coarse legs and the fine leg are stacks of eight,
+which needs a pbias line that no band step disturbs, so the legs no longer
+switch their gates. Each coarse leg runs all the time and steers its current
+either to vring or to vss (Ring source). A first version that only
+disconnected an idle leg at the top of its stack still failed the ring
+bench's settling at ss (doc/notes/ring-source-top-switch.rst).
+
+With the sources stacked, the stages carried most of what was left, and
+most of that came from the latch. Its devices are single, with half the fins
+of the inverter devices, and they fight every transition. Stacks of two
+with the same 128 fins of gate each carry a quarter of the current of the
+former device and quarter the latch's share. Stacks of two with twice the
+fins (the former strength) cut the spread as well but slowed the ring to
+three fifths, and stacks of two of 128 fins slowed it by a tenth, so neither
+was kept. The lighter latch makes the ring about 13 % faster at a given
+current, so the band nearest 5 GHz moves down by two to five bands.
+
+A full step of vctrl kicks vmid, the 1 Mohm divider that the top and the
+benches share, and the fine current then creeps for nanoseconds. With the
+stiffer sources this pushed ring B past the ring bench's settling limit at
+ss in band 0 after the step to full fine current, and vtoi now holds vmid
+with a capacitor (doc/notes/ring-vmid-step.rst).
+
+.. list-table:: Trials of the third attempt, schematic, this branch, python3 with benches/mismatch_shares.py's pair deck run outside CI on edited cells, seeds 1 to 16 unless noted
+   :header-rows: 1
+
+   * - Sources and stage
+     - Corner, band
+     - sigma(df/f), all devices
+     - Shares
+   * - stacks of eight, steered, fine leg of two, former latch
+     - tt, 10
+     - 0.420 %
+     - stages 0.261 % (latch 0.208 %, inverters 0.155 %), fine 0.254 %,
+       coarse 0.181 %, offset 0.095 %
+   * - the same with the fine leg in a stack of eight and the latch in
+       stacks of two of 64 fins
+     - tt, 10
+     - 0.154 %
+     - not run
+   * - the same
+     - ff, 5, seeds 1 to 32
+     - 0.300 %
+     - stages 0.153 %, coarse 0.178 % (16 seeds)
+
+The shares were taken by removing the mismatch from every device outside a
+group, as ``benches/mismatch_shares.py`` does. The seeds are the same
+numbers as in the shares of the stacks of two, but the draws differ, as
+every cell holds more devices. The sweep of ring A of the ring bench at ss
+was also run outside signoff on each version: the steered sources settled
+within 0.08 % after every band step, the top-switched ones moved by up to
+0.59 %.
+
+RESULTS_PLACEHOLDER
+
+Earlier sources
+~~~~~~~~~~~~~~~
+
+ ``benches/mismatch_shares.py`` (run outside
 CI) builds both rings on one bias and one vtoi, free-running at vctrl =
 0.50 vdd in the band nearest 5 GHz, with ring B's injection input held low by
 a kit inverter and both trims at 000000. Each run is one seed of ngspice's
@@ -392,7 +510,7 @@ pMOS gate capacitor of 48,000 fins in each ring_source and a pbias diode of
 four units in bias. It passes every row of the ring bench at ss and at ss
 with doubled wires, but it was not run through the ring bench at tt and ff
 before the revision closed, and it took 722 CPU seconds at ss against 552, so
-it is not in this revision either (doc/notes/ring-source-gate-charge.rst).
+it was not kept either (doc/notes/ring-source-gate-charge.rst).
 
 .. list-table:: Trials at tt, 16 seeds, not kept
    :header-rows: 1
@@ -403,7 +521,7 @@ it is not in this revision either (doc/notes/ring-source-gate-charge.rst).
      - offset
      - coarse legs
      - Ring bench at ss
-   * - this revision, stacks of two
+   * - stacks of two, commit 68ce2ff
      - 10
      - 0.755 %
      - 0.486 %
@@ -448,8 +566,8 @@ it is not in this revision either (doc/notes/ring-source-gate-charge.rst).
      - 1 to 32
      - 0.404 %
 
-The third trial cuts the spread to about two fifths of that of this
-revision at tt (0.755 % over the same 16 seeds) and at ff (0.967 % over the
+The third trial cuts the spread to about two fifths of that of the
+stacks of two at tt (0.755 % over the same 16 seeds) and at ff (0.967 % over the
 same 32 seeds), still above the 0.25 % budget there, and to 0.231 % at ss
 (16 seeds), within it. At tt the offset keeps
 0.073 % and the coarse legs 0.191 %, so about 58 % of the variance now sits
@@ -480,13 +598,13 @@ made.
      - 0.25 %
 
 The first revision gave 0.63, 0.49 and 0.85 % (16 seeds, one ring times the
-square root of two). The 6.5 LSB offset and the wider fine leg of this
-revision move the same devices, and the sigma is still three to four times
+square root of two). The 6.5 LSB offset and the wider fine leg of the
+stacks of two move the same devices, and the sigma is still three to four times
 the budget. Meeting it needs the sources stacked, which first needs a pbias
 line that recovers within the band step, and then the fine leg and the
 stages, which carry about 0.2 % each at tt. The fine leg shares pfine with
 the pulse generator, and larger stages change the load on the injection
-switches, so neither was changed here. The study was run with
+switches, so neither was changed then. The study was run with
 ``python3 benches/mismatch_shares.py --corner CORNER --groups all --seeds 32``
 and, for the shares, ``--corner tt`` with its default groups and seeds. The
 shares at ss and ff and a 64-seed run were not made.
