@@ -286,17 +286,32 @@ and counts 3.5 periods, and it fails when the period drifts by more than
 short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
 0.55 vdd. band0_mid_ghz and band31_mid_ghz hold the range at the decision
 point, the higher and the lower of the two rings. The temperature runs are
-described under Temperature.
+described under Temperature. fine_span_lsb is the fine span over the local
+coarse step, both counted in frequency, since a coarse leg that is off still
+draws its current from the ring's supply.
 
-The figures come from ``signoff sim signoff/talring.toml ring --corner tt``,
-``--corner ss`` and ``--corner ff`` at commit 68ce2ff (schematic). With every
+.. list-table:: Ring bench, stacked and steered sources, schematic, commit 657c229
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+RING_NEW_ROWS
+
+RING_NEW_TEXT
+
+The figures below come from the stacks of two, ``signoff sim
+signoff/talring.toml ring --corner tt``, ``--corner ss`` and ``--corner ff``
+at commit 68ce2ff (schematic), where the fine span was still counted in ring
+current. With every
 wire doubled (wirescale = 2, the same sign-off runs) the least overlap is
 69.93 % at tt, 67.62 % at ss and 71.24 % at ff, and temp_hold_pct is 29.3 and
 69.1 % at tt, 41.0 and 58.7 % at ss and 29.1 and 78.3 % at ff. cpu_s was 690,
 539 and 524 in those runs. Rings A and B give the same table to four digits
 in these nominal runs.
 
-.. list-table:: Ring bench, nominal devices
+.. list-table:: Ring bench, nominal devices, stacks of two, commit 68ce2ff
    :header-rows: 1
 
    * - Figure
@@ -440,7 +455,84 @@ was also run outside signoff on each version: the steered sources settled
 within 0.08 % after every band step, the top-switched ones moved by up to
 0.59 %.
 
-RESULTS_PLACEHOLDER
+The third attempt was run through the injection bench and the ring bench at
+each corner, schematic, with ``signoff sim -j 1 signoff/talring.toml
+injection --corner CORNER`` and the same for ``ring``. The injection run at ff
+was made at commit d93773a, whose devices are those of commit 657c229; the
+commits between them changed the temperature hold's interpolation, the order
+of the wire loads and comments. Every other run was made at commit 657c229.
+The figures of the first attempt come from the injection bench at commit
+4f8ba42.
+
+.. list-table:: Injection bench, 64 seeds, first attempt against the third
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band at N = 20, ring B GHz, pulse over period, third attempt
+     - 8, 5.010, 0.419
+     - 10, 5.019, 0.421
+     - 6, 4.934, 0.439
+   * - lock_range_pct, first / third
+     - 2.175 / 2.185
+     - 2.145 / 2.170
+     - 2.183 / 2.037
+   * - mismatch_sigma_pct, first / third
+     - 0.722 / 0.285
+     - 0.508 / 0.202
+     - 0.911 / 0.329
+   * - range_to_mismatch, first / third
+     - 1.004 / 2.552
+     - 1.408 / 3.581
+     - 0.799 / 2.066
+   * - lock_range_n14_pct, first / third
+     - 3.123 / 3.133
+     - 2.842 / 3.100
+     - 3.123 / 2.921
+   * - lock_range_n24_pct, first / third
+     - 1.808 / 1.621
+     - 1.783 / 1.615
+     - 1.814 / 1.327
+   * - spur_3sigma_trimmed_dbc, first / third
+     - -20.35 / -19.41
+     - -17.56 / -21.82
+     - -17.54 / -35.93
+   * - trimb_step_pct, first / third
+     - 0.0335 / 0.0444
+     - 0.0261 / 0.0369
+     - 0.0402 / 0.0511
+   * - cpu_s, first / third
+     - 906 / 1107
+     - 763 / 1124
+     - 917 / 1180
+
+The spread between the rings falls to 0.285 % at tt, 0.202 % at ss and
+0.329 % at ff, and range_to_mismatch is 2.55, 3.58 and 2.07, so
+injection_vs_mismatch is met at every corner, at ff by 3 %. The worst seed
+of the 64 lies at -0.76 % at ff. The ff figure stands on the thinnest ground:
+the shares at ff (16 seeds) put 0.15 % on the stages and 0.18 % on the coarse
+legs, and 64 seeds give the sigma to about 9 %.
+
+The lock range moved too. The lighter latch runs the ring at 5 GHz in a
+lower band and on less current, and the pulse generator's replica copies the
+code, so its pulse is longer against the period, 0.44 at ff against about
+0.40 before. The range at N = 20 fell from 2.18 to 2.04 % at ff, still above
+the 2 % of injection_range, and held at tt and ss. At N = 24 (a stretch row,
+missed before) it fell to 1.33 % at ff, where a fast ring B now gains an
+edge from 0.44 cycle ahead (transfer_fraction_n24 is -1.29). The 3-sigma
+seed at ff now lies within the reach of the trim, so ref_spur_mismatch
+(stretch) reads -35.9 dBc there, and it is still missed at tt and ss, -19.4
+and -21.8 dBc.
+
+The benches cost more CPU. ring_source holds 95 devices against 43 and
+ring_stage 18 against 14. The injection bench took 1107, 1124 and 1180 CPU
+seconds against 906, 763 and 917, and the ring bench is given with its own
+table under Measured tuning. Each ring also draws its whole coarse current at
+every code, about 0.7 mA more at 5 GHz, which the power row (1.89 mW at tt
+against 12 mW) has room for; the loop bench was not run on this branch.
+
 
 Earlier sources
 ~~~~~~~~~~~~~~~
