@@ -60,8 +60,8 @@ bit is low. The gate-source voltage of that dump device holds the top of an
 idle stack at about 0.34 V, near vring, so a band step moves neither the
 gate charge nor the drain of any stack much, and pbias stays put
 (doc/notes/ring-source-top-switch.rst). The pass device drops about 25 mV
-and takes 0.3 % of a leg's current at tt and 2 % at ss near the top of the
-vring range. Each ring_source therefore draws its offset, all 31 LSB of its
+and takes 0.3 % of a leg's current at tt and 2 % at ss (DC, vring held at
+0.37 V). Each ring_source therefore draws its offset, all 31 LSB of its
 coarse legs and its fine current at every code, about 1.7 mA at ss, and the
 code decides only how much of it reaches vring.
 
@@ -297,9 +297,69 @@ draws its current from the ring's supply.
      - tt
      - ss
      - ff
-RING_NEW_ROWS
+   * - fmin_ghz, band 0 at no fine current
+     - not run
+     - 2.681
+     - 2.922
+   * - band0_mid_ghz
+     - not run
+     - 3.102
+     - 3.428
+   * - band31_mid_ghz
+     - not run
+     - 7.300
+     - 9.132
+   * - fmax_ghz, band 31 at full fine current
+     - not run
+     - 7.437
+     - 9.387
+   * - overlap_pct, least over bands and rings
+     - not run
+     - 68.47
+     - 71.31
+   * - fine_span_lsb, in frequency
+     - not run
+     - 3.092
+     - 3.405
+   * - vring_5g_v
+     - not run
+     - 0.379
+     - 0.352
+   * - kv_ghz_per_v, ring A
+     - not run
+     - 1.951
+     - 3.852
+   * - band chosen at 0 C and at 100 C
+     - not run
+     - 10, 10
+     - 6, 5
+   * - temp_hold_pct, each direction
+     - not run
+     - 39.33, 47.15
+     - 16.97, 75.81
+   * - drift_b0_pct, drift_b16_pct, drift_b31_pct
+     - not run
+     - +7.05, -1.07, -5.42
+     - +9.35, +2.94, +0.25
+   * - cpu_s
+     - not run
+     - 976
+     - 1022
 
-RING_NEW_TEXT
+The runs are ``signoff sim -j 1 signoff/talring.toml ring --corner CORNER``
+on this branch, each with its run at doubled wires. Every row of the ring
+bench is met at ss and ff, also at doubled wires: the least overlap is 68.48
+and 71.33 %, and fmin is 2.634 and 2.873 GHz there. The run at tt is given in the table if it
+finished. The lighter
+latch lifts band 0 to 3.10 GHz at mid fine current at ss and 3.43 GHz at ff,
+against 2.81 and 3.22 GHz with the stacks of two, just under the 3.44 GHz
+decision point at ff. The drift at a fixed code widens: band 0 rises 7.0 %
+at ss and 9.3 % at ff from 0 to 100 C, band 16 moves -1.1 % at ss and +2.9 %
+at ff, and temp_hold at ff keeps 7 points above its floor. With doubled wires
+at ff the band chosen at 0 C needs -2.2 % of the span at 100 C, which no row
+judges (doc/notes/ring-latch-temperature.rst). Rings A and B agree to 0.1 %.
+The bench took 976 and 1022 CPU seconds at ss and ff, against 552 and 559
+with the stacks of two.
 
 The figures below come from the stacks of two, ``signoff sim
 signoff/talring.toml ring --corner tt``, ``--corner ss`` and ``--corner ff``
@@ -425,14 +485,15 @@ stiffer sources this pushed ring B past the ring bench's settling limit at
 ss in band 0 after the step to full fine current, and vtoi now holds vmid
 with a capacitor (doc/notes/ring-vmid-step.rst).
 
-.. list-table:: Trials of the third attempt, schematic, this branch, python3 with benches/mismatch_shares.py's pair deck run outside CI on edited cells, seeds 1 to 16 unless noted
+.. list-table:: Trials of the third attempt, schematic, this branch, the pair deck of benches/mismatch_shares.py run outside CI on edited cells, seeds 1 to 16 unless noted
    :header-rows: 1
 
    * - Sources and stage
      - Corner, band
      - sigma(df/f), all devices
      - Shares
-   * - stacks of eight, steered, fine leg of two, former latch
+   * - stacks of eight (bit 0 in four), steered, fine leg of two, former
+       latch
      - tt, 10
      - 0.420 %
      - stages 0.261 % (latch 0.208 %, inverters 0.155 %), fine 0.254 %,
@@ -530,8 +591,9 @@ The benches cost more CPU. ring_source holds 95 devices against 43 and
 ring_stage 18 against 14. The injection bench took 1107, 1124 and 1180 CPU
 seconds against 906, 763 and 917, and the ring bench is given with its own
 table under Measured tuning. Each ring also draws its whole coarse current at
-every code, about 0.7 mA more at 5 GHz, which the power row (1.89 mW at tt
-against 12 mW) has room for; the loop bench was not run on this branch.
+every code, about 1 mA more a ring at 5 GHz, which the power row (1.89 mW at
+tt against 12 mW) has room for. The loop, model and buffer benches were not
+run on this branch.
 
 
 Earlier sources
