@@ -290,7 +290,7 @@ described under Temperature. fine_span_lsb is the fine span over the local
 coarse step, both counted in frequency, since a coarse leg that is off still
 draws its current from the ring's supply.
 
-.. list-table:: Ring bench, stacked and steered sources, schematic, commit 657c229
+.. list-table:: Ring bench, stacked and steered sources, schematic, commits 657c229 to e916701
    :header-rows: 1
 
    * - Figure
@@ -298,68 +298,67 @@ draws its current from the ring's supply.
      - ss
      - ff
    * - fmin_ghz, band 0 at no fine current
-     - not run
+     - 2.752
      - 2.681
      - 2.922
    * - band0_mid_ghz
-     - not run
+     - 3.209
      - 3.102
      - 3.428
    * - band31_mid_ghz
-     - not run
+     - 8.461
      - 7.300
      - 9.132
    * - fmax_ghz, band 31 at full fine current
-     - not run
+     - 8.678
      - 7.437
      - 9.387
    * - overlap_pct, least over bands and rings
-     - not run
+     - 70.21
      - 68.47
      - 71.31
    * - fine_span_lsb, in frequency
-     - not run
+     - 3.281
      - 3.092
      - 3.405
    * - vring_5g_v
-     - not run
+     - 0.366
      - 0.379
      - 0.352
    * - kv_ghz_per_v, ring A
-     - not run
+     - 3.037
      - 1.951
      - 3.852
    * - band chosen at 0 C and at 100 C
-     - not run
+     - 8, 7
      - 10, 10
      - 6, 5
    * - temp_hold_pct, each direction
-     - not run
+     - 18.21, 74.47
      - 39.33, 47.15
      - 16.97, 75.81
    * - drift_b0_pct, drift_b16_pct, drift_b31_pct
-     - not run
+     - +8.60, +1.92, -1.89
      - +7.05, -1.07, -5.42
      - +9.35, +2.94, +0.25
    * - cpu_s
-     - not run
+     - 716
      - 976
      - 1022
 
 The runs are ``signoff sim -j 1 signoff/talring.toml ring --corner CORNER``
 on this branch, each with its run at doubled wires. Every row of the ring
-bench is met at ss and ff, also at doubled wires: the least overlap is 68.48
-and 71.33 %, and fmin is 2.634 and 2.873 GHz there. The run at tt is given in the table if it
-finished. The lighter
-latch lifts band 0 to 3.10 GHz at mid fine current at ss and 3.43 GHz at ff,
-against 2.81 and 3.22 GHz with the stacks of two, just under the 3.44 GHz
-decision point at ff. The drift at a fixed code widens: band 0 rises 7.0 %
-at ss and 9.3 % at ff from 0 to 100 C, band 16 moves -1.1 % at ss and +2.9 %
-at ff, and temp_hold at ff keeps 7 points above its floor. With doubled wires
-at ff the band chosen at 0 C needs -2.2 % of the span at 100 C, which no row
-judges (doc/notes/ring-latch-temperature.rst). Rings A and B agree to 0.1 %.
-The bench took 976 and 1022 CPU seconds at ss and ff, against 552 and 559
-with the stacks of two.
+bench is met at tt, ss and ff, also at doubled wires, where the least overlap
+is 70.22, 68.48 and 71.33 % and fmin is 2.703, 2.634 and 2.873 GHz. The
+lighter latch lifts band 0 to 3.21, 3.10 and 3.43 GHz at mid fine current,
+against 2.98, 2.81 and 3.22 GHz with the stacks of two, just under the
+3.44 GHz decision point at ff. The drift at a fixed code widens: band 0 rises
+8.6, 7.0 and 9.3 % from 0 to 100 C, and band 16 moves +1.9, -1.1 and +2.9 %.
+temp_hold keeps 8 points above its floor at tt and 7 at ff. With doubled
+wires at ff the band chosen at 0 C needs -2.2 % of the span at 100 C, which
+no row judges (doc/notes/ring-latch-temperature.rst). Rings A and B agree to
+0.1 %. The bench took 716, 976 and 1022 CPU seconds at tt, ss and ff against
+545, 552 and 559 with the stacks of two.
 
 The figures below come from the stacks of two, ``signoff sim
 signoff/talring.toml ring --corner tt``, ``--corner ss`` and ``--corner ff``
@@ -519,9 +518,9 @@ within 0.08 % after every band step, the top-switched ones moved by up to
 The third attempt was run through the injection bench and the ring bench at
 each corner, schematic, with ``signoff sim -j 1 signoff/talring.toml
 injection --corner CORNER`` and the same for ``ring``. The injection run at ff
-was made at commit d93773a, whose devices are those of commit 657c229; the
-commits between them changed the temperature hold's interpolation, the order
-of the wire loads and comments. Every other run was made at commit 657c229.
+was made at commit d93773a, the others at commits 657c229 to e916701. All of
+them hold the same devices; the commits between them changed the temperature
+hold's interpolation, the order of the wire loads, comments and documents.
 The figures of the first attempt come from the injection bench at commit
 4f8ba42.
 

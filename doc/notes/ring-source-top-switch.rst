@@ -33,4 +33,4 @@ vss. Its gate-source voltage holds the top of the stack at about 0.34 V,
 near vring, so the stack carries the same current in both states and
 nothing charges or discharges on pbias when a bit changes. The same sweep
 then settled within 0.08 % of every band step at ss. Each ring draws its
-whole coarse current at every code, about 0.7 mA more at 5 GHz.
+whole coarse current at every code, about 1 mA more at 5 GHz.
