@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import measure, pll  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs  # noqa: E402
 
 REF_PERIOD = 4e-9
 RATIO = 20
@@ -49,16 +49,6 @@ class BenchError(RuntimeError):
 def ring_window(band):
     """Measuring window of a ring run, RING_PERIODS periods at a floor below the band at every corner."""
     return round(RING_PERIODS / (RING_FLOOR_HZ * ((8 + band) / 8) ** 0.6), 12)
-
-
-def corner_value(name):
-    text = os.environ.get(f"SIGNOFF_{name}")
-    if not text:
-        raise BenchError(f"SIGNOFF_{name} is not set; run the bench through signoff")
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
 
 
 def pwl(points):
