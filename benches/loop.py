@@ -1,5 +1,4 @@
 import math
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor

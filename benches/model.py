@@ -13,10 +13,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
-from loop import BenchError, corner_value, signal, static_bits  # noqa: E402
+from loop import BenchError, signal, static_bits  # noqa: E402
 from talring import injection, measure, params, pll, system  # noqa: E402
 from talring.system import ModelError  # noqa: E402
-from talring.spice import SimulationError, run, signoff_inputs  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs  # noqa: E402
 
 FREF = 250e6
 RATIOS = (14, 20, 24)
