@@ -19,7 +19,7 @@ Nek_p2 enb rb ek_p vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*a
 Nek_n2 enb ref ek_n vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nek_n1 ek_n en vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
-* coarse gate select, as in ring_source
+* coarse gate select
 Ngs0_n gc0 coarse0 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Ngs0_p gc0 coarse0 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Ngs1_n gc1 coarse1 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -31,7 +31,7 @@ Ngs3_p gc3 coarse3 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*
 Ngs4_n gc4 coarse4 pbias vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Ngs4_p gc4 coarse4 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
-* replica current, legs of four in series at a tenth of the ring_source fins
+* replica current, legs of four in series at about a twentieth of each ring_source leg's current
 * the legs run continuously into a local diode, because a switched mirror would kick pbias every pulse
 Nof1 xof1 pbias vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nof2 xof2 pbias xof1 vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}

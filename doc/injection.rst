@@ -86,11 +86,12 @@ The delay is a starved stage. A timing node with a 144-fin nMOS gate is
 precharged while ref is low and is discharged from the rise of rd by an nMOS
 mirror. The mirror carries twice the current of a local diode (nrep), and the
 diode takes the sum of seven pMOS legs that copy the ring_source legs. Each
-leg is a stack of four devices with a tenth of the fins of the matching
-ring_source leg, so the replica carries about a twentieth of the ring current.
-The offset leg sits on pbias, the coarse legs on gates that are switched
-between pbias and vdd by the coarse bits exactly as in ring_source, and the
-fine leg on pfine. The legs run continuously. A mirror switched at each edge
+leg is a stack of four devices that carries about a twentieth of the current
+of the matching ring_source leg. The offset leg sits on pbias, the coarse legs
+on gates that are switched between pbias and vdd by the coarse bits, and the
+fine leg on pfine. ring_source itself holds every gate on pbias and steers
+its coarse legs at the top of their stacks of eight (ring document), so the
+replica follows its current but not its stack. The legs run continuously. A mirror switched at each edge
 would kick pbias, and with it both rings, once a reference period.
 
 The starved delay scales as the inverse of the ring current, while the ring

@@ -328,7 +328,7 @@ the comparison that the settling run stands for, and is listed.
 Reference spur attempts
 -----------------------
 
-The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took four
+The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took five
 recorded attempts. All are schematic figures from the loop bench's
 transistor run, or its forerunner.
 
@@ -361,6 +361,12 @@ transistor run, or its forerunner.
    trim, set the spur (see the note on the start's internal nodes). Holding
    the stored voltages through the operating point gave -39.16 dBc at tt,
    -41.75 at ss and -37.92 at ff, with the same trim_b presets.
+5. The model's fine law (commit ee202e1, see Agreement of the model) moved
+   ringb_ratio and so the model's trim_b to +3, +1 and +3. With the start
+   through the operating point beside it (commit a797cc3) the spur was
+   -41.07 dBc at tt, -41.33 at ss and -43.29 at ff, with count_b 160 and the
+   largest detector error over the last ten cycles 6.2, 6.6 and 20.8 ps
+   (26 to 29 CPU minutes a corner).
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,
