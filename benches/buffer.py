@@ -68,8 +68,8 @@ def instance(k):
 def deck(header, netlist, band, samples, seed, mismatch, stop, start=None, running=None):
     """Samples of both rings with their buffers and loads. With running (node voltages of sample 0
     in mid-swing, held on every sample through its operating point) each ring oscillates from the
-    first time point. With start (node voltages of sample 0 at rest) every sample starts with uic,
-    both rings unbalanced and the dividers from zero. With neither it is the operating point run
+    first time point. With start (node voltages of sample 0 at rest) every sample starts from them,
+    held through the operating point, both rings unbalanced and the dividers from zero. With neither it is the operating point run
     with a stand-in divider."""
     lines = [f"* buffer bench, band {band}, {samples} samples",
              f".option seed={seed}",
@@ -112,11 +112,14 @@ def deck(header, netlist, band, samples, seed, mismatch, stop, start=None, runni
                   ".save all",
                   ".tran 1e-13 1e-13"]
     else:
+        # held through the operating point rather than uic, which starts every device's internal nodes
+        # at zero and kicked pbias above vdd through the stacked ring sources' gates
         lines.append("* every sample starts from the nominal operating point with both rings unbalanced")
         for k in range(samples):
             lines += [f".ic v({rename(node, k)})={value:.5f}" for node, value in sorted(start.items())]
-        lines += [".save all",
-                  f".tran {MAX_STEP / 3:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic"]
+        lines += [".option rshunt=1e9",
+                  ".save all",
+                  f".tran {MAX_STEP / 3:.3g} {stop:.6g} 0 {MAX_STEP:.3g}"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

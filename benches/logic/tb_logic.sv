@@ -265,19 +265,30 @@ module tb_logic;
 
   // DR6: a ratio write from 20 to 21 with the old band 0.27 % short of 21 x fref
   task automatic case_ratio_write();
-    real t_lock, offset, top;
-    int  band, best;
-    real best_gap;
+    real t_lock, offset, top, scale, gap, best_scale;
+    int  band, best, nearest;
 
-    // the band nearest 5 GHz at mid, shifted so that its top ends 0.27 % short at N = 21
-    best = 0;
-    best_gap = 1.0e30;
-    for (int k = 0; k < 32; k++)
-      if ((dut.u_analog.fa_mid[k] - 20.0 * dut.u_analog.fref) ** 2 < best_gap) begin
-        best_gap = (dut.u_analog.fa_mid[k] - 20.0 * dut.u_analog.fref) ** 2;
+    // the least shift that leaves some band's top 0.27 % short of 21 x fref while that band
+    // stays the one whose mid lies nearest 20 x fref, the band that COARSE keeps at N = 20
+    best = -1;
+    best_scale = 0.0;
+    for (int k = 0; k < 32; k++) begin
+      scale = 21.0 * dut.u_analog.fref * (1.0 - 0.0027) / dut.u_analog.fa_hi[k];
+      nearest = 0;
+      gap = 1.0e30;
+      for (int j = 0; j < 32; j++)
+        if ((scale * dut.u_analog.fa_mid[j] - 20.0 * dut.u_analog.fref) ** 2 < gap) begin
+          gap = (scale * dut.u_analog.fa_mid[j] - 20.0 * dut.u_analog.fref) ** 2;
+          nearest = j;
+        end
+      if (nearest == k && (best < 0 || (scale - 1.0) ** 2 < (best_scale - 1.0) ** 2)) begin
         best = k;
+        best_scale = scale;
       end
-    offset = 100.0 * (21.0 * dut.u_analog.fref * (1.0 - 0.0027) / dut.u_analog.fa_hi[best] - 1.0);
+    end
+    check(best >= 0, "band", "no band keeps the nearest mid with its top short of 21 x fref");
+    if (best < 0) return;
+    offset = 100.0 * (best_scale - 1.0);
     start(offset, 0.0, dut.u_analog.temp_fit);
     wait_inj(LOCK_LIMIT_US, t_lock);
     check(t_lock > 0.0, "lock_20", $sformatf("INJ at N = 20 %s", word(t_lock > 0.0, "reached", "not reached")));
