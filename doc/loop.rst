@@ -145,17 +145,18 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from ``signoff sim signoff/talring.toml loop`` at each
-corner at commit ee202e1, one corner at a time. The cells are the merged
-design: ring currents with a PTAT share and a 3.5 LSB fine span, the
-replica-leg pump at its 5 uA unit, and both-way injection on ring B's first
-two stages with the track flop on the sample clock. The settling run starts at
-the fine law's lock point, and the model's kv and ringb_ratio come from the
-fine law (see the model bench document). Figures from the settling run come
-from transistors with ring A and its divider as the fitted model, those of the
-transistor run from the whole top on transistors.
+The table below comes from the loop bench in the clean-clone CI run at
+commit 67b750c, one run a corner. The cells are the merged design: ring
+sources in stacks of eight held on pbias with their coarse legs steered at
+the top, the ring latch at a quarter of its former strength, a PTAT share in
+the ring currents, the replica-leg pump at its 5 uA unit, and both-way
+injection on ring B's first two stages with the track flop on the sample
+clock. The settling run starts at the fine law's lock point, and the whole
+top from stored node voltages held through its operating point. Figures from
+the settling run come from transistors with ring A and its divider as the
+fitted model, those of the transistor run from the whole top on transistors.
 
-.. list-table:: Loop bench at commit ee202e1
+.. list-table:: Loop bench, clean-clone run at commit 67b750c
    :header-rows: 1
 
    * - Figure
@@ -163,17 +164,17 @@ transistor run from the whole top on transistors.
      - ss
      - ff
    * - model's band, pump trim and ring B trim at N = 20
-     - 11, 0, +3
-     - 15, 1, +1
-     - 9, 0, +3
+     - 8, 0, +1
+     - 10, 0, +1
+     - 6, 0, +1
    * - lock_error_ps, settling run
-     - 5.60
-     - 1.80
-     - 6.44
+     - 5.50
+     - 0.23
+     - 7.47
    * - step_error_pct, model against settling run
-     - 7.63
-     - 4.62
-     - 5.73
+     - 7.35
+     - 2.31
+     - 7.08
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
@@ -183,34 +184,27 @@ transistor run from the whole top on transistors.
      - 1
      - 1
    * - spur_dbc, transistor run
-     - -29.64
-     - -39.06
-     - -42.91
+     - -38.08
+     - -40.31
+     - -36.80
    * - power_mw, transistor run
-     - 1.90
-     - 1.86
-     - 2.11
-   * - detector error at the first edge, largest over the last ten (ps), transistor run
-     - 10.0, 64.9
-     - 9.9, 47.4
-     - 10.0, 33.3
+     - 3.15
+     - 2.85
+     - 3.77
+   * - largest detector error over the last ten cycles (ps), transistor run
+     - 9.9
+     - 14.4
+     - 26.5
    * - CPU of the bench (min)
-     - 26.2
-     - 27.7
-     - 28.2
+     - 31.8
+     - 33.1
+     - 34.1
 
-The trim_b preset is the code that the model's tracking loop reaches. With
-ring A's frequency under ring B taken from the fine law, ringb_ratio less 1
-moved from -0.222 % to -0.120 % at ff and by about -0.02 % at tt, and the
-model's code from +1 to +3 at tt and from +5 to +3 at ff (+1 at ss as before).
-The spur of the ten-cycle transistor run moved with it, from -34.38 to
--29.64 dBc at tt, from -37.70 to -39.06 dBc at ss (where the pump trim went
-from 2 to 1) and from -32.63 to -42.91 dBc at ff. The model bench's ring B
-run still gives a pulse shift of -0.003 % where the injection bench measures
--0.149 %, so the model's code is not the one that nulls ring B with pulses on (+8 and +9 in the injection
-bench). The largest detector error of the transistor run is dominated by the
-start from stored node voltages and by the pulses' pull on vctrl through ring
-B's pfine load, and is not the settling figure, which the settling run gives.
+The trim_b preset is the code that the model's tracking loop reaches. The
+spur at ff has 1.8 dB of margin. The largest detector error of the
+transistor run holds the start being taken out over only twelve cycles, and
+is not the settling figure, which the settling run gives. The power rose from 1.89 to 3.15 mW at tt with the steered coarse
+legs, which draw their current at every band.
 
 Agreement of the model
 ~~~~~~~~~~~~~~~~~~~~~~
