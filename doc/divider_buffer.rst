@@ -359,3 +359,14 @@ No bench has been run with doubled wire loads, the buffer seeds were not run
 at the crossings, and neither block has been simulated inside the closed loop.
 The sign-off buffer bench holds vctrl at 0.50 vdd, so it does not cover the
 fine range, and its rings run with ring B's pulses held off.
+
+Duty on the ring with stacked sources
+-------------------------------------
+
+In the clean-clone run at commit f7d3785, the buffer bench's first run on the
+ring with stacked, steered sources and the latch at a quarter of its strength
+gave duty_min_pct 47.66 / 46.60 / 48.25 % and duty_max_pct 51.34 / 51.62 /
+51.52 % at tt, ss and ff over its 64 seeds. duty_low misses at ss, where the
+former ring gave 48.03 %. The buffer has not been retuned for the new ring,
+and the row is listed.
+

@@ -45,7 +45,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | transistor_count, project row | 0 | 0 / 0 / 0 | met | schematic | loop, transistor run |
 | power (mW), at tt | ≤ 12 | 3.15 (ss 2.85, ff 3.77) | met | schematic | loop, transistor run |
 | model_agreement (%) | ≤ 20 | 7.35 / 2.31 / 7.08 | met | model against schematic | loop |
-| duty_low, duty_high (%) | ≥ 47, ≤ 53 | DUTY | met | schematic, 64 seeds | buffer |
+| duty_low, duty_high (%) | ≥ 47, ≤ 53 | 47.66 to 51.34 / 46.60 to 51.62 / 48.25 to 51.52 | duty_low pending at ss, duty_high met | schematic, 64 seeds | buffer |
 | logic_bench, reset_unknowns | 0 | 0 failures in 43 cases, 0 unknowns | met | controller RTL around the model | logic |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
 
@@ -53,9 +53,9 @@ The ring sources are stacks of eight with their gates held on pbias, and each co
 
 The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts at the fine law's lock point with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock from stored node voltages held through the operating point, with trim_b at the code that the real-number model's tracking loop reaches at that corner (+1 at every corner). The reference spur took five recorded attempts and the model agreement three (doc/loop.rst).
 
-In the clean-clone run at 67b750c the buffer bench stopped at every corner, because its samples started with uic, which left every device's internal nodes at zero and kicked pbias above vdd through the stacked sources' gates, and the logic bench's ratio-write case failed its own premise, because the band that it shifted was no longer the one that COARSE kept at N = 20. Both were mended (the buffer samples are held through the operating point, and the case finds the band that COARSE keeps), and the run at f7d3785 gives the figures of those rows.
+In the clean-clone run at 67b750c the buffer bench stopped at every corner, because its samples started with uic, which left every device's internal nodes at zero and kicked pbias above vdd through the stacked sources' gates, and the logic bench's ratio-write case failed its own premise, because the band that it shifted was no longer the one that COARSE kept at N = 20. Both were mended (the buffer samples are held through the operating point, and the case finds the band that COARSE keeps), and the run at f7d3785 gives the figures of those rows. In that run duty_low misses at ss (46.60 %), the first buffer run on the new ring, and it is listed.
 
-CI's benches took CPU CPU minutes in the run at f7d3785 (WALL minutes wall on 8 cores): ring RING over its six runs, injection INJ, buffer BUF, model MODEL, loop LOOP and logic LOGIC. The stacked sources raised the ring and injection benches by about a third, which undid the ring bench's shorter start and band settle (doc/notes/ci-cpu-time.rst). That is over the 200 CPU minutes and 30 minutes that CI's budget allows, and it is listed.
+CI's benches took 332 CPU minutes in the run at f7d3785 (44 minutes wall on 8 cores): ring 94.4 over its six runs, injection 66.6, buffer 45.6, model 24.2, loop 98.2 and logic 3.1. The stacked sources raised the ring and injection benches by about a third, which undid the ring bench's shorter start and band settle (doc/notes/ci-cpu-time.rst). That is over the 200 CPU minutes and 30 minutes that CI's budget allows, and it is listed.
 
 ## Running
 
