@@ -69,8 +69,8 @@ def deck(header, netlist, band, samples, seed, mismatch, stop, start=None, runni
     """Samples of both rings with their buffers and loads. With running (node voltages of sample 0
     in mid-swing, held on every sample through its operating point) each ring oscillates from the
     first time point. With start (node voltages of sample 0 at rest) every sample starts from them,
-    held through the operating point, both rings unbalanced and the dividers from zero. With neither it is the operating point run
-    with a stand-in divider."""
+    held through the operating point, both rings unbalanced and the dividers from zero. With neither
+    it is the operating point run with a stand-in divider."""
     lines = [f"* buffer bench, band {band}, {samples} samples",
              f".option seed={seed}",
              f".include {header}",

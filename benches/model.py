@@ -16,7 +16,7 @@ import loop  # noqa: E402
 from loop import BenchError, signal, static_bits  # noqa: E402
 from talring import injection, measure, params, pll, system  # noqa: E402
 from talring.system import ModelError  # noqa: E402
-from talring.spice import SimulationError, corner_value, run, signoff_inputs  # noqa: E402
+from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
 FREF = 250e6
 RATIOS = (14, 20, 24)
@@ -27,7 +27,6 @@ FINE_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
 TEMPERATURES = (0.0, 100.0)
 TRIM_PROBE = 8
 PUMP_TRIMS = (0, 3, 7)
-WORKERS = 2
 
 INJ_FIRST = 3e-9
 INJ_PULSES = 4
@@ -57,8 +56,8 @@ def corner_settings():
 
 
 def side_by_side(jobs):
-    """Run (function, arguments) pairs, at most WORKERS ngspice runs at once."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    """Run (function, arguments) pairs, at most TALRING_WORKERS ngspice runs at once (2 unless set)."""
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 
