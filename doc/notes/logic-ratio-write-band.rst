@@ -23,5 +23,5 @@ Fix
 The case now looks at every band, shifts it so that its top ends 0.27 % short
 of 21 x fref, and keeps the least shift under which that band is still the
 one whose mid lies nearest 20 x fref. The premise check stays. The logic
-bench then gave 0 failures in 43 cases (``signoff sim`` at commit 1989550's
-parent, and the clean-clone run at f7d3785).
+bench then gave 0 failures in 43 cases (``signoff sim signoff/talring.toml
+logic``, and the clean-clone run at f7d3785).
