@@ -29,8 +29,9 @@ def main():
     colours = ("tab:blue", "tab:green", "tab:red")
     band = range(bands.BANDS)
     for ring in sorted(tables):
-        for fine, fine_lsb in enumerate(bands.FINE_LSB):
-            axis.plot(band, tables[ring]["f_ghz"][:, fine], styles.get(ring, "--"), color=colours[fine],
+        f = tables[ring]["f_ghz"]
+        for column, fine_lsb in enumerate(bands.fine_settings(f.shape[1])):
+            axis.plot(band, f[:, column], styles.get(ring, "--"), color=colours[bands.FINE_LSB.index(fine_lsb)],
                       label=f"ring {ring}, fine {fine_lsb} LSB")
     axis.axhspan(3.5, 6.0, color="0.92", zorder=0)
     axis.set_xlabel("coarse code")

@@ -5,48 +5,62 @@ import numpy as np
 from talring.measure import crossings, frequency
 
 FINE_LSB = (0.0, 1.75, 3.5)
+ENDS = (FINE_LSB[0], FINE_LSB[-1])
 DEAD_ZONE = 5e-4
 BANDS = 32
 COLUMNS = ("ring", "fine_lsb", "band", "f_ghz", "vring_v", "iring_ua")
 
 
-def _grid(name, values):
+def fine_settings(width):
+    """Fine settings in LSB of the columns of a grid, every one or the two ends."""
+    for settings in (FINE_LSB, ENDS):
+        if width == len(settings):
+            return settings
+    raise ValueError(f"a grid holds {len(FINE_LSB)} fine settings or the {len(ENDS)} ends, not {width}")
+
+
+def _grid(name, values, ends=False):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"{name} is not numeric: {error}") from None
-    if array.shape != (BANDS, len(FINE_LSB)):
-        raise ValueError(f"{name} must be {BANDS} bands by {len(FINE_LSB)} fine settings, "
+    widths = (len(FINE_LSB), len(ENDS)) if ends else (len(FINE_LSB),)
+    if array.ndim != 2 or array.shape[0] != BANDS or array.shape[1] not in widths:
+        settings = " or ".join(str(width) for width in widths)
+        raise ValueError(f"{name} must be {BANDS} bands by {settings} fine settings, "
                          f"not of shape {array.shape}")
     bad = np.argwhere(~np.isfinite(array))
     if bad.size:
         band, fine = bad[0]
-        raise ValueError(f"{name} has no finite value at band {band}, fine {FINE_LSB[fine]} LSB")
+        raise ValueError(f"{name} has no finite value at band {band}, "
+                         f"fine {fine_settings(array.shape[1])[fine]} LSB")
     return array
 
 
-def _rings(name, tables):
+def _rings(name, tables, ends=False):
     if not tables:
         raise ValueError(f"{name} holds no ring")
-    return {ring: _grid(f"{name}[{ring}]", table) for ring, table in tables.items()}
+    return {ring: _grid(f"{name}[{ring}]", table, ends) for ring, table in tables.items()}
 
+
+# the figures below read the first and the last fine setting alone, so a grid of the two ends serves
 
 def lowest_frequency(frequencies):
     """Band 0 at no fine current, the higher over the rings."""
-    return max(grid[0, 0] for grid in _rings("frequencies", frequencies).values())
+    return max(grid[0, 0] for grid in _rings("frequencies", frequencies, ends=True).values())
 
 
 def highest_frequency(frequencies):
     """Band 31 at full fine current, the lower over the rings."""
-    return min(grid[-1, -1] for grid in _rings("frequencies", frequencies).values())
+    return min(grid[-1, -1] for grid in _rings("frequencies", frequencies, ends=True).values())
 
 
 def least_overlap_pct(frequencies):
     """Least overlap of adjacent bands as a share of the lower band's width, over the rings."""
     worst = np.inf
-    for ring, grid in _rings("frequencies", frequencies).items():
+    for ring, grid in _rings("frequencies", frequencies, ends=True).items():
         width = grid[:-1, -1] - grid[:-1, 0]
         if np.any(width <= 0):
             band = int(np.flatnonzero(width <= 0)[0])
@@ -64,7 +78,7 @@ def least_fine_span_lsb(grids):
     taken at the same vring as the step that it is compared with.
     """
     worst = np.inf
-    for ring, grid in _rings("grids", grids).items():
+    for ring, grid in _rings("grids", grids, ends=True).items():
         lsb = np.gradient(grid[:, 0])
         if np.any(lsb <= 0):
             band = int(np.flatnonzero(lsb <= 0)[0])
@@ -159,14 +173,19 @@ def _finite(name, value):
 
 
 def write_table(path, tables):
-    """Write rows of ring, fine, band, frequency, vring and current as plain columns."""
+    """Write rows of ring, fine, band, frequency, vring and current as plain columns.
+
+    Each ring's grids hold every fine setting or the two ends, and only those are written.
+    """
     lines = ["  ".join(f"{name:>9}" for name in COLUMNS)]
     for ring in sorted(tables):
         table = tables[ring]
-        f = _grid("f_ghz", table["f_ghz"])
-        v = _grid("vring_v", table["vring_v"])
-        i = _grid("iring_ua", table["iring_ua"])
-        for fine, fine_lsb in enumerate(FINE_LSB):
+        f = _grid("f_ghz", table["f_ghz"], ends=True)
+        v = _grid("vring_v", table["vring_v"], ends=True)
+        i = _grid("iring_ua", table["iring_ua"], ends=True)
+        if not f.shape == v.shape == i.shape:
+            raise ValueError(f"ring {ring} holds columns of different fine settings")
+        for fine, fine_lsb in enumerate(fine_settings(f.shape[1])):
             for band in range(BANDS):
                 lines.append(f"{ring:>9}  {fine_lsb:9.2f}  {band:9d}  {f[band, fine]:9.4f}  "
                              f"{v[band, fine]:9.4f}  {i[band, fine]:9.1f}")
@@ -174,7 +193,10 @@ def write_table(path, tables):
 
 
 def read_table(path):
-    """Read a table written by write_table into {ring: {column: band x fine grid}}."""
+    """Read a table written by write_table into {ring: {column: band x fine grid}}.
+
+    A ring holds every fine setting or the two ends, and its grids hold as many columns.
+    """
     text = Path(path).read_text()
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines or tuple(lines[0].split()) != COLUMNS:
@@ -203,8 +225,13 @@ def read_table(path):
     if not tables:
         raise ValueError(f"{path}: the table has no rows")
     for ring, table in tables.items():
-        for name, grid in table.items():
-            _grid(f"{path} ring {ring} {name}", grid)
+        present = [fine for fine in range(len(FINE_LSB)) if not np.all(np.isnan(table["f_ghz"][:, fine]))]
+        settings = tuple(FINE_LSB[fine] for fine in present)
+        if settings not in (FINE_LSB, ENDS):
+            raise ValueError(f"{path}: ring {ring} holds fine settings {settings}, "
+                             f"neither {FINE_LSB} nor the ends {ENDS}")
+        for name in table:
+            table[name] = _grid(f"{path} ring {ring} {name}", table[name][:, present], ends=True)
     return tables
 
 
