@@ -16,8 +16,9 @@ from talring.spice import SimulationError, corner_value, run, signoff_inputs, wo
 
 START = 1e-9
 FINE_SETTLE = 2e-9
-SETTLE = 0.7e-9
-PERIODS = 3.5
+SETTLE = 0.3e-9
+STEP = 1e-9
+PERIODS = 3.0
 TAIL = 50e-12
 EDGE = 15e-12
 MAX_STEP = 3e-12
@@ -28,18 +29,33 @@ TEMPERATURES = (0, 100)
 SEARCH = 3
 FINE_STEPS = (0.0, 0.25, 0.5, 0.75, 1.0)
 DRIFT_BANDS = (0, 16, 31)
+EVERY_FINE = tuple(range(len(bands.FINE_LSB)))
+FINE_ENDS = ((0,), (len(bands.FINE_LSB) - 1,))
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def window(band):
-    """PERIODS periods at a frequency below that of the band at every corner."""
-    return PERIODS / (2.3e9 * ((8 + band) / 8) ** 0.6)
+def window(band, fine_lsb=0.0):
+    """PERIODS periods at a frequency below that of the setting at every corner.
+
+    Three periods of this frequency hold at least two whole periods of the ring,
+    which the frequency and the drift need. Fine current counts as coarse steps.
+    """
+    return PERIODS / (2.3e9 * ((8 + band + fine_lsb) / 8) ** 0.6)
 
 
-def schedule():
+def band_settle(span):
+    """Wait after a band step before a window of span, so that the band is held STEP at least.
+
+    Part of each band step settles over a few nanoseconds, and a sweep lags it
+    by more the shorter each band is held, so the fast top bands wait longer.
+    """
+    return max(SETTLE, STEP - span)
+
+
+def schedule(fines=EVERY_FINE):
     """Band and fine settings in order, each with its start, settled and end times.
 
     The bands go up at no fine current, down at mid fine current and up again
@@ -48,14 +64,15 @@ def schedule():
     """
     rows = []
     time = 0.0
-    for fine in range(len(bands.FINE_LSB)):
+    for level, fine in enumerate(fines):
         order = range(bands.BANDS) if fine != 1 else range(bands.BANDS - 1, -1, -1)
         for position, band in enumerate(order):
-            settle = SETTLE
+            span = window(band, bands.FINE_LSB[fine])
+            settle = band_settle(span)
             if position == 0:
-                settle = START if fine == 0 else FINE_SETTLE
-            rows.append((fine, band, time, time + settle, time + settle + window(band)))
-            time += settle + window(band)
+                settle = START if level == 0 else FINE_SETTLE
+            rows.append((fine, band, time, time + settle, time + settle + span))
+            time += settle + span
     return rows
 
 
@@ -144,7 +161,11 @@ def fine_levels(rows):
 
 
 def measure(plots, rows, label):
-    """Frequency, mean vring and mean ring current of each setting, as band x fine grids."""
+    """Frequency, mean vring and mean ring current of each setting, as band x fine grids.
+
+    The grids hold a column for each fine setting that the rows visit, from least to most.
+    """
+    fines = sorted({fine for fine, _, _, _, _ in rows})
     tran = plots[-1]
     t = tran["time"]
     try:
@@ -153,30 +174,37 @@ def measure(plots, rows, label):
         current = -tran["i(vsr)"]
     except KeyError as missing:
         raise BenchError(f"{label}: the results hold no {missing}") from None
-    f = np.full((bands.BANDS, len(bands.FINE_LSB)), np.nan)
+    f = np.full((bands.BANDS, len(fines)), np.nan)
     v = np.full_like(f, np.nan)
     i = np.full_like(f, np.nan)
     for fine, band, _, settled, end in rows:
         where = f"{label} band {band} fine {bands.FINE_LSB[fine]} LSB"
+        column = fines.index(fine)
         try:
-            f[band, fine] = frequency(t, vdiff, 0.0, settled, end) / 1e9
+            f[band, column] = frequency(t, vdiff, 0.0, settled, end) / 1e9
         except ValueError as error:
             raise BenchError(f"{where}: no oscillation ({error})") from None
         drift = bands.period_drift(t, vdiff, 0.0, settled, end)
         if drift > SETTLE_TOLERANCE:
             raise BenchError(f"{where}: not settled, the period moves {drift * 100:.2f} % "
                              f"across the window")
-        v[band, fine] = bands.window_mean(t, vring, settled, end)
-        i[band, fine] = bands.window_mean(t, current, settled, end) * 1e6
+        v[band, column] = bands.window_mean(t, vring, settled, end)
+        i[band, column] = bands.window_mean(t, current, settled, end) * 1e6
     return {"f_ghz": f, "vring_v": v, "iring_ua": i}
 
 
-def sweep(ring, header, netlist, vdd, folder):
-    rows = schedule()
+def sweep(ring, fines, header, netlist, vdd, folder):
+    rows = schedule(fines)
     stop = float(f"{rows[-1][4] + TAIL:.6g}")
     text = deck(ring, rows, fine_levels(rows), header, netlist, vdd, stop)
-    plots = run(text, folder / f"ring_{ring.lower()}", f"ring_{ring.lower()}", stop)
+    name = f"ring_{ring.lower()}_" + "".join(str(fine) for fine in fines)
+    plots = run(text, folder / name, name, stop)
     return measure(plots, rows, f"ring {ring}")
+
+
+def joined(parts):
+    """One ring's grids from sweeps over successive fine settings, side by side."""
+    return {column: np.hstack([part[column] for part in parts]) for column in parts[0]}
 
 
 def ring_a(name, rows, levels, header, netlist, vdd, folder, temp):
@@ -214,7 +242,7 @@ def band_search(first, last, temp, header, netlist, vdd, folder):
     rows = []
     time = 0.0
     for band in range(first, last + 1):
-        settle = START if band == first else SETTLE
+        settle = START if band == first else band_settle(window(band))
         rows.append((0, band, time, time + settle, time + settle + window(band)))
         time += settle + window(band)
     results = ring_a(f"search_{temp}c", rows, [(0.0, 0.5)], header, netlist, vdd, folder, temp)
@@ -289,9 +317,16 @@ def main():
     # the run with the wires doubled is held to band overlap alone, so it makes the band sweeps only
     wires_doubled = corner_value("WIRESCALE") != 1.0
 
+    # the rows read the least and the most fine current alone; ring A's mid setting gives the band
+    # nearest 5 GHz and the figures at mid fine current, as calibration searches on ring A
+    sweeps = {"A": FINE_ENDS if wires_doubled else (EVERY_FINE,), "B": FINE_ENDS}
+
+    # each end runs in a transient of its own, as a step from band 31 at no fine current to band 0
+    # at full fine current is still far from settled after 2 ns at ss
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        jobs = {ring: pool.submit(sweep, ring, header, netlist, vdd, folder) for ring in ("A", "B")}
-        tables = {ring: job.result() for ring, job in jobs.items()}
+        jobs = {ring: [pool.submit(sweep, ring, fines, header, netlist, vdd, folder) for fines in parts]
+                for ring, parts in sweeps.items()}
+        tables = {ring: joined([job.result() for job in parts]) for ring, parts in jobs.items()}
         bands.write_table(folder / "ring_table.txt", tables)
         holds, temperature_figures = [], {}
         if not wires_doubled:
@@ -307,10 +342,14 @@ def main():
         "fmax_ghz": bands.highest_frequency(frequencies),
         "overlap_pct": bands.least_overlap_pct(frequencies),
         "fine_span_lsb": bands.least_fine_span_lsb(frequencies),
-        "band0_mid_ghz": max(grid[0, 1] for grid in frequencies.values()),
-        "band31_mid_ghz": min(grid[-1, 1] for grid in frequencies.values()),
-        "vring_5g_v": bands.vring_at(frequencies, {ring: table["vring_v"] for ring, table in tables.items()}, 5.0),
     }
+    if not wires_doubled:
+        ring_a = tables["A"]
+        figures.update({
+            "band0_mid_ghz": ring_a["f_ghz"][0, 1],
+            "band31_mid_ghz": ring_a["f_ghz"][-1, 1],
+            "vring_5g_v": bands.vring_at({"A": ring_a["f_ghz"]}, {"A": ring_a["vring_v"]}, 5.0),
+        })
     figures.update(temperature_figures)
 
     for name, value in figures.items():

@@ -20,9 +20,9 @@ def ring(monkeypatch, tmp_path):
              "iring_ua": 100.0 + 10 * band + 15 * fine}
     calls = []
 
-    def sweep(name, *arguments):
-        calls.append(f"sweep {name}")
-        return table
+    def sweep(name, fines, *arguments):
+        calls.append(f"sweep {name} {len(fines)}")
+        return {column: grid[:, list(fines)] for column, grid in table.items()}
 
     def gain(*arguments):
         calls.append("gain")
@@ -54,9 +54,9 @@ def test_corner_run_makes_the_gain_and_temperature_runs(ring, monkeypatch, capsy
     monkeypatch.setenv("SIGNOFF_WIRESCALE", "1.0")
     module.main()
     names = printed(capsys.readouterr().out)
-    assert sorted(calls) == ["gain", "sweep A", "sweep B", "temperature"]
+    assert sorted(calls) == ["gain", "sweep A 3", "sweep B 1", "sweep B 1", "temperature"]
     assert names.count("temp_hold_pct") == 2
-    assert {"overlap_pct", "kv_ghz_per_v", "band_cold", "cpu_s"} <= set(names)
+    assert {"overlap_pct", "kv_ghz_per_v", "band_cold", "band0_mid_ghz", "vring_5g_v", "cpu_s"} <= set(names)
 
 
 def test_doubled_wires_run_makes_the_sweeps_alone(ring, monkeypatch, capsys):
@@ -65,8 +65,9 @@ def test_doubled_wires_run_makes_the_sweeps_alone(ring, monkeypatch, capsys):
     module.main()
     out = capsys.readouterr().out
     names = printed(out)
-    assert sorted(calls) == ["sweep A", "sweep B"]
+    assert sorted(calls) == ["sweep A 1", "sweep A 1", "sweep B 1", "sweep B 1"]
     assert "temp_hold_pct" not in names and "kv_ghz_per_v" not in names
+    assert "band0_mid_ghz" not in names and "vring_5g_v" not in names
     assert "overlap_pct = 71.67" in out
 
 
