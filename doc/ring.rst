@@ -274,32 +274,116 @@ and a 5 uA trim reference.
 Measured tuning
 ---------------
 
-The ring bench (``benches/ring.py``) runs bias, vtoi and one ring in each of
-two transients, ring A with its trim tied to vss and inj to vss, ring B with
-inj held low by a kit inverter. The coarse code is driven through kit
-inverters with 15 ps edges and vctrl is stepped from vss to 0.50 vdd to vdd,
-the fine settings 0, 1.75 and 3.5 LSB. Each output carries a buffer input
-stand-in of two 8-fin inverters. Every transient starts its ring unbalanced
-and measures from 1 ns. After each band step the bench waits 0.7 ns and
-counts 3.5 periods, after a step of vctrl 2 ns, and it fails when the period
-drifts by more than 0.3 % across its window. The time step is 3 ps at most
-(doc/notes/ring-bench-top-band-timestep.rst). kv_ghz_per_v comes from a
-short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
+The ring bench (``benches/ring.py``) runs bias, vtoi and one ring in each
+transient, ring A with its trim tied to vss and inj to vss, ring B with inj
+held low by a kit inverter. The coarse code is driven through kit inverters
+with 15 ps edges, and vctrl at vss, 0.50 vdd and vdd gives the fine settings
+0, 1.75 and 3.5 LSB. Each output carries a buffer input stand-in of two 8-fin
+inverters. Ring A runs in one transient up every band at no fine current,
+down at mid fine current and up again at full fine current. Ring B runs up
+every band at no fine current and at full fine current, each in a transient
+of its own, since the rows read only those two settings. Every transient
+starts its ring unbalanced and measures from 1 ns. After a band step the
+bench waits 0.3 ns, or longer in the fast bands so that each band is held for
+1 ns at least, and then counts 3 periods of a frequency below that of the
+setting at every corner. After a step of vctrl it waits 2 ns. It fails when
+the period drifts by more than 0.3 % across its window. The time step is 3 ps
+at most (doc/notes/ring-bench-top-band-timestep.rst). kv_ghz_per_v comes from
+a short transient of ring A in the band nearest 5 GHz, with vctrl at 0.45 and
 0.55 vdd. band0_mid_ghz and band31_mid_ghz hold the range at the decision
-point, the higher and the lower of the two rings. The temperature runs are
-described under Temperature. The run with every wire doubled is held to band
-overlap alone, so it makes the two band sweeps and no gain or temperature
-runs.
+point, and vring_5g_v the ring supply at 5 GHz, all three from ring A, the
+ring that calibration searches. The temperature runs are described under
+Temperature. The run with every wire doubled is held to band overlap alone,
+so it sweeps both rings at no and at full fine current and makes no gain or
+temperature runs. fine_span_lsb is the fine span over the local coarse step,
+both counted in frequency, since a coarse leg that is off still draws its
+current from the ring's supply.
+
+A band step has a slow part. After a single step of ring A from band 10 to
+11 or from 28 to 29 at no fine current (ss, doubled wires, the band held for
+8 ns) the period is 0.11 to 0.14 % long 0.4 ns after the step and 0.07 to
+0.10 % long after 1 ns, and it returns with a time constant of about 2.5 ns.
+A sweep therefore reads each band a little below its settled frequency, and
+by more the shorter each band is held. The 1 ns hold of the fast bands keeps
+band 31 within 0.14 % of the reading with the former 0.7 ns settle and 3.5
+periods. With a 0.3 ns settle in every band, band 31 read 0.27 % lower at ss
+with doubled wires (doc/notes/ring-bench-band-lag.rst).
 
 The start and the band settle were cut from 3 ns and 0.8 ns after the
 clean-clone run at 21fc19e. Its transients show every ring oscillating
 within 0.01 % of its settled frequency from 0.8 ns, and windows 0.1 ns
 earlier after each band step reading at most 0.06 % lower with a drift of at
 most 0.16 % (ss with doubled wires is the worst). A settle of 0.6 ns would
-have left drifts of up to 0.29 %, too near the bench's 0.3 %.
-described under Temperature. fine_span_lsb is the fine span over the local
-coarse step, both counted in frequency, since a coarse leg that is off still
-draws its current from the ring's supply.
+have left drifts of up to 0.29 %, too near the bench's 0.3 %. Those were the
+sources switched at their gates. The present sources settle faster, and the
+settle, the window and ring B's sweep at mid fine current were cut after the
+clean-clone run at f7d3785, where the six runs took 94.4 CPU minutes. The
+table gives the runs of this branch (commit 5ae7b85, schematic), ``signoff
+sim signoff/talring.toml ring --corner CORNER --at wirescale=1`` and ``=2``,
+one at a time with ``TALRING_WORKERS=2``, with the clean-clone figures in
+brackets. Every frequency that a row reads lies within 0.13 % of the
+clean-clone run, the overlap and temp_hold within 0.3 points, and the largest drift
+across a window is 0.16 % (ring A, band 31 at full fine current, ff), against
+0.10 % at ss with doubled wires in a run before the cut (commit 1689541, the
+bench and cells of f7d3785). The six runs took 46.7 CPU
+minutes, and a run at one corner about 6 minutes on two cores
+(doc/notes/ci-cpu-time.rst).
+
+.. list-table:: Ring bench after the cut, this branch (commit 5ae7b85), schematic, against the clean-clone run at f7d3785
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fmin_ghz
+     - 2.753 (2.753)
+     - 2.681 (2.681)
+     - 2.923 (2.923)
+   * - fmax_ghz
+     - 8.669 (8.674)
+     - 7.426 (7.435)
+     - 9.382 (9.387)
+   * - overlap_pct
+     - 70.06 (70.24)
+     - 68.53 (68.50)
+     - 71.36 (71.35)
+   * - overlap_pct, wires doubled
+     - 69.95 (70.25)
+     - 68.60 (68.50)
+     - 71.41 (71.36)
+   * - fine_span_lsb
+     - 3.285 (3.28)
+     - 3.096 (3.09)
+     - 3.410 (3.41)
+   * - temp_hold_pct, each direction
+     - 17.63, 74.35 (17.5, 74.4)
+     - 38.62, 46.69 (38.7, 46.6)
+     - 16.47, 75.68 (16.5, 75.7)
+   * - band0_mid_ghz, band31_mid_ghz, ring A
+     - 3.209, 8.460
+     - 3.103, 7.296
+     - 3.428, 9.132
+   * - vring_5g_v, ring A
+     - 0.3658
+     - 0.3789
+     - 0.3525
+   * - kv_ghz_per_v
+     - 3.014
+     - 1.907
+     - 3.825
+   * - band chosen at 0 C and at 100 C
+     - 8, 7
+     - 10, 10
+     - 6, 5
+   * - drift_b0_pct, drift_b16_pct, drift_b31_pct
+     - +8.61, +1.99, -1.80
+     - +7.05, -1.02, -5.42
+     - +9.35, +2.98, +0.32
+   * - CPU minutes, wires as drawn and doubled
+     - 10.0, 5.3 (17.5, 13.9)
+     - 10.2, 5.2 (16.9, 12.9)
+     - 10.3, 5.8 (18.6, 14.6)
 
 .. list-table:: Ring bench, stacked and steered sources, schematic, commits 657c229 to e916701
    :header-rows: 1
