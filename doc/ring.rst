@@ -325,7 +325,9 @@ brackets. Every frequency that a row reads lies within 0.13 % of the
 clean-clone run, the overlap and temp_hold within 0.3 points, and the largest drift
 across a window is 0.16 % (ring A, band 31 at full fine current, ff), against
 0.10 % at ss with doubled wires in a run before the cut (commit 1689541, the
-bench and cells of f7d3785). The six runs took 46.7 CPU
+bench and cells of f7d3785). A run at tt at that commit printed the same
+band0_mid_ghz, band31_mid_ghz, vring_5g_v and kv_ghz_per_v from both rings
+as ring A gives alone after the cut. The six runs took 46.7 CPU
 minutes, and a run at one corner about 6 minutes on two cores
 (doc/notes/ci-cpu-time.rst).
 

@@ -162,9 +162,13 @@ The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
 ``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
 and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
 was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
-the bench and cells of f7d3785. A run at one corner takes 349 to 363 seconds
-on two cores and one with doubled wires 163 to 176 seconds, against 400
-seconds for the one at ss with doubled wires before the cut.
+the bench and cells of f7d3785. A run at tt at that commit took 16.9 CPU
+minutes and printed the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and
+kv_ghz_per_v as the run after the cut, from both rings where the run after
+the cut takes ring A alone, and drift figures within 0.003 points. A run at
+one corner takes 349 to 363 seconds on two cores and one with doubled wires
+163 to 176 seconds, against 528 seconds at tt and 400 seconds at ss with
+doubled wires before the cut.
 
 Two versions were tried on the way and dropped.
 
