@@ -300,8 +300,8 @@ both counted in frequency, since a coarse leg that is off still draws its
 current from the ring's supply.
 
 A band step has a slow part. After a single step of ring A from band 10 to
-11 or from 28 to 29 at no fine current (ss, doubled wires, the band held for
-8 ns) the period is 0.11 to 0.14 % long 0.4 ns after the step and 0.07 to
+11 or from 28 to 29 at no fine current (a deck of the bench run outside
+signoff, ss, doubled wires, the band held for 8 ns) the period is 0.11 to 0.14 % long 0.4 ns after the step and 0.07 to
 0.10 % long after 1 ns, and it returns with a time constant of about 2.5 ns.
 A sweep therefore reads each band a little below its settled frequency, and
 by more the shorter each band is held. The 1 ns hold of the fast bands keeps
@@ -322,12 +322,12 @@ table gives the runs of this branch (commit 5ae7b85, schematic), ``signoff
 sim signoff/talring.toml ring --corner CORNER --at wirescale=1`` and ``=2``,
 one at a time with ``TALRING_WORKERS=2``, with the clean-clone figures in
 brackets. Every frequency that a row reads lies within 0.13 % of the
-clean-clone run, the overlap and temp_hold within 0.3 points, and the largest drift
-across a window is 0.16 % (ring A, band 31 at full fine current, ff), against
-0.10 % at ss with doubled wires in a run before the cut (commit 1689541, the
-bench and cells of f7d3785). A run at tt at that commit printed the same
-band0_mid_ghz, band31_mid_ghz, vring_5g_v and kv_ghz_per_v from both rings
-as ring A gives alone after the cut. The six runs took 46.7 CPU
+clean-clone run, the overlap and temp_hold within 0.3 points, and the largest
+drift across a window is 0.16 % (ring A, band 31 at full fine current, ff),
+against 0.10 % at ss with doubled wires in a run before the cut (commit
+1689541, the bench and cells of f7d3785). A run at tt at that commit printed
+the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and kv_ghz_per_v from
+both rings as ring A gives alone after the cut. The six runs took 46.7 CPU
 minutes, and a run at one corner about 6 minutes on two cores
 (doc/notes/ci-cpu-time.rst).
 

@@ -14,7 +14,8 @@ Cause
 -----
 
 A band step has a slow part. Ring A stepped once from band 10 to 11 or from
-28 to 29 at no fine current and held for 8 ns (ss, doubled wires) runs with a
+28 to 29 at no fine current and held for 8 ns (a deck of the bench run
+outside signoff, ss, doubled wires) runs with a
 period 0.07 to 0.10 % long 1 ns after the step, and the period returns with
 a time constant of about 2.5 ns. In a sweep each step adds its slow part
 before the last has gone, so the ring lags its settled frequency, and by more
