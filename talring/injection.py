@@ -188,3 +188,30 @@ def trim_code(error, step, lowest=-32, highest=31):
     if step == 0:
         raise ValueError("the trim step is zero")
     return int(np.clip(np.round(-error / step), lowest, highest))
+
+
+
+def count_after_restart(edges, reference, cycles, period):
+    """Rising edges of a pulsed ring over cycles reference periods, from its restart after the first pulse.
+
+    A pulse sets the ring's state whatever its phase, so the ring's first
+    rising edge more than half a ring period after the first reference edge
+    comes a fixed time after it, and the count runs from a quarter period
+    before that edge. The window sits between edges at both ends, and a ring
+    that holds its lock gives exactly cycles times its ratio whatever phase
+    the first pulse met it at.
+    """
+    edges = _edges("edges", edges)
+    reference = _edges("reference", reference)
+    cycles = _count("cycles", cycles, 1)
+    period = _period(period)
+    if reference.size < cycles + 1:
+        raise ValueError(f"{reference.size} reference edges, fewer than the {cycles + 1} needed")
+    restart = edges[edges > reference[0] + period / 2]
+    if restart.size == 0 or restart[0] > reference[0] + 1.5 * period:
+        raise ValueError("the ring gives no rising edge within 1.5 periods after the first pulse")
+    start = restart[0] - period / 4
+    stop = start + reference[cycles] - reference[0]
+    if edges[0] > start or edges[-1] < stop:
+        raise ValueError("the ring's edges do not cover the counting window")
+    return int(np.searchsorted(edges, stop, "left") - np.searchsorted(edges, start, "left"))
