@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -186,12 +187,49 @@ def differential(tran, name, ring="b"):
         raise BenchError(f"the results hold no {missing}") from None
 
 
+def starting_point(tran):
+    """Every node voltage at a run's first point, its operating point, by node name."""
+    values = {name[2:-1]: float(vector[0]) for name, vector in tran.items()
+              if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not values:
+        raise BenchError("the results hold no node voltages for a starting point")
+    return values
+
+
+def renamed(values, old, new):
+    """The same nodes for another instance of a pair, named x<name>. inside and <net>_<name> outside."""
+    result = {}
+    for node, value in values.items():
+        if node.startswith(f"x{old}."):
+            node = f"x{new}." + node[len(old) + 2:]
+        elif node.endswith(f"_{old}"):
+            node = node[:-len(old)] + new
+        result[node] = value
+    return result
+
+
+def pair_nodes(values, name):
+    """The nodes of one pair of a deck of several, and the nodes that they share."""
+    return {node: value for node, value in values.items()
+            if node.startswith(f"x{name}.") or node.endswith(f"_{name}") or not re.search(r"^xp\d+\.|_p\d+$", node)}
+
+
+def nodeset(values):
+    """A starting guess for the operating point, which ngspice releases once it has converged.
+
+    A seeded pair takes about 900 Newton iterations of gmin stepping from
+    nothing, and five from the pair without mismatch.
+    """
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
 class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
 
     def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=(), rings=(), cold=0.0,
-                 uic=False):
+                 uic=False, guess=None):
         """One deck, with its rings started apart; a collapsed time step is run again shorter.
 
         With cold set, a deck that still fails, which is a pair without an
@@ -201,7 +239,7 @@ class Bench:
         """
         stop = float(f"{stop:.6g}")
         start = [f"v({side}{ring})={level}" for ring in rings for side, level in (("outp", 0), ("outn", 0.3))]
-        body = body + ([".ic " + " ".join(start)] if start else [])
+        body = body + ([".ic " + " ".join(start)] if start else []) + (nodeset(guess) if guess else [])
         attempts = [(tag, step, False, 0.0), (f"{tag}_retry", min(0.8 * step, RETRY_STEP), False, 0.0)]
         if cold:
             attempts.append((f"{tag}_cold", min(0.8 * step, RETRY_STEP), True, cold))
@@ -221,19 +259,20 @@ class Bench:
     # ring B free-running, pulses held off
 
     def free_run(self, band):
+        """Ring B's frequency, and its operating point for the decks at the same band."""
         body = instance("b", band, 0, self.vdd, "single", False) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0"]
-        tran, _ = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP,
-                                saves=["v(outpb_b)", "v(outnb_b)"], rings=["b_b"])
+        tran, _ = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP, rings=["b_b"])
         try:
-            return measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
+            frequency = measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
         except ValueError as error:
             raise BenchError(f"ring B at band {band} does not oscillate: {error}") from None
+        return {"frequency": frequency, "start": starting_point(tran)}
 
     def bands(self):
         """Ring B's band nearest each ratio's frequency, from two runs and a power law in the current."""
         low, high = 6, 26
         with ThreadPoolExecutor(workers()) as pool:
-            f_low, f_high = pool.map(self.free_run, (low, high))
+            f_low, f_high = (run["frequency"] for run in pool.map(self.free_run, (low, high)))
         power = np.log(f_high / f_low) / np.log((UNIT_OFFSET + high) / (UNIT_OFFSET + low))
         chosen = {}
         for ratio in RATIOS:
@@ -244,7 +283,8 @@ class Bench:
     # single pulses
 
     def transfer(self, ratio, band):
-        f_free = self.free_run(band)
+        free = self.free_run(band)
+        f_free = free["frequency"]
         period = 1 / f_free
         planned = np.ravel(np.column_stack([OFFSETS[ratio], -np.array(OFFSETS[ratio])]))
         edges = injection.schedule(np.concatenate([[0.0], planned]), period, FIRST_PULSE, SPACING)
@@ -253,8 +293,8 @@ class Bench:
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
         tran, _ = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
-                             rings=["b_b"])
+                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
+                                rings=["b_b"], guess=free["start"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
@@ -276,42 +316,47 @@ class Bench:
             raise BenchError(f"ratio {ratio}: {sample.size} sample clocks and {inj_rise.size} pulses "
                              f"for {pulses.size} reference edges")
         fall = (0.5 - lock) * period
-        return {"ratio": ratio, "band": band, "frequency": f_free, "lock": lock, "offsets": offsets,
-                "steps": steps, "fractions": fractions, "fast": fast, "slow": slow,
+        return {"ratio": ratio, "band": band, "frequency": f_free, "start": free["start"], "lock": lock,
+                "offsets": offsets, "steps": steps, "fractions": fractions, "fast": fast, "slow": slow,
                 "width": width * f_free, "fall_after_smp": fall - float(np.median(sample - pulses)),
                 "fall_after_inj": fall - float(np.median(inj_rise - pulses))}
 
     # locked runs
 
-    def locked(self, ratio, band, f_free, error, tag, trim=0, saves=()):
+    def locked(self, result, error, tag):
         """Ring B against a reference error times slower than its free-running frequency over the ratio.
 
-        error is ring B's fractional frequency error, + when it is fast.
+        error is ring B's fractional frequency error, + when it is fast. The
+        first pulse meets ring B at any phase and resets it, and the count
+        starts from ring B's restart after it.
         """
+        ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
         period = ratio / (f_free / (1 + error))
-        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS[ratio] + 2)
-        stop = edges[-1] + 0.25 / f_free
-        body = instance("b", band, trim, self.vdd, "single", False)
+        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS[ratio] + 1)
+        stop = edges[-1] + 1.25 / f_free
+        body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
         tran, _ = self.simulate(tag, body, stop, LOCK_STEP,
-                             saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)", *saves],
-                             rings=["b_b"])
+                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)"],
+                                rings=["b_b"], guess=result["start"])
         t = tran["time"]
         rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
-        count = injection.count_locked(rising, reference_edges[1:], LOCK_PERIODS[ratio])
-        return {"count": count, "rising": rising, "reference": reference_edges, "tran": tran,
-                "f_ref": 1 / period}
+        if reference_edges.size != edges.size:
+            raise BenchError(f"{tag}: {reference_edges.size} reference edges reached the pulse generator, "
+                             f"not {edges.size}")
+        count = injection.count_after_restart(rising, reference_edges, LOCK_PERIODS[ratio], 1 / f_free)
+        return {"count": count, "rising": rising, "reference": reference_edges}
 
     def confirm_side(self, result, side):
         """The lock range on one side, stepped in from the transfer's edge until the count is exact."""
-        ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
+        ratio = result["ratio"]
         sign = 1 if side == "fast" else -1
         edge = result[side] / ratio
         runs = []
         for share in INSIDE:
             error = sign * share * edge
-            locked = self.locked(ratio, band, f_free, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
+            locked = self.locked(result, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
             runs.append((error, locked))
             if locked["count"] == LOCK_PERIODS[ratio] * ratio:
                 return abs(error), runs
@@ -319,15 +364,24 @@ class Bench:
 
     # free-running seeds and the trim
 
-    def pair_run(self, tag, band, trims, mismatch, header=None):
-        """Free-running pairs without the pulse generator, which draw the same mismatch as with it."""
+    def pair_run(self, tag, band, trims, mismatch, header=None, start=None, every_node=False):
+        """Free-running pairs without the pulse generator, which draw the same mismatch as with it.
+
+        start is the operating point of pair p0 without mismatch, the guess
+        for every pair, and every_node keeps all node voltages.
+        """
         body = [f"vref ref_in 0 {self.vdd}", f"ven en_in 0 {self.vdd}"]
         names = [f"p{index}" for index in range(len(trims))]
         for name, trim in zip(names, trims):
             body += instance(name, band, trim, self.vdd, "free", True)
-        saves = [f"v({net}_{name})" for name in names for net in ("outpa", "outna", "outpb", "outnb")]
+        saves = [] if every_node else [f"v({net}_{name})" for name in names
+                                       for net in ("outpa", "outna", "outpb", "outnb")]
+        guess = {}
+        for name in names:
+            guess.update(renamed(start, "p0", name) if start else {})
         tran, delay = self.simulate(tag, body, SEED_STOP, SEED_STEP, mismatch, header, saves,
-                                    [f"{ring}_{name}" for name in names for ring in "ab"], COLD_START)
+                                    [f"{ring}_{name}" for name in names for ring in "ab"], COLD_START,
+                                    guess=guess)
         window = [edge + delay for edge in SEED_WINDOW]
         rows = []
         for name in names:
@@ -336,25 +390,28 @@ class Bench:
                              for ring in "ab"])
             except ValueError as error:
                 raise BenchError(f"{tag}: a ring does not oscillate: {error}") from None
-        return rows, delay
+        return rows, delay, tran
 
-    def seed_run(self, band, seed):
+    def seed_run(self, band, seed, start):
         """One seeded pair; a seed whose deck fails is returned with its error, and fails the bench later."""
         header = seeded_header(self.header, self.folder / f"seed{seed}", seed)
         try:
-            ((f_a, f_b),), delay = self.pair_run(f"seed{seed}", band, [0], 1, header)
+            ((f_a, f_b),), delay, _ = self.pair_run(f"seed{seed}", band, [0], 1, header, start)
         except (SimulationError, BenchError) as error:
             return {"seed": seed, "failed": str(error)}
         return {"seed": seed, "f_a": f_a, "f_b": f_b, "error": f_b / f_a - 1, "header": header, "cold": delay}
 
     def trim_run(self, band):
-        rows, _ = self.pair_run("trim", band, TRIM_CODES, 0)
+        """Pairs without mismatch at three trim codes; the one at mid-scale gives every seed its start."""
+        rows, delay, tran = self.pair_run("trim", band, TRIM_CODES, 0, every_node=True)
         ratios = np.array([f_b / f_a for f_a, f_b in rows])
         step = np.polyfit(TRIM_CODES, ratios, 1)[0]
+        middle = f"p{TRIM_CODES.index(0)}"
+        start = None if delay else renamed(pair_nodes(starting_point(tran), middle), middle, "p0")
         return {"ratio": float(ratios[TRIM_CODES.index(0)]), "step": float(step),
-                "codes": TRIM_CODES, "ratios": ratios}
+                "codes": TRIM_CODES, "ratios": ratios, "start": start}
 
-    def spur_run(self, band, row, trim, ratio):
+    def spur_run(self, band, row, trim, ratio, start):
         """The worst seed with pulses on, ring B trimmed, and the reference at ring A over the ratio.
 
         Ring A runs free beside it, so its frequency shows that the deck drew
@@ -369,7 +426,7 @@ class Bench:
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
         tran, _ = self.simulate(f"spur_seed{seed}", body, stop, LOCK_STEP, 1, header,
                                 ["v(outpa_p0)", "v(outna_p0)", "v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)",
-                                 "v(xp0.ref)"], ["a_p0", "b_p0"], uic=delay > 0)
+                                 "v(xp0.ref)"], ["a_p0", "b_p0"], uic=delay > 0, guess=start)
         t = tran["time"]
         rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
         reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
@@ -433,15 +490,16 @@ def main():
 
     bands = bench.bands()
     with ThreadPoolExecutor(workers()) as pool:
-        transfers = {ratio: job.result() for ratio, job in
-                     [(ratio, pool.submit(bench.transfer, ratio, bands[ratio])) for ratio in RATIOS]}
         trim_job = pool.submit(bench.trim_run, bands[20])
+        transfer_jobs = {ratio: pool.submit(bench.transfer, ratio, bands[ratio]) for ratio in RATIOS}
+        trim = trim_job.result()
+        start = trim["start"]
+        transfers = {ratio: job.result() for ratio, job in transfer_jobs.items()}
         sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
                  for ratio in RATIOS for side in confirmed_sides(transfers[ratio])}
-        seeds = [pool.submit(bench.seed_run, bands[20], seed) for seed in range(1, SEEDS + 1)]
+        seeds = [pool.submit(bench.seed_run, bands[20], seed, start) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
         seeds = [job.result() for job in seeds]
-        trim = trim_job.result()
 
     for ratio in RATIOS:
         transfer_table(transfers[ratio])
@@ -457,7 +515,7 @@ def main():
     errors = np.array([row["error"] for row in seeds])
     worst = max(seeds, key=lambda row: abs(row["error"]))
     worst_trim = injection.trim_code((1 + worst["error"]) * (1 + shift) - 1, trim["step"])
-    spur = bench.spur_run(bands[20], worst, worst_trim, 20)
+    spur = bench.spur_run(bands[20], worst, worst_trim, 20, start)
     nominal_trim = injection.trim_code(trim["ratio"] * (1 + shift) - 1, trim["step"])
 
     print(f"{'seed':>5} {'ring A GHz':>10} {'ring B GHz':>10} {'(fB - fA)/fA %':>15}")
