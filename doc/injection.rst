@@ -256,8 +256,12 @@ Single-pulse phase transfer
 Locked runs
    At 0.95 of a side's bound (then 0.85 and 0.75 if the count is wrong),
    ring B runs against a reference at its own free-running frequency over
-   N(1 + ε), for one lead-in period and then four reference periods at
-   N = 20 or two at N = 14 and 24. The side counts only when ring B's rising
+   N(1 + ε), for four reference periods at N = 20 or two at N = 14 and 24.
+   The first pulse meets ring B at whatever phase the deck gives it and
+   resets it, and the count runs over those periods from a quarter period
+   before ring B's first rising edge more than half a period after that
+   pulse (talring.injection.count_after_restart), so that both ends of the
+   window sit between edges. The side counts only when ring B's rising
    edges over those periods number exactly N a period. N = 20 runs both
    sides, and its lock range is the smaller confirmed error. A stretch ratio
    runs only the side with the smaller transfer bound, and that confirmed
@@ -290,7 +294,12 @@ Trim and spur
    to clkout's rising edges over the last four reference periods
    (talring.measure.spur_dbc), and the run must count 80.
 
-Every deck starts its rings apart with .ic. The decks use a 2.5 ps step for
+Every deck starts its rings apart with .ic. The transfer and locked decks
+take the operating point of the free run at their band as a ``.nodeset``
+guess, and every pair takes that of the trim run's pair at mid-scale, which
+the seeded pairs reach in about five Newton iterations instead of about 900
+of gmin stepping. The guess only starts the solver, which still converges
+to the deck's own operating point. The decks use a 2.5 ps step for
 the single pulses, 3 ps for the locked and spur runs, 2 ps for the free runs
 and 5 ps for the seeds, with minbreak and rshunt set, and a deck whose step
 collapses is rerun at 2 ps (doc/notes/injection-timestep.rst,
@@ -756,6 +765,58 @@ decks of this bench give ring B over ring A at mid-scale of 0.9988, where
 the model bench reads 0.9994 against ring A's fitted quadratic, which with
 the shift explains the +4 against the model's +1. ss and ff were not rerun.
 
+The present figures come from the injection bench on this branch at tt, ss
+and ff with the stacked ring sources, the bench starting its decks from the
+operating points it already has and its locked runs counting from ring B's
+restart (doc/notes/ci-cpu-time.rst). They are the figures of the clean-clone
+run at f7d3785 within 0.001 point and 0.02 dB, and the locked counts are the
+same.
+
+.. list-table:: Injection bench on this branch, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lock_range_pct
+     - 2.185
+     - 2.171
+     - 2.038
+   * - lock_range_n14_pct
+     - 3.133
+     - 3.099
+     - 2.922
+   * - lock_range_n24_pct
+     - 1.622
+     - 1.806
+     - 1.321
+   * - mismatch_sigma_pct
+     - 0.2853
+     - 0.2020
+     - 0.3184
+   * - range_to_mismatch
+     - 2.553
+     - 3.582
+     - 2.133
+   * - spur_3sigma_trimmed_dbc
+     - -22.42
+     - -25.01
+     - -33.86
+   * - inj_shift_pct
+     - -0.0884
+     - -0.1631
+     - -0.0755
+   * - cpu_s
+     - 964.7
+     - 875.8
+     - 1083
+
+At tt the slow locked run at N = 24 counted 47 of 48 at 0.95 of its bound
+and 48 at 0.85. At ff the transfer deck at N = 14 and the slow locked runs
+at N = 14 and 20 collapsed at their 2.5 and 3 ps steps and ran again at 2
+ps.
+
 Tracking
 --------
 
@@ -909,3 +970,9 @@ flop's are in the trimmed spur run only, and the flop's offset under
 mismatch was not measured; the input pair alone gives about 12 mV one
 sigma, which moves its sampling instant by about 3 ps on the slowest ring
 edges. The trimmed spur was run on the single worst seed of the 64 only.
+The locked runs count four reference periods at N = 20 and two at N = 14
+and 24, not eight, the stretch ratios run locked on their smaller side only
+and take 12 single pulses, not 24, since commit c4ed415. At the present
+cost of about 4 CPU seconds a simulated nanosecond, eight periods on both
+sides at all three ratios and 24 pulses at the stretch ratios would add
+about 11 CPU minutes a corner.

@@ -89,3 +89,128 @@ order, puts the loop bench at ff last. It gives about 37 minutes on 8 cores
 at equal priority and about 31 with the ring, injection and buffer benches at
 nice 10, and about 119 minutes on 2 cores. With the shorter start in the
 model and loop benches it gives about 29 and 113.
+
+Injection bench from operating points and without the lead-in
+--------------------------------------------------------------
+
+The injection bench took 22.9, 20.5 and 23.3 CPU minutes at tt, ss and ff in
+the clean-clone run at f7d3785. The ngspice logs of a run at tt on this
+branch before the cut, which gave the same figures, split its 1374 s as
+below. Nearly every time point sits at the step limit.
+
+.. list-table:: Injection bench at tt, ngspice seconds a run kind
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Simulated, step
+     - Before
+     - After
+   * - ring B free, bands 6 and 26 and one at each ratio's band
+     - 5
+     - 1.2 ns, 2 ps
+     - 48
+     - 46
+   * - single pulses at N = 20, 14, 24 (26, 14 and 14 pulses)
+     - 3
+     - 21.4, 16.9, 9.8 ns, 2.5 ps
+     - 245
+     - 252
+   * - locked runs, N = 20 both sides, N = 14 and 24 one side
+     - 5 (one a second share at N = 24)
+     - 12.1 to 21.0 ns before, 8.4 to 17.1 after, 3 ps
+     - 395
+     - 257
+   * - trim pairs at -8, 0 and +8
+     - 1
+     - 0.8 ns, 5 ps
+     - 33
+     - 27
+   * - seeded pairs
+     - 64
+     - 0.8 ns, 5 ps
+     - 478
+     - 232
+   * - spur on the worst seed
+     - 1
+     - 20.9 ns, 3 ps
+     - 175
+     - 158
+
+The log of a seeded pair with accounting on showed 906 of its 1656 Newton
+iterations in the operating point, by gmin stepping, and 4.3 of its 7.8 s.
+A single ring B spent 663 iterations there. Each locked run also simulated
+a whole reference period of lead-in that it did not count.
+
+Two cuts were kept. Every pair now takes the operating point of the trim
+run's pair at mid-scale, and every transfer and locked deck that of the free
+run at its band, as a ``.nodeset`` guess. A seeded pair then reaches its
+operating point in about five iterations, and its frequencies moved by less
+than 1e-5. The locked runs now count from ring B's restart after the first
+pulse (doc/notes/injection-locked-first-period.rst), which drops the lead-in
+period and gave the same count on all five locked runs of the run before.
+
+The bench on this branch (ss and ff at commit 673bd1e, tt from the same
+code before a renaming in it) took 16.1, 14.6 and 18.1 CPU
+minutes at tt, ss and ff (cpu_s 964.7, 875.8 and 1083), 48.7 in all against
+66.6, and 10.0, 8.9 and 10.9 minutes on the clock with two ngspice runs at
+once. Every figure that a row reads held.
+
+.. list-table:: Figures read by rows, clean-clone run at f7d3785 and this branch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock_range_pct
+     - 2.185, 2.185
+     - 2.171, 2.171
+     - 2.037, 2.038
+   * - lock_range_n14_pct
+     - 3.133, 3.133
+     - 3.099, 3.099
+     - 2.922, 2.922
+   * - lock_range_n24_pct
+     - 1.622, 1.622
+     - 1.806, 1.806
+     - 1.321, 1.321
+   * - range_to_mismatch
+     - 2.553, 2.553
+     - 3.582, 3.582
+     - 2.133, 2.133
+   * - mismatch_sigma_pct
+     - 0.29, 0.2853
+     - 0.20, 0.202
+     - 0.32, 0.3184
+   * - spur_3sigma_trimmed_dbc
+     - -22.44, -22.42
+     - -25.01, -25.01
+     - -33.86, -33.86
+
+The bench is still 6.7 CPU minutes over its 42. These cuts were tried on
+the decks of the tt and ff runs and dropped.
+
+- Locked runs at a 4 ps step took 75 s against 102, but a slow ring B at
+  N = 20 met its pulses 0.011 cycle further out, half the margin that 0.95
+  of the bound leaves. At 3.5 ps it met them 0.005 cycle further out and
+  took no less time.
+- The spur run at 4 ps read -23.63 dBc against -22.44 and at 3.5 ps -22.95
+  against -22.42, and at 3.5 ps saved 2 % of its time.
+- Single pulses at 3 ps (N = 20) and 4 ps (N = 14) stopped with the time
+  step collapsed at the bias input, and at a spacing of 3.5 periods the
+  bounds at N = 20 fell from 2.551 and 2.300 % to 2.401 and 2.253 %.
+- Seeded pairs at 8 and 10 ps stopped with the time step collapsed at the
+  bias input in 13 of 16 decks, and a window ending at 0.75 ns moved a
+  seed's error by up to 0.037 % while 0.65 ns left one seed with fewer
+  than three rising edges.
+- abstol = 1e-10 and reltol = 2e-3 changed the seeded pairs' Newton
+  iterations by less than 4 %.
+- The first locked pulse placed at ring B's lock phase, which would have
+  kept the count from a reference edge, miscounted (the note above).
+
+At ff the transfer deck at N = 14 and the slow locked runs at N = 14 and 20
+collapsed at the bias input just after a reference edge and ran again at
+2 ps, about 130 s of the 1083. The locked deck at N = 20 collapsed at the
+same instant at 2.4 ps, with itl4 = 40 and with trtol = 20, while iref
+moved by less than 10 uV around it. The cause was not found.
