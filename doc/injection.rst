@@ -814,8 +814,8 @@ same.
 
 At tt the slow locked run at N = 24 counted 47 of 48 at 0.95 of its bound
 and 48 at 0.85. At ff the transfer deck at N = 14 and the slow locked runs
-at N = 14 and 20 collapsed at their 2.5 and 3 ps steps and ran again at 2
-ps.
+at N = 14 and 20 collapsed at their 2.5 and 3 ps steps and ran again at
+2 ps.
 
 Tracking
 --------
