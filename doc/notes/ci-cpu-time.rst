@@ -212,5 +212,6 @@ the decks of the tt and ff runs and dropped.
 At ff the transfer deck at N = 14 and the slow locked runs at N = 14 and 20
 collapsed at the bias input just after a reference edge and ran again at
 2 ps, about 130 s of the 1083. The locked deck at N = 20 collapsed at the
-same instant at 2.4 ps, with itl4 = 40 and with trtol = 20, while iref
+same instant at 2.4 ps, with itl4 = 40, with trtol = 20 and with
+gmin = 1e-11, and 27 ps earlier without rshunt, while iref
 moved by less than 10 uV around it. The cause was not found.
