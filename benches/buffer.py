@@ -17,11 +17,14 @@ from talring.spice import SimulationError, corner_value, run, signoff_inputs, wo
 TARGET = 5e9
 FIRST_BAND = 16
 SEARCH_RUNS = 3
-NOMINAL_STOP = 1.7e-9
-NOMINAL_SETTLE = 1.05e-9
-NOMINAL_FREQUENCY_FROM = 0.85e-9
-SEEDED_STOP = 1.2e-9
-SETTLE = 0.45e-9
+NOMINAL_STOP = 1.2e-9
+NOMINAL_SETTLE = 0.6e-9
+NOMINAL_FREQUENCY_FROM = 0.4e-9
+LEAD = 0.1e-9
+SETTLE = 0.05e-9
+PERIODS = 2
+PERIOD_MARGIN = 1.04
+STOP_MARGIN = 0.01e-9
 RETRY_STOP = 2.3e-9
 RETRY_SETTLE = 1.0e-9
 SPREAD_LIMIT = 0.3
@@ -153,20 +156,29 @@ def node_voltages(plot):
 
 def running_state(plot, vdd):
     """Voltages of sample 0's own nodes at the last point of a running nominal sample where both
-    clocks are at whole levels."""
+    clocks are at whole levels and neither rises within LEAD, and the time from that point to the
+    later of the two rising edges that follow."""
     t = plot["time"]
     for name in ("v(clka_0)", "v(clkout_0)"):
         if name not in plot:
             raise BenchError(f"the nominal run saved no {name}")
+    rising = [measure.crossings(t, plot[name], vdd / 2, "rise") for name in ("v(clka_0)", "v(clkout_0)")]
     settled = np.flatnonzero((np.abs(plot["v(clka_0)"] - vdd / 2) > 0.45 * vdd)
                              & (np.abs(plot["v(clkout_0)"] - vdd / 2) > 0.45 * vdd) & (t > t[-1] / 2))
-    if settled.size == 0:
-        raise BenchError("the nominal run has no point with both clocks at a whole level")
-    voltages = own_voltages(plot, settled[-1])
+    for index in settled[::-1]:
+        following = [edges[edges > t[index]] for edges in rising]
+        if all(edges.size for edges in following):
+            leads = [edges[0] - t[index] for edges in following]
+            if min(leads) >= LEAD:
+                break
+    else:
+        raise BenchError("the nominal run has no point with both clocks at a whole level "
+                         f"at least {LEAD * 1e9:.2f} ns ahead of their next rising edges")
+    voltages = own_voltages(plot, index)
     for node in ("outpa_0", "outnb_0", "clka_0", "xringa_0.p2", "xbuffera_0.ya", "xdividera_0.p0"):
         if node not in voltages:
             raise BenchError(f"the nominal run saved no voltage for {node}")
-    return voltages
+    return voltages, max(leads)
 
 
 def sample_figures(tran, k, vdd, settle, stop, frequency_from=0.0):
@@ -201,8 +213,20 @@ def nominal(header, netlist, vdd, band, folder):
     text = deck(header, netlist, band, 1, 1, 0, NOMINAL_STOP, start)
     tran = run(text, folder / f"nominal_band{band}", "nominal", NOMINAL_STOP)[-1]
     row = sample_figures(tran, 0, vdd, NOMINAL_SETTLE, NOMINAL_STOP, NOMINAL_FREQUENCY_FROM)
-    row["running"] = running_state(tran, vdd)
+    row["running"], lead = running_state(tran, vdd)
+    row["stop"] = seeded_stop(lead, row["f_a"], row["f_b"])
     return row
+
+
+def seeded_stop(lead, f_a, f_b):
+    """End of the seeded runs: two periods of the slower nominal ring after the later first rising
+    edge, 4 % longer for samples that run slower than the nominal one."""
+    if lead <= 0 or min(f_a, f_b) <= 0:
+        raise BenchError(f"no seeded stop from a lead of {lead:.4g} s and rings at {f_a:.4g} and {f_b:.4g} Hz")
+    stop = lead + PERIODS * PERIOD_MARGIN / min(f_a, f_b) + STOP_MARGIN
+
+    # whole picoseconds, so that the stop written in the deck is the one that the window reads
+    return np.ceil(stop / 1e-12 - 1e-6) * 1e-12
 
 
 def choose_band(header, netlist, vdd, folder):
@@ -222,9 +246,10 @@ def choose_band(header, netlist, vdd, folder):
     return best, tried
 
 
-def seeded(header, netlist, vdd, band, running, seed, folder):
-    """A deck of GROUP samples, run again for longer if a duty still moves."""
-    for stop, settle in ((SEEDED_STOP, SETTLE), (RETRY_STOP, RETRY_SETTLE)):
+def seeded(header, netlist, vdd, band, running, first_stop, seed, folder):
+    """A deck of GROUP samples, run again for longer if a duty still moves or a clock has fewer
+    than two whole periods."""
+    for stop, settle in ((first_stop, SETTLE), (RETRY_STOP, RETRY_SETTLE)):
         text = deck(header, netlist, band, GROUP, seed, 1, stop, running=running)
         tran = run(text, folder / f"seed{seed}_{stop * 1e12:.0f}ps", "seeded", stop)[-1]
         try:
@@ -244,7 +269,8 @@ def main():
 
     band, tried = choose_band(header, netlist, vdd, folder)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        decks = pool.map(lambda seed: seeded(header, netlist, vdd, band, tried[band]["running"], seed, folder),
+        decks = pool.map(lambda seed: seeded(header, netlist, vdd, band, tried[band]["running"],
+                                             tried[band]["stop"], seed, folder),
                          range(1, DECKS + 1))
         rows = [row for deck_rows in decks for row in deck_rows]
 
@@ -255,7 +281,7 @@ def main():
               f"{row['duty_b'] * 100:9.2f}")
     print(f"band {band}: {DECKS} decks of {GROUP} samples, seeds 1 to {DECKS}, each instance with its own "
           f"offsets, started in the nominal running state, duty at vdd/2 from {SETTLE * 1e9:.2f} to "
-          f"{SEEDED_STOP * 1e9:.2f} ns")
+          f"{tried[band]['stop'] * 1e9:.3f} ns, two periods after the first rising edges")
     print(f"a deck whose duty of single periods spreads over {SPREAD_LIMIT:.2f} % runs again to "
           f"{RETRY_STOP * 1e9:.2f} ns, measured from {RETRY_SETTLE * 1e9:.2f} ns")
     print(f"{'sample':>6} {'seed':>4} {'inst':>4} {'ring A GHz':>11} {'ring B GHz':>11} {'duty A %':>9} "

@@ -95,18 +95,46 @@ def running_plot():
             "v(n.xbuffera_0.ndrv_p#d)": t, "v(vdd)": np.full(11, 0.7), "v(outpa_1)": t}
 
 
-def test_running_state_takes_the_last_point_with_whole_clock_levels():
-    voltages = buffer.running_state(running_plot(), VDD)
+def test_running_state_takes_the_last_whole_point_ahead_of_both_rising_edges():
+    voltages, lead = buffer.running_state(running_plot(), VDD)
 
-    # the last point has clka at vdd/2, so the one before it is taken
-    assert voltages["outpa_0"] == pytest.approx(0.9)
-    assert voltages["xdividera_0.p0"] == pytest.approx(3.6)
-    assert voltages["vringa_0"] == pytest.approx(4.5)
+    # 1.0 ns has clka at vdd/2, clka rises 0.05 ns after 0.8 ns and clkout 0.05 ns after 0.7 ns,
+    # so 0.6 ns is taken, 0.25 ns ahead of clka's rise
+    assert voltages["outpa_0"] == pytest.approx(0.6)
+    assert voltages["xdividera_0.p0"] == pytest.approx(2.4)
+    assert voltages["vringa_0"] == pytest.approx(3.0)
     assert voltages["clka_0"] == pytest.approx(0.7)
+    assert lead == pytest.approx(0.25e-9)
+
+
+def test_running_state_rejects_a_clock_that_stops_rising():
+    plot = running_plot()
+    plot["v(clka_0)"] = np.array([0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7])
+    with pytest.raises(buffer.BenchError):
+        buffer.running_state(plot, VDD)
+
+
+def test_seeded_stop_takes_two_periods_of_the_slower_ring():
+    assert buffer.seeded_stop(0.1e-9, 5e9, 4e9) == pytest.approx(0.63e-9)
+    assert buffer.seeded_stop(0.1e-9, 4e9, 5e9) == pytest.approx(0.63e-9)
+    assert buffer.seeded_stop(0.2e-9, 5e9, 5e9) == pytest.approx(0.626e-9)
+
+
+def test_seeded_stop_is_written_in_the_deck_as_it_is_read():
+    stop = buffer.seeded_stop(0.1234567e-9, 4.93e9, 4.95e9)
+    assert stop == pytest.approx(0.1234567e-9 + 2 * 1.04 / 4.93e9 + 0.01e-9, abs=1e-12)
+    assert abs(float(f"{stop:.6g}") - stop) <= 1e-9 * stop
+
+
+def test_seeded_stop_rejects_a_missing_lead_or_ring():
+    with pytest.raises(buffer.BenchError):
+        buffer.seeded_stop(0.0, 5e9, 5e9)
+    with pytest.raises(buffer.BenchError):
+        buffer.seeded_stop(0.1e-9, 5e9, 0.0)
 
 
 def test_running_state_keeps_own_nodes_only():
-    voltages = buffer.running_state(running_plot(), VDD)
+    voltages, _ = buffer.running_state(running_plot(), VDD)
     assert voltages["pbias_0"] == pytest.approx(0.26)
     assert voltages["xringb_0.xsource.xof"] == pytest.approx(0.6)
     for left_out in ("n.xbuffera_0.ndrv_p#d", "vdd", "outpa_1"):
