@@ -63,14 +63,14 @@ takes ``ya``. The output duty cycle thus follows the crossing of ``inp`` and
      - Fins
      - Reason
    * - tail
-     - 8
-     - 75 to 190 uA over the corners and crossings
+     - 16
+     - fast mirror nodes, which lower the duty spread of every threshold after them
    * - pair, four halves
      - 8 each
      - input offset against an input load near that of an 8-fin inverter
    * - mirrors, each device a stack of two
-     - 4 each
-     - the stack halves the mirror share of the duty spread
+     - 8 each
+     - the stack and the area lower the mirror share of the duty spread
    * - restoring inverters
      - 4
      - fast edges into the driver, which cuts the driver share of the spread
@@ -78,8 +78,8 @@ takes ``ya``. The output duty cycle thus follows the crossing of ``inp`` and
      - 2
      - half the restoring inverters, so it never holds a state
    * - driver
-     - 8
-     - equal rise and fall into 5 fF and 1 fF of wire
+     - 10 pMOS, 8 nMOS
+     - equal rise and fall into ring B's 5 fF, 1 fF of wire and divider
 
 The buffer has 23 device instances.
 
@@ -124,17 +124,23 @@ The 64 samples run as 8 decks of 8 with ngspice seeds 1 to 8, and every
 instance draws its own offset on every device, 20 mV over the square root of
 its fins. The deck gives its own seed ahead of the corner header, because
 ngspice keeps the first seed option (note Two seed options in one deck).
-The nominal sample of the chosen band runs from its operating point, with
-the dividers from zero, until both rings have settled, and every node of that
-sample at its last point with both clocks at whole levels becomes the
-running state. Every seeded sample is held at that state through its own
-operating point with ``.ic``, so that its rings, buffers and dividers swing
-from the first time point, and the duty cycle at vdd/2 is taken from 0.45 to
-1.05 ns, two or three whole periods. A deck in which the duty of single
-periods in that window spreads by more than 0.3 % runs again to 1.6 ns.
-The bias nodes start at the nominal values too and settle to each sample's
-own offsets over the first 0.45 ns (note Cost of the buffer bench). The
-decks use the KLU solver. The bench prints duty_min_pct and duty_max_pct
+The nominal sample of each band tried runs from its operating point, with
+the dividers from zero, to 1.2 ns. Its rings swing from the first period,
+its frequency is taken from 0.4 ns and its duty from 0.6 ns. Every node of
+the chosen band's sample at the last point past 0.6 ns where both clocks are
+at whole levels and neither rises for at least 0.1 ns becomes the running
+state. Every seeded sample is held at that state through its own operating
+point with ``.ic``, so that its rings, buffers and dividers swing from the
+first time point, and the duty cycle at vdd/2 is taken over the two whole
+periods that follow 0.05 ns. Each seeded deck ends two periods of the
+slower nominal ring, with 4 % more for slower samples, after the later of
+the first rising edges, at about 0.54 ns. A deck in which a clock has fewer
+than two whole periods, or the duty of single periods spreads by more than
+0.3 %, runs again to 2.3 ns and is measured from 1.0 ns. The bias nodes
+start at the nominal values too and settle to each sample's own offsets
+over about 0.45 ns, which moved no duty figure by more than 0.03 points
+(note Cost of the buffer bench, doc/notes/ci-cpu-time.rst). The decks use
+the KLU solver. The bench prints duty_min_pct and duty_max_pct
 over both buffers of every sample, and cpu_s, the CPU time of its ngspice
 runs.
 
@@ -150,15 +156,15 @@ running start to 1.25 ns.
      - Window of the start from rest
      - Largest difference
      - Mean difference, running less other
-   * - 0.45 to 1.05 ns (the bench)
+   * - 0.45 to 1.05 ns (the bench then)
      - 1.6 to 2.3 ns
      - 0.107 %
      - -0.048 %
-   * - 0.45 to 1.05 ns (the bench)
+   * - 0.45 to 1.05 ns (the bench then)
      - 1.4 to 2.3 ns
      - 0.094 %
      - -0.060 %
-   * - 0.45 to 1.05 ns (the bench)
+   * - 0.45 to 1.05 ns (the bench then)
      - 0.7 to 1.25 ns, running start
      - 0.034 %
      - +0.007 %
@@ -175,8 +181,11 @@ Results
 -------
 
 All figures are from schematic simulation with wire loads. The divider table
-and the first two buffer tables come from the block benches, and the last
-table from the sign-off bench at commit 791f964.
+and the first two buffer tables come from the block benches, the third from
+the sign-off bench at commit 791f964, on the former ring and buffer, and the
+last from the sign-off bench on this branch. The block bench has not been
+run on the present buffer (16-fin tail, 8-fin mirrors, 10-fin driver
+pull-up), so its two tables and the crossings are those of the former one.
 
 .. list-table:: Divider
    :header-rows: 1
@@ -312,19 +321,61 @@ them. The start from rest shows the same in seed 1 at tt, so the shift
 comes with the mismatch and not with the running start. Its cause has not
 been looked into.
 
-The bench takes 10.2 and 10.9 CPU minutes at tt and ss, against about 3
-planned, down from 14 to 18 minutes with the start from rest. Each sample holds 482
-devices, of which the two dividers are 224, and a deck of eight samples to
-1.05 ns at a 3 ps step takes 64 to 75 CPU seconds at tt. Of the run, 0.45 ns
-goes to the bias nodes settling to each sample's offsets.
+At that commit the bench took 10.2 and 10.9 CPU minutes at tt and ss,
+down from 14 to 18 minutes with the start from rest. Each sample holds 482
+devices, of which the two dividers are 224. A 4 ps step took seed 1 at tt
+from 83 to 70 CPU seconds but moved a duty by up to 0.12 points and raised
+the spread of single periods to 0.29 %, so the step stays at 3 ps
+(doc/notes/ci-cpu-time.rst).
+
+.. list-table:: Buffer on its loads, sign-off bench buffer at commit cd80d12
+   :header-rows: 1
+
+   * - Corner
+     - Band, ring B nominal
+     - Nominal duty, ring A and B
+     - Duty over 64 samples, both rings
+     - Sigma
+     - Ring B over the samples
+     - Largest spread of single periods
+     - CPU
+   * - tt
+     - 8, 5.01 GHz
+     - 50.06 %, 50.29 %
+     - 48.49 to 51.18 %
+     - 0.52 %
+     - 4.96 to 5.05 GHz
+     - 0.17 %
+     - 7.8 minutes
+   * - ss
+     - 10, 5.02 GHz
+     - 50.24 %, 50.30 %
+     - 47.93 to 51.51 %
+     - 0.61 %
+     - 4.99 to 5.05 GHz
+     - 0.15 %
+     - 8.0 minutes
+   * - ff
+     - 6, 4.93 GHz
+     - 50.09 %, 50.33 %
+     - 48.77 to 51.18 %
+     - 0.49 %
+     - 4.86 to 5.00 GHz
+     - 0.26 %
+     - 6.4 minutes
+
+No deck ran again. The seeded decks ran to 0.537 ns at tt and ss and
+0.543 ns at ff. With the stacked sources the samples' ring frequencies
+spread by 1 to 3 %, against 12 % on the former ring, and every ring
+swings at its own frequency from the first period of the nominal run. A
+seeded ring's frequency is taken over its whole run, most of it while the
+bias nodes still settle, and it reads up to 1.4 % from the same sample over
+0.45 to 1.2 ns.
 
 The eight seeded decks run side by side, as many at once as
 ``TALRING_WORKERS`` allows (2 unless set), which changes the wall time and
-not the decks. In the clean-clone run at 21fc19e the bench took 11.8 CPU
-minutes at tt and on this branch 12.2, with the same figures and sample table.
-A 4 ps step took seed 1 at tt from 83 to 70 CPU seconds but moved a duty by
-up to 0.12 points and raised the spread of single periods to 0.29 %, so the
-step stays at 3 ps (doc/notes/ci-cpu-time.rst).
+not the decks. With 2 the bench took 4.3 minutes at tt, 4.5 at ss and 3.5
+at ff.
 
 Crossings
 ---------
@@ -367,6 +418,30 @@ In the clean-clone run at commit f7d3785, the buffer bench's first run on the
 ring with stacked, steered sources and the latch at a quarter of its strength
 gave duty_min_pct 47.66 / 46.60 / 48.25 % and duty_max_pct 51.34 / 51.62 /
 51.52 % at tt, ss and ff over its 64 seeds. duty_low misses at ss, where the
-former ring gave 48.03 %. The buffer has not been retuned for the new ring,
-and the row is listed.
+former ring gave 48.03 %. The ring's own crossing of outp and outn is
+49.75 % at ss with a sigma of 0.08 %, and the buffer carries the spread
+(doc/notes/duty-low-new-ring.rst).
+
+.. list-table:: Attempts on duty_low, sign-off bench buffer, schematic
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - duty_min_pct, tt / ss / ff
+     - duty_max_pct, tt / ss / ff
+   * - 1, buffer of the former ring
+     - clean clone at f7d3785
+     - 47.66 / 46.60 / 48.25 %
+     - 51.34 / 51.62 / 51.52 %
+   * - 2, 16-fin tail, 8-fin mirrors, 10-fin driver pull-up
+     - this branch at 26a6273
+     - 48.51 / 47.93 / 48.77 %
+     - 51.16 / 51.51 / 51.21 %
+   * - 2, the same with the shorter seeded runs
+     - this branch at cd80d12
+     - 48.49 / 47.93 / 48.77 %
+     - 51.18 / 51.51 / 51.18 %
+
+The second attempt meets both rows at every corner, with 0.93 points to
+47 % at ss and 1.49 points to 53 %.
 

@@ -56,3 +56,8 @@ real loads. No run has shown that the input stage of cell 0 alone gives the
 same duty. The duty of single periods moves by up to 0.2 % from one period
 to the next, as a load that changes with the divider's state would make it,
 but no run has separated the divider's share.
+
+On the ring with stacked sources the seeded decks end two periods after the
+first rising edges, at about 0.54 ns, and measure from 0.05 ns, which moved
+no figure by more than 0.03 points (ci-cpu-time.rst, Buffer bench on the
+stacked-source ring).

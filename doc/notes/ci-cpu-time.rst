@@ -89,3 +89,95 @@ order, puts the loop bench at ff last. It gives about 37 minutes on 8 cores
 at equal priority and about 31 with the ring, injection and buffer benches at
 nice 10, and about 119 minutes on 2 cores. With the shorter start in the
 model and loop benches it gives about 29 and 113.
+
+Buffer bench on the stacked-source ring
+---------------------------------------
+
+In the clean-clone run at f7d3785 the buffer bench took 15.0, 15.0 and
+15.7 CPU minutes at tt, ss and ff. Each seeded deck of eight samples ran to
+1.2 ns and measured from 0.45 ns, and each band tried ran its nominal sample
+to 1.7 ns. With the stacked sources the rings swing at their own frequency
+from the first period, so most of that time went into periods that no
+figure needs. In the runs at 26a6273 the seeded clocks first rose between
+0.13 and 0.17 ns, and the window of 0.45 to 1.2 ns held three whole
+periods of each.
+
+Cut
+~~~
+
+- The nominal sample runs to 1.2 ns, with its frequency from 0.4 ns and its
+  duty from 0.6 ns. In the side-by-side runs below that moved ring B's
+  nominal frequency by at most 0.04 % and the nominal duties by at most
+  0.01 points, and no band choice.
+- The running state is taken at the last point where both clocks are at
+  whole levels and neither rises for at least 0.1 ns, and each seeded deck
+  ends two periods of the slower nominal ring, 4 % longer for slower
+  samples, after the later first rising edge. The duty is taken from
+  0.05 ns, so over the first two whole periods, and a deck with fewer runs
+  again to 2.3 ns as before. The decks ran to 0.537 to 0.543 ns.
+
+Tried and dropped
+~~~~~~~~~~~~~~~~~
+
+- Holding the ring sources' stack nodes with ``.nodeset`` instead of
+  ``.ic``. ngspice's cost of an ``.ic`` grows with the number of nodes in the
+  deck, so the operating point of a deck of eight takes about 8 s against
+  0.2 s for one sample, but the nodeset took seven iterations instead of
+  four and cost 5.5 s more on seed 1 at ff.
+- ``.option gminsteps=0`` in the nominal run. At ss gmin stepping always
+  fails on the free divider nodes and source stepping then gives the same
+  run to the last digit, 17 s less a run. At tt and ff gmin stepping
+  succeeds, and skipping it could leave the dividers in another state.
+- Decks of fewer samples. A deck of one sample takes about 10 % less a
+  sample, but a new packing draws new offsets, so the samples and the
+  figures would not be those of the run before.
+
+Evidence
+~~~~~~~~
+
+Side-by-side runs of ``signoff sim signoff/talring.toml buffer`` on the same
+buffer, with ``TALRING_WORKERS=2``, before the cut (commit 26a6273) and
+after it (commit cd80d12). Other benches ran on the machine at the same
+time, so the CPU seconds carry some of their load.
+
+.. list-table:: Buffer bench before and after the cut, this branch
+   :header-rows: 1
+
+   * - Figure
+     - tt, before / after
+     - ss, before / after
+     - ff, before / after
+   * - duty_min_pct
+     - 48.51 / 48.49
+     - 47.93 / 47.93
+     - 48.77 / 48.77
+   * - duty_max_pct
+     - 51.16 / 51.18
+     - 51.51 / 51.51
+     - 51.21 / 51.18
+   * - duty_sigma_pct
+     - 0.513 / 0.516
+     - 0.610 / 0.614
+     - 0.496 / 0.494
+   * - duty_nominal_a_pct, b
+     - 50.07, 50.29 / 50.06, 50.29
+     - 50.25, 50.29 / 50.24, 50.30
+     - 50.09, 50.34 / 50.09, 50.33
+   * - ring_b_ghz, band
+     - 5.009, 8 / 5.010, 8
+     - 5.019, 10 / 5.021, 10
+     - 4.927, 6 / 4.928, 6
+   * - CPU minutes (cpu_s)
+     - 15.2 / 7.8
+     - 14.5 / 8.0
+     - 17.1 / 6.4
+
+No figure moved by more than 0.03 points. A single sample's duty moved by
+at most 0.15 points at tt, 0.08 at ss and 0.14 at ff, as the duty of single
+periods moves by up to 0.2 % from one period to the next. The largest
+spread of single periods rose from 0.21 to 0.26 % at ff, under the bench's
+0.3 %, and no deck ran again. The per-sample ring frequencies, printed for
+reference and read by no row, are now taken over 0.54 ns with the bias
+nodes still settling and read up to 1.4 % from the former window. The bench
+took 4.3, 4.5 and 3.5 minutes of wall time at tt, ss and ff, and 22.2 CPU
+minutes over the three corners against 45.6 in the run at f7d3785.
