@@ -183,9 +183,10 @@ Results
 All figures are from schematic simulation with wire loads. The divider table
 and the first two buffer tables come from the block benches, the third from
 the sign-off bench at commit 791f964, on the former ring and buffer, and the
-last from the sign-off bench on this branch. The block bench has not been
-run on the present buffer (16-fin tail, 8-fin mirrors, 10-fin driver
-pull-up), so its two tables and the crossings are those of the former one.
+last from the sign-off bench on this branch. The two block bench tables that follow
+the divider and the crossings are those of the former buffer, before the
+16-fin tail, the 8-fin mirrors and the 10-fin driver pull-up. The table
+after them is the block bench on the present buffer, run without seeds.
 
 .. list-table:: Divider
    :header-rows: 1
@@ -269,6 +270,40 @@ corner.
      - 49.36 to 51.59 %
      - 0.48 %
      - 185.4 uA
+
+.. list-table:: Present buffer, block bench without seeds, this branch
+   :header-rows: 1
+
+   * - Corner
+     - Duty on stand-in edges, vring 0.35 / 0.45 / 0.55 V
+     - Input capacitance
+     - Ring B frequency
+     - Nominal duty, ring A and B
+     - Supply, ring B
+   * - tt
+     - 50.57 / 50.49 / 50.54 %
+     - 1.16 fF
+     - 5.01 GHz (band 8)
+     - 50.16 %, 50.32 %
+     - 184.3 uA
+   * - ss
+     - 50.57 / 50.49 / 50.62 %
+     - 0.99 fF
+     - 5.02 GHz (band 10)
+     - 50.30 %, 50.36 %
+     - 129.4 uA
+   * - ff
+     - 50.58 / 50.46 / 50.47 %
+     - 1.40 fF
+     - 4.93 GHz (band 6)
+     - 50.18 %, 50.33 %
+     - 274.4 uA
+
+The input capacitance is that of the former buffer at every corner, since
+the pair is unchanged. The doubled tail raises ring B's buffer supply from
+127.6, 93.5 and 185.4 uA (former ring and buffer) to 184.3, 129.4 and
+274.4 uA at tt, ss and ff, about 0.08, 0.05 and 0.13 mW more for the two
+buffers, which take 0.40 mW at ff against their 0.8 mW.
 
 .. list-table:: Buffer on its loads, sign-off bench buffer at commit 791f964
    :header-rows: 1

@@ -40,15 +40,15 @@ window of 0.45 to 1.2 ns, for all 128 clocks at ss.
      - 0.79 %
      - 46.60 to 51.62 %
 
-The ring loses a quarter of a point on its own. Each of outp and outn
-crosses its own mid level 49.2 % of the period high, and outn falls 0.4 ps
+The ring loses a quarter of a point on its own. At its own mid level outp
+is high for 49.2 % of the period and outn for 49.7 %, and outn falls 0.4 ps
 before outp rises and rises 1.8 ps after outp falls, so their crossing sits
 at 49.75 %, and it moves little from sample to sample. The buffer carries
 nearly all of the spread, uncorrelated with the ring's share (correlation
 -0.10). Ring B's buffer sits 0.7 points below ring A's because its 8-fin
 driver pulls its heavier load (5 fF, 1 fF of wire and the second divider)
 up more slowly than down, and ring B's nominal duty fell from 49.88 % on
-the former ring to 49.31 %.
+the former ring (sign-off bench at 791f964) to 49.31 %.
 
 The buffer alone, driven at ss by one period of the nominal ring B outputs
 repeated and loaded as on the bench, gave each device's share by moving its
@@ -56,10 +56,9 @@ threshold by one sigma at a time. The nominal output and the root sum of the
 shares, 49.12 % and 0.73 % on ring B's load, match the bench (49.31 % and
 0.73 %). The pair and the mirrors each give about a third of the
 variance, the restoring inverters a sixth, the driver a tenth and the
-cross-coupled pair the rest,
-and the half that takes ``oa`` outweighs the other: pair half ``na`` +0.34,
-mirror output device ``mira_o1`` -0.31 and the nMOS of the restoring
-inverter A +0.23 points a sigma.
+cross-coupled pair the rest, and the half that takes ``oa`` outweighs the
+other: pair half ``na`` +0.34, mirror output device ``mira_o1`` -0.31 and
+the nMOS of the restoring inverter A +0.23 points a sigma.
 
 The lowest clock, ring B of seed 5, instance 4, has a ring share of 49.71 %
 and loses 3.12 points in its buffer. The sum of the shares with this
@@ -101,10 +100,10 @@ the sigma to 0.66 %, the tail to 0.63 % and the driver left it there.
 Other changes were tried on the buffer alone at ss and dropped. An output
 that averaged the two halves, through an extra inverter after ``yb`` and a
 driver split between ``ya`` and it, cut ring B's sigma only to 0.70 % and
-took its duty to 48.31 %. A cross-coupled pair of 3 or 4 fins raised the sigma to
-0.76 and 0.84 %, and removing it raised it to 0.94 %. Mirror stacks of four, or
-of three with the 16-fin tail, made ``oa`` slower, and the sigma rose to
-1.03 and 0.99 %. Restoring inverters of 6 fins moved both rings up by
+took its duty to 48.31 %. A cross-coupled pair of 3 or 4 fins raised the
+sigma to 0.76 and 0.84 %, and removing it raised it to 0.94 %. Mirror
+stacks of four, or of three with the 16-fin tail, made ``oa`` slower, and
+the sigma rose to 1.03 and 0.99 %. Restoring inverters of 6 fins moved both rings up by
 half a point with the same sigma.
 
 The sign-off bench then gave the figures below at commit 26a6273, with the
@@ -138,9 +137,9 @@ seeded runs (doc/notes/ci-cpu-time.rst) move no figure by more than
 
 At ss the ring's share is unchanged (49.75 %) and the buffer's is +0.45
 points with a sigma of 0.61 %. The lowest clock at every corner is still
-ring B of seed 5, instance 4, now 2.3 points below the mean at ss. The doubled tail raises the supply of each
-buffer. Neither the block bench nor the loop bench, whose power row includes
-both buffers, has been run on this buffer.
+ring B of seed 5, instance 4, now 2.3 points below the mean at ss. The
+block bench without seeds gives the same input capacitance as before and
+ring B's buffer supply up from 93.5 to 129.4 uA at ss (doc/divider_buffer.rst).
 
 Status
 ------
