@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from talring import measure, pll  # noqa: E402
-from talring.spice import SimulationError, corner_value, run, signoff_inputs  # noqa: E402
+from talring.spice import corner_value, run, signoff_inputs  # noqa: E402
 
 REF_PERIOD = 4e-9
 RATIO = 20
@@ -31,14 +31,17 @@ RING_FLOOR_HZ = 2.0e9
 SETTLE_TOLERANCE = 0.005
 FIRST_BANDS = (8, 16, 24)
 VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
-PRE_RUN = 8e-9
-SETTLE_STEP = 5e-12
+SETTLE_STEP = 10e-12
 SAFE_STEP = 2e-12
 QUIET = 0.7e-9
 WARM_CYCLES = 2
 TEST_STEP = 10e-12
 FIT_MARGIN = 0.1
-PROBE_EDGE = PRE_RUN - 2e-9
+PROBE_TAIL = 0.3e-9
+PROBE_EDGE = 6e-9
+PRE_RUN = PROBE_EDGE + PROBE_TAIL
+SETTLE_PROBE_EDGE = 2e-9
+SETTLE_PRE_RUN = SETTLE_PROBE_EDGE + PROBE_TAIL
 
 
 class BenchError(RuntimeError):
@@ -258,19 +261,19 @@ def signal(plot, name, label):
         raise BenchError(f"{label}: the results hold no {name}") from None
 
 
-def probe_edges(tran, vdd, label):
+def probe_edges(tran, vdd, label, probe=PROBE_EDGE):
     """First rising divider edge of a pre-run, and the bench inverter's delay
     from the reference source to the ref pin, taken on the one late reference
-    edge at PROBE_EDGE."""
+    edge at probe."""
     edges = measure.crossings(tran["time"], signal(tran, "v(div)", label), vdd / 2, "rise")
-    edges = edges[(edges > 2 * EDGE) & (edges < PROBE_EDGE)]
+    edges = edges[(edges > 2 * EDGE) & (edges < probe)]
     if edges.size == 0:
-        raise BenchError(f"{label}: no rising divider edge before {PROBE_EDGE * 1e9:.0f} ns")
+        raise BenchError(f"{label}: no rising divider edge before {probe * 1e9:.1f} ns")
     ref = measure.crossings(tran["time"], signal(tran, "v(ref)", label), vdd / 2, "rise")
-    ref = ref[ref > PROBE_EDGE - EDGE]
-    if ref.size == 0 or not 0 < ref[0] - PROBE_EDGE < 100e-12:
-        raise BenchError(f"{label}: the reference edge at {PROBE_EDGE * 1e9:.0f} ns did not reach the ref pin")
-    return float(edges[0]), float(ref[0] - PROBE_EDGE)
+    ref = ref[ref > probe - EDGE]
+    if ref.size == 0 or not 0 < ref[0] - probe < 100e-12:
+        raise BenchError(f"{label}: the reference edge at {probe * 1e9:.1f} ns did not reach the ref pin")
+    return float(edges[0]), float(ref[0] - probe)
 
 
 def first_divider_edge(header, netlist, vdd, setting, start, divider, folder):
@@ -349,8 +352,12 @@ def settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, step=SAFE
         lines += ["* detector, pump and bias as the pre-run left them before its first divider edge"]
         lines += [f".ic v({node})={value:.6f}" for node, value in sorted(state.items())]
     lines += ["* a node left with only capacitors and gates stops the operating point without this",
-              ".option klu rshunt=1e9",
-              ".save all" if state is None else ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
+              ".option klu rshunt=1e9"]
+    if state:
+        # a step grown to the maximum right up to a detector edge stalled the run above 2 ps (at 5 ps
+        # at ff); the tighter truncation error limits cut the step ahead of every edge instead
+        lines.append(".option trtol=1 chgtol=1e-16")
+    lines += [".save all" if state is None else ".save v(ref) v(div) v(vctrl) v(vc1) v(pfine)",
               f".tran {step / 4:.3g} {stop:.9g} 0 {step:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -372,29 +379,19 @@ def settling_run(header, netlist, vdd, model, setting, tau, folder):
     """Settling run from the predicted lock voltage with the 100 ps reference step.
 
     A pre-run at the 2 ps step gives the first divider edge, the reference
-    inverter's delay and the resolved detector state. The run itself takes a
-    5 ps step, and only if ngspice stalls with it is it made again at 2 ps.
+    inverter's delay and the resolved detector state. The run itself takes
+    steps of up to 10 ps between the edges.
     """
-    tran = run(settle_deck(header, netlist, vdd, model, setting, [PROBE_EDGE], PRE_RUN),
-               folder / "settle_edges", "settle_edges", PRE_RUN)[-1]
-    first_div, delay = probe_edges(tran, vdd, "settling pre-run")
+    # the model starts a quarter of a divided cycle ahead of its first edge, which so comes near 1 ns
+    tran = run(settle_deck(header, netlist, vdd, model, setting, [SETTLE_PROBE_EDGE], SETTLE_PRE_RUN),
+               folder / "settle_edges", "settle_edges", SETTLE_PRE_RUN)[-1]
+    first_div, delay = probe_edges(tran, vdd, "settling pre-run", SETTLE_PROBE_EDGE)
     state = resolved_state(tran, vdd, first_div, "settling pre-run")
     settle_cycles = math.ceil(SETTLE_TAUS * tau / REF_PERIOD)
     ref_edges = reference_edges(first_div + REF_STEP - delay, settle_cycles + LAST_CYCLES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    try:
-        tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, SETTLE_STEP, state),
-                   folder / "settle", "settle", stop)[-1]
-        step = SETTLE_STEP
-    except SimulationError as error:
-        log = folder / "settle" / "settle.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-        print(f"settling run stalled at the {SETTLE_STEP * 1e12:.0f} ps step, made again at "
-              f"{SAFE_STEP * 1e12:.0f} ps: {error}", file=sys.stderr)
-        tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, SAFE_STEP, state),
-                   folder / "settle_safe", "settle", stop)[-1]
-        step = SAFE_STEP
+    tran = run(settle_deck(header, netlist, vdd, model, setting, ref_edges, stop, SETTLE_STEP, state),
+               folder / "settle", "settle", stop)[-1]
     t = tran["time"]
     ref = measure.crossings(t, signal(tran, "v(ref)", "settling run"), vdd / 2, "rise")
     div = measure.crossings(t, signal(tran, "v(div)", "settling run"), vdd / 2, "rise")
@@ -402,7 +399,7 @@ def settling_run(header, netlist, vdd, model, setting, tau, folder):
     last = t >= t[-1] - REF_PERIOD
     return {"error": measure.lock_error(ref, div, LAST_CYCLES), "step": -float(errors[0]), "errors": errors,
             "offset": float(np.mean(errors[-LAST_CYCLES:])), "stop": stop, "tran": tran, "ref": ref, "div": div,
-            "vctrl": float(np.mean(signal(tran, "v(vctrl)", "settling run")[last])), "max_step": step}
+            "vctrl": float(np.mean(signal(tran, "v(vctrl)", "settling run")[last])), "max_step": SETTLE_STEP}
 
 
 def pump_response(t, vc1, ref, div):

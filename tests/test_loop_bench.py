@@ -269,3 +269,12 @@ def test_pre_runs_start_with_the_detector_idle_and_the_pump_balanced():
     assert "xcp.dump" not in run
     start = loop.top_deck("h.spice", "n.spice", VDD, setting, [], 1e-13)
     assert "v(xtop.dn)=0 v(xtop.dnb)=0.7 v(xtop.xcp.dump)=0.356000" in start
+
+
+def test_probe_edges_at_the_settling_pre_run_probe():
+    record = _probe_record(1.02e-9, loop.SETTLE_PROBE_EDGE + 8e-12)
+    first_div, delay = loop.probe_edges(record, 0.7, "probe", loop.SETTLE_PROBE_EDGE)
+    assert first_div == pytest.approx(1.02e-9, abs=1.5e-12)
+    assert delay == pytest.approx(8e-12, abs=1.5e-12)
+    with pytest.raises(loop.BenchError, match="did not reach"):
+        loop.probe_edges(record, 0.7, "probe")
