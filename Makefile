@@ -50,10 +50,12 @@ loop-full:
 model:
 	$(PYTHON) benches/replay.py
 
-# the model bench's fitted parameters at every corner, committed for the logic bench and the replay
+# the model bench's fitted parameters at every corner, committed for the logic bench, the loop bench and
+# the replay; the bench writes params.txt before it compares it with the committed file, so a stale file
+# fails its params_file row here and is still renewed
 params:
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) model --corner $$corner && \
+	  signoff sim $(CONFIG) model --corner $$corner; \
 	  cp $(SIMDIR).model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
 

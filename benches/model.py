@@ -31,6 +31,9 @@ PUMP_TRIMS = (0, 3, 7)
 INJ_FIRST = 3e-9
 INJ_PULSES = 4
 INJ_STEP = 2e-12
+INJ_TAIL = 0.2e-9
+
+PARAMS = ROOT / "model" / "params"
 
 
 class Settings:
@@ -318,7 +321,8 @@ def pulse_shift(t, vdiff, ref_edges, ratio):
 
 
 def injection_shift(s, band, level_v):
-    stop = INJ_FIRST + INJ_PULSES * loop.REF_PERIOD
+    # the shift counts edges up to the last pulse, so the run ends just after it
+    stop = INJ_FIRST + (INJ_PULSES - 1) * loop.REF_PERIOD + INJ_TAIL
     name = "injection"
     tran = run(injection_deck(s, band, level_v, stop), s.folder / name, name, stop)[-1]
     t = tran["time"]
@@ -598,7 +602,7 @@ def lock_band_runs(s, band, block):
     return np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]), np.array([r["pfine"] for r in results])
 
 
-def transistor_loop(s, values, block, outcome, linear, log):
+def transistor_loop(s, values, path, block, outcome, linear, log):
     levels, fine_f, fine_pfine = lock_band_runs(s, outcome.band, block)
     fit, span = sense_fit(fine_pfine, fine_f)
     lock, kv = replica_lock(fine_law(levels, fine_pfine, fine_f), levels, NOMINAL * FREF)
@@ -624,7 +628,7 @@ def transistor_loop(s, values, block, outcome, linear, log):
         top_errors = measure.detector_errors(ref, div)
         top_step = -float(top_errors[0])
         settled = loop.settling_run(s.header, s.netlist, s.vdd, replica, settle_setting, linear.tau_slow_s, s.folder)
-        model_ref, model_div = system.step_response(s.folder / "params.txt", values, setting, top_step,
+        model_ref, model_div = system.step_response(path, values, setting, top_step,
                                                     top_errors.size, s.temp, s.folder / "system_step")
         model_errors = measure.detector_errors(model_ref, model_div)
         results.update({"step_error_pct": loop.step_error(top_errors, model_errors, top_step),
@@ -640,7 +644,7 @@ def transistor_loop(s, values, block, outcome, linear, log):
     tran = settled["tran"]
     loop.save_lock(s.folder / "loop_lock.npz", tran["time"], tran["v(vctrl)"], settled["ref"], settled["div"], lock)
 
-    model_ref, model_div = system.step_response(s.folder / "params.txt", values, setting, settled["step"],
+    model_ref, model_div = system.step_response(path, values, setting, settled["step"],
                                                 settled["errors"].size, s.temp, s.folder / "system_step")
     model_errors = measure.detector_errors(model_ref, model_div)
     results.update({"lock_error_ps": settled["error"] * 1e12, "ref_step_ps": settled["step"] * 1e12,
@@ -666,17 +670,78 @@ def model_bench():
     s = corner_settings()
     values, block = measure_blocks(s, log)
     figures, outcomes, loops = run_model(s, values, block, log)
+    path = committed_path()
+    gap, name = params_gap(params.read(s.folder / "params.txt"), params.read(path))
+    log(f"largest departure from {path.relative_to(ROOT)}: {name}, {gap:.4f} %")
     figures.update({"kv_ghz_per_v": block["kv_lock"] / 1e9, "fine_band": block["fine_band"],
                     "trim_n20": outcomes[NOMINAL].trim, "trim_b_n20": outcomes[NOMINAL].trim_b,
-                    "cpu_s": loop.cpu_seconds()})
+                    "params_gap_pct": gap, "cpu_s": loop.cpu_seconds()})
     print_figures(figures)
+
+
+# the committed parameter file
+
+def committed_path():
+    corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set; run the bench through signoff")
+    path = PARAMS / f"{corner}.txt"
+    if not path.is_file():
+        raise BenchError(f"missing parameter file {path}; make params writes it")
+    return path
+
+
+def params_gap(fresh, committed):
+    """Largest difference of one parameter between two parameter sets, as a
+    percentage of the larger magnitude of the two, and that parameter's name."""
+    fresh = params.check(fresh)
+    committed = params.check(committed)
+    worst, name = 0.0, params.names()[0]
+    for key in params.names():
+        a, b = fresh[key], committed[key]
+        scale = max(abs(a), abs(b))
+        gap = abs(a - b) / scale * 100 if scale > 0 else 0.0
+        if gap > worst:
+            worst, name = gap, key
+    return worst, name
+
+
+def corner_params(s):
+    """The committed parameter file of this corner, which the model bench holds to its own fit."""
+    path = committed_path()
+    values = params.read(path)
+    if abs(values["vdd"] - s.vdd) > 1e-6 or abs(values["temp_c"] - s.temp) > 1e-6:
+        raise BenchError(f"{path} was fitted at {values['vdd']:g} V and {values['temp_c']:g} C, "
+                         f"not at this corner's {s.vdd:g} V and {s.temp:g} C")
+    return path, values
+
+
+def lock_band_blocks(s, values, band):
+    """The lock band's fine runs and the pole run, for the replica and the loop's time constant."""
+    results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
+    levels = np.array(FINE_LEVELS) * s.vdd
+    fine_f = np.array([result["f"] for result in results])
+    fine_pfine = np.array([result["pfine"] for result in results])
+    law = fine_law(levels, fine_pfine, fine_f)
+    lock, kv_lock = replica_lock(law, levels, NOMINAL * FREF)
+    mid = results[FINE_LEVELS.index(0.5)]
+    pole, load = pfine_pole(s, band, mid["vring"], mid["pfine"])
+    log(f"band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(levels, fine_f)))
+    log(f"vtoi output pole {pole / 1e6:.1f} MHz against {values['pfine_pole_hz'] / 1e6:.1f} MHz in the parameter file")
+    return {"fine_band": band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine, "fine_law": law,
+            "pfine_load": load, "lock": lock, "kv_lock": kv_lock}
 
 
 def loop_bench():
     s = corner_settings()
-    values, block = measure_blocks(s, log)
-    figures, outcomes, loops = run_model(s, values, block, log)
-    figures.update(transistor_loop(s, values, block, outcomes[NOMINAL], loops[NOMINAL], log))
+    path, values = corner_params(s)
+    log(f"model parameters from {path.relative_to(ROOT)}")
+    outcome = system.cold_start(path, NOMINAL, s.temp, s.folder / f"system_n{NOMINAL}")
+    log(f"model N = {NOMINAL}: band {outcome.band}, pump trim {outcome.trim}, trim_b {outcome.trim_b}, "
+        f"inj at {outcome.inj_us:.2f} us")
+    block = lock_band_blocks(s, values, outcome.band)
+    linear, _ = loop_after_trim(values, block, outcome.band, outcome.trim, NOMINAL)
+    figures = transistor_loop(s, values, path, block, outcome, linear, log)
     figures["cpu_s"] = loop.cpu_seconds()
     print_figures(figures)
 

@@ -3,11 +3,14 @@ Closed loop
 
 The ``loop`` bench shows the replica loop of ``talring`` locking at one
 corner, every leaf block from the sign-off cell netlist. It is the second mode
-of ``benches/model.py``: it first makes every block run of the ``model`` bench,
-writes the corner's parameter file and runs the real-number model from cold
-start (see the model bench document), and then goes on to two transistor runs,
-because the whole top on transistors would need about 148 CPU minutes a
-corner (see the note on the loop's CPU time). The settling run holds the
+of ``benches/model.py``. It reads the corner's committed parameter file
+``model/params/CORNER.txt``, which the model bench holds to its own fit of the
+same cells at every corner (row params_file, see the model bench document),
+runs the real-number model from cold start at N = 20 on that file for the
+band, pump trim and ring B trim, and makes the five fine runs of that band
+and the pole run of the model bench for the replica below. It then goes on to
+two transistor runs, because the whole top on transistors would need about
+148 CPU minutes a corner (see the note on the loop's CPU time). The settling run holds the
 replica loop alone, with ring A and its divider as a phase-domain model fitted
 at that corner, from the lock voltage that the fitted ring predicts, through a
 100 ps reference step. The transistor run is ten reference cycles of the whole
@@ -24,22 +27,25 @@ its buffer and its divider. It senses v(pfine), and its frequency is the
 quadratic in v(pfine) through the five fine runs of the lock band (vctrl of
 0.40 to 0.60 vdd), so vtoi and its output pole act in the loop as on
 transistors. It carries ring A's own capacitance on pfine, measured on ring
-A's current source at 10 MHz in the model bench's pole run. Its output drives
+A's current source at 10 MHz in the pole run, which the loop bench makes as the model bench does. Its output drives
 pfd through two kit inverters.
 
 vctrl and vc1 start at the lock voltage where the fine law through the same
 runs (v(pfine) against vctrl as a cubic, into the same quadratic, see the
 model bench document) crosses N times the reference, so that the replica
 starts on frequency. The band and pump trim are those
-of the model's controller at N = 20. A pre-run of 5.2 ns at a 2 ps maximum step
-holds the reference low except for one late edge. It gives the model's first
-rising divider edge, the bench inverter's delay from the reference source to
-the ref pin, and the node voltages of every transistor block at 0.7 ns, before
-that edge. The run itself starts from those voltages (see the note on the
+of the model's controller at N = 20. A pre-run of 2.3 ns at a 2 ps maximum step
+holds the reference low except for one edge at 2.0 ns. It gives the model's
+first rising divider edge, which comes near 1 ns since the model starts a
+quarter of a divided cycle ahead of it, the bench inverter's delay from the
+reference source to the ref pin, and the node voltages of every transistor
+block at 0.7 ns, before that edge. The run itself starts from those voltages (see the note on the
 settling run's time step), with its first rising reference edge 100 ps after
 the first divider edge at the detector pins, and lasts five of the linear
 loop's slowest time constants (after trim, Kv at the lock point) followed by
-ten reference cycles, at a 5 ps maximum step. ``lock_error_ps`` is the largest
+ten reference cycles, at a 10 ps maximum step with ``trtol=1`` and
+``chgtol=1e-16``, which cut the step ahead of each detector edge (see the note
+on the settling run's time step). ``lock_error_ps`` is the largest
 detector error (div less ref at the pfd pins) over its last ten reference
 cycles.
 
@@ -66,7 +72,7 @@ fell out of lock (loop bench at commit 3c120cd). The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
-8 ns with the reference held low but for one late edge. The pre-run and the
+6.3 ns with the reference held low but for one late edge at 6 ns. The pre-run and the
 run itself hold every node at those voltages, and the dividers at their own
 clocked state, through their operating point, rather than starting with
 ``uic``, which left each device's internal nodes at zero (see the note on the
@@ -103,7 +109,7 @@ instead, outside CI.
    * - vdd
      - the IP alone, bench drivers on their own supply
 
-.. list-table:: Printed figures, beside those of the model bench
+.. list-table:: Printed figures
    :header-rows: 1
 
    * - Figure

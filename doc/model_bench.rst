@@ -6,9 +6,11 @@ transistor blocks at one corner and then runs the lock controller around it.
 ``benches/model.py`` makes every block run through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, writes the corner's parameter file ``params.txt`` into
 its run folder, and runs ``model/talring_system.sv`` in Icarus Verilog from
-cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench,
-which goes on to the transistor runs (see the closed-loop document). The two
-benches share no results, so each makes its own block runs.
+cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench
+(see the closed-loop document), which reads the committed parameter file of
+its corner instead of fitting its own, and makes only the block runs that its
+transistor runs need. The model bench holds that committed file to its own
+fit at every corner (see Parameter files below).
 
 Block runs
 ----------
@@ -46,7 +48,7 @@ by more than 0.5 %. Two runs go at once.
      - measured, the frequency difference over 16 steps
    * - ring B with its pulse generator and track flop (clocked by the sample
        clock smp) at the fine band and the predicted lock vctrl, four
-       reference pulses from 3 ns
+       reference pulses from 3 ns, to 0.2 ns after the fourth
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's fine law at the
@@ -124,15 +126,35 @@ the band's lock voltage against its slope at 0.50 vdd.
      - Kv at the N = 20 lock point and the fine band
    * - trim_n20, trim_b_n20
      - the controller's pump trim and tracked ring B trim at N = 20
+   * - params_gap_pct
+     - largest departure of one parameter of the committed
+       ``model/params/CORNER.txt`` from this run's ``params.txt``, as a
+       percentage of the larger of the two (row params_file, at most 0.5 %)
    * - cpu_s
      - CPU seconds of the whole bench, ngspice and Icarus included
 
 ``python3 benches/model.py`` runs only through signoff, which hands it the
-corner. ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter
-files of the model bench at each corner, copied from its run folder by
-``make params``, for the logic bench. Their first line names the command that
-made them. The bench clears any earlier ``params.txt`` from its run folder
-before it starts, so a failed run leaves none to copy.
+corner.
+
+Parameter files
+---------------
+
+``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter files of
+the model bench at each corner, copied from its run folder by ``make params``,
+for the loop bench, the logic bench and the replay. Their first line names the
+command that made them. The bench clears any earlier ``params.txt`` from its
+run folder before it starts, so a failed run leaves none to copy.
+
+The loop bench takes its model and its band, trims and loop gain from the
+committed file, so the model bench compares that file with the ``params.txt``
+that it has just written, parameter by parameter, and prints the largest
+difference as a percentage of the larger value. The row params_file fails it
+above 0.5 %, and a missing or garbled committed file fails the bench. The
+block runs are deterministic, so a file renewed by ``make params`` from the
+same cells and bench code gives 0, and any change to a cell or to a block run
+that moves a parameter by more than 0.5 % fails CI until the files are renewed
+and committed. ``make params`` copies each corner's file even when this row
+fails, since the bench writes ``params.txt`` before it compares.
 
 Results
 -------
