@@ -24,3 +24,5 @@ The pre-run is 8 ns again and the late reference edge that measures the
 bench inverter's delay comes at 6 ns. At ff the first divider edge then
 comes at 5.63 ns. The later runs place their reference edges from that
 edge, so tt and ss give the same decks as before.
+The pre-run now ends 0.3 ns after that edge, at 6.3 ns, once the edge has
+reached the ref pin, which leaves both measured times as they were.

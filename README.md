@@ -62,7 +62,7 @@ CI's benches took 332 CPU minutes in the run at f7d3785 (44 minutes wall on 8 co
 Two commands do all the set-up and run the design:
 
 ```
-make loop CORNER=tt     # the model bench, the settling run and ten transistor cycles at the typical corner
+make loop CORNER=tt     # the lock band's ring runs, the settling run and ten transistor cycles at the typical corner
 make test               # unit tests, the whole sign-off run, the open items, then each bench's CPU minutes
 ```
 
@@ -71,7 +71,7 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | `make bench BLOCK=ring CORNER=ss` | frequency against coarse code and fine current for both rings, and the band held across temperature |
 | `make bench BLOCK=NAME CORNER=tt\|ss\|ff` | the block bench of pfd, cp, cp_step, preset, divider, buffer, pulsegen or track |
 | `make model` | cold start and calibration in the real-number model at each corner, each step's time, band, pump trim and trim_b |
-| `make params` | the model bench at each corner, copying its fitted parameters into `model/params/` |
+| `make params` | the model bench at each corner, copying its fitted parameters into `model/params/`, which the loop bench reads and the model bench's params_file row holds to its fit |
 | `make mismatch CORNER=tt SEEDS=16` | each device group's share of the mismatch between the rings, outside CI |
 | `make loop-full CORNER=tt` | the whole top on transistors through the settling time in one run, over two CPU hours, outside CI |
 
