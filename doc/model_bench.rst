@@ -88,9 +88,10 @@ the same runs cannot follow the S. At ff (loop bench at commit 8151df6) it
 put kv at 0.50 vdd 8 % under the fine law's slope, 2.98 against 3.24 GHz/V,
 and the frequency 0.11 % off at its own N = 20 lock point.
 
-The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
-bench about 5 CPU minutes in all at tt, of which the three model runs take
-about 80 seconds.
+On this branch at tt the 23 ring runs at a 4 ps maximum step took 9 to
+19 seconds each by ngspice's own count and 293 in all, ring B with pulses 101, the
+pole run 15 and the three model runs about 5, and the bench 418 CPU seconds (6.96
+minutes; 7.49 at ss and 8.44 at ff).
 
 Model runs
 ----------
@@ -159,16 +160,14 @@ fails, since the bench writes ``params.txt`` before it compares.
 Results
 -------
 
-The committed parameter files in ``model/params`` come from ``make params``
-through ``signoff sim`` on this branch, with the code of commit ee202e1, and
-the loop bench at tt, ss and ff at that commit fitted the same parameters to
-the last digit. The cells are the merged design: ring currents with a PTAT
-share and a 3.5 LSB fine span, the replica-leg pump at its 5 uA unit, and
-both-way injection on ring B's first two stages with the track flop on the
-sample clock. The parameters come from the schematic's block runs, and the
-figures from the real-number model with the controller RTL.
+The committed parameter files in ``model/params`` are those of ``make
+params`` at commit 67b750c. The model bench on this branch (``signoff sim``
+at tt, ss and ff) fitted the same files to the last digit, so params_gap_pct
+was 0 at every corner, and gave the figures below. The parameters come from
+the schematic's block runs, and the figures from the real-number model with
+the controller RTL.
 
-.. list-table:: Fitted parameters, model bench at commit ee202e1
+.. list-table:: Fitted parameters, model bench on this branch
    :header-rows: 1
 
    * - Parameter
@@ -176,43 +175,43 @@ figures from the real-number model with the controller RTL.
      - ss
      - ff
    * - fine band, Kv at the N = 20 lock point (GHz/V)
-     - 11, 2.48
-     - 15, 1.52
-     - 9, 3.21
+     - 8, 3.11
+     - 10, 2.03
+     - 6, 3.83
    * - fa_lo_00, fa_mid_00, fa_hi_31 (GHz)
-     - 2.468, 2.880, 7.648
-     - 2.343, 2.715, 6.606
-     - 2.640, 3.105, 8.403
+     - 2.728, 3.183, 8.644
+     - 2.659, 3.077, 7.426
+     - 2.896, 3.399, 9.335
    * - largest residual of the law at a measured band (%)
      - 0.35
-     - 0.47
-     - 0.32
+     - 0.66
+     - 0.31
    * - tc_per_c (% a degree)
-     - +0.0175
-     - -0.0124
-     - +0.0326
+     - +0.0444
+     - +0.0140
+     - +0.0603
    * - ringb_ratio, less 1 (%)
-     - -0.087
-     - -0.035
-     - -0.120
+     - -0.010
+     - +0.042
+     - -0.045
    * - inj_shift (%)
-     - -0.0034
-     - -0.0059
-     - -0.0027
+     - -0.041
+     - -0.093
+     - -0.038
    * - trimb_step (%)
+     - 0.045
      - 0.036
-     - 0.027
-     - 0.040
+     - 0.052
    * - icp_unit (uA), largest departure from unit x (4 + trim) (%)
      - 4.57, 4.1
      - 4.29, 5.5
      - 5.14, 3.8
    * - pfine_pole_hz (MHz)
-     - 260
-     - 2550
-     - 208
+     - 1122
+     - 926
+     - 1272
 
-.. list-table:: Model figures, model bench at commit ee202e1
+.. list-table:: Model figures, model bench on this branch
    :header-rows: 1
 
    * - Figure
@@ -220,45 +219,45 @@ figures from the real-number model with the controller RTL.
      - ss
      - ff
    * - band, pump trim, tracked trim_b at N = 14
-     - 3, 0, +3
-     - 4, 0, +1
-     - 1, 0, +3
+     - 1, 0, +1
+     - 2, 0, +1
+     - 0, 0, +1
    * - band, pump trim, tracked trim_b at N = 20
-     - 11, 0, +3
-     - 15, 1, +1
-     - 9, 0, +3
+     - 8, 0, +1
+     - 10, 0, +1
+     - 6, 0, +1
    * - band, pump trim, tracked trim_b at N = 24
-     - 18, 1, +3
-     - 25, 5, +1
-     - 15, 0, +3
+     - 14, 0, +1
+     - 18, 2, +1
+     - 11, 0, +1
    * - bandwidth_mhz, phase_margin_deg (N = 20)
-     - 5.49, 65.2
-     - 4.65, 65.5
-     - 6.54, 64.3
+     - 6.75, 65.2
+     - 4.93, 64.9
+     - 7.69, 66.1
    * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 4.77, 9.62
-     - 4.65, 7.24
-     - 4.78, 11.28
+     - 4.85, 11.44
+     - 4.87, 8.86
+     - 5.83, 13.39
    * - phase_margin_min_deg
-     - 60.0
-     - 60.8
-     - 62.0
+     - 58.9
+     - 56.9
+     - 62.9
    * - lock_time_us
-     - 21.8
-     - 20.6
+     - 21.9
      - 22.4
+     - 22.6
+   * - params_gap_pct
+     - 0
+     - 0
+     - 0
    * - CPU of the bench (min)
-     - 4.8
-     - 4.8
-     - 5.4
+     - 6.96
+     - 7.49
+     - 8.44
 
 Every model row is met at every corner but the stretch row on the highest
-bandwidth over the three ratios, which N = 14 takes to 9.62 MHz at tt and
-11.28 MHz at ff against 8 MHz, because the pump trim cannot go under 0 there.
-Against the files committed before (at commit 8151df6), kv of the fine band
-is 6.6, 3.5 and 8.7 % higher at tt, ss and ff (the fine law's slope at 0.50
-vdd in place of the quadratic's), and ringb_ratio moved by -0.024, +0.014 and
-+0.102 %. The N = 20 bandwidth rose from 5.20 to 5.49 MHz at tt and from 6.14
-to 6.54 MHz at ff, and fell from 5.34 to 4.65 MHz at ss, where the controller
-now chooses pump trim 1 in place of 2. The tracked trim_b moved from +1 to +3
-at tt and from +5 to +3 at ff.
+bandwidth over the three ratios, which N = 14 takes to 11.44 MHz at tt,
+8.86 MHz at ss and 13.39 MHz at ff against 8 MHz, because the pump trim
+cannot go under 0 there. The figures are those of the clean-clone run at
+commit f7d3785 to the printed digit, which took 8.16, 7.55 and 8.48 CPU
+minutes.
