@@ -151,18 +151,20 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the loop bench in the clean-clone CI run at
-commit 67b750c, one run a corner. The cells are the merged design: ring
-sources in stacks of eight held on pbias with their coarse legs steered at
-the top, the ring latch at a quarter of its former strength, a PTAT share in
-the ring currents, the replica-leg pump at its 5 uA unit, and both-way
-injection on ring B's first two stages with the track flop on the sample
-clock. The settling run starts at the fine law's lock point, and the whole
-top from stored node voltages held through its operating point. Figures from
-the settling run come from transistors with ring A and its divider as the
-fitted model, those of the transistor run from the whole top on transistors.
+The table below comes from the loop bench on this branch through ``signoff
+sim``, one run a corner, with the committed parameter files of commit
+67b750c, which the model bench on this branch fitted again to the last digit.
+The cells are the merged design: ring sources in stacks of eight held on
+pbias with their coarse legs steered at the top, the ring latch at a quarter
+of its former strength, a PTAT share in the ring currents, the replica-leg
+pump at its 5 uA unit, and both-way injection on ring B's first two stages
+with the track flop on the sample clock. The settling run starts at the fine
+law's lock point, and the whole top from stored node voltages held through
+its operating point. Figures from the settling run come from transistors with
+ring A and its divider as the fitted model, those of the transistor run from
+the whole top on transistors.
 
-.. list-table:: Loop bench, clean-clone run at commit 67b750c
+.. list-table:: Loop bench on this branch
    :header-rows: 1
 
    * - Figure
@@ -174,13 +176,13 @@ fitted model, those of the transistor run from the whole top on transistors.
      - 10, 0, +1
      - 6, 0, +1
    * - lock_error_ps, settling run
-     - 5.50
-     - 0.23
-     - 7.47
+     - 5.60
+     - 0.43
+     - 7.39
    * - step_error_pct, model against settling run
-     - 7.35
+     - 5.84
      - 2.31
-     - 7.08
+     - 6.97
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
@@ -202,9 +204,20 @@ fitted model, those of the transistor run from the whole top on transistors.
      - 14.4
      - 26.5
    * - CPU of the bench (min)
-     - 31.8
-     - 33.1
-     - 34.1
+     - 23.1
+     - 22.3
+     - 22.2
+   * - wall time of the bench (min), with TALRING_WORKERS
+     - 23.3 (1)
+     - 14.7 (2)
+     - 17.8 (2)
+
+The transistor run's figures are those of the clean-clone run at commit
+f7d3785 to the printed digit, since its deck did not change. The settling
+run's lock_error_ps was 5.50, 0.23 and 7.47 ps there and step_error_pct 7.35,
+2.31 and 7.08 %, from a 5 ps step (2 ps at ff after a stall). The new 10 ps
+step with tighter limits is closer to a 2 ps run (see the note on CI's CPU
+time), and the bench took 30.6, 33.0 and 34.7 CPU minutes then.
 
 The trim_b preset is the code that the model's tracking loop reaches. The
 spur at ff has 1.8 dB of margin. The largest detector error of the
