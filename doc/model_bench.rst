@@ -155,7 +155,11 @@ block runs are deterministic, so a file renewed by ``make params`` from the
 same cells and bench code gives 0, and any change to a cell or to a block run
 that moves a parameter by more than 0.5 % fails CI until the files are renewed
 and committed. ``make params`` copies each corner's file even when this row
-fails, since the bench writes ``params.txt`` before it compares.
+fails, since the bench writes ``params.txt`` before it compares, and
+``signoff sim`` then exits 1. On this branch, with fa_mid_08 of the tt file
+raised by 1 %, the model bench at tt printed params_gap_pct 0.990 and named
+fa_mid_08, the row failed, and its ``params.txt`` copied over the file gave
+back the committed one to the last digit.
 
 Results
 -------
