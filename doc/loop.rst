@@ -3,11 +3,14 @@ Closed loop
 
 The ``loop`` bench shows the replica loop of ``talring`` locking at one
 corner, every leaf block from the sign-off cell netlist. It is the second mode
-of ``benches/model.py``: it first makes every block run of the ``model`` bench,
-writes the corner's parameter file and runs the real-number model from cold
-start (see the model bench document), and then goes on to two transistor runs,
-because the whole top on transistors would need about 148 CPU minutes a
-corner (see the note on the loop's CPU time). The settling run holds the
+of ``benches/model.py``. It reads the corner's committed parameter file
+``model/params/CORNER.txt``, which the model bench holds to its own fit of the
+same cells at every corner (row params_file, see the model bench document),
+runs the real-number model from cold start at N = 20 on that file for the
+band, pump trim and ring B trim, and makes the five fine runs of that band
+and the pole run of the model bench for the replica below. It then goes on to
+two transistor runs, because the whole top on transistors would need about
+148 CPU minutes a corner (see the note on the loop's CPU time). The settling run holds the
 replica loop alone, with ring A and its divider as a phase-domain model fitted
 at that corner, from the lock voltage that the fitted ring predicts, through a
 100 ps reference step. The transistor run is ten reference cycles of the whole
@@ -24,22 +27,25 @@ its buffer and its divider. It senses v(pfine), and its frequency is the
 quadratic in v(pfine) through the five fine runs of the lock band (vctrl of
 0.40 to 0.60 vdd), so vtoi and its output pole act in the loop as on
 transistors. It carries ring A's own capacitance on pfine, measured on ring
-A's current source at 10 MHz in the model bench's pole run. Its output drives
+A's current source at 10 MHz in the pole run, which the loop bench makes as the model bench does. Its output drives
 pfd through two kit inverters.
 
 vctrl and vc1 start at the lock voltage where the fine law through the same
 runs (v(pfine) against vctrl as a cubic, into the same quadratic, see the
 model bench document) crosses N times the reference, so that the replica
 starts on frequency. The band and pump trim are those
-of the model's controller at N = 20. A pre-run of 5.2 ns at a 2 ps maximum step
-holds the reference low except for one late edge. It gives the model's first
-rising divider edge, the bench inverter's delay from the reference source to
-the ref pin, and the node voltages of every transistor block at 0.7 ns, before
-that edge. The run itself starts from those voltages (see the note on the
+of the model's controller at N = 20. A pre-run of 2.3 ns at a 2 ps maximum step
+holds the reference low except for one edge at 2.0 ns. It gives the model's
+first rising divider edge, which comes near 1 ns since the model starts a
+quarter of a divided cycle ahead of it, the bench inverter's delay from the
+reference source to the ref pin, and the node voltages of every transistor
+block at 0.7 ns, before that edge. The run itself starts from those voltages (see the note on the
 settling run's time step), with its first rising reference edge 100 ps after
 the first divider edge at the detector pins, and lasts five of the linear
 loop's slowest time constants (after trim, Kv at the lock point) followed by
-ten reference cycles, at a 5 ps maximum step. ``lock_error_ps`` is the largest
+ten reference cycles, at a 10 ps maximum step with ``trtol=1`` and
+``chgtol=1e-16``, which cut the step ahead of each detector edge (see the note
+on the settling run's time step). ``lock_error_ps`` is the largest
 detector error (div less ref at the pfd pins) over its last ten reference
 cycles.
 
@@ -66,7 +72,7 @@ fell out of lock (loop bench at commit 3c120cd). The dividers have no
 operating point of their own, so the start takes three runs (see the note on
 the closed-loop operating point): the divider alone clocked from power-up, the
 top's operating point with a stand-in for both dividers, and a pre-run of
-8 ns with the reference held low but for one late edge. The pre-run and the
+6.3 ns with the reference held low but for one late edge at 6 ns. The pre-run and the
 run itself hold every node at those voltages, and the dividers at their own
 clocked state, through their operating point, rather than starting with
 ``uic``, which left each device's internal nodes at zero (see the note on the
@@ -103,7 +109,7 @@ instead, outside CI.
    * - vdd
      - the IP alone, bench drivers on their own supply
 
-.. list-table:: Printed figures, beside those of the model bench
+.. list-table:: Printed figures
    :header-rows: 1
 
    * - Figure
@@ -145,18 +151,20 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the loop bench in the clean-clone CI run at
-commit 67b750c, one run a corner. The cells are the merged design: ring
-sources in stacks of eight held on pbias with their coarse legs steered at
-the top, the ring latch at a quarter of its former strength, a PTAT share in
-the ring currents, the replica-leg pump at its 5 uA unit, and both-way
-injection on ring B's first two stages with the track flop on the sample
-clock. The settling run starts at the fine law's lock point, and the whole
-top from stored node voltages held through its operating point. Figures from
-the settling run come from transistors with ring A and its divider as the
-fitted model, those of the transistor run from the whole top on transistors.
+The table below comes from the loop bench on this branch through ``signoff
+sim``, one run a corner, with the committed parameter files of commit
+67b750c, which the model bench on this branch fitted again to the last digit.
+The cells are the merged design: ring sources in stacks of eight held on
+pbias with their coarse legs steered at the top, the ring latch at a quarter
+of its former strength, a PTAT share in the ring currents, the replica-leg
+pump at its 5 uA unit, and both-way injection on ring B's first two stages
+with the track flop on the sample clock. The settling run starts at the fine
+law's lock point, and the whole top from stored node voltages held through
+its operating point. Figures from the settling run come from transistors with
+ring A and its divider as the fitted model, those of the transistor run from
+the whole top on transistors.
 
-.. list-table:: Loop bench, clean-clone run at commit 67b750c
+.. list-table:: Loop bench on this branch
    :header-rows: 1
 
    * - Figure
@@ -168,13 +176,13 @@ fitted model, those of the transistor run from the whole top on transistors.
      - 10, 0, +1
      - 6, 0, +1
    * - lock_error_ps, settling run
-     - 5.50
-     - 0.23
-     - 7.47
+     - 5.60
+     - 0.43
+     - 7.39
    * - step_error_pct, model against settling run
-     - 7.35
+     - 5.84
      - 2.31
-     - 7.08
+     - 6.97
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
@@ -196,9 +204,20 @@ fitted model, those of the transistor run from the whole top on transistors.
      - 14.4
      - 26.5
    * - CPU of the bench (min)
-     - 31.8
-     - 33.1
-     - 34.1
+     - 23.1
+     - 22.3
+     - 22.2
+   * - wall time of the bench (min), with TALRING_WORKERS
+     - 23.3 (1)
+     - 14.7 (2)
+     - 17.8 (2)
+
+The transistor run's figures are those of the clean-clone run at commit
+f7d3785 to the printed digit, since its deck did not change. The settling
+run's lock_error_ps was 5.50, 0.23 and 7.47 ps there and step_error_pct 7.35,
+2.31 and 7.08 %, from a 5 ps step (2 ps at ff after a stall). The new 10 ps
+step with tighter limits is closer to a 2 ps run (see the note on CI's CPU
+time), and the bench took 30.6, 33.0 and 34.7 CPU minutes then.
 
 The trim_b preset is the code that the model's tracking loop reaches. The
 spur at ff has 1.8 dB of margin. The largest detector error of the

@@ -6,9 +6,11 @@ transistor blocks at one corner and then runs the lock controller around it.
 ``benches/model.py`` makes every block run through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, writes the corner's parameter file ``params.txt`` into
 its run folder, and runs ``model/talring_system.sv`` in Icarus Verilog from
-cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench,
-which goes on to the transistor runs (see the closed-loop document). The two
-benches share no results, so each makes its own block runs.
+cold start at N = 14, 20 and 24. The same script serves the ``loop`` bench
+(see the closed-loop document), which reads the committed parameter file of
+its corner instead of fitting its own, and makes only the block runs that its
+transistor runs need. The model bench holds that committed file to its own
+fit at every corner (see Parameter files below).
 
 Block runs
 ----------
@@ -46,7 +48,7 @@ by more than 0.5 %. Two runs go at once.
      - measured, the frequency difference over 16 steps
    * - ring B with its pulse generator and track flop (clocked by the sample
        clock smp) at the fine band and the predicted lock vctrl, four
-       reference pulses from 3 ns
+       reference pulses from 3 ns, to 0.2 ns after the fourth
      - ringb_ratio, inj_shift
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's fine law at the
@@ -86,9 +88,10 @@ the same runs cannot follow the S. At ff (loop bench at commit 8151df6) it
 put kv at 0.50 vdd 8 % under the fine law's slope, 2.98 against 3.24 GHz/V,
 and the frequency 0.11 % off at its own N = 20 lock point.
 
-The ring runs at 4 ps maximum step take about 7 CPU seconds each, and the
-bench about 5 CPU minutes in all at tt, of which the three model runs take
-about 80 seconds.
+On this branch at tt the 23 ring runs at a 4 ps maximum step took 9 to
+19 seconds each by ngspice's own count and 293 in all, ring B with pulses 101, the
+pole run 15 and the three model runs about 5, and the bench 418 CPU seconds (6.96
+minutes; 7.49 at ss and 8.44 at ff).
 
 Model runs
 ----------
@@ -124,29 +127,51 @@ the band's lock voltage against its slope at 0.50 vdd.
      - Kv at the N = 20 lock point and the fine band
    * - trim_n20, trim_b_n20
      - the controller's pump trim and tracked ring B trim at N = 20
+   * - params_gap_pct
+     - largest departure of one parameter of the committed
+       ``model/params/CORNER.txt`` from this run's ``params.txt``, as a
+       percentage of the larger of the two (row params_file, at most 0.5 %)
    * - cpu_s
      - CPU seconds of the whole bench, ngspice and Icarus included
 
 ``python3 benches/model.py`` runs only through signoff, which hands it the
-corner. ``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter
-files of the model bench at each corner, copied from its run folder by
-``make params``, for the logic bench. Their first line names the command that
-made them. The bench clears any earlier ``params.txt`` from its run folder
-before it starts, so a failed run leaves none to copy.
+corner.
+
+Parameter files
+---------------
+
+``model/params/tt.txt``, ``ss.txt`` and ``ff.txt`` are the parameter files of
+the model bench at each corner, copied from its run folder by ``make params``,
+for the loop bench, the logic bench and the replay. Their first line names the
+command that made them. The bench clears any earlier ``params.txt`` from its
+run folder before it starts, so a failed run leaves none to copy.
+
+The loop bench takes its model and its band, trims and loop gain from the
+committed file, so the model bench compares that file with the ``params.txt``
+that it has just written, parameter by parameter, and prints the largest
+difference as a percentage of the larger value. The row params_file fails it
+above 0.5 %, and a missing or garbled committed file fails the bench. The
+block runs are deterministic, so a file renewed by ``make params`` from the
+same cells and bench code gives 0, and any change to a cell or to a block run
+that moves a parameter by more than 0.5 % fails CI until the files are renewed
+and committed. ``make params`` copies each corner's file even when this row
+fails, since the bench writes ``params.txt`` before it compares, and
+``signoff sim`` then exits 1. On this branch, with fa_mid_08 of the tt file
+raised by 1 %, the model bench at tt printed params_gap_pct 0.990 and named
+fa_mid_08, the row failed, and its ``params.txt`` copied over the file gave
+back the committed one to the last digit.
 
 Results
 -------
 
-The committed parameter files in ``model/params`` come from ``make params``
-through ``signoff sim`` on this branch, with the code of commit ee202e1, and
-the loop bench at tt, ss and ff at that commit fitted the same parameters to
-the last digit. The cells are the merged design: ring currents with a PTAT
-share and a 3.5 LSB fine span, the replica-leg pump at its 5 uA unit, and
-both-way injection on ring B's first two stages with the track flop on the
-sample clock. The parameters come from the schematic's block runs, and the
-figures from the real-number model with the controller RTL.
+The committed parameter files in ``model/params`` are those of ``make
+params`` at commit 67b750c. The model bench on this branch (``signoff sim``
+at tt, ss and ff) fitted the same files to the last digit, so params_gap_pct
+was 0 at every corner, and gave the figures below. The parameters come from
+the schematic's block runs, and the figures from the real-number model with
+the controller RTL.
 
-.. list-table:: Fitted parameters, model bench at commit ee202e1
+.. list-table:: Fitted parameters, model bench on this branch
    :header-rows: 1
 
    * - Parameter
@@ -154,43 +179,43 @@ figures from the real-number model with the controller RTL.
      - ss
      - ff
    * - fine band, Kv at the N = 20 lock point (GHz/V)
-     - 11, 2.48
-     - 15, 1.52
-     - 9, 3.21
+     - 8, 3.11
+     - 10, 2.03
+     - 6, 3.83
    * - fa_lo_00, fa_mid_00, fa_hi_31 (GHz)
-     - 2.468, 2.880, 7.648
-     - 2.343, 2.715, 6.606
-     - 2.640, 3.105, 8.403
+     - 2.728, 3.183, 8.644
+     - 2.659, 3.077, 7.426
+     - 2.896, 3.399, 9.335
    * - largest residual of the law at a measured band (%)
      - 0.35
-     - 0.47
-     - 0.32
+     - 0.66
+     - 0.31
    * - tc_per_c (% a degree)
-     - +0.0175
-     - -0.0124
-     - +0.0326
+     - +0.0444
+     - +0.0140
+     - +0.0603
    * - ringb_ratio, less 1 (%)
-     - -0.087
-     - -0.035
-     - -0.120
+     - -0.010
+     - +0.042
+     - -0.045
    * - inj_shift (%)
-     - -0.0034
-     - -0.0059
-     - -0.0027
+     - -0.041
+     - -0.093
+     - -0.038
    * - trimb_step (%)
+     - 0.045
      - 0.036
-     - 0.027
-     - 0.040
+     - 0.052
    * - icp_unit (uA), largest departure from unit x (4 + trim) (%)
      - 4.57, 4.1
      - 4.29, 5.5
      - 5.14, 3.8
    * - pfine_pole_hz (MHz)
-     - 260
-     - 2550
-     - 208
+     - 1122
+     - 926
+     - 1272
 
-.. list-table:: Model figures, model bench at commit ee202e1
+.. list-table:: Model figures, model bench on this branch
    :header-rows: 1
 
    * - Figure
@@ -198,45 +223,45 @@ figures from the real-number model with the controller RTL.
      - ss
      - ff
    * - band, pump trim, tracked trim_b at N = 14
-     - 3, 0, +3
-     - 4, 0, +1
-     - 1, 0, +3
+     - 1, 0, +1
+     - 2, 0, +1
+     - 0, 0, +1
    * - band, pump trim, tracked trim_b at N = 20
-     - 11, 0, +3
-     - 15, 1, +1
-     - 9, 0, +3
+     - 8, 0, +1
+     - 10, 0, +1
+     - 6, 0, +1
    * - band, pump trim, tracked trim_b at N = 24
-     - 18, 1, +3
-     - 25, 5, +1
-     - 15, 0, +3
+     - 14, 0, +1
+     - 18, 2, +1
+     - 11, 0, +1
    * - bandwidth_mhz, phase_margin_deg (N = 20)
-     - 5.49, 65.2
-     - 4.65, 65.5
-     - 6.54, 64.3
+     - 6.75, 65.2
+     - 4.93, 64.9
+     - 7.69, 66.1
    * - bandwidth_min_mhz, bandwidth_max_mhz
-     - 4.77, 9.62
-     - 4.65, 7.24
-     - 4.78, 11.28
+     - 4.85, 11.44
+     - 4.87, 8.86
+     - 5.83, 13.39
    * - phase_margin_min_deg
-     - 60.0
-     - 60.8
-     - 62.0
+     - 58.9
+     - 56.9
+     - 62.9
    * - lock_time_us
-     - 21.8
-     - 20.6
+     - 21.9
      - 22.4
+     - 22.6
+   * - params_gap_pct
+     - 0
+     - 0
+     - 0
    * - CPU of the bench (min)
-     - 4.8
-     - 4.8
-     - 5.4
+     - 6.96
+     - 7.49
+     - 8.44
 
 Every model row is met at every corner but the stretch row on the highest
-bandwidth over the three ratios, which N = 14 takes to 9.62 MHz at tt and
-11.28 MHz at ff against 8 MHz, because the pump trim cannot go under 0 there.
-Against the files committed before (at commit 8151df6), kv of the fine band
-is 6.6, 3.5 and 8.7 % higher at tt, ss and ff (the fine law's slope at 0.50
-vdd in place of the quadratic's), and ringb_ratio moved by -0.024, +0.014 and
-+0.102 %. The N = 20 bandwidth rose from 5.20 to 5.49 MHz at tt and from 6.14
-to 6.54 MHz at ff, and fell from 5.34 to 4.65 MHz at ss, where the controller
-now chooses pump trim 1 in place of 2. The tracked trim_b moved from +1 to +3
-at tt and from +5 to +3 at ff.
+bandwidth over the three ratios, which N = 14 takes to 11.44 MHz at tt,
+8.86 MHz at ss and 13.39 MHz at ff against 8 MHz, because the pump trim
+cannot go under 0 there. The figures are those of the clean-clone run at
+commit f7d3785 to the printed digit, which took 8.16, 7.55 and 8.48 CPU
+minutes.
