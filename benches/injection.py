@@ -23,21 +23,23 @@ FREE_STOP = 1.2e-9
 FREE_WINDOW = (0.25e-9, 1.2e-9)
 FREE_STEP = 2e-12
 
-# single pulses: one at an unknown phase, one at the lock phase, then offsets in rising size,
-# alternating side; the stretch ratios take fewer
-OFFSETS = {20: (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49),
-           14: (0.02, 0.19, 0.34, 0.43, 0.46, 0.49),
-           24: (0.02, 0.19, 0.34, 0.43, 0.46, 0.49)}
+# single pulses: one at an unknown phase, one at the lock phase, then 24 offsets in rising size,
+# alternating side
+OFFSETS = (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49)
 SPACING = 4
 FIRST_PULSE = 0.5e-9
 PULSE_STEP = 2.5e-12
 FRACTION = 0.8
 CHECKED = (0.02, 0.45)
 
-# locked runs, both sides at N = 20 and the smaller side alone at the stretch ratios
-LOCK_PERIODS = {20: 4, 14: 2, 24: 2}
+# locked runs, both sides at every ratio
+LOCK_PERIODS = 8
+SIDES = ("fast", "slow")
 INSIDE = (0.95, 0.85, 0.75)
 LOCK_STEP = 3e-12
+
+# the trimmed worst seed, after one lead-in period
+SPUR_PERIODS = 4
 
 # free-running seeds
 SEEDS = 64
@@ -286,7 +288,7 @@ class Bench:
         free = self.free_run(band)
         f_free = free["frequency"]
         period = 1 / f_free
-        planned = np.ravel(np.column_stack([OFFSETS[ratio], -np.array(OFFSETS[ratio])]))
+        planned = np.ravel(np.column_stack([OFFSETS, -np.array(OFFSETS)]))
         edges = injection.schedule(np.concatenate([[0.0], planned]), period, FIRST_PULSE, SPACING)
         high = 0.45 * (SPACING - 0.5) * period
         stop = edges[-1] + (SPACING + 0.5) * period
@@ -332,7 +334,7 @@ class Bench:
         """
         ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
         period = ratio / (f_free / (1 + error))
-        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS[ratio] + 1)
+        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 1)
         stop = edges[-1] + 1.25 / f_free
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
@@ -345,7 +347,7 @@ class Bench:
         if reference_edges.size != edges.size:
             raise BenchError(f"{tag}: {reference_edges.size} reference edges reached the pulse generator, "
                              f"not {edges.size}")
-        count = injection.count_after_restart(rising, reference_edges, LOCK_PERIODS[ratio], 1 / f_free)
+        count = injection.count_after_restart(rising, reference_edges, LOCK_PERIODS, 1 / f_free)
         return {"count": count, "rising": rising, "reference": reference_edges}
 
     def confirm_side(self, result, side):
@@ -358,7 +360,7 @@ class Bench:
             error = sign * share * edge
             locked = self.locked(result, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
             runs.append((error, locked))
-            if locked["count"] == LOCK_PERIODS[ratio] * ratio:
+            if locked["count"] == LOCK_PERIODS * ratio:
                 return abs(error), runs
         return 0.0, runs
 
@@ -420,7 +422,7 @@ class Bench:
         seed, f_a, delay = row["seed"], row["f_a"], row["cold"]
         header = self.folder / f"seed{seed}" / f"header_seed{seed}.sp"
         period = ratio / f_a
-        edges = FIRST_PULSE + delay + period * np.arange(LOCK_PERIODS[ratio] + 2)
+        edges = FIRST_PULSE + delay + period * np.arange(SPUR_PERIODS + 2)
         stop = edges[-1] + 0.25 / f_a
         body = instance("p0", band, trim, self.vdd, "pair", True)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
@@ -431,9 +433,9 @@ class Bench:
         rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
         reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
         count = injection.count_locked(measure.crossings(t, differential(tran, "p0"), 0.0, "rise"),
-                                       reference_edges[1:], LOCK_PERIODS[ratio])
+                                       reference_edges[1:], SPUR_PERIODS)
         inside = rising[rising <= reference_edges[-1]]
-        spur = measure.spur_dbc(inside, 1 / period, LOCK_PERIODS[ratio])
+        spur = measure.spur_dbc(inside, 1 / period, SPUR_PERIODS)
         ring_a = measure.frequency(t, differential(tran, "p0", "a"), 0.0, reference_edges[0], reference_edges[-1])
         if abs(ring_a / f_a - 1) > SAME_DRAW:
             raise BenchError(f"ring A of seed {seed} runs at {ring_a / 1e9:.4f} GHz with pulses on ring B and "
@@ -452,13 +454,6 @@ def pulse_shift(locked, f_free, ratio):
         return injection.between_pulses(locked["rising"], locked["reference"][1:], 1 / f_free, ratio)
     except ValueError as error:
         raise BenchError(f"pulses' frequency shift: {error}") from None
-
-
-def confirmed_sides(result):
-    """Both sides at N = 20; at a stretch ratio only the side with the smaller bound runs locked."""
-    if result["ratio"] == 20:
-        return ("fast", "slow")
-    return ("fast",) if result["fast"] <= result["slow"] else ("slow",)
 
 
 def transfer_table(result):
@@ -496,7 +491,7 @@ def main():
         start = trim["start"]
         transfers = {ratio: job.result() for ratio, job in transfer_jobs.items()}
         sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
-                 for ratio in RATIOS for side in confirmed_sides(transfers[ratio])}
+                 for ratio in RATIOS for side in SIDES}
         seeds = [pool.submit(bench.seed_run, bands[20], seed, start) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
         seeds = [job.result() for job in seeds]
@@ -506,7 +501,7 @@ def main():
     print(f"{'N':>3} {'side':>5} {'error %':>8} {'count':>6} {'expected':>8}")
     for (ratio, side), (_, runs) in sides.items():
         for error, locked in runs:
-            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS[ratio] * ratio:8d}")
+            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS * ratio:8d}")
 
     failed = [row for row in seeds if "failed" in row]
     seeds = [row for row in seeds if "failed" not in row]
@@ -533,12 +528,12 @@ def main():
                f"fast {result['fast'] / ratio * 100:.3f} %, slow {result['slow'] / ratio * 100:.3f} %")
         figure(f"lock_fall_after_smp_n{ratio}_ps", result["fall_after_smp"] * 1e12,
                f"ring B's fall at the lock phase, {result['fall_after_inj'] * 1e12:.1f} ps after inj rises")
-    ranges = {ratio: min(sides[(ratio, side)][0] for side in confirmed_sides(transfers[ratio])) * 100
+    ranges = {ratio: injection.lock_range({side: sides[(ratio, side)][0] for side in SIDES}) * 100
               for ratio in RATIOS}
-    figure("lock_range_pct", ranges[20], f"band {bands[20]}, count exact on both sides")
-    for ratio in (14, 24):
-        figure(f"lock_range_n{ratio}_pct", ranges[ratio],
-               f"band {bands[ratio]}, {confirmed_sides(transfers[ratio])[0]} side, the smaller bound, locked")
+    for ratio, name in ((20, "lock_range_pct"), (14, "lock_range_n14_pct"), (24, "lock_range_n24_pct")):
+        fast, slow = (sides[(ratio, side)][0] * 100 for side in SIDES)
+        figure(name, ranges[ratio], f"band {bands[ratio]}, fast {fast:.3f} %, slow {slow:.3f} %, "
+                                    f"{LOCK_PERIODS * ratio} edges over {LOCK_PERIODS} periods")
     sigma = float(np.std(errors, ddof=1))
     figure("mismatch_sigma_pct", sigma * 100, f"{len(seeds)} of {SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
     figure("mismatch_3sigma_pct", 3 * sigma * 100)
@@ -546,8 +541,8 @@ def main():
     figure("spur_3sigma_trimmed_dbc", spur["spur"],
            f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, count {spur['count']}, "
            f"ring A {spur['ring_a'] * 100:+.4f} % from its seed run")
-    if spur["count"] != LOCK_PERIODS[20] * 20:
-        raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {LOCK_PERIODS[20] * 20}")
+    if spur["count"] != SPUR_PERIODS * 20:
+        raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {SPUR_PERIODS * 20}")
     figure("inj_shift_pct", shift * 100, "ring B between pulses against free-running, trim 0")
     figure("trimb_step_pct", trim["step"] * 100, "ring B over ring A per trim_b code")
     figure("ringb_ratio", trim["ratio"], "ring B over ring A at trim 0, pulses off, no mismatch")

@@ -190,7 +190,6 @@ def trim_code(error, step, lowest=-32, highest=31):
     return int(np.clip(np.round(-error / step), lowest, highest))
 
 
-
 def count_after_restart(edges, reference, cycles, period):
     """Rising edges of a pulsed ring over cycles reference periods, from its restart after the first pulse.
 
@@ -215,3 +214,18 @@ def count_after_restart(edges, reference, cycles, period):
     if edges[0] > start or edges[-1] < stop:
         raise ValueError("the ring's edges do not cover the counting window")
     return int(np.searchsorted(edges, stop, "left") - np.searchsorted(edges, start, "left"))
+
+
+def lock_range(sides):
+    """The smaller of the fast and slow errors that a locked run confirmed, as a fraction.
+
+    sides maps fast and slow each to the largest error at which ring B's
+    count came out exact, 0 where no run on that side did.
+    """
+    missing = {"fast", "slow"} - set(sides)
+    if missing:
+        raise ValueError(f"no confirmed error on the {' and '.join(sorted(missing))} side")
+    values = [_scalar(side, sides[side]) for side in ("fast", "slow")]
+    if min(values) < 0:
+        raise ValueError(f"a confirmed error is a size and cannot be negative, not {min(values)!r}")
+    return min(values)

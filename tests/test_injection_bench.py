@@ -8,13 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import injection as bench  # noqa: E402
 
 
-def test_both_sides_run_locked_at_the_main_ratio():
-    assert bench.confirmed_sides({"ratio": 20, "fast": 0.3, "slow": 0.5}) == ("fast", "slow")
-
-
-@pytest.mark.parametrize("fast, slow, side", [(0.40, 0.48, "fast"), (0.48, 0.40, "slow")])
-def test_stretch_ratio_runs_the_smaller_side(fast, slow, side):
-    assert bench.confirmed_sides({"ratio": 14, "fast": fast, "slow": slow}) == (side,)
+def test_every_ratio_runs_both_sides_over_eight_periods():
+    assert bench.SIDES == ("fast", "slow")
+    assert bench.LOCK_PERIODS == 8
+    assert len(bench.OFFSETS) * 2 == 24
 
 
 def test_free_pair_leaves_the_generator_out_and_pair_puts_it_last():
@@ -23,8 +20,3 @@ def test_free_pair_leaves_the_generator_out_and_pair_puts_it_last():
     instances = [line.split()[0] for line in pair if line[:1] in ("x", "N")]
     assert instances[-1] == "xpg"
     assert [line.split()[0] for line in free if line[:1] in ("x", "N")] == instances[:-1]
-
-
-def test_missing_stretch_ratio_fails():
-    with pytest.raises(KeyError):
-        bench.confirmed_sides({"ratio": 14, "fast": 0.4})
