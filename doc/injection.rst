@@ -244,8 +244,7 @@ Single-pulse phase transfer
    period T. A second deck then sends one pulse at an unknown phase, one at
    the lock phase and pulses at offsets on both sides, four periods apart
    (the reset leaves the ring at the lock phase, so the spacing sets the
-   next offset). N = 20 takes 24 offsets, ±0.02 to ±0.49 cycle. The stretch
-   ratios N = 14 and 24 take 12, ±0.02, 0.19, 0.34, 0.43, 0.46 and 0.49. The
+   next offset). Every ratio takes 24 offsets, ±0.02 to ±0.49 cycle. The
    two edges before each pulse give ring B's phase, and the two edges from
    1.5 periods after it give the step, counted edge by edge so that a
    swallowed or added edge shows as a step the wrong way. The lock phase is
@@ -256,17 +255,16 @@ Single-pulse phase transfer
 Locked runs
    At 0.95 of a side's bound (then 0.85 and 0.75 if the count is wrong),
    ring B runs against a reference at its own free-running frequency over
-   N(1 + ε), for four reference periods at N = 20 or two at N = 14 and 24.
-   The first pulse meets ring B at whatever phase the deck gives it and
-   resets it, and the count runs over those periods from a quarter period
-   before ring B's first rising edge more than half a period after that
-   pulse (talring.injection.count_after_restart), so that both ends of the
-   window sit between edges. The side counts only when ring B's rising
-   edges over those periods number exactly N a period. N = 20 runs both
-   sides, and its lock range is the smaller confirmed error. A stretch ratio
-   runs only the side with the smaller transfer bound, and that confirmed
-   error is its figure, since the other side is then run further inside its
-   own bound. The locked fast run at N = 20 also gives the pulses' own
+   N(1 + ε), for eight reference periods. The first pulse meets ring B at
+   whatever phase the deck gives it and resets it, and the count runs over
+   the eight periods from a quarter period before ring B's first rising edge
+   more than half a period after that pulse
+   (talring.injection.count_after_restart), so that both ends of the window
+   sit between edges. A side counts only when ring B's rising edges over
+   those periods number exactly 8N. Every ratio runs both sides, and its
+   lock range is the smaller confirmed error (talring.injection.lock_range),
+   0 where a side counted exactly at none of the three shares. The locked
+   fast run at N = 20 also gives the pulses' own
    frequency shift, from the spacing of ring B's edges between pulses
    against its free-running period, counted from the second pulse and from
    1.5 periods after each pulse, so that ring B's restart stays out.
@@ -970,9 +968,3 @@ flop's are in the trimmed spur run only, and the flop's offset under
 mismatch was not measured; the input pair alone gives about 12 mV one
 sigma, which moves its sampling instant by about 3 ps on the slowest ring
 edges. The trimmed spur was run on the single worst seed of the 64 only.
-The locked runs count four reference periods at N = 20 and two at N = 14
-and 24, not eight, the stretch ratios run locked on their smaller side only
-and take 12 single pulses, not 24, since commit c4ed415. At the present
-cost of about 4 CPU seconds a simulated nanosecond, eight periods on both
-sides at all three ratios and 24 pulses at the stretch ratios would add
-about 11 CPU minutes a corner.

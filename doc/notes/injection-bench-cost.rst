@@ -34,3 +34,7 @@ generator, placed last in its subcircuit so that the other devices draw the
 same offsets, and the bench fails unless ring A in the spur run is within
 0.05 % of its seed run. The trimmed spur counts four periods. A corner now
 takes about 13 CPU minutes (doc/injection.rst).
+
+The locked runs count eight periods again, on both sides at every ratio,
+and every ratio takes 24 offsets, which costs about 12 CPU minutes a corner
+(doc/notes/ci-cpu-time.rst).
