@@ -766,11 +766,13 @@ the shift explains the +4 against the model's +1. ss and ff were not rerun.
 The present figures come from the injection bench on this branch at tt, ss
 and ff with the stacked ring sources, the bench starting its decks from the
 operating points it already has and its locked runs counting from ring B's
-restart (doc/notes/ci-cpu-time.rst). They are the figures of the clean-clone
-run at f7d3785 within 0.001 point and 0.02 dB, and the locked counts are the
-same.
+restart (doc/notes/ci-cpu-time.rst). Before, each is the run with four
+locked periods at N = 20, two at N = 14 and 24, one side at the stretch
+ratios and 12 offsets there, which gave the figures of the clean-clone run
+at f7d3785 within 0.001 point and 0.02 dB. After, every ratio takes 24
+offsets and runs both sides locked over eight reference periods.
 
-.. list-table:: Injection bench on this branch, schematic
+.. list-table:: Injection bench on this branch, schematic, before / after eight locked periods
    :header-rows: 1
 
    * - figure
@@ -778,42 +780,191 @@ same.
      - ss
      - ff
    * - lock_range_pct
-     - 2.185
-     - 2.171
-     - 2.038
+     - 2.185 / 2.185
+     - 2.171 / 2.171
+     - 2.038 / 2.038
    * - lock_range_n14_pct
-     - 3.133
-     - 3.099
-     - 2.922
+     - 3.133 / 3.131
+     - 3.099 / 3.099
+     - 2.922 / 2.919
    * - lock_range_n24_pct
-     - 1.622
-     - 1.806
-     - 1.321
+     - 1.622 / 1.622
+     - 1.806 / 1.618
+     - 1.321 / 1.532
    * - mismatch_sigma_pct
-     - 0.2853
-     - 0.2020
-     - 0.3184
+     - 0.2853 / 0.2853
+     - 0.2020 / 0.2020
+     - 0.3184 / 0.3184
    * - range_to_mismatch
-     - 2.553
-     - 3.582
-     - 2.133
+     - 2.553 / 2.553
+     - 3.582 / 3.582
+     - 2.133 / 2.133
    * - spur_3sigma_trimmed_dbc
-     - -22.42
-     - -25.01
-     - -33.86
+     - -22.42 / -22.42
+     - -25.01 / -25.01
+     - -33.86 / -33.86
    * - inj_shift_pct
-     - -0.0884
-     - -0.1631
-     - -0.0755
+     - -0.0884 / -0.0883
+     - -0.1631 / -0.1644
+     - -0.0755 / -0.0756
+   * - transfer_edge_n24_pct
+     - 1.908 / 1.908
+     - 1.901 / 1.904
+     - 1.391 / 1.613
    * - cpu_s
-     - 964.7
-     - 875.8
-     - 1083
+     - 964.7 / 1708
+     - 875.8 / 1230
+     - 1083 / 1991
 
-At tt the slow locked run at N = 24 counted 47 of 48 at 0.95 of its bound
-and 48 at 0.85. At ff the transfer deck at N = 14 and the slow locked runs
-at N = 14 and 20 collapsed at their 2.5 and 3 ps steps and ran again at
-2 ps.
+.. list-table:: Locked runs on this branch, eight reference periods from ring B's restart
+   :header-rows: 1
+
+   * - corner
+     - N
+     - side
+     - ring B error %
+     - count
+     - expected
+   * - tt
+     - 20
+     - fast
+     - +2.424
+     - 160
+     - 160
+   * - tt
+     - 20
+     - slow
+     - -2.185
+     - 160
+     - 160
+   * - tt
+     - 14
+     - fast
+     - +3.331
+     - 112
+     - 112
+   * - tt
+     - 14
+     - slow
+     - -3.131
+     - 112
+     - 112
+   * - tt
+     - 24
+     - fast
+     - +2.020
+     - 192
+     - 192
+   * - tt
+     - 24
+     - slow
+     - -1.812
+     - 191
+     - 192
+   * - tt
+     - 24
+     - slow
+     - -1.622
+     - 192
+     - 192
+   * - ss
+     - 20
+     - fast
+     - +2.307
+     - 160
+     - 160
+   * - ss
+     - 20
+     - slow
+     - -2.171
+     - 160
+     - 160
+   * - ss
+     - 14
+     - fast
+     - +3.099
+     - 112
+     - 112
+   * - ss
+     - 14
+     - slow
+     - -3.112
+     - 112
+     - 112
+   * - ss
+     - 24
+     - fast
+     - +2.023
+     - 192
+     - 192
+   * - ss
+     - 24
+     - slow
+     - -1.808
+     - 186
+     - 192
+   * - ss
+     - 24
+     - slow
+     - -1.618
+     - 192
+     - 192
+   * - ff
+     - 20
+     - fast
+     - +2.422
+     - 160
+     - 160
+   * - ff
+     - 20
+     - slow
+     - -2.038
+     - 160
+     - 160
+   * - ff
+     - 14
+     - fast
+     - +3.461
+     - 112
+     - 112
+   * - ff
+     - 14
+     - slow
+     - -2.919
+     - 112
+     - 112
+   * - ff
+     - 24
+     - fast
+     - +2.021
+     - 192
+     - 192
+   * - ff
+     - 24
+     - slow
+     - -1.532
+     - 192
+     - 192
+
+lock_range_pct and the seeds' figures held at every corner, and so did the
+fast and slow bounds at N = 20, which the same deck gives. At N = 24 the
+slow run at 0.95 of its bound failed at tt and ss, and the side held at
+0.85. At tt it lost one edge, at the second pulse, the first after the one
+that met ring B at an unknown phase, and gave 24 a period from there on. At
+ss ring B settled over three pulses into a state that lost one edge every
+period, 23 a period from the third period on, so it was locked one edge
+short, which a count over two periods did not see. lock_range_n24_pct at ss
+is therefore 1.618 %, not 1.806 %. At ff the 24 offsets at N = 24 found a
+larger advance on the slow side, 1.613 % against 1.391 % with 12, and the
+run at 0.95 of it counted 192, so lock_range_n24_pct is 1.532 % there. The
+smaller bound at N = 14 moved by 0.002 points with the 24 offsets, and the
+fast side at N = 14, which had not run locked, confirmed at 3.1 to 3.5 %.
+With the added offsets the least share taken back from 0.02 to 0.45 cycle
+at N = 14 fell from 0.935 to 0.881 at tt and from 0.872 to 0.837 at ss, and
+at N = 24 from 0.882 to 0.858 at tt. The other transfer figures held.
+
+At ff the transfer decks at N = 14 and 24, the slow locked run at N = 20
+and seed 48 collapsed at their 2.5, 3 and 5 ps steps and ran again at 2 ps.
 
 Tracking
 --------

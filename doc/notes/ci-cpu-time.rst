@@ -307,3 +307,67 @@ collapsed at the bias input just after a reference edge and ran again at
 same instant at 2.4 ps, with itl4 = 40, with trtol = 20 and with
 gmin = 1e-11, and 27 ps earlier without rshunt, while iref
 moved by less than 10 uV around it. The cause was not found.
+
+Injection bench with eight locked periods on both sides
+-------------------------------------------------------
+
+The locked runs of the injection bench again count eight reference periods
+from ring B's restart after the first pulse, on both sides at N = 20, 14
+and 24, and every ratio takes 24 single pulses. The lock range at each
+ratio is the smaller side whose count came out exactly 8N. The trimmed spur
+run keeps its lead-in period and four counted periods. The bench was run
+with ``signoff sim signoff/talring.toml injection --corner CORNER``,
+TALRING_WORKERS=2, one corner at a time, schematic.
+
+.. list-table:: Injection bench before and after
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes
+     - Minutes on the clock
+     - Locked decks, simulated
+   * - tt
+     - 16.1 / 28.5
+     - 10.0 / 15.6
+     - 5, 59.1 ns / 7, 228.4 ns
+   * - ss
+     - 14.6 / 20.5
+     - 8.9 / 11.3
+     - 4, 51.4 ns / 7, 230.9 ns
+   * - ff
+     - 18.1 / 33.2
+     - 10.9 / 18.3
+     - 6, 76.8 ns / 7, 230.8 ns
+
+The three corners take 82.2 CPU minutes against 48.7, and the share is 42.
+At tt the locked runs took 923 ngspice seconds against 256 and the single
+pulses 373 against 252, for 228 and 70 simulated nanoseconds against 59 and
+48. A deck that collapsed and ran again at 2 ps counts as two (the slow
+run at N = 20 at ff, both times). The seed and spur decks, which did not
+change, took from 26 % less to 10 % more CPU than in the runs before, so
+the machine's load moves these minutes by about that much.
+lock_range_pct, range_to_mismatch and spur_3sigma_trimmed_dbc held at
+every corner. lock_range_n24_pct went from 1.806 to 1.618 % at ss, where
+the slow side at 0.95 of its bound lost an edge in every period from the
+third, and from 1.321 to 1.532 % at ff, where the 24 offsets found a larger
+slow bound (doc/injection.rst).
+
+No saving that pays for the eight periods was found.
+
+- The locked runs have no lead-in left. A deck holds 0.5 ns before its first
+  pulse and 1.25 ring periods after its ninth reference edge, about 0.75 ns
+  of 33, so a start at the steady lock phase from a short run of a few
+  pulses saves at most 2 % of them and needs the short run besides. It would
+  not give the same counts either. At tt the slow run at N = 24 and 0.95 of
+  its bound lost its one edge at the second pulse, which met ring B
+  0.005 cycle from the phase at which every later pulse met it, so the
+  missing edge belongs to the first pulse's settling that such a start
+  leaves out. In every locked run at tt ring B met the third and later
+  pulses within 0.002 cycle of one phase.
+- Device evaluation is 92 % of a locked deck's analysis time (16.4 of
+  17.9 s over its first 5 ns at tt, 3.9 Newton iterations a point, every
+  point at the 3 ps limit). KLU took 21.5 s on the same piece.
+- The steps stay as the earlier cut found them. A longer step for N = 14
+  alone, whose ring period is 1.45 times that at N = 20, was not tried. It
+  would save about a minute a corner, and ff already reruns its deck of
+  single pulses at N = 14 at 2 ps.
