@@ -367,7 +367,10 @@ No saving that pays for the eight periods was found.
 - Device evaluation is 92 % of a locked deck's analysis time (16.4 of
   17.9 s over its first 5 ns at tt, 3.9 Newton iterations a point, every
   point at the 3 ps limit). KLU took 21.5 s on the same piece.
-- The steps stay as the earlier cut found them. A longer step for N = 14
-  alone, whose ring period is 1.45 times that at N = 20, was not tried. It
-  would save about a minute a corner, and ff already reruns its deck of
-  single pulses at N = 14 at 2 ps.
+- The steps stay as the earlier cut found them. The locked decks at N = 14,
+  whose ring period is 1.45 times that at N = 20, were run again at a 4 ps
+  step against 3 ps. At ss and ff they gave the same counts, 112 on both
+  sides, and met every pulse within 0.005 cycle of the 3 ps runs, in 76 to
+  78 CPU seconds against 82 to 139. At tt both stopped with the time step
+  collapsed at the bias input at the first reference edge, and the bench
+  would have run them again at 2 ps, so the step was kept.
