@@ -115,6 +115,77 @@ a transient of its own. The ring table holds ring B at those two settings,
 and the tuning plot draws what the table holds.
 
 .. list-table:: Ring bench before and after, signoff sim one run at a time, TALRING_WORKERS=2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fmin_ghz, f7d3785 / this branch
+     - 2.753 / 2.753
+     - 2.681 / 2.681
+     - 2.923 / 2.923
+   * - fmax_ghz
+     - 8.674 / 8.669
+     - 7.435 / 7.426
+     - 9.387 / 9.382
+   * - overlap_pct
+     - 70.24 / 70.06
+     - 68.50 / 68.53
+     - 71.35 / 71.36
+   * - overlap_pct, wires doubled
+     - 70.25 / 69.95
+     - 68.50 / 68.60
+     - 71.36 / 71.41
+   * - temp_hold_pct
+     - 17.5, 74.4 / 17.63, 74.35
+     - 38.7, 46.6 / 38.62, 46.69
+     - 16.5, 75.7 / 16.47, 75.68
+   * - fine_span_lsb
+     - 3.28 / 3.285
+     - 3.09 / 3.096
+     - 3.41 / 3.410
+   * - largest drift across a window, this branch, wires as drawn / doubled
+     - 0.110 / 0.088 %
+     - 0.124 / 0.086 %
+     - 0.163 / 0.106 %
+   * - CPU minutes, wires as drawn
+     - 17.5 / 10.0
+     - 16.9 / 10.2
+     - 18.6 / 10.3
+   * - CPU minutes, wires doubled
+     - 13.9 / 5.3
+     - 12.9 / 5.2
+     - 14.6 / 5.8
+
+The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
+``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
+and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
+was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
+the bench and cells of f7d3785. A run at tt at that commit took 16.9 CPU
+minutes and printed the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and
+kv_ghz_per_v as the run after the cut, from both rings where the run after
+the cut takes ring A alone, and drift figures within 0.003 points. A run at
+one corner takes 349 to 363 seconds on two cores and one with doubled wires
+163 to 176 seconds, against 528 seconds at tt and 400 seconds at ss with
+doubled wires before the cut.
+
+Two versions were tried on the way and dropped.
+
+- Both ends in one transient, with the full fine current starting at band 0
+  2 ns after band 31 at none, failed the bench's own check at ss with doubled
+  wires: ring A moved 0.67 % across the window of band 0
+  (doc/notes/ring-bench-ends-step.rst).
+- A 0.3 ns settle in every band read the top bands low, by more the higher
+  the band, as the slow part of each band step builds up when the bands
+  follow each other quickly (doc/notes/ring-bench-band-lag.rst). fmax_ghz fell
+  to 7.308 GHz at ss with doubled wires against 7.328, and to 8.660 GHz at tt
+  against 8.674. Holding each band for 1 ns brought them to 7.318 and 8.669
+  GHz, for 11 more CPU seconds at ss with doubled wires and 19 at tt.
+
+Within the drift check alone, windows of 2.5 periods of the former floor
+frequency would have left some bands with two rising crossings, too few for
+a frequency, in the transients of ss with doubled wires.
 
 Injection bench from operating points and without the lead-in
 --------------------------------------------------------------
@@ -189,72 +260,6 @@ once. Every figure that a row reads held.
      - tt
      - ss
      - ff
-   * - fmin_ghz, f7d3785 / this branch
-     - 2.753 / 2.753
-     - 2.681 / 2.681
-     - 2.923 / 2.923
-   * - fmax_ghz
-     - 8.674 / 8.669
-     - 7.435 / 7.426
-     - 9.387 / 9.382
-   * - overlap_pct
-     - 70.24 / 70.06
-     - 68.50 / 68.53
-     - 71.35 / 71.36
-   * - overlap_pct, wires doubled
-     - 70.25 / 69.95
-     - 68.50 / 68.60
-     - 71.36 / 71.41
-   * - temp_hold_pct
-     - 17.5, 74.4 / 17.63, 74.35
-     - 38.7, 46.6 / 38.62, 46.69
-     - 16.5, 75.7 / 16.47, 75.68
-   * - fine_span_lsb
-     - 3.28 / 3.285
-     - 3.09 / 3.096
-     - 3.41 / 3.410
-   * - largest drift across a window, this branch, wires as drawn / doubled
-     - 0.110 / 0.088 %
-     - 0.124 / 0.086 %
-     - 0.163 / 0.106 %
-   * - CPU minutes, wires as drawn
-     - 17.5 / 10.0
-     - 16.9 / 10.2
-     - 18.6 / 10.3
-   * - CPU minutes, wires doubled
-     - 13.9 / 5.3
-     - 12.9 / 5.2
-     - 14.6 / 5.8
-
-The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
-``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
-and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
-was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
-the bench and cells of f7d3785. A run at tt at that commit took 16.9 CPU
-minutes and printed the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and
-kv_ghz_per_v as the run after the cut, from both rings where the run after
-the cut takes ring A alone, and drift figures within 0.003 points. A run at
-one corner takes 349 to 363 seconds on two cores and one with doubled wires
-163 to 176 seconds, against 528 seconds at tt and 400 seconds at ss with
-doubled wires before the cut.
-
-Two versions were tried on the way and dropped.
-
-- Both ends in one transient, with the full fine current starting at band 0
-  2 ns after band 31 at none, failed the bench's own check at ss with doubled
-  wires: ring A moved 0.67 % across the window of band 0
-  (doc/notes/ring-bench-ends-step.rst).
-- A 0.3 ns settle in every band read the top bands low, by more the higher
-  the band, as the slow part of each band step builds up when the bands
-  follow each other quickly (doc/notes/ring-bench-band-lag.rst). fmax_ghz fell
-  to 7.308 GHz at ss with doubled wires against 7.328, and to 8.660 GHz at tt
-  against 8.674. Holding each band for 1 ns brought them to 7.318 and 8.669
-  GHz, for 11 more CPU seconds at ss with doubled wires and 19 at tt.
-
-Within the drift check alone, windows of 2.5 periods of the former floor
-frequency would have left some bands with two rising crossings, too few for
-a frequency, in the transients of ss with doubled wires.
-
    * - lock_range_pct
      - 2.185, 2.185
      - 2.171, 2.171
