@@ -115,6 +115,77 @@ a transient of its own. The ring table holds ring B at those two settings,
 and the tuning plot draws what the table holds.
 
 .. list-table:: Ring bench before and after, signoff sim one run at a time, TALRING_WORKERS=2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fmin_ghz, f7d3785 / this branch
+     - 2.753 / 2.753
+     - 2.681 / 2.681
+     - 2.923 / 2.923
+   * - fmax_ghz
+     - 8.674 / 8.669
+     - 7.435 / 7.426
+     - 9.387 / 9.382
+   * - overlap_pct
+     - 70.24 / 70.06
+     - 68.50 / 68.53
+     - 71.35 / 71.36
+   * - overlap_pct, wires doubled
+     - 70.25 / 69.95
+     - 68.50 / 68.60
+     - 71.36 / 71.41
+   * - temp_hold_pct
+     - 17.5, 74.4 / 17.63, 74.35
+     - 38.7, 46.6 / 38.62, 46.69
+     - 16.5, 75.7 / 16.47, 75.68
+   * - fine_span_lsb
+     - 3.28 / 3.285
+     - 3.09 / 3.096
+     - 3.41 / 3.410
+   * - largest drift across a window, this branch, wires as drawn / doubled
+     - 0.110 / 0.088 %
+     - 0.124 / 0.086 %
+     - 0.163 / 0.106 %
+   * - CPU minutes, wires as drawn
+     - 17.5 / 10.0
+     - 16.9 / 10.2
+     - 18.6 / 10.3
+   * - CPU minutes, wires doubled
+     - 13.9 / 5.3
+     - 12.9 / 5.2
+     - 14.6 / 5.8
+
+The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
+``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
+and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
+was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
+the bench and cells of f7d3785. A run at tt at that commit took 16.9 CPU
+minutes and printed the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and
+kv_ghz_per_v as the run after the cut, from both rings where the run after
+the cut takes ring A alone, and drift figures within 0.003 points. A run at
+one corner takes 349 to 363 seconds on two cores and one with doubled wires
+163 to 176 seconds, against 528 seconds at tt and 400 seconds at ss with
+doubled wires before the cut.
+
+Two versions were tried on the way and dropped.
+
+- Both ends in one transient, with the full fine current starting at band 0
+  2 ns after band 31 at none, failed the bench's own check at ss with doubled
+  wires: ring A moved 0.67 % across the window of band 0
+  (doc/notes/ring-bench-ends-step.rst).
+- A 0.3 ns settle in every band read the top bands low, by more the higher
+  the band, as the slow part of each band step builds up when the bands
+  follow each other quickly (doc/notes/ring-bench-band-lag.rst). fmax_ghz fell
+  to 7.308 GHz at ss with doubled wires against 7.328, and to 8.660 GHz at tt
+  against 8.674. Holding each band for 1 ns brought them to 7.318 and 8.669
+  GHz, for 11 more CPU seconds at ss with doubled wires and 19 at tt.
+
+Within the drift check alone, windows of 2.5 periods of the former floor
+frequency would have left some bands with two rising crossings, too few for
+a frequency, in the transients of ss with doubled wires.
 
 Injection bench from operating points and without the lead-in
 --------------------------------------------------------------
@@ -280,72 +351,6 @@ Four cuts were made.
      - tt
      - ss
      - ff
-   * - fmin_ghz, f7d3785 / this branch
-     - 2.753 / 2.753
-     - 2.681 / 2.681
-     - 2.923 / 2.923
-   * - fmax_ghz
-     - 8.674 / 8.669
-     - 7.435 / 7.426
-     - 9.387 / 9.382
-   * - overlap_pct
-     - 70.24 / 70.06
-     - 68.50 / 68.53
-     - 71.35 / 71.36
-   * - overlap_pct, wires doubled
-     - 70.25 / 69.95
-     - 68.50 / 68.60
-     - 71.36 / 71.41
-   * - temp_hold_pct
-     - 17.5, 74.4 / 17.63, 74.35
-     - 38.7, 46.6 / 38.62, 46.69
-     - 16.5, 75.7 / 16.47, 75.68
-   * - fine_span_lsb
-     - 3.28 / 3.285
-     - 3.09 / 3.096
-     - 3.41 / 3.410
-   * - largest drift across a window, this branch, wires as drawn / doubled
-     - 0.110 / 0.088 %
-     - 0.124 / 0.086 %
-     - 0.163 / 0.106 %
-   * - CPU minutes, wires as drawn
-     - 17.5 / 10.0
-     - 16.9 / 10.2
-     - 18.6 / 10.3
-   * - CPU minutes, wires doubled
-     - 13.9 / 5.3
-     - 12.9 / 5.2
-     - 14.6 / 5.8
-
-The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
-``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
-and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
-was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
-the bench and cells of f7d3785. A run at tt at that commit took 16.9 CPU
-minutes and printed the same band0_mid_ghz, band31_mid_ghz, vring_5g_v and
-kv_ghz_per_v as the run after the cut, from both rings where the run after
-the cut takes ring A alone, and drift figures within 0.003 points. A run at
-one corner takes 349 to 363 seconds on two cores and one with doubled wires
-163 to 176 seconds, against 528 seconds at tt and 400 seconds at ss with
-doubled wires before the cut.
-
-Two versions were tried on the way and dropped.
-
-- Both ends in one transient, with the full fine current starting at band 0
-  2 ns after band 31 at none, failed the bench's own check at ss with doubled
-  wires: ring A moved 0.67 % across the window of band 0
-  (doc/notes/ring-bench-ends-step.rst).
-- A 0.3 ns settle in every band read the top bands low, by more the higher
-  the band, as the slow part of each band step builds up when the bands
-  follow each other quickly (doc/notes/ring-bench-band-lag.rst). fmax_ghz fell
-  to 7.308 GHz at ss with doubled wires against 7.328, and to 8.660 GHz at tt
-  against 8.674. Holding each band for 1 ns brought them to 7.318 and 8.669
-  GHz, for 11 more CPU seconds at ss with doubled wires and 19 at tt.
-
-Within the drift check alone, windows of 2.5 periods of the former floor
-frequency would have left some bands with two rising crossings, too few for
-a frequency, in the transients of ss with doubled wires.
-
    * - lock_range_pct
      - 2.185, 2.185
      - 2.171, 2.171
@@ -564,3 +569,70 @@ What is left is over the budget. The transistor run and its pre-run take
 about 14 to 16 CPU minutes a corner on their own. The specification sets its
 ten cycles, and the inj edges its 2 ps step. The model bench's 23 ring runs
 take about 5 of its 7 to 8.5 CPU minutes, and their 3 ns start stays.
+
+Injection bench with eight locked periods on both sides
+-------------------------------------------------------
+
+The locked runs of the injection bench again count eight reference periods
+from ring B's restart after the first pulse, on both sides at N = 20, 14
+and 24, and every ratio takes 24 single pulses. The lock range at each
+ratio is the smaller side whose count came out exactly 8N. The trimmed spur
+run keeps its lead-in period and four counted periods. The bench was run
+with ``signoff sim signoff/talring.toml injection --corner CORNER``,
+TALRING_WORKERS=2, one corner at a time, schematic.
+
+.. list-table:: Injection bench before and after
+   :header-rows: 1
+
+   * - Corner
+     - CPU minutes
+     - Minutes on the clock
+     - Locked decks, simulated
+   * - tt
+     - 16.1 / 28.5
+     - 10.0 / 15.6
+     - 5, 59.1 ns / 7, 228.4 ns
+   * - ss
+     - 14.6 / 20.5
+     - 8.9 / 11.3
+     - 4, 51.4 ns / 7, 230.9 ns
+   * - ff
+     - 18.1 / 33.2
+     - 10.9 / 18.3
+     - 6, 76.8 ns / 7, 230.8 ns
+
+The three corners take 82.2 CPU minutes against 48.7, and the share is 42.
+At tt the locked runs took 923 ngspice seconds against 256 and the single
+pulses 373 against 252, for 228 and 70 simulated nanoseconds against 59 and
+48. A deck that collapsed and ran again at 2 ps counts as two (the slow
+run at N = 20 at ff, both times). The seed and spur decks, which did not
+change, took from 26 % less to 10 % more CPU than in the runs before, so
+the machine's load moves these minutes by about that much.
+lock_range_pct, range_to_mismatch and spur_3sigma_trimmed_dbc held at
+every corner. lock_range_n24_pct went from 1.806 to 1.618 % at ss, where
+the slow side at 0.95 of its bound lost an edge in every period from the
+third, and from 1.321 to 1.532 % at ff, where the 24 offsets found a larger
+slow bound (doc/injection.rst).
+
+No saving that pays for the eight periods was found.
+
+- The locked runs have no lead-in left. A deck holds 0.5 ns before its first
+  pulse and 1.25 ring periods after its ninth reference edge, about 0.75 ns
+  of 33, so a start at the steady lock phase from a short run of a few
+  pulses saves at most 2 % of them and needs the short run besides. It would
+  not give the same counts either. At tt the slow run at N = 24 and 0.95 of
+  its bound lost its one edge at the second pulse, which met ring B
+  0.005 cycle from the phase at which every later pulse met it, so the
+  missing edge belongs to the first pulse's settling that such a start
+  leaves out. In every locked run at tt ring B met the third and later
+  pulses within 0.002 cycle of one phase.
+- Device evaluation is 92 % of a locked deck's analysis time (16.4 of
+  17.9 s over its first 5 ns at tt, 3.9 Newton iterations a point, every
+  point at the 3 ps limit). KLU took 21.5 s on the same piece.
+- The steps stay as the earlier cut found them. The locked decks at N = 14,
+  whose ring period is 1.45 times that at N = 20, were run again at a 4 ps
+  step against 3 ps. At ss and ff they gave the same counts, 112 on both
+  sides, and met every pulse within 0.005 cycle of the 3 ps runs, in 76 to
+  78 CPU seconds against 82 to 139. At tt both stopped with the time step
+  collapsed at the bias input at the first reference edge, and the bench
+  would have run them again at 2 ps, so the step was kept.
