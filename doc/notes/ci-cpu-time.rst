@@ -254,6 +254,64 @@ minutes at tt, ss and ff (cpu_s 964.7, 875.8 and 1083), 48.7 in all against
 once. Every figure that a row reads held.
 
 .. list-table:: Figures read by rows, clean-clone run at f7d3785 and this branch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock_range_pct
+     - 2.185, 2.185
+     - 2.171, 2.171
+     - 2.037, 2.038
+   * - lock_range_n14_pct
+     - 3.133, 3.133
+     - 3.099, 3.099
+     - 2.922, 2.922
+   * - lock_range_n24_pct
+     - 1.622, 1.622
+     - 1.806, 1.806
+     - 1.321, 1.321
+   * - range_to_mismatch
+     - 2.553, 2.553
+     - 3.582, 3.582
+     - 2.133, 2.133
+   * - mismatch_sigma_pct
+     - 0.29, 0.2853
+     - 0.20, 0.202
+     - 0.32, 0.3184
+   * - spur_3sigma_trimmed_dbc
+     - -22.44, -22.42
+     - -25.01, -25.01
+     - -33.86, -33.86
+
+The bench is still 6.7 CPU minutes over its 42. These cuts were tried on
+the decks of the tt and ff runs and dropped.
+
+- Locked runs at a 4 ps step took 75 s against 102, but a slow ring B at
+  N = 20 met its pulses 0.011 cycle further out, half the margin that 0.95
+  of the bound leaves. At 3.5 ps it met them 0.005 cycle further out and
+  took no less time.
+- The spur run at 4 ps read -23.63 dBc against -22.44 and at 3.5 ps -22.95
+  against -22.42, and at 3.5 ps saved 2 % of its time.
+- Single pulses at 3 ps (N = 20) and 4 ps (N = 14) stopped with the time
+  step collapsed at the bias input, and at a spacing of 3.5 periods the
+  bounds at N = 20 fell from 2.551 and 2.300 % to 2.401 and 2.253 %.
+- Seeded pairs at 8 and 10 ps stopped with the time step collapsed at the
+  bias input in 13 of 16 decks, and a window ending at 0.75 ns moved a
+  seed's error by up to 0.037 % while 0.65 ns left one seed with fewer
+  than three rising edges.
+- abstol = 1e-10 and reltol = 2e-3 changed the seeded pairs' Newton
+  iterations by less than 4 %.
+- The first locked pulse placed at ring B's lock phase, which would have
+  kept the count from a reference edge, miscounted (the note above).
+
+At ff the transfer deck at N = 14 and the slow locked runs at N = 14 and 20
+collapsed at the bias input just after a reference edge and ran again at
+2 ps, about 130 s of the 1083. The locked deck at N = 20 collapsed at the
+same instant at 2.4 ps, with itl4 = 40, with trtol = 20 and with
+gmin = 1e-11, and 27 ps earlier without rshunt, while iref
+moved by less than 10 uV around it. The cause was not found.
 
 Model and loop benches
 ----------------------
@@ -351,58 +409,79 @@ Four cuts were made.
      - tt
      - ss
      - ff
-   * - lock_range_pct
-     - 2.185, 2.185
-     - 2.171, 2.171
-     - 2.037, 2.038
-   * - lock_range_n14_pct
-     - 3.133, 3.133
-     - 3.099, 3.099
-     - 2.922, 2.922
-   * - lock_range_n24_pct
-     - 1.622, 1.622
-     - 1.806, 1.806
-     - 1.321, 1.321
-   * - range_to_mismatch
-     - 2.553, 2.553
-     - 3.582, 3.582
-     - 2.133, 2.133
-   * - mismatch_sigma_pct
-     - 0.29, 0.2853
-     - 0.20, 0.202
-     - 0.32, 0.3184
-   * - spur_3sigma_trimmed_dbc
-     - -22.44, -22.42
-     - -25.01, -25.01
-     - -33.86, -33.86
+   * - model figures (bandwidth, phase margin, their extremes, lock time)
+     - same
+     - same
+     - same
+   * - params_gap_pct (new)
+     - 0
+     - 0
+     - 0
+   * - lock_error_ps
+     - 5.50, 5.60
+     - 0.23, 0.43
+     - 7.47, 7.39
+   * - step_error_pct
+     - 7.35, 5.84
+     - 2.31, 2.31
+     - 7.08, 6.97
+   * - spur_dbc
+     - -38.08, -38.08
+     - -40.31, -40.31
+     - -36.80, -36.80
+   * - power_mw
+     - 3.15, 3.15
+     - 2.85, 2.85
+     - 3.77, 3.77
+   * - transistor_count
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - model bench, CPU minutes
+     - 8.16, 6.96
+     - 7.55, 7.49
+     - 8.48, 8.44
+   * - loop bench, CPU minutes
+     - 30.56, 23.10
+     - 33.04, 22.31
+     - 34.65, 22.21
+   * - loop bench, wall minutes after (TALRING_WORKERS)
+     - 23.3 (1)
+     - 14.7 (2)
+     - 17.8 (2)
 
-The bench is still 6.7 CPU minutes over its 42. These cuts were tried on
-the decks of the tt and ff runs and dropped.
+The model figures came out the same to the printed digit at every corner,
+and so did the parameter files. The transistor run's figures are the same at
+every corner, since its deck did not change. lock_error_ps and
+step_error_pct come from the settling run, whose new step is closer to the
+2 ps run. Over the three corners the model bench went from 24.2 to 22.9 CPU
+minutes and the loop bench from 98.2 to 67.6.
 
-- Locked runs at a 4 ps step took 75 s against 102, but a slow ring B at
-  N = 20 met its pulses 0.011 cycle further out, half the margin that 0.95
-  of the bound leaves. At 3.5 ps it met them 0.005 cycle further out and
-  took no less time.
-- The spur run at 4 ps read -23.63 dBc against -22.44 and at 3.5 ps -22.95
-  against -22.42, and at 3.5 ps saved 2 % of its time.
-- Single pulses at 3 ps (N = 20) and 4 ps (N = 14) stopped with the time
-  step collapsed at the bias input, and at a spacing of 3.5 periods the
-  bounds at N = 20 fell from 2.551 and 2.300 % to 2.401 and 2.253 %.
-- Seeded pairs at 8 and 10 ps stopped with the time step collapsed at the
-  bias input in 13 of 16 decks, and a window ending at 0.75 ns moved a
-  seed's error by up to 0.037 % while 0.65 ns left one seed with fewer
-  than three rising edges.
-- abstol = 1e-10 and reltol = 2e-3 changed the seeded pairs' Newton
-  iterations by less than 4 %.
-- The first locked pulse placed at ring B's lock phase, which would have
-  kept the count from a reference edge, miscounted (the note above).
+Three cuts were tried and dropped.
 
-At ff the transfer deck at N = 14 and the slow locked runs at N = 14 and 20
-collapsed at the bias input just after a reference edge and ran again at
-2 ps, about 130 s of the 1083. The locked deck at N = 20 collapsed at the
-same instant at 2.4 ps, with itl4 = 40, with trtol = 20 and with
-gmin = 1e-11, and 27 ps earlier without rshunt, while iref
-moved by less than 10 uV around it. The cause was not found.
+- The ring runs from 1 ns. On the present cells a window from 1 ns reads
+  ring A up to 0.15 % fast against the one from 3 ns (band 31 at tt; 0.03 %
+  at band 8), since v(pfine) still creeps by about 0.3 mV over those 2 ns, so
+  the figure of 0.01 % above no longer holds. In the model bench at tt it moved
+  the controller's band at N = 24 from 14 to 13 and bandwidth_min_mhz from
+  4.85 to 4.73 MHz (2.4 %), and inj_shift by 6 %. A start of 2 ns is still up
+  to 0.06 % off.
+- The transistor run at a 3 ps step (deck of the CI run at tt): spur_dbc
+  -37.45 against -38.08 dBc, power and count unchanged, but the detector
+  error over its last ten cycles 3.2 against 9.9 ps, so at 3 ps the run no
+  longer follows the 2 ps one, for about a fifth less CPU time. With the
+  settling run's tighter limits at 4 ps it ran at about twice the CPU time a
+  nanosecond of the 2 ps run.
+- Fewer warm cycles in the transistor run, judged on the CI run's transients
+  cut short, which are the same runs with fewer reference edges. With one
+  warm cycle the spur reads 0.8 to 1.6 dB better (-38.41 against -36.80 dBc
+  at ff), since ring B's error still grows over the run, which is more than
+  a cut may move it, so the warm cycles stay.
+
+What is left is over the budget. The transistor run and its pre-run take
+about 14 to 16 CPU minutes a corner on their own. The specification sets its
+ten cycles, and the inj edges its 2 ps step. The model bench's 23 ring runs
+take about 5 of its 7 to 8.5 CPU minutes, and their 3 ns start stays.
 
 Buffer bench on the stacked-source ring
 ---------------------------------------
@@ -495,80 +574,6 @@ reference and read by no row, are now taken over 0.54 ns with the bias
 nodes still settling and read up to 1.4 % from the former window. The bench
 took 4.3, 4.5 and 3.5 minutes of wall time at tt, ss and ff, and 22.2 CPU
 minutes over the three corners against 45.6 in the run at f7d3785.
-
-   * - model figures (bandwidth, phase margin, their extremes, lock time)
-     - same
-     - same
-     - same
-   * - params_gap_pct (new)
-     - 0
-     - 0
-     - 0
-   * - lock_error_ps
-     - 5.50, 5.60
-     - 0.23, 0.43
-     - 7.47, 7.39
-   * - step_error_pct
-     - 7.35, 5.84
-     - 2.31, 2.31
-     - 7.08, 6.97
-   * - spur_dbc
-     - -38.08, -38.08
-     - -40.31, -40.31
-     - -36.80, -36.80
-   * - power_mw
-     - 3.15, 3.15
-     - 2.85, 2.85
-     - 3.77, 3.77
-   * - transistor_count
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - model bench, CPU minutes
-     - 8.16, 6.96
-     - 7.55, 7.49
-     - 8.48, 8.44
-   * - loop bench, CPU minutes
-     - 30.56, 23.10
-     - 33.04, 22.31
-     - 34.65, 22.21
-   * - loop bench, wall minutes after (TALRING_WORKERS)
-     - 23.3 (1)
-     - 14.7 (2)
-     - 17.8 (2)
-
-The model figures came out the same to the printed digit at every corner,
-and so did the parameter files. The transistor run's figures are the same at
-every corner, since its deck did not change. lock_error_ps and
-step_error_pct come from the settling run, whose new step is closer to the
-2 ps run. Over the three corners the model bench went from 24.2 to 22.9 CPU
-minutes and the loop bench from 98.2 to 67.6.
-
-Three cuts were tried and dropped.
-
-- The ring runs from 1 ns. On the present cells a window from 1 ns reads
-  ring A up to 0.15 % fast against the one from 3 ns (band 31 at tt; 0.03 %
-  at band 8), since v(pfine) still creeps by about 0.3 mV over those 2 ns, so
-  the figure of 0.01 % above no longer holds. In the model bench at tt it moved
-  the controller's band at N = 24 from 14 to 13 and bandwidth_min_mhz from
-  4.85 to 4.73 MHz (2.4 %), and inj_shift by 6 %. A start of 2 ns is still up
-  to 0.06 % off.
-- The transistor run at a 3 ps step (deck of the CI run at tt): spur_dbc
-  -37.45 against -38.08 dBc, power and count unchanged, but the detector
-  error over its last ten cycles 3.2 against 9.9 ps, so at 3 ps the run no
-  longer follows the 2 ps one, for about a fifth less CPU time. With the
-  settling run's tighter limits at 4 ps it ran at about twice the CPU time a
-  nanosecond of the 2 ps run.
-- Fewer warm cycles in the transistor run, judged on the CI run's transients
-  cut short, which are the same runs with fewer reference edges. With one
-  warm cycle the spur reads 0.8 to 1.6 dB better (-38.41 against -36.80 dBc
-  at ff), since ring B's error still grows over the run, which is more than
-  a cut may move it, so the warm cycles stay.
-
-What is left is over the budget. The transistor run and its pre-run take
-about 14 to 16 CPU minutes a corner on their own. The specification sets its
-ten cycles, and the inj edges its 2 ps step. The model bench's 23 ring runs
-take about 5 of its 7 to 8.5 CPU minutes, and their 3 ns start stays.
 
 Injection bench with eight locked periods on both sides
 -------------------------------------------------------
