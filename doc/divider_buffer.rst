@@ -183,7 +183,7 @@ Results
 All figures are from schematic simulation with wire loads. The divider table
 and the first two buffer tables come from the block benches, the third from
 the sign-off bench at commit 791f964, on the former ring and buffer, and the
-last from the sign-off bench on this branch. The two block bench tables that follow
+last from the sign-off bench at commit cd80d12. The two block bench tables that follow
 the divider and the crossings are those of the former buffer, before the
 16-fin tail, the 8-fin mirrors and the 10-fin driver pull-up. The table
 after them is the block bench on the present buffer, run without seeds.
@@ -271,7 +271,7 @@ corner.
      - 0.48 %
      - 185.4 uA
 
-.. list-table:: Present buffer, block bench without seeds, this branch
+.. list-table:: Present buffer, block bench without seeds, commit cd80d12
    :header-rows: 1
 
    * - Corner
@@ -469,11 +469,11 @@ former ring gave 48.03 %. The ring's own crossing of outp and outn is
      - 47.66 / 46.60 / 48.25 %
      - 51.34 / 51.62 / 51.52 %
    * - 2, 16-fin tail, 8-fin mirrors, 10-fin driver pull-up
-     - this branch at 26a6273
+     - commit 26a6273
      - 48.51 / 47.93 / 48.77 %
      - 51.16 / 51.51 / 51.21 %
    * - 2, the same with the shorter seeded runs
-     - this branch at cd80d12
+     - commit cd80d12
      - 48.49 / 47.93 / 48.77 %
      - 51.18 / 51.51 / 51.18 %
 

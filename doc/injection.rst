@@ -751,7 +751,7 @@ found an operating point with its rings started apart
 was rerun at 2 ps (one seed and the spur run at ff). Ring A in the spur run
 came within 0.05 % of its seed run at tt and ff and 0.13 % at ss.
 
-The bench was run again at tt on this branch (commit 16e70df), with the
+The bench was run again at tt at commit 16e70df, with the
 pulse shift counted from 1.5 periods after each pulse and the sample
 clock's 5-fin pull-up. It took 11.7 CPU minutes. The lock range, the
 transfer figures and the seeds came out as in the table above (lock_range_pct
@@ -763,7 +763,7 @@ decks of this bench give ring B over ring A at mid-scale of 0.9988, where
 the model bench reads 0.9994 against ring A's fitted quadratic, which with
 the shift explains the +4 against the model's +1. ss and ff were not rerun.
 
-The present figures come from the injection bench on this branch at tt, ss
+The present figures come from the injection bench at commit 1e5bb12 at tt, ss
 and ff with the stacked ring sources, the bench starting its decks from the
 operating points it already has and its locked runs counting from ring B's
 restart (doc/notes/ci-cpu-time.rst). Before, each is the run with four
@@ -772,7 +772,7 @@ ratios and 12 offsets there, which gave the figures of the clean-clone run
 at f7d3785 within 0.001 point and 0.02 dB. After, every ratio takes 24
 offsets and runs both sides locked over eight reference periods.
 
-.. list-table:: Injection bench on this branch, schematic, before / after eight locked periods
+.. list-table:: Injection bench at commit 1e5bb12, schematic, before / after eight locked periods
    :header-rows: 1
 
    * - figure
@@ -816,7 +816,7 @@ offsets and runs both sides locked over eight reference periods.
      - 875.8 / 1230
      - 1083 / 1991
 
-.. list-table:: Locked runs on this branch, eight reference periods from ring B's restart
+.. list-table:: Locked runs at commit 1e5bb12, eight reference periods from ring B's restart
    :header-rows: 1
 
    * - corner
@@ -993,7 +993,7 @@ since they land within 3 ps of inj's mid point, where the switches
 already pull outp low, and the decision would have to come about 5.5 ps
 after smp there (doc/notes/track-sample-clock.rst).
 
-.. list-table:: Track bench, locked at N = 20, late at the last three of six reference periods (``make bench BLOCK=track``, this branch at commit bcc1322)
+.. list-table:: Track bench, locked at N = 20, late at the last three of six reference periods (``make bench BLOCK=track``, commit bcc1322)
    :header-rows: 1
 
    * - ring B error
@@ -1018,7 +1018,7 @@ read sample still carried part of the first pulse's offset. ff
 returns no sign for a fast ring B, so the tracking loop would leave it fast
 there, and ff is open.
 
-.. list-table:: Track flop vernier decks (this branch, 5/4-fin stand-in)
+.. list-table:: Track flop vernier decks (commit bcc1322, 5/4-fin stand-in)
    :header-rows: 1
 
    * - Figure

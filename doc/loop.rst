@@ -151,9 +151,9 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the loop bench on this branch through ``signoff
+The table below comes from the loop bench at commit 3db3b9f through ``signoff
 sim``, one run a corner, with the committed parameter files of commit
-67b750c, which the model bench on this branch fitted again to the last digit.
+67b750c, which the model bench at commit 3db3b9f fitted again to the last digit.
 The cells are the merged design: ring sources in stacks of eight held on
 pbias with their coarse legs steered at the top, the ring latch at a quarter
 of its former strength, a PTAT share in the ring currents, the replica-leg
@@ -164,7 +164,7 @@ its operating point. Figures from the settling run come from transistors with
 ring A and its divider as the fitted model, those of the transistor run from
 the whole top on transistors.
 
-.. list-table:: Loop bench on this branch
+.. list-table:: Loop bench at commit 3db3b9f
    :header-rows: 1
 
    * - Figure

@@ -88,7 +88,7 @@ the same runs cannot follow the S. At ff (loop bench at commit 8151df6) it
 put kv at 0.50 vdd 8 % under the fine law's slope, 2.98 against 3.24 GHz/V,
 and the frequency 0.11 % off at its own N = 20 lock point.
 
-On this branch at tt the 23 ring runs at a 4 ps maximum step took 9 to
+At commit 3db3b9f at tt the 23 ring runs at a 4 ps maximum step took 9 to
 19 seconds each by ngspice's own count and 293 in all, ring B with pulses 101, the
 pole run 15 and the three model runs about 5, and the bench 418 CPU seconds (6.96
 minutes; 7.49 at ss and 8.44 at ff).
@@ -156,7 +156,7 @@ same cells and bench code gives 0, and any change to a cell or to a block run
 that moves a parameter by more than 0.5 % fails CI until the files are renewed
 and committed. ``make params`` copies each corner's file even when this row
 fails, since the bench writes ``params.txt`` before it compares, and
-``signoff sim`` then exits 1. On this branch, with fa_mid_08 of the tt file
+``signoff sim`` then exits 1. At commit 3db3b9f, with fa_mid_08 of the tt file
 raised by 1 %, the model bench at tt printed params_gap_pct 0.990 and named
 fa_mid_08, the row failed, and its ``params.txt`` copied over the file gave
 back the committed one to the last digit.
@@ -165,13 +165,13 @@ Results
 -------
 
 The committed parameter files in ``model/params`` are those of ``make
-params`` at commit 67b750c. The model bench on this branch (``signoff sim``
+params`` at commit 67b750c. The model bench at commit 3db3b9f (``signoff sim``
 at tt, ss and ff) fitted the same files to the last digit, so params_gap_pct
 was 0 at every corner, and gave the figures below. The parameters come from
 the schematic's block runs, and the figures from the real-number model with
 the controller RTL.
 
-.. list-table:: Fitted parameters, model bench on this branch
+.. list-table:: Fitted parameters, model bench at commit 3db3b9f
    :header-rows: 1
 
    * - Parameter
@@ -215,7 +215,7 @@ the controller RTL.
      - 926
      - 1272
 
-.. list-table:: Model figures, model bench on this branch
+.. list-table:: Model figures, model bench at commit 3db3b9f
    :header-rows: 1
 
    * - Figure

@@ -318,7 +318,7 @@ have left drifts of up to 0.29 %, too near the bench's 0.3 %. Those were the
 sources switched at their gates. The present sources settle faster, and the
 settle, the window and ring B's sweep at mid fine current were cut after the
 clean-clone run at f7d3785, where the six runs took 94.4 CPU minutes. The
-table gives the runs of this branch (commit 5ae7b85, schematic), ``signoff
+table gives the runs at commit 5ae7b85 (schematic), ``signoff
 sim signoff/talring.toml ring --corner CORNER --at wirescale=1`` and ``=2``,
 one at a time with ``TALRING_WORKERS=2``, with the clean-clone figures in
 brackets. Every frequency that a row reads lies within 0.13 % of the
@@ -331,7 +331,7 @@ both rings as ring A gives alone after the cut. The six runs took 46.7 CPU
 minutes, and a run at one corner about 6 minutes on two cores
 (doc/notes/ci-cpu-time.rst).
 
-.. list-table:: Ring bench after the cut, this branch (commit 5ae7b85), schematic, against the clean-clone run at f7d3785
+.. list-table:: Ring bench after the cut, commit 5ae7b85, schematic, against the clean-clone run at f7d3785
    :header-rows: 1
 
    * - Figure
@@ -444,7 +444,7 @@ minutes, and a run at one corner about 6 minutes on two cores
      - 1022
 
 The runs are ``signoff sim -j 1 signoff/talring.toml ring --corner CORNER``
-on this branch, each with its run at doubled wires. Every row of the ring
+with the third matching attempt's cells, each with its run at doubled wires. Every row of the ring
 bench is met at tt, ss and ff, also at doubled wires, where the least overlap
 is 70.22, 68.48 and 71.33 % and fmin is 2.703, 2.634 and 2.873 GHz. The
 lighter latch lifts band 0 to 3.21, 3.10 and 3.43 GHz at mid fine current,
@@ -581,7 +581,7 @@ stiffer sources this pushed ring B past the ring bench's settling limit at
 ss in band 0 after the step to full fine current, and vtoi now holds vmid
 with a capacitor (doc/notes/ring-vmid-step.rst).
 
-.. list-table:: Trials of the third attempt, schematic, this branch, the pair deck of benches/mismatch_shares.py run outside CI on edited cells, seeds 1 to 16 unless noted
+.. list-table:: Trials of the third attempt, schematic, the pair deck of benches/mismatch_shares.py run outside CI on edited cells, seeds 1 to 16 unless noted
    :header-rows: 1
 
    * - Sources and stage
@@ -689,7 +689,7 @@ seconds against 906, 763 and 917, and the ring bench is given with its own
 table under Measured tuning. Each ring also draws its whole coarse current at
 every code, about 1 mA more a ring at 5 GHz, which the power row (1.89 mW at
 tt against 12 mW) has room for. The loop, model and buffer benches were not
-run on this branch.
+run on these cells before the clean-clone run at 67b750c.
 
 
 Earlier sources

@@ -53,7 +53,7 @@ the CI run's own transients allow (doc/ring.rst, Measured tuning), and with
 the wires doubled it makes the two band sweeps alone. That is 0.89 of the
 simulated time at each corner and 0.73 in each run with doubled wires,
 about 60 CPU minutes for the six runs against 74.
-On this branch ``signoff sim signoff/talring.toml ring -j 1`` took 10.2,
+After the cut ``signoff sim signoff/talring.toml ring -j 1`` took 10.2,
 9.2 and 10.1 CPU minutes at tt, ss and ff and 8.3, 7.5 and 8.0 with doubled
 wires, and every figure moved by at most 0.5 % (README, CI section).
 
@@ -121,7 +121,7 @@ and the tuning plot draws what the table holds.
      - tt
      - ss
      - ff
-   * - fmin_ghz, f7d3785 / this branch
+   * - fmin_ghz, f7d3785 / 5ae7b85
      - 2.753 / 2.753
      - 2.681 / 2.681
      - 2.923 / 2.923
@@ -145,7 +145,7 @@ and the tuning plot draws what the table holds.
      - 3.28 / 3.285
      - 3.09 / 3.096
      - 3.41 / 3.410
-   * - largest drift across a window, this branch, wires as drawn / doubled
+   * - largest drift across a window at 5ae7b85, wires as drawn / doubled
      - 0.110 / 0.088 %
      - 0.124 / 0.086 %
      - 0.163 / 0.106 %
@@ -158,7 +158,7 @@ and the tuning plot draws what the table holds.
      - 12.9 / 5.2
      - 14.6 / 5.8
 
-The six runs take 46.7 CPU minutes against 94.4. The runs of this branch are
+The six runs take 46.7 CPU minutes against 94.4. The runs at commit 5ae7b85 are
 ``signoff sim signoff/talring.toml ring --corner CORNER --at wirescale=1``
 and ``=2`` at commit 5ae7b85, schematic. The largest drift before the cut
 was 0.10 % at ss with doubled wires, in a run at commit 1689541, which holds
@@ -247,13 +247,13 @@ than 1e-5. The locked runs now count from ring B's restart after the first
 pulse (doc/notes/injection-locked-first-period.rst), which drops the lead-in
 period and gave the same count on all five locked runs of the run before.
 
-The bench on this branch (ss and ff at commit 673bd1e, tt from the same
+The bench after the cut (ss and ff at commit 673bd1e, tt from the same
 code before a renaming in it) took 16.1, 14.6 and 18.1 CPU
 minutes at tt, ss and ff (cpu_s 964.7, 875.8 and 1083), 48.7 in all against
 66.6, and 10.0, 8.9 and 10.9 minutes on the clock with two ngspice runs at
 once. Every figure that a row reads held.
 
-.. list-table:: Figures read by rows, clean-clone run at f7d3785 and this branch
+.. list-table:: Figures read by rows, clean-clone run at f7d3785 and commit 673bd1e
    :header-rows: 1
 
    * - Figure
@@ -382,7 +382,7 @@ Four cuts were made.
   chose and the pole run, which give the replica's fit and its load on pfine.
   The model bench compares the committed file with its own fit and prints
   the largest difference of one parameter (params_gap_pct, row params_file,
-  at most 0.5 %). It was 0 at tt, ss and ff on this branch, so the loop's
+  at most 0.5 %). It was 0 at tt, ss and ff at commit 3db3b9f, so the loop's
   model is the one that the model bench fits. The loop bench no longer prints
   the model bench's figures, which the model bench prints.
 - The settling run takes a 10 ps maximum step with ``trtol=1`` and
@@ -402,7 +402,7 @@ Four cuts were made.
   pulse rather than a reference period later, since the pulse shift counts
   edges only up to that pulse. Its figures did not change.
 
-.. list-table:: Figures before (clean-clone run at f7d3785) and after (this branch, signoff sim)
+.. list-table:: Figures before (clean-clone run at f7d3785) and after (commit 3db3b9f, signoff sim)
    :header-rows: 1
 
    * - Figure
@@ -533,7 +533,7 @@ buffer, with ``TALRING_WORKERS=2``, before the cut (commit 26a6273) and
 after it (commit cd80d12). Other benches ran on the machine at the same
 time, so the CPU seconds carry some of their load.
 
-.. list-table:: Buffer bench before and after the cut, this branch
+.. list-table:: Buffer bench before and after the cut, commits 26a6273 and cd80d12
    :header-rows: 1
 
    * - Figure

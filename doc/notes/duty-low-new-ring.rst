@@ -7,7 +7,7 @@ Case
 In the clean-clone run at commit f7d3785 the buffer bench gave duty_min_pct
 46.60 % at ss against 47 % (47.66 % at tt, 48.25 % at ff) over 64 seeds. With
 the former ring it was 48.03 % at ss in the run at 21fc19e. The run at ss was
-repeated on this branch before any change, with the same figures (46.60 and
+repeated at commit 1689541 before any change, with the same figures (46.60 and
 51.62 %).
 
 Cause

@@ -34,5 +34,5 @@ comes 0.57 to 0.72 period after the reference edge at tt. Both ends of the
 window then sit between edges, and a ring that holds its lock gives exactly
 N a period whatever phase the first pulse met. On the runs with the lead-in
 at tt the new count gave the old count in all five runs, 47 of 48 for N = 24
-at 0.95 included, and the bench at tt on this branch gave the same lock
+at 0.95 included, and the bench at tt at commit 673bd1e gave the same lock
 ranges as before.

@@ -6,7 +6,7 @@ Case
 
 With the stacked, steered sources and the latch at a quarter of its former
 strength, the ring bench at ff (``signoff sim -j 1 signoff/talring.toml ring
---corner ff``, this branch) chose band 7 at 0 C and band 5 at 100 C in
+--corner ff``, at commit 764db10) chose band 7 at 0 C and band 5 at 100 C in
 its run with doubled wires. Band 7 runs at 5.016 GHz at 100 C with no fine
 current, above the 5.0 GHz target, so temp_hold_pct read -2.2 % (84.9 % the
 other way). The temp_hold row is judged on the nominal run, which chose

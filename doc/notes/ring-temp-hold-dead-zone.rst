@@ -5,7 +5,7 @@ Case
 ----
 
 With the stacked, steered sources the ring bench at ss (``signoff sim
-signoff/talring.toml ring --corner ss``, this branch, with the vmid
+signoff/talring.toml ring --corner ss``, with the vmid
 capacitor) stopped in its temperature runs, at nominal and at doubled wires:
 band 10, used at 0 C, did not rise in frequency from vctrl = 0 to 0.25 vdd,
 and the interpolation refuses that. The same fine sweep run outside signoff

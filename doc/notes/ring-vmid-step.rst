@@ -5,7 +5,7 @@ Case
 ----
 
 With the stacked, steered sources the ring bench at ss (``signoff sim
-signoff/talring.toml ring --corner ss``, this branch, before the vmid
+signoff/talring.toml ring --corner ss``, before the vmid
 capacitor and with the fine leg in a stack of eight) failed at ring B, band
 0, full fine current: the period moved 0.35 % across the window that starts
 2 ns after vctrl steps from 0.50 vdd to vdd. Ring A moved 0.26 % in the same window. The former sources moved ring A

@@ -55,7 +55,7 @@ The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, 
 
 In the clean-clone run at 67b750c the buffer bench stopped at every corner, because its samples started with uic, which left every device's internal nodes at zero and kicked pbias above vdd through the stacked sources' gates, and the logic bench's ratio-write case failed its own premise, because the band that it shifted was no longer the one that COARSE kept at N = 20. Both were mended (the buffer samples are held through the operating point, and the case finds the band that COARSE keeps), and the run at f7d3785 gives the figures of those rows. In that run duty_low misses at ss (46.60 %), the first buffer run on the new ring, and it is listed.
 
-CI's benches took 332 CPU minutes in the run at f7d3785 (44 minutes wall on 8 cores): ring 94.4 over its six runs, injection 66.6, buffer 45.6, model 24.2, loop 98.2 and logic 3.1. The stacked sources raised the ring and injection benches by about a third, which undid the ring bench's shorter start and band settle (doc/notes/ci-cpu-time.rst). That is over the 200 CPU minutes and 30 minutes that CI's budget allows, and it is listed. The ring bench has since been cut to 46.7 CPU minutes over its six runs (10.0, 10.2 and 10.3 at tt, ss and ff, 5.3, 5.2 and 5.8 with doubled wires, `signoff sim` one run at a time on this branch), with shorter settles and windows and ring B swept at its two fine ends alone. Its rows move by at most 0.13 % or 0.3 points (doc/notes/ci-cpu-time.rst).
+CI's benches took 332 CPU minutes in the run at f7d3785 (44 minutes wall on 8 cores): ring 94.4 over its six runs, injection 66.6, buffer 45.6, model 24.2, loop 98.2 and logic 3.1. The stacked sources raised the ring and injection benches by about a third, which undid the ring bench's shorter start and band settle (doc/notes/ci-cpu-time.rst). That is over the 200 CPU minutes and 30 minutes that CI's budget allows, and it is listed. The ring bench has since been cut to 46.7 CPU minutes over its six runs (10.0, 10.2 and 10.3 at tt, ss and ff, 5.3, 5.2 and 5.8 with doubled wires, `signoff sim` one run at a time at commit 5ae7b85), with shorter settles and windows and ring B swept at its two fine ends alone. Its rows move by at most 0.13 % or 0.3 points (doc/notes/ci-cpu-time.rst).
 
 ## Running
 
