@@ -19,43 +19,44 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 67b750c, except the buffer and logic rows, which come from the whole clean-clone run at commit f7d3785 after the buffer bench's start and the ratio-write case were mended (see below). A row marked pending is listed with its reason in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 052012c, which ended SIGNOFF OPEN. A row marked pending is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
 | range_low (GHz) | ≤ 3.5 | 2.753 / 2.681 / 2.923 | met | schematic | ring |
-| range_high (GHz) | ≥ 6.0 | 8.674 / 7.435 / 9.387 | met | schematic | ring |
-| band_overlap (%) | ≥ 20 | 70.24 / 68.50 / 71.35 | met | schematic | ring |
-| band_overlap_wires2x (%), stretch | ≥ 20 | 70.25 / 68.50 / 71.36 | met | schematic, wires doubled | ring |
-| temp_hold (%), project row | 10 to 90 | 17.5, 74.4 / 38.7, 46.6 / 16.5, 75.7 | met | schematic | ring |
-| injection_range (%) | ≥ 2.0 | 2.185 / 2.171 / 2.037 | met | schematic | injection |
-| injection_vs_mismatch | ≥ 2.0 | 2.553 / 3.582 / 2.133 | met | schematic, 64 seeds | injection |
-| injection_range_n14 (%), stretch | ≥ 2.0 | 3.133 / 3.099 / 2.922 | met | schematic | injection |
-| injection_range_n24 (%), stretch | ≥ 2.0 | 1.622 / 1.806 / 1.321 | missed | schematic | injection |
-| ref_spur_mismatch (dBc), stretch | ≤ -35 | -22.44 / -25.01 / -33.86 | missed | schematic, 64 seeds | injection |
+| range_high (GHz) | ≥ 6.0 | 8.669 / 7.426 / 9.382 | met | schematic | ring |
+| band_overlap (%) | ≥ 20 | 70.06 / 68.53 / 71.36 | met | schematic | ring |
+| band_overlap_wires2x (%), stretch | ≥ 20 | 69.95 / 68.60 / 71.41 | met | schematic, wires doubled | ring |
+| temp_hold (%), project row | 10 to 90 | 17.6, 74.4 / 38.6, 46.7 / 16.5, 75.7 | met | schematic | ring |
+| injection_range (%) | ≥ 2.0 | 2.185 / 2.172 / 2.037 | met | schematic | injection |
+| injection_vs_mismatch | ≥ 2.0 | 2.553 / 3.584 / 2.140 | met | schematic, 64 seeds | injection |
+| injection_range_n14 (%), stretch | ≥ 2.0 | 3.133 / 3.100 / 2.920 | met | schematic | injection |
+| injection_range_n24 (%), stretch | ≥ 2.0 | 1.624 / 1.616 / 1.532 | missed | schematic | injection |
+| ref_spur_mismatch (dBc), stretch | ≤ -35 | -22.44 / -25.02 / -33.89 | missed | schematic, 64 seeds | injection |
 | loop_bandwidth (MHz) | 3 to 8 | 6.75 / 4.93 / 7.69 | met | model | model |
 | phase_margin (deg) | ≥ 55 | 65.2 / 64.9 / 66.1 | met | model | model |
-| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.87 to 8.86 / 5.83 to 13.39 | high end missed | model | model |
-| phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 56.9 / 62.9 | met | model | model |
-| lock_time (µs) | ≤ 200 | 21.9 / 22.4 / 22.6 | met | model with the controller RTL | model |
+| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.87 to 8.85 / 5.83 to 13.39 | high end missed | model | model |
+| phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 57.0 / 62.9 | met | model | model |
+| lock_time (µs) | ≤ 200 | 21.9 / 21.9 / 22.6 | met | model with the controller RTL | model |
+| params_file (%), project row | ≤ 0.5 | 0 / 0 / 0 | met | model bench's fit against `model/params/` | model |
 | jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | not measured | pending | | jitter bench not built |
-| lock_typical (ps), at tt | ≤ 20 | 5.50 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| lock_corners (ps) | ≤ 20 | 5.50 / 0.23 / 7.47 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| ref_spur (dBc) | ≤ -35 | -38.08 / -40.31 / -36.80 | met | schematic | loop, transistor run |
+| lock_typical (ps), at tt | ≤ 20 | 5.60 | met | schematic, ring A and divider as fitted model | loop, settling run |
+| lock_corners (ps) | ≤ 20 | 5.60 / 0.39 / 7.39 | met | schematic, ring A and divider as fitted model | loop, settling run |
+| ref_spur (dBc) | ≤ -35 | -37.98 / -39.94 / -36.97 | met | schematic | loop, transistor run |
 | transistor_count, project row | 0 | 0 / 0 / 0 | met | schematic | loop, transistor run |
-| power (mW), at tt | ≤ 12 | 3.15 (ss 2.85, ff 3.77) | met | schematic | loop, transistor run |
-| model_agreement (%) | ≤ 20 | 7.35 / 2.31 / 7.08 | met | model against schematic | loop |
-| duty_low, duty_high (%) | ≥ 47, ≤ 53 | 47.66 to 51.34 / 46.60 to 51.62 / 48.25 to 51.52 | duty_low pending at ss, duty_high met | schematic, 64 seeds | buffer |
-| logic_bench, reset_unknowns | 0 | 0 failures in 43 cases, 0 unknowns | met | controller RTL around the model | logic |
+| power (mW), at tt | ≤ 12 | 3.23 (ss 2.90, ff 3.90) | met | schematic | loop, transistor run |
+| model_agreement (%) | ≤ 20 | 5.79 / 2.29 / 6.97 | met | model against schematic | loop |
+| duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.49 to 51.18 / 47.93 to 51.51 / 48.77 to 51.18 | met | schematic, 64 seeds | buffer |
+| logic_bench, reset_unknowns | 0 | 0 failures, 0 unknowns | met | controller RTL around the model | logic |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | pending | | flow not built |
 
-The ring sources are stacks of eight with their gates held on pbias, and each coarse leg is steered at the top of its stack to vring or to vss, so a band step never disturbs pbias (doc/ring.rst). Each ring then draws its full coarse current at every band, which is why the power rose from 1.89 to 3.15 mW at tt. The ring latch is a quarter of its former strength, which raised ring A's gain to 3.0 GHz/V at tt and 3.8 at ff, so the pump trim sits at 0 at every corner and the bandwidth at ff is 7.69 MHz against the 8 MHz limit.
+The ring sources are stacks of eight with their gates held on pbias, and each coarse leg is steered at the top of its stack to vring or to vss, so a band step never disturbs pbias (doc/ring.rst). Each ring then draws its full coarse current at every band, which is why the power rose from 1.89 to 3.23 mW at tt. The ring latch is a quarter of its former strength, which raised ring A's gain to 3.0 GHz/V at tt and 3.8 at ff, so the pump trim sits at 0 at every corner and the bandwidth at ff is 7.69 MHz against the 8 MHz limit.
 
-The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts at the fine law's lock point with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock from stored node voltages held through the operating point, with trim_b at the code that the real-number model's tracking loop reaches at that corner (+1 at every corner). The reference spur took five recorded attempts and the model agreement three (doc/loop.rst).
+The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, detector, pump and filter on transistors, ring A and its divider as a model fitted at that corner) and starts at the fine law's lock point with a 100 ps reference step. Its transistor run is the whole top for two warm-up and ten measured reference cycles, started in lock from stored node voltages held through the operating point, with trim_b at the code that the real-number model's tracking loop reaches at that corner (+1 at every corner). The reference spur took five recorded attempts and the model agreement three (doc/loop.rst). The loop bench takes the model's parameters from the committed `model/params/CORNER.txt`, and the model bench's params_file row holds those files to its own fit at each corner, so a circuit change that moves the fit fails CI until `make params` renews them.
 
-In the clean-clone run at 67b750c the buffer bench stopped at every corner, because its samples started with uic, which left every device's internal nodes at zero and kicked pbias above vdd through the stacked sources' gates, and the logic bench's ratio-write case failed its own premise, because the band that it shifted was no longer the one that COARSE kept at N = 20. Both were mended (the buffer samples are held through the operating point, and the case finds the band that COARSE keeps), and the run at f7d3785 gives the figures of those rows. In that run duty_low misses at ss (46.60 %), the first buffer run on the new ring, and it is listed.
+The output buffer was retuned for the ring with stacked sources (a 16-fin tail, 8-fin mirror stacks and a 10-fin driver pull-up). The ring itself gives 49.75 % at ss with a sigma of 0.08 %, and the buffer carries nearly all of the spread, now 0.52 / 0.61 / 0.49 % one sigma (doc/divider_buffer.rst, doc/notes/duty-low-new-ring.rst). The injection bench again confirms each side of the lock range at N = 20, 14 and 24 with a locked run that counts exactly 8N over 8 reference periods, and takes 24 single-pulse offsets at every ratio. Over 8 periods the slow side at N = 24 counts exactly only at 0.85 of its bound at tt and ss, so that stretch row reads 1.624 and 1.616 % (doc/injection.rst).
 
-CI's benches took 332 CPU minutes in the run at f7d3785 (44 minutes wall on 8 cores): ring 94.4 over its six runs, injection 66.6, buffer 45.6, model 24.2, loop 98.2 and logic 3.1. The stacked sources raised the ring and injection benches by about a third, which undid the ring bench's shorter start and band settle (doc/notes/ci-cpu-time.rst). That is over the 200 CPU minutes and 30 minutes that CI's budget allows, and it is listed. The ring bench has since been cut to 46.7 CPU minutes over its six runs (10.0, 10.2 and 10.3 at tt, ss and ff, 5.3, 5.2 and 5.8 with doubled wires, `signoff sim` one run at a time at commit 5ae7b85), with shorter settles and windows and ring B swept at its two fine ends alone. Its rows move by at most 0.13 % or 0.3 points (doc/notes/ci-cpu-time.rst).
+In that run signoff's spec step took 1774 s (29.6 minutes) on 8 cores, and the whole `.ci/run` 30 minutes. The benches took 215.2 CPU minutes: ring 46.2 over its six runs, injection 72.0, buffer 19.9, model 20.9, loop 53.7 and logic 2.4 (each run's minutes are printed by `make test`). This is down from 332 minutes in the run at f7d3785. The ring bench settles and measures for less time and sweeps ring B at its two fine ends alone. The injection bench starts its decks from operating points that it already has, the buffer bench starts its seeded samples from a running state, and the loop bench no longer repeats the model bench's block runs. The total is still over the 200 CPU minutes that a machine of 2 cores allows, and it is listed as ci_cpu (doc/notes/ci-cpu-time.rst).
 
 ## Running
 
