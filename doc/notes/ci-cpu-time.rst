@@ -641,3 +641,53 @@ No saving that pays for the eight periods was found.
   78 CPU seconds against 82 to 139. At tt both stopped with the time step
   collapsed at the bias input at the first reference edge, and the bench
   would have run them again at 2 ps, so the step was kept.
+
+Clean-clone run at 052012c
+--------------------------
+
+With all four cuts and the injection bench back at its full scope, the
+clean-clone ``.ci/run`` at 052012c (empty HOME, 8 cores) ended SIGNOFF OPEN.
+signoff's spec step took 1774 s and the whole run 30 minutes. The benches
+took 215.2 CPU minutes.
+
+.. list-table:: CPU minutes, clean-clone run at 052012c
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All runs
+   * - ring, wires as drawn and doubled
+     - 10.0 and 5.8
+     - 9.4 and 5.2
+     - 10.0 and 5.9
+     - 46.2
+   * - injection
+     - 24.4
+     - 24.0
+     - 23.6
+     - 72.0
+   * - buffer
+     - 6.5
+     - 6.8
+     - 6.5
+     - 19.9
+   * - model
+     - 6.9
+     - 5.8
+     - 8.2
+     - 20.9
+   * - loop
+     - 18.7
+     - 18.4
+     - 16.5
+     - 53.7
+   * - logic
+     - 2.4
+     -
+     -
+     - 2.4
+
+The total is still over the 200 CPU minutes that a machine of 2 cores
+allows, and it stays listed as ci_cpu.
