@@ -1108,12 +1108,62 @@ or absent as the latch dictates. Its stand-in gate now carries 768 fins.
      - 47.5 uA
      - pass, no runt
 
+Block runs with the four switches
+---------------------------------
+
+``make bench BLOCK=pulsegen CORNER=<corner>`` was run again at commit
+2d5a2a2, whose cells are those of the clean-clone run at 052012c, with the
+four switches on inj. The deck and its criteria are those of the first cut
+(width 0.3 to 0.5 of the ring period, edges under 15 ps, a whole pulse
+above 0.9 vdd), so the edges and the widest ratio fail them.
+
+.. list-table:: Pulsegen block bench with the four switches, at vctrl 0.50 vdd
+   :header-rows: 1
+
+   * - Corner
+     - Band 0
+     - Band nearest 5 GHz
+     - Band 31
+     - Edges (10 to 90 %)
+     - Supply
+     - Gating deck
+   * - tt
+     - 0.371 (3.172 GHz)
+     - 0.420 (band 8, 5.001 GHz)
+     - 0.506 (8.483 GHz)
+     - 29.6 to 33.9 ps
+     - 47.6 uA
+     - 71.0 ps pulses, peak 0.652 V, no runt
+   * - ss
+     - 0.357 (3.071 GHz)
+     - 0.421 (band 10, 5.030 GHz)
+     - 0.503 (7.347 GHz)
+     - 34.9 to 41.0 ps
+     - 49.3 uA
+     - 72.1 ps pulses, peak 0.582 V (0.875 vdd), each counted as a runt
+   * - ff
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+At ff the deck of band 0 stopped in its operating point (timestep too
+small), so no figure came out. In the gating deck at ss the 768-fin
+stand-in for the switch gates holds the pulse 0.083 V short of vdd, while
+the width runs on ring B's own switches reach 0.635 to 0.660 V. The injection
+bench, which runs the real switches, meets its rows at every corner, so the
+pulse still forces the stage. The pulse generator's driver has not been
+resized for the four switches (doc/notes/pulsegen-inj-load.rst).
+
 Not run
 -------
 
 The crossings and the runs with doubled wire loads were not run on the
-injection path. The pulsegen block bench and its gating deck were not rerun
-with the four switches or the present timing capacitor and sample clock.
+injection path. The pulsegen block bench gave no figure at ff, where its
+deck stops in the operating point, and its criteria are still those of the
+first cut's timed pulse end.
 The seeded pairs run without the pulse generator, so its mismatch and the
 flop's are in the trimmed spur run only, and the flop's offset under
 mismatch was not measured; the input pair alone gives about 12 mV one
