@@ -38,7 +38,7 @@ SIDES = ("fast", "slow")
 INSIDE = (0.95, 0.85, 0.75)
 LOCK_STEP = 3e-12
 
-# the trimmed worst seed, after one lead-in period
+# the trimmed worst seed, after one run-in period
 SPUR_PERIODS = 4
 
 # free-running seeds

@@ -576,7 +576,7 @@ from the same run.
      - 2.127 / 1.909
      - 10.7
 
-.. list-table:: Locked runs (one lead-in period, then four at N = 20 and two at N = 14 and 24)
+.. list-table:: Locked runs (one run-in period, then four at N = 20 and two at N = 14 and 24)
    :header-rows: 1
 
    * - corner

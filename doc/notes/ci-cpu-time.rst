@@ -187,8 +187,8 @@ Within the drift check alone, windows of 2.5 periods of the former floor
 frequency would have left some bands with two rising crossings, too few for
 a frequency, in the transients of ss with doubled wires.
 
-Injection bench from operating points and without the lead-in
---------------------------------------------------------------
+Injection bench from operating points and without the run-in period
+--------------------------------------------------------------------
 
 The injection bench took 22.9, 20.5 and 23.3 CPU minutes at tt, ss and ff in
 the clean-clone run at f7d3785. The ngspice logs of a run at tt on this
@@ -237,14 +237,14 @@ below. Nearly every time point sits at the step limit.
 The log of a seeded pair with accounting on showed 906 of its 1656 Newton
 iterations in the operating point, by gmin stepping, and 4.3 of its 7.8 s.
 A single ring B spent 663 iterations there. Each locked run also simulated
-a whole reference period of lead-in that it did not count.
+a whole reference period of run-in that it did not count.
 
 Two cuts were kept. Every pair now takes the operating point of the trim
 run's pair at mid-scale, and every transfer and locked deck that of the free
 run at its band, as a ``.nodeset`` guess. A seeded pair then reaches its
 operating point in about five iterations, and its frequencies moved by less
 than 1e-5. The locked runs now count from ring B's restart after the first
-pulse (doc/notes/injection-locked-first-period.rst), which drops the lead-in
+pulse (doc/notes/injection-locked-first-period.rst), which drops the run-in period
 period and gave the same count on all five locked runs of the run before.
 
 The bench after the cut (ss and ff at commit 673bd1e, tt from the same
@@ -582,7 +582,7 @@ The locked runs of the injection bench again count eight reference periods
 from ring B's restart after the first pulse, on both sides at N = 20, 14
 and 24, and every ratio takes 24 single pulses. The lock range at each
 ratio is the smaller side whose count came out exactly 8N. The trimmed spur
-run keeps its lead-in period and four counted periods. The bench was run
+run keeps its run-in period and four counted periods. The bench was run
 with ``signoff sim signoff/talring.toml injection --corner CORNER``,
 TALRING_WORKERS=2, one corner at a time, schematic.
 
@@ -621,7 +621,7 @@ slow bound (doc/injection.rst).
 
 No saving that pays for the eight periods was found.
 
-- The locked runs have no lead-in left. A deck holds 0.5 ns before its first
+- The locked runs have no run-in period left. A deck holds 0.5 ns before its first
   pulse and 1.25 ring periods after its ninth reference edge, about 0.75 ns
   of 33, so a start at the steady lock phase from a short run of a few
   pulses saves at most 2 % of them and needs the short run besides. It would

@@ -5,7 +5,7 @@ Case
 ----
 
 The injection bench took 34 CPU minutes at tt and 36 at ff, three times its
-budget of 12 a corner. Six locked runs of one lead-in and eight reference
+budget of 12 a corner. Six locked runs of one run-in period and eight reference
 periods took about 170 s each at a 2 ps step, the 64 seeded pairs about 8 s
 each, and the trimmed worst seed, a whole pair locked over eight periods,
 about 360 s.
