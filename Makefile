@@ -52,10 +52,11 @@ model:
 
 # the model bench's fitted parameters at every corner, committed for the logic bench, the loop bench and
 # the replay; the bench writes params.txt before it compares it with the committed file, so a stale file
-# fails its params_file row here and is still renewed
+# fails its params_file row here and is still renewed, but only from a bench that printed its last figure
 params:
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) model --corner $$corner; \
+	  grep -q '^cpu_s = ' $(SIMDIR).model/spec/model/$$corner/command.log || exit 1; \
 	  cp $(SIMDIR).model/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
 

@@ -594,12 +594,18 @@ def replica_lock(law, levels, target):
     return lock, float(law.deriv()(lock))
 
 
+def fine_runs(s, band):
+    """Ring A at every fine level of one band: the vctrl levels, frequencies, pfine and each run's results."""
+    results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
+    return (np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]),
+            np.array([r["pfine"] for r in results]), results)
+
+
 def lock_band_runs(s, band, block):
     """The fine runs of the band that the model's controller chose at N = 20."""
     if band == block["fine_band"]:
         return block["levels"], block["fine_f"], block["fine_pfine"]
-    results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
-    return np.array(FINE_LEVELS) * s.vdd, np.array([r["f"] for r in results]), np.array([r["pfine"] for r in results])
+    return fine_runs(s, band)[:3]
 
 
 def transistor_loop(s, values, path, block, outcome, linear, log):
@@ -718,10 +724,7 @@ def corner_params(s):
 
 def lock_band_blocks(s, values, band):
     """The lock band's fine runs and the pole run, for the replica and the loop's time constant."""
-    results = side_by_side([(ring_run, (s, band, level)) for level in FINE_LEVELS])
-    levels = np.array(FINE_LEVELS) * s.vdd
-    fine_f = np.array([result["f"] for result in results])
-    fine_pfine = np.array([result["pfine"] for result in results])
+    levels, fine_f, fine_pfine, results = fine_runs(s, band)
     law = fine_law(levels, fine_pfine, fine_f)
     lock, kv_lock = replica_lock(law, levels, NOMINAL * FREF)
     mid = results[FINE_LEVELS.index(0.5)]

@@ -344,11 +344,11 @@ def main():
         "fine_span_lsb": bands.least_fine_span_lsb(frequencies),
     }
     if not wires_doubled:
-        ring_a = tables["A"]
+        table_a = tables["A"]
         figures.update({
-            "band0_mid_ghz": ring_a["f_ghz"][0, 1],
-            "band31_mid_ghz": ring_a["f_ghz"][-1, 1],
-            "vring_5g_v": bands.vring_at({"A": ring_a["f_ghz"]}, {"A": ring_a["vring_v"]}, 5.0),
+            "band0_mid_ghz": table_a["f_ghz"][0, 1],
+            "band31_mid_ghz": table_a["f_ghz"][-1, 1],
+            "vring_5g_v": bands.vring_at({"A": table_a["f_ghz"]}, {"A": table_a["vring_v"]}, 5.0),
         })
     figures.update(temperature_figures)
 
