@@ -692,7 +692,10 @@ took 215.2 CPU minutes.
 A second clean-clone run at 3192aa0, whose benches are the same, ended
 SIGNOFF OPEN with the same figures in 177.3 CPU minutes, with signoff's spec
 step at 1460 s and the whole run at 25 minutes: ring 37.4, injection 60.5,
-buffer 18.8, model 13.9, loop 44.6 and logic 2.0. The same work thus varies
-by about a fifth in CPU time with the machine's load, and the 200 CPU
+buffer 18.8, model 13.9, loop 44.6 and logic 2.0. A third, at 6cbd138, took
+180.6 CPU minutes, with signoff's spec step at 1511 s and the whole run at 26
+minutes: ring 33.6, injection 63.0, buffer 19.5, model 13.7, loop 48.0 and
+logic 2.7. The same work thus varies by about a fifth in CPU time with the
+machine's load, and the 200 CPU
 minutes that a machine of 2 cores allows are not held with margin. It stays
 listed as ci_cpu.

@@ -56,7 +56,7 @@ The loop bench's settling run holds the replica loop alone (bias, vtoi, preset, 
 
 The output buffer was retuned for the ring with stacked sources (a 16-fin tail, 8-fin mirror stacks and a 10-fin driver pull-up). The ring itself gives 49.75 % at ss with a sigma of 0.08 %, and the buffer carries nearly all of the spread, now 0.52 / 0.61 / 0.49 % one sigma (doc/divider_buffer.rst, doc/notes/duty-low-new-ring.rst). The injection bench again confirms each side of the lock range at N = 20, 14 and 24 with a locked run that counts exactly 8N over 8 reference periods, and takes 24 single-pulse offsets at every ratio. Over 8 periods the slow side at N = 24 counts exactly only at 0.85 of its bound at tt and ss, so that stretch row reads 1.624 and 1.616 % (doc/injection.rst).
 
-In that run signoff's spec step took 1774 s (29.6 minutes) on 8 cores, and the whole `.ci/run` 30 minutes. The benches took 215.2 CPU minutes: ring 46.2 over its six runs, injection 72.0, buffer 19.9, model 20.9, loop 53.7 and logic 2.4 (each run's minutes are printed by `make test`). A second clean-clone run at 3192aa0, whose benches are the same, gave the same figures in 177.3 CPU minutes and 25 minutes (ring 37.4, injection 60.5, buffer 18.8, model 13.9, loop 44.6, logic 2.0), so the CPU time moves by about a fifth with the machine's load. This is down from 332 minutes in the run at f7d3785. The ring bench settles and measures for less time and sweeps ring B at its two fine ends alone. The injection bench starts its decks from operating points that it already has, the buffer bench starts its seeded samples from a running state, and the loop bench no longer repeats the model bench's block runs. The 200 CPU minutes that a machine of 2 cores allows are not held with margin, and ci_cpu stays listed (doc/notes/ci-cpu-time.rst).
+In that run signoff's spec step took 1774 s (29.6 minutes) on 8 cores, and the whole `.ci/run` 30 minutes. The benches took 215.2 CPU minutes: ring 46.2 over its six runs, injection 72.0, buffer 19.9, model 20.9, loop 53.7 and logic 2.4 (each run's minutes are printed by `make test`). Two later clean-clone runs, at 3192aa0 and 6cbd138, whose benches are the same, gave the same figures in 177.3 and 180.6 CPU minutes and 25 and 26 minutes (at 6cbd138 ring 33.6, injection 63.0, buffer 19.5, model 13.7, loop 48.0, logic 2.7), so the CPU time moves by about a fifth with the machine's load. This is down from 332 minutes in the run at f7d3785. The ring bench settles and measures for less time and sweeps ring B at its two fine ends alone. The injection bench starts its decks from operating points that it already has, the buffer bench starts its seeded samples from a running state, and the loop bench no longer repeats the model bench's block runs. The 200 CPU minutes that a machine of 2 cores allows are not held with margin, and ci_cpu stays listed (doc/notes/ci-cpu-time.rst).
 
 ## Running
 
