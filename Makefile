@@ -65,7 +65,12 @@ SEEDS ?= 16
 mismatch:
 	$(PYTHON) benches/mismatch_shares.py --corner $(CORNER) --seeds $(SEEDS)
 
-budget wires2x datasheet:
+# the jitter estimate at ss, the plan's budget by source beside the figures that the jitter bench recorded
+# in doc/jitter_ss.txt, whose first line names the run
+budget:
+	$(PYTHON) -m talring.jitter doc/jitter_ss.txt
+
+wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
