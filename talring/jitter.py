@@ -113,19 +113,23 @@ def dbc(phase_density):
 
 # impulse sensitivity from charge kicks
 
-def kick_steps(edges, kicks, settle=1.5):
-    """The timing step in s that each kick made on a free-running ring, and its phase in cycles.
+def kick_steps(edges, kicks, settle=1.5, drift=8):
+    """The timing step in s that each kick made on a free-running ring, its phase in cycles, and the period.
 
     edges are the ring's rising edges and kicks the times of the charge kicks,
-    both in s. The edges are fitted as t0 + n T + a n^2 plus a step for every
-    kick before each edge; an edge less than settle periods after a kick is
-    left out, because the kick's amplitude has not died there. A positive step
-    delays the edges. The phase is the kick's time after the last edge before
-    it, over the period.
+    both in s. The edges are fitted as a smooth drift, a polynomial of order
+    drift in the edge count, plus a step for every kick before each edge. The
+    drift takes up the ring's slow settling of its bias nodes, which a line
+    would pass into the steps. An edge less than settle periods after a kick
+    is left out, because the kick's amplitude has not died there. A positive
+    step delays the edges. The phase is the kick's time after the last edge
+    before it, over the period.
     """
     edges = _vector("edges", edges, 4)
     kicks = _vector("kicks", kicks, 1)
     settle = _positive("settle", settle)
+    if isinstance(drift, bool) or not isinstance(drift, (int, np.integer)) or drift < 1:
+        raise ValueError(f"the drift order must be a whole number of at least 1, not {drift!r}")
     if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
         raise ValueError("the edges and the kicks must each rise in time")
     period = float(np.median(np.diff(edges)))
@@ -141,17 +145,18 @@ def kick_steps(edges, kicks, settle=1.5):
     for first, second in zip(kicks[:-1], kicks[1:]):
         if not np.any(used & (edges > first) & (edges < second)):
             raise ValueError(f"no settled edge between the kicks at {first:.6g} and {second:.6g} s")
-    columns = [np.ones(edges.size), index, index ** 2 / index[-1]]
-    columns += [(edges > kick).astype(float) for kick in kicks]
-    matrix = np.column_stack(columns)[used]
+    smooth = np.polynomial.legendre.legvander(2 * index / index[-1] - 1, drift)
+    steps = np.column_stack([(edges > kick).astype(float) for kick in kicks])
+    matrix = np.column_stack([smooth, steps])[used]
     solution, _, rank, _ = np.linalg.lstsq(matrix, edges[used], rcond=None)
     if rank < matrix.shape[1]:
-        raise ValueError("the kicks' steps cannot be told apart from the edges")
+        raise ValueError("the kicks' steps cannot be told apart from the edges' drift")
+    ends = np.polynomial.legendre.legval([-1.0, 1.0], solution[:drift + 1])
     phases = []
     for kick in kicks:
         last = edges[edges < kick][-1]
         phases.append(((kick - last) / period) % 1.0)
-    return np.array(phases), solution[3:], solution[1]
+    return np.array(phases), solution[drift + 1:], float((ends[1] - ends[0]) / index[-1])
 
 
 def sensitivity(phases, steps, charge):

@@ -90,9 +90,15 @@ def test_sinusoidal_sensitivity_is_recovered_from_its_kicks():
 
 def test_a_kick_that_delays_the_edges_has_a_positive_step():
     edges, kicks, steps = kicked_edges(lambda x: 1e3 + 0 * x, [0.25, 0.75], 1e-15)
-    _, found, _ = jitter.kick_steps(edges, kicks)
+    _, found, _ = jitter.kick_steps(edges, kicks, drift=1)
     assert np.all(found > 0)
     assert found == pytest.approx([1e-3 * 1e-12 * 1e3] * 2, rel=1e-3)
+
+
+def test_too_few_edges_for_the_drift_fail():
+    edges, kicks, _ = kicked_edges(lambda x: 1e3 + 0 * x, [0.25, 0.75], 1e-15)
+    with pytest.raises(ValueError, match="told apart"):
+        jitter.kick_steps(edges, kicks, drift=8)
 
 
 def test_a_missing_edge_fails_the_kick_fit():
@@ -272,3 +278,52 @@ def test_white_and_flicker_are_split():
     white, flicker_sq = jitter.white_and_flicker(f, total, flicker)
     assert white == pytest.approx(1e-22, rel=1e-6)
     assert flicker_sq == pytest.approx(1e-18 / f)
+
+
+# make budget
+
+FIGURES = {"rms_ps": 3.5, "ringb_ps": 2.5, "control_ps": 2.0, "pulse_generator_ps": 0.4, "buffer_ps": 0.1,
+           "reference_ps": 0.3, "trim_wander_ps": 0.5}
+
+
+def test_budget_sets_the_plan_beside_the_bench():
+    lines = jitter.budget(FIGURES)
+    ring = next(line for line in lines if line.startswith("ring B"))
+    assert ring.split()[-2:] == ["2.0", "2.50"]
+    control = next(line for line in lines if line.startswith("control"))
+    assert control.split()[-2:] == ["1.5", "2.00"]
+    total = next(line for line in lines if line.startswith("total"))
+    assert total.split()[-2:] == ["2.7", "3.50"]
+    assert "4.0 ps: met" in lines[-2] and "3.0 ps: missed" in lines[-2]
+
+
+def test_budget_reads_a_miss_of_the_limit():
+    lines = jitter.budget(dict(FIGURES, rms_ps=4.2))
+    assert "4.0 ps: missed" in lines[-2]
+
+
+def test_budget_from_a_short_or_garbled_file_fails():
+    with pytest.raises(ValueError, match="buffer_ps"):
+        jitter.budget(jitter.read_figures(CASES / "jitter_figures_short.txt"))
+    with pytest.raises(ValueError, match="ringb_ps"):
+        jitter.read_figures(CASES / "jitter_figures_garbled.txt")
+
+
+def test_make_budget_command_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(SystemExit, match="make budget"):
+        jitter.main([str(tmp_path / "absent.txt")])
+
+
+def test_a_settling_ring_does_not_pass_its_drift_into_the_steps():
+    period = 200e-12
+
+    def h(x):
+        return -0.4e3 + 0.8e3 * np.sin(2 * np.pi * x)
+
+    phases = (np.arange(40) + 0.5) / 40
+    edges, kicks, steps = kicked_edges(h, phases, 0.5e-15, period=period)
+    settling = -2e-12 * np.exp(-(edges - edges[0]) / 5e-9)
+    _, found, _ = jitter.kick_steps(edges + settling, kicks)
+    assert np.max(np.abs(found - steps)) < 0.01 * np.max(np.abs(steps))
+    _, rough, _ = jitter.kick_steps(edges + settling, kicks, drift=1)
+    assert np.max(np.abs(rough - steps)) > 0.05 * np.max(np.abs(steps))
