@@ -753,8 +753,18 @@ def print_report(report, setting, started):
         figure(f"{label}_ps", value * 1e12)
         figure(f"{label}_share_pct", 100 * (value / total) ** 2, f"share of the variance; {NOTE}")
     figure("trim_wander_ps", report["wander"] * 1e12,
-           f"deterministic, not random jitter: trim_b toggling by {report['trim_step'] * 100:.4f} % each "
-           f"{TRACK_WINDOW} reference cycles moves ring B's mean phase by {report['swing'] * 1e12:.2f} ps")
+           f"deterministic, not random jitter; estimate from the model's trim step and beta: trim_b toggling by "
+           f"{report['trim_step'] * 100:.4f} % each {TRACK_WINDOW} reference cycles moves ring B's mean phase by "
+           f"{report['swing'] * 1e12:.2f} ps")
+    spectra = report["spectra"]
+    own = sum(density for name, density in spectra.items() if name.startswith("free ring B "))
+    for offset in (1e6, 10e6):
+        label = f"{offset / 1e6:g}mhz"
+        figure(f"ringb_free_{label}_dbc", float(jitter.dbc(jitter.interpolate(GRID, own, [offset]))[0]),
+               f"L(f) of ring B's own devices free-running; {NOTE}")
+        figure(f"locked_{label}_dbc", float(jitter.dbc(jitter.interpolate(spectra["f"], spectra["locked total"],
+                                                                          [offset]))[0]),
+               f"L(f) at clkout, injection on, every source; {NOTE}")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in usage), "CPU seconds of the bench")
 

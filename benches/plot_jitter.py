@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from talring import jitter  # noqa: E402
 
-# the jitter bench's run at ss, as signoff sim leaves it
+# the jitter bench's run at ss, as signoff sim leaves it, unless a copy of a run folder is named
 RUN = ROOT / "build" / "signoff" / "talring.sim.jitter" / "spec" / "jitter" / "ss"
 GROUPS = ("ring B", "control", "pulse generator", "reference", "buffer")
 
@@ -31,12 +31,13 @@ def grouped(data, prefix):
     return found
 
 
-def main():
-    path = RUN / "jitter_spectra.npz"
+def main(arguments):
+    run = Path(arguments[0]) if arguments else RUN
+    path = run / "jitter_spectra.npz"
     if not path.is_file():
         raise SystemExit(f"{path} is missing: run signoff sim signoff/talring.toml jitter --corner ss first")
     data = np.load(path)
-    commit = (RUN / "jitter_figures.txt").read_text().splitlines()[0].lstrip("# ")
+    commit = (run / "jitter_figures.txt").read_text().splitlines()[0].lstrip("# ")
     out = ROOT / "doc" / "img"
 
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=90)
@@ -77,4 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
