@@ -44,7 +44,8 @@ def main(arguments):
     grid = data["grid"]
     free = grouped(data, "free ")
     for group, density in free.items():
-        axis.semilogx(grid, jitter.dbc(density), "--", linewidth=1, label=f"{group}, free-running")
+        state = "in the replica loop, pulses off" if group == "control" else "free-running"
+        axis.semilogx(grid, jitter.dbc(density), "--", linewidth=1, label=f"{group}, {state}")
     f = data["f"]
     for group, density in grouped(data, "locked ").items():
         axis.semilogx(f, jitter.dbc(density), linewidth=1.4, label=f"{group}, injection on")

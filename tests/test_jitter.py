@@ -327,3 +327,33 @@ def test_a_settling_ring_does_not_pass_its_drift_into_the_steps():
     assert np.max(np.abs(found - steps)) < 0.01 * np.max(np.abs(steps))
     _, rough, _ = jitter.kick_steps(edges + settling, kicks, drift=1)
     assert np.max(np.abs(rough - steps)) > 0.05 * np.max(np.abs(steps))
+
+
+def test_shaping_matches_a_ring_reset_by_pulses_in_time():
+    # a random walk at every ring edge, N edges a reference period, with beta of the error taken back at
+    # each N-th edge; its phase at every edge, averaged over many periods, against the held shaping
+    ratio, beta, sigma = 20, 0.85, 1e-3
+    rng = np.random.default_rng(7)
+    periods, segment = 2 ** 15, 2 ** 12
+    walk = np.cumsum(rng.normal(0, sigma, periods * ratio))
+    phase = np.empty_like(walk)
+    correction = 0.0
+    for k in range(periods):
+        start = k * ratio
+        correction += beta * (walk[start] - correction)
+        phase[start:start + ratio] = walk[start:start + ratio] - correction
+    f0 = ratio * FREF
+    chunks = phase[: phase.size // (segment * ratio) * segment * ratio].reshape(-1, segment * ratio)
+    window = np.hanning(segment * ratio)
+    spectra = np.abs(np.fft.rfft((chunks - chunks.mean(axis=1, keepdims=True)) * window, axis=1)) ** 2
+    density = 2 * spectra.mean(axis=0) / (f0 * np.sum(window ** 2))
+    f = np.fft.rfftfreq(segment * ratio, 1 / f0)
+    band = (f > FREF / 40) & (f < FREF / 4)
+    grid = np.logspace(5, 11, 61)
+    free = 2 * sigma ** 2 * f0 / (2 * np.pi * grid) ** 2
+    expected = jitter.locked(f[band], grid, free, beta, FREF, ratio // 2)
+    assert np.mean(density[band]) == pytest.approx(np.mean(expected), rel=0.05)
+    # the discrete high-pass alone, the error just ahead of each pulse, is far above it
+    z = np.exp(2j * np.pi * f[band] / FREF)
+    ahead = np.abs((1 - 1 / z) / (1 - (1 - beta) / z)) ** 2 * 2 * sigma ** 2 * f0 / (2 * np.pi * f[band]) ** 2
+    assert np.mean(ahead) > 1.5 * np.mean(density[band])
