@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from talring import clkout, injection, jitter, measure, params, system  # noqa: E402
+from talring import clkout, injection, jitter, measure, params, pll, system  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
 from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
@@ -87,17 +87,23 @@ def prologue(title, header, netlist, top=True):
     return lines
 
 
-def ring_lines(setting, inj="0"):
-    """Ring B with its own bias and vtoi at the lock point, its buffer and 5 fF at clkout."""
+def ring_lines(setting, inj="0", smp="0"):
+    """Ring B with its own bias and vtoi at the lock point, its track flop, its buffer and 5 fF at clkout.
+
+    Without pulses the track flop's smp is held low, as it is between pulses.
+    """
     vdd = setting["vdd"]
     lines = ["vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {setting['vctrl']:.6g}"]
     lines += bias_lines()
     lines += bit_lines("b", COARSE, setting["band"], vdd) + bit_lines("b", TRIM, setting["trim_b"] & 0x3F, vdd)
     lines += [f"xringb {' '.join(COARSE)} {' '.join(TRIM)} pbias pfine {inj} outp outn vring vdd 0 ring",
               "xbuf outp outn clkout vdd 0 buffer",
-              "Cclkout clkout 0 5f"]
+              "Cclkout clkout 0 5f",
+              f"xtrack {smp} outp late vdd 0 track",
+              "Nlate_p lateb late vdd vdd pmos_lvt nfin=2 m=1 delvtrand=0",
+              "Nlate_n lateb late 0 0 nmos_lvt nfin=2 m=1 delvtrand=0"]
     lines += [f"Cw_{net} {net} 0 {{1f*wirescale}}" for net in ("iref", "pbias", "nbias", "vmid", "vctrl", "pfine",
-                                                                "outp", "outn", "clkout")]
+                                                                "outp", "outn", "clkout", "late")]
     return lines
 
 
@@ -144,14 +150,13 @@ def reference_input(edges, vdd, high):
 def pulse_deck(header, netlist, setting, edges, high, stop):
     vdd = setting["vdd"]
     lines = prologue("jitter bench, single pulses on ring B", header, netlist)
-    lines += [".option method=trap rshunt=1e9 minbreak=1e-15", ""] + ring_lines(setting, "inj")
+    lines += [".option method=trap rshunt=1e9 minbreak=1e-15", ""] + ring_lines(setting, "inj", "smp")
     lines += [f"vrefin ref_in 0 {reference_input(edges, vdd, high)}",
               "Np_ref ref ref_in vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0",
               "Nn_ref ref ref_in 0 0 nmos_lvt nfin=4 m=1 delvtrand=0",
               f"ven inj_en 0 {vdd:.4g}",
               f"xpg ref inj_en pbias pfine {' '.join(COARSE)} inj smp vdd 0 pulsegen",
-              "* the track flop's sample input on smp",
-              "Csmp smp 0 {0.5f+1f*wirescale}",
+              "Cw_smp smp 0 {1f*wirescale}",
               "Cw_inj inj 0 {1f*wirescale}",
               "Cw_ref ref 0 {1f*wirescale}",
               ".ic v(outp)=0 v(outn)=0.3",
@@ -299,13 +304,16 @@ def source_body(values, setting):
 
 
 def control_body(vring, setting):
-    """Bias and vtoi feeding ring B's source, whose supply node is held; vctrl is the gain's input."""
+    """Bias and vtoi feeding both rings' sources, whose supply nodes are held; vctrl is the gain's input."""
     vdd = setting["vdd"]
     lines = ["vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {setting['vctrl']:.6g} ac 1"]
     lines += bias_lines()
     lines += bit_lines("b", COARSE, setting["band"], vdd) + bit_lines("b", TRIM, setting["trim_b"] & 0x3F, vdd)
     lines += [f"vring vring 0 {vring:.6g}",
-              f"xsource pbias pfine {' '.join(COARSE)} {' '.join(TRIM)} vring vdd 0 ring_source"]
+              f"xsource pbias pfine {' '.join(COARSE)} {' '.join(TRIM)} vring vdd 0 ring_source",
+              "* ring A's source, trim at mid-scale, loads pbias and pfine as in the top",
+              f"vringa vringa 0 {vring:.6g}",
+              f"xsourcea pbias pfine {' '.join(COARSE)} 0 0 0 0 0 0 vringa vdd 0 ring_source"]
     return lines
 
 
@@ -451,7 +459,7 @@ def main():
     vring_mean = float(np.mean(signal(tran, "v(vring)")[window]))
 
     # buffer bias: its nodes at their own crossings ahead of clkout's rising edge
-    buffer_jobs, buffer_edges = buffer_instants(tran, sens["edges"], vdd)
+    buffer_jobs = buffer_instants(tran, sens["edges"], vdd)
 
     # the ring source's stacks of eight find a false operating point from some starts, so every bias point
     # starts from the one at the cycle's mean, whose current is then checked against it
@@ -469,8 +477,9 @@ def main():
                       for m, p in enumerate(points)]
         source_jobs = [pool.submit(bench.noise, f"source{m:02d}", source_body(p, setting), "vring", False, "vin",
                                    guess) for m, p in enumerate(points)]
+        both = dict(guess, **{"xsourcea." + node[len("xsource."):]: value for node, value in guess.items()})
         control_job = pool.submit(bench.noise, "control", control_body(vring_mean, setting), "vring", False, "vvctrl",
-                                  guess)
+                                  both)
         pump_job = pool.submit(bench.noise, "pump", pump_body(setting), "vpump")
         pulse_bias = pulsegen_instants(pulsed, setting)
         pulse_jobs = {name: pool.submit(bench.noise, f"pulsegen_{name}",
@@ -531,7 +540,7 @@ def buffer_instants(tran, edges, vdd):
         target = "out" if node == "clkout" else node
         held = [target] + [n for n in ("xbuf.oa", "xbuf.ob", "xbuf.ya", "xbuf.yb", "out") if n != target]
         result[node] = {"values": values, "held": held, "swing": high - low, "slew": slew, "when": when}
-    return result, edge
+    return result
 
 
 # the chain from the timing node to the end of inj: each node, the way it crosses at the pulse end, and the
@@ -676,7 +685,8 @@ def estimate(setting, values, band, f0, fref, beta, h_out, h_ring, stages, sourc
     gain_vc = float(np.median(control["spectrum"]["onoise_spectrum"][:5] / control["spectrum"]["inoise_spectrum"][:5]))
     return {"spectra": spectra, "rms": rms, "total": jitter.rms_jitter(inband, total, f0, *BAND), "beta": beta,
             "f0": f0, "kv": kv, "icp": icp, "kv_isf": f0 * abs(h_dc) * gain_vc,
-            "crossover": float(inband[np.argmin(np.abs(np.abs(jitter.loop_gain(inband, kv, icp, values['r_ohm'], values['c1_f'], values['c2_f'], RATIO, values['pfine_pole_hz'])) - 1))]),
+            "crossover": pll.analyse(kv, icp, values["r_ohm"], values["c1_f"], values["c2_f"], RATIO,
+                                     values["pfine_pole_hz"]).crossover_hz,
             "wander": wander, "swing": swing, "trim_step": values["trimb_step"],
             "pulse": pulse_figures, "buffer": buffer_figures, "h_out": h_out, "h_ring": h_ring}
 
