@@ -713,12 +713,16 @@ def figure(name, value, note=NOTE):
     print(PRINTED[-1])
 
 
+# the paths whose files the bench runs; a change to the documents leaves the run the commit's
+RUN_PATHS = ("analog", "benches", "talring", "model", "signoff")
+
+
 def commit():
-    """The commit of the project that ran, with a mark where the work tree differs from it."""
+    """The commit of the project that ran, with a mark where the files it runs differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *RUN_PATHS], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"

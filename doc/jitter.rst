@@ -18,16 +18,18 @@ in transient and device noise from .noise at bias points, by the impulse
 sensitivity (ISF) method of Hajimiri. No figure of random jitter is taken
 from a transient run.
 
-All figures below come from the jitter bench at ss, commit d3a3d57
-(``signoff sim signoff/talring.toml jitter --corner ss``), on the schematic
-with the wire loads of the netlist conventions. Only ss was run, as the
+All figures below come from the jitter bench at ss, commit 7fa46c2
+(``signoff sim signoff/talring.toml jitter --corner ss``). The sensitivities
+and the device noise come from the schematic with the wire loads of the
+netlist conventions, and the replica loop's transfer from the model's
+parameters at ss. Only ss was run, as the
 specification states jitter at ss alone. The run's figures are recorded in
 ``doc/jitter_ss.txt``, which ``make budget`` reads.
 
 Estimate
 --------
 
-.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit d3a3d57
+.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit 7fa46c2
    :header-rows: 1
 
    * - Source
@@ -36,16 +38,16 @@ Estimate
      - Share of the variance
    * - ring B between pulses (its own stage and source devices)
      - 2.0
-     - 0.28
-     - 4.2 %
+     - 0.27
+     - 5.3 %
    * - control path (bias, vtoi, filter R, pump, ring A through the loop)
      - 1.5
-     - 1.21
-     - 80.8 %
+     - 1.03
+     - 75.4 %
    * - pulse generator (the chain that times the end of inj)
      - not budgeted
      - 0.46
-     - 11.6 %
+     - 14.9 %
    * - buffer
      - 0.5
      - 0.04
@@ -53,18 +55,18 @@ Estimate
    * - reference at -150 dBc/Hz, times N
      - 1.0
      - 0.25
-     - 3.4 %
+     - 4.3 %
    * - total, root sum of squares
      - 2.7
-     - 1.35
+     - 1.19
      -
 
 The estimate meets the 4.0 ps row and its 3.0 ps stretch. The share that one
-pulse takes back is β = 0.884 at offsets within 0.12 cycle, from this bench's
+pulse takes back is β = 0.882 at offsets within 0.12 cycle, from this bench's
 single-pulse run. The wander of ring B's phase as the tracking loop steps
 trim_b is deterministic and is given apart (see Trim wander).
 
-.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit d3a3d57
+.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit 7fa46c2
    :header-rows: 1
 
    * - Source
@@ -72,27 +74,27 @@ trim_b is deterministic and is given apart (see Trim wander).
      - Source
      - ps rms
    * - control, bias block on pbias
-     - 1.200
+     - 1.017
      - pulse generator, timing node
-     - 0.410
+     - 0.409
    * - reference
      - 0.247
      - ring B, latch nMOS
-     - 0.139
+     - 0.136
    * - pulse generator, t2
      - 0.119
      - ring B, inverter pMOS
-     - 0.117
-   * - ring B, latch pMOS
      - 0.115
-     - pulse generator, sb
+   * - ring B, latch pMOS
+     - 0.114
+     - ring B, inverter nMOS
      - 0.104
-   * - ring B, inverter nMOS
-     - 0.102
-     - control, vtoi
-     - 0.100
-   * - ring B, coarse legs
+   * - pulse generator, sb
+     - 0.104
+     - ring B, coarse legs
      - 0.099
+   * - control, vtoi
+     - 0.098
      - control, filter R
      - 0.092
    * - control, ring A through the loop
@@ -102,7 +104,7 @@ trim_b is deterministic and is given apart (see Trim wander).
    * - pulse generator, t1
      - 0.079
      - pulse generator, nand
-     - 0.075
+     - 0.074
    * - pulse generator, ss
      - 0.058
      - ring B, fine leg
@@ -120,24 +122,24 @@ trim_b is deterministic and is given apart (see Trim wander).
      -
      -
 
-.. list-table:: Phase noise, estimate, jitter bench at commit d3a3d57
+.. list-table:: Phase noise, estimate, jitter bench at commit 7fa46c2
    :header-rows: 1
 
    * - Figure
      - 1 MHz
      - 10 MHz
    * - ring B's own devices, free-running, dBc/Hz
-     - -87.7
-     - -107.8
+     - -87.8
+     - -107.9
    * - clkout in lock, every source, dBc/Hz
-     - -113.3
-     - -108.2
+     - -113.8
+     - -109.3
 
 .. image:: img/jitter_phase_noise.png
 
 The plot is drawn by ``benches/plot_jitter.py`` from the same run. Ring B's
 own noise falls by about 35 dB at 1 MHz when the pulses are on. The control
-path peaks near 10 MHz, above the replica loop's 4.85 MHz crossover, where
+path peaks near 10 MHz, above the replica loop's 4.89 MHz crossover, where
 the loop no longer takes it back and the pulses take back only part of it.
 The reference sits at -124 dBc/Hz, -150 dBc/Hz raised by 20 log 20.
 
@@ -148,7 +150,7 @@ injection and -94 dBc/Hz at 1 MHz from 7.2 GHz, measured on silicon.
 Largest source
 --------------
 
-The bias block's noise gives 1.20 of the 1.35 ps. pbias holds the gates of
+The bias block's noise gives 1.02 of the 1.19 ps. pbias holds the gates of
 every ring source leg, which carry about 0.8 mA into each ring, so the bias
 block's noise reaches both rings' currents multiplied by the mirror ratio.
 In the control run at 10 MHz it is white noise, not flicker. The largest
@@ -158,13 +160,16 @@ fixed-share leg Nrf2 (12 %) and the pbias diode Nbp1, the mirror Nrp2 and the
 PTAT resistor Rpt2 (7 % each). The loop removes this noise below its
 bandwidth and the pulses remove it above only in part, which leaves the hump
 near 10 MHz. The row is met, so no attempt is listed, but the cuts are
-known. A capacitor from pbias to vdd at the ring sources, with the bias
-block's output resistance, would filter it below 1 MHz. A larger share of
+known. The gate load on pbias already filters it: with ring A's source
+added to the control run beside ring B's, as in the top, the bias share fell
+from 1.20 ps (commit d3a3d57) to 1.02 ps. A capacitor from pbias to vdd at
+the ring sources, large enough to put the pole of the bias block's output
+resistance below about 1 MHz, would remove most of it. A larger share of
 the ring current in the bias block lowers the mirror ratio. A stronger
 correction per pulse lowers every free-running source by ((1 - β)/β + 1/2)^2
 at low offsets. The bias block belongs to another designer. The circuits of
 ring_stage, pulsegen and track are being changed on another branch, and this
-estimate uses the circuits of commit d3a3d57.
+estimate uses the circuits of commit 7fa46c2.
 
 Method
 ------
@@ -176,7 +181,8 @@ Method
      - Deck
      - Gives
    * - kicks
-     - ring B free-running with its bias, vtoi, buffer and 5 fF at clkout, band 10, vctrl 0.3251 V, trim_b +1,
+     - ring B free-running with its bias, vtoi, track flop, buffer and 5 fF at clkout, band 10, vctrl 0.3251 V,
+       trim_b +1,
        40 kicks of 0.5 fC at outp and 10 of 2 fC at vring, trap at 1 ps (200 steps a cycle)
      - ISF at outp and vring, period, bias points
    * - kicks at twice the charge
@@ -193,7 +199,7 @@ Method
      - ring B's source with pbias, pfine and vring held at each instant and at the cycle's mean
      - each device's noise into vring
    * - control noise
-     - bias, vtoi and ring B's source, vring held, vctrl as the input
+     - bias, vtoi and both rings' sources, each vring held, vctrl as the input
      - bias and vtoi noise into vring, gain from vctrl
    * - pump noise
      - the pump with both legs steered into vctrl, trim 0
@@ -209,7 +215,7 @@ The band is the one whose mid frequency in ``model/params/ss.txt`` is
 nearest 5 GHz (band 10), and vctrl is the model's lock point there (0.3251 V,
 talring.system.model_lock). Pump trim 0 and trim_b +1 are the model bench's
 controller outcome at ss (doc/model_bench.rst). Ring B then runs free at
-5.0066 GHz.
+5.0017 GHz.
 
 **ISF.** Each kick is a 2 ps triangle of current into the node. The bench
 reads clkout's rising edges (talring.clkout.edges) and fits them as a smooth
@@ -218,9 +224,9 @@ of a kick (talring.jitter.kick_steps). The drift is a polynomial of order 8
 in the edge count, because ring B's bias nodes still settle over the run
 (doc/notes/jitter-kick-drift.rst). The step over the charge is the timing
 sensitivity h in s/C, and 2π f0 h is Γ/q_max. Kicks of twice the charge
-move the ISF's rms and dc terms by 2.0 % of its rms, and the bench fails
+move the ISF's rms and dc terms by 2.2 % of its rms, and the bench fails
 above 10 %. The vring sensitivity checks itself against the model: its dc
-term times the gain from vctrl to ring B's current gives 1.94 GHz/V against
+term times the gain from vctrl to ring B's current gives 1.93 GHz/V against
 the model's 2.01 GHz/V.
 
 .. image:: img/jitter_isf.png
@@ -250,7 +256,7 @@ gives 2c (1 - sin(2π f T)/(2π f T)) / f^2, which the unit tests hold.
 
 **Control path.** The loop takes its parameters from ``model/params/ss.txt``
 (Kv 2.01 GHz/V, Icp = 4 x 4.29 uA, R = 19.2 kΩ, C1 = 11.4 pF, C2 = 0.516 pF,
-pfine pole 926 MHz), which gives a crossover of 4.85 MHz (the model bench
+pfine pole 926 MHz), which gives a crossover of 4.89 MHz (the model bench
 prints 4.93 MHz with its own Kv at the lock point). Bias and vtoi noise move
 both rings' currents alike, so their phase through vring's dc sensitivity is
 high-passed by 1/(1 + G). The pump's noise reaches vctrl only during the
@@ -276,7 +282,7 @@ Between pulses ring B drifts by ε T_ref, and a pulse leaves (1 - β) of the
 error, so ring B's mean timing over a period sits ε T_ref ((1 - β)/β + 1/2)
 from the pulse. When the tracking loop toggles trim_b by one code every 64
 reference cycles, that point moves as a square wave of period 128 reference
-cycles. With the model's step at ss of 0.0364 % a code and β = 0.884 the
+cycles. With the model's step at ss of 0.0364 % a code and β = 0.882 the
 swing is 0.92 ps, and its harmonics inside the band give 0.46 ps rms. This
 is deterministic and is not part of the random figure. At the largest step
 the injection bench measured, 0.051 % a code, it would be 0.64 ps.
@@ -296,9 +302,11 @@ jitter at ss.
 Bench cost
 ----------
 
-The bench took 293 CPU seconds at ss (cpu_s), 4.9 minutes, of which the two
-kicked transients take most. At tt and ff it takes under a second. It adds
-about 5 CPU minutes to a whole run.
+The bench took 377 CPU seconds at ss (cpu_s), 6.3 minutes on shared cores,
+of which the two
+kicked transients take most (the runs at commits 0b11161 and d3a3d57,
+without the track flop, took 360 and 293 s). At tt and ff it takes under a second (0.36 s at tt). It adds about
+5 to 6 CPU minutes to a whole run.
 
 make budget
 -----------
