@@ -18,7 +18,7 @@ in transient and device noise from .noise at bias points, by the impulse
 sensitivity (ISF) method of Hajimiri. No figure of random jitter is taken
 from a transient run.
 
-All figures below come from the jitter bench at ss, commit 7fa46c2
+All figures below come from the jitter bench at ss, commit 90771be
 (``signoff sim signoff/talring.toml jitter --corner ss``). The sensitivities
 and the device noise come from the schematic with the wire loads of the
 netlist conventions, and the replica loop's transfer from the model's
@@ -29,7 +29,7 @@ specification states jitter at ss alone. The run's figures are recorded in
 Estimate
 --------
 
-.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit 7fa46c2
+.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit 90771be
    :header-rows: 1
 
    * - Source
@@ -66,7 +66,7 @@ pulse takes back is β = 0.882 at offsets within 0.12 cycle, from this bench's
 single-pulse run. The wander of ring B's phase as the tracking loop steps
 trim_b is deterministic and is given apart (see Trim wander).
 
-.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit 7fa46c2
+.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit 90771be
    :header-rows: 1
 
    * - Source
@@ -122,7 +122,7 @@ trim_b is deterministic and is given apart (see Trim wander).
      -
      -
 
-.. list-table:: Phase noise, estimate, jitter bench at commit 7fa46c2
+.. list-table:: Phase noise, estimate, jitter bench at commit 90771be
    :header-rows: 1
 
    * - Figure
@@ -169,7 +169,7 @@ the ring current in the bias block lowers the mirror ratio. A stronger
 correction per pulse lowers every free-running source by ((1 - β)/β + 1/2)^2
 at low offsets. The bias block belongs to another designer. The circuits of
 ring_stage, pulsegen and track are being changed on another branch, and this
-estimate uses the circuits of commit 7fa46c2.
+estimate uses the circuits of commit 90771be.
 
 Method
 ------
@@ -302,11 +302,11 @@ jitter at ss.
 Bench cost
 ----------
 
-The bench took 377 CPU seconds at ss (cpu_s), 6.3 minutes on shared cores,
-of which the two
-kicked transients take most (the runs at commits 0b11161 and d3a3d57,
-without the track flop, took 360 and 293 s). At tt and ff it takes under a second (0.36 s at tt). It adds about
-5 to 6 CPU minutes to a whole run.
+The bench took 253 CPU seconds at ss (cpu_s), 4.2 minutes, of which the two
+kicked transients take most. The same decks took 377 s at commit 7fa46c2 on
+busier cores, with the same figures. At tt and ff it takes under a second
+(0.37 s at tt at commit 90771be). It adds about 4 to 6 CPU minutes to a
+whole run.
 
 make budget
 -----------
