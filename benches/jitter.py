@@ -52,7 +52,6 @@ SMALL = 0.12
 # noise analyses
 NOISE_SWEEP = ".noise v(noise_out) vin dec 5 1e3 1e10 1"
 GRID = np.logspace(3, math.log10(3e9), 240)
-PLOT_GRID = np.logspace(4, math.log10(1.2e8), 200)
 
 STAGE_GROUPS = {"nmnp": "inverter nmos", "nmpp": "inverter pmos", "nlnp": "latch nmos", "nlpp": "latch pmos",
                 "nip": "injection switch"}
