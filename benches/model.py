@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
+import model_pulses  # noqa: E402
 from loop import BenchError, signal, static_bits  # noqa: E402
 from talring import injection, measure, params, pll, system  # noqa: E402
 from talring.system import ModelError  # noqa: E402
@@ -31,7 +32,11 @@ PUMP_TRIMS = (0, 3, 7)
 INJ_FIRST = 3e-9
 INJ_PULSES = 4
 INJ_STEP = 2e-12
-INJ_TAIL = 0.2e-9
+
+# locked runs at the step of the injection bench's
+LOCK_FIRST = 1e-9
+LOCK_STEP = 3e-12
+LOCK_TAIL = 0.5e-9
 
 PARAMS = ROOT / "model" / "params"
 
@@ -260,7 +265,7 @@ def gate_load(f, current, at):
 
 # ring B with pulses
 
-def injection_deck(s, band, level, stop):
+def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "v(outn)", "v(ref)")):
     lines = loop.prologue("model bench, ring B with pulses", s.header, s.netlist, top=False)
     lines += ["",
               "Rp1 p1 0 1k",
@@ -271,9 +276,8 @@ def injection_deck(s, band, level, stop):
               "Xbias iref pbias nbias vdd 0 bias",
               "Xvtoi vctrl vmid pfine pbias vdd 0 vtoi",
               "",
-              "* reference through a bench inverter, first pulse once the ring has settled"]
-    edges = loop.reference_edges(INJ_FIRST, INJ_PULSES)
-    lines.append(f"Vrefin refin 0 {loop.pwl([(t, v * s.vdd) for t, v in loop.reference_input(edges)])}")
+              "* reference through a bench inverter"]
+    lines.append(f"Vrefin refin 0 {loop.pwl(model_pulses.reference_points(edges, highs, s.vdd))}")
     lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
               "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "Rinj_en inj_en vb 1k"]
@@ -289,8 +293,8 @@ def injection_deck(s, band, level, stop):
         lines.append(f"Cw_{net} {net} 0 {{1f*wirescale}}")
     lines += ["",
               f".ic v(outp)=0 v(outn)={s.vdd / 2:.4g}",
-              ".save v(outp) v(outn) v(ref)",
-              f".tran {INJ_STEP / 4:.3g} {stop:.9g} 0 {INJ_STEP:.3g}",
+              ".save " + " ".join(saves),
+              f".tran {step / 4:.3g} {stop:.9g} 0 {step:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -320,17 +324,106 @@ def pulse_shift(t, vdiff, ref_edges, ratio):
     return 1 / free_period, shift
 
 
+def injection_edges():
+    """Reference edges of the ring B run: INJ_PULSES a reference period apart for the shift, then the
+    single pulses of the transfer, each SPACING ring periods and its offset after the last."""
+    shift_edges = loop.reference_edges(INJ_FIRST, INJ_PULSES)
+    single = injection.schedule(model_pulses.transfer_offsets(), 1 / (NOMINAL * FREF), shift_edges[-1],
+                                model_pulses.SPACING)
+    edges = np.concatenate([shift_edges, single[1:]])
+    return edges, model_pulses.high_times(edges, loop.REF_PERIOD / 2)
+
+
 def injection_shift(s, band, level_v):
-    # the shift counts edges up to the last pulse, so the run ends just after it
-    stop = INJ_FIRST + (INJ_PULSES - 1) * loop.REF_PERIOD + INJ_TAIL
+    """Ring B's free-running frequency, the pulses' shift and the single pulses' transfer, from one run."""
+    edges, highs = injection_edges()
+    stop = edges[-1] + (model_pulses.SPACING + 0.5) / (NOMINAL * FREF)
     name = "injection"
-    tran = run(injection_deck(s, band, level_v, stop), s.folder / name, name, stop)[-1]
+    saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)", "v(inj)", "v(late)")
+    tran = run(injection_deck(s, band, level_v, stop, edges, highs, INJ_STEP, saves), s.folder / name, name,
+               stop)[-1]
     t = tran["time"]
     vdiff = signal(tran, "v(outp)", "ring B with pulses") - signal(tran, "v(outn)", "ring B with pulses")
     ref = measure.crossings(t, signal(tran, "v(ref)", "ring B with pulses"), s.vdd / 2, "rise")
-    if ref.size != INJ_PULSES:
-        raise BenchError(f"{ref.size} reference edges reached the pulse generator, not {INJ_PULSES}")
-    return pulse_shift(t, vdiff, ref, NOMINAL)
+    if ref.size != edges.size:
+        raise BenchError(f"{ref.size} reference edges reached the pulse generator, not {edges.size}")
+    free, shift = pulse_shift(t, vdiff, ref[:INJ_PULSES], NOMINAL)
+    try:
+        result = model_pulses.transfer(measure.crossings(t, vdiff, 0.0, "rise"), ref[INJ_PULSES - 1:], 1 / free)
+    except ValueError as error:
+        raise BenchError(f"ring B's single pulses: {error}") from None
+    result.update({"free": free, "shift": shift})
+    return result
+
+
+def locked_run(s, band, level_v, pulsed, edge_error, table, tag):
+    """Ring B locked edge_error from N fref for LOCK_PERIODS periods, judged on clkout, then
+    TABLE_PERIODS periods at each table error with late read at the last pulse of each.
+
+    pulsed is ring B's frequency between pulses, the free-running one with the pulses' shift, so
+    that the errors are ring B's offset as the model's eps_b holds it.
+    """
+    edges, read = model_pulses.side_schedule(LOCK_FIRST, edge_error, table, NOMINAL, pulsed)
+    highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
+    stop = edges[-1] + (model_pulses.READ_AFTER + 0.2e-9 if table else LOCK_TAIL)
+    saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)", "v(inj)", "v(late)")
+    tran = run(injection_deck(s, band, level_v, stop, edges, highs, LOCK_STEP, saves), s.folder / tag, tag,
+               stop)[-1]
+    t = tran["time"]
+    ref = measure.crossings(t, signal(tran, "v(ref)", tag), s.vdd / 2, "rise")
+    if ref.size != edges.size:
+        raise BenchError(f"{tag}: {ref.size} reference edges reached the pulse generator, not {edges.size}")
+    try:
+        result = model_pulses.judge_lock(t, signal(tran, "v(clk)", tag), ref[:model_pulses.LOCK_PERIODS + 1],
+                                         s.vdd, NOMINAL, 1 / pulsed)
+        late = model_pulses.late_readings(t, signal(tran, "v(late)", tag), ref[read], s.vdd) if table else []
+    except ValueError as error:
+        raise BenchError(f"{tag}: {error}") from None
+    result["late"] = dict(zip(table, (int(value) for value in late)))
+    return result
+
+
+def lock_sides(s, band, level_v, fit, log):
+    """The largest error on each side that a locked run confirmed on clkout, and the track flop's
+    readings. The first run of each side starts INSIDE[0] of the transfer's largest correction in
+    and carries the side's table; a side that does not hold is run again further in, without it."""
+    pulsed = fit["free"] * (1 + fit["shift"])
+    sides = {"fast": 1, "slow": -1}
+    tables = {side: [offset / 100 for offset in sorted(params.TRACK_OFFSETS, key=abs, reverse=True)
+                     if offset * sign > 0] for side, sign in sides.items()}
+    edges = {side: fit[side] / NOMINAL for side in sides}
+
+    def attempt(side, share, table):
+        error = sides[side] * share * edges[side]
+        return error, locked_run(s, band, level_v, pulsed, error, table, f"locked_{side}_{round(share * 100)}")
+
+    runs = {side: [] for side in sides}
+    firsts = side_by_side([(attempt, (side, model_pulses.INSIDE[0], tables[side])) for side in sides])
+    for side, first in zip(sides, firsts):
+        runs[side].append(first)
+    for share in model_pulses.INSIDE[1:]:
+        open_sides = [side for side in sides if not model_pulses.confirmed(runs[side])]
+        if not open_sides:
+            break
+        for side, result in zip(open_sides, side_by_side([(attempt, (side, share, [])) for side in open_sides])):
+            runs[side].append(result)
+
+    readings = {}
+    for side in sides:
+        for error, result in runs[side]:
+            log(f"ring B {error * 100:+.3f} %: clkout counts {result['count']} over {model_pulses.LOCK_PERIODS} "
+                f"periods, walk {result['walk'] * 1e12:.3f} ps a period, narrowest high {result['high'] * 1e12:.1f} ps "
+                f"low {result['low'] * 1e12:.1f} ps, {'locked' if result['locked'] else 'not locked'}")
+            readings.update(result["late"])
+    log("track flop: " + ", ".join(f"{offset * 100:+.2f} % late {readings[offset]}" for offset in sorted(readings)))
+    found = {side: model_pulses.confirmed(runs[side]) for side in sides}
+    missing = [side for side, edge in found.items() if edge <= 0]
+    if missing:
+        raise BenchError(f"no locked run held on the {' and '.join(missing)} side, down to "
+                         f"{model_pulses.INSIDE[-1]} of the transfer's largest correction")
+    held = [result for side in sides for error, result in runs[side] if abs(error) == found[side]]
+    narrowest = (min(result["high"] for result in held), min(result["low"] for result in held))
+    return found, readings, narrowest
 
 
 # loop filter from the cell netlist
@@ -473,23 +566,36 @@ def measure_blocks(s, log):
     _, kv_lock = replica_lock(law, levels, NOMINAL * FREF)
 
     mid = rings[(fine_band, 0.5)]
-    (pole, load), (free_b, shift) = side_by_side([(pfine_pole, (s, fine_band, mid["vring"], mid["pfine"])),
-                                                  (injection_shift, (s, fine_band, lock))])
+    (pole, load), fit = side_by_side([(pfine_pole, (s, fine_band, mid["vring"], mid["pfine"])),
+                                      (injection_shift, (s, fine_band, lock))])
+    free_b, shift = fit["free"], fit["shift"]
     ringb_ratio = free_b / float(law(lock))
     log(f"ring B with its track load runs {(ringb_ratio - 1) * 100:+.3f} % from ring A, "
         f"{shift * 100:+.4f} % more between pulses")
+    log(f"single pulses: lock phase {fit['lock']:.3f} cycle, share {fit['share']:.3f} at offsets up to "
+        f"{model_pulses.SMALL_LIMIT} cycle, largest correction {fit['fast']:.3f} cycle fast and "
+        f"{fit['slow']:.3f} slow, " + ", ".join(f"{offset:+.3f} {step:+.3f}" for offset, step in
+                                                 sorted(zip(fit["offsets"], fit["steps"]))))
+    edges, readings, narrowest = lock_sides(s, fine_band, lock, fit, log)
 
     values = {"vdd": s.vdd, "temp_c": s.temp, "fref_hz": FREF, "tc_per_c": tc, "ringb_ratio": ringb_ratio,
               "inj_shift": shift, "trimb_step": trim_step, "icp_unit": unit, "r_ohm": r, "c1_f": c1,
               "c2_f": c2, "pfine_pole_hz": pole}
+    for offset, name in zip(params.TRACK_OFFSETS, params.TRACK_NAMES):
+        values[name] = float(readings[offset / 100])
+    # measured at the fine band and N = 20, carried to the others as the same share of 1 / (2 N)
+    sides = {side: model_pulses.carried(edge, NOMINAL, table["mid"], FREF) for side, edge in edges.items()}
     for band in range(params.BANDS):
         for key in params.LEVELS:
             values[f"fa_{key}_{band:02d}"] = table[key][band]
         values[f"kv_{band:02d}"] = table["kv"][band]
-        # bounded, not measured: a pulse that fully resets ring B's phase at the band's own ratio
-        values[f"lock_range_{band:02d}"] = 1 / (2 * params.own_ratio(table["mid"][band], FREF))
+        values[f"share_{band:02d}"] = fit["share"]
+        values[f"lock_fast_{band:02d}"] = sides["fast"][band]
+        values[f"lock_slow_{band:02d}"] = sides["slow"][band]
+        values[f"lock_range_{band:02d}"] = min(sides["fast"][band], sides["slow"][band])
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
-             "fine_law": law, "pfine_load": load, "lock": lock, "kv_lock": kv_lock}
+             "fine_law": law, "pfine_load": load, "lock": lock, "kv_lock": kv_lock, "edges": edges,
+             "readings": readings, "transfer": fit, "narrowest": narrowest}
     return values, block
 
 
@@ -534,13 +640,21 @@ def run_model(s, values, block, log):
         loops[ratio], kv = loop_after_trim(values, block, o.band, o.trim, ratio)
         log(f"N = {ratio}: Kv {kv / 1e9:.3f} GHz/V, fc {loops[ratio].crossover_hz / 1e6:.2f} MHz, "
             f"margin {loops[ratio].phase_margin_deg:.1f} deg")
+    band = outcomes[NOMINAL].band
+    fast, slow = system.lock_range(path, values, band, NOMINAL, s.folder / "lock_range_n20")
+    log(f"model lock range in band {band} at N = {NOMINAL}: {fast * 100:.3f} % fast, {slow * 100:.3f} % slow, "
+        f"share {values[f'share_{band:02d}']:.3f}")
     figures = {"bandwidth_mhz": loops[NOMINAL].crossover_hz / 1e6,
                "phase_margin_deg": loops[NOMINAL].phase_margin_deg,
                "bandwidth_min_mhz": min(item.crossover_hz for item in loops.values()) / 1e6,
                "bandwidth_max_mhz": max(item.crossover_hz for item in loops.values()) / 1e6,
                "phase_margin_min_deg": min(item.phase_margin_deg for item in loops.values()),
-               "lock_time_us": max(o.inj_us for o in outcomes.values())}
-    return figures, outcomes, loops
+               "lock_time_us": max(o.inj_us for o in outcomes.values()),
+               "model_lock_range_n20_pct": min(fast, slow) * 100,
+               "model_share_n20": values[f"share_{band:02d}"]}
+    notes = {"model_lock_range_n20_pct": f"band {band}, fast {fast * 100:.3f} %, slow {slow * 100:.3f} %, "
+                                         "each the largest ring B offset that slips no cycle in the model"}
+    return figures, outcomes, loops, notes
 
 
 # transistor runs of the loop bench
@@ -663,9 +777,10 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
     return results
 
 
-def print_figures(figures):
+def print_figures(figures, notes=None):
+    notes = notes or {}
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" + (f" ({notes[name]})" if name in notes else ""))
 
 
 def log(text):
@@ -675,14 +790,28 @@ def log(text):
 def model_bench():
     s = corner_settings()
     values, block = measure_blocks(s, log)
-    figures, outcomes, loops = run_model(s, values, block, log)
+    figures, outcomes, loops, notes = run_model(s, values, block, log)
     path = committed_path()
     gap, name = params_gap(params.read(s.folder / "params.txt"), params.read(path))
     log(f"largest departure from {path.relative_to(ROOT)}: {name}, {gap:.4f} %")
+    edges, fit, readings = block["edges"], block["transfer"], block["readings"]
     figures.update({"kv_ghz_per_v": block["kv_lock"] / 1e9, "fine_band": block["fine_band"],
                     "trim_n20": outcomes[NOMINAL].trim, "trim_b_n20": outcomes[NOMINAL].trim_b,
+                    "locked_edge_n20_pct": min(edges.values()) * 100,
+                    "transfer_edge_n20_pct": min(fit["fast"], fit["slow"]) / NOMINAL * 100,
+                    "track_wrong_signs": model_pulses.wrong_signs(readings),
                     "params_gap_pct": gap, "cpu_s": loop.cpu_seconds()})
-    print_figures(figures)
+    notes.update({
+        "locked_edge_n20_pct": f"band {block['fine_band']}, fast {edges['fast'] * 100:.3f} %, "
+                               f"slow {edges['slow'] * 100:.3f} %, the largest offsets that held on clkout, "
+                               f"narrowest high {block['narrowest'][0] * 1e12:.1f} ps and low "
+                               f"{block['narrowest'][1] * 1e12:.1f} ps in those runs",
+        "transfer_edge_n20_pct": f"fast {fit['fast'] / NOMINAL * 100:.3f} %, slow {fit['slow'] / NOMINAL * 100:.3f} %, "
+                                 "from the single pulses' largest correction on the ring's nodes",
+        "track_wrong_signs": "late at ring B " + ", ".join(f"{offset * 100:+.2f} % {readings[offset]}"
+                                                           for offset in sorted(readings)),
+        "model_share_n20": "share of a small offset that one pulse takes back, from the single pulses"})
+    print_figures(figures, notes)
 
 
 # the committed parameter file

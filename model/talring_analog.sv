@@ -39,7 +39,20 @@ module talring_analog #(
   real fa_hi [0:31];
   real kv [0:31];
   real lock_range [0:31];
-  real beta [0:31];
+  real share [0:31];
+  real lock_fast [0:31];
+  real lock_slow [0:31];
+  real late_table [0:7];
+
+  // pulse correction limits at the band's own ratio, ring B cycles a pulse
+  real retard_max [0:31];
+  real advance_max [0:31];
+
+  localparam real TRACK_RATIO = 20.0;
+
+  // ring B's free-running turns, and its phase after the last pulse
+  real turns_b, turns_b_last, theta_after, t_pulse_last;
+  bit  pulsed_last;
 
   // state at t_state, s, V and ring cycles
   real t_state;
@@ -66,6 +79,8 @@ module talring_analog #(
   // observed by the testbench
   real     freq_a, freq_b, eps_b, fine_position;
   real     theta_b;
+  integer  slips_b;
+  real     t_slip;
   real     detector_error;
   logic    pinned;
   real     t_pinned;
@@ -92,18 +107,20 @@ module talring_analog #(
 
   task automatic load_params(input string path);
     integer fd, fields, index;
-    string  line, name, extra, tail;
+    string  line, name, extra, tail, prefix;
     real    value;
-    bit     seen_scalar [0:11];
-    string  scalar_names [0:11];
-    string  table_names [0:4];
-    bit     seen_band [0:4][0:31];
+    bit     seen_scalar [0:19];
+    string  scalar_names [0:19];
+    string  table_names [0:7];
+    bit     seen_band [0:7][0:31];
     int     kind;
 
-    scalar_names = '{"vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step", "icp_unit", "r_ohm", "c1_f", "c2_f", "pfine_pole_hz"};
-    table_names = '{"fa_lo", "fa_mid", "fa_hi", "kv", "lock_range"};
-    for (int i = 0; i < 12; i++) seen_scalar[i] = 0;
-    for (int j = 0; j < 5; j++)
+    scalar_names = '{"vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step", "icp_unit",
+                     "r_ohm", "c1_f", "c2_f", "pfine_pole_hz", "late_m100", "late_m030", "late_m010", "late_m005",
+                     "late_p005", "late_p010", "late_p030", "late_p100"};
+    table_names = '{"fa_lo", "fa_mid", "fa_hi", "kv", "lock_range", "share", "lock_fast", "lock_slow"};
+    for (int i = 0; i < 20; i++) seen_scalar[i] = 0;
+    for (int j = 0; j < 8; j++)
       for (int k = 0; k < 32; k++) seen_band[j][k] = 0;
 
     fd = $fopen(path, "r");
@@ -115,15 +132,15 @@ module talring_analog #(
       if (fields != 2) fail_params(path, {"not a name and a number: ", line});
       index = -1;
       kind = -1;
-      for (int i = 0; i < 12; i++)
+      for (int i = 0; i < 20; i++)
         if (name == scalar_names[i]) index = i;
       if (index < 0) begin
-        if (name.len() == 8 && name.substr(0, 5) == "fa_lo_") kind = 0;
-        else if (name.len() == 9 && name.substr(0, 6) == "fa_mid_") kind = 1;
-        else if (name.len() == 8 && name.substr(0, 5) == "fa_hi_") kind = 2;
-        else if (name.len() == 5 && name.substr(0, 2) == "kv_") kind = 3;
-        else if (name.len() == 13 && name.substr(0, 10) == "lock_range_") kind = 4;
-        else fail_params(path, {"unknown name ", name});
+        for (int j = 0; j < 8; j++) begin
+          prefix = table_names[j];
+          if (name.len() == prefix.len() + 3 && name.substr(0, prefix.len() - 1) == prefix &&
+              name.substr(prefix.len(), prefix.len()) == "_") kind = j;
+        end
+        if (kind < 0) fail_params(path, {"unknown name ", name});
         tail = name.substr(name.len() - 2, name.len() - 1);
         index = tail.atoi();
         if (index > 31 || $sformatf("%02d", index) != tail) fail_params(path, {"bad band in ", name});
@@ -143,7 +160,8 @@ module talring_analog #(
           8:  r_ohm = value;
           9:  c1_f = value;
           10: c2_f = value;
-          default: pfine_pole_hz = value;
+          11: pfine_pole_hz = value;
+          default: late_table[index - 12] = value;
         endcase
       end else begin
         if (seen_band[kind][index]) fail_params(path, {"twice: ", name});
@@ -153,28 +171,78 @@ module talring_analog #(
           1: fa_mid[index] = value;
           2: fa_hi[index] = value;
           3: kv[index] = value;
-          default: lock_range[index] = value;
+          4: lock_range[index] = value;
+          5: share[index] = value;
+          6: lock_fast[index] = value;
+          default: lock_slow[index] = value;
         endcase
       end
     end
     $fclose(fd);
 
+    // the tables of the frequency law first, then the pulse's and the flop's
     for (int i = 0; i < 12; i++)
       if (!seen_scalar[i]) fail_params(path, {"missing ", scalar_names[i]});
-    for (int j = 0; j < 5; j++)
+    for (int j = 0; j < 8; j++)
       for (int k = 0; k < 32; k++)
         if (!seen_band[j][k])
           fail_params(path, $sformatf("missing %s_%02d", table_names[j], k));
+    for (int i = 12; i < 20; i++)
+      if (!seen_scalar[i]) fail_params(path, {"missing ", scalar_names[i]});
     if (vdd <= 0.0 || fref <= 0.0 || r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 ||
         icp_unit <= 0.0 || pfine_pole_hz <= 0.0)
       fail_params(path, "a value that must be positive is not");
+    for (int i = 0; i < 8; i++)
+      if (!(late_table[i] >= 0.0 && late_table[i] <= 1.0))
+        fail_params(path, $sformatf("%s is not a share of samples in 0 to 1", scalar_names[12 + i]));
     for (int k = 0; k < 32; k++) begin
       if (!(fa_lo[k] > 0.0 && fa_lo[k] < fa_mid[k] && fa_mid[k] < fa_hi[k] && kv[k] > 0.0))
         fail_params(path, $sformatf("band %0d is not ordered lo < mid < hi with kv > 0", k));
-      // lock range at the band's own ratio, as a share of a full phase reset
-      beta[k] = clamp(2.0 * $floor(fa_mid[k] / fref + 0.5) * lock_range[k], 0.0, 1.0);
+      if (!(share[k] > 0.0 && share[k] <= 1.0))
+        fail_params(path, $sformatf("share_%02d is not in 0 to 1", k));
+      if (!(lock_fast[k] > 0.0 && lock_slow[k] > 0.0))
+        fail_params(path, $sformatf("band %0d has a lock edge that is not positive", k));
+      if ((lock_fast[k] < lock_slow[k] ? lock_fast[k] : lock_slow[k]) - lock_range[k] > 1.0e-6 * lock_range[k] ||
+          lock_range[k] - (lock_fast[k] < lock_slow[k] ? lock_fast[k] : lock_slow[k]) > 1.0e-6 * lock_range[k])
+        fail_params(path, $sformatf("lock_range_%02d is not the smaller of its two edges", k));
+      // the largest correction of one pulse, from each edge at the band's own ratio
+      retard_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_fast[k], 0.0, 0.5);
+      advance_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_slow[k], 0.0, 0.5);
     end
   endtask
+
+  // ring B's offsets of the track flop table, %, measured at N = TRACK_RATIO
+  function automatic real track_offset(input int i);
+    case (i)
+      0: return -1.0;
+      1: return -0.3;
+      2: return -0.1;
+      3: return -0.05;
+      4: return 0.05;
+      5: return 0.1;
+      6: return 0.3;
+      default: return 1.0;
+    endcase
+  endfunction
+
+  // The track flop's reading at ring B's phase theta before a pulse. The table's
+  // offsets become phases through the steady lock of one pulse, theta = N eps / share,
+  // at its own ratio; between them the share of late samples is interpolated, beyond
+  // them it is held, and late is read where the share is at least one half.
+  function automatic bit reads_late(input real theta, input int k);
+    real x_low, x_high, y;
+    x_low = TRACK_RATIO * track_offset(0) / 100.0 / share[k];
+    if (theta <= x_low) return late_table[0] >= 0.5;
+    for (int i = 0; i < 7; i++) begin
+      x_low = TRACK_RATIO * track_offset(i) / 100.0 / share[k];
+      x_high = TRACK_RATIO * track_offset(i + 1) / 100.0 / share[k];
+      if (theta < x_high) begin
+        y = late_table[i] + (late_table[i + 1] - late_table[i]) * (theta - x_low) / (x_high - x_low);
+        return y >= 0.5;
+      end
+    end
+    return late_table[7] >= 0.5;
+  endfunction
 
   // ring A frequency against the lagged fine control, before scale_a
   function automatic real band_freq(input real v);
@@ -280,6 +348,7 @@ module talring_analog #(
     vlag = vl;
     pos_a = pos_a + phase;
     pos_b = pos_b + phase * scale_b;
+    turns_b = turns_b + phase * scale_b;
     t_state = t;
     prepare();
 
@@ -398,6 +467,7 @@ module talring_analog #(
   bit  ref_edge;
   bit  replan;
   real offset_b;
+  real correction, unwrapped;
 
   initial begin
     string path;
@@ -425,6 +495,13 @@ module talring_analog #(
     pinned = 1'b0;
     t_pinned = -1.0;
     theta_b = 0.0;
+    slips_b = 0;
+    t_slip = -1.0;
+    turns_b = 0.0;
+    turns_b_last = 0.0;
+    theta_after = 0.0;
+    t_pulse_last = -1.0;
+    pulsed_last = 1'b0;
     detector_error = 0.0;
     pulses = 0;
     edges_a = 0;
@@ -479,10 +556,28 @@ module talring_analog #(
                      RETURN_EDGES - returning, t_now * 1e9);
             end
             offset_b = (pos_b - 0.5) - $floor(pos_b);
+
+            // a phase that ran past half a cycle since the last pulse is a slipped cycle
+            if (pulsed_last && t_now - t_pulse_last < 1.5 / fref) begin
+              unwrapped = theta_after + (turns_b - turns_b_last) - ratio_n;
+              if (unwrapped >= 0.5 || unwrapped < -0.5) begin
+                slips_b++;
+                t_slip = t_now;
+              end
+            end
             theta_b = offset_b;
-            late <= #(TRACK_PS) (offset_b < 0.0);
-            pos_b = pos_b - beta[band] * offset_b;
+            late <= #(TRACK_PS) reads_late(offset_b, band);
+
+            // the share of small offsets, up to the largest correction that each side confirmed
+            correction = share[band] * offset_b;
+            if (correction > retard_max[band]) correction = retard_max[band];
+            if (correction < -advance_max[band]) correction = -advance_max[band];
+            pos_b = pos_b - correction;
+            theta_after = offset_b - correction;
+            turns_b_last = turns_b;
+            t_pulse_last = t_now;
           end
+          pulsed_last = pulses_on;
 
           if (!held) begin
             up = 1'b1;

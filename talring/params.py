@@ -7,13 +7,29 @@ LEVELS = ("lo", "mid", "hi")
 SCALARS = ("vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step",
            "icp_unit", "r_ohm", "c1_f", "c2_f", "pfine_pole_hz")
 SIGNED = {"temp_c", "tc_per_c", "inj_shift"}
+BAND_TABLES = ("fa_lo", "fa_mid", "fa_hi", "kv", "lock_range", "share", "lock_fast", "lock_slow")
+
+# ring B's offsets, in %, at which the track flop's reading is held
+TRACK_OFFSETS = (-1.0, -0.3, -0.1, -0.05, 0.05, 0.1, 0.3, 1.0)
+TRACK_RATIO = 20
+
+
+def track_name(offset):
+    """Name of the track flop's reading at a ring B offset in %, e.g. late_m005 at -0.05 %."""
+    hundredths = int(round(offset * 100))
+    if hundredths == 0 or abs(offset * 100 - hundredths) > 1e-6:
+        raise ValueError(f"a track offset must be a nonzero whole number of hundredths of a percent, not {offset!r}")
+    return f"late_{'p' if hundredths > 0 else 'm'}{abs(hundredths):03d}"
+
+
+TRACK_NAMES = tuple(track_name(offset) for offset in TRACK_OFFSETS)
 
 
 def names():
     """Every name of a parameter file, in the order it is written."""
-    every = list(SCALARS)
+    every = list(SCALARS) + list(TRACK_NAMES)
     for band in range(BANDS):
-        every += [f"fa_{level}_{band:02d}" for level in LEVELS] + [f"kv_{band:02d}", f"lock_range_{band:02d}"]
+        every += [f"{table}_{band:02d}" for table in BAND_TABLES]
     return every
 
 
@@ -37,9 +53,19 @@ def check(params):
         raise ValueError(f"unknown parameters: {', '.join(extra)}")
     values = {name: _finite(name, params[name]) for name in names()}
     for name, value in values.items():
-        if name not in SIGNED and value <= 0:
+        if name in TRACK_NAMES:
+            if not 0 <= value <= 1:
+                raise ValueError(f"{name} is a share of late samples and must lie in 0 to 1, not {value!r}")
+        elif name not in SIGNED and value <= 0:
             raise ValueError(f"{name} must be positive, not {value!r}")
     for band in range(BANDS):
+        share = values[f"share_{band:02d}"]
+        if share > 1:
+            raise ValueError(f"share_{band:02d} takes back more than the whole offset: {share!r}")
+        fast, slow = (values[f"lock_{side}_{band:02d}"] for side in ("fast", "slow"))
+        if abs(values[f"lock_range_{band:02d}"] - min(fast, slow)) > 1e-6 * min(fast, slow):
+            raise ValueError(f"lock_range_{band:02d} is not the smaller of lock_fast_{band:02d} and "
+                             f"lock_slow_{band:02d}")
         low, mid, high = (values[f"fa_{level}_{band:02d}"] for level in LEVELS)
         if not low < mid < high:
             raise ValueError(f"band {band}: the frequencies at vctrl 0, 0.50 and 1.0 vdd do not rise "

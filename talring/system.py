@@ -7,6 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "sv"
+MODEL_BENCHES = ROOT / "benches" / "logic"
 LIMIT_US = 400.0
 TRACK_US = 16.0
 
@@ -27,7 +28,8 @@ def sources(testbench):
     model = [ROOT / "model" / "talring_analog.sv"]
     if testbench == "cold_start_tb":
         model = [ROOT / "model" / "talring_system.sv", *model, *sorted((ROOT / "logic").glob("*.sv"))]
-    files = [BENCHES / f"{testbench}.sv", *model]
+    folder = MODEL_BENCHES if (MODEL_BENCHES / f"{testbench}.sv").is_file() else BENCHES
+    files = [folder / f"{testbench}.sv", *model]
     missing = [str(path.relative_to(ROOT)) for path in files if not path.is_file()]
     if missing or len(files) < 2:
         raise ModelError(f"the real-number model is incomplete in this tree: {', '.join(missing)} missing")
@@ -100,6 +102,20 @@ def cold_start(params_path, ratio, temp_c, folder):
         raise ModelError(f"{label}: status {status:05b} after tracking, INJ lost or a fault raised")
     return ColdStart(band=int(one(values, "band", label)), trim=int(one(values, "trim", label)),
                      trim_b=int(round(one(values, "trim_b", label))), inj_us=inj_us)
+
+
+def lock_range(params_path, params, band, ratio, folder):
+    """Ring B's lock edges (fast, slow) in the model at a band and ratio, as fractions of N fref."""
+    label = f"model lock range in band {band} at N = {ratio}"
+    lines = simulate("tb_lock_range", folder, [f"+params={params_path}", f"+band={band}", f"+ratio={ratio}",
+                                                f"+vctrl0={params['vdd'] / 2:.6f}"])
+    values = printed(lines, label)
+    if one(values, "assertion_failures", label):
+        raise ModelError(f"{label}: an assertion of the model failed")
+    edges = one(values, "lock_fast", label), one(values, "lock_slow", label)
+    if min(edges) <= 0:
+        raise ModelError(f"{label}: ring B holds no lock on one side ({edges[0]:.6g}, {edges[1]:.6g})")
+    return edges
 
 
 def model_lock(params, band, ratio):

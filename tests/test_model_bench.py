@@ -218,3 +218,184 @@ def test_fine_law_rejects_garbled_runs(pfine):
     levels = np.array([0.26, 0.28, 0.30, 0.32, 0.34])
     with pytest.raises(model.BenchError):
         model.fine_law(levels, np.array(pfine), np.linspace(4.8e9, 5.2e9, 5))
+
+
+# single pulses, locked runs and the track flop table
+
+pulses = model.model_pulses
+
+
+def test_reference_falls_at_each_edge_and_rises_after_its_high_time():
+    points = np.array(pulses.reference_points([1e-9, 2e-9], [0.3e-9, 0.5e-9], 0.7))
+    falls = points[1:][np.diff(points[:, 1]) < 0][:, 0] - pulses.EDGE / 2
+    rises = points[1:][np.diff(points[:, 1]) > 0][:, 0] - pulses.EDGE / 2
+    assert falls == pytest.approx([1e-9, 2e-9])
+    assert rises == pytest.approx([1.3e-9, 2.5e-9])
+
+
+@pytest.mark.parametrize("edges, highs", [([1e-9, 1.2e-9], [0.3e-9, 0.3e-9]), ([1e-9], []),
+                                          ([1e-9], [5e-12])])
+def test_reference_that_overlaps_or_is_garbled_fails(edges, highs):
+    with pytest.raises(ValueError):
+        pulses.reference_points(edges, highs, 0.7)
+
+
+def test_high_times_stay_under_half_the_gap():
+    assert pulses.high_times([0, 4e-9, 4.8e-9], 2e-9) == pytest.approx([1.8e-9, 0.36e-9, 2e-9])
+
+
+def test_share_is_the_slope_of_the_small_offsets():
+    offsets = np.array([0.05, -0.05, 0.1, -0.1, 0.4, -0.45])
+    steps = -0.9 * offsets
+    steps[4:] = [-0.2, 0.35 - 1]
+    assert pulses.fit_share(offsets, steps) == pytest.approx(0.9)
+    assert pulses.fit_share(offsets[::-1], steps[::-1]) == pytest.approx(0.9)
+    assert pulses.fit_share(offsets, -0.45 * offsets) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("offsets, steps", [([0.05, 0.1, 0.4], [-0.045, -0.09, -0.3]),
+                                            ([0.05, -0.05], [0.045, -0.045]),
+                                            ([0.05, -0.05], [-0.045, float("nan")]),
+                                            ([0.05, -0.05], [-0.045])])
+def test_share_without_both_sides_or_the_wrong_sign_or_garbled_fails(offsets, steps):
+    with pytest.raises(ValueError):
+        pulses.fit_share(offsets, steps)
+
+
+def ring_with_pulses(times, period, lock, share, largest, stop):
+    """Rising edges of a ring whose phase each pulse moves back toward lock by share of its
+    offset, at most largest cycle; an edge falls wherever the phase passes a whole cycle."""
+    phase, t, edges = 0.0, 0.0, []
+    for pulse in list(times) + [stop]:
+        first = np.floor(phase) + 1
+        crossings = first + np.arange(int(np.floor(phase + (pulse - t) / period) - first) + 1)
+        edges += list(t + (crossings - phase) * period)
+        phase += (pulse - t) / period
+        t = pulse
+        offset = (phase - lock + 0.5) % 1 - 0.5
+        moved = phase - np.clip(share * offset, -largest, largest)
+        if np.floor(moved) > np.floor(phase):
+            edges.append(pulse)
+        phase = moved
+    return np.array(edges)
+
+
+def test_transfer_of_a_ring_reset_by_its_pulses():
+    period, share, lock = 200e-12, 0.9, 0.3
+    times = [1e-9]
+    for offset in pulses.transfer_offsets():
+        times.append(times[-1] + (pulses.SPACING + offset) * period)
+    edges = ring_with_pulses(times, period, lock, share, 0.4, times[-1] + 5 * period)
+    result = pulses.transfer(edges, np.array(times), period)
+    assert result["lock"] == pytest.approx(lock, abs=0.01)
+    assert result["share"] == pytest.approx(share, abs=0.02)
+    assert result["fast"] == pytest.approx(0.4, abs=0.01)
+    assert result["slow"] == pytest.approx(0.4, abs=0.01)
+    weaker = pulses.transfer(ring_with_pulses(times, period, lock, 0.7, 0.2, times[-1] + 5 * period),
+                             np.array(times), period)
+    assert weaker["share"] == pytest.approx(0.7, abs=0.02)
+    assert weaker["fast"] == pytest.approx(0.2, abs=0.01)
+    assert weaker["slow"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_side_schedule_periods_and_settled_pulses():
+    edges, read = pulses.side_schedule(1e-9, 0.02, [0.01, 0.001], 20, 5e9)
+    periods = np.diff(edges)
+    assert periods[:8] == pytest.approx([20 * 1.02 / 5e9] * 8)
+    assert periods[8:10] == pytest.approx([20 * 1.01 / 5e9] * 2)
+    assert periods[10:] == pytest.approx([20 * 1.001 / 5e9] * 2)
+    assert read == [10, 12]
+    assert edges[read[-1]] == edges[-1]
+
+
+def clock(t, rising, high):
+    """A 0.7 V clock high for high seconds after each rising edge, with 5 ps edges."""
+    v = np.zeros_like(t)
+    for edge in rising:
+        v += np.clip((t - edge) / 5e-12 + 0.5, 0, 1) - np.clip((t - edge - high) / 5e-12 + 0.5, 0, 1)
+    return 0.7 * v
+
+
+def locked_clock(ratio, error, fref=250e6, extra=()):
+    reference = 1e-9 + np.arange(9) / fref
+    period = 1 / (ratio * fref * (1 + error))
+    rising = []
+    for edge in reference:
+        rising += list(edge + 0.3e-9 * 0 + 60e-12 + period * np.arange(ratio))
+    rising = np.sort(np.concatenate([rising, extra]))
+    t = np.arange(0.5e-9, reference[-1] + 1.2e-9, 1e-12)
+    return t, clock(t, rising[rising < t[-1]], 0.45 / (ratio * fref)), reference
+
+
+def test_locked_clock_counts_and_does_not_walk():
+    t, v, reference = locked_clock(20, 0.0)
+    result = pulses.judge_lock(t, v, reference, 0.7, 20, 200e-12)
+    assert result["count"] == 160 and result["walk"] < 1e-14 and result["locked"]
+    assert result["high"] == pytest.approx(90e-12, abs=1e-12)
+    assert result["low"] == pytest.approx(110e-12, abs=2e-12)
+
+
+def test_clock_one_edge_short_a_period_is_no_lock():
+    t, v, reference = locked_clock(19, 0.0)
+    result = pulses.judge_lock(t, v, reference, 0.7, 20, 200e-12)
+    assert result["count"] == 152 and not result["locked"]
+
+
+def test_clock_that_walks_is_no_lock():
+    t, v, reference = locked_clock(20, 0.0)
+    rising = np.arange(1.06e-9, reference[-1] + 1e-9, 199.99e-12)
+    v = clock(t, rising, 90e-12)
+    result = pulses.judge_lock(t, v, reference, 0.7, 20, 200e-12)
+    assert result["count"] == 160
+    assert result["walk"] == pytest.approx(0.2e-12, rel=0.1) and not result["locked"]
+
+
+def test_lock_judged_on_a_garbled_or_short_run_fails():
+    t, v, reference = locked_clock(20, 0.0)
+    with pytest.raises(ValueError):
+        pulses.judge_lock(t, v, reference[:8], 0.7, 20, 200e-12)
+    with pytest.raises(ValueError):
+        pulses.judge_lock(t, np.full_like(t, 0.35), reference, 0.7, 20, 200e-12)
+    short = t < reference[-1] - 1e-9
+    with pytest.raises(ValueError):
+        pulses.judge_lock(t[short], v[short], reference, 0.7, 20, 200e-12)
+
+
+def test_late_read_after_each_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    late = np.where((t > 2.05e-9) & (t < 6.05e-9), 0.7, 0.0)
+    assert list(pulses.late_readings(t, late, [2e-9, 6e-9], 0.7)) == [1, 0]
+    with pytest.raises(ValueError):
+        pulses.late_readings(t, late, [2e-9, 9.5e-9], 0.7)
+
+
+def test_confirmed_edge_is_the_largest_that_held():
+    runs = [(-0.021, {"locked": False}), (-0.019, {"locked": True}), (-0.017, {"locked": True})]
+    assert pulses.confirmed(runs) == pytest.approx(0.019)
+    assert pulses.confirmed(runs[::-1]) == pytest.approx(0.019)
+    assert pulses.confirmed(runs[:1]) == 0.0
+
+
+def test_edge_carried_as_a_share_of_the_bound():
+    mids = [3.5e9, 5.0e9, 6.0e9]
+    assert pulses.carried(0.02, 20, mids, 250e6) == pytest.approx([0.02 * 20 / 14, 0.02, 0.02 * 20 / 24])
+    with pytest.raises(ValueError):
+        pulses.carried(0.026, 20, mids, 250e6)
+    with pytest.raises(ValueError):
+        pulses.carried(0.0, 20, mids, 250e6)
+
+
+def test_model_edge_from_the_correction_or_the_share():
+    values = {"fref_hz": 250e6, "fa_mid_05": 5.0e9, "share_05": 0.95, "lock_fast_05": 0.022,
+              "lock_slow_05": 0.019}
+    assert pulses.model_edge(values, 5, 20) == pytest.approx((0.022, 0.019))
+    assert pulses.model_edge(values, 5, 24) == pytest.approx((0.022 * 20 / 24, 0.019 * 20 / 24))
+    values["share_05"] = 0.8
+    assert pulses.model_edge(values, 5, 20) == pytest.approx((0.02, 0.019))
+
+
+def test_wrong_signs_of_the_table():
+    ideal = {-0.01: 1, -0.0005: 1, 0.0005: 0, 0.01: 0}
+    assert pulses.wrong_signs(ideal) == 0
+    assert pulses.wrong_signs({**ideal, 0.0005: 1}) == 1
+    assert pulses.wrong_signs({offset: 1 - late for offset, late in ideal.items()}) == 4

@@ -12,17 +12,21 @@ def sample():
     values = {"vdd": 0.7, "temp_c": 25, "fref_hz": 250e6, "tc_per_c": -5e-4, "ringb_ratio": 0.999,
               "inj_shift": -1e-4, "trimb_step": 5e-4, "icp_unit": 2.5e-6, "r_ohm": 16e3, "c1_f": 9.5e-12,
               "c2_f": 0.43e-12, "pfine_pole_hz": 6e8}
+    values.update({name: float(offset < 0) for offset, name in zip(params.TRACK_OFFSETS, params.TRACK_NAMES)})
     for band in range(params.BANDS):
         mid = 3.2e9 + 0.1e9 * band
         values.update({f"fa_lo_{band:02d}": mid * 0.95, f"fa_mid_{band:02d}": mid, f"fa_hi_{band:02d}": mid * 1.05,
-                       f"kv_{band:02d}": 1.5e9, f"lock_range_{band:02d}": 0.025})
+                       f"kv_{band:02d}": 1.5e9, f"lock_range_{band:02d}": 0.025,
+                       f"share_{band:02d}": 0.9, f"lock_fast_{band:02d}": 0.03, f"lock_slow_{band:02d}": 0.025})
     return values
 
 
 def test_names_cover_every_band():
     names = params.names()
-    assert len(names) == len(params.SCALARS) + 5 * 32
+    assert len(names) == len(params.SCALARS) + 8 + 8 * 32
     assert "fa_mid_07" in names and "kv_31" in names and "lock_range_00" in names
+    assert "share_31" in names and "lock_fast_00" in names and "lock_slow_12" in names
+    assert "late_m100" in names and "late_p005" in names
     assert len(set(names)) == len(names)
 
 
@@ -94,3 +98,34 @@ def test_own_ratio_is_the_nearest_whole_ratio():
     assert params.own_ratio(3.0e9, 250e6) == 12
     assert params.own_ratio(6.4e9, 250e6) == 26
     assert params.own_ratio(5.2e9, 250e6) == 21
+
+
+def test_track_names_by_offset():
+    assert params.track_name(-0.05) == "late_m005"
+    assert params.track_name(1.0) == "late_p100"
+    assert params.TRACK_NAMES[0] == "late_m100" and params.TRACK_NAMES[-1] == "late_p100"
+    for offset in (0.0, 0.125):
+        with pytest.raises(ValueError):
+            params.track_name(offset)
+
+
+@pytest.mark.parametrize("name, value, message", [("late_p005", 1.5, "late_p005"), ("late_m100", -0.1, "late_m100"),
+                                                  ("share_04", 1.2, "share_04"), ("share_04", 0.0, "share_04"),
+                                                  ("lock_slow_09", 0.0, "lock_slow_09"),
+                                                  ("lock_range_09", 0.03, "lock_range_09")])
+def test_implausible_pulse_or_flop_parameter_fails(name, value, message):
+    values = sample()
+    values[name] = value
+    with pytest.raises(ValueError, match=message):
+        params.check(values)
+
+
+def test_lock_range_is_the_smaller_edge_in_either_order():
+    values = sample()
+    values.update({"lock_fast_03": 0.021, "lock_slow_03": 0.019, "lock_range_03": 0.019})
+    params.check(values)
+    values.update({"lock_fast_03": 0.019, "lock_slow_03": 0.021})
+    params.check(values)
+    values["lock_range_03"] = 0.021
+    with pytest.raises(ValueError, match="lock_range_03"):
+        params.check(values)

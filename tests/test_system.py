@@ -38,10 +38,12 @@ def sample_params():
     values = {"vdd": 0.7, "temp_c": 25, "fref_hz": 250e6, "tc_per_c": -5e-4, "ringb_ratio": 1.0,
               "inj_shift": 0.0, "trimb_step": 5e-4, "icp_unit": 5e-6, "r_ohm": 16e3, "c1_f": 9.5e-12,
               "c2_f": 0.43e-12, "pfine_pole_hz": 6e8}
+    values.update({name: float(offset < 0) for offset, name in zip(params.TRACK_OFFSETS, params.TRACK_NAMES)})
     for band in range(32):
         mid = 3.2e9 + 0.1e9 * band
         values.update({f"fa_lo_{band:02d}": mid - 0.2e9, f"fa_mid_{band:02d}": mid, f"fa_hi_{band:02d}": mid + 0.2e9,
-                       f"kv_{band:02d}": 1.5e9, f"lock_range_{band:02d}": 0.025})
+                       f"kv_{band:02d}": 1.5e9, f"lock_range_{band:02d}": 0.025,
+                       f"share_{band:02d}": 0.9, f"lock_fast_{band:02d}": 0.03, f"lock_slow_{band:02d}": 0.025})
     return values
 
 
@@ -75,3 +77,22 @@ def test_cold_start_picks_the_band_of_the_ratio(tmp_path):
     assert outcome.band in (2, 3, 4)
     assert 0 < outcome.inj_us < system.LIMIT_US
     assert 0 <= outcome.trim <= 7
+
+
+@pytest.mark.parametrize("share, fast, slow, expected", [(0.95, 0.02, 0.018, (0.02, 0.018)),
+                                                         (0.95, 0.018, 0.02, (0.018, 0.02)),
+                                                         (0.7, 0.02, 0.018, (0.0175, 0.0175))])
+def test_model_lock_range_follows_the_edges_and_the_share(tmp_path, share, fast, slow, expected):
+    values = sample_params()
+    values.update({"share_18": share, "lock_fast_18": fast, "lock_slow_18": slow, "lock_range_18": min(fast, slow)})
+    params_path = tmp_path / "p.txt"
+    params.write(params_path, values, "test")
+    edges = system.lock_range(params_path, params.read(params_path), 18, 20, tmp_path / "run")
+    assert edges == pytest.approx(expected, abs=2e-5)
+
+
+def test_model_lock_range_with_a_broken_parameter_file_fails(tmp_path):
+    params_path = tmp_path / "p.txt"
+    params_path.write_text("vdd 0.7\n")
+    with pytest.raises(system.ModelError):
+        system.lock_range(params_path, {"vdd": 0.7}, 18, 20, tmp_path / "run")

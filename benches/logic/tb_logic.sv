@@ -110,6 +110,17 @@ module tb_logic;
   always @(posedge status[2]) inj_rises++;
   always @(posedge status[3]) calfail_rises++;
 
+  // INJ reported within two windows of a slip of ring B
+  integer inj_unlocked = 0;
+  always @(posedge dut.refclk)
+    if (status[2] === 1'b1 && dut.u_analog.t_slip >= 0.0 && $realtime * 1.0e-12 - dut.u_analog.t_slip < 2.0e-6 * WINDOW_US)
+      inj_unlocked++;
+
+  // ring B's phase before a pulse when it is locked eps_pct fast at ratio_n in a band
+  function automatic real locked_phase(input real eps_pct, input int band);
+    return ratio_n * eps_pct / 100.0 / dut.u_analog.share[band];
+  endfunction
+
   always @(posedge dut.refclk)
     if (watch_fine) begin
       if (dut.u_analog.fine_position < fine_min) fine_min = dut.u_analog.fine_position;
@@ -459,6 +470,40 @@ module tb_logic;
           $sformatf("trim_b %0d, walked by ring B's low count", $signed(dut.trim_b)));
   endtask
 
+  // DR24, DR29: the ff track flop, which reads ring B 0.05 % fast as slow. Tracking cannot
+  // balance there, so the controller must never report INJ while ring B slips, must keep ring A
+  // locked without a fallback or CALFAIL, and must leave ring B locked at whatever code trim_b
+  // reaches; INJ may come only where the samples balance with ring B counting 128.
+  task automatic case_flop_ff();
+    real t_lock, x_fast, x_slow;
+    integer slips_before;
+    int k;
+    start(0.0, 0.0, dut.u_analog.temp_fit);
+    // the track bench's reading at ff, late at 0.05 % fast as at 0.05 % slow
+    dut.u_analog.late_table[4] = 1.0;
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    k = dut.coarse;
+    x_fast = locked_phase(0.05, k);
+    x_slow = locked_phase(-0.05, k);
+    check(dut.u_analog.reads_late(x_fast, k) && dut.u_analog.reads_late(x_slow, k), "premise",
+          $sformatf("late %b at ring B 0.05 %% fast and %b at 0.05 %% slow in band %0d",
+                    dut.u_analog.reads_late(x_fast, k), dut.u_analog.reads_late(x_slow, k), k));
+    $display("INFO %s INJ %s, state %s, trim_b %0d, ring B %.4f %%, %0d slips", case_name,
+             word(t_lock > 0.0, "reached", "not reached"), state_name(), $signed(dut.trim_b),
+             dut.u_analog.eps_b * 100.0, dut.u_analog.slips_b);
+    slips_before = dut.u_analog.slips_b;
+    fallbacks = 0;
+    wait_us(20 * WINDOW_US);
+    check(inj_unlocked == 0, "no_inj_out_of_lock",
+          $sformatf("INJ high at %0d reference edges within two windows of a slip of ring B", inj_unlocked));
+    check(status[1] === 1'b1 && status[3] === 1'b0 && fallbacks == 0, "ring_a_held",
+          $sformatf("status %b, state %s, %0d fallbacks in 20 windows", status, state_name(), fallbacks));
+    check(dut.u_analog.slips_b == slips_before, "ring_b_locked",
+          $sformatf("%0d slips of ring B in the last 20 windows, trim_b %0d, ring B %.4f %%",
+                    dut.u_analog.slips_b - slips_before, $signed(dut.trim_b), dut.u_analog.eps_b * 100.0));
+    check(calfail_rises == 0, "no_calfail", $sformatf("%0d CALFAIL", calfail_rises));
+  endtask
+
   // a ring that no band can reach: CALFAIL and never INJ
   task automatic case_calfail(input real offset);
     real t_fail;
@@ -560,6 +605,7 @@ module tb_logic;
     else if (case_name == "refstop") case_refstop();
     else if (case_name == "inj_toggle") case_inj_toggle();
     else if (case_name == "ring_b_off") case_ring_b_off();
+    else if (case_name == "flop_ff") case_flop_ff();
     else if (case_name == "calfail") case_calfail(offset);
     else if (case_name == "temp_up") case_temperature(0.0, 100.0);
     else if (case_name == "temp_down") case_temperature(100.0, 0.0);
