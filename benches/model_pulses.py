@@ -140,15 +140,10 @@ def carried(edge, ratio, mids, fref):
 
 
 def model_edge(values, band, ratio):
-    """The model's lock edges (fast, slow) at a ratio in a band, from the parameter file.
-
-    A pulse takes back the share of ring B's phase up to the largest correction of its side, so
-    ring B holds where N eps is within that correction and its phase, N eps over the share, within
-    half a cycle.
-    """
+    """The model's lock edges (fast, slow) at a ratio in a band, from the parameter file: the
+    largest correction of one pulse on each side, N_K lock_K at the band's own ratio, over N."""
     own = params.own_ratio(values[f"fa_mid_{band:02d}"], values["fref_hz"])
-    share = values[f"share_{band:02d}"]
-    return tuple(min(own * values[f"lock_{side}_{band:02d}"], 0.5, 0.5 * share) / ratio for side in ("fast", "slow"))
+    return tuple(min(own * values[f"lock_{side}_{band:02d}"], 0.5) / ratio for side in ("fast", "slow"))
 
 
 def wrong_signs(readings):

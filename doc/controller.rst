@@ -259,6 +259,19 @@ when the latest block was balanced and ring B counted exactly 128 over a
 window with pulses throughout. Ring B's count is tested only over such
 windows, because a trimmed ring B without pulses runs fast and would read 129.
 
+A track flop that reads ring B slow on both sides of its true balance, as
+the ff flop does at 0.05 %, moves the tracking loop's balance to the first
+fast offset that the flop reads as fast, and a flop that reads slow at
+every offset drives trim_b up to +31. The controller cannot tell either
+from a sound flop, since it has no other sign of ring B's offset. What it
+must do, and does, is keep the meaning of INJ: INJ rises only in a block
+that balanced while ring B counted exactly 128 over a window with pulses
+throughout, so it is never reported while ring B slips. Ring A stays locked
+and LOCKF held, and ring B stays injection-locked wherever trim_b ends,
+which holds while trim_b's reach (about 1.5 %) lies inside ring B's lock
+range on the fast side. Ring B then runs off its null by the flop's error,
+which raises the reference spur (doc/model.rst, track flop).
+
 Clearing the INJ register clears inj_en and INJ at the next reference edge and
 freezes trim_b, and LOCKED goes on watching ring A alone. Setting it again
 loads the last code that held INJ and returns to TRACK.
@@ -402,6 +415,9 @@ log whose counts do not add up makes the bench exit with an error. It prints
    * - ring B beyond its trim (R2)
      - tt, N = 24, ring B 3.9 % slow, past trim and lock range
      - INJ never raised although its samples balance, LOCKF held, no CALFAIL
+   * - track flop of the worst corner (DR24, DR29)
+     - ff, N = 20, the model's flop table from the ff parameter file with late read at 0.05 % fast as at 0.05 % slow, as the track bench read it at ff
+     - the premise, INJ never high within two windows of a slipped cycle of ring B, LOCKF held with no fallback and no CALFAIL for 20 windows, no slip of ring B over them
    * - no band reaches (calibration fails)
      - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 40 % fast (band 0 at no fine current is 2.64 GHz at ff, so 20 % fast still reaches 3.5 GHz)
      - the target outside every band at the case's offset, CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en

@@ -63,8 +63,11 @@ The parameter file is named by the parameter ``PARAMS`` (default
 ``model/params/tt.txt``) or by the plusarg ``+params=PATH``. Its format is
 that of the model bench: one ``name value`` pair a line, ``#`` lines ignored.
 A missing or repeated name, an unknown name, a line that is not a name and one
-number, or a band whose ``fa_lo``, ``fa_mid``, ``fa_hi`` are not increasing
-with a positive ``kv`` stops the simulation with ``$fatal``.
+number, a band whose ``fa_lo``, ``fa_mid``, ``fa_hi`` are not increasing
+with a positive ``kv``, a share outside 0 to 1, a lock edge that is not
+positive, a ``lock_range`` that is not the smaller of ``lock_fast`` and
+``lock_slow``, or a track reading outside 0 to 1 stops the simulation with
+``$fatal``.
 
 Equations
 ---------
@@ -109,22 +112,47 @@ Ring B runs at f_B = s_B f_A with
     s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [inj_en]) (1 + offset_b_pct / 100)
 
 and trim_b taken as two's complement. theta, ring B's phase against the
-injection pulse in ring B cycles, lies in -0.5 to 0.5. Between pulses it grows
-by N eps a reference period, where eps = f_B / (N fref) - 1. At each rising
-reference edge with inj_en high, the track sample late becomes (theta < 0),
-50 ps later, and the pulse moves theta to (1 - beta_K) theta, with
+injection pulse in ring B cycles, lies in -0.5 to 0.5 and is positive when
+ring B is ahead. Between pulses it grows by N eps a reference period, where
+eps = f_B / (N fref) - 1. At each rising reference edge with inj_en high the
+pulse moves theta back by
 
-    beta_K = min(1, 2 N_K lock_range_K),  N_K = round(fa_mid_K / fref)
+    d(theta) = s_K |theta| + (1 - s_K) theta^2 / C_K  for |theta| < C_K,  C_K beyond
 
-so ring B stays locked while |eps| < beta_K / (2N), which is lock_range_K at
-the band's own ratio N_K. Outside that range theta runs round and ring B
-slips cycles. A ring B more than half a cycle a period off is pulled to the
-next whole cycle and runs at (N + 1) or (N - 1) times the reference. Either
-shows in its divided count. The pulse generator and track flop act on inj_en
-as it was just before the reference edge, and with inj_en low late keeps its
-last value. Ring B's divider rises every N cycles of ring B. Its edge time is
-extrapolated from the frequency at the last event, and the phase left over at
-the edge is kept, so no edge is lost or counted twice.
+with the sign of theta, where C_K = R_K = N_K lock_fast_K on the fast side
+(theta > 0), C_K = A_K = N_K lock_slow_K on the slow side, and
+N_K = round(fa_mid_K / fref). s_K, lock_fast_K and lock_slow_K come from the
+model bench (see its document): the share share_K that one pulse takes back at
+small offsets, and the largest offsets on each side that a locked run of the
+transistors held on clkout. The step rises from the share at small offsets
+to the whole offset at C_K, as the transfer of the transistors rises toward a
+full reset at large offsets, and it never passes C_K. A locked ring B settles
+where d(theta) = N eps, so it stays locked while N eps is within R_K fast and
+A_K slow, which is lock_fast_K and lock_slow_K at the band's own ratio.
+A single share s with no limit would hold ring B to s/(2N), 2.38 % at N = 20
+for s = 0.95, beyond what clkout holds. Outside the range theta runs round,
+and a phase that passes half a cycle between two pulses counts as a slipped
+cycle in ``slips_b``. A ring B more than half a cycle a period off runs at
+(N + 1) or (N - 1) times the reference, and either shows in its divided count.
+
+The track sample late follows the flop's measured reading, not the sign of
+theta. The parameter file holds the share of late samples (late_m100 to
+late_p100) that a locked ring B gave at the offsets -1.0, -0.3, -0.1, -0.05,
++0.05, +0.1, +0.3 and +1.0 % at N = 20. The model places each reading at the
+phase theta_i at which a ring B locked at that offset meets the pulse,
+d(theta_i) = 20 eps_i, interpolates between them and holds the end readings
+beyond, and late becomes 1, 50 ps
+after the edge, where the interpolated share at theta is one half or more. A
+flop that reads the sign gives late = (theta < 0). A flop that reads late at
+both -0.05 and +0.05 % moves the balance of the tracking loop to the fast
+side, and one that reads late over every offset sends trim_b to its end, as
+on silicon.
+
+The pulse generator and track flop act on inj_en as it was just before the
+reference edge, and with inj_en low late keeps its last value. Ring B's
+divider rises every N cycles of ring B. Its edge time is extrapolated from
+the frequency at the last event, and the phase left over at the edge is
+kept, so no edge is lost or counted twice.
 
 Quantities for benches
 ----------------------
@@ -148,6 +176,8 @@ Quantities for benches
      - v_f outside the linear range with the loop closed, and the time that began, s
    * - pulses, edges_a, edges_b, ref_edges
      - event counts
+   * - slips_b, t_slip
+     - ring B's slipped cycles under the pulses, and the time of the last, s
    * - assertion_failures
      - total of the assertions below
 
@@ -182,7 +212,12 @@ at ff). The fine law is a line, the tangent at 0.50 vdd of the measured curve
 in the fine band, so away from 0.50 vdd the model's gain departs from the
 ring's by the bend of vtoi's S, under 1 % at the N = 20 lock point at ff.
 It does not model locking of ring B at N +/- 1/2, which the injection bench
-judges on transistors; a ring B outside its lock range slips instead.
+judges on transistors; a ring B outside its lock range slips instead. The
+pulse's share and lock edges are measured in one band at N = 20 and carried
+to the others, and the flop's reading is measured there too and carried by
+phase, so a band whose pulse sits differently against its ring period is
+not shown. A runt that the buffer passes at the slow edge counts as an edge
+in the transistor runs that set the edge, and the model has no runt.
 Temperature acts on both rings through one coefficient, so ring B's trim does
 not drift against ring A. Ring B's divided edge keeps a fixed place after the
 reference edge while injected, and the simulation has no synchroniser
@@ -198,5 +233,6 @@ follow f = A I^p in the ring current I, with A and p set by the first loop's
 band 0 and band 31 at mid fine current (ring bench, schematic) and with the
 plan's 3.5 LSB fine span, Kv scaled from the first loop's Kv at 5 GHz by the
 wider span, tc_per_c of -1.5e-4 per deg C (the residual drift of the plan),
-a lock range of 2.2 % at N = 20 in every band, and pulses that slow ring B by
-0.3 %.
+a lock range of 2.2 % at N = 20 in every band on both sides, a pulse that
+takes back 0.9 of a small offset, a track flop that reads the sign of ring
+B's offset, and pulses that slow ring B by 0.3 %.

@@ -48,15 +48,37 @@ by more than 0.5 %. Two runs go at once.
      - measured, the frequency difference over 16 steps
    * - ring B with its pulse generator and track flop (clocked by the sample
        clock smp) at the fine band and the predicted lock vctrl, four
-       reference pulses from 3 ns, to 0.2 ns after the fourth
-     - ringb_ratio, inj_shift
+       reference pulses from 3 ns, then 14 single pulses
+     - ringb_ratio, inj_shift, share_K
      - measured. ringb_ratio is ring B's free-running frequency over the last
        nanosecond before the first pulse, against ring A's fine law at the
        same vctrl, so it holds the track flop's load on ring B. inj_shift is
-       the change of ring B's mean period between the last three pulses,
-       counted from 1.5 periods after each pulse as the injection bench's
-       phase transfer does, so the period that each pulse restarts is left
-       out (see the note on the pulse shift read with ring B's restart).
+       the change of ring B's mean period between the last three reference
+       pulses, counted from 1.5 periods after each pulse as the injection
+       bench's phase transfer does, so the period that each pulse restarts is
+       left out (see the note on the pulse shift read with ring B's restart).
+       The single pulses follow the fourth reference pulse, each four ring
+       periods and a planned offset after the last, at 0.05, 0.1, 0.3, 0.38,
+       0.42, 0.45 and 0.48 cycle on each side in turn. Their phase transfer on
+       the ring's nodes gives the lock phase, the share s, the least-squares
+       slope of the step against the offset within 0.15 cycle, and the largest
+       correction on each side.
+   * - ring B as above, locked at N = 20 from 1 ns, once a side: eight
+       reference periods at 0.95 of the transfer's largest correction, then
+       two periods at each offset of the flop table on that side (fast +1.0,
+       +0.3, +0.1, +0.05 %, slow likewise). A side that does not hold is run
+       again at 0.85 and then 0.75, eight periods only.
+     - lock_fast_K, lock_slow_K, lock_range_K, late_m100 to late_p100
+     - measured at the fine band. A side holds where clkout, counted with
+       ``talring.clkout.edges``, gives exactly 160 rising edges over the eight
+       periods from ring B's restart after the first pulse, and the phase of
+       its first edge after each reference edge moves under 0.1 ps a period
+       over the last four. The largest offset that held on each side is that
+       side's edge at N = 20. late is read 1 ns after the second pulse at
+       each table offset, when the phase has taken back all but about 0.6 %
+       of the step between two offsets. The offsets of these runs are ring
+       B's error between pulses, its free-running frequency with the pulses'
+       shift, against 20 fref, as the model's eps_B.
    * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
        operating point
      - icp_unit
@@ -75,10 +97,19 @@ by more than 0.5 %. Two runs go at once.
      - read from the lpf subcircuit of the cell netlist and scaled by the
        corner's rscale and cscale
    * - none
-     - lock_range_K
-     - bounded, not measured: 1/(2 N_K) at the band's own ratio N_K, the
-       range of a pulse that fully resets ring B's phase. The injection bench
-       measures the range itself.
+     - share_K, lock_fast_K, lock_slow_K, lock_range_K in the other bands
+     - carried from the fine band. share_K is the same in every band, and each
+       edge keeps the share of the full reset's bound 1/(2 N_K) that it has at
+       N = 20 in the fine band, so lock_fast_K = 20 e_fast / N_K at the band's
+       own ratio N_K. lock_range_K is the smaller of the two.
+
+Measuring the pulse in every band would take two locked runs and a transfer
+a band, about 6 CPU minutes each at tt. The fine band is the band that the
+model's controller chooses at N = 20 at every corner, and the bands of
+N = 14 and 24 are not measured. The injection bench measured its transfer
+at N = 20, 14 and 24 as 0.78 to 0.87 of the bound, so a band away from the
+fine band can lock by some tenths of a percent more or less than the model
+holds.
 
 The fine law is ring A's frequency against vctrl over the five fine runs.
 Ring A follows a quadratic in v(pfine) to within 0.01 %, and v(pfine) follows
@@ -127,6 +158,20 @@ the band's lock voltage against its slope at 0.50 vdd.
      - Kv at the N = 20 lock point and the fine band
    * - trim_n20, trim_b_n20
      - the controller's pump trim and tracked ring B trim at N = 20
+   * - model_lock_range_n20_pct, model_share_n20
+     - the model's lock range at N = 20 in the band that its controller
+       chooses there, the smaller of the largest offsets on each side at
+       which ring B slips no cycle in 400 reference periods from its lock
+       phase (``benches/logic/tb_lock_range.sv``, fast and slow in the note),
+       and that band's share
+   * - locked_edge_n20_pct, transfer_edge_n20_pct
+     - the smaller side that a locked transistor run held on clkout, and the
+       smaller side of the single pulses' largest correction over 20, both at
+       the fine band, each side in the note with clkout's narrowest high and
+       low time in the runs that held
+   * - track_wrong_signs
+     - table readings of the wrong sign, late at a fast offset or not late at
+       a slow one, the readings in the note
    * - params_gap_pct
      - largest departure of one parameter of the committed
        ``model/params/CORNER.txt`` from this run's ``params.txt``, as a

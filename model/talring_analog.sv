@@ -205,9 +205,10 @@ module talring_analog #(
       if ((lock_fast[k] < lock_slow[k] ? lock_fast[k] : lock_slow[k]) - lock_range[k] > 1.0e-6 * lock_range[k] ||
           lock_range[k] - (lock_fast[k] < lock_slow[k] ? lock_fast[k] : lock_slow[k]) > 1.0e-6 * lock_range[k])
         fail_params(path, $sformatf("lock_range_%02d is not the smaller of its two edges", k));
-      // the largest correction of one pulse, from each edge at the band's own ratio
-      retard_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_fast[k], 0.0, 0.5);
-      advance_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_slow[k], 0.0, 0.5);
+      // the largest correction of one pulse, from each edge at the band's own ratio; a ring B
+      // that needs a whole half cycle is not held
+      retard_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_fast[k], 1.0e-6, 0.5);
+      advance_max[k] = clamp($floor(fa_mid[k] / fref + 0.5) * lock_slow[k], 1.0e-6, 0.5);
     end
   endtask
 
@@ -225,17 +226,43 @@ module talring_analog #(
     endcase
   endfunction
 
-  // The track flop's reading at ring B's phase theta before a pulse. The table's
-  // offsets become phases through the steady lock of one pulse, theta = N eps / share,
-  // at its own ratio; between them the share of late samples is interpolated, beyond
-  // them it is held, and late is read where the share is at least one half.
+  // The correction of one pulse at ring B's phase theta before it. It takes back the share of a
+  // small offset and rises to the whole offset at the side's largest correction, which it never
+  // passes, as the transistors' transfer rises toward a full reset at large offsets.
+  function automatic real pulse_step(input real theta, input int k);
+    real largest, size;
+    largest = theta < 0.0 ? advance_max[k] : retard_max[k];
+    size = theta < 0.0 ? -theta : theta;
+    size = size >= largest ? largest : share[k] * size + (1.0 - share[k]) * size * size / largest;
+    return theta < 0.0 ? -size : size;
+  endfunction
+
+  // ring B's phase before each pulse when it is locked eps from ratio_in fref, where the
+  // pulse's step equals the phase that ring B gains in a period
+  function automatic real locked_theta(input real eps, input real ratio_in, input int k);
+    real gained, largest, curve, size;
+    gained = ratio_in * (eps < 0.0 ? -eps : eps);
+    largest = eps < 0.0 ? advance_max[k] : retard_max[k];
+    if (gained >= largest) size = largest;
+    else begin
+      curve = (1.0 - share[k]) / largest;
+      size = curve > 1.0e-12 ? (-share[k] + $sqrt(share[k] * share[k] + 4.0 * curve * gained)) / (2.0 * curve)
+                             : gained / share[k];
+    end
+    return eps < 0.0 ? -size : size;
+  endfunction
+
+  // The track flop's reading at ring B's phase theta before a pulse. The table's offsets
+  // become the phases at which a locked ring B meets the pulse at N = TRACK_RATIO; between
+  // them the share of late samples is interpolated, beyond them it is held, and late is
+  // read where the share is at least one half.
   function automatic bit reads_late(input real theta, input int k);
     real x_low, x_high, y;
-    x_low = TRACK_RATIO * track_offset(0) / 100.0 / share[k];
+    x_low = locked_theta(track_offset(0) / 100.0, TRACK_RATIO, k);
     if (theta <= x_low) return late_table[0] >= 0.5;
     for (int i = 0; i < 7; i++) begin
-      x_low = TRACK_RATIO * track_offset(i) / 100.0 / share[k];
-      x_high = TRACK_RATIO * track_offset(i + 1) / 100.0 / share[k];
+      x_low = locked_theta(track_offset(i) / 100.0, TRACK_RATIO, k);
+      x_high = locked_theta(track_offset(i + 1) / 100.0, TRACK_RATIO, k);
       if (theta < x_high) begin
         y = late_table[i] + (late_table[i + 1] - late_table[i]) * (theta - x_low) / (x_high - x_low);
         return y >= 0.5;
@@ -568,10 +595,7 @@ module talring_analog #(
             theta_b = offset_b;
             late <= #(TRACK_PS) reads_late(offset_b, band);
 
-            // the share of small offsets, up to the largest correction that each side confirmed
-            correction = share[band] * offset_b;
-            if (correction > retard_max[band]) correction = retard_max[band];
-            if (correction < -advance_max[band]) correction = -advance_max[band];
+            correction = pulse_step(offset_b, band);
             pos_b = pos_b - correction;
             theta_after = offset_b - correction;
             turns_b_last = turns_b;

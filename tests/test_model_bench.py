@@ -385,13 +385,13 @@ def test_edge_carried_as_a_share_of_the_bound():
         pulses.carried(0.0, 20, mids, 250e6)
 
 
-def test_model_edge_from_the_correction_or_the_share():
+def test_model_edge_from_the_largest_correction():
     values = {"fref_hz": 250e6, "fa_mid_05": 5.0e9, "share_05": 0.95, "lock_fast_05": 0.022,
               "lock_slow_05": 0.019}
     assert pulses.model_edge(values, 5, 20) == pytest.approx((0.022, 0.019))
     assert pulses.model_edge(values, 5, 24) == pytest.approx((0.022 * 20 / 24, 0.019 * 20 / 24))
-    values["share_05"] = 0.8
-    assert pulses.model_edge(values, 5, 20) == pytest.approx((0.02, 0.019))
+    values["share_05"] = 0.7
+    assert pulses.model_edge(values, 5, 20) == pytest.approx((0.022, 0.019))
 
 
 def test_wrong_signs_of_the_table():

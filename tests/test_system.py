@@ -81,8 +81,8 @@ def test_cold_start_picks_the_band_of_the_ratio(tmp_path):
 
 @pytest.mark.parametrize("share, fast, slow, expected", [(0.95, 0.02, 0.018, (0.02, 0.018)),
                                                          (0.95, 0.018, 0.02, (0.018, 0.02)),
-                                                         (0.7, 0.02, 0.018, (0.0175, 0.0175))])
-def test_model_lock_range_follows_the_edges_and_the_share(tmp_path, share, fast, slow, expected):
+                                                         (0.7, 0.02, 0.018, (0.02, 0.018))])
+def test_model_lock_range_follows_the_edges_whatever_the_share(tmp_path, share, fast, slow, expected):
     values = sample_params()
     values.update({"share_18": share, "lock_fast_18": fast, "lock_slow_18": slow, "lock_range_18": min(fast, slow)})
     params_path = tmp_path / "p.txt"

@@ -116,11 +116,6 @@ module tb_logic;
     if (status[2] === 1'b1 && dut.u_analog.t_slip >= 0.0 && $realtime * 1.0e-12 - dut.u_analog.t_slip < 2.0e-6 * WINDOW_US)
       inj_unlocked++;
 
-  // ring B's phase before a pulse when it is locked eps_pct fast at ratio_n in a band
-  function automatic real locked_phase(input real eps_pct, input int band);
-    return ratio_n * eps_pct / 100.0 / dut.u_analog.share[band];
-  endfunction
-
   always @(posedge dut.refclk)
     if (watch_fine) begin
       if (dut.u_analog.fine_position < fine_min) fine_min = dut.u_analog.fine_position;
@@ -483,8 +478,8 @@ module tb_logic;
     dut.u_analog.late_table[4] = 1.0;
     wait_inj(LOCK_LIMIT_US, t_lock);
     k = dut.coarse;
-    x_fast = locked_phase(0.05, k);
-    x_slow = locked_phase(-0.05, k);
+    x_fast = dut.u_analog.locked_theta(0.0005, ratio_n, k);
+    x_slow = dut.u_analog.locked_theta(-0.0005, ratio_n, k);
     check(dut.u_analog.reads_late(x_fast, k) && dut.u_analog.reads_late(x_slow, k), "premise",
           $sformatf("late %b at ring B 0.05 %% fast and %b at 0.05 %% slow in band %0d",
                     dut.u_analog.reads_late(x_fast, k), dut.u_analog.reads_late(x_slow, k), k));
