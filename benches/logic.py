@@ -44,6 +44,7 @@ def cases():
     listed.append(("injection_toggle_n24", "inj_toggle", "tt", 24, 0.0))
     listed.append(("ring_b_beyond_trim_n24", "ring_b_off", "tt", 24, 0.0))
     listed.append(("track_flop_ff_n20", "flop_ff", "ff", 20, 0.0))
+    listed.append(("track_flop_late_ff_n20", "flop_late", "ff", 20, 0.0))
     listed.append(("calfail_slow_ss_n24", "calfail", "ss", 24, -20.0))
     # band 0 at no fine current is 2.64 GHz at ff, so only +40 % puts 3.5 GHz below every band
     listed.append(("calfail_fast_ff_n14", "calfail", "ff", 14, 40.0))

@@ -416,8 +416,8 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - tt, N = 24, ring B 3.9 % slow, past trim and lock range
      - INJ never raised although its samples balance, LOCKF held, no CALFAIL
    * - track flop of the worst corner (DR24, DR29)
-     - ff, N = 20, the model's flop table from the ff parameter file with late read at 0.05 % fast as at 0.05 % slow, as the track bench read it at ff
-     - the premise, INJ never high within two windows of a slipped cycle of ring B, LOCKF held with no fallback and no CALFAIL for 20 windows, no slip of ring B over them
+     - ff, N = 20, the model's flop table from the ff parameter file with late read at 0.05 % fast as at 0.05 % slow, as the track bench read it at ff; again with late read at every offset
+     - the premise, INJ never high within two windows of a slipped cycle of ring B, LOCKF held with no fallback and no CALFAIL for 20 windows, no slip of ring B over them; with late everywhere, trim_b at +31 and no INJ
    * - no band reaches (calibration fails)
      - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 40 % fast (band 0 at no fine current is 2.64 GHz at ff, so 20 % fast still reaches 3.5 GHz)
      - the target outside every band at the case's offset, CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en

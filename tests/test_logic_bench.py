@@ -65,7 +65,8 @@ def test_case_list_covers_the_review():
         for ratio in (14, 20, 24):
             assert f"cold_{corner}_n{ratio}" in names
     assert {"ratio_write", "drift", "band0", "fine_retry", "refstop", "inj_toggle", "ring_b_off", "calfail",
-            "temp_up", "temp_down"} <= kinds
+            "temp_up", "temp_down", "flop_ff", "flop_late"} <= kinds
+    assert {case[2] for case in logic.cases() if case[1].startswith("flop")} == {"ff"}
     sweeps = [case for case in logic.cases() if case[0].startswith("band_sweep")]
     assert any(case[4] > 0 for case in sweeps) and any(case[4] < 0 for case in sweeps)
     assert len(names) == len(set(names))

@@ -469,13 +469,16 @@ module tb_logic;
   // balance there, so the controller must never report INJ while ring B slips, must keep ring A
   // locked without a fallback or CALFAIL, and must leave ring B locked at whatever code trim_b
   // reaches; INJ may come only where the samples balance with ring B counting 128.
-  task automatic case_flop_ff();
+  // With every reading late, tracking runs trim_b to +31 and never balances.
+  task automatic case_flop_ff(input bit late_everywhere);
     real t_lock, x_fast, x_slow;
     integer slips_before;
     int k;
     start(0.0, 0.0, dut.u_analog.temp_fit);
     // the track bench's reading at ff, late at 0.05 % fast as at 0.05 % slow
     dut.u_analog.late_table[4] = 1.0;
+    if (late_everywhere)
+      for (int i = 0; i < 8; i++) dut.u_analog.late_table[i] = 1.0;
     wait_inj(LOCK_LIMIT_US, t_lock);
     k = dut.coarse;
     x_fast = dut.u_analog.locked_theta(0.0005, ratio_n, k);
@@ -497,6 +500,9 @@ module tb_logic;
           $sformatf("%0d slips of ring B in the last 20 windows, trim_b %0d, ring B %.4f %%",
                     dut.u_analog.slips_b - slips_before, $signed(dut.trim_b), dut.u_analog.eps_b * 100.0));
     check(calfail_rises == 0, "no_calfail", $sformatf("%0d CALFAIL", calfail_rises));
+    if (late_everywhere)
+      check(inj_rises == 0 && $signed(dut.trim_b) == 31, "runs_to_its_end",
+            $sformatf("%0d INJ rises, trim_b %0d", inj_rises, $signed(dut.trim_b)));
   endtask
 
   // a ring that no band can reach: CALFAIL and never INJ
@@ -600,7 +606,8 @@ module tb_logic;
     else if (case_name == "refstop") case_refstop();
     else if (case_name == "inj_toggle") case_inj_toggle();
     else if (case_name == "ring_b_off") case_ring_b_off();
-    else if (case_name == "flop_ff") case_flop_ff();
+    else if (case_name == "flop_ff") case_flop_ff(1'b0);
+    else if (case_name == "flop_late") case_flop_ff(1'b1);
     else if (case_name == "calfail") case_calfail(offset);
     else if (case_name == "temp_up") case_temperature(0.0, 100.0);
     else if (case_name == "temp_down") case_temperature(100.0, 0.0);
