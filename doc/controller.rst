@@ -325,7 +325,8 @@ Timing
 
 With the test parameter files of tests/cases/logic_params, cold start to INJ took 13.4 to
 24.1 us over ratios 14, 20 and 24 at the three corners (logic bench at
-commit 5c58057, model).
+commit bf6d851, model), as at commit 5c58057. With the fitted files of
+``model/params`` it took 14.3 to 24.1 us.
 
 Synchronisers
 -------------
@@ -431,30 +432,55 @@ releases it, reads every register, stops the reference with the divider
 running and resets again. It counts every output bit that is not 0 or 1 at
 each of these points.
 
-All of the cases above passed at commit 5c58057 with the test parameter files of
-``tests/cases/logic_params``, which are not fitted to the ring bench (see the
-model's document): failures = 0 and reset_unknowns = 0, in 3.2 CPU minutes (102 s on three jobs). No
-run was made with ``model/params``, which the model bench writes.
+All of the cases above passed at commit bf6d851 with the test parameter
+files of ``tests/cases/logic_params``, which are not fitted to the ring
+bench (see the model's document) and hold a track flop that reads the sign:
+failures = 0 and reset_unknowns = 0, in 187 CPU seconds on two jobs.
 
-.. list-table:: Cold start to INJ (us), logic bench, commit 5c58057, model with the test parameters
+``signoff sim signoff/talring.toml logic --corner tt`` at commit bf6d851,
+with the files of ``model/params`` that ``make params`` fitted at commit
+7fde752, gave failures = 39 and reset_unknowns = 0 in 174 CPU seconds. Every
+failure is the final ring B check of a case that tracks: ring B ends 0.13
+to 0.28 % fast, with trim_b at +4 to +9, against the check's 0.1 %. The
+fitted track flop reads ring B slow from -1.0 to +0.1 % and fast from +0.3 %
+at every corner, so tracking balances between them (doc/notes/track-flop-lock-band.rst).
+Both cases of the ff flop pass with the fitted files and with the test
+files. With the fitted ff flop INJ comes at +0.18 % with trim_b at +5, and
+with late at every offset trim_b reaches +31, ring B runs 1.52 % fast and
+locked, LOCKF holds and INJ never rises. The miss is listed in
+signoff/pending (talring:spec:logic_bench).
+
+.. list-table:: Cold start to INJ (us), logic bench, commit bf6d851, model
    :header-rows: 1
 
    * - Corner
      - N = 14
      - N = 20
      - N = 24
-   * - tt
+   * - tt, test parameters
      - 23.4
      - 17.4
      - 14.8
-   * - ss
+   * - ss, test parameters
      - 21.4
      - 13.4
      - 20.8
-   * - ff
+   * - ff, test parameters
      - 24.1
      - 18.8
      - 14.1
+   * - tt, fitted parameters
+     - 23.4
+     - 18.9
+     - 14.9
+   * - ss, fitted parameters
+     - 23.9
+     - 18.1
+     - 14.3
+   * - ff, fitted parameters
+     - 24.1
+     - 19.6
+     - 16.3
 
 ``python3 benches/replay.py`` prints each step of cold start and calibration
 at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,

@@ -75,7 +75,7 @@ by more than 0.5 %. Two runs go at once.
        its first edge after each reference edge moves under 0.1 ps a period
        over the last four. The largest offset that held on each side is that
        side's edge at N = 20. late is read 1 ns after the second pulse at
-       each table offset, when the phase has taken back all but about 0.6 %
+       each table offset, when the phase has taken back all but about 1 %
        of the step between two offsets. The offsets of these runs are ring
        B's error between pulses, its free-running frequency with the pulses'
        shift, against 20 fref, as the model's eps_B.
@@ -210,13 +210,14 @@ Results
 -------
 
 The committed parameter files in ``model/params`` are those of ``make
-params`` at commit 67b750c. The model bench at commit 3db3b9f (``signoff sim``
-at tt, ss and ff) fitted the same files to the last digit, so params_gap_pct
-was 0 at every corner, and gave the figures below. The parameters come from
-the schematic's block runs, and the figures from the real-number model with
-the controller RTL.
+params`` at commit 7fde752, committed at e5c221d. The model bench at commit
+e5c221d (``signoff sim`` at tt, ss and ff) fitted the same files to the last
+digit, so params_gap_pct was 0 at every corner, and gave the figures below.
+The parameters come from the schematic's block runs, and the figures from
+the real-number model with the controller RTL. The frequency law, gain,
+drift, trim, pump and pole parameters are those of commit 3db3b9f.
 
-.. list-table:: Fitted parameters, model bench at commit 3db3b9f
+.. list-table:: Fitted parameters, model bench at commit e5c221d
    :header-rows: 1
 
    * - Parameter
@@ -231,14 +232,10 @@ the controller RTL.
      - 2.728, 3.183, 8.644
      - 2.659, 3.077, 7.426
      - 2.896, 3.399, 9.335
-   * - largest residual of the law at a measured band (%)
-     - 0.35
-     - 0.66
-     - 0.31
    * - tc_per_c (% a degree)
      - +0.0444
      - +0.0140
-     - +0.0603
+     - +0.0602
    * - ringb_ratio, less 1 (%)
      - -0.010
      - +0.042
@@ -251,16 +248,106 @@ the controller RTL.
      - 0.045
      - 0.036
      - 0.052
-   * - icp_unit (uA), largest departure from unit x (4 + trim) (%)
-     - 4.57, 4.1
-     - 4.29, 5.5
-     - 5.14, 3.8
+   * - icp_unit (uA)
+     - 4.57
+     - 4.29
+     - 5.14
    * - pfine_pole_hz (MHz)
      - 1122
      - 926
      - 1272
+   * - share_K, the single pulses' share of a small offset
+     - 0.923
+     - 0.885
+     - 0.979
+   * - single pulses' largest correction, fast and slow (cycle), over 20 (%)
+     - 0.479, 0.450 (2.394, 2.251)
+     - 0.477, 0.478 (2.385, 2.388)
+     - 0.482, 0.417 (2.410, 2.084)
+   * - lock_fast and lock_slow at the fine band (%), share of 1/(2N)
+     - 2.274, 2.138 (0.91, 0.86)
+     - 2.266, 2.030 (0.91, 0.81)
+     - 2.290, 1.771 (0.92, 0.71)
+   * - late_m100 to late_p100, ring B -1.0 to +1.0 %
+     - 1 1 1 1 1 1 0 0
+     - 1 1 1 1 1 1 0 0
+     - 1 1 1 1 1 1 0 0
 
-.. list-table:: Model figures, model bench at commit 3db3b9f
+.. list-table:: Locked runs at the fine band, N = 20, model bench at commit e5c221d (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - ring B error (%)
+     - clkout count over 8 periods
+     - walk (ps a period)
+     - narrowest high, low (ps)
+     - held
+   * - tt
+     - +2.274
+     - 160
+     - 0.000
+     - 100.2, 99.6
+     - yes
+   * - tt
+     - -2.138
+     - 160
+     - 0.000
+     - 15.1, 92.5
+     - yes
+   * - ss
+     - +2.266
+     - 160
+     - 0.000
+     - 100.6, 99.2
+     - yes
+   * - ss
+     - -2.269
+     - 152
+     - 0.000
+     - 100.6, 99.2
+     - no
+   * - ss
+     - -2.030
+     - 160
+     - 0.002
+     - 30.3, 81.7
+     - yes
+   * - ff
+     - +2.290
+     - 160
+     - 0.000
+     - 100.2, 99.5
+     - yes
+   * - ff
+     - -1.979
+     - 153
+     - 0.000
+     - 11.7, 99.5
+     - no
+   * - ff
+     - -1.771
+     - 160
+     - 0.005
+     - 21.5, 99.4
+     - yes
+
+Every slow edge that held did so with a runt on clkout. Ring B meets each
+pulse about 0.36 to 0.46 cycle late there, outp rises to about 0.4 vdd for
+15 to 30 ps before the switches pull it down, and the nominal buffer passes
+that as a full-swing pulse, so clkout gives 20 edges a period, one of them
+narrow. At ff at -1.979 % clkout counted 153, 19 a period with the runt
+passed once. Whether a buffer with its offset passes the runt decides
+the count (DR26), and the model bench runs only the nominal buffer, so the
+slow edges are the largest that the nominal buffer holds. The fast edges
+hold with a clean clock.
+
+The flop reads ring B slow at every offset from -1.0 to +0.1 % and fast
+only from +0.3 %, at every corner, two wrong signs of eight. In these runs
+ring B's outp falls inside inj's rise at small offsets, after the switches
+have begun to pull it, as the track note describes for ff, and the model's
+tracking loop balances between +0.1 and +0.3 % (doc/notes/track-flop-lock-band.rst).
+
+.. list-table:: Model figures, model bench at commit e5c221d
    :header-rows: 1
 
    * - Figure
@@ -268,45 +355,71 @@ the controller RTL.
      - ss
      - ff
    * - band, pump trim, tracked trim_b at N = 14
-     - 1, 0, +1
-     - 2, 0, +1
-     - 0, 0, +1
+     - 1, 0, +7
+     - 2, 0, +9
+     - 0, 0, +7
    * - band, pump trim, tracked trim_b at N = 20
-     - 8, 0, +1
-     - 10, 0, +1
-     - 6, 0, +1
+     - 8, 0, +5
+     - 10, 0, +7
+     - 6, 0, +5
    * - band, pump trim, tracked trim_b at N = 24
-     - 14, 0, +1
-     - 18, 2, +1
-     - 11, 0, +1
+     - 14, 0, +5
+     - 18, 2, +5
+     - 11, 0, +5
    * - bandwidth_mhz, phase_margin_deg (N = 20)
      - 6.75, 65.2
      - 4.93, 64.9
      - 7.69, 66.1
    * - bandwidth_min_mhz, bandwidth_max_mhz
      - 4.85, 11.44
-     - 4.87, 8.86
+     - 4.87, 8.85
      - 5.83, 13.39
    * - phase_margin_min_deg
      - 58.9
-     - 56.9
+     - 57.0
      - 62.9
    * - lock_time_us
-     - 21.9
-     - 22.4
-     - 22.6
+     - 23.4
+     - 23.9
+     - 24.1
+   * - model_lock_range_n20_pct (fast, slow)
+     - 2.139 (2.274, 2.139)
+     - 2.031 (2.266, 2.031)
+     - 1.773 (2.290, 1.773)
+   * - model_share_n20
+     - 0.923
+     - 0.885
+     - 0.979
+   * - locked_edge_n20_pct, transfer_edge_n20_pct
+     - 2.138, 2.251
+     - 2.030, 2.385
+     - 1.771, 2.084
+   * - track_wrong_signs
+     - 2
+     - 2
+     - 2
    * - params_gap_pct
      - 0
      - 0
      - 0
    * - CPU of the bench (min)
-     - 6.96
-     - 7.49
-     - 8.44
+     - CPU_TT
+     - CPU_SS
+     - CPU_FF
 
-Every model row is met at every corner but the stretch row on the highest
-bandwidth over the three ratios, which N = 14 takes to 11.44 MHz at tt,
-8.86 MHz at ss and 13.39 MHz at ff against 8 MHz, because the pump trim
-cannot go under 0 there. The figures are those of the clean-clone run at
-commit f7d3785 to the printed digit, which took 8.16, 7.55 and 8.48 CPU
-minutes.
+The model's lock range at N = 20 is the edge that held on clkout to the
+0.002 % of its bisection, and no longer the bound of a full reset, 2.5 % at
+the fine band. At ff the model slips at 1.773 % slow, where the injection
+bench's ring B ran at 19 times the reference on clkout at 2.0 %. The tracked
+trim_b at N = 20 rose from +1 to +5 and +7 codes with the flop's table, and
+the cold starts take 1 to 2 us longer, since tracking now walks further
+before it balances. Every model row is met at every corner but the stretch
+row on the highest bandwidth over the three ratios, as before.
+
+The additions cost about 6 CPU minutes a corner. At tt the bench took 310
+CPU seconds at commit 56b9cc0 and CPU_TT_S at e5c221d: the ring B run with
+its single pulses 88 s by ngspice's count against 56 s, and the two locked
+runs 177 and 182 s. A side that does not hold at 0.95 of its transfer
+costs one more run of eight periods, about 110 s, which ss and ff take on
+their slow side. A model fault reruns the bench at every corner, so it pays
+the same again (signoff/pending, model_bench_cpu).
