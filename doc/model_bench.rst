@@ -104,7 +104,7 @@ by more than 0.5 %. Two runs go at once.
        own ratio N_K. lock_range_K is the smaller of the two.
 
 Measuring the pulse in every band would take two locked runs and a transfer
-a band, about 6 CPU minutes each at tt. The fine band is the band that the
+a band, about 6 CPU minutes a band at tt. The fine band is the band that the
 model's controller chooses at N = 20 at every corner, and the bands of
 N = 14 and 24 are not measured. The injection bench measured its transfer
 at N = 20, 14 and 24 as 0.78 to 0.87 of the bound, so a band away from the
@@ -402,10 +402,10 @@ tracking loop balances between +0.1 and +0.3 % (doc/notes/track-flop-lock-band.r
      - 0
      - 0
      - 0
-   * - CPU of the bench (min)
-     - CPU_TT
-     - CPU_SS
-     - CPU_FF
+   * - CPU of the bench (min), on a machine shared with other runs
+     - 12.2
+     - 13.3
+     - 17.5
 
 The model's lock range at N = 20 is the edge that held on clkout to the
 0.002 % of its bisection, and no longer the bound of a full reset, 2.5 % at
@@ -417,9 +417,11 @@ before it balances. Every model row is met at every corner but the stretch
 row on the highest bandwidth over the three ratios, as before.
 
 The additions cost about 6 CPU minutes a corner. At tt the bench took 310
-CPU seconds at commit 56b9cc0 and CPU_TT_S at e5c221d: the ring B run with
-its single pulses 88 s by ngspice's count against 56 s, and the two locked
-runs 177 and 182 s. A side that does not hold at 0.95 of its transfer
+CPU seconds at commit 56b9cc0 and 678 at 7fde752 in ``make params`` (694 at
+ss and 811 at ff), and 733 in the run at e5c221d with more of the machine
+taken by other runs. In a run at commit 6fa725e at tt the ring B run with
+its single pulses took 88 s by ngspice's count against 56 s before, and the
+two locked runs 177 and 182 s. A side that does not hold at 0.95 of its transfer
 costs one more run of eight periods, about 110 s, which ss and ff take on
 their slow side. A model fault reruns the bench at every corner, so it pays
 the same again (signoff/pending, model_bench_cpu).
