@@ -141,9 +141,9 @@ late_p100) that a locked ring B gave at the offsets -1.0, -0.3, -0.1, -0.05,
 +0.05, +0.1, +0.3 and +1.0 % at N = 20. The model places each reading at the
 phase theta_i at which a ring B locked at that offset meets the pulse,
 d(theta_i) = 20 eps_i, interpolates between them and holds the end readings
-beyond, and late becomes 1, 50 ps
-after the edge, where the interpolated share at theta is one half or more. A
-flop that reads the sign gives late = (theta < 0). A flop that reads late at
+beyond. late becomes 1, 50 ps after the edge, where the interpolated share at
+theta is one half or more. A flop that reads the sign gives late = (theta < 0)
+to within the small asymmetry of the two sides' steps. A flop that reads late at
 both -0.05 and +0.05 % moves the balance of the tracking loop to the fast
 side, and one that reads late over every offset sends trim_b to its end, as
 on silicon.
