@@ -399,3 +399,12 @@ def test_wrong_signs_of_the_table():
     assert pulses.wrong_signs(ideal) == 0
     assert pulses.wrong_signs({**ideal, 0.0005: 1}) == 1
     assert pulses.wrong_signs({offset: 1 - late for offset, late in ideal.items()}) == 4
+
+
+def test_ring_b_run_schedule_keeps_the_shift_pulses_and_spaces_the_single_ones():
+    edges, highs = model.injection_edges()
+    assert edges.size == model.INJ_PULSES + len(pulses.transfer_offsets())
+    assert np.diff(edges[:model.INJ_PULSES]) == pytest.approx([4e-9] * (model.INJ_PULSES - 1))
+    gaps = np.diff(edges[model.INJ_PULSES - 1:]) * 5e9
+    assert gaps == pytest.approx(pulses.SPACING + pulses.transfer_offsets())
+    assert np.all(highs[:-1] < 0.5 * np.diff(edges))
