@@ -117,7 +117,7 @@ ring B is ahead. Between pulses it grows by N eps a reference period, where
 eps = f_B / (N fref) - 1. At each rising reference edge with inj_en high the
 pulse moves theta back by
 
-    d(theta) = s_K |theta| + (1 - s_K) theta^2 / C_K  for |theta| < C_K,  C_K beyond
+    d(theta) = s_K abs(theta) + (1 - s_K) theta^2 / C_K  for abs(theta) < C_K, C_K beyond
 
 with the sign of theta, where C_K = R_K = N_K lock_fast_K on the fast side
 (theta > 0), C_K = A_K = N_K lock_slow_K on the slow side, and

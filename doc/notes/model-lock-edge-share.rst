@@ -22,8 +22,8 @@ ss, which the single share did not hold.
 Fix
 ---
 
-The pulse's step now rises from s |theta| at small offsets to the whole
-offset at the side's largest correction C, as s |theta| + (1 - s)
+The pulse's step now rises from s abs(theta) at small offsets to the whole
+offset at the side's largest correction C, as s abs(theta) + (1 - s)
 theta^2 / C, and never passes C. A locked ring B then reaches the edge at
 the phase C, inside half a cycle, so the model's edge is the confirmed one
 whatever the share. tests/test_system.py runs the model's lock range at
