@@ -259,6 +259,19 @@ when the latest block was balanced and ring B counted exactly 128 over a
 window with pulses throughout. Ring B's count is tested only over such
 windows, because a trimmed ring B without pulses runs fast and would read 129.
 
+A track flop that reads ring B slow on both sides of its true balance, as
+the ff flop does at 0.05 %, moves the tracking loop's balance to the first
+fast offset that the flop reads as fast, and a flop that reads slow at
+every offset drives trim_b up to +31. The controller cannot tell either
+from a sound flop, since it has no other sign of ring B's offset. What it
+must do, and does, is keep the meaning of INJ: INJ rises only in a block
+that balanced while ring B counted exactly 128 over a window with pulses
+throughout, so it is never reported while ring B slips. Ring A stays locked
+and LOCKF held, and ring B stays injection-locked wherever trim_b ends,
+which holds while trim_b's reach (about 1.5 %) lies inside ring B's lock
+range on the fast side. Ring B then runs off its null by the flop's error,
+which raises the reference spur (doc/model.rst, track flop).
+
 Clearing the INJ register clears inj_en and INJ at the next reference edge and
 freezes trim_b, and LOCKED goes on watching ring A alone. Setting it again
 loads the last code that held INJ and returns to TRACK.
@@ -312,7 +325,8 @@ Timing
 
 With the test parameter files of tests/cases/logic_params, cold start to INJ took 13.4 to
 24.1 us over ratios 14, 20 and 24 at the three corners (logic bench at
-commit 5c58057, model).
+commit bf6d851, model), as at commit 5c58057. With the fitted files of
+``model/params`` it took 14.3 to 24.1 us.
 
 Synchronisers
 -------------
@@ -402,6 +416,9 @@ log whose counts do not add up makes the bench exit with an error. It prints
    * - ring B beyond its trim (R2)
      - tt, N = 24, ring B 3.9 % slow, past trim and lock range
      - INJ never raised although its samples balance, LOCKF held, no CALFAIL
+   * - track flop of the worst corner (DR24, DR29)
+     - ff, N = 20, the model's flop table from the ff parameter file with late read at 0.05 % fast as at 0.05 % slow, as the track bench read it at ff; again with late read at every offset
+     - the premise, INJ never high within two windows of a slipped cycle of ring B, LOCKF held with no fallback and no CALFAIL for 20 windows, no slip of ring B over them; with late everywhere, trim_b at +31 and no INJ
    * - no band reaches (calibration fails)
      - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 40 % fast (band 0 at no fine current is 2.64 GHz at ff, so 20 % fast still reaches 3.5 GHz)
      - the target outside every band at the case's offset, CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en
@@ -415,30 +432,55 @@ releases it, reads every register, stops the reference with the divider
 running and resets again. It counts every output bit that is not 0 or 1 at
 each of these points.
 
-All of the cases above passed at commit 5c58057 with the test parameter files of
-``tests/cases/logic_params``, which are not fitted to the ring bench (see the
-model's document): failures = 0 and reset_unknowns = 0, in 3.2 CPU minutes (102 s on three jobs). No
-run was made with ``model/params``, which the model bench writes.
+All of the cases above passed at commit bf6d851 with the test parameter
+files of ``tests/cases/logic_params``, which are not fitted to the ring
+bench (see the model's document) and hold a track flop that reads the sign:
+failures = 0 and reset_unknowns = 0, in 187 CPU seconds on two jobs.
 
-.. list-table:: Cold start to INJ (us), logic bench, commit 5c58057, model with the test parameters
+``signoff sim signoff/talring.toml logic --corner tt`` at commit bf6d851,
+with the files of ``model/params`` that ``make params`` fitted at commit
+7fde752, gave failures = 39 and reset_unknowns = 0 in 174 CPU seconds. Every
+failure is the final ring B check of a case that tracks: ring B ends 0.13
+to 0.28 % fast, with trim_b at +4 to +9, against the check's 0.1 %. The
+fitted track flop reads ring B slow from -1.0 to +0.1 % and fast from +0.3 %
+at every corner, so tracking balances between them (doc/notes/track-flop-lock-band.rst).
+Both cases of the ff flop pass with the fitted files and with the test
+files. With the fitted ff flop INJ comes at +0.18 % with trim_b at +5, and
+with late at every offset trim_b reaches +31, ring B runs 1.52 % fast and
+locked, LOCKF holds and INJ never rises. The miss is listed in
+signoff/pending (talring:spec:logic_bench).
+
+.. list-table:: Cold start to INJ (us), logic bench, commit bf6d851, model
    :header-rows: 1
 
    * - Corner
      - N = 14
      - N = 20
      - N = 24
-   * - tt
+   * - tt, test parameters
      - 23.4
      - 17.4
      - 14.8
-   * - ss
+   * - ss, test parameters
      - 21.4
      - 13.4
      - 20.8
-   * - ff
+   * - ff, test parameters
      - 24.1
      - 18.8
      - 14.1
+   * - tt, fitted parameters
+     - 23.4
+     - 18.9
+     - 14.9
+   * - ss, fitted parameters
+     - 23.9
+     - 18.1
+     - 14.3
+   * - ff, fitted parameters
+     - 24.1
+     - 19.6
+     - 16.3
 
 ``python3 benches/replay.py`` prints each step of cold start and calibration
 at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,
