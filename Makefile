@@ -44,7 +44,7 @@ loop:
 
 # the whole transistor deck through the settling time, outside CI (over two CPU hours at tt)
 loop-full:
-	TALRING_LOOP=full signoff sim signoff/loop_full.toml loop --corner $(CORNER) --out build/loop-full
+	TALRING_LOOP=full signoff sim benches/loop_full.toml loop --corner $(CORNER) --out build/loop-full
 
 # cold start and calibration in the real-number model at every corner
 model:

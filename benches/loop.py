@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from talring import measure, pll  # noqa: E402
+from talring import clkout, measure, pll  # noqa: E402
 from talring.spice import corner_value, run, signoff_inputs  # noqa: E402
 
 REF_PERIOD = 4e-9
@@ -34,14 +34,26 @@ VCTRL_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
 SETTLE_STEP = 10e-12
 SAFE_STEP = 2e-12
 QUIET = 0.7e-9
-WARM_CYCLES = 2
-TEST_STEP = 10e-12
 FIT_MARGIN = 0.1
 PROBE_TAIL = 0.3e-9
 PROBE_EDGE = 6e-9
 PRE_RUN = PROBE_EDGE + PROBE_TAIL
 SETTLE_PROBE_EDGE = 2e-9
 SETTLE_PRE_RUN = SETTLE_PROBE_EDGE + PROBE_TAIL
+
+HOLD_RAMP = 100e-12
+HOLD_SPAN = 2e-3
+OPEN_EDGES = 4
+LAG_GUESS = 5e-12
+SHIFT_ROOM = 100e-12
+HELD_EDGES = 2
+SIGN_STEP = 10e-12
+SIGN_EDGES = 2
+SIGN_TAIL = 0.3e-9
+STEADY_PERIODS = 4
+STEADY_DB = 0.5
+STEADY_VCTRL = 0.1e-3
+LEVEL_TOLERANCE = 0.2e-3
 
 
 class BenchError(RuntimeError):
@@ -160,7 +172,7 @@ class Setting:
         self.ratio = ratio
 
 
-def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider=None):
+def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider=None, hold=None):
     """The whole top, or with start=None the run that finds its starting node voltages.
 
     The TSPC divider has no operating point of its own (ngspice fails every
@@ -169,6 +181,10 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
     every node at those voltages and the dividers at their own clocked state
     through its operating point, which starts each device's internal nodes
     where its terminals are.
+
+    hold=(level, release) holds vctrl and vc1 at level through 1 ohm each
+    until release, or to the end with release=None, and saves the current of
+    each hold.
     """
     title = "loop bench, whole top" if start else "loop bench, start"
     lines = prologue(title, header, netlist, top=True, ahead=() if start else (STAND_IN,))
@@ -213,21 +229,46 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
                   ".end"]
         return "\n".join(lines) + "\n"
 
+    if hold is not None:
+        lock, release = hold
+        lines += hold_lines(lock, release)
     voltages = {node: value for node, value in start.items()
                 if not node.startswith(("xtop.xdivider.", "xtop.xdividerb."))}
     for instance in ("xdivider", "xdividerb"):
         voltages.update({f"xtop.{instance}.{node}": value for node, value in divider.items()})
-    voltages.update({"xtop.vctrl": lock, "xtop.vc1": lock})
-    lines += ["* start run voltages, the filter at the predicted lock voltage, the dividers clocked to their state"]
+    voltages.update({"xtop.vctrl": lock, "xtop.vc1": lock, "xtop.xcp.dump": lock})
+    lines += ["* start run voltages, the filter at the lock voltage, the dividers clocked to their state"]
     lines += [f".ic v({node})={value:.6f}" for node, value in sorted(voltages.items())]
     # a 4 ps step let the solver stall at inj edges, after 10.8 ns in one run and 78.8 ns in another
     # uic would start the devices' internal nodes at zero, which threw vring to 0.04 V and vmid above
     # vdd, and both rings then ran slow for about 10 ns
-    lines += [".save v(ref) v(div) v(divb) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) "
-              "v(xtop.clka) i(vdd)",
+    saves = "v(ref) v(div) v(divb) v(clkout) v(late) v(xtop.vctrl) v(xtop.vc1) v(xtop.inj) v(xtop.clka) i(vdd)"
+    if hold is not None:
+        saves += " i(vsense) i(vsense1)"
+    lines += [f".save {saves}",
               f".tran {TOP_STEP / 4:.3g} {stop:.9g} 0 {TOP_STEP:.3g}",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def hold_lines(level, release=None):
+    """Bench hold of vctrl and vc1 at level through 1 ohm each, released over HOLD_RAMP at release.
+
+    The pump's 20 to 55 uA move the held nodes by under 60 uV. Each hold's
+    current is the charge that the pump and leakage put on its node.
+    """
+    if release is None:
+        gate = "Vgate gate 0 1"
+    else:
+        gate = f"Vgate gate 0 {pwl([(0.0, 1.0), (release, 1.0), (release + HOLD_RAMP, 0.0)])}"
+    return ["* bench hold of the filter nodes",
+            f"Vhold hold 0 {level:.6f}",
+            gate,
+            "Vsense xtop.vctrl sense 0",
+            "Bhold sense hold I=(v(sense)-v(hold))*v(gate)",
+            "Vsense1 xtop.vc1 sense1 0",
+            "Bhold1 sense1 hold I=(v(sense1)-v(hold))*v(gate)",
+            ""]
 
 
 def idle_pump(prefix, vdd, lock):
@@ -282,7 +323,7 @@ def first_divider_edge(header, netlist, vdd, setting, start, divider, folder):
     deck = top_deck(header, netlist, vdd, setting, [PROBE_EDGE], PRE_RUN, start, divider)
     tran = run(deck, folder / "edges", "edges", PRE_RUN)[-1]
     first_div, delay = probe_edges(tran, vdd, "start run")
-    if first_div - TEST_STEP - delay < 2 * EDGE:
+    if first_div - LAG_GUESS - delay - SHIFT_ROOM < 2 * EDGE:
         raise BenchError(f"the first divider edge at {first_div * 1e12:.1f} ps leaves no room for the reference")
     return first_div, delay
 
@@ -422,53 +463,281 @@ def pump_response(t, vc1, ref, div):
     return float(np.polyfit(errors[:-1], steps, 1)[0]), spread
 
 
-def transistor_run(header, netlist, vdd, setting, folder):
-    """Ten reference cycles of the whole top on transistors, started in lock,
-    after WARM_CYCLES in which both rings' supply nodes settle from the stored
-    start; the figures come from the last ten.
-
-    The filter starts at the predicted lock voltage and the reference TEST_STEP
-    ahead of the divider, so the run shows the sign of the pump's correction
-    as well as ring B's count.
-    """
+def prepare_top(header, netlist, vdd, setting, folder):
+    """The divider's clocked state, the top's start voltages at the predicted
+    lock voltage, and the pre-run's first divider edge and reference inverter delay."""
     divider = divider_state(header, netlist, vdd, folder)
     start = start_voltages(header, netlist, vdd, setting, folder)
     first_div, delay = first_divider_edge(header, netlist, vdd, setting, start, divider, folder)
-    ref_edges = reference_edges(first_div - TEST_STEP - delay, WARM_CYCLES + LAST_CYCLES + 1)
+    return {"divider": divider, "start": start, "first_div": first_div, "delay": delay}
+
+
+def held(setting, level):
+    return Setting(setting.band, setting.trim, setting.trim_b, level, setting.ratio)
+
+
+def open_loop_run(header, netlist, vdd, setting, prepared, level, folder):
+    """The whole top with injection on and vctrl and vc1 held at level, over OPEN_EDGES reference edges
+    that start LAG_GUESS ahead of the pre-run's divider edge."""
+    name = f"open_{level * 1e4:.0f}"
+    ref_edges = reference_edges(prepared["first_div"] - prepared["delay"] - LAG_GUESS, OPEN_EDGES)
     stop = ref_edges[-1] + REF_PERIOD / 2
-    deck = top_deck(header, netlist, vdd, setting, ref_edges, stop, start, divider)
+    deck = top_deck(header, netlist, vdd, held(setting, level), ref_edges, stop, prepared["start"],
+                    prepared["divider"], hold=(level, None))
+    tran = run(deck, folder / name, name, stop)[-1]
+    return open_loop_figures(tran, vdd, level)
+
+
+def open_loop_figures(tran, vdd, level):
+    """Detector error at each reference edge, the held nodes' charge in the reference period around it,
+    and ring A's and ring B's divider periods."""
+    t = tran["time"]
+    label = f"open-loop run at {level:.4f} V"
+    ref = measure.crossings(t, signal(tran, "v(ref)", label), vdd / 2, "rise")
+    div = measure.crossings(t, signal(tran, "v(div)", label), vdd / 2, "rise")
+    divb = measure.crossings(t, signal(tran, "v(divb)", label), vdd / 2, "rise")
+    if ref.size != OPEN_EDGES:
+        raise BenchError(f"{label}: {ref.size} reference edges reached the ref pin, not {OPEN_EDGES}")
+    try:
+        errors = measure.detector_errors(ref, div)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+    current = signal(tran, "i(vsense)", label) + signal(tran, "i(vsense1)", label)
+    charges = period_charges(t, current, ref)
+    if divb.size < 3:
+        raise BenchError(f"{label}: ring B's divider gave {divb.size} edges")
+    return {"level": level, "errors": errors, "charges": charges, "div_period": float(div[-1] - div[-2]),
+            "divb_period": float(divb[-1] - divb[-2]), "ref": ref}
+
+
+def period_charges(t, current, ref):
+    """Charge of a current over the reference period centred on each reference
+    edge, NaN where that period is not wholly inside the record."""
+    t, current = measure._waveform(t, current, "current")
+    ref = measure._edges("ref", ref)
+    period = measure._reference_period(ref)
+    total = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    charges = np.full(ref.size, np.nan)
+    inside = (ref - period / 2 >= t[0]) & (ref + period / 2 <= t[-1])
+    charges[inside] = (np.interp(ref[inside] + period / 2, t, total)
+                       - np.interp(ref[inside] - period / 2, t, total))
+    return charges
+
+
+def held_lock(levels, drifts):
+    """vctrl at which ring A's divider holds its phase on the reference, from
+    the last period's change of the detector error at each held level, by a
+    line through them, and the line's slope in s a period per volt.
+
+    A faster ring A at a higher vctrl brings div earlier each period, so the
+    slope must be negative. The lock may lie outside the held levels by at
+    most their span.
+    """
+    levels = measure._vector("levels", levels)
+    drifts = measure._vector("drifts", drifts)
+    if levels.size < 2 or drifts.size != levels.size:
+        raise BenchError("the lock search needs one drift for each of at least two held levels")
+    if np.ptp(levels) <= 0:
+        raise BenchError("the held levels are all the same")
+    slope, intercept = np.polyfit(levels, drifts, 1)
+    if slope >= 0:
+        raise BenchError(f"ring A's divider does not come earlier at a higher vctrl: "
+                         f"{drifts * 1e12} ps a period at {levels} V")
+    lock = -intercept / slope
+    span = float(np.ptp(levels))
+    if not levels.min() - span <= lock <= levels.max() + span:
+        raise BenchError(f"the lock voltage {lock:.4f} V lies more than the held span from "
+                         f"{levels.min():.4f} to {levels.max():.4f} V")
+    return float(lock), float(slope)
+
+
+def static_lag(errors, charges):
+    """Detector error at which the pump and leakage put no net charge on the
+    filter in a reference period, and the pump's gain in A, from a line through
+    the charge of each period against its detector error."""
+    errors = measure._vector("errors", errors)
+    charges = measure._vector("charges", charges)
+    if errors.size != charges.size or errors.size < 3:
+        raise BenchError("the static lag needs a charge for each of at least three detector errors")
+    if np.ptp(errors) < 2e-12:
+        raise BenchError(f"the detector errors spread only {np.ptp(errors) * 1e12:.2f} ps")
+    gain, offset = np.polyfit(errors, charges, 1)
+    if gain <= 0:
+        raise BenchError(f"the pump does not charge the filter more as div comes later: {gain * 1e6:.2f} uA")
+    return float(-offset / gain), float(gain)
+
+
+def lock_start(runs, release_edge=HELD_EDGES):
+    """The whole top's own lock point from the open-loop runs.
+
+    Each run's last period gives ring A's drift, and the line through them the
+    lock voltage. Every period of every run but its first, whose pump starts
+    from the idle state of the operating point, gives a charge against a
+    detector error, and the line through them the static lag. The error that
+    the release edge would have at the lock voltage is taken from the line
+    through the runs' errors at that edge, and the reference is moved by its
+    difference from the lag.
+    """
+    if len(runs) < 2:
+        raise BenchError("the lock search needs at least two open-loop runs")
+    levels = np.array([item["level"] for item in runs])
+    drifts = np.array([item["errors"][-1] - item["errors"][-2] for item in runs])
+    lock, slope = held_lock(levels, drifts)
+    errors = np.concatenate([item["errors"][1:] for item in runs])
+    charges = np.concatenate([item["charges"][1:] for item in runs])
+    whole = np.isfinite(charges)
+    lag, gain = static_lag(errors[whole], charges[whole])
+    at_release = np.array([item["errors"][release_edge] for item in runs])
+    predicted = float(np.polyval(np.polyfit(levels, at_release, 1), lock))
+    return {"lock": lock, "slope": slope, "lag": lag, "gain": gain, "shift": predicted - lag,
+            "drifts": drifts}
+
+
+def transistor_run(header, netlist, vdd, setting, prepared, start, folder):
+    """The whole top from the start voltages at the lock point that lock_start found.
+
+    vctrl and vc1 are held at the lock voltage through HELD_EDGES reference
+    edges while both rings settle with the pulses on, and released half a
+    period before the next edge, at which the detector error is the static
+    lag. The window is the COUNT_CYCLES reference periods from the release.
+    After it the reference steps SIGN_STEP later for SIGN_EDGES edges, after
+    which only the sign of the pump's correction is read.
+    """
+    if abs(start["shift"]) > SHIFT_ROOM:
+        raise BenchError(f"the reference would move {start['shift'] * 1e12:.1f} ps from the open-loop runs', "
+                         f"more than the {SHIFT_ROOM * 1e12:.0f} ps that the start allows")
+    first = prepared["first_div"] - prepared["delay"] - LAG_GUESS + start["shift"]
+    ref_edges = reference_edges(first, HELD_EDGES + COUNT_CYCLES + SIGN_EDGES)
+    ref_edges[HELD_EDGES + COUNT_CYCLES:] += SIGN_STEP
+    release = ref_edges[HELD_EDGES] - REF_PERIOD / 2 - HOLD_RAMP
+    stop = ref_edges[-1] + SIGN_TAIL
+    deck = top_deck(header, netlist, vdd, held(setting, start["lock"]), ref_edges, stop, prepared["start"],
+                    prepared["divider"], hold=(start["lock"], release))
     tran = run(deck, folder / "loop", "loop", stop)[-1]
-    results, ref, div = figures(tran, vdd, setting.ratio)
+    t = tran["time"]
+    ref = measure.crossings(t, signal(tran, "v(ref)", "transistor run"), vdd / 2, "rise")
+    div = measure.crossings(t, signal(tran, "v(div)", "transistor run"), vdd / 2, "rise")
+    if ref.size != ref_edges.size:
+        raise BenchError(f"transistor run: {ref.size} reference edges reached the ref pin, not {ref_edges.size}")
     errors = measure.detector_errors(ref, div)
-    results["warm_error_ps"] = float(np.max(np.abs(errors[:WARM_CYCLES + 1]))) * 1e12
-    slope, spread = pump_response(tran["time"], signal(tran, "v(xtop.vc1)", "transistor run"), ref, div)
-    results["transistor_error_ps"] = results.pop("lock_error_ps")
+
+    clock = signal(tran, "v(clkout)", "transistor run")
+    t_from = window_start(clkout.edges(t, clock, vdd, "rise"), ref[HELD_EDGES] - REF_PERIOD / 2)
+    results = window_figures(tran, vdd, setting.ratio, t_from, ref, div)
+
+    # the start against the lock point that the steady window holds
+    results["start_phase_ps"] = float(errors[HELD_EDGES] - start["lag"]) * 1e12
+    results["start_offset_mv"] = (start["lock"] - results["vctrl_v"]) * 1e3
+
+    # the correction's sign, over the last two window edges and those after the step
+    chosen = slice(HELD_EDGES + COUNT_CYCLES - 2, None)
+    slope, spread = pump_response(t, signal(tran, "v(xtop.vc1)", "transistor run"), ref[chosen], div)
     results.update({"correction_sign": int(np.sign(slope)), "vc1_mv_per_ps": slope * 1e-9,
-                    "error_spread_ps": spread * 1e12, "start_error_ps": float(errors[0]) * 1e12})
+                    "sign_spread_ps": spread * 1e12, "tran": tran})
     return results
 
 
-def figures(tran, vdd, ratio=RATIO):
+def window_start(rise, at):
+    """Midpoint between the two clock edges around at, so that a window of whole
+    reference periods from it starts and ends between clock edges."""
+    rise = measure._edges("rise", rise)
+    k = np.searchsorted(rise, at)
+    if k == 0 or k >= rise.size:
+        raise BenchError(f"no clock edges on both sides of {at * 1e9:.3f} ns")
+    return float((rise[k - 1] + rise[k]) / 2)
+
+
+def pulse_periods(rise, pulses):
+    """Mean clock period across each pulse, rising edge to rising edge, and the mean of the one after."""
+    rise = measure._edges("rise", rise)
+    pulses = measure._edges("pulses", pulses)
+    k = np.searchsorted(rise, pulses)
+    if k.min() < 1 or k.max() + 1 >= rise.size:
+        raise BenchError("a pulse lacks a clock period across it or after it")
+    across = rise[k] - rise[k - 1]
+    after = rise[k + 1] - rise[k]
+    return float(np.mean(across)), float(np.mean(after))
+
+
+def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
+    """Count, lock, stationarity, spur and power of clkout over periods reference periods from t_from."""
     t = tran["time"]
     label = "whole top"
-    ref = measure.crossings(t, signal(tran, "v(ref)", label), vdd / 2, "rise")
-    div = measure.crossings(t, signal(tran, "v(div)", label), vdd / 2, "rise")
-    clock = measure.crossings(t, signal(tran, "v(clkout)", label), vdd / 2, "rise")
-    if ref.size < LAST_CYCLES:
+    clock = signal(tran, "v(clkout)", label)
+    t_to = t_from + periods * REF_PERIOD
+    if t_to > t[-1]:
+        raise BenchError(f"the window ends at {t_to * 1e9:.3f} ns, after the run's {t[-1] * 1e9:.3f} ns")
+    rise = clkout.edges(t, clock, vdd, "rise")
+    fall = clkout.edges(t, clock, vdd, "fall")
+    count = measure.count_edges(rise, t_from, t_to)
+    inside = (ref >= t_from) & (ref < t_to)
+    if np.count_nonzero(inside) != periods:
+        raise BenchError(f"{np.count_nonzero(inside)} reference edges in a window of {periods} periods")
+    try:
+        errors = measure.detector_errors(ref[inside], div)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+
+    last = t_to - STEADY_PERIODS * REF_PERIOD
+    try:
+        spur = clkout.spur_dbc(t, clock, 1 / REF_PERIOD, ratio, t_from, periods)
+        levels = clkout.period_levels(t, clock, 1 / REF_PERIOD, ratio, last, STEADY_PERIODS)
+    except ValueError as error:
+        raise BenchError(f"clkout gives {count} rising edges in {periods} reference periods, "
+                         f"against {periods * ratio}: {error}") from None
+    vctrl = signal(tran, "v(xtop.vctrl)", label)
+    means = [period_mean(t, vctrl, last + k * REF_PERIOD, last + (k + 1) * REF_PERIOD)
+             for k in range(STEADY_PERIODS)]
+    walk = clkout.phase_walk(rise, ref[inside], STEADY_PERIODS)
+    high, low = clkout.narrowest(rise[(rise >= t_from) & (rise < t_to)], fall[(fall >= t_from) & (fall < t_to)])
+    pulses = measure.crossings(t, signal(tran, "v(xtop.inj)", label), vdd / 2, "rise")
+    across, after = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
+    power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t_from, t_to)
+    return {"spur_dbc": spur, "levels_dbc": levels, "level_spread_db": float(np.ptp(levels)),
+            "vctrl_drift_mv": float(np.ptp(means)) * 1e3, "vctrl_v": float(np.mean(means)),
+            "transistor_error_ps": float(np.max(np.abs(errors))) * 1e12,
+            "mean_error_ps": float(np.mean(errors)) * 1e12, "phase_walk_ps": walk * 1e12,
+            "narrowest_high_ps": high * 1e12, "narrowest_low_ps": low * 1e12,
+            "period_across_pulse_ps": across * 1e12, "period_after_pulse_ps": after * 1e12,
+            "power_mw": power * 1e3, "count_b": count, "transistor_count": count - periods * ratio,
+            "window_ns": t_from * 1e9}
+
+
+def period_mean(t, v, t_from, t_to):
+    inside = (t > t_from) & (t < t_to)
+    points = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.interp(points, t, v)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (t_to - t_from))
+
+
+def steadiness(results):
+    """Why a window is not steady, or None: the last STEADY_PERIODS single-period
+    levels must lie within STEADY_DB and vctrl's period means within STEADY_VCTRL."""
+    faults = []
+    if not results["level_spread_db"] < STEADY_DB:
+        faults.append(f"the last {STEADY_PERIODS} periods' levels spread {results['level_spread_db']:.2f} dB, "
+                      f"not under {STEADY_DB} dB")
+    if not results["vctrl_drift_mv"] < STEADY_VCTRL * 1e3:
+        faults.append(f"vctrl drifts {results['vctrl_drift_mv']:.3f} mV over them, not under "
+                      f"{STEADY_VCTRL * 1e3:.1f} mV")
+    return "; ".join(faults) or None
+
+
+def figures(tran, vdd, ratio=RATIO):
+    """The window figures over the last COUNT_CYCLES reference periods of a run that ends half a period
+    after its last reference edge."""
+    t = tran["time"]
+    ref = measure.crossings(t, signal(tran, "v(ref)", "whole top"), vdd / 2, "rise")
+    div = measure.crossings(t, signal(tran, "v(div)", "whole top"), vdd / 2, "rise")
+    if ref.size < COUNT_CYCLES + 1:
         raise BenchError(f"only {ref.size} reference edges at the detector")
-    lock_error = measure.lock_error(ref, div, LAST_CYCLES)
-    spur = measure.spur_dbc(clock, 1 / REF_PERIOD, LAST_CYCLES)
-
-    power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t[-1] - LAST_CYCLES * REF_PERIOD, t[-1])
-
-    # a count window that ends between two output edges cannot gain or lose one by jitter
-    if clock.size < 2:
-        raise BenchError("clkout has fewer than two rising edges")
-    end = (clock[-1] + clock[-2]) / 2
-    count = measure.count_edges(clock, end - COUNT_CYCLES * REF_PERIOD, end)
-
-    return {"lock_error_ps": lock_error * 1e12, "spur_dbc": spur, "power_mw": power * 1e3,
-            "count_b": count, "transistor_count": count - COUNT_CYCLES * ratio}, ref, div
+    rise = clkout.edges(t, signal(tran, "v(clkout)", "whole top"), vdd, "rise")
+    t_from = window_start(rise, ref[-COUNT_CYCLES] - REF_PERIOD / 2)
+    if t_from + COUNT_CYCLES * REF_PERIOD > t[-1]:
+        t_from = window_start(rise, ref[-COUNT_CYCLES - 1] - REF_PERIOD / 2)
+    results = window_figures(tran, vdd, ratio, t_from, ref, div)
+    results["lock_error_ps"] = measure.lock_error(ref, div, LAST_CYCLES) * 1e12
+    return results, ref, div
 
 
 def save_lock(path, time, vctrl, ref, div, lock):

@@ -640,26 +640,55 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
         results.update({"step_error_pct": loop.step_error(top_errors, model_errors, top_step),
                         "settle_error_pct": loop.step_error(top_errors, settled["errors"], top_step),
                         "ref_step_ps": top_step * 1e12, "run_ns": stop * 1e9})
+        for k, level in enumerate(results.pop("levels_dbc"), 1):
+            results[f"period_level_{k}_dbc"] = float(level)
         return results
+
+    # the whole top's own lock point from open-loop runs side by side, then the settling run beside the
+    # transistor run, so that at most two ngspice runs go at once
+    prepared = loop.prepare_top(s.header, s.netlist, s.vdd, setting, s.folder)
+    levels = (top_lock - loop.HOLD_SPAN, top_lock + loop.HOLD_SPAN)
+    runs = side_by_side([(loop.open_loop_run, (s.header, s.netlist, s.vdd, setting, prepared, level, s.folder))
+                         for level in levels])
+    start = loop.lock_start(runs)
+    for item, drift in zip(runs, start["drifts"]):
+        log(f"open loop at vctrl {item['level']:.4f} V: ring A {drift / loop.REF_PERIOD * -100:+.4f} %, "
+            f"ring B's divider {(loop.REF_PERIOD / item['divb_period'] - 1) * 100:+.4f} % from the reference, "
+            f"detector errors " + ", ".join(f"{e * 1e12:.2f}" for e in item["errors"]) + " ps")
+    log(f"whole top's lock point: vctrl {start['lock']:.5f} V, {(start['lock'] - top_lock) * 1e3:+.2f} mV from "
+        f"the start that the fine runs predict, static lag {start['lag'] * 1e12:.2f} ps, pump gain "
+        f"{start['gain'] * 1e6:.1f} uA, reference moved {start['shift'] * 1e12:+.2f} ps")
 
     settled, results = side_by_side([
         (loop.settling_run, (s.header, s.netlist, s.vdd, replica, settle_setting, linear.tau_slow_s, s.folder)),
-        (loop.transistor_run, (s.header, s.netlist, s.vdd, setting, s.folder))])
+        (loop.transistor_run, (s.header, s.netlist, s.vdd, setting, prepared, start, s.folder))])
     log(f"settling run: lock error {settled['error'] * 1e12:.2f} ps, offset {settled['offset'] * 1e12:.2f} ps, "
-        f"vctrl {settled['vctrl']:.4f} V")
+        f"vctrl {settled['vctrl']:.4f} V, {(settled['vctrl'] - start['lock']) * 1e3:+.2f} mV from the whole top's")
     tran = settled["tran"]
     loop.save_lock(s.folder / "loop_lock.npz", tran["time"], tran["v(vctrl)"], settled["ref"], settled["div"], lock)
 
     model_ref, model_div = system.step_response(path, values, setting, settled["step"],
                                                 settled["errors"].size, s.temp, s.folder / "system_step")
     model_errors = measure.detector_errors(model_ref, model_div)
+    results.pop("tran")
+    levels_dbc = results.pop("levels_dbc")
+    log("transistor run: start " + f"{results['start_offset_mv']:+.3f} mV and {results['start_phase_ps']:+.2f} ps "
+        f"from the lock point; window from {results['window_ns']:.3f} ns, levels of its last four periods "
+        + ", ".join(f"{level:.2f}" for level in levels_dbc) + f" dBc, vctrl drift {results['vctrl_drift_mv']:.3f} mV, "
+        f"spur {results['spur_dbc']:.2f} dBc, ring B's period across the pulse "
+        f"{results['period_across_pulse_ps']:.2f} ps and after it {results['period_after_pulse_ps']:.2f} ps")
     results.update({"lock_error_ps": settled["error"] * 1e12, "ref_step_ps": settled["step"] * 1e12,
                     "step_error_pct": loop.step_error(settled["errors"], model_errors, settled["step"]),
                     "settled_vctrl_v": settled["vctrl"], "lock_band": setting.band, "lock_vctrl_v": lock,
                     "lock_trim": setting.trim, "lock_trim_b": setting.trim_b, "kv_ghz_per_v": kv / 1e9,
                     "tau_slow_ns": linear.tau_slow_s * 1e9, "run_ns": settled["stop"] * 1e9,
                     "model_lock_vctrl_v": system.model_lock(values, setting.band, NOMINAL),
-                    "settle_step_ps": settled["max_step"] * 1e12})
+                    "settle_step_ps": settled["max_step"] * 1e12, "top_lock_vctrl_v": start["lock"],
+                    "predicted_offset_mv": (top_lock - start["lock"]) * 1e3,
+                    "settled_offset_mv": (settled["vctrl"] - start["lock"]) * 1e3,
+                    "static_lag_ps": start["lag"] * 1e12, "pump_gain_ua": start["gain"] * 1e6})
+    for k, level in enumerate(levels_dbc, 1):
+        results[f"period_level_{k}_dbc"] = float(level)
     return results
 
 
@@ -746,6 +775,12 @@ def loop_bench():
     linear, _ = loop_after_trim(values, block, outcome.band, outcome.trim, NOMINAL)
     figures = transistor_loop(s, values, path, block, outcome, linear, log)
     figures["cpu_s"] = loop.cpu_seconds()
+    fault = loop.steadiness(figures)
+    if fault:
+        # a window that is not steady has no spur, so its figures go to the log alone
+        for name, value in figures.items():
+            log(f"{name} = {value:.6g}")
+        raise BenchError(f"the transistor run is not steady: {fault}")
     print_figures(figures)
 
 

@@ -64,59 +64,149 @@ def square(t, edges, width):
     return high
 
 
-def record(div_offset, output_period=200e-12, cycles=24):
-    t = np.arange(0, cycles * 4e-9, 1e-12)
+def soft_clock(t, phase=0.0, f0=5e9):
+    return VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * f0 * t + phase)))
+
+
+def record(div_offset=7e-12, deviation=0.01, f0=5e9, vctrl=None, cycles=14):
+    """A locked top: ref and div 4 ns apart with div_offset between them, clkout
+    phase-modulated at the reference by deviation radians, a pulse at each reference edge."""
+    t = np.arange(0, cycles * 4e-9, 0.5e-12)
     ref_edges = 1e-9 + 4e-9 * np.arange(cycles - 1)
-    div_edges = ref_edges + div_offset
-    clock_edges = np.arange(0.3e-9, t[-1], output_period)
     return {"time": t,
             "v(ref)": square(t, ref_edges, 2e-9),
-            "v(div)": square(t, div_edges, 2e-9),
-            "v(clkout)": square(t, clock_edges, output_period / 2),
+            "v(div)": square(t, ref_edges + div_offset, 2e-9),
+            "v(clkout)": soft_clock(t, deviation * np.sin(2 * np.pi * 250e6 * t), f0),
+            "v(xtop.inj)": square(t, ref_edges + 20e-12, 80e-12),
+            "v(xtop.vctrl)": np.full_like(t, 0.35) if vctrl is None else vctrl(t),
             "i(vdd)": np.full_like(t, -4e-3)}
 
 
-def test_figures_of_a_locked_record():
-    results, ref, div = loop.figures(record(7e-12), VDD)
-    assert results["lock_error_ps"] == pytest.approx(7, abs=1.5)
+def window(tran, start=9e-9):
+    t = tran["time"]
+    ref = loop.measure.crossings(t, tran["v(ref)"], VDD / 2, "rise")
+    div = loop.measure.crossings(t, tran["v(div)"], VDD / 2, "rise")
+    t_from = start + 0.05e-9
+    if "v(clkout)" in tran:
+        t_from = loop.window_start(loop.clkout.edges(t, tran["v(clkout)"], VDD, "rise"), start)
+    return loop.window_figures(tran, VDD, 20, t_from, ref, div)
+
+
+def test_window_of_a_locked_record():
+    results = window(record(7e-12))
     assert results["count_b"] == 160
     assert results["transistor_count"] == 0
+    assert results["transistor_error_ps"] == pytest.approx(7, abs=0.5)
     assert results["power_mw"] == pytest.approx(2.8, rel=1e-6)
-    assert results["spur_dbc"] < -60
+    assert results["spur_dbc"] == pytest.approx(-46.0, abs=0.3)
+    assert results["level_spread_db"] < 0.1
+    assert results["vctrl_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert results["phase_walk_ps"] < 0.05
+    assert results["period_across_pulse_ps"] == pytest.approx(200, abs=0.05)
+    assert loop.steadiness(results) is None
 
 
-def test_figures_sign_of_the_error_does_not_matter():
-    late, _, _ = loop.figures(record(12e-12), VDD)
-    early, _, _ = loop.figures(record(-12e-12), VDD)
-    assert late["lock_error_ps"] == pytest.approx(early["lock_error_ps"], abs=1.5)
-    assert late["lock_error_ps"] == pytest.approx(12, abs=1.5)
+def test_window_spur_of_a_known_phase_modulation():
+    # J1/J0 of 0.04 rad is -34.0 dBc on both sidebands, and every single period reads the same
+    for deviation in (0.04, -0.04):
+        results = window(record(deviation=deviation))
+        assert results["spur_dbc"] == pytest.approx(-34.0, abs=0.3)
+        assert results["level_spread_db"] < 0.1
+        assert loop.steadiness(results) is None
 
 
-def test_figures_count_a_fast_output():
-    results, _, _ = loop.figures(record(0.0, output_period=4e-9 / 21), VDD)
+def test_window_error_sign_does_not_matter():
+    late = window(record(12e-12))
+    early = window(record(-12e-12))
+    assert late["transistor_error_ps"] == pytest.approx(12, abs=0.5)
+    assert early["transistor_error_ps"] == pytest.approx(12, abs=0.5)
+    assert late["mean_error_ps"] == pytest.approx(-early["mean_error_ps"], abs=0.5)
+
+
+@pytest.mark.parametrize("slope", [0.2e-3 / 16e-9, -0.2e-3 / 16e-9])
+def test_window_with_a_moving_vctrl_is_not_steady(slope):
+    results = window(record(vctrl=lambda t: 0.35 + slope * t))
+    assert results["vctrl_drift_mv"] == pytest.approx(0.15, rel=0.02)
+    assert "vctrl drifts" in loop.steadiness(results)
+
+
+def test_window_with_a_growing_spur_is_not_steady():
+    tran = record()
+    t = tran["time"]
+    growing = 0.02 * (1 + t / 8e-9) * np.sin(2 * np.pi * 250e6 * t)
+    tran["v(clkout)"] = soft_clock(t, growing)
+    results = window(tran)
+    assert results["level_spread_db"] > 1.0
+    assert "levels spread" in loop.steadiness(results)
+
+
+def test_window_counts_a_fast_output_and_its_spur_fails():
+    results = window(record(f0=21 * 250e6))
     assert results["count_b"] == 168
     assert results["transistor_count"] == 8
+    assert results["spur_dbc"] > 0
 
 
-def test_figures_count_a_slow_output_at_its_own_ratio():
-    results, _, _ = loop.figures(record(0.0, output_period=4e-9 / 13.5), VDD, 14)
-    assert results["count_b"] == 108
-    assert results["transistor_count"] == -4
+def test_window_of_an_output_between_ratios_fails_with_its_count():
+    with pytest.raises(loop.BenchError, match="rising edges in 8 reference periods"):
+        window(record(f0=20.4 * 250e6))
 
 
-@pytest.mark.parametrize("missing", ["v(ref)", "v(div)", "v(clkout)", "i(vdd)"])
-def test_figures_fail_on_a_missing_signal(missing):
-    tran = record(0.0)
+@pytest.mark.parametrize("missing", ["v(clkout)", "v(xtop.inj)", "v(xtop.vctrl)", "i(vdd)"])
+def test_window_fails_on_a_missing_signal(missing):
+    tran = record()
     del tran[missing]
     with pytest.raises(loop.BenchError, match="no"):
-        loop.figures(tran, VDD)
+        window(tran)
 
 
-def test_figures_fail_without_a_divider():
-    tran = record(0.0)
+def test_window_past_the_run_fails():
+    with pytest.raises(loop.BenchError, match="after the run"):
+        window(record(), start=30e-9)
+
+
+def test_window_without_a_divider_fails():
+    tran = record()
     tran["v(div)"] = np.zeros_like(tran["time"])
-    with pytest.raises(ValueError):
-        loop.figures(tran, VDD)
+    with pytest.raises(loop.BenchError, match="div"):
+        window(tran)
+
+
+def test_figures_take_the_last_periods_of_a_run():
+    results, ref, div = loop.figures(record(7e-12), VDD)
+    assert results["count_b"] == 160
+    assert results["lock_error_ps"] == pytest.approx(7, abs=0.5)
+    assert results["window_ns"] * 1e-9 + 8 * 4e-9 <= 14 * 4e-9
+
+
+def test_window_start_lies_between_two_clock_edges():
+    rise = np.array([100.0, 300.0, 500.0]) * 1e-12
+    assert loop.window_start(rise, 350e-12) == pytest.approx(400e-12)
+    with pytest.raises(loop.BenchError):
+        loop.window_start(rise, 50e-12)
+    with pytest.raises(loop.BenchError):
+        loop.window_start(rise, 600e-12)
+
+
+def test_pulse_periods_across_and_after():
+    periods = np.tile([200.0, 193.6, 204.0, 200.0], 5) * 1e-12
+    rise = np.concatenate([[0.0], np.cumsum(periods)])
+    pulses = rise[1:-4:4] + 100e-12
+    across, after = loop.pulse_periods(rise, pulses)
+    assert across == pytest.approx(193.6e-12)
+    assert after == pytest.approx(204.0e-12)
+    with pytest.raises(loop.BenchError):
+        loop.pulse_periods(rise, np.array([rise[-1] - 10e-12]))
+
+
+def test_steadiness_names_each_fault():
+    steady = {"level_spread_db": 0.3, "vctrl_drift_mv": 0.05}
+    assert loop.steadiness(steady) is None
+    assert "levels" in loop.steadiness({**steady, "level_spread_db": 0.6})
+    assert "vctrl" in loop.steadiness({**steady, "vctrl_drift_mv": 0.12})
+    both = loop.steadiness({"level_spread_db": 0.6, "vctrl_drift_mv": 0.12})
+    assert "levels" in both and "vctrl" in both
+    assert loop.steadiness({"level_spread_db": float("nan"), "vctrl_drift_mv": 0.0})
 
 
 def test_saved_lock_errors_skip_unpaired_edges(tmp_path):
@@ -278,3 +368,98 @@ def test_probe_edges_at_the_settling_pre_run_probe():
     assert delay == pytest.approx(8e-12, abs=1.5e-12)
     with pytest.raises(loop.BenchError, match="did not reach"):
         loop.probe_edges(record, 0.7, "probe")
+
+
+def test_held_lock_on_a_line_in_either_order():
+    levels = np.array([0.345, 0.349])
+    drifts = -2e-9 * (levels - 0.3462)
+    for order in (slice(None), slice(None, None, -1)):
+        lock, slope = loop.held_lock(levels[order], drifts[order])
+        assert lock == pytest.approx(0.3462, abs=1e-7)
+        assert slope == pytest.approx(-2e-9)
+
+
+def test_held_lock_extrapolates_only_by_the_span():
+    levels = np.array([0.345, 0.349])
+    assert loop.held_lock(levels, -2e-9 * (levels - 0.351))[0] == pytest.approx(0.351)
+    with pytest.raises(loop.BenchError, match="span"):
+        loop.held_lock(levels, -2e-9 * (levels - 0.355))
+
+
+@pytest.mark.parametrize("levels, drifts", [
+    ([0.345, 0.349], [-1e-12, 1e-12]),
+    ([0.345, 0.345], [1e-12, -1e-12]),
+    ([0.345], [1e-12]),
+    ([0.345, 0.349], [1e-12, float("nan")])])
+def test_held_lock_rejects_a_wrong_or_garbled_search(levels, drifts):
+    with pytest.raises((loop.BenchError, ValueError)):
+        loop.held_lock(np.array(levels), np.array(drifts))
+
+
+def test_static_lag_from_charges():
+    errors = np.array([-8.0, -2.0, 3.0, 9.0, 14.0]) * 1e-12
+    charges = 20e-6 * (errors - 5.5e-12)
+    lag, gain = loop.static_lag(errors, charges)
+    assert lag == pytest.approx(5.5e-12, abs=1e-15)
+    assert gain == pytest.approx(20e-6)
+    lag, _ = loop.static_lag(errors[::-1], 20e-6 * (errors[::-1] + 3e-12))
+    assert lag == pytest.approx(-3e-12, abs=1e-15)
+
+
+def test_static_lag_rejects_a_wrong_sign_or_a_narrow_spread():
+    errors = np.array([-8.0, -2.0, 3.0]) * 1e-12
+    with pytest.raises(loop.BenchError, match="does not charge"):
+        loop.static_lag(errors, -20e-6 * errors)
+    with pytest.raises(loop.BenchError, match="spread"):
+        loop.static_lag(np.array([1.0, 1.5, 2.0]) * 1e-12, np.array([1.0, 2.0, 3.0]) * 1e-17)
+    with pytest.raises(loop.BenchError):
+        loop.static_lag(errors[:2], errors[:2])
+
+
+def test_period_charges_of_a_leak_and_a_pulse():
+    t = np.linspace(0, 14e-9, 14001)
+    ref = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    current = np.full_like(t, 50e-12) + np.where((t > 5e-9) & (t < 5.02e-9), 20e-6, 0.0)
+    charges = loop.period_charges(t, current, ref)
+    assert np.isnan(charges[0]) and np.isnan(charges[-1])
+    assert charges[1] == pytest.approx(50e-12 * 4e-9 + 20e-6 * 20e-12, rel=2e-3)
+    assert charges[2] == pytest.approx(50e-12 * 4e-9, rel=1e-6)
+
+
+def open_run(level, lock=0.3462, lag=5e-12, release_error=9e-12):
+    drift = -2e-9 * (level - lock)
+    errors = release_error + drift * (np.arange(4) - 2)
+    return {"level": level, "errors": errors, "charges": 20e-6 * (errors - lag), "divb_period": 4e-9}
+
+
+def test_lock_start_moves_the_reference_to_the_lag():
+    start = loop.lock_start([open_run(0.345), open_run(0.349)])
+    assert start["lock"] == pytest.approx(0.3462, abs=1e-7)
+    assert start["lag"] == pytest.approx(5e-12, abs=1e-15)
+    assert start["gain"] == pytest.approx(20e-6)
+    assert start["shift"] == pytest.approx(4e-12, abs=1e-15)
+    assert start["drifts"] == pytest.approx([2.4e-12, -5.6e-12])
+
+
+def test_lock_start_needs_two_runs():
+    with pytest.raises(loop.BenchError):
+        loop.lock_start([open_run(0.345)])
+
+
+def test_hold_deck_holds_the_filter_and_releases_it():
+    setting = loop.Setting(11, 0, 1, 0.3462)
+    start = {"xtop.vringa": 0.3809, "xtop.vctrl": 0.35, "xtop.xcp.dump": 0.35}
+    deck = loop.top_deck("h.spice", "n.spice", 0.7, setting, [1e-9, 5e-9], 9e-9, start, {"p0": 0.0},
+                         hold=(0.3462, 6e-9))
+    assert "Vhold hold 0 0.346200" in deck
+    assert "Bhold sense hold I=(v(sense)-v(hold))*v(gate)" in deck
+    assert "Vsense1 xtop.vc1 sense1 0" in deck
+    assert "Vgate gate 0 pwl(0 1 6e-09 1 6.1e-09 0)" in deck
+    assert ".ic v(xtop.vctrl)=0.346200" in deck and ".ic v(xtop.vc1)=0.346200" in deck
+    assert ".ic v(xtop.xcp.dump)=0.346200" in deck
+    assert "i(vsense) i(vsense1)" in deck
+    free = loop.top_deck("h.spice", "n.spice", 0.7, setting, [1e-9, 5e-9], 9e-9, start, {"p0": 0.0},
+                         hold=(0.3462, None))
+    assert "Vgate gate 0 1" in free
+    plain = loop.top_deck("h.spice", "n.spice", 0.7, setting, [1e-9, 5e-9], 9e-9, start, {"p0": 0.0})
+    assert "Bhold" not in plain and "i(vsense)" not in plain
