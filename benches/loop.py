@@ -478,10 +478,14 @@ def held(setting, level):
 
 def open_loop_run(header, netlist, vdd, setting, prepared, level, folder):
     """The whole top with injection on and vctrl and vc1 held at level, over OPEN_EDGES reference edges
-    that start LAG_GUESS ahead of the pre-run's divider edge."""
+    that start LAG_GUESS ahead of the pre-run's divider edge.
+
+    The run ends SIGN_TAIL after its last edge, which so has a detector error
+    but no whole period of charge.
+    """
     name = f"open_{level * 1e4:.0f}"
     ref_edges = reference_edges(prepared["first_div"] - prepared["delay"] - LAG_GUESS, OPEN_EDGES)
-    stop = ref_edges[-1] + REF_PERIOD / 2
+    stop = ref_edges[-1] + SIGN_TAIL
     deck = top_deck(header, netlist, vdd, held(setting, level), ref_edges, stop, prepared["start"],
                     prepared["divider"], hold=(level, None))
     tran = run(deck, folder / name, name, stop)[-1]
@@ -648,15 +652,24 @@ def window_start(rise, at):
 
 
 def pulse_periods(rise, pulses):
-    """Mean clock period across each pulse, rising edge to rising edge, and the mean of the one after."""
+    """Mean clock period across each pulse, rising edge to rising edge, the mean
+    of the one after it, and the mean of the others between the first and the
+    last pulse, which is ring B's own period under the pulses."""
     rise = measure._edges("rise", rise)
     pulses = measure._edges("pulses", pulses)
     k = np.searchsorted(rise, pulses)
     if k.min() < 1 or k.max() + 1 >= rise.size:
         raise BenchError("a pulse lacks a clock period across it or after it")
+    if pulses.size < 2:
+        raise BenchError("ring B's own period needs two pulses")
     across = rise[k] - rise[k - 1]
     after = rise[k + 1] - rise[k]
-    return float(np.mean(across)), float(np.mean(after))
+    others = np.ones(rise.size - 1, dtype=bool)
+    others[:k[0] - 1] = False
+    others[k[-1] - 1:] = False
+    others[k - 1] = False
+    others[k] = False
+    return float(np.mean(across)), float(np.mean(after)), float(np.mean(np.diff(rise)[others]))
 
 
 def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
@@ -691,7 +704,7 @@ def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
     walk = clkout.phase_walk(rise, ref[inside], STEADY_PERIODS)
     high, low = clkout.narrowest(rise[(rise >= t_from) & (rise < t_to)], fall[(fall >= t_from) & (fall < t_to)])
     pulses = measure.crossings(t, signal(tran, "v(xtop.inj)", label), vdd / 2, "rise")
-    across, after = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
+    across, after, free = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
     power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t_from, t_to)
     return {"spur_dbc": spur, "levels_dbc": levels, "level_spread_db": float(np.ptp(levels)),
             "vctrl_drift_mv": float(np.ptp(means)) * 1e3, "vctrl_v": float(np.mean(means)),
@@ -699,6 +712,7 @@ def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
             "mean_error_ps": float(np.mean(errors)) * 1e12, "phase_walk_ps": walk * 1e12,
             "narrowest_high_ps": high * 1e12, "narrowest_low_ps": low * 1e12,
             "period_across_pulse_ps": across * 1e12, "period_after_pulse_ps": after * 1e12,
+            "ringb_offset_pct": (REF_PERIOD / ratio / free - 1) * 100,
             "power_mw": power * 1e3, "count_b": count, "transistor_count": count - periods * ratio,
             "window_ns": t_from * 1e9}
 

@@ -13,10 +13,11 @@ two transistor runs, because the whole top on transistors would need about
 148 CPU minutes a corner (see the note on the loop's CPU time). The settling run holds the
 replica loop alone, with ring A and its divider as a phase-domain model fitted
 at that corner, from the lock voltage that the fitted ring predicts, through a
-100 ps reference step. The transistor run is ten reference cycles of the whole
-top, started in lock with the band, pump trim and ring B trim that the model's
-controller chose. The two runs are independent and go side by side, one
-ngspice process each.
+100 ps reference step. The transistor run holds the whole top at its own lock
+point, found from two short open-loop runs, with the band, pump trim and ring
+B trim that the model's controller chose, and reads its figures over eight
+reference periods after the release. The open-loop runs go side by side, and
+then the settling run and the transistor run, one ngspice process each.
 
 Settling run
 ------------
@@ -64,32 +65,76 @@ Transistor run
 The transistor run holds the whole top with coarse at the model's band, the
 model's pump trim, ``trim_b`` at the code that the model's tracking loop
 settles on, preset 00 (released, so hold is low), ratio 20 and inj_en high.
-vctrl and vc1 start at the lock voltage of a quadratic in vctrl through the
-fine runs, a little off the fine law's, which is the start that the divider's
-start sequence below was made with. From the fine law's lock point at ff the
-divider gave an extra edge eight ring cycles after its first and the loop
-fell out of lock (loop bench at commit 3c120cd). The dividers have no
-operating point of their own, so the start takes three runs (see the note on
-the closed-loop operating point): the divider alone clocked from power-up, the
-top's operating point with a stand-in for both dividers, and a pre-run of
-6.3 ns with the reference held low but for one late edge at 6 ns. The pre-run and the
-run itself hold every node at those voltages, and the dividers at their own
-clocked state, through their operating point, rather than starting with
-``uic``, which left each device's internal nodes at zero (see the note on the
-start's internal nodes).
-A 5.2 ns pre-run found no divider edge at ff, where the divider's stored
-state can need nearly 20 clock periods before its first output edge. The
-start run and the settling run's pre-run hold the detector idle and the
-pump's dump node at the lock voltage in their operating point, since the
-detector otherwise takes an unresolved state with up and dn both near 0.39 V
-(see the note on the balanced pump's start).
-The first rising edge of div in the pre-run places the first rising reference
-edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
-pump's correction. The run lasts thirteen reference cycles, and every figure
-comes from the last ten, or the last eight for the count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
-stalled at inj edges (see the note on the injection edge).
-``TALRING_LOOP=full`` runs the whole top through the settling time in one run
-instead, outside CI.
+It starts at the whole top's own lock point. The replica loop's slow mode
+(about 126 ns) cannot settle inside ten reference cycles, and ring B's level
+moves about 0.5 dB for 0.5 mV of vctrl, so a start away from that point shows
+in the spur as a level that changes from period to period. The settling
+run's end is not that point, since its ring A is a fitted law without ring B
+and the pulses.
+
+The dividers have no operating point of their own, so the start takes three
+runs (see the note on the closed-loop operating point): the divider alone
+clocked from power-up, the top's operating point with a stand-in for both
+dividers at the lock voltage of a quadratic in vctrl through the fine runs,
+and a pre-run of 6.3 ns with the reference held low but for one late edge at
+6 ns, which gives the first rising edge of div and the bench inverter's
+delay. Every later run holds every node at those voltages, and the dividers
+at their own clocked state, through its operating point, rather than
+starting with ``uic``, which left each device's internal nodes at zero (see
+the note on the start's internal nodes). The start run holds the detector
+idle and the pump's dump node at the lock voltage in its operating point,
+since the detector otherwise takes an unresolved state with up and dn both
+near 0.39 V (see the note on the balanced pump's start). Every top deck uses
+``.option klu`` and a 2 ps maximum step, since 4 ps stalled at inj edges (see
+the note on the injection edge).
+
+Two open-loop runs of the whole top then go side by side. Each holds vctrl
+and vc1 through 1 ohm at 2 mV below or above the quadratic's lock voltage,
+with the pulses on, over four reference edges from 5 ps ahead of the
+pre-run's divider edge. The change of the detector error over each run's last
+reference period gives ring A's frequency against N times the reference, and
+the line through the two runs gives the lock voltage. The current of both
+holds over the reference period around each edge is the charge that the pump
+and leakage put on the filter. The line through that charge against the
+detector error, over every edge but each run's first, crosses zero at the
+detector's static lag, and its slope is the pump current, which is printed
+beside the unit current that the model holds. From the line through the two
+runs' errors at the third edge, the bench takes the error that this edge
+would have at the lock voltage and moves the reference by its difference
+from the lag.
+
+The transistor run holds vctrl and vc1 at the lock voltage through two
+reference edges, while both rings settle from the stored start with the
+pulses on, and releases them over 100 ps half a reference period before the
+third edge, whose detector error is then the static lag. The window is the
+eight reference periods from the release, and it starts and ends between two
+rising edges of clkout. The following figures are all read in that window,
+on clkout:
+
+- the count of full-swing rising edges (``talring.clkout.edges``), which must
+  be exactly 8 N;
+- the largest detector error, and the phase walk of clkout's first rising
+  edge after each reference edge over the last four periods;
+- the level of each of the last four single reference periods
+  (``clkout.period_levels``) and the mean of vctrl over each;
+- the spur, the larger sideband at f0 ± fref against the carrier in the
+  spectrum of clkout over the eight periods (``clkout.spur_dbc``), so that
+  both edges count;
+- ring B's period across each pulse, rising edge to rising edge, the period
+  after it, and ring B's own period between pulses, as an offset from N
+  times the reference;
+- the supply power.
+
+The run is steady only if the last four levels lie within 0.5 dB and vctrl's
+four means within 0.1 mV. Otherwise the bench prints its figures in its log
+alone and fails with the spread of each. After the window the reference
+steps 10 ps later for two edges. After a step clkout's phase moves for about
+seven periods, so only the sign of the pump's correction is read there, from
+vc1's step across each of the last two edges of the window and the two after
+the step against that edge's detector error. The run lasts twelve reference
+edges and 0.3 ns. ``TALRING_LOOP=full`` runs the whole top through the
+settling time in one run instead, outside CI, and reads the same window
+figures over its last eight periods.
 
 .. list-table:: Bench drivers and loads
    :header-rows: 1
@@ -122,21 +167,46 @@ instead, outside CI.
    * - ref_step_ps, settled_vctrl_v, settle_step_ps
      - settling run: the step that the detector saw, vctrl over its last
        reference cycle, and the maximum time step it ran at
+   * - top_lock_vctrl_v, predicted_offset_mv, settled_offset_mv
+     - open-loop runs: the whole top's lock voltage, and how far the
+       quadratic's start and the settling run's end lie from it
+   * - static_lag_ps, pump_gain_ua
+     - open-loop runs: the detector error at which the filter gets no net
+       charge in a reference period, and the pump current
+   * - start_phase_ps, start_offset_mv
+     - transistor run: the detector error at the release less the static lag,
+       and the start voltage less vctrl's mean over the window's last four
+       periods
    * - transistor_count
-     - transistor run: clkout rising edges in its last 8 reference periods, less 8 N
+     - transistor run: clkout rising edges in the window, less 8 N
    * - count_b
      - the same edges, before 8 N is taken off
    * - spur_dbc
-     - transistor run: reference spur from the clkout rising edges of its last 10 reference cycles
+     - transistor run: reference spur from the spectrum of clkout over the
+       window's eight periods
+   * - period_level_1_dbc to period_level_4_dbc, level_spread_db
+     - transistor run: the same level over each of the window's last four
+       periods, and their spread (under 0.5 dB)
+   * - vctrl_drift_mv, vctrl_v
+     - transistor run: spread of vctrl's means over those periods (under
+       0.1 mV), and their mean
+   * - period_across_pulse_ps, period_after_pulse_ps, ringb_offset_pct
+     - transistor run: ring B's period across each pulse and after it, and
+       its own period between pulses as an offset from N times the reference
+   * - transistor_error_ps, mean_error_ps, phase_walk_ps
+     - transistor run: largest and mean detector error in the window, and
+       the largest change of clkout's delay after a reference edge from one
+       period to the next over its last four periods
+   * - narrowest_high_ps, narrowest_low_ps
+     - transistor run: clkout's narrowest high and low time in the window
    * - power_mw
-     - transistor run: average power of the vdd supply over its last 10 reference cycles
-   * - correction_sign, vc1_mv_per_ps
-     - transistor run: 1 when each cycle's vc1 step rises with that cycle's
-       detector error (a late divider raises vc1), -1 against it, 0 when the
-       error moves by under 2 ps; and the slope
-   * - transistor_error_ps, start_error_ps, warm_error_ps
-     - transistor run: largest detector error over its last 10 cycles, the
-       error at its first edge, and the largest over the first three edges
+     - transistor run: average power of the vdd supply over the window
+   * - correction_sign, vc1_mv_per_ps, sign_spread_ps
+     - transistor run: 1 when vc1's step across each edge rises with that
+       edge's detector error (a late divider raises vc1), -1 against it, 0
+       when the errors spread under 2 ps; the slope and the spread
+   * - window_ns
+     - transistor run: start of the window
    * - lock_band, lock_trim, lock_trim_b, lock_vctrl_v, model_lock_vctrl_v, kv_ghz_per_v
      - the model's choices at N = 20, the lock voltage of the fine law
        and of the model's linear law, and Kv at the lock point
@@ -276,7 +346,8 @@ The whole top through the settling time
 ---------------------------------------
 
 ``make loop-full CORNER=tt`` runs the loop bench with ``TALRING_LOOP=full``
-from signoff/loop_full.toml, whose patience lifts the bench's time-out. The
+from benches/loop_full.toml, whose patience lifts the bench's time-out. It lies
+outside signoff/, whose every configuration CI runs. The
 whole top on transistors takes the same 100 ps reference step as the settling
 run and runs for five of the loop's slowest time constants and ten more
 reference cycles. From the present bench code on, that mode also makes the
