@@ -1,0 +1,49 @@
+Transistor run not steady from the settling run's start
+=======================================================
+
+Case
+----
+
+The ten transistor cycles of the whole top started from the settling run's
+lock voltage with the reference 10 ps ahead of the first divider edge. Over
+the window vctrl fell by 0.9 mV at tt and 2.2 mV at ff, ring B's free period
+walked from 199.80 to 200.19 ps at ff, and the level of each single reference
+period rose in every period, at ff from -39 dBc to -32.0 dBc in the last.
+The row read -36.97 dBc at ff, an average over a moving window of clkout's
+rising edges alone, where the falling edges of the same waveform gave
+-34.8 dBc and its spectrum -34.4 dBc.
+
+Cause
+-----
+
+The settling run's end is not the whole top's lock point. Its ring A is a
+fitted law, and ring B and the pulses are absent, so at ff it was 0.11 % of
+ring A's frequency away. The 10 ps start error also lay 5 to 6 ps from the
+detector's static lag, and every picosecond of error holds vctrl about
+0.08 mV above vc1 at trim 0. The replica loop's slow mode (about 126 ns)
+takes both out far slower than the ten cycles last, so vctrl and with it
+ring B's offset moved through the window.
+
+Fix
+---
+
+Two open-loop runs of the whole top, with vctrl and vc1 held through 1 ohm
+at 2 mV either side of the predicted lock voltage and the pulses on, give
+ring A's drift against the reference at each level and the charge that the
+filter gets in each reference period. The lock voltage comes from the line
+through the drifts, and the static lag from the line through the charges
+against the detector error. The transistor run holds the filter at the lock
+voltage through two reference edges, releases it with the reference moved so
+that the next detector error is the lag, and reads count, lock, spur and
+steadiness over the eight periods after the release. The spur comes from the
+spectrum of clkout over those whole periods, and the bench fails when the
+last four single-period levels spread 0.5 dB or more or vctrl's period means
+0.1 mV or more.
+
+At tt the open-loop runs at 0.3451 and 0.3491 V put the lock point at
+0.34586 V, 1.24 mV under the quadratic's 0.3471 V, with a static lag of
+3.96 ps and a pump current of 19.9 uA against 20 uA. In the transistor run
+the detector error at the release was 0.04 ps from the lag, the last four
+levels spread 0.02 dB and vctrl's means 0.008 mV, and the spur was
+-35.73 dBc (the bench's functions driven on the cell netlist of commit
+e6b3b3a at tt, code of commit efe2813).
