@@ -46,7 +46,8 @@ HOLD_SPAN = 2e-3
 OPEN_EDGES = 4
 LAG_GUESS = 5e-12
 SHIFT_ROOM = 100e-12
-HELD_EDGES = 2
+HELD_EDGES = 3
+SETTLE_RATIO = 0.5
 SIGN_STEP = 10e-12
 SIGN_EDGES = 2
 SIGN_TAIL = 0.3e-9
@@ -571,30 +572,52 @@ def static_lag(errors, charges):
     return float(-offset / gain), float(gain)
 
 
+def settled_drift(drifts):
+    """The drift that a geometric settling of the last three drifts of a held run
+    tends to, with the ratio of the last two changes taken within 0 to SETTLE_RATIO.
+
+    Both rings warm up from the stored start over several reference periods
+    (0.8 ps a period of drift still changed in the last period at ss), and the
+    transistor run is released after the same number of edges, so the lock
+    must be that of the settled drift.
+    """
+    drifts = measure._vector("drifts", drifts)
+    if drifts.size < 3:
+        raise BenchError("the settled drift needs three periods of a held run")
+    before, last = np.diff(drifts[-3:])
+    ratio = last / before if before != 0 else 0.0
+    ratio = min(max(ratio, 0.0), SETTLE_RATIO)
+    return float(drifts[-1] + last * ratio / (1 - ratio))
+
+
 def lock_start(runs, release_edge=HELD_EDGES):
     """The whole top's own lock point from the open-loop runs.
 
-    Each run's last period gives ring A's drift, and the line through them the
-    lock voltage. Every period of every run but its first, whose pump starts
-    from the idle state of the operating point, gives a charge against a
-    detector error, and the line through them the static lag. The error that
-    the release edge would have at the lock voltage is taken from the line
-    through the runs' errors at that edge, and the reference is moved by its
-    difference from the lag.
+    The settled drift of ring A's divider against the reference in each run
+    gives the lock voltage by a line through them. Every period of every run
+    but its first, whose pump starts from the idle state of the operating
+    point, gives a charge against a detector error, and the line through them
+    the static lag. The error that the release edge would have at the lock
+    voltage is taken from the line through the runs' errors at that edge, and
+    the reference is moved by its difference from the lag.
     """
     if len(runs) < 2:
         raise BenchError("the lock search needs at least two open-loop runs")
     levels = np.array([item["level"] for item in runs])
     drifts = np.array([item["errors"][-1] - item["errors"][-2] for item in runs])
-    lock, slope = held_lock(levels, drifts)
+    settled = np.array([settled_drift(np.diff(item["errors"])) for item in runs])
+    lock, slope = held_lock(levels, settled)
     errors = np.concatenate([item["errors"][1:] for item in runs])
     charges = np.concatenate([item["charges"][1:] for item in runs])
     whole = np.isfinite(charges)
     lag, gain = static_lag(errors[whole], charges[whole])
+    if not all(release_edge < item["errors"].size for item in runs):
+        raise BenchError(f"the open-loop runs end before the release edge {release_edge}")
     at_release = np.array([item["errors"][release_edge] for item in runs])
     predicted = float(np.polyval(np.polyfit(levels, at_release, 1), lock))
+    unsettled = held_lock(levels, drifts)[0]
     return {"lock": lock, "slope": slope, "lag": lag, "gain": gain, "shift": predicted - lag,
-            "drifts": drifts}
+            "drifts": drifts, "settled": settled, "settling_mv": (lock - unsettled) * 1e3}
 
 
 def transistor_run(header, netlist, vdd, setting, prepared, start, folder):
@@ -691,9 +714,11 @@ def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
     except ValueError as error:
         raise BenchError(f"{label}: {error}") from None
 
+    # the spur is read over the last periods, which the steadiness test covers
     last = t_to - STEADY_PERIODS * REF_PERIOD
     try:
-        spur = clkout.spur_dbc(t, clock, 1 / REF_PERIOD, ratio, t_from, periods)
+        spur = clkout.spur_dbc(t, clock, 1 / REF_PERIOD, ratio, last, STEADY_PERIODS)
+        spur_window = clkout.spur_dbc(t, clock, 1 / REF_PERIOD, ratio, t_from, periods)
         levels = clkout.period_levels(t, clock, 1 / REF_PERIOD, ratio, last, STEADY_PERIODS)
     except ValueError as error:
         raise BenchError(f"clkout gives {count} rising edges in {periods} reference periods, "
@@ -706,7 +731,7 @@ def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
     pulses = measure.crossings(t, signal(tran, "v(xtop.inj)", label), vdd / 2, "rise")
     across, after, free = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
     power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t_from, t_to)
-    return {"spur_dbc": spur, "levels_dbc": levels, "level_spread_db": float(np.ptp(levels)),
+    return {"spur_dbc": spur, "spur_window_dbc": spur_window, "levels_dbc": levels, "level_spread_db": float(np.ptp(levels)),
             "vctrl_drift_mv": float(np.ptp(means)) * 1e3, "vctrl_v": float(np.mean(means)),
             "transistor_error_ps": float(np.max(np.abs(errors))) * 1e12,
             "mean_error_ps": float(np.mean(errors)) * 1e12, "phase_walk_ps": walk * 1e12,

@@ -657,7 +657,9 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
             f"detector errors " + ", ".join(f"{e * 1e12:.2f}" for e in item["errors"]) + " ps")
     log(f"whole top's lock point: vctrl {start['lock']:.5f} V, {(start['lock'] - top_lock) * 1e3:+.2f} mV from "
         f"the start that the fine runs predict, static lag {start['lag'] * 1e12:.2f} ps, pump gain "
-        f"{start['gain'] * 1e6:.1f} uA, reference moved {start['shift'] * 1e12:+.2f} ps")
+        f"{start['gain'] * 1e6:.1f} uA, reference moved {start['shift'] * 1e12:+.2f} ps, lock moved "
+        f"{start['settling_mv']:+.3f} mV by the settled drifts " + ", ".join(
+            f"{drift * 1e12:.2f}" for drift in start["settled"]) + " ps a period")
 
     settled, results = side_by_side([
         (loop.settling_run, (s.header, s.netlist, s.vdd, replica, settle_setting, linear.tau_slow_s, s.folder)),
@@ -686,7 +688,8 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
                     "settle_step_ps": settled["max_step"] * 1e12, "top_lock_vctrl_v": start["lock"],
                     "predicted_offset_mv": (top_lock - start["lock"]) * 1e3,
                     "settled_offset_mv": (settled["vctrl"] - start["lock"]) * 1e3,
-                    "static_lag_ps": start["lag"] * 1e12, "pump_gain_ua": start["gain"] * 1e6})
+                    "static_lag_ps": start["lag"] * 1e12, "pump_gain_ua": start["gain"] * 1e6,
+                    "lock_settling_mv": start["settling_mv"]})
     for k, level in enumerate(levels_dbc, 1):
         results[f"period_level_{k}_dbc"] = float(level)
     return results

@@ -116,6 +116,18 @@ def test_window_spur_of_a_known_phase_modulation():
         assert loop.steadiness(results) is None
 
 
+def test_window_spur_comes_from_its_last_four_periods():
+    tran = record()
+    t = tran["time"]
+    deviation = np.where(t < 24e-9, 0.01, 0.04)
+    tran["v(clkout)"] = soft_clock(t, deviation * np.sin(2 * np.pi * 250e6 * t))
+    results = window(tran)
+    assert results["window_ns"] < 10
+    assert results["spur_dbc"] == pytest.approx(-34.0, abs=0.3)
+    assert results["levels_dbc"] == pytest.approx([-34.0] * 4, abs=0.3)
+    assert results["spur_window_dbc"] < -35
+
+
 def test_window_error_sign_does_not_matter():
     late = window(record(12e-12))
     early = window(record(-12e-12))
@@ -470,3 +482,32 @@ def test_hold_deck_holds_the_filter_and_releases_it():
     assert "Vgate gate 0 1" in free
     plain = loop.top_deck("h.spice", "n.spice", 0.7, setting, [1e-9, 5e-9], 9e-9, start, {"p0": 0.0})
     assert "Bhold" not in plain and "i(vsense)" not in plain
+
+
+def test_settled_drift_of_a_geometric_warm_up():
+    drifts = 2e-12 + 1.2e-12 * 0.25 ** np.arange(3)
+    assert loop.settled_drift(drifts) == pytest.approx(2e-12, abs=1e-16)
+    assert loop.settled_drift(-drifts) == pytest.approx(-2e-12, abs=1e-16)
+    assert loop.settled_drift([1e-12, 1e-12, 1e-12]) == pytest.approx(1e-12)
+
+
+def test_settled_drift_bounds_its_correction():
+    # a slow or turning warm-up takes at most the last change once more, and never the wrong way
+    assert loop.settled_drift([0.0, 1e-12, 1.9e-12]) == pytest.approx(2.8e-12)
+    assert loop.settled_drift([0.0, 1e-12, 0.5e-12]) == pytest.approx(0.5e-12)
+    with pytest.raises(loop.BenchError):
+        loop.settled_drift([1e-12, 2e-12])
+
+
+def test_lock_start_takes_the_settled_drifts():
+    runs = []
+    for level in (0.345, 0.349):
+        run = open_run(level)
+        warm = 0.4e-12 - 0.3e-12 * 0.25 ** np.arange(3)
+        run["errors"] = run["errors"] + np.concatenate([[0.0], np.cumsum(warm)])
+        runs.append(run)
+    start = loop.lock_start(runs)
+    # each run settles 0.4 ps a period later, which ring A takes back 0.2 mV higher, against the
+    # 0.38 ps of its last period alone
+    assert start["lock"] == pytest.approx(0.3462 + 0.2e-3, abs=1e-8)
+    assert start["settling_mv"] == pytest.approx((0.4 - 0.38125) / 2, abs=1e-6)
