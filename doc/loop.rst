@@ -91,22 +91,26 @@ the note on the injection edge).
 Two open-loop runs of the whole top then go side by side. Each holds vctrl
 and vc1 through 1 ohm at 2 mV below or above the quadratic's lock voltage,
 with the pulses on, over four reference edges from 5 ps ahead of the
-pre-run's divider edge. The change of the detector error over each run's last
-reference period gives ring A's frequency against N times the reference, and
-the line through the two runs gives the lock voltage. The current of both
+pre-run's divider edge. The change of the detector error over each reference
+period gives ring A's frequency against N times the reference. Both rings
+warm up from the stored start over several periods, and at ss that change
+still moved by 0.8 ps a period in the last period, so each run's drift is
+taken as the limit of a geometric settling through its last three periods
+(with the ratio of the last two changes held within 0 to 0.5). The line
+through the two runs' settled drifts gives the lock voltage. The current of both
 holds over the reference period around each edge is the charge that the pump
 and leakage put on the filter. The line through that charge against the
 detector error, over every edge but each run's first, crosses zero at the
 detector's static lag, and its slope is the pump current, which is printed
 beside the unit current that the model holds. From the line through the two
-runs' errors at the third edge, the bench takes the error that this edge
+runs' errors at the fourth edge, the bench takes the error that this edge
 would have at the lock voltage and moves the reference by its difference
 from the lag.
 
-The transistor run holds vctrl and vc1 at the lock voltage through two
+The transistor run holds vctrl and vc1 at the lock voltage through three
 reference edges, while both rings settle from the stored start with the
 pulses on, and releases them over 100 ps half a reference period before the
-third edge, whose detector error is then the static lag. The window is the
+fourth edge, whose detector error is then the static lag. The window is the
 eight reference periods from the release, and it starts and ends between two
 rising edges of clkout. The following figures are all read in that window,
 on clkout:
@@ -118,8 +122,8 @@ on clkout:
 - the level of each of the last four single reference periods
   (``clkout.period_levels``) and the mean of vctrl over each;
 - the spur, the larger sideband at f0 ± fref against the carrier in the
-  spectrum of clkout over the eight periods (``clkout.spur_dbc``), so that
-  both edges count;
+  spectrum of clkout over the last four periods (``clkout.spur_dbc``), so
+  that both edges count, and the same over all eight periods;
 - ring B's period across each pulse, rising edge to rising edge, the period
   after it, and ring B's own period between pulses, as an offset from N
   times the reference;
@@ -131,8 +135,15 @@ alone and fails with the spread of each. After the window the reference
 steps 10 ps later for two edges. After a step clkout's phase moves for about
 seven periods, so only the sign of the pump's correction is read there, from
 vc1's step across each of the last two edges of the window and the two after
-the step against that edge's detector error. The run lasts twelve reference
-edges and 0.3 ns. ``TALRING_LOOP=full`` runs the whole top through the
+the step against that edge's detector error. The run lasts thirteen
+reference edges and 0.3 ns.
+
+The spur is read over the last four periods because ring B still settles
+after the release. At ss at commit c79795d ring B's own period between
+pulses went from 200.108 ps in the first period of the window to 200.151 ps
+in the fifth, and the single-period levels from -41.8 dBc to -35.6 dBc, so
+the spectrum over all eight periods read -36.65 dBc against -35.62 dBc over
+the last four, whose levels lay within 0.10 dB. ``TALRING_LOOP=full`` runs the whole top through the
 settling time in one run instead, outside CI, and reads the same window
 figures over its last eight periods.
 
@@ -170,9 +181,10 @@ figures over its last eight periods.
    * - top_lock_vctrl_v, predicted_offset_mv, settled_offset_mv
      - open-loop runs: the whole top's lock voltage, and how far the
        quadratic's start and the settling run's end lie from it
-   * - static_lag_ps, pump_gain_ua
+   * - static_lag_ps, pump_gain_ua, lock_settling_mv
      - open-loop runs: the detector error at which the filter gets no net
-       charge in a reference period, and the pump current
+       charge in a reference period, the pump current, and how far the
+       settled drifts move the lock voltage from the last periods' drifts
    * - start_phase_ps, start_offset_mv
      - transistor run: the detector error at the release less the static lag,
        and the start voltage less vctrl's mean over the window's last four
@@ -181,9 +193,9 @@ figures over its last eight periods.
      - transistor run: clkout rising edges in the window, less 8 N
    * - count_b
      - the same edges, before 8 N is taken off
-   * - spur_dbc
+   * - spur_dbc, spur_window_dbc
      - transistor run: reference spur from the spectrum of clkout over the
-       window's eight periods
+       window's last four periods, and over all eight
    * - period_level_1_dbc to period_level_4_dbc, level_spread_db
      - transistor run: the same level over each of the window's last four
        periods, and their spread (under 0.5 dB)

@@ -31,19 +31,28 @@ Two open-loop runs of the whole top, with vctrl and vc1 held through 1 ohm
 at 2 mV either side of the predicted lock voltage and the pulses on, give
 ring A's drift against the reference at each level and the charge that the
 filter gets in each reference period. The lock voltage comes from the line
-through the drifts, and the static lag from the line through the charges
-against the detector error. The transistor run holds the filter at the lock
-voltage through two reference edges, releases it with the reference moved so
-that the next detector error is the lag, and reads count, lock, spur and
-steadiness over the eight periods after the release. The spur comes from the
-spectrum of clkout over those whole periods, and the bench fails when the
-last four single-period levels spread 0.5 dB or more or vctrl's period means
-0.1 mV or more.
+through the drifts, each taken as the limit of its geometric settling over
+the run's last three periods, and the static lag from the line through the
+charges against the detector error. The transistor run holds the filter at
+the lock voltage through three reference edges, releases it with the
+reference moved so that the next detector error is the lag, and reads count,
+lock, spur and steadiness over the eight periods after the release. The spur
+comes from the spectrum of clkout over the last four of those whole periods,
+and the bench fails when their single-period levels spread 0.5 dB or more or
+vctrl's period means 0.1 mV or more.
+
+Two held edges and the last period's drift alone were not enough at ss
+(loop bench at commit c79795d). The rings were still warming up, so the lock
+voltage came out 0.26 mV low, vctrl rose 0.06 mV over the last four periods,
+and ring B's own period grew from 200.108 to 200.151 ps over the first five
+periods of the window while the single-period level rose from -41.8 to
+-35.6 dBc. The spectrum over all eight periods then read -36.65 dBc, 1.0 dB
+under the last four's -35.62 dBc.
 
 At tt the open-loop runs at 0.3451 and 0.3491 V put the lock point at
 0.34586 V, 1.24 mV under the quadratic's 0.3471 V, with a static lag of
 3.96 ps and a pump current of 19.9 uA against 20 uA. In the transistor run
-the detector error at the release was 0.04 ps from the lag, the last four
-levels spread 0.02 dB and vctrl's means 0.008 mV, and the spur was
--35.73 dBc (the bench's functions driven on the cell netlist of commit
-e6b3b3a at tt, code of commit efe2813).
+the detector error at the release was 0.13 ps from the lag, the last four
+levels spread 0.05 dB and vctrl's means 0.008 mV, and the spectrum over the
+eight periods read -35.73 dBc (loop bench at tt at commit efe2813, with two
+held edges).
