@@ -233,20 +233,20 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the loop bench at commit 3db3b9f through ``signoff
-sim``, one run a corner, with the committed parameter files of commit
-67b750c, which the model bench at commit 3db3b9f fitted again to the last digit.
-The cells are the merged design: ring sources in stacks of eight held on
-pbias with their coarse legs steered at the top, the ring latch at a quarter
-of its former strength, a PTAT share in the ring currents, the replica-leg
-pump at its 5 uA unit, and both-way injection on ring B's first two stages
-with the track flop on the sample clock. The settling run starts at the fine
-law's lock point, and the whole top from stored node voltages held through
-its operating point. Figures from the settling run come from transistors with
-ring A and its divider as the fitted model, those of the transistor run from
-the whole top on transistors.
+The table below comes from the loop bench through ``signoff sim``, one run a
+corner, with the bench code of commit e2054fb (ff at that commit, tt at
+7a209bb and ss at 7a209bb, whose changes from it are documents alone), and the
+committed parameter files of commit 67b750c. The cells are those of commit
+e6b3b3a: ring sources in stacks of eight held on pbias with their coarse legs
+steered at the top, the ring latch at a quarter of its former strength, a
+PTAT share in the ring currents, the replica-leg pump at its 5 uA unit, and
+both-way injection on ring B's first two stages with the track flop on the
+sample clock. Figures from the settling run come from transistors with ring
+A and its divider as the fitted model, those of the open-loop runs and the
+transistor run from the whole top on transistors. The waveforms of every
+transistor run (clkout, vctrl, ref, div, inj) were read before the figures.
 
-.. list-table:: Loop bench at commit 3db3b9f
+.. list-table:: Loop bench, bench code of commit e2054fb
    :header-rows: 1
 
    * - Figure
@@ -259,53 +259,113 @@ the whole top on transistors.
      - 6, 0, +1
    * - lock_error_ps, settling run
      - 5.60
-     - 0.43
+     - 0.39
      - 7.39
    * - step_error_pct, model against settling run
-     - 5.84
-     - 2.31
+     - 5.79
+     - 2.29
      - 6.97
+   * - whole top's lock voltage (V), open-loop runs
+     - 0.34589
+     - 0.32378
+     - 0.38504
+   * - quadratic's start and settling run's end against it (mV)
+     - +1.17, +1.07
+     - +1.22, +1.29
+     - +2.50, +0.76
+   * - static_lag_ps and pump_gain_ua, open-loop runs
+     - 3.96, 19.9
+     - -1.53, 19.0
+     - 6.09, 21.6
+   * - start_phase_ps and start_offset_mv, transistor run
+     - -0.18, +0.021
+     - -0.12, +0.048
+     - +0.19, +0.023
+   * - levels of the last four periods (dBc), transistor run
+     - -35.80, -35.73, -35.69, -35.66
+     - -36.60, -36.52, -36.47, -36.44
+     - -33.86, -33.78, -33.71, -33.68
+   * - level_spread_db and vctrl_drift_mv (under 0.5 and 0.1)
+     - 0.13, 0.005
+     - 0.16, 0.013
+     - 0.18, 0.016
+   * - spur_dbc (last four periods), spur_window_dbc (all eight)
+     - -35.72, -35.85
+     - -36.51, -37.07
+     - -33.76, -33.93
+   * - ring B's period across the pulse and after it (ps)
+     - 193.34, 204.02
+     - 193.49, 204.25
+     - 193.48, 203.43
+   * - ringb_offset_pct, ring B between pulses
+     - -0.074
+     - -0.065
+     - -0.086
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
      - 0 (160)
-   * - correction_sign, transistor run
+   * - transistor_error_ps and phase_walk_ps, transistor run
+     - 3.78, 0.004
+     - 2.09, 0.005
+     - 6.28, 0.015
+   * - correction_sign after the 10 ps step
      - 1
      - 1
      - 1
-   * - spur_dbc, transistor run
-     - -38.08
-     - -40.31
-     - -36.80
    * - power_mw, transistor run
-     - 3.15
-     - 2.85
-     - 3.77
-   * - largest detector error over the last ten cycles (ps), transistor run
-     - 9.9
-     - 14.4
-     - 26.5
-   * - CPU of the bench (min)
-     - 23.1
-     - 22.3
-     - 22.2
-   * - wall time of the bench (min), with TALRING_WORKERS
-     - 23.3 (1)
-     - 14.7 (2)
-     - 17.8 (2)
+     - 3.23
+     - 2.90
+     - 3.90
+   * - cpu_s of the bench (min)
+     - 1020 (17.0)
+     - 1406 (23.4)
+     - 1050 (17.5)
 
-The transistor run's figures are those of the clean-clone run at commit
-f7d3785 to the printed digit, since its deck did not change. The settling
-run's lock_error_ps was 5.50, 0.23 and 7.47 ps there and step_error_pct 7.35,
-2.31 and 7.08 %, from a 5 ps step (2 ps at ff after a stall). The new 10 ps
-step with tighter limits is closer to a 2 ps run (see the note on CI's CPU
-time), and the bench took 30.6, 33.0 and 34.7 CPU minutes then.
+Every corner was steady in its window, with the count exactly 160 and the
+correction of the right sign after the step. ref_spur is met at tt and ss
+with 0.7 and 1.5 dB of margin and missed at ff by 1.24 dB (see Reference
+spur). The settling run's end lies 0.8 to 1.3 mV above the whole top's lock
+point, 0.05 to 0.07 % of ring A's frequency, because its ring A is a fitted
+law without ring B and the pulses. The transistor run starts within 0.05 mV
+and 0.2 ps of the lock point that its own window holds.
 
-The trim_b preset is the code that the model's tracking loop reaches. The
-spur at ff has 1.8 dB of margin. The largest detector error of the
-transistor run holds the start being taken out over only twelve cycles, and
-is not the settling figure, which the settling run gives. The power rose from 1.89 to 3.15 mW at tt with the steered coarse
-legs, which draw their current at every band.
+.. list-table:: ngspice time of the runs at tt, loop bench at commit 7a209bb (s)
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Seconds
+   * - five fine runs and the pole run
+     - 4.2 to 6 ns each
+     - 54 in all
+   * - divider state, start, pre-run
+     - 5 ns, one point, 6.3 ns
+     - 71
+   * - two open-loop runs, side by side
+     - 14.5 ns each
+     - 104, 114
+   * - settling pre-run and settling run
+     - 2.3 ns, 671 ns
+     - 188
+   * - transistor run, beside the settling run
+     - 50.6 ns
+     - 488
+
+The two open-loop runs add 218 ngspice seconds at tt (292 at ss, 254 at
+ff), and the transistor run simulates 50.6 ns against the former 52.2 ns.
+The bench took 1020, 1406 and 1050 CPU seconds (17.0, 23.4 and 17.5
+minutes) at tt, ss and ff, against the 15 to 19 minutes of the former bench.
+At ss its settling run and transistor run took 371 and 622 s where the run of
+commit c79795d, with one held edge fewer, took 301 and 442 s, on a machine
+shared with other runs. The cost is paid in part: each open-loop run ends
+0.3 ns after its last edge rather than half a period, and so does the
+transistor run, about 5 ns of the whole top a corner in all. The remaining
+2 to 4 CPU minutes a corner are not paid. The serial chain is shorter,
+because the open-loop runs take about two and a half minutes side by side
+and the settling run now goes beside the transistor run. The bench took
+11.5 minutes of wall time at tt and 14.7 at ss with two ngspice runs at
+once.
 
 Agreement of the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -421,12 +481,115 @@ and 13.1 % for the model, and the whole top settles 3.7 ps late where the
 settling run settles 5.6 ps late. A run from the present start is needed for
 the comparison that the settling run stands for, and is listed.
 
+Reference spur
+--------------
+
+The ref_spur row reads spur_dbc, the larger sideband at f0 ± fref in the
+spectrum of clkout over the last four reference periods of the transistor
+run's window, so that both edges count as on a spectrum analyser. The
+earlier figure was a line fitted to clkout's rising edges over a window that
+moved through an unsteady start, and read up to 2.6 dB low (-36.97 dBc at ff
+against -34.4 dBc on the spectrum of the same waveform).
+
+On this measure the row is met at tt (-35.72) and ss (-36.51) and
+missed at ff (-33.76), with every window steady. The waveform of each
+window was split into its two parts by rebuilding clkout from its own edges
+as a piecewise-linear clock, which reproduces the spectrum of the simulated
+clkout within 0.06 dB, and then evening out the two periods around each
+pulse (the offset alone) or setting every other period to 200 ps (the pulse
+alone), on the rising edges with a fixed high time.
+
+.. list-table:: Parts of the spur, last four periods of the transistor run (dBc)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - ring B between pulses against N times the reference (%)
+     - -0.075
+     - -0.067
+     - -0.088
+   * - period across the pulse and after it (ps)
+     - 193.30, 204.02
+     - 193.36, 204.25
+     - 193.41, 203.44
+   * - clkout's spectrum (spur_dbc)
+     - -35.72
+     - -36.51
+     - -33.76
+   * - rising edges alone, fixed high time
+     - -34.88
+     - -35.33
+     - -34.05
+   * - ring B's offset alone
+     - -36.62
+     - -37.38
+     - -35.25
+   * - the pulse's disturbance alone
+     - -41.52
+     - -41.38
+     - -42.10
+
+Over the last four periods ring B runs 0.067 to 0.088 % slow between pulses
+at every corner, with trim_b at +1, the code that the model's tracking loop
+settles on. That offset alone gives -35.3 to -37.4 dBc, close to
+20 log(N ε), and sets the spur. The pulse shortens the period across it to
+about 193.4 ps and lengthens the next to 203.4 to 204.3 ps at every corner, a
+deterministic disturbance that alone gives about -41 to -42 dBc and adds 1.2
+to 2.1 dB on the rising edges. The falling edges take 0.9 to 1.2 dB off that
+at tt and ss and add 0.2 dB at ff. Meeting -35 dBc at ff needs a ring B
+nearer N times the reference, or a pulse that disturbs a ring B at its lock
+phase less. Both belong to the injection path (pulse shape and forcing, trim
+step, track accuracy), whose circuits this bench does not change. The miss
+is listed in signoff/pending with this figure.
+
+The transistor run was repeated at ff with trim_b at +2 and +3 to size the
+trim that the spur needs, from the same lock point (the bench's own
+functions on the cell netlist of the ff run, outside the bench, whose
+preset stays the tracked code). Both windows were steady, with the count at
+160 and the correction of the right sign.
+
+.. list-table:: Transistor run at ff against trim_b, bench code of commit e2054fb
+   :header-rows: 1
+
+   * - trim_b
+     - ring B between pulses (%)
+     - period across the pulse and after it (ps)
+     - spur_dbc
+     - level_spread_db
+   * - +1 (the tracked code, loop bench)
+     - -0.086
+     - 193.48, 203.43
+     - -33.76
+     - 0.18
+   * - +2
+     - -0.031
+     - 195.53, 203.36
+     - -39.19
+     - 0.17
+   * - +3
+     - +0.024
+     - 197.56, 203.28
+     - -40.95
+     - 0.12
+
+One code, about 0.055 % at ff, takes the spur from -33.8 to -39.2 dBc, and
+the best of the three lies with ring B slightly fast, as the deck of ring B
+with its pulse path in the design review found. The period across the pulse
+moves toward 200 ps as ring B's offset shrinks, while the one after it stays
+near 203.3 ps. The ff miss is therefore one of track accuracy: the tracking
+loop's code leaves ring B about 0.09 % slow where the spur needs it within
+about 0.06 % of its best point.
+
 Reference spur attempts
 -----------------------
 
-The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took five
+The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took six
 recorded attempts. All are schematic figures from the loop bench's
-transistor run, or its forerunner.
+transistor run, or its forerunner. The first five read the spur from a line
+fitted to clkout's rising edges over the last ten cycles of a run that
+started off the whole top's lock point, and so read low.
 
 1. The first closed loop on transistors, before both-way injection, with
    trim_b at mid-scale and one switch on ring B's outp. Ring B ran about
@@ -463,6 +626,10 @@ transistor run, or its forerunner.
    -41.07 dBc at tt, -41.33 at ss and -43.29 at ff, with count_b 160 and the
    largest detector error over the last ten cycles 6.2, 6.6 and 20.8 ps
    (26 to 29 CPU minutes a corner).
+6. The spectrum of clkout over the steady last four periods of a window
+   that starts at the whole top's own lock point (bench code of commit
+   e2054fb, see Reference spur). With trim_b +1 at every corner the spur was
+   -35.72 dBc at tt, -36.51 at ss and -33.76 at ff.
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,
