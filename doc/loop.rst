@@ -422,21 +422,23 @@ from benches/loop_full.toml, whose patience lifts the bench's time-out. It lies
 outside signoff/, whose every configuration CI runs. The
 whole top on transistors takes the same 100 ps reference step as the settling
 run and runs for five of the loop's slowest time constants and ten more
-reference cycles. From the present bench code on, that mode also makes the
-settling run and the model's step response and prints how far each parts
-from the whole top (step_error_pct for the model, settle_error_pct for the
-settling run, each as a share of the step). Those two lines came after the
-run below and have not run yet.
+reference cycles. That mode also makes the settling run and the model's
+step response and prints how far each parts from the whole top
+(step_error_pct for the model, settle_error_pct for the settling run, each
+as a share of the step). The first run to the end, at commit 8151df6,
+started with ``uic``, which left both rings about 1.5 % slow for the first
+10 ns, so that run's comparison read the start and not the loop (62.6 and
+62.1 % of the step at the third edge).
 
-The one run to the end was made at commit 8151df6 at tt, before the start
-through the operating point (see the note on the start's internal nodes).
-It took 141 CPU minutes for 613 ns. Its figures over the last ten cycles
-were lock_error_ps 3.73, spur_dbc -36.61, count_b 160 and power_mw 1.89,
-with band 11, pump trim 0 and trim_b +1. Its detector errors were compared
-with those of the settling run and the model from the loop bench at tt at
-the same commit, with the bench's own comparison (loop.step_error).
+The run below was made with ``make loop-full CORNER=tt`` in a clone of
+commit e6b3b3a, whose cells are those of the results above and whose
+whole top starts through the operating point from the quadratic's lock
+voltage. It took 121 CPU minutes for the bench (115 for the 672 ns of the
+whole top). Its detector errors, those of its own settling run and those of
+the model after the same 100 ps step are compared edge by edge by the bench
+(loop.step_error).
 
-.. list-table:: Detector error after the step, tt, commit 8151df6 (ps)
+.. list-table:: Detector error after the step, tt, make loop-full at commit e6b3b3a (ps)
    :header-rows: 1
 
    * - Reference edge
@@ -447,39 +449,92 @@ the same commit, with the bench's own comparison (loop.step_error).
      - 5
      - 8
      - 11
+     - 20
+     - 40
+     - 80
    * - whole top
      - -100.0
-     - -40.5
-     - -23.9
-     - -16.4
-     - -8.2
-     - -3.4
-     - -1.7
+     - -95.9
+     - -86.1
+     - -73.9
+     - -49.4
+     - -21.7
+     - -6.0
+     - +5.5
+     - +5.2
+     - +4.8
    * - settling run
-     - -99.5
-     - -95.0
-     - -86.4
-     - -75.8
-     - -53.6
-     - -25.6
-     - -7.1
+     - -100.4
+     - -92.3
+     - -79.6
+     - -65.2
+     - -37.9
+     - -8.3
+     - +7.7
+     - +16.4
+     - +11.3
+     - +7.1
    * - model
      - -100.0
-     - -94.7
-     - -85.9
-     - -75.6
-     - -54.4
-     - -28.0
-     - -9.9
+     - -92.3
+     - -80.4
+     - -67.0
+     - -41.5
+     - -13.6
+     - +1.9
+     - +12.3
+     - +7.2
+     - +2.0
 
-The whole top took back 60 ps in its first reference period, about 1.5 % of
-ring A's frequency for 4 ns, which is the slow start that ``uic`` gave both
-rings and not the loop. The largest gap is therefore 62.6 % of the step for
-the settling run and 62.1 % for the model, at the third edge. From the tenth
-edge on, after the start has passed, the gap is 13.9 % for the settling run
-and 13.1 % for the model, and the whole top settles 3.7 ps late where the
-settling run settles 5.6 ps late. A run from the present start is needed for
-the comparison that the settling run stands for, and is listed.
+The model parts from the whole top by 8.14 % of the step at most (at the
+eighth edge, step_error_pct) and the settling run by 13.80 % (at the tenth,
+settle_error_pct), both under the 20 % of the model agreement row, which in
+CI compares the model with the settling run. Both return a little faster
+than the whole top and overshoot more. The whole top ends 4.09 ps late, near
+the static lag of 3.96 ps that the loop bench's open-loop runs give at tt,
+where the settling run ends 5.59 ps late.
+
+The bench of commit e6b3b3a printed the former spur, -35.30 dBc, from a line
+through clkout's rising edges. The window figures of the present bench were
+computed from the run's raw file with ``loop.figures`` over its last eight
+reference periods. The full mode of the present bench has not run the whole
+deck itself, and neither ss nor ff was run.
+
+.. list-table:: Last eight periods of make loop-full at tt, commit e6b3b3a, against the loop bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - whole top through the settling time
+     - ten transistor cycles (loop bench at 7a209bb)
+   * - spur_dbc, last four periods (dBc)
+     - -35.78
+     - -35.72
+   * - spur_window_dbc, all eight (dBc)
+     - -35.78
+     - -35.85
+   * - level_spread_db and vctrl_drift_mv
+     - 0.001, 0.001
+     - 0.13, 0.005
+   * - vctrl over the last four periods (V)
+     - 0.34600
+     - 0.34587
+   * - ring B between pulses (%)
+     - -0.074
+     - -0.074
+   * - period across the pulse and after it (ps)
+     - 193.33, 204.01
+     - 193.34, 204.02
+   * - count_b, transistor_error_ps
+     - 160, 4.09
+     - 160, 3.78
+
+The window is steady. Over the run's last 78 periods the single-period level
+moves only from -35.98 to -35.77 dBc while vctrl's period means stay within
+345.997 and 346.007 mV. The ten transistor cycles of the loop bench read the spur of the
+whole run within 0.06 dB, with ring B at the same offset and the same
+periods around the pulse. The whole run holds vctrl 0.13 mV above the lock
+point that the open-loop runs give, within the 0.2 mV to which they are
+interpolated and well within the 0.5 mV that the window's steadiness needs.
 
 Reference spur
 --------------
