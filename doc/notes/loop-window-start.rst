@@ -56,3 +56,8 @@ the detector error at the release was 0.13 ps from the lag, the last four
 levels spread 0.05 dB and vctrl's means 0.008 mV, and the spectrum over the
 eight periods read -35.73 dBc (loop bench at tt at commit efe2813, with two
 held edges).
+
+With three held edges and the settled drifts (bench code of commit e2054fb)
+the last four levels spread 0.13, 0.16 and 0.18 dB and vctrl's period means
+0.005, 0.013 and 0.016 mV at tt, ss and ff, and the transistor run started
+within 0.05 mV and 0.2 ps of the lock point that its window holds.
