@@ -54,7 +54,6 @@ SIGN_TAIL = 0.3e-9
 STEADY_PERIODS = 4
 STEADY_DB = 0.5
 STEADY_VCTRL = 0.1e-3
-LEVEL_TOLERANCE = 0.2e-3
 
 
 class BenchError(RuntimeError):
