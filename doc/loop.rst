@@ -66,9 +66,9 @@ The transistor run holds the whole top with coarse at the model's band, the
 model's pump trim, ``trim_b`` at the code that the model's tracking loop
 settles on, preset 00 (released, so hold is low), ratio 20 and inj_en high.
 It starts at the whole top's own lock point. The replica loop's slow mode
-(about 126 ns) cannot settle inside ten reference cycles, and ring B's level
-moves about 0.5 dB for 0.5 mV of vctrl, so a start away from that point shows
-in the spur as a level that changes from period to period. The settling
+(about 126 ns) cannot settle inside ten reference cycles, and ring B's
+offset follows vctrl at the rings' gain, so a start away from that point
+shows in the spur as a level that changes from period to period. The settling
 run's end is not that point, since its ring A is a fitted law without ring B
 and the pulses.
 
@@ -135,17 +135,19 @@ alone and fails with the spread of each. After the window the reference
 steps 10 ps later for two edges. After a step clkout's phase moves for about
 seven periods, so only the sign of the pump's correction is read there, from
 vc1's step across each of the last two edges of the window and the two after
-the step against that edge's detector error. The run lasts thirteen
-reference edges and 0.3 ns.
+the step against that edge's detector error. The run ends 0.3 ns after its
+thirteenth reference edge.
 
 The spur is read over the last four periods because ring B still settles
 after the release. At ss at commit c79795d ring B's own period between
 pulses went from 200.108 ps in the first period of the window to 200.151 ps
 in the fifth, and the single-period levels from -41.8 dBc to -35.6 dBc, so
 the spectrum over all eight periods read -36.65 dBc against -35.62 dBc over
-the last four, whose levels lay within 0.10 dB. ``TALRING_LOOP=full`` runs the whole top through the
-settling time in one run instead, outside CI, and reads the same window
-figures over its last eight periods.
+the last four, whose levels lay within 0.10 dB.
+
+``TALRING_LOOP=full`` runs the whole top through the settling time in one run
+instead, outside CI, and reads the same window figures over its last eight
+periods.
 
 .. list-table:: Bench drivers and loads
    :header-rows: 1
