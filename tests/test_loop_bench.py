@@ -511,3 +511,15 @@ def test_lock_start_takes_the_settled_drifts():
     # 0.38 ps of its last period alone
     assert start["lock"] == pytest.approx(0.3462 + 0.2e-3, abs=1e-8)
     assert start["settling_mv"] == pytest.approx((0.4 - 0.38125) / 2, abs=1e-6)
+
+
+def test_period_charges_and_lag_fail_on_garbled_input():
+    t = np.linspace(0, 14e-9, 1401)
+    current = np.zeros_like(t)
+    current[20] = np.nan
+    with pytest.raises(ValueError):
+        loop.period_charges(t, current, np.array([5e-9, 9e-9]))
+    with pytest.raises(ValueError):
+        loop.period_charges(t, np.zeros(10), np.array([5e-9, 9e-9]))
+    with pytest.raises(ValueError):
+        loop.static_lag(np.array([1.0, 5.0, float("nan")]) * 1e-12, np.zeros(3))
