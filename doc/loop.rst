@@ -13,10 +13,11 @@ two transistor runs, because the whole top on transistors would need about
 148 CPU minutes a corner (see the note on the loop's CPU time). The settling run holds the
 replica loop alone, with ring A and its divider as a phase-domain model fitted
 at that corner, from the lock voltage that the fitted ring predicts, through a
-100 ps reference step. The transistor run is ten reference cycles of the whole
-top, started in lock with the band, pump trim and ring B trim that the model's
-controller chose. The two runs are independent and go side by side, one
-ngspice process each.
+100 ps reference step. The transistor run holds the whole top at its own lock
+point, found from two short open-loop runs, with the band, pump trim and ring
+B trim that the model's controller chose, and reads its figures over eight
+reference periods after the release. The open-loop runs go side by side, and
+then the settling run and the transistor run, one ngspice process each.
 
 Settling run
 ------------
@@ -64,32 +65,89 @@ Transistor run
 The transistor run holds the whole top with coarse at the model's band, the
 model's pump trim, ``trim_b`` at the code that the model's tracking loop
 settles on, preset 00 (released, so hold is low), ratio 20 and inj_en high.
-vctrl and vc1 start at the lock voltage of a quadratic in vctrl through the
-fine runs, a little off the fine law's, which is the start that the divider's
-start sequence below was made with. From the fine law's lock point at ff the
-divider gave an extra edge eight ring cycles after its first and the loop
-fell out of lock (loop bench at commit 3c120cd). The dividers have no
-operating point of their own, so the start takes three runs (see the note on
-the closed-loop operating point): the divider alone clocked from power-up, the
-top's operating point with a stand-in for both dividers, and a pre-run of
-6.3 ns with the reference held low but for one late edge at 6 ns. The pre-run and the
-run itself hold every node at those voltages, and the dividers at their own
-clocked state, through their operating point, rather than starting with
-``uic``, which left each device's internal nodes at zero (see the note on the
-start's internal nodes).
-A 5.2 ns pre-run found no divider edge at ff, where the divider's stored
-state can need nearly 20 clock periods before its first output edge. The
-start run and the settling run's pre-run hold the detector idle and the
-pump's dump node at the lock voltage in their operating point, since the
-detector otherwise takes an unresolved state with up and dn both near 0.39 V
-(see the note on the balanced pump's start).
-The first rising edge of div in the pre-run places the first rising reference
-edge 10 ps ahead of it at the ref pin, so the run also shows the sign of the
-pump's correction. The run lasts thirteen reference cycles, and every figure
-comes from the last ten, or the last eight for the count. Every top deck uses ``.option klu`` and a 2 ps maximum step, since 4 ps
-stalled at inj edges (see the note on the injection edge).
+It starts at the whole top's own lock point. The replica loop's slow mode
+(about 126 ns) cannot settle inside ten reference cycles, and ring B's
+offset follows vctrl at the rings' gain, so a start away from that point
+shows in the spur as a level that changes from period to period. The settling
+run's end is not that point, since its ring A is a fitted law without ring B
+and the pulses.
+
+The dividers have no operating point of their own, so the start takes three
+runs (see the note on the closed-loop operating point): the divider alone
+clocked from power-up, the top's operating point with a stand-in for both
+dividers at the lock voltage of a quadratic in vctrl through the fine runs,
+and a pre-run of 6.3 ns with the reference held low but for one late edge at
+6 ns, which gives the first rising edge of div and the bench inverter's
+delay. Every later run holds every node at those voltages, and the dividers
+at their own clocked state, through its operating point, rather than
+starting with ``uic``, which left each device's internal nodes at zero (see
+the note on the start's internal nodes). The start run holds the detector
+idle and the pump's dump node at the lock voltage in its operating point,
+since the detector otherwise takes an unresolved state with up and dn both
+near 0.39 V (see the note on the balanced pump's start). Every top deck uses
+``.option klu`` and a 2 ps maximum step, since 4 ps stalled at inj edges (see
+the note on the injection edge).
+
+Two open-loop runs of the whole top then go side by side. Each holds vctrl
+and vc1 through 1 ohm at 2 mV below or above the quadratic's lock voltage,
+with the pulses on, over four reference edges from 5 ps ahead of the
+pre-run's divider edge. The change of the detector error over each reference
+period gives ring A's frequency against N times the reference. Both rings
+warm up from the stored start over several periods, and at ss that change
+still moved by 0.8 ps a period in the last period, so each run's drift is
+taken as the limit of a geometric settling through its last three periods
+(with the ratio of the last two changes held within 0 to 0.5). The line
+through the two runs' settled drifts gives the lock voltage. The current of both
+holds over the reference period around each edge is the charge that the pump
+and leakage put on the filter. The line through that charge against the
+detector error, over every edge but each run's first, crosses zero at the
+detector's static lag, and its slope is the pump current, which is printed
+beside the unit current that the model holds. From the line through the two
+runs' errors at the fourth edge, the bench takes the error that this edge
+would have at the lock voltage and moves the reference by its difference
+from the lag.
+
+The transistor run holds vctrl and vc1 at the lock voltage through three
+reference edges, while both rings settle from the stored start with the
+pulses on, and releases them over 100 ps half a reference period before the
+fourth edge, whose detector error is then the static lag. The window is the
+eight reference periods from the release, and it starts and ends between two
+rising edges of clkout. The following figures are all read in that window,
+on clkout:
+
+- the count of full-swing rising edges (``talring.clkout.edges``), which must
+  be exactly 8 N;
+- the largest detector error, and the phase walk of clkout's first rising
+  edge after each reference edge over the last four periods;
+- the level of each of the last four single reference periods
+  (``clkout.period_levels``) and the mean of vctrl over each;
+- the spur, the larger sideband at f0 ± fref against the carrier in the
+  spectrum of clkout over the last four periods (``clkout.spur_dbc``), so
+  that both edges count, and the same over all eight periods;
+- ring B's period across each pulse, rising edge to rising edge, the period
+  after it, and ring B's own period between pulses, as an offset from N
+  times the reference;
+- the supply power.
+
+The run is steady only if the last four levels lie within 0.5 dB and vctrl's
+four means within 0.1 mV. Otherwise the bench prints its figures in its log
+alone and fails with the spread of each. After the window the reference
+steps 10 ps later for two edges. After a step clkout's phase moves for about
+seven periods, so only the sign of the pump's correction is read there, from
+vc1's step across each of the last two edges of the window and the two after
+the step against that edge's detector error. The run ends 0.3 ns after its
+thirteenth reference edge.
+
+The spur is read over the last four periods because ring B still settles
+after the release. At ss at commit c79795d ring B's own period between
+pulses went from 200.108 ps in the first period of the window to 200.151 ps
+in the fifth, and the single-period levels from -41.8 dBc to -35.6 dBc, so
+the spectrum over all eight periods read -36.65 dBc against -35.62 dBc over
+the last four, whose levels lay within 0.10 dB.
+
 ``TALRING_LOOP=full`` runs the whole top through the settling time in one run
-instead, outside CI.
+instead, outside CI, and reads the same window figures over its last eight
+periods.
 
 .. list-table:: Bench drivers and loads
    :header-rows: 1
@@ -122,21 +180,47 @@ instead, outside CI.
    * - ref_step_ps, settled_vctrl_v, settle_step_ps
      - settling run: the step that the detector saw, vctrl over its last
        reference cycle, and the maximum time step it ran at
+   * - top_lock_vctrl_v, predicted_offset_mv, settled_offset_mv
+     - open-loop runs: the whole top's lock voltage, and how far the
+       quadratic's start and the settling run's end lie from it
+   * - static_lag_ps, pump_gain_ua, lock_settling_mv
+     - open-loop runs: the detector error at which the filter gets no net
+       charge in a reference period, the pump current, and how far the
+       settled drifts move the lock voltage from the last periods' drifts
+   * - start_phase_ps, start_offset_mv
+     - transistor run: the detector error at the release less the static lag,
+       and the start voltage less vctrl's mean over the window's last four
+       periods
    * - transistor_count
-     - transistor run: clkout rising edges in its last 8 reference periods, less 8 N
+     - transistor run: clkout rising edges in the window, less 8 N
    * - count_b
      - the same edges, before 8 N is taken off
-   * - spur_dbc
-     - transistor run: reference spur from the clkout rising edges of its last 10 reference cycles
+   * - spur_dbc, spur_window_dbc
+     - transistor run: reference spur from the spectrum of clkout over the
+       window's last four periods, and over all eight
+   * - period_level_1_dbc to period_level_4_dbc, level_spread_db
+     - transistor run: the same level over each of the window's last four
+       periods, and their spread (under 0.5 dB)
+   * - vctrl_drift_mv, vctrl_v
+     - transistor run: spread of vctrl's means over those periods (under
+       0.1 mV), and their mean
+   * - period_across_pulse_ps, period_after_pulse_ps, ringb_offset_pct
+     - transistor run: ring B's period across each pulse and after it, and
+       its own period between pulses as an offset from N times the reference
+   * - transistor_error_ps, mean_error_ps, phase_walk_ps
+     - transistor run: largest and mean detector error in the window, and
+       the largest change of clkout's delay after a reference edge from one
+       period to the next over its last four periods
+   * - narrowest_high_ps, narrowest_low_ps
+     - transistor run: clkout's narrowest high and low time in the window
    * - power_mw
-     - transistor run: average power of the vdd supply over its last 10 reference cycles
-   * - correction_sign, vc1_mv_per_ps
-     - transistor run: 1 when each cycle's vc1 step rises with that cycle's
-       detector error (a late divider raises vc1), -1 against it, 0 when the
-       error moves by under 2 ps; and the slope
-   * - transistor_error_ps, start_error_ps, warm_error_ps
-     - transistor run: largest detector error over its last 10 cycles, the
-       error at its first edge, and the largest over the first three edges
+     - transistor run: average power of the vdd supply over the window
+   * - correction_sign, vc1_mv_per_ps, sign_spread_ps
+     - transistor run: 1 when vc1's step across each edge rises with that
+       edge's detector error (a late divider raises vc1), -1 against it, 0
+       when the errors spread under 2 ps; the slope and the spread
+   * - window_ns
+     - transistor run: start of the window
    * - lock_band, lock_trim, lock_trim_b, lock_vctrl_v, model_lock_vctrl_v, kv_ghz_per_v
      - the model's choices at N = 20, the lock voltage of the fine law
        and of the model's linear law, and Kv at the lock point
@@ -151,20 +235,20 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The table below comes from the loop bench at commit 3db3b9f through ``signoff
-sim``, one run a corner, with the committed parameter files of commit
-67b750c, which the model bench at commit 3db3b9f fitted again to the last digit.
-The cells are the merged design: ring sources in stacks of eight held on
-pbias with their coarse legs steered at the top, the ring latch at a quarter
-of its former strength, a PTAT share in the ring currents, the replica-leg
-pump at its 5 uA unit, and both-way injection on ring B's first two stages
-with the track flop on the sample clock. The settling run starts at the fine
-law's lock point, and the whole top from stored node voltages held through
-its operating point. Figures from the settling run come from transistors with
-ring A and its divider as the fitted model, those of the transistor run from
-the whole top on transistors.
+The table below comes from the loop bench through ``signoff sim``, one run a
+corner, with the bench code of commit e2054fb (ff at that commit, tt at
+7a209bb and ss at 7a209bb, whose changes from it are documents alone), and the
+committed parameter files of commit 67b750c. The cells are those of commit
+e6b3b3a: ring sources in stacks of eight held on pbias with their coarse legs
+steered at the top, the ring latch at a quarter of its former strength, a
+PTAT share in the ring currents, the replica-leg pump at its 5 uA unit, and
+both-way injection on ring B's first two stages with the track flop on the
+sample clock. Figures from the settling run come from transistors with ring
+A and its divider as the fitted model, those of the open-loop runs and the
+transistor run from the whole top on transistors. The waveforms of every
+transistor run (clkout, vctrl, ref, div, inj) were read before the figures.
 
-.. list-table:: Loop bench at commit 3db3b9f
+.. list-table:: Loop bench, bench code of commit e2054fb
    :header-rows: 1
 
    * - Figure
@@ -177,53 +261,113 @@ the whole top on transistors.
      - 6, 0, +1
    * - lock_error_ps, settling run
      - 5.60
-     - 0.43
+     - 0.39
      - 7.39
    * - step_error_pct, model against settling run
-     - 5.84
-     - 2.31
+     - 5.79
+     - 2.29
      - 6.97
+   * - whole top's lock voltage (V), open-loop runs
+     - 0.34589
+     - 0.32378
+     - 0.38504
+   * - quadratic's start and settling run's end against it (mV)
+     - +1.17, +1.07
+     - +1.22, +1.29
+     - +2.50, +0.76
+   * - static_lag_ps and pump_gain_ua, open-loop runs
+     - 3.96, 19.9
+     - -1.53, 19.0
+     - 6.09, 21.6
+   * - start_phase_ps and start_offset_mv, transistor run
+     - -0.18, +0.021
+     - -0.12, +0.048
+     - +0.19, +0.023
+   * - levels of the last four periods (dBc), transistor run
+     - -35.80, -35.73, -35.69, -35.66
+     - -36.60, -36.52, -36.47, -36.44
+     - -33.86, -33.78, -33.71, -33.68
+   * - level_spread_db and vctrl_drift_mv (under 0.5 and 0.1)
+     - 0.13, 0.005
+     - 0.16, 0.013
+     - 0.18, 0.016
+   * - spur_dbc (last four periods), spur_window_dbc (all eight)
+     - -35.72, -35.85
+     - -36.51, -37.07
+     - -33.76, -33.93
+   * - ring B's period across the pulse and after it (ps)
+     - 193.34, 204.02
+     - 193.49, 204.25
+     - 193.48, 203.43
+   * - ringb_offset_pct, ring B between pulses
+     - -0.074
+     - -0.065
+     - -0.086
    * - transistor_count (count_b of 160), transistor run
      - 0 (160)
      - 0 (160)
      - 0 (160)
-   * - correction_sign, transistor run
+   * - transistor_error_ps and phase_walk_ps, transistor run
+     - 3.78, 0.004
+     - 2.09, 0.005
+     - 6.28, 0.015
+   * - correction_sign after the 10 ps step
      - 1
      - 1
      - 1
-   * - spur_dbc, transistor run
-     - -38.08
-     - -40.31
-     - -36.80
    * - power_mw, transistor run
-     - 3.15
-     - 2.85
-     - 3.77
-   * - largest detector error over the last ten cycles (ps), transistor run
-     - 9.9
-     - 14.4
-     - 26.5
-   * - CPU of the bench (min)
-     - 23.1
-     - 22.3
-     - 22.2
-   * - wall time of the bench (min), with TALRING_WORKERS
-     - 23.3 (1)
-     - 14.7 (2)
-     - 17.8 (2)
+     - 3.23
+     - 2.90
+     - 3.90
+   * - cpu_s of the bench (min)
+     - 1020 (17.0)
+     - 1406 (23.4)
+     - 1050 (17.5)
 
-The transistor run's figures are those of the clean-clone run at commit
-f7d3785 to the printed digit, since its deck did not change. The settling
-run's lock_error_ps was 5.50, 0.23 and 7.47 ps there and step_error_pct 7.35,
-2.31 and 7.08 %, from a 5 ps step (2 ps at ff after a stall). The new 10 ps
-step with tighter limits is closer to a 2 ps run (see the note on CI's CPU
-time), and the bench took 30.6, 33.0 and 34.7 CPU minutes then.
+Every corner was steady in its window, with the count exactly 160 and the
+correction of the right sign after the step. ref_spur is met at tt and ss
+with 0.7 and 1.5 dB of margin and missed at ff by 1.24 dB (see Reference
+spur). The settling run's end lies 0.8 to 1.3 mV above the whole top's lock
+point, 0.05 to 0.07 % of ring A's frequency, because its ring A is a fitted
+law without ring B and the pulses. The transistor run starts within 0.05 mV
+and 0.2 ps of the lock point that its own window holds.
 
-The trim_b preset is the code that the model's tracking loop reaches. The
-spur at ff has 1.8 dB of margin. The largest detector error of the
-transistor run holds the start being taken out over only twelve cycles, and
-is not the settling figure, which the settling run gives. The power rose from 1.89 to 3.15 mW at tt with the steered coarse
-legs, which draw their current at every band.
+.. list-table:: ngspice time of the runs at tt, loop bench at commit 7a209bb (s)
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Seconds
+   * - five fine runs and the pole run
+     - 4.2 to 6 ns each
+     - 54 in all
+   * - divider state, start, pre-run
+     - 5 ns, one point, 6.3 ns
+     - 71
+   * - two open-loop runs, side by side
+     - 14.5 ns each
+     - 104, 114
+   * - settling pre-run and settling run
+     - 2.3 ns, 671 ns
+     - 188
+   * - transistor run, beside the settling run
+     - 50.6 ns
+     - 488
+
+The two open-loop runs add 218 ngspice seconds at tt (292 at ss, 254 at
+ff), and the transistor run simulates 50.6 ns against the former 52.2 ns.
+The bench took 1020, 1406 and 1050 CPU seconds (17.0, 23.4 and 17.5
+minutes) at tt, ss and ff, against the 15 to 19 minutes of the former bench.
+At ss its settling run and transistor run took 371 and 622 s where the run of
+commit c79795d, with one held edge fewer, took 301 and 442 s, on a machine
+shared with other runs. The cost is paid in part: each open-loop run ends
+0.3 ns after its last edge rather than half a period, and so does the
+transistor run, about 5 ns of the whole top a corner in all. The remaining
+2 to 4 CPU minutes a corner are not paid. The serial chain is shorter,
+because the open-loop runs take about two and a half minutes side by side
+and the settling run now goes beside the transistor run. The bench took
+11.5 minutes of wall time at tt and 14.7 at ss with two ngspice runs at
+once.
 
 Agreement of the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -276,24 +420,27 @@ The whole top through the settling time
 ---------------------------------------
 
 ``make loop-full CORNER=tt`` runs the loop bench with ``TALRING_LOOP=full``
-from signoff/loop_full.toml, whose patience lifts the bench's time-out. The
+from benches/loop_full.toml, whose patience lifts the bench's time-out. It lies
+outside signoff/, whose every configuration CI runs. The
 whole top on transistors takes the same 100 ps reference step as the settling
 run and runs for five of the loop's slowest time constants and ten more
-reference cycles. From the present bench code on, that mode also makes the
-settling run and the model's step response and prints how far each parts
-from the whole top (step_error_pct for the model, settle_error_pct for the
-settling run, each as a share of the step). Those two lines came after the
-run below and have not run yet.
+reference cycles. That mode also makes the settling run and the model's
+step response and prints how far each parts from the whole top
+(step_error_pct for the model, settle_error_pct for the settling run, each
+as a share of the step). The first run to the end, at commit 8151df6,
+started with ``uic``, which left both rings about 1.5 % slow for the first
+10 ns, so that run's comparison read the start and not the loop (62.6 and
+62.1 % of the step at the third edge).
 
-The one run to the end was made at commit 8151df6 at tt, before the start
-through the operating point (see the note on the start's internal nodes).
-It took 141 CPU minutes for 613 ns. Its figures over the last ten cycles
-were lock_error_ps 3.73, spur_dbc -36.61, count_b 160 and power_mw 1.89,
-with band 11, pump trim 0 and trim_b +1. Its detector errors were compared
-with those of the settling run and the model from the loop bench at tt at
-the same commit, with the bench's own comparison (loop.step_error).
+The run below was made with ``make loop-full CORNER=tt`` in a clone of
+commit e6b3b3a, whose cells are those of the results above and whose
+whole top starts through the operating point from the quadratic's lock
+voltage. It took 121 CPU minutes for the bench (115 for the 672 ns of the
+whole top). Its detector errors, those of its own settling run and those of
+the model after the same 100 ps step are compared edge by edge by the bench
+(loop.step_error).
 
-.. list-table:: Detector error after the step, tt, commit 8151df6 (ps)
+.. list-table:: Detector error after the step, tt, make loop-full at commit e6b3b3a (ps)
    :header-rows: 1
 
    * - Reference edge
@@ -304,46 +451,202 @@ the same commit, with the bench's own comparison (loop.step_error).
      - 5
      - 8
      - 11
+     - 20
+     - 40
+     - 80
    * - whole top
      - -100.0
-     - -40.5
-     - -23.9
-     - -16.4
-     - -8.2
-     - -3.4
-     - -1.7
+     - -95.9
+     - -86.1
+     - -73.9
+     - -49.4
+     - -21.7
+     - -6.0
+     - +5.5
+     - +5.2
+     - +4.8
    * - settling run
-     - -99.5
-     - -95.0
-     - -86.4
-     - -75.8
-     - -53.6
-     - -25.6
-     - -7.1
+     - -100.4
+     - -92.3
+     - -79.6
+     - -65.2
+     - -37.9
+     - -8.3
+     - +7.7
+     - +16.4
+     - +11.3
+     - +7.1
    * - model
      - -100.0
-     - -94.7
-     - -85.9
-     - -75.6
-     - -54.4
-     - -28.0
-     - -9.9
+     - -92.3
+     - -80.4
+     - -67.0
+     - -41.5
+     - -13.6
+     - +1.9
+     - +12.3
+     - +7.2
+     - +2.0
 
-The whole top took back 60 ps in its first reference period, about 1.5 % of
-ring A's frequency for 4 ns, which is the slow start that ``uic`` gave both
-rings and not the loop. The largest gap is therefore 62.6 % of the step for
-the settling run and 62.1 % for the model, at the third edge. From the tenth
-edge on, after the start has passed, the gap is 13.9 % for the settling run
-and 13.1 % for the model, and the whole top settles 3.7 ps late where the
-settling run settles 5.6 ps late. A run from the present start is needed for
-the comparison that the settling run stands for, and is listed.
+The model parts from the whole top by 8.14 % of the step at most (at the
+eighth edge, step_error_pct) and the settling run by 13.80 % (at the tenth,
+settle_error_pct), both under the 20 % of the model agreement row, which in
+CI compares the model with the settling run. Both return a little faster
+than the whole top and overshoot more. The whole top ends 4.09 ps late, near
+the static lag of 3.96 ps that the loop bench's open-loop runs give at tt,
+where the settling run ends 5.59 ps late.
+
+The bench of commit e6b3b3a printed the former spur, -35.30 dBc, from a line
+through clkout's rising edges. The window figures of the present bench were
+computed from the run's raw file with ``loop.figures`` over its last eight
+reference periods. The full mode of the present bench has not run the whole
+deck itself, and neither ss nor ff was run.
+
+.. list-table:: Last eight periods of make loop-full at tt, commit e6b3b3a, against the loop bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - whole top through the settling time
+     - ten transistor cycles (loop bench at 7a209bb)
+   * - spur_dbc, last four periods (dBc)
+     - -35.78
+     - -35.72
+   * - spur_window_dbc, all eight (dBc)
+     - -35.78
+     - -35.85
+   * - level_spread_db and vctrl_drift_mv
+     - 0.001, 0.001
+     - 0.13, 0.005
+   * - vctrl over the last four periods (V)
+     - 0.34600
+     - 0.34587
+   * - ring B between pulses (%)
+     - -0.074
+     - -0.074
+   * - period across the pulse and after it (ps)
+     - 193.33, 204.01
+     - 193.34, 204.02
+   * - count_b, transistor_error_ps
+     - 160, 4.09
+     - 160, 3.78
+
+The window is steady. Over the run's last 78 periods the single-period level
+moves only from -35.98 to -35.77 dBc while vctrl's period means stay within
+345.997 and 346.007 mV. The ten transistor cycles of the loop bench read the spur of the
+whole run within 0.06 dB, with ring B at the same offset and the same
+periods around the pulse. The whole run holds vctrl 0.13 mV above the lock
+point that the open-loop runs give, within the 0.2 mV to which they are
+interpolated and well within the 0.5 mV that the window's steadiness needs.
+
+Reference spur
+--------------
+
+The ref_spur row reads spur_dbc, the larger sideband at f0 ± fref in the
+spectrum of clkout over the last four reference periods of the transistor
+run's window, so that both edges count as on a spectrum analyser. The
+earlier figure was a line fitted to clkout's rising edges over a window that
+moved through an unsteady start, and read up to 2.6 dB low (-36.97 dBc at ff
+against -34.4 dBc on the spectrum of the same waveform).
+
+On this measure the row is met at tt (-35.72) and ss (-36.51) and
+missed at ff (-33.76), with every window steady. The waveform of each
+window was split into its two parts by rebuilding clkout from its own edges
+as a piecewise-linear clock, which reproduces the spectrum of the simulated
+clkout within 0.06 dB, and then evening out the two periods around each
+pulse (the offset alone) or setting every other period to 200 ps (the pulse
+alone), on the rising edges with a fixed high time.
+
+.. list-table:: Parts of the spur, last four periods of the transistor run (dBc)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - ring B between pulses against N times the reference (%)
+     - -0.075
+     - -0.067
+     - -0.088
+   * - period across the pulse and after it (ps)
+     - 193.30, 204.02
+     - 193.36, 204.25
+     - 193.41, 203.44
+   * - clkout's spectrum (spur_dbc)
+     - -35.72
+     - -36.51
+     - -33.76
+   * - rising edges alone, fixed high time
+     - -34.88
+     - -35.33
+     - -34.05
+   * - ring B's offset alone
+     - -36.62
+     - -37.38
+     - -35.25
+   * - the pulse's disturbance alone
+     - -41.52
+     - -41.38
+     - -42.10
+
+Over the last four periods ring B runs 0.067 to 0.088 % slow between pulses
+at every corner, with trim_b at +1, the code that the model's tracking loop
+settles on. That offset alone gives -35.3 to -37.4 dBc, close to
+20 log(N ε), and sets the spur. The pulse shortens the period across it to
+about 193.4 ps and lengthens the next to 203.4 to 204.3 ps at every corner, a
+deterministic disturbance that alone gives about -41 to -42 dBc and adds 1.2
+to 2.1 dB on the rising edges. The falling edges take 0.9 to 1.2 dB off that
+at tt and ss and add 0.2 dB at ff. Meeting -35 dBc at ff needs a ring B
+nearer N times the reference, or a pulse that disturbs a ring B at its lock
+phase less. Both belong to the injection path (pulse shape and forcing, trim
+step, track accuracy), whose circuits this bench does not change. The miss
+is listed in signoff/pending with this figure.
+
+The transistor run was repeated at ff with trim_b at +2 and +3 to size the
+trim that the spur needs, from the same lock point (the bench's own
+functions on the cell netlist of the ff run, outside the bench, whose
+preset stays the tracked code). Both windows were steady, with the count at
+160 and the correction of the right sign.
+
+.. list-table:: Transistor run at ff against trim_b, bench code of commit e2054fb
+   :header-rows: 1
+
+   * - trim_b
+     - ring B between pulses (%)
+     - period across the pulse and after it (ps)
+     - spur_dbc
+     - level_spread_db
+   * - +1 (the tracked code, loop bench)
+     - -0.086
+     - 193.48, 203.43
+     - -33.76
+     - 0.18
+   * - +2
+     - -0.031
+     - 195.53, 203.36
+     - -39.19
+     - 0.17
+   * - +3
+     - +0.024
+     - 197.56, 203.28
+     - -40.95
+     - 0.12
+
+One code, about 0.055 % at ff, takes the spur from -33.8 to -39.2 dBc, and
+the best of the three lies with ring B slightly fast, as the deck of ring B
+with its pulse path in the design review found. The period across the pulse
+moves toward 200 ps as ring B's offset shrinks, while the one after it stays
+near 203.3 ps. The ff miss is therefore one of track accuracy: the tracking
+loop's code leaves ring B about 0.09 % slow where the spur needs it within
+about 0.06 % of its best point.
 
 Reference spur attempts
 -----------------------
 
-The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took five
+The ref_spur row (spur_dbc at most -35 dBc at tt, ss and ff) took six
 recorded attempts. All are schematic figures from the loop bench's
-transistor run, or its forerunner.
+transistor run, or its forerunner. The first five read the spur from a line
+fitted to clkout's rising edges over the last ten cycles of a run that
+started off the whole top's lock point, and so read low.
 
 1. The first closed loop on transistors, before both-way injection, with
    trim_b at mid-scale and one switch on ring B's outp. Ring B ran about
@@ -380,6 +683,10 @@ transistor run, or its forerunner.
    -41.07 dBc at tt, -41.33 at ss and -43.29 at ff, with count_b 160 and the
    largest detector error over the last ten cycles 6.2, 6.6 and 20.8 ps
    (26 to 29 CPU minutes a corner).
+6. The spectrum of clkout over the steady last four periods of a window
+   that starts at the whole top's own lock point (bench code of commit
+   e2054fb, see Reference spur). With trim_b +1 at every corner the spur was
+   -35.72 dBc at tt, -36.51 at ss and -33.76 at ff.
 
 A pump with a 2.5 uA unit and a balance loop was tried in this loop before
 (commit 75bfe50 at tt). Its settling run drove the wrong way after the step,
