@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from talring import injection, measure  # noqa: E402
+from talring import clkout, injection, measure  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
 from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
@@ -24,19 +24,27 @@ FREE_WINDOW = (0.25e-9, 1.2e-9)
 FREE_STEP = 2e-12
 
 # single pulses: one at an unknown phase, one at the lock phase, then 24 offsets in rising size,
-# alternating side
-OFFSETS = (0.02, 0.05, 0.09, 0.14, 0.19, 0.24, 0.29, 0.34, 0.39, 0.43, 0.46, 0.49)
+# alternating side, closest where the edges of 2.0 % at N = 20 (0.40 cycle) and of N = 14 and 24 lie
+OFFSETS = (0.02, 0.05, 0.09, 0.14, 0.20, 0.26, 0.32, 0.36, 0.39, 0.41, 0.43, 0.46)
 SPACING = 4
 FIRST_PULSE = 0.5e-9
 PULSE_STEP = 2.5e-12
 FRACTION = 0.8
 CHECKED = (0.02, 0.45)
 
-# locked runs, both sides at every ratio
+# locked runs, both sides at every ratio, the first at the largest correction of the transfer and
+# from the offset that made it; a share further in runs only where the one before it failed
 LOCK_PERIODS = 8
 SIDES = ("fast", "slow")
-INSIDE = (0.95, 0.85, 0.75)
+INSIDE = (1.0, 0.95, 0.85)
 LOCK_STEP = 3e-12
+WALK_PERIODS = 4
+WALK_LIMIT = 0.1e-12
+
+# buffers of the worst duty: seeded draws of the buffer alone, on ring B's own free-running outputs
+BUFFER_SEEDS = 64
+BUFFER_WINDOW = (0.25e-9, 0.8e-9)
+BUFFER_STEP = 2e-12
 
 # the trimmed worst seed, after one run-in period
 SPUR_PERIODS = 4
@@ -66,12 +74,23 @@ def pwl(points):
     return "pwl(" + " ".join(f"{round(t * 1e13)}e-13 {v:.6g}" for t, v in points) + ")"
 
 
-def pair_subckt(name="pair", ring_a=True, pulses=True):
+def on_grid(seconds):
+    """A time on the 0.1 ps grid of the PWL sources.
+
+    A reference period off the grid has its edges rounded by different
+    amounts, up to 0.1 ps apart from one period to the next, which is the
+    whole allowance of the phase walk.
+    """
+    return round(seconds * 1e13) / 1e13
+
+
+def pair_subckt(name="pair", ring_a=True, pulses=True, buffer="buffer"):
     """Ring B with its bias, vtoi, pulse generator, track flop and buffer, and ring A beside it.
 
     Every bit input arrives through a kit inverter, so a bench source carries
     its inverse. Ring A's injection gate is held at vss as in the top. Without
     pulses the generator is left out and ring B's gate is held at vss too.
+    buffer names the subcircuit of ring B's own buffer.
     """
     bits = " ".join([f"cin{b}" for b in range(4, -1, -1)] + [f"tin{b}" for b in range(5, -1, -1)])
     coarse = " ".join(f"coarse{b}" for b in range(4, -1, -1))
@@ -88,7 +107,7 @@ def pair_subckt(name="pair", ring_a=True, pulses=True):
         lines += [f"Np_{net} {net} {source} vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0",
                   f"Nn_{net} {net} {source} 0 0 nmos_lvt nfin=4 m=1 delvtrand=0"]
     lines += ["", f"xringb {coarse} {trim} pbias pfine {'inj' if pulses else '0'} outpb outnb vringb vdd 0 ring",
-              "xbufb outpb outnb clkout vdd 0 buffer",
+              f"xbufb outpb outnb clkout vdd 0 {buffer}",
               "Cclkout clkout 0 5f"]
     if ring_a:
         lines += [f"xringa {coarse} 0 0 0 0 0 0 pbias pfine 0 outpa outna vringa vdd 0 ring",
@@ -119,7 +138,7 @@ def pair_subckt(name="pair", ring_a=True, pulses=True):
     return lines
 
 
-def deck(header, netlist, title, body, stop, step, mismatch=0, saves=(), cold=False):
+def deck(header, netlist, title, body, stop, step, mismatch=0, saves=(), cold=False, extra=()):
     lines = [f"* {title}",
              f".param mismatch={mismatch}",
              f".include {header}",
@@ -129,6 +148,7 @@ def deck(header, netlist, title, body, stop, step, mismatch=0, saves=(), cold=Fa
              ""]
     for name, ring_a, pulses in (("pair", True, True), ("single", False, True), ("free", True, False)):
         lines += pair_subckt(name, ring_a, pulses) + [""]
+    lines += list(extra)
     lines += ["", "vsupply vdd 0 {vdd}", "vvctrl vctrl 0 {0.5*vdd}", ""]
     lines += body
     if saves:
@@ -226,12 +246,77 @@ def nodeset(values):
     return [".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
 
+def cell_lines(netlist, cell):
+    """The lines of one subcircuit, .subckt to .ends, from the cell netlist or a file it includes."""
+    def lines_of(path, seen):
+        path = Path(path)
+        if path in seen:
+            return []
+        seen.add(path)
+        if not path.is_file():
+            raise BenchError(f"the cell netlist includes {path}, which is missing")
+        result = []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                result += lines_of(path.parent / words[1].strip("'\""), seen)
+            else:
+                result.append(line)
+        return result
+
+    found, inside = [], False
+    for line in lines_of(netlist, set()):
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1] == cell:
+            if found:
+                raise BenchError(f"the cell netlist defines {cell} twice")
+            inside = True
+        if inside:
+            found.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    if not found or inside:
+        raise BenchError(f"the cell netlist holds no whole subcircuit {cell}")
+    return found
+
+
+MISMATCH = re.compile(r"delvtrand=\{[^}]*\}")
+
+
+def seeded_cell(lines, name, seed):
+    """A copy of a cell under another name whose devices carry fixed offsets drawn from one seed.
+
+    Each device, in the cell's order, takes delvtrand = 20 mV / sqrt(nfin m)
+    times a normal draw of numpy's generator under seed, the rule of the
+    cells' own mismatch expressions.
+    """
+    draws = np.random.default_rng(seed)
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            result.append(" ".join([words[0], name] + words[2:]))
+        elif words and words[0].lower() == ".ends":
+            result.append(f".ends {name}")
+        elif words and words[0][:1] in ("N", "n"):
+            fins = re.search(r"\bnfin=(\d+)", line)
+            multiple = re.search(r"\bm=(\d+)", line)
+            if not fins or len(MISMATCH.findall(line)) != 1:
+                raise BenchError(f"a device of the cell has no nfin or no single delvtrand: {line.strip()}")
+            size = int(fins.group(1)) * (int(multiple.group(1)) if multiple else 1)
+            offset = 0.020 / np.sqrt(size) * draws.standard_normal()
+            result.append(MISMATCH.sub(f"delvtrand={offset:.6g}", line))
+        else:
+            result.append(line)
+    return result
+
+
 class Bench:
     def __init__(self, header, netlist, folder, vdd):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, Path(folder), vdd
 
     def simulate(self, tag, body, stop, step, mismatch=0, header=None, saves=(), rings=(), cold=0.0,
-                 uic=False, guess=None):
+                 uic=False, guess=None, extra=()):
         """One deck, with its rings started apart; a collapsed time step is run again shorter.
 
         With cold set, a deck that still fails, which is a pair without an
@@ -249,7 +334,7 @@ class Bench:
             attempts = [(f"{tag}_cold", min(0.8 * step, RETRY_STEP), True, 0.0)]
         for index, (folder, this_step, uic, delay) in enumerate(attempts):
             text = deck(header or self.header, self.netlist, tag, body, float(f"{stop + delay:.6g}"), this_step,
-                        mismatch, saves, uic)
+                        mismatch, saves, uic, extra)
             try:
                 return run(text, self.folder / folder, tag, float(f"{stop + delay:.6g}"))[-1], delay
             except SimulationError:
@@ -264,11 +349,16 @@ class Bench:
         """Ring B's frequency, and its operating point for the decks at the same band."""
         body = instance("b", band, 0, self.vdd, "single", False) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0"]
         tran, _ = self.simulate(f"free_band{band}", body, FREE_STOP, FREE_STEP, rings=["b_b"])
+        t = tran["time"]
         try:
-            frequency = measure.frequency(tran["time"], differential(tran, "b"), 0.0, *FREE_WINDOW)
+            frequency = measure.frequency(t, differential(tran, "b"), 0.0, *FREE_WINDOW)
         except ValueError as error:
             raise BenchError(f"ring B at band {band} does not oscillate: {error}") from None
-        return {"frequency": frequency, "start": starting_point(tran)}
+        rising = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "rise")
+        rising = rising[rising > FREE_WINDOW[0]]
+        grid = np.arange(*BUFFER_WINDOW, 1e-12)
+        outputs = (grid - grid[0],) + tuple(np.interp(grid, t, tran[f"v({net}_b)"]) for net in ("outpb", "outnb"))
+        return {"frequency": frequency, "start": starting_point(tran), "rising": rising, "outputs": outputs}
 
     def bands(self):
         """Ring B's band nearest each ratio's frequency, from two runs and a power law in the current."""
@@ -285,6 +375,13 @@ class Bench:
     # single pulses
 
     def transfer(self, ratio, band):
+        """Single pulses at 24 offsets, read on clkout, with the lock phase of outp - outn beside them.
+
+        The steps and bounds come from clkout's full-swing edges, so a runt
+        that the buffer does not pass shows as a lost edge. ring B's own
+        differential gives the lock phase at its outputs, which places its
+        fall against the sample clock.
+        """
         free = self.free_run(band)
         f_free = free["frequency"]
         period = 1 / f_free
@@ -295,74 +392,134 @@ class Bench:
         body = instance("b", band, 0, self.vdd, "single", False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
         tran, _ = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
-                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
+                                saves=["v(outpb_b)", "v(outnb_b)", "v(clkout_b)", "v(xb.ref)", "v(xb.inj)",
+                                       "v(xb.smp)"],
                                 rings=["b_b"], guess=free["start"])
         t = tran["time"]
-        rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
         pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
         if pulses.size != edges.size:
             raise BenchError(f"ratio {ratio}: {pulses.size} reference edges reached the pulse "
                              f"generator, not {edges.size}")
         inj_rise = measure.crossings(t, tran["v(xb.inj)"], self.vdd / 2, "rise")
         inj_fall = measure.crossings(t, tran["v(xb.inj)"], self.vdd / 2, "fall")
-        phases, steps = injection.phase_transfer(rising, pulses, period)
+        width = float(np.median(inj_fall[:3] - inj_rise[:3])) if inj_fall.size >= 3 else np.nan
+
+        # clkout: steps, lock phase and the bounds
+        clock = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "rise")
+        phases, steps = injection.phase_transfer(clock, pulses, period)
         phases, steps = phases[1:], steps[1:]
         lock = injection.lock_phase(phases, steps)
         offsets, fractions = injection.corrections(phases, steps, lock)
         fast, slow = injection.largest_corrections(offsets, steps)
-        width = float(np.median(inj_fall[:3] - inj_rise[:3])) if inj_fall.size >= 3 else np.nan
 
-        # ring B's falling crossing at the lock phase, against the sample clock
+        # ring B's own outputs: its fall at the lock phase against the sample clock
+        rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
+        ring_phases, ring_steps = injection.phase_transfer(rising, pulses, period)
+        ring_lock = injection.lock_phase(ring_phases[1:], ring_steps[1:])
         sample = measure.crossings(t, tran["v(xb.smp)"], self.vdd / 2, "rise")
         if sample.size != pulses.size or inj_rise.size != pulses.size:
             raise BenchError(f"ratio {ratio}: {sample.size} sample clocks and {inj_rise.size} pulses "
                              f"for {pulses.size} reference edges")
-        fall = (0.5 - lock) * period
-        return {"ratio": ratio, "band": band, "frequency": f_free, "start": free["start"], "lock": lock,
+        fall = (0.5 - ring_lock) * period
+        return {"ratio": ratio, "band": band, "frequency": f_free, "start": free["start"],
+                "rising": free["rising"], "outputs": free["outputs"], "lock": lock,
+                "ref_delay": float(np.median(pulses - edges)),
                 "offsets": offsets, "steps": steps, "fractions": fractions, "fast": fast, "slow": slow,
                 "width": width * f_free, "fall_after_smp": fall - float(np.median(sample - pulses)),
                 "fall_after_inj": fall - float(np.median(inj_rise - pulses))}
 
     # locked runs
 
-    def locked(self, result, error, tag):
+    def locked(self, result, error, tag, subckt="single", extra=()):
         """Ring B against a reference error times slower than its free-running frequency over the ratio.
 
         error is ring B's fractional frequency error, + when it is fast. The
-        first pulse meets ring B at any phase and resets it, and the count
-        starts from ring B's restart after it.
+        first pulse meets ring B at the offset from the lock phase that the
+        transfer gives for that error, the phase at which a locked ring meets
+        every pulse, so the run holds the edge from its first period. The
+        deck starts as the free run did, whose clkout edges place that pulse.
+        Every count is on clkout's full-swing edges.
         """
         ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
-        period = ratio / (f_free / (1 + error))
-        edges = FIRST_PULSE + period * np.arange(LOCK_PERIODS + 1)
+        period = on_grid(ratio / (f_free / (1 + error)))
+        try:
+            offset = injection.steady_offset(result["offsets"], result["steps"], -ratio * error)
+        except ValueError:
+            side = result["offsets"][np.sign(result["offsets"]) == np.sign(error)]
+            offset = float(side[np.argmax(np.abs(side))])
+        phase = float((result["lock"] + offset) % 1.0)
+        first = on_grid(injection.phase_time(result["rising"], 1 / f_free, phase, FIRST_PULSE) - result["ref_delay"])
+        edges = first + period * np.arange(LOCK_PERIODS + 1)
         stop = edges[-1] + 1.25 / f_free
-        body = instance("b", band, 0, self.vdd, "single", False)
+        body = instance("b", band, 0, self.vdd, subckt, False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
         tran, _ = self.simulate(tag, body, stop, LOCK_STEP,
-                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(clkout_b)"],
-                                rings=["b_b"], guess=result["start"])
+                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(clkout_b)"],
+                                rings=["b_b"], guess=result["start"], extra=extra)
         t = tran["time"]
-        rising = measure.crossings(t, differential(tran, "b"), 0.0, "rise")
+        rise = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "rise")
+        fall = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "fall")
         reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
         if reference_edges.size != edges.size:
             raise BenchError(f"{tag}: {reference_edges.size} reference edges reached the pulse generator, "
                              f"not {edges.size}")
-        count = injection.count_after_restart(rising, reference_edges, LOCK_PERIODS, 1 / f_free)
-        return {"count": count, "rising": rising, "reference": reference_edges}
+        count = injection.count_after_restart(rise, reference_edges, LOCK_PERIODS, 1 / f_free)
+        walk = clkout.phase_walk(rise, reference_edges, WALK_PERIODS)
+        high, low = clkout.narrowest(rise[rise > reference_edges[0]], fall[fall > reference_edges[0]])
+        held = count == LOCK_PERIODS * ratio and walk < WALK_LIMIT
+        return {"count": count, "walk": walk, "high": high, "low": low, "held": held, "offset": offset,
+                "rising": rise, "reference": reference_edges}
 
-    def confirm_side(self, result, side):
-        """The lock range on one side, stepped in from the transfer's edge until the count is exact."""
+    def confirm_side(self, result, side, subckt="single", extra=()):
+        """The largest error on one side that a locked run holds, from the transfer's bound in.
+
+        A run holds where clkout counts exactly 8 N and its phase walks less
+        than 0.1 ps a period over the last four periods. A share further in
+        runs only after one that did not hold.
+        """
         ratio = result["ratio"]
         sign = 1 if side == "fast" else -1
         edge = result[side] / ratio
         runs = []
+        name = "worst" if extra else side
         for share in INSIDE:
             error = sign * share * edge
-            locked = self.locked(result, error, f"locked_n{ratio}_{side}_{round(share * 100)}")
+            locked = self.locked(result, error, f"locked_n{ratio}_{name}_{round(share * 100)}", subckt, extra)
             runs.append((error, locked))
-            if locked["count"] == LOCK_PERIODS * ratio:
+            if locked["held"]:
                 return abs(error), runs
         return 0.0, runs
+
+    # the buffer of the worst duty
+
+    def buffer_seeds(self, result):
+        """Duty of clkout through seeded copies of the buffer, each alone on ring B's free-running outputs.
+
+        The copies carry the buffer's own offsets only, drawn with numpy under
+        seeds 1 to 64. Each drives the 5 fF of clkout from a copy of ring B's
+        outputs at the band of the ratio. The seed with the shortest high time
+        is the one that passes a high runt last, so it is the worst for the
+        slow side.
+        """
+        cell = cell_lines(self.netlist, "buffer")
+        t, outp, outn = result["outputs"]
+        extra, body = [], [f"vinp inp 0 {pwl(zip(t, outp))}", f"vinn inn 0 {pwl(zip(t, outn))}"]
+        for seed in range(1, BUFFER_SEEDS + 1):
+            extra += seeded_cell(cell, f"buffer_seed{seed}", seed) + [""]
+            body += [f"xbuf{seed} inp inn out{seed} vdd 0 buffer_seed{seed}", f"Cout{seed} out{seed} 0 5f"]
+        stop = float(t[-1])
+        tran, _ = self.simulate("buffer_seeds", body, stop, BUFFER_STEP,
+                                saves=[f"v(out{seed})" for seed in range(1, BUFFER_SEEDS + 1)], extra=extra)
+        start = stop - 2 / result["frequency"]
+        duties = {}
+        for seed in range(1, BUFFER_SEEDS + 1):
+            try:
+                duties[seed] = measure.duty_cycle(tran["time"], tran[f"v(out{seed})"], self.vdd / 2, start, stop)
+            except (KeyError, ValueError) as error:
+                raise BenchError(f"buffer seed {seed} gives no duty: {error}") from None
+        worst = min(duties, key=duties.get)
+        return {"seed": worst, "duties": duties, "lines": seeded_cell(cell, "buffer_worst", worst)
+                + [""] + pair_subckt("single_worst", False, True, "buffer_worst") + [""]}
 
     # free-running seeds and the trim
 
@@ -421,8 +578,8 @@ class Bench:
         """
         seed, f_a, delay = row["seed"], row["f_a"], row["cold"]
         header = self.folder / f"seed{seed}" / f"header_seed{seed}.sp"
-        period = ratio / f_a
-        edges = FIRST_PULSE + delay + period * np.arange(SPUR_PERIODS + 2)
+        period = on_grid(ratio / f_a)
+        edges = on_grid(FIRST_PULSE + delay) + period * np.arange(SPUR_PERIODS + 2)
         stop = edges[-1] + 0.25 / f_a
         body = instance("p0", band, trim, self.vdd, "pair", True)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
@@ -430,17 +587,22 @@ class Bench:
                                 ["v(outpa_p0)", "v(outna_p0)", "v(outpb_p0)", "v(outnb_p0)", "v(clkout_p0)",
                                  "v(xp0.ref)"], ["a_p0", "b_p0"], uic=delay > 0, guess=start)
         t = tran["time"]
-        rising = measure.crossings(t, tran["v(clkout_p0)"], self.vdd / 2, "rise")
+        clock = tran["v(clkout_p0)"]
+        rising = clkout.edges(t, clock, self.vdd, "rise")
         reference_edges = measure.crossings(t, tran["v(xp0.ref)"], self.vdd / 2, "rise")
-        count = injection.count_locked(measure.crossings(t, differential(tran, "p0"), 0.0, "rise"),
-                                       reference_edges[1:], SPUR_PERIODS)
-        inside = rising[rising <= reference_edges[-1]]
-        spur = measure.spur_dbc(inside, 1 / period, SPUR_PERIODS)
+        count = injection.count_locked(rising, reference_edges[1:], SPUR_PERIODS)
+        start = reference_edges[-SPUR_PERIODS - 1]
+        try:
+            spur = clkout.spur_dbc(t, clock, 1 / period, ratio, start, SPUR_PERIODS)
+            levels = clkout.period_levels(t, clock, 1 / period, ratio, start, SPUR_PERIODS)
+        except ValueError as error:
+            raise BenchError(f"the trimmed worst seed gives no spur on clkout: {error}") from None
         ring_a = measure.frequency(t, differential(tran, "p0", "a"), 0.0, reference_edges[0], reference_edges[-1])
         if abs(ring_a / f_a - 1) > SAME_DRAW:
             raise BenchError(f"ring A of seed {seed} runs at {ring_a / 1e9:.4f} GHz with pulses on ring B and "
                              f"{f_a / 1e9:.4f} GHz in its seed run, so the decks drew different mismatch")
-        return {"seed": seed, "trim": trim, "spur": spur, "count": count, "ring_a": ring_a / f_a - 1}
+        return {"seed": seed, "trim": trim, "spur": spur, "levels": levels, "count": count,
+                "ring_a": ring_a / f_a - 1}
 
 
 def pulse_shift(locked, f_free, ratio):
@@ -490,18 +652,34 @@ def main():
         trim = trim_job.result()
         start = trim["start"]
         transfers = {ratio: job.result() for ratio, job in transfer_jobs.items()}
+        worst_job = pool.submit(bench.buffer_seeds, transfers[20])
         sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
                  for ratio in RATIOS for side in SIDES}
+        worst_buffer = worst_job.result()
+        worst_sides = {ratio: pool.submit(bench.confirm_side, transfers[ratio], "slow", "single_worst",
+                                          worst_buffer["lines"]) for ratio in RATIOS}
         seeds = [pool.submit(bench.seed_run, bands[20], seed, start) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
+        worst_sides = {key: job.result() for key, job in worst_sides.items()}
         seeds = [job.result() for job in seeds]
 
     for ratio in RATIOS:
         transfer_table(transfers[ratio])
-    print(f"{'N':>3} {'side':>5} {'error %':>8} {'count':>6} {'expected':>8}")
-    for (ratio, side), (_, runs) in sides.items():
+    duties = worst_buffer["duties"]
+    print(f"buffer seeds on ring B's outputs at N = 20: duty {min(duties.values()) * 100:.2f} to "
+          f"{max(duties.values()) * 100:.2f} %, seed {worst_buffer['seed']} shortest high, "
+          f"seed {max(duties, key=duties.get)} longest")
+    print("locked runs on clkout, eight reference periods from the restart after the first pulse, which meets "
+          "ring B at the offset shown")
+    print(f"{'N':>3} {'side':>5} {'buffer':>7} {'error %':>8} {'offset':>7} {'count':>6} {'expected':>8} "
+          f"{'walk ps':>8} {'high ps':>8} {'low ps':>7} {'held':>5}")
+    rows = [((ratio, side, "nominal"), runs) for (ratio, side), (_, runs) in sides.items()]
+    rows += [((ratio, "slow", f"seed{worst_buffer['seed']}"), runs) for ratio, (_, runs) in worst_sides.items()]
+    for (ratio, side, buffer), runs in rows:
         for error, locked in runs:
-            print(f"{ratio:3d} {side:>5} {error * 100:8.3f} {locked['count']:6d} {LOCK_PERIODS * ratio:8d}")
+            print(f"{ratio:3d} {side:>5} {buffer:>7} {error * 100:8.3f} {locked['offset']:7.3f} "
+                  f"{locked['count']:6d} {LOCK_PERIODS * ratio:8d} {locked['walk'] * 1e12:8.3f} "
+                  f"{locked['high'] * 1e12:8.1f} {locked['low'] * 1e12:7.1f} {'yes' if locked['held'] else 'no':>5}")
 
     failed = [row for row in seeds if "failed" in row]
     seeds = [row for row in seeds if "failed" not in row]
@@ -528,18 +706,26 @@ def main():
                f"fast {result['fast'] / ratio * 100:.3f} %, slow {result['slow'] / ratio * 100:.3f} %")
         figure(f"lock_fall_after_smp_n{ratio}_ps", result["fall_after_smp"] * 1e12,
                f"ring B's fall at the lock phase, {result['fall_after_inj'] * 1e12:.1f} ps after inj rises")
-    ranges = {ratio: injection.lock_range({side: sides[(ratio, side)][0] for side in SIDES}) * 100
+    confirmed = {(ratio, "fast"): sides[(ratio, "fast")][0] for ratio in RATIOS}
+    confirmed.update({(ratio, "slow"): min(sides[(ratio, "slow")][0], worst_sides[ratio][0]) for ratio in RATIOS})
+    ranges = {ratio: injection.lock_range({side: confirmed[(ratio, side)] for side in SIDES}) * 100
               for ratio in RATIOS}
-    for ratio, name in ((20, "lock_range_pct"), (14, "lock_range_n14_pct"), (24, "lock_range_n24_pct")):
-        fast, slow = (sides[(ratio, side)][0] * 100 for side in SIDES)
-        figure(name, ranges[ratio], f"band {bands[ratio]}, fast {fast:.3f} %, slow {slow:.3f} %, "
-                                    f"{LOCK_PERIODS * ratio} edges over {LOCK_PERIODS} periods")
+    for ratio, suffix in ((20, ""), (14, "_n14"), (24, "_n24")):
+        figure(f"lock_fast{suffix}_pct", confirmed[(ratio, "fast")] * 100,
+               "largest fast error held on clkout")
+        figure(f"lock_slow{suffix}_pct", confirmed[(ratio, "slow")] * 100,
+               f"largest slow error held on clkout, nominal buffer {sides[(ratio, 'slow')][0] * 100:.3f} %, "
+               f"buffer seed {worst_buffer['seed']} {worst_sides[ratio][0] * 100:.3f} %")
+        figure(f"lock_range{suffix}_pct", ranges[ratio],
+               f"band {bands[ratio]}, smaller side, {LOCK_PERIODS * ratio} clkout edges over {LOCK_PERIODS} "
+               f"periods and a walk under {WALK_LIMIT * 1e12:g} ps a period")
     sigma = float(np.std(errors, ddof=1))
     figure("mismatch_sigma_pct", sigma * 100, f"{len(seeds)} of {SEEDS} seeds, mean {errors.mean() * 100:.3f} %")
     figure("mismatch_3sigma_pct", 3 * sigma * 100)
     figure("range_to_mismatch", ranges[20] / (3 * sigma * 100))
     figure("spur_3sigma_trimmed_dbc", spur["spur"],
-           f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, count {spur['count']}, "
+           f"seed {worst['seed']} at {worst['error'] * 100:.3f} %, trim_b {worst_trim}, clkout count {spur['count']}, "
+           f"single periods {', '.join(f'{level:.1f}' for level in spur['levels'])} dBc, "
            f"ring A {spur['ring_a'] * 100:+.4f} % from its seed run")
     if spur["count"] != SPUR_PERIODS * 20:
         raise BenchError(f"the trimmed worst seed counts {spur['count']} edges, not {SPUR_PERIODS * 20}")

@@ -1,6 +1,6 @@
 import numpy as np
 
-from talring.measure import _count, _edges, _scalar, _vector
+from talring.measure import _count, _edges, _scalar, _vector, _waveform
 
 
 def _period(period):
@@ -229,3 +229,94 @@ def lock_range(sides):
     if min(values) < 0:
         raise ValueError(f"a confirmed error is a size and cannot be negative, not {min(values)!r}")
     return min(values)
+
+
+def steady_offset(offsets, steps, correction):
+    """Offset from the lock phase at which one pulse makes a given correction, in cycles.
+
+    correction is the step that a locked ring needs each period, an advance
+    (+) for a slow ring and a retard (-) for a fast one. The search walks the
+    transfer's offsets on that side (negative offsets for an advance) out
+    from the lock phase and interpolates where the step first reaches the
+    correction, starting from no step at no offset. It raises where no offset
+    on that side reaches it.
+    """
+    offsets = _vector("offsets", offsets)
+    steps = _vector("steps", steps)
+    if offsets.size != steps.size:
+        raise ValueError(f"{offsets.size} offsets but {steps.size} steps")
+    correction = _scalar("correction", correction)
+    if correction == 0:
+        raise ValueError("a correction of zero has no side")
+    side = -np.sign(correction)
+    chosen = np.flatnonzero(np.sign(offsets) == side)
+    chosen = chosen[np.argsort(np.abs(offsets[chosen]))]
+    sizes = np.concatenate([[0.0], np.abs(offsets[chosen])])
+    made = np.concatenate([[0.0], np.sign(correction) * steps[chosen]])
+    needed = abs(correction)
+    for index in range(1, sizes.size):
+        if made[index] >= needed:
+            low, high = made[index - 1], made[index]
+            share = (needed - low) / (high - low) if high > low else 1.0
+            return float(side * (sizes[index - 1] + share * (sizes[index] - sizes[index - 1])))
+    raise ValueError(f"no offset on the {'slow' if side < 0 else 'fast'} side makes a step of {needed:.4g} cycle")
+
+
+def phase_time(edges, period, phase, after):
+    """First time from after at which a free-running ring is phase cycles past a rising edge.
+
+    The ring's phase comes from a line through its rising edges at the given
+    period, so a time past the last edge is extrapolated.
+    """
+    edges = _edges("edges", edges)
+    period = _period(period)
+    phase = _scalar("phase", phase)
+    after = _scalar("after", after)
+    if not 0 <= phase < 1:
+        raise ValueError(f"a phase lies in [0, 1), not {phase!r}")
+    if edges.size < 2:
+        raise ValueError("a ring's phase needs at least two rising edges")
+    origin = _line(edges, period)
+    cycles = np.ceil((after - origin) / period - phase)
+    return float(origin + (cycles + phase) * period)
+
+
+def late_samples(t, late, pulses, sampled, delay, vdd):
+    """The track flop's output after chosen pulses, 1 for high, read delay seconds after each.
+
+    sampled holds indices into pulses. A level between 0.2 and 0.8 vdd is no
+    decision and raises, as does a read past the end of the run.
+    """
+    t, late = _waveform(t, late, "late")
+    pulses = _edges("pulses", pulses)
+    delay = _scalar("delay", delay)
+    vdd = _scalar("vdd", vdd)
+    if vdd <= 0 or delay <= 0:
+        raise ValueError(f"vdd and delay must be positive, not {vdd!r} and {delay!r}")
+    result = []
+    for index in sampled:
+        if not 0 <= index < pulses.size:
+            raise ValueError(f"pulse {index} is not among the {pulses.size} pulses")
+        instant = pulses[index] + delay
+        if instant > t[-1]:
+            raise ValueError(f"the read {instant:.6g} s after pulse {index} lies past the run's end {t[-1]:.6g} s")
+        level = float(np.interp(instant, t, late))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"late is at {level:.3f} V after pulse {index}, no decision")
+        result.append(int(level > 0.5 * vdd))
+    return result
+
+
+def expected_late(error):
+    """The sample that a right track flop returns, 1 (late) for a slow ring B and 0 for a fast one."""
+    error = _scalar("error", error)
+    if error == 0:
+        raise ValueError("a ring B with no error has no expected sign")
+    return int(error < 0)
+
+
+def fall_after(falls, instant):
+    """Time from an instant to the nearest of a node's falling crossings, negative when the fall came first."""
+    falls = _edges("falls", falls)
+    instant = _scalar("instant", instant)
+    return float(falls[np.argmin(np.abs(falls - instant))] - instant)

@@ -116,3 +116,54 @@ def test_schedule_and_trim_code():
     assert injection.trim_code(0.1, 0.0005) == -32
     with pytest.raises(ValueError):
         injection.trim_code(0.001, 0.0)
+
+
+def test_steady_offset_interpolates_on_each_side():
+    offsets = np.array([-0.3, -0.1, 0.1, 0.3, -0.2, 0.2])
+    steps = np.array([0.27, 0.09, -0.1, -0.3, 0.18, -0.2])
+    assert injection.steady_offset(offsets, steps, 0.045) == pytest.approx(-0.05)
+    assert injection.steady_offset(offsets, steps, 0.225) == pytest.approx(-0.25)
+    assert injection.steady_offset(offsets, steps, -0.25) == pytest.approx(0.25)
+    assert injection.steady_offset(offsets[::-1], steps[::-1], -0.25) == pytest.approx(0.25)
+
+
+def test_steady_offset_stops_at_a_swallowed_edge():
+    # the pulse at 0.45 behind swallowed an edge and retarded the ring, so 0.4 cannot be held
+    offsets = np.array([-0.2, -0.35, -0.45])
+    steps = np.array([0.19, 0.33, -0.55])
+    with pytest.raises(ValueError):
+        injection.steady_offset(offsets, steps, 0.4)
+    with pytest.raises(ValueError):
+        injection.steady_offset(offsets, steps, -0.1)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"offsets": [0.1], "steps": [-0.1, 0.2], "correction": 0.05},
+    {"offsets": [0.1, -0.1], "steps": [-0.1, 0.1], "correction": 0.0},
+    {"offsets": [np.nan, -0.1], "steps": [-0.1, 0.1], "correction": 0.05},
+    {"offsets": [], "steps": [], "correction": 0.05},
+])
+def test_steady_offset_rejects_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        injection.steady_offset(**arguments)
+
+
+def test_phase_time_lands_on_the_phase_after_a_time():
+    edges = 0.13e-9 + np.arange(5) * PERIOD
+    t = injection.phase_time(edges, PERIOD, 0.25, 2e-9)
+    assert t >= 2e-9
+    assert t - 2e-9 < PERIOD
+    assert ((t - edges[0]) / PERIOD) % 1 == pytest.approx(0.25, abs=1e-9)
+    later = injection.phase_time(edges, PERIOD, 0.75, 2e-9)
+    assert later - t == pytest.approx(0.5 * PERIOD, abs=1e-18) or t - later == pytest.approx(0.5 * PERIOD)
+
+
+@pytest.mark.parametrize("arguments", [
+    {"edges": [1e-10], "period": PERIOD, "phase": 0.2, "after": 1e-9},
+    {"edges": [1e-10, 3e-10], "period": PERIOD, "phase": 1.2, "after": 1e-9},
+    {"edges": [1e-10, 3e-10], "period": -PERIOD, "phase": 0.2, "after": 1e-9},
+    {"edges": [1e-10, 5e-10], "period": PERIOD, "phase": 0.2, "after": 1e-9},
+])
+def test_phase_time_rejects_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        injection.phase_time(**arguments)
