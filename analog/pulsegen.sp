@@ -67,33 +67,36 @@ Nrep nrep nrep vss vss nmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*a
 Npre s rd vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nsw s rd m1 vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 Nmir m1 nrep vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-* timing capacitor puts the pulse end plus ring B's restart near half its period
+* timing capacitor sets the starved part of the width
 Ncap vss s vss vss nmos_lvt nfin=8 m=14 delvtrand={mismatch*0.020/sqrt(8*14)*agauss(0,1,1)}
 
-* fixed delay, a fifth of the width at band 0, flattens the width to period ratio over the bands
+* fixed delay of two inverters; the two 1-fin inverters that followed them made the pulse too long
+* for a slow ring B's last edge to pass the buffer at tt and ff
 Nsb_p sb s vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nsb_n sb s vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nss_p ss sb vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nss_n ss sb vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nt1_p t1 ss vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nt1_n t1 ss vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nt2_p t2 t1 vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nt2_n t2 t1 vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
-* pulse gate and driver, edges under 15 ps into the injection gate
+* pulse gate
 Nna_p1 pn rd vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
-Nna_p2 pn t2 vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nna_p2 pn ss vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nna_p3 pn en vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nna_n1 pn rd na1 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
-Nna_n2 na1 t2 na2 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
+Nna_n2 na1 ss na2 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
 Nna_n3 na2 en vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
-Ndr_p inj pn vdd vdd pmos_lvt nfin=24 m=1 delvtrand={mismatch*0.020/sqrt(24*1)*agauss(0,1,1)}
-Ndr_n inj pn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
 
-* track sample clock, one light inverter from the nand beside the heavy driver, so that it
-* leads inj by the driver's extra delay into 768 fins and the flop decides as the switches
-* begin to conduct, where ring B's fall at the lock phase lands
-* a 5-fin pull-up puts the decision between the falls of ring B 0.05 % fast and slow at tt and ss
+* tapered driver into the 768 fins of ring B's four switch gates, edges of 11 to 14 ps at tt and ff;
+* a slow inj edge would turn this generator's own noise into timing jitter of the forced state
+Nba_p pa pn vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
+Nba_n pa pn vss vss nmos_lvt nfin=6 m=1 delvtrand={mismatch*0.020/sqrt(6*1)*agauss(0,1,1)}
+Nbb_p pb pa vdd vdd pmos_lvt nfin=24 m=1 delvtrand={mismatch*0.020/sqrt(24*1)*agauss(0,1,1)}
+Nbb_n pb pa vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Ndr_p inj pb vdd vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndr_n inj pb vss vss nmos_lvt nfin=20 m=2 delvtrand={mismatch*0.020/sqrt(20*2)*agauss(0,1,1)}
+
+* track sample clock, one light inverter from the nand, so that it leads inj by the two taper
+* stages and the driver; at ff ring B's fall at the lock phase lands within 1 ps of it at N = 14,
+* 20 and 24, and at tt 5 to 14 ps before it, because the width follows vdd and not vring
 Nsmp_p smp pn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nsmp_n smp pn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
@@ -137,9 +140,9 @@ Cw_s s vss {0.15f*wirescale}
 Cw_m1 m1 vss {0.15f*wirescale}
 Cw_sb sb vss {0.15f*wirescale}
 Cw_ss ss vss {0.15f*wirescale}
-Cw_t1 t1 vss {0.15f*wirescale}
-Cw_t2 t2 vss {0.15f*wirescale}
 Cw_pn pn vss {0.15f*wirescale}
+Cw_pa pa vss {0.15f*wirescale}
+Cw_pb pb vss {0.15f*wirescale}
 Cw_na1 na1 vss {0.15f*wirescale}
 Cw_na2 na2 vss {0.15f*wirescale}
 .ends
