@@ -32,17 +32,19 @@ PULSE_STEP = 2.5e-12
 FRACTION = 0.8
 CHECKED = (0.02, 0.45)
 
-# locked runs, both sides at every ratio, the first at the largest correction of the transfer and
-# from the offset that made it; a share further in runs only where the one before it failed
+# locked runs, both sides at every ratio, each from the offset at which the transfer makes its
+# correction; a share further in runs only where the one before it failed
 LOCK_PERIODS = 8
 SIDES = ("fast", "slow")
-INSIDE = (1.0, 0.95, 0.85)
+INSIDE = (0.95, 0.85, 0.75)
 LOCK_STEP = 3e-12
 WALK_PERIODS = 4
 WALK_LIMIT = 0.1e-12
 
-# buffers of the worst duty: seeded draws of the buffer alone, on ring B's own free-running outputs
+# buffers of the worst duty: seeded draws of the buffer alone, on ring B's own free-running outputs;
+# the slow side runs again with the worst at N = 20, the ratio of the specification's row
 BUFFER_SEEDS = 64
+WORST_RATIOS = (20,)
 BUFFER_WINDOW = (0.25e-9, 0.8e-9)
 BUFFER_STEP = 2e-12
 
@@ -471,7 +473,7 @@ class Bench:
                 "rising": rise, "reference": reference_edges}
 
     def confirm_side(self, result, side, subckt="single", extra=()):
-        """The largest error on one side that a locked run holds, from the transfer's bound in.
+        """The largest error on one side that a locked run holds, from 0.95 of the transfer's bound in.
 
         A run holds where clkout counts exactly 8 N and its phase walks less
         than 0.1 ps a period over the last four periods. A share further in
@@ -657,7 +659,7 @@ def main():
                  for ratio in RATIOS for side in SIDES}
         worst_buffer = worst_job.result()
         worst_sides = {ratio: pool.submit(bench.confirm_side, transfers[ratio], "slow", "single_worst",
-                                          worst_buffer["lines"]) for ratio in RATIOS}
+                                          worst_buffer["lines"]) for ratio in WORST_RATIOS}
         seeds = [pool.submit(bench.seed_run, bands[20], seed, start) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
         worst_sides = {key: job.result() for key, job in worst_sides.items()}
@@ -707,15 +709,18 @@ def main():
         figure(f"lock_fall_after_smp_n{ratio}_ps", result["fall_after_smp"] * 1e12,
                f"ring B's fall at the lock phase, {result['fall_after_inj'] * 1e12:.1f} ps after inj rises")
     confirmed = {(ratio, "fast"): sides[(ratio, "fast")][0] for ratio in RATIOS}
-    confirmed.update({(ratio, "slow"): min(sides[(ratio, "slow")][0], worst_sides[ratio][0]) for ratio in RATIOS})
+    confirmed.update({(ratio, "slow"): min([sides[(ratio, "slow")][0]]
+                                           + ([worst_sides[ratio][0]] if ratio in worst_sides else []))
+                      for ratio in RATIOS})
     ranges = {ratio: injection.lock_range({side: confirmed[(ratio, side)] for side in SIDES}) * 100
               for ratio in RATIOS}
     for ratio, suffix in ((20, ""), (14, "_n14"), (24, "_n24")):
         figure(f"lock_fast{suffix}_pct", confirmed[(ratio, "fast")] * 100,
                "largest fast error held on clkout")
+        worst_note = (f", buffer seed {worst_buffer['seed']} {worst_sides[ratio][0] * 100:.3f} %"
+                      if ratio in worst_sides else "")
         figure(f"lock_slow{suffix}_pct", confirmed[(ratio, "slow")] * 100,
-               f"largest slow error held on clkout, nominal buffer {sides[(ratio, 'slow')][0] * 100:.3f} %, "
-               f"buffer seed {worst_buffer['seed']} {worst_sides[ratio][0] * 100:.3f} %")
+               f"largest slow error held on clkout, nominal buffer {sides[(ratio, 'slow')][0] * 100:.3f} %{worst_note}")
         figure(f"lock_range{suffix}_pct", ranges[ratio],
                f"band {bands[ratio]}, smaller side, {LOCK_PERIODS * ratio} clkout edges over {LOCK_PERIODS} "
                f"periods and a walk under {WALK_LIMIT * 1e12:g} ps a period")
