@@ -85,7 +85,7 @@ Nna_n1 pn rd na1 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*a
 Nna_n2 na1 ss na2 vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
 Nna_n3 na2 en vss vss nmos_lvt nfin=12 m=1 delvtrand={mismatch*0.020/sqrt(12*1)*agauss(0,1,1)}
 
-* tapered driver into the 768 fins of ring B's four switch gates, edges of 11 to 14 ps at tt and ff;
+* tapered driver into the 768 fins of ring B's four switch gates, edges of 10 to 16 ps at tt and ff;
 * a slow inj edge would turn this generator's own noise into timing jitter of the forced state
 Nba_p pa pn vdd vdd pmos_lvt nfin=8 m=1 delvtrand={mismatch*0.020/sqrt(8*1)*agauss(0,1,1)}
 Nba_n pa pn vss vss nmos_lvt nfin=6 m=1 delvtrand={mismatch*0.020/sqrt(6*1)*agauss(0,1,1)}
@@ -94,9 +94,9 @@ Nbb_n pb pa vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*ag
 Ndr_p inj pb vdd vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
 Ndr_n inj pb vss vss nmos_lvt nfin=20 m=2 delvtrand={mismatch*0.020/sqrt(20*2)*agauss(0,1,1)}
 
-* track sample clock, one light inverter from the nand, so that it leads inj by the two taper
-* stages and the driver; at ff ring B's fall at the lock phase lands within 1 ps of it at N = 14,
-* 20 and 24, and at tt 5 to 14 ps before it, because the width follows vdd and not vring
+* track sample clock, one light inverter from the nand, so that it leads inj by the taper; ring B's
+* fall at the lock phase lands within 3 ps of it at ff but up to 14 ps before it at tt and 26 ps at
+* ss, because the width follows vdd and not vring
 Nsmp_p smp pn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nsmp_n smp pn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
