@@ -5,15 +5,15 @@ A pulse at each rising reference edge resets ring B. The pulse drives four
 nMOS switches on ring B's first two stages at once: on stage 1 one pulls outp
 to vss and one pulls outn up to vring, and on stage 2 the same two switches
 pull n2 down and p2 up. With both stages forced, the ring's whole state at the
-end of the pulse is the same whatever its phase was when the pulse came, so a
-pulse takes back the whole phase error on either side. Ring A carries the
-same switches with their gates at vss, as does ring B's third stage, so both
-rings carry the same load. The pulse generator also gives the track flop its
-sample clock smp, and the track flop samples ring B's outp on smp, which is
-meant to be the instant where ring B's edge would cross if ring B ran at
-exactly N times the reference. A high sample means ring B came late, so ring
-B is slow. That instant is met within a few ps at tt and ss, not at ff
-(see Tracking).
+end of the pulse is nearly the same whatever its phase was when the pulse
+came, so a pulse takes back most of the phase error on either side. Ring A
+carries the same switches with their gates at vss, as does ring B's third
+stage, so both rings carry the same load. The pulse generator also gives the
+track flop its sample clock smp, and the track flop samples ring B's outp on
+smp, which is meant to be the instant where ring B's edge would cross if ring
+B ran at exactly N times the reference. A high sample means ring B came late,
+so ring B is slow. That instant is met within 2.5 ps at ff, and comes 5 to
+26 ps after ring B's edge at tt and ss (see Tracking).
 
 Injection switches
 ------------------
@@ -39,10 +39,14 @@ vss.
      - 32 fins by 8
      - its gate drive is only vdd - vring, so it is twice the pull-down
 
-The four driven switches are 768 fins of gate on inj, twelve times the
-earlier single 64-fin switch. The pulse edges at the switch gates are
-therefore 26 to 37 ps (10 to 90 %) with the present 24 and 16-fin driver,
-against 8 to 13 ps before (doc/notes/pulsegen-inj-load.rst).
+The four driven switches are 768 fins of gate on inj. The pulse generator
+drives them through a taper, and the edges at the switch gates are 12 to
+16 ps (10 to 90 %) at tt and 10 to 13 ps at ff in the injection bench's
+single-pulse decks at commit b187af0, against 29 to 41 ps with the earlier
+24 and 16-fin driver (doc/notes/pulsegen-taper.rst). A slow inj edge
+matters beyond the width: the instant at which the switches take over then
+follows the generator's own noise and the switches' threshold, which
+becomes timing jitter of the forced state.
 
 Timed pulse end or forced second stage
 --------------------------------------
@@ -52,62 +56,54 @@ whose stage 1 has already fallen, is only held, and a lead smaller than
 T/2 - W is never taken back (W the pulse width, T the ring period). Two
 cures were open: end the pulse at half the ring period within about 3 ps at
 every band and corner, or force stage 2 as well. The second was chosen on
-the single-pulse phase transfer. On a settled free-running ring B at the
-band nearest 5 GHz (band 10 at tt, 16 at ss and 10 at ff in the first
-trials), 24 single pulses with both stages forced took back 0.93 to 1.03 of
-the offset at tt, 0.89 to 1.02 at ss and 0.95 to 1.03 at ff, for offsets
-from 0.02 to 0.45 period on both sides, with the existing pulse generator
-whose width is 0.43 to 0.48 of the period. A timed end would have needed the
-width to follow half the ring period to about 1.5 %, while the same
-generator spans 0.36 to 0.48 of the period over the bands and corners.
+the single-pulse phase transfer, because a timed end would have needed the
+width to follow half the ring period to about 1.5 %, while the generator
+spans about 0.1 of the period over the bands and corners.
 
 Forcing both stages leaves the width one job. The ring restarts from the
 forced state when the pulse ends, so the lock phase is set by the end of the
-pulse. A slow ring B loses a rising edge when its edge has not come by the
-time the switches act, and a fast one gains an edge when its next edge comes
-before them. The count over eight reference periods is exact only inside
-those two points, which lie about 1 - (W + d)/T and (W + d)/T of a cycle from
-the lock phase, where d is the time from the end of the pulse to ring B's
-next rising edge (doc/notes/injection-lock-phase.rst). The width is set so
-that W + d sits near half the period at the band nearest 5 GHz, which
-balances the two sides at N = 20 (doc/notes/injection-pulse-width.rst).
-The same choice places ring B's falling edge at the lock phase where the
-switches begin to conduct, which is the instant the track flop samples.
+pulse. A fast ring B gains an edge when its next edge comes before the
+switches act, which bounds the fast side near (W + d)/T of a cycle, where d
+is the time from the end of the pulse to ring B's next rising edge
+(doc/notes/injection-lock-phase.rst). A slow ring B rises just before the
+pulse, and the switches pull it down again. That last high time is about
+T - W - d + s - δT (s the delay to the switches' action, δ the offset), and
+the buffer drops the edge once it is too short, which bounds the slow side
+on clkout near 1 - (W + d)/T (doc/notes/injection-slow-side-clkout.rst). The
+width is set so that both sides reach about 2.25 % at N = 20 at every
+corner.
 
 Pulse generator
 ---------------
 
 ref is buffered by two inverters into rd. The pulse is the nand of rd, a
 delayed and inverted copy of rd, and the latched enable, followed by a
-driver of 24 and 16 fins. The width is the time from the rise of rd to the
-fall of the delayed copy.
+taper of three inverters (8/6, 24/16 and 64/40 fins) into inj. The width
+is the time from the rise of rd to the fall of the delayed copy.
 
-The delay is a starved stage. A timing node with a 144-fin nMOS gate is
+The delay is a starved stage. A timing node with a 112-fin nMOS gate is
 precharged while ref is low and is discharged from the rise of rd by an nMOS
 mirror. The mirror carries twice the current of a local diode (nrep), and the
 diode takes the sum of seven pMOS legs that copy the ring_source legs. Each
 leg is a stack of four devices that carries about a twentieth of the current
 of the matching ring_source leg. The offset leg sits on pbias, the coarse legs
 on gates that are switched between pbias and vdd by the coarse bits, and the
-fine leg on pfine. ring_source itself holds every gate on pbias and steers
-its coarse legs at the top of their stacks of eight (ring document), so the
-replica follows its current but not its stack. The legs run continuously. A mirror switched at each edge
+fine leg on pfine. The legs run continuously. A mirror switched at each edge
 would kick pbias, and with it both rings, once a reference period.
 
-The starved delay scales as the inverse of the ring current, while the ring
-period grows more slowly than that, because vring rises with the current. Four
-inverters behind the timing node and the nand add a fixed part of about 40 ps
-at tt. Its share grows toward band 31 and keeps the ratio of width to period
-near 0.4 at every corner and band.
+The starved delay scales as the inverse of the ring current. Two 2-fin
+inverters between the timing node and the nand add a fixed part. Two 1-fin
+inverters that followed them until commit b187af0 made the pulse 0.42 of the
+period at tt and 0.44 at ff, too long for a slow ring B's last edge to reach
+clkout, and were removed. The pulse is now 0.31 of the period at tt, 0.29 at
+ss and 0.34 at ff at N = 20. The width follows vdd through the timing node's
+swing while ring B's period follows vring, so it is longest at ff and
+shortest at ss.
 
 The sample clock smp is taken from the nand output through one light
-inverter (5-fin pMOS, 4-fin nMOS) beside the driver. Both edges start from
-the same nand edge, and smp leads inj at vdd/2 by the driver's extra delay
-into the 768 fins of switch gate less the light inverter's own, about 6 ps
-at tt and 8 ps at ss. The flop then decides between ring B's falls at the
-lock phase with ring B 0.05 % fast and 0.05 % slow at tt and ss (see
-Tracking). smp is gated by the enable exactly as inj is, so the track flop
-samples only while injection is on.
+inverter (5-fin pMOS, 4-fin nMOS) beside the taper, so it leads inj by the
+taper's delay, about 9 to 14 ps. smp is gated by the enable exactly as inj
+is, so the track flop samples only while injection is on.
 
 inj_en passes through a latch that is open while ref is low. The enable can
 therefore only change while no pulse is running, and a pulse is either whole
@@ -131,17 +127,19 @@ pulse.
      - twice the replica current into the timing node
    * - timing capacitor
      - nMOS gate, 8 fins by 14
-     - pulse end plus ring B's restart near half the period
+     - the starved part of the width
    * - fixed delay
-     - inverters of 2, 2, 1 and 1 fins
-     - flattens the ratio over the bands
-   * - nand, driver
-     - 4 and 12 fins, 24 and 16 fins
-     - drives the 768 fins of switch gate
+     - two inverters of 2 fins
+     - the rest of the width
+   * - nand
+     - 4 and 12 fins
+     - drives the taper and the sample clock
+   * - taper
+     - 8/6, 24/16 and 64/40 fins (pMOS/nMOS)
+     - 10 to 16 ps edges into the 768 fins of switch gate
    * - sample clock
-     - inverter of 5/4 fins (pMOS/nMOS)
-     - leads inj by the driver's extra delay less its own, into the 20-fin
-       flop tail
+     - inverter of 5/4 fins
+     - leads inj by the taper, into the 20-fin flop tail
 
 Track flop
 ----------
@@ -179,10 +177,8 @@ edge moves against the pulse by only ε T_ref a reference period, 2 ps at
 skew s between the flop's decision and ring B's edge at the lock phase leaves
 ring B off by s / T_ref, 0.025 % a picosecond. Because the lock phase is set
 by the end of the pulse, that edge sits W + d - T/2 after the start of the
-pulse. With W + d near half the period it lands where the switches begin to
-conduct, and a slow ring B's outp is still high there, while later the
-switches pull every outp low whatever the ring's phase. The sample must
-therefore come at that instant and not after it (see the results below).
+pulse, and a sample clock timed from the start of the pulse sees every
+change of the width as skew.
 
 Interface
 ---------
@@ -202,7 +198,8 @@ Interface
      - gates only, no current (32 fins on pbias plus the selected coarse legs,
        up to 124 fins through 1-fin pass devices, and 20 fins on pfine)
    * - pulsegen inj
-     - 24 and 16-fin driver, into 768 fins of switch gate in ring B
+     - 64 and 40-fin driver after a taper of 8/6 and 24/16 fins, into 768 fins
+       of switch gate in ring B
    * - pulsegen smp
      - 5 and 4-fin inverter
    * - track smp
@@ -233,7 +230,9 @@ ring_source, ring_stage, vtoi, pulsegen, track and buffer, with ring.sp
 included above them. Each deck instances ring B with its own bias, vtoi,
 pulse generator, track flop and buffer (5 fF at clkout), and ring A where it
 is needed, at vctrl = 0.50 vdd. The coarse and trim_b bits, ref and inj_en
-arrive through kit inverters, and iref through 1 MΩ and 50 fF.
+arrive through kit inverters, and iref through 1 MΩ and 50 fF. Every count,
+lock and spur is read on clkout with talring.clkout, where an edge counts only
+after clkout crosses 0.2 and then 0.8 vdd (doc/notes/injection-clkout-count.rst).
 
 Bands
    Ring B runs free at bands 6 and 26, and a power law in the ring current
@@ -241,931 +240,658 @@ Bands
 
 Single-pulse phase transfer
    At each of those bands ring B first runs free for 1.2 ns, which gives its
-   period T. A second deck then sends one pulse at an unknown phase, one at
-   the lock phase and pulses at offsets on both sides, four periods apart
-   (the reset leaves the ring at the lock phase, so the spacing sets the
-   next offset). Every ratio takes 24 offsets, ±0.02 to ±0.49 cycle. The
-   two edges before each pulse give ring B's phase, and the two edges from
-   1.5 periods after it give the step, counted edge by edge so that a
-   swallowed or added edge shows as a step the wrong way. The lock phase is
+   period T and the clkout edges that later place a locked run's first
+   pulse. A second deck then sends one pulse at an unknown phase, one at the
+   lock phase and 24 pulses at offsets on both sides, four periods apart
+   (the reset leaves the ring near the lock phase, so the spacing sets the
+   next offset). The offsets run from 0.02 to 0.46 cycle, 0.02 apart from
+   0.39 to 0.43, where the edges of 2.0 % at N = 20 and of N = 14 and 24 lie.
+   The two clkout edges before each pulse give ring B's phase, and the two
+   from 1.5 periods after it give the step, counted edge by edge so that a
+   dropped or added edge shows as a step the wrong way. The lock phase is
    the falling zero of step against phase, and the share taken back is minus
    the step over the offset. The largest retard of a ring ahead and the
-   largest advance of a ring behind, over N, bound the error ε on each side.
+   largest advance of a ring behind, over N, bound the error on each side.
+   The same deck gives the lock phase on outp - outn, which places ring B's
+   fall against smp.
 
 Locked runs
-   At 0.95 of a side's bound (then 0.85 and 0.75 if the count is wrong),
-   ring B runs against a reference at its own free-running frequency over
-   N(1 + ε), for eight reference periods. The first pulse meets ring B at
-   whatever phase the deck gives it and resets it, and the count runs over
-   the eight periods from a quarter period before ring B's first rising edge
-   more than half a period after that pulse
-   (talring.injection.count_after_restart), so that both ends of the window
-   sit between edges. A side counts only when ring B's rising edges over
-   those periods number exactly 8N. Every ratio runs both sides, and its
-   lock range is the smaller confirmed error (talring.injection.lock_range),
-   0 where a side counted exactly at none of the three shares. The locked
-   fast run at N = 20 also gives the pulses' own
-   frequency shift, from the spacing of ring B's edges between pulses
-   against its free-running period, counted from the second pulse and from
-   1.5 periods after each pulse, so that ring B's restart stays out.
+   Each side of each ratio runs one locked deck at 0.95 of its bound,
+   against a reference at ring B's free-running frequency over N(1 + ε)
+   for eight reference periods. The first pulse meets ring B at the offset
+   from the lock phase at which the transfer's step equals the drift of one
+   period, N ε (talring.injection.steady_offset), just inside the
+   transfer's largest corrected offset. That is the phase at which a locked
+   ring meets every pulse, so the run holds the edge from its first period
+   and needs no run-in. The deck starts exactly as
+   the free run did, whose clkout edges give the time of that phase
+   (talring.injection.phase_time). A side holds where clkout's rising edges
+   number exactly 8N over the eight periods, counted from a quarter period
+   before ring B's first rising edge more than half a period after the first
+   pulse, and where the delay from each reference edge to clkout's next
+   rising edge moves by less than 0.1 ps a period over the last four
+   (talring.clkout.phase_walk). A run at 0.85 and then 0.75 of the bound
+   follows only where the one before it did not hold. Every run prints
+   clkout's narrowest high and low time. The reference period and the first
+   edge lie on the 0.1 ps grid of the PWL sources, so every period of the
+   stimulus is the same (doc/notes/injection-reference-grid.rst).
+
+Buffer of the worst duty
+   The slow side's last edge before each pulse is narrow, 20 to 35 ps high
+   on clkout at the edge of the range, so whether the buffer passes it hangs
+   on the buffer's own offset. The buffer bench carries nearly all of its
+   duty spread in the buffer, not the ring (doc/divider_buffer.rst), and its
+   seeds are drawn by ngspice across 8 decks of 8 pairs, which a deck of one
+   ring B cannot draw again. The injection bench therefore draws its own 64
+   buffers under numpy seeds 1 to 64, with the cells' rule of 20 mV over
+   sqrt(nfin m) for every device of a copy of the buffer cell taken from the
+   netlist under test, and runs all 64 in one deck on ring B's own
+   free-running outputs at N = 20 into 5 fF each. The seed with the lowest
+   duty, the shortest high time, drops a narrow high edge first. The slow
+   side at N = 20, the ratio of the specification's rows, runs again with
+   that buffer on ring B while every other device stays nominal, and the
+   printed slow side is the smaller of the two.
 
 Seeds
    64 decks, each one pair of rings at the band nearest 5 GHz with the
    pulses held off, mismatch on, and its own seed 1 to 64 in a copy of the
    corner header (doc/notes/injection-seed.rst). Every device carries
    delvtrand = 20 mV / sqrt(nfin m) times a seeded normal draw. The pair is
-   run without its pulse generator, which is held off anyway, for 0.8 ns,
-   and the frequencies are taken from 0.19 ns. The figure is 3 σ of
-   (fB - fA)/fA. A seed whose pair finds no operating point, even at the
-   shorter step, runs once more from zero (uic) with its ring outputs apart
-   and 1.5 ns longer, its windows moved by as much, and the bench names it.
+   run without its pulse generator for 0.8 ns, and the frequencies are taken
+   from 0.19 ns. The figure is 3 σ of (fB - fA)/fA.
 
 Trim and spur
    A deck without mismatch runs three pairs at trim_b -8, 0 and +8, which
    gives ring B over ring A at mid-scale and the step per code. The seed
-   with the largest |fB - fA| is run again, with the same seed and the pulse
-   generator last in the pair so that every other device draws the same
-   offset, its trim_b at the code nearest to cancelling its error with the
-   pulses' shift, and the reference at ring A's frequency over 20. Ring A
-   runs free beside it, and the bench fails unless it is within 0.15 % of
-   its seed run, against 0.7 % rms for a different draw. The spur is fitted
-   to clkout's rising edges over the last four reference periods
-   (talring.measure.spur_dbc), and the run must count 80.
+   with the largest |fB - fA| is run again with the pulses on, its trim_b at
+   the code nearest to cancelling its error with the pulses' shift, and the
+   reference at ring A's frequency over 20. Ring A runs free beside it, and
+   the bench fails unless it is within 0.15 % of its seed run. The run must
+   count 80 clkout edges over its last four periods, and the spur is the
+   larger sideband in clkout's spectrum over those four whole reference
+   periods (talring.clkout.spur_dbc). The level of each single period is
+   printed beside it.
 
-Every deck starts its rings apart with .ic. The transfer and locked decks
-take the operating point of the free run at their band as a ``.nodeset``
-guess, and every pair takes that of the trim run's pair at mid-scale, which
-the seeded pairs reach in about five Newton iterations instead of about 900
-of gmin stepping. The guess only starts the solver, which still converges
-to the deck's own operating point. The decks use a 2.5 ps step for
-the single pulses, 3 ps for the locked and spur runs, 2 ps for the free runs
-and 5 ps for the seeds, with minbreak and rshunt set, and a deck whose step
-collapses is rerun at 2 ps (doc/notes/injection-timestep.rst,
-doc/notes/injection-bench-cost.rst). The bench prints each transfer table,
-each locked count, each seed, and cpu_s.
+The decks use a 2.5 ps step for the single pulses, 3 ps for the locked and
+spur runs, 2 ps for the free runs and the buffer seeds and 5 ps for the
+pair seeds, and a deck whose step collapses is rerun at 2 ps
+(doc/notes/injection-timestep.rst). The bench prints each transfer table,
+each locked run, the buffer seeds' duty span, each pair seed, and cpu_s.
 
 Results
 -------
 
 All figures are schematic figures with the wire loads of the netlist
-conventions, from the injection bench at commit c4ed415, one
-run a corner (tt, ss, ff). The single-pulse tables take the offset
-from the lock phase, positive when ring B is ahead, and the step, positive
-for an advance, counted edge by edge. A row whose step has the same sign as
-its offset lost or gained a rising edge and is not a correction. The bench
-took 15.1, 12.7 and 15.3 CPU minutes at tt, ss and ff, on cores shared with
-other runs, against 34 to 36 before (doc/notes/injection-bench-cost.rst).
-The per-offset table at ss was not kept, and its summary rows below come
-from the same run.
+conventions, from ``signoff sim signoff/talring.toml injection`` with the
+circuits of commit b187af0 and the bench of commit 34de87c, one run a
+corner. Every count, lock and spur is read on clkout.
 
-.. list-table:: Single pulses at tt, N = 20, band 12 (5.1374 GHz free-running, pulse 0.391 of the period, lock phase 0.347)
-   :header-rows: 1
-
-   * - offset (cycle)
-     - step (cycle)
-     - share taken back
-   * - -0.472
-     - +0.458
-     - 0.970
-   * - -0.442
-     - +0.426
-     - 0.965
-   * - -0.400
-     - +0.383
-     - 0.957
-   * - -0.348
-     - +0.328
-     - 0.942
-   * - -0.297
-     - +0.274
-     - 0.922
-   * - -0.245
-     - +0.220
-     - 0.899
-   * - -0.191
-     - +0.171
-     - 0.895
-   * - -0.139
-     - +0.125
-     - 0.901
-   * - -0.088
-     - +0.080
-     - 0.905
-   * - -0.048
-     - +0.044
-     - 0.905
-   * - -0.019
-     - +0.018
-     - 0.923
-   * - -0.001
-     - +0.001
-     - 0.948
-   * - +0.020
-     - -0.019
-     - 0.948
-   * - +0.048
-     - -0.046
-     - 0.961
-   * - +0.085
-     - -0.083
-     - 0.973
-   * - +0.131
-     - -0.130
-     - 0.987
-   * - +0.176
-     - -0.177
-     - 1.005
-   * - +0.220
-     - -0.223
-     - 1.017
-   * - +0.265
-     - -0.271
-     - 1.025
-   * - +0.316
-     - -0.325
-     - 1.027
-   * - +0.369
-     - -0.380
-     - 1.028
-   * - +0.412
-     - -0.424
-     - 1.028
-   * - +0.444
-     - -0.456
-     - 1.028
-   * - +0.475
-     - -0.489
-     - 1.028
-   * - +0.497
-     - +0.490
-     - -0.986
-
-.. list-table:: Single pulses at ff, N = 20, band 9 (5.0633 GHz free-running, pulse 0.408 of the period, lock phase 0.343)
-   :header-rows: 1
-
-   * - offset (cycle)
-     - step (cycle)
-     - share taken back
-   * - -0.470
-     - +0.460
-     - 0.978
-   * - -0.440
-     - +0.430
-     - 0.977
-   * - -0.399
-     - +0.389
-     - 0.974
-   * - -0.349
-     - +0.338
-     - 0.969
-   * - -0.297
-     - +0.286
-     - 0.960
-   * - -0.245
-     - +0.233
-     - 0.949
-   * - -0.194
-     - +0.181
-     - 0.934
-   * - -0.142
-     - +0.135
-     - 0.952
-   * - -0.091
-     - +0.089
-     - 0.972
-   * - -0.051
-     - +0.050
-     - 0.983
-   * - -0.020
-     - +0.020
-     - 0.989
-   * - -0.002
-     - +0.002
-     - 0.997
-   * - +0.020
-     - -0.020
-     - 0.997
-   * - +0.050
-     - -0.050
-     - 1.005
-   * - +0.089
-     - -0.090
-     - 1.010
-   * - +0.137
-     - -0.139
-     - 1.012
-   * - +0.183
-     - -0.186
-     - 1.017
-   * - +0.227
-     - -0.233
-     - 1.023
-   * - +0.277
-     - -0.284
-     - 1.027
-   * - +0.328
-     - -0.336
-     - 1.027
-   * - +0.379
-     - -0.388
-     - 1.025
-   * - +0.419
-     - -0.429
-     - 1.024
-   * - +0.450
-     - -0.460
-     - 1.023
-   * - +0.479
-     - -0.490
-     - 1.022
-   * - +0.499
-     - -0.510
-     - 1.021
-
-.. list-table:: Phase transfer summary (fast and slow bounds are the largest corrections over N)
-   :header-rows: 1
-
-   * - corner
-     - N
-     - band
-     - ring B GHz
-     - pulse / period
-     - lock phase
-     - least share, 0.02 to 0.45
-     - bound fast / slow %
-     - fall after smp ps
-   * - tt
-     - 20
-     - 12
-     - 5.1374
-     - 0.391
-     - 0.347
-     - 0.894
-     - 2.443 / 2.290
-     - 4.4
-   * - tt
-     - 14
-     - 2
-     - 3.3329
-     - 0.347
-     - 0.427
-     - 0.943
-     - 3.288 / 3.501
-     - -3.4
-   * - tt
-     - 24
-     - 19
-     - 6.1121
-     - 0.414
-     - 0.305
-     - 0.877
-     - 2.029 / 1.903
-     - 6.5
-   * - ss
-     - 20
-     - 16
-     - 5.1354
-     - 0.394
-     - 0.313
-     - 0.846
-     - 2.258 / 2.274
-     - 3.2
-   * - ss
-     - 14
-     - 4
-     - 3.4826
-     - 0.340
-     - 0.411
-     - -1.226
-     - 2.992 / 3.265
-     - -7.5
-   * - ss
-     - 24
-     - 25
-     - 6.0077
-     - 0.425
-     - 0.259
-     - 0.837
-     - 1.877 / 1.894
-     - 6.8
-   * - ff
-     - 20
-     - 9
-     - 5.0633
-     - 0.408
-     - 0.343
-     - 0.934
-     - 2.550 / 2.298
-     - 10.1
-   * - ff
-     - 14
-     - 1
-     - 3.3578
-     - 0.377
-     - 0.402
-     - 0.973
-     - 3.502 / 3.287
-     - 8.5
-   * - ff
-     - 24
-     - 15
-     - 6.0792
-     - 0.426
-     - 0.308
-     - 0.914
-     - 2.127 / 1.909
-     - 10.7
-
-.. list-table:: Locked runs (one run-in period, then four at N = 20 and two at N = 14 and 24)
-   :header-rows: 1
-
-   * - corner
-     - N
-     - side
-     - ring B error %
-     - count
-     - expected
-   * - tt
-     - 20
-     - fast
-     - +2.321
-     - 80
-     - 80
-   * - tt
-     - 20
-     - slow
-     - -2.175
-     - 80
-     - 80
-   * - tt
-     - 14
-     - fast
-     - +3.123
-     - 28
-     - 28
-   * - tt
-     - 24
-     - slow
-     - -1.808
-     - 48
-     - 48
-   * - ss
-     - 20
-     - fast
-     - +2.145
-     - 80
-     - 80
-   * - ss
-     - 20
-     - slow
-     - -2.161
-     - 80
-     - 80
-   * - ss
-     - 14
-     - fast
-     - +2.842
-     - 28
-     - 28
-   * - ss
-     - 24
-     - fast
-     - +1.783
-     - 48
-     - 48
-   * - ff
-     - 20
-     - fast
-     - +2.422
-     - 80
-     - 80
-   * - ff
-     - 20
-     - slow
-     - -2.183
-     - 80
-     - 80
-   * - ff
-     - 14
-     - slow
-     - -3.123
-     - 28
-     - 28
-   * - ff
-     - 24
-     - slow
-     - -1.814
-     - 48
-     - 48
-
-.. list-table:: Injection bench figures
+.. list-table:: Injection bench, schematic, counted on clkout, circuits of commit b187af0, bench of commit 34de87c
    :header-rows: 1
 
    * - figure
      - tt
      - ss
      - ff
+   * - band at N = 20 / 14 / 24
+     - 8 / 1 / 14
+     - 10 / 1 / 18
+     - 6 / 0 / 12
+   * - ring B free-running at N = 20 (GHz)
+     - 5.0095
+     - 5.0184
+     - 4.9267
+   * - pulse / period at N = 20 / 14 / 24
+     - 0.308 / 0.299 / 0.314
+     - 0.288 / 0.270 / 0.302
+     - 0.343 / 0.340 / 0.344
+   * - lock_fast_pct
+     - 2.151
+     - 2.119
+     - 2.184
+   * - lock_slow_pct
+     - 2.165
+     - 2.147
+     - 2.19
    * - lock_range_pct
-     - 2.175
-     - 2.145
-     - 2.183
+     - 2.151
+     - 2.119
+     - 2.184
+   * - lock_fast_n14_pct
+     - 3.099
+     - 2.83
+     - 3.134
+   * - lock_slow_n14_pct
+     - 3.109
+     - 3.083
+     - 2.807
    * - lock_range_n14_pct
-     - 3.123
-     - 2.842
-     - 3.123
+     - 3.099
+     - 2.83
+     - 2.807
+   * - lock_fast_n24_pct
+     - 1.78
+     - 1.756
+     - 1.811
+   * - lock_slow_n24_pct
+     - 1.797
+     - 1.598
+     - 1.822
    * - lock_range_n24_pct
-     - 1.808
-     - 1.783
-     - 1.814
+     - 1.78
+     - 1.598
+     - 1.811
+   * - transfer_edge_n20_pct, fast / slow
+     - 2.264 / 2.279
+     - 2.231 / 2.260
+     - 2.299 / 2.306
    * - transfer_fraction_n20
-     - 0.8945
-     - 0.8464
-     - 0.9345
+     - 0.701
+     - 0.6662
+     - 0.8661
+   * - transfer_fraction_n14
+     - 0.6965
+     - -1.255
+     - 0.899
+   * - transfer_fraction_n24
+     - 0.7043
+     - 0.701
+     - 0.843
+   * - lock_fall_after_smp at N = 20 / 14 / 24 (ps)
+     - -8.0 / -13.9 / -5.2
+     - -12.8 / -26.0 / -7.6
+     - 0.3 / 0.6 / 0.4
    * - mismatch_sigma_pct
-     - 0.7222
-     - 0.5078
-     - 0.9107
+     - 0.2853
+     - 0.202
+     - 0.3173
    * - mismatch_3sigma_pct
-     - 2.167
-     - 1.523
-     - 2.732
+     - 0.8559
+     - 0.6059
+     - 0.952
    * - range_to_mismatch
-     - 1.004
-     - 1.408
-     - 0.799
+     - 2.513
+     - 3.498
+     - 2.294
    * - spur_3sigma_trimmed_dbc
-     - -20.35
-     - -17.56
-     - -17.54
+     - -21.81
+     - -24.66
+     - -33.69
    * - inj_shift_pct
-     - -0.1488
-     - -0.1464
-     - -0.1526
+     - -0.08792
+     - -0.1631
+     - -0.0777
    * - trimb_step_pct
-     - 0.03353
-     - 0.02614
-     - 0.04023
+     - 0.0444
+     - 0.03697
+     - 0.05063
    * - ringb_ratio
-     - 0.9988
-     - 0.999
-     - 0.9986
+     - 0.9989
+     - 0.9989
+     - 0.9984
    * - trim_b_null
-     - 8
-     - 9
+     - 5
      - 7
+     - 5
    * - cpu_s
-     - 905.8
-     - 762.8
-     - 917
+     - 1220
+     - 1202
+     - 1512
 
-tt: spur seed 57 at 1.752 %, trim_b -32, count 80, ring A +0.0532 % from its seed run; 64 of 64 seeds, mean -0.150 %
-
-ss: spur seed 5 at -1.339 %, trim_b 31, count 80, ring A +0.1256 % from its seed run; 64 of 64 seeds, mean -0.067 %
-
-ff: spur seed 57 at 2.271 %, trim_b -32, count 80, ring A +0.0448 % from its seed run; 64 of 64 seeds, mean -0.136 %
-
-At N = 20 the pulse is now 0.39 to 0.41 of the period, and the smaller
-transfer bound is 2.29 % at tt, 2.26 % at ss and 2.30 % at ff, against
-2.15 % at tt and 1.95 % at ff with the earlier width. Every single pulse
-from 0.02 to 0.45 cycle took back at least 0.85 of its offset at N = 20,
-and both locked runs at 0.95 of the bounds counted 80 edges over four
-periods, so the lock range is 2.18 % at tt, 2.15 % at ss and 2.18 % at ff,
-against the 2.2 % aimed at. W + d is still a little above half the period
-at tt and ff, where the slow side is the shorter, and a little below at
-ss. At N = 14 the pulse is 0.34 to 0.38 of the period. At ss a fast ring B
-there gains an edge from 0.43 cycle ahead, inside the 0.45 cycle of the
-transfer check (the negative least share), while the locked runs hold
-2.8 % or more at every corner. N = 24 stays below the 2.0 % stretch row at
-1.78 to 1.81 %.
-
-The trim step is 0.026 to 0.040 % a code, not the 0.05 % aimed at, so
-trim_b spans less than ±1.3 %, and the worst of the 64 seeds, 1.8 % off at
-tt, 1.3 % at ss and 2.3 % at ff, runs out of trim. Its trimmed spur,
-although the run counts exactly, is -20 dBc at tt and -18 dBc at ss and ff
-against the -35 dBc row. σ between the rings is 0.72 % at tt, 0.51 % at ss
-and 0.91 % at ff, so the lock range is 1.0, 1.4 and 0.8 times 3σ. trim_b_null is the code that nulls ring B with the pulses
-on and no mismatch. It is not the loop bench's preset, which comes from the
-model's tracking loop. Every seed at every corner
-found an operating point with its rings started apart
-(doc/notes/injection-seed-operating-point.rst). A deck whose step collapsed
-was rerun at 2 ps (one seed and the spur run at ff). Ring A in the spur run
-came within 0.05 % of its seed run at tt and ff and 0.13 % at ss.
-
-The bench was run again at tt at commit 16e70df, with the
-pulse shift counted from 1.5 periods after each pulse and the sample
-clock's 5-fin pull-up. It took 11.7 CPU minutes. The lock range, the
-transfer figures and the seeds came out as in the table above (lock_range_pct
-2.175, range_to_mismatch 1.004, spur_3sigma_trimmed_dbc -20.37). inj_shift_pct
-is now -0.0129 where it was -0.1488, and trim_b_null +4 where it was +8.
-lock_fall_after_smp is 2.0 ps at N = 20, -5.8 ps at N = 14 and 4.1 ps at
-N = 24, against 4.4, -3.4 and 6.5 ps with the 8-fin pull-up. The pair
-decks of this bench give ring B over ring A at mid-scale of 0.9988, where
-the model bench reads 0.9994 against ring A's fitted quadratic, which with
-the shift explains the +4 against the model's +1. ss and ff were not rerun.
-
-The present figures come from the injection bench at commit 1e5bb12 at tt, ss
-and ff with the stacked ring sources, the bench starting its decks from the
-operating points it already has and its locked runs counting from ring B's
-restart (doc/notes/ci-cpu-time.rst). Before, each is the run with four
-locked periods at N = 20, two at N = 14 and 24, one side at the stretch
-ratios and 12 offsets there, which gave the figures of the clean-clone run
-at f7d3785 within 0.001 point and 0.02 dB. After, every ratio takes 24
-offsets and runs both sides locked over eight reference periods.
-
-.. list-table:: Injection bench at commit 1e5bb12, schematic, before / after eight locked periods
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss
-     - ff
-   * - lock_range_pct
-     - 2.185 / 2.185
-     - 2.171 / 2.171
-     - 2.038 / 2.038
-   * - lock_range_n14_pct
-     - 3.133 / 3.131
-     - 3.099 / 3.099
-     - 2.922 / 2.919
-   * - lock_range_n24_pct
-     - 1.622 / 1.622
-     - 1.806 / 1.618
-     - 1.321 / 1.532
-   * - mismatch_sigma_pct
-     - 0.2853 / 0.2853
-     - 0.2020 / 0.2020
-     - 0.3184 / 0.3184
-   * - range_to_mismatch
-     - 2.553 / 2.553
-     - 3.582 / 3.582
-     - 2.133 / 2.133
-   * - spur_3sigma_trimmed_dbc
-     - -22.42 / -22.42
-     - -25.01 / -25.01
-     - -33.86 / -33.86
-   * - inj_shift_pct
-     - -0.0884 / -0.0883
-     - -0.1631 / -0.1644
-     - -0.0755 / -0.0756
-   * - transfer_edge_n24_pct
-     - 1.908 / 1.908
-     - 1.901 / 1.904
-     - 1.391 / 1.613
-   * - cpu_s
-     - 964.7 / 1708
-     - 875.8 / 1230
-     - 1083 / 1991
-
-.. list-table:: Locked runs at commit 1e5bb12, eight reference periods from ring B's restart
+.. list-table:: Locked runs of the same runs, eight reference periods on clkout
    :header-rows: 1
 
    * - corner
      - N
-     - side
+     - side, buffer
      - ring B error %
      - count
-     - expected
+     - walk ps
+     - narrowest high / low ps
+     - held
    * - tt
      - 20
      - fast
-     - +2.424
+     - +2.151
      - 160
-     - 160
+     - 0.000
+     - 100.4 / 99.1
+     - yes
    * - tt
      - 20
      - slow
-     - -2.185
+     - +2.165
      - 160
-     - 160
+     - 0.000
+     - 31.2 / 74.7
+     - yes
    * - tt
-     - 14
-     - fast
-     - +3.331
-     - 112
-     - 112
-   * - tt
-     - 14
-     - slow
-     - -3.131
-     - 112
-     - 112
-   * - tt
-     - 24
-     - fast
-     - +2.020
-     - 192
-     - 192
-   * - tt
-     - 24
-     - slow
-     - -1.812
-     - 191
-     - 192
-   * - tt
-     - 24
-     - slow
-     - -1.622
-     - 192
-     - 192
-   * - ss
-     - 20
-     - fast
-     - +2.307
-     - 160
-     - 160
-   * - ss
-     - 20
-     - slow
-     - -2.171
-     - 160
-     - 160
-   * - ss
      - 14
      - fast
      - +3.099
      - 112
+     - 0.000
+     - 145.8 / 144.6
+     - yes
+   * - tt
+     - 14
+     - slow
+     - +3.109
      - 112
+     - 0.100
+     - 42.6 / 115.1
+     - yes
+   * - tt
+     - 24
+     - fast
+     - +1.780
+     - 192
+     - 0.000
+     - 82.6 / 81.3
+     - yes
+   * - tt
+     - 24
+     - slow
+     - +1.797
+     - 192
+     - 0.001
+     - 25.2 / 59.1
+     - yes
+   * - tt
+     - 20
+     - slow, seed 23
+     - +2.165
+     - 160
+     - 0.000
+     - 29.0 / 77.5
+     - yes
+   * - ss
+     - 20
+     - fast
+     - +2.119
+     - 160
+     - 0.000
+     - 100.4 / 98.9
+     - yes
+   * - ss
+     - 20
+     - slow
+     - +2.147
+     - 160
+     - 0.003
+     - 39.1 / 64.5
+     - yes
+   * - ss
+     - 14
+     - fast
+     - +2.830
+     - 112
+     - 0.000
+     - 151.7 / 150.0
+     - yes
    * - ss
      - 14
      - slow
-     - -3.112
+     - +3.083
      - 112
-     - 112
+     - 0.002
+     - 61.6 / 104.2
+     - yes
    * - ss
      - 24
      - fast
-     - +2.023
+     - +1.756
      - 192
-     - 192
+     - 0.000
+     - 83.0 / 81.3
+     - yes
    * - ss
      - 24
      - slow
-     - -1.808
-     - 186
+     - +1.786
      - 192
+     - 0.157
+     - 28.6 / 50.0
+     - no
    * - ss
      - 24
      - slow
-     - -1.618
+     - +1.598
      - 192
-     - 192
+     - 0.007
+     - 37.1 / 50.1
+     - yes
+   * - ss
+     - 20
+     - slow, seed 23
+     - +2.147
+     - 160
+     - 0.003
+     - 35.6 / 68.5
+     - yes
    * - ff
      - 20
      - fast
-     - +2.422
+     - +2.184
      - 160
-     - 160
+     - 0.000
+     - 102.1 / 100.8
+     - yes
    * - ff
      - 20
      - slow
-     - -2.038
+     - +2.190
      - 160
-     - 160
+     - 0.001
+     - 18.5 / 88.8
+     - yes
    * - ff
      - 14
      - fast
-     - +3.461
+     - +3.134
      - 112
-     - 112
+     - 0.000
+     - 147.9 / 146.5
+     - yes
    * - ff
      - 14
      - slow
-     - -2.919
+     - +3.137
      - 112
+     - 0.373
+     - 23.7 / 135.1
+     - no
+   * - ff
+     - 14
+     - slow
+     - +2.807
      - 112
+     - 0.001
+     - 38.1 / 134.6
+     - yes
    * - ff
      - 24
      - fast
-     - +2.021
+     - +1.811
      - 192
-     - 192
+     - 0.000
+     - 81.7 / 80.4
+     - yes
    * - ff
      - 24
      - slow
-     - -1.532
+     - +1.822
      - 192
-     - 192
+     - 0.001
+     - 15.6 / 67.5
+     - yes
+   * - ff
+     - 20
+     - slow, seed 23
+     - +2.190
+     - 160
+     - 0.000
+     - 16.6 / 91.3
+     - yes
 
-lock_range_pct and the seeds' figures held at every corner, and so did the
-fast and slow bounds at N = 20, which the same deck gives. At N = 24 the
-slow run at 0.95 of its bound failed at tt and ss, and the side held at
-0.85. At tt it lost one edge, at the second pulse, the first after the one
-that met ring B at an unknown phase, and gave 24 a period from there on. At
-ss ring B settled over three pulses into a state that lost one edge every
-period, 23 a period from the third period on, so it was locked one edge
-short, which a count over two periods did not see. lock_range_n24_pct at ss
-is therefore 1.618 %, not 1.806 %. At ff the 24 offsets at N = 24 found a
-larger advance on the slow side, 1.613 % against 1.391 % with 12, and the
-run at 0.95 of it counted 192, so lock_range_n24_pct is 1.532 % there. The
-smaller bound at N = 14 moved by 0.002 points with the 24 offsets, and the
-fast side at N = 14, which had not run locked, confirmed at 3.1 to 3.5 %.
-With the added offsets the least share taken back from 0.02 to 0.45 cycle
-at N = 14 fell from 0.935 to 0.881 at tt and from 0.872 to 0.837 at ss, and
-at N = 24 from 0.882 to 0.858 at tt. The other transfer figures held.
+The lock range at N = 20 is now confirmed on clkout with a stationary
+phase at every corner, against the 2.0 % of the specification, and 3σ of
+the free-running mismatch leaves range_to_mismatch above 2.0 at every
+corner. Each side of the lock range is the largest error that a locked run
+held, from 0.95 of the transfer's bound in, so the figure sits up to 5 %
+below the edge. At ff the buffer of seed 23 drops the narrow last edge
+before the pulse where the nominal buffer passes it: in a run of the same
+circuits from the bound itself (bench of commit b187af0), ring B 2.306 %
+slow counted 160 on the nominal buffer with a 12.0 ps high pulse, and 152,
+19 edges a period, with seed 23, which held at 2.190 %. That run gave
+lock_range_pct 2.264, 2.231 and 2.190 % and range_to_mismatch 2.645, 3.682
+and 2.301 at tt, ss and ff, in 1161, 1344 and 1965 CPU seconds.
 
-At ff the transfer decks at N = 14 and 24, the slow locked run at N = 20
-and seed 48 collapsed at their 2.5, 3 and 5 ps steps and ran again at 2 ps.
+The phase walk test turned one exact count away. At ff, N = 14, ring B
+3.137 % slow counted 112 over eight periods, but the delay from the
+reference edge to clkout alternated between 26.12 and 26.49 ps, a pulse
+correcting more than the offset every other period, and the side held at
+2.807 %. The same circuits held 3.303 % from the bound itself in the run
+of the b187af0 bench. The test sits close to the simulator's own
+resolution: at tt, N = 14, the last reference edge crossed 0.06 ps late
+against the PWL grid and the walk read 0.0997 ps over periods that were
+otherwise steady to 0.02 ps. The cause of that last-edge offset was not
+found.
+
+The bench took 1220, 1202 and 1512 CPU seconds at tt, ss and ff. The run
+from the bound took 1965 s at ff, with the worst buffer at all three ratios
+and three steps in, which is why the runs now start from 0.95 of the bound
+and run the worst buffer at N = 20 alone
+(doc/notes/injection-clkout-cost.rst).
+
+The fast sides at N = 20 and 24 are bounded by the transfer's largest fast
+offset, 0.43 to 0.45 cycle, which every corner still took back, so they
+may reach further. N = 24 stays below its 2.0 % stretch row at every
+corner. Its slow side at ss held only at 0.85 of its bound, because at 0.95
+the phase walked 0.157 ps a period with the last clkout edge before the
+pulse 28.6 ps high.
+
+The shorter pulse takes back 0.87 to 1.05 of a fast offset, but of a slow
+offset under 0.21 cycle only 0.70 to 0.90 at tt and 0.67 to 0.78 at ss,
+where it no longer sets the whole ring state before it ends. The trim steps 0.037 to 0.051 % a code
+against the 0.05 % aimed at. The worst of the 64 seeds, 0.54 to 0.76 % off,
+stays inside trim_b's reach, yet its trimmed spur on clkout's spectrum is
+-22 to -34 dBc against the -35 dBc stretch row. Its cause was not
+analysed here.
+
+Earlier figures of this bench counted ring B on outp - outn and are
+superseded (doc/notes/injection-clkout-count.rst).
 
 Tracking
 --------
 
-The track bench (``make bench BLOCK=track CORNER=<corner>``) runs ring B at
-the band nearest 5 GHz (12 at tt, 16 at ss and 9 at ff, the bands of the
-injection bench) with its own pulse generator and track flop
-(``benches/blocks/pulsegen.sp``). Ring B first runs free, then it is locked
-at N = 20 against a reference set 0.05 % slow and then 0.05 % fast against
-its measured frequency, and late is read before each of the last three
-reference edges. It then runs the vernier decks of
-``benches/blocks/track.sp``, which sweep the offset between a stand-in outp
-edge and smp in 1.25 ps steps for the flop's aperture.
+``signoff sim signoff/talring.toml track --corner <corner>`` runs
+``benches/track.py`` on the leaf cells bias, ring_source, ring_stage, vtoi,
+pulsegen, track and buffer, with the injection bench's decks. Ring B runs
+free at the band nearest 3.5, 5.0 and 6.0 GHz, found as in the injection
+bench. It is then locked at N = 14, 20 and 24 against a reference 0.05 %
+slow and 0.05 % fast against its measured frequency, with its own pulse
+generator, track flop and buffer, for six reference periods on the PWL grid.
+The first pulse meets ring B at any phase and each pulse takes back most of
+the offset, so late is read half a reference period after the third,
+fourth and fifth pulses, where ring B carries only its locked offset of
+about 2 ps. A case is wrong when any of its three samples has the wrong
+sign (late high means slow) or when clkout does not count exactly 2N over
+the last two periods. track_errors is the count of wrong cases out of six,
+against the project row of zero. The bench also prints ring B's outp fall
+nearest the last rising edge of smp, against it. It takes about 6 CPU
+minutes a corner.
 
-The injection bench prints where ring B's outp falls at the lock phase
-against the rise of smp (fall after smp in the summary above), from ring
-B's phase in the single-pulse runs. The track bench's locked runs give the
-falls themselves. With the 8-fin pull-up of the earlier sample clock, ring
-B's outp crossed mid-swing 0.2 ps before smp rose when ring B ran 0.05 %
-fast and 3.7 ps after it when slow at tt, 0.3 and 4.4 ps after it at ss,
-and 4.5 and 6.4 ps after it at ff, and every sample read high. The flop
-decides within about half a picosecond of smp, so the decision came before
-both falls. The 5-fin pull-up puts smp about 2 ps later at tt and 3 ps
-later at ss, between the falls. At ff the two falls are only 1.9 ps apart,
-since they land within 3 ps of inj's mid point, where the switches
-already pull outp low, and the decision would have to come about 5.5 ps
-after smp there (doc/notes/track-sample-clock.rst).
-
-.. list-table:: Track bench, locked at N = 20, late at the last three of six reference periods (``make bench BLOCK=track``, commit bcc1322)
+.. list-table:: Track bench, late after pulses 3, 4 and 5, schematic, circuits of commit b187af0
    :header-rows: 1
 
-   * - ring B error
-     - tt, band 12
-     - ss, band 16
-     - ff, band 9
+   * - corner
+     - N, band
+     - ring B error
+     - late
      - expected
-   * - +0.05 % (fast)
-     - 0, 0, 0
-     - 0, 0, 0
-     - 1, 1, 1 (wrong)
+     - fall after smp ps
+     - result
+   * - tt
+     - 20, 8
+     - +0.050 %
+     - 0,0,0
      - 0
-   * - -0.05 % (slow)
-     - 1, 1, 1
-     - 1, 1, 1
-     - 1, 1, 1
+     - -9.4
+     - pass
+   * - tt
+     - 20, 8
+     - -0.050 %
+     - 0,0,0
      - 1
-
-A first tt run with the same sample clock read the samples at the third
-to fifth of four periods and gave 1, 0, 0 fast and 1, 1, 1 slow: the first
-read sample still carried part of the first pulse's offset. ff
-returns no sign for a fast ring B, so the tracking loop would leave it fast
-there, and ff is open.
-
-.. list-table:: Track flop vernier decks (commit bcc1322, 5/4-fin stand-in)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - wrong samples 10 ps or more from the edge
+     - -5.0
+     - fail
+   * - tt
+     - 14, 1
+     - +0.050 %
+     - 0,0,0
      - 0
-     - 1 (10.7 ps, 0.32 V stand-in)
+     - -18.2
+     - pass
+   * - tt
+     - 14, 1
+     - -0.050 %
+     - 0,0,0
+     - 1
+     - -14.1
+     - fail
+   * - tt
+     - 24, 14
+     - +0.050 %
+     - 0,0,0
      - 0
-   * - span of the wrong samples, 0.32 V and 0.43 V stand-ins (ps)
-     - 0.7 to 2.0, -2.7 to 5.7
-     - -3.2 to 10.7, -7.7 to 8.1
-     - -4.0 to 3.0, -0.9 to 2.5
-   * - smp to late, largest (ps)
-     - 37.9
-     - 48.2
-     - 34.0
-   * - ngspice CPU of the bench (s)
-     - 839
-     - 902
-     - 829
+     - -4.4
+     - pass
+   * - tt
+     - 24, 14
+     - -0.050 %
+     - 1,1,1
+     - 1
+     - 0.4
+     - pass
+   * - ss
+     - 20, 10
+     - +0.050 %
+     - 0,0,0
+     - 0
+     - -10.2
+     - pass
+   * - ss
+     - 20, 10
+     - -0.050 %
+     - 0,0,0
+     - 1
+     - -5.0
+     - fail
+   * - ss
+     - 14, 1
+     - +0.050 %
+     - 0,0,0
+     - 0
+     - -28.7
+     - pass
+   * - ss
+     - 14, 1
+     - -0.050 %
+     - 0,0,0
+     - 1
+     - -24.1
+     - fail
+   * - ss
+     - 24, 18
+     - +0.050 %
+     - 1,1,1
+     - 0
+     - 0.7
+     - fail
+   * - ss
+     - 24, 18
+     - -0.050 %
+     - 1,1,1
+     - 1
+     - 6.5
+     - pass
+   * - ff
+     - 20, 6
+     - +0.050 %
+     - 0,0,0
+     - 0
+     - -1.7
+     - pass
+   * - ff
+     - 20, 6
+     - -0.050 %
+     - 1,1,1
+     - 1
+     - 2.3
+     - pass
+   * - ff
+     - 14, 0
+     - +0.050 %
+     - 0,0,0
+     - 0
+     - -4.2
+     - pass
+   * - ff
+     - 14, 0
+     - -0.050 %
+     - 0,0,0
+     - 1
+     - -0.2
+     - fail
+   * - ff
+     - 24, 12
+     - +0.050 %
+     - 1,1,1
+     - 0
+     - 0.3
+     - fail
+   * - ff
+     - 24, 12
+     - -0.050 %
+     - 1,1,1
+     - 1
+     - 4.7
+     - pass
 
-The aperture at ss still has one sample wrong beyond 10 ps, at 10.7 ps
-against 11.4 ps with the first cut (doc/notes/track-aperture.rst).
+track_errors is 2 at tt, 3 at ss and 2 at ff, against the project row of
+zero, from ``signoff sim signoff/talring.toml track`` with the circuits of
+commit b187af0, in 431, 320 and 371 CPU seconds. The row is listed as
+pending with its analysis.
+
+The flop decides within about half a picosecond of smp, so it reads the
+sign right only where the lock-phase fall, the mean of a case's fast and
+slow falls, lies within about 2 ps of smp. At ff the sample clock from the
+nand puts it within that at N = 20, and 2.2 ps before and 2.5 ps after at
+N = 14 and 24. At tt and ss the pulse ends earlier against ring B's period,
+because the timing node's swing follows vdd while the ring period follows
+vring, and the fall comes before smp (doc/notes/track-sign-corners.rst).
+The loop bench's ten transistor cycles and the model's tracking loop use
+the same flop, so a tracking loop on this flop would settle with ring B
+off by the skew over T_ref, 0.025 % a picosecond, or run to the end of
+trim_b where both samples read the same sign.
+
+The track flop's vernier decks (``make bench BLOCK=track``) give its
+aperture on stand-in edges. They were last run at commit bcc1322, before
+the taper, and are not repeated here (doc/notes/track-aperture.rst).
 
 Figures for the loop bench and the model
 ----------------------------------------
 
 The model takes inj_shift, trimb_step and ringb_ratio from its own block
 runs, and the loop bench presets trim_b at the code that the model's
-tracking loop reaches. The inj_shift_pct and trim_b_null of the table
-above counted ring B's restart after each pulse as a slower ring, so they
-read -0.15 % and +7 to +9 where the restart belongs to the pulse's phase
-step (see the note on the pulse shift read with ring B's restart). The
-bench now counts from 1.5 periods after each pulse, as the model bench does.
+tracking loop reaches. inj_shift_pct is counted from 1.5 periods after
+each pulse, so that ring B's restart belongs to the pulse's phase step.
+With the shorter pulse the share of a small slow offset that one pulse
+takes back fell to 0.70 at tt and 0.67 at ss (0.90 to 0.95 before), which
+the model's small-offset share should follow. The model, loop and buffer
+benches were not rerun with the pulse generator of commit b187af0.
 
-Earlier block runs
-------------------
+Block runs
+----------
 
-The tables below come from ``make bench BLOCK=pulsegen CORNER=<corner>`` and
-``make bench BLOCK=track CORNER=<corner>`` on the first cut, with the single
-64-fin injection switch on inj and the track flop clocked by inj. They were
-not rerun with the four switches, which load inj twelve times as much, so
-the edges in particular no longer hold (doc/notes/pulsegen-inj-load.rst).
-The widths of the injection bench above are the present ones at the bands
-it ran.
-
-The pulsegen deck (``benches/blocks/pulsegen.sp``) runs bias, vtoi, ring B
-with its trim at mid-scale, the pulsegen and the track flop, with vctrl at
-0.50 vdd and ref and inj_en from kit inverters. Ring B runs free until inj_en
-rises, which gives its period, and the width is taken at its injection gate at
-vdd/2. The gating deck (``benches/blocks/pulsegen_gate.sp``) changes inj_en
-30 ps after, 100 ps and 20 ps before reference edges, and while the reference
-is stopped low and stopped high, and checks that each pulse is either whole
-or absent as the latch dictates. Its stand-in gate now carries 768 fins.
-
-.. list-table:: Pulse width over ring period, first cut, at vctrl 0.50 vdd
-   :header-rows: 1
-
-   * - Corner
-     - Band 0
-     - Band nearest 5 GHz
-     - Band 31
-     - Edges (10 to 90 %)
-     - Supply
-     - Gating
-   * - tt
-     - 0.404 (3.113 GHz)
-     - 0.420 (band 10, 4.981 GHz)
-     - 0.465 (7.561 GHz)
-     - 9.4 ps
-     - 46.6 uA
-     - pass, no runt
-   * - ss
-     - 0.363 (2.785 GHz)
-     - 0.409 (band 15, 4.949 GHz)
-     - 0.456 (6.387 GHz)
-     - 12.6 ps
-     - 51.3 uA
-     - pass, no runt
-   * - ff
-     - 0.461 (3.231 GHz)
-     - 0.457 (band 9, 5.061 GHz)
-     - 0.480 (8.039 GHz)
-     - 8.1 ps
-     - 47.5 uA
-     - pass, no runt
-
-Block runs with the four switches
----------------------------------
-
-``make bench BLOCK=pulsegen CORNER=<corner>`` was run again at commit
-2d5a2a2, whose cells are those of the clean-clone run at 052012c, with the
-four switches on inj. The deck and its criteria are those of the first cut
-(width 0.3 to 0.5 of the ring period, edges under 15 ps, a whole pulse
-above 0.9 vdd), so the edges and the widest ratio fail them.
-
-.. list-table:: Pulsegen block bench with the four switches, at vctrl 0.50 vdd
-   :header-rows: 1
-
-   * - Corner
-     - Band 0
-     - Band nearest 5 GHz
-     - Band 31
-     - Edges (10 to 90 %)
-     - Supply
-     - Gating deck
-   * - tt
-     - 0.371 (3.172 GHz)
-     - 0.420 (band 8, 5.001 GHz)
-     - 0.506 (8.483 GHz)
-     - 29.6 to 33.9 ps
-     - 47.6 uA
-     - 71.0 ps pulses, peak 0.652 V, no runt
-   * - ss
-     - 0.357 (3.071 GHz)
-     - 0.421 (band 10, 5.030 GHz)
-     - 0.503 (7.347 GHz)
-     - 34.9 to 41.0 ps
-     - 49.3 uA
-     - 72.1 ps pulses, peak 0.582 V (0.875 vdd), each counted as a runt
-   * - ff
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-
-At ff the deck of band 0 stopped in its operating point (timestep too
-small), so no figure came out. In the gating deck at ss the 768-fin
-stand-in for the switch gates holds the pulse 0.083 V short of vdd, while
-the width runs on ring B's own switches reach 0.635 to 0.660 V. The injection
-bench, which runs the real switches, meets its rows at every corner, so the
-pulse still forces the stage. The pulse generator's driver has not been
-resized for the four switches (doc/notes/pulsegen-inj-load.rst).
+The pulsegen block bench (``make bench BLOCK=pulsegen``) was last run at
+commit 2d5a2a2, with the 24 and 16-fin driver, and gave edges of 29.6 to
+33.9 ps at tt and 34.9 to 41.0 ps at ss at the injection gate. It was not
+rerun with the taper. Its criteria are still those of the first cut's timed
+pulse end, a width of 0.3 to 0.5 of the period, which the shorter pulse
+misses at ss (0.29 at N = 20 and 0.27 at N = 14 in the injection bench).
 
 Not run
 -------
 
 The crossings and the runs with doubled wire loads were not run on the
-injection path. The pulsegen block bench gave no figure at ff, where its
-deck stops in the operating point, and its criteria are still those of the
-first cut's timed pulse end.
+injection path. The edges of inj at ss were not measured with the taper.
 The seeded pairs run without the pulse generator, so its mismatch and the
 flop's are in the trimmed spur run only, and the flop's offset under
 mismatch was not measured; the input pair alone gives about 12 mV one
-sigma, which moves its sampling instant by about 3 ps on the slowest ring
-edges. The trimmed spur was run on the single worst seed of the 64 only.
+sigma, which on ring B's slow outp fall is several picoseconds of sampling
+instant. The trimmed spur was run on the single worst seed of the 64 only.
+The fast sides at N = 20 and 24 held at the largest offset that the
+transfer holds, 0.43 to 0.44 cycle, and no larger offset was run, so they
+may reach further.
