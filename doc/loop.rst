@@ -236,9 +236,11 @@ Results
 -------
 
 The table below comes from the loop bench through ``signoff sim``, one run a
-corner, with the bench code of commit e2054fb (ff at that commit, tt at
-7a209bb and ss at 7a209bb, whose changes from it are documents alone), and the
-committed parameter files of commit 67b750c. The cells are those of commit
+corner one after another, tt at commit bba1bee and ss and ff at c5fc087,
+whose bench code is that of bba1bee, and the committed parameter files of
+commit 67b750c. Each figure equals to the printed digit that of the first
+runs of the same bench code, commit e2054fb at ff and 7a209bb at tt and ss,
+whose changes from it are documents and one unused constant. The cells are those of commit
 e6b3b3a: ring sources in stacks of eight held on pbias with their coarse legs
 steered at the top, the ring latch at a quarter of its former strength, a
 PTAT share in the ring currents, the replica-leg pump at its 5 uA unit, and
@@ -248,7 +250,7 @@ A and its divider as the fitted model, those of the open-loop runs and the
 transistor run from the whole top on transistors. The waveforms of every
 transistor run (clkout, vctrl, ref, div, inj) were read before the figures.
 
-.. list-table:: Loop bench, bench code of commit e2054fb
+.. list-table:: Loop bench at commits bba1bee (tt) and c5fc087 (ss, ff)
    :header-rows: 1
 
    * - Figure
@@ -319,10 +321,10 @@ transistor run (clkout, vctrl, ref, div, inj) were read before the figures.
      - 3.23
      - 2.90
      - 3.90
-   * - cpu_s of the bench (min)
-     - 1020 (17.0)
-     - 1406 (23.4)
-     - 1050 (17.5)
+   * - cpu_s of the bench (min), and in the first runs
+     - 1208 (20.1), 1020 (17.0)
+     - 1221 (20.4), 1406 (23.4)
+     - 1156 (19.3), 1050 (17.5)
 
 Every corner was steady in its window, with the count exactly 160 and the
 correction of the right sign after the step. ref_spur is met at tt and ss
@@ -356,8 +358,8 @@ and 0.2 ps of the lock point that its own window holds.
 
 The two open-loop runs add 218 ngspice seconds at tt (292 at ss, 254 at
 ff), and the transistor run simulates 50.6 ns against the former 52.2 ns.
-The bench took 1020, 1406 and 1050 CPU seconds (17.0, 23.4 and 17.5
-minutes) at tt, ss and ff, against the 15 to 19 minutes of the former bench.
+The bench took 17.0 to 23.4 CPU minutes a corner over the six runs above,
+against the 15 to 19 minutes of the former bench.
 At ss its settling run and transistor run took 371 and 622 s where the run of
 commit c79795d, with one held edge fewer, took 301 and 442 s, on a machine
 shared with other runs. The cost is paid in part: each open-loop run ends
@@ -507,7 +509,7 @@ deck itself, and neither ss nor ff was run.
 
    * - Figure
      - whole top through the settling time
-     - ten transistor cycles (loop bench at 7a209bb)
+     - ten transistor cycles (loop bench at bba1bee)
    * - spur_dbc, last four periods (dBc)
      - -35.78
      - -35.72
