@@ -96,15 +96,15 @@ def spur_dbc(t, v, f_ref, ratio, t_from, periods, points=4000):
     The window holds periods whole reference periods from t_from, sampled at
     points a period, so the carrier at ratio times f_ref and its sidebands at
     (ratio +- 1) times f_ref fall on bins and both edges count. A carrier that
-    is not the largest line near ratio times f_ref raises.
+    is not the largest line from (ratio - 1) to (ratio + 1) times f_ref raises.
     """
     ratio = _count("ratio", ratio, 2)
     periods = _count("periods", periods, 1)
     points = _count("points", points, 4 * ratio)
     spectrum = _spectrum(t, v, f_ref, t_from, periods, points)
     carrier = ratio * periods
-    near = spectrum[carrier - periods + 1:carrier + periods]
-    if spectrum[carrier] <= 0 or np.argmax(near) != periods - 1:
+    near = spectrum[carrier - periods:carrier + periods + 1]
+    if spectrum[carrier] <= 0 or np.argmax(near) != periods:
         raise ValueError(f"the largest line within one reference frequency of {ratio} times the "
                          "reference is not at it, so the clock does not run at that ratio")
     side = max(spectrum[carrier - periods], spectrum[carrier + periods])

@@ -84,9 +84,12 @@ def test_period_levels_and_a_clean_clock():
 
 def test_wrong_ratio_and_bad_input_fail():
     t = np.arange(0, 8e-9, 0.25e-12)
-    v = clock(t, f0=19 * F_REF)
-    with pytest.raises(ValueError):
-        clkout.spur_dbc(t, v, F_REF, RATIO, 0.0, 2)
+    for ratio in (19, 21):
+        v = clock(t, f0=ratio * F_REF)
+        with pytest.raises(ValueError):
+            clkout.spur_dbc(t, v, F_REF, RATIO, 0.0, 2)
+        with pytest.raises(ValueError):
+            clkout.spur_dbc(t, v, F_REF, RATIO, 0.0, 1)
     with pytest.raises(ValueError):
         clkout.spur_dbc(t, v, F_REF, RATIO, 0.0, 3)
     with pytest.raises(ValueError):
