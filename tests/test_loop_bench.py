@@ -153,11 +153,9 @@ def test_window_with_a_growing_spur_is_not_steady():
     assert "levels spread" in loop.steadiness(results)
 
 
-def test_window_counts_a_fast_output_and_its_spur_fails():
-    results = window(record(f0=21 * 250e6))
-    assert results["count_b"] == 168
-    assert results["transistor_count"] == 8
-    assert results["spur_dbc"] > 0
+def test_window_of_a_fast_output_fails_with_its_count():
+    with pytest.raises(loop.BenchError, match="168 rising edges in 8 reference periods"):
+        window(record(f0=21 * 250e6))
 
 
 def test_window_of_an_output_between_ratios_fails_with_its_count():
