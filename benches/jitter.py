@@ -545,9 +545,9 @@ def buffer_instants(tran, edges, vdd):
 # the chain from the timing node to the end of inj: each node, the way it crosses at the pulse end, and the
 # inputs of the devices that drive it, held at that instant with it
 PULSE_CHAIN = (("timing", "xpg.s", "fall", ()), ("sb", "xpg.sb", "rise", ("xpg.s",)),
-               ("ss", "xpg.ss", "fall", ("xpg.sb",)), ("t1", "xpg.t1", "rise", ("xpg.ss",)),
-               ("t2", "xpg.t2", "fall", ("xpg.t1",)), ("nand", "xpg.pn", "rise", ("xpg.t2", "xpg.rd", "xpg.en")),
-               ("driver", "inj", "fall", ("xpg.pn",)))
+               ("ss", "xpg.ss", "fall", ("xpg.sb",)), ("nand", "xpg.pn", "rise", ("xpg.ss", "xpg.rd", "xpg.en")),
+               ("taper1", "xpg.pa", "fall", ("xpg.pn",)), ("taper2", "xpg.pb", "rise", ("xpg.pa",)),
+               ("driver", "inj", "fall", ("xpg.pb",)))
 
 
 def pulsegen_instants(pulsed, setting):
