@@ -235,6 +235,71 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
+The clean-clone run at commit CI_COMMIT has the tapered pulse driver of
+commit b187af0 and the parameter files that ``make params`` fitted to it.
+Its model now reads the track flop's measured table, so the tracking loop
+chooses trim_b -3 and -5 at tt and ss where it chose +1 before, and ring B
+runs about 0.3 % slow between pulses there. The window is steady at every
+corner, and the spur follows ring B's offset.
+
+.. list-table:: Loop bench in the clean-clone run at commit CI_COMMIT, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - model's band and trim_b at N = 20
+     - 8, -3
+     - 10, -5
+     - 6, +1
+   * - lock_error_ps (settling run), transistor_error_ps
+     - 5.60, 3.95
+     - 0.39, 1.73
+     - 7.39, 6.35
+   * - spur_dbc, last four periods
+     - -24.10
+     - -23.28
+     - -35.00
+   * - levels of the last four periods (dBc)
+     - -24.12, -24.10, -24.09, -24.08
+     - -23.30, -23.28, -23.27, -23.26
+     - -35.07, -35.00, -34.98, -34.95
+   * - vctrl_drift_mv
+     - 0.002
+     - 0.003
+     - 0.007
+   * - ringb_offset_pct, ring B between pulses
+     - -0.289
+     - -0.315
+     - -0.082
+   * - ring B's period across the pulse and after it (ps)
+     - 186.85, 202.74
+     - 186.28, 202.32
+     - 194.54, 202.52
+   * - transistor_count, correction_sign
+     - 0, +1
+     - 0, +1
+     - 0, +1
+   * - power_mw, step_error_pct
+     - 3.25, 5.79
+     - 2.91, 2.29
+     - 3.90, 6.97
+   * - cpu_s
+     - 1119
+     - 1122
+     - 1027
+
+ref_spur misses at every corner, by 11 to 12 dB at tt and ss and by
+0.002 dB at ff. The offset comes from the track flop's sign at the lock
+band (track_errors), not from the loop, and is listed in signoff/pending.
+The shorter pulse of the taper also shortens the period across it to about
+186.5 ps at tt and ss. The runs below, on the earlier pulse driver, remain
+the reference for the window and the spur's parts.
+
+Runs on the earlier pulse driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The table below comes from the loop bench through ``signoff sim``, one run a
 corner one after another, tt at commit bba1bee and ss and ff at c5fc087,
 whose bench code is that of bba1bee, and the committed parameter files of

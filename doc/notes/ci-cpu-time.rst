@@ -699,3 +699,66 @@ logic 2.7. The same work thus varies by about a fifth in CPU time with the
 machine's load, and the 200 CPU
 minutes that a machine of 2 cores allows are not held with margin. It stays
 listed as ci_cpu.
+
+Clean-clone run at CI_COMMIT
+----------------------------
+
+Counting on clkout, the track bench, the jitter bench, the model bench's
+single pulses and locked runs and the loop bench's open-loop runs took the
+benches to about 228 CPU minutes, with signoff's spec step at 1889 s on
+8 cores. The jitter bench of that run stopped on a node that the tapered
+pulse driver had removed, so its minutes come from its rerun at ss.
+
+.. list-table:: CPU minutes, clean-clone run at CI_COMMIT
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - All
+   * - ring (wires as drawn, wires doubled)
+     - 6.9, 4.0
+     - 6.5, 3.5
+     - 6.9, 4.1
+     - 31.9
+   * - injection
+     - 19.5
+     - 20.4
+     - 24.5
+     - 64.4
+   * - track
+     - 6.3
+     - 5.9
+     - 6.4
+     - 18.6
+   * - buffer
+     - 4.8
+     - 5.0
+     - 5.2
+     - 14.9
+   * - model
+     - 13.0
+     - 12.2
+     - 11.1
+     - 36.3
+   * - loop
+     - 18.7
+     - 18.7
+     - 17.1
+     - 54.5
+   * - jitter
+     -
+     - JITTER_MIN
+     -
+     - JITTER_MIN
+   * - logic
+     - 2.4
+     -
+     -
+     - 2.4
+
+The additions cost about 45 CPU minutes against the run at 6cbd138, and
+the cuts that came with them (locked runs from 0.95 of the bound, the
+worst-duty buffer at N = 20 alone, the model's share inside its ring B run)
+did not pay for them. ci_cpu stays listed.
