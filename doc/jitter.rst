@@ -18,7 +18,7 @@ in transient and device noise from .noise at bias points, by the impulse
 sensitivity (ISF) method of Hajimiri. No figure of random jitter is taken
 from a transient run.
 
-All figures below come from the jitter bench at ss, commit 90771be
+All figures below come from the jitter bench at ss, commit b0a5e0e
 (``signoff sim signoff/talring.toml jitter --corner ss``). The sensitivities
 and the device noise come from the schematic with the wire loads of the
 netlist conventions, and the replica loop's transfer from the model's
@@ -29,7 +29,7 @@ specification states jitter at ss alone. The run's figures are recorded in
 Estimate
 --------
 
-.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit 90771be
+.. list-table:: Jitter at ss, 100 kHz to 100 MHz, estimate from ISF and .noise, jitter bench at commit b0a5e0e
    :header-rows: 1
 
    * - Source
@@ -38,35 +38,35 @@ Estimate
      - Share of the variance
    * - ring B between pulses (its own stage and source devices)
      - 2.0
-     - 0.27
-     - 5.3 %
+     - 0.29
+     - 5.6 %
    * - control path (bias, vtoi, filter R, pump, ring A through the loop)
      - 1.5
-     - 1.03
-     - 75.4 %
+     - 1.07
+     - 78.3 %
    * - pulse generator (the chain that times the end of inj)
      - not budgeted
-     - 0.46
-     - 14.9 %
+     - 0.42
+     - 12.1 %
    * - buffer
      - 0.5
      - 0.04
      - 0.1 %
    * - reference at -150 dBc/Hz, times N
      - 1.0
-     - 0.25
-     - 4.3 %
+     - 0.24
+     - 3.9 %
    * - total, root sum of squares
      - 2.7
-     - 1.19
+     - 1.21
      -
 
 The estimate meets the 4.0 ps row and its 3.0 ps stretch. The share that one
-pulse takes back is β = 0.882 at offsets within 0.12 cycle, from this bench's
+pulse takes back is β = 0.841 at offsets within 0.12 cycle, from this bench's
 single-pulse run. The wander of ring B's phase as the tracking loop steps
 trim_b is deterministic and is given apart (see Trim wander).
 
-.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit 90771be
+.. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit b0a5e0e
    :header-rows: 1
 
    * - Source
@@ -74,47 +74,47 @@ trim_b is deterministic and is given apart (see Trim wander).
      - Source
      - ps rms
    * - control, bias block on pbias
-     - 1.017
+     - 1.058
      - pulse generator, timing node
-     - 0.409
+     - 0.397
    * - reference
-     - 0.247
+     - 0.240
      - ring B, latch nMOS
-     - 0.136
-   * - pulse generator, t2
-     - 0.119
-     - ring B, inverter pMOS
-     - 0.115
-   * - ring B, latch pMOS
-     - 0.114
-     - ring B, inverter nMOS
-     - 0.104
-   * - pulse generator, sb
-     - 0.104
+     - 0.144
+   * - ring B, inverter pMOS
+     - 0.121
+     - ring B, latch pMOS
+     - 0.118
+   * - ring B, inverter nMOS
+     - 0.107
      - ring B, coarse legs
-     - 0.099
+     - 0.103
    * - control, vtoi
-     - 0.098
+     - 0.102
      - control, filter R
-     - 0.092
-   * - control, ring A through the loop
-     - 0.089
-     - ring B, offset legs
-     - 0.081
-   * - pulse generator, t1
-     - 0.079
-     - pulse generator, nand
-     - 0.074
-   * - pulse generator, ss
-     - 0.058
+     - 0.099
+   * - pulse generator, sb
+     - 0.099
+     - control, ring A through the loop
+     - 0.097
+   * - ring B, offset legs
+     - 0.084
+     - pulse generator, ss
+     - 0.064
+   * - pulse generator, nand
+     - 0.057
      - ring B, fine leg
-     - 0.052
-   * - pulse generator, driver
-     - 0.040
+     - 0.054
+   * - pulse generator, first taper stage
+     - 0.042
      - buffer
      - 0.038
    * - control, pump
-     - 0.027
+     - 0.029
+     - pulse generator, second taper stage
+     - 0.018
+   * - pulse generator, driver
+     - 0.015
      - ring B, trim
      - 0.011
    * - ring B, injection switches (off)
@@ -122,18 +122,18 @@ trim_b is deterministic and is given apart (see Trim wander).
      -
      -
 
-.. list-table:: Phase noise, estimate, jitter bench at commit 90771be
+.. list-table:: Phase noise, estimate, jitter bench at commit b0a5e0e
    :header-rows: 1
 
    * - Figure
      - 1 MHz
      - 10 MHz
    * - ring B's own devices, free-running, dBc/Hz
-     - -87.8
-     - -107.9
+     - -87.7
+     - -107.8
    * - clkout in lock, every source, dBc/Hz
-     - -113.8
-     - -109.3
+     - -113.7
+     - -108.8
 
 .. image:: img/jitter_phase_noise.png
 
@@ -150,7 +150,7 @@ injection and -94 dBc/Hz at 1 MHz from 7.2 GHz, measured on silicon.
 Largest source
 --------------
 
-The bias block's noise gives 1.02 of the 1.19 ps. pbias holds the gates of
+The bias block's noise gives 1.06 of the 1.21 ps. pbias holds the gates of
 every ring source leg, which carry about 0.8 mA into each ring, so the bias
 block's noise reaches both rings' currents multiplied by the mirror ratio.
 In the control run at 10 MHz it is white noise, not flicker. The largest
@@ -167,9 +167,9 @@ the ring sources, large enough to put the pole of the bias block's output
 resistance below about 1 MHz, would remove most of it. A larger share of
 the ring current in the bias block lowers the mirror ratio. A stronger
 correction per pulse lowers every free-running source by ((1 - β)/β + 1/2)^2
-at low offsets. The bias block belongs to another designer. The circuits of
-ring_stage, pulsegen and track are being changed on another branch, and this
-estimate uses the circuits of commit 90771be.
+at low offsets. This estimate uses the tapered pulse driver of commit
+b0a5e0e. On the earlier driver, with inj edges of 30 to 41 ps, the same
+bench gave 1.187 ps with the pulse generator at 0.46 ps (commit 90771be).
 
 Method
 ------
@@ -282,10 +282,10 @@ Between pulses ring B drifts by ε T_ref, and a pulse leaves (1 - β) of the
 error, so ring B's mean timing over a period sits ε T_ref ((1 - β)/β + 1/2)
 from the pulse. When the tracking loop toggles trim_b by one code every 64
 reference cycles, that point moves as a square wave of period 128 reference
-cycles. With the model's step at ss of 0.0364 % a code and β = 0.882 the
-swing is 0.92 ps, and its harmonics inside the band give 0.46 ps rms. This
+cycles. With the model's step at ss of 0.0364 % a code and β = 0.841 the
+swing is 1.00 ps, and its harmonics inside the band give 0.50 ps rms. This
 is deterministic and is not part of the random figure. At the largest step
-the injection bench measured, 0.051 % a code, it would be 0.64 ps.
+the injection bench measured, 0.051 % a code, it would be 0.70 ps.
 
 Not in the estimate
 -------------------
@@ -302,9 +302,9 @@ jitter at ss.
 Bench cost
 ----------
 
-The bench took 253 CPU seconds at ss (cpu_s), 4.2 minutes, of which the two
-kicked transients take most. The same decks took 377 s at commit 7fa46c2 on
-busier cores, with the same figures. At tt and ff it takes under a second
+The bench took 258 CPU seconds at ss (cpu_s) at commit b0a5e0e, 4.3 minutes,
+of which the two kicked transients take most. The same decks took 393 s
+beside other runs, with the same figures. At tt and ff it takes under a second
 (0.37 s at tt at commit 90771be). It adds about 4 to 6 CPU minutes to a
 whole run.
 
