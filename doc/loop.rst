@@ -235,14 +235,14 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-The clean-clone run at commit CI_COMMIT has the tapered pulse driver of
+The clean-clone run at commit 8969e24 has the tapered pulse driver of
 commit b187af0 and the parameter files that ``make params`` fitted to it.
 Its model now reads the track flop's measured table, so the tracking loop
 chooses trim_b -3 and -5 at tt and ss where it chose +1 before, and ring B
 runs about 0.3 % slow between pulses there. The window is steady at every
 corner, and the spur follows ring B's offset.
 
-.. list-table:: Loop bench in the clean-clone run at commit CI_COMMIT, schematic
+.. list-table:: Loop bench in the clean-clone run at commit 8969e24, schematic
    :header-rows: 1
 
    * - Figure

@@ -700,16 +700,16 @@ machine's load, and the 200 CPU
 minutes that a machine of 2 cores allows are not held with margin. It stays
 listed as ci_cpu.
 
-Clean-clone run at CI_COMMIT
+Clean-clone run at 8969e24
 ----------------------------
 
 Counting on clkout, the track bench, the jitter bench, the model bench's
 single pulses and locked runs and the loop bench's open-loop runs took the
-benches to about 228 CPU minutes, with signoff's spec step at 1889 s on
+benches to about 227 CPU minutes, with signoff's spec step at 1889 s on
 8 cores. The jitter bench of that run stopped on a node that the tapered
 pulse driver had removed, so its minutes come from its rerun at ss.
 
-.. list-table:: CPU minutes, clean-clone run at CI_COMMIT
+.. list-table:: CPU minutes, clean-clone run at 8969e24
    :header-rows: 1
 
    * - Bench
@@ -749,16 +749,16 @@ pulse driver had removed, so its minutes come from its rerun at ss.
      - 54.5
    * - jitter
      -
-     - JITTER_MIN
+     - 4.3
      -
-     - JITTER_MIN
+     - 4.3
    * - logic
      - 2.4
      -
      -
      - 2.4
 
-The additions cost about 45 CPU minutes against the run at 6cbd138, and
+The additions cost about 47 CPU minutes against the run at 6cbd138, and
 the cuts that came with them (locked runs from 0.95 of the bound, the
 worst-duty buffer at N = 20 alone, the model's share inside its ring B run)
 did not pay for them. ci_cpu stays listed.

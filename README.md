@@ -19,7 +19,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit CI_COMMIT, except the jitter row, which comes from the jitter bench at ss at commit JITTER_COMMIT. A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 8969e24, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e. A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 57.0 / 62.9 | met | model | model |
 | lock_time (µs) | ≤ 200 | 22.9 / 23.4 / 22.6 | met | model with the controller RTL | model |
 | params_file (%), project row | ≤ 0.5 | 0 / 0 / 0 | met | model bench's fit against `model/params/` | model |
-| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | JITTER_RMS | met | estimate from impulse sensitivity and .noise | jitter |
+| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | 1.212 | met | estimate from impulse sensitivity and .noise | jitter |
 | lock_typical (ps), at tt | ≤ 20 | 5.60 | met | schematic, ring A and divider as fitted model | loop, settling run |
 | lock_corners (ps) | ≤ 20 | 5.60 / 0.39 / 7.39 | met | schematic, ring A and divider as fitted model | loop, settling run |
 | ref_spur (dBc) | ≤ -35 | -24.10 / -23.28 / -35.00 | listed | schematic, clkout's spectrum | loop, transistor run |
@@ -56,7 +56,7 @@ Every count, lock and spur is taken on clkout. An edge counts only after it cros
 
 The track flop does not return the right sign of a ring B 0.05 % off at every corner and ratio, and at the lock band it reads a ring B 0.05 to 0.10 % slow as fast at tt and ss. The model carries the flop's measured reading, so its tracking loop settles trim_b 0.14 to 0.30 % slow there. That offset sets the reference spur at tt and ss and the failures of the logic bench, and is the design's main open item (doc/notes/track-sign-corners.rst).
 
-In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 228 CPU minutes, over the 200 that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 227 CPU minutes, over the 200 that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
