@@ -2,7 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-CPU_LINE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$")
+# a figure may carry a note in parentheses after its value, as the benches print them
+CPU_LINE = re.compile(r"^cpu_s\s*=\s*(\S+)(?:\s+\(.*\))?\s*$")
 
 
 class ReportError(RuntimeError):

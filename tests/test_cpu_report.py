@@ -44,3 +44,11 @@ def test_missing_folder_and_empty_folder_fail(tmp_path):
         collect(tmp_path / "absent")
     with pytest.raises(ReportError, match="no bench logs"):
         collect(tmp_path)
+
+
+def test_cpu_figure_with_a_note(tmp_path):
+    log = write_log(tmp_path, "jitter", "ss", "cpu_s = 395.4 (CPU seconds of the bench)\n")
+    assert bench_seconds(log) == 395.4
+    log = write_log(tmp_path, "jitter", "tt", "cpu_s = 395.4 seconds\n")
+    with pytest.raises(ReportError, match="no cpu_s"):
+        bench_seconds(log)
