@@ -762,3 +762,10 @@ The additions cost about 47 CPU minutes against the run at 6cbd138, and
 the cuts that came with them (locked runs from 0.95 of the bound, the
 worst-duty buffer at N = 20 alone, the model's share inside its ring B run)
 did not pay for them. ci_cpu stays listed.
+
+A second clean-clone run at d1acb11, with the jitter bench mended, ended
+SIGNOFF OPEN with the same figures in 249.3 CPU minutes and a spec step of
+1978 s: ring 34.5, injection 68.5, loop 68.7, model 36.3, track 15.0,
+buffer 17.0, jitter 6.6 and logic 2.7. Its ``make test`` then stopped in the
+CPU report, which did not read the jitter bench's cpu_s line with its note;
+the report reads it since commit 402cd52.

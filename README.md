@@ -56,7 +56,7 @@ Every count, lock and spur is taken on clkout. An edge counts only after it cros
 
 The track flop does not return the right sign of a ring B 0.05 % off at every corner and ratio, and at the lock band it reads a ring B 0.05 to 0.10 % slow as fast at tt and ss. The model carries the flop's measured reading, so its tracking loop settles trim_b 0.14 to 0.30 % slow there. That offset sets the reference spur at tt and ss and the failures of the logic bench, and is the design's main open item (doc/notes/track-sign-corners.rst).
 
-In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 227 CPU minutes, over the 200 that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 227 CPU minutes. A second clean-clone run at d1acb11 gave the same figures, with the jitter bench mended, in 249.3 CPU minutes and 33.0 minutes. Both are over the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
