@@ -54,7 +54,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
-The track flop does not return the right sign of a ring B 0.05 % off at every corner and ratio, and at the lock band it reads a ring B 0.05 to 0.10 % slow as fast at tt and ss. The model carries the flop's measured reading, so its tracking loop settles trim_b 0.14 to 0.30 % slow there. That offset sets the reference spur at tt and ss and the failures of the logic bench, and is the design's main open item (doc/notes/track-sign-corners.rst).
+The track flop does not return the right sign of a ring B 0.05 % off at every corner and ratio, and at the lock band it reads a ring B 0.05 to 0.10 % slow as fast at tt and ss. The model carries the flop's measured reading, so its tracking loop leaves ring B 0.14 to 0.30 % slow there. That offset sets the reference spur at tt and ss and the failures of the logic bench, and is the design's main open item (doc/notes/track-sign-corners.rst).
 
 In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 227 CPU minutes. A second clean-clone run at d1acb11 gave the same figures, with the jitter bench mended, in 249.3 CPU minutes and 33.0 minutes. Both are over the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
