@@ -874,8 +874,13 @@ def params_gap(fresh, committed):
 
 
 def corner_params(s):
-    """The committed parameter file of this corner, which the model bench holds to its own fit."""
-    path = committed_path()
+    """The committed parameter file of this corner, which the model bench holds to its own fit.
+    TALRING_PARAMS names another file, the model bench's own fit at a crossing or with doubled
+    wires, for the loop bench away from the corners that the files were fitted at."""
+    override = os.environ.get("TALRING_PARAMS", "").strip()
+    path = Path(override) if override else committed_path()
+    if not path.is_file():
+        raise BenchError(f"missing parameter file {path}")
     values = params.read(path)
     if abs(values["vdd"] - s.vdd) > 1e-6 or abs(values["temp_c"] - s.temp) > 1e-6:
         raise BenchError(f"{path} was fitted at {values['vdd']:g} V and {values['temp_c']:g} C, "
@@ -899,7 +904,7 @@ def lock_band_blocks(s, values, band):
 def loop_bench():
     s = corner_settings()
     path, values = corner_params(s)
-    log(f"model parameters from {path.relative_to(ROOT)}")
+    log(f"model parameters from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     outcome = system.cold_start(path, NOMINAL, s.temp, s.folder / f"system_n{NOMINAL}")
     log(f"model N = {NOMINAL}: band {outcome.band}, pump trim {outcome.trim}, trim_b {outcome.trim_b}, "
         f"inj at {outcome.inj_us:.2f} us")
