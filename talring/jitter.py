@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from talring.pll import positive
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -16,16 +18,6 @@ def _vector(name, values, least=1):
     if not np.all(np.isfinite(array)):
         raise ValueError(f"{name} holds a value that is not finite")
     return array
-
-
-def _positive(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number) or number <= 0:
-        raise ValueError(f"{name} must be positive and finite, not {value!r}")
-    return number
 
 
 def _share(name, value):
@@ -60,7 +52,7 @@ def integrate(f, density, f_low, f_high):
     a straight line.
     """
     f, density = _spectrum(f, density)
-    f_low, f_high = _positive("f_low", f_low), _positive("f_high", f_high)
+    f_low, f_high = positive("f_low", f_low), positive("f_high", f_high)
     if not f_low < f_high:
         raise ValueError(f"the band {f_low:g} to {f_high:g} Hz is empty")
     if f_low < f[0] * (1 - 1e-9) or f_high > f[-1] * (1 + 1e-9):
@@ -102,7 +94,7 @@ def interpolate(f, density, at):
 
 def rms_jitter(f, phase_density, f0, f_low=1e5, f_high=1e8):
     """rms jitter in s of a one-sided phase noise density in rad^2/Hz at carrier f0."""
-    f0 = _positive("f0", f0)
+    f0 = positive("f0", f0)
     return math.sqrt(integrate(f, phase_density, f_low, f_high)) / (2 * math.pi * f0)
 
 
@@ -127,7 +119,7 @@ def kick_steps(edges, kicks, settle=1.5, drift=8):
     """
     edges = _vector("edges", edges, 4)
     kicks = _vector("kicks", kicks, 1)
-    settle = _positive("settle", settle)
+    settle = positive("settle", settle)
     if isinstance(drift, bool) or not isinstance(drift, (int, np.integer)) or drift < 1:
         raise ValueError(f"the drift order must be a whole number of at least 1, not {drift!r}")
     if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
@@ -188,7 +180,7 @@ def periodic(phases, values, at):
 def isf_terms(h, f0):
     """The ISF's rms and dc terms, Gamma_rms / q_max and Gamma_dc / q_max, in rad/C, from h in s/C."""
     h = _vector("h", h, 2)
-    omega = 2 * math.pi * _positive("f0", f0)
+    omega = 2 * math.pi * positive("f0", f0)
     return float(omega * np.sqrt(np.mean(h ** 2))), float(omega * np.mean(h))
 
 
@@ -213,7 +205,7 @@ def free_running(f, h, white, flicker, f0):
                          f"{h.size} by {f.size} flicker densities, not {white.size} and {flicker.shape}")
     if np.any(white < 0) or np.any(flicker < 0) or not np.all(np.isfinite(flicker)):
         raise ValueError("a noise density is negative or not finite")
-    omega = 2 * math.pi * _positive("f0", f0)
+    omega = 2 * math.pi * positive("f0", f0)
     slow = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
     timing = (np.mean(h ** 2 * white) + slow) / (2 * math.pi * f) ** 2
     return omega ** 2 * timing
@@ -241,14 +233,14 @@ def white_and_flicker(f, total, flicker, floor_band=(1e7, 1e9)):
 
 def hold(f, fref):
     """The zero-order hold of one reference period, exp(-j pi f T) sinc(f T)."""
-    x = np.asarray(f, dtype=float) / _positive("fref", fref)
+    x = np.asarray(f, dtype=float) / positive("fref", fref)
     return np.exp(-1j * np.pi * x) * np.sinc(x)
 
 
 def correction(f, beta, fref):
     """The pulses' correction of ring B's phase, beta / (1 - (1 - beta) z^-1), held between pulses."""
     beta = _share("beta", beta)
-    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / _positive("fref", fref))
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / positive("fref", fref))
     return beta / (1 - (1 - beta) / z) * hold(f, fref)
 
 
@@ -273,7 +265,7 @@ def locked(f, f_grid, free, beta, fref, aliases):
     folds into f through the held correction.
     """
     f = _vector("f", f, 1)
-    if np.any(f <= 0) or np.any(f >= _positive("fref", fref) / 2):
+    if np.any(f <= 0) or np.any(f >= positive("fref", fref) / 2):
         raise ValueError("a frequency lies outside 0 to half the reference")
     if isinstance(aliases, bool) or not isinstance(aliases, (int, np.integer)) or aliases < 0:
         raise ValueError(f"aliases must be a whole number of at least 0, not {aliases!r}")
@@ -308,7 +300,7 @@ def control_transfers(f, kv, icp, r, c1, c2, n, fine_pole=None):
     noise as ring A, so its phase is ring A's.
     """
     for name, value in (("kv", kv), ("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("n", n)):
-        _positive(name, value)
+        positive(name, value)
     s = 2j * np.pi * np.asarray(f, dtype=float)
     gain = loop_gain(f, kv, icp, r, c1, c2, n, fine_pole)
     lag = 1.0 if fine_pole is None else 1 / (1 + s / (2 * np.pi * fine_pole))
@@ -321,7 +313,7 @@ def control_transfers(f, kv, icp, r, c1, c2, n, fine_pole=None):
 
 def resistor_density(r, temp_c):
     """One-sided thermal voltage density of a resistor, 4 k T R, in V^2/Hz."""
-    return 4 * BOLTZMANN * (float(temp_c) + KELVIN) * _positive("r", r)
+    return 4 * BOLTZMANN * (float(temp_c) + KELVIN) * positive("r", r)
 
 
 def edge_timing(f, white, flicker, current, duration, rate):
@@ -333,9 +325,9 @@ def edge_timing(f, white, flicker, current, duration, rate):
     A slow flicker current shifts the crossing by duration / current per A.
     """
     f = _vector("f", f, 1)
-    current = _positive("current", current)
-    duration = _positive("duration", duration)
-    rate = _positive("rate", rate)
+    current = positive("current", current)
+    duration = positive("duration", duration)
+    rate = positive("rate", rate)
     if float(white) < 0:
         raise ValueError("the white density is negative")
     flicker = np.broadcast_to(np.asarray(flicker, dtype=float), f.shape)
@@ -354,12 +346,12 @@ def trim_wander(step, beta, fref, window, f_low=1e5, f_high=1e8):
     eps T_ref ((1 - beta) / beta + 1/2) from the pulse. One trim step moves it
     by step times that, a square wave of period 2 window reference periods.
     """
-    step = _positive("step", step)
+    step = positive("step", step)
     beta = _share("beta", beta)
     if beta == 0:
         raise ValueError("without a correction ring B has no lock point to wander about")
-    fref = _positive("fref", fref)
-    window = _positive("window", window)
+    fref = positive("fref", fref)
+    window = positive("window", window)
     swing = step / fref * ((1 - beta) / beta + 0.5)
     fundamental = fref / (2 * window)
     harmonics = np.arange(1, int(f_high / fundamental) + 2, 2)

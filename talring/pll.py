@@ -19,7 +19,7 @@ class Loop:
     tau_slow_s: float
 
 
-def _positive(name, value):
+def positive(name, value):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -51,14 +51,14 @@ def analyse(kv, icp, r=FILTER_R, c1=FILTER_C1, c2=FILTER_C2, n=20, fine_pole=Non
     kv is in Hz/V and icp in A, so the detector gain icp / 2 pi and the ring gain
     2 pi kv leave icp kv.
     """
-    kv = _positive("kv", kv)
-    icp = _positive("icp", icp)
-    r = _positive("r", r)
-    c1 = _positive("c1", c1)
-    c2 = _positive("c2", c2)
-    n = _positive("n", n)
+    kv = positive("kv", kv)
+    icp = positive("icp", icp)
+    r = positive("r", r)
+    c1 = positive("c1", c1)
+    c2 = positive("c2", c2)
+    n = positive("n", n)
     if fine_pole is not None:
-        fine_pole = _positive("fine_pole", fine_pole)
+        fine_pole = positive("fine_pole", fine_pole)
 
     total = c1 + c2
     tau_zero = r * c1
