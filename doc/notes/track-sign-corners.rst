@@ -41,8 +41,23 @@ Attempts
 Status
 ------
 
-Open. A fixed lead cannot follow W + d - T/2 over the corners. Either the
-width must follow ring B's period at every corner and ratio to about 1 ps,
-which needs a swing on the timing node that follows vring rather than vdd,
-or the flop must read the sign of the pulse's own correction, which does
-not depend on where the sample falls. Neither is built.
+Open, and listed as track_errors after the three attempts above. A fixed
+lead cannot follow W + d - T/2 over the corners. Either the width must follow
+ring B's period at every corner and ratio to about 1 ps, which needs a swing
+on the timing node that follows vring rather than vdd, or the flop must read
+the sign of the pulse's own correction, which does not depend on where the
+sample falls. Neither is built.
+
+The second form is the one proposed for the next attempt. With no frequency
+error the pulse leaves ring B's waveform as it was, so outp's low time across
+the pulse is the free-running half period. A fast ring B is held and its low
+time grows by N eps T, and a slow one is pulled in and its low time shrinks
+by as much. A chain of three ring-stage replicas, on a copy of ring B's
+current source with the same code and trim_b, would delay outp's fall across
+the pulse by half a period, and an arbiter would compare that edge with
+outp's rise after the pulse. W, d and the pulse strength would then drop out
+of the decision, and only the replica's match to ring B's half period would
+remain, about 0.3 to 0.5 ps for quarter-size stages at the rings' measured
+spread against the 2 ps that 0.05 % gives at N = 20. The replica's stages
+must not share ring B's vring, because they would take its current. This is
+a design proposal from the figures above; nothing of it was simulated.
