@@ -57,7 +57,7 @@ current source with the same code and trim_b, would delay outp's fall across
 the pulse by half a period, and an arbiter would compare that edge with
 outp's rise after the pulse. W, d and the pulse strength would then drop out
 of the decision, and only the replica's match to ring B's half period would
-remain, about 0.3 to 0.5 ps for quarter-size stages at the rings' measured
+remain, estimated at 0.3 to 0.5 ps for quarter-size stages from the rings' measured
 spread against the 2 ps that 0.05 % gives at N = 20. The replica's stages
 must not share ring B's vring, because they would take its current. This is
 a design proposal from the figures above; nothing of it was simulated.
