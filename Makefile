@@ -10,7 +10,7 @@ SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings clean
 
 test: pytest signoff pending cpu
 
@@ -69,6 +69,10 @@ mismatch:
 # in doc/jitter_ss.txt, whose first line names the run
 budget:
 	$(PYTHON) -m talring.jitter doc/jitter_ss.txt
+
+# each block's shortest bench at the four crossings, outside CI (about three CPU hours), then one table
+crossings:
+	$(PYTHON) benches/crossings.py
 
 wires2x datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -18,13 +18,6 @@ from talring.spice import SimulationError, run  # noqa: E402
 
 RUNS = Path(os.environ.get("TALRING_RUNS", "/tmp/talring-blocks"))
 
-# crossings with the passives reversed against the transistors, run once outside sign-off
-CROSSINGS = {
-    "ss_cold_rc": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 0, "rscale": 0.8, "cscale": 0.8},
-    "ff_hot_rc": {"model": "7nm_FF.pm", "vdd": 0.665, "temp": 100, "rscale": 1.2, "cscale": 1.2},
-}
-CORNERS.update(CROSSINGS)
-
 PERIOD = 4e-9
 FIRST = 1e-9
 LEAD = 35e-12

@@ -25,6 +25,8 @@ CORNERS = {
     # crossings run once outside ci
     "ss_cold": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 0, "rscale": 1.2, "cscale": 1.2},
     "ff_hot": {"model": "7nm_FF.pm", "vdd": 0.665, "temp": 100, "rscale": 0.8, "cscale": 0.8},
+    "ss_cold_rc": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 0, "rscale": 0.8, "cscale": 0.8},
+    "ff_hot_rc": {"model": "7nm_FF.pm", "vdd": 0.665, "temp": 100, "rscale": 1.2, "cscale": 1.2},
 }
 
 
