@@ -51,6 +51,10 @@ class Job:
 def signoff_job(block, bench, crossing, config=CONFIG, env=None, after=None):
     out = BUILD / f"{block}_{crossing}"
     command = ["signoff", "sim", config, bench] + crossings.at_options(crossing) + ["--out", str(out)]
+
+    # band_overlap_wires2x would run the ring bench a second time, at doubled wires
+    if bench == "ring":
+        command[-2:-2] = ["--at", "wirescale=1"]
     return Job(block, crossing, command, 2, bench, out, env or {}, after)
 
 
@@ -114,14 +118,12 @@ class Runner:
         if job.block == "loop":
             env["TALRING_PARAMS"] = str(model_params(job.crossing))
         job.log.parent.mkdir(parents=True, exist_ok=True)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        wall = time.time()
         with open(job.log, "w") as log:
             log.write(" ".join(job.command) + "\n")
             log.flush()
             code = subprocess.run(job.command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"{job.key} exit {code} ({after.ru_utime - before.ru_utime:.0f} s user among the runs "
-              f"then going)", flush=True)
+        print(f"{job.key} exit {code} after {time.time() - wall:.0f} s", flush=True)
         return code
 
     def ready(self, job):
@@ -200,8 +202,15 @@ def ring_b_rows(job):
 
 
 def results(listed):
-    found = {}
+    """Each run's printed figures, and signoff's own verdicts where signoff ran it."""
+    found, verdicts = {}, {}
     for job in listed:
+        if job.out is not None:
+            try:
+                verdicts[(job.block, job.crossing)] = crossings.signoff_rows(job.out / "spec")
+            except crossings.TableError as error:
+                print(f"{job.key}: {error}")
+                verdicts[(job.block, job.crossing)] = None
         text = bench_output(job)
         if text is None:
             found[(job.block, job.crossing)] = None
@@ -215,16 +224,16 @@ def results(listed):
         if job.block == "ring":
             prefixed.update(ring_b_rows(job))
         found[(job.block, job.crossing)] = prefixed
-    return found
+    return found, verdicts
 
 
 # rows: the specification's and the project's rows as signoff holds them, then each block bench's own
 # criteria and the architecture's targets, and figures shown without a limit
 ROWS = [
-    Row("ring", "ring.fmin_ghz", high=3.5, note="range_low"),
-    Row("ring", "ring.fmax_ghz", low=6.0, note="range_high"),
-    Row("ring", "ring.overlap_pct", low=20, note="band_overlap"),
-    Row("ring", "ring.temp_hold_pct", low=10, high=90, note="temp_hold"),
+    Row("ring", "ring.fmin_ghz", signoff="range_low"),
+    Row("ring", "ring.fmax_ghz", signoff="range_high"),
+    Row("ring", "ring.overlap_pct", signoff="band_overlap"),
+    Row("ring", "ring.temp_hold_pct", signoff="temp_hold"),
     Row("ring", "ring.band0_mid_ghz", high=3.44, note="frequency plan, decision point"),
     Row("ring", "ring.band31_mid_ghz", low=6.10, note="frequency plan, decision point"),
     Row("ring", "ring.fine_span_lsb", low=3.5, note="fine_span target"),
@@ -243,20 +252,25 @@ for run_name, _, _ in RUNS:
              Row("injection", f"crossing_injection.{run_name}_high_ps"),
              Row("injection", f"crossing_injection.{run_name}_low_ps")]
 ROWS += [
-    Row("track", "track.track_errors", low=0, high=0, note="track_errors"),
-    Row("buffer", "buffer.duty_min_pct", low=47, note="duty_low"),
-    Row("buffer", "buffer.duty_max_pct", high=53, note="duty_high"),
-    Row("model", "model.bandwidth_mhz", low=3, high=8, note="loop_bandwidth"),
-    Row("model", "model.phase_margin_deg", low=55, note="phase_margin"),
-    Row("model", "model.bandwidth_min_mhz", low=3, note="stretch"),
-    Row("model", "model.bandwidth_max_mhz", high=8, note="stretch"),
-    Row("model", "model.phase_margin_min_deg", low=55, note="stretch"),
-    Row("model", "model.lock_time_us", high=200, note="lock_time"),
-    Row("loop", "loop.lock_error_ps", high=20, note="lock_corners"),
-    Row("loop", "loop.spur_dbc", high=-35, note="ref_spur"),
-    Row("loop", "loop.step_error_pct", high=20, note="model_agreement"),
-    Row("loop", "loop.transistor_count", low=0, high=0, note="transistor_count"),
-    Row("loop", "loop.power_mw", high=12, note="power, held at tt"),
+    Row("track", "track.track_errors", signoff="track_errors"),
+    Row("buffer", "buffer.duty_min_pct", signoff="duty_low"),
+    Row("buffer", "buffer.duty_max_pct", signoff="duty_high"),
+    Row("model", "model.bandwidth_mhz", signoff="loop_bandwidth"),
+    Row("model", "model.phase_margin_deg", signoff="phase_margin"),
+    Row("model", "model.bandwidth_min_mhz", signoff="loop_bandwidth_low_all_ratios"),
+    Row("model", "model.bandwidth_max_mhz", signoff="loop_bandwidth_high_all_ratios"),
+    Row("model", "model.phase_margin_min_deg", signoff="phase_margin_all_ratios"),
+    Row("model", "model.lock_time_us", signoff="lock_time"),
+    Row("model", "model.model_lock_range_n20_pct"),
+    Row("model", "model.kv_ghz_per_v"),
+    Row("model", "model.trim_n20"),
+    Row("model", "model.trim_b_n20"),
+    Row("model", "model.track_wrong_signs"),
+    Row("loop", "loop.lock_error_ps", signoff="lock_corners"),
+    Row("loop", "loop.spur_dbc", signoff="ref_spur"),
+    Row("loop", "loop.step_error_pct", signoff="model_agreement"),
+    Row("loop", "loop.transistor_count", signoff="transistor_count"),
+    Row("loop", "loop.power_mw"),
     Row("pfd", "pfd.reset_min_ps", low=25, note="pfd bench"),
     Row("pfd", "pfd.reset_max_ps", high=50, note="pfd bench"),
     Row("pfd", "pump.monotonic", low=1, high=1, note="pfd bench"),
@@ -294,11 +308,9 @@ ROWS += [
 
 
 def print_table(listed):
-    found = results(listed)
+    found, verdicts = results(listed)
     order = list(crossings.CROSSINGS)
-    for job in listed:
-        found.setdefault((job.block, job.crossing), None)
-    text, states = crossings.table(ROWS, found, order)
+    text, states = crossings.table(ROWS, found, order, verdicts)
     print(text)
     codes = []
     for job in listed:

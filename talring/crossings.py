@@ -40,15 +40,53 @@ def figures(text):
     return found
 
 
-def signoff_values(path):
-    """The rows of signoff's spec/values.csv, by row name: figure, limits and verdict as written."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"no signoff values at {path}")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise TableError(f"{path} holds no rows")
+def signoff_rows(folder):
+    """signoff's own verdict on each row of a sim run, by row name: value, limit and status as written.
+
+    values.csv names each row once for each of its values, and table.md gives each
+    row once, in the same order, with its worst value, limit and status. A row whose
+    worst is none of its values, or a file that cannot be read, raises.
+    """
+    folder = Path(folder)
+    values_path, table_path = folder / "values.csv", folder / "table.md"
+    for path in (values_path, table_path):
+        if not path.is_file():
+            raise TableError(f"no signoff {path.name} at {path}")
+    with open(values_path, newline="") as handle:
+        values = list(csv.DictReader(handle))
+    lines = [line for line in table_path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise TableError(f"{table_path} holds no table")
+    head = [word.strip() for word in lines[0].strip("|").split("|")]
+    needed = ("Limit", "Worst", "Status")
+    if any(name not in head for name in needed):
+        raise TableError(f"{table_path}: the header lacks one of {', '.join(needed)}")
+    body = [[word.strip() for word in line.strip("|").split("|")] for line in lines[2:]]
+
+    # a row with several values (a sweep, or both ends of one) is one line of table.md, at its worst
+    grouped = {}
+    for value in values:
+        try:
+            grouped.setdefault(value["row"], []).append(float(value["value"]))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{values_path}: row {value.get('row')!r} has no number") from None
+    if len(body) != len(grouped):
+        raise TableError(f"{folder}: {len(grouped)} rows in values.csv against {len(body)} in table.md")
+    rows = {}
+    for (name, numbers), words in zip(grouped.items(), body):
+        if len(words) != len(head):
+            raise TableError(f"{table_path}: a row of {len(words)} cells under {len(head)} headings")
+        cells = dict(zip(head, words))
+        try:
+            shown = float(cells["Worst"])
+        except ValueError:
+            raise TableError(f"{table_path}: row {name} has no number as its worst") from None
+        if not any(math.isclose(number, shown, rel_tol=1e-3, abs_tol=1e-9) for number in numbers):
+            raise TableError(f"{folder}: row {name} is {shown:g} in table.md, none of "
+                             f"{', '.join(f'{number:g}' for number in numbers)} in values.csv")
+        status = cells["Status"]
+        state = "met" if status.startswith("met") else "missed" if status.startswith("missed") else "failed"
+        rows[name] = {"value": shown, "limit": cells["Limit"], "state": state, "stretch": "stretch" in status}
     return rows
 
 
@@ -59,6 +97,7 @@ class Row:
     low: float = None
     high: float = None
     note: str = ""
+    signoff: str = None
 
     def limit(self):
         if self.low is not None and self.high is not None:
@@ -114,23 +153,38 @@ def cell(row, values):
     return text if state == "shown" else f"{text} {state}"
 
 
-def table(rows, results, crossings):
+def table(rows, results, crossings, verdicts=None):
     """One line for each row: its block, name and limit, then its figure and verdict at each crossing.
 
     results maps (block, crossing) to the figures that block's run printed, or to
-    None where it was not run at that crossing.
+    None where the run gave nothing; a pair that is absent was not run there.
+    verdicts maps (block, crossing) to signoff's own rows of that run, which
+    judge every row that names a signoff row; such a row that signoff did not
+    report is failed.
     """
+    verdicts = verdicts or {}
     head = ["block", "row", "limit"] + list(crossings)
     lines = [head]
     states = []
     for row in rows:
-        line = [row.block, row.name, row.limit()]
+        line = [row.block, row.name if not row.signoff else f"{row.signoff} ({row.name})", row.limit()]
+        if row.signoff:
+            limits = [judged[row.signoff]["limit"] for judged in verdicts.values()
+                      if judged and row.signoff in judged]
+            line[2] = limits[0] if limits else "signoff's"
         for crossing in crossings:
-            found = results.get((row.block, crossing), "absent")
-            if found == "absent":
+            key = (row.block, crossing)
+            if key not in results:
                 line.append("not run")
                 continue
-            values = (found or {}).get(row.name, [])
+            if row.signoff:
+                judged = (verdicts.get(key) or {}).get(row.signoff)
+                state = judged["state"] if judged else "failed"
+                stretch = " (stretch)" if judged and judged["stretch"] else ""
+                line.append(f"{judged['value']:.4g} {state}{stretch}" if judged and state != "failed" else "failed")
+                states.append(state)
+                continue
+            values = (results[key] or {}).get(row.name, [])
             line.append(cell(row, values))
             states.append(verdict(row, values))
         lines.append(line)

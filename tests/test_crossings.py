@@ -88,10 +88,75 @@ def test_table_marks_not_run_failed_and_met():
     assert states == ["missed", "failed", "met", "failed"]
 
 
-def test_signoff_values_refuse_a_missing_or_empty_file(tmp_path):
+VALUES = ("row,where,value,unit,netlist\n"
+          "loop_bandwidth,ss cscale=0.8 rscale=0.8 temp=0.0,5.13653,MHz,schematic\n"
+          "loop_bandwidth_high_all_ratios,ss cscale=0.8 rscale=0.8 temp=0.0,9.06339,MHz,schematic\n")
+TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+         "|---|---|---|---|---|---|---|---|\n"
+         "| bandwidth at ratio 20 (model) | at least 3, at most 8 | 5.1365 | MHz | ss cscale=0.8 rscale=0.8 temp=0.0 "
+         "| 5.1365 | 5.1365 | met on the schematic |\n"
+         "| greatest bandwidth (model) | at most 8 | 9.0634 | MHz | ss cscale=0.8 rscale=0.8 temp=0.0 "
+         "| 9.0634 | 9.0634 | missed on the schematic (stretch) |\n")
+
+
+def write_spec(folder, values=VALUES, table=TABLE):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text(values)
+    (folder / "table.md").write_text(table)
+    return folder
+
+
+def test_signoff_rows_give_signoff_verdicts(tmp_path):
+    rows = crossings.signoff_rows(write_spec(tmp_path))
+    assert rows["loop_bandwidth"] == {"value": 5.1365, "limit": "at least 3, at most 8", "state": "met",
+                                      "stretch": False}
+    assert rows["loop_bandwidth_high_all_ratios"]["stretch"]
+    assert rows["loop_bandwidth_high_all_ratios"]["state"] == "missed"
+    assert rows["loop_bandwidth_high_all_ratios"]["value"] == 9.0634
+
+
+def test_signoff_rows_refuse_missing_short_or_disagreeing_files(tmp_path):
     with pytest.raises(crossings.TableError):
-        crossings.signoff_values(tmp_path / "values.csv")
-    empty = tmp_path / "empty.csv"
-    empty.write_text("")
+        crossings.signoff_rows(tmp_path / "none")
+    short = TABLE.rsplit("| greatest", 1)[0]
     with pytest.raises(crossings.TableError):
-        crossings.signoff_values(empty)
+        crossings.signoff_rows(write_spec(tmp_path / "short", table=short))
+    swapped = VALUES.replace("5.13653", "9.06339", 1).replace(",9.06339,", ",5.13653,")
+    with pytest.raises(crossings.TableError):
+        crossings.signoff_rows(write_spec(tmp_path / "swapped", values=swapped))
+    with pytest.raises(crossings.TableError):
+        crossings.signoff_rows(write_spec(tmp_path / "garbled", values=VALUES.replace("5.13653", "five")))
+
+
+def test_table_takes_signoff_rows_from_signoff(tmp_path):
+    judged = crossings.signoff_rows(write_spec(tmp_path))
+    rows = [Row("model", "model.bandwidth_mhz", signoff="loop_bandwidth"),
+            Row("model", "model.bandwidth_max_mhz", signoff="loop_bandwidth_high_all_ratios"),
+            Row("model", "model.phase_margin_deg", signoff="phase_margin")]
+    results = {("model", "ss_cold_rc"): {"model.bandwidth_mhz": [1.0]}, ("model", "ff_hot_rc"): None}
+    verdicts = {("model", "ss_cold_rc"): judged, ("model", "ff_hot_rc"): None}
+    text, states = crossings.table(rows, results, ["ss_cold_rc", "ff_hot_rc"], verdicts)
+    lines = text.splitlines()
+    assert "5.136 met" in lines[1] and lines[1].endswith("failed")
+    assert "at least 3, at most 8" in lines[1]
+    assert "9.063 missed (stretch)" in lines[2]
+    assert lines[3].split()[-2:] == ["failed", "failed"]
+    assert states == ["met", "failed", "missed", "failed", "failed", "failed"]
+
+
+def test_signoff_rows_take_the_worst_of_a_repeated_row_in_either_order(tmp_path):
+    head = "row,where,value,unit,netlist\n"
+    lines = ["temp_hold,ss temp=0.0,38.62,%,schematic\n", "temp_hold,ss temp=0.0,46.69,%,schematic\n"]
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+             "| fine position | at least 10, at most 90 | 38.62 | % | ss temp=0.0 | 38.62 | 46.69 | met on the schematic |\n")
+    for order, folder in ((lines, "forward"), (lines[::-1], "backward")):
+        rows = crossings.signoff_rows(write_spec(tmp_path / folder, head + "".join(order), table))
+        assert rows == {"temp_hold": {"value": 38.62, "limit": "at least 10, at most 90", "state": "met",
+                                      "stretch": False}}
+    with pytest.raises(crossings.TableError):
+        crossings.signoff_rows(write_spec(tmp_path / "other", head + lines[1], table))
+
+
+def test_signoff_rows_of_a_bench_without_rows_are_empty(tmp_path):
+    table = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    assert crossings.signoff_rows(write_spec(tmp_path, "row,where,value,unit,netlist\n", table)) == {}
