@@ -483,6 +483,100 @@ At ff what is left is mostly the pump's net charge at zero error, about
 the model settles to zero. The settling run's mean error over its last ten
 cycles is +5.60 ps at tt and -1.79 ps at ss.
 
+Crossings
+---------
+
+The model bench and then the loop bench ran once at the crossings
+ss_cold_rc (ss, 0.665 V, 0 C, R and C at 0.8) and ff_hot_rc (ff, 0.665 V,
+100 C, R and C at 1.2). These two give the lowest and the highest
+bandwidth of the four, because the crossover grows with R and with the
+pump current, and the pump is weakest at ss and strongest at ff. Each loop
+run read the parameter file that the model bench fitted at its own
+crossing, through TALRING_PARAMS, since the committed files are fitted at
+the corners. ``make crossings`` (``benches/crossings.py``) makes both
+runs. They used the circuits and benches of commit 3cfa287, and the
+figures come from the schematic.
+
+.. list-table:: Model and loop benches at two crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_rc
+     - ff_hot_rc
+   * - model's band, pump trim and trim_b at N = 20
+     -
+     - 8, 0, -3
+     - 8, 0, -3
+   * - loop_bandwidth (MHz), N = 20
+     - 3 to 8
+     - 5.14
+     - 7.04
+   * - phase_margin (deg), N = 20
+     - at least 55
+     - 64.3
+     - 61.0
+   * - bandwidth over N = 14, 20, 24 (MHz), stretch
+     - 3 to 8
+     - 3.79 to 9.06
+     - 5.10 to 11.79
+   * - phase_margin_all_ratios (deg), stretch
+     - at least 55
+     - 60.7
+     - 50.7
+   * - lock_time (us)
+     - at most 200
+     - 22.9
+     - 23.6
+   * - lock_error_ps (settling run), transistor_error_ps
+     - at most 20
+     - 3.54, 0.11
+     - 5.12, 3.97
+   * - transistor_count, correction_sign
+     - 0
+     - 0, +1
+     - 0, +1
+   * - spur_dbc, last four periods
+     - at most -35
+     - -23.02
+     - -25.54
+   * - ringb_offset_pct, ring B between pulses
+     -
+     - -0.324
+     - -0.246
+   * - vctrl_drift_mv, level_spread_db
+     -
+     - 0.001, 0.020
+     - 0.010, 0.039
+   * - step_error_pct
+     - at most 20
+     - 2.43
+     - 6.17
+   * - power_mw
+     -
+     - 2.89
+     - 3.32
+   * - cpu_s, model bench and loop bench
+     -
+     - 872, 1203
+     - 756, 1407
+
+lock_corners, transistor_count, model_agreement and the binding bandwidth
+and margin rows hold at both crossings. ref_spur misses by 12.0 and 9.5 dB,
+as at the corners, because tracking leaves ring B 0.25 to 0.32 % slow
+between pulses, which is the track flop's sign at the lock band
+(track_errors). At N = 14 the stretch bandwidth row misses at both
+crossings and the stretch margin row at ff_hot_rc, with the pump trim at
+its least setting. The cause, and the pump unit that would give the trim
+room back, are in doc/notes/crossings-loop-ratio-14.rst.
+
+The transistor run at ss_cold_rc was read from its raw file. vctrl returns
+to the same level after each detector pulse through the window (0.001 mV
+of drift), clkout swings fully, and each pulse forces clkout's fall. After
+the 100 ps reference step vctrl falls by about 0.5 mV and late falls, and
+the bench reads correction_sign +1 from vc1. The loop was not run at
+ss_cold and ff_hot.
+
 The whole top through the settling time
 ---------------------------------------
 
