@@ -517,12 +517,131 @@ coarse step of the ring current, so both are taken at the same vring. It is
 within -6 % and +6 % of the 3.5 LSB tail; at ss the sources lose more of the
 fine current than of the coarse step to the smaller headroom. The crossings
 (ss at 0 C, ff at 100 C and 0.665 V) and the vtoi AC gain and pole were not
-run again on this revision. Kv is 1.4 times that of the first revision, and
+run again on this revision. The crossings were run later on the circuits of
+commit 3cfa287 (see Crossings). Kv is 1.4 times that of the first revision, and
 the pump unit must fall by as much to keep trim 3 near 5 MHz.
 
 .. image:: img/tuning_tt.png
 .. image:: img/tuning_ss.png
 .. image:: img/tuning_ff.png
+
+Crossings
+---------
+
+The ring bench ran once at each of the four crossings of the
+specification's ranges, outside CI, through ``make crossings``
+(``benches/crossings.py``). Each run is ``signoff sim signoff/talring.toml
+ring`` at the process corner with ``--at`` for vdd, temp, rscale, cscale
+and wirescale=1, so the run with doubled wires was left out. The circuits
+and the bench are those of commit 3cfa287, and the figures come from the
+schematic. The bias's PTAT resistor follows rscale, so the crossings with
+the passives reversed also move the ring currents.
+
+.. list-table:: Ring bench at the crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - process, vdd, temperature, R and C
+     -
+     - ss, 0.665 V, 0 C, 1.2
+     - ff, 0.665 V, 100 C, 0.8
+     - ss, 0.665 V, 0 C, 0.8
+     - ff, 0.665 V, 100 C, 1.2
+   * - range_low, fmin_ghz
+     - at most 3.5
+     - 2.507
+     - 3.068
+     - 2.724
+     - 2.839
+   * - range_high, fmax_ghz
+     - at least 6.0
+     - 7.898
+     - 8.841
+     - 8.256
+     - 8.438
+   * - band_overlap, overlap_pct
+     - at least 20
+     - 68.56
+     - 69.98
+     - 68.39
+     - 70.66
+   * - temp_hold_pct, each direction
+     - 10 to 90
+     - 38.62, 46.69
+     - 15.42, 83.78
+     - 47.12, 49.01
+     - 6.88 (missed), 78.95
+   * - band0_mid_ghz, ring A
+     - at most 3.44
+     - 2.897
+     - 3.573 (missed)
+     - 3.136
+     - 3.320
+   * - band31_mid_ghz, ring A
+     - at least 6.10
+     - 7.724
+     - 8.665
+     - 8.085
+     - 8.254
+   * - ring B, band 0 at no fine current and band 31 at full fine current (GHz)
+     - at most 3.5, at least 6.0
+     - 2.507, 7.904
+     - 3.068, 8.847
+     - 2.724, 8.259
+     - 2.839, 8.444
+   * - fine_span_lsb
+     - 3.5 (target)
+     - 3.153
+     - 3.244
+     - 3.103
+     - 3.321
+   * - kv_ghz_per_v, ring A
+     -
+     - 2.799
+     - 2.790
+     - 3.008
+     - 2.587
+   * - vring_5g_v
+     -
+     - 0.391
+     - 0.328
+     - 0.391
+     - 0.328
+   * - band chosen at 0 C and at 100 C
+     -
+     - 10, 10
+     - 7, 6
+     - 8, 8
+     - 9, 8
+   * - drift_b0_pct, drift_b16_pct, drift_b31_pct
+     -
+     - +7.05, -1.02, -5.42
+     - +10.88, +3.58, -0.15
+     - +6.13, -2.68, -6.65
+     - +11.45, +4.38, +1.16
+   * - cpu_s
+     -
+     - 361
+     - 498
+     - 508
+     - 436
+
+range_low, range_high and band_overlap hold at every crossing, on both
+rings. Two rows miss, both at ff with the supply at 0.665 V and 100 C.
+band0_mid_ghz at ff_hot is 3.573 GHz against the frequency plan's 3.44 GHz,
+because R at 0.8 raises the bias current and band 0 rises 10.9 % from 0 to
+100 C there. 3.5 GHz stays inside band 0's fine range
+(doc/notes/crossings-band0-ff-hot.rst).
+temp_hold misses at ff_hot_rc by 3.1 points, because ring A near 5 GHz
+runs 6.5 % faster at 100 C than at 0 C there and the band chosen cold sits
+1.0 % below 5.0 GHz (doc/notes/crossings-temp-hold-ff-hot-rc.rst). The
+fine span stays under the 3.5 LSB target, as at the corners (fine_span).
+band_overlap_wires2x and the vtoi AC runs were not run at the crossings.
 
 Mismatch
 --------

@@ -18,13 +18,15 @@ Cause
 -----
 
 Every ring current is a mirror of bias, whose PTAT share is the
-difference of two gate voltages across Rpt (2.4 kOhm times rscale). That
-share grows with absolute temperature and falls with R, so it is largest
-hot with R low. The sign-off corners never combine the two: ff runs at
-0 C and ss, which runs hot, has R at 1.2. ff_hot does, and band 0, whose
-current is mostly the 6.5 LSB offset and the mid fine current, rises
-10.9 % from 0 to 100 C there (drift_b0_pct), against 9.35 % at ff. The
-spread of the drift across bands is the known item ring_drift_bands.
+difference of two gate voltages across Rpt (2.4 kOhm times rscale), so R
+at 0.8 raises every ring current. With R at 1.2 and the same devices,
+supply and temperature (ff_hot_rc) band 0 at mid runs at 3.320 GHz. Band
+0, whose current is mostly the 6.5 LSB offset and the mid fine current,
+also rises 10.9 % from 0 to 100 C at ff and 0.665 V (drift_b0_pct),
+against 9.35 % at the ff corner. The sign-off corners never combine fast
+devices, heat and R low: ff runs at 0 C, and ss, which runs hot, has R at
+1.2. ff_hot does. The spread of the drift across bands is the known item
+ring_drift_bands.
 
 What it costs
 -------------

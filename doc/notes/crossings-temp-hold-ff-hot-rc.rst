@@ -45,29 +45,31 @@ and 83.78 % (ff_hot), 38.62 and 46.69 % (ss_cold) and 47.12 and 49.01 %
 Cause
 -----
 
-At ff and 0.665 V the ring in the bands near 5 GHz runs about 6.5 %
-faster at 100 C than at 0 C at a fixed code, against +3.0 % in band 16 at
-the ff corner (0.735 V). The fine range below mid is short: in band 9 at
-100 C vctrl at 0 and at 0.25 vdd give 4.9527 and 4.9615 GHz, against
-5.2701 GHz at 0.50 vdd, so the lower half of the range reaches about 6 %
-below mid, and the first quarter of it lies in vtoi's dead zone. At
-ff_hot_rc band 9 sits 1.0 % below 5.0 GHz at 0 C, so at 100 C it must come
-down 5.1 % from mid, near the end of that reach. At ff_hot band 7 sits
-1.8 % below 5.0 GHz at 0 C, and the same drift leaves it 15.4 %. The miss
-is that drift together with where the target falls inside the chosen band.
+At ff and 0.665 V ring A in the bands near 5 GHz runs about 6.5 % faster
+at 100 C than at 0 C at a fixed code, against +3.0 % in band 16 at the ff
+corner (0.735 V). The lower half of the fine range is short against that:
+in band 9 at 100 C vctrl at 0 and at 0.50 vdd give 4.9527 and 5.2701 GHz,
+so it reaches 6.0 % below mid. At ff_hot_rc band 9 sits 1.0 % below
+5.0 GHz at 0 C, so at 100 C it must come down 5.1 % from mid, near the
+end of that reach. At ff_hot band 7 sits 1.8 % below 5.0 GHz at 0 C, and
+the same drift leaves it 15.4 %. The miss is that drift together with
+where the target falls inside the band chosen cold.
+
+The PTAT share of bias is not what sets the drift here. Its resistor
+follows rscale, so the share is about a fifth larger at ff_hot (R at 0.8)
+than at ff_hot_rc (R at 1.2), yet the drift of the band in use differs by
+0.14 points between them. The drift is the ring's own at ff and low
+supply, the behaviour that the lighter latch brought
+(doc/notes/ring-latch-temperature.rst, ring_drift_bands).
 
 Fix
 ---
 
-The PTAT share of bias adds most of the rise at ff. The share grows as the
-absolute temperature, so from 0 to 100 C it raises the 19 uA share of
-25 C by about 6.4 uA, about 18 % of the whole bias current, which at the
-ring's f against I law is about +10 % of frequency. A PTAT share of 16 uA
-(Rpt and Rpt2 at 2.8 kOhm times rscale, and the fixed share raised to keep
-the 37 uA at 25 C) would take about 1.6 points off the drift at every
-corner. That estimate gives about 18 % at ff_hot_rc, moves ss's band near
-5 GHz from about +1 % to about -0.5 % (temp_hold there 38.6 and 46.7 % at
-present) and makes band 31's drift at ss, already -5.4 %, about 1.6
-points worse (ring_drift_bands). It is not made here, because it moves
-every ring figure, and it would have to be run at every corner and
-crossing.
+No small, local fix was found. A PTAT share retuned through Rpt would
+move the drift by far less than the first estimate (about 1.6 points for
+a share of 16 uA), on the evidence above, and a wider fine span moves the
+mid of each band with it, so the share needed hot stays as small. The
+fix belongs with ring_drift_bands, a stage or latch whose own temperature
+coefficient at ff and 0.665 V is smaller, and it must then be run at
+ff_hot_rc and at ss_cold_rc, where band 16's drift is +4.38 and -2.68 %.
+The case stays listed until then.
