@@ -40,13 +40,13 @@ THEVENIN_LIMIT = 1e3
 INVERTED = {"vupb", "vdnb"}
 
 
-def simulate(name, corner, tag, params, tstop=None, mismatch=0, seed=1):
+def simulate(name, corner, tag, params, tstop=None, mismatch=0, seed=1, options=""):
     """One run of a block deck in its own folder, with the CPU seconds that ngspice took."""
     folder = RUNS / name / corner / tag
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "corner.sp"
     header.write_text(corner_header(corner, {**params, **({"tstop": tstop} if tstop else {})},
-                                    mismatch, seed))
+                                    mismatch, seed) + (f".option {options}\n" if options else ""))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     plots = run(deck(name, header), folder, name, tstop)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -246,7 +246,16 @@ STEP_TOLERANCE = 2e-3
 
 
 def cp_step_bench(corner):
-    tran, cpu = simulate("cp_step", corner, "steps", {}, STEPS[-1][1])
+    # at ss and 0 C the step to 0.75 vdd collapses the time step at the default reltol, so a run
+    # that stops there runs once more at reltol 1e-4, the tighter setting, and says so
+    try:
+        tran, cpu = simulate("cp_step", corner, "steps", {}, STEPS[-1][1])
+    except SimulationError as error:
+        log = RUNS / "cp_step" / corner / "steps" / "cp_step.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        print(f"cp step at {corner}: {error}; run again at reltol 1e-4")
+        tran, cpu = simulate("cp_step", corner, "steps_reltol", {}, STEPS[-1][1], options="reltol=1e-4")
     t = tran["time"]
     offset = tran["v(xcp.dump)"] - tran["v(vctrl)"]
     print(f"cp step at {corner}: idle pump at trim 3, vctrl stepped, dump against vctrl")

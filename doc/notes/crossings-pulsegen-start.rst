@@ -1,0 +1,37 @@
+pulsegen bench start at ss and 0 C
+==================================
+
+Case
+----
+
+The pulsegen block bench (``benches/blocks/run_block.py pulsegen
+ss_cold``) at the crossing ss_cold (ss, 0.665 V, 0 C, R and C at 1.2), on
+the circuits of commit 3cfa287, stopped in the operating point of its
+band 0 deck. Dynamic gmin, true gmin and source stepping failed, then the
+transient operating point, with the matrix singular at ring stage 1 and
+outp. The band 31 deck ran. The same bench stopped the same way at ff at
+commit 2d5a2a2 (pulsegen_edges).
+
+Cause
+-----
+
+The deck starts the ring with ``.ic v(outp)=0 v(outn)={vdd}``, which holds
+outn at the full supply for the operating point while ring_source feeds the
+stages from vring, under 0.4 V in band 0 at ss and 0 C (0.39 V at 5 GHz).
+The stage at outn is then held far from any state that it reaches, and the
+solver fails there. The ring and
+injection benches start their rings at outp 0 V and outn 0.3 V instead.
+The same band 0 deck with only that line changed to ``v(outn)=0.3``, run by
+hand outside the bench, found its operating point and ran to its stop
+time. With the 20 uA reference moved to the form of the buffer deck (the
+source to ground with 1 MOhm across it) and the old start, it still
+failed.
+
+Fix
+---
+
+``benches/blocks/pulsegen.sp`` should start the ring at outn 0.3 V, as the
+ring and injection benches do. That file lies outside this change, so the
+bench was not rerun and the pulsegen block figures at the crossings come
+from the single-pulse transfer of the injection bench alone (the pulse's
+share of ring B's period in doc/injection.rst).
