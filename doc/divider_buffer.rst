@@ -89,7 +89,8 @@ Benches
 ``make bench BLOCK=divider CORNER=ss`` and ``make bench BLOCK=buffer
 CORNER=ss`` run ``benches/blocks/run_block.py`` on the decks in
 ``benches/blocks/``. The corners are those of the sign-off configuration, with
-all wire loads at 1x, and ``ss_cold`` and ``ff_hot`` give the crossings.
+all wire loads at 1x, and ``ss_cold``, ``ff_hot``, ``ss_cold_rc`` and
+``ff_hot_rc`` give the crossings.
 ``--ratios`` limits the divider ratios and ``--seeds`` the buffer seeds.
 
 The divider bench drives ``clk`` from a pulse source with 15 ps edges through
@@ -415,34 +416,95 @@ at ff.
 Crossings
 ---------
 
-The divider bench ran once at the crossings, for ratios 14, 15, 20, 23 and 24
-at 7 GHz and 3.2 GHz, and the buffer bench ran its stand-in and nominal ring
-runs there without seeds. Every divider ratio counted exactly.
+The divider and buffer block benches and the sign-off buffer bench ran
+once at each of the four crossings, outside CI, through ``make crossings``
+(``benches/crossings.py``). The divider bench ran ratios 14, 15, 20, 23 and
+24 at 7 GHz and 3.2 GHz, the buffer block bench its stand-in and nominal
+ring runs without seeds, and the sign-off bench (``signoff sim
+signoff/talring.toml buffer`` with ``--at`` for the crossing) its 64
+samples. The circuits are those of commit 3cfa287, and every figure comes
+from the schematic. The divider holds no R or C, so its rows at ss_cold_rc
+and ff_hot_rc repeat those at ss_cold and ff_hot.
 
-.. list-table::
+.. list-table:: Divider and buffer at the crossings, schematic, circuits of commit 3cfa287
    :header-rows: 1
 
-   * - Crossing
-     - clk to div
-     - Divider supply
-     - Buffer duty on stand-in edges
-     - Buffer duty on the rings, A and B
-   * - ss, 0.665 V, 0 C
-     - 17.6 ps
-     - 14.5 uA
-     - 49.69 to 49.82 %
-     - 50.26 %, 49.84 %
-   * - ff, 0.665 V, 100 C
-     - 14.0 ps
-     - 18.7 uA
-     - 49.86 to 50.16 %
-     - 50.62 %, 50.42 %
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - divider failures, every ratio and clock
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clk to div (ps)
+     -
+     - 17.6
+     - 14.0
+     - 17.6
+     - 14.0
+   * - divider supply, 5 GHz, ratio 20 (uA)
+     -
+     - 14.5
+     - 18.7
+     - 14.5
+     - 18.7
+   * - buffer duty on stand-in edges, vring 0.35 to 0.55 V (%)
+     -
+     - 50.62 to 50.83
+     - 50.46 to 50.58
+     - 50.62 to 50.83
+     - 50.46 to 50.58
+   * - buffer duty on the rings, nominal devices, A and B (%)
+     -
+     - 50.12, 50.30
+     - 50.38, 50.49
+     - 50.12, 50.30
+     - 50.39, 50.50
+   * - duty_low, duty_min_pct over 64 samples (%)
+     - at least 47
+     - 48.37
+     - 48.19
+     - 48.37
+     - 48.18
+   * - duty_high, duty_max_pct over 64 samples (%)
+     - at most 53
+     - 51.09
+     - 51.72
+     - 51.06
+     - 51.69
+   * - duty_sigma_pct
+     -
+     - 0.50
+     - 0.67
+     - 0.50
+     - 0.66
+   * - band of the sign-off bench, cpu_s
+     -
+     - 10, 341
+     - 6, 518
+     - 8, 397
+     - 8, 406
+
+Every divider ratio counted exactly, and duty_low and duty_high hold at
+every crossing with at least 1.18 points to spare. The buffer's own
+figures follow the process and supply alone. The sign-off bench's band and
+ring frequency move with R, because the bias's PTAT resistor follows
+rscale, and its duty figures move by at most 0.03 points with them.
+
+An earlier table here gave the divider and the buffer's stand-in and
+nominal runs at ss_cold and ff_hot alone, on the former buffer (see
+Results). The table above replaces it.
 
 Not run
 -------
 
-No bench has been run with doubled wire loads, the buffer seeds were not run
-at the crossings, and neither block has been simulated inside the closed loop.
+No bench has been run with doubled wire loads, and neither block has been
+simulated inside the closed loop.
 The sign-off buffer bench holds vctrl at 0.50 vdd, so it does not cover the
 fine range, and its rings run with ring B's pulses held off.
 

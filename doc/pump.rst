@@ -484,46 +484,108 @@ and the doubled wire loads have not been run with this pump.
 Crossings
 ---------
 
-The same benches ran once outside the sign-off corners, as the corners
-ss_cold_rc (ss at 0.665 V and 0 C with R and C at 0.8) and ff_hot_rc (ff at
-0.665 V and 100 C with R and C at 1.2) of ``benches/blocks/pump.py``. The cp
-rows come from the pulse runs without seeds, with the pump of commit d60c608, and the
-preset rows from earlier runs.
+The pump path's block benches ran once at each of the four crossings,
+outside CI, through ``make crossings`` (``benches/crossings.py``), which
+runs ``python3 benches/blocks/pump.py BLOCK CROSSING`` for the pfd, cp
+(pulse runs without seeds), cp_step, lpf and preset benches. The circuits
+are those of commit 3cfa287, with the replica-leg pump, and every figure
+comes from the schematic. The crossings are the entries ss_cold, ff_hot,
+ss_cold_rc and ff_hot_rc of the corner list in
+``benches/blocks/run_block.py``, which the pump benches share. The
+detector and pump hold no R or C, so their rows at ss_cold_rc and
+ff_hot_rc repeat those at ss_cold and ff_hot.
 
-.. list-table::
+.. list-table:: Pump path block benches at the crossings, schematic, circuits of commit 3cfa287
    :header-rows: 1
 
    * - Figure
-     - ss, 0 C
-     - ff, 100 C, 0.665 V
-   * - reset pulse at 0.50 vdd, ps
-     - 39.4 to 41.1
-     - 31.7 to 33.1
-   * - charge over offset, uA
-     - 16.8
-     - 17.0
-   * - offset of zero charge, ps
-     - -4.6
-     - -1.1
-   * - up against down, worst of trims 0, 3, 7, %
-     - 0.8
-     - 1.3
-   * - dump against vctrl, pump idle, largest, mV
-     - 2.5
-     - 5.1
-   * - trim 3 at 0.50 vdd, uA
-     - 16.3
-     - 16.7
-   * - preset settling, worst code, ns
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - reset pulse at 0.50 vdd, least and most (ps)
+     - 25 to 50
+     - 40.2 to 41.9
+     - 32.3 to 33.7
+     - 40.2 to 41.9
+     - 32.3 to 33.7
+   * - charge over offset (uA)
+     -
+     - 33.4
+     - 33.8
+     - 33.4
+     - 33.8
+   * - offset of zero charge (ps)
+     -
+     - -5.0
+     - -0.6
+     - -5.0
+     - -0.6
+   * - monotonic, held pulses
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1, 0
+   * - up against down, worst of trims 0, 3, 7 (%)
+     - at most 5
+     - 4.22
+     - 2.72
+     - 4.22
+     - 2.72
+   * - trim 3 at 0.50 vdd (uA)
+     -
+     - 32.1
+     - 33.1
+     - 32.1
+     - 33.1
+   * - dump against vctrl, pump idle, largest (mV)
+     -
+     - 14.3
+     - 16.5
+     - 14.3
+     - 16.5
+   * - dump settling after the steps to 0.25, 0.75, 0.50 vdd (ns)
+     - under 990
+     - 15.4, 3.5, 5.2
+     - 4.5, 3.7, 4.7
+     - 15.4, 3.5, 5.2
+     - 4.5, 3.7, 4.7
+   * - filter R (kOhm), C1 and C2 (pF)
+     -
+     - 19.2, 11.40, 0.516
+     - 12.8, 7.60, 0.344
+     - 12.8, 7.60, 0.344
+     - 19.2, 11.40, 0.516
+   * - preset settling, worst code (ns)
+     - at most 100
+     - 49.7
+     - 21.5
      - 25.7
      - 43.5
-   * - preset source resistance, worst tap, ohm
+   * - preset source resistance, worst tap (ohm)
+     - at most 1000
+     - 819
+     - 532
      - 619
      - 732
-   * - preset supply when released, uA
+   * - preset supply when released (uA)
+     -
+     - 0.31
+     - 3.80
      - 0.45
      - 3.66
 
-An operating point of the released preset at ff, 0.735 V and 100 C put under
-0.1 nA into vctrl or vc1. The closed loop with these blocks and the doubled
-wire loads were not run.
+Every row with a limit holds at every crossing. Up against down is worst
+at ss and 0 C, at 4.22 % of the 5 % on nominal devices, and dump sits up
+to 16.5 mV off vctrl with the pump idle. The cp_step deck at ss_cold and
+ss_cold_rc collapsed its time step at the default tolerance just after the
+step to 0.75 vdd and ran again at reltol 1e-4
+(doc/notes/crossings-cp-step-timestep.rst). The seeded pump runs, the pfd
+bench with vctrl at 0.25 and 0.75 vdd and the doubled wire loads were not
+run at the crossings.
+
+An earlier table here gave ss_cold_rc and ff_hot_rc alone, with the
+balanced pump of commit d60c608, which was withdrawn. The table above
+replaces it.

@@ -7,8 +7,9 @@ Case
 The cp_step block bench (``benches/blocks/pump.py cp_step ss_cold``) at the
 crossing ss_cold (ss, 0.665 V, 0 C, R and C at 1.2), on the circuits of
 commit 3cfa287, stopped with a time step too small at 1.00016 us, 0.16 ns
-after vctrl steps from 0.25 to 0.75 vdd, with ngspice naming nbias. The
-deck ran at every corner before.
+after vctrl steps from 0.25 to 0.75 vdd, with ngspice naming nbias. It
+stopped the same way at ss_cold_rc, which runs the same deck, since the
+deck holds no R or C. The deck ran at every corner before.
 
 Cause
 -----

@@ -5,9 +5,9 @@ Case
 ----
 
 The pulsegen block bench (``benches/blocks/run_block.py pulsegen
-ss_cold``) at the crossing ss_cold (ss, 0.665 V, 0 C, R and C at 1.2), on
-the circuits of commit 3cfa287, stopped in the operating point of its
-band 0 deck. Dynamic gmin, true gmin and source stepping failed, then the
+ss_cold``) at the crossings ss_cold and ss_cold_rc (ss, 0.665 V, 0 C, R
+and C at 1.2 and at 0.8), on the circuits of commit 3cfa287, stopped in
+the operating point of its band 0 deck at both. Dynamic gmin, true gmin and source stepping failed, then the
 transient operating point, with the matrix singular at ring stage 1 and
 outp. The band 31 deck ran. The same bench stopped the same way at ff at
 commit 2d5a2a2 (pulsegen_edges).
