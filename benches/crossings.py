@@ -122,9 +122,15 @@ class Runner:
         with open(job.log, "w") as log:
             log.write(" ".join(job.command) + "\n")
             log.flush()
-            code = subprocess.run(job.command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
-        print(f"{job.key} exit {code} after {time.time() - wall:.0f} s", flush=True)
-        return code
+            process = subprocess.Popen(job.command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+
+            # wait4 gives the job's own CPU time with that of the ngspice runs it waited for
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        job.log.with_suffix(".cpu").write_text(f"{cpu:.1f}\n")
+        print(f"{job.key} exit {process.returncode} after {time.time() - wall:.0f} s, {cpu:.0f} CPU s", flush=True)
+        return process.returncode
 
     def ready(self, job):
         """A loop run needs its model run's params.txt, from a model bench that printed its last figure."""
@@ -318,17 +324,22 @@ def print_table(listed):
         codes.append(f"{job.key} {code.read_text().strip() if code.is_file() else 'not run'}")
     print(f"exit codes: {', '.join(codes)}")
     cpu = cpu_seconds(listed)
-    print(f"cpu_s of the benches that print it: {', '.join(f'{key} {value:.0f}' for key, value in cpu.items())}")
-    print(f"cpu_s total = {sum(cpu.values()):.0f}")
+    print(f"CPU seconds, measured or as the bench printed them: "
+          f"{', '.join(f'{key} {value:.0f}' for key, value in cpu.items())}")
+    print(f"CPU seconds over those runs: {sum(cpu.values()):.0f}")
     return states
 
 
 def cpu_seconds(listed):
+    """Each job's CPU time as the runner measured it, else the cpu_s that its bench printed."""
     found = {}
     for job in listed:
+        measured = job.log.with_suffix(".cpu")
         text = bench_output(job)
         values = crossings.figures(text) if text else {}
-        if "cpu_s" in values:
+        if measured.is_file():
+            found[job.key] = float(measured.read_text())
+        elif "cpu_s" in values:
             found[job.key] = values["cpu_s"][-1]
     return found
 

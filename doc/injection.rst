@@ -881,12 +881,180 @@ commit 2d5a2a2, with the 24 and 16-fin driver, and gave edges of 29.6 to
 rerun with the taper. Its criteria are still those of the first cut's timed
 pulse end, a width of 0.3 to 0.5 of the period, which the shorter pulse
 misses at ss (0.29 at N = 20 and 0.27 at N = 14 in the injection bench).
+At the crossings it ran on the circuits of commit 3cfa287, with the taper
+(see Crossings).
+
+Crossings
+---------
+
+The injection path ran once at each of the four crossings, outside CI,
+through ``make crossings`` (``benches/crossings.py``), on the circuits of
+commit 3cfa287, and every figure comes from the schematic. Its injection
+bench is the command bench ``crossing_injection`` of
+``benches/crossings.toml``, which uses the Bench class of
+``benches/injection.py`` at N = 20 alone: the free runs that choose the
+band, the single-pulse transfer, the 64 buffer seeds on ring B's outputs,
+then ring B locked with the reference 2.0 % fast and 2.0 % slow of its
+free-running frequency over N with the nominal buffer, and 2.0 % slow
+again with the buffer seed of the shortest high time. A run holds where
+clkout counts exactly 160 edges over the eight reference periods and its
+phase walks under 0.1 ps a period over the last four.
+
+.. list-table:: Injection at N = 20 at the crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - band, ring B free-running (GHz)
+     - 11, 5.117
+     - 6, 5.001
+     - 9, 5.119
+     - 8, 5.059
+   * - pulse, share of ring B's period
+     - 0.299
+     - 0.310
+     - 0.298
+     - 0.312
+   * - transfer's largest correction over N, fast and slow (%)
+     - 2.235, 2.259
+     - 2.269, 2.282
+     - 2.238, 2.262
+     - 2.266, 2.280
+   * - buffer seeds' duty on ring B's outputs (%), worst seed
+     - 49.12 to 51.27, 23
+     - 48.82 to 51.80, 23
+     - 49.12 to 51.27, 23
+     - 48.83 to 51.80, 23
+   * - +2.0 %, nominal buffer: count, walk (ps), high and low (ps)
+     - 160, 0.000, 98.2 and 97.0
+     - 160, 0.000, 100.9 and 99.0
+     - 160, 0.000, 98.2 and 96.9
+     - 160, 0.000, 99.8 and 97.8
+   * - -2.0 %, nominal buffer
+     - 160, 0.007, 42.2 and 66.9
+     - 160, 0.002, 38.7 and 74.2
+     - 160, 0.002, 42.9 and 66.6
+     - 160, 0.001, 37.5 and 73.6
+   * - -2.0 %, buffer seed 23
+     - 160, 0.002, 40.0 and 69.8
+     - 160, 0.003, 35.5 and 78.3
+     - 160, 0.004, 40.7 and 69.4
+     - 160, 0.001, 34.5 and 77.6
+   * - held, all three runs
+     - yes
+     - yes
+     - yes
+     - yes
+   * - cpu_s
+     - 430
+     - 553
+     - 566
+     - 467
+
+Ring B holds 2.0 % on both sides at every crossing, with the worst-duty
+buffer on the slow side, so the lock range at N = 20 is at least the
+specification's 2.0 % there. The slow side's narrowest high time on clkout
+is 34.5 to 42.9 ps, and each of those edges swings fully. The locked run with seed 23 at
+ss_cold was read from its raw file: the pulse cuts outp's high short before
+each forced fall and clkout still passes it as a full-swing edge.
+
+The track bench (``signoff sim signoff/talring.toml track``) ran at the
+same four crossings.
+
+.. list-table:: Track bench at the crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - track_errors
+     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+   * - cases read wrong
+     -
+     - N = 20 and 14 slow read fast
+     - N = 20 and 14 slow read fast
+     - N = 20 and 14 slow read fast
+     - N = 20 and 14 slow read fast
+   * - ring B's fall after smp at N = 20, fast and slow (ps)
+     -
+     - -11.0, -6.0
+     - -8.1, -3.7
+     - -11.4, -6.5
+     - -7.4, -3.0
+   * - at N = 24, fast and slow (ps)
+     -
+     - -3.6, +2.1
+     - -2.2, +2.4
+     - -3.3, +2.3
+     - -1.9, +2.9
+   * - cpu_s
+     -
+     - 466
+     - 577
+     - 524
+     - 451
+
+track_errors misses at every crossing as at tt, with the same two cases.
+In every case the flop reads slow only where ring B's fall comes after
+smp, which at N = 20 and 14 it does not even 0.05 % slow. The cause is
+the one of track_errors (doc/notes/track-sign-corners.rst), and the
+crossings add no new case.
+
+The pulsegen block bench (``benches/blocks/run_block.py pulsegen``) ran
+at the four crossings. At ss_cold and ss_cold_rc its band 0 deck stopped
+in its operating point, because the deck starts outn at the full supply
+while the ring runs from vring (doc/notes/crossings-pulsegen-start.rst),
+so it gave no figure there. At the two ff crossings it ran whole.
+
+.. list-table:: pulsegen block bench at the crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - width over ring period, bands 0, near 5 GHz and 31
+     - 0.3 to 0.5
+     - failed
+     - 0.309 to 0.340
+     - failed
+     - 0.310 to 0.334
+   * - edge at the injection gate, 10 to 90 %, largest (ps)
+     - under 15
+     - failed
+     - 14.0
+     - failed
+     - 13.1
+   * - failures, with the gating run
+     - 0
+     - failed
+     - 0
+     - failed
+     - 0
+
+At the ss crossings the injection bench's single-pulse transfer gives the
+pulse as 0.299 and 0.298 of ring B's period at N = 20, under the 0.3 of the
+pulsegen bench's criterion, which dates from the first cut's timed pulse
+end (pulsegen_edges).
 
 Not run
 -------
 
-The crossings and the runs with doubled wire loads were not run on the
-injection path. The edges of inj at ss were not measured with the taper.
+The runs with doubled wire loads were not run on the injection path, and
+at the crossings only N = 20 was run, without the seeded pairs and the
+trimmed spur. The edges of inj at ss were not measured with the taper.
 The seeded pairs run without the pulse generator, so its mismatch and the
 flop's are in the trimmed spur run only, and the flop's offset under
 mismatch was not measured; the input pair alone gives about 12 mV one

@@ -1,0 +1,389 @@
+Crossings
+=========
+
+The specification's ranges of process, supply, temperature and passive
+spread reach four combinations that the sign-off corners do not run. Each
+block's shortest bench runs once at each of them, outside CI, through
+``make crossings``.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - vdd
+     - Temperature
+     - R and C
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - 0 C
+     - 1.2
+   * - ff_hot
+     - ff
+     - 0.665 V
+     - 100 C
+     - 0.8
+   * - ss_cold_rc
+     - ss
+     - 0.665 V
+     - 0 C
+     - 0.8
+   * - ff_hot_rc
+     - ff
+     - 0.665 V
+     - 100 C
+     - 1.2
+
+The bias's PTAT resistor follows rscale, so the two crossings with the
+passives reversed move the ring currents as well as the filter and the
+preset.
+
+Runs
+----
+
+``benches/crossings.py`` starts every run, at most four ngspice runs at
+once, and then prints one table of each row's figure beside its limit with
+met, missed or failed at each crossing. A run that printed no figure for a
+row is failed, and the command exits non-zero when any row is failed or
+missed. ``python3 benches/crossings.py table`` prints the table again from
+the runs' folders under ``build/crossings``. Each sign-off bench runs as
+``signoff sim CONFIG BENCH --corner PROCESS --at vdd=... --at temp=...
+--at rscale=... --at cscale=... --out build/crossings/BLOCK_CROSSING``.
+
+.. list-table:: Benches at the crossings
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Crossings
+   * - ring
+     - sign-off bench ring, with wirescale=1 so that the doubled-wire run is left out
+     - all four
+   * - injection
+     - command bench crossing_injection of ``benches/crossings.toml``: the
+       injection bench's Bench at N = 20, single-pulse transfer, then ring B
+       locked 2.0 % fast and slow with the nominal buffer and 2.0 % slow
+       with the buffer seed of the shortest high time
+     - all four
+   * - track
+     - sign-off bench track
+     - all four
+   * - buffer
+     - sign-off bench buffer, 64 samples, and the buffer block bench without
+       seeds
+     - all four
+   * - divider
+     - divider block bench, ratios 14, 15, 20, 23 and 24
+     - all four
+   * - pfd, cp, cp_step, lpf, preset
+     - ``benches/blocks/pump.py``, cp without seeds
+     - all four
+   * - pulsegen
+     - pulsegen block bench
+     - all four
+   * - model, loop
+     - sign-off bench model, then the loop bench with TALRING_PARAMS set to
+       that run's params.txt
+     - ss_cold_rc and ff_hot_rc
+
+The loop runs at the two crossings that give the lowest and the highest
+bandwidth, ss_cold_rc (weakest pump, R at 0.8) and ff_hot_rc (strongest
+pump, R at 1.2).
+
+Every run used the circuits and benches of commit 3cfa287, and every
+figure comes from the schematic. The two model runs were started by hand
+with the same signoff command lines as the script, the two loop runs by
+the script at commit ba22238, and the rest by the script as at commit
+d658c16, with the cp_step rerun at reltol 1e-4 of commit e19c24e. The runs
+together took about 270 CPU minutes: 125 for the
+sign-off benches by their own cpu_s, 71 for the two model and loop
+chains, and about 75 for the block benches by the ngspice times that they
+print, without the two pulsegen runs that stopped.
+
+Results
+-------
+
+.. list-table:: Each block's shortest bench at the crossings, schematic, circuits of commit 3cfa287
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - ss_cold
+     - ff_hot
+     - ss_cold_rc
+     - ff_hot_rc
+   * - ring
+     - range_low (GHz)
+     - at most 3.5
+     - 2.507 met
+     - 3.068 met
+     - 2.724 met
+     - 2.839 met
+   * - ring
+     - range_high (GHz)
+     - at least 6.0
+     - 7.898 met
+     - 8.841 met
+     - 8.256 met
+     - 8.438 met
+   * - ring
+     - band_overlap (%)
+     - at least 20
+     - 68.56 met
+     - 69.98 met
+     - 68.39 met
+     - 70.66 met
+   * - ring
+     - temp_hold (%), worst direction
+     - 10 to 90
+     - 38.62 met
+     - 15.42 met
+     - 47.12 met
+     - 6.881 missed
+   * - ring
+     - band0_mid_ghz, frequency plan
+     - at most 3.44
+     - 2.897 met
+     - 3.573 missed
+     - 3.136 met
+     - 3.32 met
+   * - ring
+     - band31_mid_ghz, frequency plan
+     - at least 6.10
+     - 7.724 met
+     - 8.665 met
+     - 8.085 met
+     - 8.254 met
+   * - ring
+     - fine_span_lsb, block target
+     - at least 3.5
+     - 3.153 missed
+     - 3.244 missed
+     - 3.103 missed
+     - 3.321 missed
+   * - injection
+     - N = 20, held at +2.0 %
+     - count 160, walk under 0.1 ps
+     - held
+     - held
+     - held
+     - held
+   * - injection
+     - N = 20, held at -2.0 %
+     - count 160, walk under 0.1 ps
+     - held
+     - held
+     - held
+     - held
+   * - injection
+     - N = 20, held at -2.0 %, worst-duty buffer
+     - count 160, walk under 0.1 ps
+     - held
+     - held
+     - held
+     - held
+   * - pulsegen
+     - width over ring period, least
+     - at least 0.3
+     - failed
+     - 0.308 met
+     - failed
+     - failed
+   * - pulsegen
+     - failures of the pulsegen bench
+     - 0
+     - failed
+     - 0
+     - failed
+     - failed
+   * - track
+     - track_errors
+     - 0
+     - 2 missed
+     - 2 missed
+     - 2 missed
+     - 2 missed
+   * - buffer
+     - duty_low (%)
+     - at least 47
+     - 48.37 met
+     - 48.19 met
+     - 48.37 met
+     - 48.18 met
+   * - buffer
+     - duty_high (%)
+     - at most 53
+     - 51.09 met
+     - 51.72 met
+     - 51.06 met
+     - 51.69 met
+   * - divider
+     - failures of the divider bench
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pfd
+     - reset pulse, least (ps)
+     - at least 25
+     - 40.2 met
+     - 32.3 met
+     - 40.2 met
+     - 32.3 met
+   * - pfd
+     - reset pulse, most (ps)
+     - at most 50
+     - 41.9 met
+     - 33.7 met
+     - 41.9 met
+     - 33.7 met
+   * - cp
+     - up against down, nominal (%)
+     - at most 5
+     - 4.22 met
+     - 2.72 met
+     - 4.22 met
+     - 2.72 met
+   * - cp_step
+     - dump settling after the step to 0.25 vdd (ns)
+     - under 990
+     - 15.4 met
+     - 4.5 met
+     - 15.4 met
+     - 4.5 met
+   * - preset
+     - settling at tap 0.60 (ns)
+     - at most 100
+     - 49.7 met
+     - 21.5 met
+     - 25.7 met
+     - 43.5 met
+   * - model
+     - loop_bandwidth (MHz)
+     - 3 to 8
+     - not run
+     - not run
+     - 5.136 met
+     - 7.041 met
+   * - model
+     - phase_margin (deg)
+     - at least 55
+     - not run
+     - not run
+     - 64.32 met
+     - 60.96 met
+   * - model
+     - loop_bandwidth_high_all_ratios (MHz), stretch
+     - at most 8
+     - not run
+     - not run
+     - 9.063 missed
+     - 11.79 missed
+   * - model
+     - phase_margin_all_ratios (deg), stretch
+     - at least 55
+     - not run
+     - not run
+     - 60.71 met
+     - 50.73 missed
+   * - model
+     - lock_time (us)
+     - at most 200
+     - not run
+     - not run
+     - 22.91 met
+     - 23.57 met
+   * - loop
+     - lock_corners (ps)
+     - at most 20
+     - not run
+     - not run
+     - 3.537 met
+     - 5.12 met
+   * - loop
+     - transistor_count
+     - 0
+     - not run
+     - not run
+     - 0
+     - 0
+   * - loop
+     - ref_spur (dBc)
+     - at most -35
+     - not run
+     - not run
+     - -23.02 missed
+     - -25.54 missed
+   * - loop
+     - model_agreement (%)
+     - at most 20
+     - not run
+     - not run
+     - 2.431 met
+     - 6.173 met
+
+Every row above that misses or fails is listed below with its cause. The
+misses of fine_span, track_errors and ref_spur are those of the sign-off
+corners, with the same cause. The others are new at the crossings.
+
+.. list-table:: Misses and stops at the crossings
+   :header-rows: 1
+
+   * - Row or bench
+     - Crossing
+     - Figure
+     - Cause
+   * - band0_mid_ghz
+     - ff_hot
+     - 3.573 GHz against 3.44
+     - R at 0.8 raises the bias current and band 0 rises 10.9 % from 0 to
+       100 C (doc/notes/crossings-band0-ff-hot.rst)
+   * - temp_hold
+     - ff_hot_rc
+     - 6.88 % against 10
+     - ring A near 5 GHz runs 6.5 % faster at 100 C than at 0 C
+       (doc/notes/crossings-temp-hold-ff-hot-rc.rst)
+   * - loop_bandwidth_high_all_ratios, stretch
+     - ss_cold_rc, ff_hot_rc
+     - 9.06 and 11.79 MHz at N = 14 against 8
+     - pump trim at its least setting (doc/notes/crossings-loop-ratio-14.rst)
+   * - phase_margin_all_ratios, stretch
+     - ff_hot_rc
+     - 50.7 deg at N = 14 against 55
+     - the same
+   * - pulsegen block bench
+     - ss_cold, ss_cold_rc
+     - stopped in the operating point of band 0
+     - the deck starts outn at vdd (doc/notes/crossings-pulsegen-start.rst)
+   * - cp_step block bench
+     - ss_cold, ss_cold_rc
+     - time step collapsed after the step to 0.75 vdd
+     - numerical, mended by a rerun at reltol 1e-4
+       (doc/notes/crossings-cp-step-timestep.rst)
+   * - fine_span_lsb
+     - all four
+     - 3.10 to 3.32 LSB against 3.5
+     - as at the corners (fine_span)
+   * - track_errors
+     - all four
+     - 2, N = 20 and 14 slow read fast
+     - as at the corners (doc/notes/track-sign-corners.rst)
+   * - ref_spur
+     - ss_cold_rc, ff_hot_rc
+     - -23.02 and -25.54 dBc against -35
+     - ring B tracked 0.25 to 0.32 % slow, as at the corners
+
+The block documents hold each bench's full table: doc/ring.rst,
+doc/injection.rst (injection, track flop and pulse generator),
+doc/pump.rst, doc/divider_buffer.rst and doc/loop.rst.
+
+Not run
+-------
+
+The loop was run at ss_cold_rc and ff_hot_rc alone. The injection bench
+ran N = 20 alone, without N = 14 and 24, the seeded pairs and the trimmed
+spur. The doubled wire loads, the seeded pump runs, the vernier decks of
+the track block bench and the vtoi AC runs were not run at the crossings.
