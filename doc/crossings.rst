@@ -91,15 +91,16 @@ The loop runs at the two crossings that give the lowest and the highest
 bandwidth, ss_cold_rc (weakest pump, R at 0.8) and ff_hot_rc (strongest
 pump, R at 1.2).
 
-Every run used the circuits and benches of commit 3cfa287, and every
+Every run used the circuits of commit 3cfa287 and its benches, and every
 figure comes from the schematic. The two model runs were started by hand
-with the same signoff command lines as the script, the two loop runs by
+with the signoff command lines of the script (without ``--at vdd=0.665``
+at ss, whose own supply it is), the two loop runs by
 the script at commit ba22238, and the rest by the script as at commit
 d658c16, with the cp_step rerun at reltol 1e-4 of commit e19c24e. The runs
-together took about 270 CPU minutes: 125 for the
-sign-off benches by their own cpu_s, 71 for the two model and loop
-chains, and about 75 for the block benches by the ngspice times that they
-print, without the two pulsegen runs that stopped.
+together took about 270 CPU minutes: 125 for the sign-off benches by their
+own cpu_s, 71 for the two model and loop chains, and about 75 for the
+block benches by the ngspice times that they print, without the two
+pulsegen runs that stopped.
 
 Results
 -------

@@ -894,8 +894,8 @@ bench is the command bench ``crossing_injection`` of
 ``benches/crossings.toml``, which uses the Bench class of
 ``benches/injection.py`` at N = 20 alone: the free runs that choose the
 band, the single-pulse transfer, the 64 buffer seeds on ring B's outputs,
-then ring B locked with the reference 2.0 % fast and 2.0 % slow of its
-free-running frequency over N with the nominal buffer, and 2.0 % slow
+then ring B locked with its free-running frequency 2.0 % above and 2.0 %
+below N times the reference, with the nominal buffer, and 2.0 % below
 again with the buffer seed of the shortest high time. A run holds where
 clkout counts exactly 160 edges over the eight reference periods and its
 phase walks under 0.1 ps a period over the last four.
@@ -957,9 +957,10 @@ phase walks under 0.1 ps a period over the last four.
 Ring B holds 2.0 % on both sides at every crossing, with the worst-duty
 buffer on the slow side, so the lock range at N = 20 is at least the
 specification's 2.0 % there. The slow side's narrowest high time on clkout
-is 34.5 to 42.9 ps, and each of those edges swings fully. The locked run with seed 23 at
-ss_cold was read from its raw file: the pulse cuts outp's high short before
-each forced fall and clkout still passes it as a full-swing edge.
+is 34.5 to 42.9 ps, and each of those edges swings fully. The locked run
+with seed 23 at ss_cold was read from its raw file. The pulse cuts outp's
+high short before each forced fall, and clkout still passes it as a
+full-swing edge.
 
 The track bench (``signoff sim signoff/talring.toml track``) ran at the
 same four crossings.
