@@ -100,7 +100,12 @@ d658c16, with the cp_step rerun at reltol 1e-4 of commit e19c24e. The runs
 together took about 270 CPU minutes: 125 for the sign-off benches by their
 own cpu_s, 71 for the two model and loop chains, and about 75 for the
 block benches by the ngspice times that they print, without the two
-pulsegen runs that stopped.
+pulsegen runs that stopped. The model bench also ran once at ff_hot,
+outside the script, to see whether N = 14 still locks with band 0 above
+its limit there (894 CPU seconds). It gave loop_bandwidth 6.15 MHz,
+phase_margin 65.5 deg, 4.43 to 11.25 MHz over N = 14, 20 and 24 with a
+least margin of 62.8 deg, and lock_time 23.58 us, with N = 14 locked in
+band 0.
 
 Results
 -------

@@ -569,6 +569,9 @@ between pulses, which is the track flop's sign at the lock band
 crossings and the stretch margin row at ff_hot_rc, with the pump trim at
 its least setting. The cause, and the pump unit that would give the trim
 room back, are in doc/notes/crossings-loop-ratio-14.rst.
+The model bench alone ran at ff_hot as well (R and C at 0.8), where it
+gave 6.15 MHz and 65.5 deg at N = 20 and 11.25 MHz with 64.5 deg at
+N = 14, so R at 1.2 is what takes the margin at N = 14 down at ff_hot_rc.
 
 The transistor run at ss_cold_rc was read from its raw file. vctrl returns
 to the same level after each detector pulse through the window (0.001 mV
