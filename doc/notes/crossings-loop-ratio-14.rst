@@ -42,7 +42,10 @@ N = 20, and N is 0.7 times as large, so the crossover is about 1.8 times
 that at N = 20. With R and C both at 1.2 the filter's upper pole falls
 by 1.44 while the crossover rises with R, so at ff_hot_rc the crossover
 moves close to that pole and the margin falls to 50.7 deg. At ss_cold_rc
-R at 0.8 lowers the crossover and raises the pole, so the margin holds.
+R at 0.8 lowers the crossover and raises the pole, so the margin holds. The
+model bench at ff_hot, with R and C at 0.8 and the same devices, gives
+11.25 MHz with 64.5 deg at N = 14, so the margin falls with the filter's
+spread at ff_hot_rc and not with the crossover alone.
 
 Fix
 ---
