@@ -91,8 +91,9 @@ The loop runs at the two crossings that give the lowest and the highest
 bandwidth, ss_cold_rc (weakest pump, R at 0.8) and ff_hot_rc (strongest
 pump, R at 1.2).
 
-Every run used the circuits of commit 3cfa287 and its benches, and every
-figure comes from the schematic. The two model runs were started by hand
+Every run used the circuits of commit 3cfa287 and its benches. The model
+rows come from the real-number model fitted to the schematic blocks at
+that crossing, and every other figure from the schematic. The two model runs were started by hand
 with the signoff command lines of the script (without ``--at vdd=0.665``
 at ss, whose own supply it is), the two loop runs by
 the script at commit ba22238, and the rest by the script as at commit
@@ -110,7 +111,7 @@ band 0.
 Results
 -------
 
-.. list-table:: Each block's shortest bench at the crossings, schematic, circuits of commit 3cfa287
+.. list-table:: Each block's shortest bench at the crossings, schematic (model rows from the model), circuits of commit 3cfa287
    :header-rows: 1
 
    * - Block

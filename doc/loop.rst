@@ -494,10 +494,11 @@ pump current, and the pump is weakest at ss and strongest at ff. Each loop
 run read the parameter file that the model bench fitted at its own
 crossing, through TALRING_PARAMS, since the committed files are fitted at
 the corners. ``make crossings`` (``benches/crossings.py``) makes both
-runs. They used the circuits and benches of commit 3cfa287, and the
-figures come from the schematic.
+runs. They used the circuits and benches of commit 3cfa287. The
+bandwidth, margin and lock_time rows come from the model fitted to the
+schematic blocks at each crossing, and the rest from the schematic.
 
-.. list-table:: Model and loop benches at two crossings, schematic, circuits of commit 3cfa287
+.. list-table:: Model and loop benches at two crossings, model and schematic, circuits of commit 3cfa287
    :header-rows: 1
 
    * - Figure

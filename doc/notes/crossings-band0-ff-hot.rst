@@ -34,7 +34,7 @@ What it costs
 Band 0 is an end band, so the controller takes it on to FINE, and the
 fine range reaches 3.5 GHz. The model bench at ff_hot (``signoff sim
 signoff/talring.toml model`` at the crossing, run once beside
-``make crossings``, schematic blocks) locked N = 14 in band 0 in 23.58 us,
+``make crossings``, the model fitted to the schematic blocks) locked N = 14 in band 0 in 23.58 us,
 and its lock_time over N = 14, 20 and 24 was 23.58 us against 200 us. The
 two counts of margin at the decision point are lost at ff_hot, not the
 lock.

@@ -5,17 +5,20 @@ Case
 ----
 
 The model bench at the crossings ss_cold_rc (ss, 0.665 V, 0 C, R and C at
-0.8) and ff_hot_rc (ff, 0.665 V, 100 C, R and C at 1.2), run by
-``make crossings`` at commit ba22238 on the schematic, meets loop_bandwidth
+0.8) and ff_hot_rc (ff, 0.665 V, 100 C, R and C at 1.2), run with the
+signoff command lines of ``make crossings`` on the circuits of commit
+3cfa287, meets loop_bandwidth
 and phase_margin at N = 20 (5.14 MHz and 64.3 deg, 7.04 MHz and 61.0 deg).
 At N = 14 the crossover is 9.06 MHz at ss_cold_rc and 11.79 MHz at
 ff_hot_rc, against the 8 MHz of the stretch row
 loop_bandwidth_high_all_ratios, and the margin at ff_hot_rc is 50.7 deg
-against the 55 deg of the stretch row phase_margin_all_ratios. The same
+against the 55 deg of the stretch row phase_margin_all_ratios. These
+figures come from the model, fitted to the bench's own runs of the
+schematic blocks at each crossing. The same
 bandwidth row already misses at tt, ss and ff (11.44, 8.85 and 13.39 MHz
 at N = 14), while the margin there held, at 57.0 deg or more.
 
-.. list-table:: Model bench at the crossings, schematic, commit ba22238
+.. list-table:: Model bench at the crossings, model fitted to the schematic blocks, circuits of commit 3cfa287
    :header-rows: 1
 
    * - N
