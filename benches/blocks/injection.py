@@ -41,7 +41,7 @@ TRACK_SETTLE = 3.5e-9
 REFERENCE_PERIOD = 4e-9
 
 # ring B locked with its own pulse generator and track flop, at the band nearest 5 GHz
-TRACK_BANDS = {"tt": 12, "ss": 16, "ff": 9, "ss_cold": 16, "ff_hot": 9}
+TRACK_BANDS = {"tt": 12, "ss": 16, "ff": 9, "ss_cold": 16, "ff_hot": 9, "ss_cold_rc": 16, "ff_hot_rc": 9}
 TRACK_RATIO = 20
 TRACK_ERROR = 0.0005
 TRACK_FREE = (0.5e-9, 1.8e-9)

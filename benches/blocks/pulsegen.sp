@@ -52,6 +52,7 @@ Cw_late late 0 {1f*wirescale}
 Cw_pbias pbias 0 {1f*wirescale}
 Cw_pfine pfine 0 {1f*wirescale}
 
-.ic v(outp)=0 v(outn)={vdd}
+* outn starts at 0.3 V, as in the ring and injection benches; at vdd the band 0 operating point fails at ss and 0 C
+.ic v(outp)=0 v(outn)=0.3
 .tran 1p {tstop} 0 1p
 .end
