@@ -101,7 +101,9 @@ d658c16, with the cp_step rerun at reltol 1e-4 of commit e19c24e. The runs
 together took about 270 CPU minutes: 125 for the sign-off benches by their
 own cpu_s, 71 for the two model and loop chains, and about 75 for the
 block benches by the ngspice times that they print, without the two
-pulsegen runs that stopped. The model bench also ran once at ff_hot,
+pulsegen runs that stopped. Those two reran by hand at commit 2930f15,
+after the deck's start was mended, in 779 and 975 CPU seconds of ngspice.
+The model bench also ran once at ff_hot,
 outside the script, to see whether N = 14 still locks with band 0 above
 its limit there (894 CPU seconds). It gave loop_bandwidth 6.15 MHz,
 phase_margin 65.5 deg, 4.43 to 11.25 MHz over N = 14, 20 and 24 with a
@@ -194,17 +196,17 @@ Results
    * - pulsegen
      - width over ring period, least
      - at least 0.3
-     - failed
+     - 0.277 missed
      - 0.308 met
-     - failed
-     - failed
+     - 0.278 missed
+     - 0.310 met
    * - pulsegen
      - failures of the pulsegen bench
      - 0
-     - failed
+     - 3 missed
      - 0
-     - failed
-     - failed
+     - 2 missed
+     - 0
    * - track
      - track_errors
      - 0
@@ -363,8 +365,11 @@ corners, with the same cause. The others are new at the crossings.
      - the same
    * - pulsegen block bench
      - ss_cold, ss_cold_rc
-     - stopped in the operating point of band 0
-     - the deck starts outn at vdd (doc/notes/crossings-pulsegen-start.rst)
+     - first stopped in the operating point of band 0; rerun with outn
+       started at 0.3 V (commit 2930f15), width 0.277 and 0.278 of the
+       period against 0.3, edges up to 16.5 ps against 15
+     - the deck's start, mended (doc/notes/crossings-pulsegen-start.rst);
+       the widths and edges as at ss (pulsegen_edges)
    * - cp_step block bench
      - ss_cold, ss_cold_rc
      - time step collapsed after the step to 0.75 vdd

@@ -875,14 +875,40 @@ benches were not rerun with the pulse generator of commit b187af0.
 Block runs
 ----------
 
-The pulsegen block bench (``make bench BLOCK=pulsegen``) was last run at
-commit 2d5a2a2, with the 24 and 16-fin driver, and gave edges of 29.6 to
-33.9 ps at tt and 34.9 to 41.0 ps at ss at the injection gate. It was not
-rerun with the taper. Its criteria are still those of the first cut's timed
-pulse end, a width of 0.3 to 0.5 of the period, which the shorter pulse
-misses at ss (0.29 at N = 20 and 0.27 at N = 14 in the injection bench).
-At the crossings it ran on the circuits of commit 3cfa287, with the taper
-(see Crossings).
+The pulsegen block bench (``make bench BLOCK=pulsegen``) ran at tt, ss and
+ff at commit 2930f15, with the taper and the ring started at outn 0.3 V.
+Its criteria are still those of the first cut's timed pulse end, a width of
+0.3 to 0.5 of the period and edges under 15 ps at the injection gate.
+
+.. list-table:: pulsegen block bench, schematic, commit 2930f15
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - width over ring period, bands 0, near 5 GHz and 31
+     - 0.3 to 0.5
+     - 0.298 to 0.340
+     - 0.269 to 0.323
+     - 0.343 to 0.358
+   * - edge at the injection gate, 10 to 90 %, largest (ps)
+     - under 15
+     - 15.1
+     - 16.4
+     - 12.3
+   * - failures, with the gating run
+     - 0
+     - 1
+     - 3
+     - 0
+
+Before the taper, at commit 2d5a2a2, the edges were 29.6 to 33.9 ps at tt
+and 34.9 to 41.0 ps at ss. The shorter pulse misses the width criterion at
+band 0 and, at ss, at every band, and the edges miss 15 ps by up to 1.4 ps
+at tt and ss (pulsegen_edges). The injection bench's lock range on clkout
+holds with this pulse at every corner and crossing.
 
 Crossings
 ---------
@@ -1012,12 +1038,12 @@ the one of track_errors (doc/notes/track-sign-corners.rst), and the
 crossings add no new case.
 
 The pulsegen block bench (``benches/blocks/run_block.py pulsegen``) ran
-at the four crossings. At ss_cold and ss_cold_rc its band 0 deck stopped
-in its operating point, because the deck starts outn at the full supply
-while the ring runs from vring (doc/notes/crossings-pulsegen-start.rst),
-so it gave no figure there. At the two ff crossings it ran whole.
+at the four crossings. At ss_cold and ss_cold_rc its band 0 deck first
+stopped in its operating point, because the deck started outn at the full
+supply while the ring runs from vring (doc/notes/crossings-pulsegen-start.rst).
+With outn started at 0.3 V (commit 2930f15) the bench ran whole at both.
 
-.. list-table:: pulsegen block bench at the crossings, schematic, circuits of commit 3cfa287
+.. list-table:: pulsegen block bench at the crossings, schematic, circuits of commit 3cfa287 (ss crossings rerun at 2930f15)
    :header-rows: 1
 
    * - Figure
@@ -1028,21 +1054,21 @@ so it gave no figure there. At the two ff crossings it ran whole.
      - ff_hot_rc
    * - width over ring period, bands 0, near 5 GHz and 31
      - 0.3 to 0.5
-     - failed
+     - 0.277 to 0.337
      - 0.309 to 0.340
-     - failed
+     - 0.278 to 0.339
      - 0.310 to 0.334
    * - edge at the injection gate, 10 to 90 %, largest (ps)
      - under 15
-     - failed
+     - 16.5
      - 14.0
-     - failed
+     - 16.5
      - 13.1
    * - failures, with the gating run
      - 0
-     - failed
+     - 3
      - 0
-     - failed
+     - 2
      - 0
 
 At the ss crossings the injection bench's single-pulse transfer gives the

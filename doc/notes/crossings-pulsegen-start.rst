@@ -30,8 +30,8 @@ failed.
 Fix
 ---
 
-``benches/blocks/pulsegen.sp`` should start the ring at outn 0.3 V, as the
-ring and injection benches do. That file lies outside this change, so the
-bench was not rerun and the pulsegen block figures at the crossings come
-from the single-pulse transfer of the injection bench alone (the pulse's
-share of ring B's period in doc/injection.rst).
+``benches/blocks/pulsegen.sp`` now starts the ring at outn 0.3 V, as the
+ring and injection benches do (commit 2930f15). The bench then ran whole
+at ss_cold and ss_cold_rc, and at tt, ss and ff. Its figures are in
+doc/injection.rst; the widths and edges miss the first cut's criteria at
+the ss corner and crossings as listed under pulsegen_edges.
