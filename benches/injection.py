@@ -86,13 +86,14 @@ def on_grid(seconds):
     return round(seconds * 1e13) / 1e13
 
 
-def pair_subckt(name="pair", ring_a=True, pulses=True, buffer="buffer"):
+def pair_subckt(name="pair", ring_a=True, pulses=True, buffer="buffer", inj_load=None):
     """Ring B with its bias, vtoi, pulse generator, track flop and buffer, and ring A beside it.
 
     Every bit input arrives through a kit inverter, so a bench source carries
     its inverse. Ring A's injection gate is held at vss as in the top. Without
     pulses the generator is left out and ring B's gate is held at vss too.
-    buffer names the subcircuit of ring B's own buffer.
+    buffer names the subcircuit of ring B's own buffer. inj_load, a value or
+    an expression such as {cinj}, adds a capacitor on inj beside its wire.
     """
     bits = " ".join([f"cin{b}" for b in range(4, -1, -1)] + [f"tin{b}" for b in range(5, -1, -1)])
     coarse = " ".join(f"coarse{b}" for b in range(4, -1, -1))
@@ -136,6 +137,9 @@ def pair_subckt(name="pair", ring_a=True, pulses=True, buffer="buffer"):
     if pulses:
         nets += ["inj"]
     lines += [f"Cw_{net} {net} 0 {{1f*wirescale}}" for net in nets]
+    if pulses and inj_load is not None:
+        lines += ["", "* extra load on the generator's output for the layout margin",
+                  f"Cinj_extra inj 0 {inj_load}"]
     lines += [f".ends {name}"]
     return lines
 
@@ -376,7 +380,7 @@ class Bench:
 
     # single pulses
 
-    def transfer(self, ratio, band):
+    def transfer(self, ratio, band, subckt="single", extra=()):
         """Single pulses at 24 offsets, read on clkout, with the lock phase of outp - outn beside them.
 
         The steps and bounds come from clkout's full-swing edges, so a runt
@@ -391,12 +395,12 @@ class Bench:
         edges = injection.schedule(np.concatenate([[0.0], planned]), period, FIRST_PULSE, SPACING)
         high = 0.45 * (SPACING - 0.5) * period
         stop = edges[-1] + (SPACING + 0.5) * period
-        body = instance("b", band, 0, self.vdd, "single", False)
+        body = instance("b", band, 0, self.vdd, subckt, False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, high)}", "ven en_in 0 0"]
         tran, _ = self.simulate(f"transfer_n{ratio}", body, stop, PULSE_STEP,
                                 saves=["v(outpb_b)", "v(outnb_b)", "v(clkout_b)", "v(xb.ref)", "v(xb.inj)",
                                        "v(xb.smp)"],
-                                rings=["b_b"], guess=free["start"])
+                                rings=["b_b"], guess=free["start"], extra=extra)
         t = tran["time"]
         pulses = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
         if pulses.size != edges.size:
