@@ -70,7 +70,18 @@ mismatch:
 budget:
 	$(PYTHON) -m talring.jitter doc/jitter_ss.txt
 
-wires2x datasheet:
+# every row with the wire loads doubled beside the sign-off run REF, and the capacitance margins at ss; the
+# steps run in turn and the table is written from whatever ran, so a failed run still leaves its table
+REF ?= build/signoff/talring/spec/values.csv
+REF_RUN ?= sign-off run in build/signoff/talring
+wires2x:
+	status=0; \
+	$(PYTHON) benches/wires2x.py run -j 2 --ref "$(REF)" || status=1; \
+	$(PYTHON) benches/wires2x.py margins || status=1; \
+	$(PYTHON) benches/wires2x.py table --ref "$(REF)" --ref-run "$(REF_RUN)" || status=1; \
+	exit $$status
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

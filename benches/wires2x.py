@@ -1,0 +1,633 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import injection as injection_bench  # noqa: E402
+import ring as ring_bench  # noqa: E402
+from talring import bands, margins  # noqa: E402
+from talring.cpu_report import ReportError, bench_seconds  # noqa: E402
+from talring.spice import SimulationError, corner_value, signoff_inputs, workers  # noqa: E402
+
+CONFIG = "signoff/talring.toml"
+MARGIN_CONFIG = "benches/wires2x.toml"
+BUILD = ROOT / "build" / "wires2x"
+DOC = ROOT / "doc" / "wires2x.rst"
+DEFAULT_REF = "build/signoff/talring/spec/values.csv"
+BENCHES = ["ring", "injection", "track", "buffer", "model", "jitter"]
+CORNERS = ["tt", "ss", "ff"]
+DOUBLED = "wirescale=2.0"
+
+# rows whose bench ran to its end at wirescale 2 and prints no figure there by design
+BY_DESIGN = {"ring.temp_hold_pct": "benches/ring.py makes the band sweeps alone when the wires are doubled"}
+
+# the ring margin: ring B at the most fine current in band 31, as the ring bench takes fmax
+RING_TARGET_GHZ = 6.0
+RING_FIRST = (0.0, 4e-15, 8e-15, 16e-15)
+RING_FINE = (-0.25e-15, 0.0, 0.25e-15)
+
+# the inj margin: ring B at N = 20 held 2.0 % fast and slow on clkout
+INJ_RATIO = 20
+INJ_ERROR = 0.020
+INJ_FIRST = (0.0, 10e-15, 20e-15, 40e-15)
+INJ_CONFIRM = (0.85, 1.15)
+
+
+class Wires2xError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+# runs
+
+def git_state():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise Wires2xError("git gives no commit for the run record")
+    return commit, "no" if dirty else "yes"
+
+
+def record_path(name):
+    return BUILD / f"{name}.run.txt"
+
+
+def signoff_sim(name, config, benches, corners, jobs, at=(), env=None):
+    """One signoff sim into build/wires2x/NAME, with a record of its commit, tree and exit code."""
+    out = BUILD / name
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners)]
+    for value in at:
+        command += ["--at", value]
+    command += ["--out", str(out.relative_to(ROOT)), "-j", str(jobs)]
+    commit, clean = git_state()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    lines = [f"commit = {commit}", f"clean = {clean}", "command = " + " ".join(command)]
+    lines += [f"env = {key}={value}" for key, value in sorted((env or {}).items())]
+    record_path(name).write_text("\n".join(lines) + "\n")
+    log(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, env={**os.environ, **(env or {})})
+    with open(record_path(name), "a") as handle:
+        handle.write(f"exit = {result.returncode}\n")
+    return result.returncode
+
+
+def params_file(corner):
+    path = BUILD / "x2" / "spec" / "model" / f"{corner}_wirescale_2.0" / "params.txt"
+    return path
+
+
+def loop_runs(jobs, workers_each):
+    """The loop bench at each corner with the wires doubled, on the model bench's fit at doubled wires."""
+    def one(corner):
+        path = params_file(corner)
+        if not path.is_file():
+            log(f"no fitted parameter file {path}, so the loop at {corner} cannot run")
+            return 1
+        return signoff_sim(f"loop_{corner}", CONFIG, ["loop"], [corner], 1, [DOUBLED],
+                           {"TALRING_PARAMS": str(path), "TALRING_WORKERS": str(workers_each)})
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return max(pool.map(one, CORNERS))
+
+
+def run_step(arguments):
+    failed = 0
+    parts = arguments.parts or ["x1", "x2", "loops"]
+    if "x1" in parts and not Path(arguments.ref).is_file():
+        log(f"{arguments.ref} is missing, so the same benches run at wirescale 1 first, the loop among them")
+        failed |= signoff_sim("x1", CONFIG, BENCHES + ["loop"], CORNERS, arguments.jobs)
+    if "x2" in parts:
+        failed |= signoff_sim("x2", CONFIG, BENCHES, CORNERS, arguments.jobs, [DOUBLED])
+    if "loops" in parts:
+        failed |= loop_runs(arguments.loop_jobs, arguments.loop_workers)
+    return 1 if failed else 0
+
+
+def margins_step(arguments):
+    parts = arguments.parts or ["ring", "inj"]
+    failed = 0
+    if "ring" in parts:
+        failed |= signoff_sim("ring_margin", MARGIN_CONFIG, ["ring_margin"], ["ss"], 1)
+        failed |= signoff_sim("ring_margin_x2", MARGIN_CONFIG, ["ring_margin"], ["ss"], 1, [DOUBLED])
+    if "inj" in parts:
+        failed |= signoff_sim("inj_margin", MARGIN_CONFIG, ["inj_margin"], ["ss"], 1)
+    return 1 if failed else 0
+
+
+# the table
+
+def read_record(name):
+    path = record_path(name)
+    if not path.is_file():
+        return None
+    fields = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        fields.setdefault(key.strip(), value.strip())
+    return fields
+
+
+def run_words(name):
+    fields = read_record(name)
+    if not fields:
+        return f"build/wires2x/{name} (no run record)"
+    words = f"commit {fields.get('commit', '?')}, " + ("clean tree" if fields.get("clean") == "yes" else
+                                                       "tree with uncommitted changes")
+    if fields.get("exit", "") not in ("", "0"):
+        words += f", signoff exit {fields['exit']}"
+    return words
+
+
+def corner_folder(spec, bench, corner, doubled):
+    name = f"{corner}_wirescale_2.0" if doubled else corner
+    return spec / bench / name
+
+
+def finished(spec, bench, corner, doubled):
+    """CPU seconds of a bench run that printed its last figure, or the reason it did not."""
+    try:
+        return bench_seconds(corner_folder(spec, bench, corner, doubled) / "command.log"), None
+    except ReportError as error:
+        return None, str(error)
+
+
+def row_corners(row):
+    return list(row.get("corners", CORNERS))
+
+
+def doubled_sources():
+    """The runs with doubled wires, as (spec folder, benches), and their figures files."""
+    sources = [(BUILD / "x2" / "spec", BENCHES)]
+    sources += [(BUILD / f"loop_{corner}" / "spec", ["loop"]) for corner in CORNERS]
+    return sources
+
+
+def gather(files):
+    values, problems = {}, []
+    for path in files:
+        try:
+            for name, entries in margins.read_values(path).items():
+                values.setdefault(name, []).extend(entries)
+        except margins.MarginError as error:
+            problems.append(str(error))
+    return values, problems
+
+
+def doubled_figures(rows, benches):
+    """Each row's figures with the wires doubled, or the reason it has none, and the runs that failed."""
+    values, problems = gather([spec / "values.csv" for spec, _ in doubled_sources()])
+    ran = {}
+    for spec, names in doubled_sources():
+        for name in names:
+            ran.setdefault(name, []).append(spec)
+    no_corners = {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
+    defined = {bench["name"] for bench in benches}
+    result = {}
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        entries = [entry for entry in values.get(row["name"], []) if DOUBLED in entry[1]]
+        entries = [entry for entry in entries if entry[0] in row_corners(row)]
+        if bench in no_corners:
+            result[row["name"]] = ([], f"not rerun: the {bench} bench has no_corners ({no_corners[bench]})")
+            continue
+        if bench not in defined:
+            result[row["name"]] = ([], f"no bench {bench} in the configuration")
+            continue
+        if bench not in ran:
+            result[row["name"]] = ([], f"the {bench} bench is not run with doubled wires")
+            continue
+        missing = []
+        for corner in row_corners(row):
+            if any(entry[0] == corner for entry in entries):
+                continue
+            specs = [spec for spec in ran[bench] if corner_folder(spec, bench, corner, True).is_dir()]
+            if not specs:
+                missing.append((corner, f"no {bench} run at {corner}", True))
+                continue
+            seconds, reason = finished(specs[0], bench, corner, True)
+            if seconds is None:
+                missing.append((corner, f"the {bench} bench at {corner} stopped short ({reason})", True))
+            elif row["figure"] in BY_DESIGN:
+                missing.append((corner, BY_DESIGN[row["figure"]], False))
+            else:
+                missing.append((corner, f"the {bench} bench ran to its end at {corner} and printed no {figure}",
+                                True))
+        result[row["name"]] = (entries, missing)
+    return result, problems
+
+
+MARGIN_RUNS = (("ring_margin", "ring_margin", False), ("ring_margin_x2", "ring_margin", True),
+               ("inj_margin", "inj_margin", False))
+
+
+def margin_figures():
+    """The figures of the margin benches from their logs, by (bench, wirescale), with their runs."""
+    found = {}
+    for name, bench, doubled in MARGIN_RUNS:
+        log_path = corner_folder(BUILD / name / "spec", bench, "ss", doubled) / "command.log"
+        if not log_path.is_file():
+            continue
+        figures = {}
+        for line in log_path.read_text(errors="replace").splitlines():
+            key, equals, rest = line.partition(" = ")
+            words = rest.split()
+            if equals and key.strip().isidentifier() and words:
+                try:
+                    figures[key.strip()] = (float(words[0]), rest[len(words[0]):].strip())
+                except ValueError:
+                    pass
+        found[(bench, 2.0 if doubled else 1.0)] = (figures, f"build/wires2x/{name}, {run_words(name)}")
+    return found
+
+
+def fmt(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def build_table(arguments):
+    benches, rows = margins.load_config(CONFIG, ROOT)
+    ref_files = [Path(arguments.ref)] if Path(arguments.ref).is_file() else \
+        [BUILD / "x1" / "spec" / "values.csv"]
+    reference, problems = gather(ref_files)
+    ref_run = arguments.ref_run if Path(arguments.ref).is_file() else f"the wirescale-1 run build/wires2x/x1 ({run_words('x1')})"
+    doubled, more = doubled_figures(rows, benches)
+    problems += more
+    table, fatal = [], []
+    for row in rows:
+        entries1 = [entry for entry in reference.get(row["name"], []) if entry[0] in row_corners(row)]
+        if row.get("at"):
+            entries1 = []
+        entries2, missing = doubled[row["name"]]
+        first = margins.worst(row, entries1) if entries1 else None
+        second = margins.worst(row, entries2) if entries2 else None
+        notes = []
+        if row.get("at"):
+            notes.append("the row is set at " + ", ".join(f"{k}={v}" for k, v in row["at"].items()))
+        if isinstance(missing, str):
+            notes.append(missing)
+        else:
+            for corner, reason, is_fatal in missing:
+                notes.append(f"not measured at {corner}: {reason}")
+                if is_fatal:
+                    fatal.append(f"{row['name']} at {corner}: {reason}")
+        if row["name"] == "params_file":
+            notes.append("compares the fit at doubled wires with the committed file fitted at wirescale 1")
+        if not entries1 and not row.get("at"):
+            notes.append("no figure at wirescale 1 in the reference run")
+        table.append({"row": row, "first": first, "second": second, "notes": notes,
+                      "unit": row.get("unit", "")})
+    return table, fatal, problems, ref_run
+
+
+def status(item):
+    if item["second"] is None:
+        return "not measured"
+    return "met" if item["second"][1] >= 0 else "missed"
+
+
+def text_rows(table):
+    head = ["row", "limit", "unit", "wirescale 1", "margin", "wirescale 2", "margin", "move", "status"]
+    lines = []
+    for item in table:
+        row = item["row"]
+        first, second = item["first"], item["second"]
+        cells = [row["name"] + (" (stretch)" if row.get("stretch") else ""), margins.limit_text(row), item["unit"]]
+        for part in (first, second):
+            cells += ([f"{part[0][2]:.4g} {part[0][0]}", f"{part[1]:+.4g}"] if part else ["", ""])
+        cells.append(f"{second[1] - first[1]:+.4g}" if first and second else "")
+        cells.append(status(item))
+        lines.append(cells)
+    return head, lines
+
+
+def margin_lines(found):
+    rows = []
+    for (bench, scale), (figures, words) in sorted(found.items()):
+        key = "cnet_margin_ff" if bench == "ring_margin" else "cinj_margin_ff"
+        if key in figures:
+            value, note = figures[key]
+            rows.append([bench, f"{scale:g}", f"{value:.4g}", note.strip("()"), words])
+        else:
+            rows.append([bench, f"{scale:g}", "", "the bench printed no margin", words])
+    return rows
+
+
+def write_doc(table, problems, ref_run, found, fatal):
+    head, lines = text_rows(table)
+    out = [".. Generated by make wires2x (benches/wires2x.py). Do not edit by hand; run make wires2x again.",
+           "",
+           "Doubled wire loads",
+           "==================",
+           "",
+           "This page is generated by make wires2x (benches/wires2x.py) and must not be edited by hand.",
+           "",
+           "No analog block of talring is drawn on ASAP7, so the layout step of the IP is the corner "
+           "parameter wirescale, which scales every wire capacitor of the analog netlists. An extracted "
+           "ring runs at 0.45 to 0.8 of its bare schematic, so each row below is read with every wire "
+           "load doubled beside the same row at the specified loads.",
+           "",
+           "Runs",
+           "----",
+           "",
+           f"Wirescale 1 is the {ref_run}. Wirescale 2 is the signoff sim of the ring, injection, track, "
+           f"buffer, model and jitter benches at tt, ss and ff with wirescale=2.0 in build/wires2x/x2 "
+           f"({run_words('x2')}), and the loop bench at each corner with the model bench's fit at doubled wires "
+           f"(TALRING_PARAMS) in build/wires2x/loop_tt ({run_words('loop_tt')}), loop_ss ({run_words('loop_ss')}) "
+           f"and loop_ff ({run_words('loop_ff')}). The logic bench is not rerun. Every figure comes from the "
+           "schematic netlists, on transistors or on the real-number model as each row's own text says.",
+           "",
+           "Rows",
+           "----",
+           "",
+           "The margin is the distance of the worst corner's figure inside its limit, in the row's unit, "
+           "negative outside it, and the nearer side for a row with both limits. The move is the margin at "
+           "wirescale 2 less the margin at wirescale 1.",
+           "",
+           ".. list-table::",
+           "   :header-rows: 1",
+           ""]
+    head = head + ["note"]
+    for index, cells in enumerate([head] + [cells + ["; ".join(item["notes"])]
+                                           for cells, item in zip(lines, table)]):
+        out.append("   * - " + (cells[0] or " "))
+        out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    out += ["", "Capacitance margins", "-------------------", ""]
+    rows = margin_lines(found)
+    if rows:
+        out += ["The ring margin is the extra capacitance on each of ring B's six ring nets at which band 31 "
+                f"at the most fine current falls to {RING_TARGET_GHZ:.1f} GHz at ss. The inj margin is the "
+                "largest extra capacitance on ring B's inj net at which ring B still holds "
+                f"+{INJ_ERROR * 100:.1f} % and -{INJ_ERROR * 100:.1f} % on clkout at ss and N = {INJ_RATIO}, "
+                "with the nominal buffer on both sides and the worst-duty buffer seed on the slow side. Both "
+                "come from the benches of benches/wires2x.toml at ss, on transistors, in the runs named beside them.",
+                "",
+                ".. list-table::",
+                "   :header-rows: 1",
+                "",
+                "   * - bench", "     - wirescale", "     - margin fF", "     - how", "     - run"]
+        for cells in rows:
+            out.append(f"   * - {cells[0]}")
+            out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    else:
+        out += ["The margin benches have not run."]
+    if problems or fatal:
+        out += ["", "Faults", "------", ""]
+        out += [f"* {text}" for text in problems + fatal]
+    DOC.write_text("\n".join(out) + "\n")
+
+
+def table_step(arguments):
+    table, fatal, problems, ref_run = build_table(arguments)
+    head, lines = text_rows(table)
+    widths = [max(len(str(cells[i])) for cells in [head] + lines) for i in range(len(head))]
+    print("  ".join(f"{cell:<{width}}" for cell, width in zip(head, widths)))
+    for cells, item in zip(lines, table):
+        print("  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)))
+        for note in item["notes"]:
+            print(f"    {note}")
+    found = margin_figures()
+    for cells in margin_lines(found):
+        print(f"{cells[0]} at wirescale {cells[1]}: {cells[2] or 'none'} fF ({cells[3]}; {cells[4]})")
+    write_doc(table, problems, ref_run, found, fatal)
+    print(f"wrote {DOC.relative_to(ROOT)}")
+    for text in problems + fatal:
+        print(f"fault: {text}", file=sys.stderr)
+    return 1 if problems or fatal else 0
+
+
+# the ring margin bench
+
+def ring_deck(cnet, header, netlist, vdd):
+    """The ring bench's sweep of ring B at the most fine current, with cnet on each ring net."""
+    rows = ring_bench.schedule(ring_bench.FINE_ENDS[1])
+    stop = float(f"{rows[-1][4] + ring_bench.TAIL:.6g}")
+    text = ring_bench.deck("B", rows, ring_bench.fine_levels(rows), header, netlist, vdd, stop)
+    line = "outp outn vring vddr 0 ring\n"
+    if text.count(line) != 1:
+        raise Wires2xError("the ring bench's deck holds no single ring B instance line")
+    text = text.replace(line, f"outp outn vring vddr 0 ring cnet={cnet:.6g}\n")
+    top = [row for row in rows if row[1] == bands.BANDS - 1]
+    return text, stop, top
+
+
+def ring_frequency(cnet, header, netlist, vdd, folder):
+    text, stop, top = ring_deck(cnet, header, netlist, vdd)
+    name = f"ring_b_cnet{cnet * 1e15:.2f}f".replace(".", "p")
+    plots = ring_bench.run(text, folder / name, name, stop)
+    return float(ring_bench.measure(plots, top, f"ring B, cnet {cnet * 1e15:.2f} fF")["f_ghz"][-1, 0])
+
+
+def crossing(points, target):
+    """Where a falling frequency reaches target, from 1/f linear in the load between the two points
+    that bracket it; None when no pair does."""
+    points = sorted(points)
+    for (c0, f0), (c1, f1) in zip(points, points[1:]):
+        if f0 >= target >= f1 and f0 != f1:
+            return c0 + (1 / target - 1 / f0) / (1 / f1 - 1 / f0) * (c1 - c0), c1 - c0
+    return None
+
+
+def ring_margin_bench():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = corner_value("VDD")
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        first = list(zip(RING_FIRST, pool.map(lambda c: ring_frequency(c, header, netlist, vdd, folder),
+                                              RING_FIRST)))
+        found = crossing(first, RING_TARGET_GHZ)
+        if found is None:
+            raise Wires2xError("ring B at band 31 does not cross "
+                               f"{RING_TARGET_GHZ} GHz between {RING_FIRST[0] * 1e15:g} and "
+                               f"{RING_FIRST[-1] * 1e15:g} fF: " + ", ".join(f"{c * 1e15:g} fF {f:.4f} GHz"
+                                                                            for c, f in first))
+        estimate = found[0]
+        fine = [max(0.0, estimate + step) for step in RING_FINE]
+        second = list(zip(fine, pool.map(lambda c: ring_frequency(c, header, netlist, vdd, folder), fine)))
+    points = first + second
+    for cnet, f in sorted(points):
+        print(f"cnet {cnet * 1e15:7.3f} fF  ring B band 31 most fine {f:.4f} GHz")
+    final = crossing(second, RING_TARGET_GHZ) or crossing(points, RING_TARGET_GHZ)
+    if final is None:
+        raise Wires2xError("the fine runs give no crossing")
+    print(f"fmax_b_ghz = {first[0][1]:.5g} (ring B band 31 at the most fine current with cnet = 0)")
+    print(f"cnet_margin_ff = {final[0] * 1e15:.4g} (extra capacitance on each ring net at which ring B falls to "
+          f"{RING_TARGET_GHZ:g} GHz, 1/f interpolated between runs {final[1] * 1e15:.2f} fF apart)")
+    print(f"cpu_s = {cpu_seconds():.4g}")
+
+
+# the inj margin bench
+
+def inj_subckts(cinj, worst):
+    """The single-ring pair with cinj on inj, and the same with the worst-duty buffer seed."""
+    if cinj == 0:
+        return "single", [], "single_worst", worst["lines"]
+    load = f"{cinj:.6g}"
+    nominal = injection_bench.pair_subckt("single_cinj", False, True, inj_load=load) + [""]
+    seeded = worst["cell"] + [""] + injection_bench.pair_subckt("single_worst_cinj", False, True, "buffer_worst",
+                                                                inj_load=load) + [""]
+    return "single_cinj", nominal, "single_worst_cinj", seeded
+
+
+def folder_name(cinj):
+    return f"cinj_{cinj * 1e15:.2f}f".replace(".", "p")
+
+
+def transfer_at(bench_args, band, cinj):
+    header, netlist, folder, vdd = bench_args
+    bench = injection_bench.Bench(header, netlist, folder / folder_name(cinj), vdd)
+    subckt, extra = "single", []
+    if cinj:
+        subckt, extra = "single_cinj", injection_bench.pair_subckt("single_cinj", False, True,
+                                                                    inj_load=f"{cinj:.6g}") + [""]
+    try:
+        result = bench.transfer(INJ_RATIO, band, subckt, extra)
+    except (ValueError, injection_bench.BenchError) as error:
+        return bench, None, str(error)
+    return bench, result, None
+
+
+def locked_runs(cinj, worst):
+    """The three locked runs of one load: 2.0 % fast and slow on the nominal buffer, slow on the worst seed."""
+    nominal, nominal_lines, worst_name, worst_lines = inj_subckts(cinj, worst)
+    return [("fast", INJ_ERROR, nominal, nominal_lines), ("slow", -INJ_ERROR, nominal, nominal_lines),
+            ("worst", -INJ_ERROR, worst_name, worst_lines)]
+
+
+def edge_pct(result):
+    return min(result["fast"], result["slow"]) / INJ_RATIO * 100
+
+
+def inj_margin_bench():
+    header, netlist = signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = corner_value("VDD")
+    bench_args = (header, netlist, folder, vdd)
+    base = injection_bench.Bench(header, netlist, folder / "bands", vdd)
+    band = base.bands()[INJ_RATIO]
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        transfers = dict(zip(INJ_FIRST, pool.map(lambda c: transfer_at(bench_args, band, c), INJ_FIRST)))
+    bench0, result0, failure = transfers[0.0]
+    if result0 is None:
+        raise Wires2xError(f"the transfer without extra load fails: {failure}")
+    edges = [(c, edge_pct(r) if r else 0.0) for c, (_, r, _) in sorted(transfers.items())]
+    for c, (_, r, why) in sorted(transfers.items()):
+        text = (f"fast {r['fast'] / INJ_RATIO * 100:.3f} %, slow {r['slow'] / INJ_RATIO * 100:.3f} %, lock phase "
+                f"{r['lock']:.3f}, pulse {r['width']:.3f} of the period") if r else f"failed: {why}"
+        print(f"transfer cinj {c * 1e15:6.2f} fF: {text}")
+
+    # the transfer's edge falls with the load; the locked runs confirm either side of its 2.0 % point
+    estimate = None
+    for (c0, e0), (c1, e1) in zip(edges, edges[1:]):
+        if e0 >= INJ_ERROR * 100 > e1:
+            estimate = c0 + (e0 - INJ_ERROR * 100) / (e0 - e1) * (c1 - c0)
+            break
+    if estimate is None:
+        raise Wires2xError("the transfer's edge does not fall through "
+                           f"{INJ_ERROR * 100:.1f} % between {INJ_FIRST[0] * 1e15:g} and {INJ_FIRST[-1] * 1e15:g} fF: "
+                           + ", ".join(f"{c * 1e15:g} fF {e:.3f} %" for c, e in edges))
+    probes = [0.0] + [round(estimate * share * 1e17) / 1e17 for share in INJ_CONFIRM]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        worst_job = pool.submit(bench0.buffer_seeds, result0)
+        more = dict(zip(probes[1:], pool.map(lambda c: transfer_at(bench_args, band, c), probes[1:])))
+        worst = worst_job.result()
+    worst["cell"] = injection_bench.seeded_cell(injection_bench.cell_lines(netlist, "buffer"), "buffer_worst",
+                                                worst["seed"])
+    transfers.update(more)
+    outcomes = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        jobs = {}
+        for c in probes:
+            bench, result, why = transfers[c]
+            if result is None:
+                outcomes[c] = None
+                print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
+                continue
+            jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
+                       for side, error, subckt, extra in locked_runs(c, worst)]
+        outcomes.update({c: {side: job.result() for side, job in runs} for c, runs in jobs.items()})
+
+    print(f"buffer seed {worst['seed']} has the shortest high time on ring B's free-running outputs")
+    print(f"{'cinj fF':>8} {'run':>6} {'error %':>8} {'count':>6} {'expected':>8} {'walk ps':>8} {'high ps':>8} "
+          f"{'low ps':>7} {'held':>5}")
+    held = {}
+    for c in probes:
+        runs = outcomes[c]
+        held[c] = bool(runs) and all(run["held"] for run in runs.values())
+        for side, run in (runs or {}).items():
+            error = INJ_ERROR if side == "fast" else -INJ_ERROR
+            print(f"{c * 1e15:8.2f} {side:>6} {error * 100:8.2f} {run['count']:6d} {8 * INJ_RATIO:8d} "
+                  f"{run['walk'] * 1e12:8.3f} {run['high'] * 1e12:8.1f} {run['low'] * 1e12:7.1f} "
+                  f"{'yes' if run['held'] else 'no':>5}")
+    if not held[0.0]:
+        raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
+    holding = [c for c in probes if held[c]]
+    failing = [c for c in probes if not held[c]]
+    best = max(holding)
+    above = min([c for c in failing if c > best], default=None)
+    bound = (f"the next probe {above * 1e15:.2f} fF does not hold" if above is not None else
+             "every probe held, so this is a lower bound")
+    print(f"transfer_edge_pct = {edges[0][1]:.4g} (cnet 0, smaller side from the single pulses)")
+    print(f"cinj_estimate_ff = {estimate * 1e15:.4g} (the transfer's edge at {INJ_ERROR * 100:.1f} %)")
+    print(f"cinj_margin_ff = {best * 1e15:.4g} (largest probe held on clkout; {bound})")
+    print(f"cpu_s = {cpu_seconds():.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="wires2x.py")
+    steps = parser.add_subparsers(dest="step", required=True)
+    run = steps.add_parser("run")
+    run.add_argument("parts", nargs="*", help="x1, x2 and loops, all three when none is named")
+    run.add_argument("-j", "--jobs", type=int, default=2)
+    run.add_argument("--loop-jobs", type=int, default=3)
+    run.add_argument("--loop-workers", type=int, default=1)
+    run.add_argument("--ref", default=os.environ.get("REF") or DEFAULT_REF)
+    table = steps.add_parser("table")
+    table.add_argument("--ref", default=os.environ.get("REF") or DEFAULT_REF)
+    table.add_argument("--ref-run", default=os.environ.get("REF_RUN") or "sign-off run in build/signoff/talring")
+    margin = steps.add_parser("margins")
+    margin.add_argument("parts", nargs="*", help="ring and inj, both when none is named")
+    steps.add_parser("ring-margin")
+    steps.add_parser("inj-margin")
+    arguments = parser.parse_args()
+    if arguments.step == "run":
+        if set(arguments.parts) - {"x1", "x2", "loops"}:
+            parser.error(f"unknown parts {arguments.parts}; name x1, x2 or loops")
+        return run_step(arguments)
+    if arguments.step == "table":
+        return table_step(arguments)
+    if arguments.step == "margins":
+        if set(arguments.parts) - {"ring", "inj"}:
+            parser.error(f"unknown parts {arguments.parts}; name ring or inj")
+        return margins_step(arguments)
+    if arguments.step == "ring-margin":
+        ring_margin_bench()
+    else:
+        inj_margin_bench()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, Wires2xError, margins.MarginError, injection_bench.BenchError,
+            ring_bench.BenchError, ValueError) as error:
+        print(f"wires2x: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import injection as injection_bench  # noqa: E402
+import wires2x  # noqa: E402
+
+
+def ring(c):
+    """A ring whose period grows linearly with the load: 7.5 GHz bare, 6.0 GHz at 5 fF."""
+    period = 1 / 7.5 + (1 / 6.0 - 1 / 7.5) * c / 5e-15
+    return 1 / period
+
+
+def test_crossing_of_a_linear_period_is_exact_in_either_order():
+    points = [(c, ring(c)) for c in (0.0, 4e-15, 8e-15, 16e-15)]
+    for order in (points, points[::-1]):
+        found, spacing = wires2x.crossing(order, 6.0)
+        assert found == pytest.approx(5e-15, rel=1e-9)
+        assert spacing == pytest.approx(4e-15)
+
+
+def test_crossing_outside_the_points_is_none():
+    points = [(c, ring(c)) for c in (0.0, 1e-15, 2e-15)]
+    assert wires2x.crossing(points, 6.0) is None
+    assert wires2x.crossing(points, 8.0) is None
+
+
+def test_crossing_at_another_target_moves():
+    points = [(c, ring(c)) for c in (0.0, 4e-15, 8e-15)]
+    found, _ = wires2x.crossing(points, 6.5)
+    assert found == pytest.approx((1 / 6.5 - 1 / 7.5) / (1 / 6.0 - 1 / 7.5) * 5e-15, rel=1e-9)
+    assert found < 5e-15
+
+
+def test_pair_without_load_is_unchanged_and_with_load_has_one_capacitor():
+    plain = injection_bench.pair_subckt("single", False, True)
+    assert not any(line.startswith("Cinj_extra") for line in plain)
+    loaded = injection_bench.pair_subckt("single_cinj", False, True, inj_load="2.5e-15")
+    assert [line for line in loaded if line.startswith("Cinj_extra")] == ["Cinj_extra inj 0 2.5e-15"]
+    assert loaded[1:-1] == plain[1:-1] + ["", "* extra load on the generator's output for the layout margin",
+                                          "Cinj_extra inj 0 2.5e-15"]
+    assert not any(line.startswith("Cinj_extra")
+                   for line in injection_bench.pair_subckt("free", True, False, inj_load="2.5e-15"))
+
+
+def test_ring_deck_carries_cnet_on_ring_b_alone(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text, stop, top = wires2x.ring_deck(3e-15, header, netlist, 0.7)
+    assert text.count("ring cnet=3e-15\n") == 1
+    assert [row[1] for row in top] == [31]
+    assert top[0][4] < stop
