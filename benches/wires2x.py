@@ -38,8 +38,9 @@ RING_FINE = (-0.25e-15, 0.0, 0.25e-15)
 # the inj margin: ring B at N = 20 held 2.0 % fast and slow on clkout
 INJ_RATIO = 20
 INJ_ERROR = 0.020
-INJ_FIRST = (0.0, 10e-15, 20e-15, 40e-15)
-INJ_CONFIRM = (0.85, 1.15)
+INJ_FIRST = (0.0, 15e-15, 30e-15, 60e-15)
+INJ_HOLD_SHARE = 0.95
+INJ_LEAST_STEP = 1e-15
 
 
 class Wires2xError(RuntimeError):
@@ -515,6 +516,14 @@ def edge_pct(result):
     return min(result["fast"], result["slow"]) / INJ_RATIO * 100
 
 
+def level_load(edges, level):
+    """The load at which the transfer's edge first falls through level, linear between the loads run."""
+    for (c0, e0), (c1, e1) in zip(edges, edges[1:]):
+        if e0 >= level > e1:
+            return c0 + (e0 - level) / (e0 - e1) * (c1 - c0)
+    return None
+
+
 def inj_margin_bench():
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -522,54 +531,54 @@ def inj_margin_bench():
     bench_args = (header, netlist, folder, vdd)
     base = injection_bench.Bench(header, netlist, folder / "bands", vdd)
     band = base.bands()[INJ_RATIO]
+    free = base.free_run(band)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
+        worst_job = pool.submit(base.buffer_seeds, free)
         transfers = dict(zip(INJ_FIRST, pool.map(lambda c: transfer_at(bench_args, band, c), INJ_FIRST)))
-    bench0, result0, failure = transfers[0.0]
-    if result0 is None:
-        raise Wires2xError(f"the transfer without extra load fails: {failure}")
-    edges = [(c, edge_pct(r) if r else 0.0) for c, (_, r, _) in sorted(transfers.items())]
+        if transfers[0.0][1] is None:
+            raise Wires2xError(f"the transfer without extra load fails: {transfers[0.0][2]}")
+        edges = [(c, edge_pct(r) if r else 0.0) for c, (_, r, _) in sorted(transfers.items())]
+
+        # a locked run holds at about 0.95 of the transfer's edge, so the loads where the edge is
+        # 2.0 % over 0.95 and 2.0 % bracket the margin, and one as far beyond shows the failing side
+        hold_side = level_load(edges, INJ_ERROR * 100 / INJ_HOLD_SHARE)
+        edge_side = level_load(edges, INJ_ERROR * 100)
+        if hold_side is None or edge_side is None:
+            probes = [0.0, INJ_FIRST[-1]]
+        else:
+            beyond = edge_side + max(edge_side - hold_side, INJ_LEAST_STEP)
+            probes = [0.0] + [round(c * 1e17) / 1e17 for c in (hold_side, edge_side, beyond)]
+        more = {c: pool.submit(transfer_at, bench_args, band, c) for c in probes if c not in transfers}
+        worst = worst_job.result()
+        worst["cell"] = injection_bench.seeded_cell(injection_bench.cell_lines(netlist, "buffer"), "buffer_worst",
+                                                    worst["seed"])
+        jobs = {}
+
+        def submit(c):
+            bench, result, why = transfers[c]
+            if result is None:
+                print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
+                return
+            jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
+                       for side, error, subckt, extra in locked_runs(c, worst)]
+        for c in probes:
+            if c in transfers:
+                submit(c)
+        for c, job in more.items():
+            transfers[c] = job.result()
+            submit(c)
+        outcomes = {c: {side: job.result() for side, job in runs} for c, runs in jobs.items()}
+
     for c, (_, r, why) in sorted(transfers.items()):
         text = (f"fast {r['fast'] / INJ_RATIO * 100:.3f} %, slow {r['slow'] / INJ_RATIO * 100:.3f} %, lock phase "
                 f"{r['lock']:.3f}, pulse {r['width']:.3f} of the period") if r else f"failed: {why}"
         print(f"transfer cinj {c * 1e15:6.2f} fF: {text}")
-
-    # the transfer's edge falls with the load; the locked runs confirm either side of its 2.0 % point
-    estimate = None
-    for (c0, e0), (c1, e1) in zip(edges, edges[1:]):
-        if e0 >= INJ_ERROR * 100 > e1:
-            estimate = c0 + (e0 - INJ_ERROR * 100) / (e0 - e1) * (c1 - c0)
-            break
-    if estimate is None:
-        raise Wires2xError("the transfer's edge does not fall through "
-                           f"{INJ_ERROR * 100:.1f} % between {INJ_FIRST[0] * 1e15:g} and {INJ_FIRST[-1] * 1e15:g} fF: "
-                           + ", ".join(f"{c * 1e15:g} fF {e:.3f} %" for c, e in edges))
-    probes = [0.0] + [round(estimate * share * 1e17) / 1e17 for share in INJ_CONFIRM]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        worst_job = pool.submit(bench0.buffer_seeds, result0)
-        more = dict(zip(probes[1:], pool.map(lambda c: transfer_at(bench_args, band, c), probes[1:])))
-        worst = worst_job.result()
-    worst["cell"] = injection_bench.seeded_cell(injection_bench.cell_lines(netlist, "buffer"), "buffer_worst",
-                                                worst["seed"])
-    transfers.update(more)
-    outcomes = {}
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        jobs = {}
-        for c in probes:
-            bench, result, why = transfers[c]
-            if result is None:
-                outcomes[c] = None
-                print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
-                continue
-            jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
-                       for side, error, subckt, extra in locked_runs(c, worst)]
-        outcomes.update({c: {side: job.result() for side, job in runs} for c, runs in jobs.items()})
-
     print(f"buffer seed {worst['seed']} has the shortest high time on ring B's free-running outputs")
     print(f"{'cinj fF':>8} {'run':>6} {'error %':>8} {'count':>6} {'expected':>8} {'walk ps':>8} {'high ps':>8} "
           f"{'low ps':>7} {'held':>5}")
     held = {}
     for c in probes:
-        runs = outcomes[c]
+        runs = outcomes.get(c)
         held[c] = bool(runs) and all(run["held"] for run in runs.values())
         for side, run in (runs or {}).items():
             error = INJ_ERROR if side == "fast" else -INJ_ERROR
@@ -578,15 +587,12 @@ def inj_margin_bench():
                   f"{'yes' if run['held'] else 'no':>5}")
     if not held[0.0]:
         raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
-    holding = [c for c in probes if held[c]]
-    failing = [c for c in probes if not held[c]]
-    best = max(holding)
-    above = min([c for c in failing if c > best], default=None)
-    bound = (f"the next probe {above * 1e15:.2f} fF does not hold" if above is not None else
+    best = max(c for c in probes if held[c])
+    above = min([c for c in probes if not held[c] and c > best], default=None)
+    bound = (f"the next probe, {above * 1e15:.2f} fF, does not hold" if above is not None else
              "every probe held, so this is a lower bound")
-    print(f"transfer_edge_pct = {edges[0][1]:.4g} (cnet 0, smaller side from the single pulses)")
-    print(f"cinj_estimate_ff = {estimate * 1e15:.4g} (the transfer's edge at {INJ_ERROR * 100:.1f} %)")
-    print(f"cinj_margin_ff = {best * 1e15:.4g} (largest probe held on clkout; {bound})")
+    print(f"transfer_edge_pct = {edges[0][1]:.4g} (no extra load, smaller side from the single pulses)")
+    print(f"cinj_margin_ff = {best * 1e15:.4g} (largest load held on clkout; {bound})")
     print(f"cpu_s = {cpu_seconds():.4g}")
 
 

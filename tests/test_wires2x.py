@@ -53,3 +53,16 @@ def test_ring_deck_carries_cnet_on_ring_b_alone(tmp_path):
     assert text.count("ring cnet=3e-15\n") == 1
     assert [row[1] for row in top] == [31]
     assert top[0][4] < stop
+
+
+def test_level_load_is_linear_between_the_loads_run():
+    edges = [(0.0, 2.3), (15e-15, 2.2), (30e-15, 1.9), (60e-15, 1.2)]
+    assert wires2x.level_load(edges, 2.0) == pytest.approx(25e-15)
+    assert wires2x.level_load(edges, 2.25) == pytest.approx(7.5e-15)
+    assert wires2x.level_load(edges, 1.0) is None
+    assert wires2x.level_load(edges, 2.4) is None
+
+
+def test_level_load_takes_the_first_fall_through():
+    edges = [(0.0, 2.3), (10e-15, 1.9), (20e-15, 2.1), (30e-15, 1.5)]
+    assert wires2x.level_load(edges, 2.0) == pytest.approx(7.5e-15)
