@@ -96,17 +96,19 @@ def params_file(corner):
     return path
 
 
-def loop_runs(jobs, workers_each):
+def loop_runs(jobs, workers_each, corners=CORNERS):
     """The loop bench at each corner with the wires doubled, on the model bench's fit at doubled wires."""
     def one(corner):
         path = params_file(corner)
-        if not path.is_file():
-            log(f"no fitted parameter file {path}, so the loop at {corner} cannot run")
+        seconds, reason = finished(BUILD / "x2" / "spec", "model", corner, True)
+        if seconds is None or not path.is_file():
+            log(f"the model bench at {corner} with doubled wires left no whole fit ({reason or path}), "
+                f"so the loop there cannot run")
             return 1
         return signoff_sim(f"loop_{corner}", CONFIG, ["loop"], [corner], 1, [DOUBLED],
                            {"TALRING_PARAMS": str(path), "TALRING_WORKERS": str(workers_each)})
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return max(pool.map(one, CORNERS))
+        return max(pool.map(one, corners))
 
 
 def run_step(arguments):
@@ -118,7 +120,7 @@ def run_step(arguments):
     if "x2" in parts:
         failed |= signoff_sim("x2", CONFIG, BENCHES, CORNERS, arguments.jobs, [DOUBLED])
     if "loops" in parts:
-        failed |= loop_runs(arguments.loop_jobs, arguments.loop_workers)
+        failed |= loop_runs(arguments.loop_jobs, arguments.loop_workers, arguments.loop_corners.split(","))
     return 1 if failed else 0
 
 
@@ -604,6 +606,7 @@ def main():
     run.add_argument("-j", "--jobs", type=int, default=2)
     run.add_argument("--loop-jobs", type=int, default=3)
     run.add_argument("--loop-workers", type=int, default=1)
+    run.add_argument("--loop-corners", default=",".join(CORNERS))
     run.add_argument("--ref", default=os.environ.get("REF") or DEFAULT_REF)
     table = steps.add_parser("table")
     table.add_argument("--ref", default=os.environ.get("REF") or DEFAULT_REF)
