@@ -38,9 +38,11 @@ RING_FINE = (-0.25e-15, 0.0, 0.25e-15)
 # the inj margin: ring B at N = 20 held 2.0 % fast and slow on clkout
 INJ_RATIO = 20
 INJ_ERROR = 0.020
-INJ_FIRST = (0.0, 15e-15, 30e-15, 60e-15)
+INJ_FIRST = (0.0, 20e-15, 40e-15, 60e-15, 80e-15)
 INJ_HOLD_SHARE = 0.95
 INJ_LEAST_STEP = 1e-15
+INJ_PROBES = 4
+INJ_HALVINGS = 2
 
 
 class Wires2xError(RuntimeError):
@@ -519,11 +521,27 @@ def edge_pct(result):
 
 
 def level_load(edges, level):
-    """The load at which the transfer's edge first falls through level, linear between the loads run."""
+    """The load at which the transfer's edge first falls through level, linear between the loads run,
+    or beyond the last along its last fall."""
     for (c0, e0), (c1, e1) in zip(edges, edges[1:]):
         if e0 >= level > e1:
             return c0 + (e0 - level) / (e0 - e1) * (c1 - c0)
+    (c0, e0), (c1, e1) = edges[-2:]
+    if e1 < e0 and e1 >= level:
+        return c1 + (e1 - level) / (e0 - e1) * (c1 - c0)
     return None
+
+
+def probe_loads(edges):
+    """Loads for the locked runs: none, and INJ_PROBES spread from where the transfer's edge is 2.0 % over
+    INJ_HOLD_SHARE to half as far again beyond where it is 2.0 %."""
+    hold_side = level_load(edges, INJ_ERROR * 100 / INJ_HOLD_SHARE)
+    edge_side = level_load(edges, INJ_ERROR * 100)
+    if hold_side is None or edge_side is None:
+        return [0.0] + [c for c, _ in edges[1:]]
+    last = edge_side + max(0.5 * (edge_side - hold_side), INJ_LEAST_STEP)
+    spread = np.linspace(hold_side, last, INJ_PROBES)
+    return [0.0] + [round(c * 1e17) / 1e17 for c in spread]
 
 
 def inj_margin_bench():
@@ -534,42 +552,46 @@ def inj_margin_bench():
     base = injection_bench.Bench(header, netlist, folder / "bands", vdd)
     band = base.bands()[INJ_RATIO]
     free = base.free_run(band)
+    transfers, outcomes = {}, {}
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         worst_job = pool.submit(base.buffer_seeds, free)
-        transfers = dict(zip(INJ_FIRST, pool.map(lambda c: transfer_at(bench_args, band, c), INJ_FIRST)))
+        transfers.update(zip(INJ_FIRST, pool.map(lambda c: transfer_at(bench_args, band, c), INJ_FIRST)))
         if transfers[0.0][1] is None:
             raise Wires2xError(f"the transfer without extra load fails: {transfers[0.0][2]}")
         edges = [(c, edge_pct(r) if r else 0.0) for c, (_, r, _) in sorted(transfers.items())]
-
-        # a locked run holds at about 0.95 of the transfer's edge, so the loads where the edge is
-        # 2.0 % over 0.95 and 2.0 % bracket the margin, and one as far beyond shows the failing side
-        hold_side = level_load(edges, INJ_ERROR * 100 / INJ_HOLD_SHARE)
-        edge_side = level_load(edges, INJ_ERROR * 100)
-        if hold_side is None or edge_side is None:
-            probes = [0.0, INJ_FIRST[-1]]
-        else:
-            beyond = edge_side + max(edge_side - hold_side, INJ_LEAST_STEP)
-            probes = [0.0] + [round(c * 1e17) / 1e17 for c in (hold_side, edge_side, beyond)]
-        more = {c: pool.submit(transfer_at, bench_args, band, c) for c in probes if c not in transfers}
         worst = worst_job.result()
         worst["cell"] = injection_bench.seeded_cell(injection_bench.cell_lines(netlist, "buffer"), "buffer_worst",
                                                     worst["seed"])
-        jobs = {}
 
-        def submit(c):
-            bench, result, why = transfers[c]
-            if result is None:
-                print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
-                return
-            jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
-                       for side, error, subckt, extra in locked_runs(c, worst)]
-        for c in probes:
-            if c in transfers:
-                submit(c)
-        for c, job in more.items():
-            transfers[c] = job.result()
-            submit(c)
-        outcomes = {c: {side: job.result() for side, job in runs} for c, runs in jobs.items()}
+        def probe(loads):
+            """Each load's transfer where it has none, then its three locked runs, all in the pool."""
+            missing = {c: pool.submit(transfer_at, bench_args, band, c) for c in loads if c not in transfers}
+            jobs = {}
+            for c in loads:
+                if c in missing:
+                    transfers[c] = missing[c].result()
+                bench, result, why = transfers[c]
+                if result is None:
+                    print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
+                    outcomes[c] = None
+                    continue
+                jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
+                           for side, error, subckt, extra in locked_runs(c, worst)]
+            outcomes.update({c: {side: job.result() for side, job in runs} for c, runs in jobs.items()})
+
+        def held(c):
+            return bool(outcomes.get(c)) and all(run["held"] for run in outcomes[c].values())
+
+        # the spread, then a fixed count of halvings between the largest load held and the next that is not
+        probe(probe_loads(edges))
+        if not held(0.0):
+            raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
+        for _ in range(INJ_HALVINGS):
+            best = max(c for c in outcomes if held(c))
+            above = min([c for c in outcomes if not held(c) and c > best], default=None)
+            if above is None:
+                break
+            probe([round(0.5 * (best + above) * 1e17) / 1e17])
 
     for c, (_, r, why) in sorted(transfers.items()):
         text = (f"fast {r['fast'] / INJ_RATIO * 100:.3f} %, slow {r['slow'] / INJ_RATIO * 100:.3f} %, lock phase "
@@ -578,21 +600,16 @@ def inj_margin_bench():
     print(f"buffer seed {worst['seed']} has the shortest high time on ring B's free-running outputs")
     print(f"{'cinj fF':>8} {'run':>6} {'error %':>8} {'count':>6} {'expected':>8} {'walk ps':>8} {'high ps':>8} "
           f"{'low ps':>7} {'held':>5}")
-    held = {}
-    for c in probes:
-        runs = outcomes.get(c)
-        held[c] = bool(runs) and all(run["held"] for run in runs.values())
-        for side, run in (runs or {}).items():
+    for c in sorted(outcomes):
+        for side, run in (outcomes[c] or {}).items():
             error = INJ_ERROR if side == "fast" else -INJ_ERROR
             print(f"{c * 1e15:8.2f} {side:>6} {error * 100:8.2f} {run['count']:6d} {8 * INJ_RATIO:8d} "
                   f"{run['walk'] * 1e12:8.3f} {run['high'] * 1e12:8.1f} {run['low'] * 1e12:7.1f} "
                   f"{'yes' if run['held'] else 'no':>5}")
-    if not held[0.0]:
-        raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
-    best = max(c for c in probes if held[c])
-    above = min([c for c in probes if not held[c] and c > best], default=None)
-    bound = (f"the next probe, {above * 1e15:.2f} fF, does not hold" if above is not None else
-             "every probe held, so this is a lower bound")
+    best = max(c for c in outcomes if held(c))
+    above = min([c for c in outcomes if not held(c) and c > best], default=None)
+    bound = (f"{above * 1e15:.2f} fF does not hold" if above is not None else
+             "every load run held, so this is a lower bound")
     print(f"transfer_edge_pct = {edges[0][1]:.4g} (no extra load, smaller side from the single pulses)")
     print(f"cinj_margin_ff = {best * 1e15:.4g} (largest load held on clkout; {bound})")
     print(f"cpu_s = {cpu_seconds():.4g}")

@@ -59,10 +59,26 @@ def test_level_load_is_linear_between_the_loads_run():
     edges = [(0.0, 2.3), (15e-15, 2.2), (30e-15, 1.9), (60e-15, 1.2)]
     assert wires2x.level_load(edges, 2.0) == pytest.approx(25e-15)
     assert wires2x.level_load(edges, 2.25) == pytest.approx(7.5e-15)
-    assert wires2x.level_load(edges, 1.0) is None
     assert wires2x.level_load(edges, 2.4) is None
 
 
 def test_level_load_takes_the_first_fall_through():
     edges = [(0.0, 2.3), (10e-15, 1.9), (20e-15, 2.1), (30e-15, 1.5)]
     assert wires2x.level_load(edges, 2.0) == pytest.approx(7.5e-15)
+
+
+def test_level_load_runs_on_along_the_last_fall():
+    edges = [(0.0, 2.23), (30e-15, 2.21), (60e-15, 2.01)]
+    assert wires2x.level_load(edges, 2.0) == pytest.approx(61.5e-15)
+    assert wires2x.level_load([(0.0, 2.2), (30e-15, 2.3)], 2.0) is None
+
+
+def test_probe_loads_spread_from_the_hold_side_past_the_edge():
+    edges = [(0.0, 2.3), (20e-15, 2.2), (40e-15, 2.0), (60e-15, 1.8)]
+    loads = wires2x.probe_loads(edges)
+    hold = 20e-15 + (2.2 - 2.0 / 0.95) / 0.2 * 20e-15
+    assert loads[0] == 0.0
+    assert loads[1] == pytest.approx(hold, abs=1e-17)
+    assert loads[-1] == pytest.approx(40e-15 + 0.5 * (40e-15 - hold), abs=1e-17)
+    assert len(loads) == 1 + wires2x.INJ_PROBES
+    assert loads == sorted(loads)
