@@ -436,7 +436,7 @@ class Bench:
 
     # locked runs
 
-    def locked(self, result, error, tag, subckt="single", extra=()):
+    def locked(self, result, error, tag, subckt="single", extra=(), step=LOCK_STEP):
         """Ring B against a reference error times slower than its free-running frequency over the ratio.
 
         error is ring B's fractional frequency error, + when it is fast. The
@@ -444,7 +444,8 @@ class Bench:
         transfer gives for that error, the phase at which a locked ring meets
         every pulse, so the run holds the edge from its first period. The
         deck starts as the free run did, whose clkout edges place that pulse.
-        Every count is on clkout's full-swing edges.
+        Every count is on clkout's full-swing edges. step is the largest time
+        step, LOCK_STEP unless a finer one is asked for.
         """
         ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
         period = on_grid(ratio / (f_free / (1 + error)))
@@ -459,7 +460,7 @@ class Bench:
         stop = edges[-1] + 1.25 / f_free
         body = instance("b", band, 0, self.vdd, subckt, False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
-        tran, _ = self.simulate(tag, body, stop, LOCK_STEP,
+        tran, _ = self.simulate(tag, body, stop, step,
                                 saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(clkout_b)"],
                                 rings=["b_b"], guess=result["start"], extra=extra)
         t = tran["time"]

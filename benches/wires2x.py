@@ -44,6 +44,10 @@ INJ_LEAST_STEP = 1e-15
 INJ_PROBES = 4
 INJ_HALVINGS = 2
 
+# at the injection bench's 3 ps step clkout's delay after the reference can jump 0.14 ps between two
+# values from one period to the next, past the 0.1 ps walk, in a run that is steady at 1.5 ps
+INJ_LOCK_STEP = 1.5e-12
+
 
 class Wires2xError(RuntimeError):
     pass
@@ -575,21 +579,28 @@ def inj_margin_bench():
                     print(f"cinj {c * 1e15:.2f} fF: the transfer fails ({why}), so ring B does not hold")
                     outcomes[c] = None
                     continue
-                jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra))
+                jobs[c] = [(side, pool.submit(bench.locked, result, error, f"locked_{side}", subckt, extra,
+                                              INJ_LOCK_STEP))
                            for side, error, subckt, extra in locked_runs(c, worst)]
             outcomes.update({c: {side: job.result() for side, job in runs} for c, runs in jobs.items()})
 
         def held(c):
             return bool(outcomes.get(c)) and all(run["held"] for run in outcomes[c].values())
 
+        def held_throughout():
+            """The largest load run below which every load run held, and the next load, which did not."""
+            best = None
+            for c in sorted(outcomes):
+                if not held(c):
+                    return best, c
+                best = c
+            return best, None
+
         # the spread, then a fixed count of halvings between the largest load held and the next that is not
         probe(probe_loads(edges))
-        if not held(0.0):
-            raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
         for _ in range(INJ_HALVINGS):
-            best = max(c for c in outcomes if held(c))
-            above = min([c for c in outcomes if not held(c) and c > best], default=None)
-            if above is None:
+            best, above = held_throughout()
+            if best is None or above is None:
                 break
             probe([round(0.5 * (best + above) * 1e17) / 1e17])
 
@@ -606,12 +617,17 @@ def inj_margin_bench():
             print(f"{c * 1e15:8.2f} {side:>6} {error * 100:8.2f} {run['count']:6d} {8 * INJ_RATIO:8d} "
                   f"{run['walk'] * 1e12:8.3f} {run['high'] * 1e12:8.1f} {run['low'] * 1e12:7.1f} "
                   f"{'yes' if run['held'] else 'no':>5}")
-    best = max(c for c in outcomes if held(c))
-    above = min([c for c in outcomes if not held(c) and c > best], default=None)
+    best, above = held_throughout()
+    if best is None:
+        raise Wires2xError(f"ring B does not hold +-{INJ_ERROR * 100:.1f} % without extra load")
     bound = (f"{above * 1e15:.2f} fF does not hold" if above is not None else
              "every load run held, so this is a lower bound")
+    later = [c for c in outcomes if above is not None and c > above and held(c)]
+    if later:
+        bound += ", though " + ", ".join(f"{c * 1e15:.2f}" for c in sorted(later)) + " fF held"
     print(f"transfer_edge_pct = {edges[0][1]:.4g} (no extra load, smaller side from the single pulses)")
-    print(f"cinj_margin_ff = {best * 1e15:.4g} (largest load held on clkout; {bound})")
+    print(f"cinj_margin_ff = {best * 1e15:.4g} (largest load up to which every load run held on clkout, "
+          f"locked runs at a {INJ_LOCK_STEP * 1e12:g} ps step; {bound})")
     print(f"cpu_s = {cpu_seconds():.4g}")
 
 
