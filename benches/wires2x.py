@@ -162,6 +162,8 @@ def run_words(name):
                                                        "tree with uncommitted changes")
     if fields.get("exit", "") not in ("", "0"):
         words += f", signoff exit {fields['exit']}"
+    if fields.get("note"):
+        words += f"; {fields['note']}"
     return words
 
 
@@ -175,7 +177,7 @@ def finished(spec, bench, corner, doubled):
     try:
         return bench_seconds(corner_folder(spec, bench, corner, doubled) / "command.log"), None
     except ReportError as error:
-        return None, str(error)
+        return None, str(error).replace(f"{ROOT}/", "")
 
 
 def row_corners(row):
@@ -196,7 +198,7 @@ def gather(files):
             for name, entries in margins.read_values(path).items():
                 values.setdefault(name, []).extend(entries)
         except margins.MarginError as error:
-            problems.append(str(error))
+            problems.append(str(error).replace(f"{ROOT}/", ""))
     return values, problems
 
 
@@ -267,8 +269,25 @@ def margin_figures():
     return found
 
 
-def fmt(value):
-    return "" if value is None else f"{value:.4g}"
+RUNS = ["x1", "x2", "loop_tt", "loop_ss", "loop_ff", "ring_margin", "ring_margin_x2", "inj_margin"]
+
+
+def run_rows():
+    """Each run of this make with its record and the CPU minutes of its bench runs that finished."""
+    rows = []
+    for name in RUNS:
+        fields = read_record(name)
+        if not fields:
+            continue
+        seconds, unfinished = 0.0, []
+        for log_path in sorted((BUILD / name / "spec").glob("*/*/command.log")):
+            try:
+                seconds += bench_seconds(log_path)
+            except ReportError:
+                unfinished.append(f"{log_path.parent.parent.name} {log_path.parent.name}")
+        rows.append([f"build/wires2x/{name}", fields.get("commit", "?"), fields.get("clean", "?"),
+                     f"{seconds / 60:.1f}", ", ".join(unfinished) or "none"])
+    return rows
 
 
 def build_table(arguments):
@@ -363,6 +382,14 @@ def write_doc(table, problems, ref_run, found, fatal):
            f"and loop_ff ({run_words('loop_ff')}). The logic bench is not rerun. Every figure comes from the "
            "schematic netlists, on transistors or on the real-number model as each row's own text says.",
            "",
+           ".. list-table::",
+           "   :header-rows: 1",
+           "",
+           "   * - run", "     - commit", "     - clean tree", "     - CPU minutes", "     - bench runs that stopped short"]
+    for cells in run_rows():
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    out += ["",
            "Rows",
            "----",
            "",
@@ -378,6 +405,18 @@ def write_doc(table, problems, ref_run, found, fatal):
                                            for cells, item in zip(lines, table)]):
         out.append("   * - " + (cells[0] or " "))
         out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    binding = [item for item in table if not item["row"].get("stretch") and item["second"] is not None
+               and item["second"][1] < 0]
+    out += ["", "Binding rows that miss with doubled wires", "-----------------------------------------", ""]
+    if binding:
+        for item in binding:
+            before = item["first"]
+            was = (f"met at wirescale 1 by {before[1]:+.4g}" if before and before[1] >= 0 else
+                   f"missed at wirescale 1 by {before[1]:+.4g}" if before else "not measured at wirescale 1")
+            out.append(f"* {item['row']['name']}: {item['second'][1]:+.4g} {item['unit']} at "
+                       f"{item['second'][0][0]}, {was}.".replace("  ", " "))
+    else:
+        out.append("No binding row with a figure misses with the wires doubled.")
     out += ["", "Capacitance margins", "-------------------", ""]
     rows = margin_lines(found)
     if rows:
