@@ -331,13 +331,26 @@ def status(item):
     return "met" if item["second"][1] >= 0 else "missed"
 
 
+def source(row):
+    about = row.get("about", "")
+    if "(model)" in about:
+        return "model"
+    if "estimate" in about:
+        return "estimate"
+    if "flow" in row["figure"] or "logic" in row["figure"]:
+        return "logic"
+    return "transistors"
+
+
 def text_rows(table):
-    head = ["row", "limit", "unit", "wirescale 1", "margin", "wirescale 2", "margin", "move", "status"]
+    head = ["row", "figure", "from", "limit", "unit", "wirescale 1", "margin", "wirescale 2", "margin", "move",
+            "status"]
     lines = []
     for item in table:
         row = item["row"]
         first, second = item["first"], item["second"]
-        cells = [row["name"] + (" (stretch)" if row.get("stretch") else ""), margins.limit_text(row), item["unit"]]
+        cells = [row["name"] + (" (stretch)" if row.get("stretch") else ""), row["figure"], source(row),
+                 margins.limit_text(row), item["unit"]]
         for part in (first, second):
             cells += ([f"{part[0][2]:.4g} {part[0][0]}", f"{part[1]:+.4g}"] if part else ["", ""])
         cells.append(f"{second[1] - first[1]:+.4g}" if first and second else "")
