@@ -82,3 +82,50 @@ def test_probe_loads_spread_from_the_hold_side_past_the_edge():
     assert loads[-1] == pytest.approx(40e-15 + 0.5 * (40e-15 - hold), abs=1e-17)
     assert len(loads) == 1 + wires2x.INJ_PROBES
     assert loads == sorted(loads)
+
+
+def bench_log(build, run, bench, corner, text):
+    folder = build / run / "spec" / bench / f"{corner}_wirescale_2.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_doubled_figures_tell_a_run_that_stopped_from_a_figure_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires2x, "BUILD", tmp_path)
+    monkeypatch.setattr(wires2x, "CORNERS", ["tt"])
+    spec = tmp_path / "x2" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nrange_high,tt wirescale=2.0,7.3,GHz,schematic\n")
+    (tmp_path / "loop_tt" / "spec").mkdir(parents=True)
+    (tmp_path / "loop_tt" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                             "power,tt wirescale=2.0,3.2,mW,schematic\n")
+    bench_log(tmp_path, "x2", "ring", "tt", "fmax_ghz = 7.3\ncpu_s = 200\n")
+    bench_log(tmp_path, "x2", "jitter", "tt", "jitter bench failed: no crossing\n")
+    benches = [{"name": "ring"}, {"name": "jitter"}, {"name": "loop"}, {"name": "logic", "no_corners": "digital"}]
+    rows = [{"name": "range_high", "figure": "ring.fmax_ghz", "min": 6},
+            {"name": "temp_hold", "figure": "ring.temp_hold_pct", "min": 10},
+            {"name": "fine", "figure": "ring.fine_span_lsb", "min": 3},
+            {"name": "jitter", "figure": "jitter.rms_ps", "max": 4},
+            {"name": "power", "figure": "loop.power_mw", "max": 12},
+            {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+            {"name": "setup_slack", "figure": "flow.setup_slack_ns", "min": 0}]
+    result, problems = wires2x.doubled_figures(rows, benches)
+    assert result["range_high"] == ([("tt", "tt wirescale=2.0", 7.3)], [])
+    assert result["power"][0] == [("tt", "tt wirescale=2.0", 3.2)]
+    assert result["temp_hold"][1] == [("tt", wires2x.BY_DESIGN["ring.temp_hold_pct"], False)]
+    assert result["fine"][1][0][2] is True
+    assert "printed no fine_span_lsb" in result["fine"][1][0][1]
+    assert result["jitter"][1][0][2] is True
+    assert "stopped short" in result["jitter"][1][0][1]
+    assert result["logic_bench"] == ([], "not rerun: the logic bench has no_corners (digital)")
+    assert result["setup_slack"] == ([], "no bench flow in the configuration")
+    assert problems == []
+
+
+def test_doubled_figures_report_a_missing_values_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(wires2x, "BUILD", tmp_path)
+    monkeypatch.setattr(wires2x, "CORNERS", ["tt"])
+    rows = [{"name": "range_high", "figure": "ring.fmax_ghz", "min": 6}]
+    result, problems = wires2x.doubled_figures(rows, [{"name": "ring"}])
+    assert any("missing figures file" in text for text in problems)
+    assert result["range_high"][1] == [("tt", "no ring run at tt", True)]
