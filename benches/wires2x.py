@@ -445,11 +445,18 @@ def write_doc(table, problems, ref_run, found, fatal, checks):
     out += ["", "Binding rows that miss with doubled wires", "-----------------------------------------", ""]
     if binding:
         for item in binding:
-            before = item["first"]
-            was = (f"met at wirescale 1 by {before[1]:+.4g}" if before and before[1] >= 0 else
-                   f"missed at wirescale 1 by {before[1]:+.4g}" if before else "not measured at wirescale 1")
-            out.append(f"* {item['row']['name']}: {item['second'][1]:+.4g} {item['unit']} at "
-                       f"{item['second'][0][0]}, {was}.".replace("  ", " "))
+            before, after, unit = item["first"], item["second"], item["unit"]
+            text = (f"* {item['row']['name']} misses by {-after[1]:.4g} {unit} at {after[0][0]} with "
+                    f"{after[0][2]:.4g} {unit}")
+            if before and before[1] >= 0:
+                text += f", and met it by {before[1]:.4g} {unit} at wirescale 1"
+            elif before:
+                text += f", and missed it by {-before[1]:.4g} {unit} at wirescale 1 too"
+            else:
+                text += ", with no figure at wirescale 1"
+            notes = [note for note in item["notes"] if not note.startswith("not measured")]
+            text = " ".join((text + ".").split()).replace(" ,", ",").replace(" .", ".")
+            out.append(text + (" The row " + "; ".join(notes) + "." if notes else ""))
     else:
         out.append("No binding row with a figure misses with the wires doubled.")
     out += ["", "Capacitance margins", "-------------------", ""]
