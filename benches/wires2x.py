@@ -235,7 +235,11 @@ def doubled_figures(rows, benches):
                 continue
             seconds, reason = finished(specs[0], bench, corner, True)
             if seconds is None:
-                missing.append((corner, f"the {bench} bench at {corner} stopped short ({reason})", True))
+                log_path = corner_folder(specs[0], bench, corner, True) / "command.log"
+                lines = log_path.read_text(errors="replace").splitlines() if log_path.is_file() else []
+                said = [line.strip() for line in lines if "failed" in line]
+                missing.append((corner, f"the {bench} bench at {corner} stopped short ("
+                                + (said[-1] if said else reason) + ")", True))
             elif row["figure"] in BY_DESIGN:
                 missing.append((corner, BY_DESIGN[row["figure"]], False))
             else:
