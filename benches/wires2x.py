@@ -636,12 +636,12 @@ def level_load(edges, level):
 
 def probe_loads(edges):
     """Loads for the locked runs: none, and INJ_PROBES spread from where the transfer's edge is 2.0 % over
-    INJ_HOLD_SHARE to half as far again beyond where it is 2.0 %."""
+    INJ_HOLD_SHARE to as far again beyond where it is 2.0 %."""
     hold_side = level_load(edges, INJ_ERROR * 100 / INJ_HOLD_SHARE)
     edge_side = level_load(edges, INJ_ERROR * 100)
     if hold_side is None or edge_side is None:
         return [0.0] + [c for c, _ in edges[1:]]
-    last = edge_side + max(0.5 * (edge_side - hold_side), INJ_LEAST_STEP)
+    last = edge_side + max(edge_side - hold_side, INJ_LEAST_STEP)
     spread = np.linspace(hold_side, last, INJ_PROBES)
     return [0.0] + [round(c * 1e17) / 1e17 for c in spread]
 
@@ -696,11 +696,14 @@ def inj_margin_bench():
 
         # the spread, then a fixed count of halvings between the largest load held and the next that is not
         probe(probe_loads(edges))
+        # a spread that held throughout goes on upward by its own spacing instead
+        loads = sorted(outcomes)
+        spacing = max(loads[-1] - loads[-2], INJ_LEAST_STEP) if len(loads) > 1 else INJ_LEAST_STEP
         for _ in range(INJ_HALVINGS):
             best, above = held_throughout()
-            if best is None or above is None:
+            if best is None:
                 break
-            probe([round(0.5 * (best + above) * 1e17) / 1e17])
+            probe([round((0.5 * (best + above) if above is not None else best + spacing) * 1e17) / 1e17])
 
     for c, (_, r, why) in sorted(transfers.items()):
         text = (f"fast {r['fast'] / INJ_RATIO * 100:.3f} %, slow {r['slow'] / INJ_RATIO * 100:.3f} %, lock phase "

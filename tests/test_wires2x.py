@@ -79,7 +79,7 @@ def test_probe_loads_spread_from_the_hold_side_past_the_edge():
     hold = 20e-15 + (2.2 - 2.0 / 0.95) / 0.2 * 20e-15
     assert loads[0] == 0.0
     assert loads[1] == pytest.approx(hold, abs=1e-17)
-    assert loads[-1] == pytest.approx(40e-15 + 0.5 * (40e-15 - hold), abs=1e-17)
+    assert loads[-1] == pytest.approx(40e-15 + (40e-15 - hold), abs=1e-17)
     assert len(loads) == 1 + wires2x.INJ_PROBES
     assert loads == sorted(loads)
 
