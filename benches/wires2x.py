@@ -387,6 +387,9 @@ def ring_bench_check(found, ref_files):
 
 def margin_lines(found):
     rows = []
+    for bench in ("ring_margin", "inj_margin"):
+        if (bench, 2.0) not in found:
+            rows.append([bench, "2", "", "not run with the wires doubled", ""])
     for (bench, scale), (figures, words) in sorted(found.items()):
         key = "cnet_margin_ff" if bench == "ring_margin" else "cinj_margin_ff"
         if key in figures:
@@ -480,6 +483,18 @@ def write_doc(table, problems, ref_run, found, fatal, checks):
         for cells in rows:
             out.append(f"   * - {cells[0]}")
             out += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+        inj_log = corner_folder(BUILD / "inj_margin" / "spec", "inj_margin", "ss", False) / "command.log"
+        if ("inj_margin", 1.0) in found and inj_log.is_file():
+            lines = inj_log.read_text(errors="replace").splitlines()
+            kept = [line for line in lines if line.startswith("transfer cinj") or line.startswith("buffer seed")]
+            start = next((index for index, line in enumerate(lines) if line.split()[:2] == ["cinj", "fF"]), None)
+            if start is not None:
+                kept += lines[start:start + 1] + [line for line in lines[start + 1:]
+                                                  if len(line.split()) == 9 and line.split()[1] in
+                                                  ("fast", "slow", "worst")]
+            out += ["", "The inj margin bench's single pulses and locked runs at ss, wirescale 1, as it printed "
+                        "them (worst is the slow side on the worst-duty buffer seed):", "", "::", ""]
+            out += [f"   {line}" for line in kept]
         for scale, margin_bench, ring_bench_figure, where in checks:
             if ring_bench_figure is None:
                 out += ["", f"At wirescale {scale:g} the ring bench's table could not be read ({where})."]
@@ -507,7 +522,8 @@ def table_step(arguments):
             print(f"    {note}")
     found = margin_figures()
     for cells in margin_lines(found):
-        print(f"{cells[0]} at wirescale {cells[1]}: {cells[2] or 'none'} fF ({cells[3]}; {cells[4]})")
+        print(f"{cells[0]} at wirescale {cells[1]}: {cells[2] or 'none'} fF ({cells[3]}" +
+              (f"; {cells[4]})" if cells[4] else ")"))
     ref_files = [Path(arguments.ref)] if Path(arguments.ref).is_file() else [BUILD / "x1" / "spec" / "values.csv"]
     checks = ring_bench_check(found, ref_files)
     for scale, margin_bench, ring_bench_figure, where in checks:
