@@ -390,14 +390,15 @@ def margin_lines(found):
     for bench in ("ring_margin", "inj_margin"):
         if (bench, 2.0) not in found:
             rows.append([bench, "2", "", "not run with the wires doubled", ""])
-    for (bench, scale), (figures, words) in sorted(found.items()):
+    for (bench, scale), (figures, words) in sorted(found.items(), key=lambda item: (item[0][0] != "ring_margin",
+                                                                                    item[0][1])):
         key = "cnet_margin_ff" if bench == "ring_margin" else "cinj_margin_ff"
         if key in figures:
             value, note = figures[key]
             rows.append([bench, f"{scale:g}", f"{value:.4g}", note.strip("()"), words])
         else:
             rows.append([bench, f"{scale:g}", "", "the bench printed no margin", words])
-    return rows
+    return sorted(rows, key=lambda cells: (cells[0] != "ring_margin", cells[1]))
 
 
 def write_doc(table, problems, ref_run, found, fatal, checks):
