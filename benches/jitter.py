@@ -417,9 +417,14 @@ def main():
     if corner != CORNER:
         cheap_check(header, netlist, folder, vdd, corner)
         return
-    values = params.read(ROOT / "model" / "params" / f"{CORNER}.txt")
+    # TALRING_PARAMS names the model bench's own fit away from the committed corners, as the loop bench reads it
+    override = os.environ.get("TALRING_PARAMS", "").strip()
+    path = Path(override) if override else ROOT / "model" / "params" / f"{CORNER}.txt"
+    if not path.is_file():
+        raise BenchError(f"missing parameter file {path}")
+    values = params.read(path)
     if abs(values["vdd"] - vdd) > 1e-6:
-        raise BenchError(f"model/params/{CORNER}.txt is for vdd {values['vdd']} V, the corner is {vdd} V")
+        raise BenchError(f"{path} is for vdd {values['vdd']} V, the corner is {vdd} V")
     fref = values["fref_hz"]
     target = RATIO * fref
     mids = np.array([values[f"fa_mid_{band:02d}"] for band in range(params.BANDS)])

@@ -23,7 +23,10 @@ MARGIN_CONFIG = "benches/wires2x.toml"
 BUILD = ROOT / "build" / "wires2x"
 DOC = ROOT / "doc" / "wires2x.rst"
 DEFAULT_REF = "build/signoff/talring/spec/values.csv"
-BENCHES = ["ring", "injection", "track", "buffer", "model", "jitter"]
+# the loop and jitter benches plan their runs from a parameter file, so they run after the model bench
+# on its fit at doubled wires, as a layout would get its own fitted files
+BENCHES = ["ring", "injection", "track", "buffer", "model"]
+JITTER_CORNER = "ss"
 CORNERS = ["tt", "ss", "ff"]
 DOUBLED = "wirescale=2.0"
 
@@ -117,16 +120,30 @@ def loop_runs(jobs, workers_each, corners=CORNERS):
         return max(pool.map(one, corners))
 
 
+def jitter_run():
+    """The jitter bench at ss with the wires doubled, on the model bench's fit at doubled wires."""
+    path = params_file(JITTER_CORNER)
+    seconds, reason = finished(BUILD / "x2" / "spec", "model", JITTER_CORNER, True)
+    if seconds is None or not path.is_file():
+        log(f"the model bench at {JITTER_CORNER} with doubled wires left no whole fit ({reason or path}), "
+            f"so the jitter bench cannot run")
+        return 1
+    return signoff_sim(f"jitter_{JITTER_CORNER}", CONFIG, ["jitter"], [JITTER_CORNER], 1, [DOUBLED],
+                       {"TALRING_PARAMS": str(path)})
+
+
 def run_step(arguments):
     failed = 0
-    parts = arguments.parts or ["x1", "x2", "loops"]
+    parts = arguments.parts or ["x1", "x2", "loops", "jitter"]
     if "x1" in parts and not Path(arguments.ref).is_file():
         log(f"{arguments.ref} is missing, so the same benches run at wirescale 1 first, the loop among them")
-        failed |= signoff_sim("x1", CONFIG, BENCHES + ["loop"], CORNERS, arguments.jobs)
+        failed |= signoff_sim("x1", CONFIG, BENCHES + ["loop", "jitter"], CORNERS, arguments.jobs)
     if "x2" in parts:
         failed |= signoff_sim("x2", CONFIG, BENCHES, CORNERS, arguments.jobs, [DOUBLED])
     if "loops" in parts:
         failed |= loop_runs(arguments.loop_jobs, arguments.loop_workers, arguments.loop_corners.split(","))
+    if "jitter" in parts:
+        failed |= jitter_run()
     return 1 if failed else 0
 
 
@@ -188,6 +205,7 @@ def doubled_sources():
     """The runs with doubled wires, as (spec folder, benches), and their figures files."""
     sources = [(BUILD / "x2" / "spec", BENCHES)]
     sources += [(BUILD / f"loop_{corner}" / "spec", ["loop"]) for corner in CORNERS]
+    sources += [(BUILD / f"jitter_{JITTER_CORNER}" / "spec", ["jitter"])]
     return sources
 
 
@@ -273,7 +291,8 @@ def margin_figures():
     return found
 
 
-RUNS = ["x1", "x2", "loop_tt", "loop_ss", "loop_ff", "ring_margin", "ring_margin_x2", "inj_margin"]
+RUNS = ["x1", "x2", "loop_tt", "loop_ss", "loop_ff", f"jitter_{JITTER_CORNER}", "ring_margin", "ring_margin_x2",
+        "inj_margin"]
 
 
 def run_rows():
@@ -419,10 +438,11 @@ def write_doc(table, problems, ref_run, found, fatal, checks):
            "----",
            "",
            f"Wirescale 1 is the {ref_run}. Wirescale 2 is the signoff sim of the ring, injection, track, "
-           f"buffer, model and jitter benches at tt, ss and ff with wirescale=2.0 in build/wires2x/x2 "
+           f"buffer and model benches at tt, ss and ff with wirescale=2.0 in build/wires2x/x2 "
            f"({run_words('x2')}), and the loop bench at each corner with the model bench's fit at doubled wires "
            f"(TALRING_PARAMS) in build/wires2x/loop_tt ({run_words('loop_tt')}), loop_ss ({run_words('loop_ss')}) "
-           f"and loop_ff ({run_words('loop_ff')}). The logic bench is not rerun. Every figure comes from the "
+           f"and loop_ff ({run_words('loop_ff')}), and the jitter bench at ss on the same fit in "
+           f"build/wires2x/jitter_ss ({run_words('jitter_ss')}). The logic bench is not rerun. Every figure comes from the "
            "schematic netlists, on transistors or on the real-number model as each row's own text says.",
            "",
            ".. list-table::",
@@ -753,7 +773,7 @@ def main():
     parser = argparse.ArgumentParser(prog="wires2x.py")
     steps = parser.add_subparsers(dest="step", required=True)
     run = steps.add_parser("run")
-    run.add_argument("parts", nargs="*", help="x1, x2 and loops, all three when none is named")
+    run.add_argument("parts", nargs="*", help="x1, x2, loops and jitter, all four when none is named")
     run.add_argument("-j", "--jobs", type=int, default=2)
     run.add_argument("--loop-jobs", type=int, default=3)
     run.add_argument("--loop-workers", type=int, default=1)
@@ -768,8 +788,8 @@ def main():
     steps.add_parser("inj-margin")
     arguments = parser.parse_args()
     if arguments.step == "run":
-        if set(arguments.parts) - {"x1", "x2", "loops"}:
-            parser.error(f"unknown parts {arguments.parts}; name x1, x2 or loops")
+        if set(arguments.parts) - {"x1", "x2", "loops", "jitter"}:
+            parser.error(f"unknown parts {arguments.parts}; name x1, x2, loops or jitter")
         return run_step(arguments)
     if arguments.step == "table":
         return table_step(arguments)

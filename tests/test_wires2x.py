@@ -100,7 +100,9 @@ def test_doubled_figures_tell_a_run_that_stopped_from_a_figure_left_out(tmp_path
     (tmp_path / "loop_tt" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                              "power,tt wirescale=2.0,3.2,mW,schematic\n")
     bench_log(tmp_path, "x2", "ring", "tt", "fmax_ghz = 7.3\ncpu_s = 200\n")
-    bench_log(tmp_path, "x2", "jitter", "tt", "jitter bench failed: no crossing\n")
+    (tmp_path / "jitter_ss" / "spec").mkdir(parents=True)
+    (tmp_path / "jitter_ss" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    bench_log(tmp_path, "jitter_ss", "jitter", "tt", "jitter bench failed: no crossing\n")
     benches = [{"name": "ring"}, {"name": "jitter"}, {"name": "loop"}, {"name": "logic", "no_corners": "digital"}]
     rows = [{"name": "range_high", "figure": "ring.fmax_ghz", "min": 6},
             {"name": "temp_hold", "figure": "ring.temp_hold_pct", "min": 10},
@@ -119,7 +121,7 @@ def test_doubled_figures_tell_a_run_that_stopped_from_a_figure_left_out(tmp_path
     assert "stopped short" in result["jitter"][1][0][1]
     assert result["logic_bench"] == ([], "not rerun: the logic bench has no_corners (digital)")
     assert result["setup_slack"] == ([], "no bench flow in the configuration")
-    assert problems == []
+    assert len(problems) == 1 and "jitter_ss/spec/values.csv holds no figures" in problems[0]
 
 
 def test_doubled_figures_report_a_missing_values_file(tmp_path, monkeypatch):
