@@ -507,6 +507,14 @@ def main():
                              "at the cycle's mean, a false operating point")
     for m, result in enumerate(stages):
         if not held_current(result, "voutp") < 5e-3:
+            # Newton from the held voltages can land on a false point with outp a few mV below ground
+            # (5e7 A at -13.4 mV at ss with doubled wires, 134 uA at -13.0 mV), so such a stage runs once more
+            # from gmin stepping alone, and the same check holds it
+            print(f"stage{m:02d}: {held_current(result, 'voutp') * 1e3:.3g} mA into outp, a false operating point; "
+                  "run again with .option noopiter")
+            stages[m] = result = bench.noise(f"stage{m:02d}_noopiter", stage_body(points[m], vdd) + [".option noopiter"],
+                                             "voutp")
+        if not held_current(result, "voutp") < 5e-3:
             raise BenchError(f"stage{m:02d}: {held_current(result, 'voutp') * 1e3:.3g} mA into outp, not a stage's")
 
     report = estimate(setting, values, band, f0, fref, beta, h_out, h_ring, stages, sources, control, pump,
