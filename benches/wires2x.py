@@ -543,7 +543,7 @@ def table_step(arguments):
             print(f"    {note}")
     found = margin_figures()
     for cells in margin_lines(found):
-        print(f"{cells[0]} at wirescale {cells[1]}: {cells[2] or 'none'} fF ({cells[3]}" +
+        print(f"{cells[0]} at wirescale {cells[1]}: " + (f"{cells[2]} fF" if cells[2] else "no figure") + f" ({cells[3]}" +
               (f"; {cells[4]})" if cells[4] else ")"))
     ref_files = [Path(arguments.ref)] if Path(arguments.ref).is_file() else [BUILD / "x1" / "spec" / "values.csv"]
     checks = ring_bench_check(found, ref_files)

@@ -45,9 +45,18 @@ The phases and steps read from the two runs' clkout edges show it.
 Fix
 ---
 
-The bench should take its parameter file from TALRING_PARAMS as the loop bench
-does since commit 3cfa287, so that a run away from the fitted corners uses the
-model bench's fit of that run, here
-build/wires2x/x2/spec/model/ss_wirescale_2.0/params.txt. That is a change to
-benches/jitter.py, which is not built yet. The circuits are not at fault. The
-jitter estimate with doubled wires is not measured until then.
+The bench takes its parameter file from TALRING_PARAMS, as the loop bench
+does, and make wires2x runs it at ss after the model bench, on that run's
+fit at doubled wires (build/wires2x/x2/spec/model/ss_wirescale_2.0/params.txt).
+The circuits were not at fault.
+
+The rerun then stopped at the .noise of ring stage 1 held at the sixteenth
+instant of the cycle, where the operating point gave 5e7 A into outp with
+outp held at -13.4 mV. The same deck gives 134 uA with outp at -13.0 mV, and
+135 uA at -13.4 mV with ``.option noopiter`` or a nodeset on the stage's
+inner nodes, so Newton from the held voltages had found a false point. A
+stage that fails the bench's 5 mA check now runs once more with
+``.option noopiter`` and is held to the same check. With that, the jitter
+bench at ss with doubled wires gave 1.164 ps (estimate from impulse
+sensitivity and .noise device noise), against 1.212 ps at wirescale 1
+(build/wires2x/jitter_ss at commit c068d58).
