@@ -105,31 +105,28 @@ def params_file(corner):
     return path
 
 
+def fitted_run(bench, corner, env=None):
+    """One bench at one corner with the wires doubled, on the model bench's fit at doubled wires."""
+    path = params_file(corner)
+    seconds, reason = finished(BUILD / "x2" / "spec", "model", corner, True)
+    if seconds is None or not path.is_file():
+        log(f"the model bench at {corner} with doubled wires left no whole fit ({reason or path}), "
+            f"so the {bench} bench there cannot run")
+        return 1
+    return signoff_sim(f"{bench}_{corner}", CONFIG, [bench], [corner], 1, [DOUBLED],
+                       {"TALRING_PARAMS": str(path), **(env or {})})
+
+
 def loop_runs(jobs, workers_each, corners=CORNERS):
-    """The loop bench at each corner with the wires doubled, on the model bench's fit at doubled wires."""
-    def one(corner):
-        path = params_file(corner)
-        seconds, reason = finished(BUILD / "x2" / "spec", "model", corner, True)
-        if seconds is None or not path.is_file():
-            log(f"the model bench at {corner} with doubled wires left no whole fit ({reason or path}), "
-                f"so the loop there cannot run")
-            return 1
-        return signoff_sim(f"loop_{corner}", CONFIG, ["loop"], [corner], 1, [DOUBLED],
-                           {"TALRING_PARAMS": str(path), "TALRING_WORKERS": str(workers_each)})
+    """The loop bench at each corner, each on its own fit."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return max(pool.map(one, corners))
+        return max(pool.map(lambda corner: fitted_run("loop", corner, {"TALRING_WORKERS": str(workers_each)}),
+                            corners))
 
 
 def jitter_run():
-    """The jitter bench at ss with the wires doubled, on the model bench's fit at doubled wires."""
-    path = params_file(JITTER_CORNER)
-    seconds, reason = finished(BUILD / "x2" / "spec", "model", JITTER_CORNER, True)
-    if seconds is None or not path.is_file():
-        log(f"the model bench at {JITTER_CORNER} with doubled wires left no whole fit ({reason or path}), "
-            f"so the jitter bench cannot run")
-        return 1
-    return signoff_sim(f"jitter_{JITTER_CORNER}", CONFIG, ["jitter"], [JITTER_CORNER], 1, [DOUBLED],
-                       {"TALRING_PARAMS": str(path)})
+    """The jitter bench at ss, where its figure is specified."""
+    return fitted_run("jitter", JITTER_CORNER)
 
 
 def run_step(arguments):
