@@ -769,3 +769,10 @@ SIGNOFF OPEN with the same figures in 249.3 CPU minutes and a spec step of
 buffer 17.0, jitter 6.6 and logic 2.7. Its ``make test`` then stopped in the
 CPU report, which did not read the jitter bench's cpu_s line with its note;
 the report reads it since commit 402cd52.
+
+Two later clean-clone runs gave the same figures to the last digit. At
+402cd52 the benches took 244.6 CPU minutes. At 6525576, after the crossings
+and the doubled-wire commands (which run outside CI), they took 246.0 CPU
+minutes and the spec step 2076 s: injection 70.9, loop 62.7, model 35.3,
+ring 31.8, track 18.5, buffer 17.3, jitter 6.4 and logic 2.9. The spec step
+is now over the 30 minutes on 8 cores as well as the 200 CPU minutes.

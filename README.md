@@ -64,7 +64,7 @@ Two capacitance margins at ss, on transistors, give a layout its budget. Ring B'
 
 `make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Three figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %, and at N = 14 the stretch rows reach 11.79 MHz and 50.7° at ff_hot_rc, where the pump trim has no room below 0 (cp_unit).
 
-In the clean-clone run signoff's spec step took 31.5 minutes on 8 cores and the benches about 227 CPU minutes. A second clean-clone run at d1acb11 gave the same figures, with the jitter bench mended, in 249.3 CPU minutes and 33.0 minutes. Both are over the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+A clean-clone run at 6525576 gave the same figures as the run at 8969e24 to the last digit. Its spec step took 34.6 minutes on 8 cores and its benches 246.0 CPU minutes, over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
