@@ -19,7 +19,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 8969e24, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e. A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 8969e24, repeated to the last digit at 6525576, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e. A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
