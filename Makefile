@@ -9,8 +9,9 @@ CONFIG = signoff/talring.toml
 SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= $(error PYTHON_EXE must name the Python that has the klayout module)
 
-.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings flow flow-plot clean
 
 test: pytest signoff pending cpu
 
@@ -45,6 +46,15 @@ loop:
 # the whole transistor deck through the settling time, outside CI (over two CPU hours at tt)
 loop-full:
 	TALRING_LOOP=full signoff sim benches/loop_full.toml loop --corner $(CORNER) --out build/loop-full
+
+# the lock controller through the stock OpenROAD flow, timed at the kit's slow and fast corners
+FLOWDIR = $(SIMDIR).flow/spec/flow/tt/flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# doc/img/controller_routed.png from the last make flow
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOWDIR)/results/asap7/talring_ctrl/base/6_final.gds doc/img/controller_routed.png
 
 # cold start and calibration in the real-number model at every corner
 model:
