@@ -9,6 +9,7 @@ CONFIG = signoff/talring.toml
 SIMDIR = build/signoff/talring.sim
 
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= $(error PYTHON_EXE must name the Python that has the klayout module)
 
 .PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings flow flow-plot clean

@@ -485,3 +485,79 @@ signoff/pending (talring:spec:logic_bench).
 ``python3 benches/replay.py`` prints each step of cold start and calibration
 at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,
 status and vctrl) and the lock time, from ``model/params`` or ``--params``.
+
+Physical implementation
+-----------------------
+
+The controller is placed and routed by the stock OpenROAD flow of the
+installed ORFS for asap7 (``flow/run.sh`` with ``flow/config.mk`` and
+``flow/constraint.sdc``). Yosys reads the SystemVerilog through its slang
+front end and maps it at the slow library (CORNER = WC). Placement, the clock
+tree and repair see the slow and fast libraries together (CORNERS = slow
+fast), and the SDC applies a 5 % derate to every delay, late and early. The
+flow's ``make lvs`` fails as installed and is not run. After the flow,
+``flow/corner_timing.tcl`` times the routed database again with one corner's
+libraries loaded at a time, because a session with both corners loaded gives
+the fast corner the slow corner's clock latencies. The ``flow`` bench reports
+the worst of the flow's own figures and of the two single-corner runs.
+
+.. list-table:: Clocks of the SDC (ps)
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Reason
+   * - ref
+     - clk
+     - 4000
+     - the 250 MHz reference
+   * - div, divb
+     - div, divb
+     - 2000
+     - ring A and ring B divided by 14 at 7 GHz, the fastest that the band search can see
+
+The three clocks are asynchronous groups, because every crossing goes
+through a synchroniser of the table above. Data inputs and outputs are
+timed against ref with 20 % of its period outside the block. The release of
+rst_n is synchronised on each clock, so the port itself is a false path. The
+hold margin of the repair is 30 ps. With a margin of 10 ps the worst hold slack of the routed
+block was 7.2 ps.
+
+.. list-table:: Routed controller, ``make flow`` at commit 628275f (RTL of a00b55d)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Worst
+   * - setup slack (ns)
+     - 1.331
+     - 1.668
+     - 1.331
+   * - hold slack (ns)
+     - 0.084
+     - 0.029
+     - 0.026
+   * - unconstrained endpoints
+     - 0
+     - 0
+     -
+   * - detailed-route violations
+     -
+     -
+     - 0
+
+The worst hold slack, 26.3 ps, comes from the flow's session with both
+corners loaded; each corner timed alone gives 84.0 and 28.6 ps. The block is
+29.8 by 29.8 um with 2707 instances and 312 um2 of cells, 47 % of the core,
+after synthesis gave 1891 cells (305 flip-flops). The flow's power estimate
+at its default switching activity is 0.26 mW at the slow corner and 0.42 mW
+at the fast one. The transistor-level power row of the loop bench does not
+include the controller. The flow took 834 CPU seconds on two threads.
+
+.. figure:: img/controller_routed.png
+   :width: 50 %
+
+   The routed controller, M1 to M6 (``make flow-plot`` from the GDS of
+   ``make flow`` at commit 628275f, routed layout).

@@ -5,7 +5,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # routing layers from M1 up, with the cell boundary, at a size that keeps the committed image small
-PIXELS = 640
+PIXELS = 480
 LAYERS = [(100, 0x808080, 1), (19, 0x4a90d9, 5), (20, 0xd94a4a, 5), (30, 0x4ad94a, 9), (40, 0xd9c84a, 9),
           (50, 0xc84ad9, 9), (60, 0x4ad9d9, 9)]
 

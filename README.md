@@ -50,7 +50,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.49 to 51.18 / 47.93 to 51.51 / 48.77 to 51.18 | met | schematic, 64 seeds | buffer |
 | logic_bench | 0 | 33 failures | listed | controller RTL around the model | logic |
 | reset_unknowns | 0 | 0 | met | controller RTL in Icarus | logic |
-| setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | not measured | listed | | flow not built |
+| setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | 1.331, 0.026, 0 (worst of the slow and fast libraries) | met | routed controller, `make flow` at 628275f | flow |
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
@@ -86,6 +86,8 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | `make mismatch CORNER=tt SEEDS=16` | each device group's share of the mismatch between the rings, outside CI |
 | `make loop-full CORNER=tt` | the whole top on transistors through the settling time in one run, over two CPU hours, outside CI |
 | `make wires2x` | every bench at tt, ss and ff with the wire loads doubled, beside the sign-off run in `build/signoff` (`REF=` names another `values.csv`; without one the command runs the benches at wirescale 1 first), then the two capacitance margins at ss and the table in `doc/wires2x.rst`, outside CI (about five and a half CPU hours with a reference run) |
+| `make flow` | the controller through the stock OpenROAD flow for asap7 and its routed database timed at the slow and fast libraries with a 5 % derate (about 14 CPU minutes on two threads) |
+| `make flow-plot` | `doc/img/controller_routed.png` from the GDS of the last `make flow`, drawn with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | each block's shortest bench at the four crossings of supply, temperature and passives, and one table, outside CI (about four and a half CPU hours) |
 
 `.ci/run` installs Icarus Verilog and Verilator where they are missing, checks the tools and the kit, installs the Python packages into `build/venv` and calls `make test`.
@@ -100,6 +102,8 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`) | BSIM-CMG models (`models/ngspice`, `models/osdi/bsimcmg.osdi`) |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, the reset test and the model runs of the model and loop benches |
 | Verilator 5 | lint of the controller |
+| OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD and Yosys (slang front end) | the controller's synthesis, placement, routing and timing; its `make lvs` fails as installed and is not run |
+| KLayout's Python module in `$PYTHON_EXE` | the plot of the routed controller |
 | signoff | the project's sign-off; it is a tool the project needs and is not part of it |
 | Python 3.11 with numpy, pytest, matplotlib (`requirements.txt`) | bench scripts, measurements, plots |
 
