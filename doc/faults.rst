@@ -1,0 +1,99 @@
+Planted faults
+==============
+
+Three slips that a designer could make are kept as patches under
+``tests/faults/``, each with a ``[[fault]]`` entry at the end of
+``signoff/talring.toml``. For each entry signoff applies the patch with
+``patch -p1`` to a copy of the project and reruns the entry's row at every
+corner of that row. The fault is caught only when the row misses with a clean
+figure, so a crash or a failed run does not count. The first lines of each
+patch say that it is a deliberate test bug and what it plants, and
+``tests/test_faults.py`` checks that and that each patch applies to the tree.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 16 20 20
+
+   * - Name
+     - Slip and where
+     - Row that catches it
+     - Figure with the fault
+     - Clean figure
+   * - fault_circuit_model
+     - The always-on up leg of the charge pump, Npb1 and Npb2 in
+       ``analog/cp.sp``, drawn with 8 fins a device in place of 4
+       (``tests/faults/pump_up_stack.patch``). The up leg carries 37.93 uA at
+       trim 0 in place of 19.05 uA, and the down legs stay at 18.97 uA.
+     - loop_bandwidth, at most 8 MHz (model bench, tt, ss and ff)
+     - 9.61 MHz at tt, with a fitted pump unit of 6.787 uA
+     - 6.75 MHz at tt, with a pump unit of 4.573 uA
+   * - fault_circuit
+     - The pull-down of side a's restoring inverter in the output buffer,
+       Nresa_n in ``analog/buffer.sp``, drawn with 1 fin in place of 4
+       (``tests/faults/buffer_restoring_inverter.patch``).
+     - duty_low, at least 47 % (buffer bench, tt, ss and ff)
+     - 42.52 % at ss
+     - 47.93 % at ss
+   * - fault_logic
+     - trim_forced left out of the reset branch of ``logic/talring_regs.sv``
+       (``tests/faults/trim_register_reset.patch``).
+     - reset_unknowns, at most 0 (logic bench, tt)
+     - 3
+     - 0
+
+Runs
+----
+
+Each figure with the fault comes from ``signoff sim signoff/talring.toml
+BENCH --corner C`` at the one corner shown, in a copy of commit a00b55d
+with the patch applied. The clean figures come from the clean-clone
+sign-off run at 6525576, whose circuits and logic are those of a00b55d.
+The buffer figures are from the schematic. The bandwidth is the model's,
+from the model bench's own block runs of the schematic at tt. The reset
+test is an Icarus simulation of the controller.
+
+The pump's fit takes the unit from the up currents as unit × (4 + trim)
+over trims 0, 3 and 7. With the up leg doubled it reads 6.787 uA where the
+clean pump reads 4.573 uA, 1.48 times as much, with a departure from the
+fit of 39.7 %. The calibration holds the pump trim at 0 at N = 20, so
+the bandwidth follows the unit and rises from 6.75 to 9.61 MHz at tt.
+The loop analysis of ``talring/pll.py`` on the committed ss and ff
+parameter files and the clean run's gains at N = 20, with the unit raised
+by the same factor, gives about 7.0 and 11.1 MHz, so ss alone would not catch the slip. ss and ff were not
+run with the fault. The fault moves other rows of the model bench
+as well (phase_margin_all_ratios 52.4 deg, params_file 32.6 %), but its
+entry reruns loop_bandwidth alone.
+
+In the buffer the weak pull-down makes ya fall late, so the output's
+rising edge comes about 10 ps late while its falling edge stays where it
+was. The nominal sample's duty cycle at ss falls from 50.30 to 45.03 %
+on ring B and from 50.24 to 45.21 % on ring A, and the least over both
+rings of the 64 seeded samples is 42.52 %. The clocks swing fully in the nominal run and in sample 3 of
+seed deck 1, the two that were plotted, and every seeded ring runs at
+4.99 to 5.05 GHz with its single periods' duty spread at most 0.15 %. On the stand-in edges of
+``benches/blocks/buffer_vring.sp`` at ss the same slip gave 45.8 % and the
+pull-up at 1 fin 54.6 %, so duty_high would catch the other slip.
+
+Without its reset, trim_forced holds unknowns until the TRIM register is
+written. The pump trim output stays known, because trim_force resets to 0
+and selects the calibrated trim. The reset test reads every register after
+the release, and the read of address 3 returns ``00000xxx``. The logic
+bench's own cases never write or read the TRIM register, so they give the
+same 33 failures as the clean logic.
+
+A planted layout fault in the routed controller waits for the flow, and is
+listed as fault_layout in ``signoff/pending``.
+
+Cost
+----
+
+A fault reruns its row's bench at every corner of the row. In the
+clean-clone run at 6525576 those benches took 35.3 CPU minutes for the
+model bench over tt, ss and ff, 17.3 for the buffer bench over the same
+corners and 2.9 for the logic bench at tt, so the three faults add about
+55.5 CPU minutes to CI. The fault runs themselves printed 912.6 CPU s for
+the model bench at tt, 380.4 s for the buffer bench at ss and 174.2 s for
+the logic bench, on a machine shared with other runs.
