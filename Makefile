@@ -85,8 +85,11 @@ wires2x:
 	$(PYTHON) benches/wires2x.py table --ref "$(REF)" --ref-run "$(REF_RUN)" || status=1; \
 	exit $$status
 
+# doc/datasheet.rst from the sign-off run in RUN; REF_RUN, when given, names that run and its commit, and
+# without it the page names the working tree's commit, because signoff records none in the run folder
+RUN ?= build/signoff/talring
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) -m talring.datasheet --run "$(RUN)" $(if $(filter command line environment,$(origin REF_RUN)),--ref-run "$(REF_RUN)")
 
 clean:
 	rm -rf build
