@@ -845,7 +845,7 @@ def plot_lines(plots, images, out, root, absent):
                   "the routed controller.")
     for plot in plots:
         path = Path(images) / f"{plot.name}.png"
-        caption = f"{escape(plot.caption)} Source: {plot.source}."
+        caption = f"{escape(plot.caption)} It comes from the {plot.source}."
         if plot.name in absent:
             lines += wrap(f"The plot ``{plot.name}.png`` was absent from the image folder when this page was "
                           f"made, so it is not shown. {caption}")
