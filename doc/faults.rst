@@ -1,7 +1,7 @@
 Planted faults
 ==============
 
-Three slips that a designer could make are kept as patches under
+Four slips that a designer could make are kept as patches under
 ``tests/faults/``, each with a ``[[fault]]`` entry at the end of
 ``signoff/talring.toml``. For each entry signoff applies the patch with
 ``patch -p1`` to a copy of the project and reruns the entry's row at every
@@ -43,6 +43,14 @@ Faults
      - reset_unknowns, at most 0 (logic bench, tt)
      - 3
      - 0
+   * - fault_layout
+     - The divider clocks div and divb of the controller's SDC,
+       ``flow/constraint.sdc``, given the ring's 7 GHz period of 143 ps in
+       place of the divided clock's 2000 ps
+       (``tests/faults/layout_divider_period.patch``).
+     - setup_slack, at least 0 ns (flow bench, once)
+     - -0.422 ns at the slow library, -0.138 ns at the fast one
+     - 1.331 and 1.668 ns
 
 Runs
 ----
@@ -84,8 +92,15 @@ the release, and the read of address 3 returns ``00000xxx``. The logic
 bench's own cases never write or read the TRIM register, so they give the
 same 33 failures as the clean logic.
 
-A planted layout fault in the routed controller waits for the flow, and is
-listed as fault_layout in ``signoff/pending``.
+The layout fault constrains the ring A and ring B counters as if they ran on
+the undivided ring. The flow then repairs and routes the controller for
+that period and cannot close it: at the slow library the data of ring A's
+counter arrives 604 ps after the divider edge, clock latency included,
+against 182 ps required. The figures come from ``signoff sim
+signoff/talring.toml flow --corner tt`` in a copy of commit 628275f with
+the patch applied (803 CPU s). Hold slack (5.3 ps) and the route (no
+violation) still pass there, so only setup_slack catches it. The clean
+figures are those of ``make flow`` at 628275f.
 
 Cost
 ----
@@ -94,6 +109,7 @@ A fault reruns its row's bench at every corner of the row. In the
 clean-clone run at 6525576 those benches took 35.3 CPU minutes for the
 model bench over tt, ss and ff, 17.3 for the buffer bench over the same
 corners and 2.9 for the logic bench at tt, so the three faults add about
-55.5 CPU minutes to CI. The fault runs themselves printed 912.6 CPU s for
+55.5 CPU minutes to CI. The layout fault reruns the flow bench once,
+about 13 to 14 CPU minutes, so the four faults add about 69 CPU minutes. The fault runs themselves printed 912.6 CPU s for
 the model bench at tt, 380.4 s for the buffer bench at ss and 174.2 s for
 the logic bench, on a machine shared with other runs.

@@ -498,25 +498,23 @@ class Plot:
 
 
 TUNING = ("Frequency of ring A and ring B against the coarse code at fine currents of 0, 1.75 and 3.5 LSB at {corner}, "
-          "from the ring bench on the schematic (transistors), drawn by benches/plot_tuning.py. "
-          "It was committed at de17f5b from that branch's ring bench runs, whose own commit is not recorded, and "
-          "the ring circuits have changed since (the stacked ring sources and the lighter latch of d93773a among "
-          "them). It therefore does not show the circuits of the sign-off run, whose band ends are the range_low "
-          "and range_high rows above.")
+          "from the ring bench on the schematic (transistors) in the clean-clone sign-off run at a00b55d, drawn by "
+          "benches/plot_tuning.py from that run's ring_table.txt. The grey band is 3.5 to 6.0 GHz.")
 
 PLOTS = (
     Plot("tuning_tt", "schematic", TUNING.format(corner="tt"),
-         "6f1369610d06e85223aa9cc160f8ea201b1c09d624f11d25dc577c81a333cadb"),
+         "53b21e1962edc3b60cf322105836035d647aa4e6b58663920c566b797aafb4dd"),
     Plot("tuning_ss", "schematic", TUNING.format(corner="ss"),
-         "2f74455786a69d5326fa2be62815a137611f3562eece04aa1cc63a969841717d"),
+         "093a908b655f7028a7beff497baf896e1158561408b3c9bee8351eae51e617ac"),
     Plot("tuning_ff", "schematic", TUNING.format(corner="ff"),
-         "ca5a6db90ef9e4c56cb8311459108a9b25ec5f69c9308bfd6117a7de94bafde7"),
+         "495715d6eeebf6b931d14d8c34d4de5e20c8d468bce7fa85d68a3a5b1f3ed269"),
     Plot("lock_tt", "schematic",
-         "vctrl and the detector error at each reference edge in the 81 ns check run of the whole top on "
-         "transistors at tt with a 4 ps step, drawn by benches/plot_lock.py and committed at 4040a39 with the "
-         "cells as committed then. Ring B did not hold lock in that run, which predates the loop bench's present "
-         "settling run and transistor run. The lock_typical, lock_corners and ref_spur rows above come from those.",
-         "3f84ac02dcd582c6a01bb4b93ed393208ceead7ef7b168e6c84808475516ac18"),
+         "vctrl and the detector error at each reference edge in the loop bench's settling run at tt, from a "
+         "100 ps phase error, with the detector, pump, filter and preset on transistors and "
+         "ring A and the divider as the laws fitted to their benches at tt, in the clean-clone sign-off run at "
+         "a00b55d, drawn by benches/plot_lock.py from that run's loop_lock.npz. The dashed line is the lock "
+         "voltage that the fit predicts.",
+         "a5b9e3725c92f5ecdcc3aeb84d0f114eeb1d6ae44563ce66abf0a54fb1688644"),
     Plot("jitter_phase_noise", "schematic",
          "L(f) at clkout by source at ss, with injection on and with ring B and the control path free of it, "
          "from the jitter bench at commit b0a5e0e (the run of doc/jitter_ss.txt), drawn by benches/plot_jitter.py. "
@@ -524,8 +522,10 @@ PLOTS = (
          "devices are silent in transient.",
          "797bd921a121bd559bd3b312c45e246c3144701ac879efacb9632b96ccc50a26"),
     Plot("controller_routed", "routed controller",
-         "The lock controller after the flow bench's stock OpenROAD flow on the kit's standard cells, routed. "
-         "The run that drew it is not recorded with the image."),
+         "The lock controller routed by the stock OpenROAD flow for asap7, M1 to M6 and the cell boundary, "
+         "29.8 by 29.8 um, drawn by flow/plot_layout.py (make flow-plot) from the GDS of make flow at commit "
+         "628275f.",
+         "2044fb578ade3b2395b8708a71a4650bf03da047cf7f7ed404bae1f2082a997c"),
 )
 
 

@@ -23,7 +23,7 @@ def header(text):
 
 
 def test_the_planted_faults_are_listed():
-    assert sorted(fault["name"] for fault in faults()) == ["fault_circuit", "fault_circuit_model", "fault_logic"]
+    assert sorted(fault["name"] for fault in faults()) == ["fault_circuit", "fault_circuit_model", "fault_layout", "fault_logic"]
 
 
 @pytest.mark.parametrize("fault", faults(), ids=lambda fault: fault["name"])
