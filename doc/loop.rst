@@ -232,6 +232,12 @@ periods.
 ``benches/plot_lock.py`` draws vctrl and the detector error of each reference
 edge of the settling run from ``loop_lock.npz`` in the run folder.
 
+.. figure:: img/lock_tt.png
+   :width: 80 %
+
+   The settling run at tt in the clean-clone sign-off run at commit a00b55d,
+   with ring A and the divider as fitted laws (schematic otherwise).
+
 Results
 -------
 

@@ -521,6 +521,10 @@ run again on this revision. The crossings were run later on the circuits of
 commit 3cfa287 (see Crossings). Kv is 1.4 times that of the first revision, and
 the pump unit must fall by as much to keep trim 3 near 5 MHz.
 
+The tuning curves below are drawn by ``benches/plot_tuning.py`` from the
+ring bench's ``ring_table.txt`` of the clean-clone sign-off run at commit
+a00b55d, at tt, ss and ff (schematic).
+
 .. image:: img/tuning_tt.png
 .. image:: img/tuning_ss.png
 .. image:: img/tuning_ff.png
