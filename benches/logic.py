@@ -111,7 +111,6 @@ def compile_bench(work, sources, top, output):
 
 
 def run(command, work):
-    started = time.process_time()
     wall = time.time()
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     return result, time.time() - wall

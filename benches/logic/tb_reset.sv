@@ -37,11 +37,11 @@ module tb_reset;
 
   // every output bit that is not 0 or 1 counts
   task automatic sample(input string when);
-    logic [47:0] outputs;
+    logic [34:0] outputs;
     integer here;
     outputs = {reg_rdata, coarse, trim, trim_b, preset, ratio, inj_en, status};
     here = 0;
-    for (int i = 0; i < 35; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) here++;
     unknowns += here;
     $display("RESET %s unknown_bits=%0d coarse=%b trim=%b trim_b=%b preset=%b ratio=%b inj_en=%b status=%b rdata=%b",
