@@ -1,8 +1,9 @@
-import csv
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from talring import margins
 
 # the project's four crossings: process corner, then what --at moves away from it
 CROSSINGS = {
@@ -52,8 +53,11 @@ def signoff_rows(folder):
     for path in (values_path, table_path):
         if not path.is_file():
             raise TableError(f"no signoff {path.name} at {path}")
-    with open(values_path, newline="") as handle:
-        values = list(csv.DictReader(handle))
+    try:
+        grouped = {name: [entry[2] for entry in entries]
+                   for name, entries in margins.read_values(values_path, empty=True).items()}
+    except margins.MarginError as error:
+        raise TableError(str(error)) from None
     lines = [line for line in table_path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise TableError(f"{table_path} holds no table")
@@ -64,12 +68,6 @@ def signoff_rows(folder):
     body = [[word.strip() for word in line.strip("|").split("|")] for line in lines[2:]]
 
     # a row with several values (a sweep, or both ends of one) is one line of table.md, at its worst
-    grouped = {}
-    for value in values:
-        try:
-            grouped.setdefault(value["row"], []).append(float(value["value"]))
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"{values_path}: row {value.get('row')!r} has no number") from None
     if len(body) != len(grouped):
         raise TableError(f"{folder}: {len(grouped)} rows in values.csv against {len(body)} in table.md")
     rows = {}
@@ -134,14 +132,15 @@ def worst(row, values):
     """The value shown for a row: the one furthest past, or nearest to, its limit."""
     if not values:
         return None
-    if row.low is not None and row.high is None:
-        return min(values)
-    if row.high is not None and row.low is None:
-        return max(values)
+    if row.low is None and row.high is None:
+        return values[0]
+    limits = {"name": row.name}
     if row.low is not None:
-        middle = (row.low + row.high) / 2
-        return max(values, key=lambda value: abs(value - middle))
-    return values[0]
+        limits["min"] = row.low
+    if row.high is not None:
+        limits["max"] = row.high
+    chosen, _ = margins.worst(limits, [(None, None, value) for value in values])
+    return chosen[2]
 
 
 def cell(row, values):

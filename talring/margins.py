@@ -41,11 +41,12 @@ def load_config(path, root, seen=None):
     return benches, rows
 
 
-def read_values(path):
+def read_values(path, empty=False):
     """The figures of a signoff values.csv, as row name -> list of (corner, where, value).
 
     where is signoff's own text, the corner first and any parameter set beside
-    it (tt wirescale=2.0). A line that does not parse fails the whole file.
+    it (tt wirescale=2.0). A line that does not parse fails the whole file, and so
+    does a file with no figures unless empty is set (a run of a bench without rows).
     """
     path = Path(path)
     if not path.is_file():
@@ -67,7 +68,7 @@ def read_values(path):
             if not name or not where or not math.isfinite(value):
                 raise MarginError(f"{path} line {number}: garbled line {','.join(fields)}")
             values.setdefault(name, []).append((where.split()[0], where, value))
-    if not values:
+    if not values and not empty:
         raise MarginError(f"{path} holds no figures")
     return values
 
