@@ -164,7 +164,7 @@ def pump_deck(s):
 
 
 def pump_unit(s):
-    """Least-squares unit of Icp = unit x (4 + trim) over the up currents."""
+    """Least-squares unit of Icp = unit x (4 + trim) over the up and the down currents."""
     op = run(pump_deck(s), s.folder / "pump", "pump")[-1]
     currents = []
     for trim in PUMP_TRIMS:
@@ -180,12 +180,12 @@ def fit_pump_unit(trims, currents):
         raise BenchError(f"pump currents garbled: {currents}")
     if np.any(currents <= 0):
         raise BenchError(f"a pump leg drives the wrong way or not at all: {currents * 1e6} uA")
-    # the balance loop sets the down legs to the up legs' current between pulses, so a
-    # pump held down has no steady current of its own and only the up legs are fitted
-    legs = 4 + np.asarray(trims, dtype=float)
-    up = currents[:, 0]
-    unit = float(np.sum(up * legs) / np.sum(legs ** 2))
-    residual = float(np.max(np.abs(up - unit * legs) / (unit * legs)))
+    # the loop's gain follows the mean of the up and down currents, so both sides are fitted; the
+    # replica amplifier sets the down legs from a replica up unit, not from the up legs themselves
+    legs = np.tile(4 + np.asarray(trims, dtype=float), 2)
+    both = np.concatenate([currents[:, 0], currents[:, 1]])
+    unit = float(np.sum(both * legs) / np.sum(legs ** 2))
+    residual = float(np.max(np.abs(both - unit * legs) / (unit * legs)))
     return unit, residual, currents
 
 

@@ -83,9 +83,10 @@ by more than 0.5 %. Two runs go at once.
        operating point
      - icp_unit
      - measured, the least-squares unit of Icp = unit x (4 + trim) over the
-       up currents. The balance loop sets the down legs to the up legs'
-       current between pulses, so a pump held down has no steady current of
-       its own, and its current is only checked for sign.
+       up and the down currents together, because the loop's gain follows
+       their mean. The replica amplifier sets the down legs from a replica
+       up unit, so a mismatch between the up and the down legs stays, and
+       the bench logs the largest departure from the fit.
    * - vtoi, preset and bias with both rings' current sources and the pulse
        generator on pfine, AC from vctrl, and beside them ring A's current
        source alone on a driven pfine
