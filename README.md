@@ -91,7 +91,7 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | `make crossings` | each block's shortest bench at the four crossings of supply, temperature and passives, and one table, outside CI (about four and a half CPU hours) |
 | `make datasheet` | `doc/datasheet.rst` from the sign-off run in `build/signoff/talring` (`RUN=` names another folder, `REF_RUN=` the run and its commit) with the pins, registers, start-up, every row at tt, ss and ff with its margin, the jitter by source and the plots, and fails without writing on a missing or garbled input or plot |
 
-`.ci/run` installs Icarus Verilog and Verilator where they are missing, checks the tools and the kit, installs the Python packages into `build/venv` and calls `make test`.
+`.ci/run` installs Icarus Verilog and Verilator where they are missing, checks the tools, the kit and the OpenROAD flow in `$FLOW_HOME`, installs the Python packages into `build/venv` and calls `make test`.
 
 `make test` runs signoff with `-j JOBS`, the number of cores unless set, and each ring, injection and buffer run keeps `TALRING_WORKERS` ngspice runs going at once (2 unless set), at nice 10.
 
