@@ -164,7 +164,7 @@ def pump_deck(s):
 
 
 def pump_unit(s):
-    """Least-squares unit of Icp = unit x (4 + trim) over the up and the down currents."""
+    """Unit of Icp = unit x (4 + trim): the least-squares unit of each side, the weaker side kept."""
     op = run(pump_deck(s), s.folder / "pump", "pump")[-1]
     currents = []
     for trim in PUMP_TRIMS:
@@ -180,13 +180,14 @@ def fit_pump_unit(trims, currents):
         raise BenchError(f"pump currents garbled: {currents}")
     if np.any(currents <= 0):
         raise BenchError(f"a pump leg drives the wrong way or not at all: {currents * 1e6} uA")
-    # the loop's gain follows the mean of the up and down currents, so both sides are fitted; the
-    # replica amplifier sets the down legs from a replica up unit, not from the up legs themselves
-    legs = np.tile(4 + np.asarray(trims, dtype=float), 2)
-    both = np.concatenate([currents[:, 0], currents[:, 1]])
-    unit = float(np.sum(both * legs) / np.sum(legs ** 2))
-    residual = float(np.max(np.abs(both - unit * legs) / (unit * legs)))
-    return unit, residual, currents
+    # near lock the detector's static offset leaves the weaker side's pulse the wider one, and only
+    # that width follows the phase, so the weaker side sets the loop's gain; the replica amplifier
+    # sets the down legs from a replica up unit, so the two sides can differ
+    legs = 4 + np.asarray(trims, dtype=float)
+    units = [float(np.sum(side * legs) / np.sum(legs ** 2)) for side in currents.T]
+    residual = max(float(np.max(np.abs(side - unit * legs) / (unit * legs)))
+                   for side, unit in zip(currents.T, units))
+    return min(units), residual, currents
 
 
 # vtoi output pole
@@ -527,7 +528,10 @@ def measure_blocks(s, log):
     results = side_by_side(jobs)
     rings = {(band, level): result for (_, (_, band, level)), result in zip(jobs[:-1], results[:-1])}
     unit, pump_residual, _ = results[-1]
-    log(f"pump unit {unit * 1e6:.3f} uA, largest departure from unit x (4 + trim) {pump_residual * 100:.2f} %")
+    up_down = results[-1][2]
+    log(f"pump unit {unit * 1e6:.3f} uA of the weaker side, largest departure from unit x (4 + trim) "
+        f"{pump_residual * 100:.2f} %, up / down at trim {PUMP_TRIMS[0]} "
+        f"{up_down[0][0] * 1e6:.2f} / {up_down[0][1] * 1e6:.2f} uA")
 
     # the band whose mid frequency is nearest 5 GHz, by the law
     mids = [rings[(band, 0.5)]["f"] for band in LAW_BANDS]

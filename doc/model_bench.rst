@@ -82,11 +82,14 @@ by more than 0.5 %. Two runs go at once.
    * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
        operating point
      - icp_unit
-     - measured, the least-squares unit of Icp = unit x (4 + trim) over the
-       up and the down currents together, because the loop's gain follows
-       their mean. The replica amplifier sets the down legs from a replica
-       up unit, so a mismatch between the up and the down legs stays, and
-       the bench logs the largest departure from the fit.
+     - measured, the least-squares unit of Icp = unit x (4 + trim) of the
+       up and of the down currents, the smaller of the two kept. Near lock
+       the detector's static offset leaves the weaker side's pulse the
+       wider one, and only that pulse's width follows the phase, so the
+       weaker side sets the loop's gain. The replica amplifier sets the
+       down legs from a replica up unit, so the two sides can differ, and
+       the bench logs both at trim 0 and the largest departure from the
+       fit.
    * - vtoi, preset and bias with both rings' current sources and the pulse
        generator on pfine, AC from vctrl, and beside them ring A's current
        source alone on a driven pfine

@@ -57,14 +57,21 @@ def test_pump_unit_fit():
     assert residual < 1e-3
 
 
-def test_pump_unit_takes_the_mean_of_up_and_down():
-    # a doubled up side moves the loop gain by 1.5, not by 2 and not by 1
+def test_pump_unit_is_the_weaker_side_in_both_orders():
     currents = [(10e-6 * (4 + trim), 5e-6 * (4 + trim)) for trim in (0, 3, 7)]
     unit, residual, _ = model.fit_pump_unit((0, 3, 7), currents)
-    assert unit == pytest.approx(7.5e-6, rel=1e-3)
-    assert residual == pytest.approx(1 / 3, rel=1e-3)
+    assert unit == pytest.approx(5e-6, rel=1e-3)
+    assert residual < 1e-3
     swapped = [(down, up) for up, down in currents]
-    assert model.fit_pump_unit((0, 3, 7), swapped)[0] == pytest.approx(7.5e-6, rel=1e-3)
+    assert model.fit_pump_unit((0, 3, 7), swapped)[0] == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_pump_departure_from_the_trim_law():
+    # trim 7 of the down side 10 % short
+    currents = [(5e-6 * (4 + trim), 5e-6 * (4 + trim) * (0.9 if trim == 7 else 1)) for trim in (0, 3, 7)]
+    unit, residual, _ = model.fit_pump_unit((0, 3, 7), currents)
+    assert 0.05 < residual < 0.1
+    assert unit < 5e-6
 
 
 @pytest.mark.parametrize("currents", [[(1e-5, 1e-5), (1.75e-5, -1.75e-5), (2.75e-5, 2.75e-5)],
