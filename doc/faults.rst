@@ -23,13 +23,11 @@ Faults
      - Figure with the fault
      - Clean figure
    * - fault_circuit_model
-     - The always-on up leg of the charge pump, Npb1 and Npb2 in
-       ``analog/cp.sp``, drawn with 8 fins a device in place of 4
-       (``tests/faults/pump_up_stack.patch``). The up leg carries 37.93 uA at
-       trim 0 in place of 19.05 uA, and the down legs stay at 18.97 uA.
+     - The loop filter's resistor R1 in ``analog/lpf.sp`` entered as 32k in
+       place of 16k (``tests/faults/filter_resistor.patch``).
      - loop_bandwidth, at most 8 MHz (model bench, tt, ss and ff)
-     - 9.61 MHz at tt, with a fitted pump unit of 6.787 uA
-     - 6.75 MHz at tt, with a pump unit of 4.573 uA
+     - 10.48 MHz and a phase margin of 45.7 deg at tt
+     - 6.75 MHz and 65.2 deg at tt
    * - fault_circuit
      - The pull-down of side a's restoring inverter in the output buffer,
        Nresa_n in ``analog/buffer.sp``, drawn with 1 fin in place of 4
@@ -57,23 +55,33 @@ Runs
 
 Each figure with the fault comes from ``signoff sim signoff/talring.toml
 BENCH --corner C`` at the one corner shown, in a copy of commit a00b55d
-with the patch applied. The clean figures come from the clean-clone
+with the patch applied, except where a later commit is named.
+The clean figures come from the clean-clone
 sign-off run at 6525576, whose circuits and logic are those of a00b55d.
 The buffer figures are from the schematic. The bandwidth is the model's,
 from the model bench's own block runs of the schematic at tt. The reset
 test is an Icarus simulation of the controller.
 
-The pump's fit takes the unit from the up currents as unit × (4 + trim)
-over trims 0, 3 and 7. With the up leg doubled it reads 6.787 uA where the
-clean pump reads 4.573 uA, 1.48 times as much, with a departure from the
-fit of 39.7 %. The calibration holds the pump trim at 0 at N = 20, so
-the bandwidth follows the unit and rises from 6.75 to 9.61 MHz at tt.
-The loop analysis of ``talring/pll.py`` on the committed ss and ff
-parameter files and the clean run's gains at N = 20, with the unit raised
-by the same factor, gives about 7.0 and 11.1 MHz, so ss alone would not catch the slip. ss and ff were not
-run with the fault. The fault moves other rows of the model bench
-as well (phase_margin_all_ratios 52.4 deg, params_file 32.6 %), but its
+The model bench reads R, C1 and C2 from the lpf netlist, and the loop's
+crossover follows R above the zero, so R at twice its value moves the
+bandwidth at N = 20 from 6.75 to 10.48 MHz at tt and the phase margin
+from 65.2 to 45.7 deg (``signoff sim`` of the model bench at tt in a copy
+of commit c7270ec with the patch, 813 CPU s, model). ss and ff were not
+run with the fault. The fault also moves
+phase_margin, the stretch rows over the ratios and params_file, but its
 entry reruns loop_bandwidth alone.
+
+The first fault of this kind doubled the fins of the pump's always-on up
+leg (``tests/faults/pump_up_stack.patch``, kept without an entry). It
+was caught at tt (9.61 MHz) only while the model bench fitted the pump
+unit from the up currents alone. Near lock the detector's static offset
+leaves the weaker side's pulse the wider one, and only that width follows
+the phase, so the loop's gain is the weaker side's current, and the bench
+now fits each side and keeps the weaker one. With that fit the doubled up
+leg leaves the unit and the bandwidth as they were, which is what the
+loop does. Its real effect is a static phase offset at the detector of
+about the reset pulse's width, which only the loop bench's lock error on
+transistors can show. The loop bench was not run with it.
 
 In the buffer the weak pull-down makes ya fall late, so the output's
 rising edge comes about 10 ps late while its falling edge stays where it
