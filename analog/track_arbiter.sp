@@ -174,29 +174,33 @@ Nclnn1 cxlnn cp vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1
 Ncip cp vss vss vss nmos_lvt nfin=32 m=1 delvtrand={mismatch*0.020/sqrt(32*1)*agauss(0,1,1)}
 Ncin cn vss vrep vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
 
-* input of a quarter of ring stage 2 on cp and cn, the load that stage c would drive in the ring;
-* its outputs carry only their drains
-Ndpp1 dxpp cn vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndpp2 dp cn dxpp vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndpn2 dp cn dxnp vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndpn1 dxnp cn vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndnp1 dxpn cp vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndnp2 dn cp dxpn vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndnn2 dn cp dxnn vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
-Ndnn1 dxnn cp vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+* gate load of a quarter of ring stage 2's input on cp and cn, the load that stage c drives in the
+* ring; plain gates with their channels on vrep and vss, as inverters would add their own switching
+* current to vrep and slow the replica
+Ndpp1 vrep cn vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndpp2 vrep cn vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndpn2 vss cn vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndpn1 vss cn vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndnp1 vrep cp vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndnp2 vrep cp vrep vrep pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndnn2 vss cp vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
+Ndnn1 vss cp vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
 
-* a quarter of the rest of outp's and outn's load: stage a's input on both (4 devices of 64 fins)
-* and the buffer's 16 pMOS fins; the 7-fin flop and this arbiter's input sit on outp only, and the
-* arbiter's 6-fin input on cp is a full one, so cp gets 1 pMOS fin where cn gets 4
-Nmpp1 mxpp cp vrep vrep pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmpp2 mp cp mxpp vrep pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmpn2 mp cp mxnp vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmpn1 mxnp cp vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+* the rest of outp's and outn's load, in part: a quarter of the buffer's 16 pMOS fins and of the
+* flop's 7 and this arbiter's 6 on outp, less the arbiter's full 6 on cp, and a gate load that stands
+* for the quarter of stage a's input (4 devices of 64 fins) but is cut to 4 devices of 5 fins, which
+* puts the replica's rise about 1.7 ps ahead of outp's free-running; across the pulse the replica
+* comes 5 to 6 ps later than free-running, from the pulse's pull on ring B's vring and outn, and
+* outp's low time at zero error 1.5 to 4 ps longer than half a period, from the restart
+Nmpp1 vrep cp vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmpp2 vrep cp vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmpn2 vss cp vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmpn1 vss cp vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nmpb vdd cp vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nmnp1 mxpn cn vrep vrep pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmnp2 mn cn mxpn vrep pmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmnn2 mn cn mxnn vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
-Nmnn1 mxnn cn vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*agauss(0,1,1)}
+Nmnp1 vrep cn vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmnp2 vrep cn vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmnn2 vss cn vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nmnn1 vss cn vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nmnb vdd cn vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * arbiter
@@ -357,18 +361,6 @@ Cw_cxlpp cxlpp vss {0.15f*wirescale}
 Cw_cxlnp cxlnp vss {0.15f*wirescale}
 Cw_cxlpn cxlpn vss {0.15f*wirescale}
 Cw_cxlnn cxlnn vss {0.15f*wirescale}
-Cw_dxpp dxpp vss {0.15f*wirescale}
-Cw_dxnp dxnp vss {0.15f*wirescale}
-Cw_dp dp vss {0.15f*wirescale}
-Cw_dxpn dxpn vss {0.15f*wirescale}
-Cw_dxnn dxnn vss {0.15f*wirescale}
-Cw_dn dn vss {0.15f*wirescale}
-Cw_mxpp mxpp vss {0.15f*wirescale}
-Cw_mxnp mxnp vss {0.15f*wirescale}
-Cw_mp mp vss {0.15f*wirescale}
-Cw_mxpn mxpn vss {0.15f*wirescale}
-Cw_mxnn mxnn vss {0.15f*wirescale}
-Cw_mn mn vss {0.15f*wirescale}
 Cw_ia_x1 ia_x1 vss {0.15f*wirescale}
 Cw_ia_x2 ia_x2 vss {0.15f*wirescale}
 Cw_ib_x1 ib_x1 vss {0.15f*wirescale}
