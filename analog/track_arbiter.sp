@@ -13,7 +13,7 @@ Nof6 xof6 pbias xof5 vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*
 Nof7 xof7 pbias xof6 vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
 Nof8 vrep pbias xof7 vdd pmos_lvt nfin=13 m=5 delvtrand={mismatch*0.020/sqrt(13*5)*agauss(0,1,1)}
 
-* coarse legs, always on and steered to vring or to vss as in the ring
+* coarse legs, always on and steered to vrep or to vss as in the ring
 Nc0s1 xc01 pbias vdd vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
 Nc0s2 xc02 pbias xc01 vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
 Nc0s3 xc03 pbias xc02 vdd pmos_lvt nfin=10 m=1 delvtrand={mismatch*0.020/sqrt(10*1)*agauss(0,1,1)}
@@ -89,7 +89,7 @@ Nf6 xf6 pfine xf5 vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*
 Nf7 xf7 pfine xf6 vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
 Nf8 vrep pfine xf7 vdd pmos_lvt nfin=10 m=7 delvtrand={mismatch*0.020/sqrt(10*7)*agauss(0,1,1)}
 
-* trim: the ring's own code steps from a full-size dac, a quarter of each into vring;
+* trim: the ring's own code steps from a full-size dac, a quarter of each into vrep;
 * the sign sink has 8 fins for the quarter of 34, 6 % short of it
 Ntr1 xtr pbias vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Ntr2 ntrim pbias xtr vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -257,7 +257,7 @@ Nout_p late qb vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*a
 Nout_n late qb vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 
 * replica nets carry a quarter of the 1 fF of each ring net and of vring, and cp and cn a quarter of
-* the 2 fF of outp and outn,* the local 0.15 fF included
+* the 2 fF of outp and outn, the local 0.15 fF included
 Cw_vrep vrep vss {0.25f*wirescale}
 Cw_ap ap vss {0.25f*wirescale}
 Cw_an an vss {0.25f*wirescale}

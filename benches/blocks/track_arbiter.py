@@ -100,14 +100,16 @@ def free_skew(outp_rise, cp_rise, count):
 class ArbiterBench(Bench):
     """The track bench's decks with the arbiter added to ring B."""
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, mismatch=0):
         super().__init__(header, netlist, folder, vdd)
         self.extra = arbiter_subckt()
+        self.mismatch = mismatch
 
     def free_run(self, band):
         body = arbiter_instance(band, self.vdd) + [f"vref ref_in 0 {self.vdd}", "ven en_in 0 0",
                                                    f".ic v(xb.xarb.vrep)={REPLICA_START}"]
-        tran, _ = self.simulate(f"free_band{band}", body, 1.2e-9, 2e-12, rings=["b_b"], extra=self.extra)
+        tran, _ = self.simulate(f"free_band{band}", body, 1.2e-9, 2e-12, self.mismatch, rings=["b_b"],
+                                extra=self.extra)
         t = tran["time"]
         window = t > 0.25e-9
         try:
@@ -131,7 +133,7 @@ class ArbiterBench(Bench):
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0",
                  f".ic v(xb.xarb.vrep)={free['vrep']:.4f}"]
         side = "fast" if error > 0 else "slow"
-        tran, _ = self.simulate(f"track_n{ratio}_{side}", body, stop, STEP, extra=self.extra,
+        tran, _ = self.simulate(f"track_n{ratio}_{side}", body, stop, STEP, self.mismatch, extra=self.extra,
                                 saves=["v(outpb_b)", "v(outnb_b)", "v(clkout_b)", "v(late_b)", "v(late_arb_b)",
                                        "v(xb.ref)", "v(xb.inj)", "v(xb.smp)", "v(xb.xarb.cp)", "v(xb.xarb.cn)",
                                        "v(vringb_b)", "v(xb.xarb.vrep)", "v(xb.xarb.sa)", "v(xb.xarb.sb)", "v(xb.xarb.ga)",
@@ -172,13 +174,17 @@ def main(argv=None):
     parser.add_argument("corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--ratios", type=int, nargs="+", default=list(RATIOS), choices=RATIOS)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--seed", type=int, help="every device with its mismatch drawn under this seed")
     args = parser.parse_args(argv)
 
-    folder = BUILD / args.corner
+    folder = BUILD / (args.corner if args.seed is None else f"{args.corner}_seed{args.seed}")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "corner.sp"
-    header.write_text(corner_header(args.corner, {}))
-    bench = ArbiterBench(header, netlist(folder), folder, CORNERS[args.corner]["vdd"])
+    if args.seed is None:
+        header.write_text(corner_header(args.corner, {}))
+    else:
+        header.write_text(corner_header(args.corner, {}, 1, args.seed))
+    bench = ArbiterBench(header, netlist(folder), folder, CORNERS[args.corner]["vdd"], int(args.seed is not None))
 
     bands = bench.bands()
     with ThreadPoolExecutor(args.jobs) as pool:
@@ -188,7 +194,8 @@ def main(argv=None):
                 for ratio in args.ratios for sign in (1, -1)]
         cases = [job.result() for job in jobs]
 
-    print(f"track arbiter at {args.corner}: ring B free-running with the arbiter on it")
+    drawn = "no mismatch" if args.seed is None else f"mismatch under seed {args.seed}"
+    print(f"track arbiter at {args.corner}, {drawn}: ring B free-running with the arbiter on it")
     print(f"{'N':>3} {'band':>4} {'f GHz':>7} {'vring V':>8} {'replica V':>9} {'replica skew ps':>15}")
     for ratio in args.ratios:
         row = free[ratio]
