@@ -252,9 +252,9 @@ wrong. The race itself moved little: the mean of each seed's two leads sat
 1.1 ps rms from the nominal one, as the estimate above gives for the replica.
 The arbiter did not: the time from each input's rise to its sticky latch
 differed between the two sides by -9.0 to +8.0 ps from the nominal, 5.4 ps
-rms. The input inverters take the top of a 0 to vring swing, where the edge
-climbs some 4 mV a picosecond, through 1 and 3-fin devices of 12 to 20 mV
-sigma.
+rms. The input inverters take the edge near the top of its 0 to vring swing,
+where it climbs about 7 mV a picosecond, and they and the sticky latches
+after them are of 1 to 3-fin devices of 12 to 20 mV sigma.
 
 Why it misses
 ~~~~~~~~~~~~~
@@ -294,7 +294,7 @@ difference needs a decision before a fifth design.
 The arbiter's own offset must also come down by a factor of about twenty. A
 single-ended threshold near the top of the swing cannot do that with
 reasonable load on outp. Racing the zero crossings of outp - outn and
-cp - cn, which climb some 25 mV a picosecond, through pMOS pairs like the
-buffer's input would need about 5 mV of pair offset for 0.2 ps. That was
+cp - cn, which climb 17 and 26 mV a picosecond, through pMOS pairs like the
+buffer's input would need about 4 mV of pair offset for 0.2 ps. That was
 not built. Only tt was run with mismatch, and only at N = 20. Nothing of
 the arbiter is in the top, the model or CI.
