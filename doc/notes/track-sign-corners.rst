@@ -47,14 +47,15 @@ Attempts
 Status
 ------
 
-Open, and listed as track_errors after the three attempts above. A fixed
+Open, and listed as track_errors after the four attempts above. A fixed
 lead cannot follow W + d - T/2 over the corners. Either the width must follow
 ring B's period at every corner and ratio to about 1 ps, which needs a swing
 on the timing node that follows vring rather than vdd, or the flop must read
 the sign of the pulse's own correction, which does not depend on where the
-sample falls. Neither is built.
+sample falls. The first is not built, and the second was built at block
+level as attempt 4 and misses.
 
-The second form is the one proposed for the next attempt. With no frequency
+The second form was proposed as follows. With no frequency
 error the pulse leaves ring B's waveform as it was, so outp's low time across
 the pulse is the free-running half period. A fast ring B is held and its low
 time grows by N eps T, and a slow one is pulled in and its low time shrinks
@@ -150,7 +151,8 @@ last two periods, as the track bench counts them. The bench also prints
 outp's low time across each sampled pulse and how far outp's rise after it
 leads cp's, and the same lead free-running. The figures are from the
 schematic without mismatch, with the cell of commit e209def (N = 20 at that
-commit, N = 14 and 24 on a copy that differs from it in comments only).
+commit, N = 14 and 24 on a copy that differs from it in comments only). The
+CPU seconds are each run's cpu_s, its two band runs included.
 
 .. list-table:: Track arbiter, block bench, schematic, cell of commit e209def
    :header-rows: 1
@@ -293,7 +295,9 @@ difference needs a decision before a fifth design.
 
 The arbiter's own offset must also come down by a factor of about twenty. A
 single-ended threshold near the top of the swing cannot do that with
-reasonable load on outp. Racing the zero crossings of outp - outn and
+reasonable load on outp, and at the lowest bands it sits in the flat top of
+the edge (0.27 V against a vring of 0.32 V at ff, band 0), where outp and cp
+differ most in shape. Racing the zero crossings of outp - outn and
 cp - cn, which climb 17 and 26 mV a picosecond, through pMOS pairs like the
 buffer's input would need about 4 mV of pair offset for 0.2 ps. That was
 not built. Only tt was run with mismatch, and only at N = 20. Nothing of
