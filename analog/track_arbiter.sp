@@ -188,10 +188,10 @@ Ndnn1 vss cp vss vss nmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*a
 
 * the rest of outp's and outn's load, in part: a quarter of the buffer's 16 pMOS fins and of the
 * flop's 7 and this arbiter's 6 on outp, less the arbiter's full 6 on cp, and a gate load that stands
-* for the quarter of stage a's input (4 devices of 64 fins) but is cut to 4 devices of 5 fins, which
-* puts the replica's rise about 1.7 ps ahead of outp's free-running; across the pulse the replica
-* comes 5 to 6 ps later than free-running, from the pulse's pull on ring B's vring and outn, and
-* outp's low time at zero error 1.5 to 4 ps longer than half a period, from the restart
+* for the quarter of stage a's input (4 devices of 64 fins) but is cut to 4 devices of 5 fins; that
+* centres the race at N = 20, where the pulse slows the replica by 3 to 6 ps through ring B's
+* vring and outn and lengthens outp's low time at zero error by 1.5 to 4 ps, but not at N = 14 or
+* 24, where the two differ by up to 6 ps
 Nmpp1 vrep cp vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nmpp2 vrep cp vrep vrep pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nmpn2 vss cp vss vss nmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
