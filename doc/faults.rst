@@ -78,10 +78,15 @@ unit from the up currents alone. Near lock the detector's static offset
 leaves the weaker side's pulse the wider one, and only that width follows
 the phase, so the loop's gain is the weaker side's current, and the bench
 now fits each side and keeps the weaker one. With that fit the doubled up
-leg leaves the unit and the bandwidth as they were, which is what the
-loop does. Its real effect is a static phase offset at the detector of
-about the reset pulse's width, which only the loop bench's lock error on
-transistors can show. The loop bench was not run with it.
+leg leaves the unit and the bandwidth as they were, as it leaves the
+small-signal gain of the loop near lock. Its real effect is a static phase offset at the detector of
+tens of ps. ``signoff sim`` of the loop bench at tt in a copy of commit
+3ea61ec with the patch found a static lag of -39.4 ps in its open-loop
+runs, against 4.0 ps clean, and its settling run ended with a lock error
+of 52.44 ps against the 20 ps of lock_corners. The bench then stops
+before the transistor run, because that run needs a locked start, so the
+row is failed by a stopped run and not by a figure, which signoff does
+not count as a catch.
 
 In the buffer the weak pull-down makes ya fall late, so the output's
 rising edge comes about 10 ps late while its falling edge stays where it

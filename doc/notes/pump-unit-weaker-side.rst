@@ -20,7 +20,7 @@ so the two sides can differ. Near lock the detector's static offset makes
 the weaker side's pulse the wider one, and only that width follows the
 phase, so the loop's small-signal gain is the weaker side's current. A
 doubled up leg therefore leaves the bandwidth as it was and shifts the
-detector's phase by about the reset pulse's width instead.
+detector's phase instead, by 52 ps in the settling run at tt (doc/faults.rst).
 
 Fix
 ---
