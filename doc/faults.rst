@@ -122,14 +122,45 @@ routed block still had 1.9 ps of hold slack at the fast library. A reference per
 ns (4 in place of 4000) was tried too, and its timing repair ran for over
 ten minutes without ending, so it would cost more than the whole flow.
 
-Cost
-----
+Sign-off run
+------------
 
-A fault reruns its row's bench at every corner of the row. In the
-clean-clone run at 6525576 those benches took 35.3 CPU minutes for the
-model bench over tt, ss and ff, 17.3 for the buffer bench over the same
-corners and 2.9 for the logic bench at tt, so the three faults add about
-55.5 CPU minutes to CI. The layout fault reruns the flow bench once,
-about 13 to 14 CPU minutes, so the four faults add about 69 CPU minutes. The fault runs themselves printed 912.6 CPU s for
-the model bench at tt, 380.4 s for the buffer bench at ss and 174.2 s for
-the logic bench, on a machine shared with other runs.
+The clean-clone ``.ci/run`` at commit 05798b2 caught every fault, in 570 s
+and 48.4 CPU minutes on top of the spec step.
+
+.. list-table:: Faults in the clean-clone run at 05798b2
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt
+     - ss
+     - ff
+     - CPU minutes
+   * - fault_circuit_model
+     - loop_bandwidth (MHz, model)
+     - 10.48
+     - 7.54
+     - 12.75
+     - 24.6
+   * - fault_circuit
+     - duty_low (%, schematic)
+     - 44.45
+     - 42.52
+     - 45.32
+     - 12.6
+   * - fault_logic
+     - reset_unknowns
+     - 3
+     -
+     -
+     - 1.8
+   * - fault_layout
+     - setup_slack (ns, routed controller)
+     - -0.4222
+     -
+     -
+     - 9.4
+
+The filter fault passes at ss, where the clean bandwidth is lowest, and is
+caught at tt and ff. The buffer fault misses at every corner.

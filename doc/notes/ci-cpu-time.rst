@@ -776,3 +776,16 @@ and the doubled-wire commands (which run outside CI), they took 246.0 CPU
 minutes and the spec step 2076 s: injection 70.9, loop 62.7, model 35.3,
 ring 31.8, track 18.5, buffer 17.3, jitter 6.4 and logic 2.9. The spec step
 is now over the 30 minutes on 8 cores as well as the 200 CPU minutes.
+
+The flow bench and the four planted faults then came in as specified
+work. The clean-clone run at 05798b2 ended SIGNOFF OPEN with the same
+analog figures and the three flow rows met. Its benches took 280.2 CPU
+minutes and the spec step 2219 s: injection 74.6, loop 69.6, model 39.4,
+ring 38.4, buffer 18.3, track 18.2, flow 11.7, jitter 7.1 and logic 2.8.
+The faults took another 570 s and 48.4 CPU minutes: the model bench at
+three corners 24.6, the buffer bench at three corners 12.6, the flow 9.4
+and the logic bench 1.8. The whole run is therefore about 329 CPU minutes
+and 47 minutes of signoff on 8 cores. The same benches ran on a machine
+that was otherwise idle, so the rise from 246.0 CPU minutes at 6525576 is
+the flow's 11.7 and a spread of the analog benches' own times, whose
+figures did not move.

@@ -19,7 +19,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 8969e24, repeated to the last digit at 6525576, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e. A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 05798b2, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e (the run at 05798b2 gave the same 1.212 ps). A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | injection_range_n24 (%), stretch | ≥ 2.0 | 1.780 / 1.598 / 1.811 | missed | schematic, counted on clkout | injection |
 | ref_spur_mismatch (dBc), stretch | ≤ -35 | -21.81 / -24.66 / -33.69 | missed | schematic, 64 seeds | injection |
 | track_errors, project row | 0 | 2 / 3 / 2 | listed | schematic | track |
-| loop_bandwidth (MHz) | 3 to 8 | 6.75 / 4.93 / 7.69 | met | model | model |
-| phase_margin (deg) | ≥ 55 | 65.2 / 64.9 / 66.1 | met | model | model |
-| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.87 to 8.85 / 5.83 to 13.39 | high end missed | model | model |
+| loop_bandwidth (MHz) | 3 to 8 | 6.75 / 4.91 / 7.69 | met | model | model |
+| phase_margin (deg) | ≥ 55 | 65.2 / 65.0 / 66.1 | met | model | model |
+| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.85 to 8.83 / 5.83 to 13.39 | high end missed | model | model |
 | phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 57.0 / 62.9 | met | model | model |
 | lock_time (µs) | ≤ 200 | 22.9 / 23.4 / 22.6 | met | model with the controller RTL | model |
 | params_file (%), project row | ≤ 0.5 | 0 / 0 / 0 | met | model bench's fit against `model/params/` | model |
@@ -46,11 +46,11 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | ref_spur (dBc) | ≤ -35 | -24.10 / -23.28 / -35.00 | listed | schematic, clkout's spectrum | loop, transistor run |
 | transistor_count, project row | 0 | 0 / 0 / 0 | met | schematic, counted on clkout | loop, transistor run |
 | power (mW), at tt | ≤ 12 | 3.25 (ss 2.91, ff 3.90) | met | schematic | loop, transistor run |
-| model_agreement (%) | ≤ 20 | 5.79 / 2.29 / 6.97 | met | model against schematic | loop |
+| model_agreement (%) | ≤ 20 | 5.79 / 2.32 / 6.97 | met | model against schematic | loop |
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.49 to 51.18 / 47.93 to 51.51 / 48.77 to 51.18 | met | schematic, 64 seeds | buffer |
 | logic_bench | 0 | 33 failures | listed | controller RTL around the model | logic |
 | reset_unknowns | 0 | 0 | met | controller RTL in Icarus | logic |
-| setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | 1.331, 0.026, 0 (worst of the slow and fast libraries) | met | routed controller, `make flow` at 628275f | flow |
+| setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | 1.331, 0.026, 0 (worst of the slow and fast libraries) | met | routed controller | flow |
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
@@ -64,7 +64,7 @@ Two capacitance margins at ss, on transistors, give a layout its budget. Ring B'
 
 `make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Three figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %, and at N = 14 the stretch rows reach 11.79 MHz and 50.7° at ff_hot_rc, where the pump trim has no room below 0 (cp_unit).
 
-A clean-clone run at 6525576 gave the same figures as the run at 8969e24 to the last digit. Its spec step took 34.6 minutes on 8 cores and its benches 246.0 CPU minutes, over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+The clean-clone run at 05798b2 gave the analog figures of the runs at 8969e24 and 6525576, except those that the model sets, which moved a little with the pump unit now taken from the weaker side of the pump (loop_bandwidth at ss from 4.927 to 4.915 MHz, model_agreement at ss from 2.29 to 2.32 %). Its spec step took 37.0 minutes on 8 cores and its benches 280.2 CPU minutes, and its four planted faults another 9.5 minutes and 48.4 CPU minutes, over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
