@@ -554,7 +554,9 @@ corners loaded; each corner timed alone gives 84.0 and 28.6 ps. The block is
 after synthesis gave 1891 cells (305 flip-flops). The flow's power estimate
 at its default switching activity is 0.26 mW at the slow corner and 0.42 mW
 at the fast one. The transistor-level power row of the loop bench does not
-include the controller. The flow took 834 CPU seconds on two threads.
+include the controller. The flow took 834 CPU seconds on two threads. The
+flow bench of the clean-clone sign-off run at 05798b2 gave the same slacks
+and no violation in 11.7 CPU minutes.
 
 .. figure:: img/controller_routed.png
    :width: 50 %
