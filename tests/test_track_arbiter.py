@@ -18,23 +18,23 @@ def test_race_reads_the_low_time_across_the_pulse_and_the_lead():
     outp_fall = np.array([800, 1000, 1200]) * PS
     outp_rise = np.array([900, 1095, 1295]) * PS
     cp_rise = np.array([899, 1097, 1296]) * PS
-    low, lead = bench.race(outp_rise, outp_fall, cp_rise, 1050 * PS)
+    low, advance = bench.race(outp_rise, outp_fall, cp_rise, 1050 * PS)
     assert low == pytest.approx(95 * PS)
-    assert lead == pytest.approx(2 * PS)
+    assert advance == pytest.approx(2 * PS)
 
 
 def test_race_gives_a_negative_lead_when_the_replica_rises_first():
-    low, lead = bench.race(np.array([1092]) * PS, np.array([1000]) * PS, np.array([1089]) * PS, 1050 * PS)
+    low, advance = bench.race(np.array([1092]) * PS, np.array([1000]) * PS, np.array([1089]) * PS, 1050 * PS)
     assert low == pytest.approx(92 * PS)
-    assert lead == pytest.approx(-3 * PS)
+    assert advance == pytest.approx(-3 * PS)
 
 
 def test_race_takes_the_last_fall_before_the_rise_and_the_first_rise_after_the_end():
     outp_fall = np.array([600, 800, 1010]) * PS
     outp_rise = np.array([700, 1040, 1100]) * PS
-    low, lead = bench.race(outp_rise, outp_fall, np.array([1105]) * PS, 1050 * PS)
+    low, advance = bench.race(outp_rise, outp_fall, np.array([1105]) * PS, 1050 * PS)
     assert low == pytest.approx(90 * PS)
-    assert lead == pytest.approx(5 * PS)
+    assert advance == pytest.approx(5 * PS)
 
 
 def test_race_fails_without_its_edges():

@@ -61,11 +61,11 @@ def arbiter_instance(band, vdd):
 
 
 def race(outp_rise, outp_fall, cp_rise, end):
-    """outp's low time across a pulse and the lead of its rise over the replica's, both in s.
+    """outp's low time across a pulse and the advance of its rise over the replica's, both in s.
 
     end is the time the pulse ends. The rise is outp's first after end, the
     fall its last before that rise, and the replica's rise the one of cp
-    nearest to outp's rise. A positive lead means outp rose first, that is a
+    nearest to outp's rise. A positive advance means outp rose first, that is a
     low time shorter than the replica's half period, which a slow ring B
     gives.
     """
@@ -93,8 +93,8 @@ def free_skew(outp_rise, cp_rise, count):
     if outp_rise.size < count or cp_rise.size < count:
         raise ValueError(f"{outp_rise.size} rises of outp and {cp_rise.size} of cp, fewer than {count}")
     rises = outp_rise[-count:]
-    leads = [cp_rise[np.argmin(np.abs(cp_rise - rise))] - rise for rise in rises]
-    return float(np.mean(leads))
+    advances = [cp_rise[np.argmin(np.abs(cp_rise - rise))] - rise for rise in rises]
+    return float(np.mean(advances))
 
 
 class ArbiterBench(Bench):
@@ -204,7 +204,7 @@ def main(argv=None):
     print(f"ring B locked {ERROR * 100:g} % fast and slow, late read half a reference period after pulses "
           f"{', '.join(str(k) for k in SAMPLED)} of {PULSES}")
     print(f"{'N':>3} {'band':>4} {'error %':>8} {'arbiter':>8} {'flop':>6} {'expected':>8} {'count':>5} "
-          f"{'low time ps':>17} {'outp lead ps':>17} {'result':>6}")
+          f"{'low time ps':>17} {'outp advance ps':>17} {'result':>6}")
     wrong = 0
     for case in cases:
         expected = injection.expected_late(case["error"])
@@ -212,10 +212,10 @@ def main(argv=None):
         good = held and all(sample == expected for sample in case["arbiter"])
         wrong += not good
         lows = ",".join(f"{low * 1e12:.1f}" for low, _ in case["races"])
-        leads = ",".join(f"{lead * 1e12:+.1f}" for _, lead in case["races"])
+        advances = ",".join(f"{advance * 1e12:+.1f}" for _, advance in case["races"])
         print(f"{case['ratio']:3d} {case['band']:4d} {case['error'] * 100:+8.3f} "
               f"{','.join(str(s) for s in case['arbiter']):>8} {','.join(str(s) for s in case['flop']):>6} "
-              f"{expected:8d} {case['count']:5d} {lows:>17} {leads:>17} {'pass' if good else 'FAIL':>6}")
+              f"{expected:8d} {case['count']:5d} {lows:>17} {advances:>17} {'pass' if good else 'FAIL':>6}")
     print(f"arbiter_errors = {wrong} (cases of {len(cases)} with a wrong arbiter sign or without an exact "
           f"clkout count)")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

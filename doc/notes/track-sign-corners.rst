@@ -48,7 +48,7 @@ Status
 ------
 
 Open, and listed as track_errors after the four attempts above. A fixed
-lead cannot follow W + d - T/2 over the corners. Either the width must follow
+advance cannot follow W + d - T/2 over the corners. Either the width must follow
 ring B's period at every corner and ratio to about 1 ps, which needs a swing
 on the timing node that follows vring rather than vdd, or the flop must read
 the sign of the pulse's own correction, which does not depend on where the
@@ -149,7 +149,7 @@ reference period after pulses 3, 4 and 5, and a case is right when the three
 samples have the sign of the error and clkout counts exactly 2N over the
 last two periods, as the track bench counts them. The bench also prints
 outp's low time across each sampled pulse and how far outp's rise after it
-leads cp's, and the same lead free-running. The figures are from the
+advances cp's, and the same advance free-running. The figures are from the
 schematic without mismatch, with the cell of commit e209def (N = 20 at that
 commit, N = 14 and 24 on a copy that differs from it in comments only). The
 CPU seconds are each run's cpu_s, its two band runs included.
@@ -161,8 +161,8 @@ CPU seconds are each run's cpu_s, its two band runs included.
      - N, band
      - low time ps, +0.05 / -0.05 %
      - half period ps
-     - outp lead ps, +0.05 / -0.05 %
-     - free-running lead ps
+     - outp advance ps, +0.05 / -0.05 %
+     - free-running advance ps
      - wrong signs
      - CPU s
    * - tt
@@ -238,7 +238,7 @@ CPU seconds are each run's cpu_s, its two band runs included.
      - 0
      -
 
-A positive lead means outp rose first, which the arbiter reads as slow. The
+A positive advance means outp rose first, which the arbiter reads as slow. The
 half period is half of ring B's free-running period with the arbiter on it. The
 low time moves by 4.0 to 4.4 ps between the two errors at every corner and
 ratio, as the 2 ps of correction on each side predicts, and the three
@@ -250,7 +250,7 @@ the cell read one side wrong at every corner at N = 20
 
 Seven seeded runs at tt and N = 20 (``--seed 1`` to ``7``, every device with
 its mismatch, cell of e209def, 235 to 258 CPU s each) read 5 of the 14 cases
-wrong. The race itself moved little: the mean of each seed's two leads sat
+wrong. The race itself moved little: the mean of each seed's two advances sat
 1.1 ps rms from the nominal one, as the estimate above gives for the replica.
 The arbiter did not: the time from each input's rise to its sticky latch
 differed between the two sides by -9.0 to +8.0 ps from the nominal, 5.4 ps
@@ -272,9 +272,9 @@ was 2.1 to 4.6 ps longer than the rest at N = 20 with the cell of commit
 free-running, because the pulse holds outn at ring B's
 drooping vring. The two are alike at N = 20, which the cut load on cp uses,
 but apart by 2.4 to 6.0 ps at N = 14 and by 4.2 ps at ss at N = 24, against
-the 2 ps of a 0.05 % error. Fitting the replica's free-running lead to each case would
+the 2 ps of a 0.05 % error. Fitting the replica's free-running advance to each case would
 need -3.0 to +3.8 ps over the nine corners and ratios, so even a replica
-whose lead held the same at every band, which this one does not (-5.3 to
+whose advance held the same at every band, which this one does not (-5.3 to
 -0.4 ps), would read about two cases of 18 wrong.
 
 What is left
