@@ -73,9 +73,8 @@ def main():
           f"{'fall after smp ps':>17} {'result':>6}")
     wrong = 0
     for case in cases:
-        expected = injection.expected_late(case["error"])
-        held = case["count"] == (COUNTED - 1) * case["ratio"]
-        good = held and all(sample == expected for sample in case["samples"])
+        expected, good = injection.sign_case(case["error"], case["samples"], case["count"],
+                                             (COUNTED - 1) * case["ratio"])
         wrong += not good
         print(f"{case['ratio']:3d} {case['band']:4d} {case['error'] * 100:+8.3f} "
               f"{','.join(str(sample) for sample in case['samples']):>9} {expected:8d} {case['count']:5d} "

@@ -315,6 +315,12 @@ def expected_late(error):
     return int(error < 0)
 
 
+def sign_case(error, samples, count, locked_count):
+    """The expected sample and whether a locked case read it: every sample right and clkout's count exact."""
+    expected = expected_late(error)
+    return expected, count == locked_count and all(sample == expected for sample in samples)
+
+
 def fall_after(falls, instant):
     """Time from an instant to the nearest of a node's falling crossings, negative when the fall came first."""
     falls = _edges("falls", falls)

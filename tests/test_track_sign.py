@@ -52,3 +52,17 @@ def test_fall_after_takes_the_nearest_fall_with_its_sign():
     assert injection.fall_after(falls[::-1].copy()[::-1], 0.99e-9) == pytest.approx(10e-12)
     with pytest.raises(ValueError):
         injection.fall_after([], 1e-9)
+
+
+def test_sign_case_needs_every_sample_and_the_exact_count():
+    assert injection.sign_case(-0.0005, [1, 1, 1], 40, 40) == (1, True)
+    assert injection.sign_case(0.0005, [0, 0, 0], 40, 40) == (0, True)
+    # one wrong sample, the other sign's samples, and a slipped count each fail
+    assert injection.sign_case(-0.0005, [1, 0, 1], 40, 40) == (1, False)
+    assert injection.sign_case(0.0005, [1, 1, 1], 40, 40) == (0, False)
+    assert injection.sign_case(-0.0005, [1, 1, 1], 39, 40) == (1, False)
+
+
+def test_sign_case_of_no_error_fails():
+    with pytest.raises(ValueError):
+        injection.sign_case(0.0, [1], 40, 40)

@@ -207,9 +207,8 @@ def main(argv=None):
           f"{'low time ps':>17} {'outp advance ps':>17} {'result':>6}")
     wrong = 0
     for case in cases:
-        expected = injection.expected_late(case["error"])
-        held = case["count"] == (COUNTED - 1) * case["ratio"]
-        good = held and all(sample == expected for sample in case["arbiter"])
+        expected, good = injection.sign_case(case["error"], case["arbiter"], case["count"],
+                                             (COUNTED - 1) * case["ratio"])
         wrong += not good
         lows = ",".join(f"{low * 1e12:.1f}" for low, _ in case["races"])
         advances = ",".join(f"{advance * 1e12:+.1f}" for _, advance in case["races"])
