@@ -527,8 +527,7 @@ def measure_blocks(s, log):
     jobs.append((pump_unit, (s,)))
     results = side_by_side(jobs)
     rings = {(band, level): result for (_, (_, band, level)), result in zip(jobs[:-1], results[:-1])}
-    unit, pump_residual, _ = results[-1]
-    up_down = results[-1][2]
+    unit, pump_residual, up_down = results[-1]
     log(f"pump unit {unit * 1e6:.3f} uA of the weaker side, largest departure from unit x (4 + trim) "
         f"{pump_residual * 100:.2f} %, up / down at trim {PUMP_TRIMS[0]} "
         f"{up_down[0][0] * 1e6:.2f} / {up_down[0][1] * 1e6:.2f} uA")
