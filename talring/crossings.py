@@ -56,25 +56,14 @@ def signoff_rows(folder):
     try:
         grouped = {name: [entry[2] for entry in entries]
                    for name, entries in margins.read_values(values_path, empty=True).items()}
+        body = margins.read_table(table_path)
     except margins.MarginError as error:
         raise TableError(str(error)) from None
-    lines = [line for line in table_path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2:
-        raise TableError(f"{table_path} holds no table")
-    head = [word.strip() for word in lines[0].strip("|").split("|")]
-    needed = ("Limit", "Worst", "Status")
-    if any(name not in head for name in needed):
-        raise TableError(f"{table_path}: the header lacks one of {', '.join(needed)}")
-    body = [[word.strip() for word in line.strip("|").split("|")] for line in lines[2:]]
-
     # a row with several values (a sweep, or both ends of one) is one line of table.md, at its worst
     if len(body) != len(grouped):
         raise TableError(f"{folder}: {len(grouped)} rows in values.csv against {len(body)} in table.md")
     rows = {}
-    for (name, numbers), words in zip(grouped.items(), body):
-        if len(words) != len(head):
-            raise TableError(f"{table_path}: a row of {len(words)} cells under {len(head)} headings")
-        cells = dict(zip(head, words))
+    for (name, numbers), cells in zip(grouped.items(), body):
         try:
             shown = float(cells["Worst"])
         except ValueError:

@@ -13,7 +13,6 @@ from talring import jitter, margins
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
-TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 
@@ -41,23 +40,13 @@ class Row:
 
 
 def read_table(path):
-    """The rows of signoff's table.md as dictionaries of its cells, in the file's order."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing sign-off table {path}")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or not all(line.startswith("|") and line.endswith("|") for line in lines):
+    """The rows of signoff's table.md, read by talring.margins."""
+    try:
+        rows = margins.read_table(path)
+    except margins.MarginError as error:
+        raise DatasheetError(str(error)) from None
+    if not rows:
         raise DatasheetError(f"{path}: not a table of rows")
-    cells = [[cell.strip() for cell in line[1:-1].split("|")] for line in lines]
-    if cells[0] != TABLE_COLUMNS:
-        raise DatasheetError(f"{path}: the header is {cells[0]}, not {TABLE_COLUMNS}")
-    if any(set(cell) - {"-", ":"} for cell in cells[1]) or len(cells[1]) != len(TABLE_COLUMNS):
-        raise DatasheetError(f"{path}: the second line is not the table's rule")
-    rows = []
-    for number, words in enumerate(cells[2:], 3):
-        if len(words) != len(TABLE_COLUMNS):
-            raise DatasheetError(f"{path} line {number}: {len(words)} cells, not {len(TABLE_COLUMNS)}")
-        rows.append(dict(zip(TABLE_COLUMNS, words)))
     return rows
 
 

@@ -73,6 +73,30 @@ def read_values(path, empty=False):
     return values
 
 
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def read_table(path):
+    """The rows of signoff's table.md as dictionaries of its cells, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MarginError(f"missing sign-off table {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not all(line.startswith("|") and line.endswith("|") for line in lines):
+        raise MarginError(f"{path}: not a table of rows")
+    cells = [[cell.strip() for cell in line[1:-1].split("|")] for line in lines]
+    if cells[0] != TABLE_COLUMNS:
+        raise MarginError(f"{path}: the header is {cells[0]}, not {TABLE_COLUMNS}")
+    if any(set(cell) - {"-", ":"} for cell in cells[1]) or len(cells[1]) != len(TABLE_COLUMNS):
+        raise MarginError(f"{path}: the second line is not the table's rule")
+    rows = []
+    for number, words in enumerate(cells[2:], 3):
+        if len(words) != len(TABLE_COLUMNS):
+            raise MarginError(f"{path} line {number}: {len(words)} cells, not {len(TABLE_COLUMNS)}")
+        rows.append(dict(zip(TABLE_COLUMNS, words)))
+    return rows
+
+
 def margin(row, value):
     """Distance of a figure inside its limit, in the row's unit; negative outside it.
 

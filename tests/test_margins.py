@@ -1,5 +1,6 @@
 import pytest
 
+from talring import margins
 from talring.margins import MarginError, limit_text, load_config, margin, read_values, worst
 
 LOW = {"name": "range_high", "figure": "ring.fmax_ghz", "min": 6.0}
@@ -111,3 +112,32 @@ def test_config_row_without_a_limit_or_a_missing_include_fails(tmp_path):
     write(tmp_path, 'include = "absent.toml"\n', "top.toml")
     with pytest.raises(MarginError, match="missing"):
         load_config("top.toml", tmp_path)
+
+
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def test_table_rows_by_column(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE_HEAD + "| a row | at most 8 | 7.69 | MHz | ff | 4.9 | 7.69 | met on the schematic |\n")
+    rows = margins.read_table(path)
+    assert rows == [{"Row": "a row", "Limit": "at most 8", "Worst": "7.69", "Unit": "MHz", "Where": "ff",
+                     "Least": "4.9", "Greatest": "7.69", "Status": "met on the schematic"}]
+    path.write_text(TABLE_HEAD)
+    assert margins.read_table(path) == []
+
+
+@pytest.mark.parametrize("text", [TABLE_HEAD.replace("Worst", "Value"),
+                                  TABLE_HEAD + "| a row | at most 8 | 7.69 | MHz |\n",
+                                  TABLE_HEAD.replace("|---|---|", "| x |---|", 1),
+                                  "a row, not a table\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(margins.MarginError):
+        margins.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(margins.MarginError):
+        margins.read_table(tmp_path / "table.md")
