@@ -119,8 +119,9 @@ A hold margin of the wrong sign in ``flow/config.mk`` (HOLD_SLACK_MARGIN
 of -30 ps in place of 30) was tried first as the layout fault and is not
 caught. The flow then repairs only hold paths worse than -30 ps, and the
 routed block still had 1.9 ps of hold slack at the fast library. A reference period written in
-ns (4 in place of 4000) was tried too, and its timing repair ran for over
-ten minutes without ending, so it would cost more than the whole flow.
+ns (4 in place of 4000) was tried too. Its timing repair was still
+iterating after about nine minutes, longer than the whole clean flow takes,
+and the run was stopped.
 
 Sign-off run
 ------------

@@ -12,7 +12,7 @@ with a clean figure. Two slips were tried before the one that is kept.
   still met hold by 1.9 ps at the fast library, so nothing failed.
 - The reference period written in ns (4 in place of 4000) in the ps SDC.
   The flow's timing repair after global routing was still iterating after
-  more than ten minutes, with the worst slack near -1.1 ns, and the run was
+  about nine minutes, longer than the whole clean flow takes, with the worst slack near -1.1 ns, and the run was
   stopped.
 
 Cause
@@ -20,8 +20,8 @@ Cause
 
 The controller has no hold path that fails without repair, so a weakened
 hold repair leaves nothing to catch. A period of 4 ps asks the repair for
-the impossible on every path, and it does not give up within the flow's
-own time.
+the impossible on every path, and it does not give up in the time that
+the clean flow takes.
 
 Fix
 ---
