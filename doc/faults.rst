@@ -127,7 +127,9 @@ Sign-off run
 ------------
 
 The clean-clone ``.ci/run`` at commit 05798b2 caught every fault, in 570 s
-and 48.4 CPU minutes on top of the spec step.
+and 48.4 CPU minutes on top of the spec step. The run at f8b7578 gave the
+same figures in 501 s and 40.9 CPU minutes (model 21.2, buffer 10.1, flow
+8.0, logic 1.6).
 
 .. list-table:: Faults in the clean-clone run at 05798b2
    :header-rows: 1

@@ -785,7 +785,14 @@ ring 38.4, buffer 18.3, track 18.2, flow 11.7, jitter 7.1 and logic 2.8.
 The faults took another 570 s and 48.4 CPU minutes: the model bench at
 three corners 24.6, the buffer bench at three corners 12.6, the flow 9.4
 and the logic bench 1.8. The whole run is therefore about 329 CPU minutes
-and 47 minutes of signoff on 8 cores. The same benches ran on a machine
-that was otherwise idle, so the rise from 246.0 CPU minutes at 6525576 is
-the flow's 11.7 and a spread of the analog benches' own times, whose
-figures did not move.
+and 47 minutes of signoff on 8 cores.
+
+A second clean-clone run at f8b7578, after changes that move no figure,
+gave the same figures to the last digit in 173.4 CPU minutes and a spec
+step of 1390 s: injection 46.6, loop 38.8, model 24.5, ring 24.0, track
+13.0, buffer 12.0, flow 8.7, jitter 4.1 and logic 1.7. Its faults took
+501 s and 40.9 CPU minutes, so the whole run took 214.3 CPU minutes and
+31.5 minutes of signoff. The same work took 1.6 times as long in the run
+at 05798b2, so a single run's CPU minutes follow the host's own load as
+much as the benches, and a budget judged on one run needs that spread in
+hand. Neither run is within the 200 CPU minutes and the 30 minutes.

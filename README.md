@@ -19,7 +19,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 05798b2, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e (the run at 05798b2 gave the same 1.212 ps). A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 05798b2, repeated to the last digit at f8b7578, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e (the run at 05798b2 gave the same 1.212 ps). A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Two capacitance margins at ss, on transistors, give a layout its budget. Ring B'
 
 `make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Three figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %, and at N = 14 the stretch rows reach 11.79 MHz and 50.7° at ff_hot_rc, where the pump trim has no room below 0 (cp_unit).
 
-The clean-clone run at 05798b2 gave the analog figures of the runs at 8969e24 and 6525576, except those that the model sets, which moved a little with the pump unit now taken from the weaker side of the pump (loop_bandwidth at ss from 4.927 to 4.915 MHz, model_agreement at ss from 2.29 to 2.32 %). Its spec step took 37.0 minutes on 8 cores and its benches 280.2 CPU minutes, and its four planted faults another 9.5 minutes and 48.4 CPU minutes, over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+The clean-clone run at 05798b2 gave the analog figures of the runs at 8969e24 and 6525576, except those that the model sets, which moved a little with the pump unit now taken from the weaker side of the pump (loop_bandwidth at ss from 4.927 to 4.915 MHz, model_agreement at ss from 2.29 to 2.32 %). The run at f8b7578 took 23.2 minutes on 8 cores and 173.4 CPU minutes for its spec step and another 8.4 minutes and 40.9 CPU minutes for its four planted faults, 31.5 minutes and 214.3 CPU minutes in all, and the run at 05798b2 took 1.6 times as much for the same figures. Both are over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
