@@ -1,5 +1,5 @@
 * pulsegen
-.subckt pulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss
+.subckt pulsegen ref inj_en skip pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss
 
 * reference buffer
 Nrb_p rb ref vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
@@ -7,11 +7,17 @@ Nrb_n rb ref vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*aga
 Nrd_p rd rb vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrd_n rd rb vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
-* enable latch, open while ref is low so that en only moves between pulses
+* skip inverted for the latch
+Nsk_p skipb skip vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nsk_n skipb skip vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+
+* enable latch on inj_en and not skip, open while ref is low so that en only moves between pulses
+Nel_p3 el_p skipb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nel_p1 el_p inj_en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nel_p2 enb ref el_p vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nel_n2 enb rb el_n vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
-Nel_n1 el_n inj_en vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
+Nel_n1 el_n inj_en el_s vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nel_n3 el_s skipb vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nen_p en enb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nen_n en enb vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nek_p1 ek_p en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -94,11 +100,14 @@ Nbb_n pb pa vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*ag
 Ndr_p inj pb vdd vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
 Ndr_n inj pb vss vss nmos_lvt nfin=20 m=2 delvtrand={mismatch*0.020/sqrt(20*2)*agauss(0,1,1)}
 
-* track sample clock, one light inverter from the nand, so that it leads inj by the taper; ring B's
-* fall at the lock phase lands within 3 ps of it at ff but up to 14 ps before it at tt and 26 ps at
-* ss, because the width follows vdd and not vring
-Nsmp_p smp pn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
-Nsmp_n smp pn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+* track sample clock from its own nand without en, so that smp keeps running while skip holds the
+* pulse off; it leads inj by the taper
+Nsn_p1 sn rd vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nsn_p2 sn ss vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nsn_n1 sn rd sn1 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsn_n2 sn1 ss vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsmp_p smp sn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
+Nsmp_n smp sn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * wire loads
 Cw_rb rb vss {0.15f*wirescale}
@@ -145,4 +154,8 @@ Cw_pa pa vss {0.15f*wirescale}
 Cw_pb pb vss {0.15f*wirescale}
 Cw_na1 na1 vss {0.15f*wirescale}
 Cw_na2 na2 vss {0.15f*wirescale}
+Cw_skipb skipb vss {0.15f*wirescale}
+Cw_el_s el_s vss {0.15f*wirescale}
+Cw_sn sn vss {0.15f*wirescale}
+Cw_sn1 sn1 vss {0.15f*wirescale}
 .ends

@@ -1,7 +1,7 @@
 * talring
 .subckt talring vdd vss iref ref clkout div divb late coarse4 coarse3 coarse2 coarse1 coarse0
 + trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en
++ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en skip
 
 * bias and fine control
 Xbias iref pbias nbias vdd vss bias
@@ -22,7 +22,7 @@ Xringb coarse4 coarse3 coarse2 coarse1 coarse0 trim_b5 trim_b4 trim_b3 trim_b2 t
 + pbias pfine inj outpb outnb vringb vdd vss ring
 Xbufferb outpb outnb clkout vdd vss buffer
 Xdividerb clkout ratio4 ratio3 ratio2 ratio1 ratio0 divb vdd vss divider
-Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss pulsegen
+Xpulsegen ref inj_en skip pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd vss pulsegen
 Xtrack smp outpb late vdd vss track
 
 * wires between blocks
@@ -48,6 +48,7 @@ Cw_outpb outpb vss {1f*wirescale}
 Cw_outnb outnb vss {1f*wirescale}
 Cw_inj inj vss {1f*wirescale}
 Cw_smp smp vss {1f*wirescale}
+Cw_skip skip vss {1f*wirescale}
 Cw_coarse4 coarse4 vss {1f*wirescale}
 Cw_coarse3 coarse3 vss {1f*wirescale}
 Cw_coarse2 coarse2 vss {1f*wirescale}

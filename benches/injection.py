@@ -127,7 +127,7 @@ def pair_subckt(name="pair", ring_a=True, pulses=True, buffer="buffer", inj_load
     # the generator comes last, so that a pair with it and one without draw the same
     # mismatch for every other device under one seed
     if pulses:
-        lines += ["", f"xpg ref inj_en pbias pfine {coarse} inj smp vdd 0 pulsegen"]
+        lines += ["", f"xpg ref inj_en 0 pbias pfine {coarse} inj smp vdd 0 pulsegen"]
     lines += ["", "* wires between blocks"]
     nets = (["iref", "pbias", "nbias", "vmid", "vctrl", "pfine", "ref", "inj_en", "smp", "late",
              "outpb", "outnb", "clkout"]

@@ -154,7 +154,7 @@ def pulse_deck(header, netlist, setting, edges, high, stop):
               "Np_ref ref ref_in vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0",
               "Nn_ref ref ref_in 0 0 nmos_lvt nfin=4 m=1 delvtrand=0",
               f"ven inj_en 0 {vdd:.4g}",
-              f"xpg ref inj_en pbias pfine {' '.join(COARSE)} inj smp vdd 0 pulsegen",
+              f"xpg ref inj_en 0 pbias pfine {' '.join(COARSE)} inj smp vdd 0 pulsegen",
               "Cw_smp smp 0 {1f*wirescale}",
               "Cw_inj inj 0 {1f*wirescale}",
               "Cw_ref ref 0 {1f*wirescale}",
@@ -335,7 +335,7 @@ def pulsegen_body(values, setting, held):
     lines += bias_lines()
     lines += bit_lines("b", COARSE, setting["band"], vdd)
     lines += [f"vref ref 0 {values['ref']:.6g}", f"ven inj_en 0 {vdd:.4g}",
-              f"xpg ref inj_en pbias pfine {' '.join(COARSE)} inj smp vdd 0 pulsegen",
+              f"xpg ref inj_en 0 pbias pfine {' '.join(COARSE)} inj smp vdd 0 pulsegen",
               "Csmp smp 0 1.5f"]
     for node in held:
         lines.append(f"vhold_{node.replace('.', '_')} {node} 0 {values[node]:.6g}")

@@ -204,10 +204,11 @@ def top_deck(header, netlist, vdd, setting, ref_edges, stop, start=None, divider
     lines += static_bits([f"ratio{bit}" for bit in range(4, -1, -1)], setting.ratio)
     lines += static_bits(["preset1", "preset0"], 0)
     lines += static_bits(["inj_en"], 1)
+    lines += static_bits(["skip"], 0)
     lines += ["",
               "Xtop vdd 0 iref ref clkout div divb late coarse4 coarse3 coarse2 coarse1 coarse0",
               "+ trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0",
-              "+ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en talring",
+              "+ ratio4 ratio3 ratio2 ratio1 ratio0 preset1 preset0 inj_en skip talring",
               "",
               "* loads: output pin, controller inputs",
               "Cclkout clkout 0 5f",

@@ -210,7 +210,7 @@ def pole_deck(s, band, vring, pfine):
               "Xsourceb pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 vring vdd 0 ring_source",
               "Rref ref 0 1k",
               "Rinj_en inj_en 0 1k",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
+              "Xpulsegen ref inj_en 0 pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
               "Cinj inj 0 1f",
               "Csmp smp 0 1f",
               "Cw_pbias pbias 0 {1f*wirescale}",
@@ -286,7 +286,7 @@ def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "
     lines += ["",
               "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring",
               "Xbuffer outp outn clk vdd 0 buffer",
-              "Xpulsegen ref inj_en pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
+              "Xpulsegen ref inj_en 0 pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
               "Xtrack smp outp late vdd 0 track",
               "Clate late 0 1f",
               "Cclk clk 0 2f"]

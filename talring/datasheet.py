@@ -413,7 +413,7 @@ PINS = (
     ("status", "controller", "output", 5, "{reflost, calfail, inj, lockf, lockc}."),
 )
 # nets between the analog top and the controller, inside the IP
-INTERNAL = ("div", "divb", "late", "coarse", "trim", "trim_b", "ratio", "preset", "inj_en")
+INTERNAL = ("div", "divb", "late", "coarse", "trim", "trim_b", "ratio", "preset", "inj_en", "skip")
 
 
 def subcircuit_pins(path, name):

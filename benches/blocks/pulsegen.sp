@@ -37,7 +37,7 @@ Nen_p inj_en sen vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nen_n inj_en sen 0 0 nmos_lvt nfin=2 delvtrand=0
 
 vpin ref refpin 0
-xpg refpin inj_en pbias pfine c4 c3 c2 c1 c0 inj smp vddp 0 pulsegen
+xpg refpin inj_en 0 pbias pfine c4 c3 c2 c1 c0 inj smp vddp 0 pulsegen
 xring c4 c3 c2 c1 c0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring
 xtrack smp outp late vdd 0 track
 

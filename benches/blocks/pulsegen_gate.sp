@@ -32,7 +32,7 @@ vsen sen 0 pwl(0 {vdd} 5.03n {vdd} 5.045n 0 13.03n 0 13.045n {vdd} 20.9n {vdd} 2
 Nen_p inj_en sen vdd vdd pmos_lvt nfin=2 delvtrand=0
 Nen_n inj_en sen 0 0 nmos_lvt nfin=2 delvtrand=0
 
-xpg ref inj_en pbias pfine hi 0 0 0 0 inj smp vdd 0 pulsegen
+xpg ref inj_en 0 pbias pfine hi 0 0 0 0 inj smp vdd 0 pulsegen
 
 * injection gates of ring B (four switches, 768 fins), their node held high through the
 * source resistance of a stage
