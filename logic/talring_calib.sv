@@ -13,7 +13,10 @@ module talring_calib (
   input  logic       valid_b,
   input  logic [9:0] count_a,
   input  logic [9:0] count_b,
-  input  logic       balanced,
+  input  logic       retrim,
+  input  logic       skip,
+  input  logic       search_done,
+  input  logic       search_at_end,
   input  logic [5:0] trim_b,
   output logic       close,
   output logic       restart,
@@ -21,18 +24,16 @@ module talring_calib (
   output logic [2:0] trim,
   output logic [1:0] preset,
   output logic       inj_en,
-  output logic       track_enable,
-  output logic       track_load,
-  output logic       track_trusted,
-  output logic [5:0] track_start,
-  output logic       nudge_up,
-  output logic       nudge_down,
+  output logic       search_start,
+  output logic       search_abort,
+  output logic [5:0] search_from,
   output logic [4:0] status
 );
   localparam logic [9:0] TARGET       = 10'd128;
   localparam logic [4:0] BAND_START   = 5'd16;
   localparam logic [5:0] SETTLE       = 6'd32;
   localparam logic [3:0] FINE_WINDOWS = 4'd15;
+  localparam logic [11:0] TRIM_LIMIT  = 12'd2499;
 
   localparam logic [1:0] PRESET_OFF  = 2'b00;
   localparam logic [1:0] PRESET_LOW  = 2'b01;
@@ -40,7 +41,7 @@ module talring_calib (
   localparam logic [1:0] PRESET_HIGH = 2'b11;
 
   typedef enum logic [3:0] {
-    COARSE, GAIN_LOW, GAIN_HIGH, FINE, TRACK, LOCKED, FAILED, NOREF
+    COARSE, GAIN_LOW, GAIN_HIGH, FINE, TRIM, LOCKED, FAILED, NOREF
   } state_t;
 
   state_t      state;
@@ -65,8 +66,9 @@ module talring_calib (
   logic signed [3:0] lock_error;
   logic        pulsed_so_far;
   logic        pulsed_window;
-  logic        inj_enable_last;
   logic [5:0]  good_code;
+  logic [11:0] trim_time;
+  logic        trim_retried;
 
   logic        lockc;
   logic        lockf;
@@ -82,6 +84,8 @@ module talring_calib (
   logic        crossed;
   logic        at_end;
   logic        inj_active;
+  logic        pulsing;
+  logic        searched;
 
   function automatic logic [2:0] trim_from_gain(input logic signed [13:0] counts);
     // round(225 / counts) - 4, held to 0..7; 225 keeps Icp R Kv / (2 pi N) near 5 MHz
@@ -107,6 +111,8 @@ module talring_calib (
   assign crossed         = up ? (result_a >= TARGET) : (result_a <= TARGET);
   assign at_end          = up ? (coarse == 5'd31) : (coarse == 5'd0);
   assign inj_active      = inj_en && !lost;
+  assign pulsing         = inj_active && !skip;
+  assign searched        = trim_b_force || search_done;
 
   // windows of 128 reference cycles
   assign close = phase == 7'd127;
@@ -147,20 +153,20 @@ module talring_calib (
       end
     end
 
-  // ring B's count is judged only over windows that had pulses throughout
+  // ring B's count is judged only over windows that had pulses throughout, with no gap
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pulsed_so_far <= 1'b0;
       pulsed_window <= 1'b0;
     end else if (close || restart) begin
-      pulsed_window <= pulsed_so_far && inj_active;
-      pulsed_so_far <= inj_active;
-    end else if (!inj_active) begin
+      pulsed_window <= pulsed_so_far && pulsing;
+      pulsed_so_far <= pulsing;
+    end else if (!pulsing) begin
       pulsed_so_far <= 1'b0;
     end
 
   assign restart      = armed == 1'b0 && settle == 6'd1 && ready;
-  assign track_enable = inj_active && (state == TRACK || state == LOCKED) && !trim_b_force;
+  assign search_abort = state != TRIM || trim_b_force;
   assign status       = {reflost || lost, calfail, inj && !lost, lockf && !lost, lockc};
 
   always_ff @(posedge clk or negedge rst_n)
@@ -172,11 +178,8 @@ module talring_calib (
       trim            <= 3'd3;
       preset          <= PRESET_MID;
       inj_en          <= 1'b0;
-      track_load      <= 1'b0;
-      track_trusted   <= 1'b1;
-      track_start     <= '0;
-      nudge_up        <= 1'b0;
-      nudge_down      <= 1'b0;
+      search_start    <= 1'b0;
+      search_from     <= '0;
       up              <= 1'b0;
       first           <= 1'b1;
       previous        <= '0;
@@ -187,18 +190,16 @@ module talring_calib (
       retried         <= 1'b0;
       fine_error      <= '0;
       lock_error      <= '0;
-      inj_enable_last <= 1'b1;
       good_code       <= '0;
+      trim_time       <= '0;
+      trim_retried    <= 1'b0;
       lockc           <= 1'b0;
       lockf           <= 1'b0;
       inj             <= 1'b0;
       calfail         <= 1'b0;
       reflost         <= 1'b0;
     end else begin
-      track_load      <= 1'b0;
-      nudge_up        <= 1'b0;
-      nudge_down      <= 1'b0;
-      inj_enable_last <= inj_enable;
+      search_start <= 1'b0;
 
       if (settle != 6'd0 && !(settle == 6'd1 && !ready)) settle <= settle - 6'd1;
       if (restart) begin
@@ -299,14 +300,16 @@ module talring_calib (
               windows    <= windows + 4'd1;
               fine_error <= fine_error + 15'(error_a);
               if (result_a == TARGET && exact == 2'd1) begin
-                lockf       <= 1'b1;
-                state       <= TRACK;
-                lock_error  <= '0;
-                inj_en      <= inj_enable;
-                track_load  <= 1'b1;
-                track_start <= good_code;
-                track_trusted <= 1'b1;
-                reflost     <= 1'b0;
+                lockf        <= 1'b1;
+                state        <= LOCKED;
+                if (inj_enable) state <= TRIM;
+                lock_error   <= '0;
+                inj_en       <= inj_enable;
+                search_start <= inj_enable && !trim_b_force;
+                search_from  <= good_code;
+                trim_time    <= '0;
+                trim_retried <= 1'b0;
+                reflost      <= 1'b0;
               end else if (windows == FINE_WINDOWS) begin
                 // the lock point is outside this band's fine range
                 if (!retried && !band_force &&
@@ -330,47 +333,57 @@ module talring_calib (
               end
             end
 
-          TRACK, LOCKED: begin
-            if (inj_enable && !inj_enable_last) begin
-              // injection set again: track from the last code that held INJ
-              state         <= TRACK;
-              inj_en        <= 1'b1;
-              track_load    <= 1'b1;
-              track_start   <= good_code;
-              track_trusted <= 1'b1;
+          TRIM, LOCKED: begin
+            if (state == TRIM) trim_time <= trim_time + 12'd1;
+            if (result) lock_error <= 4'(lock_next);
+
+            if (result && (lock_next > 12'sd2 || lock_next < -12'sd2 ||
+                           (state == LOCKED && inj_active && pulsed_window && result_b != TARGET))) begin
+              state   <= COARSE;
+              coarse  <= band_force ? band_forced : BAND_START;
+              preset  <= PRESET_MID;
+              inj_en  <= 1'b0;
+              lockc   <= 1'b0;
+              lockf   <= 1'b0;
+              inj     <= 1'b0;
+              first   <= 1'b1;
+              retried <= 1'b0;
+              armed   <= 1'b0;
+              settle  <= SETTLE;
+            end else if (retrim && inj_enable) begin
+              // injection set again or ring B's trim written: a new search from the last code that held INJ
+              state        <= TRIM;
+              inj_en       <= 1'b1;
+              inj          <= 1'b0;
+              search_start <= !trim_b_force;
+              search_from  <= good_code;
+              trim_time    <= '0;
+              trim_retried <= 1'b0;
             end else if (!inj_enable) begin
+              state  <= LOCKED;
               inj_en <= 1'b0;
               inj    <= 1'b0;
-            end
-
-            if (result) begin
-              lock_error <= 4'(lock_next);
-              if (lock_next > 12'sd2 || lock_next < -12'sd2 ||
-                  (state == LOCKED && inj_active && pulsed_window && result_b != TARGET)) begin
-                state  <= COARSE;
-                coarse <= band_force ? band_forced : BAND_START;
-                preset <= PRESET_MID;
-                inj_en <= 1'b0;
-                lockc  <= 1'b0;
-                lockf  <= 1'b0;
-                inj    <= 1'b0;
-                first  <= 1'b1;
-                retried <= 1'b0;
-                armed  <= 1'b0;
-                settle <= SETTLE;
-              end else if (inj_active && pulsed_window && inj_enable) begin
-                track_trusted <= result_b == TARGET;
-                if (result_b == TARGET) begin
-                  if (state == LOCKED || balanced || trim_b_force) begin
-                    state     <= LOCKED;
-                    inj       <= 1'b1;
-                    good_code <= trim_b;
-                  end
-                end else begin
-                  nudge_up   <= result_b < TARGET;
-                  nudge_down <= result_b > TARGET;
-                end
+            end else if (state == TRIM && !search_start &&
+                         (trim_time == TRIM_LIMIT || (search_done && search_at_end && !trim_b_force))) begin
+              // no end within 10 us, or trim_b at either end of its reach: once more from mid-scale
+              if (!trim_retried) begin
+                search_start <= !trim_b_force;
+                search_from  <= '0;
+                trim_time    <= '0;
+                trim_retried <= 1'b1;
+              end else begin
+                state   <= FAILED;
+                preset  <= PRESET_MID;
+                inj_en  <= 1'b0;
+                lockc   <= 1'b0;
+                lockf   <= 1'b0;
+                calfail <= 1'b1;
               end
+            end else if (state == TRIM && result && searched && !search_start && inj_active &&
+                         pulsed_window && result_b == TARGET) begin
+              state     <= LOCKED;
+              inj       <= 1'b1;
+              good_code <= trim_b;
             end
           end
 

@@ -14,8 +14,12 @@ module talring_ctrl (
   output logic [1:0] preset,
   output logic [4:0] ratio,
   output logic       inj_en,
+  output logic       skip,
   output logic [4:0] status
 );
+  // free-running offset added to the code where the last gap's reading flips, in trim_b codes
+  localparam logic signed [3:0] TARGET_CODES = 4'sd1;
+
   logic       clk_rst_n;
   logic       div_rst_n;
   logic       divb_rst_n;
@@ -39,18 +43,21 @@ module talring_ctrl (
   logic [2:0] trim_forced;
   logic       trim_b_force;
   logic [5:0] trim_b_forced;
+  logic       target_force;
+  logic [3:0] target_forced;
   logic       recalibrate;
+  logic       retrim;
 
   logic [2:0] trim_calibrated;
   logic       inj_en_calibrated;
-  logic       track_enable;
-  logic       track_load;
-  logic       track_trusted;
-  logic [5:0] track_start;
-  logic       nudge_up;
-  logic       nudge_down;
-  logic [5:0] trim_b_tracked;
-  logic       balanced;
+  logic       search_start;
+  logic       search_abort;
+  logic [5:0] search_from;
+  logic       search_done;
+  logic       search_at_end;
+  logic       search_skip;
+  logic [5:0] trim_b_searched;
+  logic signed [3:0] target;
 
   // resets, released on each clock
   talring_reset_sync u_clk_rst  (.clk(clk),  .rst_n(rst_n), .rst_sync_n(clk_rst_n));
@@ -80,7 +87,9 @@ module talring_ctrl (
     .status(status), .coarse(coarse), .trim(trim), .trim_b(trim_b),
     .ratio(ratio), .band_force(band_force), .band_forced(band_forced),
     .inj_enable(inj_enable), .trim_force(trim_force), .trim_forced(trim_forced),
-    .trim_b_force(trim_b_force), .trim_b_forced(trim_b_forced), .recalibrate(recalibrate)
+    .trim_b_force(trim_b_force), .trim_b_forced(trim_b_forced),
+    .target_force(target_force), .target_forced(target_forced),
+    .recalibrate(recalibrate), .retrim(retrim)
   );
 
   talring_calib u_calib (
@@ -89,23 +98,27 @@ module talring_ctrl (
     .inj_enable(inj_enable), .trim_b_force(trim_b_force),
     .lost(lost), .lost_sync(lost_sync),
     .ready(ready_a && ready_b), .valid_a(valid_a), .valid_b(valid_b),
-    .count_a(count_a), .count_b(count_b), .balanced(balanced), .trim_b(trim_b),
+    .count_a(count_a), .count_b(count_b),
+    .retrim(retrim), .skip(skip), .search_done(search_done), .search_at_end(search_at_end),
+    .trim_b(trim_b),
     .close(close), .restart(restart),
     .coarse(coarse), .trim(trim_calibrated), .preset(preset), .inj_en(inj_en_calibrated),
-    .track_enable(track_enable), .track_load(track_load), .track_trusted(track_trusted),
-    .track_start(track_start),
-    .nudge_up(nudge_up), .nudge_down(nudge_down), .status(status)
+    .search_start(search_start), .search_abort(search_abort), .search_from(search_from),
+    .status(status)
   );
 
-  talring_track u_track (
+  talring_trim u_trim (
     .clk(clk), .rst_n(clk_rst_n), .late(late),
-    .enable(track_enable), .trusted(track_trusted), .load(track_load), .start_code(track_start),
-    .nudge_up(nudge_up), .nudge_down(nudge_down),
-    .code(trim_b_tracked), .balanced(balanced)
+    .start(search_start), .abort(search_abort), .start_code(search_from),
+    .ratio(ratio), .target(target),
+    .code(trim_b_searched), .skip(search_skip),
+    .done(search_done), .at_end(search_at_end)
   );
 
   // the watchdog clears injection at once, whatever the reference does
   assign inj_en = inj_en_calibrated && !lost;
+  assign skip   = search_skip;
+  assign target = target_force ? $signed(target_forced) : TARGET_CODES;
   assign trim   = trim_force ? trim_forced : trim_calibrated;
-  assign trim_b = trim_b_force ? trim_b_forced : trim_b_tracked;
+  assign trim_b = trim_b_force ? trim_b_forced : trim_b_searched;
 endmodule

@@ -17,7 +17,10 @@ module talring_regs (
   output logic [2:0] trim_forced,
   output logic       trim_b_force,
   output logic [5:0] trim_b_forced,
-  output logic       recalibrate
+  output logic       target_force,
+  output logic [3:0] target_forced,
+  output logic       recalibrate,
+  output logic       retrim
 );
   localparam logic [2:0] ADDR_RATIO  = 3'd0;
   localparam logic [2:0] ADDR_BAND   = 3'd1;
@@ -38,9 +41,13 @@ module talring_regs (
       trim_forced   <= 3'd3;
       trim_b_force  <= 1'b0;
       trim_b_forced <= '0;
+      target_force  <= 1'b0;
+      target_forced <= '0;
       recalibrate   <= 1'b0;
+      retrim        <= 1'b0;
     end else begin
       recalibrate <= 1'b0;
+      retrim      <= 1'b0;
       if (reg_write) begin
         case (reg_addr)
           ADDR_RATIO: begin
@@ -52,7 +59,12 @@ module talring_regs (
             band_forced <= reg_wdata[4:0];
             recalibrate <= 1'b1;
           end
-          ADDR_INJ: inj_enable <= reg_wdata[0];
+          ADDR_INJ: begin
+            inj_enable    <= reg_wdata[0];
+            target_force  <= reg_wdata[7];
+            target_forced <= reg_wdata[6:3];
+            retrim        <= reg_wdata[0];
+          end
           ADDR_TRIM: begin
             trim_force  <= reg_wdata[7];
             trim_forced <= reg_wdata[2:0];
@@ -60,6 +72,7 @@ module talring_regs (
           ADDR_TRIM_B: begin
             trim_b_force  <= reg_wdata[7];
             trim_b_forced <= reg_wdata[5:0];
+            retrim        <= 1'b1;
           end
           default: ;
         endcase
@@ -70,7 +83,7 @@ module talring_regs (
     case (reg_addr)
       ADDR_RATIO:  reg_rdata = {3'b000, ratio};
       ADDR_BAND:   reg_rdata = {band_force, 2'b00, band_forced};
-      ADDR_INJ:    reg_rdata = {7'b0000000, inj_enable};
+      ADDR_INJ:    reg_rdata = {target_force, target_forced, 2'b00, inj_enable};
       ADDR_TRIM:   reg_rdata = {trim_force, 4'b0000, trim_forced};
       ADDR_TRIM_B: reg_rdata = {trim_b_force, 1'b0, trim_b_forced};
       ADDR_STATUS: reg_rdata = {3'b000, status};
