@@ -10,6 +10,7 @@ module talring_analog #(
   input  logic [1:0] preset,
   input  logic [4:0] ratio,
   input  logic       inj_en,
+  input  logic       skip,
   output logic       div,
   output logic       divb,
   output logic       late,
@@ -42,13 +43,13 @@ module talring_analog #(
   real share [0:31];
   real lock_fast [0:31];
   real lock_slow [0:31];
-  real late_table [0:7];
+
+  // skew of the track flop's sample after ring B's lock-phase fall, plus its offset, at N = 14, 20, 24
+  real skew [0:2];
 
   // pulse correction limits at the band's own ratio, ring B cycles a pulse
   real retard_max [0:31];
   real advance_max [0:31];
-
-  localparam real TRACK_RATIO = 20.0;
 
   // ring B's free-running turns, and its phase after the last pulse
   real turns_b, turns_b_last, theta_after, t_pulse_last;
@@ -65,10 +66,11 @@ module talring_analog #(
   real  c_alpha, c_alpha1, c_slope, c_gamma, c_gamma1, c_tau, c_lag_gain, c_lag, c_vl0;
   bit   c_pumping;
   int   band, ratio_n;
-  real  scale_a, scale_b;
+  real  scale_a, scale_b, scale_b_free;
   real  tau_lag;
   logic held;
   logic pulses_on;
+  logic skipped;
 
   // next divider edges, s
   real t_edge_a, t_edge_b;
@@ -77,8 +79,9 @@ module talring_analog #(
   int  returning;
 
   // observed by the testbench
-  real     freq_a, freq_b, eps_b, fine_position;
-  real     theta_b;
+  real     freq_a, freq_b, eps_b, eps_b_free, fine_position;
+  real     theta_b, sample_lag;
+  integer  gap_edges;
   integer  slips_b;
   real     t_slip;
   real     detector_error;
@@ -109,17 +112,16 @@ module talring_analog #(
     integer fd, fields, index;
     string  line, name, extra, tail, prefix;
     real    value;
-    bit     seen_scalar [0:19];
-    string  scalar_names [0:19];
+    bit     seen_scalar [0:14];
+    string  scalar_names [0:14];
     string  table_names [0:7];
     bit     seen_band [0:7][0:31];
     int     kind;
 
     scalar_names = '{"vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step", "icp_unit",
-                     "r_ohm", "c1_f", "c2_f", "pfine_pole_hz", "late_m100", "late_m030", "late_m010", "late_m005",
-                     "late_p005", "late_p010", "late_p030", "late_p100"};
+                     "r_ohm", "c1_f", "c2_f", "pfine_pole_hz", "skew_n14", "skew_n20", "skew_n24"};
     table_names = '{"fa_lo", "fa_mid", "fa_hi", "kv", "lock_range", "share", "lock_fast", "lock_slow"};
-    for (int i = 0; i < 20; i++) seen_scalar[i] = 0;
+    for (int i = 0; i < 15; i++) seen_scalar[i] = 0;
     for (int j = 0; j < 8; j++)
       for (int k = 0; k < 32; k++) seen_band[j][k] = 0;
 
@@ -132,7 +134,7 @@ module talring_analog #(
       if (fields != 2) fail_params(path, {"not a name and a number: ", line});
       index = -1;
       kind = -1;
-      for (int i = 0; i < 20; i++)
+      for (int i = 0; i < 15; i++)
         if (name == scalar_names[i]) index = i;
       if (index < 0) begin
         for (int j = 0; j < 8; j++) begin
@@ -161,7 +163,7 @@ module talring_analog #(
           9:  c1_f = value;
           10: c2_f = value;
           11: pfine_pole_hz = value;
-          default: late_table[index - 12] = value;
+          default: skew[index - 12] = value;
         endcase
       end else begin
         if (seen_band[kind][index]) fail_params(path, {"twice: ", name});
@@ -187,14 +189,15 @@ module talring_analog #(
       for (int k = 0; k < 32; k++)
         if (!seen_band[j][k])
           fail_params(path, $sformatf("missing %s_%02d", table_names[j], k));
-    for (int i = 12; i < 20; i++)
+    for (int i = 12; i < 15; i++)
       if (!seen_scalar[i]) fail_params(path, {"missing ", scalar_names[i]});
     if (vdd <= 0.0 || fref <= 0.0 || r_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0 ||
         icp_unit <= 0.0 || pfine_pole_hz <= 0.0)
       fail_params(path, "a value that must be positive is not");
-    for (int i = 0; i < 8; i++)
-      if (!(late_table[i] >= 0.0 && late_table[i] <= 1.0))
-        fail_params(path, $sformatf("%s is not a share of samples in 0 to 1", scalar_names[12 + i]));
+    for (int i = 0; i < 3; i++)
+      if (!(skew[i] < 0.5 / (skew_ratio(i) * fref) && skew[i] > -0.5 / (skew_ratio(i) * fref)))
+        fail_params(path, $sformatf("%s is not within half of ring B's period at N = %0d", scalar_names[12 + i],
+                                    int'(skew_ratio(i))));
     for (int k = 0; k < 32; k++) begin
       if (!(fa_lo[k] > 0.0 && fa_lo[k] < fa_mid[k] && fa_mid[k] < fa_hi[k] && kv[k] > 0.0))
         fail_params(path, $sformatf("band %0d is not ordered lo < mid < hi with kv > 0", k));
@@ -212,20 +215,6 @@ module talring_analog #(
     end
   endtask
 
-  // ring B's offsets of the track flop table, %, measured at N = TRACK_RATIO
-  function automatic real track_offset(input int i);
-    case (i)
-      0: return -1.0;
-      1: return -0.3;
-      2: return -0.1;
-      3: return -0.05;
-      4: return 0.05;
-      5: return 0.1;
-      6: return 0.3;
-      default: return 1.0;
-    endcase
-  endfunction
-
   // The correction of one pulse at ring B's phase theta before it. It takes back the share of a
   // small offset and rises to the whole offset at the side's largest correction, which it never
   // passes, as the transistors' transfer rises toward a full reset at large offsets.
@@ -237,38 +226,25 @@ module talring_analog #(
     return theta < 0.0 ? -size : size;
   endfunction
 
-  // ring B's phase before each pulse when it is locked eps from ratio_in fref, where the
-  // pulse's step equals the phase that ring B gains in a period
-  function automatic real locked_theta(input real eps, input real ratio_in, input int k);
-    real gained, largest, curve, size;
-    gained = ratio_in * (eps < 0.0 ? -eps : eps);
-    largest = eps < 0.0 ? advance_max[k] : retard_max[k];
-    if (gained >= largest) size = largest;
-    else begin
-      curve = (1.0 - share[k]) / largest;
-      size = curve > 1.0e-12 ? (-share[k] + $sqrt(share[k] * share[k] + 4.0 * curve * gained)) / (2.0 * curve)
-                             : gained / share[k];
-    end
-    return eps < 0.0 ? -size : size;
+  function automatic real skew_ratio(input int i);
+    return i == 0 ? 14.0 : (i == 1 ? 20.0 : 24.0);
   endfunction
 
-  // The track flop's reading at ring B's phase theta before a pulse. The table's offsets
-  // become the phases at which a locked ring B meets the pulse at N = TRACK_RATIO; between
-  // them the share of late samples is interpolated, beyond them it is held, and late is
-  // read where the share is at least one half.
-  function automatic bit reads_late(input real theta, input int k);
-    real x_low, x_high, y;
-    x_low = locked_theta(track_offset(0) / 100.0, TRACK_RATIO, k);
-    if (theta <= x_low) return late_table[0] >= 0.5;
-    for (int i = 0; i < 7; i++) begin
-      x_low = locked_theta(track_offset(i) / 100.0, TRACK_RATIO, k);
-      x_high = locked_theta(track_offset(i + 1) / 100.0, TRACK_RATIO, k);
-      if (theta < x_high) begin
-        y = late_table[i] + (late_table[i + 1] - late_table[i]) * (theta - x_low) / (x_high - x_low);
-        return y >= 0.5;
-      end
-    end
-    return late_table[7] >= 0.5;
+  // the flop's skew at a ratio, linear in N between the fitted ratios and held beyond them
+  function automatic real skew_at(input int n);
+    if (n <= 14) return skew[0];
+    if (n <= 20) return skew[0] + (skew[1] - skew[0]) * (n - 14) / 6.0;
+    if (n <= 24) return skew[1] + (skew[2] - skew[1]) * (n - 20) / 4.0;
+    return skew[2];
+  endfunction
+
+  // The track flop's reading when ring B's outp fall lags its lock-phase fall by lag seconds:
+  // late exactly when lag - skew, taken modulo ring B's period, lies in the first half period.
+  function automatic bit reads_late(input real lag, input real period, input int n);
+    real wrapped;
+    wrapped = (lag - skew_at(n)) / period;
+    wrapped = wrapped - $floor(wrapped);
+    return wrapped > 0.0 && wrapped < 0.5;
   endfunction
 
   // ring A frequency against the lagged fine control, before scale_a
@@ -432,10 +408,12 @@ module talring_analog #(
     if (ratio_n < 2) ratio_n = 2;
     held      = $isunknown(preset) ? 1'b1 : preset != 2'b00;
     pulses_on = inj_en === 1'b1;
+    skipped   = skip === 1'b1;
     scale_a   = (1.0 + tc_per_c * (temp_c - temp_fit)) * (1.0 + offset_pct / 100.0);
     trim_signed = $isunknown(trim_b) ? 0.0 : real'($signed(trim_b));
-    scale_b   = ringb_ratio * (1.0 + trimb_step * trim_signed) *
-                (1.0 + (pulses_on ? inj_shift : 0.0)) * (1.0 + offset_b_pct / 100.0);
+    // the pulses take charge from ring B's supply, so it runs slower by inj_shift after a pulse
+    scale_b_free = ringb_ratio * (1.0 + trimb_step * trim_signed) * (1.0 + offset_b_pct / 100.0);
+    scale_b   = scale_b_free * (1.0 + (pulsed_last ? inj_shift : 0.0));
     f_gain    = kv[band];
     f_offset  = fa_mid[band] - kv[band] * 0.5 * vdd;
     f_lo      = fa_lo[band];
@@ -452,6 +430,7 @@ module talring_analog #(
     freq_a = scale_a * band_freq(vlag);
     freq_b = freq_a * scale_b;
     eps_b  = freq_b / (ratio_n * fref) - 1.0;
+    eps_b_free = freq_a * scale_b_free / (ratio_n * fref) - 1.0;
     fine_position = clamp((vlag - lin_lo) / (lin_hi - lin_lo), 0.0, 1.0);
     if ((vlag < lin_lo || vlag > lin_hi) && !held) begin
       if (!pinned) t_pinned = t_state;
@@ -467,7 +446,7 @@ module talring_analog #(
     external_events = external_events + 1;
   end
 
-  always @(coarse or trim or trim_b or preset or ratio or inj_en or temp_c or offset_pct or offset_b_pct)
+  always @(coarse or trim or trim_b or preset or ratio or inj_en or skip or temp_c or offset_pct or offset_b_pct)
     external_events = external_events + 1;
 
   // independent checks of the detector hold
@@ -522,6 +501,8 @@ module talring_analog #(
     pinned = 1'b0;
     t_pinned = -1.0;
     theta_b = 0.0;
+    sample_lag = 0.0;
+    gap_edges = 0;
     slips_b = 0;
     t_slip = -1.0;
     turns_b = 0.0;
@@ -574,7 +555,13 @@ module talring_analog #(
             returning--;
           t_last_ref = t_now;
 
-          if (pulses_on) begin
+          // the track flop samples ring B at every edge, before the pulse acts
+          offset_b = (pos_b - 0.5) - $floor(pos_b);
+          sample_lag = -offset_b / (scale_a * scale_b * band_freq(vlag));
+          late <= #(TRACK_PS) reads_late(sample_lag, 1.0 / (scale_a * scale_b * band_freq(vlag)), ratio_n);
+          if (pulses_on && skipped) gap_edges++;
+
+          if (pulses_on && !skipped) begin
             pulses++;
             if (returning > 0) begin
               pulses_after_loss++;
@@ -582,7 +569,6 @@ module talring_analog #(
               $error("ASSERTION injection pulse %0d edges after a lost reference at %.3f ns",
                      RETURN_EDGES - returning, t_now * 1e9);
             end
-            offset_b = (pos_b - 0.5) - $floor(pos_b);
 
             // a phase that ran past half a cycle since the last pulse is a slipped cycle
             if (pulsed_last && t_now - t_pulse_last < 1.5 / fref) begin
@@ -593,7 +579,6 @@ module talring_analog #(
               end
             end
             theta_b = offset_b;
-            late <= #(TRACK_PS) reads_late(offset_b, band);
 
             correction = pulse_step(offset_b, band);
             pos_b = pos_b - correction;
@@ -601,7 +586,7 @@ module talring_analog #(
             turns_b_last = turns_b;
             t_pulse_last = t_now;
           end
-          pulsed_last = pulses_on;
+          pulsed_last = pulses_on && !skipped;
 
           if (!held) begin
             up = 1'b1;

@@ -24,6 +24,7 @@ module talring_system #(
   logic [1:0] preset;
   logic [4:0] ratio;
   logic       inj_en;
+  logic       skip;
 
   // A bench steps the reference phase by setting ref_step_ps: the next rising
   // edge comes that much later, and the value is then cleared.
@@ -53,12 +54,12 @@ module talring_system #(
     .clk(refclk), .rst_n(rst_n), .div(div), .divb(divb), .late(late),
     .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .coarse(coarse), .trim(trim), .trim_b(trim_b), .preset(preset), .ratio(ratio),
-    .inj_en(inj_en), .status(status)
+    .inj_en(inj_en), .skip(skip), .status(status)
   );
 
   talring_analog #(.PARAMS(PARAMS)) u_analog (
     .refclk(refclk), .coarse(coarse), .trim(trim), .trim_b(trim_b), .preset(preset),
-    .ratio(ratio), .inj_en(inj_en), .div(div), .divb(divb), .late(late),
+    .ratio(ratio), .inj_en(inj_en), .skip(skip), .div(div), .divb(divb), .late(late),
     .temp_c(temp_c), .offset_pct(offset_pct), .offset_b_pct(offset_b_pct)
   );
 endmodule

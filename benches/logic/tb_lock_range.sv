@@ -18,7 +18,7 @@ module tb_lock_range;
 
   talring_analog u_analog (
     .refclk(refclk), .coarse(coarse), .trim(3'd0), .trim_b(6'd0), .preset(2'b10), .ratio(ratio),
-    .inj_en(1'b1), .div(div), .divb(divb), .late(late),
+    .inj_en(1'b1), .skip(1'b0), .div(div), .divb(divb), .late(late),
     .temp_c(temp_c), .offset_pct(0.0), .offset_b_pct(offset_b_pct)
   );
 

@@ -6,7 +6,7 @@ module tb_params;
 
   talring_analog u_analog (
     .refclk(refclk), .coarse(5'd10), .trim(3'd3), .trim_b(6'd0), .preset(2'b10), .ratio(5'd20),
-    .inj_en(1'b0), .div(div), .divb(divb), .late(late),
+    .inj_en(1'b0), .skip(1'b0), .div(div), .divb(divb), .late(late),
     .temp_c(25.0), .offset_pct(0.0), .offset_b_pct(0.0)
   );
 
@@ -15,6 +15,8 @@ module tb_params;
     $display("PARAMS vdd=%g fref_hz=%g fa_mid_10=%g kv_31=%g lock_range_00=%g r_ohm=%g pfine_pole_hz=%g",
              u_analog.vdd, u_analog.fref, u_analog.fa_mid[10], u_analog.kv[31], u_analog.lock_range[0],
              u_analog.r_ohm, u_analog.pfine_pole_hz);
+    $display("SKEW n14=%g n20=%g n24=%g n17=%g n22=%g n12=%g n26=%g", u_analog.skew[0], u_analog.skew[1], u_analog.skew[2],
+             u_analog.skew_at(17), u_analog.skew_at(22), u_analog.skew_at(12), u_analog.skew_at(26));
     $finish;
   end
 endmodule

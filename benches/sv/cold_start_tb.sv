@@ -56,7 +56,7 @@ module cold_start_tb;
     $display("trim = %0d", u_system.trim);
     $display("trim_b_at_inj = %0d", $signed(u_system.trim_b));
 
-    // the tracking loop's code, averaged over the second half of the tracking time
+    // trim_b over the second half of the time after INJ; LOCKED holds it, so a step shows in the mean
     #(track_us * 0.5e6);
     trim_b_sum = 0;
     trim_b_count = 0;

@@ -14,7 +14,7 @@ module step_tb;
 
   talring_analog u_analog (
     .refclk(refclk), .coarse(coarse), .trim(trim), .trim_b(trim_b), .preset(preset),
-    .ratio(ratio), .inj_en(inj_en), .div(div), .divb(divb), .late(late),
+    .ratio(ratio), .inj_en(inj_en), .skip(1'b0), .div(div), .divb(divb), .late(late),
     .temp_c(temp_c), .offset_pct(no_offset), .offset_b_pct(no_offset)
   );
 
