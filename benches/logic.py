@@ -16,6 +16,7 @@ CORNERS = ("tt", "ss", "ff")
 CHECK = re.compile(r"^CHECK (PASS|FAIL) (\S+) (\S+): (.*)$")
 END = re.compile(r"^CASE END (\S+) checks=(\d+) failures=(\d+) t_us=([0-9.]+)$")
 LOCK_TIME = re.compile(r"^LOCK_TIME (\S+) ([0-9.]+)$")
+TRIM_TIME = re.compile(r"^TRIM_TIME (\S+) ([0-9.]+) (\S+) status=([01]{5}) trim_b=(-?\d+)$")
 RESET_END = re.compile(r"^RESET END unknowns=(\d+)$")
 RESET_LINE = re.compile(r"^RESET (\S+) unknown_bits=(\d+) ")
 
@@ -42,9 +43,18 @@ def cases():
     listed.append(("band0_3g54_tt_n14", "band0", "tt", 14, 0.0))
     listed.append(("reference_stop", "refstop", "tt", 20, 0.0))
     listed.append(("injection_toggle_n24", "inj_toggle", "tt", 24, 0.0))
-    listed.append(("ring_b_beyond_trim_n24", "ring_b_off", "tt", 24, 0.0))
-    listed.append(("track_flop_ff_n20", "flop_ff", "ff", 20, 0.0))
-    listed.append(("track_flop_late_ff_n20", "flop_late", "ff", 20, 0.0))
+    # ring B 0.85 % fast and slow, the flop's skew 5 ps either side of its fit
+    for corner in CORNERS:
+        for ratio in (14, 20, 24):
+            listed.append((f"search_{corner}_n{ratio}", "search", corner, ratio, 0.0))
+    listed.append(("search_slip_tt_n20", "search_slip", "tt", 20, 0.0))
+    listed.append(("search_refstop_tt_n20", "search_refstop", "tt", 20, 0.0))
+    listed.append(("search_inj_clear_tt_n24", "search_inj_clear", "tt", 24, 0.0))
+    listed.append(("search_ratio_write_tt_n20", "search_ratio", "tt", 20, 0.0))
+    # for these the offset is ring B's alone
+    listed.append(("ring_b_beyond_trim_tt_n20", "ring_b_off", "tt", 20, 1.9))
+    listed.append(("ring_b_beyond_lock_tt_n24", "ring_b_off", "tt", 24, -(50.0 / 24) - 1.8))
+    listed.append(("track_flop_stuck_late_tt_n20", "flop_stuck_late", "tt", 20, 0.0))
     listed.append(("calfail_slow_ss_n24", "calfail", "ss", 24, -20.0))
     # band 0 at no fine current is 2.64 GHz at ff, so only +40 % puts 3.5 GHz below every band
     listed.append(("calfail_fast_ff_n14", "calfail", "ff", 14, 40.0))
@@ -55,11 +65,20 @@ def cases():
 
 
 def parse_case(text, name):
-    """Checks, failures and lock time of one testbench run; a run that did not finish raises."""
+    """Checks, lock time and TRIM's durations of one testbench run; a run that did not finish raises.
+
+    Each TRIM is (us, the state it left to, whether INJ was up, trim_b)."""
     checks = []
     end = None
     lock_time = None
+    trims = []
     for line in text.splitlines():
+        if line.startswith("TRIM_TIME"):
+            match = TRIM_TIME.match(line)
+            if not match:
+                raise BenchError(f"{name}: garbled line {line!r}")
+            trims.append((float(match.group(2)), match.group(3), match.group(4)[2] == "1", int(match.group(5))))
+            continue
         match = CHECK.match(line)
         if match:
             checks.append((match.group(1) == "PASS", match.group(3), match.group(4)))
@@ -79,7 +98,7 @@ def parse_case(text, name):
                          f"{sum(1 for passed, _, _ in checks if not passed)}")
     if end[0] == 0:
         raise BenchError(f"{name}: no check ran")
-    return checks, lock_time
+    return checks, lock_time, trims
 
 
 def parse_reset(text):
@@ -162,13 +181,14 @@ def main():
 
         failures = 0
         lock_times = {}
+        trim_times = {}
         broken = []
         for (name, kind, corner, ratio, offset), result, wall in outcomes:
             if result.returncode != 0:
                 broken.append(f"{name}: vvp exited with {result.returncode}")
                 continue
             try:
-                checks, lock_time = parse_case(result.stdout, name)
+                checks, lock_time, trims = parse_case(result.stdout, name)
             except BenchError as error:
                 broken.append(str(error))
                 continue
@@ -176,10 +196,16 @@ def main():
             failures += len(failed)
             if lock_time is not None:
                 lock_times[name] = lock_time
+            searched = [us for us, state, inj, _ in trims if inj]
+            if searched:
+                trim_times[name] = max(searched)
             verdict = "pass" if not failed else f"{len(failed)} failed"
             shown = f", lock {lock_time:.2f} us" if lock_time is not None else ""
             print(f"case {name} ({kind}, {corner}, N {ratio}, offset {offset:+.2f} %): "
                   f"{len(checks)} checks, {verdict}{shown}, {wall:.1f} s")
+            if trims:
+                print("  TRIM " + ", ".join(f"{us:.2f} us to {state}{' INJ' if inj else ''} at {code:+d}"
+                                            for us, state, inj, code in trims))
             for check, detail in failed:
                 print(f"  FAILED {name} {check}: {detail}")
         if broken:
@@ -191,6 +217,9 @@ def main():
     if lock_times:
         worst = max(lock_times, key=lock_times.get)
         print(f"longest cold start to INJ: {lock_times[worst]:.2f} us in {worst}")
+    if trim_times:
+        worst = max(trim_times, key=trim_times.get)
+        print(f"longest TRIM to INJ: {trim_times[worst]:.2f} us in {worst}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {reset_unknowns}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

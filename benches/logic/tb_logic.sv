@@ -3,6 +3,9 @@
 module tb_logic;
   localparam real WINDOW_US = 0.512;
   localparam real LOCK_LIMIT_US = 200.0;
+  localparam real TRIM_LIMIT_US = 10.0;
+  localparam real SPUR_WINDOW_PCT = 0.09;
+  localparam real FLOP_OFFSET_S = 5.0e-12;
 
   logic       rst_n;
   logic       ref_run;
@@ -107,6 +110,23 @@ module tb_logic;
       fallbacks++;
   end
   always @(posedge dut.inj_en) inj_en_rises++;
+
+  // time spent in TRIM, printed each time it is left
+  bit  in_trim = 0;
+  real t_trim_start = -1.0;
+  real trim_us = -1.0;
+  always @(dut.u_ctrl.u_calib.state) begin
+    if (dut.u_ctrl.u_calib.state.name() == "TRIM" && !in_trim) begin
+      in_trim = 1;
+      t_trim_start = now_us();
+    end else if (dut.u_ctrl.u_calib.state.name() != "TRIM" && in_trim) begin
+      in_trim = 0;
+      trim_us = now_us() - t_trim_start;
+      #1;
+      $display("TRIM_TIME %s %.3f %s status=%b trim_b=%0d", case_name, trim_us, state_name(), status,
+               $signed(dut.trim_b));
+    end
+  end
   always @(posedge status[2]) inj_rises++;
   always @(posedge status[3]) calfail_rises++;
 
@@ -202,9 +222,8 @@ module tb_logic;
 
   // checks of a locked part
   task automatic check_locked(input string label);
-    real error_a, eps_b, detector_ps;
+    real error_a, detector_ps;
     error_a = dut.u_analog.freq_a / (ratio_n * dut.u_analog.fref) - 1.0;
-    eps_b = dut.u_analog.eps_b;
     detector_ps = dut.u_analog.detector_error * 1.0e12;
     check(status[2:1] === 2'b11 && state_name() == "LOCKED", {label, "_locked"},
           $sformatf("state %s status %b", state_name(), status));
@@ -212,10 +231,52 @@ module tb_logic;
           $sformatf("ring A %.4f %% from N x fref", error_a * 100.0));
     check(detector_ps < 5.0 && detector_ps > -5.0, {label, "_detector"},
           $sformatf("detector error %.3f ps", detector_ps));
-    check(eps_b < 1.0e-3 && eps_b > -1.0e-3, {label, "_ring_b"},
-          $sformatf("ring B free-running error %.4f %% with trim_b %0d", eps_b * 100.0, $signed(dut.trim_b)));
+    check_spur_window({label, "_ring_b"});
     check(dut.u_analog.fine_position > 0.1 && dut.u_analog.fine_position < 0.9, {label, "_fine"},
           $sformatf("fine control at %.3f of its span, band %0d", dut.u_analog.fine_position, dut.coarse));
+  endtask
+
+  // ring B's free-running offset after TRIM against the target that the controller adds
+  function automatic real target_pct();
+    return 100.0 * dut.u_analog.trimb_step * real'(dut.u_ctrl.target);
+  endfunction
+
+  task automatic check_spur_window(input string label);
+    real offset;
+    offset = 100.0 * dut.u_analog.eps_b_free;
+    check(offset - target_pct() < SPUR_WINDOW_PCT && target_pct() - offset < SPUR_WINDOW_PCT, label,
+          $sformatf("ring B free-running %+.4f %% against the target %+.4f %%, trim_b %0d", offset, target_pct(),
+                    $signed(dut.trim_b)));
+  endtask
+
+  task automatic check_trim_time(input string label);
+    check(trim_us > 0.0 && trim_us < TRIM_LIMIT_US && status[2] === 1'b1, label,
+          $sformatf("TRIM took %.3f us, status %b", trim_us, status));
+  endtask
+
+  // the track flop's skew at every ratio moved from the fitted value by delta seconds
+  real skew_fitted [0:2];
+  bit  skew_saved = 0;
+  task automatic set_skew(input real delta);
+    if (!skew_saved) begin
+      for (int i = 0; i < 3; i++) skew_fitted[i] = dut.u_analog.skew[i];
+      skew_saved = 1;
+    end
+    for (int i = 0; i < 3; i++) dut.u_analog.skew[i] = skew_fitted[i] + delta;
+  endtask
+
+  // waits for TRIM to reach a stage with a gap of at least 2^stage periods
+  task automatic wait_stage(input int stage, input real limit_us, output bit reached);
+    real t_end;
+    t_end = now_us() + limit_us;
+    reached = 0;
+    while (now_us() < t_end) begin
+      @(posedge dut.refclk);
+      if (state_name() == "TRIM" && dut.u_ctrl.u_trim.phase.name() != "IDLE" && dut.u_ctrl.u_trim.stage >= stage) begin
+        reached = 1;
+        return;
+      end
+    end
   endtask
 
   task automatic check_model(input string label);
@@ -249,6 +310,7 @@ module tb_logic;
                     ratio_n, offset));
     if (t_lock < 0.0) return;
     $display("LOCK_TIME %s %.3f", case_name, t_lock - t_release_us);
+    check_trim_time("trim_time");
 
     check_band_choice();
     expected = expected_gain_counts(dut.coarse);
@@ -408,7 +470,7 @@ module tb_logic;
     #1000;
     check(dut.u_analog.pulses == pulses_before, "no_pulse_on_return",
           $sformatf("%0d pulses on the first 64 returning edges", dut.u_analog.pulses - pulses_before));
-    check(state_name() != "LOCKED" && state_name() != "TRACK", "restarted",
+    check(state_name() != "LOCKED" && state_name() != "TRIM", "restarted",
           $sformatf("state %s after the return", state_name()));
     wait_inj(LOCK_LIMIT_US, t_lock);
     check(t_lock > 0.0, "relock", $sformatf("INJ again %s", word(t_lock > 0.0, "reached", "not reached")));
@@ -442,67 +504,205 @@ module tb_logic;
 
     reg_wr(ADDR_INJ, 1);
     #8000;
-    check(dut.trim_b === code_good && state_name() == "TRACK", "restart_track",
+    check(dut.trim_b === code_good && state_name() == "TRIM", "restart_trim",
           $sformatf("state %s trim_b %0d, last code that held INJ %0d", state_name(), $signed(dut.trim_b), $signed(code_good)));
     wait_inj(40 * WINDOW_US, t_back);
     check(t_back > 0.0, "inj_again", $sformatf("INJ %s within 40 windows of the set", word(t_back > 0.0, "back", "not back")));
-    wait_us(10 * WINDOW_US);
+    check_trim_time("trim_time_again");
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
+
+    // the target's override: +3 codes instead of the default
+    reg_wr(ADDR_INJ, 8'h80 | (3 << 3) | 1);
+    #20000;
+    wait_inj(40 * WINDOW_US, t_back);
+    check(t_back > 0.0 && dut.u_ctrl.target == 4'sd3, "target_override",
+          $sformatf("INJ %s, target %0d codes", word(t_back > 0.0, "back", "not back"), dut.u_ctrl.target));
+    check_trim_time("trim_time_target");
+    check_spur_window("ring_b_target");
+  endtask
+
+  // DR32: ring B 0.85 % fast and slow at each end of the flop's skew, each search from mid-scale
+  task automatic case_search();
+    real   t_lock, offset_b, delta;
+    string label;
+    set_skew(FLOP_OFFSET_S);
+    start(0.0, 0.85, dut.u_analog.temp_fit);
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    $display("LOCK_TIME %s %.3f", case_name, t_lock - t_release_us);
+    $display("INFO %s ring B %+.2f %% skew %+.1f ps: TRIM %.3f us, trim_b %0d, free-running %+.4f %%", case_name,
+             offset_b_pct, dut.u_analog.skew_at(ratio_n) * 1e12, trim_us, $signed(dut.trim_b),
+             100.0 * dut.u_analog.eps_b_free);
+    check_trim_time("trim_time_fast_late_flop");
+    check_spur_window("ring_b_fast_late_flop");
+
+    for (int run = 1; run < 4; run++) begin
+      offset_b = run < 2 ? 0.85 : -0.85;
+      delta = run == 2 ? FLOP_OFFSET_S : -FLOP_OFFSET_S;
+
+      // trim_b forced to mid-scale first, so that the search starts there with ring B locked
+      reg_wr(ADDR_TRIM_B, 8'h80);
+      offset_b_pct = offset_b;
+      set_skew(delta);
+      #20000;
+      wait_inj(40 * WINDOW_US, t_lock);
+      check(t_lock > 0.0 && dut.trim_b == 6'd0, $sformatf("forced_%0d", run),
+            $sformatf("INJ %s with trim_b forced to %0d", word(t_lock > 0.0, "reached", "not reached"),
+                      $signed(dut.trim_b)));
+      reg_wr(ADDR_TRIM_B, 8'h00);
+      #20000;
+      wait_inj(40 * WINDOW_US, t_lock);
+      $display("INFO %s ring B %+.2f %% skew %+.1f ps: TRIM %.3f us, trim_b %0d, free-running %+.4f %%", case_name,
+               offset_b_pct, dut.u_analog.skew_at(ratio_n) * 1e12, trim_us, $signed(dut.trim_b),
+               100.0 * dut.u_analog.eps_b_free);
+      label = {word(offset_b > 0.0, "fast", "slow"), "_", word(delta > 0.0, "late", "early"), "_flop"};
+      check_trim_time({"trim_time_", label});
+      check_spur_window({"ring_b_", label});
+    end
+    wait_us(4 * WINDOW_US);
+    check(inj_unlocked == 0, "no_inj_out_of_lock",
+          $sformatf("INJ high at %0d reference edges within two windows of a slip of ring B", inj_unlocked));
+    check_locked("final");
+    check(calfail_rises == 0 && fallbacks == 0, "no_calfail",
+          $sformatf("%0d CALFAIL, %0d fallbacks", calfail_rises, fallbacks));
+  endtask
+
+  // ring B slips a cycle between two gaps of the search
+  task automatic case_search_slip();
+    real t_lock;
+    bit  reached;
+    integer slips_before;
+    start(0.0, -0.85, dut.u_analog.temp_fit);
+    wait_stage(3, LOCK_LIMIT_US, reached);
+    check(reached, "stage", "TRIM reached its gaps of 8 periods");
+    if (!reached) return;
+
+    // a glitch just after a gap: ring B 8 % fast for two reference periods with its pulses on
+    wait (dut.u_ctrl.u_trim.phase.name() == "RELOCK" && dut.u_ctrl.u_trim.waited == 6'd6);
+    slips_before = dut.u_analog.slips_b;
+    offset_b_pct = offset_b_pct + 8.0;
+    repeat (2) @(posedge dut.refclk);
+    #1000;
+    offset_b_pct = offset_b_pct - 8.0;
+    wait_inj(TRIM_LIMIT_US, t_lock);
+    check(dut.u_analog.slips_b > slips_before, "premise",
+          $sformatf("%0d slips of ring B in the glitch", dut.u_analog.slips_b - slips_before));
+    check(t_lock > 0.0, "lock", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    check_trim_time("trim_time");
+    wait_us(4 * WINDOW_US);
     check_locked("final");
   endtask
 
-  // R2: ring B beyond its trim and lock range; its samples balance, its count never reads 128
-  task automatic case_ring_b_off();
-    real t_lock;
-    start(0.0, -(50.0 / ratio_n) - 1.8, dut.u_analog.temp_fit);
+  // DR11: the reference stops while a gap holds the pulses off
+  task automatic case_search_refstop();
+    real t_lock, t_last, t_drop, pulses_before;
+    bit  reached;
+    start(0.0, 0.85, dut.u_analog.temp_fit);
+    wait_stage(3, LOCK_LIMIT_US, reached);
+    check(reached, "stage", "TRIM reached its gaps of 8 periods");
+    if (!reached) return;
+    wait (dut.skip === 1'b1);
+    @(posedge dut.refclk);
+    @(posedge dut.refclk);
+    t_last = now_us();
+    ref_run = 1'b0;
+    wait (dut.inj_en === 1'b0);
+    t_drop = now_us();
+    check((t_drop - t_last) * dut.u_analog.freq_a / ratio_n < 10.0e6, "inj_en_falls",
+          $sformatf("inj_en fell %.1f divider cycles after the last reference edge",
+                    (t_drop - t_last) * 1.0e-6 * dut.u_analog.freq_a / ratio_n));
+    wait_us(5.0 - (now_us() - t_last));
+    check(status[4] === 1'b1 && dut.inj_en === 1'b0 && status[2:1] === 2'b00, "reflost",
+          $sformatf("status %b inj_en %b with the reference stopped", status, dut.inj_en));
+
+    pulses_before = dut.u_analog.pulses;
+    ref_run = 1'b1;
+    repeat (64) @(posedge dut.refclk);
+    #1000;
+    check(dut.u_analog.pulses == pulses_before && dut.skip === 1'b0, "no_pulse_on_return",
+          $sformatf("%0d pulses on the first 64 returning edges, skip %b", dut.u_analog.pulses - pulses_before,
+                    dut.skip));
     wait_inj(LOCK_LIMIT_US, t_lock);
-    check(t_lock < 0.0 && inj_rises == 0, "no_inj",
-          $sformatf("INJ %s with ring B %.2f %% off", word(t_lock > 0.0, "raised", "never raised"), offset_b_pct));
-    check(status[1] === 1'b1 && status[3] === 1'b0, "ring_a_held",
-          $sformatf("status %b, state %s", status, state_name()));
-    check(dut.u_ctrl.u_calib.result_b != 10'd128, "count_b",
-          $sformatf("ring B counted %0d in the last window", dut.u_ctrl.u_calib.result_b));
-    check($signed(dut.trim_b) == 31, "trim_b_toward_count",
-          $sformatf("trim_b %0d, walked by ring B's low count", $signed(dut.trim_b)));
+    check(t_lock > 0.0, "relock", $sformatf("INJ again %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    check_trim_time("trim_time");
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
   endtask
 
-  // DR24, DR29: the ff track flop, which reads ring B 0.05 % fast as slow. Tracking cannot
-  // balance there, so the controller must never report INJ while ring B slips, must keep ring A
-  // locked without a fallback or CALFAIL, and must leave ring B locked at whatever code trim_b
-  // reaches; INJ may come only where the samples balance with ring B counting 128.
-  // With every reading late, tracking runs trim_b to +31 and never balances.
-  task automatic case_flop_ff(input bit late_everywhere);
-    real t_lock, x_fast, x_slow;
-    integer slips_before;
-    int k;
-    start(0.0, 0.0, dut.u_analog.temp_fit);
-    // the track bench's reading at ff, late at 0.05 % fast as at 0.05 % slow
-    dut.u_analog.late_table[4] = 1.0;
-    if (late_everywhere)
-      for (int i = 0; i < 8; i++) dut.u_analog.late_table[i] = 1.0;
-    wait_inj(LOCK_LIMIT_US, t_lock);
-    k = dut.coarse;
-    x_fast = dut.u_analog.locked_theta(0.0005, ratio_n, k);
-    x_slow = dut.u_analog.locked_theta(-0.0005, ratio_n, k);
-    check(dut.u_analog.reads_late(x_fast, k) && dut.u_analog.reads_late(x_slow, k), "premise",
-          $sformatf("late %b at ring B 0.05 %% fast and %b at 0.05 %% slow in band %0d",
-                    dut.u_analog.reads_late(x_fast, k), dut.u_analog.reads_late(x_slow, k), k));
-    $display("INFO %s INJ %s, state %s, trim_b %0d, ring B %.4f %%, %0d slips", case_name,
-             word(t_lock > 0.0, "reached", "not reached"), state_name(), $signed(dut.trim_b),
-             dut.u_analog.eps_b * 100.0, dut.u_analog.slips_b);
-    slips_before = dut.u_analog.slips_b;
+  // the INJ register cleared in mid-search, then set again
+  task automatic case_search_inj_clear();
+    real t_lock;
+    bit  reached;
+    logic [5:0] code_start;
+    start(0.0, 0.85, dut.u_analog.temp_fit);
+    wait_stage(2, LOCK_LIMIT_US, reached);
+    check(reached, "stage", "TRIM reached its gaps of 4 periods");
+    if (!reached) return;
+    code_start = dut.u_ctrl.u_calib.good_code;
     fallbacks = 0;
-    wait_us(20 * WINDOW_US);
-    check(inj_unlocked == 0, "no_inj_out_of_lock",
-          $sformatf("INJ high at %0d reference edges within two windows of a slip of ring B", inj_unlocked));
-    check(status[1] === 1'b1 && status[3] === 1'b0 && fallbacks == 0, "ring_a_held",
-          $sformatf("status %b, state %s, %0d fallbacks in 20 windows", status, state_name(), fallbacks));
-    check(dut.u_analog.slips_b == slips_before, "ring_b_locked",
-          $sformatf("%0d slips of ring B in the last 20 windows, trim_b %0d, ring B %.4f %%",
-                    dut.u_analog.slips_b - slips_before, $signed(dut.trim_b), dut.u_analog.eps_b * 100.0));
-    check(calfail_rises == 0, "no_calfail", $sformatf("%0d CALFAIL", calfail_rises));
-    if (late_everywhere)
-      check(inj_rises == 0 && $signed(dut.trim_b) == 31, "runs_to_its_end",
-            $sformatf("%0d INJ rises, trim_b %0d", inj_rises, $signed(dut.trim_b)));
+    reg_wr(ADDR_INJ, 0);
+    wait_us(0.1);
+    check(state_name() == "LOCKED" && dut.inj_en === 1'b0 && dut.skip === 1'b0 && status[2:1] === 2'b01 &&
+          dut.trim_b === code_start, "cleared",
+          $sformatf("state %s inj_en %b skip %b status %b trim_b %0d, %0d at the start", state_name(), dut.inj_en,
+                    dut.skip, status, $signed(dut.trim_b), $signed(code_start)));
+    wait_us(4 * WINDOW_US);
+    check(fallbacks == 0 && status[1] === 1'b1 && dut.trim_b === code_start, "held",
+          $sformatf("%0d fallbacks, status %b, trim_b %0d", fallbacks, status, $signed(dut.trim_b)));
+    reg_wr(ADDR_INJ, 1);
+    wait_inj(40 * WINDOW_US, t_lock);
+    check(t_lock > 0.0, "inj_again", $sformatf("INJ %s", word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    check_trim_time("trim_time");
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
+  endtask
+
+  // a ratio write in mid-search restarts calibration
+  task automatic case_search_ratio();
+    real t_lock;
+    bit  reached;
+    start(0.0, -0.85, dut.u_analog.temp_fit);
+    wait_stage(2, LOCK_LIMIT_US, reached);
+    check(reached, "stage", "TRIM reached its gaps of 4 periods");
+    if (!reached) return;
+    ratio_n = ratio_n + 1;
+    reg_wr(ADDR_RATIO, ratio_n);
+    wait_us(0.1);
+    check(state_name() == "COARSE" && dut.inj_en === 1'b0 && dut.skip === 1'b0 && status[2:1] === 2'b00, "restart",
+          $sformatf("state %s inj_en %b skip %b status %b just after the write", state_name(), dut.inj_en,
+                    dut.skip, status));
+    wait_inj(LOCK_LIMIT_US, t_lock);
+    check(t_lock > 0.0, "lock", $sformatf("INJ at N = %0d %s", ratio_n, word(t_lock > 0.0, "reached", "not reached")));
+    if (t_lock < 0.0) return;
+    check_trim_time("trim_time");
+    wait_us(4 * WINDOW_US);
+    check_locked("final");
+  endtask
+
+  // a ring B that the search cannot bring to its target: CALFAIL after one retry, never INJ
+  task automatic case_out_of_reach(input real offset_b, input bit stuck_late);
+    real t_lockf, t_fail;
+    start(0.0, offset_b, dut.u_analog.temp_fit);
+    if (stuck_late) force dut.u_ctrl.late = 1'b1;
+    t_lockf = -1.0;
+    while (now_us() < LOCK_LIMIT_US && status[1] !== 1'b1) #(10000);
+    t_lockf = now_us();
+    check(status[1] === 1'b1, "lockf", $sformatf("LOCKF %s", word(status[1] === 1'b1, "reached", "not reached")));
+    wait_calfail(4.0 * TRIM_LIMIT_US, t_fail);
+    check(t_fail > 0.0 && t_fail - t_lockf < 2.0 * TRIM_LIMIT_US + 1.0, "calfail",
+          $sformatf("CALFAIL %s %.3f us after LOCKF, state %s, trim_b %0d", word(t_fail > 0.0, "raised", "not raised"),
+                    t_fail - t_lockf, state_name(), $signed(dut.trim_b)));
+    check(dut.u_ctrl.u_calib.trim_retried === 1'b1, "retried", "one retry from mid-scale before CALFAIL");
+    wait_us(4 * WINDOW_US);
+    check(inj_rises == 0 && status[2] === 1'b0 && dut.inj_en === 1'b0 && dut.skip === 1'b0 &&
+          state_name() == "FAILED", "no_inj",
+          $sformatf("%0d INJ rises, state %s, inj_en %b, skip %b", inj_rises, state_name(), dut.inj_en, dut.skip));
+    if (stuck_late) release dut.u_ctrl.late;
   endtask
 
   // a ring that no band can reach: CALFAIL and never INJ
@@ -605,9 +805,13 @@ module tb_logic;
     else if (case_name == "fine_retry") case_fine_retry();
     else if (case_name == "refstop") case_refstop();
     else if (case_name == "inj_toggle") case_inj_toggle();
-    else if (case_name == "ring_b_off") case_ring_b_off();
-    else if (case_name == "flop_ff") case_flop_ff(1'b0);
-    else if (case_name == "flop_late") case_flop_ff(1'b1);
+    else if (case_name == "search") case_search();
+    else if (case_name == "search_slip") case_search_slip();
+    else if (case_name == "search_refstop") case_search_refstop();
+    else if (case_name == "search_inj_clear") case_search_inj_clear();
+    else if (case_name == "search_ratio") case_search_ratio();
+    else if (case_name == "ring_b_off") case_out_of_reach(offset, 1'b0);
+    else if (case_name == "flop_stuck_late") case_out_of_reach(offset, 1'b1);
     else if (case_name == "calfail") case_calfail(offset);
     else if (case_name == "temp_up") case_temperature(0.0, 100.0);
     else if (case_name == "temp_down") case_temperature(100.0, 0.0);

@@ -16,6 +16,7 @@ module tb_reset;
   wire  [1:0] preset;
   wire  [4:0] ratio;
   wire        inj_en;
+  wire        skip;
   wire  [4:0] status;
 
   bit     clk_on = 0;
@@ -26,7 +27,7 @@ module tb_reset;
     .clk(clk), .rst_n(rst_n), .div(div), .divb(divb), .late(late),
     .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .coarse(coarse), .trim(trim), .trim_b(trim_b), .preset(preset), .ratio(ratio),
-    .inj_en(inj_en), .status(status)
+    .inj_en(inj_en), .skip(skip), .status(status)
   );
 
   always #2000 if (clk_on) clk = !clk;
@@ -37,15 +38,15 @@ module tb_reset;
 
   // every output bit that is not 0 or 1 counts
   task automatic sample(input string when);
-    logic [34:0] outputs;
+    logic [35:0] outputs;
     integer here;
-    outputs = {reg_rdata, coarse, trim, trim_b, preset, ratio, inj_en, status};
+    outputs = {reg_rdata, coarse, trim, trim_b, preset, ratio, inj_en, skip, status};
     here = 0;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) here++;
     unknowns += here;
-    $display("RESET %s unknown_bits=%0d coarse=%b trim=%b trim_b=%b preset=%b ratio=%b inj_en=%b status=%b rdata=%b",
-             when, here, coarse, trim, trim_b, preset, ratio, inj_en, status, reg_rdata);
+    $display("RESET %s unknown_bits=%0d coarse=%b trim=%b trim_b=%b preset=%b ratio=%b inj_en=%b skip=%b status=%b rdata=%b",
+             when, here, coarse, trim, trim_b, preset, ratio, inj_en, skip, status, reg_rdata);
   endtask
 
   initial begin
@@ -95,7 +96,7 @@ module tb_reset;
     rst_n = 1'b0;
     #1000;
     sample("reset_reference_stopped");
-    if (inj_en !== 1'b0) unknowns++;
+    if (inj_en !== 1'b0 || skip !== 1'b0) unknowns++;
 
     $display("RESET END unknowns=%0d", unknowns);
     $finish;
