@@ -63,7 +63,7 @@ module talring_regs (
             inj_enable    <= reg_wdata[0];
             target_force  <= reg_wdata[7];
             target_forced <= reg_wdata[6:3];
-            retrim        <= reg_wdata[0];
+            if (reg_wdata[0]) retrim <= 1'b1;
           end
           ADDR_TRIM: begin
             trim_force  <= reg_wdata[7];
