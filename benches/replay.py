@@ -72,7 +72,7 @@ def main():
             (work / f"replay_{corner}.log").write_text(result.stdout + result.stderr)
             if result.returncode != 0:
                 raise logic_bench.BenchError(f"{corner}: vvp exited with {result.returncode}")
-            checks, lock_time = logic_bench.parse_case(result.stdout, corner)
+            checks, lock_time, _ = logic_bench.parse_case(result.stdout, corner)
             rows = parse_steps(result.stdout)
 
             print(f"corner {corner}, N = {arguments.ratio}, {path}")

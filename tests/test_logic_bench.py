@@ -19,11 +19,27 @@ replay = load("replay", ROOT / "benches" / "replay.py")
 
 
 def test_case_log_known_answer():
-    checks, lock_time = logic.parse_case((CASES / "logic_case_log.txt").read_text(), "cold")
+    checks, lock_time, trims = logic.parse_case((CASES / "logic_case_log.txt").read_text(), "cold")
     assert [passed for passed, _, _ in checks] == [True, False, True]
     assert checks[1][1] == "gain_counts"
     assert "12 against 66.7" in checks[1][2]
     assert lock_time == pytest.approx(17.44)
+    assert trims == [(pytest.approx(2.048), "LOCKED", True, 2)]
+
+
+def test_case_log_trim_times_in_order_and_sign():
+    text = (CASES / "logic_case_log.txt").read_text().replace(
+        "TRIM_TIME cold 2.048 LOCKED status=00111 trim_b=2\n",
+        "TRIM_TIME cold 0.360 LOCKED status=00011 trim_b=-20\nTRIM_TIME cold 5.580 NOREF status=10000 trim_b=-16\n")
+    _, _, trims = logic.parse_case(text, "cold")
+    assert [(state, inj, code) for _, state, inj, code in trims] == [("LOCKED", False, -20), ("NOREF", False, -16)]
+    assert trims[1][0] == pytest.approx(5.58)
+
+
+def test_case_log_garbled_trim_time_fails():
+    text = (CASES / "logic_case_log.txt").read_text().replace("trim_b=2", "trim_b=two")
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.parse_case(text, "cold")
 
 
 def test_case_log_cut_short_fails():
@@ -65,8 +81,13 @@ def test_case_list_covers_the_review():
         for ratio in (14, 20, 24):
             assert f"cold_{corner}_n{ratio}" in names
     assert {"ratio_write", "drift", "band0", "fine_retry", "refstop", "inj_toggle", "ring_b_off", "calfail",
-            "temp_up", "temp_down", "flop_ff", "flop_late"} <= kinds
-    assert {case[2] for case in logic.cases() if case[1].startswith("flop")} == {"ff"}
+            "temp_up", "temp_down", "search", "search_slip", "search_refstop", "search_inj_clear", "search_ratio",
+            "flop_stuck_late"} <= kinds
+    searches = {(case[2], case[3]) for case in logic.cases() if case[1] == "search"}
+    assert searches == {(corner, ratio) for corner in ("tt", "ss", "ff") for ratio in (14, 20, 24)}
+    # one ring B inside the lock range but past trim_b's reach, one past both
+    beyond = sorted(case[4] for case in logic.cases() if case[1] == "ring_b_off")
+    assert beyond[0] < -2.5 and 1.6 < beyond[1] < 2.2
     sweeps = [case for case in logic.cases() if case[0].startswith("band_sweep")]
     assert any(case[4] > 0 for case in sweeps) and any(case[4] < 0 for case in sweeps)
     assert len(names) == len(set(names))
