@@ -259,11 +259,16 @@ FIELD_USE = {
     "band_force": "When set, COARSE keeps the band in band_forced and FINE does not retry. A write to BAND "
                   "restarts calibration.",
     "band_forced": "Band held while band_force is set.",
-    "inj_enable": "Injection enable. Clearing it stops the pulses and freezes trim_b, and setting it "
-                  "restarts TRACK from the last code that held INJ.",
+    "inj_enable": "Injection enable. Clearing it stops the pulses and holds trim_b. Writing 1, whether "
+                  "or not it was set, repeats TRIM from the last code that held INJ.",
+    "target_force": "When set, TRIM ends at target_forced codes from the code where the last gap's reading "
+                    "flips, instead of the default +1.",
+    "target_forced": "Target offset while target_force is set, in trim_b codes, two's complement, positive "
+                     "is faster.",
     "trim_force": "When set, the pump trim is trim_forced instead of the code chosen in GAIN.",
     "trim_forced": "Pump trim while trim_force is set, Icp = 5 uA x (4 + code).",
-    "trim_b_force": "When set, trim_b is trim_b_forced, tracking stops and INJ needs only ring B's count.",
+    "trim_b_force": "When set, trim_b is trim_b_forced, TRIM does not search and INJ needs only ring B's "
+                    "count. Every write to TRIM_B repeats TRIM.",
     "trim_b_forced": "Ring B trim while trim_b_force is set, two's complement, positive is faster.",
     "status": "{reflost, calfail, inj, lockf, lockc}, as on the status pins.",
     "trim": "Pump trim in use.",
@@ -685,8 +690,9 @@ def pin_lines():
             for name, side, direction, width, use in PINS]
     lines += list_table("", ["Pin", "Direction", "Block", "Use"], body, [16, 10, 16, 58])
     lines += wrap("The analog top and the controller are joined inside the IP by the divider outputs div and divb, "
-                  "the track sample late, and the codes coarse[4:0], trim[2:0], trim_b[5:0], ratio[4:0], "
-                  "preset[1:0] and inj_en. None of them is for the SoC to drive.")
+                  "the track sample late, the codes coarse[4:0], trim[2:0], trim_b[5:0], ratio[4:0] and "
+                  "preset[1:0], and inj_en and skip, which enable the pulses and hold them off during TRIM's "
+                  "gaps. None of them is for the SoC to drive.")
     return lines
 
 

@@ -192,6 +192,8 @@ def test_registers_from_the_rtl():
         ("RATIO", "ratio"): (0, "[4:0]", 20, "RW"),
         ("BAND", "band_force"): (1, "[7]", 0, "RW"),
         ("BAND", "band_forced"): (1, "[4:0]", 0, "RW"),
+        ("INJ", "target_force"): (2, "[7]", 0, "RW"),
+        ("INJ", "target_forced"): (2, "[6:3]", 0, "RW"),
         ("INJ", "inj_enable"): (2, "[0]", 1, "RW"),
         ("TRIM", "trim_force"): (3, "[7]", 0, "RW"),
         ("TRIM", "trim_forced"): (3, "[2:0]", 3, "RW"),
