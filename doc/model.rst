@@ -21,7 +21,7 @@ Ports
    * - refclk
      - input
      - the reference (``ref`` of the analog top, renamed because ``ref`` is a SystemVerilog keyword)
-   * - coarse[4:0], trim[2:0], trim_b[5:0], preset[1:0], ratio[4:0], inj_en
+   * - coarse[4:0], trim[2:0], trim_b[5:0], preset[1:0], ratio[4:0], inj_en, skip
      - input
      - controller outputs
    * - div, divb, late
@@ -66,8 +66,10 @@ A missing or repeated name, an unknown name, a line that is not a name and one
 number, a band whose ``fa_lo``, ``fa_mid``, ``fa_hi`` are not increasing
 with a positive ``kv``, a share outside 0 to 1, a lock edge that is not
 positive, a ``lock_range`` that is not the smaller of ``lock_fast`` and
-``lock_slow``, or a track reading outside 0 to 1 stops the simulation with
-``$fatal``.
+``lock_slow``, or a skew that is not within half of ring B's period at its
+ratio stops the simulation with ``$fatal``. The track flop's three skews
+(``skew_n14``, ``skew_n20``, ``skew_n24``, seconds, signed) follow
+``pfine_pole_hz``.
 
 Equations
 ---------
@@ -109,13 +111,18 @@ both are held clear, and setting a preset clears them.
 
 Ring B runs at f_B = s_B f_A with
 
-    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [inj_en]) (1 + offset_b_pct / 100)
+    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [pulsed]) (1 + offset_b_pct / 100)
 
-and trim_b taken as two's complement. theta, ring B's phase against the
+and trim_b taken as two's complement. [pulsed] is 1 from a reference edge
+that gave a pulse to the next edge. Each pulse takes charge from ring B's
+supply, so with pulses ring B runs slower than free-running by inj_shift (a
+negative number). In a gap ring B runs free from the first edge without a
+pulse, and the period after the last pulse before the gap still carries
+the shift. theta, ring B's phase against the
 injection pulse in ring B cycles, lies in -0.5 to 0.5 and is positive when
 ring B is ahead. Between pulses it grows by N eps a reference period, where
-eps = f_B / (N fref) - 1. At each rising reference edge with inj_en high the
-pulse moves theta back by
+eps = f_B / (N fref) - 1. At each rising reference edge with inj_en high and
+skip low the pulse moves theta back by
 
     d(theta) = s_K abs(theta) + (1 - s_K) theta^2 / C_K  for abs(theta) < C_K, C_K beyond
 
@@ -135,21 +142,24 @@ and a phase that passes half a cycle between two pulses counts as a slipped
 cycle in ``slips_b``. A ring B more than half a cycle a period off runs at
 (N + 1) or (N - 1) times the reference, and either shows in its divided count.
 
-The track sample late follows the flop's measured reading, not the sign of
-theta. The parameter file holds the share of late samples (late_m100 to
-late_p100) that a locked ring B gave at the offsets -1.0, -0.3, -0.1, -0.05,
-+0.05, +0.1, +0.3 and +1.0 % at N = 20. The model places each reading at the
-phase theta_i at which a ring B locked at that offset meets the pulse,
-d(theta_i) = 20 eps_i, interpolates between them and holds the end readings
-beyond. late becomes 1, 50 ps after the edge, where the interpolated share at
-theta is one half or more. A flop that reads the sign gives late = (theta < 0)
-to within the small asymmetry of the two sides' steps. A flop that reads late at
-both -0.05 and +0.05 % moves the balance of the tracking loop to the fast
-side, and one that reads late over every offset sends trim_b to its end, as
-on silicon.
+The track flop samples ring B at every rising reference edge, with or
+without pulses, before that edge's pulse acts. With x = -theta T, the time by
+which ring B's outp fall lags its lock-phase fall (positive when ring B is
+late) and T ring B's period,
 
-The pulse generator and track flop act on inj_en as it was just before the
-reference edge, and with inj_en low late keeps its last value. Ring B's
+    late = 1  exactly when  (x - skew) modulo T  lies in (0, T/2)
+
+where skew is the time of the sample after the lock-phase fall plus the
+flop's offset, interpolated linearly in N between ``skew_n14``, ``skew_n20``
+and ``skew_n24`` and held beyond them. late changes 50 ps after the edge. A
+ring B locked with pulses sits at x of about eps T_ref / share, so a plain
+sample reads late only where that exceeds the skew. After a gap of M periods
+ring B has drifted by about M eps T_ref, so the reading gives the sign of eps
+once the drift passes the skew, until a fast ring B's drift passes
+T/2 - skew and the reading aliases.
+
+The pulse generator latches inj_en and skip as they were just before the
+reference edge, so skip only takes effect between pulses. Ring B's
 divider rises every N cycles of ring B. Its edge time is extrapolated from
 the frequency at the last event, and the phase left over at the edge is
 kept, so no edge is lost or counted twice.
@@ -167,7 +177,13 @@ Quantities for benches
    * - freq_a, freq_b
      - ring frequencies at the last reference edge, Hz
    * - eps_b
-     - ring B's free-running error against N fref
+     - ring B's error against N fref at the last reference edge, with the pulses' shift if it then applied
+   * - eps_b_free
+     - ring B's free-running error against N fref, without the pulses' shift
+   * - sample_lag
+     - x of the track flop's last sample, s
+   * - gap_edges
+     - reference edges whose pulse skip held off
    * - fine_position
      - v_f within the band's linear range, 0 to 1
    * - detector_error
@@ -203,8 +219,8 @@ Limits of the model
 -------------------
 
 The model has no noise, no pump mismatch and no detector dead zone, so the
-detector error settles to zero and the track samples of a locked ring B never
-mix. On transistors the pump leaves a net charge of about -0.1 fC each
+detector error settles to zero and the track flop never meets a sample near
+its threshold that could read either way. On transistors the pump leaves a net charge of about -0.1 fC each
 reference cycle at zero error, which holds the loop bench's settling run 5 to
 6 ps late in lock at ff, and that offset is most of what parts the model from
 the settling run after a step (see the note on the model and the settling run
@@ -214,9 +230,10 @@ ring's by the bend of vtoi's S, under 1 % at the N = 20 lock point at ff.
 It does not model locking of ring B at N +/- 1/2, which the injection bench
 judges on transistors; a ring B outside its lock range slips instead. The
 pulse's share and lock edges are measured in one band at N = 20 and carried
-to the others, and the flop's reading is measured there too and carried by
-phase, so a band whose pulse sits differently against its ring period is
-not shown. A runt that the buffer passes at the slow edge counts as an edge
+to the others, so a band whose pulse sits differently against its ring
+period is not shown. The flop's skew is fitted at three ratios and does not
+depend on band or offset, and the pulses' shift is one number for every band
+and ends at the next reference edge. A runt that the buffer passes at the slow edge counts as an edge
 in the transistor runs that set the edge, and the model has no runt.
 Temperature acts on both rings through one coefficient, so ring B's trim does
 not drift against ring A. Ring B's divided edge keeps a fixed place after the
@@ -234,5 +251,7 @@ band 0 and band 31 at mid fine current (ring bench, schematic) and with the
 plan's 3.5 LSB fine span, Kv scaled from the first loop's Kv at 5 GHz by the
 wider span, tc_per_c of -1.5e-4 per deg C (the residual drift of the plan),
 a lock range of 2.2 % at N = 20 in every band on both sides, a pulse that
-takes back 0.9 of a small offset, a track flop that reads the sign of ring
-B's offset, and pulses that slow ring B by 0.3 %.
+takes back 0.9 of a small offset, pulses that slow ring B by 0.3 %, and a
+track flop whose skew is the same at every ratio: +10 ps at tt, +18 ps at ss
+and +4 ps at ff. The pulses' shift is three times the largest that the plan
+gives, so the first stages of TRIM meet a larger bias than on the circuits.
