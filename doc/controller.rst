@@ -3,15 +3,16 @@ Lock controller
 
 The lock controller (``logic/talring_ctrl.sv``) runs on the 250 MHz reference
 clock. It chooses the coarse band of both rings, sets the pump trim from the
-measured fine gain, closes the replica loop, enables injection and tracks
+measured fine gain, closes the replica loop, enables injection and searches
 ring B's trim, then watches both rings for as long as the part runs. All of
 its decisions come from counts of the two divider outputs over windows of 128
 reference cycles, in which a locked ring gives exactly 128.
 
 The design is plain synchronous SystemVerilog (``always_ff`` and
 ``always_comb``, named states in an enum), one module a file. It passes
-``yosys -p "read_slang logic/*.sv; synth -top talring_ctrl"`` with about 1780
-generic cells and 300 flip-flops, none of them a latch.
+``yosys -p "read_slang logic/*.sv; synth -top talring_ctrl"`` with 2061
+generic cells and 330 flip-flops, none of them a latch, and
+``verilator --lint-only -Wall`` with no warning.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -26,8 +27,8 @@ generic cells and 300 flip-flops, none of them a latch.
      - window gate into a divider's clock domain, its edge counter and the count's return
    * - ``talring_watchdog``
      - lost-reference detector clocked by ring A's divider
-   * - ``talring_track``
-     - ring B trim from the track samples
+   * - ``talring_trim``
+     - ring B trim search from the track flop's reading after each gap, and skip
    * - ``talring_regs``
      - register block
    * - ``talring_sync``, ``talring_reset_sync``
@@ -53,7 +54,7 @@ Ports
      - ring A and ring B divider outputs, asynchronous to clk, each the clock of its own counter
    * - late
      - input
-     - track sample, high when ring B is slow, synchronised by two flops
+     - track sample, high when ring B's outp was still high at the sample (ring B slow), synchronised by two flops
    * - reg_write, reg_addr[2:0], reg_wdata[7:0]
      - input
      - register write port, synchronous to clk
@@ -77,14 +78,17 @@ Ports
      - divide ratio of both dividers
    * - inj_en
      - output
-     - enables the injection pulses and the track sample clock
+     - enables the injection pulses
+   * - skip
+     - output
+     - holds the pulses off for a gap of TRIM while the track sample clock runs; the pulse generator latches it while ref is low
    * - status[4:0]
      - output
      - {reflost, calfail, inj, lockf, lockc}
 
 Every output is 0 or 1 from the moment rst_n falls, with or without clocks.
 After reset the outputs are band 16, pump trim 3, trim_b 0, preset 0.50 vdd,
-ratio 20, inj_en low and status 0. The register port takes writes from the
+ratio 20, inj_en and skip low and status 0. The register port takes writes from the
 third reference cycle after rst_n rises, because the reset synchroniser holds
 the registers until then.
 
@@ -111,9 +115,9 @@ Registers
      - with force set, COARSE keeps this band and FINE does not retry; every write restarts calibration
    * - 2
      - INJ
-     - [0] enable
-     - 1
-     - injection enable; clear freezes trim_b, set restarts TRACK from the last code that held INJ
+     - [7] target force, [6:3] target, [0] enable
+     - 0, 0, 1
+     - injection enable; clearing it holds trim_b, and every write with enable set repeats TRIM from the last code that held INJ; with target force set, TRIM ends at the target (two's complement, in trim_b codes) instead of +1
    * - 3
      - TRIM
      - [7] force, [2:0] code
@@ -123,7 +127,7 @@ Registers
      - TRIM_B
      - [7] force, [5:0] code
      - 0
-     - with force set, trim_b is this code, tracking stops and INJ needs only ring B's count
+     - with force set, trim_b is this code, TRIM does not search and INJ needs only ring B's count; every write repeats TRIM
    * - 5
      - STATUS
      - [4:0] read only
@@ -186,17 +190,17 @@ States
    * - FINE
      - preset 0.50 vdd for the settling time, then 00
      - the loop runs; counts the windows of exactly 128 in a row
-     - two in a row give LOCKF and TRACK; after 16 windows the neighbouring band toward the target is tried once, then FAILED
-   * - TRACK
-     - inj_en from the INJ register
-     - steps trim_b from the track samples; sums (count - 128) of ring A
-     - samples balanced and ring B's count exactly 128 over a window with pulses throughout: INJ, LOCKED
+     - two in a row give LOCKF and TRIM (LOCKED if the INJ register is clear); after 16 windows the neighbouring band toward the target is tried once, then FAILED
+   * - TRIM
+     - inj_en high, skip during the gaps
+     - searches trim_b from the track flop's reading after gaps of 1 to 32 periods; sums (count - 128) of ring A
+     - the last code decided and ring B's count exactly 128 over a window with pulses throughout and no gap: INJ, LOCKED; after 10 us, or with trim_b at either end, one retry from mid-scale, then FAILED
    * - LOCKED
      - inj_en from the INJ register
-     - tracking and the running sum go on, and the code is kept as the last that held INJ
+     - trim_b held; the running sum goes on, and the code is kept as the last that held INJ
      - see fallback
    * - FAILED
-     - preset 0.50 vdd, inj_en low
+     - preset 0.50 vdd, inj_en low, trim_b held
      - CALFAIL
      - a write to RATIO or BAND, or reset
    * - NOREF
@@ -239,48 +243,130 @@ the FINE windows is negative (ring A too slow) and the band below otherwise.
 An end band with no neighbour in that direction, or a forced band, goes
 straight to FAILED.
 
-Tracking and injection
-----------------------
+Ring B trim search
+------------------
 
-The tracker counts the late samples over blocks of 64 reference cycles while
-inj_en is high, after the first three cycles of pulses. 40 or more late steps
-trim_b up by one LSB, 24 or fewer step it down, and anything between is
-balanced. A step that reverses the previous one also counts as balanced,
-because a noiseless ring B dithers between the two codes around balance and
-never gives a mixed block. trim_b stops at +31 and -32.
+A pulse takes back most of ring B's phase error, so a sample taken in lock
+hardly moves with ring B's offset. TRIM therefore reads ring B while its
+pulses are held off. For a gap of M, skip is raised on the clock edge of a
+pulse and held for M - 1 reference cycles, so the pulses of the next M - 1
+edges are withheld, and the track flop's sample at the M-th edge, which also
+pulses again, is the reading. Ring B has then drifted from its lock phase by
+about M eps T_ref. The reading comes through the two-flop synchroniser, so it
+is taken three cycles after that edge, and an older sample is never used. M =
+1 is the plain sample in lock. After each reading trim_b steps at once, and
+the next gap starts after a fixed 8 pulses at the new code, which relock ring
+B. A gap of M therefore costs M + 11 reference cycles. Ring B's count is not
+awaited between gaps.
 
-A window with pulses throughout in which ring B's count is not 128 means ring
-B slipped, and its samples then balance although ring B is not locked. In
-TRACK such a window steps trim_b one LSB toward 128 instead, and the samples
-are set aside until a window reads 128 again. A ring B that has slipped to
-N - 1 times the reference, for example, samples as slightly fast and would
-otherwise be trimmed the wrong way. INJ is raised
-when the latest block was balanced and ring B counted exactly 128 over a
-window with pulses throughout. Ring B's count is tested only over such
-windows, because a trimmed ring B without pulses runs fast and would read 129.
+The search runs in stages. Each starts with a reading at the present code,
+steps trim_b by the stage's step in the direction that the reading asks (up
+when late, because + is faster), and goes on until a reading flips. The next
+stage then doubles M and halves the step, down to one code. A step that would
+pass +31 or -32 stops there, and a reading that asks to go on from that end
+ends the search. The last stage walks by
+one code. Where its reading flips, the lowest code that read fast plus the
+target (a localparam of +1 code, or the INJ register's override) is the final
+code. Every search begins with 32 pulses at its start code, which is the last
+code that held INJ (0 after reset), and starts with M = 1 and a step of 8.
 
-A track flop that reads ring B slow on both sides of its true balance, as
-the ff flop does at 0.05 %, moves the tracking loop's balance to the first
-fast offset that the flop reads as fast, and a flop that reads slow at
-every offset drives trim_b up to +31. The controller cannot tell either
-from a sound flop, since it has no other sign of ring B's offset. What it
-must do, and does, is keep the meaning of INJ: INJ rises only in a block
-that balanced while ring B counted exactly 128 over a window with pulses
-throughout, so it is never reported while ring B slips. Ring A stays locked
-and LOCKF held, and ring B stays injection-locked wherever trim_b ends,
-which holds while trim_b's reach (about 1.5 %) lies inside ring B's lock
-range on the fast side. Ring B then runs off its null by the flop's error,
-which raises the reference spur (doc/model.rst, track flop).
+.. list-table:: Stages
+   :header-rows: 1
 
-Clearing the INJ register clears inj_en and INJ at the next reference edge and
-freezes trim_b, and LOCKED goes on watching ring A alone. Setting it again
-loads the last code that held INJ and returns to TRACK.
+   * - Stage
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - M (reference periods)
+     - 1
+     - 2
+     - 4
+     - 8
+     - 16
+     - 32, at N of 20 or less only
+   * - step (codes)
+     - 8
+     - 4
+     - 2
+     - 1
+     - 1
+     - 1
+
+A gap reads late only where ring B is slower than s / (M T_ref), where s is
+the skew of the sample after ring B's lock-phase fall plus the flop's
+offset, and its reading aliases once a fast ring B's drift passes T/2 - s,
+with T ring B's own period at the ratio. A stage leaves ring B within its
+step of its own threshold, so on the side of the skew it can leave the bias
+plus the step. The table gives the worst of each at |s| = 19 ps and 0.051 %
+a code, with T_ref = 4 ns. The reach on the skew's side is
+(T/2 + |s|) / (M T_ref) and on the other side (T/2 - |s|) / (M T_ref), where
+the stage before leaves at most its step less its bias. The margin is the
+least, over |s| from 0 to 19 ps and both sides, of the time between the
+drift at the sample and the reading's aliasing point.
+
+.. list-table:: Reach and bias (%, margin in ps at the sample)
+   :header-rows: 1
+
+   * - N
+     - M
+     - bias s / (M T_ref)
+     - reach, other side
+     - reach, skew's side
+     - left by the stage before, skew's side
+     - margin
+   * - 14
+     - 1, 2, 4, 8, 16, 32
+     - 0.475, 0.237, 0.119, 0.059, 0.030, 0.015
+     - 3.096, 1.548, 0.774, 0.387, 0.194, 0.097
+     - 4.046, 2.023, 1.012, 0.506, 0.253, 0.126
+     - -, 0.883, 0.441, 0.221, 0.110, 0.081
+     - -, 91, 91, 91, 91, 59
+   * - 20
+     - 1, 2, 4, 8, 16, 32
+     - 0.475, 0.237, 0.119, 0.059, 0.030, 0.015
+     - 2.025, 1.012, 0.506, 0.253, 0.127, 0.063
+     - 2.975, 1.487, 0.744, 0.372, 0.186, 0.093
+     - -, 0.883, 0.441, 0.221, 0.110, 0.081
+     - -, 48, 48, 48, 48, 16
+   * - 24
+     - 1, 2, 4, 8, 16
+     - 0.475, 0.237, 0.119, 0.059, 0.030
+     - 1.608, 0.804, 0.402, 0.201, 0.101
+     - 2.558, 1.279, 0.640, 0.320, 0.160
+     - -, 0.883, 0.441, 0.221, 0.110
+     - -, 32, 32, 32, 32
+
+The first stage's reach of 1.6 % or more covers a 3-sigma ring B (0.75 %)
+with the pulses' shift, and its step of 8 codes keeps its bias from pushing
+ring B out of the lock range. The first stage reads ring B with pulses, so
+the pulses' shift adds to its bias, and in every later stage the period
+after the last pulse before the gap still runs slow by the shift. The shift
+of up to about 0.1 % therefore acts as up to 4 ps more skew, which the
+margins above hold. The last stage's bias plus half a step is 0.040 % at N =
+14 and 20 and 0.055 % at N = 24. One code moves the drift at M = 32 by 47
+to 65 ps, so one gap decides each step of the last stage.
+
+A search that has not ended within 10 us of entering TRIM (2500 reference
+cycles, counted until INJ), or whose final code is at +31 or -32, is run
+once more from mid-scale. A second such search raises CALFAIL. TRIM then
+clears LOCKC and LOCKF and stops in FAILED, because ring B cannot be brought
+into its spur window. Once the code is decided, INJ needs ring B's count to
+be exactly 128 over a window with pulses throughout and no gap. trim_b is
+held in LOCKED. Clearing the INJ register in TRIM returns trim_b to the code
+that it held before the search and goes to LOCKED without pulses. A write of
+the INJ register with enable set, or any write of TRIM_B, repeats TRIM from
+the last code that held INJ. With trim_b forced, TRIM does not search and
+waits only for ring B's count. Clearing the INJ register clears inj_en and
+INJ at the next reference edge, and LOCKED goes on watching ring A alone.
 
 Fallback
 --------
 
 From LOCKF on, the controller keeps a running sum of (count - 128) over ring
-A's windows. TRACK and LOCKED fall back to COARSE when the sum leaves -2 to
+A's windows. TRIM and LOCKED fall back to COARSE when the sum leaves -2 to
 +2, which a frequency error of 0.09 % does in about 17 windows. LOCKED also
 falls back when ring B's count over a window with pulses throughout is not
 128. A fallback clears LOCKC, LOCKF, INJ and inj_en and starts again from band
@@ -320,13 +406,34 @@ Timing
      - 2 x (32 + 8 x 128)
    * - FINE
      - 32, then two to sixteen windows
-   * - TRACK
-     - 64 a trim step, 64 a block after the start
+   * - TRIM
+     - 32 at the start, M + 11 a reading, then up to two windows for ring B's count
 
-With the test parameter files of tests/cases/logic_params, cold start to INJ took 13.4 to
-24.1 us over ratios 14, 20 and 24 at the three corners (logic bench at
-commit bf6d851, model), as at commit 5c58057. With the fitted files of
-``model/params`` it took 14.3 to 24.1 us.
+With the test parameter files of tests/cases/logic_params, cold start to INJ
+took 12.9 to 23.6 us over ratios 14, 20 and 24 at the three corners, and
+TRIM took 1.5 to 2.05 us in every case that reached INJ (logic bench at
+commit 4c8ce42, model). The search itself ends within about 1.3 us, and the
+rest is the wait for a whole window of pulses for ring B's count.
+
+.. list-table:: Cold start to INJ (us), logic bench, commit 4c8ce42, model, test parameters
+   :header-rows: 1
+
+   * - Corner
+     - N = 14
+     - N = 20
+     - N = 24
+   * - tt
+     - 22.9
+     - 16.9
+     - 13.8
+   * - ss
+     - 20.9
+     - 12.9
+     - 19.8
+   * - ff
+     - 23.6
+     - 18.3
+     - 13.1
 
 Synchronisers
 -------------
@@ -391,7 +498,7 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - Checks
    * - cold start (DR9)
      - N = 14, 20 and 24 at tt, ss and ff
-     - INJ within 200 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(225 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B within 0.1 %, fine control within 10 to 90 % of its span
+     - INJ within 200 us; TRIM under 10 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(225 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B free-running within 0.09 % of the target (the target in codes times trimb_step), fine control within 10 to 90 % of its span
    * - ratio write (DR6)
      - 20 to 21 at tt, the band chosen at 20 shifted to end 0.27 % short of 21 fref
      - the premise, the restart at once, INJ again at 21 in another band
@@ -411,14 +518,29 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - tt, N = 20, reference stopped for 5 us in LOCKED
      - inj_en and LOCKF fall within 10 divider cycles, REFLOST, no pulse on the first 64 returning edges, COARSE again, INJ again
    * - injection toggle (R2, DR18)
-     - tt, N = 24, INJ register cleared for 100 windows in LOCKED, then set
-     - no fallback, trim_b frozen, TRACK restarts from the last code that held INJ, INJ again within 40 windows
-   * - ring B beyond its trim (R2)
-     - tt, N = 24, ring B 3.9 % slow, past trim and lock range
-     - INJ never raised although its samples balance, LOCKF held, no CALFAIL
-   * - track flop of the worst corner (DR24, DR29)
-     - ff, N = 20, the model's flop table from the ff parameter file with late read at 0.05 % fast as at 0.05 % slow, as the track bench read it at ff; again with late read at every offset
-     - the premise, INJ never high within two windows of a slipped cycle of ring B, LOCKF held with no fallback and no CALFAIL for 20 windows, no slip of ring B over them; with late everywhere, trim_b at +31 and no INJ
+     - tt, N = 24, INJ register cleared for 100 windows in LOCKED, then set; then the target overridden to +3 codes
+     - no fallback, trim_b held, TRIM restarts from the last code that held INJ, INJ again within 40 windows and TRIM under 10 us; with the override, ring B within 0.09 % of 3 codes
+   * - search (DR32, DR34)
+     - N = 14, 20 and 24 at tt, ss and ff, ring B 0.85 % fast and 0.85 % slow, each with the flop's skew 5 ps later and 5 ps earlier than the corner's fit; the first search from reset, each other from trim_b forced to 0
+     - INJ with trim_b forced, each TRIM under 10 us, ring B within 0.09 % of the target after each, INJ never high within two windows of a slip, no fallback and no CALFAIL
+   * - slip in the search
+     - tt, N = 20, ring B 0.85 % slow, 8 % fast for two reference periods with pulses just after a gap of the fourth stage
+     - the premise (ring B slipped), TRIM under 10 us, ring B within 0.09 % of the target
+   * - reference stop in a gap (DR11)
+     - tt, N = 20, ring B 0.85 % fast, reference stopped for 5 us two edges into a gap of the fourth stage or later
+     - inj_en falls within 10 divider cycles, REFLOST, no pulse and skip low on the first 64 returning edges, INJ again, TRIM under 10 us, ring B within 0.09 % of the target
+   * - INJ cleared in the search
+     - tt, N = 24, ring B 0.85 % fast, INJ register cleared in the third stage, set again after 4 windows
+     - LOCKED at once with inj_en and skip low, trim_b back at its code before the search, no fallback, INJ again, TRIM under 10 us, ring B within 0.09 % of the target
+   * - ratio write in the search
+     - tt, N = 20 to 21, ring B 0.85 % slow, written in the third stage
+     - COARSE at once with inj_en and skip low, INJ at 21, TRIM under 10 us, ring B within 0.09 % of the target
+   * - ring B out of reach (DR32)
+     - tt, ring B 1.9 % fast at N = 20 (inside the lock range, past trim_b's reach) and 3.9 % slow at N = 24 (past both)
+     - LOCKF, CALFAIL within 21 us of it after one retry from mid-scale, FAILED, no INJ, inj_en and skip low
+   * - track flop stuck late
+     - tt, N = 20, late forced high at the controller
+     - as ring B out of reach
    * - no band reaches (calibration fails)
      - ss at N = 24 with both rings 20 % slow, ff at N = 14 with both 40 % fast (band 0 at no fine current is 2.64 GHz at ff, so 20 % fast still reaches 3.5 GHz)
      - the target outside every band at the case's offset, CALFAIL, no INJ and no inj_en for 20 windows, a ratio write clears CALFAIL, fails again with no inj_en
@@ -432,55 +554,53 @@ releases it, reads every register, stops the reference with the divider
 running and resets again. It counts every output bit that is not 0 or 1 at
 each of these points.
 
-All of the cases above passed at commit bf6d851 with the test parameter
+All of the cases above passed at commit 4c8ce42 with the test parameter
 files of ``tests/cases/logic_params``, which are not fitted to the ring
-bench (see the model's document) and hold a track flop that reads the sign:
-failures = 0 and reset_unknowns = 0, in 187 CPU seconds on two jobs.
+bench (see the model's document): failures = 0 and reset_unknowns = 0, in
+86 CPU seconds on two jobs. The files of ``model/params`` at that commit
+still hold the old track flop table (late_m100 to late_p100) instead of the
+three skews, so the model refuses them, and the bench was not run on them.
 
-``signoff sim signoff/talring.toml logic --corner tt`` at commit bf6d851,
-with the files of ``model/params`` that ``make params`` fitted at commit
-7fde752, gave failures = 39 and reset_unknowns = 0 in 174 CPU seconds. Every
-failure is the final ring B check of a case that tracks: ring B ends 0.13
-to 0.28 % fast, with trim_b at +4 to +9, against the check's 0.1 %. The
-fitted track flop reads ring B slow from -1.0 to +0.1 % and fast from +0.3 %
-at every corner, so tracking balances between them (doc/notes/track-flop-lock-band.rst).
-Both cases of the ff flop pass with the fitted files and with the test
-files. With the fitted ff flop INJ comes at +0.18 % with trim_b at +5, and
-with late at every offset trim_b reaches +31, ring B runs 1.52 % fast and
-locked, LOCKF holds and INJ never rises. The miss is listed in
-signoff/pending (talring:spec:logic_bench).
+In the search cases ring B ended +0.042 to +0.094 % free-running, against a
+target of +0.05 % (one code of 0.05 %), at trim_b of -16 or -15 for ring B
+0.85 % fast and +18 or +19 for 0.85 % slow. The flop 5 ps later than ss's
+fit (+23 ps) gave the lower end. Each code moves ring B by 0.05 % in the test
+files, so ring B lands between one and two codes above the code that reads
+at its threshold, and the threshold lies within 0.04 % of zero over these
+skews.
 
-.. list-table:: Cold start to INJ (us), logic bench, commit bf6d851, model
+.. list-table:: TRIM (us), logic bench, commit 4c8ce42, model, test parameters
    :header-rows: 1
 
-   * - Corner
+   * - Case
      - N = 14
      - N = 20
      - N = 24
-   * - tt, test parameters
-     - 23.4
-     - 17.4
-     - 14.8
-   * - ss, test parameters
-     - 21.4
-     - 13.4
-     - 20.8
-   * - ff, test parameters
-     - 24.1
-     - 18.8
-     - 14.1
-   * - tt, fitted parameters
-     - 23.4
-     - 18.9
-     - 14.9
-   * - ss, fitted parameters
-     - 23.9
-     - 18.1
-     - 14.3
-   * - ff, fitted parameters
-     - 24.1
-     - 19.6
-     - 16.3
+   * - cold start, ring B at 0, tt, ss, ff
+     - 2.05, 2.05, 2.05
+     - 2.05, 2.05, 2.05
+     - 1.54, 1.54, 1.54
+   * - search, tt (each of the four runs)
+     - 2.05, 2.03, 2.03, 2.03
+     - 2.05, 2.03, 2.03, 2.03
+     - 2.05, 1.52, 1.53, 2.04
+   * - search, ss
+     - 2.05, 2.04, 2.04, 2.04
+     - 2.05, 2.04, 2.04, 2.04
+     - 2.05, 2.03, 1.52, 1.53
+   * - search, ff
+     - 2.05, 2.04, 2.04, 2.04
+     - 2.05, 2.04, 2.04, 2.04
+     - 2.05, 2.04, 1.53, 1.53
+
+The four runs of a search case are ring B 0.85 % fast with the flop 5 ps
+late, then 5 ps early, then 0.85 % slow with the flop 5 ps late and 5 ps
+early. The slip, the stopped reference, the cleared INJ register and the
+ratio write took 2.05, 2.05, 1.58 and 1.54 us in the TRIM that reached INJ.
+Ring B 1.9 % fast ran trim_b to -32 in both searches, and CALFAIL came 0.69
+us after TRIM began. The track flop stuck late ran it to +31 in the same
+time. Ring B 3.9 % slow never counted 128, so both searches ran out their
+10 us and CALFAIL came 20.0 us after TRIM began.
 
 ``python3 benches/replay.py`` prints each step of cold start and calibration
 at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,
