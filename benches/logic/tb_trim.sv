@@ -40,7 +40,7 @@ module tb_trim;
   bit     ended = 1'b1;
   logic   end_sample = 1'b0;
   logic   sample;
-  integer expected, code_was, step_size, stage_was;
+  integer expected, code_was, step_size, stage_was, target_was;
   bit     in_gap, first_reading, direction, reading, at_last;
   always @(posedge clk) begin
     sample = 1'($urandom(seed));
@@ -53,6 +53,7 @@ module tb_trim;
       code_was = $signed(code);
       stage_was = dut.stage;
       at_last = stage_was == (ratio <= 5'd20 ? 5 : 4);
+      target_was = target;
     end
     if (!ended) begin
       if (skip_latched) begin
@@ -71,7 +72,7 @@ module tb_trim;
       step_size = 8 >> stage_was;
       if (step_size < 1) step_size = 1;
       if (!first_reading && reading != direction)
-        expected = at_last ? code_was + (reading ? 1 : 0) + target : code_was;
+        expected = at_last ? code_was + (reading ? 1 : 0) + target_was : code_was;
       else
         expected = code_was + (reading ? step_size : -step_size);
       if (expected > 31) expected = 31;
@@ -94,6 +95,7 @@ module tb_trim;
     for (int run = 0; run < 12; run++) begin
       ratio = run % 3 == 0 ? 5'd20 : (run % 3 == 1 ? 5'd21 : 5'd24);
       start_code = 6'(run * 5);
+      target = run % 4 == 3 ? -4'sd2 : 4'sd1;
       @(negedge clk);
       start = 1'b1;
       @(negedge clk);
