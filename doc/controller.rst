@@ -644,7 +644,7 @@ rst_n is synchronised on each clock, so the port itself is a false path. The
 hold margin of the repair is 30 ps. With a margin of 10 ps the worst hold slack of the routed
 block was 7.2 ps.
 
-.. list-table:: Routed controller, ``make flow`` at commit 628275f (RTL of a00b55d)
+.. list-table:: Routed controller, ``signoff sim signoff/talring.toml flow --corner tt`` at commit 816ed13
    :header-rows: 1
 
    * - Figure
@@ -652,12 +652,12 @@ block was 7.2 ps.
      - Fast
      - Worst
    * - setup slack (ns)
-     - 1.331
-     - 1.668
-     - 1.331
+     - 1.364
+     - 1.683
+     - 1.364
    * - hold slack (ns)
-     - 0.084
-     - 0.029
+     - 0.081
+     - 0.028
      - 0.026
    * - unconstrained endpoints
      - 0
@@ -668,15 +668,15 @@ block was 7.2 ps.
      -
      - 0
 
-The worst hold slack, 26.3 ps, comes from the flow's session with both
-corners loaded; each corner timed alone gives 84.0 and 28.6 ps. The block is
-29.8 by 29.8 um with 2707 instances and 312 um2 of cells, 47 % of the core,
-after synthesis gave 1891 cells (305 flip-flops). The flow's power estimate
-at its default switching activity is 0.26 mW at the slow corner and 0.42 mW
+The worst hold slack, 26.1 ps, comes from the flow's session with both
+corners loaded; each corner timed alone gives 80.7 and 27.7 ps. The block is
+31.8 by 31.8 um with 3081 instances and 355 um2 of cells, 47 % of the core,
+after synthesis gave 2238 cells (330 flip-flops). The flow's power estimate
+at its default switching activity is 0.33 mW at the slow corner and 0.52 mW
 at the fast one. The transistor-level power row of the loop bench does not
-include the controller. The flow took 834 CPU seconds on two threads. The
-flow bench of the clean-clone sign-off run at 05798b2 gave the same slacks
-and no violation in 11.7 CPU minutes.
+include the controller. The flow bench took 547 CPU seconds. The figure
+below is still the layout of commit 628275f, before TRIM, because the plot
+was not made again.
 
 .. figure:: img/controller_routed.png
    :width: 50 %
