@@ -743,6 +743,8 @@ def main():
     figure("trimb_step_pct", trim["step"] * 100, "ring B over ring A per trim_b code")
     figure("ringb_ratio", trim["ratio"], "ring B over ring A at trim 0, pulses off, no mismatch")
     figure("trim_b_null", nominal_trim, "trim_b code nearest to nulling ring B with pulses on")
+    from spur_offset import report as spur_offset_report
+    spur_offset_report(bench, transfers[20], trim, shift, 3 * sigma)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in usage))
     if failed:
