@@ -11,10 +11,11 @@ RATIO = 20
 LIMIT = -35.0
 
 # two run-in periods and four measured, then a gap whose last period gives the frequency that the
-# search reads; ring B still recovers from the pulses over the first period of a gap
+# search reads; ring B still recovers from the pulses over the first period of a gap. The middle run
+# lies near the null, where the single-period level takes a period longer to settle within 0.5 dB.
 RUN_IN = 2
+MIDDLE_RUN_IN = 3
 MEASURED = 4
-PERIODS = RUN_IN + MEASURED
 GAP_PERIODS = 2
 READ_PERIODS = 1
 
@@ -29,16 +30,17 @@ class SpurOffsetError(ValueError):
     pass
 
 
-def locked_run(bench, result, error, tag, gap=0):
+def locked_run(bench, result, error, tag, gap=0, run_in=RUN_IN):
     """Ring B locked error fast of N times the reference, then gap periods with its pulses held off.
 
-    The pulses run PERIODS reference periods from the lock phase that the
-    transfer gives for the error. The spur comes from clkout's spectrum over
+    The pulses run run_in and MEASURED reference periods from the lock phase
+    that the transfer gives for the error. The spur comes from clkout's spectrum over
     the last MEASURED of them, and the gap's frequency, taken from ring B's
     own outputs over its last READ_PERIODS, is returned against the free
     run's.
     """
     band, f_free = result["band"], result["frequency"]
+    periods = run_in + MEASURED
     period = bench_decks.on_grid(RATIO / (f_free / (1 + error)))
     # an error that no single pulse corrects starts at the lock phase, and the run-in takes it up
     try:
@@ -48,13 +50,13 @@ def locked_run(bench, result, error, tag, gap=0):
     phase = float((result["lock"] + offset) % 1.0)
     first = bench_decks.on_grid(injection.phase_time(result["rising"], 1 / f_free, phase, bench_decks.FIRST_PULSE)
                                 - result["ref_delay"])
-    edges = first + period * np.arange(PERIODS + gap + 1)
+    edges = first + period * np.arange(periods + gap + 1)
     stop = edges[-1] + 1.25 / f_free
 
     # inj_en falls while the reference is low after the last pulse, so the latch holds every later one off
     enable = "0"
     if gap:
-        off = bench_decks.on_grid(edges[PERIODS] + 0.75 * period)
+        off = bench_decks.on_grid(edges[periods] + 0.75 * period)
         enable = bench_decks.pwl([(0.0, 0.0), (off, 0.0), (off + bench_decks.EDGE, bench.vdd)])
     body = bench_decks.instance("b", band, 0, bench.vdd, "single", False)
     body += [f"vref ref_in 0 {bench_decks.reference(edges, bench.vdd, period / 2)}", f"ven en_in 0 {enable}"]
@@ -67,16 +69,16 @@ def locked_run(bench, result, error, tag, gap=0):
         raise SpurOffsetError(f"{tag}: {reference.size} reference edges reached the pulse generator, "
                               f"not {edges.size}")
     pulses = measure.crossings(t, tran["v(xb.inj)"], bench.vdd / 2, "rise")
-    if pulses.size != PERIODS + 1:
-        raise SpurOffsetError(f"{tag}: {pulses.size} pulses, not {PERIODS + 1}")
+    if pulses.size != periods + 1:
+        raise SpurOffsetError(f"{tag}: {pulses.size} pulses, not {periods + 1}")
 
     clock = tran["v(clkout_b)"]
     rising = clkout.edges(t, clock, bench.vdd, "rise")
-    pulsed = reference[:PERIODS + 1]
+    pulsed = reference[:periods + 1]
     try:
-        levels = clkout.period_levels(t, clock, 1 / period, RATIO, pulsed[RUN_IN], MEASURED)
-        spur = clkout.spur_dbc(t, clock, 1 / period, RATIO, pulsed[RUN_IN], MEASURED)
-        shift = injection.between_pulses(rising, pulsed[RUN_IN:], 1 / f_free, RATIO)
+        levels = clkout.period_levels(t, clock, 1 / period, RATIO, pulsed[run_in], MEASURED)
+        spur = clkout.spur_dbc(t, clock, 1 / period, RATIO, pulsed[run_in], MEASURED)
+        shift = injection.between_pulses(rising, pulsed[run_in:], 1 / f_free, RATIO)
         count = injection.count_locked(rising, pulsed, MEASURED)
     except ValueError as error_text:
         raise SpurOffsetError(f"{tag}: {error_text}") from None
@@ -117,11 +119,14 @@ def report(bench, result, trim, shift, mismatch_3sigma):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(workers()) as pool:
         reach_job = pool.submit(reach, bench, result["band"], trim)
-        first = pool.submit(locked_run, bench, result, round(-shift, 4), "spur_offset_0", GAP_PERIODS).result()
+        first = pool.submit(locked_run, bench, result, round(-shift, 4), "spur_offset_0", GAP_PERIODS,
+                            MIDDLE_RUN_IN).result()
         middle = round(-first["shift"], 4)
-        errors = [middle - SPAN, middle + SPAN] + ([middle] if abs(first["error"] - middle) > CLOSE else [])
-        jobs = [pool.submit(locked_run, bench, result, error, f"spur_offset_{index + 1}")
-                for index, error in enumerate(errors)]
+        runs = [(middle - SPAN, RUN_IN), (middle + SPAN, RUN_IN)]
+        if abs(first["error"] - middle) > CLOSE:
+            runs.append((middle, MIDDLE_RUN_IN))
+        jobs = [pool.submit(locked_run, bench, result, error, f"spur_offset_{index + 1}", 0, run_in)
+                for index, (error, run_in) in enumerate(runs)]
         rows = [first] + [job.result() for job in jobs]
         reached = reach_job.result()
     rows.sort(key=lambda row: row["error"])

@@ -27,8 +27,8 @@ def fake_runs(monkeypatch, slope, floor=1e-3, null=0.0):
     """Locked runs whose spur is a V in ring B's offset between pulses, with a floor."""
     calls = []
 
-    def locked_run(bench, result, error, tag, gap=0):
-        calls.append(error)
+    def locked_run(bench, result, error, tag, gap=0, run_in=2):
+        calls.append((error, run_in))
         pulsed = (1 + error) * (1 + SHIFT) - 1
         amplitude = max(slope * abs(pulsed - null), floor)
         level = 20 * np.log10(amplitude)
@@ -58,7 +58,7 @@ def test_report_window_in_the_offset_that_a_gap_reads(monkeypatch, capsys):
     calls = fake_runs(monkeypatch, slope=20.0, floor=1e-4)
     spur_offset.report(None, RESULT, {}, SHIFT, 0.0075)
     figures = printed(capsys)
-    assert len(calls) == 3
+    assert [run_in for _, run_in in calls] == [spur_offset.MIDDLE_RUN_IN, spur_offset.RUN_IN, spur_offset.RUN_IN]
     optimum = (1 + GAP) / (1 + SHIFT) - 1
     half = 10 ** (-35 / 20) / 20.0
     assert figures["spur_optimum_read_pct"] == pytest.approx(optimum * 100, abs=1e-6)
@@ -73,8 +73,9 @@ def test_report_runs_further_out_where_a_side_stays_under_the_limit(monkeypatch,
     spur_offset.report(None, RESULT, {}, SHIFT, 0.0075)
     figures = printed(capsys)
     assert len(calls) == 5
-    assert min(calls) == pytest.approx(-SHIFT - spur_offset.SPAN - spur_offset.FURTHER, abs=1e-4)
-    assert max(calls) == pytest.approx(-SHIFT + spur_offset.SPAN + spur_offset.FURTHER, abs=1e-4)
+    errors = [error for error, _ in calls]
+    assert min(errors) == pytest.approx(-SHIFT - spur_offset.SPAN - spur_offset.FURTHER, abs=1e-4)
+    assert max(errors) == pytest.approx(-SHIFT + spur_offset.SPAN + spur_offset.FURTHER, abs=1e-4)
     assert figures["spur_window_low_pct"] < figures["spur_optimum_read_pct"] < figures["spur_window_high_pct"]
 
 
@@ -82,8 +83,8 @@ def test_report_adds_a_middle_run_when_the_first_is_off(monkeypatch, capsys):
     calls = fake_runs(monkeypatch, slope=20.0, floor=1e-4)
     spur_offset.report(None, RESULT, {}, -0.0015, 0.0075)
     assert len(calls) == 4
-    assert calls[0] == pytest.approx(0.0015)
-    assert -SHIFT in [pytest.approx(call, abs=1e-9) for call in calls]
+    assert calls[0] == (pytest.approx(0.0015), spur_offset.MIDDLE_RUN_IN)
+    assert (pytest.approx(-SHIFT, abs=1e-9), spur_offset.MIDDLE_RUN_IN) in calls[1:]
 
 
 def test_report_without_a_window_fails(monkeypatch):
