@@ -135,15 +135,16 @@ def report(bench, result, trim, shift, mismatch_3sigma):
             rows.append(locked_run(bench, result, outer["error"] + side * FURTHER, f"spur_offset_{len(rows)}"))
     rows.sort(key=lambda row: row["error"])
 
+    # the spur is least where ring B between pulses runs at N times the reference
     gap = first["gap"]
+    optimum = (1 + gap) / (1 + first["shift"]) - 1
     offsets = np.array([read_offset(row["error"], gap) for row in rows])
+    spurs = np.array([row["spur"] for row in rows])
     try:
-        found = spur_window.window(offsets, [row["spur"] for row in rows], LIMIT)
+        found = spur_window.null_window(optimum, offsets, spurs, LIMIT)
     except ValueError as error:
         raise SpurOffsetError(f"spur against ring B's offset: {error}") from None
-
-    # the spur is least where ring B between pulses runs at N times the reference
-    optimum = (1 + gap) / (1 + first["shift"]) - 1
+    least = int(np.argmin(spurs))
 
     print(f"spur on clkout against ring B's offset at N = {RATIO}, band {result['band']}: read is what a gap "
           f"reads, ring B {gap * 100:+.4f} % from its free run after {GAP_PERIODS} periods without pulses, "
@@ -157,9 +158,10 @@ def report(bench, result, trim, shift, mismatch_3sigma):
     figures = [
         ("spur_optimum_read_pct", optimum * 100, "offset read by a gap at which ring B between pulses runs at N "
                                                  "times the reference"),
-        ("spur_window_low_pct", found["low"] * 100, f"read offset where the spur crosses {LIMIT:g} dBc"),
+        ("spur_window_low_pct", found["low"] * 100,
+         f"read offset where the spur crosses {LIMIT:g} dBc, interpolated in amplitude from none at the optimum"),
         ("spur_window_high_pct", found["high"] * 100,
-         f"least {found['least']:.2f} dBc measured at {found['optimum'] * 100:.3f} %"),
+         f"least {spurs[least]:.2f} dBc measured at {offsets[least] * 100:.3f} %"),
         ("trimb_reach_up_pct", reached[31] * 100,
          f"trim_b +31 against 0, mismatch_3sigma_pct {mismatch_3sigma * 100:.3f}"),
         ("trimb_reach_down_pct", reached[-32] * 100, "trim_b -32 against 0"),

@@ -59,3 +59,30 @@ def window(offsets, spurs, limit=-35.0):
     high = _crossing(offsets, amplitudes, above - 1, above, target)
     return {"optimum": float(offsets[least]), "least": float(spurs[least]), "low": low, "high": high,
             "width": high - low, "middle": (low + high) / 2}
+
+
+def null_window(null, offsets, spurs, limit=-35.0):
+    """The offsets either side of a known null at which the spur crosses limit.
+
+    The sideband's amplitude is taken as zero at null and interpolated
+    linearly to the nearest point over limit on each side, so a measured
+    point that lies near the null but not on it does not bend the window.
+    A side with no point over limit raises, as do levels with none under it.
+    """
+    null = _scalar("null", null)
+    offsets = _vector("offsets", offsets)
+    spurs = _vector("spurs", spurs)
+    limit = _scalar("limit", limit)
+    if offsets.size != spurs.size:
+        raise ValueError(f"{offsets.size} offsets but {spurs.size} spur levels")
+    if spurs.min() >= limit:
+        raise ValueError(f"no spur level is under {limit:g} dBc, the least is {spurs.min():.2f} dBc")
+    target = 10 ** (limit / 20)
+    edges = []
+    for side in (-1, 1):
+        chosen = np.flatnonzero((side * (offsets - null) > 0) & (spurs >= limit))
+        if chosen.size == 0:
+            raise ValueError(f"no offset {'below' if side < 0 else 'above'} {null * 100:.3f} % reaches {limit:g} dBc")
+        nearest = chosen[np.argmin(np.abs(offsets[chosen] - null))]
+        edges.append(float(null + (offsets[nearest] - null) * target / 10 ** (spurs[nearest] / 20)))
+    return {"low": edges[0], "high": edges[1], "width": edges[1] - edges[0], "middle": (edges[0] + edges[1]) / 2}

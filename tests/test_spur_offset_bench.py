@@ -62,8 +62,8 @@ def test_report_window_in_the_offset_that_a_gap_reads(monkeypatch, capsys):
     optimum = (1 + GAP) / (1 + SHIFT) - 1
     half = 10 ** (-35 / 20) / 20.0
     assert figures["spur_optimum_read_pct"] == pytest.approx(optimum * 100, abs=1e-6)
-    assert figures["spur_window_low_pct"] == pytest.approx((optimum - half) * 100, abs=2e-3)
-    assert figures["spur_window_high_pct"] == pytest.approx((optimum + half) * 100, abs=2e-3)
+    assert figures["spur_window_low_pct"] == pytest.approx((optimum - half) * 100, rel=1e-3)
+    assert figures["spur_window_high_pct"] == pytest.approx((optimum + half) * 100, rel=1e-3)
     assert figures["trimb_reach_up_pct"] == pytest.approx(1.28)
     assert figures["trimb_reach_down_pct"] == pytest.approx(-1.38)
 

@@ -89,3 +89,35 @@ def test_steady_with_too_few_or_garbled_levels_fails(levels):
     with pytest.raises(ValueError):
         spur_window.steady(levels)
 
+
+
+def test_null_window_on_a_v_with_unequal_sides():
+    offsets = np.array([-0.0012, 0.00005, 0.0025])
+    spurs = v_shape(offsets, 0.0, 20.0, 10.0, floor=1e-3)
+    result = spur_window.null_window(0.0, offsets, spurs)
+    target = 10 ** (-35 / 20)
+    assert result["low"] == pytest.approx(-target / 20.0, rel=1e-9)
+    assert result["high"] == pytest.approx(target / 10.0, rel=1e-9)
+    assert result["middle"] == pytest.approx((target / 10.0 - target / 20.0) / 2, rel=1e-9)
+
+
+def test_null_window_takes_the_nearest_point_over_the_limit():
+    offsets = [-0.003, -0.0015, 0.0, 0.0015, 0.003]
+    spurs = [-20.0, -30.0, -50.0, -40.0, -30.0]
+    result = spur_window.null_window(0.0, offsets, spurs)
+    target = 10 ** (-35 / 20)
+    assert result["low"] == pytest.approx(-0.0015 * target / 10 ** (-30 / 20), rel=1e-9)
+    assert result["high"] == pytest.approx(0.003 * target / 10 ** (-30 / 20), rel=1e-9)
+
+
+@pytest.mark.parametrize("null, offsets, spurs", [
+    (0.0, [-0.001, 0.001], [-40.0, -30.0]),
+    (0.0, [-0.001, 0.001], [-30.0, -40.0]),
+    (0.002, [-0.001, 0.001], [-30.0, -30.0]),
+    (0.0, [-0.001, 0.001], [-30.0]),
+    (None, [-0.001, 0.001], [-30.0, -30.0]),
+    (0.0, [-0.001, float("nan")], [-30.0, -30.0]),
+])
+def test_null_window_without_both_sides_or_with_garbled_input_fails(null, offsets, spurs):
+    with pytest.raises(ValueError):
+        spur_window.null_window(null, offsets, spurs)
