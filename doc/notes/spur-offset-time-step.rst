@@ -20,7 +20,9 @@ each other (within 0.25 dB except at read 0 at ss), and clkout counted 80
 edges over four periods in every run.
 Ring B was alone with its pulse generator, track flop and buffer (the
 bench's ``single`` deck, skip tied low) at band 8, 10 and 6 at tt, ss and
-ff, vctrl at half vdd, from the cells of commit 204120b.
+ff, vctrl at half vdd. Every run of this note is a deck experiment on the
+schematic, built with the injection bench's own deck functions and the
+signoff corner headers, on the cells of commit 204120b.
 
 .. list-table:: Spur (dBc) against ring B's offset from the bench's free run, N = 20, 3 ps step
    :header-rows: 1
@@ -187,7 +189,49 @@ sixth of a code at every corner, and trim_b keeps its 6 bits because no
 shift has to fit into its reach. The register override of the target
 stays.
 
+At zero read offset the spur was -51.23, -50.81 and -49.77 dBc at tt, ss
+and ff (the row at 0 above). Half a trim_b code either side, 0.022 % at
+tt, the line through each side's outer run and the null gives -45.5 and
+-47.9 dBc at tt, -44.7 and -49.4 dBc at ss and -45.1 and -48.5 dBc at ff.
+These are estimates from the table, not runs, and leave out the reading's
+own skew, which the track flop sets.
+
 The injection bench now prints the spur against the offset that a gap
 reads at N = 20 (benches/spur_offset.py). Ring B's frequency in a gap
 comes from the end of its middle run, in the same deck and at the same
-step as the spur.
+step as the spur, and the middle run also gives the optimum, where ring B
+between pulses runs at N times the reference. The window is interpolated
+in amplitude from none at the optimum to each outer run, because a middle
+run that misses the null by 0.008 % narrowed a window interpolated through
+it by as much. The print's functions, called at commit aedd8d7 with each
+corner's header outside signoff, gave the figures below, and the
+injection bench's own run at tt through ``signoff sim`` at commit 8f7b8ee
+gave the same optimum, the same three runs and 157 CPU seconds.
+
+.. list-table:: The injection bench's print, N = 20, commit aedd8d7
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - spur_optimum_read_pct
+     - +0.003
+     - +0.006
+     - +0.003
+   * - spur_window_low_pct, spur_window_high_pct
+     - -0.081, +0.090
+     - -0.079, +0.092
+     - -0.081, +0.089
+   * - least spur measured (dBc)
+     - -50.79
+     - -50.42
+     - -49.53
+   * - trimb_reach_up_pct, trimb_reach_down_pct
+     - +1.279, -1.376
+     - +0.995, -1.122
+     - +1.603, -1.635
+   * - spur_offset_cpu_s
+     - 153
+     - 140
+     - 154
