@@ -189,8 +189,31 @@ sixth of a code at every corner, and trim_b keeps its 6 bits because no
 shift has to fit into its reach. The register override of the target
 stays.
 
+The bands at the ends of the ratios hold the same target at tt. The runs
+below are set against each band's gap frequency from the table of shifts
+above, so their read offsets are -0.1, 0 and +0.1 % to within 0.001 %.
+
+.. list-table:: Spur (dBc) against the offset that a gap reads at tt, 3 ps step
+   :header-rows: 1
+
+   * - Read offset (%)
+     - N = 14, band 1
+     - N = 24, band 14
+   * - -0.1
+     - -36.10
+     - -31.46
+   * - 0
+     - -50.50
+     - -51.65
+   * - +0.1
+     - -37.06
+     - -32.45
+   * - -35 dBc window (%), from none at the optimum
+     - wider than -0.1 to +0.1
+     - -0.065 to +0.076
+
 At zero read offset the spur was -51.23, -50.81 and -49.77 dBc at tt, ss
-and ff (the row at 0 above). Half a trim_b code either side, 0.022 % at
+and ff at N = 20 (the row at 0 above). Half a trim_b code either side, 0.022 % at
 tt, the line through each side's outer run and the null gives -45.5 and
 -47.9 dBc at tt, -44.7 and -49.4 dBc at ss and -45.1 and -48.5 dBc at ff.
 These are estimates from the table, not runs, and leave out the reading's
