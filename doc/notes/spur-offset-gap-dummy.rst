@@ -46,5 +46,5 @@ Result
 
 The dummy moves the spur's least point away from zero in the offset that
 a gap reads, by about its own shift, since the pulses' own shift against a
-gap is under 0.006 %. The route is not taken, and pulsegen needs no output
+gap is under 0.007 %. The route is not taken, and pulsegen needs no output
 for skipped pulses.

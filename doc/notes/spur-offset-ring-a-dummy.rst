@@ -63,6 +63,6 @@ Result
 ------
 
 The dummy cannot move the spur's least point in the offset that a gap
-reads, and that point already lies within 0.006 % of zero without it
+reads, and that point already lies within 0.007 % of zero without it
 (doc/notes/spur-offset-time-step.rst). The route is not taken, and
 pulsegen needs no ungated pulse output.

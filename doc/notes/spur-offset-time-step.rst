@@ -86,12 +86,12 @@ with short steps after the operating point.
 
 Ring B in a gap, with the pulses held off after five locked periods in the
 same deck and at the same step, runs at its frequency between pulses to
-within 0.006 %. Over a gap of 32 periods its frequency moved by under
+within 0.007 %. Over a gap of 32 periods its frequency moved by under
 0.003 % from the second period to the last, and vring came back to its
 free-running level within the first period. Against the bench's free run,
 the shift grows with the square of ring B's frequency over the bands
 (0.038, 0.081 and 0.124 % at 3.44, 5.01 and 6.10 GHz), as the step's error
-does, and it falls to 0.034 % at a 1.5 ps step.
+does, and it falls to 0.034 % at tt and 0.093 % at ss at a 1.5 ps step.
 
 .. list-table:: Ring B between pulses and in a gap, against the bench's free run
    :header-rows: 1
@@ -120,6 +120,10 @@ does, and it falls to 0.034 % at a 1.5 ps step.
      - -0.1493
      - -0.1439, periods 2 to 32
      - -0.0054
+   * - ss, N = 20, band 10, 1.5 ps
+     - -0.0933
+     - -0.0867, periods 2 to 4
+     - -0.0066
    * - ff, N = 20, band 6, 3 ps
      - -0.0721
      - -0.0683, periods 2 to 32
@@ -128,7 +132,7 @@ does, and it falls to 0.034 % at a 1.5 ps step.
 The pulses do draw charge from vring. Its mean over a reference period is
 0.58 mV lower with pulses at tt, but the droop lasts only through the
 pulse and ring B's restart, which the lock phase already holds, so ring B
-between pulses runs at its free-running frequency to within 0.006 %.
+between pulses runs at its free-running frequency to within 0.007 %.
 
 Fix
 ---
