@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= $(error PYTHON_EXE must name the Python that has the klayout module)
 
-.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings flow flow-plot clean
+.PHONY: test pytest signoff pending cpu bench loop loop-full model params mismatch budget wires2x datasheet plots crossings temp-trim flow flow-plot clean
 
 test: pytest signoff pending cpu
 
@@ -84,6 +84,11 @@ budget:
 # each block's shortest bench at the four crossings, outside CI (about three CPU hours), then one table
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# ring B's spur at tt and N = 20 with trim_b found at 0 C and held at 100 C and the reverse, outside CI
+# (about 30 CPU minutes); the runs are in build/temp-trim
+temp-trim:
+	$(PYTHON) benches/temp_trim.py
 
 # every row with the wire loads doubled beside the sign-off run REF, and the capacitance margins at ss; the
 # steps run in turn and the table is written from whatever ran, so a failed run still leaves its table
