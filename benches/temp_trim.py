@@ -292,7 +292,15 @@ def search(place):
                              f"within {MOST_READINGS} gaps")
         runs[code] = place.gap_run(code)
         readings[code] = runs[code]["late"]
-    return {"predicted": predicted, "runs": runs, "end": trim_hold.search_end(readings, TARGET)}
+    end = trim_hold.search_end(readings, TARGET)
+    bracket = [end - TARGET - 1, end - TARGET]
+
+    # a flop offset can read a fall within a picosecond of the sample either way, which is a result
+    try:
+        flip = trim_hold.flip_point(bracket, [runs[code]["end_ps"] for code in bracket])
+    except ValueError:
+        flip = None
+    return {"predicted": predicted, "runs": runs, "end": end, "flip": flip}
 
 
 def commit():
@@ -358,8 +366,12 @@ def main():
                   f"{run['gap_offset'] * 100:+7.4f} {run['ring_a'] * 100:+7.4f} {run['locked_ps']:12.2f} "
                   f"{run['end_ps']:11.2f} {run['pulses']:6d} "
                   f"{' '.join(f'{step:+.2f}' for step in run['settling_ps']):>20}")
+        if result["flip"] is None:
+            where = "ring B's last falls do not bracket the sample, so the flop's reading differs from them"
+        else:
+            where = f"ring B's last fall meets the sample at code {result['flip']:.2f} on the line through the two"
         print(f"at {temperature} C the first code read was {result['predicted']}, and the search ends at "
-              f"{result['end']}, the lowest code read fast plus {TARGET}")
+              f"{result['end']}, the lowest code read fast plus {TARGET}; {where}")
 
     print(f"spur over the last {STEADY_PERIODS} of {SPUR_PERIODS} periods with pulses; free is ring B against ring A "
           f"without activity, pulsed is ring B between pulses against N times the reference")

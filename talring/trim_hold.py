@@ -88,6 +88,11 @@ def drift(falls, start, end, ratio, gap):
     reads late) and ring B's fractional frequency offset over the gap, + when
     it is fast. Counting the falls keeps a drift of more than half a period
     from aliasing.
+
+    The pulse at each end of the gap forces outp low just after its sample,
+    so a late ring's last fall and the fall after the locked one are cut
+    short. The offset is taken over the falls between them, and the last fall
+    is placed one mean period after the fall before it.
     """
     falls = _edges("falls", falls)
     start = _scalar("start", start)
@@ -100,10 +105,27 @@ def drift(falls, start, end, ratio, gap):
     later = first + ratio * gap
     if later >= falls.size:
         raise ValueError(f"ring B has {falls.size - first - 1} falls after the locked one, not {ratio * gap}")
-    ring_period = (falls[later] - falls[first]) / (ratio * gap)
+    if ratio * gap < 3:
+        raise ValueError("a gap of fewer than three ring periods leaves no fall between the pulses")
+    ring_period = (falls[later - 1] - falls[first + 1]) / (ratio * gap - 2)
     reference_period = (end - start) / gap
     offset = reference_period / ratio / ring_period - 1
-    return float(falls[first] - start), float(falls[later] - end), float(offset)
+    return float(falls[first] - start), float(falls[later - 1] + ring_period - end), float(offset)
+
+
+def flip_point(codes, ends):
+    """The code, between two read codes, at which ring B's last fall would meet the sample.
+
+    ends are the last falls after their samples from drift, positive for a
+    late reading. The line through the two brackets zero.
+    """
+    codes = _vector("codes", codes)
+    ends = _vector("ends", ends)
+    if codes.size != 2 or ends.size != 2:
+        raise ValueError(f"a flip needs two codes and two falls, not {codes.size} and {ends.size}")
+    if codes[0] == codes[1] or np.sign(ends[0]) == np.sign(ends[1]):
+        raise ValueError(f"codes {codes.tolist()} with falls {ends.tolist()} do not bracket a flip")
+    return float(codes[0] + ends[0] * (codes[1] - codes[0]) / (ends[0] - ends[1]))
 
 
 def next_code(readings, predicted):

@@ -94,6 +94,33 @@ def test_drift_of_a_slow_and_a_fast_ring():
         assert np.sign(after) == -np.sign(offset)
 
 
+def test_drift_ignores_the_falls_that_the_pulses_cut():
+    gap = 32
+    reference = 1 / F_REF
+    start = 10e-9
+    end = start + gap * reference
+    period = reference / RATIO / (1 - 0.0003)
+    falls = start - 8e-12 + period * np.arange(-3, RATIO * gap + 4)
+    locked, after, measured = trim_hold.drift(falls, start, end, RATIO, gap)
+    assert measured == pytest.approx(-0.0003, rel=1e-6)
+    assert after == pytest.approx(-8e-12 + gap * reference * 0.0003 / (1 - 0.0003), abs=1e-15)
+
+    # the restart steps every later fall, and the pulse that ends the gap cuts the last one short
+    falls[4:] += 2e-12
+    falls[3 + RATIO * gap] = end + 14e-12
+    cut = trim_hold.drift(falls, start, end, RATIO, gap)
+    assert cut == pytest.approx((locked, after + 2e-12, measured), rel=1e-6)
+
+
+def test_flip_point_between_two_codes():
+    assert trim_hold.flip_point([2, 3], [14e-12, -28e-12]) == pytest.approx(2 + 1 / 3)
+    assert trim_hold.flip_point([3, 2], [-28e-12, 14e-12]) == pytest.approx(2 + 1 / 3)
+    with pytest.raises(ValueError):
+        trim_hold.flip_point([2, 3], [14e-12, 3e-12])
+    with pytest.raises(ValueError):
+        trim_hold.flip_point([2, 3, 4], [14e-12, -3e-12, -50e-12])
+
+
 def test_drift_needs_the_falls_of_the_whole_gap():
     falls = 10e-9 + 200e-12 * np.arange(100)
     with pytest.raises(ValueError):
