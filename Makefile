@@ -86,7 +86,7 @@ crossings:
 	$(PYTHON) benches/crossings.py
 
 # ring B's spur at tt and N = 20 with trim_b found at 0 C and held at 100 C and the reverse, outside CI
-# (about 30 CPU minutes); the runs are in build/temp-trim
+# (about 45 CPU minutes, two ngspice runs at once); the runs are in build/temp-trim
 temp-trim:
 	$(PYTHON) benches/temp_trim.py
 

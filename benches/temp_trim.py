@@ -26,7 +26,7 @@ REFERENCE = 250e6
 TEMPERATURES = (0, 100)
 STEP = 3e-12
 
-# ring A at two fine levels, then ring B at two trim codes beside ring A at the level between
+# ring A at two fine levels, then ring B at two trim codes beside ring A at the level found
 VCTRL_SHARES = (0.40, 0.60)
 LEVEL_STOP = 1.6e-9
 LEVEL_WINDOW = (0.6e-9, 1.6e-9)
@@ -51,6 +51,7 @@ SPUR_PERIODS = 10
 STEADY_PERIODS = 4
 STEADY_DB = 0.5
 LIMIT_DBC = -35.0
+
 
 def header_text(temperature):
     setting = CORNERS[CORNER]
@@ -293,7 +294,8 @@ def search(place):
         runs[code] = place.gap_run(code)
         readings[code] = runs[code]["late"]
     end = trim_hold.search_end(readings, TARGET)
-    bracket = [end - TARGET - 1, end - TARGET]
+    lowest = min(code for code, late in readings.items() if late == 0)
+    bracket = [lowest - 1, lowest]
 
     # a flop offset can read a fall within a picosecond of the sample either way, which is a result
     try:
