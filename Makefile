@@ -26,9 +26,9 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
-# each bench's cpu_s from the last sign-off run
+# each bench's cpu_s from the last sign-off run, its planted faults' reruns included
 cpu:
-	$(PYTHON) -m talring.cpu_report build/signoff/talring/spec
+	$(PYTHON) -m talring.cpu_report build/signoff/talring/spec build/signoff/talring/faults
 
 # the ring goes through signoff, which hands it the corner and the cells
 bench:
