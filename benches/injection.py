@@ -45,6 +45,7 @@ WALK_LIMIT = 0.1e-12
 # the slow side runs again with the worst at N = 20, the ratio of the specification's row
 BUFFER_SEEDS = 64
 WORST_RATIOS = (20,)
+SHARED_SIDES = {(ratio, "slow") for ratio in WORST_RATIOS}
 BUFFER_WINDOW = (0.25e-9, 0.8e-9)
 BUFFER_STEP = 2e-12
 
@@ -436,7 +437,7 @@ class Bench:
 
     # locked runs
 
-    def locked(self, result, error, tag, subckt="single", extra=(), step=LOCK_STEP):
+    def locked(self, result, error, tag, subckt="single", extra=(), step=LOCK_STEP, copy=None):
         """Ring B against a reference error times slower than its free-running frequency over the ratio.
 
         error is ring B's fractional frequency error, + when it is fast. The
@@ -445,7 +446,9 @@ class Bench:
         every pulse, so the run holds the edge from its first period. The
         deck starts as the free run did, whose clkout edges place that pulse.
         Every count is on clkout's full-swing edges. step is the largest time
-        step, LOCK_STEP unless a finer one is asked for.
+        step, LOCK_STEP unless a finer one is asked for. copy names a buffer
+        subckt that is driven by an ideal copy of ring B's outputs into a load
+        like clkout's; its own count comes back under "copy".
         """
         ratio, band, f_free = result["ratio"], result["band"], result["frequency"]
         period = on_grid(ratio / (f_free / (1 + error)))
@@ -460,22 +463,35 @@ class Bench:
         stop = edges[-1] + 1.25 / f_free
         body = instance("b", band, 0, self.vdd, subckt, False)
         body += [f"vref ref_in 0 {reference(edges, self.vdd, period / 2)}", "ven en_in 0 0"]
-        tran, _ = self.simulate(tag, body, stop, step,
-                                saves=["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(clkout_b)"],
-                                rings=["b_b"], guess=result["start"], extra=extra)
+        saves = ["v(outpb_b)", "v(outnb_b)", "v(xb.ref)", "v(xb.inj)", "v(clkout_b)"]
+        if copy:
+            body += copy_lines(copy)
+            saves.append("v(clkcopy)")
+        tran, _ = self.simulate(tag, body, stop, step, saves=saves, rings=["b_b"], guess=result["start"],
+                                extra=extra)
         t = tran["time"]
-        rise = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "rise")
-        fall = clkout.edges(t, tran["v(clkout_b)"], self.vdd, "fall")
         reference_edges = measure.crossings(t, tran["v(xb.ref)"], self.vdd / 2, "rise")
         if reference_edges.size != edges.size:
             raise BenchError(f"{tag}: {reference_edges.size} reference edges reached the pulse generator, "
                              f"not {edges.size}")
+        outcome = self.held(t, tran["v(clkout_b)"], reference_edges, ratio, f_free)
+        outcome.update({"offset": offset, "reference": reference_edges})
+        if copy:
+            if "v(clkcopy)" not in tran:
+                raise BenchError(f"{tag}: the results hold no v(clkcopy)")
+            outcome["copy"] = self.held(t, tran["v(clkcopy)"], reference_edges, ratio, f_free)
+            outcome["copy"].update({"offset": offset, "reference": reference_edges})
+        return outcome
+
+    def held(self, t, clock, reference_edges, ratio, f_free):
+        """Count, phase walk and narrowest high and low of one clock over a locked run."""
+        rise = clkout.edges(t, clock, self.vdd, "rise")
+        fall = clkout.edges(t, clock, self.vdd, "fall")
         count = injection.count_after_restart(rise, reference_edges, LOCK_PERIODS, 1 / f_free)
         walk = clkout.phase_walk(rise, reference_edges, WALK_PERIODS)
         high, low = clkout.narrowest(rise[rise > reference_edges[0]], fall[fall > reference_edges[0]])
         held = count == LOCK_PERIODS * ratio and walk < WALK_LIMIT
-        return {"count": count, "walk": walk, "high": high, "low": low, "held": held, "offset": offset,
-                "rising": rise, "reference": reference_edges}
+        return {"count": count, "walk": walk, "high": high, "low": low, "held": held, "rising": rise}
 
     def confirm_side(self, result, side, subckt="single", extra=()):
         """The largest error on one side that a locked run holds, from 0.95 of the transfer's bound in.
@@ -496,6 +512,30 @@ class Bench:
             if locked["held"]:
                 return abs(error), runs
         return 0.0, runs
+
+    def confirm_slow_with_copy(self, result, copy, extra):
+        """The slow side on the nominal buffer and on the buffer copy, both from the same locked decks.
+
+        Each share runs once for both, and the next share further in runs
+        while either has not held yet, so each side keeps the runs that
+        confirm_side would make for it alone.
+        """
+        ratio = result["ratio"]
+        edge = result["slow"] / ratio
+        found = {"nominal": None, "copy": None}
+        runs = {"nominal": [], "copy": []}
+        for share in INSIDE:
+            error = -share * edge
+            locked = self.locked(result, error, f"locked_n{ratio}_slow_{round(share * 100)}", extra=extra,
+                                 copy=copy)
+            for name, outcome in (("nominal", locked), ("copy", locked["copy"])):
+                if found[name] is None:
+                    runs[name].append((error, outcome))
+                    if outcome["held"]:
+                        found[name] = abs(error)
+            if None not in found.values():
+                break
+        return tuple((found[name] or 0.0, runs[name]) for name in ("nominal", "copy"))
 
     # the buffer of the worst duty
 
@@ -612,6 +652,17 @@ class Bench:
                 "ring_a": ring_a / f_a - 1}
 
 
+def copy_lines(buffer):
+    """A buffer driven by an ideal copy of ring B's outputs, which loads ring B with nothing, into a
+    load like clkout's."""
+    return ["", f"* {buffer} on a copy of ring B's outputs",
+            "Ecopyp outpcopy 0 outpb_b 0 1",
+            "Ecopyn outncopy 0 outnb_b 0 1",
+            f"xbufcopy outpcopy outncopy clkcopy vdd 0 {buffer}",
+            "Cclkcopy clkcopy 0 5f",
+            "Cw_clkcopy clkcopy 0 {1f*wirescale}"]
+
+
 def pulse_shift(locked, f_free, ratio):
     """Ring B's fractional frequency change between pulses, from a locked run.
 
@@ -661,13 +712,18 @@ def main():
         transfers = {ratio: job.result() for ratio, job in transfer_jobs.items()}
         worst_job = pool.submit(bench.buffer_seeds, transfers[20])
         sides = {(ratio, side): pool.submit(bench.confirm_side, transfers[ratio], side)
-                 for ratio in RATIOS for side in SIDES}
+                 for ratio in RATIOS for side in SIDES if (ratio, side) not in SHARED_SIDES}
         worst_buffer = worst_job.result()
-        worst_sides = {ratio: pool.submit(bench.confirm_side, transfers[ratio], "slow", "single_worst",
-                                          worst_buffer["lines"]) for ratio in WORST_RATIOS}
+
+        # the worst buffer rides on a copy of ring B's outputs in the nominal slow decks
+        shared = {ratio: pool.submit(bench.confirm_slow_with_copy, transfers[ratio], "buffer_worst",
+                                     worst_buffer["lines"]) for ratio in WORST_RATIOS}
         seeds = [pool.submit(bench.seed_run, bands[20], seed, start) for seed in range(1, SEEDS + 1)]
         sides = {key: job.result() for key, job in sides.items()}
-        worst_sides = {key: job.result() for key, job in worst_sides.items()}
+        worst_sides = {}
+        for ratio, job in shared.items():
+            sides[(ratio, "slow")], worst_sides[ratio] = job.result()
+        sides = {(ratio, side): sides[(ratio, side)] for ratio in RATIOS for side in SIDES}
         seeds = [job.result() for job in seeds]
 
     for ratio in RATIOS:
