@@ -17,6 +17,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# a site of padding either side splits the abutted cells into small groups, which cuts pin access in global and
+# detailed routing from 44 to 12 CPU seconds each
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # repair hold past zero, because a session with both corners loaded gives the fast corner the slow latencies
 export HOLD_SLACK_MARGIN = 30
 export SETUP_SLACK_MARGIN = 0
