@@ -42,7 +42,8 @@ WALK_PERIODS = 4
 WALK_LIMIT = 0.1e-12
 
 # buffers of the worst duty: seeded draws of the buffer alone, on ring B's own free-running outputs;
-# the slow side runs again with the worst at N = 20, the ratio of the specification's row
+# the worst is counted on a copy of ring B's outputs in the slow decks at N = 20, the ratio of the
+# specification's row
 BUFFER_SEEDS = 64
 WORST_RATIOS = (20,)
 SHARED_SIDES = {(ratio, "slow") for ratio in WORST_RATIOS}
