@@ -796,3 +796,111 @@ step of 1390 s: injection 46.6, loop 38.8, model 24.5, ring 24.0, track
 at 05798b2, so a single run's CPU minutes follow the host's own load as
 much as the benches, and a budget judged on one run needs that spread in
 hand. Neither run is within the 200 CPU minutes and the 30 minutes.
+
+Toward 150 CPU minutes
+----------------------
+
+A clean-clone ``.ci/run`` on 8 cores is held to 150 CPU minutes of user and
+system time, so that a machine of 2 cores stays inside CI's 120 minutes.
+The run at f8b7578 took 214.3. ``make cpu`` now prints the planted faults'
+bench reruns beside the benches and adds them to the total, since signoff
+reruns each fault's row at every corner of that row.
+
+Two cuts were made on this machine, each checked on the figures that the
+changed bench prints.
+
+- The injection bench counts the worst-duty buffer on an ideal copy of ring
+  B's outputs inside the nominal slow decks at N = 20, which drops one
+  locked deck of seven at each corner and moves no printed figure
+  (doc/notes/injection-worst-buffer-copy.rst). Run side by side at ss, the
+  bench took 666.5 CPU seconds against 730.9.
+- The flow pads every cell by a site, which takes pin access in both
+  routing stages from 44 to 12 CPU seconds. The bench took 397.6 CPU
+  seconds against 454.3 and its layout fault 409.5 against 550.2, and the
+  bench's slacks moved by at most 1 ps (doc/notes/flow-pin-access.rst).
+
+.. list-table:: CPU minutes, clean-clone run at f8b7578 and the estimate after the cuts
+   :header-rows: 1
+
+   * - Bench or fault
+     - f8b7578
+     - Measured here, before / after
+     - Estimate
+   * - injection
+     - 46.6
+     - 11.8 / 11.6 at tt, 12.2 / 11.1 at ss
+     - 42.5
+   * - flow
+     - 8.7
+     - 7.6 / 6.6
+     - 7.6
+   * - fault_layout (flow)
+     - 8.0
+     - 9.2 / 6.8
+     - 5.9
+   * - ring, buffer, jitter
+     - 24.0, 12.0, 4.1
+     - buffer 3.2 at tt, jitter 4.1 at ss, no change
+     - 40.1
+   * - fault_circuit (buffer, three corners)
+     - 10.1
+     - not run, no change
+     - 10.1
+   * - loop, model, track, logic
+     - 38.8, 24.5, 13.0, 1.7
+     - not run
+     - 78.0
+   * - fault_circuit_model (model, three corners), fault_logic
+     - 21.2, 1.6
+     - not run
+     - 22.8
+   * - all
+     - 214.3
+     -
+     - 207.0
+
+The estimate scales each figure of f8b7578 by the share of work that its
+cut removed: 8.8 % of the injection bench (the side-by-side runs at ss),
+12.5 % of the flow bench and 26.6 % of the layout fault (the sums of its
+stages' CPU seconds, 523.5 against 384.2, since the faulted flow also routes
+in three passes against five). It is still 57 CPU minutes over the budget
+before the gap runs of the track bench and the spur print of the injection
+bench are added.
+
+At ff the injection bench was run after the cut alone. It took 875.6 CPU
+seconds, every locked run held at 0.95 of its bound with both buffers
+(lock_range_pct 2.185 %), and three of its decks (the single pulses at N = 20
+and 24 and seed 13) collapsed at the bias input and ran again at 2 ps, as
+doc/notes/injection-timestep.rst describes. Their first attempts and the
+finer step cost roughly 60 s of analysis time there.
+
+Two runs of one deck are a poor measure here. transfer_n24 of the injection
+bench at tt, the same 7,369 time points in both runs, took 36.3 s in one and
+108.0 s in the other, with the machine's 8 cores busy throughout, so a
+before and after that do not share the load can show a cut as a gain or a
+loss. The comparisons above ran side by side where they were close.
+
+Tried and dropped:
+
+- Ring A's sweep at mid fine current, 37 of the 238 simulated nanoseconds at
+  wirescale 1. No row reads it, but band0_mid_ghz, band31_mid_ghz and
+  vring_5g_v come from it, which ``make crossings`` holds to the frequency
+  plan, and the tuning plot draws it.
+- The buffer bench's operating points. Each seeded deck of eight samples
+  spends 3 of its 21 s in an operating point of four iterations, because
+  ngspice clears the row of every ``.ic`` node against every node of the
+  deck at each iteration. With ``uic`` the BSIM-CMG internal nodes cannot be
+  given a value (``IC on non-existent node``), and the rings did not start.
+- The flow at 30 % utilisation and a density of 0.5: the first routing pass
+  met 472 violations against 403. The flow on one thread took 447.8 CPU
+  seconds against 454.3 for the same layout.
+- Re-aiming the circuit faults. The filter resistor moves rows of the model
+  and loop benches only, and the model's rows are the model bench's. The
+  buffer's restoring inverter moves the buffer bench's duty rows. The one
+  shorter bench with a row at a single corner, jitter at ss (4.1 CPU
+  minutes), holds the buffer at 0.10 % of its variance, so the slip cannot
+  take rms_ps past 4.0 ps.
+
+A sign-off run makes the model bench twice at each corner, once for its
+rows and once for fault_circuit_model, so each CPU minute cut from it is two
+minutes off the whole run.
