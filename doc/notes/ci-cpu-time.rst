@@ -815,9 +815,10 @@ changed bench prints.
   (doc/notes/injection-worst-buffer-copy.rst). Run side by side at ss, the
   bench took 666.5 CPU seconds against 730.9.
 - The flow pads every cell by a site, which takes pin access in both
-  routing stages from 44 to 12 CPU seconds. The bench took 397.6 CPU
-  seconds against 454.3 and its layout fault 409.5 against 550.2, and the
-  bench's slacks moved by at most 1 ps (doc/notes/flow-pin-access.rst).
+  routing stages from 44 to 12 CPU seconds. Run side by side, the bench
+  took 459.7 CPU seconds against 590.9, and its layout fault took 409.5
+  against 550.2 in runs apart. The bench's slacks moved by at most 1 ps
+  (doc/notes/flow-pin-access.rst).
 
 .. list-table:: CPU minutes, clean-clone run at f8b7578 and the estimate after the cuts
    :header-rows: 1
@@ -832,8 +833,8 @@ changed bench prints.
      - 42.5
    * - flow
      - 8.7
-     - 7.6 / 6.6
-     - 7.6
+     - 9.8 / 7.7 side by side
+     - 6.8
    * - fault_layout (flow)
      - 8.0
      - 9.2 / 6.8
@@ -857,13 +858,13 @@ changed bench prints.
    * - all
      - 214.3
      -
-     - 207.0
+     - 206.2
 
 The estimate scales each figure of f8b7578 by the share of work that its
 cut removed: 8.8 % of the injection bench (the side-by-side runs at ss),
-12.5 % of the flow bench and 26.6 % of the layout fault (the sums of its
+22 % of the flow bench (its runs side by side) and 26.6 % of the layout fault (the sums of its
 stages' CPU seconds, 523.5 against 384.2, since the faulted flow also routes
-in three passes against five). It is still 57 CPU minutes over the budget
+in three passes against five). It is still 56 CPU minutes over the budget
 before the gap runs of the track bench and the spur print of the injection
 bench are added.
 

@@ -61,14 +61,21 @@ stages are the sums of the user and system times in their logs.
    * - cpu_s
      - 454.3 / 397.6
      - 550.2 / 409.5
+   * - cpu_s, both runs side by side
+     - 590.9 / 459.7
+     -
 
 The setup slack moved by 0.4 ps and the worst hold slack by 1.0 ps, which
 the hold repair's 30 ps margin sets rather than the placement. The fault
 still misses setup_slack by 419 ps. The bench's routing made the same four
 passes with and without the padding, so its saving is the pin access, about
-60 CPU seconds a run. With the fault, detailed routing also ended clean
-after three passes against five. The runs did not share the machine's load,
-which moved the pin access of the unpadded flow from 44 to 56 CPU seconds.
-A trial of the padded flow outside signoff gave the bench's figures to the
-last digit, and the unpadded flow gave the same figures on one thread as on
-two, in 447.8 CPU seconds against 454.3, so the thread count saves nothing.
+60 CPU seconds a run in the first pair of runs. With the fault, detailed
+routing also ended clean after three passes against five. That pair did not
+share the machine's load, which moved the pin access of the unpadded flow
+from 44 to 56 CPU seconds. A second pair of bench runs side by side gave
+590.9 against 459.7 CPU seconds (22 %) with the same figures, and pin access
+took 63 and 59 CPU seconds unpadded against 13 and 13 padded, so the saving
+grows on a busy machine. A trial of the padded flow outside signoff gave the
+bench's figures to the last digit, and the unpadded flow gave the same
+figures on one thread as on two, in 447.8 CPU seconds against 454.3, so the
+thread count saves nothing.
