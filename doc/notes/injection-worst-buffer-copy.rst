@@ -6,10 +6,10 @@ Case
 
 The injection bench ran the slow side at N = 20 twice: once with the nominal
 buffer on ring B and once with the buffer seed of the lowest duty in its
-place, each a locked deck of eight reference periods at a 3 ps step (11,267
+place, each a locked deck of eight reference periods at a 3 ps step (about 11,300
 time points at tt). The second deck repeated the first in every device but
 the buffer, and it was one of the seven locked decks of a corner, which take
-most of the bench's time (doc/notes/ci-cpu-time.rst).
+about half of the bench's ngspice time (doc/notes/ci-cpu-time.rst).
 
 Cause
 -----
@@ -29,7 +29,7 @@ Ring B carries the nominal buffer for both counts. Each share of the bound
 runs while either of them has not held yet, so each keeps the runs that it
 would make alone. The worst buffer's rows keep their place in the printed
 table of locked runs, and ``lock_slow_pct`` is still the smaller of the two
-sides.
+buffers' bounds.
 
 Evidence
 --------
