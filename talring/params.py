@@ -6,28 +6,23 @@ BANDS = 32
 LEVELS = ("lo", "mid", "hi")
 SCALARS = ("vdd", "temp_c", "fref_hz", "tc_per_c", "ringb_ratio", "inj_shift", "trimb_step",
            "icp_unit", "r_ohm", "c1_f", "c2_f", "pfine_pole_hz")
-SIGNED = {"temp_c", "tc_per_c", "inj_shift"}
 BAND_TABLES = ("fa_lo", "fa_mid", "fa_hi", "kv", "lock_range", "share", "lock_fast", "lock_slow")
 
-# ring B's offsets, in %, at which the track flop's reading is held
-TRACK_OFFSETS = (-1.0, -0.3, -0.1, -0.05, 0.05, 0.1, 0.3, 1.0)
-TRACK_RATIO = 20
+# ratios at which the track flop's skew is held
+SKEW_RATIOS = (14, 20, 24)
 
 
-def track_name(offset):
-    """Name of the track flop's reading at a ring B offset in %, e.g. late_m005 at -0.05 %."""
-    hundredths = int(round(offset * 100))
-    if hundredths == 0 or abs(offset * 100 - hundredths) > 1e-6:
-        raise ValueError(f"a track offset must be a nonzero whole number of hundredths of a percent, not {offset!r}")
-    return f"late_{'p' if hundredths > 0 else 'm'}{abs(hundredths):03d}"
+def skew_name(ratio):
+    return f"skew_n{ratio}"
 
 
-TRACK_NAMES = tuple(track_name(offset) for offset in TRACK_OFFSETS)
+SKEW_NAMES = tuple(skew_name(ratio) for ratio in SKEW_RATIOS)
+SIGNED = {"temp_c", "tc_per_c", "inj_shift", *SKEW_NAMES}
 
 
 def names():
     """Every name of a parameter file, in the order it is written."""
-    every = list(SCALARS) + list(TRACK_NAMES)
+    every = list(SCALARS) + list(SKEW_NAMES)
     for band in range(BANDS):
         every += [f"{table}_{band:02d}" for table in BAND_TABLES]
     return every
@@ -53,11 +48,14 @@ def check(params):
         raise ValueError(f"unknown parameters: {', '.join(extra)}")
     values = {name: _finite(name, params[name]) for name in names()}
     for name, value in values.items():
-        if name in TRACK_NAMES:
-            if not 0 <= value <= 1:
-                raise ValueError(f"{name} is a share of late samples and must lie in 0 to 1, not {value!r}")
-        elif name not in SIGNED and value <= 0:
+        if name not in SIGNED and value <= 0:
             raise ValueError(f"{name} must be positive, not {value!r}")
+    for ratio, name in zip(SKEW_RATIOS, SKEW_NAMES):
+        # a skew of half ring B's period or more has no sign
+        half = 0.5 / (ratio * values["fref_hz"])
+        if not abs(values[name]) < half:
+            raise ValueError(f"{name} is {values[name] * 1e12:.1f} ps, not within half of ring B's period "
+                             f"at N = {ratio}, {half * 1e12:.1f} ps")
     for band in range(BANDS):
         share = values[f"share_{band:02d}"]
         if share > 1:

@@ -11,8 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def sample():
     values = {"vdd": 0.7, "temp_c": 25, "fref_hz": 250e6, "tc_per_c": -5e-4, "ringb_ratio": 0.999,
               "inj_shift": -1e-4, "trimb_step": 5e-4, "icp_unit": 2.5e-6, "r_ohm": 16e3, "c1_f": 9.5e-12,
-              "c2_f": 0.43e-12, "pfine_pole_hz": 6e8}
-    values.update({name: float(offset < 0) for offset, name in zip(params.TRACK_OFFSETS, params.TRACK_NAMES)})
+              "c2_f": 0.43e-12, "pfine_pole_hz": 6e8, "skew_n14": 12e-12, "skew_n20": -3e-12, "skew_n24": 30e-12}
     for band in range(params.BANDS):
         mid = 3.2e9 + 0.1e9 * band
         values.update({f"fa_lo_{band:02d}": mid * 0.95, f"fa_mid_{band:02d}": mid, f"fa_hi_{band:02d}": mid * 1.05,
@@ -23,10 +22,11 @@ def sample():
 
 def test_names_cover_every_band():
     names = params.names()
-    assert len(names) == len(params.SCALARS) + 8 + 8 * 32
+    assert len(names) == len(params.SCALARS) + 3 + 8 * 32
     assert "fa_mid_07" in names and "kv_31" in names and "lock_range_00" in names
     assert "share_31" in names and "lock_fast_00" in names and "lock_slow_12" in names
-    assert "late_m100" in names and "late_p005" in names
+    assert names[len(params.SCALARS) - 1:len(params.SCALARS) + 3] == ["pfine_pole_hz", "skew_n14", "skew_n20",
+                                                                       "skew_n24"]
     assert len(set(names)) == len(names)
 
 
@@ -100,17 +100,27 @@ def test_own_ratio_is_the_nearest_whole_ratio():
     assert params.own_ratio(5.2e9, 250e6) == 21
 
 
-def test_track_names_by_offset():
-    assert params.track_name(-0.05) == "late_m005"
-    assert params.track_name(1.0) == "late_p100"
-    assert params.TRACK_NAMES[0] == "late_m100" and params.TRACK_NAMES[-1] == "late_p100"
-    for offset in (0.0, 0.125):
-        with pytest.raises(ValueError):
-            params.track_name(offset)
+def test_skew_names_by_ratio():
+    assert params.skew_name(14) == "skew_n14"
+    assert params.SKEW_NAMES == ("skew_n14", "skew_n20", "skew_n24")
 
 
-@pytest.mark.parametrize("name, value, message", [("late_p005", 1.5, "late_p005"), ("late_m100", -0.1, "late_m100"),
-                                                  ("share_04", 1.2, "share_04"), ("share_04", 0.0, "share_04"),
+@pytest.mark.parametrize("name, value", [("skew_n14", 143e-12), ("skew_n14", -143e-12), ("skew_n24", 84e-12),
+                                         ("skew_n20", float("nan"))])
+def test_skew_of_half_a_period_or_more_fails(name, value):
+    values = sample()
+    values[name] = value
+    with pytest.raises(ValueError, match=name):
+        params.check(values)
+
+
+def test_skew_just_inside_half_a_period_passes_either_sign():
+    values = sample()
+    values.update({"skew_n14": -142e-12, "skew_n24": 83e-12})
+    params.check(values)
+
+
+@pytest.mark.parametrize("name, value, message", [("share_04", 1.2, "share_04"), ("share_04", 0.0, "share_04"),
                                                   ("lock_slow_09", 0.0, "lock_slow_09"),
                                                   ("lock_range_09", 0.03, "lock_range_09")])
 def test_implausible_pulse_or_flop_parameter_fails(name, value, message):

@@ -15,7 +15,7 @@ spec.loader.exec_module(model)
 
 
 def committed():
-    return params.read(ROOT / "model" / "params" / "tt.txt")
+    return params.read(CASES / "params_tt.txt")
 
 
 def test_same_parameters_have_no_gap():
@@ -64,21 +64,22 @@ def corner(vdd, temp):
     return model.Settings(None, None, None, vdd, temp, 1.0, 1.0)
 
 
-def test_corner_params_reads_the_corner_file(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_corner_params_reads_the_named_file(monkeypatch):
+    monkeypatch.setenv("TALRING_PARAMS", str(CASES / "params_tt.txt"))
     path, values = model.corner_params(corner(0.7, 25.0))
-    assert path == ROOT / "model" / "params" / "tt.txt"
+    assert path == CASES / "params_tt.txt"
     assert values["fa_mid_08"] == committed()["fa_mid_08"]
 
 
 def test_corner_params_rejects_another_corners_file(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("TALRING_PARAMS", str(CASES / "params_tt.txt"))
     with pytest.raises(model.BenchError, match="not at this corner"):
         model.corner_params(corner(0.63, 100.0))
 
 
 def test_corner_params_fails_without_a_corner_or_a_file(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("TALRING_PARAMS", raising=False)
     with pytest.raises(model.BenchError, match="SIGNOFF_CORNER"):
         model.corner_params(corner(0.7, 25.0))
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
