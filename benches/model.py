@@ -22,6 +22,7 @@ from talring.spice import SimulationError, corner_value, run, signoff_inputs, wo
 FREF = 250e6
 RATIOS = (14, 20, 24)
 NOMINAL = 20
+SIDES = ("fast", "slow")
 LAW_BANDS = (0, 8, 16, 24, 31)
 LAW_LEVELS = (0.0, 0.5, 1.0)
 FINE_LEVELS = (0.40, 0.45, 0.50, 0.55, 0.60)
@@ -37,6 +38,10 @@ INJ_STEP = 2e-12
 LOCK_FIRST = 1e-9
 LOCK_STEP = 3e-12
 LOCK_TAIL = 0.5e-9
+
+GAP_FIRST = 0.5e-9
+GAP_STEP = 3e-12
+GAP_TAIL = 1.5e-9
 
 PARAMS = ROOT / "model" / "params"
 
@@ -266,7 +271,7 @@ def gate_load(f, current, at):
 
 # ring B with pulses
 
-def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "v(outn)", "v(ref)")):
+def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "v(outn)", "v(ref)"), skip=None):
     lines = loop.prologue("model bench, ring B with pulses", s.header, s.netlist, top=False)
     lines += ["",
               "Rp1 p1 0 1k",
@@ -282,11 +287,16 @@ def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "
     lines += ["Nrefp ref refin vb vb pmos_lvt nfin=3 m=1 delvtrand=0",
               "Nrefn ref refin 0 0 nmos_lvt nfin=3 m=1 delvtrand=0",
               "Rinj_en inj_en vb 1k"]
+    if skip is not None:
+        lines += [f"Vskip skipin 0 {loop.pwl(skip)}",
+                  "Rskip skip skipin 1k",
+                  "Cw_skip skip 0 {1f*wirescale}"]
     lines += static_bits([f"coarse{bit}" for bit in range(4, -1, -1)], band)
     lines += ["",
               "Xring coarse4 coarse3 coarse2 coarse1 coarse0 0 0 0 0 0 0 pbias pfine inj outp outn vring vdd 0 ring",
               "Xbuffer outp outn clk vdd 0 buffer",
-              "Xpulsegen ref inj_en 0 pbias pfine coarse4 coarse3 coarse2 coarse1 coarse0 inj smp vdd 0 pulsegen",
+              f"Xpulsegen ref inj_en {'skip' if skip is not None else '0'} pbias pfine coarse4 coarse3 coarse2 coarse1 "
+              "coarse0 inj smp vdd 0 pulsegen",
               "Xtrack smp outp late vdd 0 track",
               "Clate late 0 1f",
               "Cclk clk 0 2f"]
@@ -357,17 +367,16 @@ def injection_shift(s, band, level_v):
     return result
 
 
-def locked_run(s, band, level_v, pulsed, edge_error, table, tag):
-    """Ring B locked edge_error from N fref for LOCK_PERIODS periods, judged on clkout, then
-    TABLE_PERIODS periods at each table error with late read at the last pulse of each.
+def locked_run(s, band, level_v, pulsed, edge_error, tag):
+    """Ring B locked edge_error from N fref for LOCK_PERIODS periods, judged on clkout.
 
     pulsed is ring B's frequency between pulses, the free-running one with the pulses' shift, so
     that the errors are ring B's offset as the model's eps_b holds it.
     """
-    edges, read = model_pulses.side_schedule(LOCK_FIRST, edge_error, table, NOMINAL, pulsed)
+    edges = model_pulses.side_schedule(LOCK_FIRST, edge_error, NOMINAL, pulsed)
     highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
-    stop = edges[-1] + (model_pulses.READ_AFTER + 0.2e-9 if table else LOCK_TAIL)
-    saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)", "v(inj)", "v(late)")
+    stop = edges[-1] + LOCK_TAIL
+    saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)")
     tran = run(injection_deck(s, band, level_v, stop, edges, highs, LOCK_STEP, saves), s.folder / tag, tag,
                stop)[-1]
     t = tran["time"]
@@ -375,56 +384,121 @@ def locked_run(s, band, level_v, pulsed, edge_error, table, tag):
     if ref.size != edges.size:
         raise BenchError(f"{tag}: {ref.size} reference edges reached the pulse generator, not {edges.size}")
     try:
-        result = model_pulses.judge_lock(t, signal(tran, "v(clk)", tag), ref[:model_pulses.LOCK_PERIODS + 1],
-                                         s.vdd, NOMINAL, 1 / pulsed)
-        late = model_pulses.late_readings(t, signal(tran, "v(late)", tag), ref[read], s.vdd) if table else []
+        return model_pulses.judge_lock(t, signal(tran, "v(clk)", tag), ref, s.vdd, NOMINAL, 1 / pulsed)
     except ValueError as error:
         raise BenchError(f"{tag}: {error}") from None
-    result["late"] = dict(zip(table, (int(value) for value in late)))
-    return result
 
 
-def lock_sides(s, band, level_v, fit, log):
-    """The largest error on each side that a locked run confirmed on clkout, and the track flop's
-    readings. The first run of each side starts INSIDE[0] of the transfer's largest correction in
-    and carries the side's table; a side that does not hold is run again further in, without it."""
+def side_attempt(s, band, level_v, fit, side, share):
+    sign = 1 if side == "fast" else -1
+    error = sign * share * fit[side] / NOMINAL
     pulsed = fit["free"] * (1 + fit["shift"])
-    sides = {"fast": 1, "slow": -1}
-    tables = {side: [offset / 100 for offset in sorted(params.TRACK_OFFSETS, key=abs, reverse=True)
-                     if offset * sign > 0] for side, sign in sides.items()}
-    edges = {side: fit[side] / NOMINAL for side in sides}
+    return error, locked_run(s, band, level_v, pulsed, error, f"locked_{side}_{round(share * 100)}")
 
-    def attempt(side, share, table):
-        error = sides[side] * share * edges[side]
-        return error, locked_run(s, band, level_v, pulsed, error, table, f"locked_{side}_{round(share * 100)}")
 
-    runs = {side: [] for side in sides}
-    firsts = side_by_side([(attempt, (side, model_pulses.INSIDE[0], tables[side])) for side in sides])
-    for side, first in zip(sides, firsts):
-        runs[side].append(first)
-    for share in model_pulses.INSIDE[1:]:
-        open_sides = [side for side in sides if not model_pulses.confirmed(runs[side])]
-        if not open_sides:
-            break
-        for side, result in zip(open_sides, side_by_side([(attempt, (side, share, [])) for side in open_sides])):
-            runs[side].append(result)
-
-    readings = {}
-    for side in sides:
+def lock_sides(runs, log):
+    """The largest error on each side that a locked run confirmed on clkout, and clkout's narrowest
+    high and low time in those runs."""
+    for side in runs:
         for error, result in runs[side]:
             log(f"ring B {error * 100:+.3f} %: clkout counts {result['count']} over {model_pulses.LOCK_PERIODS} "
                 f"periods, walk {result['walk'] * 1e12:.3f} ps a period, narrowest high {result['high'] * 1e12:.1f} ps "
                 f"low {result['low'] * 1e12:.1f} ps, {'locked' if result['locked'] else 'not locked'}")
-            readings.update(result["late"])
-    log("track flop: " + ", ".join(f"{offset * 100:+.2f} % late {readings[offset]}" for offset in sorted(readings)))
-    found = {side: model_pulses.confirmed(runs[side]) for side in sides}
+    found = {side: model_pulses.confirmed(runs[side]) for side in runs}
     missing = [side for side, edge in found.items() if edge <= 0]
     if missing:
         raise BenchError(f"no locked run held on the {' and '.join(missing)} side, down to "
                          f"{model_pulses.INSIDE[-1]} of the transfer's largest correction")
-    held = [result for side in sides for error, result in runs[side] if abs(error) == found[side]]
+    held = [result for side in runs for error, result in runs[side] if abs(error) == found[side]]
     narrowest = (min(result["high"] for result in held), min(result["low"] for result in held))
-    return found, readings, narrowest
+    return found, narrowest
+
+
+# gap readings of the track flop
+
+def gap_setting(s, table, block, ratio):
+    """Ring B's band for a ratio, the band whose fa_mid lies nearest N fref, and the vctrl at which
+    it runs there: from the fine runs in the fine band, from the band's kv elsewhere."""
+    target = ratio * FREF
+    band = nearest_band(table["mid"], target)
+    if band == block["fine_band"]:
+        level, _ = loop.lock_point(block["levels"], block["fine_f"], target)
+    else:
+        level = s.vdd / 2 + (target - table["mid"][band]) / table["kv"][band]
+    if not 0.3 * s.vdd <= level <= 0.7 * s.vdd:
+        raise BenchError(f"N = {ratio}: band {band} reaches {target / 1e9:.2f} GHz only at vctrl {level:.3f} V")
+    return band, level
+
+
+def skip_points(raised, lowered, vdd):
+    """skip from the bench supply, high from raised to lowered, both inside a reference high time."""
+    return [(0.0, 0.0), (raised - model_pulses.EDGE / 2, 0.0), (raised + model_pulses.EDGE / 2, vdd),
+            (lowered - model_pulses.EDGE / 2, vdd), (lowered + model_pulses.EDGE / 2, 0.0)]
+
+
+def gap_run(s, band, level_v, edges, skip, stop, tag):
+    highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
+    saves = ("v(outp)", "v(ref)", "v(smp)", "v(inj)", "v(late)")
+    tran = run(injection_deck(s, band, level_v, stop, edges, highs, GAP_STEP, saves, skip), s.folder / tag, tag,
+               stop)[-1]
+    t = tran["time"]
+    label = f"ring B {tag}"
+    ref = measure.crossings(t, signal(tran, "v(ref)", label), s.vdd / 2, "rise")
+    samples = measure.crossings(t, signal(tran, "v(smp)", label), s.vdd / 2, "rise")
+    pulses = measure.crossings(t, signal(tran, "v(inj)", label), s.vdd / 2, "rise")
+    if ref.size != edges.size or samples.size != edges.size:
+        raise BenchError(f"{label}: {ref.size} reference edges and {samples.size} sample clocks for "
+                         f"{edges.size} edges")
+    outp = signal(tran, "v(outp)", label)
+    falls = measure.crossings(t, outp, 0.5 * float(np.max(outp[t > ref[0]])), "fall")
+    return {"t": t, "ref": ref, "samples": samples, "pulses": pulses, "falls": falls,
+            "late": signal(tran, "v(late)", label)}
+
+
+def gap_lock(s, band, level_v, share, tag):
+    """GAP_PULSES reference periods of lock: the sample against the lock-phase fall at the last pulse,
+    the delay from a reference edge to its sample clock, and a line through the falls after the
+    first pulse, from which the gap run, which repeats that pulse, places its samples."""
+    edges = GAP_FIRST + loop.REF_PERIOD * np.arange(model_pulses.GAP_PULSES)
+    stop = edges[-1] + GAP_TAIL
+    result = gap_run(s, band, level_v, edges, None, stop, tag)
+    if result["pulses"].size != edges.size:
+        raise BenchError(f"ring B {tag}: {result['pulses'].size} pulses for {edges.size} reference edges")
+    ref, falls = result["ref"], result["falls"]
+    try:
+        lock = model_pulses.lock_fall(falls, ref, result["samples"], edges.size - 1, share)
+        period = lock["period"]
+        line = model_pulses.fall_line(falls, ref[0] + model_pulses.RESTART * period, ref[1] - period / 2)
+    except ValueError as error:
+        raise BenchError(f"ring B {tag}: {error}") from None
+    lock.update({"first": edges[0], "line": line, "delay": float(np.median(result["samples"] - edges))})
+    return lock
+
+
+def gap_scan(s, band, level_v, lock, tag):
+    """The first pulse of the lock run again, then a gap whose sample clocks land GAP_TARGETS ahead of
+    ring B's falls and whose last edge pulses. The flop's offset is the lag of the fall behind the
+    sample at which the reading turns late."""
+    first = lock["first"]
+    gap = model_pulses.gap_edges(lock["line"], lock["delay"], model_pulses.GAP_TARGETS,
+                                 first + model_pulses.GAP_SETTLE)
+    edges = np.concatenate([[first], gap])
+    highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
+    skip = skip_points(first + highs[0] / 2, edges[-2] + highs[-2] / 2, s.vdd)
+    stop = edges[-1] + model_pulses.GAP_READ + 0.1e-9
+    result = gap_run(s, band, level_v, edges, skip, stop, tag)
+    label = f"ring B {tag}"
+    if result["pulses"].size != 2:
+        raise BenchError(f"{label}: {result['pulses'].size} pulses, not one before the gap and one at its end")
+    samples = result["samples"][1:]
+    late_at = np.interp(samples + model_pulses.GAP_READ, result["t"], result["late"])
+    free = result["ref"][0] + model_pulses.RESTART * lock["period"]
+    try:
+        lags, readings = model_pulses.gap_readings(result["falls"], samples, late_at, s.vdd, free)
+        offset = model_pulses.flip(lags, readings)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+    return {"offset": offset, "lags": lags, "readings": readings, "gap": gap.size}
 
 
 # loop filter from the cell netlist
@@ -579,13 +653,44 @@ def measure_blocks(s, log):
         f"{model_pulses.SMALL_LIMIT} cycle, largest correction {fit['fast']:.3f} cycle fast and "
         f"{fit['slow']:.3f} slow, " + ", ".join(f"{offset:+.3f} {step:+.3f}" for offset, step in
                                                  sorted(zip(fit["offsets"], fit["steps"]))))
-    edges, readings, narrowest = lock_sides(s, fine_band, lock, fit, log)
+
+    # the locked runs' first attempts beside each ratio's lock segment, then any further attempt beside
+    # the gaps, at most TALRING_WORKERS ngspice runs at once
+    settings = {ratio: gap_setting(s, table, {"fine_band": fine_band, "levels": levels, "fine_f": fine_f}, ratio)
+                for ratio in RATIOS}
+    jobs = [(side_attempt, (s, fine_band, lock, fit, side, model_pulses.INSIDE[0])) for side in SIDES]
+    jobs += [(gap_lock, (s, *settings[ratio], fit["share"], f"gap_lock_n{ratio}")) for ratio in RATIOS]
+    results = side_by_side(jobs)
+    runs = {side: [result] for side, result in zip(SIDES, results)}
+    locks = dict(zip(RATIOS, results[len(SIDES):]))
+    scans = None
+    for share in model_pulses.INSIDE[1:]:
+        open_sides = [side for side in SIDES if not model_pulses.confirmed(runs[side])]
+        jobs = [(side_attempt, (s, fine_band, lock, fit, side, share)) for side in open_sides]
+        if scans is None:
+            jobs += [(gap_scan, (s, *settings[ratio], locks[ratio], f"gap_n{ratio}")) for ratio in RATIOS]
+        results = side_by_side(jobs)
+        for side, result in zip(open_sides, results):
+            runs[side].append(result)
+        if scans is None:
+            scans = dict(zip(RATIOS, results[len(open_sides):]))
+    edges, narrowest = lock_sides(runs, log)
+    skews = {}
+    for ratio in RATIOS:
+        band, level = settings[ratio]
+        locked, scan = locks[ratio], scans[ratio]
+        skews[ratio] = locked["skew"] + scan["offset"]
+        log(f"gap at N = {ratio}, band {band}, vctrl {level:.4f} V: sample {locked['sample_after_fall'] * 1e12:+.2f} ps "
+            f"after ring B's fall at the last locked pulse, which moved it {locked['step'] * 1e12:+.2f} ps, so "
+            f"{locked['skew'] * 1e12:+.2f} ps after the lock-phase fall; flop offset {scan['offset'] * 1e12:+.2f} ps "
+            f"from a gap of {scan['gap']}; skew {skews[ratio] * 1e12:+.2f} ps; readings " +
+            ", ".join(f"{lag * 1e12:+.1f} {reading}" for lag, reading in zip(scan["lags"], scan["readings"])))
 
     values = {"vdd": s.vdd, "temp_c": s.temp, "fref_hz": FREF, "tc_per_c": tc, "ringb_ratio": ringb_ratio,
               "inj_shift": shift, "trimb_step": trim_step, "icp_unit": unit, "r_ohm": r, "c1_f": c1,
               "c2_f": c2, "pfine_pole_hz": pole}
-    for offset, name in zip(params.TRACK_OFFSETS, params.TRACK_NAMES):
-        values[name] = float(readings[offset / 100])
+    for ratio in RATIOS:
+        values[params.skew_name(ratio)] = skews[ratio]
     # measured at the fine band and N = 20, carried to the others as the same share of 1 / (2 N)
     sides = {side: model_pulses.carried(edge, NOMINAL, table["mid"], FREF) for side, edge in edges.items()}
     for band in range(params.BANDS):
@@ -598,7 +703,8 @@ def measure_blocks(s, log):
         values[f"lock_range_{band:02d}"] = min(sides["fast"][band], sides["slow"][band])
     block = {"fine_band": fine_band, "levels": levels, "fine_f": fine_f, "fine_pfine": fine_pfine,
              "fine_law": law, "pfine_load": load, "lock": lock, "kv_lock": kv_lock, "edges": edges,
-             "readings": readings, "transfer": fit, "narrowest": narrowest}
+             "transfer": fit, "narrowest": narrowest, "gap_bands": {ratio: settings[ratio][0] for ratio in RATIOS},
+             "skews": skews}
     return values, block
 
 
@@ -734,7 +840,8 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
     # checked; from the fine law's at ff the divider gave an extra edge 8 ring cycles after its first
     top_lock, _ = loop.lock_point(levels, fine_f, NOMINAL * FREF)
     setting = loop.Setting(outcome.band, outcome.trim, outcome.trim_b, top_lock, NOMINAL)
-    log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b}, "
+    log(f"transistor runs: band {setting.band}, pump trim {setting.trim}, trim_b {setting.trim_b} from the "
+        "model's cold start, "
         f"lock vctrl {lock:.4f} V (whole top from {top_lock:.4f} V), "
         f"slowest time constant {linear.tau_slow_s * 1e9:.1f} ns")
     replica = {"fit": fit, "span": span, "load": block["pfine_load"]}
@@ -759,6 +866,7 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
                         "ref_step_ps": top_step * 1e12, "run_ns": stop * 1e9})
         for k, level in enumerate(results.pop("levels_dbc"), 1):
             results[f"period_level_{k}_dbc"] = float(level)
+        log_pulse_periods(results.pop("periods"))
         return results
 
     # the whole top's own lock point from open-loop runs side by side, then the settling run beside the
@@ -794,8 +902,8 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
     log("transistor run: start " + f"{results['start_offset_mv']:+.3f} mV and {results['start_phase_ps']:+.2f} ps "
         f"from the lock point; window from {results['window_ns']:.3f} ns, levels of its last four periods "
         + ", ".join(f"{level:.2f}" for level in levels_dbc) + f" dBc, vctrl drift {results['vctrl_drift_mv']:.3f} mV, "
-        f"spur {results['spur_dbc']:.2f} dBc, ring B's period across the pulse "
-        f"{results['period_across_pulse_ps']:.2f} ps and after it {results['period_after_pulse_ps']:.2f} ps")
+        f"spur {results['spur_dbc']:.2f} dBc")
+    log_pulse_periods(results.pop("periods"))
     results.update({"lock_error_ps": settled["error"] * 1e12, "ref_step_ps": settled["step"] * 1e12,
                     "step_error_pct": loop.step_error(settled["errors"], model_errors, settled["step"]),
                     "settled_vctrl_v": settled["vctrl"], "lock_band": setting.band, "lock_vctrl_v": lock,
@@ -810,6 +918,14 @@ def transistor_loop(s, values, path, block, outcome, linear, log):
     for k, level in enumerate(levels_dbc, 1):
         results[f"period_level_{k}_dbc"] = float(level)
     return results
+
+
+def log_pulse_periods(periods):
+    others = periods["others"] * 1e12
+    log("ring B's periods in the window, from clkout's rising edges: across each pulse " +
+        ", ".join(f"{period * 1e12:.2f}" for period in periods["across"]) + " ps, after it " +
+        ", ".join(f"{period * 1e12:.2f}" for period in periods["after"]) +
+        f" ps, the {others.size} others {np.min(others):.2f} to {np.max(others):.2f} ps, mean {np.mean(others):.2f} ps")
 
 
 def print_figures(figures, notes=None):
@@ -829,13 +945,14 @@ def model_bench():
     path = committed_path()
     gap, name = params_gap(params.read(s.folder / "params.txt"), params.read(path))
     log(f"largest departure from {path.relative_to(ROOT)}: {name}, {gap:.4f} %")
-    edges, fit, readings = block["edges"], block["transfer"], block["readings"]
+    edges, fit = block["edges"], block["transfer"]
     figures.update({"kv_ghz_per_v": block["kv_lock"] / 1e9, "fine_band": block["fine_band"],
                     "trim_n20": outcomes[NOMINAL].trim, "trim_b_n20": outcomes[NOMINAL].trim_b,
                     "locked_edge_n20_pct": min(edges.values()) * 100,
-                    "transfer_edge_n20_pct": min(fit["fast"], fit["slow"]) / NOMINAL * 100,
-                    "track_wrong_signs": model_pulses.wrong_signs(readings),
-                    "params_gap_pct": gap, "cpu_s": loop.cpu_seconds()})
+                    "transfer_edge_n20_pct": min(fit["fast"], fit["slow"]) / NOMINAL * 100})
+    for ratio in RATIOS:
+        figures[f"skew_n{ratio}_ps"] = block["skews"][ratio] * 1e12
+    figures.update({"params_gap_pct": gap, "cpu_s": loop.cpu_seconds()})
     notes.update({
         "locked_edge_n20_pct": f"band {block['fine_band']}, fast {edges['fast'] * 100:.3f} %, "
                                f"slow {edges['slow'] * 100:.3f} %, the largest offsets that held on clkout, "
@@ -843,9 +960,12 @@ def model_bench():
                                f"{block['narrowest'][1] * 1e12:.1f} ps in those runs",
         "transfer_edge_n20_pct": f"fast {fit['fast'] / NOMINAL * 100:.3f} %, slow {fit['slow'] / NOMINAL * 100:.3f} %, "
                                  "from the single pulses' largest correction on the ring's nodes",
-        "track_wrong_signs": "late at ring B " + ", ".join(f"{offset * 100:+.2f} % {readings[offset]}"
-                                                           for offset in sorted(readings)),
         "model_share_n20": "share of a small offset that one pulse takes back, from the single pulses"})
+    for ratio in RATIOS:
+        band = block["gap_bands"][ratio]
+        chosen = outcomes[ratio].band
+        notes[f"skew_n{ratio}_ps"] = (f"band {band}, the band that the model chose" if band == chosen else
+                                      f"band {band}, where the model chose band {chosen}")
     print_figures(figures, notes)
 
 
@@ -909,8 +1029,8 @@ def loop_bench():
     path, values = corner_params(s)
     log(f"model parameters from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     outcome = system.cold_start(path, NOMINAL, s.temp, s.folder / f"system_n{NOMINAL}")
-    log(f"model N = {NOMINAL}: band {outcome.band}, pump trim {outcome.trim}, trim_b {outcome.trim_b}, "
-        f"inj at {outcome.inj_us:.2f} us")
+    log(f"model N = {NOMINAL}: band {outcome.band}, pump trim {outcome.trim}, trim_b {outcome.trim_b} as the "
+        f"model's TRIM search left it and LOCKED holds it, inj at {outcome.inj_us:.2f} us")
     block = lock_band_blocks(s, values, outcome.band)
     linear, _ = loop_after_trim(values, block, outcome.band, outcome.trim, NOMINAL)
     figures = transistor_loop(s, values, path, block, outcome, linear, log)

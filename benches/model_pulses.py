@@ -14,9 +14,17 @@ LOCK_PERIODS = 8
 WALK_PERIODS = 4
 WALK_LIMIT = 0.1e-12
 INSIDE = (0.95, 0.85, 0.75)
-TABLE_PERIODS = 2
-READ_AFTER = 1e-9
 EDGE = 15e-12
+
+# gap readings: pulses that lock ring B, then a gap whose sample clocks land on chosen points of
+# ring B's free-running falls; a line through the falls leaves out RESTART periods after each pulse
+GAP_PULSES = 3
+RESTART = 1.5
+GAP_SETTLE = 1e-9
+GAP_SPACING = 0.4e-9
+GAP_TARGETS = tuple(round(-9e-12 + 1.5e-12 * k, 15) for k in range(13))
+GAP_READ = 0.3e-9
+GAP_RESOLUTION = 3e-12
 
 
 def transfer_offsets():
@@ -85,16 +93,10 @@ def period_for(error, ratio, frequency):
     return ratio * (1 + error) / frequency
 
 
-def side_schedule(first, edge_error, table, ratio, frequency):
-    """Reference edges of a locked run: LOCK_PERIODS periods at edge_error, then TABLE_PERIODS at each
-    table offset (fractions). Returns the edges and, for each table offset, its settled pulse."""
-    periods = [period_for(edge_error, ratio, frequency)] * LOCK_PERIODS
-    read = []
-    for error in table:
-        periods += [period_for(error, ratio, frequency)] * TABLE_PERIODS
-        read.append(len(periods))
-    edges = first + np.concatenate([[0.0], np.cumsum(periods)])
-    return edges, read
+def side_schedule(first, edge_error, ratio, frequency):
+    """Reference edges of a locked run: LOCK_PERIODS periods at edge_error."""
+    period = period_for(edge_error, ratio, frequency)
+    return first + period * np.arange(LOCK_PERIODS + 1)
 
 
 def judge_lock(t, clock, reference, vdd, ratio, period):
@@ -114,15 +116,6 @@ def judge_lock(t, clock, reference, vdd, ratio, period):
     high, low = clkout.narrowest(rise[inside], fall[(fall > reference[1]) & (fall < reference[-1])])
     return {"count": count, "walk": walk, "high": high, "low": low,
             "locked": count == LOCK_PERIODS * ratio and walk < WALK_LIMIT}
-
-
-def late_readings(t, late, pulses, vdd):
-    """late, 1 or 0, READ_AFTER each pulse."""
-    t = np.asarray(t, dtype=float)
-    pulses = np.asarray(pulses, dtype=float)
-    if pulses.size == 0 or pulses[-1] + READ_AFTER > t[-1]:
-        raise ValueError("the run ends before late settles after its last pulse")
-    return (np.interp(pulses + READ_AFTER, t, late) > vdd / 2).astype(int)
 
 
 def confirmed(runs):
@@ -146,6 +139,107 @@ def model_edge(values, band, ratio):
     return tuple(min(own * values[f"lock_{side}_{band:02d}"], 0.5) / ratio for side in ("fast", "slow"))
 
 
-def wrong_signs(readings):
-    """Table readings that give the wrong sign: late at a fast offset or not late at a slow one."""
-    return sum(1 for offset, late in readings.items() if (offset > 0) == (late >= 0.5))
+# gap readings
+
+def fall_line(falls, start, stop):
+    """Origin and period of a line through the falls between start and stop, each numbered by whole
+    periods from the first."""
+    falls = np.asarray(falls, dtype=float)
+    inside = falls[(falls > start) & (falls < stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} falls of outp between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                         "fewer than three")
+    gaps = np.diff(inside)
+    guess = float(np.median(gaps))
+    if np.any(np.abs(gaps / guess - 1) > 0.2):
+        raise ValueError(f"outp's falls between {start * 1e9:.3f} and {stop * 1e9:.3f} ns are not periodic")
+    index = np.round((inside - inside[0]) / guess)
+    period, origin = np.polyfit(index, inside, 1)
+    return float(origin), float(period)
+
+
+def nearest_fall(line, instant):
+    origin, period = line
+    return origin + round((instant - origin) / period) * period
+
+
+def lock_fall(falls, pulses, samples, k, share):
+    """The sample clock against ring B's lock-phase fall at pulse k, in s, + when the sample follows.
+
+    The falls before pulse k, projected to its sample, give ring B's fall there, and the falls after
+    it, projected back, the step that the pulse made. A pulse takes back share of the distance from
+    the lock phase, so the lock-phase fall lies the step over share beyond the projected fall.
+    """
+    pulses = np.asarray(pulses, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if not 1 <= k < pulses.size or samples.size != pulses.size:
+        raise ValueError(f"pulse {k} of {pulses.size} with {samples.size} sample clocks")
+    if not 0 < share <= 1:
+        raise ValueError(f"a share of {share!r} takes back no offset")
+    guess = float(np.median(np.diff(falls)))
+    before = fall_line(falls, pulses[k - 1] + RESTART * guess, samples[k] - guess / 2)
+    after = fall_line(falls, pulses[k] + RESTART * guess,
+                      pulses[k + 1] - guess / 2 if k + 1 < pulses.size else np.inf)
+    fall = nearest_fall(before, samples[k])
+    moved = nearest_fall(after, fall) - fall
+    if abs(moved) > before[1] / 4:
+        raise ValueError(f"pulse {k} moved ring B by {moved * 1e12:.1f} ps, which is no lock")
+    return {"sample_after_fall": samples[k] - fall, "step": moved,
+            "skew": samples[k] - (fall + moved / share), "period": before[1]}
+
+
+def gap_edges(line, delay, targets, after, spacing=GAP_SPACING):
+    """Reference edges whose sample clocks fall target seconds before a fall of the line, + for a
+    sample ahead of the fall, the first at least after and each at least spacing after the last.
+    delay runs from a reference edge to its sample clock."""
+    origin, period = line
+    edges = []
+    last = after - spacing
+    for target in targets:
+        fall = nearest_fall(line, last + spacing + delay + target)
+        while fall - target - delay < last + spacing:
+            fall += period
+        edges.append(fall - target - delay)
+        last = edges[-1]
+    return np.array(edges)
+
+
+def gap_readings(falls, samples, late_at, vdd, free):
+    """(fall minus sample clock, reading) at each sample, the fall projected from ring B's free-running
+    falls before it, from free on. late_at holds late read after each sample; a level between
+    0.2 and 0.8 vdd is no decision."""
+    samples = np.asarray(samples, dtype=float)
+    late_at = np.asarray(late_at, dtype=float)
+    if samples.size == 0 or late_at.size != samples.size:
+        raise ValueError(f"{samples.size} samples and {late_at.size} readings")
+    if np.any((late_at > 0.2 * vdd) & (late_at < 0.8 * vdd)):
+        raise ValueError("late holds no decision after a gap's sample")
+    # each from the four falls before it, since the last sample's own pulse moves the falls after it
+    guess = float(np.median(np.diff(falls)))
+    lags = np.array([nearest_fall(fall_line(falls, max(sample - 4.5 * guess, free), sample - guess / 2), sample)
+                     - sample for sample in samples])
+    return lags, (late_at > 0.5 * vdd).astype(int)
+
+
+def flip(lags, readings, resolution=GAP_RESOLUTION):
+    """Lag of the fall behind the sample at which the reading turns from 0 to late, the midpoint of
+    the closest pair that brackets it. Readings that do not make one step, or a step that the lags
+    do not bracket within resolution, fail."""
+    lags = np.asarray(lags, dtype=float)
+    readings = np.asarray(readings)
+    if lags.size < 2 or readings.size != lags.size or np.any(~np.isfinite(lags)):
+        raise ValueError("the gap readings are missing or garbled")
+    order = np.argsort(lags)
+    lags, readings = lags[order], readings[order]
+    if np.any(np.diff(readings) < 0):
+        raise ValueError("the readings are not one step from early to late: " +
+                         ", ".join(f"{lag * 1e12:+.1f} ps {int(r)}" for lag, r in zip(lags, readings)))
+    if readings[0] != 0 or readings[-1] != 1:
+        raise ValueError(f"the lags {lags[0] * 1e12:+.1f} to {lags[-1] * 1e12:+.1f} ps read "
+                         f"{'late' if readings[0] else 'early'} throughout")
+    step = int(np.argmax(readings))
+    low, high = lags[step - 1], lags[step]
+    if high - low > resolution:
+        raise ValueError(f"the reading turns between {low * 1e12:+.1f} and {high * 1e12:+.1f} ps, "
+                         f"wider than {resolution * 1e12:.1f} ps")
+    return float((low + high) / 2)

@@ -313,14 +313,10 @@ def test_transfer_of_a_ring_reset_by_its_pulses():
     assert weaker["slow"] == pytest.approx(0.2, abs=0.01)
 
 
-def test_side_schedule_periods_and_settled_pulses():
-    edges, read = pulses.side_schedule(1e-9, 0.02, [0.01, 0.001], 20, 5e9)
-    periods = np.diff(edges)
-    assert periods[:8] == pytest.approx([20 * 1.02 / 5e9] * 8)
-    assert periods[8:10] == pytest.approx([20 * 1.01 / 5e9] * 2)
-    assert periods[10:] == pytest.approx([20 * 1.001 / 5e9] * 2)
-    assert read == [10, 12]
-    assert edges[read[-1]] == edges[-1]
+def test_side_schedule_periods():
+    edges = pulses.side_schedule(1e-9, 0.02, 20, 5e9)
+    assert edges[0] == 1e-9
+    assert np.diff(edges) == pytest.approx([20 * 1.02 / 5e9] * pulses.LOCK_PERIODS)
 
 
 def clock(t, rising, high):
@@ -376,14 +372,6 @@ def test_lock_judged_on_a_garbled_or_short_run_fails():
         pulses.judge_lock(t[short], v[short], reference, 0.7, 20, 200e-12)
 
 
-def test_late_read_after_each_pulse():
-    t = np.linspace(0, 10e-9, 10001)
-    late = np.where((t > 2.05e-9) & (t < 6.05e-9), 0.7, 0.0)
-    assert list(pulses.late_readings(t, late, [2e-9, 6e-9], 0.7)) == [1, 0]
-    with pytest.raises(ValueError):
-        pulses.late_readings(t, late, [2e-9, 9.5e-9], 0.7)
-
-
 def test_confirmed_edge_is_the_largest_that_held():
     runs = [(-0.021, {"locked": False}), (-0.019, {"locked": True}), (-0.017, {"locked": True})]
     assert pulses.confirmed(runs) == pytest.approx(0.019)
@@ -409,13 +397,6 @@ def test_model_edge_from_the_largest_correction():
     assert pulses.model_edge(values, 5, 20) == pytest.approx((0.022, 0.019))
 
 
-def test_wrong_signs_of_the_table():
-    ideal = {-0.01: 1, -0.0005: 1, 0.0005: 0, 0.01: 0}
-    assert pulses.wrong_signs(ideal) == 0
-    assert pulses.wrong_signs({**ideal, 0.0005: 1}) == 1
-    assert pulses.wrong_signs({offset: 1 - late for offset, late in ideal.items()}) == 4
-
-
 def test_ring_b_run_schedule_keeps_the_shift_pulses_and_spaces_the_single_ones():
     edges, highs = model.injection_edges()
     assert edges.size == model.INJ_PULSES + len(pulses.transfer_offsets())
@@ -423,3 +404,95 @@ def test_ring_b_run_schedule_keeps_the_shift_pulses_and_spaces_the_single_ones()
     gaps = np.diff(edges[model.INJ_PULSES - 1:]) * 5e9
     assert gaps == pytest.approx(pulses.SPACING + pulses.transfer_offsets())
     assert np.all(highs[:-1] < 0.5 * np.diff(edges))
+
+
+# gap readings
+
+def test_fall_line_of_a_clean_ring():
+    falls = 1e-9 + 200e-12 * np.arange(30)
+    origin, period = pulses.fall_line(falls, 1.5e-9, 4e-9)
+    assert period == pytest.approx(200e-12, rel=1e-9)
+    assert pulses.nearest_fall((origin, period), 3.01e-9) == pytest.approx(3.0e-9)
+    with pytest.raises(ValueError, match="fewer than three"):
+        pulses.fall_line(falls, 1.05e-9, 1.35e-9)
+    with pytest.raises(ValueError, match="not periodic"):
+        pulses.fall_line(np.delete(falls, 10), 1e-9, 4e-9)
+
+
+@pytest.mark.parametrize("offset", [6e-12, -4e-12])
+def test_lock_fall_puts_the_lock_phase_beyond_the_step(offset):
+    # a ring whose fall lies offset late of its lock phase before a pulse that takes back 0.9 of it
+    period, share, lock_fall, delay = 200e-12, 0.9, 150e-12, 160e-12
+    pulse_times = np.array([1e-9, 5e-9])
+    before = 1e-9 + lock_fall + offset + period * np.arange(-4, 20)
+    after = 5e-9 + lock_fall + (1 - share) * offset + period * np.arange(0, 8)
+    falls = np.concatenate([before[before < 4.95e-9], after])
+    samples = pulse_times + delay
+    result = pulses.lock_fall(falls, pulse_times, samples, 1, share)
+    assert result["step"] == pytest.approx(-share * offset, abs=1e-15)
+    assert result["sample_after_fall"] == pytest.approx(delay - lock_fall - offset, abs=1e-15)
+    assert result["skew"] == pytest.approx(delay - lock_fall, abs=1e-15)
+    assert result["period"] == pytest.approx(period)
+
+
+def test_lock_fall_without_a_lock_or_with_garbled_input_fails():
+    period = 200e-12
+    falls = 1e-9 + period * np.arange(40)
+    moved = np.where(falls > 5e-9, falls + 80e-12, falls)
+    with pytest.raises(ValueError, match="no lock"):
+        pulses.lock_fall(moved, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 1, 0.9)
+    with pytest.raises(ValueError):
+        pulses.lock_fall(falls, [1e-9, 5e-9], [1.1e-9], 1, 0.9)
+    with pytest.raises(ValueError):
+        pulses.lock_fall(falls, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 1, 0.0)
+
+
+def test_gap_edges_place_each_sample_its_target_ahead_of_a_fall():
+    line, delay = (1e-9, 200e-12), 35e-12
+    targets = (-3e-12, 0.0, 3e-12)
+    edges = pulses.gap_edges(line, delay, targets, 2e-9, spacing=0.4e-9)
+    samples = edges + delay
+    for sample, target in zip(samples, targets):
+        assert pulses.nearest_fall(line, sample) - sample == pytest.approx(target, abs=1e-16)
+    assert edges[0] >= 2e-9 and np.all(np.diff(edges) >= 0.4e-9)
+
+
+def test_gap_readings_project_the_fall_before_each_sample():
+    period = 200e-12
+    falls = 1e-9 + period * np.arange(60)
+    samples = np.array([4.002e-9, 5.997e-9, 8.0e-9])
+    # the last sample's own pulse moves the falls after it, which the projection leaves out
+    falls = np.where(falls > 8.01e-9, falls + 40e-12, falls)
+    lags, readings = pulses.gap_readings(falls, samples, [0.0, 0.7, 0.69], 0.7, 2e-9)
+    assert lags == pytest.approx([-2e-12, 3e-12, 0.0], abs=1e-16)
+    assert list(readings) == [0, 1, 1]
+    with pytest.raises(ValueError, match="no decision"):
+        pulses.gap_readings(falls, samples, [0.0, 0.35, 0.7], 0.7, 2e-9)
+    with pytest.raises(ValueError):
+        pulses.gap_readings(falls, samples, [0.0, 0.7], 0.7, 2e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_is_the_midpoint_of_the_closest_bracket(order):
+    lags = np.array([-6, -4.5, -3, -1.5, 0, 1.5, 3]) * 1e-12
+    readings = (lags > -2e-12).astype(int)
+    assert pulses.flip(lags[::order], readings[::order]) == pytest.approx(-2.25e-12)
+
+
+@pytest.mark.parametrize("readings, message", [([0, 0, 1, 0, 1], "not one step"), ([1, 1, 1, 1, 1], "throughout"),
+                                               ([0, 0, 0, 0, 0], "throughout"), ([0, 1, 1, 1, 1], "wider")])
+def test_flip_without_one_bracketed_step_fails(readings, message):
+    lags = np.array([-8, -4, -2.5, -1, 0.5]) * 1e-12
+    with pytest.raises(ValueError, match=message):
+        pulses.flip(lags, readings)
+    with pytest.raises(ValueError):
+        pulses.flip(lags[:4], readings)
+    with pytest.raises(ValueError):
+        pulses.flip(np.append(lags[:4], np.nan), readings)
+
+
+def test_skip_is_high_between_its_two_edges():
+    points = model.skip_points(2e-9, 7e-9, 0.7)
+    times, levels = zip(*points)
+    assert np.all(np.diff(times) > 0)
+    assert np.interp([1.9e-9, 4e-9, 7.1e-9], times, levels) == pytest.approx([0.0, 0.7, 0.0])
