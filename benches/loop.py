@@ -25,7 +25,7 @@ LAST_CYCLES = 10
 COUNT_CYCLES = 8
 BANDS = 32
 
-START = 3e-9
+START = 1e-9
 RING_PERIODS = 6
 RING_FLOOR_HZ = 2.0e9
 SETTLE_TOLERANCE = 0.005
@@ -675,9 +675,8 @@ def window_start(rise, at):
 
 
 def pulse_periods(rise, pulses):
-    """Mean clock period across each pulse, rising edge to rising edge, the mean
-    of the one after it, and the mean of the others between the first and the
-    last pulse, which is ring B's own period under the pulses."""
+    """Clock periods across each pulse, rising edge to rising edge, and after it, and the others
+    between the first and the last pulse, which are ring B's own period under the pulses."""
     rise = measure._edges("rise", rise)
     pulses = measure._edges("pulses", pulses)
     k = np.searchsorted(rise, pulses)
@@ -685,14 +684,12 @@ def pulse_periods(rise, pulses):
         raise BenchError("a pulse lacks a clock period across it or after it")
     if pulses.size < 2:
         raise BenchError("ring B's own period needs two pulses")
-    across = rise[k] - rise[k - 1]
-    after = rise[k + 1] - rise[k]
     others = np.ones(rise.size - 1, dtype=bool)
     others[:k[0] - 1] = False
     others[k[-1] - 1:] = False
     others[k - 1] = False
     others[k] = False
-    return float(np.mean(across)), float(np.mean(after)), float(np.mean(np.diff(rise)[others]))
+    return {"across": rise[k] - rise[k - 1], "after": rise[k + 1] - rise[k], "others": np.diff(rise)[others]}
 
 
 def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
@@ -729,14 +726,20 @@ def window_figures(tran, vdd, ratio, t_from, ref, div, periods=COUNT_CYCLES):
     walk = clkout.phase_walk(rise, ref[inside], STEADY_PERIODS)
     high, low = clkout.narrowest(rise[(rise >= t_from) & (rise < t_to)], fall[(fall >= t_from) & (fall < t_to)])
     pulses = measure.crossings(t, signal(tran, "v(xtop.inj)", label), vdd / 2, "rise")
-    across, after, free = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
+    ring_b = pulse_periods(rise, pulses[(pulses >= t_from) & (pulses < t_to)])
+    free = float(np.mean(ring_b["others"]))
     power = measure.average_power(t, signal(tran, "i(vdd)", label), vdd, t_from, t_to)
     return {"spur_dbc": spur, "spur_window_dbc": spur_window, "levels_dbc": levels, "level_spread_db": float(np.ptp(levels)),
             "vctrl_drift_mv": float(np.ptp(means)) * 1e3, "vctrl_v": float(np.mean(means)),
             "transistor_error_ps": float(np.max(np.abs(errors))) * 1e12,
             "mean_error_ps": float(np.mean(errors)) * 1e12, "phase_walk_ps": walk * 1e12,
             "narrowest_high_ps": high * 1e12, "narrowest_low_ps": low * 1e12,
-            "period_across_pulse_ps": across * 1e12, "period_after_pulse_ps": after * 1e12,
+            "period_across_pulse_ps": float(np.mean(ring_b["across"])) * 1e12,
+            "period_after_pulse_ps": float(np.mean(ring_b["after"])) * 1e12,
+            "period_between_pulses_ps": free * 1e12,
+            "pulse_period_departure_ps": float(np.max(np.abs(np.concatenate(
+                [ring_b["across"], ring_b["after"]]) - free))) * 1e12,
+            "periods": ring_b,
             "ringb_offset_pct": (REF_PERIOD / ratio / free - 1) * 100,
             "power_mw": power * 1e3, "count_b": count, "transistor_count": count - periods * ratio,
             "window_ns": t_from * 1e9}

@@ -103,6 +103,8 @@ def test_window_of_a_locked_record():
     assert results["vctrl_drift_mv"] == pytest.approx(0.0, abs=1e-9)
     assert results["phase_walk_ps"] < 0.05
     assert results["period_across_pulse_ps"] == pytest.approx(200, abs=0.05)
+    assert results["period_between_pulses_ps"] == pytest.approx(200, abs=0.05)
+    assert results["pulse_period_departure_ps"] < 0.05
     assert results["ringb_offset_pct"] == pytest.approx(0.0, abs=0.01)
     assert loop.steadiness(results) is None
 
@@ -201,15 +203,16 @@ def test_window_start_lies_between_two_clock_edges():
 
 def test_pulse_periods_across_and_after():
     periods = np.tile([200.0, 193.6, 204.0, 200.0], 5) * 1e-12
+    periods[5] = 192.0e-12
     rise = np.concatenate([[0.0], np.cumsum(periods)])
     pulses = rise[1:-4:4] + 100e-12
-    across, after, free = loop.pulse_periods(rise, pulses)
-    assert across == pytest.approx(193.6e-12)
-    assert after == pytest.approx(204.0e-12)
-    assert free == pytest.approx(200.0e-12)
+    found = loop.pulse_periods(rise, pulses)
+    assert found["across"] == pytest.approx([193.6e-12, 192.0e-12, 193.6e-12, 193.6e-12])
+    assert found["after"] == pytest.approx([204.0e-12] * 4)
+    assert found["others"] == pytest.approx([200.0e-12] * 6)
     periods = np.tile([200.1, 193.6, 204.0, 200.1, 200.1], 5) * 1e-12
     rise = np.concatenate([[0.0], np.cumsum(periods)])
-    assert loop.pulse_periods(rise, rise[1:-5:5] + 100e-12)[2] == pytest.approx(200.1e-12)
+    assert loop.pulse_periods(rise, rise[1:-5:5] + 100e-12)["others"] == pytest.approx([200.1e-12] * 9)
     with pytest.raises(loop.BenchError):
         loop.pulse_periods(rise, rise[1:2] + 100e-12)
     with pytest.raises(loop.BenchError):
