@@ -41,6 +41,9 @@ LOCK_TAIL = 0.5e-9
 
 GAP_FIRST = 0.5e-9
 GAP_STEP = 3e-12
+
+# ring B's pulse edge can collapse ngspice's step at 3 ps, which 2 ps or 1.5 ps runs through
+RETRY_STEPS = (2e-12, 1.5e-12)
 GAP_TAIL = 1.5e-9
 
 PARAMS = ROOT / "model" / "params"
@@ -310,6 +313,22 @@ def injection_deck(s, band, level, stop, edges, highs, step, saves=("v(outp)", "
     return "\n".join(lines) + "\n"
 
 
+def run_stepped(deck, step, folder, name, stop):
+    """A ring B deck at its maximum step, and again at each shorter one of RETRY_STEPS where ngspice
+    stopped on a collapsed step. deck(step) gives the deck's text."""
+    steps = [step] + [shorter for shorter in RETRY_STEPS if shorter < step]
+    for index, this in enumerate(steps):
+        tag = name if index == 0 else f"{name}_step{this * 1e12:g}ps"
+        try:
+            return run(deck(this), folder / tag, tag, stop)[-1]
+        except SimulationError:
+            log_path = folder / tag / f"{tag}.log"
+            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+            if index == len(steps) - 1 or "Timestep too small" not in text:
+                raise
+            log(f"{name}: the time step collapsed at {this * 1e12:g} ps, run again at {steps[index + 1] * 1e12:g} ps")
+
+
 def pulse_shift(t, vdiff, ref_edges, ratio):
     """Ring B's free-running frequency before the pulses, and its fractional change under them.
 
@@ -351,8 +370,8 @@ def injection_shift(s, band, level_v):
     stop = edges[-1] + (model_pulses.SPACING + 0.5) / (NOMINAL * FREF)
     name = "injection"
     saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)", "v(inj)", "v(late)")
-    tran = run(injection_deck(s, band, level_v, stop, edges, highs, INJ_STEP, saves), s.folder / name, name,
-               stop)[-1]
+    tran = run_stepped(lambda step: injection_deck(s, band, level_v, stop, edges, highs, step, saves), INJ_STEP,
+                       s.folder, name, stop)
     t = tran["time"]
     vdiff = signal(tran, "v(outp)", "ring B with pulses") - signal(tran, "v(outn)", "ring B with pulses")
     ref = measure.crossings(t, signal(tran, "v(ref)", "ring B with pulses"), s.vdd / 2, "rise")
@@ -377,8 +396,8 @@ def locked_run(s, band, level_v, pulsed, edge_error, tag):
     highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
     stop = edges[-1] + LOCK_TAIL
     saves = ("v(outp)", "v(outn)", "v(ref)", "v(clk)")
-    tran = run(injection_deck(s, band, level_v, stop, edges, highs, LOCK_STEP, saves), s.folder / tag, tag,
-               stop)[-1]
+    tran = run_stepped(lambda step: injection_deck(s, band, level_v, stop, edges, highs, step, saves), LOCK_STEP,
+                       s.folder, tag, stop)
     t = tran["time"]
     ref = measure.crossings(t, signal(tran, "v(ref)", tag), s.vdd / 2, "rise")
     if ref.size != edges.size:
@@ -439,8 +458,8 @@ def skip_points(raised, lowered, vdd):
 def gap_run(s, band, level_v, edges, skip, stop, tag):
     highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
     saves = ("v(outp)", "v(ref)", "v(smp)", "v(inj)", "v(late)")
-    tran = run(injection_deck(s, band, level_v, stop, edges, highs, GAP_STEP, saves, skip), s.folder / tag, tag,
-               stop)[-1]
+    tran = run_stepped(lambda step: injection_deck(s, band, level_v, stop, edges, highs, step, saves, skip),
+                       GAP_STEP, s.folder, tag, stop)
     t = tran["time"]
     label = f"ring B {tag}"
     ref = measure.crossings(t, signal(tran, "v(ref)", label), s.vdd / 2, "rise")
@@ -455,33 +474,36 @@ def gap_run(s, band, level_v, edges, skip, stop, tag):
             "late": signal(tran, "v(late)", label)}
 
 
-def gap_lock(s, band, level_v, share, tag):
-    """GAP_PULSES reference periods of lock: the sample against the lock-phase fall at the last pulse,
-    the delay from a reference edge to its sample clock, and a line through the falls after the
-    first pulse, from which the gap run, which repeats that pulse, places its samples."""
+def gap_lock(s, band, level_v, tag):
+    """Ring B with GAP_PULSES pulses a reference period apart, the last LOCK_SHIFT late: the sample
+    clock against the lock-phase fall from the last two pulses' steps, the delay from a reference
+    edge to its sample clock, and a line through the falls after the first pulse, from which the gap
+    run, which repeats that pulse, places its samples."""
     edges = GAP_FIRST + loop.REF_PERIOD * np.arange(model_pulses.GAP_PULSES)
+    edges[-1] += model_pulses.LOCK_SHIFT
     stop = edges[-1] + GAP_TAIL
     result = gap_run(s, band, level_v, edges, None, stop, tag)
     if result["pulses"].size != edges.size:
         raise BenchError(f"ring B {tag}: {result['pulses'].size} pulses for {edges.size} reference edges")
-    ref, falls = result["ref"], result["falls"]
+    ref, falls, samples = result["ref"], result["falls"], result["samples"]
     try:
-        lock = model_pulses.lock_fall(falls, ref, result["samples"], edges.size - 1, share)
-        period = lock["period"]
-        line = model_pulses.fall_line(falls, ref[0] + model_pulses.RESTART * period, ref[1] - period / 2)
+        lags, steps, periods = zip(*(model_pulses.pulse_step(falls, ref, samples, k) for k in range(1, edges.size)))
+        skew, share = model_pulses.lock_skew(lags, steps)
+        line = model_pulses.fall_line(falls, ref[0] + model_pulses.RESTART * periods[0], ref[1] - periods[0] / 2)
     except ValueError as error:
         raise BenchError(f"ring B {tag}: {error}") from None
-    lock.update({"first": edges[0], "line": line, "delay": float(np.median(result["samples"] - edges))})
-    return lock
+    return {"skew": skew, "share": share, "lags": lags, "steps": steps, "period": periods[-1], "first": edges[0],
+            "line": line, "delay": float(np.median(samples - edges))}
 
 
 def gap_scan(s, band, level_v, lock, tag):
     """The first pulse of the lock run again, then a gap whose sample clocks land GAP_TARGETS ahead of
     ring B's falls and whose last edge pulses. The flop's offset is the lag of the fall behind the
     sample at which the reading turns late."""
+    # the first sample needs four free-running falls before it
     first = lock["first"]
-    gap = model_pulses.gap_edges(lock["line"], lock["delay"], model_pulses.GAP_TARGETS,
-                                 first + model_pulses.GAP_SETTLE)
+    settle = max(model_pulses.GAP_SETTLE, (model_pulses.RESTART + 5) * lock["period"])
+    gap = model_pulses.gap_edges(lock["line"], lock["delay"], model_pulses.GAP_TARGETS, first + settle)
     edges = np.concatenate([[first], gap])
     highs = model_pulses.high_times(edges, loop.REF_PERIOD / 2)
     skip = skip_points(first + highs[0] / 2, edges[-2] + highs[-2] / 2, s.vdd)
@@ -659,7 +681,7 @@ def measure_blocks(s, log):
     settings = {ratio: gap_setting(s, table, {"fine_band": fine_band, "levels": levels, "fine_f": fine_f}, ratio)
                 for ratio in RATIOS}
     jobs = [(side_attempt, (s, fine_band, lock, fit, side, model_pulses.INSIDE[0])) for side in SIDES]
-    jobs += [(gap_lock, (s, *settings[ratio], fit["share"], f"gap_lock_n{ratio}")) for ratio in RATIOS]
+    jobs += [(gap_lock, (s, *settings[ratio], f"gap_lock_n{ratio}")) for ratio in RATIOS]
     results = side_by_side(jobs)
     runs = {side: [result] for side, result in zip(SIDES, results)}
     locks = dict(zip(RATIOS, results[len(SIDES):]))
@@ -680,9 +702,11 @@ def measure_blocks(s, log):
         band, level = settings[ratio]
         locked, scan = locks[ratio], scans[ratio]
         skews[ratio] = locked["skew"] + scan["offset"]
-        log(f"gap at N = {ratio}, band {band}, vctrl {level:.4f} V: sample {locked['sample_after_fall'] * 1e12:+.2f} ps "
-            f"after ring B's fall at the last locked pulse, which moved it {locked['step'] * 1e12:+.2f} ps, so "
-            f"{locked['skew'] * 1e12:+.2f} ps after the lock-phase fall; flop offset {scan['offset'] * 1e12:+.2f} ps "
+        log(f"gap at N = {ratio}, band {band}, vctrl {level:.4f} V: pulses at lags " +
+            ", ".join(f"{lag * 1e12:+.2f}" for lag in locked["lags"]) + " ps stepped ring B " +
+            ", ".join(f"{step * 1e12:+.2f}" for step in locked["steps"]) + f" ps, a share of {locked['share']:.3f}, "
+            f"so the sample follows the lock-phase fall by {locked['skew'] * 1e12:+.2f} ps; "
+            f"flop offset {scan['offset'] * 1e12:+.2f} ps "
             f"from a gap of {scan['gap']}; skew {skews[ratio] * 1e12:+.2f} ps; readings " +
             ", ".join(f"{lag * 1e12:+.1f} {reading}" for lag, reading in zip(scan["lags"], scan["readings"])))
 

@@ -16,9 +16,13 @@ WALK_LIMIT = 0.1e-12
 INSIDE = (0.95, 0.85, 0.75)
 EDGE = 15e-12
 
-# gap readings: pulses that lock ring B, then a gap whose sample clocks land on chosen points of
-# ring B's free-running falls; a line through the falls leaves out RESTART periods after each pulse
+# gap readings: pulses a reference period apart, the last LOCK_SHIFT late so that the last two meet
+# ring B at different lags and their steps place the lock-phase fall, then a gap whose sample clocks
+# land on chosen points of ring B's free-running falls; a line through the falls leaves out RESTART
+# periods after each pulse
 GAP_PULSES = 3
+LOCK_SHIFT = 12e-12
+LOCK_SPREAD = 4e-12
 RESTART = 1.5
 GAP_SETTLE = 1e-9
 GAP_SPACING = 0.4e-9
@@ -163,19 +167,16 @@ def nearest_fall(line, instant):
     return origin + round((instant - origin) / period) * period
 
 
-def lock_fall(falls, pulses, samples, k, share):
-    """The sample clock against ring B's lock-phase fall at pulse k, in s, + when the sample follows.
+def pulse_step(falls, pulses, samples, k):
+    """Lag of ring B's fall behind the sample clock at pulse k, and the step that the pulse made.
 
-    The falls before pulse k, projected to its sample, give ring B's fall there, and the falls after
-    it, projected back, the step that the pulse made. A pulse takes back share of the distance from
-    the lock phase, so the lock-phase fall lies the step over share beyond the projected fall.
+    The falls before pulse k, projected to its sample, give the fall there, and the falls after it,
+    projected back, the step, + when the pulse moved ring B later.
     """
     pulses = np.asarray(pulses, dtype=float)
     samples = np.asarray(samples, dtype=float)
     if not 1 <= k < pulses.size or samples.size != pulses.size:
         raise ValueError(f"pulse {k} of {pulses.size} with {samples.size} sample clocks")
-    if not 0 < share <= 1:
-        raise ValueError(f"a share of {share!r} takes back no offset")
     guess = float(np.median(np.diff(falls)))
     before = fall_line(falls, pulses[k - 1] + RESTART * guess, samples[k] - guess / 2)
     after = fall_line(falls, pulses[k] + RESTART * guess,
@@ -184,8 +185,27 @@ def lock_fall(falls, pulses, samples, k, share):
     moved = nearest_fall(after, fall) - fall
     if abs(moved) > before[1] / 4:
         raise ValueError(f"pulse {k} moved ring B by {moved * 1e12:.1f} ps, which is no lock")
-    return {"sample_after_fall": samples[k] - fall, "step": moved,
-            "skew": samples[k] - (fall + moved / share), "period": before[1]}
+    return fall - samples[k], moved, before[1]
+
+
+def lock_skew(lags, steps, spread=LOCK_SPREAD):
+    """The sample clock's lag behind the lock-phase fall, + when the sample follows, and the share.
+
+    A pulse takes back a share of the fall's distance from the lock phase, so the steps of two pulses
+    at lags at least spread apart lie on a line that crosses zero at the lock-phase fall.
+    """
+    lags = np.asarray(lags, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if lags.size < 2 or steps.size != lags.size or np.any(~np.isfinite(lags)) or np.any(~np.isfinite(steps)):
+        raise ValueError("the pulses' lags and steps are missing or garbled")
+    if np.ptp(lags) < spread:
+        raise ValueError(f"the pulses met ring B within {np.ptp(lags) * 1e12:.1f} ps of each other, "
+                         f"not {spread * 1e12:.0f} ps apart")
+    slope, intercept = np.polyfit(lags, steps, 1)
+    share = -float(slope)
+    if not 0.3 < share <= 1.2:
+        raise ValueError(f"a pulse takes back {share:.2f} of ring B's offset, which is no lock")
+    return float(intercept / slope), share
 
 
 def gap_edges(line, delay, targets, after, spacing=GAP_SPACING):

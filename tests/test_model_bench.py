@@ -420,31 +420,49 @@ def test_fall_line_of_a_clean_ring():
 
 
 @pytest.mark.parametrize("offset", [6e-12, -4e-12])
-def test_lock_fall_puts_the_lock_phase_beyond_the_step(offset):
+def test_pulse_step_of_a_ring_that_the_pulse_pulls_back(offset):
     # a ring whose fall lies offset late of its lock phase before a pulse that takes back 0.9 of it
     period, share, lock_fall, delay = 200e-12, 0.9, 150e-12, 160e-12
     pulse_times = np.array([1e-9, 5e-9])
     before = 1e-9 + lock_fall + offset + period * np.arange(-4, 20)
     after = 5e-9 + lock_fall + (1 - share) * offset + period * np.arange(0, 8)
     falls = np.concatenate([before[before < 4.95e-9], after])
-    samples = pulse_times + delay
-    result = pulses.lock_fall(falls, pulse_times, samples, 1, share)
-    assert result["step"] == pytest.approx(-share * offset, abs=1e-15)
-    assert result["sample_after_fall"] == pytest.approx(delay - lock_fall - offset, abs=1e-15)
-    assert result["skew"] == pytest.approx(delay - lock_fall, abs=1e-15)
-    assert result["period"] == pytest.approx(period)
+    lag, step, found = pulses.pulse_step(falls, pulse_times, pulse_times + delay, 1)
+    assert lag == pytest.approx(lock_fall + offset - delay, abs=1e-15)
+    assert step == pytest.approx(-share * offset, abs=1e-15)
+    assert found == pytest.approx(period)
 
 
-def test_lock_fall_without_a_lock_or_with_garbled_input_fails():
+def test_pulse_step_without_a_lock_or_with_garbled_input_fails():
     period = 200e-12
     falls = 1e-9 + period * np.arange(40)
     moved = np.where(falls > 5e-9, falls + 80e-12, falls)
     with pytest.raises(ValueError, match="no lock"):
-        pulses.lock_fall(moved, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 1, 0.9)
+        pulses.pulse_step(moved, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 1)
     with pytest.raises(ValueError):
-        pulses.lock_fall(falls, [1e-9, 5e-9], [1.1e-9], 1, 0.9)
+        pulses.pulse_step(falls, [1e-9, 5e-9], [1.1e-9], 1)
     with pytest.raises(ValueError):
-        pulses.lock_fall(falls, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 1, 0.0)
+        pulses.pulse_step(falls, [1e-9, 5e-9], [1.1e-9, 5.1e-9], 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_skew_where_the_steps_cross_zero(order):
+    # lock-phase fall 10 ps before the sample, a share of 0.8
+    lags = np.array([-16e-12, -4e-12])
+    steps = -0.8 * (lags + 10e-12)
+    skew, share = pulses.lock_skew(lags[::order], steps[::order])
+    assert skew == pytest.approx(10e-12, abs=1e-16)
+    assert share == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("lags, steps, message", [([-5e-12, -4e-12], [1e-12, 0.2e-12], "apart"),
+                                                  ([-16e-12, -4e-12], [-4.8e-12, 4.8e-12], "no lock"),
+                                                  ([-16e-12, -4e-12], [4.8e-12, 4.7e-12], "no lock"),
+                                                  ([-16e-12], [4.8e-12], "missing"),
+                                                  ([-16e-12, np.nan], [4.8e-12, 1e-12], "garbled")])
+def test_lock_skew_without_two_pulses_apart_or_a_lock_fails(lags, steps, message):
+    with pytest.raises(ValueError, match=message):
+        pulses.lock_skew(lags, steps)
 
 
 def test_gap_edges_place_each_sample_its_target_ahead_of_a_fall():
@@ -496,3 +514,45 @@ def test_skip_is_high_between_its_two_edges():
     times, levels = zip(*points)
     assert np.all(np.diff(times) > 0)
     assert np.interp([1.9e-9, 4e-9, 7.1e-9], times, levels) == pytest.approx([0.0, 0.7, 0.0])
+
+
+def fake_runs(monkeypatch, collapsed):
+    """model.run stood in for: a run at a step in collapsed stops with a collapsed step in its log."""
+    steps = []
+
+    def run(deck, folder, name, stop):
+        steps.append(float(deck))
+        folder.mkdir(parents=True, exist_ok=True)
+        if float(deck) in collapsed:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.027e-09")
+            raise model.SimulationError("ngspice exited 1")
+        return [{"time": float(deck)}]
+    monkeypatch.setattr(model, "run", run)
+    return steps
+
+
+def test_collapsed_step_runs_again_shorter(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, {3e-12})
+    assert model.run_stepped(str, 3e-12, tmp_path, "locked", 1e-9) == {"time": 2e-12}
+    assert steps == [3e-12, 2e-12]
+    steps = fake_runs(monkeypatch, {3e-12, 2e-12})
+    assert model.run_stepped(str, 3e-12, tmp_path, "locked", 1e-9) == {"time": 1.5e-12}
+    assert (tmp_path / "locked_step1.5ps").is_dir()
+    steps = fake_runs(monkeypatch, set())
+    model.run_stepped(str, 2e-12, tmp_path, "injection", 1e-9)
+    assert steps == [2e-12]
+
+
+def test_collapse_at_the_shortest_step_or_another_failure_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {3e-12, 2e-12, 1.5e-12})
+    with pytest.raises(model.SimulationError):
+        model.run_stepped(str, 3e-12, tmp_path, "locked", 1e-9)
+
+    def broken(deck, folder, name, stop):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text("Error: could not find include file")
+        raise model.SimulationError("ngspice exited 1")
+    monkeypatch.setattr(model, "run", broken)
+    with pytest.raises(model.SimulationError):
+        model.run_stepped(str, 3e-12, tmp_path / "other", "locked", 1e-9)
+    assert not (tmp_path / "other" / "locked_step2ps").exists()
