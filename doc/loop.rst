@@ -63,8 +63,8 @@ Transistor run
 --------------
 
 The transistor run holds the whole top with coarse at the model's band, the
-model's pump trim, ``trim_b`` at the code that the model's tracking loop
-settles on, preset 00 (released, so hold is low), ratio 20 and inj_en high.
+model's pump trim, ``trim_b`` at the code that the model's TRIM search
+reaches in its cold start and LOCKED holds, preset 00 (released, so hold is low), ratio 20 and inj_en high.
 It starts at the whole top's own lock point. The replica loop's slow mode
 (about 126 ns) cannot settle inside ten reference cycles, and ring B's
 offset follows vctrl at the rings' gain, so a start away from that point
@@ -204,9 +204,16 @@ periods.
    * - vctrl_drift_mv, vctrl_v
      - transistor run: spread of vctrl's means over those periods (under
        0.1 mV), and their mean
-   * - period_across_pulse_ps, period_after_pulse_ps, ringb_offset_pct
-     - transistor run: ring B's period across each pulse and after it, and
-       its own period between pulses as an offset from N times the reference
+   * - period_across_pulse_ps, period_after_pulse_ps, period_between_pulses_ps
+     - transistor run: ring B's mean period across a pulse and after it, and
+       the mean of its other periods between the window's first and last
+       pulse, from clkout's rising edges (each period in the log)
+   * - pulse_period_departure_ps
+     - transistor run: the largest distance of a period across or after a
+       pulse from the mean of the others
+   * - ringb_offset_pct
+     - transistor run: ring B's own period between pulses as an offset from
+       N times the reference
    * - transistor_error_ps, mean_error_ps, phase_walk_ps
      - transistor run: largest and mean detector error in the window, and
        the largest change of clkout's delay after a reference edge from one
@@ -240,6 +247,62 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 
 Results
 -------
+
+At the TRIM search's code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench at tt was run at commit c3e46e6 through ``signoff sim``, with
+``logic/`` and ``model/`` of commit 2f8e2ae, whose TRIM search reads the
+track flop's skew, and with ``TALRING_PARAMS`` naming the parameter file that
+the model bench fitted at tt beside it (skews 19.32, 10.50 and 8.05 ps at
+N = 14, 20 and 24). The model's cold start left trim_b at +2, and the
+transistor window started there. Beside it is the run at commit 204120b,
+whose model still tracked trim_b from the flop's table. The decks of the two
+runs differ only in trim_b and the start voltages that follow from it.
+
+.. list-table:: Loop bench at tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - 204120b, trim_b -3
+     - c3e46e6, trim_b +2
+   * - spur_dbc, last four periods
+     - -24.09
+     - -43.57
+   * - levels of the last four periods (dBc)
+     - -24.11, -24.09, -24.08, -24.07
+     - -43.67, -43.58, -43.53, -43.51
+   * - ringb_offset_pct, ring B between pulses
+     - -0.290
+     - -0.028
+   * - period_across_pulse_ps, period_after_pulse_ps
+     - 186.76, 202.78
+     - 196.31, 202.69
+   * - period_between_pulses_ps, pulse_period_departure_ps
+     - 200.58 (from ringb_offset_pct), not printed
+     - 200.06, 3.77
+   * - vctrl_drift_mv, transistor_count
+     - 0.002, 0
+     - 0.001, 0
+   * - lock_error_ps, step_error_pct, power_mw
+     - 5.60, 5.79, 3.25
+     - 5.60, 5.79, 3.23
+   * - cpu_s, beside one other bench on a machine shared with other runs
+     - 693
+     - 760
+
+In the window at c3e46e6 the eight periods across a pulse read 196.28 to
+196.39 ps and the eight after it 202.69 ps, against 199.88 to 200.19 ps
+(mean 200.06 ps) for the 126 others. The period across the pulse lies
+3.77 ps under the others' mean and the one after it 2.63 ps over, so the
+period across the pulse misses the 3 ps of DR36 by 0.77 ps at tt. With
+ring B 0.29 % slow at trim_b -3 the period across the pulse was 13.8 ps
+short of the others. The spur follows ring B's offset, as before, and the
+window was steady in both runs. The settling run does not depend on
+trim_b and gave the same figures. ss and ff were not run.
+
+Earlier runs
+~~~~~~~~~~~~
 
 The clean-clone run at commit 8969e24 has the tapered pulse driver of
 commit b187af0 and the parameter files that ``make params`` fitted to it.
