@@ -41,6 +41,7 @@ LOCK_TAIL = 0.5e-9
 
 GAP_FIRST = 0.5e-9
 GAP_STEP = 3e-12
+GAP_FREE = (0.5e-9, 1.5e-9)
 
 # ring B's pulse edge can collapse ngspice's step at 3 ps, which 2 ps or 1.5 ps runs through
 RETRY_STEPS = (2e-12, 1.5e-12)
@@ -449,6 +450,27 @@ def gap_setting(s, table, block, ratio):
     return band, level
 
 
+def gap_level(s, band, level_v, target, kv, tag):
+    """vctrl at which ring B runs target free-running in its band: a free run at level_v, then one
+    step of the band's kv. The law across bands can miss a band between the measured ones by over
+    1 %, and a ring B that far off locks where a pulse's step no longer follows its lag."""
+    stop = GAP_FREE[1]
+    # the one reference edge lies after the run, so ring B runs free
+    def deck(step):
+        return injection_deck(s, band, level_v, stop, np.array([2 * stop]), np.array([stop]), step,
+                              ("v(outp)", "v(outn)"))
+    tran = run_stepped(deck, GAP_STEP, s.folder, tag, stop)
+    vdiff = signal(tran, "v(outp)", tag) - signal(tran, "v(outn)", tag)
+    try:
+        f = measure.frequency(tran["time"], vdiff, 0.0, *GAP_FREE)
+    except ValueError as error:
+        raise BenchError(f"ring B {tag}: no oscillation ({error})") from None
+    level = level_v + (target - f) / kv
+    if not 0.3 * s.vdd <= level <= 0.7 * s.vdd:
+        raise BenchError(f"ring B {tag}: band {band} reaches {target / 1e9:.3f} GHz only at vctrl {level:.3f} V")
+    return level, f
+
+
 def skip_points(raised, lowered, vdd):
     """skip from the bench supply, high from raised to lowered, both inside a reference high time."""
     return [(0.0, 0.0), (raised - model_pulses.EDGE / 2, 0.0), (raised + model_pulses.EDGE / 2, vdd),
@@ -680,6 +702,15 @@ def measure_blocks(s, log):
     # the gaps, at most TALRING_WORKERS ngspice runs at once
     settings = {ratio: gap_setting(s, table, {"fine_band": fine_band, "levels": levels, "fine_f": fine_f}, ratio)
                 for ratio in RATIOS}
+    guesses = settings
+    found = side_by_side([(gap_level, (s, band, level, ratio * FREF / (1 + shift), table["kv"][band],
+                                       f"gap_free_n{ratio}")) for ratio, (band, level) in guesses.items()])
+    settings = {ratio: (guesses[ratio][0], level) for ratio, (level, _) in zip(RATIOS, found)}
+    for ratio, (level, f) in zip(RATIOS, found):
+        band, guess = guesses[ratio]
+        log(f"ring B free in band {band} at vctrl {guess:.4f} V: {f / 1e9:.4f} GHz, "
+            f"{(f * (1 + shift) / (ratio * FREF) - 1) * 100:+.3f} % from {ratio} fref with the pulses' shift; "
+            f"vctrl {level:.4f} V for the gap")
     jobs = [(side_attempt, (s, fine_band, lock, fit, side, model_pulses.INSIDE[0])) for side in SIDES]
     jobs += [(gap_lock, (s, *settings[ratio], f"gap_lock_n{ratio}")) for ratio in RATIOS]
     results = side_by_side(jobs)
