@@ -203,7 +203,9 @@ def lock_skew(lags, steps, spread=LOCK_SPREAD):
                          f"not {spread * 1e12:.0f} ps apart")
     slope, intercept = np.polyfit(lags, steps, 1)
     share = -float(slope)
-    if not 0.3 < share <= 1.2:
+    # the single pulses' share lies near 0.9 at every corner; far below it the lock lies beyond the
+    # straight part of the transfer
+    if not 0.7 < share <= 1.2:
         raise ValueError(f"a pulse takes back {share:.2f} of ring B's offset, which is no lock")
     return float(intercept / slope), share
 

@@ -458,6 +458,7 @@ def test_lock_skew_where_the_steps_cross_zero(order):
 @pytest.mark.parametrize("lags, steps, message", [([-5e-12, -4e-12], [1e-12, 0.2e-12], "apart"),
                                                   ([-16e-12, -4e-12], [-4.8e-12, 4.8e-12], "no lock"),
                                                   ([-16e-12, -4e-12], [4.8e-12, 4.7e-12], "no lock"),
+                                                  ([30.2e-12, 37.6e-12], [-37.1e-12, -41.0e-12], "no lock"),
                                                   ([-16e-12], [4.8e-12], "missing"),
                                                   ([-16e-12, np.nan], [4.8e-12, 1e-12], "garbled")])
 def test_lock_skew_without_two_pulses_apart_or_a_lock_fails(lags, steps, message):
