@@ -698,11 +698,10 @@ def measure_blocks(s, log):
         f"{fit['slow']:.3f} slow, " + ", ".join(f"{offset:+.3f} {step:+.3f}" for offset, step in
                                                  sorted(zip(fit["offsets"], fit["steps"]))))
 
-    # the locked runs' first attempts beside each ratio's lock segment, then any further attempt beside
-    # the gaps, at most TALRING_WORKERS ngspice runs at once
-    settings = {ratio: gap_setting(s, table, {"fine_band": fine_band, "levels": levels, "fine_f": fine_f}, ratio)
-                for ratio in RATIOS}
-    guesses = settings
+    # ring B free in each gap band, then the locked runs' first attempts beside each ratio's lock run,
+    # then any further attempt beside the gap runs, at most TALRING_WORKERS ngspice runs at once
+    guesses = {ratio: gap_setting(s, table, {"fine_band": fine_band, "levels": levels, "fine_f": fine_f}, ratio)
+               for ratio in RATIOS}
     found = side_by_side([(gap_level, (s, band, level, ratio * FREF / (1 + shift), table["kv"][band],
                                        f"gap_free_n{ratio}")) for ratio, (band, level) in guesses.items()])
     settings = {ratio: (guesses[ratio][0], level) for ratio, (level, _) in zip(RATIOS, found)}
