@@ -63,22 +63,23 @@ by more than 0.5 %. Two runs go at once.
        the ring's nodes gives the lock phase, the share s, the least-squares
        slope of the step against the offset within 0.15 cycle, and the largest
        correction on each side.
-   * - ring B as above, locked at N = 20 from 1 ns, once a side: eight
-       reference periods at 0.95 of the transfer's largest correction, then
-       two periods at each offset of the flop table on that side (fast +1.0,
-       +0.3, +0.1, +0.05 %, slow likewise). A side that does not hold is run
-       again at 0.85 and then 0.75, eight periods only.
-     - lock_fast_K, lock_slow_K, lock_range_K, late_m100 to late_p100
+   * - ring B as above, locked at N = 20 from 1 ns, once a side, for eight
+       reference periods at 0.95 of the transfer's largest correction. A side
+       that does not hold is run again at 0.85 and then 0.75.
+     - lock_fast_K, lock_slow_K, lock_range_K
      - measured at the fine band. A side holds where clkout, counted with
        ``talring.clkout.edges``, gives exactly 160 rising edges over the eight
        periods from ring B's restart after the first pulse, and the phase of
        its first edge after each reference edge moves under 0.1 ps a period
        over the last four. The largest offset that held on each side is that
-       side's edge at N = 20. late is read 1 ns after the second pulse at
-       each table offset, when the phase has taken back all but about 1 %
-       of the step between two offsets. The offsets of these runs are ring
-       B's error between pulses, its free-running frequency with the pulses'
-       shift, against 20 fref, as the model's eps_B.
+       side's edge at N = 20. The offsets of these runs are ring B's error
+       between pulses, its free-running frequency with the pulses' shift,
+       against 20 fref, as the model's eps_B.
+   * - ring B as above at the band of each of N = 14, 20 and 24: a free
+       run, and with skip driven a lock run of three pulses 4 ns apart and
+       a gap run of one pulse and a gap of 13 sample clocks
+     - skew_n14, skew_n20, skew_n24
+     - measured, see the track flop's skew below
    * - six pumps held up or down at trims 0, 3 and 7 into 0.50 vdd, one
        operating point
      - icp_unit
@@ -123,6 +124,57 @@ the same runs cannot follow the S. At ff (loop bench at commit 8151df6) it
 put kv at 0.50 vdd 8 % under the fine law's slope, 2.98 against 3.24 GHz/V,
 and the frequency 0.11 % off at its own N = 20 lock point.
 
+Track flop's skew
+-----------------
+
+The model takes the track flop's reading at the end of a gap as late exactly
+when x - s, modulo ring B's period, lies in the first half period. x is how
+far ring B's fall of outp lags its lock-phase fall at the sample, and s is
+the skew at that ratio, skew_n14, skew_n20 or skew_n24 in the parameter file
+(positive when the sample follows the fall). The bench measures s at each
+ratio's band, the band whose fa_mid lies nearest N fref. A free run of ring
+B from the operating point to 1.5 ns, at the vctrl where the band should run
+N fref (from the fine runs in the fine band, from fa_mid_K and kv_K
+elsewhere), gives its frequency from 0.5 ns on, and one step of kv_K from
+there gives the vctrl at which ring B, slowed by inj_shift under the pulses,
+runs N fref. The lock and gap runs use that vctrl (see the note on the gap
+bands). s is the sum of two parts, both taken where outp crosses half its
+highest level.
+
+The first part is the time from the lock-phase fall to the rise of smp
+through vdd/2. In the lock run three pulses meet ring B 4 ns apart from
+0.5 ns, the third 12 ps later than that, and the run ends 1.5 ns after it.
+At the second and third pulses a line through the falls before the pulse
+(from 1.5 periods after the one before) gives the fall's lag behind smp,
+and a line through the falls after it, projected back, gives the step that
+the pulse made. A pulse takes back a share of the fall's distance from the
+lock phase, so the two steps against their lags lie on a line that crosses
+zero at the lock-phase fall. The 12 ps keep the two lags apart (at least
+4 ps), and the slope gives the share at that band, which need not be the
+single pulses' share of the fine band.
+
+The second part is the flop's own offset. The gap run repeats the lock
+run's first pulse and raises skip during that reference's high time, so
+that the following edges give sample clocks without pulses. Its reference
+edges are placed from a line through the lock run's falls after the first
+pulse, so that smp leads a fall of ring B by -9 to +9 ps in steps of
+1.5 ps, at least 0.4 ns apart, from 1 ns or 6.5 ring periods after the
+pulse, whichever is later. skip falls during the high time of the twelfth
+of these edges, so the thirteenth pulses again and ends a gap of 13. Each
+sample gives a reading, the lag of the fall (projected from the four
+free-running falls before it) behind smp, and late 0.3 ns after smp. The
+readings must step once from early to late, with the two lags that bracket
+the step within 3 ps of each other. Their midpoint is the offset, and
+s is the sum of the two parts. skip comes from the bench supply through
+1 kohm with 15 ps edges. The free, lock and gap runs, like the single
+pulses and the locked runs, run again at a 2 ps and then a 1.5 ps maximum
+step where ngspice's step collapses at their own (3 ps, 2 ps for the
+single pulses), which the pulse generator's first pulse does at ff. A ratio whose
+band needs vctrl outside 0.3 to 0.7 vdd, a ring B that moves a quarter of a
+period at a pulse, two lags closer than 4 ps, a share outside 0.7 to 1.2, a
+late level between 0.2 and 0.8 vdd, or readings that do not make one
+bracketed step fail the bench.
+
 At commit 3db3b9f at tt the 23 ring runs at a 4 ps maximum step took 9 to
 19 seconds each by ngspice's own count and 293 in all, ring B with pulses 101, the
 pole run 15 and the three model runs about 5, and the bench 418 CPU seconds (6.96
@@ -136,8 +188,8 @@ reads, one ``name value`` pair a line. For each of N = 14, 20 and 24,
 ``benches/sv/cold_start_tb.sv`` releases reset, writes the ratio register
 and waits for INJ (status bit 2), at most 400 us. The time from the release
 of reset to INJ is the cold-start time. The run then goes on for 16 us while
-the tracking loop steps ``trim_b``, and the mean code over the last 8 us,
-rounded, is the tracked code. The run fails on any assertion of the model,
+LOCKED holds the ``trim_b`` that the TRIM search left, and the mean code
+over the last 8 us, rounded, is that code. The run fails on any assertion of the model,
 on INJ lost by the end, or on CALFAIL or REFLOST.
 
 ``talring.pll`` then gives the crossover and phase margin of the linear loop
@@ -161,7 +213,7 @@ the band's lock voltage against its slope at 0.50 vdd.
    * - kv_ghz_per_v, fine_band
      - Kv at the N = 20 lock point and the fine band
    * - trim_n20, trim_b_n20
-     - the controller's pump trim and tracked ring B trim at N = 20
+     - the controller's pump trim and ring B trim at N = 20
    * - model_lock_range_n20_pct, model_share_n20
      - the model's lock range at N = 20 in the band that its controller
        chooses there, the smaller of the largest offsets on each side at
@@ -173,9 +225,10 @@ the band's lock voltage against its slope at 0.50 vdd.
        smaller side of the single pulses' largest correction over 20, both at
        the fine band, each side in the note with clkout's narrowest high and
        low time in the runs that held
-   * - track_wrong_signs
-     - table readings of the wrong sign, late at a fast offset or not late at
-       a slow one, the readings in the note
+   * - skew_n14_ps, skew_n20_ps, skew_n24_ps
+     - the track flop's skew at each ratio's band (skew_n14 to skew_n24 in
+       ps), with the band in the note and the model's own band where the two
+       differ
    * - params_gap_pct
      - largest departure of one parameter of the committed
        ``model/params/CORNER.txt`` from this run's ``params.txt``, as a
@@ -272,10 +325,6 @@ drift, trim, pump and pole parameters are those of commit 3db3b9f.
      - 2.274, 2.138 (0.91, 0.86)
      - 2.266, 2.030 (0.91, 0.81)
      - 2.290, 1.771 (0.92, 0.71)
-   * - late_m100 to late_p100, ring B -1.0 to +1.0 %
-     - 1 1 1 1 1 1 0 0
-     - 1 1 1 1 1 1 0 0
-     - 1 1 1 1 1 1 0 0
 
 .. list-table:: Locked runs at the fine band, N = 20, model bench at commit e5c221d (schematic)
    :header-rows: 1
@@ -345,11 +394,9 @@ the count (DR26), and the model bench runs only the nominal buffer, so the
 slow edges are the largest that the nominal buffer holds. The fast edges
 hold with a clean clock.
 
-The flop reads ring B slow at every offset from -1.0 to +0.1 % and fast
-only from +0.3 %, at every corner, two wrong signs of eight. In these runs
-ring B's outp falls inside inj's rise at small offsets, after the switches
-have begun to pull it, as the track note describes for ff, and the model's
-tracking loop balances between +0.1 and +0.3 % (doc/notes/track-flop-lock-band.rst).
+That run's files still held the flop's table in place of the skews (late
+at -1.0 to +0.1 %, early from +0.3 %, at every corner), which the gap
+reading below replaced.
 
 .. list-table:: Model figures, model bench at commit e5c221d
    :header-rows: 1
@@ -398,10 +445,6 @@ tracking loop balances between +0.1 and +0.3 % (doc/notes/track-flop-lock-band.r
      - 2.138, 2.251
      - 2.030, 2.385
      - 1.771, 2.084
-   * - track_wrong_signs
-     - 2
-     - 2
-     - 2
    * - params_gap_pct
      - 0
      - 0
@@ -429,3 +472,75 @@ two locked runs 177 and 182 s. A side that does not hold at 0.95 of its transfer
 costs one more run of eight periods, about 110 s, which ss and ff take on
 their slow side. A model fault reruns the bench at every corner, so it pays
 the same again (signoff/pending, model_bench_cpu).
+
+Gap reading
+~~~~~~~~~~~
+
+The model bench with the bench code of commit 066aed1 (``signoff sim`` at
+each corner), and with ``logic/`` and ``model/`` of commit 2f8e2ae, whose
+TRIM search reads the skews, gave the figures below from the schematic.
+The model's cold starts used the skews just fitted. Every other fitted
+parameter at ss matched the run at 204120b to the last digit, and at tt the
+printed figures that do not depend on trim_b did.
+
+.. list-table:: Track flop's skew, model bench code of commit 066aed1
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bands at N = 14, 20, 24
+     - 1, 8, 14
+     - 2, 10, 18
+     - 0, 6, 11
+   * - ring B free at the law's vctrl, from N fref with inj_shift (%)
+     - -0.461, -0.042, +0.232
+     - -1.414, -0.023, +0.702
+     - -0.186, +0.058, -0.006
+   * - vctrl of the lock and gap runs (V)
+     - 0.3644, 0.3477, 0.3147
+     - 0.3193, 0.3256, 0.2810
+     - 0.3886, 0.3868, 0.3756
+   * - share from the lock run's two pulses
+     - 1.023, 0.982, 0.919
+     - 1.002, 0.941, 0.826
+     - 1.035, 1.024, 1.004
+   * - smp after the lock-phase fall (ps)
+     - 16.63, 10.32, 7.33
+     - 26.46, 14.90, 9.91
+     - 2.42, 1.83, 1.45
+   * - flop offset (ps)
+     - +1.84, +0.23, +0.20
+     - +0.51, -0.90, -1.29
+     - +3.51, +1.87, +1.59
+   * - skew_n14, skew_n20, skew_n24 (ps)
+     - 18.47, 10.56, 7.53
+     - 26.97, 14.00, 8.63
+     - 5.93, 3.70, 3.04
+   * - trim_b after the model's TRIM search at N = 14, 20, 24
+     - +1, +2, +2
+     - 0, 0, 0
+     - +2, +2, +2
+   * - lock_time_us
+     - 22.9
+     - 22.9
+     - 23.6
+
+The skew at N = 14 lies over the 19 ps that the plan allows for s and the
+flop's offset together at ss (27.0 ps), and at tt it comes within 0.6 ps
+of it. In every gap the reading stepped once, and the lags that bracketed
+the step lay 1.5 to 1.9 ps apart. At ff every locked, lock and gap run collapsed at 3 ps and ran again at
+2 ps, and the failed attempts took 62 s of ngspice time.
+
+Before ring B's vctrl came from a free run, the same bench (commit c3e46e6)
+gave 19.32, 10.50 and 8.05 ps at tt, with ring B 0.46 % slow at N = 14. The
+step that a pulse makes depends a little on the lag beyond its slope, so an
+offset that large moved the skew by 0.85 ps even with the share measured.
+
+The bench at c3e46e6, which lacks the three free runs (15 s of ngspice time
+at ss), took 503.6 CPU s at tt and 481.0 at ss, run side by side with the
+bench at 204120b, which took 493.8 and 491.3 s. The locked runs without the
+table took 154 s of ngspice time at tt against 294 s with it, and the lock
+and gap runs 143 s, so the bench costs what it did within a few percent
+(see the note on the model and loop benches' CPU time).

@@ -62,7 +62,10 @@ time step at 1.03 ns ("Timestep too small", node iref), the first pulse of
 the pulse generator with skip. The same deck to 6 ns ran through at a 2 ps
 maximum step. At c3e46e6 each ring B run that collapses at 3 ps runs again
 at 2 ps, and then at 1.5 ps. At ff five did (both locked runs, two lock runs
-and one gap run), and the bench took 575.5 CPU s.
+and one gap run), and the bench took 575.5 CPU s. At 066aed1, whose lock
+and gap runs sit at the corrected vctrl, all eight did, the failed attempts
+took 62 s of ngspice time, and the bench took 745.9 CPU s beside another
+bench.
 
 The loop bench at tt took 692.9 CPU s at 204120b and 760.0 at c3e46e6, whose
 decks differ only in trim_b (-3 and +2) and the start voltages that follow
