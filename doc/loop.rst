@@ -299,7 +299,17 @@ period across the pulse misses the 3 ps of DR36 by 0.77 ps at tt. With
 ring B 0.29 % slow at trim_b -3 the period across the pulse was 13.8 ps
 short of the others. The spur follows ring B's offset, as before, and the
 window was steady in both runs. The settling run does not depend on
-trim_b and gave the same figures. ss and ff were not run.
+trim_b and gave the same figures.
+
+At ss the same bench code, with the parameter file that the model bench
+of commit 066aed1 fitted there (skews 26.97, 14.00 and 8.63 ps), left
+trim_b at 0. The window was steady (levels -33.98, -33.91, -33.88 and
+-33.86 dBc, vctrl drift 0.004 mV), and the spur read -33.91 dBc with ring
+B 0.094 % slow between pulses, against -23.28 dBc at trim_b -5 in the
+clean-clone run at 8969e24. The periods across a pulse read 193.98 to
+194.25 ps and those after it 202.59 to 202.60 ps, against 199.98 to
+200.34 ps (mean 200.19 ps) for the others, a departure of 6.20 ps. The
+bench took 897 CPU s. ff was not run.
 
 Earlier runs
 ~~~~~~~~~~~~
