@@ -309,7 +309,15 @@ B 0.094 % slow between pulses, against -23.28 dBc at trim_b -5 in the
 clean-clone run at 8969e24. The periods across a pulse read 193.98 to
 194.25 ps and those after it 202.59 to 202.60 ps, against 199.98 to
 200.34 ps (mean 200.19 ps) for the others, a departure of 6.20 ps. The
-bench took 897 CPU s. ff was not run.
+bench took 897 CPU s.
+
+At ff, with the file of the same model bench there (skews 5.93, 3.70 and
+3.04 ps), trim_b was +2, the window steady (levels -43.51 to -43.26 dBc,
+vctrl drift 0.005 mV) and the spur -43.36 dBc with ring B 0.029 % slow,
+against -35.00 dBc at trim_b +1 at 8969e24. The periods across a pulse
+read 196.49 to 196.61 ps and those after it 202.40 to 202.41 ps, against
+199.89 to 200.20 ps (mean 200.06 ps), a departure of 3.56 ps. The bench
+took 880 CPU s.
 
 Earlier runs
 ~~~~~~~~~~~~
