@@ -117,7 +117,7 @@ Registers
      - INJ
      - [7] target force, [6:3] target, [0] enable
      - 0, 0, 1
-     - injection enable; clearing it holds trim_b, and every write with enable set repeats TRIM from the last code that held INJ; with target force set, TRIM ends at the target (two's complement, in trim_b codes) instead of +1
+     - injection enable; clearing it holds trim_b, and every write with enable set repeats TRIM from the last code that held INJ; with target force set, TRIM ends at the target (two's complement, in trim_b codes) instead of 0
    * - 3
      - TRIM
      - [7] force, [2:0] code
@@ -266,8 +266,10 @@ stage then doubles M and halves the step, down to one code. A step that would
 pass +31 or -32 stops there, and a reading that asks to go on from that end
 ends the search. The last stage walks by
 one code. Where its reading flips, the lowest code that read fast plus the
-target (a localparam of +1 code, or the INJ register's override) is the final
-code. Every search begins with 32 pulses at its start code, which is the last
+target (a localparam of 0 codes, or the INJ register's override) is the final
+code. The target is 0 because the gap reads ring B at its frequency between
+pulses to within 0.007 %, so the spur is least where a gap reads zero offset
+(doc/notes/spur-offset-time-step.rst). Every search begins with 32 pulses at its start code, which is the last
 code that held INJ (0 after reset), and starts with M = 1 and a step of 8.
 
 .. list-table:: Stages
