@@ -326,3 +326,101 @@ def fall_after(falls, instant):
     falls = _edges("falls", falls)
     instant = _scalar("instant", instant)
     return float(falls[np.argmin(np.abs(falls - instant))] - instant)
+
+
+def sample_edges(anchors, edges, window):
+    """The one edge within window seconds after each anchor; a missing or doubled edge raises."""
+    anchors = _edges("anchors", anchors)
+    edges = _edges("edges", edges)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise ValueError(f"window must be positive, not {window!r}")
+    found = []
+    for anchor in anchors:
+        inside = edges[(edges > anchor) & (edges < anchor + window)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} edges within {window:.3g} s after {anchor:.6g} s, not one")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def largest_shift(edges, reference):
+    """The largest move of an edge against the same edge of a reference run, in s."""
+    edges = _vector("edges", edges)
+    reference = _vector("reference", reference)
+    if edges.size != reference.size or edges.size == 0:
+        raise ValueError(f"{edges.size} edges against {reference.size} reference edges")
+    shift = np.abs(edges - reference)
+    if not np.all(np.isfinite(shift)):
+        raise ValueError("an edge time is not finite")
+    return float(shift.max())
+
+
+def gap_edges(first, period, pulses, gap):
+    """Reference edges of a locked run that ends in a gap: pulses locked edges, then gap more.
+
+    The last edge is the gap-th after the last pulse, and the track flop's
+    sample there is the gap's reading.
+    """
+    first = _scalar("first", first)
+    period = _period(period)
+    pulses = _count("pulses", pulses, 1)
+    gap = _count("gap", gap, 1)
+    return first + period * np.arange(pulses + gap)
+
+
+def drift_error(edges, start, stop, period, ratio):
+    """Fractional frequency error of a free-running ring against ratio edges a reference period, + when fast.
+
+    The ring's rising edges between start and stop give its frequency, from
+    the first to the last of them.
+    """
+    edges = _edges("edges", edges)
+    period = _period(period)
+    ratio = _count("ratio", ratio, 1)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3 or inside[-1] - inside[0] < 0.5 * (stop - start):
+        raise ValueError(f"{inside.size} ring edges between {start:.6g} s and {stop:.6g} s do not span "
+                         f"half the window")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return frequency * period / ratio - 1
+
+
+def skew(observed, drifts):
+    """The skew s: smp's edge less outp's fall at zero offset, from samples at known drifts.
+
+    observed holds smp's edge less outp's nearest fall at each sample and
+    drifts the time by which the fall came earlier there than at zero offset
+    (+ for a fast ring, which drifts ahead). s is their mean difference.
+    """
+    observed = _vector("observed", observed)
+    drifts = _vector("drifts", drifts)
+    if observed.size != drifts.size:
+        raise ValueError(f"{observed.size} observed skews but {drifts.size} drifts")
+    return float(np.mean(observed - drifts))
+
+
+def flop_offset(observed, readings):
+    """The track flop's offset and its bracket, in s, from readings at known observed skews.
+
+    observed holds smp's edge less outp's nearest fall at each sample and
+    readings the flop's decision there (1 for late). A right flop reads late
+    exactly where observed lies below minus its offset, so the offset is minus
+    the mid point between the largest observed skew read late and the least
+    read early. It raises where the readings do not fall on one side each, or
+    cross over.
+    """
+    observed = _vector("observed", observed)
+    readings = np.asarray(readings)
+    if readings.shape != observed.shape:
+        raise ValueError(f"{observed.size} observed skews but {readings.size} readings")
+    if not np.all((readings == 0) | (readings == 1)):
+        raise ValueError("a reading must be 0 or 1")
+    late, early = observed[readings == 1], observed[readings == 0]
+    if late.size == 0 or early.size == 0:
+        raise ValueError("the readings do not flip, so they bracket no offset")
+    if late.max() >= early.min():
+        raise ValueError(f"the readings cross over between {early.min() * 1e12:.1f} and "
+                         f"{late.max() * 1e12:.1f} ps")
+    return -0.5 * float(late.max() + early.min()), float(early.min() - late.max())

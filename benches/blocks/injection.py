@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 from run_block import CORNERS, BenchError, corner_header, deck  # noqa: E402
-from talring import measure, pulses  # noqa: E402
+from talring import injection, measure, pulses  # noqa: E402
 from talring.spice import SimulationError, run  # noqa: E402
 
 RUNS = Path(os.environ.get("TALRING_RUNS", "/tmp/talring-blocks"))
@@ -29,10 +29,13 @@ FREE = (2.5e-9, 4.5e-9)
 PULSED = (9e-9, 13e-9)
 RING_STOP = 13.5e-9
 
-GATE_STOP = 68e-9
-GATE_EDGES = (1, 5, 9, 13, 17, 21, 25, 41, 45, 57, 61, 65)
-GATE_EXPECTED = {9: True, 13: True, 21: True, 45: True, 61: None, 65: None}
+GATE_STOP = 112e-9
+GATE_EDGES = (1, 5, 9, 13, 17, 21, 25, 41, 45, 57, 61, 65, 69, 73, 77, 81, 85, 89, 93, 97, 101, 105, 109)
+GATE_EXPECTED = {9: True, 13: True, 21: True, 45: True, 61: None, 65: None,
+                 69: True, 73: True, 81: True, 89: None, 105: True}
 WIDTH_SPREAD = 0.05
+SMP_WINDOW = 0.5e-9
+SMP_SHIFT_LIMIT = 0.5e-12
 
 SAMPLE_MARGIN = 10e-12
 TRACK_STEP = 1.25e-12
@@ -135,8 +138,9 @@ def width_runs(corner, jobs):
 
 # gating by inj_en
 
-def gate_run(corner):
-    tran, cpu = simulate("pulsegen_gate", corner, "gate", {}, GATE_STOP)
+def gate_run(corner, skip=True):
+    tag = "gate" if skip else "gate_skip_low"
+    tran, cpu = simulate("pulsegen_gate", corner, tag, {"skipon": int(skip)}, GATE_STOP)
     vdd = CORNERS[corner]["vdd"]
     t = tran["time"]
     inj = tran["v(inj)"]
@@ -150,7 +154,41 @@ def gate_run(corner):
         mine = [p for p in found if edge < p["start"] < edge + 0.5e-9]
         rows.append({"edge": nominal, "pulse": mine[0] if mine else None, "count": len(mine),
                      "expected": GATE_EXPECTED.get(nominal, False)})
-    return rows, runts, found, cpu
+    smp = injection.sample_edges(rising, measure.crossings(t, tran["v(smp)"], vdd / 2, "rise"), SMP_WINDOW)
+    return rows, runts, found, smp, cpu
+
+
+def gate_bench(corner, jobs):
+    """Pulses by inj_en and skip, and the shift of every smp edge against a run with skip held low."""
+    (gate, runts, found, smp, cpu), (_, _, _, smp_low, cpu_low) = parallel(
+        lambda skip: gate_run(corner, skip), (True, False), jobs)
+    vdd = CORNERS[corner]["vdd"]
+    widths = [row["pulse"]["width"] for row in gate if row["pulse"]]
+    median = float(np.median(widths)) if widths else np.nan
+    failures = 0
+    shifts = smp - smp_low
+    print(f"pulsegen gating at {corner}, band 16: reference edge, pulse width, smp shift against skip low")
+    for row, shift in zip(gate, shifts):
+        pulse = row["pulse"]
+        width = pulse["width"] if pulse else 0.0
+        whole = (pulse is not None and row["count"] == 1 and pulse["peak"] >= SWING_LIMIT * vdd
+                 and abs(width - median) <= WIDTH_SPREAD * median)
+        if row["expected"] is None:
+            good = pulse is None or whole
+        else:
+            good = whole if row["expected"] else pulse is None
+        failures += not good
+        print(f"{row['edge']:6d} ns {width * 1e12:8.1f} ps  "
+              f"{'either' if row['expected'] is None else 'pulse' if row['expected'] else 'none':>6} "
+              f"{shift * 1e12:+7.3f} ps {'pass' if good else 'FAIL':>6}")
+    stray = [p for p in found if not any(abs(p["start"] - row["pulse"]["start"]) < 1e-12
+                                         for row in gate if row["pulse"])]
+    shift = injection.largest_shift(smp, smp_low)
+    failures += len(runts) + len(stray) + (not shift < SMP_SHIFT_LIMIT)
+    figure("pulsegen.runts", len(runts) + len(stray), "excursions that are not whole pulses at an edge")
+    figure("pulsegen.smp_shift_ps", shift * 1e12,
+           f"largest move of an smp edge against skip held low, limit {SMP_SHIFT_LIMIT * 1e12:g}")
+    return failures, cpu + cpu_low
 
 
 def pulsegen_bench(corner, jobs):
@@ -177,29 +215,10 @@ def pulsegen_bench(corner, jobs):
     figure("pulsegen.supply_ua", near["current"] * 1e6, f"band {near['band']}, one reference period")
     figure("pulsegen.ref_input_ff", near["cref"] * 1e15, "charge of a rising ref edge over vdd")
 
-    gate, runts, found, gate_cpu = gate_run(corner)
-    widths = [row["pulse"]["width"] for row in gate if row["pulse"]]
-    median = float(np.median(widths)) if widths else np.nan
-    print(f"pulsegen gating at {corner}, band 16: reference edge, pulse width")
-    for row in gate:
-        pulse = row["pulse"]
-        width = pulse["width"] if pulse else 0.0
-        whole = (pulse is not None and row["count"] == 1 and pulse["peak"] >= SWING_LIMIT * vdd
-                 and abs(width - median) <= WIDTH_SPREAD * median)
-        if row["expected"] is None:
-            good = pulse is None or whole
-        else:
-            good = whole if row["expected"] else pulse is None
-        failures += not good
-        print(f"{row['edge']:6d} ns {width * 1e12:8.1f} ps  "
-              f"{'either' if row['expected'] is None else 'pulse' if row['expected'] else 'none':>6} "
-              f"{'pass' if good else 'FAIL':>6}")
-    stray = [p for p in found if not any(abs(p["start"] - row["pulse"]["start"]) < 1e-12
-                                         for row in gate if row["pulse"])]
-    failures += len(runts) + len(stray)
-    figure("pulsegen.runts", len(runts) + len(stray), "excursions that are not whole pulses at an edge")
+    gate_failures, gate_cpu = gate_bench(corner, jobs)
+    failures += gate_failures
     figure("pulsegen.failures", failures)
-    print(f"ngspice CPU {cpu + gate_cpu:.0f} s over {runs + 1} runs")
+    print(f"ngspice CPU {cpu + gate_cpu:.0f} s over {runs + 2} runs")
     return failures == 0
 
 
@@ -318,7 +337,15 @@ def guarded(bench):
     return run_guarded
 
 
-BLOCKS = {"pulsegen": guarded(pulsegen_bench), "track": guarded(track_bench)}
+def pulsegen_gate_bench(corner, jobs):
+    failures, cpu = gate_bench(corner, jobs)
+    figure("pulsegen.gate_failures", failures)
+    print(f"ngspice CPU {cpu:.0f} s over 2 runs")
+    return failures == 0
+
+
+BLOCKS = {"pulsegen": guarded(pulsegen_bench), "pulsegen_gate": guarded(pulsegen_gate_bench),
+          "track": guarded(track_bench)}
 
 
 def main(argv=None):
