@@ -7,11 +7,12 @@ Nrb_n rb ref vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*aga
 Nrd_p rd rb vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrd_n rd rb vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
-* skip inverted for the latch
+* skip inverted for the latch, 1 fin each: it drives two small latch gates and is static across a pulse
 Nsk_p skipb skip vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nsk_n skipb skip vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
-* enable latch on inj_en and not skip, open while ref is low so that en only moves between pulses
+* enable latch on inj_en and not skip, open while ref is low so that en only moves between pulses;
+* the skipb devices match the inj_en devices beside them, so that en's edge keeps its timing
 Nel_p3 el_p skipb vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nel_p1 el_p inj_en vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nel_p2 enb ref el_p vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
@@ -100,14 +101,20 @@ Nbb_n pb pa vss vss nmos_lvt nfin=16 m=1 delvtrand={mismatch*0.020/sqrt(16*1)*ag
 Ndr_p inj pb vdd vdd pmos_lvt nfin=32 m=2 delvtrand={mismatch*0.020/sqrt(32*2)*agauss(0,1,1)}
 Ndr_n inj pb vss vss nmos_lvt nfin=20 m=2 delvtrand={mismatch*0.020/sqrt(20*2)*agauss(0,1,1)}
 
-* track sample clock from its own nand without en, so that smp keeps running while skip holds the
-* pulse off; it leads inj by the taper
-Nsn_p1 sn rd vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+* sample clock from its own nand of ref and ss, without en, so that smp runs while skip holds the
+* pulse off; taken from ref rather than rd it rises two inverters earlier, which centres its skew on
+* ring B's lock-phase fall, and it no longer sees rd slow down when en moves the pulse nand's stack
+Nsn_p1 sn ref vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nsn_p2 sn ss vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
-Nsn_n1 sn rd sn1 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+Nsn_n1 sn ref sn1 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nsn_n2 sn1 ss vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+* 5/4-fin inverter into the flop's 20-fin tail
 Nsmp_p smp sn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nsmp_n smp sn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+
+* rd keeps the 2/4-fin gate load of the sample clock's former nand, so that the pulse keeps its timing
+Nrl_p vdd rd vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
+Nrl_n vss rd vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
 * wire loads
 Cw_rb rb vss {0.15f*wirescale}
