@@ -74,7 +74,10 @@ def free_run(bench, band):
         frequency = measure.frequency(t, tran["v(outpb_b)"] - tran["v(outnb_b)"], 0.0, *FREE_WINDOW)
     except ValueError as error:
         raise BenchError(f"ring B at band {band} does not oscillate: {error}") from None
-    return {"frequency": frequency, "start": starting_point(tran)}
+
+    # a run whose step collapsed was rerun finer, and the gap runs take the same step
+    step = round(float(np.max(np.diff(t))) * 1e13) / 1e13
+    return {"frequency": frequency, "start": starting_point(tran), "step": step}
 
 
 def gap_run(bench, free, ratio, error):
@@ -91,10 +94,11 @@ def gap_run(bench, free, ratio, error):
     side = "fast" if error > 0 else "slow"
     tran, _ = bench.simulate(f"track_n{ratio}_{side}", body(bench, free["band"], reference(edges, bench.vdd, period / 2),
                                                             0, skip),
-                             stop, STEP, saves=["v(outpb_b)", "v(outnb_b)", "v(clkout_b)", "v(late_b)", "v(xb.ref)",
-                                                "v(xb.inj)", "v(xb.smp)"],
+                             stop, free["step"], saves=["v(outpb_b)", "v(outnb_b)", "v(clkout_b)", "v(late_b)",
+                                                        "v(xb.ref)", "v(xb.inj)", "v(xb.smp)"],
                              rings=["b_b"], guess=free["start"], extra=track_subckt())
     t = tran["time"]
+    step = round(float(np.max(np.diff(t))) * 1e13) / 1e13
     arrived = measure.crossings(t, tran["v(xb.ref)"], bench.vdd / 2, "rise")
     if arrived.size != edges.size:
         raise BenchError(f"N = {ratio} {side}: {arrived.size} reference edges reached the pulse generator, "
@@ -121,7 +125,8 @@ def gap_run(bench, free, ratio, error):
     drifts = gap_error * period * np.arange(1, gap)
     return {"ratio": ratio, "band": free["band"], "error": error, "gap": gap, "period": period,
             "ring_period": 1 / f_free, "reading": readings[-1], "readings": readings[:-1], "count": count,
-            "observed": observed, "gap_error": gap_error, "skew": injection.skew(observed, drifts)}
+            "observed": observed, "gap_error": gap_error, "skew": injection.skew(observed, drifts),
+            "steps": (free["step"], step)}
 
 
 def main():
@@ -141,7 +146,7 @@ def main():
           f"one gap of {GAP_LONG} reference periods at N <= {SHORT_FROM - 1} and {GAP_SHORT} above; the track "
           f"flop's reading at the gap's end")
     print(f"{'N':>3} {'band':>4} {'error %':>8} {'reading':>7} {'expected':>8} {'count':>5} {'drift ps':>8} "
-          f"{'gap error %':>11} {'skew ps':>7} {'reach ps':>8} {'result':>6}")
+          f"{'gap error %':>11} {'skew ps':>7} {'reach ps':>8} {'steps ps':>8} {'result':>6}")
     wrong = 0
     for case in cases:
         expected, good = injection.sign_case(case["error"], [case["reading"]], case["count"],
@@ -150,7 +155,8 @@ def main():
         print(f"{case['ratio']:3d} {case['band']:4d} {case['error'] * 100:+8.3f} {case['reading']:7d} "
               f"{expected:8d} {case['count']:5d} {case['gap'] * case['error'] * case['period'] * 1e12:+8.1f} "
               f"{case['gap_error'] * 100:+11.4f} {case['skew'] * 1e12:+7.1f} "
-              f"{(case['ring_period'] / 2 - abs(case['skew'])) * 1e12:8.1f} {'pass' if good else 'FAIL':>6}")
+              f"{(case['ring_period'] / 2 - abs(case['skew'])) * 1e12:8.1f} "
+              f"{'/'.join(f'{step * 1e12:g}' for step in case['steps']):>8} {'pass' if good else 'FAIL':>6}")
 
     print("the flop's offset from every sample of both gaps at each ratio, late where smp less outp's fall "
           "lies below minus the offset")
