@@ -38,6 +38,9 @@ SHORT_FROM = 21
 SKIP_AFTER = 0.3e-9
 READ = 0.4e-9
 
+# the plan's bound on the skew plus the flop's offset
+SKEW_LIMIT = 19e-12
+
 
 def gap_length(ratio):
     return GAP_SHORT if ratio >= SHORT_FROM else GAP_LONG
@@ -129,6 +132,14 @@ def gap_run(bench, free, ratio, error):
             "steps": (free["step"], step)}
 
 
+def verdict(case, offset):
+    """The expected reading, s + o and whether the case passes; offset is the ratio's (o, bracket) or its error."""
+    expected, good = injection.sign_case(case["error"], [case["reading"]], case["count"],
+                                         (COUNTED - 1) * case["ratio"])
+    total = case["skew"] + offset[0] if isinstance(offset, tuple) else np.nan
+    return expected, total, bool(good and abs(total) < SKEW_LIMIT)
+
+
 def main():
     header, netlist = signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -142,36 +153,44 @@ def main():
                 for ratio in RATIOS for sign in (1, -1)]
         cases = [job.result() for job in jobs]
 
+    # the flop's offset from every sample of both gaps of a ratio
+    offsets = {}
+    for ratio in RATIOS:
+        pair = [case for case in cases if case["ratio"] == ratio]
+        try:
+            offsets[ratio] = injection.flop_offset(np.concatenate([case["observed"] for case in pair]),
+                                                   np.concatenate([case["readings"] for case in pair]))
+        except ValueError as error:
+            offsets[ratio] = error
+
     print(f"ring B locked {ERROR * 100:g} % fast and slow of its free-running frequency for {PULSES} pulses, then "
           f"one gap of {GAP_LONG} reference periods at N <= {SHORT_FROM - 1} and {GAP_SHORT} above; the track "
-          f"flop's reading at the gap's end")
+          f"flop's reading at the gap's end, and the skew s plus the flop's offset o within "
+          f"{SKEW_LIMIT * 1e12:g} ps")
     print(f"{'N':>3} {'band':>4} {'error %':>8} {'reading':>7} {'expected':>8} {'count':>5} {'drift ps':>8} "
-          f"{'gap error %':>11} {'skew ps':>7} {'reach ps':>8} {'steps ps':>8} {'result':>6}")
+          f"{'gap error %':>11} {'s ps':>6} {'s + o ps':>8} {'reach ps':>8} {'steps ps':>8} {'result':>6}")
     wrong = 0
     for case in cases:
-        expected, good = injection.sign_case(case["error"], [case["reading"]], case["count"],
-                                             (COUNTED - 1) * case["ratio"])
+        expected, total, good = verdict(case, offsets[case["ratio"]])
         wrong += not good
         print(f"{case['ratio']:3d} {case['band']:4d} {case['error'] * 100:+8.3f} {case['reading']:7d} "
               f"{expected:8d} {case['count']:5d} {case['gap'] * case['error'] * case['period'] * 1e12:+8.1f} "
-              f"{case['gap_error'] * 100:+11.4f} {case['skew'] * 1e12:+7.1f} "
+              f"{case['gap_error'] * 100:+11.4f} {case['skew'] * 1e12:+6.1f} {total * 1e12:+8.1f} "
               f"{(case['ring_period'] / 2 - abs(case['skew'])) * 1e12:8.1f} "
               f"{'/'.join(f'{step * 1e12:g}' for step in case['steps']):>8} {'pass' if good else 'FAIL':>6}")
 
-    print("the flop's offset from every sample of both gaps at each ratio, late where smp less outp's fall "
-          "lies below minus the offset")
-    print(f"{'N':>3} {'skew ps':>7} {'offset ps':>9} {'bracket ps':>10} {'skew + offset ps':>16}")
+    print("the flop's offset o, late where smp less outp's fall lies below -o")
+    print(f"{'N':>3} {'s ps':>6} {'o ps':>6} {'bracket ps':>10} {'s + o ps':>8}")
     for ratio in RATIOS:
-        pair = [case for case in cases if case["ratio"] == ratio]
-        skew = float(np.mean([case["skew"] for case in pair]))
-        try:
-            offset, bracket = injection.flop_offset(np.concatenate([case["observed"] for case in pair]),
-                                                    np.concatenate([case["readings"] for case in pair]))
-            text = f"{offset * 1e12:+9.1f} {bracket * 1e12:10.1f} {(skew + offset) * 1e12:+16.1f}"
-        except ValueError as error:
-            text = f"{'none':>9} ({error})"
-        print(f"{ratio:3d} {skew * 1e12:+7.1f} {text}")
-    print(f"track_errors = {wrong} (cases of {len(cases)} with a wrong sign or without an exact clkout count)")
+        skew = float(np.mean([case["skew"] for case in cases if case["ratio"] == ratio]))
+        if isinstance(offsets[ratio], tuple):
+            offset, bracket = offsets[ratio]
+            print(f"{ratio:3d} {skew * 1e12:+6.1f} {offset * 1e12:+6.1f} {bracket * 1e12:10.1f} "
+                  f"{(skew + offset) * 1e12:+8.1f}")
+        else:
+            print(f"{ratio:3d} {skew * 1e12:+6.1f} no offset: {offsets[ratio]}")
+    print(f"track_errors = {wrong} (cases of {len(cases)} with a wrong sign, without an exact clkout count or with "
+          f"|s + o| of {SKEW_LIMIT * 1e12:g} ps or more)")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.4g}")
 

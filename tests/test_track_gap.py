@@ -120,3 +120,22 @@ def test_track_pair_brings_skip_out_through_an_inverter():
     assert not any(line.startswith("xpg ref inj_en 0 ") for line in lines)
     assert "Np_skip skip skip_in vdd vdd pmos_lvt nfin=4 m=1 delvtrand=0" in lines
     assert lines[-2] == ".ends track_pair"
+
+
+def case(error=-0.0005, reading=1, count=40, skew=5e-12):
+    return {"ratio": 20, "error": error, "reading": reading, "count": count, "skew": skew}
+
+
+def test_verdict_needs_the_sign_the_count_and_the_skew():
+    assert track.verdict(case(), (2e-12, 2e-12)) == (1, pytest.approx(7e-12), True)
+    assert track.verdict(case(error=0.0005, reading=0), (2e-12, 2e-12))[2]
+    assert not track.verdict(case(reading=0), (2e-12, 2e-12))[2]
+    assert not track.verdict(case(count=39), (2e-12, 2e-12))[2]
+    assert not track.verdict(case(skew=17.5e-12), (2e-12, 2e-12))[2]
+    assert not track.verdict(case(skew=-17.5e-12), (-2e-12, 2e-12))[2]
+    assert track.verdict(case(skew=-17.5e-12), (2e-12, 2e-12))[2]
+
+
+def test_verdict_fails_without_an_offset():
+    expected, total, good = track.verdict(case(), ValueError("the readings do not flip"))
+    assert expected == 1 and np.isnan(total) and not good
