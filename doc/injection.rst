@@ -10,10 +10,11 @@ came, so a pulse takes back most of the phase error on either side. Ring A
 carries the same switches with their gates at vss, as does ring B's third
 stage, so both rings carry the same load. The pulse generator also gives the
 track flop its sample clock smp, and the track flop samples ring B's outp on
-smp, which is meant to be the instant where ring B's edge would cross if ring
-B ran at exactly N times the reference. A high sample means ring B came late,
-so ring B is slow. That instant is met within 2.5 ps at ff, and comes 5 to
-26 ps after ring B's edge at tt and ss (see Tracking).
+smp near the instant where ring B's edge would cross if ring B ran at
+exactly N times the reference. A high sample means ring B came late, so ring
+B is slow. The controller reads it after a gap in the pulses, which lets
+ring B's edge drift far enough to outgrow the skew of that instant (see
+Track flop and Tracking).
 
 Injection switches
 ------------------
@@ -100,18 +101,36 @@ ss and 0.34 at ff at N = 20. The width follows vdd through the timing node's
 swing while ring B's period follows vring, so it is longest at ff and
 shortest at ss.
 
-The sample clock smp is taken from the nand output through one light
-inverter (5-fin pMOS, 4-fin nMOS) beside the taper, so it leads inj by the
-taper's delay, about 9 to 14 ps. smp is gated by the enable exactly as inj
-is, so the track flop samples only while injection is on.
+The sample clock smp has its own nand of ref and ss, followed by a 5/4-fin
+inverter. It rises two gate delays after ref, ahead of rb and rd, and falls
+with ss at the end of the timing ramp. Its nand carries no enable, so the
+track flop samples ring B at every reference edge, whether the pulse is on,
+off or skipped. Taking it from ref rather than rd moved it 12.1 ps earlier at
+tt (11.6 against 23.6 ps after ref on the gating deck), which centres the
+skew to ring B's lock-phase fall over the corners and ratios (see Tracking).
+It also keeps smp clear of rd, whose edge moves by 0.75 ps when the enable
+turns the pulse nand's stack on or off. A 2/4-fin gate load on rd stands in
+for the nand that smp had there, and the pulse keeps its width (52.9 against
+53.0 ps at tt). inj now rises 37.4 ps after ref against 36.9 ps, because ref
+carries the sample clock's nand. The injection bench at ss with this
+generator (commit 2b03663) gives injection_range 2.127 % against 2.119 % at
+commit b187af0, injection_range_n24 1.601 % against 1.598 % and
+ref_spur_mismatch -24.65 dBc against -24.66 dBc. injection_range_n14 reads
+3.068 % against 2.830 %, 0.95 of a transfer bound of 3.23 %, and its least
+share taken back (transfer_fraction_n14) 0.633 against -1.255. The cause of
+that move at N = 14 was not traced. The bench's lock_fall_after_smp at N =
+20, 14 and 24 went from -12.8, -26.0 and -7.6 ps to +5.2, -8.3 and +10.5 ps.
 
-inj_en passes through a latch that is open while ref is low. The enable can
+inj_en and skip pass through a latch that is open while ref is low. Its input
+is inj_en and not skip, through a 1-fin inverter on skip. The enable can
 therefore only change while no pulse is running, and a pulse is either whole
-or absent. A change of inj_en just after a reference edge, as the controller
-makes it, acts on the next edge. While the reference is stopped low, the latch
-follows inj_en, so the watchdog's clear holds off the returning edge. While
-it is stopped high, the latch opens on the first falling edge, before the next
-pulse.
+or absent. A change of inj_en or skip just after a reference edge, as the
+controller makes it, acts on the next edge. While the reference is stopped
+low, the latch follows its input, so the watchdog's clear holds off the
+returning edge. While it is stopped high, the latch opens on the first
+falling edge, before the next pulse. skip held high for M - 1 reference edges
+after a pulse withholds their pulses while smp keeps sampling, and the sample
+at the M-th edge, taken before that edge's pulse acts, is the gap's reading.
 
 .. list-table:: Pulse generator sizes
    :header-rows: 1
@@ -133,13 +152,19 @@ pulse.
      - the rest of the width
    * - nand
      - 4 and 12 fins
-     - drives the taper and the sample clock
+     - drives the taper
+   * - skip inverter, latch devices on skipb
+     - 1 fin; 1-fin pMOS beside inj_en's, 2-fin nMOS in series with it
+     - skip is static across a pulse, and en's edge keeps its timing
    * - taper
      - 8/6, 24/16 and 64/40 fins (pMOS/nMOS)
      - 10 to 16 ps edges into the 768 fins of switch gate
    * - sample clock
-     - inverter of 5/4 fins
-     - leads inj by the taper, into the 20-fin flop tail
+     - nand of 2 and 4 fins on ref and ss, inverter of 5/4 fins
+     - rises two gate delays after ref, into the 20-fin flop tail
+   * - load on rd
+     - gates of 2 and 4 fins
+     - the sample clock's former load, so that the pulse keeps its timing
 
 Track flop
 ----------
@@ -171,14 +196,18 @@ holds the decision after smp falls, and an inverter drives late.
      - 1 and 2 fins, 2 fins
      - holds the sample for the whole reference period
 
-The sampling instant matters far more than the flop's resolution. Ring B's
-edge moves against the pulse by only ε T_ref a reference period, 2 ps at
-ε = 0.05 %, and the tracking loop settles where the samples balance, so a
-skew s between the flop's decision and ring B's edge at the lock phase leaves
-ring B off by s / T_ref, 0.025 % a picosecond. Because the lock phase is set
-by the end of the pulse, that edge sits W + d - T/2 after the start of the
-pulse, and a sample clock timed from the start of the pulse sees every
-change of the width as skew.
+The sampling instant matters far more than the flop's resolution. In lock,
+ring B's edge moves against the pulse by only ε T_ref a reference period,
+2 ps at ε = 0.05 %, so the flop reads ring B's offset after a gap instead.
+With skip high for M - 1 reference edges, ring B runs free and its fall
+drifts by M ε T_ref before the sample at the M-th edge, 64 ps at ε = 0.05 %
+and M = 32. A skew s from ring B's lock-phase fall to smp, plus the flop's
+own offset o, moves the point where the reading flips to ε = (s + o) /
+(M T_ref), and a fast ring B reads slow once its drift passes T/2 - s. The
+plan holds |s + o| under 19 ps at N = 14, 20 and 24 at every corner. The
+lock-phase fall sits W + d - T/2 after the start of the pulse, so a sample
+clock timed from the reference edge sees every change of the width and of
+ring B's period as skew (doc/notes/track-gap-skew.rst).
 
 Interface
 ---------
@@ -189,9 +218,12 @@ Interface
    * - Pin
      - Load or drive
    * - pulsegen ref
-     - 0.27 to 0.36 fF (a 2-fin inverter and two 1-fin latch gates)
+     - a 2-fin inverter, two 1-fin latch gates and the sample clock's nand
+       (2 and 4 fins); 0.27 to 0.36 fF before the nand, not measured since
    * - pulsegen inj_en
      - two 1-fin gates, latched while ref is high
+   * - pulsegen skip
+     - a 1-fin inverter, latched with inj_en
    * - pulsegen coarse4..0
      - two 1-fin gates each
    * - pulsegen pbias, pfine
@@ -215,8 +247,8 @@ its input to ring B's outp, which ring A does not carry. A 7-fin pMOS gate on
 ring A's outp, with its source and drain at vdd, would balance the two rings;
 without it, the trim of ring B absorbs the difference.
 
-inj_en must be stable from about 20 ps before a rising reference edge until
-the edge. A change made after the edge, as the controller makes it, acts on
+inj_en and skip must be stable from about 20 ps before a rising reference
+edge until the edge. A change made after the edge, as the controller makes it, acts on
 the next edge. late settles within 60 ps of the rising edge of smp and holds
 until the next pulse, so the controller can take it on the next reference
 edge.
@@ -687,174 +719,174 @@ Tracking
 
 ``signoff sim signoff/talring.toml track --corner <corner>`` runs
 ``benches/track.py`` on the leaf cells bias, ring_source, ring_stage, vtoi,
-pulsegen, track and buffer, with the injection bench's decks. Ring B runs
-free at the band nearest 3.5, 5.0 and 6.0 GHz, found as in the injection
-bench. It is then locked at N = 14, 20 and 24 against a reference 0.05 %
-slow and 0.05 % fast against its measured frequency, with its own pulse
-generator, track flop and buffer, for six reference periods on the PWL grid.
-The first pulse meets ring B at any phase and each pulse takes back most of
-the offset, so late is read half a reference period after the third,
-fourth and fifth pulses, where ring B carries only its locked offset of
-about 2 ps. A case is wrong when any of its three samples has the wrong
-sign (late high means slow) or when clkout does not count exactly 2N over
-the last two periods. track_errors is the count of wrong cases out of six,
-against the project row of zero. The bench also prints ring B's outp fall
-nearest the last rising edge of smp, against it. It takes about 6 CPU
-minutes a corner.
+pulsegen, track and buffer, with the injection bench's decks. Ring B carries
+its own bias, vtoi, pulse generator, track flop and buffer, and the
+generator's skip comes through a kit inverter like ref and inj_en. The bench
+finds the bands nearest 3.5, 5.0 and 6.0 GHz as the injection bench does.
 
-.. list-table:: Track bench, late after pulses 3, 4 and 5, schematic, circuits of commit b187af0
+Free runs
+   At each band ring B runs with its pulses off and ref running at 250 MHz,
+   as in a gap, for 12.6 ns. Its frequency over the last two reference
+   periods is the reference of the sign, because a gap reads ring B's
+   free-running offset. The run takes the gap runs' 3 ps step, and where its
+   step collapses it is rerun at 2 ps and the gap runs of that ratio take
+   2 ps too, since the simulated period moves by about 0.035 % a picosecond
+   of step (doc/notes/track-gap-reference.rst).
+
+Gap runs
+   Each ratio runs ring B locked 0.05 % fast and 0.05 % slow against that
+   frequency over N(1 + ε) for four pulses, on the PWL grid. The first pulse
+   meets ring B at any phase and each takes back most of the offset. skip
+   then rises 0.3 ns after the fourth pulse and falls 0.3 ns after the
+   (M - 1)-th edge after it, so that M - 1 pulses are withheld, with M = 32
+   at N = 14 and 20 and M = 16 at N = 24, the gaps of the search's last
+   stage. late is read 0.4 ns after the M-th edge.
+
+Skew and offset
+   smp samples ring B at every edge of the gap, at drifts of 1 to M - 1
+   times ε T_ref. At each of those samples the bench takes smp's rise at
+   vdd/2 less outp's nearest fall through its mid swing, and the skew s is
+   that time less k ε T_ref at the k-th sample, with ε counted on clkout in
+   the gap itself, averaged over the samples. The flop's offset o is minus
+   the mid point between the largest of those times that read late and the
+   least that read early, over both runs of a ratio, so it holds the flop's
+   threshold against outp's mid swing and its decision time.
+
+A case is wrong when its reading has the wrong sign (late high means slow),
+when clkout does not count exactly 2N over the last two locked periods, or
+when its s plus its ratio's o reaches 19 ps in size or o cannot be
+bracketed. track_errors is the count of wrong cases of six. The bench prints
+each case's drift over the gap (M ε T_ref), ε in the gap, s, s + o, the
+reach T/2 - |s| and the steps, then s, o and s + o for each ratio, and
+cpu_s.
+
+.. list-table:: Track bench, reading after the last stage's gap, schematic, circuits of commit 2b03663, bench of commit 4ded703 (ss 51d1efe)
    :header-rows: 1
 
    * - corner
      - N, band
-     - ring B error
-     - late
-     - expected
-     - fall after smp ps
-     - result
+     - M
+     - drift ps, +0.05 / -0.05 %
+     - readings, fast / slow
+     - s ps
+     - o ps
+     - s + o ps
+     - reach ps
+     - track_errors
+     - cpu_s
    * - tt
      - 20, 8
-     - +0.050 %
-     - 0,0,0
+     - 32
+     - +64.0 / -63.9
+     - 0 / 1
+     - -3.4
+     - -1.4
+     - -4.9
+     - 96.3
      - 0
-     - -9.4
-     - pass
-   * - tt
-     - 20, 8
-     - -0.050 %
-     - 0,0,0
-     - 1
-     - -5.0
-     - fail
+     - 1788
    * - tt
      - 14, 1
-     - +0.050 %
-     - 0,0,0
-     - 0
-     - -18.2
-     - pass
-   * - tt
-     - 14, 1
-     - -0.050 %
-     - 0,0,0
-     - 1
-     - -14.1
-     - fail
+     - 32
+     - +65.1 / -65.0
+     - 0 / 1
+     - +3.7
+     - +1.2
+     - +4.9
+     - 141.1
+     -
+     -
    * - tt
      - 24, 14
-     - +0.050 %
-     - 0,0,0
-     - 0
-     - -4.4
-     - pass
-   * - tt
-     - 24, 14
-     - -0.050 %
-     - 1,1,1
-     - 1
-     - 0.4
-     - pass
+     - 16
+     - +31.5 / -31.5
+     - 0 / 1
+     - -6.7
+     - -0.4
+     - -7.1
+     - 75.3
+     -
+     -
    * - ss
      - 20, 10
-     - +0.050 %
-     - 0,0,0
-     - 0
-     - -10.2
-     - pass
-   * - ss
-     - 20, 10
-     - -0.050 %
-     - 0,0,0
-     - 1
+     - 32
+     - +63.9 / -63.8
+     - 0 / 1
+     - -3.7
+     - -1.3
      - -5.0
-     - fail
+     - 95.9
+     - 0
+     - 1246
    * - ss
      - 14, 1
-     - +0.050 %
-     - 0,0,0
-     - 0
-     - -28.7
-     - pass
-   * - ss
-     - 14, 1
-     - -0.050 %
-     - 0,0,0
-     - 1
-     - -24.1
-     - fail
+     - 32
+     - +67.6 / -67.5
+     - 0 / 1
+     - +9.5
+     - +2.5
+     - +12.1
+     - 140.9
+     -
+     -
    * - ss
      - 24, 18
-     - +0.050 %
-     - 1,1,1
-     - 0
-     - 0.7
-     - fail
-   * - ss
-     - 24, 18
-     - -0.050 %
-     - 1,1,1
-     - 1
-     - 6.5
-     - pass
+     - 16
+     - +31.6 / -31.6
+     - 0 / 1
+     - -9.0
+     - -2.2
+     - -11.2
+     - 73.0
+     -
+     -
    * - ff
      - 20, 6
-     - +0.050 %
-     - 0,0,0
+     - 32
+     - +65.0 / -65.0
+     - 0 / 1
+     - -8.9
+     - +0.0
+     - -8.9
+     - 92.4
      - 0
-     - -1.7
-     - pass
-   * - ff
-     - 20, 6
-     - -0.050 %
-     - 1,1,1
-     - 1
-     - 2.3
-     - pass
+     - 1685
    * - ff
      - 14, 0
-     - +0.050 %
-     - 0,0,0
-     - 0
-     - -4.2
-     - pass
-   * - ff
-     - 14, 0
-     - -0.050 %
-     - 0,0,0
-     - 1
-     - -0.2
-     - fail
+     - 32
+     - +66.0 / -65.9
+     - 0 / 1
+     - -8.2
+     - +1.2
+     - -7.0
+     - 138.5
+     -
+     -
    * - ff
      - 24, 12
-     - +0.050 %
-     - 1,1,1
-     - 0
-     - 0.3
-     - fail
-   * - ff
-     - 24, 12
-     - -0.050 %
-     - 1,1,1
-     - 1
-     - 4.7
-     - pass
+     - 16
+     - +31.2 / -31.1
+     - 0 / 1
+     - -10.0
+     - +1.0
+     - -8.9
+     - 71.2
+     -
+     -
 
-track_errors is 2 at tt, 3 at ss and 2 at ff, against the project row of
-zero, from ``signoff sim signoff/talring.toml track`` with the circuits of
-commit b187af0, in 431, 320 and 371 CPU seconds. The row is listed as
-pending with its analysis.
-
-The flop decides within about half a picosecond of smp, so it reads the
-sign right only where the lock-phase fall, the mean of a case's fast and
-slow falls, lies within about 2 ps of smp. At ff the sample clock from the
-nand puts it within that at N = 20, and 2.2 ps before and 2.5 ps after at
-N = 14 and 24. At tt and ss the pulse ends earlier against ring B's period,
-because the timing node's swing follows vdd while the ring period follows
-vring, and the fall comes before smp (doc/notes/track-sign-corners.rst).
-The loop bench's ten transistor cycles and the model's tracking loop use
-the same flop, so a tracking loop on this flop would settle with ring B
-off by the skew over T_ref, 0.025 % a picosecond, or run to the end of
-trim_b where both samples read the same sign.
+Every case reads the right sign with an exact count, so track_errors is 0
+at tt, ss and ff, and |s + o| is at most 12.1 ps (ss, N = 14) against the
+plan's 19 ps. s moves by 18.5 ps over the ratios at ss, 10.4 ps at tt and
+1.8 ps at ff, because smp follows the reference edge while ring B's
+lock-phase fall follows W + d - T/2. The readings' margin, the drift less
+|s + o|, is at least 20.4 ps (ss, N = 24), and the reach, at least 71.2 ps,
+lies above the drift of 31 to 68 ps at every ratio. The reach column is the
+smaller of the two cases'. At N = 14 the free runs at tt and ff were rerun
+at 2 ps, so their gap runs ran at 2 ps too. The figures for ss come from the
+bench of commit 51d1efe, whose free runs held the 3 ps step at every ratio,
+so the step fix of commit 4ded703 does not apply there. The bench takes
+about six times the CPU minutes of its form before the gap
+(doc/notes/track-gap-cost.rst).
 
 The track flop's vernier decks (``make bench BLOCK=track``) give its
 aperture on stand-in edges. They were last run at commit bcc1322, before
@@ -909,6 +941,58 @@ and 34.9 to 41.0 ps at ss. The shorter pulse misses the width criterion at
 band 0 and, at ss, at every band, and the edges miss 15 ps by up to 1.4 ps
 at tt and ss (pulsegen_edges). The injection bench's lock range on clkout
 holds with this pulse at every corner and crossing.
+
+The gating deck (``benches/blocks/pulsegen_gate.sp``, run alone by
+``make bench BLOCK=pulsegen_gate``) drives the generator at band 16 with
+inj_en and skip moved after, before, at and between reference edges and
+while the reference is stopped, and runs a second time with skip held low.
+A pulse must be whole (one pulse, at least 0.9 vdd, within 5 % of the median
+width) or absent as each edge expects, no excursion may be a runt, and no
+smp edge may move by 0.5 ps or more against the run with skip low. skip
+raised inside the pulse at 73 ns leaves that pulse whole, and the pulses at
+77, 85, 93, 97, 101 and 109 ns are held off while smp keeps running. skip
+released 20 ps before the edge at 89 ns held that pulse off at every corner,
+and inj_en raised 20 ps before the edge at 61 ns gave a whole pulse at ff,
+0.8 ps narrower than the median, and none at tt and ss. The largest smp
+shift is at that edge at 89 ns, where skip moves 20 ps before ref.
+
+.. list-table:: pulsegen gating deck, schematic, circuits of commit 2b03663, bench of commit e5e1f71
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pulses wrong, cut or runt, of 23 edges
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pulse width, band 16 (ps)
+     -
+     - 52.9
+     - 54.1 to 54.2
+     - 53.2 to 54.0
+   * - largest smp shift against skip low (ps)
+     - under 0.5
+     - 0.186
+     - 0.168
+     - 0.093
+   * - gate_failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ngspice CPU s, two runs
+     -
+     - 516
+     - 288
+     - 283
+
+With smp still taken from rd (commit 204120b) every smp edge whose pulse
+skip held off came 0.73 to 0.75 ps early at tt, because rd's edge moved with
+the pulse nand's stack, and the gating deck failed on it.
 
 Crossings
 ---------
@@ -989,7 +1073,8 @@ high short before each forced fall, and clkout still passes it as a
 full-swing edge.
 
 The track bench (``signoff sim signoff/talring.toml track``) ran at the
-same four crossings.
+same four crossings, in its form before the gap, with six locked pulses and
+the sample clock from rd.
 
 .. list-table:: Track bench at the crossings, schematic, circuits of commit 3cfa287
    :header-rows: 1
