@@ -13,9 +13,11 @@ would.
 Cause
 -----
 
-smp's nand took rd, and rd also drives the top device of the pulse nand's
-stack. With en low that stack's lower nodes float up, and the 12-fin device
-on rd loads it less, so rd and smp rise earlier on a skipped edge.
+smp's nand took rd, which also drives the 12-fin top device of the pulse
+nand's stack. The load of that device on rd follows the stack's lower
+nodes, which en sets, so rd and smp move with en. Taking smp off rd removed
+the shift (below), which supports that cause. The stack's node voltages
+were not inspected.
 
 Fix
 ---
