@@ -248,10 +248,11 @@ ring A's outp, with its source and drain at vdd, would balance the two rings;
 without it, the trim of ring B absorbs the difference.
 
 inj_en and skip must be stable from about 20 ps before a rising reference
-edge until the edge. A change made after the edge, as the controller makes it, acts on
-the next edge. late settles within 60 ps of the rising edge of smp and holds
-until the next sample, one reference period later whether or not a pulse
-follows, so the controller can take it on the next reference edge.
+edge until the edge. A change made after the edge, as the controller makes
+it, acts on the next edge. late settles within 60 ps of the rising edge of
+smp and holds until the next sample, one reference period later whether or
+not a pulse follows, so the controller can take it on the next reference
+edge.
 
 Injection bench
 ---------------
