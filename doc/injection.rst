@@ -948,8 +948,9 @@ The gating deck (``benches/blocks/pulsegen_gate.sp``, run alone by
 inj_en and skip moved after, before, at and between reference edges and
 while the reference is stopped, and runs a second time with skip held low.
 A pulse must be whole (one pulse, at least 0.9 vdd, within 5 % of the median
-width) or absent as each edge expects, no excursion may be a runt, and no
-smp edge may move by 0.5 ps or more against the run with skip low. skip
+width) or absent as each edge expects, no excursion may be a runt, every
+edge from 69 ns must pulse once in the run with skip low, and no smp edge
+may move by 0.5 ps or more against that run. skip
 raised inside the pulse at 73 ns leaves that pulse whole, and the pulses at
 77, 85, 93, 97, 101 and 109 ns are held off while smp keeps running. skip
 released 20 ps before the edge at 89 ns held that pulse off at every corner,
@@ -990,6 +991,10 @@ shift is at that edge at 89 ns, where skip moves 20 ps before ref.
      - 516
      - 288
      - 283
+
+The check that the run with skip low pulses at every edge from 69 ns came
+after these runs, and their stored results pulse once at each of those
+edges at tt, ss and ff.
 
 With smp still taken from rd (commit 204120b) every smp edge whose pulse
 skip held off came 0.73 to 0.75 ps early at tt, because rd's edge moved with

@@ -34,6 +34,7 @@ GATE_EDGES = (1, 5, 9, 13, 17, 21, 25, 41, 45, 57, 61, 65, 69, 73, 77, 81, 85, 8
 GATE_EXPECTED = {9: True, 13: True, 21: True, 45: True, 61: None, 65: None,
                  69: True, 73: True, 81: True, 89: None, 105: True}
 WIDTH_SPREAD = 0.05
+GATE_SKIP_FROM = 69
 SMP_WINDOW = 0.5e-9
 SMP_SHIFT_LIMIT = 0.5e-12
 
@@ -160,12 +161,14 @@ def gate_run(corner, skip=True):
 
 def gate_bench(corner, jobs):
     """Pulses by inj_en and skip, and the shift of every smp edge against a run with skip held low."""
-    (gate, runts, found, smp, cpu), (_, _, _, smp_low, cpu_low) = parallel(
+    (gate, runts, found, smp, cpu), (low, _, _, smp_low, cpu_low) = parallel(
         lambda skip: gate_run(corner, skip), (True, False), jobs)
     vdd = CORNERS[corner]["vdd"]
     widths = [row["pulse"]["width"] for row in gate if row["pulse"]]
     median = float(np.median(widths)) if widths else np.nan
-    failures = 0
+
+    # with skip low every edge of the skip cases pulses, so a held pulse is skip's doing
+    failures = sum(row["count"] != 1 for row in low if row["edge"] >= GATE_SKIP_FROM)
     shifts = smp - smp_low
     print(f"pulsegen gating at {corner}, band 16: reference edge, pulse width, smp shift against skip low")
     for row, shift in zip(gate, shifts):
