@@ -7,7 +7,8 @@ Nrb_n rb ref vss vss nmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*aga
 Nrd_p rd rb vdd vdd pmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nrd_n rd rb vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
-* skip inverted for the latch, 1 fin each: it drives two small latch gates and is static across a pulse
+* skip inverted for the latch, 1 fin each, as it drives two small latch gates and is static
+* across a pulse
 Nsk_p skipb skip vdd vdd pmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 Nsk_n skipb skip vss vss nmos_lvt nfin=1 m=1 delvtrand={mismatch*0.020/sqrt(1*1)*agauss(0,1,1)}
 
@@ -108,11 +109,13 @@ Nsn_p1 sn ref vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*ag
 Nsn_p2 sn ss vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nsn_n1 sn ref sn1 vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 Nsn_n2 sn1 ss vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
+
 * 5/4-fin inverter into the flop's 20-fin tail
 Nsmp_p smp sn vdd vdd pmos_lvt nfin=5 m=1 delvtrand={mismatch*0.020/sqrt(5*1)*agauss(0,1,1)}
 Nsmp_n smp sn vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
-* rd keeps the 2/4-fin gate load of the sample clock's former nand, so that the pulse keeps its timing
+* rd keeps the 2/4-fin gate load of the sample clock's former nand, so that the pulse keeps its
+* timing
 Nrl_p vdd rd vdd vdd pmos_lvt nfin=2 m=1 delvtrand={mismatch*0.020/sqrt(2*1)*agauss(0,1,1)}
 Nrl_n vss rd vss vss nmos_lvt nfin=4 m=1 delvtrand={mismatch*0.020/sqrt(4*1)*agauss(0,1,1)}
 
