@@ -761,7 +761,7 @@ each case's drift over the gap (M ε T_ref), ε in the gap, s, s + o, the
 reach T/2 - |s| and the steps, then s, o and s + o for each ratio, and
 cpu_s.
 
-.. list-table:: Track bench, reading after the last stage's gap, schematic, circuits of commit 2b03663, bench of commit 4ded703 (ss 51d1efe)
+.. list-table:: Track bench, reading after the last stage's gap, schematic, circuits of commit 2b03663, bench of commit e4dad67
    :header-rows: 1
 
    * - corner
@@ -785,7 +785,7 @@ cpu_s.
      - -4.9
      - 96.3
      - 0
-     - 1788
+     - 1636
    * - tt
      - 14, 1
      - 32
@@ -818,7 +818,7 @@ cpu_s.
      - -5.0
      - 95.9
      - 0
-     - 1246
+     - 1476
    * - ss
      - 14, 1
      - 32
@@ -851,7 +851,7 @@ cpu_s.
      - -8.9
      - 92.4
      - 0
-     - 1685
+     - 1713
    * - ff
      - 14, 0
      - 32
@@ -883,11 +883,8 @@ lock-phase fall follows W + d - T/2. The readings' margin, the drift less
 |s + o|, is at least 20.4 ps (ss, N = 24), and the reach, at least 71.2 ps,
 lies above the drift of 31 to 68 ps at every ratio. The reach column is the
 smaller of the two cases'. At N = 14 the free runs at tt and ff were rerun
-at 2 ps, so their gap runs ran at 2 ps too. The figures for ss come from the
-bench of commit 51d1efe, whose free runs held the 3 ps step at every ratio,
-so the step fix of commit 4ded703 does not apply there. The bench takes
-about six times the CPU minutes of its form before the gap
-(doc/notes/track-gap-cost.rst).
+at 2 ps, so their gap runs ran at 2 ps too. The bench takes about six times
+the CPU minutes of its form before the gap (doc/notes/track-gap-cost.rst).
 
 The track flop's vernier decks (``make bench BLOCK=track``) give its
 aperture on stand-in edges. They were last run at commit bcc1322, before

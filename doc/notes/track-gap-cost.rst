@@ -4,11 +4,13 @@ CPU time of the track bench's gap
 Case
 ----
 
-The track bench with the gap took 1788, 1246 and 1685 CPU seconds at tt, ss
-and ff (circuits of commit 2b03663, signoff sim track), 78.7 CPU minutes in
-all, against 13.0 over the three corners (about 4.3 a corner) in the
-clean-clone run at f8b7578. It misses that budget six times over. With the
-sample clock of commit 204120b it took 1180 s at ss.
+The track bench with the gap (commit e4dad67) took 1636, 1476 and 1713 CPU
+seconds at tt, ss and ff (circuits of commit 2b03663, signoff sim track),
+80.4 CPU minutes in all, against 13.0 over the three corners (about 4.3 a
+corner) in the clean-clone run at f8b7578. It misses that budget six times
+over. Earlier runs of the same work took 1788, 1246 and 1685 s, and 1180 s
+at ss with the sample clock of commit 204120b, so one run's figure moves by
+about 15 % with the host's load.
 
 Cause
 -----

@@ -71,7 +71,7 @@ after ref at tt against 23.6 ps before. A gate load of 2 and 4 fins on rd
 keeps the pulse's width, 52.9 against 53.0 ps at tt, and inj rises 0.5 ps
 later against ref because ref carries the new nand.
 
-.. list-table:: Skew with smp from ref, schematic, circuits of commit 2b03663, signoff sim track
+.. list-table:: Skew with smp from ref, schematic, circuits of commit 2b03663, bench of commit e4dad67, signoff sim track
    :header-rows: 1
 
    * - corner
@@ -131,9 +131,11 @@ which is -s). At ss it read -12.8, -26.0 and -7.6 ps at N = 20, 14 and 24
 at commit b187af0, the s of attempt 0 to the tenth of a picosecond, and
 +5.2, -8.3 and +10.5 ps at commit 2b03663, within 1.5 ps of s above.
 
-The ss run used the bench of commit 51d1efe and tt and ff that of commit
-4ded703, which differ only where a free run's step collapses (at N = 14 at
-tt and ff). Every reading was right at every corner (track_errors 0), and
+The runs of the bench of commit e4dad67 at tt, ss and ff gave the same
+figures as the earlier runs of commits 51d1efe (ss) and 4ded703 (tt and ff)
+to the tenth of a picosecond. At N = 14 at tt and ff the free run's step
+collapsed and that ratio ran at 2 ps. Every reading was right at every
+corner (track_errors 0), and
 |s + o| is at most 12.1 ps, at ss and N = 14. The flop's offset lies within
 -2.2 to +2.5 ps.
 
