@@ -34,11 +34,11 @@ TRIM_CODES = (0, 8)
 FREE_STOP = 3.2e-9
 FREE_WINDOW = (1.2e-9, 3.2e-9)
 
-# the search's last stage: pulses to lock, then a gap of 32 reference periods
+# the search's last stage: pulses to lock, then a gap of 16 reference periods
 FIRST_PULSE = 0.5e-9
 LOCK_PULSES = 4
-GAP = 32
-TARGET = 1
+GAP = 16
+TARGET = 0
 LATE_READ = 0.5
 MOST_READINGS = 5
 

@@ -31,9 +31,7 @@ PULSES = 4
 COUNTED = 3
 
 # the search's last stage
-GAP_LONG = 32
-GAP_SHORT = 16
-SHORT_FROM = 21
+GAP = 16
 
 SKIP_AFTER = 0.3e-9
 READ = 0.4e-9
@@ -43,7 +41,7 @@ SKEW_LIMIT = 19e-12
 
 
 def gap_length(ratio):
-    return GAP_SHORT if ratio >= SHORT_FROM else GAP_LONG
+    return GAP
 
 
 def track_subckt():
@@ -164,7 +162,7 @@ def main():
             offsets[ratio] = error
 
     print(f"ring B locked {ERROR * 100:g} % fast and slow of its free-running frequency for {PULSES} pulses, then "
-          f"one gap of {GAP_LONG} reference periods at N <= {SHORT_FROM - 1} and {GAP_SHORT} above; the track "
+          f"one gap of {GAP} reference periods; the track "
           f"flop's reading at the gap's end, and the skew s plus the flop's offset o within "
           f"{SKEW_LIMIT * 1e12:g} ps")
     print(f"{'N':>3} {'band':>4} {'error %':>8} {'reading':>7} {'expected':>8} {'count':>5} {'drift ps':>8} "

@@ -110,7 +110,7 @@ module talring_ctrl (
   talring_trim u_trim (
     .clk(clk), .rst_n(clk_rst_n), .late(late),
     .start(search_start), .abort(search_abort), .start_code(search_from),
-    .ratio(ratio), .target(target),
+    .target(target),
     .code(trim_b_searched), .skip(search_skip),
     .done(search_done), .at_end(search_at_end)
   );

@@ -5,7 +5,6 @@ module talring_trim (
   input  logic              start,
   input  logic              abort,
   input  logic [5:0]        start_code,
-  input  logic [4:0]        ratio,
   input  logic signed [3:0] target,
   output logic [5:0]        code,
   output logic              skip,
@@ -16,6 +15,7 @@ module talring_trim (
   localparam logic [5:0] CODE_MIN    = 6'b100000;
   localparam logic [5:0] FIRST_WAIT  = 6'd31;
   localparam logic [5:0] RELOCK_WAIT = 6'd7;
+  localparam logic [2:0] LAST_STAGE  = 3'd4;
 
   typedef enum logic [1:0] {IDLE, RELOCK, GAP} phase_t;
 
@@ -30,7 +30,6 @@ module talring_trim (
 
   logic [5:0] gap;
   logic [5:0] step;
-  logic [2:0] last_stage;
   logic       reading;
   logic       flipped;
   logic signed [7:0] stepped;
@@ -39,10 +38,9 @@ module talring_trim (
 
   talring_sync u_late (.clk(clk), .rst_n(rst_n), .d(late), .q(late_sync));
 
-  // stages of M = 1, 2, 4, ... reference periods with steps of 8, 4, 2, 1, 1, 1 codes
+  // stages of M = 1, 2, 4, 8 and 16 reference periods with steps of 8, 4, 2, 1 and 1 codes
   assign gap        = 6'd1 << stage;
   assign step       = stage < 3'd3 ? 6'd8 >> stage : 6'd1;
-  assign last_stage = ratio <= 5'd20 ? 3'd5 : 3'd4;
 
   // the synchroniser's output now is the sample that ended the gap
   assign reading    = late_sync;
@@ -101,7 +99,7 @@ module talring_trim (
             first  <= 1'b0;
             if (first) direction <= reading;
 
-            if (flipped && stage == last_stage) begin
+            if (flipped && stage == LAST_STAGE) begin
               // lowest code that reads fast, plus the target
               phase <= IDLE;
               done  <= 1'b1;

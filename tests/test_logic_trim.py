@@ -33,7 +33,7 @@ def test_each_reading_is_the_sample_that_ends_its_gap(tmp_path):
     ("elapsed == gap + 6'd2", "elapsed == gap + 6'd1", "wrong_sample"),
     ("elapsed == gap + 6'd2", "elapsed == gap + 6'd3", "wrong_sample"),
     ("skip    <= elapsed + 6'd2 < gap;", "skip    <= elapsed + 6'd1 < gap;", "wrong_gap"),
-    ("ratio <= 5'd20 ? 3'd5 : 3'd4", "ratio <= 5'd21 ? 3'd5 : 3'd4", "wrong_step"),
+    ("LAST_STAGE  = 3'd4", "LAST_STAGE  = 3'd3", "wrong_step"),
     ("reading ? 8'($signed(code)) + 8'sd1", "reading ? 8'($signed(code)) + 8'sd0", "wrong_step"),
     ("flip_code + 8'(target)", "flip_code + 8'({4'b0000, target})", "wrong_step"),
 ])

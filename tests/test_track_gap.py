@@ -109,8 +109,8 @@ def test_flop_offset_fails_without_a_flip_or_with_a_crossing():
         injection.flop_offset(observed, readings_for(observed, 0.0)[:-1])
 
 
-def test_gap_of_the_last_stage_by_ratio():
-    assert [track.gap_length(ratio) for ratio in (14, 20, 21, 24)] == [32, 32, 16, 16]
+def test_gap_of_the_last_stage_at_every_ratio():
+    assert [track.gap_length(ratio) for ratio in (14, 20, 21, 24)] == [16, 16, 16, 16]
 
 
 def test_track_pair_brings_skip_out_through_an_inverter():

@@ -9,7 +9,6 @@ module tb_trim;
   logic              start = 1'b0;
   logic              abort = 1'b0;
   logic [5:0]        start_code = '0;
-  logic [4:0]        ratio = 5'd20;
   logic signed [3:0] target = 4'sd1;
   wire  [5:0]        code;
   wire               skip;
@@ -18,7 +17,7 @@ module tb_trim;
 
   talring_trim dut (
     .clk(clk), .rst_n(rst_n), .late(late), .start(start), .abort(abort), .start_code(start_code),
-    .ratio(ratio), .target(target), .code(code), .skip(skip), .done(done), .at_end(at_end)
+    .target(target), .code(code), .skip(skip), .done(done), .at_end(at_end)
   );
 
   always #2000 clk = !clk;
@@ -52,7 +51,7 @@ module tb_trim;
       direction = dut.direction;
       code_was = $signed(code);
       stage_was = dut.stage;
-      at_last = stage_was == (ratio <= 5'd20 ? 5 : 4);
+      at_last = stage_was == 4;
       target_was = target;
     end
     if (!ended) begin
@@ -93,7 +92,6 @@ module tb_trim;
     #5000;
     rst_n = 1'b1;
     for (int run = 0; run < 12; run++) begin
-      ratio = run % 3 == 0 ? 5'd20 : (run % 3 == 1 ? 5'd21 : 5'd24);
       start_code = 6'(run * 5);
       target = run % 4 == 3 ? -4'sd2 : 4'sd1;
       @(negedge clk);
@@ -103,7 +101,7 @@ module tb_trim;
       @(negedge clk);
       wait (done === 1'b1);
       searches++;
-      $display("TRIM_TB search %0d N=%0d from %0d: code %0d at_end %b", run, ratio, $signed(start_code),
+      $display("TRIM_TB search %0d from %0d: code %0d at_end %b", run, $signed(start_code),
                $signed(code), at_end);
     end
     $display("TRIM_TB searches=%0d readings=%0d wrong_sample=%0d wrong_gap=%0d wrong_step=%0d", searches, readings,
