@@ -110,6 +110,11 @@ module talring_trim (
             end else if (flipped) begin
               stage <= stage + 3'd1;
               first <= 1'b1;
+            end else if (code == (reading ? CODE_MAX : CODE_MIN) && stage == 3'd0) begin
+              // the one-period gap's bias, (s + o) / T_ref, can ask past the end for a ring B that the
+              // end still reaches; the two-period gap reads again from here, and its reach holds that bias
+              stage <= 3'd1;
+              first <= 1'b1;
             end else if (code == (reading ? CODE_MAX : CODE_MIN)) begin
               // the reading asks for more than trim_b reaches
               phase  <= IDLE;
