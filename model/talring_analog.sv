@@ -411,9 +411,10 @@ module talring_analog #(
     skipped   = skip === 1'b1;
     scale_a   = (1.0 + tc_per_c * (temp_c - temp_fit)) * (1.0 + offset_pct / 100.0);
     trim_signed = $isunknown(trim_b) ? 0.0 : real'($signed(trim_b));
-    // the pulses take charge from ring B's supply, so it runs slower by inj_shift after a pulse
+    // ring B with its pulse path running is slower by inj_shift, and a gap of withheld pulses reads
+    // it at that same frequency on transistors, so the shift holds while inj_en is high
     scale_b_free = ringb_ratio * (1.0 + trimb_step * trim_signed) * (1.0 + offset_b_pct / 100.0);
-    scale_b   = scale_b_free * (1.0 + (pulsed_last ? inj_shift : 0.0));
+    scale_b   = scale_b_free * (1.0 + (pulses_on ? inj_shift : 0.0));
     f_gain    = kv[band];
     f_offset  = fa_mid[band] - kv[band] * 0.5 * vdd;
     f_lo      = fa_lo[band];

@@ -236,16 +236,17 @@ module tb_logic;
           $sformatf("fine control at %.3f of its span, band %0d", dut.u_analog.fine_position, dut.coarse));
   endtask
 
-  // ring B's free-running offset after TRIM against the target that the controller adds
+  // ring B's offset with its pulses after TRIM, which the spur follows, against the target that the
+  // controller adds
   function automatic real target_pct();
     return 100.0 * dut.u_analog.trimb_step * real'(dut.u_ctrl.target);
   endfunction
 
   task automatic check_spur_window(input string label);
     real offset;
-    offset = 100.0 * dut.u_analog.eps_b_free;
+    offset = 100.0 * dut.u_analog.eps_b;
     check(offset - target_pct() < SPUR_WINDOW_PCT && target_pct() - offset < SPUR_WINDOW_PCT, label,
-          $sformatf("ring B free-running %+.4f %% against the target %+.4f %%, trim_b %0d", offset, target_pct(),
+          $sformatf("ring B with its pulses %+.4f %% against the target %+.4f %%, trim_b %0d", offset, target_pct(),
                     $signed(dut.trim_b)));
   endtask
 
