@@ -263,8 +263,12 @@ The search runs in stages. Each starts with a reading at the present code,
 steps trim_b by the stage's step in the direction that the reading asks (up
 when late, because + is faster), and goes on until a reading flips. The next
 stage then doubles M and halves the step, down to one code. A step that would
-pass +31 or -32 stops there, and a reading that asks to go on from that end
-ends the search. The last stage walks by
+pass +31 or -32 stops there. A reading of the first stage (M = 1) that asks
+to go on from that end hands over to the second stage at that code, because
+the first stage's bias alone, (s + o) / T_ref, can ask there for a ring B
+that the end still reaches (up to 0.34 % with the flop 5 ps early at ss and
+N = 24, doc/notes/search-first-gap-end.rst). In any later stage such a
+reading ends the search. The last stage, M = 16 at every ratio, walks by
 one code. Where its reading flips, the lowest code that read fast plus the
 target (a localparam of 0 codes, or the INJ register's override) is the final
 code. The target is 0 because the gap reads ring B at its frequency between
@@ -281,19 +285,16 @@ code that held INJ (0 after reset), and starts with M = 1 and a step of 8.
      - 3
      - 4
      - 5
-     - 6
    * - M (reference periods)
      - 1
      - 2
      - 4
      - 8
      - 16
-     - 32, at N of 20 or less only
    * - step (codes)
      - 8
      - 4
      - 2
-     - 1
      - 1
      - 1
 
@@ -320,19 +321,19 @@ drift at the sample and the reading's aliasing point.
      - left by the stage before, skew's side
      - margin
    * - 14
-     - 1, 2, 4, 8, 16, 32
-     - 0.475, 0.237, 0.119, 0.059, 0.030, 0.015
-     - 3.096, 1.548, 0.774, 0.387, 0.194, 0.097
-     - 4.046, 2.023, 1.012, 0.506, 0.253, 0.126
-     - -, 0.883, 0.441, 0.221, 0.110, 0.081
-     - -, 91, 91, 91, 91, 59
+     - 1, 2, 4, 8, 16
+     - 0.475, 0.237, 0.119, 0.059, 0.030
+     - 3.096, 1.548, 0.774, 0.387, 0.194
+     - 4.046, 2.023, 1.012, 0.506, 0.253
+     - -, 0.883, 0.441, 0.221, 0.110
+     - -, 91, 91, 91, 91
    * - 20
-     - 1, 2, 4, 8, 16, 32
-     - 0.475, 0.237, 0.119, 0.059, 0.030, 0.015
-     - 2.025, 1.012, 0.506, 0.253, 0.127, 0.063
-     - 2.975, 1.487, 0.744, 0.372, 0.186, 0.093
-     - -, 0.883, 0.441, 0.221, 0.110, 0.081
-     - -, 48, 48, 48, 48, 16
+     - 1, 2, 4, 8, 16
+     - 0.475, 0.237, 0.119, 0.059, 0.030
+     - 2.025, 1.012, 0.506, 0.253, 0.127
+     - 2.975, 1.487, 0.744, 0.372, 0.186
+     - -, 0.883, 0.441, 0.221, 0.110
+     - -, 48, 48, 48, 48
    * - 24
      - 1, 2, 4, 8, 16
      - 0.475, 0.237, 0.119, 0.059, 0.030
@@ -343,13 +344,15 @@ drift at the sample and the reading's aliasing point.
 
 The first stage's reach of 1.6 % or more covers a 3-sigma ring B (0.75 %)
 with the pulses' shift, and its step of 8 codes keeps its bias from pushing
-ring B out of the lock range. The first stage reads ring B with pulses, so
-the pulses' shift adds to its bias, and in every later stage the period
-after the last pulse before the gap still runs slow by the shift. The shift
-of up to about 0.1 % therefore acts as up to 4 ps more skew, which the
-margins above hold. The last stage's bias plus half a step is 0.040 % at N =
-14 and 20 and 0.055 % at N = 24. One code moves the drift at M = 32 by 47
-to 65 ps, so one gap decides each step of the last stage.
+ring B out of the lock range. A gap reads ring B at its frequency between
+pulses to within 0.007 % on transistors, so the pulses' shift does not bias
+the reading. The last stage's bias plus half a step is 0.055 % at |s| = 19
+ps and 0.044 % at the largest skew plus flop offset measured, 12.1 ps at ss
+and N = 14 (track bench). One code moves the drift at M = 16 by 23 to 33 ps,
+so one gap decides each step of the last stage. The last stage was at M = 32
+for N of 20 or less while the skew reached 28.6 ps, and moved to 16 at every
+ratio once the sample clock came from ref (doc/notes/track-gap-skew.rst),
+which halves the track bench's gap runs.
 
 A search that has not ended within 10 us of entering TRIM (2500 reference
 cycles, counted until INJ), or whose final code is at +31 or -32, is run
@@ -411,13 +414,13 @@ Timing
    * - TRIM
      - 32 at the start, M + 11 a reading, then up to two windows for ring B's count
 
-With the test parameter files of tests/cases/logic_params, cold start to INJ
-took 12.9 to 23.6 us over ratios 14, 20 and 24 at the three corners, and
-TRIM took 1.5 to 2.05 us in every case that reached INJ (logic bench at
-commit 4c8ce42, model). The search itself ends within about 1.3 us, and the
-rest is the wait for a whole window of pulses for ring B's count.
+With the fitted files of model/params, cold start to INJ took 13.8 to 23.6
+us over ratios 14, 20 and 24 at the three corners, and TRIM took 1.52 to
+2.05 us in every case that reached INJ (logic bench at commit ba0b9e3,
+model). The search itself ends within about 1.3 us, and the rest is the wait
+for a whole window of pulses for ring B's count.
 
-.. list-table:: Cold start to INJ (us), logic bench, commit 4c8ce42, model, test parameters
+.. list-table:: Cold start to INJ (us), logic bench, commit ba0b9e3, model, fitted parameters
    :header-rows: 1
 
    * - Corner
@@ -425,17 +428,17 @@ rest is the wait for a whole window of pulses for ring B's count.
      - N = 20
      - N = 24
    * - tt
-     - 22.9
-     - 16.9
-     - 13.8
+     - 22.4
+     - 18.4
+     - 15.0
    * - ss
-     - 20.9
-     - 12.9
-     - 19.8
+     - 22.4
+     - 17.1
+     - 13.8
    * - ff
      - 23.6
-     - 18.3
-     - 13.1
+     - 19.6
+     - 15.8
 
 Synchronisers
 -------------
@@ -556,22 +559,12 @@ releases it, reads every register, stops the reference with the divider
 running and resets again. It counts every output bit that is not 0 or 1 at
 each of these points.
 
-All of the cases above passed at commit 4c8ce42 with the test parameter
-files of ``tests/cases/logic_params``, which are not fitted to the ring
-bench (see the model's document): failures = 0 and reset_unknowns = 0, in
-86 CPU seconds on two jobs. The files of ``model/params`` at that commit
-still hold the old track flop table (late_m100 to late_p100) instead of the
-three skews, so the model refuses them, and the bench was not run on them.
+All of the cases above passed on the fitted files of ``model/params`` (make
+params at f27e2e6's circuits) in a logic bench run at commit ba0b9e3:
+failures = 0 and reset_unknowns = 0, in 107 CPU seconds. The cold starts
+ended TRIM at trim_b +1 or +2 at every corner and ratio.
 
-In the search cases ring B ended +0.042 to +0.094 % free-running, against a
-target of +0.05 % (one code of 0.05 %), at trim_b of -16 or -15 for ring B
-0.85 % fast and +18 or +19 for 0.85 % slow. The flop 5 ps later than ss's
-fit (+23 ps) gave the lower end. Each code moves ring B by 0.05 % in the test
-files, so ring B lands between one and two codes above the code that reads
-at its threshold, and the threshold lies within 0.04 % of zero over these
-skews.
-
-.. list-table:: TRIM (us), logic bench, commit 4c8ce42, model, test parameters
+.. list-table:: TRIM (us), logic bench, commit ba0b9e3, model, fitted parameters
    :header-rows: 1
 
    * - Case
@@ -579,30 +572,32 @@ skews.
      - N = 20
      - N = 24
    * - cold start, ring B at 0, tt, ss, ff
-     - 2.05, 2.05, 2.05
-     - 2.05, 2.05, 2.05
-     - 1.54, 1.54, 1.54
+     - 1.54, 1.54, 2.05
+     - 1.54, 1.54, 2.05
+     - 2.05, 1.54, 1.54
    * - search, tt (each of the four runs)
-     - 2.05, 2.03, 2.03, 2.03
-     - 2.05, 2.03, 2.03, 2.03
-     - 2.05, 1.52, 1.53, 2.04
+     - 1.54, 1.52, 1.53, 1.53
+     - 2.05, 1.52, 2.03, 1.52
+     - 1.54, 2.04, 1.53, 1.53
    * - search, ss
-     - 2.05, 2.04, 2.04, 2.04
-     - 2.05, 2.04, 2.04, 2.04
-     - 2.05, 2.03, 1.52, 1.53
+     - 2.05, 2.04, 1.52, 2.03
+     - 2.05, 2.04, 1.52, 1.52
+     - 1.54, 1.52, 2.04, 2.04
    * - search, ff
-     - 2.05, 2.04, 2.04, 2.04
-     - 2.05, 2.04, 2.04, 2.04
-     - 2.05, 2.04, 1.53, 1.53
+     - 1.54, 1.53, 2.04, 1.53
+     - 1.54, 2.03, 2.03, 2.03
+     - 1.54, 2.04, 2.04, 2.04
 
 The four runs of a search case are ring B 0.85 % fast with the flop 5 ps
 late, then 5 ps early, then 0.85 % slow with the flop 5 ps late and 5 ps
-early. The slip, the stopped reference, the cleared INJ register and the
-ratio write took 2.05, 2.05, 1.58 and 1.54 us in the TRIM that reached INJ.
-Ring B 1.9 % fast ran trim_b to -32 in both searches, and CALFAIL came 0.69
-us after TRIM began. The track flop stuck late ran it to +31 in the same
-time. Ring B 3.9 % slow never counted 128, so both searches ran out their
-10 us and CALFAIL came 20.0 us after TRIM began.
+early. They ended at trim_b -17 and +21 at tt, -22 to -21 and +25 or +26 at
+ss, and -14 and +19 at ff, each with ring B within the spur window. The
+slip, the stopped reference, the cleared INJ register and the ratio write
+took 1.54, 1.54, 1.58 and 1.54 us in the TRIM that reached INJ. Ring B 1.9 %
+fast ran trim_b to -32 in both searches, and CALFAIL came 0.79 us after TRIM
+began. The track flop stuck late ran it to +31 in the same time. Ring B 3.9 %
+slow never counted 128, so both searches ran out their 10 us and CALFAIL came
+20.0 us after TRIM began.
 
 ``python3 benches/replay.py`` prints each step of cold start and calibration
 at N = 20 at every corner (time, state, band, pump trim, trim_b, preset,

@@ -111,14 +111,16 @@ both are held clear, and setting a preset clears them.
 
 Ring B runs at f_B = s_B f_A with
 
-    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [pulsed]) (1 + offset_b_pct / 100)
+    s_B = ringb_ratio (1 + trimb_step trim_b) (1 + inj_shift [inj_en]) (1 + offset_b_pct / 100)
 
-and trim_b taken as two's complement. [pulsed] is 1 from a reference edge
-that gave a pulse to the next edge. Each pulse takes charge from ring B's
-supply, so with pulses ring B runs slower than free-running by inj_shift (a
-negative number). In a gap ring B runs free from the first edge without a
-pulse, and the period after the last pulse before the gap still carries
-the shift. theta, ring B's phase against the
+and trim_b taken as two's complement. [inj_en] is 1 while inj_en is high,
+gaps included. inj_shift (a negative number) is ring B between pulses
+against the model bench's free run of ring B without its pulse path. A gap
+of withheld pulses reads ring B at its frequency between pulses to within
+0.007 % on transistors (doc/notes/spur-offset-time-step.rst), so the shift
+holds through a gap as well. Most of the fitted shift is the time step of
+the free run against that of the locked runs, not charge taken by the
+pulses. theta, ring B's phase against the
 injection pulse in ring B cycles, lies in -0.5 to 0.5 and is positive when
 ring B is ahead. Between pulses it grows by N eps a reference period, where
 eps = f_B / (N fref) - 1. At each rising reference edge with inj_en high and

@@ -34,3 +34,15 @@ The same case still ends at +2, because the period after the last pulse
 keeps 12 ps of the test files' shift, more than the tt skew of 10 ps, so code
 0 reads late. The shift that the plan gives, 0.1 % at most, is 4 ps at
 N = 20.
+
+Later change
+------------
+
+The deck runs of doc/notes/spur-offset-time-step.rst showed that a gap
+reads ring B at its frequency between pulses to within 0.007 %, and that
+most of the fitted shift comes from the free run's time step. With the
+shift after pulses only, the model's search at ss ended at trim_b 0, and
+the loop bench's whole top at that code ran ring B 0.094 % slow between
+pulses with a spur of -33.85 dBc (loop bench at ss, commit 87665f0's
+model). The model now applies the shift whenever inj_en is high, gaps
+included, so its search reads ring B as the circuit's gap does.
