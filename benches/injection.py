@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from talring import clkout, injection, measure  # noqa: E402
+from talring import clkout, corners, injection, measure  # noqa: E402
 from talring.decks import bias_lines  # noqa: E402
 from talring.spice import SimulationError, corner_value, run, signoff_inputs, workers  # noqa: E402
 
@@ -49,6 +49,7 @@ WORST_RATIOS = (20,)
 SHARED_SIDES = {(ratio, "slow") for ratio in WORST_RATIOS}
 BUFFER_WINDOW = (0.25e-9, 0.8e-9)
 BUFFER_STEP = 2e-12
+BUFFER_TOLERANCE = 0.5e-3
 
 # the trimmed worst seed, after one run-in period
 SPUR_PERIODS = 4
@@ -551,7 +552,11 @@ class Bench:
         """
         cell = cell_lines(self.netlist, "buffer")
         t, outp, outn = result["outputs"]
-        extra, body = [], [f"vinp inp 0 {pwl(zip(t, outp))}", f"vinn inn 0 {pwl(zip(t, outn))}"]
+
+        # every PWL corner is a breakpoint, so the sources keep only the samples that hold their shape
+        index = corners.kept(t, [outp, outn], BUFFER_TOLERANCE)
+        extra, body = [], [f"vinp inp 0 {pwl(zip(t[index], outp[index]))}",
+                           f"vinn inn 0 {pwl(zip(t[index], outn[index]))}"]
         for seed in range(1, BUFFER_SEEDS + 1):
             extra += seeded_cell(cell, f"buffer_seed{seed}", seed) + [""]
             body += [f"xbuf{seed} inp inn out{seed} vdd 0 buffer_seed{seed}", f"Cout{seed} out{seed} 0 5f"]
