@@ -905,3 +905,252 @@ Tried and dropped:
 A sign-off run makes the model bench twice at each corner, once for its
 rows and once for fault_circuit_model, so each CPU minute cut from it is two
 minutes off the whole run.
+
+Second round: where the ngspice time goes
+-----------------------------------------
+
+Each ngspice run of the injection, ring, buffer and jitter benches was
+timed on its own with ``/usr/bin/time`` (user and system time of that run
+alone), through ``signoff sim signoff/talring.toml BENCH --corner C`` with
+TALRING_WORKERS=1 at commit 7e4bd96, schematic. Other work shared the
+machine throughout, so a run's seconds carry its load. The points are the
+accepted time points of each raw file.
+
+.. list-table:: CPU seconds by run kind, commit 7e4bd96
+   :header-rows: 1
+
+   * - Bench, corner
+     - Runs
+     - Count
+     - Simulated (ns)
+     - Largest step (ps)
+     - Points
+     - CPU s
+     - ms a point
+   * - injection, tt
+     - locked runs
+     - 6
+     - 197.2
+     - 3
+     - 66,389
+     - 367.2
+     - 5.5
+   * -
+     - spur print, locked runs
+     - 3
+     - 86.3
+     - 3
+     - 29,084
+     - 146.1
+     - 5.0
+   * -
+     - single pulses
+     - 3
+     - 69.8
+     - 2.5
+     - 28,910
+     - 143.1
+     - 5.0
+   * -
+     - seeded pairs
+     - 64
+     - 51.2
+     - 5
+     - 10,880
+     - 109.6
+     - 10.1
+   * -
+     - worst seed's spur
+     - 1
+     - 20.9
+     - 3
+     - 7,029
+     - 67.5
+     - 9.6
+   * -
+     - buffer seeds
+     - 1
+     - 0.55
+     - 1 (limit 2)
+     - 2,433
+     - 42.9
+     - 17.6
+   * -
+     - free runs
+     - 5
+     - 6.0
+     - 2
+     - 3,050
+     - 23.9
+     - 7.8
+   * -
+     - trim pairs and the print's reach pairs
+     - 2
+     - 1.6
+     - 5
+     - 340
+     - 22.0
+     - 64.8
+   * - injection, ss
+     - all runs, same kinds
+     - 85
+     -
+     -
+     -
+     - 948.2
+     -
+   * - ring, tt
+     - band sweeps, wirescale 1 and 2
+     - 7
+     - 320.1
+     - 3
+     - 108,418
+     - 398.4
+     - 3.7
+   * -
+     - temperature, gain and fixed codes
+     - 11
+     - 60.8
+     - 3
+     - 20,491
+     - 70.9
+     - 3.5
+   * - buffer, tt
+     - seeded decks of eight samples
+     - 8
+     - 4.3
+     - 3
+     - 1,512
+     - 205.1
+     - 135.6
+   * -
+     - band search
+     - 4
+     - 2.4
+     - 3
+     - 938
+     - 16.4
+     - 17.4
+   * - jitter, ss
+     - kicks at one and two times the charge
+     - 2
+     - 66.4
+     - 1
+     - 67,320
+     - 220.8
+     - 3.3
+   * -
+     - single pulses
+     - 1
+     - 7.5
+     - 1
+     - 7,606
+     - 31.1
+     - 4.1
+   * -
+     - .noise at bias points
+     - 61
+     - none
+     - none
+     - none
+     - 9.1
+     -
+
+Every transient but one runs at its largest step from end to end: its
+points lie within 1 to 6 % of its simulated time over that step. The cost
+of a point follows the devices that move in it, about 5 ms for ring B with
+its pulse generator, track flop and buffer, 10 ms for a pair of rings and
+136 ms for the buffer bench's eight samples with their dividers. Static
+devices cost next to nothing: the locked deck at N = 20, fast side, took
+60.97 s with its eleven coarse and trim_b inverters replaced by ideal
+sources against 60.8 s with them. No deck ran an operating point by gmin
+stepping long enough to matter. A seeded pair reaches its operating point
+in 6 of its 749 Newton iterations (seed 3 at tt), and the trim pairs'
+operating point, the one without a guess, took 6.4 s as an ``.op`` alone at
+tt.
+
+The deck that did not run at its step was the 64 buffer seeds. Their two
+sources copied ring B's outputs as PWL corners every 1 ps, each corner is a
+breakpoint, and the deck took 2,433 points in 0.549 ns against 275 at its
+2 ps limit.
+
+Cut: the buffer seeds' sources keep only the corners that hold ring B's
+outputs within 0.5 mV (talring/corners.py, 222 of 550 samples at tt and
+215 at ss), at the same instants for outp and outn. The bench ran at tt
+and at ss before (commit 7e4bd96, each beside another bench) and after
+(commit f2e1a20, the two corners side by side):
+
+.. list-table:: Buffer seeds deck, before / after
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - CPU s
+     - Printed duty span (%)
+     - Largest change of one seed's duty (points)
+   * - tt
+     - 2,433 / 1,081
+     - 42.9 / 24.9
+     - 49.03 to 51.30 / 49.03 to 51.31
+     - 0.008
+   * - ss
+     - 2,433 / 1,024
+     - 57.7 / 29.1
+     - 48.82 to 51.59 / 48.81 to 51.59
+     - 0.012
+
+Seed 23 has the lowest duty and is the buffer of the locked runs at both
+corners before and after, and every figure that the bench prints as
+``name = value`` came out the same to the printed digit, as did every other
+line of its output (transfer tables, locked runs with the worst buffer,
+seeds, the spur print) but the duty span above, cpu_s and
+spur_offset_cpu_s. The duty span is printed, and no row reads it. The
+CPU seconds moved with the load: the unchanged locked runs took 367.2 /
+417.2 s at tt and 364.6 / 402.9 s at ss, so the bench's cpu_s reads
+924.5 / 1008 at tt and 950.5 / 971.3 at ss.
+
+The same decks at tighter tolerances, run alone from the sources of the
+runs before, show that the span's last digit is at the deck's numerical
+floor. At 0.2 mV (356 corners at tt, 1,612 points, 37.8 s) and 0.3 mV
+(306 corners, 1,439 points, 34.8 s) one seed's duty still moved by up to
+0.003 points at both corners, and the largest duty at tt, 51.3049 % before
+the cut, read 51.3050 and 51.3058 %, which prints as 51.31. At 1 mV (155
+corners) the deck at tt took 763 points and 18.5 s and moved one seed's
+duty by 0.016 points.
+
+Tried and dropped in this round:
+
+- KLU for the injection decks. transfer_n24 at tt took 43.9 s against
+  37.0 s with the default solver, on the same 7,369 points.
+- The buffer bench without KLU. A seeded deck took 34.4 s against 26.4 s.
+  Its operating point, four iterations with every node held by ``.ic``,
+  costs 3.6 s of the 26.4 s with KLU and 6.9 s without it.
+- Ideal sources for the injection decks' static bits, as above.
+- A circuit fault that the jitter bench catches at ss alone, in place of
+  the buffer fault that reruns the buffer bench at three corners. The
+  pulse generator's timing mirror Nmir with 2 fins in place of 16 stopped
+  the bench (the phase transfer no longer crosses zero), and with 4 fins
+  the pulse overcorrected ring B and the bench stopped at β = -0.40 (jitter
+  bench at ss in a copy of commit 7e4bd96 with the change). The mirror
+  sets the pulse width as well as its noise, so a slip there stops the
+  bench before it prints a figure, which signoff does not count as a catch.
+  The control path and the bias block, which carry 78 % of the variance,
+  set every ring's current, so a slip there moves the ring and injection
+  rows as well. The buffer and filter faults stay as they are.
+
+What remains is the runs that the rows read at their own length and step:
+eight locked periods at 3 ps, 24 single-pulse offsets four ring periods
+apart at 2.5 ps, 64 seeded pairs, the worst seed's spur, the ring bench's
+band sweeps held 1 ns a band, the buffer bench's eight decks and the jitter
+bench's two kick runs at 1 ps. In the jitter bench the run at twice the
+charge, which only checks that the impulse sensitivity is linear, takes
+125.6 of its 261 s. The spur print takes 146 s at tt and 182 s at ss, and
+none of its runs is one that the bench already makes: the injection bench's
+locked runs lie near its bounds, 2 % from the null, and its spur run is a
+seeded pair.
+
+The cut takes about 18 s at tt and 29 s at ss off each injection run, about
+1.2 CPU minutes over the three corners. With the spur print, 2.5 to 3.2 CPU
+minutes a corner (spur_offset_cpu_s 152 at tt and 189 at ss), the estimate
+of the whole run rises from 206.2 to about 213 CPU minutes before the track
+bench's gap runs and the cuts of the model, loop and track benches.
