@@ -1,6 +1,6 @@
 # talring
 
-talring is a 5 GHz injection-locked ring-oscillator clock multiplier for the PHY of a wide stacked-memory interface, on the ASAP7 low-threshold FinFET models at 0.7 V. It multiplies a 250 MHz reference by an integer ratio of 14 to 24 (3.5 to 6.0 GHz, 5.0 GHz at 20). A charge-pump PLL locks a replica ring (ring A). An identical output ring (ring B) takes the same coarse code and a mirror of the same fine current, and a narrow pulse at each reference edge forces both halves of ring B's first two stages, which restarts ring B on the reference phase. The replica loop sets the frequency and the injection sets the phase, so the two never act on the same ring. A lock controller in SystemVerilog chooses the band, trims the pump from the measured gain, closes the loop, enables injection and tracks ring B's trim. Every analog block is a hand-written ngspice subcircuit in `analog/`, the controller is in `logic/`, and the real-number model that wraps it is in `model/`.
+talring is a 5 GHz injection-locked ring-oscillator clock multiplier for the PHY of a wide stacked-memory interface, on the ASAP7 low-threshold FinFET models at 0.7 V. It multiplies a 250 MHz reference by an integer ratio of 14 to 24 (3.5 to 6.0 GHz, 5.0 GHz at 20). A charge-pump PLL locks a replica ring (ring A). An identical output ring (ring B) takes the same coarse code and a mirror of the same fine current, and a narrow pulse at each reference edge forces both halves of ring B's first two stages, which restarts ring B on the reference phase. The replica loop sets the frequency and the injection sets the phase, so the two never act on the same ring. A lock controller in SystemVerilog chooses the band, trims the pump from the measured gain, closes the loop, enables injection, and searches ring B's trim from the track flop's readings after short gaps of withheld pulses, then holds it. Every analog block is a hand-written ngspice subcircuit in `analog/`, the controller is in `logic/`, and the real-number model that wraps it is in `model/`.
 
 ## Block diagram
 
@@ -12,9 +12,10 @@ ref ─┬─► pfd ─up/dn─► cp ─► vctrl ─► vtoi ─► pfine ─
      │    └ preset active                            └─► ring B ─► buffer ─┬─► clkout
      │                                                     ▲               └─► divider ─► divb ─► lock controller
      ├─► pulsegen ─inj─────────────────────────────────────┘ stages 1 and 2 forced
-     │       └─smp─► track (samples ring B's outp) ─late─► lock controller
+     │    ▲  └─smp─► track (samples ring B's outp at the end of a gap) ─late─► lock controller
+     │    └ skip holds the pulses off for a gap, smp runs on
      │
-lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], preset[1:0], ratio[4:0], inj_en
+lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], preset[1:0], ratio[4:0], inj_en, skip
 ```
 
 ## Results
@@ -82,7 +83,8 @@ make test               # unit tests, the whole sign-off run, the open items, th
 | `make model` | cold start and calibration in the real-number model at each corner, each step's time, band, pump trim and trim_b |
 | `make params` | the model bench at each corner, copying its fitted parameters into `model/params/`, which the loop bench reads and the model bench's params_file row holds to its fit |
 | `make budget` | the jitter estimate at ss by source beside the plan's budget, from the jitter bench's recorded figures in `doc/jitter_ss.txt` |
-| `signoff sim signoff/talring.toml track --corner tt` | the track bench: the track flop's sign for ring B 0.05 % fast and slow at N = 14, 20 and 24 |
+| `signoff sim signoff/talring.toml track --corner tt` | the track bench: the track flop's sign after a gap of 16 periods for ring B 0.05 % fast and slow at N = 14, 20 and 24, with the skew of the sample |
+| `make temp-trim` | ring B at tt and N = 20 with trim_b found by the search's last stage at 0 °C and held at 100 °C, and the reverse, with the spur at each end, outside CI (about 45 CPU minutes) |
 | `make mismatch CORNER=tt SEEDS=16` | each device group's share of the mismatch between the rings, outside CI |
 | `make loop-full CORNER=tt` | the whole top on transistors through the settling time in one run, over two CPU hours, outside CI |
 | `make wires2x` | every bench at tt, ss and ff with the wire loads doubled, beside the sign-off run in `build/signoff` (`REF=` names another `values.csv`; without one the command runs the benches at wirescale 1 first), then the two capacitance margins at ss and the table in `doc/wires2x.rst`, outside CI (about five and a half CPU hours with a reference run) |
