@@ -21,10 +21,9 @@ NOTE = "estimate from impulse sensitivity and .noise device noise; ngspice devic
 
 # the model bench's controller outcome at ss, N = 20 (doc/model_bench.rst)
 PUMP_TRIM = 0
-TRIM_B = 1
+TRIM_B = 2
 # detector reset pulse at ss, pfd block bench (doc/pump.rst), during which both pump legs reach vctrl
 RESET_PULSE = 45e-12
-TRACK_WINDOW = 64
 REFERENCE_DBC = -150.0
 BAND = (1e5, 1e8)
 
@@ -693,13 +692,13 @@ def estimate(setting, values, band, f0, fref, beta, h_out, h_ring, stages, sourc
     total = sum(locked.values())
     spectra["locked total"] = total
     rms = {name: jitter.rms_jitter(inband, density, f0, *BAND) for name, density in locked.items()}
-    wander, swing = jitter.trim_wander(values["trimb_step"], beta, fref, TRACK_WINDOW, *BAND)
+    held = jitter.held_trim(values["trimb_step"], beta, fref)
     gain_vc = float(np.median(control["spectrum"]["onoise_spectrum"][:5] / control["spectrum"]["inoise_spectrum"][:5]))
     return {"spectra": spectra, "rms": rms, "total": jitter.rms_jitter(inband, total, f0, *BAND), "beta": beta,
             "f0": f0, "kv": kv, "icp": icp, "kv_isf": f0 * abs(h_dc) * gain_vc,
             "crossover": pll.analyse(kv, icp, values["r_ohm"], values["c1_f"], values["c2_f"], RATIO,
                                      values["pfine_pole_hz"]).crossover_hz,
-            "wander": wander, "swing": swing, "trim_step": values["trimb_step"],
+            "held": held, "trim_step": values["trimb_step"],
             "pulse": pulse_figures, "buffer": buffer_figures, "h_out": h_out, "h_ring": h_ring}
 
 
@@ -778,10 +777,10 @@ def print_report(report, setting, started):
         label = key.replace(" ", "_").replace("ring_B", "ringb").lower()
         figure(f"{label}_ps", value * 1e12)
         figure(f"{label}_share_pct", 100 * (value / total) ** 2, f"share of the variance; {NOTE}")
-    figure("trim_wander_ps", report["wander"] * 1e12,
-           f"deterministic, not random jitter; estimate from the model's trim step and beta: trim_b toggling by "
-           f"{report['trim_step'] * 100:.4f} % each {TRACK_WINDOW} reference cycles moves ring B's mean phase by "
-           f"{report['swing'] * 1e12:.2f} ps")
+    figure("held_trim_ps", report["held"] * 1e12,
+           f"static, not random jitter; trim_b is held once the search ends, so it adds no wander, and half a code "
+           f"of {report['trim_step'] * 100:.4f} % holds ring B's mean timing this far from the pulse at every "
+           f"reference period, which the reference spur carries")
     spectra = report["spectra"]
     own = sum(density for name, density in spectra.items() if name.startswith("free ring B "))
     for offset in (1e6, 10e6):

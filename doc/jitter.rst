@@ -63,8 +63,8 @@ Estimate
 
 The estimate meets the 4.0 ps row and its 3.0 ps stretch. The share that one
 pulse takes back is β = 0.841 at offsets within 0.12 cycle, from this bench's
-single-pulse run. The wander of ring B's phase as the tracking loop steps
-trim_b is deterministic and is given apart (see Trim wander).
+single-pulse run. trim_b is held once the search has found it, so it adds
+no wander, and what it leaves is given apart (see Held trim).
 
 .. list-table:: Each source, ps rms in the band, estimate, jitter bench at commit b0a5e0e
    :header-rows: 1
@@ -275,17 +275,19 @@ does. The reference's own phase also reaches ring B through the replica
 loop, so its path is C H0 + (1 - C H0) G/(1 + G). The buffer's edges come
 at 5 GHz and add directly.
 
-Trim wander
------------
+Held trim
+---------
 
 Between pulses ring B drifts by ε T_ref, and a pulse leaves (1 - β) of the
 error, so ring B's mean timing over a period sits ε T_ref ((1 - β)/β + 1/2)
-from the pulse. When the tracking loop toggles trim_b by one code every 64
-reference cycles, that point moves as a square wave of period 128 reference
-cycles. With the model's step at ss of 0.0364 % a code and β = 0.841 the
-swing is 1.00 ps, and its harmonics inside the band give 0.50 ps rms. This
-is deterministic and is not part of the random figure. At the largest step
-the injection bench measured, 0.051 % a code, it would be 0.70 ps.
+from the pulse. The search ends within half a code of its threshold and
+LOCKED holds trim_b, so this offset is static and repeats at every
+reference period. It is not random jitter and is not in the total. It is
+the offset that the reference spur carries, and the loop bench measures
+that spur on clkout. The bench prints it for half a code at the model's
+step at ss (held_trim_ps). Before the gated search, the tracking loop
+toggled trim_b by one code every 64 reference cycles, and that square wave
+gave a wander of 0.50 ps rms in the band.
 
 Not in the estimate
 -------------------

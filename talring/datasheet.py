@@ -473,7 +473,7 @@ def read_jitter(path):
         raise DatasheetError(f"{path}: no comment names the commit of the run")
     needed = [key for _, key, _ in jitter.PLAN]
     needed += [key.replace("_ps", "_share_pct") for key in needed]
-    needed += ["rms_ps", "trim_wander_ps", "ringb_free_1mhz_dbc", "ringb_free_10mhz_dbc",
+    needed += ["rms_ps", "held_trim_ps", "ringb_free_1mhz_dbc", "ringb_free_10mhz_dbc",
                "locked_1mhz_dbc", "locked_10mhz_dbc"]
     missing = [key for key in needed if key not in figures]
     if missing:
@@ -823,9 +823,9 @@ def jitter_lines(figures, commit, jitter_path):
     limit = "meets" if figures["rms_ps"] <= jitter.LIMIT_PS else "misses"
     stretch = "meets" if figures["rms_ps"] <= jitter.STRETCH_PS else "misses"
     lines += wrap(f"The total {limit} the specification's {jitter.LIMIT_PS:g} ps and {stretch} its stretch of "
-                  f"{jitter.STRETCH_PS:g} ps. The trim of ring B, toggling by one code, "
-                  f"adds a deterministic wander of {figures['trim_wander_ps']:.2f} ps rms in the band, which is "
-                  f"not random jitter and is not in the total.")
+                  f"{jitter.STRETCH_PS:g} ps. The trim of ring B is held once found, so it adds no wander, and the "
+                  f"half code that the search can leave holds ring B's mean timing {figures['held_trim_ps']:.2f} ps "
+                  f"from the pulse, a static offset that the reference spur carries and not random jitter.")
     body = [["ring B's own devices, free-running", f"{figures['ringb_free_1mhz_dbc']:.1f}",
              f"{figures['ringb_free_10mhz_dbc']:.1f}"],
             ["clkout in lock, every source", f"{figures['locked_1mhz_dbc']:.1f}",

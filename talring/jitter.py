@@ -336,28 +336,22 @@ def edge_timing(f, white, flicker, current, duration, rate):
     return white * duration / (current ** 2 * rate) + flicker * (duration / current) ** 2
 
 
-# deterministic wander of the ring B trim
+# what the held ring B trim leaves
 
-def trim_wander(step, beta, fref, window, f_low=1e5, f_high=1e8):
-    """rms in s, inside the band, of ring B's mean phase as trim_b toggles by one code each window.
+def held_trim(step, beta, fref):
+    """Static offset in s of ring B's mean timing from the pulse, with half a trim code left by the search.
 
     Between pulses ring B drifts by eps T_ref, and a pulse leaves (1 - beta) of
     the error, so its mean timing over a reference period sits
-    eps T_ref ((1 - beta) / beta + 1/2) from the pulse. One trim step moves it
-    by step times that, a square wave of period 2 window reference periods.
+    eps T_ref ((1 - beta) / beta + 1/2) from the pulse. trim_b is held once
+    found, so this does not move: it repeats at every reference period.
     """
     step = positive("step", step)
     beta = _share("beta", beta)
     if beta == 0:
-        raise ValueError("without a correction ring B has no lock point to wander about")
+        raise ValueError("without a correction ring B has no lock point to hold")
     fref = positive("fref", fref)
-    window = positive("window", window)
-    swing = step / fref * ((1 - beta) / beta + 0.5)
-    fundamental = fref / (2 * window)
-    harmonics = np.arange(1, int(f_high / fundamental) + 2, 2)
-    harmonics = harmonics[(harmonics * fundamental >= f_low) & (harmonics * fundamental <= f_high)]
-    amplitude = 2 * swing / (np.pi * harmonics)
-    return float(np.sqrt(np.sum(amplitude ** 2 / 2))), swing
+    return step / 2 / fref * ((1 - beta) / beta + 0.5)
 
 
 # reading inputs
@@ -418,7 +412,7 @@ STRETCH_PS = 3.0
 
 def budget(figures):
     """Lines of the jitter budget at ss: the plan's figure and the bench's estimate for each source."""
-    needed = [key for _, key, _ in PLAN] + ["rms_ps", "trim_wander_ps"]
+    needed = [key for _, key, _ in PLAN] + ["rms_ps", "held_trim_ps"]
     missing = [key for key in needed if key not in figures]
     if missing:
         raise ValueError(f"the recorded figures lack {', '.join(missing)}")
@@ -430,8 +424,9 @@ def budget(figures):
     lines.append(f"{'total, root sum of squares':36s} {plan_total:8.1f} {total:9.2f}")
     lines.append(f"against the limit of {LIMIT_PS} ps: {'met' if total <= LIMIT_PS else 'missed'}; "
                  f"against the stretch of {STRETCH_PS} ps: {'met' if total <= STRETCH_PS else 'missed'}")
-    lines.append(f"deterministic wander of ring B's phase as trim_b toggles, apart from the random jitter: "
-                 f"{figures['trim_wander_ps']:.2f} ps rms in the band")
+    lines.append(f"trim_b is held once found, so it adds no wander; half a code leaves ring B's mean timing "
+                 f"{figures['held_trim_ps']:.2f} ps from the pulse at every reference period, a static offset "
+                 f"that the reference spur carries and not random jitter")
     return lines
 
 

@@ -227,14 +227,16 @@ def test_resistor_noise():
     assert jitter.resistor_density(1e3, 26.85) == pytest.approx(1.6568e-17, rel=1e-3)
 
 
-def test_trim_wander_of_a_full_band_square_wave():
-    rms, swing = jitter.trim_wander(0.0005, 1.0, FREF, 64, 1.0, 1e13)
-    assert swing == pytest.approx(0.0005 * 4e-9 * 0.5)
-    assert rms == pytest.approx(swing / 2, rel=0.01)
-    weaker, larger = jitter.trim_wander(0.0005, 0.5, FREF, 64, 1.0, 1e13)
-    assert larger == pytest.approx(0.0005 * 4e-9 * 1.5)
+def test_held_trim_is_half_a_code_of_timing():
+    # beta 1: the pulse takes back all, so the mean sits half a period's drift from it
+    assert jitter.held_trim(0.0005, 1.0, FREF) == pytest.approx(0.00025 * 4e-9 * 0.5)
+    # beta 0.5: a pulse leaves half, so the mean sits 1.5 periods' drift from it, three times as far
+    assert jitter.held_trim(0.0005, 0.5, FREF) == pytest.approx(0.00025 * 4e-9 * 1.5)
+    assert jitter.held_trim(0.001, 1.0, FREF) == pytest.approx(2 * jitter.held_trim(0.0005, 1.0, FREF))
     with pytest.raises(ValueError):
-        jitter.trim_wander(0.0005, 0.0, FREF, 64)
+        jitter.held_trim(0.0005, 0.0, FREF)
+    with pytest.raises(ValueError):
+        jitter.held_trim(-0.0005, 1.0, FREF)
 
 
 # inputs
@@ -283,7 +285,7 @@ def test_white_and_flicker_are_split():
 # make budget
 
 FIGURES = {"rms_ps": 3.5, "ringb_ps": 2.5, "control_ps": 2.0, "pulse_generator_ps": 0.4, "buffer_ps": 0.1,
-           "reference_ps": 0.3, "trim_wander_ps": 0.5}
+           "reference_ps": 0.3, "held_trim_ps": 0.5}
 
 
 def test_budget_sets_the_plan_beside_the_bench():
