@@ -19,7 +19,11 @@ sensitivity (ISF) method of Hajimiri. No figure of random jitter is taken
 from a transient run.
 
 All figures below come from the jitter bench at ss, commit b0a5e0e
-(``signoff sim signoff/talring.toml jitter --corner ss``). The sensitivities
+(``signoff sim signoff/talring.toml jitter --corner ss``). The bench at
+commit 016e770, with ring B at the model search's trim_b of +2 and the
+sample clock from ref, gave 1.193 ps in all (control path 1.049, pulse
+generator 0.430, ring B 0.280, reference 0.244, buffer 0.038 ps), which
+``doc/jitter_ss.txt`` records. The sensitivities
 and the device noise come from the schematic with the wire loads of the
 netlist conventions, and the replica loop's transfer from the model's
 parameters at ss. Only ss was run, as the

@@ -511,7 +511,7 @@ PLOTS = (
          "a5b9e3725c92f5ecdcc3aeb84d0f114eeb1d6ae44563ce66abf0a54fb1688644"),
     Plot("jitter_phase_noise", "schematic",
          "L(f) at clkout by source at ss, with injection on and with ring B and the control path free of it, "
-         "from the jitter bench at commit b0a5e0e (the run of doc/jitter_ss.txt), drawn by benches/plot_jitter.py. "
+         "from the jitter bench at commit b0a5e0e, drawn by benches/plot_jitter.py. "
          "It is an estimate from impulse sensitivity and .noise device noise on the schematic, because ngspice "
          "devices are silent in transient.",
          "797bd921a121bd559bd3b312c45e246c3144701ac879efacb9632b96ccc50a26"),
