@@ -319,11 +319,13 @@ Buffer of the worst duty
    buffers under numpy seeds 1 to 64, with the cells' rule of 20 mV over
    sqrt(nfin m) for every device of a copy of the buffer cell taken from the
    netlist under test, and runs all 64 in one deck on ring B's own
-   free-running outputs at N = 20 into 5 fF each. The seed with the lowest
-   duty, the shortest high time, drops a narrow high edge first. The slow
-   side at N = 20, the ratio of the specification's rows, runs again with
-   that buffer on ring B while every other device stays nominal, and the
-   printed slow side is the smaller of the two.
+   free-running outputs at N = 20 into 5 fF each, copied by sources that
+   keep only the corners that hold ring B's outputs within 0.5 mV. The seed
+   with the lowest duty, the shortest high time, drops a narrow high edge
+   first. In the nominal slow decks at N = 20, the ratio of the
+   specification's rows, that buffer also counts on a copy of ring B's
+   outputs beside clkout's own buffer, and the printed slow side is the
+   smaller of the two (doc/notes/injection-worst-buffer-copy.rst).
 
 Seeds
    64 decks, each one pair of rings at the band nearest 5 GHz with the
