@@ -200,8 +200,8 @@ The sampling instant matters far more than the flop's resolution. In lock,
 ring B's edge moves against the pulse by only ε T_ref a reference period,
 2 ps at ε = 0.05 %, so the flop reads ring B's offset after a gap instead.
 With skip high for M - 1 reference edges, ring B runs free and its fall
-drifts by M ε T_ref before the sample at the M-th edge, 64 ps at ε = 0.05 %
-and M = 32. A skew s from ring B's lock-phase fall to smp, plus the flop's
+drifts by M ε T_ref before the sample at the M-th edge, 32 ps at ε = 0.05 %
+and M = 16. A skew s from ring B's lock-phase fall to smp, plus the flop's
 own offset o, moves the point where the reading flips to ε = (s + o) /
 (M T_ref), and a fast ring B reads slow once its drift passes T/2 - s. The
 plan holds |s + o| under 19 ps at N = 14, 20 and 24 at every corner. The
@@ -741,9 +741,13 @@ Gap runs
    frequency over N(1 + ε) for four pulses, on the PWL grid. The first pulse
    meets ring B at any phase and each takes back most of the offset. skip
    then rises 0.3 ns after the fourth pulse and falls 0.3 ns after the
-   (M - 1)-th edge after it, so that M - 1 pulses are withheld, with M = 32
-   at N = 14 and 20 and M = 16 at N = 24, the gaps of the search's last
-   stage. late is read 0.4 ns after the M-th edge.
+   (M - 1)-th edge after it, so that M - 1 pulses are withheld, with M = 16
+   at every ratio, the gap of the search's last stage. late is read 0.4 ns
+   after the M-th edge. The table below was run with M = 32 at N = 14 and 20
+   before the last stage moved to 16; at M = 16 the bench gave track_errors
+   = 0 at tt, ss and ff with the same skews to within 0.5 ps and drifts of
+   31.6 to 33.8 ps (signoff sim track at commit 8ae65d6's bench and
+   circuits, cpu_s 1068 / 900 / 1088).
 
 Skew and offset
    smp samples ring B at every edge of the gap, at drifts of 1 to M - 1

@@ -735,14 +735,17 @@ def startup_lines():
              "count difference", "about 9 us"],
             ["FINE", "preset and detector released, the replica loop closed", "two windows of exactly 128 "
              "in a row, LOCKF", "16 windows at most, then one retry from the neighbouring band"],
-            ["TRACK", "inj_en high, trim_b stepped from the track samples", "samples balanced and ring B's "
-             "count exactly 128, INJ", "8 us at most from mid-scale"],
-            ["LOCKED", "counting and tracking go on", "the running sum of (count - 128) leaves -2 to +2, or "
+            ["TRIM", "inj_en high, trim_b searched from the track flop's reading after gaps of 1 to 16 "
+             "withheld pulses (skip)", "the last code decided and ring B's count exactly 128 with pulses, INJ",
+             "10 us at most, about 2 us in the model"],
+            ["LOCKED", "counting goes on, trim_b held", "the running sum of (count - 128) leaves -2 to +2, or "
              "ring B's count is not 128, and calibration restarts from COARSE", ""]]
     lines += list_table("", ["State", "Action", "Ends when", "Time"], body, [12, 38, 30, 20])
     lines += wrap("clkout is locked to the reference once status shows INJ (status[2]). A FINE that fails twice "
                   "raises CALFAIL and stops until RATIO or BAND is written. A lost reference raises REFLOST, "
-                  "clears inj_en at once and restarts calibration when the reference returns.")
+                  "clears inj_en at once and restarts calibration when the reference returns. A TRIM that runs "
+                  "past 10 us or ends at either end of trim_b's reach is run once more from mid-scale, then "
+                  "raises CALFAIL.")
     return lines
 
 

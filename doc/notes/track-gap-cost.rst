@@ -42,3 +42,12 @@ Open. The gap's length is the last stage's and cannot shrink on this bench
 without changing what it checks. The CPU minutes need a decision on the
 suite's budget, such as keeping N = 14 and 24 out of CI or taking the
 minutes from another bench.
+
+Later change
+------------
+
+Once the sample clock came from ref, the skew plus the flop's offset stayed
+within 12.1 ps, and the search's last stage moved to a gap of 16 periods at
+every ratio (doc/controller.rst). The bench then took 1068, 900 and 1088 CPU
+seconds at tt, ss and ff (51.0 CPU minutes, three corners run side by side
+with other work), with track_errors 0 at each.
