@@ -6,33 +6,33 @@ from talring.measure import _count, _edges, _scalar, _vector
 EDGE = 15e-12
 
 
+def _rising_line(xname, x, yname, y):
+    """Slope and intercept of the line through (x, y), which must rise."""
+    x = _vector(xname, x)
+    y = _vector(yname, y)
+    if x.size != y.size or x.size < 2:
+        raise ValueError(f"{x.size} {xname} and {y.size} {yname}; a line needs two pairs")
+    if np.ptp(x) <= 0:
+        raise ValueError(f"the {xname} must differ")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
 def level_for(levels, frequencies, target):
     """The control level at which the line through (level, frequency) reaches target."""
-    levels = _vector("levels", levels)
-    frequencies = _vector("frequencies", frequencies)
+    slope, intercept = _rising_line("levels", levels, "frequencies", frequencies)
     target = _scalar("target", target)
-    if levels.size != frequencies.size or levels.size < 2:
-        raise ValueError(f"{levels.size} levels and {frequencies.size} frequencies; a line needs two pairs")
-    if np.ptp(levels) <= 0:
-        raise ValueError("the levels must differ")
-    slope, intercept = np.polyfit(levels, frequencies, 1)
     if slope <= 0:
         raise ValueError(f"the frequency falls as the level rises ({slope:.4g} Hz a volt)")
-    return float((target - intercept) / slope)
+    return (target - intercept) / slope
 
 
 def offset_line(codes, offsets):
     """Step per code and the code of zero offset, from ring B's offsets at two or more trim codes."""
-    codes = _vector("codes", codes)
-    offsets = _vector("offsets", offsets)
-    if codes.size != offsets.size or codes.size < 2:
-        raise ValueError(f"{codes.size} codes and {offsets.size} offsets; a line needs two pairs")
-    if np.ptp(codes) <= 0:
-        raise ValueError("the codes must differ")
-    step, at_zero = np.polyfit(codes, offsets, 1)
+    step, at_zero = _rising_line("codes", codes, "offsets", offsets)
     if step <= 0:
         raise ValueError(f"ring B slows as trim_b rises ({step * 100:.4f} % a code)")
-    return float(step), float(-at_zero / step)
+    return step, -at_zero / step
 
 
 def skip_points(edges, last, gap, vdd, edge=EDGE):
