@@ -248,8 +248,58 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 Results
 -------
 
-At the TRIM search's code
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Clean-clone run at commit 7899a03
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's search, with its target of 0 codes and the pulses' shift held
+through its gaps, left trim_b at +2 at tt, ss and ff, and each transistor
+window started there. The window was steady at tt and ff and the spur met
+-35 dBc with margin. At ss the level rose by 0.56 dB over the last four
+periods while ring B's period across the pulse still settled, and the bench
+stopped on its steadiness check, so its rows at ss have no value there and
+are listed in ``signoff/pending``.
+
+.. list-table:: Loop bench, clean-clone run at 7899a03, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (stopped)
+     - ff
+   * - spur_dbc, last four periods
+     - -43.79
+     - -45.05
+     - -42.67
+   * - levels of the last four periods (dBc)
+     - spread 0.14 dB
+     - -45.39, -45.09, -44.91, -44.84
+     - spread 0.13 dB
+   * - ringb_offset_pct, ring B between pulses
+     - -0.027
+     - -0.022
+     - -0.030
+   * - period across a pulse, after it, the others' mean (ps)
+     - 196.34, 202.71, 200.05
+     - 196.88 to 196.56, 202.59, 200.04
+     - 196.44, 202.46, 200.06
+   * - lock_error_ps, step_error_pct, transistor_count
+     - 5.60, 5.79, 0
+     - 0.39, 2.32, 0 (printed before the stop)
+     - 7.39, 6.97, 0
+   * - cpu_s
+     - 839
+     - 858
+     - 794
+
+The model's ring B with its pulses sits +0.042 / +0.028 / +0.025 % from N
+fref at that code, about 0.05 to 0.07 % fast of the whole top
+(model_ringb_offset in ``signoff/pending``). Before the shift was held
+through the model's gaps, its search left trim_b at 0 at ss, and the window
+there gave -33.85 dBc with ring B 0.094 % slow between pulses
+(doc/notes/model-gap-shift-edge.rst).
+
+At the TRIM search's code, earlier sample clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench at tt was run at commit c3e46e6 through ``signoff sim``, with
 ``logic/`` and ``model/`` of commit 2f8e2ae, whose TRIM search reads the

@@ -20,7 +20,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 05798b2, repeated to the last digit at f8b7578, except the jitter row, which comes from the jitter bench at ss at commit b0a5e0e (the run at 05798b2 gave the same 1.212 ps). A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 7899a03, after the gated trim search, with the jitter row as recorded by the jitter bench at ss at commit 016e770 and given again by that run. A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -29,35 +29,37 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | band_overlap (%) | ≥ 20 | 70.06 / 68.53 / 71.36 | met | schematic | ring |
 | band_overlap_wires2x (%), stretch | ≥ 20 | 69.95 / 68.60 / 71.41 | met | schematic, wires doubled | ring |
 | temp_hold (%), project row | 10 to 90 | 17.6, 74.4 / 38.6, 46.7 / 16.5, 75.7 | met | schematic | ring |
-| injection_range (%) | ≥ 2.0 | 2.151 / 2.119 / 2.184 | met | schematic, counted on clkout | injection |
-| injection_vs_mismatch | ≥ 2.0 | 2.513 / 3.498 / 2.294 | met | schematic, 64 seeds | injection |
-| injection_range_n14 (%), stretch | ≥ 2.0 | 3.099 / 2.830 / 2.807 | met | schematic, counted on clkout | injection |
-| injection_range_n24 (%), stretch | ≥ 2.0 | 1.780 / 1.598 / 1.811 | missed | schematic, counted on clkout | injection |
-| ref_spur_mismatch (dBc), stretch | ≤ -35 | -21.81 / -24.66 / -33.69 | missed | schematic, 64 seeds | injection |
-| track_errors, project row | 0 | 2 / 3 / 2 | listed | schematic | track |
+| injection_range (%) | ≥ 2.0 | 2.157 / 2.127 / 2.184 | met | schematic, counted on clkout | injection |
+| injection_vs_mismatch | ≥ 2.0 | 2.521 / 3.510 / 2.295 | met | schematic, 64 seeds | injection |
+| injection_range_n14 (%), stretch | ≥ 2.0 | 3.103 / 3.068 / 2.806 | met | schematic, counted on clkout | injection |
+| injection_range_n24 (%), stretch | ≥ 2.0 | 1.787 / 1.601 / 1.814 | missed | schematic, counted on clkout | injection |
+| ref_spur_mismatch (dBc), stretch | ≤ -35 | -21.84 / -24.65 / -35.23 | missed | schematic, 64 seeds, trim_b not yet from the search | injection |
+| track_errors, project row | 0 | 0 / 0 / 0 | met | schematic, after a gap of 16 periods | track |
 | loop_bandwidth (MHz) | 3 to 8 | 6.75 / 4.91 / 7.69 | met | model | model |
 | phase_margin (deg) | ≥ 55 | 65.2 / 65.0 / 66.1 | met | model | model |
 | bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.85 to 8.83 / 5.83 to 13.39 | high end missed | model | model |
 | phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 57.0 / 62.9 | met | model | model |
-| lock_time (µs) | ≤ 200 | 22.9 / 23.4 / 22.6 | met | model with the controller RTL | model |
+| lock_time (µs) | ≤ 200 | 22.4 / 22.4 / 23.6 | met | model with the controller RTL | model |
 | params_file (%), project row | ≤ 0.5 | 0 / 0 / 0 | met | model bench's fit against `model/params/` | model |
-| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | 1.212 | met | estimate from impulse sensitivity and .noise | jitter |
+| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | 1.193 | met | estimate from impulse sensitivity and .noise | jitter |
 | lock_typical (ps), at tt | ≤ 20 | 5.60 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| lock_corners (ps) | ≤ 20 | 5.60 / 0.39 / 7.39 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| ref_spur (dBc) | ≤ -35 | -24.10 / -23.28 / -35.00 | listed | schematic, clkout's spectrum | loop, transistor run |
-| transistor_count, project row | 0 | 0 / 0 / 0 | met | schematic, counted on clkout | loop, transistor run |
-| power (mW), at tt | ≤ 12 | 3.25 (ss 2.91, ff 3.90) | met | schematic | loop, transistor run |
-| model_agreement (%) | ≤ 20 | 5.79 / 2.32 / 6.97 | met | model against schematic | loop |
+| lock_corners (ps) | ≤ 20 | 5.60 / (0.39) / 7.39 | listed at ss | schematic, ring A and divider as fitted model | loop, settling run |
+| ref_spur (dBc) | ≤ -35 | -43.79 / (-45.05, window not steady) / -42.67 | listed at ss | schematic, clkout's spectrum, trim_b +2 from the model's search | loop, transistor run |
+| transistor_count, project row | 0 | 0 / (0) / 0 | listed at ss | schematic, counted on clkout | loop, transistor run |
+| power (mW), at tt | ≤ 12 | 3.23 (ff 3.90) | met | schematic | loop, transistor run |
+| model_agreement (%) | ≤ 20 | 5.79 / (2.32) / 6.97 | listed at ss | model against schematic | loop |
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.49 to 51.18 / 47.93 to 51.51 / 48.77 to 51.18 | met | schematic, 64 seeds | buffer |
-| logic_bench | 0 | 33 failures | listed | controller RTL around the model | logic |
+| logic_bench | 0 | 0 failures | met | controller RTL around the model | logic |
 | reset_unknowns | 0 | 0 | met | controller RTL in Icarus | logic |
 | setup_slack, hold_slack (ns), route_violations | ≥ 0, 0 | 1.331, 0.026, 0 (worst of the slow and fast libraries) | met | routed controller | flow |
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
-The track flop does not return the right sign of a ring B 0.05 % off at every corner and ratio, and at the lock band it reads a ring B 0.05 to 0.10 % slow as fast at tt and ss. The model carries the flop's measured reading, so its tracking loop leaves ring B 0.14 to 0.30 % slow there. That offset sets the reference spur at tt and ss and the failures of the logic bench, and is the design's main open item (doc/notes/track-sign-corners.rst).
+After FINE the controller searches trim_b in TRIM. It raises skip, which holds ring B's pulses off for a gap of 1 to 16 reference periods while the track flop keeps sampling, reads the flop at the edge that ends the gap, and steps trim_b until the reading flips, in five stages that double the gap and halve the step. LOCKED then holds trim_b. A gap reads ring B at its frequency between pulses to within 0.007 %, so the search aims at zero (doc/notes/spur-offset-time-step.rst). The track bench reads the right sign at every corner and ratio, the logic bench passes on the fitted parameters, and the loop bench's spur at the model search's trim_b of +2 is -43.79 and -42.67 dBc at tt and ff. At ss the transistor window reads -45.05 dBc, but its four single-period levels spread 0.56 dB while ring B's period across the pulse still settles, so the bench stops on its steadiness check and the four loop rows at ss are listed (doc/loop.rst). The whole run took 278 CPU minutes against 150 (ci_cpu, listed).
 
 ### Margins
+
+The margins and crossings below come from the circuits before the gated trim search and have not been rerun on the present design (wires2x and crossings in `signoff/pending`).
 
 `make wires2x` reran every bench at tt, ss and ff with every wire load doubled, the layout step of an IP that is not drawn on this kit (doc/wires2x.rst, generated by the command). No binding row that holds at the specified loads fails with doubled wires. The smallest margin, injection_range, moves from +0.119 to +0.046 % (2.046 % at ff), range_high from +1.43 to +1.32 GHz and duty_low from +0.93 to +0.90 points, and the jitter estimate at ss is 1.164 ps. params_file misses there only because it compares the fit at doubled wires with the committed files fitted at wirescale 1.
 
@@ -65,7 +67,7 @@ Two capacitance margins at ss, on transistors, give a layout its budget. Ring B'
 
 `make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Three figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %, and at N = 14 the stretch rows reach 11.79 MHz and 50.7° at ff_hot_rc, where the pump trim has no room below 0 (cp_unit).
 
-The clean-clone run at 05798b2 gave the analog figures of the runs at 8969e24 and 6525576, except those that the model sets, which moved a little with the pump unit now taken from the weaker side of the pump (loop_bandwidth at ss from 4.927 to 4.915 MHz, model_agreement at ss from 2.29 to 2.32 %). The run at f8b7578 took 23.2 minutes on 8 cores and 173.4 CPU minutes for its spec step and another 8.4 minutes and 40.9 CPU minutes for its four planted faults, 31.5 minutes and 214.3 CPU minutes in all, and the run at 05798b2 took 1.6 times as much for the same figures. Both are over the 30 minutes and the 200 CPU minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+The clean-clone run at 7899a03 gave the figures of the run at f8b7578 for the ring, buffer, bandwidth and phase-margin rows, and moved the injection rows by the pulse generator's new sample clock (injection_range at ss from 2.119 to 2.127 %). It took 43.0 minutes on 8 cores and 278.2 CPU minutes by `time`: 225.6 for the benches (the track bench's gap runs 54.0, the injection bench 53.9, the loop bench 41.5) and 51.7 for the four planted faults, all caught. That is over the 150 CPU minutes of the budget and over the 120 minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's and each fault's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
