@@ -262,7 +262,7 @@ FIELD_USE = {
     "inj_enable": "Injection enable. Clearing it stops the pulses and holds trim_b. Writing 1, whether "
                   "or not it was set, repeats TRIM from the last code that held INJ.",
     "target_force": "When set, TRIM ends at target_forced codes from the code where the last gap's reading "
-                    "flips, instead of the default +1.",
+                    "flips, instead of the default 0.",
     "target_forced": "Target offset while target_force is set, in trim_b codes, two's complement, positive "
                      "is faster.",
     "trim_force": "When set, the pump trim is trim_forced instead of the code chosen in GAIN.",
