@@ -17,7 +17,7 @@ module talring_ctrl (
   output logic       skip,
   output logic [4:0] status
 );
-  // free-running offset added to the code where the last gap's reading flips, in trim_b codes
+  // trim_b codes added to the code where the last gap's reading flips
   localparam logic signed [3:0] TARGET_CODES = 4'sd0;
 
   logic       clk_rst_n;

@@ -16,7 +16,16 @@ transistor_count therefore have no value at ss, and are listed.
 Cause
 -----
 
-Not established. Ring B's period across the pulse falls steadily over the
+The replica loop is still moving at ss. The raw file of the transistor run
+(loop/loop.raw of the clean-clone run, read period by period) gives exactly
+20 clkout edges in every reference period at every corner, and clkout's
+first rising edge after each reference edge at 139.00 ps at tt and 138.68
+to 138.70 ps at ff over periods 3 to 10, with vctrl's period means within
+0.01 mV at tt and 0.03 mV at ff. At ss that edge walks from 151.23 to
+151.32 ps and vctrl's period means fall from 323.875 to 323.817 mV over the
+same periods, about 7 uV a period, so the start at ss (0.049 mV from the
+interpolated lock point, which itself moved 0.28 mV with the settled drifts)
+is not the whole top's lock point closely enough for a -45 dBc level. Ring B's period across the pulse falls steadily over the
 window at ss (196.88, 196.77, 196.69, 196.63, 196.61, 196.58, 196.57 and
 196.56 ps over its eight periods), while at tt and ff it holds within 0.1
 ps, so ring B or its supply is still settling from the start when the
@@ -29,7 +38,8 @@ rule was first set.
 Status
 ------
 
-Open. A longer run-in before the window, or a start that sets ring B's
-supply at its pulsed state, are the candidates; neither was tried. A run
+Open. A start nearer the whole top's lock point at ss (a third open-loop
+run closer to it, or the drift of these periods used to correct it), or a
+longer run-in before the window, are the candidates; neither was tried. A run
 with LAST_CYCLES at 12 in a scratch copy gave the same window, because that
 constant sets the settling run's count and not the transistor window.
