@@ -183,8 +183,18 @@ temperature, so the PTAT share makes it faster when warm. Band 31 runs at
 0.42 to 0.46 V, where mobility rules and the sources lose some current to the
 smaller headroom, so it still slows. One share on one bias line can only
 centre the bands near 5 GHz, which calibration uses at N = 20, and it was
-chosen so that a band chosen at either end holds at the other at tt, ss and
-ff (doc/notes/ring-drift-band-spread.rst).
+chosen so that a band chosen at either end holds at the other at tt and ss
+(doc/notes/ring-drift-band-spread.rst).
+
+At ff it does not hold for every band that calibration can keep. There
+5.0 GHz lies near the middle between bands 6 and 7 at 0 C, and COARSE,
+which compares whole counts of its 128-cycle windows, keeps band 7 on some
+cold starts, by the phase of its windows. Band 7 does not come down to
+5.0 GHz at 100 C even with vctrl at vss, so a part calibrated cold at ff and
+warmed to 100 C cannot hold ring A in lock: it leaves LOCKED and calibrates
+again from COARSE. temp_hold judges the band that the ring bench keeps at
+ff, band 6, alone; its ring A carries no top-level wire on outpa and outna
+and reads slightly fast of the top, which moves its choice to band 6.
 
 The ring bench checks the requirement directly. At its corner's process and
 supply, with the temperature set after the corner header (ngspice keeps the

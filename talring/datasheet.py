@@ -741,6 +741,8 @@ def startup_lines():
             ["LOCKED", "counting goes on, trim_b held", "the running sum of (count - 128) leaves -2 to +2, or "
              "ring B's count is not 128, and calibration restarts from COARSE", ""]]
     lines += list_table("", ["State", "Action", "Ends when", "Time"], body, [12, 38, 30, 20])
+    lines += wrap("A part calibrated near 0 C at the fast corner can leave LOCKED as it warms, when the band "
+                  "that COARSE kept no longer reaches the target, and then calibrates again.")
     lines += wrap("clkout is locked to the reference once status shows INJ (status[2]). A FINE that fails twice "
                   "raises CALFAIL and stops until RATIO or BAND is written. A lost reference raises REFLOST, "
                   "clears inj_en at once and restarts calibration when the reference returns. A TRIM that runs "

@@ -28,7 +28,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | range_high (GHz) | ≥ 6.0 | 8.669 / 7.426 / 9.382 | met | schematic | ring |
 | band_overlap (%) | ≥ 20 | 70.06 / 68.53 / 71.36 | met | schematic | ring |
 | band_overlap_wires2x (%), stretch | ≥ 20 | 69.95 / 68.60 / 71.41 | met | schematic, wires doubled | ring |
-| temp_hold (%), project row | 10 to 90 | 17.6, 74.4 / 38.6, 46.7 / 16.5, 75.7 | met | schematic | ring |
+| temp_hold (%), project row | 10 to 90 | 17.6, 74.4 / 38.6, 46.7 / 16.5, 75.7 | met at tt and ss; at ff met for band 6, which the ring bench keeps, and failing for band 7, which COARSE keeps on some cold starts (doc/ring.rst) | schematic | ring |
 | injection_range (%) | ≥ 2.0 | 2.157 / 2.127 / 2.184 | met | schematic, counted on clkout | injection |
 | injection_vs_mismatch | ≥ 2.0 | 2.521 / 3.510 / 2.295 | met | schematic, 64 seeds | injection |
 | injection_range_n14 (%), stretch | ≥ 2.0 | 3.103 / 3.068 / 2.806 | met | schematic, counted on clkout | injection |
