@@ -20,7 +20,7 @@ CORNER = "ss"
 NOTE = "estimate from impulse sensitivity and .noise device noise; ngspice devices are silent in transient"
 
 # the model bench's controller outcome at ss, N = 20 (doc/model_bench.rst)
-PUMP_TRIM = 0
+PUMP_TRIM = 4
 TRIM_B = 2
 # detector reset pulse at ss, pfd block bench (doc/pump.rst), during which both pump legs reach vctrl
 RESET_PULSE = 45e-12
@@ -316,13 +316,13 @@ def control_body(vring, setting):
 
 
 def pump_body(setting):
-    """The pump with both legs steered into vctrl, as during the detector's reset pulse, trim 0."""
+    """The pump with both legs steered into vctrl, as during the detector's reset pulse, at PUMP_TRIM."""
     vdd = setting["vdd"]
     lines = ["vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {setting['vctrl']:.6g}"]
     lines += bias_lines()
-    lines += [f"vup up 0 {vdd:.4g}", "vupb upb 0 0", f"vdn dn 0 {vdd:.4g}", "vdnb dnb 0 0",
-              "vtrim2 trim2 0 0", "vtrim1 trim1 0 0", "vtrim0 trim0 0 0",
-              "vpump vctrl_pump 0 {:.6g}".format(setting["vctrl"]),
+    lines += [f"vup up 0 {vdd:.4g}", "vupb upb 0 0", f"vdn dn 0 {vdd:.4g}", "vdnb dnb 0 0"]
+    lines += [f"vtrim{bit} trim{bit} 0 {vdd if PUMP_TRIM >> bit & 1 else 0:.4g}" for bit in (2, 1, 0)]
+    lines += ["vpump vctrl_pump 0 {:.6g}".format(setting["vctrl"]),
               "xcp up upb dn dnb trim2 trim1 trim0 nbias pbias vctrl_pump vdd 0 cp"]
     return lines
 

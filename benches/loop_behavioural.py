@@ -33,9 +33,9 @@ Cw_div div 0 {{1f*wirescale}}
 Cw_vctrl vctrl 0 {{1f*wirescale}}
 Cw_pfine pfine 0 {{1f*wirescale}}
 {controls}
-R1 vctrl vc1 {{16k*rscale}}
-C1 vc1 0 {{9.5p*cscale}}
-C2 vctrl 0 {{0.43p*cscale}}
+R1 vctrl vc1 {{9.6k*rscale}}
+C1 vc1 0 {{16p*cscale}}
+C2 vctrl 0 {{0.72p*cscale}}
 """
 
 BIAS = """

@@ -88,14 +88,14 @@ module talring_calib (
   logic        searched;
 
   function automatic logic [2:0] trim_from_gain(input logic signed [13:0] counts);
-    // round(225 / counts) - 4, held to 0..7; 225 keeps Icp R Kv / (2 pi N) near 5 MHz
-    if (counts <= 14'sd21)      return 3'd7;
-    else if (counts <= 14'sd23) return 3'd6;
-    else if (counts <= 14'sd26) return 3'd5;
-    else if (counts <= 14'sd30) return 3'd4;
-    else if (counts <= 14'sd34) return 3'd3;
-    else if (counts <= 14'sd40) return 3'd2;
-    else if (counts <= 14'sd50) return 3'd1;
+    // round(440 / counts) - 4, held to 0..7; 440 puts the model's crossover near 5 MHz at N = 20 with 9.6 kohm
+    if (counts <= 14'sd41)      return 3'd7;
+    else if (counts <= 14'sd46) return 3'd6;
+    else if (counts <= 14'sd51) return 3'd5;
+    else if (counts <= 14'sd58) return 3'd4;
+    else if (counts <= 14'sd67) return 3'd3;
+    else if (counts <= 14'sd80) return 3'd2;
+    else if (counts <= 14'sd97) return 3'd1;
     else                        return 3'd0;
   endfunction
 

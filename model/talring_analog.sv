@@ -23,7 +23,7 @@ module talring_analog #(
   localparam real DIVIDER_PS   = 30.0;
 
   // preset ladder through 1 kohm onto C1, and the pump's output compliance
-  localparam real PRESET_TAU_S = 10.0e-9;
+  localparam real PRESET_TAU_S = 16.0e-9;
   localparam real COMPLIANCE_V = 0.05;
   localparam real SUBSTEP_S    = 100.0e-12;
   localparam real PHASE_TOL    = 1.0e-6;

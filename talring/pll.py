@@ -4,9 +4,9 @@ from dataclasses import dataclass
 import numpy as np
 
 PUMP_UNIT = 5e-6
-FILTER_R = 16e3
-FILTER_C1 = 9.5e-12
-FILTER_C2 = 0.43e-12
+FILTER_R = 9.6e3
+FILTER_C1 = 16e-12
+FILTER_C2 = 0.72e-12
 
 
 @dataclass

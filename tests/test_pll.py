@@ -5,6 +5,9 @@ import pytest
 
 from talring import pll
 
+# a filter with known answers below, held apart from the product's values
+KNOWN_FILTER = dict(r=16e3, c1=9.5e-12, c2=0.43e-12)
+
 
 def test_nominal_loop():
     loop = pll.analyse(1.1e9, 35e-6, 16e3, 9.5e-12, 0.43e-12, 20)
@@ -18,7 +21,7 @@ def test_nominal_loop():
 
 
 def test_poles_solve_the_characteristic_equation():
-    loop = pll.analyse(1.1e9, 35e-6)
+    loop = pll.analyse(1.1e9, 35e-6, **KNOWN_FILTER)
     assert len(loop.poles) == 3
     for pole in loop.poles:
         gain = pll.open_loop(pole / (2j * math.pi), 1.1e9, 35e-6, 16e3, 9.5e-12, 0.43e-12, 20)
@@ -27,9 +30,9 @@ def test_poles_solve_the_characteristic_equation():
 
 
 def test_gain_scales_the_bandwidth():
-    nominal = pll.analyse(1.1e9, 35e-6)
-    doubled = pll.analyse(2.2e9, 35e-6)
-    halved_ratio = pll.analyse(1.1e9, 35e-6, n=10)
+    nominal = pll.analyse(1.1e9, 35e-6, **KNOWN_FILTER)
+    doubled = pll.analyse(2.2e9, 35e-6, **KNOWN_FILTER)
+    halved_ratio = pll.analyse(1.1e9, 35e-6, n=10, **KNOWN_FILTER)
     assert doubled.crossover_hz / nominal.crossover_hz == pytest.approx(1.88, abs=0.05)
     assert halved_ratio.crossover_hz == pytest.approx(doubled.crossover_hz, rel=1e-6)
     assert doubled.phase_margin_deg < nominal.phase_margin_deg
@@ -57,8 +60,8 @@ def test_bad_input_fails(name, value):
 
 
 def test_fine_pole_takes_its_phase_from_the_margin():
-    plain = pll.analyse(1.1e9, 35e-6)
-    lagged = pll.analyse(1.1e9, 35e-6, fine_pole=100e6)
+    plain = pll.analyse(1.1e9, 35e-6, **KNOWN_FILTER)
+    lagged = pll.analyse(1.1e9, 35e-6, fine_pole=100e6, **KNOWN_FILTER)
     expected = math.degrees(math.atan(lagged.crossover_hz / 100e6))
     assert plain.phase_margin_deg - lagged.phase_margin_deg == pytest.approx(expected, abs=0.3)
     assert len(lagged.poles) == 4
@@ -69,4 +72,4 @@ def test_fine_pole_takes_its_phase_from_the_margin():
 
 def test_fine_pole_must_be_positive():
     with pytest.raises(ValueError):
-        pll.analyse(1.1e9, 35e-6, fine_pole=-1e8)
+        pll.analyse(1.1e9, 35e-6, fine_pole=-1e8, **KNOWN_FILTER)

@@ -216,7 +216,7 @@ module tb_logic;
   function automatic int trim_for(input real counts);
     int code;
     if (counts <= 0.0) return 7;
-    code = int'($floor(225.0 / counts + 0.5)) - 4;
+    code = int'($floor(440.0 / counts + 0.5)) - 4;
     return code < 0 ? 0 : (code > 7 ? 7 : code);
   endfunction
 
