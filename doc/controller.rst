@@ -208,26 +208,26 @@ States
      - REFLOST, waits for the watchdog's release
      - release, then COARSE
 
-The pump trim is round(225 / D) - 4, held to 0 to 7, with halves rounded up.
+The pump trim is round(440 / D) - 4, held to 0 to 7, with halves rounded up.
 D is the count at 0.60 vdd minus the count at 0.40 vdd summed over 8 windows,
 which is proportional to Kv / N, so one table serves every ratio. The constant
-225 keeps Icp R Kv / (2 pi N) near 5 MHz for the 5 uA pump unit, 16 kohm and
-the ladder at 0.7 V. With the 3.5 LSB fine span the trim sits at 0 or 1 at
-every corner, because the pump unit could not yet be lowered to 2.5 uA
-(doc/notes/cp-balance-loop.rst).
+440 puts the model's crossover near 5 MHz at N = 20 for the 5 uA pump unit,
+the 9.6 kohm filter and the ladder at 0.7 V. The trim can only add to the
+pump's base of four units, so where D is over 97 (ff at N = 14 and 20) the
+trim sits at 0 and the crossover follows Kv and R above the table's aim.
 
 .. list-table:: Pump trim against D
    :header-rows: 1
 
    * - D
-     - 21 or less
-     - 22 to 23
-     - 24 to 26
-     - 27 to 30
-     - 31 to 34
-     - 35 to 40
-     - 41 to 50
-     - over 50
+     - 41 or less
+     - 42 to 46
+     - 47 to 51
+     - 52 to 58
+     - 59 to 67
+     - 68 to 80
+     - 81 to 97
+     - over 97
    * - trim
      - 7
      - 6
@@ -503,7 +503,7 @@ log whose counts do not add up makes the bench exit with an error. It prints
      - Checks
    * - cold start (DR9)
      - N = 14, 20 and 24 at tt, ss and ff
-     - INJ within 200 us; TRIM under 10 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(225 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B free-running within 0.09 % of the target (the target in codes times trimb_step), fine control within 10 to 90 % of its span
+     - INJ within 200 us; TRIM under 10 us; the kept band is one that COARSE's rule can reach from some reading of each count; GAIN's count difference within 10 % of the open-loop one and the trim within one code of round(440 / D) - 4; 20 windows held after INJ; ring A on N fref, detector error under 5 ps, ring B free-running within 0.09 % of the target (the target in codes times trimb_step), fine control within 10 to 90 % of its span
    * - ratio write (DR6)
      - 20 to 21 at tt, the band chosen at 20 shifted to end 0.27 % short of 21 fref
      - the premise, the restart at once, INJ again at 21 in another band

@@ -87,11 +87,24 @@ the runs' folders under ``build/crossings``. Each sign-off bench runs as
        that run's params.txt
      - ss_cold_rc and ff_hot_rc
 
-The loop runs at the two crossings that give the lowest and the highest
-bandwidth, ss_cold_rc (weakest pump, R at 0.8) and ff_hot_rc (strongest
-pump, R at 1.2).
+The loop runs at ss_cold_rc (R at 0.8) and ff_hot_rc (R at 1.2). The pump
+trim holds Icp Kv / N near the table's aim wherever it has room, so most of
+the spread left in the crossover is R's, and these two gave the lowest and
+the highest bandwidth at N = 20 of every condition that the model bench ran
+(3.97 and 6.42 MHz, against 4.79 to 5.79 MHz at tt, ss and ff with R and C
+at 0.8, 1 and 1.2; doc/loop.rst). Where the trim sits at 0, as at ff, R
+and Kv pass into the crossover in full, so ff with R and C at 1.2 is held
+by its own project rows, loop_bandwidth_rc_high and phase_margin_rc_high,
+in every sign-off run.
 
-Every run used the circuits of commit 3cfa287 and its benches. The model
+The preset, model and loop rows come from the circuits and benches of
+commit 36c0fb5, with the 9.6 kohm filter: ``python3 benches/crossings.py
+--only model loop`` (1114 and 1569 CPU seconds for the model and loop
+benches at ss_cold_rc, 998 and 1721 at ff_hot_rc) and ``python3
+benches/blocks/pump.py preset CROSSING`` at each crossing. The model bench
+exits non-zero at both crossings because its params_file row compares the
+fit with the committed files of the corners. Every other run used the
+circuits of commit 3cfa287 and its benches. The model
 rows come from the real-number model fitted to the schematic blocks at
 that crossing, and every other figure from the schematic. The two model runs were started by hand
 with the signoff command lines of the script (without ``--at vdd=0.665``
@@ -113,7 +126,7 @@ band 0.
 Results
 -------
 
-.. list-table:: Each block's shortest bench at the crossings, schematic (model rows from the model), circuits of commit 3cfa287
+.. list-table:: Each block's shortest bench at the crossings, schematic (model rows from the model), circuits of commit 3cfa287, the preset, model and loop rows of commit 36c0fb5
    :header-rows: 1
 
    * - Block
@@ -266,52 +279,52 @@ Results
    * - preset
      - settling at tap 0.60 (ns)
      - at most 100
-     - 49.7 met
-     - 21.5 met
-     - 25.7 met
-     - 43.5 met
+     - 81.7 met
+     - 35.9 met
+     - 42.8 met
+     - 72.5 met
    * - model
      - loop_bandwidth (MHz)
      - 3 to 8
      - not run
      - not run
-     - 5.136 met
-     - 7.041 met
+     - 3.968 met
+     - 6.422 met
    * - model
      - phase_margin (deg)
      - at least 55
      - not run
      - not run
-     - 64.32 met
-     - 60.96 met
+     - 61.57 met
+     - 62.23 met
    * - model
      - loop_bandwidth_high_all_ratios (MHz), stretch
      - at most 8
      - not run
      - not run
-     - 9.063 missed
-     - 11.79 missed
+     - 5.646 met
+     - 7.847 met
    * - model
      - phase_margin_all_ratios (deg), stretch
      - at least 55
      - not run
      - not run
-     - 60.71 met
-     - 50.73 missed
+     - 61.45 met
+     - 59.17 met
    * - model
      - lock_time (us)
      - at most 200
      - not run
      - not run
-     - 22.91 met
+     - 22.41 met
      - 23.57 met
    * - loop
      - lock_corners (ps)
      - at most 20
      - not run
      - not run
-     - 3.537 met
-     - 5.12 met
+     - 0.682 met
+     - 1.454 met
    * - loop
      - transistor_count
      - 0
@@ -324,19 +337,19 @@ Results
      - at most -35
      - not run
      - not run
-     - -23.02 missed
-     - -25.54 missed
+     - -37.37 met
+     - -42.83 met
    * - loop
      - model_agreement (%)
      - at most 20
      - not run
      - not run
-     - 2.431 met
-     - 6.173 met
+     - 3.347 met
+     - 1.427 met
 
 Every row above that misses or fails is listed below with its cause. The
-misses of fine_span, track_errors and ref_spur are those of the sign-off
-corners, with the same cause. The others are new at the crossings.
+misses of fine_span and track_errors are those of the sign-off corners,
+with the same cause. The others are new at the crossings.
 
 .. list-table:: Misses and stops at the crossings
    :header-rows: 1
@@ -355,14 +368,6 @@ corners, with the same cause. The others are new at the crossings.
      - 6.88 % against 10
      - ring A near 5 GHz runs 6.5 % faster at 100 C than at 0 C
        (doc/notes/crossings-temp-hold-ff-hot-rc.rst)
-   * - loop_bandwidth_high_all_ratios, stretch
-     - ss_cold_rc, ff_hot_rc
-     - 9.06 and 11.79 MHz at N = 14 against 8
-     - pump trim at its least setting (doc/notes/crossings-loop-ratio-14.rst)
-   * - phase_margin_all_ratios, stretch
-     - ff_hot_rc
-     - 50.7 deg at N = 14 against 55
-     - the same
    * - pulsegen block bench
      - ss_cold, ss_cold_rc
      - first stopped in the operating point of band 0; rerun with outn
@@ -383,10 +388,6 @@ corners, with the same cause. The others are new at the crossings.
      - all four
      - 2, N = 20 and 14 slow read fast
      - as at the corners (doc/notes/track-sign-corners.rst)
-   * - ref_spur
-     - ss_cold_rc, ff_hot_rc
-     - -23.02 and -25.54 dBc against -35
-     - ring B tracked 0.25 to 0.32 % slow, as at the corners
 
 The block documents hold each bench's full table: doc/ring.rst,
 doc/injection.rst (injection, track flop and pulse generator),

@@ -23,8 +23,8 @@ Faults
      - Figure with the fault
      - Clean figure
    * - fault_circuit_model
-     - The loop filter's resistor R1 in ``analog/lpf.sp`` entered as 32k in
-       place of 16k (``tests/faults/filter_resistor.patch``).
+     - The loop filter's resistor R1 in ``analog/lpf.sp`` entered as 19.2k in
+       place of 9.6k (``tests/faults/filter_resistor.patch``).
      - loop_bandwidth, at most 8 MHz (model bench, tt, ss and ff)
      - 10.48 MHz and a phase margin of 45.7 deg at tt
      - 6.75 MHz and 65.2 deg at tt

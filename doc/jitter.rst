@@ -22,8 +22,10 @@ All figures below come from the jitter bench at ss, commit b0a5e0e
 (``signoff sim signoff/talring.toml jitter --corner ss``). The bench at
 commit 016e770, with ring B at the model search's trim_b of +2 and the
 sample clock from ref, gave 1.193 ps in all (control path 1.049, pulse
-generator 0.430, ring B 0.280, reference 0.244, buffer 0.038 ps), which
-``doc/jitter_ss.txt`` records. The sensitivities
+generator 0.430, ring B 0.280, reference 0.244, buffer 0.038 ps). At commit
+36c0fb5, with the 9.6 kohm filter and the pump at the model's trim of 4, it
+gave 1.198 ps (control path 1.053, pulse generator 0.430, ring B 0.280,
+reference 0.245, buffer 0.038 ps), which ``doc/jitter_ss.txt`` records. The sensitivities
 and the device noise come from the schematic with the wire loads of the
 netlist conventions, and the replica loop's transfer from the model's
 parameters at ss. Only ss was run, as the
@@ -206,7 +208,7 @@ Method
      - bias, vtoi and both rings' sources, each vring held, vctrl as the input
      - bias and vtoi noise into vring, gain from vctrl
    * - pump noise
-     - the pump with both legs steered into vctrl, trim 0
+     - the pump with both legs steered into vctrl, at the model's pump trim
      - the pump's noise while the detector resets
    * - pulse generator noise, 7 runs
      - each node from the timing node to inj held at its own crossing at the pulse end
@@ -217,7 +219,7 @@ Method
 
 The band is the one whose mid frequency in ``model/params/ss.txt`` is
 nearest 5 GHz (band 10), and vctrl is the model's lock point there (0.3251 V,
-talring.system.model_lock). Pump trim 0 and trim_b +1 are the model bench's
+talring.system.model_lock). Pump trim 4 and trim_b +2 are the model bench's
 controller outcome at ss (doc/model_bench.rst). Ring B then runs free at
 5.0017 GHz.
 
@@ -259,9 +261,10 @@ The free-running density at f ± m fref, m up to N/2, folds into f through
 gives 2c (1 - sin(2π f T)/(2π f T)) / f^2, which the unit tests hold.
 
 **Control path.** The loop takes its parameters from ``model/params/ss.txt``
-(Kv 2.01 GHz/V, Icp = 4 x 4.29 uA, R = 19.2 kΩ, C1 = 11.4 pF, C2 = 0.516 pF,
-pfine pole 926 MHz), which gives a crossover of 4.89 MHz (the model bench
-prints 4.93 MHz with its own Kv at the lock point). Bias and vtoi noise move
+and the pump trim of 4 that the model bench's controller reaches at ss
+(Kv 2.01 GHz/V, Icp = 8 units, 34.2 uA, R = 11.52 kΩ, C1 = 19.2 pF,
+C2 = 0.864 pF, pfine pole 926 MHz), which gives a crossover of 5.74 MHz at commit 36c0fb5 (the
+model bench prints 5.79 MHz with its own Kv at the lock point). Bias and vtoi noise move
 both rings' currents alike, so their phase through vring's dc sensitivity is
 high-passed by 1/(1 + G). The pump's noise reaches vctrl only during the
 detector's reset pulse, 45 ps at ss (doc/pump.rst), so its white density is

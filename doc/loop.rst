@@ -620,22 +620,63 @@ At ff what is left is mostly the pump's net charge at zero error, about
 the model settles to zero. The settling run's mean error over its last ten
 cycles is +5.60 ps at tt and -1.79 ps at ss.
 
+Bandwidth over the filter's spread
+----------------------------------
+
+The crossover above the zero follows Icp R Kv / (2 pi N). GAIN's count
+difference D reads Kv / N, and the controller's table round(440 / D) - 4
+adds pump units where D is small (doc/controller.rst), but it cannot see R,
+and where it asks for less than its least setting, as at ff at N = 14 and
+20, the trim sits at 0. The filter of 9.6 kohm, 16 pF and 0.72 pF was
+chosen so that ff with R and C 20 % high stays under 8 MHz at trim 0 and
+the table brings the slow corner back near 5 MHz (doc/pump.rst,
+doc/notes/loop-bandwidth-filter-spread.rst). The project rows
+loop_bandwidth_rc_high and phase_margin_rc_high (ff, R and C at 1.2) and
+loop_bandwidth_rc_low and phase_margin_rc_low (ss, R and C at 0.8) hold the
+ends of the spread that the corners do not tie to the process in every
+sign-off run, beside the specification's rows at the corners.
+
+.. list-table:: Model bench at N = 20 over the filter's spread, model fitted to the schematic blocks, ``signoff sim signoff/talring.toml model --corner CORNER`` at commit 36c0fb5 (every rscale and cscale setting of the configuration)
+   :header-rows: 1
+
+   * - R and C
+     - tt
+     - ss
+     - ff
+   * - 0.8
+     - 4.79 MHz, 63.8 deg
+     - 4.80 MHz, 63.8 deg
+     - 4.82 MHz, 63.9 deg (the corner)
+   * - 1
+     - 5.18 MHz, 66.3 deg (the corner)
+     -
+     -
+   * - 1.2
+     - 5.51 MHz, 64.0 deg
+     - 5.79 MHz, 63.4 deg (the corner)
+     - 5.70 MHz, 63.7 deg
+
+At the corners the controller's pump trim at N = 14, 20 and 24 is 0, 1, 3
+at tt, 0, 4, 7 at ss and 0, 0, 1 at ff, and the crossover over the three
+ratios spans 4.95 to 7.31, 5.29 to 5.79 and 4.49 to 8.41 MHz with at least
+63.2 deg. Only ff at N = 14, where the trim has no room below 0, is over the
+8 MHz of the stretch row (cp_unit).
+
 Crossings
 ---------
 
-The model bench and then the loop bench ran once at the crossings
-ss_cold_rc (ss, 0.665 V, 0 C, R and C at 0.8) and ff_hot_rc (ff, 0.665 V,
-100 C, R and C at 1.2). These two give the lowest and the highest
-bandwidth of the four, because the crossover grows with R and with the
-pump current, and the pump is weakest at ss and strongest at ff. Each loop
-run read the parameter file that the model bench fitted at its own
-crossing, through TALRING_PARAMS, since the committed files are fitted at
-the corners. ``make crossings`` (``benches/crossings.py``) makes both
-runs. They used the circuits and benches of commit 3cfa287. The
-bandwidth, margin and lock_time rows come from the model fitted to the
-schematic blocks at each crossing, and the rest from the schematic.
+The model bench and then the loop bench ran at the crossings ss_cold_rc
+(ss, 0.665 V, 0 C, R and C at 0.8) and ff_hot_rc (ff, 0.665 V, 100 C, R
+and C at 1.2), through ``python3 benches/crossings.py --only model loop`` at
+commit 36c0fb5. Each loop run read the parameter file that the model bench
+fitted at its own crossing, through TALRING_PARAMS, since the committed
+files are fitted at the corners. The bandwidth, margin and lock_time rows
+come from the model fitted to the schematic blocks at each crossing, and the
+rest from the schematic. With the trim holding Icp Kv / N near its aim, most
+of the spread left is R's, and these two crossings gave the lowest and the
+highest bandwidth at N = 20 of every condition run.
 
-.. list-table:: Model and loop benches at two crossings, model and schematic, circuits of commit 3cfa287
+.. list-table:: Model and loop benches at two crossings, model and schematic, commit 36c0fb5
    :header-rows: 1
 
    * - Figure
@@ -644,79 +685,67 @@ schematic blocks at each crossing, and the rest from the schematic.
      - ff_hot_rc
    * - model's band, pump trim and trim_b at N = 20
      -
-     - 8, 0, -3
-     - 8, 0, -3
+     - 8, 1, +1
+     - 8, 2, +2
+   * - kv at the N = 20 lock point (GHz/V)
+     -
+     - 2.92
+     - 2.69
    * - loop_bandwidth (MHz), N = 20
      - 3 to 8
-     - 5.14
-     - 7.04
+     - 3.97
+     - 6.42
    * - phase_margin (deg), N = 20
      - at least 55
-     - 64.3
-     - 61.0
+     - 61.6
+     - 62.2
    * - bandwidth over N = 14, 20, 24 (MHz), stretch
      - 3 to 8
-     - 3.79 to 9.06
-     - 5.10 to 11.79
+     - 3.93 to 5.65
+     - 6.42 to 7.85
    * - phase_margin_all_ratios (deg), stretch
      - at least 55
-     - 60.7
-     - 50.7
+     - 61.5
+     - 59.2
    * - lock_time (us)
      - at most 200
-     - 22.9
+     - 22.4
      - 23.6
-   * - lock_error_ps (settling run), transistor_error_ps
+   * - lock_error_ps (settling run)
      - at most 20
-     - 3.54, 0.11
-     - 5.12, 3.97
+     - 0.68
+     - 1.45
    * - transistor_count, correction_sign
      - 0
      - 0, +1
      - 0, +1
    * - spur_dbc, last four periods
      - at most -35
-     - -23.02
-     - -25.54
+     - -37.37
+     - -42.83
    * - ringb_offset_pct, ring B between pulses
      -
-     - -0.324
-     - -0.246
+     - -0.063
+     - -0.030
    * - vctrl_drift_mv, level_spread_db
      -
-     - 0.001, 0.020
-     - 0.010, 0.039
+     - 0.016, 0.31
+     - 0.007, 0.21
    * - step_error_pct
      - at most 20
-     - 2.43
-     - 6.17
+     - 3.35
+     - 1.43
    * - power_mw
      -
-     - 2.89
-     - 3.32
+     - 2.88
+     - 3.31
    * - cpu_s, model bench and loop bench
      -
-     - 872, 1203
-     - 756, 1407
+     - 1114, 1569
+     - 998, 1721
 
-lock_corners, transistor_count, model_agreement and the binding bandwidth
-and margin rows hold at both crossings. ref_spur misses by 12.0 and 9.5 dB,
-as at the corners, because tracking leaves ring B 0.25 to 0.32 % slow
-between pulses, which is the track flop's sign at the lock band
-(track_errors). At N = 14 the stretch bandwidth row misses at both
-crossings and the stretch margin row at ff_hot_rc, with the pump trim at
-its least setting. The cause, and the pump unit that would give the trim
-room back, are in doc/notes/crossings-loop-ratio-14.rst.
-The model bench alone ran at ff_hot as well (R and C at 0.8), where it
-gave 6.15 MHz and 65.5 deg at N = 20 and 11.25 MHz with 64.5 deg at
-N = 14, so R at 1.2 is what takes the margin at N = 14 down at ff_hot_rc.
-
-The transistor run at ss_cold_rc was read from its raw file. vctrl returns
-to the same level after each detector pulse through the window (0.001 mV
-of drift), clkout swings fully, and each pulse forces clkout's fall. After
-the 100 ps reference step vctrl falls by about 0.5 mV and late falls, and
-the bench reads correction_sign +1 from vc1. The loop was not run at
-ss_cold and ff_hot.
+Every row holds at both crossings, the stretch rows at N = 14 and 24 too.
+The loop was not run at ss_cold and ff_hot.
 
 The whole top through the settling time
 ---------------------------------------

@@ -94,7 +94,7 @@ with I = icp_unit (4 + trim) while up alone is set, its negative while dn
 alone is set, and zero otherwise. The pump's current falls linearly to zero
 over the last 50 mV before either rail, its output compliance. While a preset
 is applied, vctrl and vc1 both approach the tap (0.40, 0.50 or 0.60 vdd) with
-a time constant of 10 ns, the ladder's 1 kohm on C1.
+a time constant of 16 ns, the ladder's 1 kohm on C1.
 
 Between two events the pump current is constant, so vctrl has the form
 a + b t + c exp(-t/tau), v_f follows in closed form, and so does the phase of

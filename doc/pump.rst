@@ -63,8 +63,16 @@ controller's trim table follows the 5 uA unit (doc/controller.rst).
 Loop filter
 -----------
 
-R1 (16 kohm), C1 (9.5 pF) and C2 (0.43 pF) are ideal and scale with rscale
-and cscale. The zero and pole sit at 1.05 MHz and 24.2 MHz at tt.
+R1 (9.6 kohm), C1 (16 pF) and C2 (0.72 pF) are ideal and scale with rscale
+and cscale. The zero and pole sit at 1.04 MHz and 24.1 MHz at tt. Above the
+zero the crossover follows Icp R Kv / (2 pi N), and the pump trim reads
+Kv / N but not R, so R's 20 % spread reaches the crossover in full. The pump
+trim only adds to its base of four units, and at ff GAIN's count asks for
+the least current at N = 20, so R was chosen low enough that the fast
+corner with R and C 20 % high stays under 8 MHz at trim 0, and the trim
+table's constant was raised to bring the slow corner back to about 5 MHz
+(doc/controller.rst, doc/loop.rst). C1 and C2 keep the zero and pole where
+they were.
 
 Preset
 ------
@@ -375,7 +383,11 @@ then to 0.75 and back to 0.50 vdd, 1 us apart with 0.1 ns edges):
 Preset (``preset.sp``: codes 11, 01 and 10 for 120 ns each from vctrl and vc1
 at 0 V with the lpf attached, then released, with a kit inverter standing in
 for the pfd's hold input; ``preset_r.sp`` gives the source resistance at each
-output with the other one open):
+output with the other one open; ``python3 benches/blocks/pump.py preset
+CORNER`` with the 9.6 kohm, 16 pF filter). Settling takes about six time
+constants of the source resistance on C1; at ss, with C1 at 19.2 pF, it
+is 81.2 ns against the block's 100 ns, and 72.5 ns at the ff_hot_rc
+crossing (C1 at 19.2 pF, 623 ohm):
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +409,9 @@ output with the other one open):
      - -0.10
      - 0.08
    * - settling to 1 mV, vctrl and vc1, worst code, ns
-     - 32.9
-     - 49.3
-     - 20.6
+     - 55.0
+     - 81.2
+     - 34.4
    * - source resistance, worst tap, ohm
      - 648
      - 815
@@ -413,13 +425,13 @@ output with the other one open):
      - 2.07
      - 0.53
    * - step of vctrl at release, mV
-     - -0.04
+     - -0.02
      - 0.02
-     - -0.07
+     - -0.04
    * - drift of vctrl from 20 to 55 ns after release, mV
      - 0.003
-     - -0.012
-     - -0.001
+     - -0.006
+     - -0.000
    * - hold after the code, rise and fall, ps
      - 16, 21
      - 21, 29
@@ -439,25 +451,25 @@ Filter (``lpf.sp``: admittance at vctrl at 1 kHz and 10 GHz):
      - ss
      - ff
    * - R1, kohm
+     - 9.6
+     - 11.52
+     - 7.68
+   * - C1, pF
      - 16.0
      - 19.2
      - 12.8
-   * - C1, pF
-     - 9.5
-     - 11.4
-     - 7.6
    * - C2, pF
-     - 0.43
-     - 0.52
-     - 0.34
+     - 0.72
+     - 0.864
+     - 0.576
    * - zero, MHz
-     - 1.05
-     - 0.73
-     - 1.64
+     - 1.036
+     - 0.720
+     - 1.619
    * - pole, MHz
-     - 24.2
-     - 16.8
-     - 37.8
+     - 24.06
+     - 16.71
+     - 37.6
 
 Limits and open items
 ---------------------

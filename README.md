@@ -65,7 +65,7 @@ The margins and crossings below come from the circuits before the gated trim sea
 
 Two capacitance margins at ss, on transistors, give a layout its budget. Ring B's band 31 at the most fine current falls to 6.0 GHz with 15.99 fF more on each of its six ring nets (15.01 fF more with doubled wires). Ring B still holds +2.0 and -2.0 % on clkout at N = 20 with up to 77.3 fF more on inj, and at 81.1 fF the fast side slips.
 
-`make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Three figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %, and at N = 14 the stretch rows reach 11.79 MHz and 50.7° at ff_hot_rc, where the pump trim has no room below 0 (cp_unit).
+`make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Two figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), and temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %. The model and loop benches and the preset block bench ran again at the crossings on the present 9.6 kohm filter (commit 36c0fb5), where every row holds: 3.97 and 6.42 MHz at N = 20 at ss_cold_rc and ff_hot_rc, the lowest and the highest of every condition run, 3.93 to 7.85 MHz over N = 14 to 24 with at least 59.2°, and a spur of -37.37 and -42.83 dBc on clkout (doc/loop.rst).
 
 The clean-clone run at 7899a03 gave the figures of the run at f8b7578 for the ring, buffer, bandwidth and phase-margin rows, and moved the injection rows by the pulse generator's new sample clock (injection_range at ss from 2.119 to 2.127 %). It took 43.0 minutes on 8 cores and 278.2 CPU minutes by `time`: 225.6 for the benches (the track bench's gap runs 54.0, the injection bench 53.9, the loop bench 41.5) and 51.7 for the four planted faults, all caught. That is over the 150 CPU minutes of the budget and over the 120 minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's and each fault's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
