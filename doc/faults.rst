@@ -26,8 +26,9 @@ Faults
      - The loop filter's resistor R1 in ``analog/lpf.sp`` entered as 19.2k in
        place of 9.6k (``tests/faults/filter_resistor.patch``).
      - loop_bandwidth, at most 8 MHz (model bench, tt, ss and ff)
-     - 10.48 MHz and a phase margin of 45.7 deg at tt
-     - 6.75 MHz and 65.2 deg at tt
+     - 8.50 MHz and a phase margin of 50.8 deg at tt (clean-clone run at
+       76fa34b)
+     - 5.18 MHz and 66.3 deg at tt (the same run)
    * - fault_circuit
      - The pull-down of side a's restoring inverter in the output buffer,
        Nresa_n in ``analog/buffer.sp``, drawn with 1 fin in place of 4
@@ -64,10 +65,10 @@ test is an Icarus simulation of the controller.
 
 The model bench reads R, C1 and C2 from the lpf netlist, and the loop's
 crossover follows R above the zero, so R at twice its value moves the
-bandwidth at N = 20 from 6.75 to 10.48 MHz at tt and the phase margin
-from 65.2 to 45.7 deg (``signoff sim`` of the model bench at tt in a copy
-of commit c7270ec with the patch, 813 CPU s, model). ss and ff were not
-run with the fault. The fault also moves
+bandwidth at N = 20 from 5.18 to 8.50 MHz at tt, from 5.79 to 8.52 MHz at
+ss and from 4.82 to 8.44 MHz at ff, with margins of 50.8, 41.5 and
+60.0 deg (the fault's rerun in the clean-clone run at 76fa34b, model;
+1043, 917 and 1316 CPU s). The fault also moves
 phase_margin, the stretch rows over the ratios and params_file, but its
 entry reruns loop_bandwidth alone.
 

@@ -242,24 +242,26 @@ edge of the settling run from ``loop_lock.npz`` in the run folder.
 .. figure:: img/lock_tt.png
    :width: 80 %
 
-   The settling run at tt in the clean-clone sign-off run at commit a00b55d,
+   The settling run at tt in the clean-clone sign-off run at commit 76fa34b,
    with ring A and the divider as fitted laws (schematic otherwise).
 
 Results
 -------
 
-Clean-clone run at commit 7899a03
+Clean-clone run at commit 76fa34b
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's search, with its target of 0 codes and the pulses' shift held
-through its gaps, left trim_b at +2 at tt, ss and ff, and each transistor
-window started there. The window was steady at tt and ff and the spur met
--35 dBc with margin. At ss the level rose by 0.56 dB over the last four
-periods while ring B's period across the pulse still settled, and the bench
-stopped on its steadiness check, so its rows at ss have no value there and
-are listed in ``signoff/pending``.
+The run has the 9.6 kohm filter and the trim table round(440 / D) - 4. The
+model's search left trim_b at +2 at tt, ss and ff, with the pump trim at 1,
+4 and 0, and each transistor window started there. The window was steady
+at tt and ff and the spur met -35 dBc with margin. At ss the level rose by
+0.56 dB over the last four periods while ring B's period across the pulse
+still settled, and the bench stopped on its steadiness check, so its rows
+at ss have no value there and are listed in ``signoff/pending``. The
+bench's CPU seconds are about twice those of the run at 7899a03 for the
+same runs, as every bench's were on this host.
 
-.. list-table:: Loop bench, clean-clone run at 7899a03, schematic
+.. list-table:: Loop bench, clean-clone run at 76fa34b, schematic
    :header-rows: 1
 
    * - Figure
@@ -267,35 +269,43 @@ are listed in ``signoff/pending``.
      - ss (stopped)
      - ff
    * - spur_dbc, last four periods
-     - -43.79
-     - -45.05
-     - -42.67
+     - -43.64
+     - -45.46
+     - -42.56
    * - levels of the last four periods (dBc)
-     - spread 0.14 dB
-     - -45.39, -45.09, -44.91, -44.84
-     - spread 0.13 dB
+     - spread 0.09 dB
+     - -45.77, -45.52, -45.35, -45.21
+     - spread 0.11 dB
    * - ringb_offset_pct, ring B between pulses
      - -0.027
-     - -0.022
-     - -0.030
+     - -0.021
+     - -0.031
    * - period across a pulse, after it, the others' mean (ps)
-     - 196.34, 202.71, 200.05
-     - 196.88 to 196.56, 202.59, 200.04
+     - 196.31, 202.71, 200.05
+     - 196.96 to 196.60, 202.59, 200.04
      - 196.44, 202.46, 200.06
    * - lock_error_ps, step_error_pct, transistor_count
-     - 5.60, 5.79, 0
-     - 0.39, 2.32, 0 (printed before the stop)
-     - 7.39, 6.97, 0
+     - 3.15, 2.86, 0
+     - 1.91, 3.87, 0 (printed before the stop)
+     - 7.94, 7.05, 0
+   * - slowest time constant of the replica loop (ns)
+     - 115.1
+     - 192.6
+     - 62.7
+   * - power_mw
+     - 3.23
+     - 2.91
+     - 3.90
    * - cpu_s
-     - 839
-     - 858
-     - 794
+     - 1770
+     - 1812
+     - 1706
 
 The model's ring B with its pulses sits +0.042 / +0.028 / +0.025 % from N
-fref at that code, about 0.05 to 0.07 % fast of the whole top
-(model_ringb_offset in ``signoff/pending``). Before the shift was held
-through the model's gaps, its search left trim_b at 0 at ss, and the window
-there gave -33.85 dBc with ring B 0.094 % slow between pulses
+fref at that code in the run at 7899a03, about 0.05 to 0.07 % fast of the
+whole top (model_ringb_offset in ``signoff/pending``). Before the shift was
+held through the model's gaps, its search left trim_b at 0 at ss, and the
+window there gave -33.85 dBc with ring B 0.094 % slow between pulses
 (doc/notes/model-gap-shift-edge.rst).
 
 At the TRIM search's code, earlier sample clock

@@ -506,9 +506,9 @@ PLOTS = (
          "vctrl and the detector error at each reference edge in the loop bench's settling run at tt, from a "
          "100 ps phase error, with the detector, pump, filter and preset on transistors and "
          "ring A and the divider as the laws fitted to their benches at tt, in the clean-clone sign-off run at "
-         "a00b55d, drawn by benches/plot_lock.py from that run's loop_lock.npz. The dashed line is the lock "
+         "76fa34b, drawn by benches/plot_lock.py from that run's loop_lock.npz. The dashed line is the lock "
          "voltage that the fit predicts.",
-         "a5b9e3725c92f5ecdcc3aeb84d0f114eeb1d6ae44563ce66abf0a54fb1688644"),
+         "791bae603a33eaeb52cb64952d09f3ab420db2566480f6ed9da753817a216963"),
     Plot("jitter_phase_noise", "schematic",
          "L(f) at clkout by source at ss, with injection on and with ring B and the control path free of it, "
          "from the jitter bench at commit b0a5e0e, drawn by benches/plot_jitter.py. "

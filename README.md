@@ -20,7 +20,7 @@ lock controller ─► coarse[4:0] (both rings), trim[2:0] (cp), trim_b[5:0], pr
 
 ## Results
 
-Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit 7899a03, after the gated trim search, with the jitter row as recorded by the jitter bench at ss at commit 016e770 and given again by that run. A row marked listed stands with its reason and best figure in `signoff/pending`.
+Figures are from the schematic (no analog block is drawn on this kit) or from the real-number model, as the Source column says, at the corners of the sign-off run: tt is 0.700 V and 25 °C, ss 0.665 V and 100 °C, ff 0.735 V and 0 °C. They come from a whole `.ci/run` on a clean clone at commit a6883af, with the 9.6 kohm loop filter and the trim table round(440 / D) - 4; the jitter row is the one that `doc/jitter_ss.txt` records from the jitter bench at ss at commit 36c0fb5, and that run gave it again. A row marked listed stands with its reason and best figure in `signoff/pending`.
 
 | Row | Limit | tt / ss / ff | Status | Source | Bench |
 |---|---|---|---|---|---|
@@ -35,19 +35,21 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 | injection_range_n24 (%), stretch | ≥ 2.0 | 1.787 / 1.601 / 1.814 | missed | schematic, counted on clkout | injection |
 | ref_spur_mismatch (dBc), stretch | ≤ -35 | -21.84 / -24.65 / -35.23 | missed | schematic, 64 seeds, trim_b not yet from the search | injection |
 | track_errors, project row | 0 | 0 / 0 / 0 | met | schematic, after a gap of 16 periods | track |
-| loop_bandwidth (MHz) | 3 to 8 | 6.75 / 4.91 / 7.69 | met | model | model |
-| phase_margin (deg) | ≥ 55 | 65.2 / 65.0 / 66.1 | met | model | model |
-| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.85 to 11.44 / 4.85 to 8.83 / 5.83 to 13.39 | high end missed | model | model |
-| phase_margin_all_ratios (deg), stretch | ≥ 55 | 58.9 / 57.0 / 62.9 | met | model | model |
-| lock_time (µs) | ≤ 200 | 22.4 / 22.4 / 23.6 | met | model with the controller RTL | model |
+| loop_bandwidth (MHz) | 3 to 8 | 5.18 / 5.79 / 4.82 | met | model | model |
+| phase_margin (deg) | ≥ 55 | 66.3 / 63.4 / 63.9 | met | model | model |
+| loop_bandwidth_rc_high, phase_margin_rc_high, project rows | 3 to 8 MHz, ≥ 55° | ff with R and C 20 % high: 5.70 MHz, 63.7° | met | model | model |
+| loop_bandwidth_rc_low, phase_margin_rc_low, project rows | 3 to 8 MHz, ≥ 55° | ss with R and C 20 % low: 4.80 MHz, 63.8° | met | model | model |
+| bandwidth over N = 14, 20, 24 (MHz), stretch | 3 to 8 | 4.95 to 7.31 / 5.29 to 5.79 / 4.49 to 8.41 | high end missed at ff (N = 14) | model | model |
+| phase_margin_all_ratios (deg), stretch | ≥ 55 | 64.7 / 63.4 / 63.2 | met | model | model |
+| lock_time (µs) | ≤ 200 | 22.4 / 22.9 / 23.6 | met | model with the controller RTL | model |
 | params_file (%), project row | ≤ 0.5 | 0 / 0 / 0 | met | model bench's fit against `model/params/` | model |
-| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | 1.193 | met | estimate from impulse sensitivity and .noise | jitter |
-| lock_typical (ps), at tt | ≤ 20 | 5.60 | met | schematic, ring A and divider as fitted model | loop, settling run |
-| lock_corners (ps) | ≤ 20 | 5.60 / (0.39) / 7.39 | listed at ss | schematic, ring A and divider as fitted model | loop, settling run |
-| ref_spur (dBc) | ≤ -35 | -43.79 / (-45.05, window not steady) / -42.67 | listed at ss | schematic, clkout's spectrum, trim_b +2 from the model's search | loop, transistor run |
+| jitter (ps rms), at ss | ≤ 4.0 (stretch 3.0) | 1.198 | met | estimate from impulse sensitivity and .noise | jitter |
+| lock_typical (ps), at tt | ≤ 20 | 3.15 | met | schematic, ring A and divider as fitted model | loop, settling run |
+| lock_corners (ps) | ≤ 20 | 3.15 / (1.91) / 7.94 | listed at ss | schematic, ring A and divider as fitted model | loop, settling run |
+| ref_spur (dBc) | ≤ -35 | -43.64 / (-45.46, window not steady) / -42.56 | listed at ss | schematic, clkout's spectrum, trim_b +2 from the model's search | loop, transistor run |
 | transistor_count, project row | 0 | 0 / (0) / 0 | listed at ss | schematic, counted on clkout | loop, transistor run |
 | power (mW), at tt | ≤ 12 | 3.23 (ff 3.90) | met | schematic | loop, transistor run |
-| model_agreement (%) | ≤ 20 | 5.79 / (2.32) / 6.97 | listed at ss | model against schematic | loop |
+| model_agreement (%) | ≤ 20 | 2.86 / (3.87) / 7.05 | listed at ss | model against schematic | loop |
 | duty_low, duty_high (%) | ≥ 47, ≤ 53 | 48.49 to 51.18 / 47.93 to 51.51 / 48.77 to 51.18 | met | schematic, 64 seeds | buffer |
 | logic_bench | 0 | 0 failures | met | controller RTL around the model | logic |
 | reset_unknowns | 0 | 0 | met | controller RTL in Icarus | logic |
@@ -55,7 +57,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
-After FINE the controller searches trim_b in TRIM. It raises skip, which holds ring B's pulses off for a gap of 1 to 16 reference periods while the track flop keeps sampling, reads the flop at the edge that ends the gap, and steps trim_b until the reading flips, in five stages that double the gap and halve the step. LOCKED then holds trim_b. A gap reads ring B at its frequency between pulses to within 0.007 %, so the search aims at zero (doc/notes/spur-offset-time-step.rst). The track bench reads the right sign at every corner and ratio, the logic bench passes on the fitted parameters, and the loop bench's spur at the model search's trim_b of +2 is -43.79 and -42.67 dBc at tt and ff. At ss the transistor window reads -45.05 dBc, but its four single-period levels spread 0.56 dB while ring B's period across the pulse still settles, so the bench stops on its steadiness check and the four loop rows at ss are listed (doc/loop.rst). The whole run took 278 CPU minutes against 150 (ci_cpu, listed).
+After FINE the controller searches trim_b in TRIM. It raises skip, which holds ring B's pulses off for a gap of 1 to 16 reference periods while the track flop keeps sampling, reads the flop at the edge that ends the gap, and steps trim_b until the reading flips, in five stages that double the gap and halve the step. LOCKED then holds trim_b. A gap reads ring B at its frequency between pulses to within 0.007 %, so the search aims at zero (doc/notes/spur-offset-time-step.rst). The track bench reads the right sign at every corner and ratio, the logic bench passes on the fitted parameters, and the loop bench's spur at the model search's trim_b of +2 is -43.64 and -42.56 dBc at tt and ff. At ss the transistor window reads -45.46 dBc, but its four single-period levels spread 0.56 dB while ring B's period across the pulse still settles, so the bench stops on its steadiness check and the four loop rows at ss are listed (doc/loop.rst). The whole run took 278 CPU minutes against 150 (ci_cpu, listed).
 
 ### Margins
 
@@ -114,7 +116,7 @@ make test               # unit tests, the whole sign-off run, the open items, th
 
 ## Sign-off
 
-`signoff run signoff/talring.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/talring.limits.toml`, plus the project's own rows temp_hold, params_file, track_errors and transistor_count in `signoff/talring.toml`. Four planted faults, each a patch under `tests/faults/` with its `[[fault]]` entry, show that the run catches a slip in the pump, the output buffer, the controller's reset and the controller's SDC (doc/faults.rst). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `make test` prints after the run.
+`signoff run signoff/talring.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/talring.limits.toml`, plus the project's own rows temp_hold, params_file, track_errors, transistor_count and the replica loop's bandwidth and margin at ff with R and C 20 % high and at ss with R and C 20 % low in `signoff/talring.toml`. Four planted faults, each a patch under `tests/faults/` with its `[[fault]]` entry, show that the run catches a slip in the pump, the output buffer, the controller's reset and the controller's SDC (doc/faults.rst). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `make test` prints after the run.
 
 ## Documents
 
