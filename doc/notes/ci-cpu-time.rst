@@ -1154,3 +1154,23 @@ The cut takes about 18 s at tt and 29 s at ss off each injection run, about
 minutes a corner (spur_offset_cpu_s 152 at tt and 189 at ss), the estimate
 of the whole run rises from 206.2 to about 213 CPU minutes before the track
 bench's gap runs and the cuts of the model, loop and track benches.
+
+Clean-clone run at a6883af
+--------------------------
+
+The run with the 9.6 kohm filter and the project rows on the filter's
+spread ended SIGNOFF OPEN in 88.2 minutes on 8 cores and 602.3 CPU minutes
+by ``time``: 507.3 for the benches (track 116.6, injection 110.1, model
+92.4, loop 88.3, ring 46.5, buffer 23.0, flow 17.7, jitter 8.9, logic 3.8)
+and 93.1 for the faults. The runs are those of the clean-clone run at
+7899a03 (278.2 CPU minutes, 43.0 minutes) with two model bench runs more
+(ff with R and C at 1.2, ss at 0.8: 1196 and 1069 s), yet each bench took
+about 2.2 times its CPU seconds there (the model bench 1006 to 1194 s a
+corner against about 508). The model and loop benches run with fewer
+benches beside them (make crossings, two chains at once) took about 1.3
+times their earlier CPU seconds, so part of the rise is this host and part
+the load of a whole run. In the run at 76fa34b before it, the track bench
+at tt, started at nice 10 while the two added model runs and the flow held
+cores, passed its 30-minute time-out (ss and ff took 27.7 and 28.5
+minutes), so the track and jitter benches now have 60 minutes, as the ring
+and buffer benches have.

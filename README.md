@@ -57,7 +57,7 @@ Figures are from the schematic (no analog block is drawn on this kit) or from th
 
 Every count, lock and spur is taken on clkout. An edge counts only after it crosses 0.2 and then 0.8 vdd, and a lock holds only where the phase of clkout's first rising edge after each reference edge moves by less than 0.1 ps a period over the last four periods (doc/injection.rst). The transistor run of the loop bench starts at the whole top's own lock point, found from two short open-loop runs with injection on, and its spur is the larger sideband of clkout's spectrum over a window whose last four single-period levels lie within 0.5 dB (doc/loop.rst).
 
-After FINE the controller searches trim_b in TRIM. It raises skip, which holds ring B's pulses off for a gap of 1 to 16 reference periods while the track flop keeps sampling, reads the flop at the edge that ends the gap, and steps trim_b until the reading flips, in five stages that double the gap and halve the step. LOCKED then holds trim_b. A gap reads ring B at its frequency between pulses to within 0.007 %, so the search aims at zero (doc/notes/spur-offset-time-step.rst). The track bench reads the right sign at every corner and ratio, the logic bench passes on the fitted parameters, and the loop bench's spur at the model search's trim_b of +2 is -43.64 and -42.56 dBc at tt and ff. At ss the transistor window reads -45.46 dBc, but its four single-period levels spread 0.56 dB while ring B's period across the pulse still settles, so the bench stops on its steadiness check and the four loop rows at ss are listed (doc/loop.rst). The whole run took 278 CPU minutes against 150 (ci_cpu, listed).
+After FINE the controller searches trim_b in TRIM. It raises skip, which holds ring B's pulses off for a gap of 1 to 16 reference periods while the track flop keeps sampling, reads the flop at the edge that ends the gap, and steps trim_b until the reading flips, in five stages that double the gap and halve the step. LOCKED then holds trim_b. A gap reads ring B at its frequency between pulses to within 0.007 %, so the search aims at zero (doc/notes/spur-offset-time-step.rst). The track bench reads the right sign at every corner and ratio, the logic bench passes on the fitted parameters, and the loop bench's spur at the model search's trim_b of +2 is -43.64 and -42.56 dBc at tt and ff. At ss the transistor window reads -45.46 dBc, but its four single-period levels spread 0.56 dB while ring B's period across the pulse still settles, so the bench stops on its steadiness check and the four loop rows at ss are listed (doc/loop.rst). The whole run took 602 CPU minutes against 150 (ci_cpu, listed).
 
 ### Margins
 
@@ -69,7 +69,7 @@ Two capacitance margins at ss, on transistors, give a layout its budget. Ring B'
 
 `make crossings` ran each block's shortest bench at ss and 0 °C, at ff, 100 °C and 0.665 V, and at both with the passives reversed (doc/crossings.rst). Ring B holds ±2.0 % on clkout at all four, the loop locks at the two where it ran, and the ring, buffer, divider and pump rows hold. Two figures miss there that hold at the corners, and each is listed: band 0 at ff_hot lies at 3.573 GHz against the frequency plan's 3.44 GHz (range_low holds), and temp_hold is 6.88 % at ff_hot_rc against 10 to 90 %. The model and loop benches and the preset block bench ran again at the crossings on the present 9.6 kohm filter (commit 36c0fb5), where every row holds: 3.97 and 6.42 MHz at N = 20 at ss_cold_rc and ff_hot_rc, the lowest and the highest of every condition run, 3.93 to 7.85 MHz over N = 14 to 24 with at least 59.2°, and a spur of -37.37 and -42.83 dBc on clkout (doc/loop.rst).
 
-The clean-clone run at 7899a03 gave the figures of the run at f8b7578 for the ring, buffer, bandwidth and phase-margin rows, and moved the injection rows by the pulse generator's new sample clock (injection_range at ss from 2.119 to 2.127 %). It took 43.0 minutes on 8 cores and 278.2 CPU minutes by `time`: 225.6 for the benches (the track bench's gap runs 54.0, the injection bench 53.9, the loop bench 41.5) and 51.7 for the four planted faults, all caught. That is over the 150 CPU minutes of the budget and over the 120 minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's and each fault's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
+The clean-clone run at a6883af ended SIGNOFF OPEN with only listed items open, and its four planted faults were all caught. It took 88.2 minutes on 8 cores and 602.3 CPU minutes by `time`: 507.3 for the benches (track 116.6, injection 110.1, model 92.4, loop 88.3) and 93.1 for the faults. On this host each bench took about 2.2 times the CPU seconds of the run at 7899a03 (278.2 CPU minutes) for the same runs, and the two model runs of the filter-spread rows add 37.8. That is over the 150 CPU minutes of the budget and over the 120 minutes that a machine of 2 cores allows (ci_cpu, listed). `make test` prints each bench's and each fault's CPU minutes, and their history is in doc/notes/ci-cpu-time.rst.
 
 ## Running
 
