@@ -33,9 +33,7 @@ Cw_div div 0 {{1f*wirescale}}
 Cw_vctrl vctrl 0 {{1f*wirescale}}
 Cw_pfine pfine 0 {{1f*wirescale}}
 {controls}
-R1 vctrl vc1 {{9.6k*rscale}}
-C1 vc1 0 {{16p*cscale}}
-C2 vctrl 0 {{0.72p*cscale}}
+Xlpf vctrl vc1 0 lpf
 """
 
 BIAS = """
@@ -137,7 +135,8 @@ def deck(groups, header, netlist, vdd, band, ratio, vstart, first_edge, tstop, s
     ratio_bits = [f"ratio{bit}" for bit in range(4, -1, -1)]
     controls = bits(coarse, band) + bits(ratio_bits, ratio) + bits(["trim2", "trim1", "trim0"], 3)
     text = HEAD.format(groups=", ".join(groups) or "none", header=header, root=ROOT,
-                       cells=f".include {netlist}\n.include {ROOT}/analog/ring.sp" if netlist else "", vdd=vdd,
+                       cells=(f".include {netlist}\n.include {ROOT}/analog/ring.sp" if netlist
+                              else f".include {ROOT}/analog/lpf.sp"), vdd=vdd,
                        ref_pwl=reference_pwl(first_edge, tstop, vdd), controls="\n".join(controls))
     if netlist:
         text += BIAS
