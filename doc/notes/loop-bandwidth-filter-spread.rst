@@ -105,6 +105,6 @@ controller's 128 ns wait.
 Fix
 ---
 
-Attempt 2 (analog/lpf.sp, logic/talring_calib.sv, and the filter in
-talring/pll.py, benches/loop_behavioural.py and the model's preset time
-constant). The pump unit of cp_unit is still 5 uA.
+Attempt 2 (analog/lpf.sp, logic/talring_calib.sv, the filter's default
+in talring/pll.py and the model's preset time constant;
+benches/loop_behavioural.py includes analog/lpf.sp). The pump unit of cp_unit is still 5 uA.
